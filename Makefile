@@ -1,0 +1,56 @@
+# ------------------------------------------------------------------------------
+# Makefile : build, benches and tests of valley-tick
+# ------------------------------------------------------------------------------
+
+PYTHON  ?= python3
+CONFIG  := signoff/valley_tick.toml
+CORNER  ?= tt_27C_1v80
+TOOLS   := ngspice iverilog vvp verilator signoff
+
+.PHONY: setup tools loop vco divider test unit signoff sequence clean
+
+# ------------------------------------------------------------------------------
+# Set-up
+# ------------------------------------------------------------------------------
+
+setup: tools
+	$(PYTHON) -m pip install --quiet -r requirements.txt
+
+# A missing tool stops the build here, so that no bench can pass without it.
+tools:
+	@for tool in $(TOOLS); do \
+	    command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
+	done
+	@test -n "$(PDK_ROOT)" && test -d "$(PDK_ROOT)/sky130A" || { echo "missing kit: PDK_ROOT/sky130A"; exit 1; }
+
+# ------------------------------------------------------------------------------
+# Main job: closed loop on transistors at one corner
+# ------------------------------------------------------------------------------
+
+loop: setup
+	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+vco divider: setup
+	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# ------------------------------------------------------------------------------
+# Tests and sign-off
+# ------------------------------------------------------------------------------
+
+test: setup unit signoff
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	signoff run $(CONFIG)
+
+# ------------------------------------------------------------------------------
+# Generated inputs
+# ------------------------------------------------------------------------------
+
+sequence:
+	$(PYTHON) tools/mash_sequence.py
+
+clean:
+	rm -rf build
