@@ -33,20 +33,19 @@ FRAC         = 314573                  # N = 8.3000, 415 MHz
 RATIO        = NINT + FRAC / 2**20
 F_TARGET     = RATIO * F_REF
 START_ERROR  = 4e-9                    # fb lags ref at the first compared edge
-RUN_TIME     = 7e-6                    # from the first compared edge
+RUN_TIME     = 6e-6                    # from the first compared edge
 SETUP_TIME   = 250e-9                  # bias and oscillator start, pump off
 STEPS_CYCLE  = 50
 WINDOW_LOW   = 0.40                    # pump compliance from either rail
 BAND_SPLIT   = 0.15                    # band pre-run at vmid -/+ this
 
-CODES = {"trim": 8, "icp": 1, "cal": 0, "pump_en": 1, "preset": 0, "en": 1}
+CODES = {"trim": 8, "icp": 1, "cal": 0, "preset": 0}
 
 # ------------------------------------------------------------------------------
 # Blocks and stand-ins
 # ------------------------------------------------------------------------------
 
-LEAF_CELLS = ("refbuf", "pfdcp", "lpf", "vco", "div23", "bias", "outbuf")
-ANALOG     = ("refbuf", "pfdcp", "lpf", "vco", "divider", "bias", "outbuf")
+ANALOG = ("refbuf", "pfdcp", "lpf", "vco", "divider", "div23", "bias", "outbuf")
 
 PORTS = {
     "vco":     "vctrl band3 band2 band1 band0 en out vdd vss",
@@ -104,17 +103,66 @@ def netlist_without(path, names, out_path):
     pathlib.Path(out_path).write_text("\n".join(kept) + "\n")
 
 
-def standin_adapters(standins, fit):
-    """Subckts named as the real blocks that instance the stand-ins."""
+def subckt_ports(lines):
+    """Port names of a .subckt, continuation lines included."""
+    words = lines[0].split()[2:]
+    for line in lines[1:]:
+        if not line.lstrip().startswith("+"):
+            break
+        words += line.lstrip()[1:].split()
+    ports = []
+    for word in words:
+        if "=" in word or word.lower() == "params:":
+            break
+        ports.append(word)
+    return ports
+
+
+def set_defaults(text, name, values):
+    """Rewrite the default parameters on the .subckt line of one block."""
+    lines = text.splitlines()
+    start = next(index for index, line in enumerate(lines)
+                 if line.split()[:2] == [".subckt", name])
+    end = start + 1
+    while end < len(lines) and lines[end].lstrip().startswith("+"):
+        end += 1
+    header = "\n".join(lines[start:end])
+    for key, value in values.items():
+        header, count = re.subn(rf"\b{key}\s*=\s*[^\s]+", f"{key}={value:.6g}", header)
+        if count != 1:
+            raise BenchError(f"stand-in {name} has no parameter {key}")
+    return "\n".join(lines[:start] + [header] + lines[end:]) + "\n"
+
+
+def standin_text(standins, fit, run_dir):
+    """Stand-in definitions under the real block names, fitted where needed."""
     lines = []
     for name in standins:
-        ports = PORTS[name]
-        params = ""
+        path = ROOT / "circuits" / "standin" / f"{name}.spice"
+        text = path.read_text()
+        blocks, _ = split_subckts(text)
+        values = {}
         if name == "vco":
-            params = f" fc={fit['fc']:.6g} kvco={fit['kvco']:.6g} vc={fit['vc']:.6g}"
-        lines += [f".include {ROOT / 'circuits' / 'standin' / (name + '.spice')}",
-                  f".subckt {name} {ports}",
-                  f"xstandin {ports} {name}_standin{params}",
+            values = {"fc": fit["fc"], "kvco": fit["kvco"], "vc": fit["vc"]}
+
+        # same name as the block: copied with fitted defaults
+        if name in blocks:
+            copy = run_dir / f"standin_{name}.spice"
+            copy.write_text(set_defaults(text, name, values) if values else text)
+            lines.append(f".include {copy}")
+            continue
+
+        # own name: wrapped under the block's name, on the ports it has
+        if f"{name}_standin" not in blocks:
+            raise BenchError(f"{path} defines neither {name} nor {name}_standin")
+        ports = subckt_ports(blocks[f"{name}_standin"])
+        unknown = [port for port in ports if port not in PORTS[name].split()]
+        if unknown:
+            raise BenchError(f"{path}: ports {unknown} are not ports of {name}")
+        params = "".join(f" {key}={value:.6g}" for key, value in values.items())
+        lines += [f".include {path}",
+                  f".subckt {name} {PORTS[name]}",
+                  f"xstandin {' '.join(ports)} {name}_standin{params}",
                   f".ends {name}", ""]
     return "\n".join(lines)
 
@@ -125,7 +173,7 @@ def check_transistors(netlist_paths):
     for path in netlist_paths:
         found, _ = split_subckts(pathlib.Path(path).read_text())
         blocks.update(found)
-    for name in ANALOG + ("div23",):
+    for name in ANALOG:
         if name not in blocks or behavioural_lines(blocks[name]):
             return False
     return True
@@ -176,43 +224,50 @@ def header_lines(env):
 # ------------------------------------------------------------------------------
 
 def band_prerun(env, run_dir, netlist):
-    """Open-loop frequency of every band at vmid -/+ BAND_SPLIT."""
+    """Open-loop frequency of every band at vmid -/+ BAND_SPLIT.
+
+    One oscillator per control level steps through the sixteen band codes in a
+    single transient, which costs far less than sixteen oscillators at once.
+    """
     vdd = env["vdd"]
     vmid = 0.5 * vdd
     levels = (vmid - BAND_SPLIT, vmid + BAND_SPLIT)
     f_max = 1.5e9
+    slot, settle = 30e-9, 10e-9
+    start = 5e-9
 
     lines = [f"band pre-run of vco, {env['corner']}"] + header_lines(env) + [
         f".include {netlist}",
         f".include {env['cells']}",
         "",
         "vdd vdd 0 {vdd}",
-        "ven enx 0 pwl(0 0 1n 0 1.2n {vdd})",
-        "ren enx en 1k",
-        "vhi hi 0 {vdd}",
-        "vlo lo 0 0",
+        "ven en_src 0 pwl(0 0 1n 0 1.2n {vdd})",
+        "ren en_src en 1k",
     ]
-    for index, level in enumerate(levels):
-        lines.append(f"vc{index} vc{index} 0 {level:.4f}")
+
+    # band code steps, one slot per code
+    for bit in (3, 2, 1, 0):
+        points, level = ["0 0"], "0"
+        for band in range(1, 16):
+            at = start + band * slot
+            points.append(f"{at:.4e} {level}")
+            level = "{vdd}" if (band >> bit) & 1 else "0"
+            points.append(f"{at + 100e-12:.4e} {level}")
+        lines.append(f"vband{bit} band{bit}_src 0 pwl({' '.join(points)})")
+        lines.append(f"rband{bit} band{bit}_src band{bit} 1k")
 
     outputs = []
-    for band in range(16):
-        bits = [(band >> bit) & 1 for bit in (3, 2, 1, 0)]
-        for index in range(len(levels)):
-            tag = f"{band}_{index}"
-            pins = []
-            for bit, value in zip((3, 2, 1, 0), bits):
-                lines.append(f"rb{bit}_{tag} b{bit}_{tag} {'hi' if value else 'lo'} 1k")
-                pins.append(f"b{bit}_{tag}")
-            lines.append(f"xv_{tag} vc{index} {' '.join(pins)} en o_{tag} vdd 0 vco")
-            lines.append(f"xl_{tag} o_{tag} 0 0 vdd vdd ol_{tag} sky130_fd_sc_hd__inv_4")
-            lines.append(f"cw_o_{tag} o_{tag} 0 15f")
-            outputs.append(f"v(o_{tag})")
+    for index, level in enumerate(levels):
+        lines += [f"vc{index} vc{index} 0 {level:.4f}",
+                  f"xv{index} vc{index} band3 band2 band1 band0 en o{index} vdd 0 vco",
+                  f"xl{index} o{index} 0 0 vdd vdd ol{index} sky130_fd_sc_hd__inv_4",
+                  f"cw_o{index} o{index} 0 15f"]
+        outputs.append(f"v(o{index})")
 
-    stop = 120e-9
+    stop = start + 16 * slot
     lines += [
         "",
-        ".option method=trap",
+        ".option method=trap klu",
         ".save " + " ".join(outputs),
         ".control",
         "set num_threads=1",
@@ -227,12 +282,13 @@ def band_prerun(env, run_dir, netlist):
 
     data = read_columns(run_dir / "bands.txt", len(outputs))
     freq = np.full((16, len(levels)), np.nan)
-    for column in range(len(outputs)):
-        edges = lockcheck.rising_edges(data[:, 2 * column], data[:, 2 * column + 1], 0.5 * vdd)
-        edges = edges[edges > 40e-9]
-        if edges.size >= 6:
-            freq[column // len(levels), column % len(levels)] = \
-                (edges.size - 1) / (edges[-1] - edges[0])
+    for index in range(len(levels)):
+        edges = lockcheck.rising_edges(data[:, 2 * index], data[:, 2 * index + 1], 0.5 * vdd)
+        for band in range(16):
+            begin = start + band * slot + settle
+            inside = edges[(edges > begin) & (edges < start + (band + 1) * slot)]
+            if inside.size >= 4:
+                freq[band, index] = (inside.size - 1) / (inside[-1] - inside[0])
     return levels, freq
 
 
@@ -256,7 +312,7 @@ def choose_band(levels, freq, vdd):
 # Loop deck
 # ------------------------------------------------------------------------------
 
-def loop_deck(env, run_dir, includes, mash_text, fit, ref_delay, pump_on, stop, title):
+def loop_deck(env, run_dir, includes, mash_text, fit, ref, pump_on, stop, title):
     vdd = env["vdd"]
     codes = dict(CODES)
     code_bits = {"band": (fit["band"], 4), "trim": (codes["trim"], 4), "icp": (codes["icp"], 2)}
@@ -270,8 +326,17 @@ def loop_deck(env, run_dir, includes, mash_text, fit, ref_delay, pump_on, stop, 
               "vlo lo 0 0", ""]
 
     lines += ["* reference, 200 ps edges through 50 Ohm",
-              f"vref ref_src 0 pulse(0 {{vdd}} {ref_delay:.6e} 200p 200p 9.8n 20n)",
-              "rref ref_src ref_in 50", ""]
+              f"vref ref_main 0 pulse(0 {{vdd}} {ref['delay']:.6e} 200p 200p 9.8n 20n)"]
+    if ref.get("notch"):
+        # A short low gap before the last fb edge ahead of the compared cycle
+        # gives the detector two ref edges in a row, so it enters the loop in
+        # its ref-first state whatever edge order it saw at start-up.
+        low, high = ref["notch"]
+        lines.append(f"vnotch ref_src ref_main pwl(0 0 {low:.6e} 0 {low + 200e-12:.6e} "
+                     f"{{-vdd}} {high:.6e} {{-vdd}} {high + 200e-12:.6e} 0)")
+    else:
+        lines.append("vnotch ref_src ref_main 0")
+    lines += ["rref ref_src ref_in 50", ""]
 
     lines += ["* static codes"]
     for name, (value, width) in code_bits.items():
@@ -308,7 +373,7 @@ def loop_deck(env, run_dir, includes, mash_text, fit, ref_delay, pump_on, stop, 
               ""]
 
     max_step = 1.0 / (STEPS_CYCLE * F_TARGET)
-    lines += [".option method=trap",
+    lines += [".option method=trap klu",
               ".save v(x1.ref) v(div_out) v(x1.vctrl)",
               ".control",
               "set num_threads=1",
@@ -358,7 +423,11 @@ def environment():
 def parse_standins(text):
     if text is None:
         return ()
-    names = tuple(PORTS) if text == "all" else tuple(text.split(","))
+    folder = ROOT / "circuits" / "standin"
+    if text == "all":
+        names = tuple(name for name in PORTS if (folder / f"{name}.spice").is_file())
+    else:
+        names = tuple(text.split(","))
     unknown = [name for name in names if name not in PORTS]
     if unknown:
         raise BenchError("no stand-in for " + ", ".join(unknown))
@@ -371,9 +440,13 @@ def parse_standins(text):
 def main():
     parser = argparse.ArgumentParser(description="Closed-loop lock bench of pll_core.")
     parser.add_argument("--standin", nargs="?", const="all", default=None,
-                        help="blocks run as behavioural stand-ins: all, or a list "
-                             "of vco,pfdcp,divider,lpf")
+                        help="blocks run as behavioural stand-ins: every one in "
+                             "circuits/standin, or a list of vco,pfdcp,divider,lpf")
+    parser.add_argument("--run-us", type=float, default=RUN_TIME * 1e6,
+                        help="closed-loop time from the first compared edge")
     args = parser.parse_args()
+    if args.run_us * 1e-6 < 3e-6:
+        parser.error("--run-us must leave room to settle and hold 128 cycles")
 
     env = environment()
     standins = parse_standins(args.standin)
@@ -389,6 +462,8 @@ def main():
     levels, freq = band_prerun(env, run_dir, env["netlist"])
     fit = choose_band(levels, freq, env["vdd"])
     fit["lpf_nodes"] = LPF_NODES if "lpf" not in standins else LPF_NODES[:2]
+    print("# band pre-run (MHz at vmid -/+ 0.15 V): " + " ".join(
+        f"{band}:{low / 1e6:.0f}/{high / 1e6:.0f}" for band, (low, high) in enumerate(freq)))
     print(f"# band {fit['band']}: {fit['fc'] / 1e6:.1f} MHz at vmid, "
           f"kvco {fit['kvco'] / 1e6:.1f} MHz/V, preset {fit['preset']:.3f} V")
 
@@ -396,39 +471,53 @@ def main():
     if "divider" not in standins:
         includes.append(ROOT / "circuits" / "divider.spice")
     includes.append(ROOT / "circuits" / "pll_core.spice")
-    adapters = standin_adapters(standins, fit)
+    adapters = standin_text(standins, fit, run_dir)
     mash_text = mash_cosim.build(run_dir, NINT, FRAC, ROOT, include_cells=False)
     mash_text += "\n" + adapters
 
     # pre-run with the pump off, for the fb edge times and the refbuf delay
     title = f"loop pre-run, {env['corner']}"
     deck = run_dir / "loop_prerun.spice"
-    deck.write_text(loop_deck(env, run_dir, includes, mash_text, fit, 1e-9, None,
-                              SETUP_TIME + 60e-9, title))
+    deck.write_text(loop_deck(env, run_dir, includes, mash_text, fit, {"delay": 1e-9}, None,
+                              SETUP_TIME + 100e-9, title))
     run_ngspice(deck, run_dir / "loop_prerun.log", timeout=1200)
     ref, fb = first_edges(env, run_dir)
-    source = 1e-9 + 100e-12 + 20e-9 * np.arange(ref.size + 1)
-    delays = ref - source[np.searchsorted(source, ref) - 1]
     if ref.size < 3 or fb.size < 3:
         raise BenchError("pre-run: ref or div_out does not toggle")
+    source = 1e-9 + 100e-12 + 20e-9 * np.arange(ref.size + 1)
+    delays = ref - source[np.searchsorted(source, ref) - 1]
     refbuf_delay = float(np.median(delays[1:]))
-    compared = float(fb[np.searchsorted(fb, SETUP_TIME)])
+    if not 0 < refbuf_delay < 2e-9:
+        raise BenchError(f"pre-run: refbuf delay {refbuf_delay * 1e9:.2f} ns is implausible")
+
+    # compared fb edge: the first after set-up whose previous edge leaves room
+    # for the notch between the previous ref edge and it
+    candidates = [index for index in range(1, fb.size)
+                  if fb[index] > SETUP_TIME
+                  and 3e-9 <= fb[index - 1] - (fb[index] - START_ERROR - 20e-9) <= 9e-9]
+    if not candidates:
+        raise BenchError("pre-run: no div_out edge fits the start sequence")
+    compared = float(fb[candidates[0]])
+    previous = float(fb[candidates[0] - 1])
 
     # reference delayed so that fb lags by START_ERROR at the compared edge
     ref_edge = compared - START_ERROR
-    ref_delay = (ref_edge - refbuf_delay - 100e-12) % 20e-9
-    pump_on = ref_edge - 6e-9
-    stop = ref_edge + RUN_TIME
+    shift = refbuf_delay + 100e-12
+    source_prev = ref_edge - 20e-9 - shift
+    ref_plan = {"delay": (ref_edge - shift) % 20e-9,
+                "notch": (source_prev + 0.8e-9, previous - 1.2e-9 - shift)}
+    pump_on = ref_edge - 5e-9
+    stop = ref_edge + args.run_us * 1e-6
 
     title = f"loop, {env['corner']}"
     deck = run_dir / "loop.spice"
-    deck.write_text(loop_deck(env, run_dir, includes, mash_text, fit, ref_delay, pump_on,
+    deck.write_text(loop_deck(env, run_dir, includes, mash_text, fit, ref_plan, pump_on,
                               stop, title))
     cpu, wall = run_ngspice(deck, run_dir / "loop.log", timeout=3600)
 
     # edge record from half a period before the compared ref edge
     ref, fb = first_edges(env, run_dir)
-    begin = ref_edge - 10e-9
+    begin = ref_edge - 3e-9
     ref, fb = ref[ref > begin], fb[fb > begin]
     if ref.size == 0 or abs(ref[0] - ref_edge) > 0.2e-9:
         raise BenchError("main run: the compared ref edge is not where it was placed")

@@ -71,6 +71,11 @@ cw_x  x  vss  0.5f
 cw_w  w  vss  0.5f
 .ends divider_aoi21
 
+.subckt divider_delay a y vdd vss length=0.5
+xp  y  a  vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.84 l={length} ad=0.2436 as=0.2436 pd=2.26 ps=2.26  $ long channel, delay
+xn  y  a  vss  vss  sky130_fd_pr__nfet_01v8  w=0.42 l={length} ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ long channel, delay
+.ends divider_delay
+
 .subckt divider_xor2 a b y vdd vss
 xnor   a  b  either  vdd vss  divider_nor2
 xaoi   a  b  either  y  vdd vss  divider_aoi21
@@ -121,9 +126,11 @@ xcell3  q2   p_next3  vdd     mod3  q3  rst3  vdd vss  div23
 * ------------------------------------------------------------------------------
 * Duty stage
 * ------------------------------------------------------------------------------
-* set while mod0 is high and clk is low
-xmod0b  mod0   mod0b        vdd vss  divider_inv
-xset    mod0b  clk   set    vdd vss  divider_nor2
+* set after the clk fall of the load cycle, delayed to centre the high time
+xmod0b  mod0   mod0b                 vdd vss  divider_inv
+xsetr   mod0b  clk   set_early       vdd vss  divider_nor2
+xsetd1  set_early  set_d1            vdd vss  divider_delay
+xsetd2  set_d1     set               vdd vss  divider_delay
 
 * count left in the cells against p/2
 xdiff0  q0  p_now1  diff0   vdd vss  divider_xor2
@@ -134,9 +141,13 @@ xlow    diff0  diff1  match_low   vdd vss  divider_nor2
 xhigh   diff2  diff3  match_high  vdd vss  divider_nor2
 xmatch  match_low  match_high  matchb  vdd vss  divider_nand2
 
-* reset on a match, gated to the clk fall for even p
-xp0b    p_now0  p_now0b             vdd vss  divider_inv
-xreset  p_now0b clk  matchb  reset  vdd vss  divider_aoi21
+* Reset on a match, and for even p not before the fall of a delayed clk. The
+* delay must stay below the fastest compare, or a match is taken half a clk
+* period early.
+xclkd1  clk     clk_d1  vdd vss  divider_delay
+xclkd2  clk_d1  clk_g   vdd vss  divider_delay
+xp0b    p_now0  p_now0b              vdd vss  divider_inv
+xreset  p_now0b clk_g  matchb  reset vdd vss  divider_aoi21
 
 * set-reset latch and output
 xlatch1  reset  stateb  state   vdd vss  divider_nor2
@@ -166,7 +177,6 @@ cw_p_now1      p_now1      vss  1f
 cw_p_now2      p_now2      vss  1f
 cw_p_now3      p_now3      vss  2f
 cw_p_now4      p_now4      vss  2f
-cw_p_now0b     p_now0b     vss  1f
 cw_rst2        rst2        vss  2f
 cw_rst3        rst3        vss  2f
 cw_modin1b     modin1b     vss  0.5f
@@ -177,12 +187,10 @@ cw_mod0        mod0        vss  2f
 cw_mod1        mod1        vss  1f
 cw_mod2        mod2        vss  1f
 cw_mod3        mod3        vss  1f
-cw_mod0b       mod0b       vss  1f
 cw_q0          q0          vss  2f
 cw_q1          q1          vss  2f
 cw_q2          q2          vss  2f
 cw_q3          q3          vss  1f
-cw_set         set         vss  1f
 cw_diff0       diff0       vss  0.5f
 cw_diff1       diff1       vss  0.5f
 cw_diff2       diff2       vss  0.5f
@@ -190,6 +198,13 @@ cw_diff3       diff3       vss  0.5f
 cw_match_low   match_low   vss  0.5f
 cw_match_high  match_high  vss  0.5f
 cw_matchb      matchb      vss  1f
+cw_mod0b       mod0b       vss  0.5f
+cw_set_early   set_early   vss  0.5f
+cw_set_d1      set_d1      vss  0.5f
+cw_set         set         vss  1f
+cw_clk_d1      clk_d1      vss  0.5f
+cw_clk_g       clk_g       vss  1f
+cw_p_now0b     p_now0b     vss  0.5f
 cw_reset       reset       vss  1f
 cw_state       state       vss  1f
 cw_stateb      stateb      vss  1f

@@ -1,0 +1,173 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# vco.py : tuning curves of every band at clk_out
+# ------------------------------------------------------------------------------
+
+import os
+import re
+import subprocess
+import sys
+
+import numpy as np
+
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tools"))
+import tuning  # noqa: E402
+
+BANDS = 16
+POINTS = 5
+EDGE = 100e-12
+START = 10e-9
+CYCLES = 5
+
+# Band centres at typical, roughly. Windows are sized for a band 0.65x as fast
+# and the time step for one 1.45x as fast, which covers every corner.
+TOP_GUESS = 900e6
+STEP_GUESS = 1.073
+SLOW = 0.65
+FAST = 1.45
+
+
+def environment():
+    names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise RuntimeError("missing environment: " + " ".join(missing))
+    header, netlist, folder = (os.environ[name] for name in names)
+    for path in (header, netlist):
+        if not os.path.isfile(path):
+            raise RuntimeError(f"no such file: {path}")
+    vdd = os.environ.get("SIGNOFF_VDD")
+    if vdd is None:
+        found = re.search(r"^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", open(header).read(), re.M | re.I)
+        if not found:
+            raise RuntimeError("no vdd in SIGNOFF_VDD or the header")
+        vdd = found.group(1)
+    cells = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                         "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+    if not os.path.isfile(cells):
+        raise RuntimeError(f"no such file: {cells}")
+    os.makedirs(folder, exist_ok=True)
+    return header, netlist, cells, folder, float(vdd)
+
+
+# ------------------------------------------------------------------------------
+# Deck
+# ------------------------------------------------------------------------------
+
+def schedule(band, voltages):
+    """Time step, stop time and measurement windows for one band."""
+    guess = TOP_GUESS / STEP_GUESS ** band
+    slow_period = 1.0 / (SLOW * guess)
+    step = 1.0 / (50 * FAST * guess)
+    settle = 1e-9 + 1.5 * slow_period
+    length = settle + CYCLES * slow_period
+    windows, points = [], [(0.0, voltages[0])]
+    begin = START + slow_period
+    for index, vctrl in enumerate(voltages):
+        if index:
+            points += [(begin, voltages[index - 1]), (begin + EDGE, vctrl)]
+        windows.append((begin + settle, begin + length))
+        begin += length
+    return step, begin, windows, points
+
+
+def deck(header, netlist, cells, folder, vdd, voltages):
+    lines = [
+        "* vco bench",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {cells}",
+        "",
+        "* supply, enable and band code",
+        "vsupply    vdd     0     {vdd}",
+        "venable    en_src  0     pwl(0 0 0.2n 0 0.3n {vdd})",
+        "renable    en_src  en    1k",
+    ]
+    for bit in range(4):
+        lines += [f"vband{bit}     b{bit}_src  0     0", f"rband{bit}     b{bit}_src  band{bit}  1k"]
+    lines += [
+        "",
+        "* control voltage through a resistor, stepped across the window",
+        "vcontrol   vc_src  0     0",
+        "rcontrol   vc_src  vctrl 10k",
+        "",
+        "* device under test and its loads",
+        "xvco       vctrl band3 band2 band1 band0 en out vdd 0 vco",
+        "xoutbuf    out clk_out vdd 0 outbuf",
+        "xroot      clk_out 0 0 vdd vdd root sky130_fd_sc_hd__clkbuf_16",
+        "croute     clk_out 0 150f",
+        "croot      root    0 50f",
+        "* The divider is not in this netlist, so a kit clkbuf_2 stands in for its clock input.",
+        "xdivider   out 0 0 vdd vdd divider_in sky130_fd_sc_hd__clkbuf_2",
+        "",
+        ".option method=trap",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames=false",
+    ]
+    plan = {}
+    for band in range(BANDS):
+        step, stop, windows, points = schedule(band, voltages)
+        plan[band] = windows
+        pwl = " ".join(f"{time:.4g} {value:.4f}" for time, value in points)
+        path = os.path.join(folder, f"band{band:02d}.txt")
+        for bit in range(4):
+            lines.append(f"alter vband{bit} dc = {vdd if (band >> bit) & 1 else 0}")
+        lines += [
+            f"alter @vcontrol[pwl] = [ {pwl} ]",
+            f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+            f"wrdata {path} v(clk_out)",
+            "destroy all",
+        ]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", plan
+
+
+# ------------------------------------------------------------------------------
+# Run and measure
+# ------------------------------------------------------------------------------
+
+def main():
+    header, netlist, cells, folder, vdd = environment()
+    voltages = list(np.linspace(0.40, vdd - 0.40, POINTS))
+    text, plan = deck(header, netlist, cells, folder, vdd, voltages)
+    for band in range(BANDS):
+        stale = os.path.join(folder, f"band{band:02d}.txt")
+        if os.path.exists(stale):
+            os.remove(stale)
+    path = os.path.join(folder, "vco_bench.sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
+    with open(os.path.join(folder, "vco_bench.log"), "w") as handle:
+        handle.write(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise RuntimeError(f"ngspice exited with {result.returncode}")
+    fatal = re.search(r"^.*(error|singular|timestep too small).*$", result.stdout + result.stderr, re.M | re.I)
+    if fatal:
+        raise RuntimeError("ngspice: " + fatal.group(0).strip())
+
+    rows = []
+    for band in range(BANDS):
+        times, values = tuning.read_wrdata(os.path.join(folder, f"band{band:02d}.txt"))
+        for vctrl, (start, stop) in zip(voltages, plan[band]):
+            if times[-1] < stop * 0.999:
+                raise RuntimeError(f"band {band}: run ended at {times[-1]:.4g} s")
+            try:
+                hertz = tuning.frequency(times, values, vdd / 2, start, stop)
+            except tuning.MeasurementError as error:
+                raise RuntimeError(f"band {band}, vctrl {vctrl:.3f} V: {error}") from None
+            rows.append((band, vctrl, hertz / 1e6))
+    tuning.write_table(os.path.join(folder, "tuning.csv"), rows)
+    figures = tuning.summary(rows)
+    for name in ("fmin_mhz", "fmax_mhz", "overlap_pct"):
+        print(f"{name} = {figures[name]:.2f}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except Exception as error:
+        print(f"vco bench failed: {error}", file=sys.stderr)
+        sys.exit(1)

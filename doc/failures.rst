@@ -1,0 +1,68 @@
+.. ------------------------------------------------------------------------------
+.. failures.rst : design failures met, with cause and fix
+.. ------------------------------------------------------------------------------
+
+===========================
+valley-tick design failures
+===========================
+
+Each entry records a block or loop that did not work as first sized, what caused
+it and what was changed. Figures are from schematic runs at the corner named.
+
+1 Loop filter preset too slow
+=============================
+
+The first ``lpf`` preset took 1.9 µs at tt_27C_1v80 and 2.9 µs at ss_125C_1v71 to
+bring cpout from 1.5 V to within 20 mV of vmid. The switch was a ``nfet_01v8`` of
+4 µm, which has little overdrive with vmid near 0.85 V and its source lifted
+above the body. It is now an LVT device of 10 µm, and a second switch presets
+the R2 and C2 node directly, so C2 no longer charges through R2. The preset now
+settles in 1.4 µs at the slow corner.
+
+2 Bias pass device in triode
+============================
+
+The first ``bias`` cut ran its pass NMOS with 0.17 V across it, because the PMOS
+mirror diode (w 8 µm, l 1 µm) needed 1.19 V of gate drive at 10 µA. The mirror
+was widened to 16 µm and the pass device made LVT.
+
+3 Band steps split over corners
+===============================
+
+The first ``vco`` set its two low band bits by switching mirror current and its
+two high bits by capacitors. The bands then split over corners, with no overlap
+at ss_125C_1v71 and bands out of order at ff_n40C_1v89, because the frequency
+follows the starving current more or less strongly with the corner while the MIM
+capacitors move the other way. Every band is now set by switched MIM
+capacitors, and the low-bit capacitors are extended while band3 is set, so the
+steps stay near equal in ratio.
+
+4 Ring collapse at heavy starving
+=================================
+
+Bands made by large current steps let the ring fall to a partial swing that the
+output inverter could not restore. The ring is now starved lightly and its range
+is set by capacitors.
+
+5 Gate capacitors as band capacitors
+====================================
+
+NMOS gate capacitors barely moved the frequency and cost power, because their
+gate-to-body depletion capacitance loads the node even when the switch is off.
+The bands use MIM capacitors, with a fixed MIM on each ring node.
+
+6 Model bin fault on wide devices
+=================================
+
+The kit's model check failed (negative u0) for some wide ``nfet_01v8`` sizes at
+0.15 µm length, depending on width, finger count and junction areas (for example
+w 6 µm with 3 or 4 fingers, and w 6 µm with 2 fingers at ff_n40C_1v89). The
+output driver is now w 5 µm with 2 fingers, and every device of the ``vco`` was
+checked with an operating point at all three corners.
+
+7 Output duty of the ring tap
+=============================
+
+The first ``vco`` output had a duty cycle of 54.7 % at tt_27C_1v80, because the
+ring waveform is not symmetric about the tap's threshold. The tap inverter's
+P to N ratio was set to 3.

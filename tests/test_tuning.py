@@ -1,0 +1,186 @@
+# ------------------------------------------------------------------------------
+# test_tuning.py : known answers for the VCO measurements
+# ------------------------------------------------------------------------------
+
+import os
+import sys
+
+import numpy as np
+import pytest
+
+HERE = os.path.dirname(os.path.abspath(__file__))
+sys.path.insert(0, os.path.join(HERE, "..", "tools"))
+import tuning  # noqa: E402
+
+CASES = os.path.join(HERE, "cases")
+
+
+def square(period, duty=0.5, cycles=20, edge=50e-12, step=5e-12, vdd=1.8, delay=0.3e-9):
+    times = np.arange(0.0, delay + cycles * period, step)
+    phase = ((times - delay) % period) / period
+    rise = edge / period
+    high = np.clip(phase / rise, 0, 1) * (phase < duty)
+    fall = np.clip(1 - (phase - duty) / rise, 0, 1) * (phase >= duty)
+    values = vdd * np.where(phase < duty, high, fall)
+    values[times < delay] = 0.0
+    return times, values
+
+
+def table(tops, bottoms, codes=None, mids=None):
+    codes = list(range(len(tops))) if codes is None else codes
+    rows = []
+    for code, top, bottom in zip(codes, tops, bottoms):
+        rows += [(code, 0.4, bottom), (code, 0.9, (bottom + top) / 2), (code, 1.4, top)]
+    return rows
+
+
+# ------------------------------------------------------------------------------
+# Frequency from a waveform
+# ------------------------------------------------------------------------------
+
+def test_square_wave_frequency():
+    times, values = square(1.25e-9)
+    assert tuning.frequency(times, values, 0.9) == pytest.approx(800e6, rel=1e-4)
+
+
+def test_rising_edges_only():
+    # A 30 % duty cycle moves the falling edges, never the rising ones.
+    times, values = square(2.5e-9, duty=0.3)
+    edges = tuning.rising_crossings(times, values, 0.9)
+    assert np.diff(edges) == pytest.approx(np.full(len(edges) - 1, 2.5e-9), rel=1e-6)
+    falling = tuning.rising_crossings(times, 1.8 - values, 0.9)
+    assert falling[0] - edges[0] == pytest.approx(0.75e-9, rel=1e-3)
+
+
+def test_window_limits():
+    slow_times, slow_values = square(2e-9, cycles=10)
+    fast_times, fast_values = square(1e-9, cycles=20, delay=0)
+    times = np.concatenate([slow_times, slow_times[-1] + 5e-12 + fast_times])
+    values = np.concatenate([slow_values, fast_values])
+    split = slow_times[-1]
+    assert tuning.frequency(times, values, 0.9, stop=split) == pytest.approx(500e6, rel=1e-3)
+    assert tuning.frequency(times, values, 0.9, start=split + 1e-9) == pytest.approx(1e9, rel=1e-3)
+
+
+def test_unsettled_window_fails():
+    slow_times, slow_values = square(2e-9, cycles=10)
+    fast_times, fast_values = square(1.8e-9, cycles=10, delay=0)
+    times = np.concatenate([slow_times, slow_times[-1] + 5e-12 + fast_times])
+    values = np.concatenate([slow_values, fast_values])
+    with pytest.raises(tuning.MeasurementError):
+        tuning.frequency(times, values, 0.9)
+
+
+def test_too_few_cycles_fails():
+    times, values = square(1e-9, cycles=3)
+    with pytest.raises(tuning.MeasurementError):
+        tuning.frequency(times, values, 0.9)
+
+
+def test_flat_waveform_fails():
+    times = np.linspace(0, 10e-9, 1000)
+    with pytest.raises(tuning.MeasurementError):
+        tuning.frequency(times, np.zeros_like(times), 0.9)
+
+
+def test_non_finite_sample_fails():
+    times, values = square(1e-9)
+    values[100] = np.nan
+    with pytest.raises(tuning.MeasurementError):
+        tuning.frequency(times, values, 0.9)
+
+
+def test_wrdata_round_trip(tmp_path):
+    times, values = square(1.25e-9)
+    path = tmp_path / "wave.txt"
+    np.savetxt(path, np.column_stack([times, values]))
+    read_times, read_values = tuning.read_wrdata(path)
+    assert tuning.frequency(read_times, read_values, 0.9) == pytest.approx(800e6, rel=1e-4)
+
+
+def test_garbled_wrdata_fails():
+    with pytest.raises(tuning.MeasurementError):
+        tuning.read_wrdata(os.path.join(CASES, "tuning_wrdata_garbled.txt"))
+
+
+def test_missing_wrdata_fails(tmp_path):
+    with pytest.raises(OSError):
+        tuning.read_wrdata(tmp_path / "absent.txt")
+
+
+# ------------------------------------------------------------------------------
+# Band table
+# ------------------------------------------------------------------------------
+
+def test_good_table_known_answer():
+    figures = tuning.summary(tuning.read_table(os.path.join(CASES, "tuning_good.csv")))
+    assert figures["fmin_mhz"] == pytest.approx(730)
+    assert figures["fmax_mhz"] == pytest.approx(1050)
+    # (980 - 850) / 980 = 13.27 %, (900 - 790) / 900 = 12.22 %
+    assert figures["overlap_pct"] == pytest.approx(12.2222, rel=1e-4)
+
+
+@pytest.mark.parametrize("bottoms, tops, expected", [
+    ([820.0, 700.0, 560.0], [1000.0, 900.0, 800.0], 80 / 900 * 100),
+    ([800.0, 700.0, 600.0], [1000.0, 900.0, 760.0], 60 / 760 * 100),
+])
+def test_worst_overlap_in_both_orders(bottoms, tops, expected):
+    # The smaller overlap sits first in one case and last in the other.
+    assert tuning.summary(table(tops, bottoms))["overlap_pct"] == pytest.approx(expected)
+
+
+@pytest.mark.parametrize("ascending", [False, True])
+def test_band_codes_either_way(ascending):
+    tops = [1000.0, 920.0, 840.0, 780.0]
+    bottoms = [820.0, 760.0, 690.0, 620.0]
+    codes = [0, 1, 2, 3] if not ascending else [3, 2, 1, 0]
+    figures = tuning.summary(table(tops, bottoms, codes))
+    assert figures["fmin_mhz"] == pytest.approx(620)
+    assert figures["fmax_mhz"] == pytest.approx(1000)
+    # lowest overlap is (840 - 760) / 840
+    assert figures["overlap_pct"] == pytest.approx(80 / 840 * 100)
+
+
+def test_gap_gives_negative_overlap():
+    figures = tuning.summary(table([1000.0, 800.0], [850.0, 700.0]))
+    assert figures["overlap_pct"] == pytest.approx(-50 / 800 * 100)
+
+
+def test_non_monotonic_band_order_fails():
+    rows = table([1000.0, 1020.0, 800.0], [800.0, 820.0, 650.0])
+    with pytest.raises(tuning.MeasurementError):
+        tuning.summary(rows)
+
+
+def test_falling_tuning_fails():
+    rows = [(0, 0.4, 900.0), (0, 1.4, 880.0), (1, 0.4, 800.0), (1, 1.4, 850.0)]
+    with pytest.raises(tuning.MeasurementError):
+        tuning.summary(rows)
+
+
+def test_missing_band_fails():
+    with pytest.raises(tuning.MeasurementError):
+        tuning.summary(table([1000.0, 900.0, 800.0], [850.0, 760.0, 680.0], codes=[0, 1, 3]))
+
+
+def test_missing_point_fails():
+    rows = table([1000.0, 900.0], [850.0, 760.0])
+    with pytest.raises(tuning.MeasurementError):
+        tuning.summary(rows[:-1])
+
+
+def test_garbled_table_fails():
+    with pytest.raises(tuning.MeasurementError):
+        tuning.read_table(os.path.join(CASES, "tuning_garbled.csv"))
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(OSError):
+        tuning.read_table(tmp_path / "tuning.csv")
+
+
+def test_table_round_trip(tmp_path):
+    rows = table([1000.0, 900.0], [850.0, 760.0])
+    path = tmp_path / "tuning.csv"
+    tuning.write_table(path, rows)
+    assert tuning.summary(tuning.read_table(path)) == pytest.approx(tuning.summary(rows))

@@ -1,0 +1,158 @@
+# ------------------------------------------------------------------------------
+# tuning.py : VCO frequency and band-table measurements
+# ------------------------------------------------------------------------------
+
+import csv
+import math
+
+import numpy as np
+
+
+class MeasurementError(ValueError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Waveforms
+# ------------------------------------------------------------------------------
+
+def read_wrdata(path):
+    """Time and value columns of an ngspice wrdata file with one vector."""
+    times, values = [], []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            if len(fields) != 2:
+                raise MeasurementError(f"{path}:{number}: expected two columns, got {len(fields)}")
+            try:
+                times.append(float(fields[0]))
+                values.append(float(fields[1]))
+            except ValueError:
+                raise MeasurementError(f"{path}:{number}: not a number: {line.strip()!r}") from None
+    if len(times) < 2:
+        raise MeasurementError(f"{path}: no waveform")
+    return np.array(times), np.array(values)
+
+
+def rising_crossings(times, values, level):
+    """Interpolated times at which the waveform rises through level."""
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.shape != values.shape or times.ndim != 1:
+        raise MeasurementError("time and value arrays differ in shape")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
+        raise MeasurementError("waveform holds a non-finite sample")
+    if np.any(np.diff(times) <= 0):
+        raise MeasurementError("time is not strictly increasing")
+    below = values[:-1] < level
+    above = values[1:] >= level
+    index = np.nonzero(below & above)[0]
+    fraction = (level - values[index]) / (values[index + 1] - values[index])
+    return times[index] + fraction * (times[index + 1] - times[index])
+
+
+def frequency(times, values, level, start=None, stop=None, min_cycles=4, settle_tol=0.005):
+    """Mean frequency over whole cycles between start and stop.
+
+    The window is split in halves and both halves must agree within settle_tol,
+    so a window that still holds start-up or a control step is refused.
+    """
+    edges = rising_crossings(times, values, level)
+    if start is not None:
+        edges = edges[edges >= start]
+    if stop is not None:
+        edges = edges[edges <= stop]
+    cycles = len(edges) - 1
+    if cycles < min_cycles:
+        raise MeasurementError(f"{cycles} cycles in the window, {min_cycles} needed")
+    mean = cycles / (edges[-1] - edges[0])
+    half = cycles // 2
+    first = half / (edges[half] - edges[0])
+    second = (cycles - half) / (edges[-1] - edges[half])
+    if abs(first - second) > settle_tol * mean:
+        raise MeasurementError(f"frequency not settled: {first:.6g} Hz then {second:.6g} Hz")
+    return mean
+
+
+# ------------------------------------------------------------------------------
+# Band table
+# ------------------------------------------------------------------------------
+
+def read_table(path):
+    """Rows of (band, vctrl, MHz) from a tuning.csv file."""
+    rows = []
+    with open(path, newline="") as handle:
+        reader = csv.reader(handle)
+        header = next(reader, None)
+        if header is None or [name.strip() for name in header] != ["band", "vctrl", "mhz"]:
+            raise MeasurementError(f"{path}: header must be band,vctrl,mhz")
+        for number, fields in enumerate(reader, 2):
+            if not fields:
+                continue
+            if len(fields) != 3:
+                raise MeasurementError(f"{path}:{number}: expected three fields")
+            try:
+                rows.append((int(fields[0]), float(fields[1]), float(fields[2])))
+            except ValueError:
+                raise MeasurementError(f"{path}:{number}: not a number") from None
+    return rows
+
+
+def write_table(path, rows):
+    with open(path, "w", newline="") as handle:
+        writer = csv.writer(handle)
+        writer.writerow(["band", "vctrl", "mhz"])
+        for band, vctrl, mhz in rows:
+            writer.writerow([band, f"{vctrl:.4f}", f"{mhz:.3f}"])
+
+
+def band_curves(rows):
+    """Per band, the (vctrl, MHz) points sorted by vctrl."""
+    curves = {}
+    for band, vctrl, mhz in rows:
+        if not (math.isfinite(vctrl) and math.isfinite(mhz)) or mhz <= 0:
+            raise MeasurementError(f"band {band}: bad point ({vctrl}, {mhz})")
+        curves.setdefault(band, []).append((vctrl, mhz))
+    if len(curves) < 2:
+        raise MeasurementError("fewer than two bands")
+    window = None
+    for band, points in curves.items():
+        points.sort()
+        voltages = [vctrl for vctrl, _ in points]
+        if len(set(voltages)) != len(voltages) or len(voltages) < 2:
+            raise MeasurementError(f"band {band}: needs two or more distinct vctrl points")
+        if window is None:
+            window = voltages
+        elif len(voltages) != len(window) or not np.allclose(voltages, window, atol=1e-6):
+            raise MeasurementError(f"band {band}: vctrl points differ from the other bands")
+        if any(later[1] <= earlier[1] for earlier, later in zip(points, points[1:])):
+            raise MeasurementError(f"band {band}: frequency does not rise with vctrl")
+    return curves
+
+
+def summary(rows):
+    """fmin, fmax (MHz) and the least overlap of adjacent bands (%).
+
+    Bands are taken in code order. The frequency must move the same way at
+    every step of the code, either way round.
+    """
+    curves = band_curves(rows)
+    codes = sorted(curves)
+    if codes != list(range(codes[0], codes[0] + len(codes))):
+        raise MeasurementError(f"band codes are not contiguous: {codes}")
+    bottom = {band: curves[band][0][1] for band in codes}
+    top = {band: curves[band][-1][1] for band in codes}
+    steps = np.sign([bottom[b + 1] - bottom[b] for b in codes[:-1]])
+    if not (np.all(steps > 0) or np.all(steps < 0)):
+        raise MeasurementError("band order is not monotonic")
+    order = codes if steps[0] > 0 else codes[::-1]
+    overlaps = []
+    for lower, higher in zip(order, order[1:]):
+        overlaps.append((top[lower] - bottom[higher]) / top[lower] * 100.0)
+    return {
+        "fmin_mhz": bottom[order[0]],
+        "fmax_mhz": top[order[-1]],
+        "overlap_pct": min(overlaps),
+    }
