@@ -312,10 +312,8 @@ def choose_band(levels, freq, vdd):
 # Loop deck
 # ------------------------------------------------------------------------------
 
-def loop_deck(env, run_dir, includes, mash_text, fit, ref, pump_on, stop, title):
-    vdd = env["vdd"]
-    codes = dict(CODES)
-    code_bits = {"band": (fit["band"], 4), "trim": (codes["trim"], 4), "icp": (codes["icp"], 2)}
+def loop_deck(env, includes, mash_text, fit, ref, pump_on, stop, title):
+    code_bits = {"band": (fit["band"], 4), "trim": (CODES["trim"], 4), "icp": (CODES["icp"], 2)}
 
     lines = [title] + header_lines(env) + [f".include {path}" for path in includes]
     lines += [mash_text, ""]
@@ -343,8 +341,8 @@ def loop_deck(env, run_dir, includes, mash_text, fit, ref, pump_on, stop, title)
         for bit in range(width - 1, -1, -1):
             level = "hi" if (value >> bit) & 1 else "lo"
             lines.append(f"r{name}{bit} {name}{bit} {level} 1k")
-    lines += [f"rcal cal {'hi' if codes['cal'] else 'lo'} 1k",
-              f"rpreset preset {'hi' if codes['preset'] else 'lo'} 1k", ""]
+    lines += [f"rcal cal {'hi' if CODES['cal'] else 'lo'} 1k",
+              f"rpreset preset {'hi' if CODES['preset'] else 'lo'} 1k", ""]
 
     lines += ["* enables and modulator reset",
               "ven en_src 0 pwl(0 0 2n 0 2.2n {vdd})",
@@ -478,7 +476,7 @@ def main():
     # pre-run with the pump off, for the fb edge times and the refbuf delay
     title = f"loop pre-run, {env['corner']}"
     deck = run_dir / "loop_prerun.spice"
-    deck.write_text(loop_deck(env, run_dir, includes, mash_text, fit, {"delay": 1e-9}, None,
+    deck.write_text(loop_deck(env, includes, mash_text, fit, {"delay": 1e-9}, None,
                               SETUP_TIME + 100e-9, title))
     run_ngspice(deck, run_dir / "loop_prerun.log", timeout=1200)
     ref, fb = first_edges(env, run_dir)
@@ -511,7 +509,7 @@ def main():
 
     title = f"loop, {env['corner']}"
     deck = run_dir / "loop.spice"
-    deck.write_text(loop_deck(env, run_dir, includes, mash_text, fit, ref_plan, pump_on,
+    deck.write_text(loop_deck(env, includes, mash_text, fit, ref_plan, pump_on,
                               stop, title))
     cpu, wall = run_ngspice(deck, run_dir / "loop.log", timeout=3600)
 

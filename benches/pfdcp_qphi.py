@@ -141,7 +141,7 @@ def simulate(paths, name, text):
         os.remove(data_path)
     with open(deck_path, "w") as handle:
         handle.write(text.replace("{DATA}", data_path))
-    result = subprocess.run(["ngspice", "-b", deck_path], capture_output=True, text=True)
+    result = subprocess.run(["ngspice", "-b", deck_path], capture_output=True, text=True, cwd=directory)
     with open(log_path, "w") as handle:
         handle.write(result.stdout + result.stderr)
     errors = [line for line in (result.stdout + result.stderr).splitlines()

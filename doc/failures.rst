@@ -66,3 +66,45 @@ checked with an operating point at all three corners.
 The first ``vco`` output had a duty cycle of 54.7 % at tt_27C_1v80, because the
 ring waveform is not symmetric about the tap's threshold. The tap inverter's
 P to N ratio was set to 3.
+
+8 Pump switched at the mirror sources
+=====================================
+
+The first ``pfdcp`` pump switched its currents at the mirror sources. The large
+source nodes of the 2 µm devices fed a tail of charge into cpout that depended
+on the pulse width. The pump now steers its currents between cpout and dummy
+branches.
+
+9 Net charge at zero phase
+==========================
+
+The steered pump first netted −3.4 fC at zero phase (170 ps of static error),
+because the UP and DN switches had opposite make and break order and unequal
+driver chains. Both sides now use transmission gates with identical
+two-inverter drivers, and an LVT PMOS dummy load sits near mid-window.
+
+10 DN current low with a separate cascode bias
+==============================================
+
+With a separately biased cascode the DN current was 5 % low, because the bottom
+device ran at another Vds than the reference diode. Every leg and the reference
+now use self-cascode pairs. A shared short-channel top cascode, tried to cut the
+switched-node capacitance, mismatched UP and DN by about 20 % at 1.4 V and was
+taken out again.
+
+11 Blind zone of the first detector
+===================================
+
+The first detector had a blind zone of 0.8 to 1.0 ns at tt_27C_1v80 and up to
+1.0 ns at ss_125C_1v71. The delayed reset signals released about 170 ps late,
+because the cal load capacitor was always connected, and node A re-precharged
+slowly, so a new edge was reset again. The cal capacitor is now switched in only
+with cal, the delayed result signals are cleared directly by x1 and x2, and the
+reset stacks and precharge devices are wider.
+
+12 Charge of a 10 ps step read wrong
+====================================
+
+The charge of a 10 ps phase step read about 15 % off and a 2 µs run broke the
+parser, because of the default reltol and the six digits that wrdata prints. The
+characterisation bench sets reltol to 1e-5 and numdgt to 12.

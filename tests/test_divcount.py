@@ -1,0 +1,144 @@
+# ------------------------------------------------------------------------------
+# test_divcount.py : known answers for the divider cycle count
+# ------------------------------------------------------------------------------
+import os
+import sys
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "tools"))
+import divcount  # noqa: E402
+
+PERIOD = 1e-9
+VDD    = 1.8
+
+
+def synthetic(lengths, high_fraction=0.5, points=20):
+    """Square clk and a div_out whose cycles last the given clk counts."""
+    total = sum(lengths) + 2
+    time = np.arange(total * points) * PERIOD / points
+    clock = np.where((time / PERIOD) % 1 < 0.5, VDD, 0.0)
+    output = np.zeros_like(time)
+    start = 0.75 * PERIOD
+    for length in lengths:
+        stop = start + length * PERIOD
+        high = start + high_fraction * length * PERIOD
+        output[(time >= start) & (time < high)] = VDD
+        start = stop
+    output[(time >= start) & (time < start + PERIOD)] = VDD
+    return time, clock, output
+
+
+def write_waveform(path, time, clock, output):
+    np.savetxt(path, np.column_stack([time, clock, time, output]))
+
+
+def played(lengths):
+    """Words that give these cycle lengths, cycle i being held to word i - LATENCY."""
+    return lengths[divcount.LATENCY:]
+
+
+# ------------------------------------------------------------------------------
+# Known answers
+# ------------------------------------------------------------------------------
+def test_clean_record_has_no_error():
+    lengths = [7, 7, 7, 8, 7, 9, 6, 8, 15, 16, 15, 17, 5]
+    time, clock, output = synthetic(lengths)
+    errors, low, high, rows = divcount.check(time, clock, output, played(lengths), VDD / 2, settle=0)
+    assert errors == 0
+    assert [row[3] for row in rows] == lengths[divcount.LATENCY:]
+    assert low == pytest.approx(50, abs=1) and high == pytest.approx(50, abs=1)
+
+
+def test_one_cycle_one_count_short():
+    lengths = [7, 8, 7, 9, 8, 15, 16, 15]
+    sequence = played(lengths)
+    short = list(lengths)
+    short[4] -= 1
+    time, clock, output = synthetic(short)
+    errors, _, _, rows = divcount.check(time, clock, output, sequence, VDD / 2, settle=0)
+    assert errors == 1
+    wrong = [row for row in rows if row[2] != row[3]]
+    assert wrong[0][2] == 8 and wrong[0][3] == 7
+
+
+def test_swapped_pair_gives_two_errors():
+    lengths = [7, 8, 7, 9, 16, 15, 8, 7]
+    sequence = played(lengths)
+    swapped = list(lengths)
+    swapped[3], swapped[4] = swapped[4], swapped[3]
+    time, clock, output = synthetic(swapped)
+    errors, _, _, _ = divcount.check(time, clock, output, sequence, VDD / 2, settle=0)
+    assert errors == 2
+
+
+def test_latency_off_by_one_is_caught():
+    lengths = [5, 9, 6, 12, 7, 16, 8, 20]
+    time, clock, output = synthetic(lengths)
+    early = lengths[divcount.LATENCY + 1:] + [5]
+    errors, _, _, _ = divcount.check(time, clock, output, early, VDD / 2, settle=0)
+    assert errors >= 6
+
+
+def test_duty_min_and_max_in_both_orders():
+    for first, second in ((0.42, 0.58), (0.58, 0.42)):
+        lengths = [10, 10, 10, 10]
+        t, clock, output_a = synthetic(lengths, first)
+        _, _, output_b = synthetic(lengths, second)
+        output = np.where(t < 2.75 * 10 * PERIOD, output_a, output_b)
+        _, low, high, _ = divcount.check(t, clock, output, played(lengths), VDD / 2, settle=0)
+        assert low == pytest.approx(42, abs=0.6)
+        assert high == pytest.approx(58, abs=0.6)
+
+
+def test_factor_of_two_in_clock_is_caught():
+    lengths = [8, 8, 8, 8, 8]
+    time, clock, output = synthetic(lengths, points=40)
+    doubled = np.where((time / (PERIOD / 2)) % 1 < 0.5, VDD, 0.0)
+    errors, _, _, _ = divcount.check(time, doubled, output, played(lengths), VDD / 2, settle=0)
+    assert errors >= 3
+
+
+# ------------------------------------------------------------------------------
+# Files
+# ------------------------------------------------------------------------------
+def test_waveform_file_round_trip(tmp_path):
+    lengths = [7, 8, 15, 16, 7]
+    time, clock, output = synthetic(lengths)
+    path = tmp_path / "wave.txt"
+    write_waveform(path, time, clock, output)
+    sequence_path = tmp_path / "p.txt"
+    sequence_path.write_text("# header\n" + "".join(f"{value}\n" for value in played(lengths)))
+    assert divcount.main([str(path), str(sequence_path), "--threshold", "0.9"]) == 0
+
+
+def test_missing_waveform_raises(tmp_path):
+    with pytest.raises(OSError):
+        divcount.read_waveform(str(tmp_path / "none.txt"))
+
+
+def test_garbled_waveform_raises(tmp_path):
+    path = tmp_path / "wave.txt"
+    path.write_text("0 0 0 0\n1e-9 1.8 oops 0\n2e-9 0 2e-9 1.8\n")
+    with pytest.raises(ValueError):
+        divcount.read_waveform(str(path))
+
+
+def test_short_record_raises():
+    lengths = [8, 8, 8, 8, 8, 8]
+    time, clock, output = synthetic(lengths)
+    with pytest.raises(ValueError):
+        divcount.check(time, clock, output, played(lengths) * 4, VDD / 2, settle=0)
+
+
+def test_garbled_sequence_raises(tmp_path):
+    path = tmp_path / "p.txt"
+    path.write_text("# header\n7\n8\nseven\n")
+    with pytest.raises(ValueError):
+        divcount.read_sequence(str(path))
+
+
+def test_missing_sequence_raises(tmp_path):
+    with pytest.raises(OSError):
+        divcount.read_sequence(str(tmp_path / "none.txt"))
