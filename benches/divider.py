@@ -13,7 +13,7 @@ sys.path.insert(0, os.path.join(ROOT, "tools"))
 import divcount  # noqa: E402
 
 SEQUENCE_FILE = "tests/cases/mash_p_sequence.txt"
-WINDOW        = [(0, 8), (120, 128)]   # slices of the file, one a segment
+WINDOW        = [(0, 20), (120, 140)]   # slices of the file, one a segment
 CLOCK_MARGIN  = 1.2
 DELAY_MAX     = 4e-9
 SETUP_MARGIN  = 0.3e-9

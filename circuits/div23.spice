@@ -1,22 +1,11 @@
 * ------------------------------------------------------------------------------
 * div23.spice : TSPC 2/3 cell of the extended-range divider
 * ------------------------------------------------------------------------------
-* Ports: clk p modin modout out rst vdd vss. The rst port is an addition to the
-* planned port list. While rst is high the cell is held with out low, modout low
-* and a swallow of p pending, which is the state an active cell has at the end of
-* a divider cycle, so the cell can be switched in at that point without a
-* miscount.
-*
-* All three flip-flops sample on the rising edge of clk. With count, mod and
-* swallow standing for out, modout and the pending swallow:
-*   count   <= not (count or swallow or rst)
-*   mod     <= count and modin and not rst
-*   swallow <= p and ((count and modin) or rst)
-* so the cell divides by 3 in an output cycle where modin and p are high and by
-* 2 otherwise. p is read on the clk edge that raises modout.
-*
-* The logic of each flip-flop sits in its first TSPC stage. The third stage is
-* dynamic while clk is low, so the cell must be clocked at 50 MHz or more.
+* The rst port is an addition to the planned list. While rst is high the cell
+* holds out and modout low with a swallow of p pending, the state an active cell
+* has at the end of a divider cycle, so it can be switched in there without a
+* miscount. The third TSPC stage is dynamic while clk is low, so the cell must be
+* clocked at 50 MHz or more.
 
 .subckt div23 clk p modin modout out rst vdd vss
 

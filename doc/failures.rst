@@ -108,3 +108,27 @@ reset stacks and precharge devices are wider.
 The charge of a 10 ps phase step read about 15 % off and a 2 µs run broke the
 parser, because of the default reltol and the six digits that wrdata prints. The
 characterisation bench sets reltol to 1e-5 and numdgt to 12.
+
+13 Divider duty stage reset by the count compare
+================================================
+
+A duty stage built as a latch reset directly by the count compare gave 53 to
+64 % high time on div_out, because the compare path (cell clock to output plus
+three gate levels) takes about 0.5 ns. The set pulse is now delayed and the
+reset for even moduli is gated by a delayed clock, which gives 51 to 56 % at
+tt_27C_1v80 over moduli 5 to 16.
+
+14 Divider duty stage gated by clock edges
+==========================================
+
+A duty stage that gated every reset with clock edges after a delayed clock
+failed first for even and then for odd moduli, because the arrival of the count
+match varies by up to 0.6 ns with the ripple depth of the target state. The
+stage went back to the asynchronous latch with matched delays.
+
+15 Start-up runt on div_out
+===========================
+
+The divider's first output pulse after power-up can be a runt, which shifted the
+edge count of the divider bench by one. The count measurement drops a first
+pulse that stays low for less than half a clock period.

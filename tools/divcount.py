@@ -96,6 +96,18 @@ def check(time, clock, output, sequence, threshold, settle=SETTLE_CYCLES):
     clock_edges = crossings(time, clock, threshold)
     rises = crossings(time, output, threshold)
     falls = crossings(time, output, threshold, rising=False)
+
+    # drop start-up runts, low for under half a clk period, as the player's
+    # buffered input filters them too
+    half_period = 0.5 * np.median(np.diff(clock_edges))
+    keep = []
+    for rise in rises:
+        before = falls[falls < rise]
+        if len(before) and rise - before[-1] < half_period:
+            falls = falls[falls != before[-1]]
+            continue
+        keep.append(rise)
+    rises = np.array(keep)
     if len(rises) < settle + 2:
         raise ValueError(f"only {len(rises)} div_out rising edges")
     lengths = cycle_lengths(clock_edges, rises)
