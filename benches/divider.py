@@ -2,7 +2,6 @@
 # ------------------------------------------------------------------------------
 # divider.py : divider count and duty bench over a MASH sequence
 # ------------------------------------------------------------------------------
-import math
 import os
 import re
 import subprocess
@@ -12,13 +11,22 @@ ROOT = os.getcwd()
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 import divcount  # noqa: E402
 
-SEQUENCE_FILE = "tests/cases/mash_p_sequence.txt"
-WINDOW        = [(0, 20), (120, 140)]   # slices of the file, one a segment
-CLOCK_MARGIN  = 1.2
-DELAY_MAX     = 4e-9
-SETUP_MARGIN  = 0.3e-9
-EDGE          = 60e-12
-STEPS         = 50
+SEQUENCE_FILE   = "tests/cases/mash_p_sequence.txt"
+WINDOW          = [(0, 41), (120, 161)]   # slices of the file, one a segment
+OPENING_WORDS   = 3
+START_CYCLES    = 6
+CLOCK_MARGIN    = 1.2
+DELAY_MAX       = 4e-9
+DELAY_STEPS     = 24
+SETUP_MARGIN    = 0.3e-9
+DELAY_TOLERANCE = 40e-12
+REVERSAL_MAX    = 25e-12
+EDGE            = 60e-12
+DAC_EDGE        = 20e-12
+PIN_LOAD        = 12e-15
+STEPS           = 50
+PROBES          = ["v(clk)", "v(div_out)", "v(p4)", "v(p3)", "v(p2)", "v(p1)", "v(p0)"]
+CELLS           = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 
 def fail(message):
@@ -39,55 +47,155 @@ def run_ngspice(deck, directory, name):
         handle.write(deck)
     result = subprocess.run(["ngspice", "-b", path], cwd=directory,
                             capture_output=True, text=True)
+    text = result.stdout + result.stderr
     with open(os.path.join(directory, name + ".log"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0 or re.search(r"^\s*error", result.stdout + result.stderr,
-                                           re.IGNORECASE | re.MULTILINE):
+        handle.write(text)
+
+    # After a rejected step ngspice can hand Icarus a div_out edge a few ps
+    # behind Icarus's own time, which it reports as an error. These are
+    # accepted while small, and the edge check below bounds them again.
+    reversals = re.findall(r"time reversal \(([0-9.eE+-]+)->([0-9.eE+-]+)\)", text)
+    if any(float(reached) - float(event) > REVERSAL_MAX for reached, event in reversals):
+        fail(f"co-simulation time reversal over {REVERSAL_MAX * 1e12:.0f} ps, see {name}.log")
+    text = re.sub(r"^Error: time reversal .*$", "", text, flags=re.MULTILINE)
+    if result.returncode != 0 or re.search(r"^\s*error", text, re.IGNORECASE | re.MULTILINE):
         fail(f"ngspice failed on {name}, see {name}.log")
     return result.stdout
 
 
+def measured(output, name):
+    match = re.search(rf"^{name}\s*=\s*([0-9.eE+-]+)", output, re.MULTILINE)
+    if not match:
+        fail(f"no {name} in the ngspice output")
+    return float(match.group(1))
+
+
 # ------------------------------------------------------------------------------
-# Top VCO frequency
+# Top VCO frequency and p buffer delay
 # ------------------------------------------------------------------------------
-def top_frequency(header, netlist, directory, vdd):
+def calibrate(header, netlist, cells, directory, vdd):
     with open(netlist) as handle:
         if not re.search(r"^\s*\.subckt\s+vco\s", handle.read(), re.IGNORECASE | re.MULTILINE):
             fail("the vco cell is not in SIGNOFF_NETLIST")
-    # band code 0 is the fastest band of vco.spice
-    deck = f"""top band of the vco
+
+    # Band code 0 is the fastest band of vco.spice. The buffer stage copies the
+    # p path (bridge edge, kit buffer, pin load) to learn its own delay.
+    deck = f"""top band of the vco and delay of the p buffers
 .include {header}
 .include {netlist}
+.include {cells}
 vsupply vdd 0 {vdd}
 vtune   vctrl 0 {vdd - 0.4}
 xvco vctrl 0 0 0 0 vdd out vdd 0 vco
 cload out 0 10f
-.option method=trap
-.tran 10p 50n
+
+vword word 0 pwl(0 0 2n 0 {2e-9 + DAC_EDGE} {vdd} 5n {vdd} {5e-9 + DAC_EDGE} 0)
+xbuf word 0 0 vdd vdd pin sky130_fd_sc_hd__buf_2
+cpin pin 0 {PIN_LOAD}
+
+.option method=trap klu
+.tran 10p 80n
 .meas tran period trig v(out) val={vdd / 2} rise=10 targ v(out) val={vdd / 2} rise=30
+.meas tran buffer_rise trig v(word) val={vdd / 2} rise=1 targ v(pin) val={vdd / 2} rise=1
+.meas tran buffer_fall trig v(word) val={vdd / 2} fall=1 targ v(pin) val={vdd / 2} fall=1
 .end
 """
-    output = run_ngspice(deck, directory, "vco_top")
-    match = re.search(r"^period\s*=\s*([0-9.eE+-]+)", output, re.MULTILINE)
-    if not match:
-        fail("no vco period")
-    return 20 / float(match.group(1))
+    output = run_ngspice(deck, directory, "calibrate")
+    frequency = 20 / measured(output, "period")
+    offset = DAC_EDGE / 2 + 0.5 * (measured(output, "buffer_rise") + measured(output, "buffer_fall"))
+    return frequency, offset
 
 
 # ------------------------------------------------------------------------------
 # Player tables
 # ------------------------------------------------------------------------------
-def player_tables(sequence, clock_period):
-    count = len(sequence)
-    delays = []
-    for edge in range(count):
-        sweep = DELAY_MAX * (edge % 24) / 23
+def player_delays(played, clock_period, offset):
+    """Delay of the word issued after each counted edge, as seen at the p pins."""
+    targets = []
+    clamped = 0
+    for edge in range(len(played) - 1):
+        sweep = offset + (DELAY_MAX - offset) * (edge % DELAY_STEPS) / (DELAY_STEPS - 1)
+
         # The word issued after edge i must settle before the load of cycle i,
-        # which comes one clk period before its end.
-        length = sequence[edge - divcount.LATENCY] if edge >= divcount.LATENCY else sequence[0]
+        # which comes about one clk period before the cycle ends.
+        length = played[max(edge - divcount.LATENCY, 0)]
         limit = length * clock_period - clock_period - SETUP_MARGIN
-        delays.append(max(0.0, min(sweep, limit)))
-    return delays
+        if sweep > limit:
+            clamped += 1
+        targets.append(max(offset, min(sweep, limit)))
+    return targets, clamped
+
+
+def write_player(directory, played, targets, offset, start):
+    programmed = [max(1e-12, target - offset) for target in targets]
+    with open(os.path.join(directory, "p_sequence.mem"), "w") as handle:
+        handle.write("".join(f"{value:x}\n" for value in played + [played[-1]] * 8))
+    with open(os.path.join(directory, "p_delay.mem"), "w") as handle:
+        handle.write("".join(f"{round(delay * 1e12):x}\n" for delay in programmed + [0] * 8))
+    with open(os.path.join(directory, "p_start.mem"), "w") as handle:
+        handle.write(f"{round(start * 1e12):x}\n")
+    with open(os.path.join(directory, "p_played.txt"), "w") as handle:
+        handle.write("# Generated by benches/divider.py: words played, one a div_out cycle\n")
+        handle.write("".join(f"{value}\n" for value in played))
+    result = subprocess.run(["iverilog", "-g2012", "-o", os.path.join(directory, "p_player"),
+                             os.path.join(ROOT, "rtl/p_player.sv")], capture_output=True, text=True)
+    if result.returncode != 0:
+        fail("iverilog: " + result.stderr)
+
+
+# ------------------------------------------------------------------------------
+# Transistor deck
+# ------------------------------------------------------------------------------
+def divider_deck(header, netlist, cells, vdd, period, stop, probes):
+    bits = (4, 3, 2, 1, 0)
+    buffers = "".join(f"xbuf{bit} d{bit} 0 0 vdd vdd p{bit} sky130_fd_sc_hd__buf_2\n" for bit in bits)
+    return f"""divider count and duty
+.include {header}
+.include {netlist}
+.include {os.path.join(ROOT, "circuits/divider.spice")}
+.include {cells}
+
+* supplies
+vbench  vdd     0 {vdd}
+vdiv    vdd_div 0 {vdd}
+
+* clock through a source resistance
+vclock  clock_source 0 pulse(0 {vdd} 0 {EDGE} {EDGE} {period / 2 - EDGE} {period})
+rclock  clock_source clk 100
+
+* Player on div_out rising edges, p through kit buffers. Every bridge and the
+* co-simulation get explicit delays, as XSPICE defaults them to 1 ns. The sense
+* bridge has one threshold, because an unknown band between two would step the
+* player twice on one edge (Verilog takes 0 to x and x to 1 as rising edges).
+abridge_in  [div_out] [div_digital] sense_bridge
+.model sense_bridge adc_bridge(in_low={vdd / 2} in_high={vdd / 2} rise_delay=1e-12 fall_delay=1e-12)
+aplayer [div_digital] [w4 w3 w2 w1 w0] player
+.model player d_cosim(simulation="ivlng" sim_args=["p_player"] delay=1e-12)
+abridge_out [w4 w3 w2 w1 w0] [d4 d3 d2 d1 d0] drive_bridge
+.model drive_bridge dac_bridge(out_low=0 out_high={vdd} t_rise={DAC_EDGE} t_fall={DAC_EDGE})
+{buffers}
+* divider and its loads
+xdut clk {" ".join(f"p{bit}" for bit in bits)} div_out vdd_div 0 divider
+xload div_out 0 0 vdd vdd div_sense sky130_fd_sc_hd__buf_2
+cdetector div_out 0 5f
+
+.option method=trap klu bypass=1
+.tran {period / STEPS} {stop} 0 {period / STEPS}
+.meas tran supply avg i(vdiv) from={stop / 4} to={stop}
+.control
+run
+wrdata waveform.txt {" ".join(probes)}
+quit
+.endc
+.end
+"""
+
+
+def player_edges(output):
+    edges = re.findall(r"player edge (\d+) at (\d+) ps", output)
+    if not edges:
+        fail("the player reported no div_out edge")
+    return [int(time) * 1e-12 for _, time in edges]
 
 
 def main():
@@ -96,8 +204,7 @@ def main():
     directory = env("SIGNOFF_DIR")
     corner    = env("SIGNOFF_CORNER")
     vdd       = float(env("SIGNOFF_VDD"))
-    pdk       = env("PDK_ROOT")
-    cells     = os.path.join(pdk, "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
+    cells     = os.path.join(env("PDK_ROOT"), CELLS)
     for path in (header, netlist, cells, SEQUENCE_FILE, "circuits/divider.spice", "rtl/p_player.sv"):
         if not os.path.isfile(path):
             fail(f"missing {path}")
@@ -106,85 +213,56 @@ def main():
             fail("the div23 cell is not in SIGNOFF_NETLIST")
     os.makedirs(directory, exist_ok=True)
     with open(os.path.join(directory, ".spiceinit"), "w") as handle:
-        handle.write("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n")
+        handle.write("set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\nset xtrtol=7\n")
 
-    # clock
-    frequency = CLOCK_MARGIN * top_frequency(header, netlist, directory, vdd)
+    # clock and p path
+    top, offset = calibrate(header, netlist, cells, directory, vdd)
+    frequency = CLOCK_MARGIN * top
     period = 1 / frequency
 
     # sequence and player
     full = divcount.read_sequence(SEQUENCE_FILE)
-    sequence = [value for start, stop in WINDOW for value in full[start:stop]]
-    played = [sequence[0]] * 3 + sequence
-    delays = player_tables(played, period)
-    with open(os.path.join(directory, "p_sequence.mem"), "w") as handle:
-        handle.write("".join(f"{value:x}\n" for value in played + [played[-1]] * 8))
-    with open(os.path.join(directory, "p_delay.mem"), "w") as handle:
-        handle.write("".join(f"{round(delay * 1e12):x}\n" for delay in delays + [0] * 8))
-    with open(os.path.join(directory, "p_played.txt"), "w") as handle:
-        handle.write("# words played by the divider bench, one a div_out cycle\n")
-        handle.write("".join(f"{value}\n" for value in played))
-    compile_result = subprocess.run(["iverilog", "-g2012", "-o", os.path.join(directory, "p_player"),
-                                     "rtl/p_player.sv"], capture_output=True, text=True)
-    if compile_result.returncode != 0:
-        fail("iverilog: " + compile_result.stderr)
+    sequence = [value for first, last in WINDOW for value in full[first:last]]
+    played = [sequence[0]] * OPENING_WORDS + sequence
+    start = START_CYCLES * played[0] * period
+    targets, clamped = player_delays(played, period, offset)
+    write_player(directory, played, targets, offset, start)
 
     # transistor run
-    stop = (sum(played) + 3 * max(played)) * period
-    bits = " ".join(f"p{bit}" for bit in (4, 3, 2, 1, 0))
-    deck = f"""divider count and duty
-.include {header}
-.include {netlist}
-.include {os.path.join(ROOT, "circuits/divider.spice")}
-.include {cells}
-
-* supplies
-vbench  vdd    0 {vdd}
-vdiv    vdd_div 0 {vdd}
-
-* clock through a source resistance
-vclock  clock_source 0 pulse(0 {vdd} 0 {EDGE} {EDGE} {period / 2 - EDGE} {period})
-rclock  clock_source clk 100
-
-* player on div_out rising edges, p through kit buffers
-abridge_in  [div_sense] [div_digital] sense_bridge
-.model sense_bridge adc_bridge(in_low={0.45 * vdd} in_high={0.55 * vdd} rise_delay=1e-12 fall_delay=1e-12)
-aplayer [div_digital] [w4 w3 w2 w1 w0] player
-.model player d_cosim simulation="ivlng" sim_args=["p_player"]
-abridge_out [w4 w3 w2 w1 w0] [{" ".join(f"d{bit}" for bit in (4, 3, 2, 1, 0))}] drive_bridge
-.model drive_bridge dac_bridge(out_low=0 out_high={vdd} t_rise=100e-12 t_fall=100e-12)
-""" + "".join(f"xbuf{bit} d{bit} 0 0 vdd vdd p{bit} sky130_fd_sc_hd__buf_2\n" for bit in (4, 3, 2, 1, 0)) + f"""
-* divider and its loads
-xdut clk {bits} div_out vdd_div 0 divider
-xload div_out 0 0 vdd vdd div_sense sky130_fd_sc_hd__buf_2
-cdetector div_out 0 5f
-
-.option method=trap
-.tran {period / STEPS} {stop}
-.meas tran supply avg i(vdiv) from={5 * max(played) * period} to={stop}
-.control
-run
-wrdata waveform.txt v(clk) v(div_out)
-quit
-.endc
-.end
-"""
-    output = run_ngspice(deck, directory, "divider")
-    supply = re.search(r"^supply\s*=\s*([0-9.eE+-]+)", output, re.MULTILINE)
+    stop = start + (sum(played) + 2 * max(played)) * period
+    output = run_ngspice(divider_deck(header, netlist, cells, vdd, period, stop, PROBES),
+                         directory, "divider")
+    supply = measured(output, "supply")
 
     # judgement
-    time, clock, divided = divcount.read_waveform(os.path.join(directory, "waveform.txt"))
-    errors, duty_min, duty_max, rows = divcount.check(time, clock, divided, played, vdd / 2)
+    try:
+        waveform = divcount.read_waveform(os.path.join(directory, "waveform.txt"), len(PROBES))
+        time, clock, divided, pins = waveform[0], waveform[1], waveform[2], waveform[3:]
+        errors, duty_min, duty_max, rows = divcount.check(time, clock, divided, played,
+                                                          vdd / 2, start=start)
+        divcount.compare_edges(time, divided, vdd / 2, start, player_edges(output), REVERSAL_MAX)
+        arrivals = divcount.arrival_delays(time, divided, pins, vdd / 2, start, played)
+    except ValueError as error:
+        fail(str(error))
     divcount.write_log(os.path.join(directory, "cycles.csv"), rows)
-    clipped = sum(1 for delay, edge in zip(delays, range(len(delays)))
-                  if delay < DELAY_MAX * (edge % 24) / 23 - 1e-15)
-    print(f"corner {corner}, clock {frequency / 1e9:.3f} GHz, {len(rows)} cycles checked, "
-          f"{clipped} word delays shortened to the cycle")
-    if supply:
-        print(f"divider supply power {-float(supply.group(1)) * vdd * 1e3:.3f} mW (schematic)")
+
+    # p arrival against the programmed delay, for every word that moves a pin
+    deviations = [abs(arrivals[edge] - targets[edge]) for edge in arrivals if edge < len(targets)]
+    if not deviations:
+        fail("no p word reached the divider pins")
+    if max(deviations) > DELAY_TOLERANCE:
+        fail(f"p arrives up to {max(deviations) * 1e12:.0f} ps off its programmed delay")
+
+    near_low = sum(1 for row in rows if row[2] <= 11)
+    print(f"corner {corner}, clock {frequency / 1e9:.3f} GHz (schematic), {len(rows)} cycles checked, "
+          f"{near_low} around 7/8 and {len(rows) - near_low} around 15/16")
+    print(f"p arrival {min(arrivals.values()) * 1e9:.2f} to {max(arrivals.values()) * 1e9:.2f} ns "
+          f"after div_out, within {max(deviations) * 1e12:.0f} ps of the table")
+    print(f"divider supply power {-supply * vdd * 1e3:.3f} mW")
     print(f"count_errors = {errors}")
     print(f"duty_min_pct = {duty_min:.2f}")
     print(f"duty_max_pct = {duty_max:.2f}")
+    print(f"delay_clamped = {clamped}")
     return 0
 
 

@@ -52,10 +52,15 @@ def build(run_dir, nint, frac, root=ROOT, delay=200e-12, wire_load=10e-15,
     """Compile mash_cosim for one word and return the text of subckt mash_port.
 
     Ports: div_out rst_n p4 p3 p2 p1 p0 vdd vss. The deck must define the
-    parameter vdd (the corner header does). With include_cells=False the
+    parameter vdd (the corner header does), and ngspice must run in run_dir. With include_cells=False the
     caller must include the kit standard cells itself.
     """
     image = compile_wrapper(run_dir, nint, frac, root)
+
+    # ngspice folds the netlist to lower case, file names in model strings
+    # too, so the image is named relative to run_dir, where ngspice must run.
+    if image.name != image.name.lower():
+        raise CompileError(f"image name {image.name} is not lower case")
 
     lines = []
     if include_cells:
@@ -81,7 +86,7 @@ def build(run_dir, nint, frac, root=ROOT, delay=200e-12, wire_load=10e-15,
         "",
         "* Modulator, one input vector and one output vector",
         f"acosim [div_d rst_d] [{raw}] mash_logic",
-        f'.model mash_logic d_cosim simulation="ivlng" sim_args=["{image}"]',
+        f'.model mash_logic d_cosim simulation="ivlng" sim_args=["{image.name}"]',
         f"+ delay={delay:.4g}",
         "",
         "* Output bridges",

@@ -16,7 +16,7 @@
 * time is half the cycle at every modulus.
 
 * ------------------------------------------------------------------------------
-* Helper cells
+* Gates and flip-flops
 * ------------------------------------------------------------------------------
 .subckt divider_flop d clk q vdd vss
 xp1  x    d    vdd  vdd  sky130_fd_pr__pfet_01v8  w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ min, once a cycle

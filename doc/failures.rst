@@ -126,9 +126,51 @@ failed first for even and then for odd moduli, because the arrival of the count
 match varies by up to 0.6 ns with the ripple depth of the target state. The
 stage went back to the asynchronous latch with matched delays.
 
-15 Start-up runt on div_out
-===========================
+15 Count errors from the divider bench's player
+===============================================
 
-The divider's first output pulse after power-up can be a runt, which shifted the
-edge count of the divider bench by one. The count measurement drops a first
-pulse that stays low for less than half a clock period.
+The first divider bench run gave six miscounted cycles at tt_27C_1v80. The
+fault was in the bench: the sense bridge ahead of the Verilog player had two
+thresholds, so a time point between them made div_out go from 0 to x to 1, the
+player stepped twice on one edge and skipped a word. The bridge now has one
+threshold at vdd/2, the player and the measurement share one start time, and the
+bench fails unless every player step matches a div_out rise. p also arrived
+1.25 ns later than programmed, because of the co-simulation's default output
+delay of 1 ns. That delay is now 1 ps, the buffer path is calibrated at each
+corner, and the arrival is checked at the divider's pins.
+
+16 Modulator image not found at a corner folder
+===============================================
+
+The modulator did not act in the first loop runs at ss_125C_1v71, and ngspice
+reported mismatched co-simulator port counts of 2/0 and 5/0. ngspice folds the
+netlist to lower case, so the absolute path of the compiled Icarus image in the
+d_cosim model lost the capitals of the corner folder's name and could not be
+opened. The image is now named relative to the run folder, where ngspice runs,
+and the loop bench refuses a run whose modulus words do not move.
+
+17 Cycle slip at the start of the loop run
+==========================================
+
+The first closed-loop runs slipped a cycle at the start, and vctrl fell although
+fb lagged. The three-state detector keeps the edge order that it saw while the
+pump was still off, so a 4 ns lag was read as a 16 ns lead. The loop bench now
+gives the reference a short notch before the compared cycle, so that the
+detector sees two ref edges in a row and enters the loop in its ref-first state
+whatever order it saw at start-up.
+
+18 One Icarus co-simulation a process
+=====================================
+
+A second Icarus co-simulation in the same ngspice process (a divider stand-in
+written in Verilog) stopped ngspice with "VVP simulation has already run". The
+modulator holds the only Icarus instance, so the divider stand-in is built from
+XSPICE gates and flip-flops.
+
+19 Double count behind an analog-to-digital bridge
+==================================================
+
+A Verilog counter behind an adc_bridge counted two edges a clock, because the
+bridge outputs an unknown level between in_low and in_high, and a rising edge
+fires on both 0 to x and x to 1. Every adc_bridge in the project sets in_low
+equal to in_high.

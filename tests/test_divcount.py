@@ -101,6 +101,90 @@ def test_factor_of_two_in_clock_is_caught():
 
 
 # ------------------------------------------------------------------------------
+# Start-up pulses and player alignment
+# ------------------------------------------------------------------------------
+def with_glitch(time, output, at, width):
+    glitched = output.copy()
+    glitched[(time >= at) & (time < at + width)] = 0.0
+    return glitched
+
+
+def test_glitch_after_start_is_counted():
+    lengths = [8, 8, 8, 8, 8, 8]
+    time, clock, output = synthetic(lengths, points=40)
+    glitched = with_glitch(time, output, 0.75 * PERIOD + 3 * 8 * PERIOD + PERIOD, 0.2 * PERIOD)
+    errors, _, _, _ = divcount.check(time, clock, glitched, played(lengths) + [8],
+                                     VDD / 2, settle=0, start=0.5 * PERIOD)
+    assert errors >= 1
+
+
+def test_pulses_before_start_are_dropped():
+    lengths = [9, 7, 8, 15, 16, 15]
+    time, clock, output = synthetic(lengths, points=40)
+    glitched = with_glitch(time, output, 0.75 * PERIOD + PERIOD, 0.2 * PERIOD)
+    start = 0.75 * PERIOD + 9 * PERIOD - 0.25 * PERIOD
+    errors, _, _, rows = divcount.check(time, clock, glitched, lengths[1 + divcount.LATENCY:],
+                                        VDD / 2, settle=0, start=start)
+    assert errors == 0
+    assert [row[3] for row in rows] == lengths[1 + divcount.LATENCY:]
+
+
+def player_times(lengths):
+    return list(0.75 * PERIOD + PERIOD * np.cumsum([0] + lengths))
+
+
+def test_player_on_every_rise_passes():
+    lengths = [7, 8, 16, 15]
+    time, _, output = synthetic(lengths, points=200)
+    divcount.compare_edges(time, output, VDD / 2, 0.0, player_times(lengths))
+
+
+def test_player_double_step_is_caught():
+    lengths = [7, 8, 16, 15]
+    time, _, output = synthetic(lengths, points=200)
+    edges = player_times(lengths)
+    doubled = sorted(edges + [edges[2] + 5e-12])
+    with pytest.raises(ValueError):
+        divcount.compare_edges(time, output, VDD / 2, 0.0, doubled)
+    with pytest.raises(ValueError):
+        divcount.compare_edges(time, output, VDD / 2, 0.0, edges[:-1])
+    shifted = list(edges)
+    shifted[1] += PERIOD
+    with pytest.raises(ValueError):
+        divcount.compare_edges(time, output, VDD / 2, 0.0, shifted)
+
+
+def pin_waveforms(time, lengths, words, delays):
+    """p pins, most significant first, moving to word i + 1 a delay after rise i."""
+    rises = player_times(lengths)
+    value = np.full(len(time), words[0])
+    for edge, delay in enumerate(delays):
+        value[time >= rises[edge] + delay] = words[edge + 1]
+    return [np.where((value >> bit) & 1, VDD, 0.0) for bit in (4, 3, 2, 1, 0)]
+
+
+def test_arrival_delays_known_answer():
+    lengths = [7, 8, 16, 15, 7]
+    words = [7, 8, 16, 15, 7, 7]
+    delays = [1.0e-9, 3.0e-9, 0.2e-9, 2.5e-9, 0.5e-9]
+    time, _, output = synthetic(lengths, points=100)
+    pins = pin_waveforms(time, lengths, words, delays)
+    found = divcount.arrival_delays(time, output, pins, VDD / 2, 0.0, words)
+    assert sorted(found) == [0, 1, 2, 3]
+    for edge in found:
+        assert found[edge] == pytest.approx(delays[edge], abs=0.02e-9)
+
+
+def test_arrival_of_wrong_word_raises():
+    lengths = [7, 8, 16, 15, 7]
+    words = [7, 8, 16, 15, 7, 7]
+    time, _, output = synthetic(lengths, points=100)
+    pins = pin_waveforms(time, lengths, [7, 8, 16, 14, 7, 7], [1e-9] * 5)
+    with pytest.raises(ValueError):
+        divcount.arrival_delays(time, output, pins, VDD / 2, 0.0, words)
+
+
+# ------------------------------------------------------------------------------
 # Files
 # ------------------------------------------------------------------------------
 def test_waveform_file_round_trip(tmp_path):

@@ -4,9 +4,10 @@
 # ------------------------------------------------------------------------------
 """Count input clock edges in each div_out cycle and compare with a p sequence.
 
-Cycle i runs from rising edge i of div_out to rising edge i + 1. With the
-divider's two-cycle pipeline, the word the bench applies after edge i - 1 sets
-the length of cycle i + 1, so cycle i is held to word i - LATENCY.
+Cycle i runs from counted rising edge i of div_out to edge i + 1. The bench
+issues word i + 1 after edge i, and the divider's two-cycle pipeline gives
+it cycle i + 2, so cycle i is held to word i - LATENCY. Rises before the
+start time are start-up pulses and are counted neither here nor by the player.
 """
 
 import argparse
@@ -37,20 +38,20 @@ def read_sequence(path):
     return values
 
 
-def read_waveform(path):
-    """Read ngspice wrdata output of v(clk) and v(div_out): four columns."""
+def read_waveform(path, signals=2):
+    """Read ngspice wrdata output of v(clk), v(div_out) and any further probes."""
     try:
         data = np.loadtxt(path, ndmin=2)
     except ValueError as error:
         raise ValueError(f"{path}: unreadable waveform ({error})")
-    if data.shape[0] < 3 or data.shape[1] != 4:
-        raise ValueError(f"{path}: expected four columns, got shape {data.shape}")
+    if data.shape[0] < 3 or data.shape[1] != 2 * signals:
+        raise ValueError(f"{path}: expected {2 * signals} columns, got shape {data.shape}")
     if not np.all(np.isfinite(data)):
         raise ValueError(f"{path}: non-numeric samples")
     time = data[:, 0]
     if np.any(np.diff(time) <= 0):
         raise ValueError(f"{path}: time is not increasing")
-    return time, data[:, 1], data[:, 3]
+    return (time,) + tuple(data[:, 2 * column + 1] for column in range(signals))
 
 
 # ------------------------------------------------------------------------------
@@ -92,22 +93,14 @@ def expected_length(sequence, cycle):
 # ------------------------------------------------------------------------------
 # Judgement
 # ------------------------------------------------------------------------------
-def check(time, clock, output, sequence, threshold, settle=SETTLE_CYCLES):
+def check(time, clock, output, sequence, threshold, settle=SETTLE_CYCLES, start=None):
     clock_edges = crossings(time, clock, threshold)
     rises = crossings(time, output, threshold)
     falls = crossings(time, output, threshold, rising=False)
 
-    # drop start-up runts, low for under half a clk period, as the player's
-    # buffered input filters them too
-    half_period = 0.5 * np.median(np.diff(clock_edges))
-    keep = []
-    for rise in rises:
-        before = falls[falls < rise]
-        if len(before) and rise - before[-1] < half_period:
-            falls = falls[falls != before[-1]]
-            continue
-        keep.append(rise)
-    rises = np.array(keep)
+    if start is not None:
+        rises = rises[rises >= start]
+        falls = falls[falls > rises[0]] if len(rises) else falls
     if len(rises) < settle + 2:
         raise ValueError(f"only {len(rises)} div_out rising edges")
     lengths = cycle_lengths(clock_edges, rises)
@@ -130,6 +123,50 @@ def check(time, clock, output, sequence, threshold, settle=SETTLE_CYCLES):
     return errors, 100 * duties.min(), 100 * duties.max(), rows
 
 
+def compare_edges(time, output, threshold, start, player_times, tolerance=10e-12):
+    """Fail unless the player stepped on exactly the div_out rises counted here."""
+    rises = crossings(time, output, threshold)
+    rises = rises[rises >= start]
+    if len(rises) != len(player_times):
+        raise ValueError(f"{len(rises)} div_out rises after the start, "
+                         f"the player saw {len(player_times)}")
+    worst = np.max(np.abs(rises - np.array(player_times)))
+    if worst > tolerance:
+        raise ValueError(f"a player edge is {worst * 1e12:.0f} ps off its div_out rise")
+
+
+def arrival_delays(time, output, pins, threshold, start, sequence):
+    """Delay from each counted div_out rise to the p pins moving to the next word.
+
+    pins is most significant first. The word on the pins at the following rise
+    must be the next word of the sequence.
+    """
+    rises = crossings(time, output, threshold)
+    rises = rises[rises >= start]
+    width = len(pins)
+    delays = {}
+    for edge in range(len(rises) - 1):
+        if edge + 1 >= len(sequence):
+            break
+        settled = np.searchsorted(time, rises[edge + 1])
+        word = sum(int(pin[settled] > threshold) << (width - 1 - bit) for bit, pin in enumerate(pins))
+        if word != sequence[edge + 1]:
+            raise ValueError(f"p pins hold {word} at div_out rise {edge + 1}, "
+                             f"expected {sequence[edge + 1]}")
+        if sequence[edge + 1] == sequence[edge]:
+            continue
+        moves = []
+        for pin in pins:
+            for rising in (True, False):
+                edges = crossings(time, pin, threshold, rising)
+                edges = edges[(edges > rises[edge]) & (edges < rises[edge + 1])]
+                moves.extend(edges)
+        if not moves:
+            raise ValueError(f"no p pin moved after div_out rise {edge}")
+        delays[edge] = min(moves) - rises[edge]
+    return delays
+
+
 def write_log(path, rows):
     with open(path, "w") as handle:
         handle.write("cycle,start_s,expected,counted,high_pct\n")
@@ -142,12 +179,14 @@ def main(argv=None):
     parser.add_argument("waveform", help="wrdata file of v(clk) v(div_out)")
     parser.add_argument("sequence", help="p sequence, one value a line")
     parser.add_argument("--threshold", type=float, required=True, help="volts, vdd/2")
+    parser.add_argument("--start", type=float, help="seconds, rises before it are not counted")
     parser.add_argument("--log", help="per-cycle CSV")
     args = parser.parse_args(argv)
 
     time, clock, output = read_waveform(args.waveform)
     sequence = read_sequence(args.sequence)
-    errors, duty_min, duty_max, rows = check(time, clock, output, sequence, args.threshold)
+    errors, duty_min, duty_max, rows = check(time, clock, output, sequence, args.threshold,
+                                             start=args.start)
     if args.log:
         write_log(args.log, rows)
     print(f"cycles_checked = {len(rows)}")
