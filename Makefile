@@ -7,7 +7,7 @@ CONFIG  := signoff/valley_tick.toml
 CORNER  ?= tt_27C_1v80
 TOOLS   := ngspice iverilog vvp verilator signoff
 
-.PHONY: setup tools loop vco divider test unit signoff sequence clean
+.PHONY: setup tools loop vco divider test unit signoff sequence plots clean
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -51,6 +51,15 @@ signoff:
 
 sequence:
 	$(PYTHON) tools/mash_sequence.py
+
+# Datasheet plots from the run folders of the last sign-off run
+RUNS := build/signoff/valley_tick/spec
+
+plots: setup
+	$(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) tools/plots.py --out doc/plots \
+	    --vco $(RUNS)/vco/ff_n40C_1v89 $(RUNS)/vco/tt_27C_1v80 $(RUNS)/vco/ss_125C_1v71 \
+	    --loop $(RUNS)/loop/tt_27C_1v80
 
 clean:
 	rm -rf build

@@ -51,7 +51,11 @@ item stands in ``signoff/pending``.
        cell reset, p clamped to 5 to 20 in the modulator.
      - ``divider`` bench (``divider.count_errors``) on a recorded modulator
        sequence crossing 7/8 and 15/16 at 1.2 times the corner's top frequency;
-       the ``loop`` bench runs at N = 8.3.
+       the ``loop`` bench runs at N = 8.3. A cycle of modulus 5 at that clock is
+       shorter than 4 ns, so no sampling point can take a word that arrives
+       4 ns after div_out. There the bench shortens the word's delay to the
+       cycle less one clock period and 0.3 ns, and prints how many words it
+       shortened (``delay_clamped``).
    * - DR-4
      - Trim on the averaged early flag with the modulator running cannot resolve
        one trim step.
@@ -108,7 +112,11 @@ item stands in ``signoff/pending``.
      - Transistor loop deck at most 20 minutes a corner, three corners side by
        side.
      - The ``loop`` bench prints simulated microseconds per CPU minute; CI time
-       is recorded in the README's run notes.
+       is recorded in the README's run notes. Still open: the whole transistor
+       deck at tt_27C_1v80 takes about an hour, not 20 minutes, because its
+       750 devices need about four Newton iterations at each of about 37,000
+       time points a microsecond, and the divider holds half of the devices.
+       The slow and fast corners run the settling loop on stand-ins.
 
 2 Findings of the second review
 ===============================
@@ -150,7 +158,12 @@ columns.
      - A drift target for the ring, and a bench that picks the band at one
        temperature and supply extreme and checks vctrl at the other, with a 4 %
        retarget.
-     - Not built yet (drift bench).
+     - The case holds. The ``vco`` bench at the tt process and 1.8 V, run
+       once outside CI at −40 and 125 °C, puts band 2 at 513 to 699 MHz cold
+       and 862 to 1083 MHz hot, because the threshold voltage of the V-to-I
+       input falls with temperature. A band chosen cold for 600 MHz cannot
+       hold the target hot. The drift target, a compensated V-to-I and the
+       drift bench are not built yet.
    * - SR-4
      - BAND has no second preset voltage to measure Kvco, a two-count difference
        errs by 23 %, and four linear icp codes leave gaps wider than ±20 %.

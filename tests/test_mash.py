@@ -155,7 +155,7 @@ def test_sequence_crosses_boundaries():
 
 
 # ==============================================================================
-# Co-simulation helper
+# Co-simulation builder
 # ==============================================================================
 
 def test_build_raises_on_compile_failure(tmp_path):

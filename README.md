@@ -17,34 +17,45 @@ Interfaces", doctoral thesis, Polytechnique Montréal, 2023, chapter 4, sections
 third-order passive filter with a 1 MHz loop bandwidth.
 
 ```
- ref_in ─▶ refbuf ─ref─▶┌───────┐ cpout ┌─────┐ vctrl ┌─────┐ vco ┌────────┐
-                        │ pfdcp │──────▶│ lpf │──────▶│ vco │──┬─▶│ outbuf │─▶ clk_out
-                  ┌─fb─▶│PFD+CP │       └─────┘       └─────┘  │  └────────┘
-                  │     └───────┘          ▲ preset      ▲ band │
-                  │       ▲ trim,icp,cal   │             │      ▼
-                  │       │        ┌───────┴──┐          │ ┌──────────────┐
-                  │     bias       │ MASH     │──p[4:0]──┼▶│ divider      │
-                  │                │ 1-1-1    │          │ │ 4 × TSPC 2/3 │
-                  │                └──────────┘          │ └──────────────┘
-                  └──────────────── div_out ◀──────────────────┘
+ ref_in ─▶ refbuf ─ref─▶┌────────┐ cpout ┌─────┐ vctrl ┌─────┐ vco_out ┌────────┐
+                        │ pfdcp  │──────▶│ lpf │──────▶│ vco │──┬─────▶│ outbuf │─▶ clk_out
+             ┌───fb────▶│ PFD+CP │       └─────┘       └─────┘  │      └────────┘
+             │          └────────┘          ▲ vmid              ▼
+             │               ▲ iref      ┌──────┐         ┌──────────────┐
+             │               └───────────│ bias │  p[4:0] │ divider      │
+             │   ┌────────────┐          └──────┘  ┌─────▶│ 4 × TSPC 2/3 │
+             │   │ MASH 1-1-1 │────────────────────┘      └──────────────┘
+             │   └────────────┘                                  │
+             │         ▲                                         │
+             └─────────┴─────────────── div_out ◀────────────────┘
 ```
 
 ## 1 Status
 
 The whole loop runs on first-cut transistors at the typical corner. The table
-below gives each figure with the run that made it. Every figure is from the
-schematic with estimated wire loads; nothing is drawn or extracted yet, and no
+below gives each figure from the benches of `signoff run
+signoff/valley_tick.toml`, run by CI on this revision. Every figure is from the
+schematic with estimated wire loads. Nothing is drawn or extracted yet, and no
 figure comes from a model. The limits are the specification's.
 
 | Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Limit | Run |
 |---|---|---|---|---|---|
-| Lowest output frequency (MHz) | 281.2 | 245.9 | 363.5 | ≤ 400 | `vco` bench |
-| Highest output frequency (MHz) | 996.5 | 901.4 | 1230.0 | ≥ 800 | `vco` bench |
-| Least overlap of adjacent bands (%) | 17.5 | 13.4 | 19.2 | ≥ 5 | `vco` bench |
-| Miscounted divider cycles | 0 | 0 | 0 | 0 | `divider` bench, 83 cycles at 1.2 × the top frequency |
+| Lowest output frequency (MHz) | 268.5 | 232.8 | 350.9 | ≤ 400 | `vco` bench |
+| Highest output frequency (MHz) | 956.9 | 860.2 | 1184.8 | ≥ 800 | `vco` bench |
+| Least overlap of adjacent bands (%) | 17.9 | 13.7 | 19.2 | ≥ 5 | `vco` bench |
+| Miscounted divider cycles | 0 | 0 | 0 | 0 | `divider` bench, 83 cycles at 1.2 × the corner's top frequency |
 | div_out high time (%) | 50.8 to 54.8 | 50.8 to 55.3 | 50.9 to 55.1 | 40 to 60 | `divider` bench |
-| Closed loop locked, all transistors | LOOPTT | not run | not run | 1 | `loop` bench, whole transistor deck |
-| Settling run locked, stand-ins | | 1 (0.52 µs) | FFSTANDIN | | `loop` bench, settling run on stand-ins |
+| Closed loop locked, every block transistors | 1 | not run | not run | 1 | `loop` bench, whole transistor deck |
+| Settling run locked, on stand-ins | not run | 1 | 1 | | `loop` bench, stand-ins fitted to the corner's oscillator |
+| Settling time from a 4 ns start error (µs) | 0.40 | 0.52 | 0.36 | | `loop` bench, same runs |
+
+The loop runs at N = 8 + 314573/2^20 (8.3, 415 MHz), a ratio whose modulus
+words cross the 7/8 boundary (words 6 to 11, mean 8.308 over the run). At
+tt_27C_1v80 the band pre-run picks band 11, and the loop settles from a 4 ns
+lag within 0.40 µs with no cycle slip. Its last 32-cycle window averages a
+phase error of 0.002 ns. That run has no device noise, so it says nothing of
+random jitter. `doc/plots/lock_transient.png` shows vctrl and the phase error
+of each cycle, and `doc/plots/tuning.png` the bands at each corner.
 
 The rows still open, with their reasons, are listed in `signoff/pending`; CI
 prints that list. The detector-and-pump, duty-cycle, power, model and logic rows
@@ -56,11 +67,12 @@ Two commands do all the set-up, from a clone with the tools below on the PATH:
 
 | Command | What it does |
 |---|---|
-| `make loop` | Main job. Runs the closed loop with every analog block as transistors and the modulator acting, at the typical corner, and prints its lock figures. |
+| `make loop` | Main job. Runs the closed loop with every analog block as transistors and the modulator acting, at the typical corner, and prints its lock figures. It takes about an hour on one core. |
 | `make test` | Installs the Python packages, runs the unit tests, then `signoff run signoff/valley_tick.toml` whole. |
 
 `make vco` and `make divider` run one bench at one corner (`CORNER=ss_125C_1v71`
-selects another). The tools the project needs are ngspice 45 with XSPICE and
+selects another). `make loop` at another corner runs the settling loop on
+stand-ins. `make plots` redraws `doc/plots` from the last sign-off run. The tools the project needs are ngspice 45 with XSPICE and
 its Icarus co-simulation library, Icarus Verilog, Verilator, Python 3 with
 NumPy and pytest, the sky130A kit under `PDK_ROOT`, and the sign-off command
 `signoff`. Only a last line of SIGNOFF PASS from `signoff run` is signed off.
@@ -72,14 +84,55 @@ which CI prints.
 | Folder | Contents |
 |---|---|
 | `circuits/` | One hand-written SPICE subcircuit a block; `divider.spice` and `pll_core.spice` are parent levels |
-| `circuits/standin/` | Behavioural stand-ins of the blocks, fitted to their benches, for corner runs of the loop; not part of the IP |
+| `circuits/standin/` | Behavioural stand-ins of the blocks for the settling runs at the slow and fast corners, not part of the IP; the oscillator's is fitted at each corner |
 | `rtl/` | SystemVerilog logic: the MASH 1-1-1 modulator and its co-simulation wrapper |
 | `benches/` | Sign-off benches (`vco.py`, `divider.py`, `loop.py`) and characterisation benches |
-| `tools/` | Measurements and generators used by the benches, each with tests |
+| `tools/` | Measurements used by the benches, each with tests, and the generators of test inputs and plots |
 | `tests/` | Unit tests; `tests/cases/` holds the inputs they use |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
-| `doc/` | Design review table and the record of design failures |
+| `doc/` | Design review table, the record of design failures, and plots |
 
 ## 4 Run notes
 
-RUNNOTES
+The notes below come from the CI run of this revision on an 8-core machine,
+with every bench of a corner on one core.
+
+| Item | Figure |
+|---|---|
+| CI in all, `.ci/run` | 60 minutes, of which the sign-off run took 3,593 s |
+| `loop` bench at tt_27C_1v80, whole transistor deck | about 59 minutes (band pre-run 2, pump-off pre-run 5.5, closed loop 51) |
+| Simulated microseconds per CPU minute, transistor deck | 0.054 (2.75 µs of simulated time in 51 CPU minutes) |
+| `loop` bench at ss and ff, settling run on stand-ins | 5 minutes each, 0.58 µs per CPU minute |
+| `divider` bench | 14 to 16 minutes a corner |
+| `vco` bench | about 3 minutes a corner |
+
+The transistor deck misses the 20-minute target that the plan set for it, by a factor of three. Its
+750 devices need about four Newton iterations at each of about 37,000 time
+points a microsecond (trap, at least 50 steps a VCO cycle), and the divider holds
+half of them. The run is kept short instead: the loop starts 4 ns out of phase
+with the filter preset near lock, settles within about 0.6 µs and is judged on
+the last 64 of its 130 reference cycles.
+
+Other points that a reader of the figures should know:
+
+- The slow and fast corners run only the settling loop on stand-ins. Only the
+  oscillator stand-in is fitted to the corner; the filter and pump stand-ins
+  keep their typical values, and the ten transistor cycles started in lock that
+  complete the corner check are not written yet.
+- The `vco` bench loads the oscillator output with a kit clkbuf_2 in place of the
+  divider's clock input, and the band pre-run of the `loop` bench with a kit
+  inv_4 and 15 fF. The loop's filter preset absorbs the difference.
+- The divider bench reaches moduli 5 to 10 and 14 to 17. Every modulus from 5 to
+  20 was counted once outside CI at each corner, with no error.
+- A run of the `vco` bench at the tt process and 1.8 V, outside CI, at −40 and
+  125 °C shows the oscillator about 60 % faster hot than cold in the same band.
+  The band cannot absorb that drift yet (second-review case SR-3 in
+  `doc/design_review.rst`).
+- The detector-and-pump characterisation bench (`benches/pfdcp_qphi.py`, not a
+  sign-off bench yet) reads a gain deviation of 21 to 32 % near the window ends
+  at tt and ss, against the 15 % row, because the steered pump's switch nodes
+  need about 0.3 ns to reach cpout there.
+
+Design failures met so far, with their causes and fixes, are kept in
+`doc/failures.rst`. The plots in `doc/plots` are written by `make plots` from
+the run folders of the benches.
