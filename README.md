@@ -94,7 +94,7 @@ which CI prints.
 
 ## 4 Run notes
 
-The notes below come from the CI run of this revision on an 8-core machine,
+The table below comes from the CI run of this revision on an 8-core machine,
 with every bench of a corner on one core.
 
 | Item | Figure |
@@ -129,9 +129,10 @@ Other points that a reader of the figures should know:
   The band cannot absorb that drift yet (second-review case SR-3 in
   `doc/design_review.rst`).
 - The detector-and-pump characterisation bench (`benches/pfdcp_qphi.py`, not a
-  sign-off bench yet) reads a gain deviation of 21 to 32 % near the window ends
-  at tt and ss, against the 15 % row, because the steered pump's switch nodes
-  need about 0.3 ns to reach cpout there.
+  sign-off bench yet), run once outside CI on the schematic at tt_27C_1v80 and
+  ss_125C_1v71, reads a gain deviation of 21 to 32 % near the window ends,
+  against the 15 % row, because the steered pump's switch nodes need about
+  0.3 ns to reach cpout there.
 
 Design failures met so far, with their causes and fixes, are kept in
 `doc/failures.rst`. The plots in `doc/plots` are written by `make plots` from
