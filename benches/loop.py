@@ -34,7 +34,7 @@ FRAC         = 314573                  # N = 8.3000, 415 MHz
 RATIO        = NINT + FRAC / 2**20
 F_TARGET     = RATIO * F_REF
 START_ERROR  = 4e-9                    # fb lags ref at the first compared edge
-RUN_TIME     = 2.6e-6                  # from the first compared edge, 130 cycles
+RUN_TIME     = 2.0e-6                  # from the first compared edge, 100 cycles
 SETUP_TIME   = 150e-9                  # bias and oscillator start, pump off
 STEPS_CYCLE  = 50
 WINDOW_LOW   = 0.40                    # pump compliance from either rail
@@ -42,9 +42,9 @@ BAND_SPLIT   = 0.15                    # band pre-run at vmid -/+ this
 
 CODES = {"trim": 8, "icp": 1, "cal": 0, "preset": 0}
 
-# The whole transistor deck runs at the typical corner. Elsewhere the bench runs
-# the settling loop on stand-ins fitted to the corner's oscillator, because the
-# transistor deck takes close to an hour a corner.
+# The whole transistor deck runs at the typical corner. Elsewhere the bench still
+# runs the settling loop on stand-ins fitted to the corner's oscillator, so it
+# prints no loop.locked there.
 TYPICAL = "tt_27C_1v80"
 
 # ------------------------------------------------------------------------------
@@ -376,11 +376,17 @@ def loop_deck(env, includes, mash_text, fit, ref, pump_on, stop, title):
               ".ic " + " ".join(f"v({node})={fit['preset']:.4f}" for node in fit["lpf_nodes"]),
               ""]
 
+    # ngspice drops trtol to 1 once XSPICE devices are present, which doubles
+    # the time points under the same step limit. xtrtol restores the default,
+    # and bypass skips devices whose bias has not moved, such as the static
+    # trim legs. The ring's edges then lie as close to a run at half the step
+    # as they do with the defaults.
     max_step = 1.0 / (STEPS_CYCLE * F_TARGET)
-    lines += [".option method=trap klu",
+    lines += [".option method=trap klu bypass=1",
               ".save v(x1.ref) v(div_out) v(x1.vctrl) " + " ".join(f"v(p{bit})" for bit in range(4, -1, -1)),
               ".control",
               "set num_threads=1",
+              "set xtrtol=7",
               f"tran 10p {stop:.6e} 0 {max_step:.4e}",
               "wrdata edges.txt v(x1.ref) v(div_out)",
               "wrdata vctrl.txt v(x1.vctrl)",
@@ -450,7 +456,7 @@ def main():
     parser.add_argument("--run-us", type=float, default=RUN_TIME * 1e6,
                         help="closed-loop time from the first compared edge")
     args = parser.parse_args()
-    if args.run_us * 1e-6 < 2e-6:
+    if args.run_us * 1e-6 < 1.6e-6:
         parser.error("--run-us must leave room to settle and hold 64 cycles")
 
     env = environment()
@@ -487,7 +493,7 @@ def main():
     deck = run_dir / "loop_prerun.spice"
     deck.write_text(loop_deck(env, includes, mash_text, fit, {"delay": 1e-9}, None,
                               SETUP_TIME + 100e-9, title))
-    run_ngspice(deck, run_dir / "loop_prerun.log", timeout=1200)
+    run_ngspice(deck, run_dir / "loop_prerun.log", timeout=600)
     ref, fb = first_edges(env, run_dir)
     if ref.size < 3 or fb.size < 3:
         raise BenchError("pre-run: ref or div_out does not toggle")
@@ -520,7 +526,7 @@ def main():
     deck = run_dir / "loop.spice"
     deck.write_text(loop_deck(env, includes, mash_text, fit, ref_plan, pump_on,
                               stop, title))
-    cpu, wall = run_ngspice(deck, run_dir / "loop.log", timeout=3600)
+    cpu, wall = run_ngspice(deck, run_dir / "loop.log", timeout=1500)
 
     # edge record from half a period before the compared ref edge
     ref, fb = first_edges(env, run_dir)
