@@ -112,11 +112,11 @@ item stands in ``signoff/pending``.
      - Transistor loop deck at most 20 minutes a corner, three corners side by
        side.
      - The ``loop`` bench prints simulated microseconds per CPU minute; CI time
-       is recorded in the README's run notes. Still open: the whole transistor
-       deck at tt_27C_1v80 takes about an hour, not 20 minutes, because its
-       750 devices need about four Newton iterations at each of about 37,000
-       time points a microsecond, and the divider holds half of the devices.
-       The slow and fast corners run the settling loop on stand-ins.
+       is recorded in the README's run notes. The whole transistor deck at
+       tt_27C_1v80 now takes about 11 minutes, after trtol was restored under
+       the XSPICE devices and the run cut to 100 reference cycles (design
+       failure 20). The slow and fast corners still run the settling loop on
+       stand-ins.
 
 2 Findings of the second review
 ===============================

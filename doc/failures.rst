@@ -174,3 +174,24 @@ A Verilog counter behind an adc_bridge counted two edges a clock, because the
 bridge outputs an unknown level between in_low and in_high, and a rising edge
 fires on both 0 to x and x to 1. Every adc_bridge in the project sets in_low
 equal to in_high.
+
+20 Transistor loop deck over its time budget
+============================================
+
+The whole transistor loop at tt_27C_1v80 took 59 minutes in CI and 33 minutes
+in a run outside CI, against 20. ngspice lowers trtol from 7 to 1 as soon as a
+circuit holds XSPICE devices, here the modulator's co-simulation and bridges.
+The truncation error limit, not the limit of 50 steps a cycle, then set the
+step, with twice the time points and a quarter of them rejected. A trtol given
+in ``.option`` is overridden too, which is why a trial of trtol=14 read no
+change. The loop deck now sets ``xtrtol=7``, which ngspice honours, and
+``bypass=1``, and runs 100 reference cycles after the compared edge instead of
+130. Over a 600 ns slice of the closed loop the time points fell from about
+51,000 to 24,000 a microsecond, and the whole deck now simulates about 0.2 µs a
+CPU minute.
+
+The settings were checked on short decks before the whole run. Over 100 ns of
+the ring at the preset, its edges lie within 46 ps of a run at half the step,
+as they do with the old settings (47 ps). Over the first 90 reference cycles of
+the closed loop, the phase error of each cycle moved by at most 40 ps (14 ps
+rms) against the old settings, and the lock figures did not change.

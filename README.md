@@ -50,12 +50,12 @@ figure comes from a model. The limits are the specification's.
 | Settling time from a 4 ns start error (µs) | 0.40 | 0.52 | 0.36 | | `loop` bench, same runs |
 
 The loop runs at N = 8 + 314573/2^20 (8.3, 415 MHz), a ratio whose modulus
-words cross the 7/8 boundary (words 6 to 11, mean 8.308 over the run). At
+words cross the 7/8 boundary (words 6 to 11, mean 8.300 over the run). At
 tt_27C_1v80 the band pre-run picks band 11, and the loop settles from a 4 ns
-lag within 0.40 µs with no cycle slip. Its last 32-cycle window averages a
-phase error of 0.002 ns. That run has no device noise, so it says nothing of
-random jitter. `doc/plots/lock_transient.png` shows vctrl and the phase error
-of each cycle, and `doc/plots/tuning.png` the bands at each corner.
+lag within 0.40 µs with no cycle slip. Its last two 32-cycle windows average a
+phase error of −0.099 and 0.025 ns. That run has no device noise, so it says
+nothing of random jitter. `doc/plots/lock_transient.png` shows vctrl and the
+phase error of each cycle, and `doc/plots/tuning.png` the bands at each corner.
 
 The rows still open, with their reasons, are listed in `signoff/pending`; CI
 prints that list. The detector-and-pump, duty-cycle, power, model and logic rows
@@ -67,7 +67,7 @@ Two commands do all the set-up, from a clone with the tools below on the PATH:
 
 | Command | What it does |
 |---|---|
-| `make loop` | Main job. Runs the closed loop with every analog block as transistors and the modulator acting, at the typical corner, and prints its lock figures. It takes about an hour on one core. |
+| `make loop` | Main job. Runs the closed loop with every analog block as transistors and the modulator acting, at the typical corner, and prints its lock figures. It takes about 11 minutes on one core. |
 | `make test` | Installs the Python packages, runs the unit tests, then `signoff run signoff/valley_tick.toml` whole. |
 
 `make vco` and `make divider` run one bench at one corner (`CORNER=ss_125C_1v71`
@@ -99,19 +99,24 @@ with every bench of a corner on one core.
 
 | Item | Figure |
 |---|---|
-| CI in all, `.ci/run` | 60 minutes, of which the sign-off run took 3,593 s |
-| `loop` bench at tt_27C_1v80, whole transistor deck | about 59 minutes (band pre-run 2, pump-off pre-run 5.5, closed loop 51) |
-| Simulated microseconds per CPU minute, transistor deck | 0.054 (2.75 µs of simulated time in 51 CPU minutes) |
-| `loop` bench at ss and ff, settling run on stand-ins | 5 minutes each, 0.58 µs per CPU minute |
-| `divider` bench | 14 to 16 minutes a corner |
-| `vco` bench | about 3 minutes a corner |
+| CI in all, `.ci/run` | 12 minutes, of which the sign-off run took 675 s |
+| `loop` bench at tt_27C_1v80, whole transistor deck | 11 minutes (band pre-run 1.0, pump-off pre-run 0.9, closed loop 9.3) |
+| Simulated microseconds per CPU minute, transistor deck | 0.234 (2.17 µs of simulated time in 555 CPU seconds) |
+| `loop` bench at ss and ff, settling run on stand-ins | 2 and 3.5 minutes |
+| `divider` bench | about 5 minutes a corner |
+| `vco` bench | about 2 minutes a corner |
 
-The transistor deck misses the 20-minute target that the plan set for it, by a factor of three. Its
-750 devices need about four Newton iterations at each of about 37,000 time
-points a microsecond (trap, at least 50 steps a VCO cycle), and the divider holds
-half of them. The run is kept short instead: the loop starts 4 ns out of phase
-with the filter preset near lock, settles within about 0.6 µs and is judged on
-the last 64 of its 130 reference cycles.
+The transistor deck at tt_27C_1v80 now takes 11 minutes, within the 20 that
+the plan sets. Before, it simulated 0.054 µs a CPU minute in the CI run of the
+previous revision (59 minutes, with CI at 60), and 0.097 µs a CPU minute in a
+run of the same bench outside CI on this machine (2.76 µs in 1,716 CPU
+seconds, 33 minutes in all). ngspice had lowered trtol to 1 because of the modulator's XSPICE devices,
+which doubled the time points. The deck now restores it with `xtrtol`, sets
+`bypass`, and runs 100 reference cycles instead of 130: the loop starts 4 ns
+out of phase with the filter preset near lock, settles within 0.4 µs (20
+cycles) and is judged on the last 64 cycles. Short decks checked the settings
+before the whole run, and the lock figures did not change (design failure 20
+in `doc/failures.rst`).
 
 Other points that a reader of the figures should know:
 
