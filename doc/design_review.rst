@@ -113,7 +113,7 @@ item stands in ``signoff/pending``.
        side.
      - The ``loop`` bench prints simulated microseconds per CPU minute; CI time
        is recorded in the README's run notes. The whole transistor deck at
-       tt_27C_1v80 now takes about 11 minutes, after trtol was restored under
+       tt_27C_1v80 now takes 11 to 12 minutes, after trtol was restored under
        the XSPICE devices and the run cut to 100 reference cycles (design
        failure 20). The slow and fast corners still run the settling loop on
        stand-ins.

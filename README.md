@@ -67,7 +67,7 @@ Two commands do all the set-up, from a clone with the tools below on the PATH:
 
 | Command | What it does |
 |---|---|
-| `make loop` | Main job. Runs the closed loop with every analog block as transistors and the modulator acting, at the typical corner, and prints its lock figures. It takes about 11 minutes on one core. |
+| `make loop` | Main job. Runs the closed loop with every analog block as transistors and the modulator acting, at the typical corner, and prints its lock figures. It takes 11 to 12 minutes on one core. |
 | `make test` | Installs the Python packages, runs the unit tests, then `signoff run signoff/valley_tick.toml` whole. |
 
 `make vco` and `make divider` run one bench at one corner (`CORNER=ss_125C_1v71`
@@ -94,29 +94,29 @@ which CI prints.
 
 ## 4 Run notes
 
-The table below comes from the CI run of this revision on an 8-core machine,
-with every bench of a corner on one core.
+The table below comes from two runs of `.ci/run` on clean clones of this
+revision's code, on an 8-core machine with every bench of a corner on one core.
 
 | Item | Figure |
 |---|---|
-| CI in all, `.ci/run` | 12 minutes, of which the sign-off run took 675 s |
-| `loop` bench at tt_27C_1v80, whole transistor deck | 11 minutes (band pre-run 1.0, pump-off pre-run 0.9, closed loop 9.3) |
-| Simulated microseconds per CPU minute, transistor deck | 0.234 (2.17 µs of simulated time in 555 CPU seconds) |
+| CI in all, `.ci/run` | 11.7 and 12.5 minutes, of which the sign-off run took 675 and 731 s |
+| `loop` bench at tt_27C_1v80, whole transistor deck | 11.3 and 12.2 minutes (band pre-run 1.0, pump-off pre-run 0.9 to 1.0, closed loop 9.3 to 10.2) |
+| Simulated microseconds per CPU minute, transistor deck | 0.234 and 0.213 (2.17 µs of simulated time in 555 and 607 CPU seconds) |
 | `loop` bench at ss and ff, settling run on stand-ins | 2 and 3.5 minutes |
 | `divider` bench | about 5 minutes a corner |
 | `vco` bench | about 2 minutes a corner |
 
-The transistor deck at tt_27C_1v80 now takes 11 minutes, within the 20 that
-the plan sets. Before, it simulated 0.054 µs a CPU minute in the CI run of the
-previous revision (59 minutes, with CI at 60), and 0.097 µs a CPU minute in a
-run of the same bench outside CI on this machine (2.76 µs in 1,716 CPU
-seconds, 33 minutes in all). ngspice had lowered trtol to 1 because of the modulator's XSPICE devices,
-which doubled the time points. The deck now restores it with `xtrtol`, sets
-`bypass`, and runs 100 reference cycles instead of 130: the loop starts 4 ns
-out of phase with the filter preset near lock, settles within 0.4 µs (20
-cycles) and is judged on the last 64 cycles. Short decks checked the settings
-before the whole run, and the lock figures did not change (design failure 20
-in `doc/failures.rst`).
+The transistor deck at tt_27C_1v80 now takes 11 to 12 minutes, within the 20
+that the plan sets. Both runs gave the same lock figures. Before, it simulated
+0.054 µs a CPU minute in the CI run of the previous revision (59 minutes, with
+CI at 60), and 0.097 µs a CPU minute in a run of the same bench outside CI on
+this machine (2.76 µs in 1,716 CPU seconds, 33 minutes in all). ngspice had
+lowered trtol to 1 because of the modulator's XSPICE devices, which doubled the
+time points. The deck now restores it with `xtrtol`, sets `bypass`, and runs 100
+reference cycles instead of 130: the loop starts 4 ns out of phase with the
+filter preset near lock, settles within 0.4 µs (20 cycles) and is judged on the
+last 64 cycles. Short decks checked the settings before the whole run, and the
+lock figures did not change (design failure 20 in `doc/failures.rst`).
 
 Other points that a reader of the figures should know:
 
