@@ -48,16 +48,17 @@ def plot_tuning(pyplot, folders, out):
 
 
 def plot_lock(pyplot, folder, out):
-    ref, fb = lockcheck.read_edges(folder / "loop_edges.csv")
-    count = min(ref.size, fb.size)
-    error_ns = (fb[:count] - ref[:count]) * 1e9
+    # Pair edges as the lock judgement does, so a slipped cycle shows as a gap
+    # instead of shifting every later error by a period.
+    centre, error, _ = lockcheck.pair_edges(*lockcheck.read_edges(folder / "loop_edges.csv"))
+    error_ns = error * 1e9
     vctrl = np.loadtxt(folder / "vctrl.txt", ndmin=2)
 
     figure, (top, bottom) = pyplot.subplots(2, 1, figsize=(6, 4.4), sharex=True)
     top.plot(vctrl[:, 0] * 1e6, vctrl[:, 1], linewidth=0.8)
     top.set_ylabel("vctrl (V)")
     top.grid(alpha=0.3)
-    bottom.plot(ref[:count] * 1e6, error_ns, marker=".", markersize=2, linewidth=0.6)
+    bottom.plot(centre * 1e6, error_ns, marker=".", markersize=2, linewidth=0.6)
     bottom.axhspan(-0.5, 0.5, color="0.9", zorder=0)
     bottom.set_ylabel("fb - ref (ns)")
     bottom.set_xlabel("time (us)")

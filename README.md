@@ -72,12 +72,12 @@ Two commands do all the set-up, from a clone with the tools below on the PATH:
 
 `make vco` and `make divider` run one bench at one corner (`CORNER=ss_125C_1v71`
 selects another). `make loop` at another corner runs the settling loop on
-stand-ins. `make plots` redraws `doc/plots` from the last sign-off run. The tools the project needs are ngspice 45 with XSPICE and
-its Icarus co-simulation library, Icarus Verilog, Verilator, Python 3 with
-NumPy and pytest, the sky130A kit under `PDK_ROOT`, and the sign-off command
-`signoff`. Only a last line of SIGNOFF PASS from `signoff run` is signed off.
-SIGNOFF OPEN means that every failing item is on the list in `signoff/pending`,
-which CI prints.
+stand-ins. `make plots` redraws `doc/plots` from the last sign-off run. The
+tools the project needs are ngspice 45 with XSPICE and its Icarus co-simulation
+library, Icarus Verilog, Verilator, Python 3 with NumPy and pytest, the sky130A
+kit under `PDK_ROOT`, and the sign-off command `signoff`. Only a last line of
+SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every
+failing item is on the list in `signoff/pending`, which CI prints.
 
 ## 3 Layout of the repository
 
@@ -130,9 +130,12 @@ Other points that a reader of the figures should know:
 - The divider bench reaches moduli 5 to 10 and 14 to 17. Every modulus from 5 to
   20 was counted once outside CI at each corner, with no error.
 - A run of the `vco` bench at the tt process and 1.8 V, outside CI, at −40 and
-  125 °C shows the oscillator about 60 % faster hot than cold in the same band.
-  The band cannot absorb that drift yet (second-review case SR-3 in
-  `doc/design_review.rst`).
+  125 °C (`signoff sim ... vco --corner tt_27C_1v80 --at temp=-40,125`) reads
+  212 to 774 MHz cold and 355 to 1216 MHz hot, so the oscillator runs about
+  60 % faster hot than cold in the same band. The band cannot absorb that drift
+  yet (second-review case SR-3 in `doc/design_review.rst`), and the cold top of
+  774 MHz misses the 800 MHz of the range row at that crossing, which
+  `signoff/pending` lists.
 - The detector-and-pump characterisation bench (`benches/pfdcp_qphi.py`, not a
   sign-off bench yet), run once outside CI on the schematic at tt_27C_1v80 and
   ss_125C_1v71, reads a gain deviation of 21 to 32 % near the window ends,
