@@ -25,6 +25,7 @@ EDGE            = 60e-12
 DAC_EDGE        = 20e-12
 PIN_LOAD        = 12e-15
 STEPS           = 50
+STEP_MAX        = 20e-12
 PROBES          = ["v(clk)", "v(div_out)", "v(p4)", "v(p3)", "v(p2)", "v(p1)", "v(p0)"]
 CELLS           = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
@@ -148,6 +149,10 @@ def write_player(directory, played, targets, offset, start):
 # ------------------------------------------------------------------------------
 def divider_deck(header, netlist, cells, vdd, period, stop, probes):
     bits = (4, 3, 2, 1, 0)
+
+    # The player steps up to one time step off the div_out rise, so the step
+    # is capped below the edge check's tolerance at slow, low clocks.
+    step = min(period / STEPS, STEP_MAX)
     buffers = "".join(f"xbuf{bit} d{bit} 0 0 vdd vdd p{bit} sky130_fd_sc_hd__buf_2\n" for bit in bits)
     return f"""divider count and duty
 .include {header}
@@ -180,7 +185,7 @@ xload div_out 0 0 vdd vdd div_sense sky130_fd_sc_hd__buf_2
 cdetector div_out 0 5f
 
 .option method=trap klu bypass=1
-.tran {period / STEPS} {stop} 0 {period / STEPS}
+.tran {step} {stop} 0 {step}
 .meas tran supply avg i(vdiv) from={stop / 4} to={stop}
 .control
 run
