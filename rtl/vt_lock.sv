@@ -1,0 +1,103 @@
+// ------------------------------------------------------------------------------
+// vt_lock.sv : divider edge count and phase lock detector
+// ------------------------------------------------------------------------------
+
+module vt_lock #(
+    parameter int CountWidth  = 12,
+    parameter int WindowShift = 5,
+    parameter int HoldMax     = 7
+) (
+    input  logic                  clk_i,
+    input  logic                  rst_ni,
+    input  logic [CountWidth-1:0] div_gray_i,
+    input  logic                  restart_i,
+    output logic [CountWidth-1:0] div_count_o,
+    output logic [2:0]            holds_o,
+    output logic                  slip_o
+);
+
+    // ==========================================================================
+    // Divider count in the reference domain
+    // ==========================================================================
+
+    logic [CountWidth-1:0] gray_sync;
+
+    vt_sync #(
+        .Width (CountWidth)
+    ) u_gray_sync (
+        .clk_i  (clk_i),
+        .rst_ni (rst_ni),
+        .d_i    (div_gray_i),
+        .q_o    (gray_sync)
+    );
+
+    always_comb begin
+        div_count_o[CountWidth-1] = gray_sync[CountWidth-1];
+        for (int i = CountWidth - 2; i >= 0; i--) begin
+            div_count_o[i] = div_count_o[i+1] ^ gray_sync[i];
+        end
+    end
+
+    // ==========================================================================
+    // Reference count and windows
+    // ==========================================================================
+
+    logic [CountWidth-1:0]  ref_count_q;
+    logic [WindowShift-1:0] window_q;
+    logic                   window_end;
+
+    always_ff @(posedge clk_i or negedge rst_ni) begin
+        if (!rst_ni) begin
+            ref_count_q <= '0;
+            window_q    <= '0;
+        end else begin
+            ref_count_q <= ref_count_q + 1'b1;
+            window_q    <= window_q + 1'b1;
+        end
+    end
+
+    assign window_end = &window_q;
+
+    // ==========================================================================
+    // Phase hold
+    // ==========================================================================
+
+    // The difference of the two counts is the phase in reference periods plus
+    // a constant. Sampled at an edge that coincides with div_out it reads one
+    // of two neighbours, which the hold band of +-1 absorbs.
+    logic        [CountWidth-1:0] phase, anchor_q;
+    logic signed [CountWidth-1:0] drift;
+    logic                         anchored_q, holding;
+    logic        [2:0]            holds_q;
+
+    assign phase   = ref_count_q - div_count_o;
+    assign drift   = $signed(phase - anchor_q);
+    assign holding = (drift >= -1) && (drift <= 1);
+
+    always_ff @(posedge clk_i or negedge rst_ni) begin
+        if (!rst_ni) begin
+            anchor_q   <= '0;
+            anchored_q <= 1'b0;
+            holds_q    <= '0;
+            slip_o     <= 1'b0;
+        end else begin
+            slip_o <= 1'b0;
+            if (restart_i) begin
+                anchored_q <= 1'b0;
+                holds_q    <= '0;
+            end else if (window_end) begin
+                if (!anchored_q || !holding) begin
+                    anchor_q   <= phase;
+                    anchored_q <= 1'b1;
+                    holds_q    <= '0;
+                    slip_o     <= anchored_q;
+                end else if (holds_q != 3'(HoldMax)) begin
+                    holds_q <= holds_q + 1'b1;
+                end
+            end
+        end
+    end
+
+    assign holds_o = holds_q;
+
+endmodule

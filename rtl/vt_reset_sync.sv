@@ -1,0 +1,20 @@
+// ------------------------------------------------------------------------------
+// vt_reset_sync.sv : reset with asynchronous assert, synchronous release
+// ------------------------------------------------------------------------------
+
+module vt_reset_sync (
+    input  logic clk_i,
+    input  logic rst_ni,
+    output logic rst_no
+);
+
+    logic [1:0] stages_q;
+
+    always_ff @(posedge clk_i or negedge rst_ni) begin
+        if (!rst_ni) stages_q <= 2'b00;
+        else         stages_q <= {stages_q[0], 1'b1};
+    end
+
+    assign rst_no = stages_q[1];
+
+endmodule
