@@ -326,7 +326,7 @@ module vt_seq #(
             restart_q <= 1'b0;
             timer_q   <= timer_q + 1'b1;
 
-            if (ratio_write_i && state_q != StReset) pending_q <= 1'b1;
+            if (ratio_write_i && state_q != StReset && state_q != StFailed) pending_q <= 1'b1;
 
             unique case (state_q)
 
@@ -635,11 +635,12 @@ module vt_seq #(
                 // Loop open at the preset, codes held for readback
                 // ------------------------------------------------------------------
                 default: begin
-                    preset_q <= 1'b1;
-                    sel_q    <= SelMid;
-                    pump_q   <= 1'b0;
-                    cal_q    <= 1'b0;
-                    locked_q <= 1'b0;
+                    preset_q  <= 1'b1;
+                    sel_q     <= SelMid;
+                    pump_q    <= 1'b0;
+                    cal_q     <= 1'b0;
+                    locked_q  <= 1'b0;
+                    pending_q <= 1'b0;
                     if (!failed_cmd_q && !busy) begin
                         word_q       <= {ratio_q[24:20], 20'd0};
                         ramp_q       <= 1'b0;

@@ -126,11 +126,11 @@ module tb_vt_loop;
                 @(posedge en);
             end
             f_out  = fvco(vctrl());
+            vprop  = 0.0;
             period = p_pipe / f_out;
             p_pipe = p;
             #(period / 2.0) clk_div = 1'b1;
             #(period / 2.0) clk_div = 1'b0;
-            vprop = 0.0;
         end
     end
 
@@ -181,25 +181,60 @@ module tb_vt_loop;
         while (!locked && !fail && ($realtime - t0) < limit_us * 1000.0) @(posedge clk_ref);
     endtask
 
+    string scenario = "cold";
+    logic [31:0] word;
+
     initial begin
         #2 rst_n = 1'b0;
         #50 rst_n = 1'b1;
-        if ($test$plusargs("fast")) band_skew = 1.0;
         target = 8.3;
-        if ($value$plusargs("n=%f", target)) ;
+        void'($value$plusargs("n=%f", target));
+        void'($value$plusargs("case=%s", scenario));
+        void'($value$plusargs("mismatch=%f", mismatch));
+        void'($value$plusargs("skew=%f", band_skew));
         apb_write(8'h04, ratio_word(target));
         t_enable = $realtime;
         apb_write(8'h00, 32'h3);
+        if (scenario == "trimwrite") begin
+            wait (dut.state == 3'd4);
+            apb_write(8'h04, ratio_word(target * 1.03));
+            show("write in TRIM");
+        end
         wait_lock(60.0);
         show("cold start");
         $display("lock time %.2f us, target %.4f GHz", ($realtime - t_enable) / 1000.0, target * 0.05);
         #5000;
         show("5 us later");
-        apb_write(8'h04, ratio_word(target * 1.04));
-        show("after write");
-        #5000;
-        show("retarget +4%");
+        if (scenario == "cold" || scenario == "trimwrite") begin
+            apb_write(8'h04, ratio_word(target * 1.04));
+            show("after write");
+            #5000;
+            show("retarget +4%");
+        end
+        if (scenario == "chain") begin
+            apb_write(8'h04, ratio_word(target * 1.03));
+            #100;
+            apb_write(8'h04, ratio_word(target * 1.06));
+            show("after two writes");
+            #8000;
+            show("chained +3% +3%");
+            apb_write(8'h04, ratio_word(target * 1.03));
+            #100;
+            apb_write(8'h04, ratio_word(target));
+            #8000;
+            show("chained -3% -3%");
+        end
+        if (scenario == "slip") begin
+            band_skew = band_skew * 1.25;
+            #20000;
+            show("after oscillator jump");
+            wait_lock(60.0);
+            show("relocked");
+        end
         $finish;
     end
+
+    always @(posedge dut.u_seq.lost_q) $display("%9.3f us loss of lock", $realtime / 1000.0);
+    always @(dut.state) $display("%9.3f us state %0d", $realtime / 1000.0, dut.state);
 
 endmodule

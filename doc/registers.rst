@@ -1,0 +1,336 @@
+.. ------------------------------------------------------------------------------
+.. registers.rst : controller ports, registers and sequencer
+.. ------------------------------------------------------------------------------
+
+=============================
+valley-tick controller
+=============================
+
+1 Design
+========
+
+The controller ``vt_ctrl`` runs in two clock domains. The reference domain is
+clocked by the 50 MHz reference, which is also the APB clock, and holds the
+register block, the sequencer, the band and trim searches and the lock
+detector. The divider domain is clocked by ``div_out`` and holds the modulus
+word, its ramp and the MASH 1-1-1 modulator (``mash111``). The reset asserts
+asynchronously and is released through a two-stage synchroniser in each domain.
+The arbiter flag ``early`` passes through a two-stage synchroniser into the
+reference domain.
+
+Two signals cross between the domains. A free-running count of ``div_out``
+edges crosses to the reference domain in Gray code, where it serves both the
+band counts and the lock detector. A modulus command (the word, and whether it
+ramps) crosses the other way by a toggle handshake, and the reference domain
+holds the word until the divider domain has acknowledged it.
+
+Every analog control is a flip-flop output of the reference domain. ``p`` is a
+flip-flop output of the divider domain with an asynchronous reset, so it is
+known while the oscillator is stopped.
+
+2 Ports
+=======
+
+The ports of ``vt_ctrl`` are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 6 6 10 60
+
+   * - Port
+     - Dir
+     - Width
+     - Domain
+     - Function
+   * - ``clk_ref_i``
+     - in
+     - 1
+     -
+     - 50 MHz reference and APB clock
+   * - ``rst_ni``
+     - in
+     - 1
+     - async
+     - Reset, active low
+   * - ``psel_i``, ``penable_i``, ``pwrite_i``
+     - in
+     - 1
+     - ref
+     - APB3 control
+   * - ``paddr_i``
+     - in
+     - 8
+     - ref
+     - APB3 byte address
+   * - ``pwdata_i``, ``prdata_o``
+     - in, out
+     - 32
+     - ref
+     - APB3 data
+   * - ``pready_o``, ``pslverr_o``
+     - out
+     - 1
+     - ref
+     - APB3 response, no wait states
+   * - ``clk_div_i``
+     - in
+     - 1
+     -
+     - ``div_out``, clock of the divider domain
+   * - ``p_o``
+     - out
+     - 5
+     - div
+     - Modulus word to the divider, 5 to 20
+   * - ``early_i``
+     - in
+     - 1
+     - async
+     - Arbiter flag of ``pfdcp``, high when the reference edge came first
+   * - ``en_o``
+     - out
+     - 1
+     - ref
+     - Bias and oscillator enable
+   * - ``band_o``
+     - out
+     - 4
+     - ref
+     - Oscillator band, code 0 fastest
+   * - ``preset_o``, ``preset_sel_o``
+     - out
+     - 1, 2
+     - ref
+     - Filter preset and its level (00 vmid, 01 vlo, 10 vhi)
+   * - ``trim_o``
+     - out
+     - 4
+     - ref
+     - UP current trim, a higher code gives more UP current
+   * - ``icp_o``
+     - out
+     - 3
+     - ref
+     - Pump current code
+   * - ``cal_o``
+     - out
+     - 1
+     - ref
+     - Long both-on time, high during TRIM only
+   * - ``pump_en_o``
+     - out
+     - 1
+     - ref
+     - Pump enable
+   * - ``locked_o``
+     - out
+     - 1
+     - ref
+     - High in LOCKED once lock is declared
+   * - ``fail_o``
+     - out
+     - 1
+     - ref
+     - Calibration failed, the loop is open
+
+3 Registers
+===========
+
+3.1 Map
+-------
+
+The registers are 32 bits wide at the byte addresses below. Unlisted bits read
+as zero and are ignored on write, and unmapped addresses read as zero.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 12 10 68
+
+   * - Address
+     - Name
+     - Access
+     - Fields
+   * - 0x00
+     - CTRL
+     - RW
+     - [0] enable (reset 0), [1] relock (reset 1)
+   * - 0x04
+     - RATIO
+     - RW
+     - [19:0] frac F, [24:20] nint (reset 12, F 0)
+   * - 0x08
+     - STATUS
+     - RO, [5] W1C
+     - [2:0] state, [4] locked, [5] lost, [6] fail, [10:8] fail cause,
+       [11] write pending, [12] ramp busy
+   * - 0x0C
+     - CODES
+     - RO
+     - [3:0] band, [7:4] trim, [10:8] icp
+   * - 0x10
+     - COUNTS
+     - RO
+     - [15:0] 128-cycle count at vlo, [31:16] count at vhi
+
+3.2 Use
+-------
+
+The ratio is N = nint + F/2^20. Software writes RATIO and then sets
+CTRL.enable, and the sequencer takes the ratio at that moment, so the first
+lock is at the wanted ratio. A RATIO write with nint outside 8 to 16 is refused
+with ``pslverr`` and leaves the register unchanged. Clearing CTRL.enable returns
+the sequencer to RESET from any state, which is also the only way out of
+FAILED.
+
+A RATIO write after enable is a retarget. It sets STATUS.pending and is applied
+once the sequencer is in LOCKED with lock declared and no ramp running, so a
+write never starts the modulator during calibration. STATUS.lost is set by a
+loss of lock and stays set until a one is written to it.
+
+4 Sequencer
+===========
+
+4.1 States
+----------
+
+The sequencer runs the states below. Each state has a cycle limit in reference
+cycles, and a state that reaches its limit, or finds that calibration cannot
+succeed, goes to FAILED with the cause of section 4.2.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 54 30
+
+   * - Code
+     - State
+     - Action
+     - Duration and limit
+   * - 0
+     - RESET
+     - Oscillator off, preset to vmid, pump off, band 8, trim 8, icp 2
+     - Until CTRL.enable
+   * - 1
+     - BIAS
+     - Bias and oscillator on, divider at Nint with the modulator off
+     - 50 cycles (1 µs), then the divider must have acknowledged
+   * - 2
+     - BAND
+     - Band search at vmid, counts at vlo and vhi, pump code (section 5)
+     - About 816 cycles (16.3 µs), limit 900
+   * - 3
+     - ACQUIRE
+     - Preset off, pump on, divider at the integer modulus M, modulator off
+     - Limit 250 cycles (5 µs)
+   * - 4
+     - TRIM
+     - cal high, successive approximation of trim on ``early``
+     - 128 cycles (2.56 µs), limit 350
+   * - 5
+     - RAMP
+     - cal low, modulator on, the word ramps from M to N over 128 cycles
+     - About 133 cycles, limit 160
+   * - 6
+     - LOCKED
+     - Lock watch, retargets
+     - First lock within 256 cycles (5.1 µs)
+   * - 7
+     - FAILED
+     - Preset to vmid, pump off, cal low, divider at Nint, codes held
+     - Until CTRL.enable is cleared
+
+After a loss of lock in LOCKED the sequencer restarts at BAND when CTRL.relock
+is set. With relock clear it stays in LOCKED and declares lock again once the
+phase holds.
+
+4.2 Failure causes
+------------------
+
+STATUS.fail and ``fail_o`` are set with one of the causes below, and are cleared
+when the sequencer leaves RESET.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 8 12 80
+
+   * - Cause
+     - Name
+     - Condition
+   * - 1
+     - CLOCK
+     - The divider did not acknowledge its first command within BIAS
+   * - 2
+     - BAND
+     - The target lies outside the chosen band's range between its vlo and vhi
+       counts, or no integer modulus next to N lies inside it
+   * - 3
+     - GAIN
+     - The count at vhi is not above the count at vlo
+   * - 4
+     - ACQUIRE
+     - The phase did not hold for two windows within the ACQUIRE limit
+   * - 5
+     - TRIM
+     - The trim search ended at code 0 or 15
+   * - 6
+     - LOCK
+     - No lock was declared within the LOCKED limit
+   * - 7
+     - TIMEOUT
+     - BAND, TRIM or RAMP reached its cycle limit
+
+5 Band search and pump code
+===========================
+
+During BAND the filter is preset to vmid, the pump is off and the divider runs
+at Nint with the modulator off. Each count waits 4 cycles after a band change
+and then counts ``div_out`` edges over 64 reference cycles, against a target of
+64·N/Nint. Four counts make a binary search for the slowest band that is still
+at or above the target, and two more count that band and the next slower one.
+The band whose count lies nearest the target over all six counts is taken.
+
+The filter is then preset to vlo and to vhi in turn, and after 70 cycles each
+preset level is held for a count over 128 cycles (COUNTS). These two counts
+give the band's range and the oscillator gain. The pump code is chosen so that
+Icp·Kvco/N comes nearest its nominal value, taking Icp(code) as
+11.4 + 4.08·code µA and a nominal count difference of 38 at N = Nint (the
+parameter ``KvcoCountNominal``). Since iref, vlo and vhi all scale with the
+supply, the supply cancels in this choice.
+
+ACQUIRE and TRIM run at the integer modulus M nearest N whose frequency lies
+inside the measured range, or at the other neighbour of N if the nearer one
+lies outside.
+
+6 Trim
+======
+
+TRIM tests the four trim bits from the highest, 32 cycles a bit. The flag
+``early`` is counted over the last 16 cycles of each bit, and the bit is kept
+when it was high in at least 8 of them, since the reference edge coming first
+means that UP is too weak.
+
+7 Lock detection
+================
+
+The lock detector compares free-running counts of reference edges and of
+``div_out`` edges. Their difference is the phase in reference periods plus a
+constant, and it is sampled at the end of every 32-cycle window. The first
+sample after a restart becomes the anchor. Lock is declared when four further
+samples lie within ±1 of the anchor, which takes at least 128 cycles. Once
+locked, a sample 2 or more away from the anchor is a loss of lock. A frequency
+error shows as a drift of the difference, so a slow slip is seen even where
+two 32-cycle counts would agree.
+
+ACQUIRE uses the same detector and hands over to TRIM after two held windows.
+
+8 Retargets
+===========
+
+BAND leaves a retarget window, the band's range from its vlo and vhi counts
+narrowed by 5 % at each end for temperature drift. Every retarget is compared
+with that window. A target inside it is passed to the divider domain and the
+whole word, integer and fraction together, ramps there in 128 equal steps, one
+per ``div_out`` cycle, with band, trim and icp held. The integer part then
+changes by a carry of the ramped word and never by a step of the modulator's
+mean. A target outside the window restarts the sequencer at BAND with the new
+ratio. A write that arrives while a ramp runs is held and compared with the
+same window once the ramp has ended.
