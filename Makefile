@@ -7,7 +7,7 @@ CONFIG  := signoff/valley_tick.toml
 CORNER  ?= tt_27C_1v80
 TOOLS   := ngspice iverilog vvp verilator signoff
 
-.PHONY: setup tools loop vco divider test unit signoff sequence plots clean
+.PHONY: setup tools loop vco divider test unit signoff sequence plots clean model model-check params
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -39,7 +39,7 @@ vco divider: setup
 
 test: setup unit signoff
 
-unit:
+unit: model-check
 	$(PYTHON) -m pytest -q tests
 
 signoff:
@@ -60,6 +60,78 @@ plots: setup
 	$(PYTHON) tools/plots.py --out doc/plots \
 	    --vco $(RUNS)/vco/ff_n40C_1v89 $(RUNS)/vco/tt_27C_1v80 $(RUNS)/vco/ss_125C_1v71 \
 	    --loop $(RUNS)/loop/tt_27C_1v80
+
+# ------------------------------------------------------------------------------
+# Loop model: C++ around the Verilated logic
+# ------------------------------------------------------------------------------
+# The build has no -march=native, so its results do not depend on the host.
+
+MODEL_DIR   := build/model
+CXX         ?= g++
+CXXFLAGS    := -std=c++17 -O2 -Wall -Wextra -Imodel
+MODEL_SRC   := json params filter vco pfdcp divider loop scenario
+MODEL_OBJ   := $(MODEL_SRC:%=$(MODEL_DIR)/obj/%.o)
+MODEL_HDR   := $(wildcard model/*.hpp)
+VL_ROOT     := $(shell verilator --getenv VERILATOR_ROOT 2>/dev/null)
+VL_DIR      := $(MODEL_DIR)/vt_ctrl
+VL_LIBS     := $(VL_DIR)/Vvt_ctrl__ALL.a $(VL_DIR)/libverilated.a
+VL_FLAGS    := -I$(VL_DIR) -I$(VL_ROOT)/include -I$(VL_ROOT)/include/vltstd
+RTL_FILES   := $(wildcard rtl/*.sv)
+
+ifneq ($(wildcard rtl/vt_ctrl.sv),)
+LOGIC_OBJ   := $(MODEL_DIR)/obj/vt_ctrl.o
+LOGIC_LIBS  := $(VL_LIBS) -lpthread -latomic
+else
+LOGIC_OBJ   := $(MODEL_DIR)/obj/vt_ctrl_absent.o
+LOGIC_LIBS  :=
+endif
+
+model: $(MODEL_DIR)/model $(MODEL_DIR)/libvtmodel.a
+
+$(MODEL_DIR)/obj/%.o: model/%.cpp $(MODEL_HDR)
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) -c $< -o $@
+
+$(MODEL_DIR)/obj/vt_ctrl.o: model/vt_ctrl.cpp $(MODEL_HDR) $(VL_LIBS)
+	@mkdir -p $(dir $@)
+	$(CXX) $(CXXFLAGS) $(VL_FLAGS) -c $< -o $@
+
+$(VL_LIBS) &: $(RTL_FILES)
+	@mkdir -p $(VL_DIR)
+	verilator --cc rtl/vt_ctrl.sv -y rtl --top-module vt_ctrl -Wno-fatal --Mdir $(VL_DIR)
+	$(MAKE) -C $(VL_DIR) -f Vvt_ctrl.mk OPT_FAST=-O2 OPT_SLOW=-O1 OPT_GLOBAL=-O2 \
+	    Vvt_ctrl__ALL.a libverilated.a
+
+$(MODEL_DIR)/libvtmodel.a: $(MODEL_OBJ) $(LOGIC_OBJ)
+	rm -f $@
+	ar rcs $@ $^
+
+$(MODEL_DIR)/model: $(MODEL_DIR)/obj/main.o $(MODEL_DIR)/libvtmodel.a
+	$(CXX) $(CXXFLAGS) $^ $(LOGIC_LIBS) -o $@
+
+# Filter step and oscillator crossing against closed-form answers, and the
+# modulator copy against the Verilated rtl/mash111.sv
+MASH_DIR := $(MODEL_DIR)/mash111
+
+$(MASH_DIR)/Vmash111__ALL.a: rtl/mash111.sv
+	@mkdir -p $(MASH_DIR)
+	verilator --cc rtl/mash111.sv --top-module mash111 --Mdir $(MASH_DIR)
+	$(MAKE) -C $(MASH_DIR) -f Vmash111.mk OPT_FAST=-O2 OPT_SLOW=-O1 OPT_GLOBAL=-O2 \
+	    Vmash111__ALL.a libverilated.a
+
+$(MODEL_DIR)/test_model: model/test_model.cpp $(MODEL_OBJ) $(MODEL_DIR)/obj/vt_ctrl_absent.o $(MASH_DIR)/Vmash111__ALL.a
+	$(CXX) $(CXXFLAGS) -I$(MASH_DIR) -w -I$(VL_ROOT)/include -I$(VL_ROOT)/include/vltstd \
+	    model/test_model.cpp $(MODEL_OBJ) $(MODEL_DIR)/obj/vt_ctrl_absent.o \
+	    $(MASH_DIR)/Vmash111__ALL.a $(MASH_DIR)/libverilated.a -lpthread -latomic -o $@
+
+model-check: $(MODEL_DIR)/test_model
+	$(MODEL_DIR)/test_model
+
+# Typical-corner parameters for the logic bench, from the model bench's own
+# block measurements
+params:
+	$(PYTHON) benches/model.py --params-only --corner tt_27C_1v80 \
+	    --out model/params/tt_27C_1v80.json
 
 clean:
 	rm -rf build

@@ -1,0 +1,275 @@
+// ------------------------------------------------------------------------------
+// loop.cpp : event-driven loop model of valley-tick
+// ------------------------------------------------------------------------------
+#include "loop.hpp"
+
+#include <algorithm>
+#include <cmath>
+#include <stdexcept>
+
+namespace vt {
+
+namespace {
+// Longest interval between events, so that the oscillator's local gain and the
+// pump's compliance are taken afresh at least once a nanosecond.
+constexpr double kMaxStep   = 1e-9;
+constexpr int    kApbCycles = 64;
+constexpr double kNever     = 1e300;
+}
+
+// ------------------------------------------------------------------------------
+// Fixed codes
+// ------------------------------------------------------------------------------
+
+FixedCodes::FixedCodes(const Codes& codes, int nint, uint32_t frac, bool modulate)
+    : codes_(codes), nint_(nint), frac_(frac), modulate_(modulate) {
+    codes_.p = nint;
+}
+
+void FixedCodes::reset(bool asserted) {
+    if (asserted) {
+        mash_.clear();
+        running_ = false;
+        codes_.p = nint_;
+    }
+}
+
+// p register of mash111: the modulator runs one div_out cycle after enable
+void FixedCodes::div_clock(bool level) {
+    bool rising = level && !div_;
+    div_ = level;
+    if (!rising) return;
+    if (running_) {
+        codes_.p = mash_.step(nint_, frac_);
+    } else {
+        mash_.clear();
+        codes_.p = nint_;
+    }
+    running_ = modulate_;
+}
+
+// ------------------------------------------------------------------------------
+// Set-up
+// ------------------------------------------------------------------------------
+
+Loop::Loop(const Params& params, std::unique_ptr<Controller> controller)
+    : params_(params), controller_(std::move(controller)), filter_(params.filter),
+      vco_(params.vco), pfd_(params.pump), divider_(params.divider) {
+    if (!controller_) throw std::runtime_error("loop: no controller");
+    controller_->reset(true);
+    controller_->reset(false);
+    codes_ = controller_->codes();
+    divider_.reset(codes_.p);
+    double level = filter_.preset_level(codes_.preset_sel);
+    filter_.set(level, level, level);
+    next_rise_phase_ = codes_.p;
+    next_fall_phase_ = 0.5 * codes_.p;
+    next_ref_ = params_.ref_period;
+}
+
+double Loop::frequency() const {
+    if (!codes_.en) return 0.0;
+    return vco_.frequency(codes_.band, filter_.vctrl());
+}
+
+void Loop::set_reset(bool asserted) {
+    controller_->reset(asserted);
+    apply_codes();
+}
+
+void Loop::set_next_div_phase(double cycles) {
+    next_rise_phase_ = cycles;
+    next_fall_phase_ = cycles - 0.5 * divider_.length();
+    fall_armed_ = next_fall_phase_ > phase_;
+}
+
+void Loop::apply_codes() {
+    Codes codes = controller_->codes();
+    if (codes.en && !codes_.en) {
+        // oscillator starts, the divider counts from here
+        divider_.reset(codes.p);
+        next_rise_phase_ = phase_ + codes.p;
+        next_fall_phase_ = phase_ + 0.5 * codes.p;
+        fall_armed_ = true;
+    }
+    codes_ = codes;
+}
+
+// ------------------------------------------------------------------------------
+// Analog state between events
+// ------------------------------------------------------------------------------
+
+// Advances towards until and stops early where the VCO phase reaches the next
+// divider count. Returns true when it stopped on such a crossing.
+bool Loop::advance(double until) {
+    double current = pfd_.current(codes_.icp, codes_.trim, codes_.pump_en, filter_.cpout());
+    Matrix a{};
+    filter_.rows(a, current, codes_.preset, filter_.preset_level(codes_.preset_sel));
+    double v0 = filter_.vctrl();
+    if (codes_.en) {
+        double f0 = vco_.frequency(codes_.band, v0);
+        double k  = vco_.gain(codes_.band, v0);
+        a[kPhase][kVctrl] = k;
+        a[kPhase][kOne]   = f0 - k * v0;
+    }
+    Vector x = {filter_.cpout(), filter_.zero(), v0, phase_, 1.0};
+
+    double dt = std::min(until - time_, kMaxStep);
+    Vector end = multiply(expm(a, dt), x);
+
+    double target = std::min(next_rise_phase_, fall_armed_ ? next_fall_phase_ : kNever);
+    bool crossed = codes_.en && end[kPhase] >= target;
+    if (crossed) {
+        // safeguarded Newton on the crossing time
+        double low = 0, high = dt;
+        double s = std::clamp((target - phase_) / std::max(a[kPhase][kOne] + a[kPhase][kVctrl] * v0, 1.0),
+                              0.0, dt);
+        for (int iteration = 0; iteration < 60; ++iteration) {
+            Vector xs = multiply(expm(a, s), x);
+            double error = xs[kPhase] - target;
+            if (error >= 0) high = s; else low = s;
+            if (high - low < 1e-17) break;
+            double rate = a[kPhase][kOne] + a[kPhase][kVctrl] * xs[kVctrl];
+            double next = s - error / std::max(rate, 1.0);
+            if (!(next > low && next < high)) next = 0.5 * (low + high);
+            if (std::fabs(next - s) < 1e-18) break;
+            s = next;
+        }
+        dt = high;
+        end = multiply(expm(a, dt), x);
+        end[kPhase] = std::max(end[kPhase], target);
+    }
+
+    filter_.load(end);
+    phase_ = end[kPhase];
+    time_ += dt;
+    peak_frequency_ = std::max(peak_frequency_, frequency());
+
+    if (!crossed) return false;
+    if (target == next_rise_phase_) {
+        // cycle ends: div_out rises after the delay of the cells it used
+        rise_at_ = time_ + divider_.delay(divider_.length());
+        int length = divider_.start_cycle();
+        next_fall_phase_ = next_rise_phase_ + 0.5 * length;
+        next_rise_phase_ += length;
+        fall_armed_ = true;
+    } else {
+        fall_at_ = time_ + divider_.delay(divider_.length());
+        fall_armed_ = false;
+    }
+    return true;
+}
+
+// ------------------------------------------------------------------------------
+// Edges
+// ------------------------------------------------------------------------------
+
+void Loop::on_ref(bool level) {
+    if (level) {
+        pfd_.ref_edge(time_, codes_.cal);
+        record_.ref.push_back(time_);
+        record_.phase_at_ref.push_back(phase_);
+        last_ref_ = time_;
+        controller_->set_early(pfd_.early());
+
+        // APB: the access phase completes at this edge when pready is high
+        bool done = false;
+        if (apb_state_ == ApbState::Access && controller_->apb_ready()) {
+            apb_error_ = controller_->apb_error();
+            apb_rdata_ = controller_->apb_rdata();
+            done = true;
+        }
+        controller_->ref_clock(true);
+        if (apb_state_ == ApbState::Setup) {
+            controller_->apb_drive(true, true, apb_write_, apb_address_, apb_wdata_);
+            apb_state_ = ApbState::Access;
+        } else if (done) {
+            controller_->apb_drive(false, false, false, 0, 0);
+            apb_state_ = ApbState::Idle;
+        }
+
+        next_ref_fall_ = time_ + 0.5 * params_.ref_period;
+        next_ref_ += params_.ref_period;
+    } else {
+        controller_->ref_clock(false);
+        next_ref_fall_ = kNever;
+    }
+    apply_codes();
+}
+
+void Loop::on_div(bool level) {
+    if (level) {
+        pfd_.fb_edge(time_, codes_.cal);
+        controller_->set_early(pfd_.early());
+        record_.div.push_back(time_);
+        record_.moduli.push_back(divider_.length());
+
+        // phase error against the nearer ref edge
+        double previous = last_ref_;
+        double error_previous = time_ - previous;
+        double error_next = time_ - next_ref_;
+        phase_error_ = (previous >= 0 && std::fabs(error_previous) <= std::fabs(error_next))
+                       ? error_previous : error_next;
+
+        controller_->div_clock(true);
+        apply_codes();
+        divider_.load(codes_.p);
+        rise_at_ = kNever;
+    } else {
+        controller_->div_clock(false);
+        apply_codes();
+        fall_at_ = kNever;
+    }
+}
+
+// ------------------------------------------------------------------------------
+// Event loop
+// ------------------------------------------------------------------------------
+
+void Loop::run_until(double until) {
+    while (time_ < until) {
+        double reset = pfd_.reset_time() >= 0 ? pfd_.reset_time() : kNever;
+        double next = std::min({until, next_ref_, next_ref_fall_, rise_at_, fall_at_, reset});
+        if (next > time_ && advance(next)) continue;
+        if (time_ < next) continue;
+
+        // events due now, one at a time in a fixed order
+        if (reset <= time_)               pfd_.reset();
+        else if (rise_at_ <= time_)       on_div(true);
+        else if (next_ref_ <= time_)      on_ref(true);
+        else if (fall_at_ <= time_)       on_div(false);
+        else if (next_ref_fall_ <= time_) on_ref(false);
+        else if (until <= time_)          break;
+    }
+}
+
+// ------------------------------------------------------------------------------
+// APB
+// ------------------------------------------------------------------------------
+
+bool Loop::apb_transfer(bool write, uint8_t address, uint32_t data) {
+    if (apb_state_ != ApbState::Idle) throw std::runtime_error("apb: transfer already running");
+    apb_write_   = write;
+    apb_address_ = address;
+    apb_wdata_   = data;
+    apb_error_   = false;
+    apb_rdata_   = 0;
+    controller_->apb_drive(true, false, write, address, data);
+    apb_state_ = ApbState::Setup;
+    for (int cycle = 0; cycle < kApbCycles && apb_state_ != ApbState::Idle; ++cycle)
+        run_until(next_ref_ + 1e-12);
+    if (apb_state_ != ApbState::Idle) throw std::runtime_error("apb: no pready within 64 cycles");
+    return apb_error_;
+}
+
+bool Loop::apb_write(uint8_t address, uint32_t data) {
+    return apb_transfer(true, address, data);
+}
+
+uint32_t Loop::apb_read(uint8_t address, bool* error) {
+    bool failed = apb_transfer(false, address, 0);
+    if (error) *error = failed;
+    return apb_rdata_;
+}
+
+}  // namespace vt

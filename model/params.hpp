@@ -1,0 +1,48 @@
+// ------------------------------------------------------------------------------
+// params.hpp : measured block parameters of one corner
+// ------------------------------------------------------------------------------
+#pragma once
+
+#include <string>
+#include <vector>
+
+namespace vt {
+
+struct FilterParams {
+    double r2 = 0, c1 = 0, c2 = 0, r3 = 0, c3 = 0;
+    double r_switch = 0;                       // preset switch on-resistance
+    double vlo = 0, vmid = 0, vhi = 0;         // preset levels from bias
+};
+
+struct VcoParams {
+    std::vector<double> vctrl;                 // grid, V
+    std::vector<std::vector<double>> freq;     // [band][grid], output Hz
+};
+
+struct PumpParams {
+    std::vector<double> i_up;                  // [icp] at trim 8, A
+    std::vector<double> i_dn;                  // [icp], A
+    std::vector<double> trim_ratio;            // [trim] UP current over trim 8
+    std::vector<double> v_points;              // cpout levels of the compliance scale
+    std::vector<double> up_scale, dn_scale;    // current over its value at vmid
+    double both_on     = 0;                    // s, cal low
+    double both_on_cal = 0;                    // s, cal high
+};
+
+struct DividerParams {
+    std::vector<double> delay;                 // [p - 5], clk fall to div_out rise, s
+};
+
+struct Params {
+    std::string   corner;
+    double        vdd = 0, temp = 27, ref_period = 20e-9;
+    FilterParams  filter;
+    VcoParams     vco;
+    PumpParams    pump;
+    DividerParams divider;
+};
+
+Params load_params(const std::string& path);
+void   check_params(const Params& params);
+
+}  // namespace vt

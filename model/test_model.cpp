@@ -1,0 +1,197 @@
+// ------------------------------------------------------------------------------
+// test_model.cpp : closed-form checks of the loop model
+// ------------------------------------------------------------------------------
+#include <cmath>
+#include <cstdio>
+#include <memory>
+#include <vector>
+
+#include "Vmash111.h"
+#include "divider.hpp"
+#include "filter.hpp"
+#include "loop.hpp"
+#include "verilated.h"
+
+namespace {
+
+int failures = 0;
+
+void check(bool ok, const char* what, double got, double want) {
+    std::printf("%s %-48s got %.9g want %.9g\n", ok ? "pass" : "FAIL", what, got, want);
+    if (!ok) ++failures;
+}
+
+void close(const char* what, double got, double want, double tolerance) {
+    check(std::fabs(got - want) <= tolerance * std::fabs(want), what, got, want);
+}
+
+vt::Params nominal() {
+    vt::Params p;
+    p.corner = "test";
+    p.vdd = 1.8;
+    p.ref_period = 20e-9;
+    p.filter = {19.9e3, 1.1e-12, 25.6e-12, 48.5e3, 0.44e-12, 500.0, 0.45, 0.9, 1.35};
+    p.vco.vctrl = {0.4, 0.9, 1.4};
+    for (int band = 0; band < 16; ++band) {
+        double centre = 1.0e9 * std::pow(0.93, band);
+        p.vco.freq.push_back({0.8 * centre, centre, 1.2 * centre});
+    }
+    p.pump.i_up.assign(8, 20e-6);
+    p.pump.i_dn.assign(8, 20e-6);
+    p.pump.trim_ratio.assign(16, 1.0);
+    p.pump.v_points = {0.4, 1.4};
+    p.pump.up_scale = {1.0, 1.0};
+    p.pump.dn_scale = {1.0, 1.0};
+    p.pump.both_on = 0.35e-9;
+    p.pump.both_on_cal = 2e-9;
+    p.divider.delay.assign(16, 0.3e-9);
+    return p;
+}
+
+vt::Vector step(const vt::FilterParams& fp, double current, const vt::Vector& x, double t) {
+    vt::Filter filter(fp);
+    vt::Matrix a{};
+    filter.rows(a, current, false, 0.0);
+    return vt::multiply(vt::expm(a, t), x);
+}
+
+// ------------------------------------------------------------------------------
+// Filter step
+// ------------------------------------------------------------------------------
+
+void filter_tests() {
+    vt::FilterParams fp = nominal().filter;
+    const double current = 20e-6;
+
+    // every capacitor is to ground, so the charge is the current's integral
+    for (double t : {1e-9, 20e-9, 1e-6}) {
+        vt::Vector x = step(fp, current, {0, 0, 0, 0, 1}, t);
+        double charge = fp.c1 * x[0] + fp.c2 * x[1] + fp.c3 * x[2];
+        close("filter charge equals I t", charge, current * t, 1e-9);
+    }
+
+    // with R3 open the network is C1 beside R2 and C2:
+    // v1 = I t / (C1 + C2) + I R2 (C2 / (C1 + C2))^2 (1 - exp(-t / tau))
+    vt::FilterParams two = fp;
+    two.r3 = 1e18;
+    two.c3 = 1e-15;
+    double csum = two.c1 + two.c2;
+    double tau = two.r2 * two.c1 * two.c2 / csum;
+    for (double t : {0.2 * tau, tau, 5 * tau, 40 * tau}) {
+        vt::Vector x = step(two, current, {0, 0, 0, 0, 1}, t);
+        double want = current * t / csum +
+                      current * two.r2 * std::pow(two.c2 / csum, 2) * (1 - std::exp(-t / tau));
+        close("filter cpout, second-order closed form", x[0], want, 1e-9);
+    }
+
+    // vctrl follows cpout through R3 C3 once cpout is held: preset to 0.9 V
+    vt::Filter filter(fp);
+    vt::Matrix a{};
+    filter.rows(a, 0.0, true, 0.9);
+    vt::Vector x = vt::multiply(vt::expm(a, 2e-6), vt::Vector{0, 0, 0, 0, 1});
+    close("preset pulls vctrl to its level", x[2], 0.9, 1e-6);
+
+    // expm against a scalar exponential
+    vt::Matrix s{};
+    s[0][0] = -3.0e7;
+    vt::Matrix e = vt::expm(s, 1e-7);
+    close("expm of a scalar", e[0][0], std::exp(-3.0), 1e-12);
+}
+
+// ------------------------------------------------------------------------------
+// Oscillator phase crossing
+// ------------------------------------------------------------------------------
+
+void crossing_tests() {
+    vt::Params p = nominal();
+    const int nint = 10;
+    vt::Codes codes;
+    codes.en = true;
+    codes.band = 3;
+    codes.preset = false;
+    codes.pump_en = false;
+    codes.p = nint;
+
+    vt::Loop loop(p, std::make_unique<vt::FixedCodes>(codes, nint, 0, false));
+    loop.set_filter(0.9, 0.9, 0.9);
+    loop.run_until(2e-6);
+    double f = 1.0e9 * std::pow(0.93, 3);
+    const auto& div = loop.edges().div;
+    check(div.size() > 100, "div_out edges at constant frequency", div.size(), 100);
+    if (div.size() > 10) {
+        close("first div_out edge at p / f plus the delay", div[0], nint / f + 0.3e-9, 1e-12);
+        close("div_out period p / f", div[10] - div[9], nint / f, 1e-12);
+        close("div_out period far on", div.back() - div[div.size() - 2], nint / f, 1e-9);
+    }
+
+    // the pipeline: a word issued at edge k sets the cycle from k+2 to k+3
+    vt::DividerParams dp = p.divider;
+    vt::Divider divider(dp);
+    divider.reset(8);
+    std::vector<int> lengths;
+    int words[] = {11, 12, 13, 14};
+    for (int k = 0; k < 4; ++k) {
+        lengths.push_back(divider.start_cycle());
+        divider.load(words[k]);
+    }
+    check(lengths[2] == 11 && lengths[3] == 12, "word of edge k sets cycle k+2", lengths[2], 11);
+}
+
+// ------------------------------------------------------------------------------
+// Modulator copy against rtl/mash111.sv
+// ------------------------------------------------------------------------------
+
+void mash_tests() {
+    for (uint32_t frac : {1u, 314573u, 524288u, 1048000u}) {
+        auto context = std::make_unique<VerilatedContext>();
+        auto rtl = std::make_unique<Vmash111>(context.get());
+        const int nint = 12;
+        rtl->nint = nint;
+        rtl->frac = frac;
+        rtl->enable = 0;
+        rtl->rst_n = 0;
+        rtl->div_out = 0;
+        rtl->eval();
+
+        auto clock = [&]() {
+            rtl->div_out = 1; rtl->eval();
+            rtl->div_out = 0; rtl->eval();
+            return static_cast<int>(rtl->p);
+        };
+        for (int k = 0; k < 4; ++k) clock();
+        rtl->rst_n = 1;
+        for (int k = 0; k < 4; ++k) clock();
+        rtl->enable = 1;
+        std::vector<int> from_rtl;
+        for (int k = 0; k < 400; ++k) from_rtl.push_back(clock());
+
+        vt::Codes codes;
+        vt::FixedCodes copy(codes, nint, frac, true);
+        std::vector<int> from_copy;
+        for (int k = 0; k < 400; ++k) {
+            copy.div_clock(true);
+            copy.div_clock(false);
+            from_copy.push_back(copy.codes().p);
+        }
+
+        bool same = from_rtl == from_copy;
+        long sum = 0;
+        for (int word : from_copy) sum += word;
+        char label[64];
+        std::snprintf(label, sizeof label, "mash copy equals RTL, F = %u", frac);
+        check(same, label, same, 1);
+        std::snprintf(label, sizeof label, "mash mean ratio, F = %u", frac);
+        close(label, sum / 400.0, nint + frac / 1048576.0, 0.02);
+        rtl->final();
+    }
+}
+
+}  // namespace
+
+int main() {
+    filter_tests();
+    crossing_tests();
+    mash_tests();
+    std::printf("%d failed\n", failures);
+    return failures == 0 ? 0 : 1;
+}
