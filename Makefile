@@ -75,7 +75,7 @@ MODEL_HDR   := $(wildcard model/*.hpp)
 VL_ROOT     := $(shell verilator --getenv VERILATOR_ROOT 2>/dev/null)
 VL_DIR      := $(MODEL_DIR)/vt_ctrl
 VL_LIBS     := $(VL_DIR)/Vvt_ctrl__ALL.a $(VL_DIR)/libverilated.a
-VL_FLAGS    := -I$(VL_DIR) -I$(VL_ROOT)/include -I$(VL_ROOT)/include/vltstd
+VL_FLAGS    := -isystem $(VL_DIR) -isystem $(VL_ROOT)/include -isystem $(VL_ROOT)/include/vltstd
 RTL_FILES   := $(wildcard rtl/*.sv)
 
 ifneq ($(wildcard rtl/vt_ctrl.sv),)

@@ -37,7 +37,10 @@ int Mash111::step(int nint, uint32_t frac) {
     return std::clamp(nint + y, 5, 20);
 }
 
+// Words outside 5..20 are taken at the nearer end of the range, which also
+// keeps a word of 0 during reset from ending cycles at no phase.
 void Divider::reset(int word) {
+    word = std::clamp(word, 5, 20);
     pipeline_.assign(2, word);
     length_ = word;
 }
@@ -54,12 +57,13 @@ int Divider::start_cycle() {
 }
 
 void Divider::prime(int length, const std::vector<int>& queued) {
-    length_ = length;
-    pipeline_.assign(queued.begin(), queued.end());
+    length_ = std::clamp(length, 5, 20);
+    pipeline_.clear();
+    for (int word : queued) pipeline_.push_back(std::clamp(word, 5, 20));
 }
 
 void Divider::load(int word) {
-    pipeline_.push_back(word);
+    pipeline_.push_back(std::clamp(word, 5, 20));
 }
 
 double Divider::delay(int modulus) const {

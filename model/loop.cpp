@@ -62,8 +62,8 @@ Loop::Loop(const Params& params, std::unique_ptr<Controller> controller)
     divider_.reset(codes_.p);
     double level = filter_.preset_level(codes_.preset_sel);
     filter_.set(level, level, level);
-    next_rise_phase_ = codes_.p;
-    next_fall_phase_ = 0.5 * codes_.p;
+    next_rise_phase_ = divider_.length();
+    next_fall_phase_ = 0.5 * divider_.length();
     next_ref_ = params_.ref_period;
 }
 
@@ -88,8 +88,8 @@ void Loop::apply_codes() {
     if (codes.en && !codes_.en) {
         // oscillator starts, the divider counts from here
         divider_.reset(codes.p);
-        next_rise_phase_ = phase_ + codes.p;
-        next_fall_phase_ = phase_ + 0.5 * codes.p;
+        next_rise_phase_ = phase_ + divider_.length();
+        next_fall_phase_ = phase_ + 0.5 * divider_.length();
         fall_armed_ = true;
     }
     codes_ = codes;
@@ -114,7 +114,9 @@ bool Loop::advance(double until) {
     }
     Vector x = {filter_.cpout(), filter_.zero(), v0, phase_, 1.0};
 
-    double dt = std::min(until - time_, kMaxStep);
+    // land exactly on until, so that the event there is due
+    bool last = until - time_ <= kMaxStep;
+    double dt = last ? until - time_ : kMaxStep;
     Vector end = multiply(expm(a, dt), x);
 
     double target = std::min(next_rise_phase_, fall_armed_ ? next_fall_phase_ : kNever);
@@ -142,7 +144,7 @@ bool Loop::advance(double until) {
 
     filter_.load(end);
     phase_ = end[kPhase];
-    time_ += dt;
+    time_ = (last && !crossed) ? until : time_ + dt;
     peak_frequency_ = std::max(peak_frequency_, frequency());
 
     if (!crossed) return false;

@@ -6,6 +6,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <cstdlib>
 #include <fstream>
 #include <stdexcept>
 
@@ -158,8 +159,16 @@ double start_and_lock(Loop& loop, int nint, uint32_t frac, double limit) {
         throw std::runtime_error("CTRL write refused");
     double start = loop.time();
     double period = loop.params().ref_period;
+    const bool trace = std::getenv("VT_TRACE") != nullptr;
     while (loop.time() - start < limit) {
         loop.run_until(loop.time() + period);
+        if (trace)
+            std::fprintf(stderr, "%.3f us en %d band %d preset %d psel %d pump %d cal %d trim %d icp %d "
+                         "p %d vctrl %.4f f %.1f MHz err %.2f ns\n", loop.time() * 1e6,
+                         loop.codes().en, loop.codes().band, loop.codes().preset,
+                         loop.codes().preset_sel, loop.codes().pump_en, loop.codes().cal,
+                         loop.codes().trim, loop.codes().icp, loop.codes().p, loop.vctrl(),
+                         loop.frequency() / 1e6, loop.phase_error() * 1e9);
         if (loop.codes().locked) return loop.time() - start;
         if (loop.codes().fail) return -1;
     }
@@ -285,6 +294,7 @@ Result run_record(const Params& params, int nint, uint32_t frac, double limit, d
     Codes codes = loop.codes();
     result.figures.push_back({"locked", 1});
     result.figures.push_back({"lock_time_us", lock * 1e6});
+    result.figures.push_back({"vctrl", loop.vctrl()});
     result.figures.push_back({"band", codes.band});
     result.figures.push_back({"icp", codes.icp});
     result.figures.push_back({"trim", codes.trim});

@@ -1,0 +1,299 @@
+# ------------------------------------------------------------------------------
+# test_loopfit.py : block parameter and loop figure measurements of the model
+# ------------------------------------------------------------------------------
+
+import math
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+
+import loopfit      # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+FILTER = {"r2": 19.9e3, "c1": 1.1e-12, "c2": 25.6e-12, "r3": 48.5e3, "c3": 0.44e-12}
+
+
+# ------------------------------------------------------------------------------
+# Tables
+# ------------------------------------------------------------------------------
+
+def test_read_table_with_and_without_header(tmp_path):
+    path = tmp_path / "table.txt"
+    path.write_text("time v(a)\n0 1\n1e-9 2\n2e-9 3\n")
+    table = loopfit.read_table(path)
+    assert table.shape == (3, 2)
+    assert table[2, 1] == 3
+    path.write_text("0 1\n1e-9 2\n")
+    assert loopfit.read_table(path).shape == (2, 2)
+
+
+def test_read_table_garbled_fails():
+    with pytest.raises(ValueError):
+        loopfit.read_table(CASES / "model_table_garbled.txt")
+
+
+def test_read_table_missing_fails(tmp_path):
+    with pytest.raises(ValueError):
+        loopfit.read_table(tmp_path / "none.txt")
+
+
+def test_edges_interpolate():
+    time = np.linspace(0, 10e-9, 1001)
+    value = np.sin(2 * np.pi * 1e9 * time)
+    rises = loopfit.rising_edges(time, value, 0.0)
+    falls = loopfit.falling_edges(time, value, 0.0)
+    assert rises[0] == pytest.approx(1e-9, abs=1e-13)
+    assert falls[0] == pytest.approx(0.5e-9, abs=1e-13)
+
+
+# ------------------------------------------------------------------------------
+# Filter
+# ------------------------------------------------------------------------------
+
+def admittances(values, r_switch):
+    frequency = np.logspace(3, 8, 51)
+    s = 2j * np.pi * frequency
+    y11 = s * values["c1"] + 1 / (values["r2"] + 1 / (s * values["c2"])) + 1 / values["r3"]
+    y33 = 1 / values["r3"] + s * values["c3"]
+    # preset: cpout and zero each tied to the level through r_switch
+    y = np.zeros((frequency.size, 2, 2), dtype=complex)
+    g2, gs = 1 / values["r2"], 1 / r_switch
+    y[:, 0, 0] = s * values["c1"] + g2 + 1 / values["r3"] + gs
+    y[:, 0, 1] = y[:, 1, 0] = -g2
+    y[:, 1, 1] = s * values["c2"] + g2 + gs
+    y11p = 1 / np.linalg.inv(y)[:, 0, 0]
+    return frequency, y11, y33, y11p
+
+
+def test_fit_filter_recovers_the_network():
+    frequency, y11, y33, y11p = admittances(FILTER, 300.0)
+    fit = loopfit.fit_filter(frequency, y11, y33, y11p)
+    for key, value in FILTER.items():
+        assert fit[key] == pytest.approx(value, rel=1e-3), key
+    assert fit["r_switch"] == pytest.approx(300.0, rel=1e-2)
+
+
+def test_fit_filter_tells_r2_from_r3():
+    other = dict(FILTER, r2=2 * FILTER["r2"], r3=FILTER["r3"] / 2)
+    frequency, y11, y33, y11p = admittances(other, 300.0)
+    fit = loopfit.fit_filter(frequency, y11, y33, y11p)
+    assert fit["r2"] == pytest.approx(other["r2"], rel=1e-3)
+    assert fit["r3"] == pytest.approx(other["r3"], rel=1e-3)
+
+
+def test_fit_filter_swapped_ports_fail():
+    frequency, y11, y33, y11p = admittances(FILTER, 300.0)
+    with pytest.raises(ValueError):
+        loopfit.fit_filter(frequency, y33, y11, y11p)
+
+
+def test_fit_filter_garbled_fails():
+    frequency, y11, y33, y11p = admittances(FILTER, 300.0)
+    y11[5] = np.nan
+    with pytest.raises(ValueError):
+        loopfit.fit_filter(frequency, y11, y33, y11p)
+
+
+def test_open_loop_gain_crosses_near_one_megahertz():
+    # 20 uA, 16.5 MHz/V at N = 1 gives the architecture's 1 MHz bandwidth
+    frequency = np.logspace(4, 8, 4001)
+    gain = np.abs(loopfit.open_loop_gain(frequency, FILTER, 20e-6, 16.5e6, 1.0))
+    crossing = frequency[np.argmin(np.abs(gain - 1))]
+    assert 0.7e6 < crossing < 1.4e6
+
+
+# ------------------------------------------------------------------------------
+# Detector and pump
+# ------------------------------------------------------------------------------
+
+def curve(i_up, i_dn, both_on, phases, injected=0.0):
+    phases = np.asarray(phases)
+    up_time = np.where(phases > 0, phases + both_on, both_on)
+    dn_time = np.where(phases < 0, -phases + both_on, both_on)
+    return i_up * up_time - i_dn * dn_time + injected
+
+
+PHASES = np.array([-3e-9, -1e-9, 0.0, 1e-9, 3e-9])
+
+
+def test_curve_currents_known_answer():
+    i_up, i_dn, q0 = loopfit.curve_currents(PHASES, curve(22e-6, 18e-6, 0.35e-9, PHASES))
+    assert i_up == pytest.approx(22e-6, rel=1e-9)
+    assert i_dn == pytest.approx(18e-6, rel=1e-9)
+    assert q0 == pytest.approx(4e-6 * 0.35e-9, rel=1e-9)
+
+
+def test_curve_currents_swapped_sign_fails():
+    with pytest.raises(ValueError):
+        loopfit.curve_currents(PHASES, -curve(20e-6, 20e-6, 0.35e-9, PHASES))
+
+
+def test_curve_currents_without_zero_fails():
+    phases = np.array([-3e-9, -1e-9, 1e-9, 3e-9])
+    with pytest.raises(ValueError):
+        loopfit.curve_currents(phases, curve(20e-6, 20e-6, 0.35e-9, phases))
+
+
+def test_both_on_time_either_order():
+    ups, dn = np.array([16e-6, 20e-6, 24e-6]), 20e-6
+    q0 = (ups - dn) * 0.4e-9 + 1e-16
+    assert loopfit.both_on_time(q0, ups, [dn] * 3) == pytest.approx(0.4e-9, rel=1e-9)
+    assert loopfit.both_on_time(q0[::-1], ups[::-1], [dn] * 3) == pytest.approx(0.4e-9, rel=1e-9)
+    with pytest.raises(ValueError):
+        loopfit.both_on_time(q0[:1], ups[:1], [dn])
+
+
+def test_pump_parameters_known_answer():
+    cases, curves = [], {}
+    def add(label, icp, trim, cal, vcp, i_up, i_dn, both_on):
+        cases.append((label, icp, trim, cal, vcp))
+        curves[label] = curve(i_up, i_dn, both_on, PHASES)
+    for icp in range(8):
+        add(f"icp{icp}", icp, 8, 0, 0.9, 11.4e-6 + 4.08e-6 * icp, 11.4e-6 + 4.08e-6 * icp, 0.35e-9)
+    nominal = 11.4e-6 + 2 * 4.08e-6
+    for trim in (0, 4, 12, 15):
+        add(f"trim{trim}", 2, trim, 0, 0.9, nominal * (1 + 0.025 * (trim - 8)), nominal, 0.35e-9)
+    for trim in (4, 12):
+        add(f"cal{trim}", 2, trim, 1, 0.9, nominal * (1 + 0.025 * (trim - 8)), nominal, 2e-9)
+    add("vlow", 2, 8, 0, 0.4, 0.9 * nominal, 1.05 * nominal, 0.35e-9)
+    add("vhigh", 2, 8, 0, 1.4, 1.05 * nominal, 0.9 * nominal, 0.35e-9)
+    pump = loopfit.pump_parameters(PHASES, curves, cases, 1.8)
+    assert pump["i_up"][7] == pytest.approx(11.4e-6 + 7 * 4.08e-6, rel=1e-9)
+    assert pump["trim_ratio"][0] == pytest.approx(0.8, rel=1e-9)
+    assert pump["trim_ratio"][10] == pytest.approx(1.05, rel=1e-9)
+    assert pump["both_on"] == pytest.approx(0.35e-9, rel=1e-6)
+    assert pump["both_on_cal"] == pytest.approx(2e-9, rel=1e-6)
+    assert pump["v_points"] == [0.4, 0.9, 1.4]
+    assert pump["up_scale"] == pytest.approx([0.9, 1.0, 1.05])
+    assert pump["dn_scale"] == pytest.approx([1.05, 1.0, 0.9])
+
+
+# ------------------------------------------------------------------------------
+# Oscillator and divider
+# ------------------------------------------------------------------------------
+
+def square(time, edges, high):
+    value = np.zeros_like(time)
+    for edge in edges:
+        value[(time >= edge) & (time < edge + high)] = 1.0
+    return value
+
+
+def test_slot_frequencies_known_answer():
+    time = np.arange(0, 48e-9, 2e-12)
+    edges = np.concatenate([np.arange(0.5e-9, 16e-9, 1 / 500e6),
+                            np.arange(16.3e-9, 32e-9, 1 / 700e6),
+                            np.arange(32.1e-9, 48e-9, 1 / 400e6)])
+    value = square(time, edges, 0.5e-9)
+    freq = loopfit.slot_frequencies(time, value, 0.5, 0.0, 16e-9, 5e-9, 3)
+    assert freq == pytest.approx([500e6, 700e6, 400e6], rel=2e-3)
+
+
+def test_slot_frequencies_short_slot_fails():
+    time = np.arange(0, 32e-9, 2e-12)
+    value = square(time, np.arange(0.5e-9, 16e-9, 1 / 500e6), 0.5e-9)
+    with pytest.raises(ValueError):
+        loopfit.slot_frequencies(time, value, 0.5, 0.0, 16e-9, 5e-9, 2)
+
+
+def test_divider_delays_known_answer():
+    period = 2e-9
+    step = 10e-12
+    moduli = [p for p in range(5, 21) for _ in range(4)]
+    time = np.arange(0, (sum(moduli) + 20) * period, step)
+    clock = ((time % period) < period / 2).astype(float)
+    falls = np.arange(period / 2, time[-1], period)
+    rises, count = [], 0
+    for p in moduli:
+        count += p
+        rises.append(falls[count] + 0.3e-9 + 1e-12 * p)
+    output = square(time, rises, 5e-9)
+    delays = loopfit.divider_delays(time, clock, output, 0.5, period)
+    assert delays[0] == pytest.approx(0.305e-9, abs=2 * step)
+    assert delays[15] == pytest.approx(0.320e-9, abs=2 * step)
+
+
+# ------------------------------------------------------------------------------
+# Phase noise, jitter and spurs
+# ------------------------------------------------------------------------------
+
+def test_output_phase_removes_ratio_and_drift():
+    k = np.arange(1000)
+    phase = 8.3 * k + 1e-4 * k + 0.01 * np.sin(2 * np.pi * k / 50)
+    theta = loopfit.output_phase(phase, 8.3)
+    assert np.max(np.abs(theta)) == pytest.approx(2 * np.pi * 0.01, rel=0.05)
+
+
+def test_tone_integrates_to_half_its_square():
+    f_ref, count = 50e6, 5120
+    k = np.arange(count)
+    amplitude = 0.02
+    theta = amplitude * np.sin(2 * np.pi * 1e6 * k / f_ref)
+    frequency, psd = loopfit.phase_psd(theta, f_ref)
+    variance = loopfit.integrate(frequency, psd, 10e3, 25e6)
+    assert variance == pytest.approx(amplitude ** 2 / 2, rel=0.02)
+
+
+def test_white_phase_noise_level():
+    f_ref, count = 50e6, 8192
+    rng = np.random.default_rng(7)
+    sigma = 0.01
+    theta = rng.normal(0, sigma, count)
+    frequency, psd = loopfit.phase_psd(theta, f_ref)
+    assert np.mean(psd) == pytest.approx(2 * sigma ** 2 / f_ref, rel=0.1)
+
+
+def test_integrate_needs_points():
+    with pytest.raises(ValueError):
+        loopfit.integrate([1e3, 2e3], [1.0, 1.0], 10e3, 25e6)
+
+
+def test_jitter_seconds_known_answer():
+    assert loopfit.jitter_seconds((2 * math.pi * 400e6 * 10e-12) ** 2, 400e6) == \
+        pytest.approx(10e-12)
+
+
+def test_worst_spur_picks_the_larger_tone_in_either_order():
+    f_ref, count = 50e6, 5000
+    k = np.arange(count)
+    for big, small in ((200e3, 600e3), (600e3, 200e3)):
+        theta = 0.02 * np.sin(2 * np.pi * big * k / f_ref) + 0.005 * np.sin(2 * np.pi * small * k / f_ref)
+        level, where = loopfit.worst_spur(theta, f_ref)
+        assert level == pytest.approx(20 * math.log10(0.01), abs=0.2)
+        assert where == pytest.approx(big, rel=1e-3)
+
+
+def test_random_phase_noise_shaping():
+    frequency = np.array([1e4, 100e6])
+    loop = {"icp": 20e-6, "kvco": 16.5e6 * 8, "ratio": 8.0, "f_out": 400e6}
+    sources = {"vco_f0": 400e6, "vco_a2": 1e3, "vco_a3": 0.0, "pump_white": 0.0,
+               "pump_flicker": 0.0, "pump_duty": 0.02, "ref_white": 1e-16}
+    parts = loopfit.random_phase_noise(frequency, FILTER, loop, sources, 27.0)
+    # far out the VCO is free-running, in band the reference is multiplied by N
+    assert parts["vco"][1] == pytest.approx(1e3 / 1e16, rel=0.01)
+    assert parts["vco"][0] < 1e-3 * 1e3 / 1e8
+    assert parts["ref"][0] == pytest.approx(64 * 1e-16, rel=0.01)
+    assert parts["pump"][0] == 0.0
+    assert parts["r2"][0] > 0 and parts["r3"][0] > 0
+
+
+# ------------------------------------------------------------------------------
+# Agreement
+# ------------------------------------------------------------------------------
+
+def test_step_error_known_answer():
+    transistor = np.full(24, 1e-9)
+    model = np.full(24, 1e-9)
+    model[8:16] = 1.4e-9
+    assert loopfit.step_error_pct(transistor, model, 4e-9) == pytest.approx(10.0)
+    assert loopfit.step_error_pct(model, transistor, 4e-9) == pytest.approx(10.0)
+
+
+def test_step_error_short_record_fails():
+    with pytest.raises(ValueError):
+        loopfit.step_error_pct(np.zeros(5), np.zeros(5), 4e-9)

@@ -1,0 +1,407 @@
+# ------------------------------------------------------------------------------
+# loopfit.py : block parameters and loop figures for the model
+# ------------------------------------------------------------------------------
+
+import math
+
+import numpy as np
+
+BOLTZMANN = 1.380649e-23
+
+
+def _finite(array, name):
+    array = np.asarray(array)
+    if array.size == 0:
+        raise ValueError(f"{name}: empty")
+    if not np.all(np.isfinite(array)):
+        raise ValueError(f"{name}: holds NaN or infinity")
+    return array
+
+
+# ------------------------------------------------------------------------------
+# Waveform tables
+# ------------------------------------------------------------------------------
+
+def read_table(path):
+    """Numeric table of an ngspice wrdata file, one shared time column first.
+
+    With wr_singlescale the file has the scale once and one column per vector,
+    optionally under a header row of names.
+    """
+    try:
+        with open(path) as handle:
+            lines = [line.split() for line in handle if line.strip()]
+    except OSError as error:
+        raise ValueError(f"{path}: cannot open ({error.strerror})") from None
+    if lines and not _numeric(lines[0]):
+        lines = lines[1:]
+    if len(lines) < 2:
+        raise ValueError(f"{path}: fewer than two rows")
+    try:
+        table = np.array(lines, dtype=float)
+    except ValueError:
+        raise ValueError(f"{path}: unparsed or ragged rows") from None
+    if table.ndim != 2:
+        raise ValueError(f"{path}: ragged rows")
+    return _finite(table, str(path))
+
+
+def _numeric(words):
+    try:
+        [float(word) for word in words]
+    except ValueError:
+        return False
+    return True
+
+
+def rising_edges(time, value, threshold):
+    time = _finite(np.asarray(time, dtype=float), "time")
+    value = _finite(np.asarray(value, dtype=float), "value")
+    if time.size != value.size or time.size < 2:
+        raise ValueError("time and value differ in length or are too short")
+    above = value >= threshold
+    index = np.nonzero(~above[:-1] & above[1:])[0]
+    t0, t1, v0, v1 = time[index], time[index + 1], value[index], value[index + 1]
+    return t0 + (threshold - v0) * (t1 - t0) / (v1 - v0)
+
+
+def falling_edges(time, value, threshold):
+    return rising_edges(time, -np.asarray(value, dtype=float), -threshold)
+
+
+# ------------------------------------------------------------------------------
+# Filter
+# ------------------------------------------------------------------------------
+
+def fit_filter(frequency, y11, y33, y11p, misfit_limit=0.02):
+    """R2, C1, C2, R3, C3 and the preset switch from three admittances.
+
+    y11  = jwC1 + jwC2 / (1 + jw R2 C2) + 1/R3   (cpout driven, vctrl held)
+    y33  = 1/R3 + jwC3                            (vctrl driven, cpout held)
+    y11p = y11 with both preset switches on, each of resistance Rs to the level
+    """
+    frequency = _finite(np.asarray(frequency, dtype=float), "frequency")
+    y11 = _finite(np.asarray(y11, dtype=complex), "y11")
+    y33 = _finite(np.asarray(y33, dtype=complex), "y33")
+    y11p = _finite(np.asarray(y11p, dtype=complex), "y11p")
+    if not (frequency.size == y11.size == y33.size == y11p.size) or frequency.size < 8:
+        raise ValueError("admittance sweeps differ in length or are too short")
+    w = 2 * np.pi * frequency
+
+    # third pole, from the lowest decade of the vctrl drive point
+    low = frequency <= frequency[0] * 10
+    r3 = 1 / np.mean(y33.real[low])
+    mid = (frequency >= 1e5) & (frequency <= 1e7)
+    if not mid.any():
+        raise ValueError("sweep does not cover 100 kHz to 10 MHz")
+    c3 = float(np.median(y33.imag[mid] / w[mid]))
+
+    # zero: for each tau, C1 and C2 are linear; tau by a log search
+    remainder = y11 - 1 / r3
+    use = frequency <= 50e6
+    def solve(tau):
+        a = 1j * w[use]
+        b = 1j * w[use] / (1 + 1j * w[use] * tau)
+        norm = np.abs(remainder[use])
+        matrix = np.vstack([np.concatenate([(a / norm).real, (a / norm).imag]),
+                            np.concatenate([(b / norm).real, (b / norm).imag])]).T
+        rhs = np.concatenate([(remainder[use] / norm).real, (remainder[use] / norm).imag])
+        (c1, c2), *_ = np.linalg.lstsq(matrix, rhs, rcond=None)
+        model = 1 / r3 + 1j * w * c1 + 1j * w * c2 / (1 + 1j * w * tau)
+        error = np.max(np.abs(model[use] - y11[use]) / np.abs(y11[use]))
+        return error, c1, c2
+
+    grid = np.logspace(-10, -5, 201)
+    errors = [solve(tau)[0] for tau in grid]
+    best = int(np.argmin(errors))
+    low_tau, high_tau = grid[max(best - 1, 0)], grid[min(best + 1, grid.size - 1)]
+    for _ in range(60):
+        a = math.exp(math.log(low_tau) + 0.382 * math.log(high_tau / low_tau))
+        b = math.exp(math.log(low_tau) + 0.618 * math.log(high_tau / low_tau))
+        if solve(a)[0] < solve(b)[0]:
+            high_tau = b
+        else:
+            low_tau = a
+    tau = math.sqrt(low_tau * high_tau)
+    misfit, c1, c2 = solve(tau)
+    if misfit > misfit_limit:
+        raise ValueError(f"filter misfit {misfit * 100:.2f} % over {misfit_limit * 100:.1f} %")
+    if min(c1, c2, c3, r3) <= 0:
+        raise ValueError("a fitted element is not positive")
+    r2 = tau / c2
+
+    # preset: at the lowest frequency, g = 1/R3 + 1/Rs + 1/(R2 + Rs)
+    g = y11p.real[0] - 1 / r3
+    if not g > 1 / r2:
+        raise ValueError("preset switches show no conduction")
+    # 1/Rs + 1/(R2 + Rs) = g  ->  g Rs^2 + (g R2 - 2) Rs - R2 = 0
+    quadratic = (g, g * r2 - 2, -r2)
+    r_switch = (-quadratic[1] + math.sqrt(quadratic[1] ** 2 - 4 * quadratic[0] * quadratic[2])) \
+        / (2 * quadratic[0])
+    return {"r2": float(r2), "c1": float(c1), "c2": float(c2), "r3": float(r3), "c3": float(c3),
+            "r_switch": float(r_switch), "misfit": float(misfit)}
+
+
+def filter_impedances(frequency, filt):
+    """Transimpedances from a current into cpout: to cpout, to vctrl."""
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    y_zero = 1 / (filt["r2"] + 1 / (s * filt["c2"]))
+    y_pole = 1 / (filt["r3"] + 1 / (s * filt["c3"]))
+    z_cpout = 1 / (s * filt["c1"] + y_zero + y_pole)
+    return z_cpout, z_cpout / (1 + s * filt["r3"] * filt["c3"])
+
+
+# ------------------------------------------------------------------------------
+# Detector and pump
+# ------------------------------------------------------------------------------
+
+def curve_currents(phases, charges):
+    """UP and DN current and the charge at zero phase of one charge curve.
+
+    Beyond the both-on time the charge grows at I_up per second of phase for
+    fb lagging, and at I_dn for fb leading.
+    """
+    phases = _finite(np.asarray(phases, dtype=float), "phases")
+    charges = _finite(np.asarray(charges, dtype=float), "charges")
+    if phases.size != charges.size:
+        raise ValueError("phases and charges differ in length")
+    lagging, leading, zero = phases > 0, phases < 0, phases == 0
+    if lagging.sum() < 2 or leading.sum() < 2 or zero.sum() != 1:
+        raise ValueError("a curve needs two phases on each side and one at zero")
+    i_up = np.polyfit(phases[lagging], charges[lagging], 1)[0]
+    i_dn = np.polyfit(phases[leading], charges[leading], 1)[0]
+    if not (i_up > 0 and i_dn > 0):
+        raise ValueError(f"charge does not rise with phase (up {i_up:.3g}, dn {i_dn:.3g} A)")
+    return float(i_up), float(i_dn), float(charges[zero][0])
+
+
+def both_on_time(q0, i_up, i_dn):
+    """Both-on time from the zero-phase charge of curves at several trims.
+
+    q0 = (I_up - I_dn) t + q_inj, so t is the slope of q0 against I_up - I_dn.
+    """
+    mismatch = np.asarray(i_up, dtype=float) - np.asarray(i_dn, dtype=float)
+    q0 = np.asarray(q0, dtype=float)
+    if mismatch.size < 2 or np.ptp(mismatch) <= 0:
+        raise ValueError("both-on time needs curves of different mismatch")
+    slope = np.polyfit(mismatch, q0, 1)[0]
+    if not slope > 0:
+        raise ValueError(f"both-on time {slope:.3g} s is not positive")
+    return float(slope)
+
+
+def pump_parameters(phases, curves, cases, vdd):
+    """Pump currents by code, trim ratios, compliance and both-on times."""
+    fitted = {label: curve_currents(phases, curves[label]) for label in curves}
+    by_icp = {icp: fitted[label] for label, icp, _, _, _ in cases if label == f"icp{icp}"}
+    if 2 not in by_icp:
+        raise ValueError("no curve at icp code 2")
+    nominal = by_icp[2]
+    top = max(by_icp)
+    i_up = [by_icp[min(icp, top)][0] for icp in range(8)]
+    i_dn = [by_icp[min(icp, top)][1] for icp in range(8)]
+
+    trims = {trim: fitted[label] for label, _, trim, _, _ in cases if label == f"trim{trim}"}
+    trims[8] = nominal
+    codes = sorted(trims)
+    if codes[0] != 0 or codes[-1] != 15 or len(codes) < 3:
+        raise ValueError("trim curves must include codes 0, 8 and 15")
+    base = trims[8][0]
+    # the trim steps are binary weighted, so codes between are interpolated
+    trim_ratio = list(np.interp(np.arange(16), codes, [trims[c][0] / base for c in codes]))
+
+    q0 = [trims[c][2] for c in codes]
+    both_on = both_on_time(q0, [trims[c][0] for c in codes], [trims[c][1] for c in codes])
+    cal = [fitted[label] for label, icp, trim, cal, _ in cases if cal == 1]
+    both_on_cal = both_on_time([c[2] for c in cal], [c[0] for c in cal], [c[1] for c in cal])
+
+    levels = [(vcp, fitted[label]) for label, icp, trim, cal, vcp in cases
+              if label in ("vlow", "vhigh")] + [(vdd / 2, nominal)]
+    levels.sort()
+    v_points = [level for level, _ in levels]
+    up_scale = [values[0] / nominal[0] for _, values in levels]
+    dn_scale = [values[1] / nominal[1] for _, values in levels]
+    return {"i_up": i_up, "i_dn": i_dn, "trim_ratio": trim_ratio, "v_points": v_points,
+            "up_scale": up_scale, "dn_scale": dn_scale, "both_on": both_on,
+            "both_on_cal": both_on_cal}
+
+
+# ------------------------------------------------------------------------------
+# Oscillator and divider
+# ------------------------------------------------------------------------------
+
+def slot_frequencies(time, value, threshold, start, slot, settle, count):
+    """Frequency in each of count slots, from rising edges after the settle time."""
+    edges = rising_edges(time, value, threshold)
+    freq = np.zeros(count)
+    for index in range(count):
+        begin = start + index * slot + settle
+        inside = edges[(edges > begin) & (edges < start + (index + 1) * slot)]
+        if inside.size < 4:
+            raise ValueError(f"slot {index}: fewer than four edges")
+        freq[index] = (inside.size - 1) / (inside[-1] - inside[0])
+    return freq
+
+
+def divider_delays(time, clock, output, threshold, period):
+    """Delay from the last clk fall to each div_out rise, by cycle length.
+
+    The length of a div_out cycle, in clk periods, names the modulus that the
+    cells counted. Cycles after a change of modulus are skipped.
+    """
+    falls = falling_edges(time, clock, threshold)
+    rises = rising_edges(time, output, threshold)
+    if rises.size < 4 or falls.size < 4:
+        raise ValueError("too few edges")
+    found = {}
+    for index in range(2, rises.size):
+        length = round((rises[index] - rises[index - 1]) / period)
+        previous = round((rises[index - 1] - rises[index - 2]) / period)
+        if length != previous:
+            continue
+        before = falls[falls < rises[index]]
+        if before.size == 0:
+            continue
+        delay = rises[index] - before[-1]
+        if not 0 < delay < period:
+            raise ValueError(f"delay {delay:.3g} s outside one clk period")
+        found.setdefault(length, []).append(delay)
+    missing = [modulus for modulus in range(5, 21) if modulus not in found]
+    if missing:
+        raise ValueError(f"no steady cycle at moduli {missing}")
+    return [float(np.median(found[modulus])) for modulus in range(5, 21)]
+
+
+# ------------------------------------------------------------------------------
+# Output phase from the model's record
+# ------------------------------------------------------------------------------
+
+def output_phase(phase_cycles, ratio):
+    """Output phase in rad at successive ref edges, mean and drift removed."""
+    phase_cycles = _finite(np.asarray(phase_cycles, dtype=float), "phase")
+    if phase_cycles.size < 64:
+        raise ValueError("record shorter than 64 reference cycles")
+    index = np.arange(phase_cycles.size)
+    theta = 2 * np.pi * (phase_cycles - phase_cycles[0] - ratio * index)
+    theta -= np.polyval(np.polyfit(index, theta, 1), index)
+    return theta
+
+
+def phase_psd(theta, f_ref):
+    """One-sided PSD in rad^2/Hz of samples at the reference rate, Hann window."""
+    theta = _finite(np.asarray(theta, dtype=float), "theta")
+    window = np.hanning(theta.size)
+    spectrum = np.fft.rfft(theta * window)
+    psd = 2 * np.abs(spectrum) ** 2 / (f_ref * np.sum(window ** 2))
+    frequency = np.fft.rfftfreq(theta.size, 1 / f_ref)
+    return frequency[1:], psd[1:]
+
+
+def integrate(frequency, psd, low, high):
+    """Integral of a PSD over [low, high] by the trapezoid rule."""
+    frequency = _finite(np.asarray(frequency, dtype=float), "frequency")
+    psd = _finite(np.asarray(psd, dtype=float), "psd")
+    if frequency.size != psd.size:
+        raise ValueError("frequency and psd differ in length")
+    inside = (frequency >= low) & (frequency <= high)
+    if inside.sum() < 2:
+        raise ValueError(f"fewer than two points between {low:g} and {high:g} Hz")
+    f, s = frequency[inside], psd[inside]
+    return float(np.sum(0.5 * (s[1:] + s[:-1]) * np.diff(f)))
+
+
+def jitter_seconds(phase_variance, f_out):
+    if phase_variance < 0 or f_out <= 0:
+        raise ValueError("phase variance and frequency must be positive")
+    return math.sqrt(phase_variance) / (2 * math.pi * f_out)
+
+
+def worst_spur(theta, f_ref, low=10e3):
+    """Largest narrowband sideband in dBc and its offset.
+
+    A tone of peak phase deviation A rad puts A/2 into each sideband. Every bin
+    above low is taken as a possible tone, so the figure is an upper bound.
+    """
+    theta = _finite(np.asarray(theta, dtype=float), "theta")
+    window = np.hanning(theta.size)
+    amplitude = 2 * np.abs(np.fft.rfft(theta * window)) / np.sum(window)
+    frequency = np.fft.rfftfreq(theta.size, 1 / f_ref)
+    use = frequency >= low
+    if not use.any():
+        raise ValueError("record too short for the spur search")
+    index = int(np.argmax(np.where(use, amplitude, 0)))
+    level = 20 * math.log10(max(amplitude[index] / 2, 1e-30))
+    return level, float(frequency[index])
+
+
+# ------------------------------------------------------------------------------
+# Loop transfer and the random part
+# ------------------------------------------------------------------------------
+
+def node_impedances(frequency, filt):
+    """Impedance matrices [cpout, zero, vctrl] of the filter at each frequency."""
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    g2, g3 = 1 / filt["r2"], 1 / filt["r3"]
+    y = np.zeros((s.size, 3, 3), dtype=complex)
+    y[:, 0, 0] = s * filt["c1"] + g2 + g3
+    y[:, 0, 1] = y[:, 1, 0] = -g2
+    y[:, 0, 2] = y[:, 2, 0] = -g3
+    y[:, 1, 1] = s * filt["c2"] + g2
+    y[:, 2, 2] = s * filt["c3"] + g3
+    return np.linalg.inv(y)
+
+
+def open_loop_gain(frequency, filt, icp, kvco, ratio):
+    """Open-loop gain of the phase loop: Icp/2pi Z(s) 2pi Kvco / s / N."""
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    z = node_impedances(frequency, filt)[:, 2, 0]
+    return icp / (2 * np.pi) * z * 2 * np.pi * kvco / s / ratio
+
+
+def random_phase_noise(frequency, filt, loop, sources, temp_c):
+    """Output phase noise in rad^2/Hz of each device source, shaped by the loop.
+
+    loop: icp (A), kvco (Hz/V), ratio, f_out (Hz). sources: vco a2, a3, f0;
+    pump white, flicker, duty; ref white (rad^2/Hz at the reference edge).
+    """
+    frequency = _finite(np.asarray(frequency, dtype=float), "frequency")
+    s = 2j * np.pi * frequency
+    gain = open_loop_gain(frequency, filt, loop["icp"], loop["kvco"], loop["ratio"])
+    error = 1 / (1 + gain)
+    vco_gain = 2 * np.pi * loop["kvco"] / s               # rad per V at the output
+    z = node_impedances(frequency, filt)
+    kt4 = 4 * BOLTZMANN * (temp_c + 273.15)
+
+    scale = (loop["f_out"] / sources["vco_f0"]) ** 2
+    free = scale * (sources["vco_a2"] / frequency ** 2 + sources["vco_a3"] / frequency ** 3)
+    pump_current = sources["pump_duty"] * (sources["pump_white"] + sources["pump_flicker"] / frequency)
+    to_output = np.abs(vco_gain * error) ** 2
+    result = {
+        "vco":  free * np.abs(error) ** 2,
+        "pump": pump_current * np.abs(z[:, 2, 0]) ** 2 * to_output,
+        "r2":   kt4 / filt["r2"] * np.abs(z[:, 2, 0] - z[:, 2, 1]) ** 2 * to_output,
+        "r3":   kt4 / filt["r3"] * np.abs(z[:, 2, 0] - z[:, 2, 2]) ** 2 * to_output,
+        "ref":  sources["ref_white"] * np.abs(loop["ratio"] * gain * error) ** 2,
+    }
+    return result
+
+
+# ------------------------------------------------------------------------------
+# Agreement
+# ------------------------------------------------------------------------------
+
+def block_means(errors, width=8):
+    errors = _finite(np.asarray(errors, dtype=float), "errors")
+    count = errors.size // width
+    if count < 1:
+        raise ValueError(f"fewer than {width} cycles")
+    return errors[:count * width].reshape(count, width).mean(axis=1)
+
+
+def step_error_pct(transistor, model, start_error, width=8):
+    """Largest difference of the 8-cycle means, over the start error, in %."""
+    if not start_error > 0:
+        raise ValueError("start error must be positive")
+    a, b = block_means(transistor, width), block_means(model, width)
+    count = min(a.size, b.size)
+    return float(np.max(np.abs(a[:count] - b[:count])) / start_error * 100)
