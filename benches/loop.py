@@ -573,6 +573,11 @@ def main():
         print(f"settle_us = {result['settle_s'] * 1e6:.3f}")
     print(f"phase_error_ns = {result['phase_error_s'] * 1e9:.4f}")
     print(f"sim_us_per_cpu_min = {(stop * 1e6) / (cpu / 60.0):.3f}")
+
+    # loop model against this run
+    import model_agreement
+    model_agreement.step_error(run_dir, NINT, FRAC, fit["band"], CODES["icp"], CODES["trim"],
+                               fit["preset"], ref_edge, START_ERROR)
     return 0
 
 

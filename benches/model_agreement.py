@@ -42,7 +42,18 @@ def transistor_record(run_dir, ref_edge, vdd):
 
 
 def step_error(run_dir, nint, frac, band, icp, trim, preset, ref_edge, start_error):
-    """Print loop.step_error_pct for a finished transistor run in run_dir."""
+    """Print loop.step_error_pct for a finished transistor run in run_dir.
+
+    A failure ends the bench with a non-zero exit, so no figure is left unjudged.
+    """
+    try:
+        return compare(run_dir, nint, frac, band, icp, trim, preset, ref_edge, start_error)
+    except (model.BenchError, ValueError, OSError) as error:
+        print(f"loop: model agreement: {error}", file=sys.stderr)
+        sys.exit(1)
+
+
+def compare(run_dir, nint, frac, band, icp, trim, preset, ref_edge, start_error):
     run_dir = pathlib.Path(run_dir)
     folder = run_dir / "model"
     os.environ["SIGNOFF_DIR"] = str(folder)

@@ -1,0 +1,112 @@
+# ------------------------------------------------------------------------------
+# test_model_bench.py : helpers of the model bench and the model binary
+# ------------------------------------------------------------------------------
+
+import json
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tools"))
+
+import model        # noqa: E402
+
+CASES   = ROOT / "tests" / "cases"
+NOMINAL = CASES / "model_params_nominal.json"
+
+
+def test_subckt_ports_with_continuation():
+    text = (".subckt pfdcp ref fb trim3 trim2\n+ icp2 icp1 cpout vdd vss\nX1 a b c d\n.ends\n"
+            ".subckt lpf cpout vctrl preset vmid vss params: w=1\n.ends\n")
+    ports = model.subckt_ports(text)
+    assert ports["pfdcp"] == ["ref", "fb", "trim3", "trim2", "icp2", "icp1", "cpout", "vdd", "vss"]
+    assert ports["lpf"] == ["cpout", "vctrl", "preset", "vmid", "vss"]
+
+
+def test_printed_values_and_missing():
+    output = "iref = 9.8e-06\nvmid = 0.9\n"
+    assert model.printed(output, ("iref", "vmid")) == {"iref": 9.8e-06, "vmid": 0.9}
+    with pytest.raises(model.BenchError):
+        model.printed(output, ("vlo",))
+
+
+def test_channel_grid():
+    grid = model.channels()
+    assert len(grid) == 9
+    ratios = sorted(channel["ratio"] for channel in grid)
+    assert ratios[0] == pytest.approx(8.0123, abs=1e-4)
+    assert ratios[-1] == pytest.approx(15.9877, abs=1e-4)
+
+
+def test_retarget_plans_stay_in_range():
+    low = model.retarget_plans(8.0123)
+    assert all(ratio >= 8 for plan in low for ratio, _ in plan)
+    assert len(low) == 2
+    middle = model.retarget_plans(12.0123)
+    assert len(middle) == 4
+    # the chained plan writes twice, the second 0.6 us after the first
+    chained = [plan for plan in middle if len(plan) == 2]
+    assert chained and chained[0][0][1] == pytest.approx(0.6e-6)
+
+
+def test_pump_cases_cover_codes():
+    cases = model.pump_cases(1.8)
+    labels = [case[0] for case in cases]
+    assert [f"icp{code}" for code in range(8)] == labels[:8]
+    assert {"trim0", "trim15", "cal4", "cal12", "vlow", "vhigh"} <= set(labels)
+
+
+# ------------------------------------------------------------------------------
+# Model binary
+# ------------------------------------------------------------------------------
+
+@pytest.fixture(scope="module")
+def binary():
+    done = subprocess.run(["make", "-s", "model"], cwd=ROOT, capture_output=True, text=True)
+    if done.returncode != 0:
+        pytest.fail("make model failed:\n" + done.stdout + done.stderr)
+    return ROOT / "build" / "model" / "model"
+
+
+def test_fixed_codes_hold_the_ratio(binary, tmp_path):
+    out = tmp_path / "fixed.csv"
+    figures, _ = model.run_model("fixed", NOMINAL, {
+        "band": 9, "icp": 2, "trim": 8, "nint": 8, "frac": 314573, "vstart": 0.9,
+        "time": 20e-6, "out": out})
+    _, phase = model.read_record(out)
+    # VCO cycles per reference period over the last half
+    rate = (phase[-1] - phase[len(phase) // 2]) / (len(phase) - 1 - len(phase) // 2)
+    assert rate == pytest.approx(8 + 314573 / 2 ** 20, abs=1e-3)
+
+
+def test_agreement_starts_at_the_start_error(binary, tmp_path):
+    out = tmp_path / "agree.csv"
+    model.run_model("agree", NOMINAL, {
+        "band": 9, "icp": 2, "trim": 8, "nint": 8, "frac": 314573, "vstart": 0.9,
+        "start-error": 4e-9, "cycles": 64, "out": out})
+    errors = np.loadtxt(out, delimiter=",", comments="#", skiprows=2)[:, 1]
+    # UP is on from the ref edge, so the oscillator speeds up before fb arrives
+    assert 3.98e-9 < errors[0] < 4e-9
+    # fb lagging makes UP win, so the error falls at once
+    assert errors[1] < errors[0]
+    assert abs(errors[-16:].mean()) < 0.5e-9
+
+
+def test_cold_start_locks_with_the_logic(binary):
+    figures, _ = model.run_model("cold", NOMINAL, {"nint": 8, "frac": 314573, "limit": 100e-6})
+    assert figures["locked"] == 1
+    assert 5 < figures["lock_time_us"] < 100
+
+
+def test_model_rejects_garbled_parameters(binary, tmp_path):
+    broken = json.loads(NOMINAL.read_text())
+    broken["filter"]["r2"] = -1
+    path = tmp_path / "broken.json"
+    path.write_text(json.dumps(broken))
+    with pytest.raises(model.BenchError):
+        model.run_model("cold", path, {"nint": 8, "frac": 314573, "limit": 10e-6})
