@@ -129,9 +129,13 @@ model-check: $(MODEL_DIR)/test_model
 
 # Typical-corner parameters for the logic bench, from the model bench's own
 # block measurements
-params:
-	$(PYTHON) benches/model.py --params-only --corner tt_27C_1v80 \
-	    --out model/params/tt_27C_1v80.json
+PARAMS := model/params/tt_27C_1v80.json
+
+params: model
+	@mkdir -p $(dir $(PARAMS))
+	rm -f $(PARAMS)
+	-MODEL_PARAMS_OUT=$(CURDIR)/$(PARAMS) signoff sim $(CONFIG) model --corner tt_27C_1v80
+	test -s $(PARAMS)
 
 clean:
 	rm -rf build

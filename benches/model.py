@@ -41,24 +41,23 @@ AC_START, AC_STOP, AC_PER_DECADE = 1e3, 100e6, 10
 
 # pump: phases of the charge sweep and the codes measured
 PUMP_PHASES  = (-3e-9, -1e-9, 0.0, 1e-9, 3e-9)
-PUMP_SETTLE  = 3
+PUMP_SETTLE  = 2
 PUMP_STEP    = 50e-12
-PUMP_TRIMS   = (0, 4, 12, 15)
+PUMP_TRIMS   = (0, 15)
+PUMP_ICPS    = (0, 1, 2, 4, 7)
 PUMP_VLEVELS = ("low", "mid", "high")
 TRIM_MID     = 8
 ICP_NOMINAL  = 2
 CAL_TRIMS    = (4, 12)
 
 # oscillator: vctrl grid and one slot a band
-VCO_SLOT     = 16e-9
-VCO_SETTLE   = 6e-9
+VCO_SLOT     = 12e-9
+VCO_SETTLE   = 4e-9
+VCO_MODULI   = (6, 12, 18)           # one per active cell count, for the divider delay
 VCO_FMAX     = 1.6e9
 STEPS_CYCLE  = 50
 TREE_WIRE    = 150e-15
 
-# divider: clock and moduli stepped through
-DIV_CLOCK    = 500e6
-DIV_HOLD     = 3                 # div_out cycles at each modulus
 
 # model runs over the channel grid
 NINTS        = (8, 12, 15)
@@ -320,7 +319,7 @@ def measure_lpf(env, bias):
 def pump_cases(vdd):
     """(label, icp, trim, cal, vcp) of every pfdcp instance."""
     levels = {"low": WINDOW, "mid": vdd / 2, "high": vdd - WINDOW}
-    cases = [(f"icp{icp}", icp, TRIM_MID, 0, levels["mid"]) for icp in range(8)]
+    cases = [(f"icp{icp}", icp, TRIM_MID, 0, levels["mid"]) for icp in PUMP_ICPS]
     cases += [(f"trim{trim}", ICP_NOMINAL, trim, 0, levels["mid"]) for trim in PUMP_TRIMS]
     cases += [(f"cal{trim}", ICP_NOMINAL, trim, 1, levels["mid"]) for trim in CAL_TRIMS]
     cases += [(f"v{name}", ICP_NOMINAL, TRIM_MID, 0, levels[name]) for name in ("low", "high")]
@@ -414,7 +413,14 @@ def vco_levels(vdd):
     return np.array([WINDOW, vdd / 2, vdd - WINDOW])
 
 
-def measure_vco(env, nint=8):
+def measure_vco(env):
+    """Band table and divider delays from one transient.
+
+    One oscillator per control level steps through the sixteen band codes, each
+    with its own divider, output buffer and clock-tree root. The dividers run at
+    one modulus per active cell count, so their clk-to-div_out delays come from
+    the same run.
+    """
     vdd = env["vdd"]
     levels = vco_levels(vdd)
     start = 5e-9
@@ -433,100 +439,55 @@ def measure_vco(env, nint=8):
             points.append(f"{at + 100e-12:.4e} {value}")
         lines += [f"vband{bit} band_src{bit} 0 pwl({' '.join(points)})",
                   f"rband{bit} band_src{bit} band{bit} 1k"]
-    for bit in range(5):
-        lines.append(f"rp{bit} p{bit} {'vdd' if (nint >> bit) & 1 else '0'} 1k")
 
-    outputs = []
-    for index, vctrl in enumerate(levels):
-        lines += [f"* control level {vctrl:.3f} V",
+    saved = []
+    for index, (vctrl, modulus) in enumerate(zip(levels, VCO_MODULI)):
+        lines += [f"* control level {vctrl:.3f} V, modulus {modulus}",
                   f"vc{index} vc{index} 0 {vctrl:.4f}",
                   vco_instance(env, f"vco{index}", f"vc{index}", "band", f"o{index}", en="en"),
-                  f"xdiv{index} o{index} p4 p3 p2 p1 p0 d{index} vdd 0 divider",
+                  f"xdiv{index} o{index} " + " ".join(f"p{index}_{bit}" for bit in range(4, -1, -1))
+                  + f" d{index} vdd 0 divider",
                   f"xdl{index} d{index} 0 0 vdd vdd dl{index} sky130_fd_sc_hd__inv_1",
                   f"cdw{index} d{index} 0 10f",
                   f"xob{index} o{index} k{index} vdd 0 outbuf",
                   f"xroot{index} k{index} 0 0 vdd vdd root{index} sky130_fd_sc_hd__clkbuf_16",
                   f"cw{index} k{index} 0 {TREE_WIRE:.3g}"]
-        outputs.append(f"v(o{index})")
-    lines += [".option method=trap klu",
-              ".save " + " ".join(outputs),
+        lines += [f"rp{index}_{bit} p{index}_{bit} {'vdd' if (modulus >> bit) & 1 else '0'} 1k"
+                  for bit in range(5)]
+        saved += [f"v(o{index})", f"v(d{index})"]
+    # bypass skips the divider devices between their edges
+    lines += [".option method=trap klu bypass=1",
+              ".save " + " ".join(saved),
               ".control",
               "set num_threads=1",
               f"tran 10p {stop:.4g} 0 {1 / (STEPS_CYCLE * VCO_FMAX):.4g}",
               "set wr_singlescale",
-              "wrdata vco_bands.txt " + " ".join(outputs),
+              "wrdata vco_bands.txt " + " ".join(saved),
               ".endc",
               ".end"]
-    text = head(env, f"model bench: oscillator bands, {env['corner']}", cells=True)
+    text = head(env, f"model bench: oscillator bands and divider delay, {env['corner']}", cells=True)
     text += f".include {ROOT / 'circuits' / 'divider.spice'}\n"
     run_ngspice(env, "vco_bands", text + "\n".join(lines) + "\n", timeout=1500)
 
     data = loopfit.read_table(env["dir"] / "vco_bands.txt")
-    if data.shape[1] != 1 + len(levels):
-        raise BenchError(f"vco_bands.txt: {data.shape[1]} columns, expected {1 + len(levels)}")
+    if data.shape[1] != 1 + len(saved):
+        raise BenchError(f"vco_bands.txt: {data.shape[1]} columns, expected {1 + len(saved)}")
     freq = np.zeros((16, len(levels)))
-    for index in range(len(levels)):
+    group_delay = {}
+    for index, modulus in enumerate(VCO_MODULI):
+        clock, output = data[:, 1 + 2 * index], data[:, 2 + 2 * index]
         try:
             freq[:, index] = loopfit.slot_frequencies(
-                data[:, 0], data[:, 1 + index], 0.5 * vdd, start, VCO_SLOT, VCO_SETTLE, 16)
+                data[:, 0], clock, 0.5 * vdd, start, VCO_SLOT, VCO_SETTLE, 16)
+            group_delay[modulus] = loopfit.fall_delays(data[:, 0], clock, output, 0.5 * vdd)
         except ValueError as error:
             raise BenchError(f"vco level {levels[index]:.3f} V: {error}") from error
-    return {"vctrl": [float(v) for v in levels], "freq": freq.tolist()}
-
-
-# ------------------------------------------------------------------------------
-# Divider: clk fall to div_out rise at every modulus
-# ------------------------------------------------------------------------------
-
-def measure_divider(env):
-    vdd = env["vdd"]
-    period = 1 / DIV_CLOCK
-    moduli = list(range(5, 21))
-    start = 10e-9
-
-    # each modulus held for DIV_HOLD cycles plus the pipeline
-    segments, at = [], start
-    for modulus in moduli:
-        segments.append((at, modulus))
-        at += (DIV_HOLD + 3) * modulus * period
-    stop = at + 20 * period
-
-    lines = ["vdd vdd 0 {vdd}",
-             f"vclk clk_src 0 pulse(0 {{vdd}} 2n {EDGE} {EDGE} {period / 2 - EDGE:.4e} {period:.4e})",
-             "xdrv clk_src 0 0 vdd vdd clk sky130_fd_sc_hd__clkbuf_4",
-             "cclk clk 0 10f",
-             "xdiv clk p4 p3 p2 p1 p0 div_out vdd 0 divider",
-             "xdl div_out 0 0 vdd vdd dl sky130_fd_sc_hd__inv_1",
-             "cdw div_out 0 10f"]
-    for bit in range(5):
-        points = ["0 " + level((moduli[0] >> bit) & 1)]
-        for (at, modulus), (_, previous) in zip(segments[1:], segments[:-1]):
-            if ((modulus >> bit) & 1) != ((previous >> bit) & 1):
-                points += [f"{at:.4e} {level((previous >> bit) & 1)}",
-                           f"{at + 200e-12:.4e} {level((modulus >> bit) & 1)}"]
-        lines += [f"vp{bit} p_src{bit} 0 pwl({' '.join(points)})",
-                  f"rp{bit} p_src{bit} p{bit} 1k"]
-    lines += [".option method=trap klu",
-              ".save v(clk) v(div_out)",
-              ".control",
-              "set num_threads=1",
-              f"tran 10p {stop:.4g} 0 {period / STEPS_CYCLE:.4g}",
-              "set wr_singlescale",
-              "wrdata divider.txt v(clk) v(div_out)",
-              ".endc",
-              ".end"]
-    text = head(env, f"model bench: divider delay, {env['corner']}", cells=True)
-    text += f".include {ROOT / 'circuits' / 'divider.spice'}\n"
-    run_ngspice(env, "divider", text + "\n".join(lines) + "\n")
-
-    data = loopfit.read_table(env["dir"] / "divider.txt")
-    if data.shape[1] != 3:
-        raise BenchError(f"divider.txt: {data.shape[1]} columns, expected 3")
+    vco = {"vctrl": [float(v) for v in levels], "freq": freq.tolist()}
     try:
-        delays = loopfit.divider_delays(data[:, 0], data[:, 1], data[:, 2], 0.5 * vdd, period)
+        divider = {"delay": loopfit.delays_by_modulus(group_delay)}
     except ValueError as error:
-        raise BenchError(f"divider: {error}") from error
-    return {"delay": delays}
+        raise BenchError(f"divider delay: {error}") from error
+    return vco, divider
 
 
 # ------------------------------------------------------------------------------
@@ -537,8 +498,7 @@ def measure(env):
     bias = measure_bias(env)
     lpf = measure_lpf(env, bias)
     pump, curves = measure_pump(env)
-    vco = measure_vco(env)
-    divider = measure_divider(env)
+    vco, divider = measure_vco(env)
     params = {
         "corner": env["corner"], "vdd": env["vdd"], "temp": env["temp"],
         "ref_period": REF_PERIOD,
@@ -618,7 +578,7 @@ def retarget_plans(ratio):
     plans = []
     for sign in (+1, -1):
         target = ratio * (1 + sign * RETARGET)
-        if not 8 <= target < 17:
+        if not 8 <= target <= 16:
             continue
         plans.append([(target, DVFS_GAP)])
         half = ratio * (1 + sign * RETARGET / 2)
@@ -823,7 +783,21 @@ def main():
     return 1 if failures else 0
 
 
+def probe():
+    env = environment()
+    step = os.environ["PROBE"]
+    bias = measure_bias(env)
+    if step == "pump":
+        pump, _ = measure_pump(env)
+        print(json.dumps(pump, indent=1))
+    if step == "vco":
+        print(json.dumps(measure_vco(env)))
+    print("cpu", CPU)
+
+
 if __name__ == "__main__":
+    if os.environ.get("PROBE"):
+        sys.exit(probe())
     try:
         sys.exit(main())
     except BenchError as error:

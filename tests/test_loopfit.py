@@ -153,17 +153,21 @@ def test_pump_parameters_known_answer():
     def add(label, icp, trim, cal, vcp, i_up, i_dn, both_on):
         cases.append((label, icp, trim, cal, vcp))
         curves[label] = curve(i_up, i_dn, both_on, PHASES)
-    for icp in range(8):
-        add(f"icp{icp}", icp, 8, 0, 0.9, 11.4e-6 + 4.08e-6 * icp, 11.4e-6 + 4.08e-6 * icp, 0.35e-9)
+    for icp in (0, 1, 2, 4, 7):
+        add(f"icp{icp}", icp, 8, 0, 0.9, 11.4e-6 + 4.08e-6 * icp, 11.2e-6 + 4.0e-6 * icp, 0.35e-9)
     nominal = 11.4e-6 + 2 * 4.08e-6
-    for trim in (0, 4, 12, 15):
-        add(f"trim{trim}", 2, trim, 0, 0.9, nominal * (1 + 0.025 * (trim - 8)), nominal, 0.35e-9)
+    dn_nominal = 11.2e-6 + 2 * 4.0e-6
+    for trim in (0, 15):
+        add(f"trim{trim}", 2, trim, 0, 0.9, nominal * (1 + 0.025 * (trim - 8)), dn_nominal, 0.35e-9)
     for trim in (4, 12):
-        add(f"cal{trim}", 2, trim, 1, 0.9, nominal * (1 + 0.025 * (trim - 8)), nominal, 2e-9)
-    add("vlow", 2, 8, 0, 0.4, 0.9 * nominal, 1.05 * nominal, 0.35e-9)
-    add("vhigh", 2, 8, 0, 1.4, 1.05 * nominal, 0.9 * nominal, 0.35e-9)
+        add(f"cal{trim}", 2, trim, 1, 0.9, nominal * (1 + 0.025 * (trim - 8)), dn_nominal, 2e-9)
+    add("vlow", 2, 8, 0, 0.4, 0.9 * nominal, 1.05 * dn_nominal, 0.35e-9)
+    add("vhigh", 2, 8, 0, 1.4, 1.05 * nominal, 0.9 * dn_nominal, 0.35e-9)
     pump = loopfit.pump_parameters(PHASES, curves, cases, 1.8)
-    assert pump["i_up"][7] == pytest.approx(11.4e-6 + 7 * 4.08e-6, rel=1e-9)
+    # codes 3, 5 and 6 by superposition of the bits
+    for code in range(8):
+        assert pump["i_up"][code] == pytest.approx(11.4e-6 + code * 4.08e-6, rel=1e-9)
+        assert pump["i_dn"][code] == pytest.approx(11.2e-6 + code * 4.0e-6, rel=1e-9)
     assert pump["trim_ratio"][0] == pytest.approx(0.8, rel=1e-9)
     assert pump["trim_ratio"][10] == pytest.approx(1.05, rel=1e-9)
     assert pump["both_on"] == pytest.approx(0.35e-9, rel=1e-6)
@@ -201,21 +205,34 @@ def test_slot_frequencies_short_slot_fails():
         loopfit.slot_frequencies(time, value, 0.5, 0.0, 16e-9, 5e-9, 2)
 
 
-def test_divider_delays_known_answer():
-    period = 2e-9
-    step = 10e-12
-    moduli = [p for p in range(5, 21) for _ in range(4)]
-    time = np.arange(0, (sum(moduli) + 20) * period, step)
+def test_fall_delays_known_answer():
+    period, step = 2e-9, 5e-12
+    time = np.arange(0, 400e-9, step)
     clock = ((time % period) < period / 2).astype(float)
     falls = np.arange(period / 2, time[-1], period)
-    rises, count = [], 0
-    for p in moduli:
-        count += p
-        rises.append(falls[count] + 0.3e-9 + 1e-12 * p)
-    output = square(time, rises, 5e-9)
-    delays = loopfit.divider_delays(time, clock, output, 0.5, period)
-    assert delays[0] == pytest.approx(0.305e-9, abs=2 * step)
-    assert delays[15] == pytest.approx(0.320e-9, abs=2 * step)
+    rises = [falls[count] + 0.3e-9 for count in range(10, 180, 12)]
+    output = square(time, rises, 10e-9)
+    assert loopfit.fall_delays(time, clock, output, 0.5) == pytest.approx(0.3e-9, abs=2 * step)
+
+
+def test_fall_delays_late_edge_is_not_taken_from_the_next_fall():
+    period, step = 2e-9, 5e-12
+    time = np.arange(0, 400e-9, step)
+    clock = ((time % period) < period / 2).astype(float)
+    falls = np.arange(period / 2, time[-1], period)
+    # 1.7 ns after a fall is 0.3 ns before the next: too ambiguous to keep
+    rises = [falls[count] + 1.7e-9 for count in range(10, 180, 12)]
+    with pytest.raises(ValueError):
+        loopfit.fall_delays(time, clock, square(time, rises, 10e-9), 0.5)
+
+
+def test_delays_by_modulus_fills_each_cell_count():
+    delays = loopfit.delays_by_modulus({6: 0.5e-9, 12: 0.6e-9, 18: 0.7e-9})
+    assert delays[0] == delays[2] == 0.5e-9
+    assert delays[3] == delays[10] == 0.6e-9
+    assert delays[11] == delays[15] == 0.7e-9
+    with pytest.raises(ValueError):
+        loopfit.delays_by_modulus({6: 0.5e-9, 12: 0.6e-9})
 
 
 # ------------------------------------------------------------------------------

@@ -57,7 +57,7 @@ def test_retarget_plans_stay_in_range():
 def test_pump_cases_cover_codes():
     cases = model.pump_cases(1.8)
     labels = [case[0] for case in cases]
-    assert [f"icp{code}" for code in range(8)] == labels[:8]
+    assert [f"icp{code}" for code in (0, 1, 2, 4, 7)] == labels[:5]
     assert {"trim0", "trim15", "cal4", "cal12", "vlow", "vhigh"} <= set(labels)
 
 

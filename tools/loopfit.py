@@ -194,12 +194,20 @@ def pump_parameters(phases, curves, cases, vdd):
     """Pump currents by code, trim ratios, compliance and both-on times."""
     fitted = {label: curve_currents(phases, curves[label]) for label in curves}
     by_icp = {icp: fitted[label] for label, icp, _, _, _ in cases if label == f"icp{icp}"}
-    if 2 not in by_icp:
-        raise ValueError("no curve at icp code 2")
+    if 0 not in by_icp or 2 not in by_icp:
+        raise ValueError("no curve at icp code 0 or 2")
     nominal = by_icp[2]
-    top = max(by_icp)
-    i_up = [by_icp[min(icp, top)][0] for icp in range(8)]
-    i_dn = [by_icp[min(icp, top)][1] for icp in range(8)]
+
+    # The icp bits switch binary-weighted mirror legs, so a code's current is
+    # the zero-code current plus the step of each bit it sets. A measured code
+    # is taken as measured; a bit never measured alone adds nothing.
+    def table(side):
+        base = by_icp[0][side]
+        steps = [by_icp[1 << bit][side] - base if (1 << bit) in by_icp else 0.0 for bit in range(3)]
+        return [by_icp[code][side] if code in by_icp else
+                base + sum(steps[bit] for bit in range(3) if (code >> bit) & 1)
+                for code in range(8)]
+    i_up, i_dn = table(0), table(1)
 
     trims = {trim: fitted[label] for label, _, trim, _, _ in cases if label == f"trim{trim}"}
     trims[8] = nominal
@@ -243,33 +251,39 @@ def slot_frequencies(time, value, threshold, start, slot, settle, count):
     return freq
 
 
-def divider_delays(time, clock, output, threshold, period):
-    """Delay from the last clk fall to each div_out rise, by cycle length.
+def fall_delays(time, clock, output, threshold):
+    """Delay from the last clk fall to each div_out rise.
 
-    The length of a div_out cycle, in clk periods, names the modulus that the
-    cells counted. Cycles after a change of modulus are skipped.
+    Only rises within three quarters of a clk period of their last fall are
+    kept: beyond that the fall that started the edge could be an earlier one.
     """
     falls = falling_edges(time, clock, threshold)
     rises = rising_edges(time, output, threshold)
-    if rises.size < 4 or falls.size < 4:
-        raise ValueError("too few edges")
-    found = {}
-    for index in range(2, rises.size):
-        length = round((rises[index] - rises[index - 1]) / period)
-        previous = round((rises[index - 1] - rises[index - 2]) / period)
-        if length != previous:
+    kept = []
+    for rise in rises:
+        index = np.searchsorted(falls, rise) - 1
+        if index < 1 or index + 1 >= falls.size:
             continue
-        before = falls[falls < rises[index]]
-        if before.size == 0:
-            continue
-        delay = rises[index] - before[-1]
-        if not 0 < delay < period:
-            raise ValueError(f"delay {delay:.3g} s outside one clk period")
-        found.setdefault(length, []).append(delay)
-    missing = [modulus for modulus in range(5, 21) if modulus not in found]
-    if missing:
-        raise ValueError(f"no steady cycle at moduli {missing}")
-    return [float(np.median(found[modulus])) for modulus in range(5, 21)]
+        period = falls[index + 1] - falls[index]
+        delay = rise - falls[index]
+        if delay < 0.75 * period:
+            kept.append(delay)
+    if len(kept) < 3:
+        raise ValueError("fewer than three div_out edges with a clear clk fall")
+    return float(np.median(kept))
+
+
+def delays_by_modulus(group_delay):
+    """Delay for every modulus 5..20 from one measured modulus per cell count."""
+    groups = {2: range(5, 8), 3: range(8, 16), 4: range(16, 21)}
+    result = {}
+    for cells, moduli in groups.items():
+        found = [value for modulus, value in group_delay.items() if modulus in moduli]
+        if len(found) != 1:
+            raise ValueError(f"need one measured modulus with {cells} cells, got {len(found)}")
+        for modulus in moduli:
+            result[modulus] = found[0]
+    return [result[modulus] for modulus in range(5, 21)]
 
 
 # ------------------------------------------------------------------------------
