@@ -31,7 +31,7 @@ REF_CYCLES  = 12
 LOGIC_WIRE  = 20e-15     # ref wire to the logic clock pins
 PFD_INPUT   = 4e-15      # pfdcp ref input
 VCO_INPUT   = 50e-15     # vctrl load assumed by C3
-PRESET_BAND = 0.02       # V, preset settled within this of vmid
+PRESET_BAND = 0.02       # V, preset settled within this of its tap
 FIT_LIMIT   = 2.0        # %, largest admittance misfit of the lpf model
 
 
@@ -122,23 +122,29 @@ def bench_bias(header, netlist, folder, vdd):
 vsupply vdd 0 pwl(0 0 1u {{vdd}})
 ven     en_src 0 pwl(0 0 1u {{vdd}} 40u {{vdd}} 40.1u 0 50u 0 50.1u {{vdd}})
 ren     en_src en 1k
-xbias   en iref vmid vdd 0 bias
+xbias   en iref vlo vmid vhi vdd 0 bias
 vsense  iref load 0
 xload   load load 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cvlo    vlo 0 10f
 cvmid   vmid 0 10f
+cvhi    vhi 0 10f
 """ + CONTROL.format(body=f"""tran 10n 80u
 meas tran iref_on   avg i(vsense)  from=35u to=39.9u
+meas tran vlo_on    avg v(vlo)     from=35u to=39.9u
 meas tran vmid_on   avg v(vmid)    from=35u to=39.9u
+meas tran vhi_on    avg v(vhi)     from=35u to=39.9u
 meas tran supply_on avg i(vsupply) from=35u to=39.9u
 meas tran iref_off  avg i(vsense)  from=48u to=49.9u
 meas tran vmid_off  avg v(vmid)    from=48u to=49.9u
+meas tran vhi_off   avg v(vhi)     from=48u to=49.9u
 meas tran iref_back avg i(vsense)  from=75u to=79.9u
 meas tran load_v    avg v(load)    from=35u to=39.9u
 set wr_singlescale
 set wr_vecnames
 wrdata bias.txt i(vsense)
 """)
-    names = ("iref_on", "vmid_on", "supply_on", "iref_off", "vmid_off", "iref_back", "load_v")
+    names = ("iref_on", "vlo_on", "vmid_on", "vhi_on", "supply_on", "iref_off", "vmid_off", "vhi_off",
+             "iref_back", "load_v")
     found = measures(simulate(folder, "bias", deck), names)
     time, current = only_trace(folder / "bias.txt")
     target = 0.99 * found["iref_on"]
@@ -151,11 +157,16 @@ wrdata bias.txt i(vsense)
         raise BenchError("bias: iref differs after en returns")
     return {
         "iref_ua":          found["iref_on"] * 1e6,
+        "vlo_v":            found["vlo_on"],
         "vmid_v":           found["vmid_on"],
+        "vhi_v":            found["vhi_on"],
+        "vlo_share_pct":    100 * found["vlo_on"] / vdd,
         "vmid_share_pct":   100 * found["vmid_on"] / vdd,
+        "vhi_share_pct":    100 * found["vhi_on"] / vdd,
         "bias_power_uw":    -found["supply_on"] * vdd * 1e6,
         "iref_off_na":      found["iref_off"] * 1e9,
         "vmid_off_v":       found["vmid_off"],
+        "vhi_off_v":        found["vhi_off"],
         "bias_start_us":    found["start_at"] * 1e6,
         "bias_restart_us":  (found["back_at"] - 50.05e-6) * 1e6,
         "iref_load_v":      found["load_v"],
@@ -178,19 +189,18 @@ def fit_zero(points, r3):
     are linear for a given tau.
     """
     def solve(tau):
-        rows, rhs = [], []
+        # Rows scaled by the admittance, so the fit weighs relative error alike at
+        # every frequency. Scaling each row by its own norm instead let the tiny
+        # real part of the C2 branch outweigh the rest.
+        scaled = []
         for frequency, admittance in points:
             w = 2 * math.pi * frequency
             remainder = admittance - 1 / r3
             a = 1j * w
             b = 1j * w / (1 + 1j * w * tau)
-            rows += [(a.real, b.real), (a.imag, b.imag)]
-            rhs += [remainder.real, remainder.imag]
-        # Scale each row so that every frequency weighs alike
-        scaled = []
-        for (x, y), z in zip(rows, rhs):
-            norm = math.hypot(x, y) or 1.0
-            scaled.append((x / norm, y / norm, z / norm))
+            norm = abs(admittance)
+            scaled += [(a.real / norm, b.real / norm, remainder.real / norm),
+                       (a.imag / norm, b.imag / norm, remainder.imag / norm)]
         sxx = sum(x * x for x, _, _ in scaled)
         sxy = sum(x * y for x, y, _ in scaled)
         syy = sum(y * y for _, y, _ in scaled)
@@ -232,13 +242,15 @@ def bench_lpf_network(header, netlist, folder, vdd):
 vcpout  cpout 0 dc {{vcentre}} ac 1
 vvctrl  vctrl 0 dc {{vcentre}}
 vmid    vmid  0 dc {{vcentre}}
+vlo     vlo   0 dc {{vdd/4}}
+vhi     vhi   0 dc {{0.75*vdd}}
 vpreset preset 0 0
-xlpf    cpout vctrl preset vmid 0 lpf
+xlpf    cpout vctrl preset 0 0 vlo vmid vhi 0 lpf
 
 vcpout3  cpout3 0 dc {{vcentre}}
 vvctrl3  vctrl3 0 dc {{vcentre}} ac 1
 vmid3    vmid3  0 dc {{vcentre}}
-xlpf3    cpout3 vctrl3 preset vmid3 0 lpf
+xlpf3    cpout3 vctrl3 preset 0 0 vlo vmid3 vhi 0 lpf
 """ + CONTROL.format(body=f"""ac dec 10 1k 100meg
 set wr_singlescale
 set wr_vecnames
@@ -281,45 +293,73 @@ wrdata lpf_ac.txt real(i(vcpout)) imag(i(vcpout)) real(i(vvctrl3)) imag(i(vvctrl
 
 
 # ------------------------------------------------------------------------------
-# lpf: preset with the bias block as vmid source
+# lpf: preset with the bias block as source
 # ------------------------------------------------------------------------------
+
+# psel code, tap and the window edge that each preset starts from
+PRESETS = {
+    "lo":  (1, "vlo",  "high"),
+    "mid": (0, "vmid", "low"),
+    "hi":  (2, "vhi",  "low"),
+    "mid11": (3, "vmid", "high"),
+}
+
 
 def bench_lpf_preset(header, netlist, folder, vdd):
     results = {}
-    window = {"low": 0.40, "high": vdd - 0.40}
-    for side, start in window.items():
+    edges = {"low": 0.40, "high": vdd - 0.40}
+    for label, (code, tap, side) in PRESETS.items():
+        start = edges[side]
+        psel = {bit: "{vdd}" if (code >> bit) & 1 else "0" for bit in (1, 0)}
         # The filter starts at a window edge and holds it until preset rises at 2 us
-        deck = deck_head(f"lpf preset from the {side} window edge", header, netlist) + f"""
+        deck = deck_head(f"lpf preset to {tap}, psel {code:02b}, from the {side} window edge",
+                         header, netlist) + f"""
 vsupply vdd 0 {{vdd}}
-xbias   vdd iref vmid vdd 0 bias
-xload   iref iref 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xbias   vdd iref vlo vmid vhi vdd 0 bias
+vsense  iref load 0
+xload   load load 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vpreset preset_src 0 pwl(0 0 2u 0 2.0001u {{vdd}} 8u {{vdd}} 8.0001u 0)
 rpreset preset_src preset 1k
-xlpf    cpout vctrl preset vmid 0 lpf
+vpsel1  psel1_src 0 {psel[1]}
+rpsel1  psel1_src psel1 1k
+vpsel0  psel0_src 0 {psel[0]}
+rpsel0  psel0_src psel0 1k
+xlpf    cpout vctrl preset psel1 psel0 vlo vmid vhi 0 lpf
 cvco    vctrl 0 {VCO_INPUT}
 .ic v(cpout)={start} v(vctrl)={start} v(xlpf.zero)={start}
 """ + CONTROL.format(body=f"""tran 2n 10u
-meas tran final   avg v(vmid)  from=7u to=7.9u
-meas tran held    avg v(vctrl) from=9.5u to=10u
+meas tran final   avg v({tap})  from=7u to=7.9u
+meas tran reached avg v(vctrl)  from=7u to=7.9u
+meas tran held    avg v(vctrl)  from=9.5u to=10u
+meas tran iref_before avg i(vsense) from=1u to=1.9u
+meas tran iref_low    min i(vsense) from=2u to=8u
+meas tran iref_high   max i(vsense) from=2u to=8u
 set wr_singlescale
 set wr_vecnames
-wrdata lpf_preset_{side}.txt v(vctrl)
+wrdata lpf_preset_{label}.txt v(vctrl)
 """)
-        found = measures(simulate(folder, f"lpf_preset_{side}", deck), ("final", "held"))
-        time, vctrl = only_trace(folder / f"lpf_preset_{side}.txt")
+        names = ("final", "reached", "held", "iref_before", "iref_low", "iref_high")
+        found = measures(simulate(folder, f"lpf_preset_{label}", deck), names)
+        time, vctrl = only_trace(folder / f"lpf_preset_{label}.txt")
         outside = [t for t, v in zip(time, vctrl)
                    if 2e-6 <= t <= 8e-6 and abs(v - found["final"]) > PRESET_BAND]
         if not outside or outside[-1] > 7e-6:
-            raise BenchError(f"lpf preset {side}: no settling seen before 7 us")
+            raise BenchError(f"lpf preset {label}: no settling seen before 7 us")
         found["settled"] = outside[-1]
-        results[side] = found
+        results[label] = found
 
-    worst = max(results.values(), key=lambda found: found["settled"])
-    step = max(abs(found["held"] - found["final"]) for found in results.values())
-    return {
-        "lpf_preset_us":       (worst["settled"] - 2e-6) * 1e6,
-        "lpf_release_step_mv": step * 1e3,
-    }
+    figures = {}
+    for label, found in results.items():
+        figures[f"lpf_preset_{label}_v"] = found["reached"]
+        figures[f"lpf_preset_{label}_share_pct"] = 100 * found["reached"] / vdd
+        figures[f"lpf_preset_{label}_us"] = (found["settled"] - 2e-6) * 1e6
+    figures["lpf_preset_us"] = max(figures[f"lpf_preset_{label}_us"] for label in results)
+    figures["lpf_release_step_mv"] = 1e3 * max(abs(found["held"] - found["reached"])
+                                               for found in results.values())
+    figures["lpf_preset_iref_dev_pct"] = 100 * max(
+        max(abs(found["iref_low"] - found["iref_before"]), abs(found["iref_high"] - found["iref_before"]))
+        / abs(found["iref_before"]) for found in results.values())
+    return figures
 
 
 # ------------------------------------------------------------------------------

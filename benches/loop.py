@@ -40,7 +40,7 @@ STEPS_CYCLE  = 50
 WINDOW_LOW   = 0.40                    # pump compliance from either rail
 BAND_SPLIT   = 0.15                    # band pre-run at vmid -/+ this
 
-CODES = {"trim": 8, "icp": 1, "cal": 0, "preset": 0}
+CODES = {"trim": 8, "icp": 2, "psel": 0, "cal": 0, "preset": 0}
 
 # The whole transistor deck runs at the typical corner. Elsewhere the bench still
 # runs the settling loop on stand-ins fitted to the corner's oscillator, so it
@@ -55,9 +55,9 @@ ANALOG = ("refbuf", "pfdcp", "lpf", "vco", "divider", "div23", "bias", "outbuf")
 
 PORTS = {
     "vco":     "vctrl band3 band2 band1 band0 en out vdd vss",
-    "pfdcp":   "ref fb trim3 trim2 trim1 trim0 icp1 icp0 cal pump_en iref cpout early vdd vss",
+    "pfdcp":   "ref fb trim3 trim2 trim1 trim0 icp2 icp1 icp0 cal pump_en iref cpout early vdd vss",
     "divider": "clk p4 p3 p2 p1 p0 div_out vdd vss",
-    "lpf":     "cpout vctrl preset vmid vss",
+    "lpf":     "cpout vctrl preset psel1 psel0 vlo vmid vhi vss",
 }
 
 # filter nodes that hold charge, for the preset .ic
@@ -319,7 +319,8 @@ def choose_band(levels, freq, vdd):
 # ------------------------------------------------------------------------------
 
 def loop_deck(env, includes, mash_text, fit, ref, pump_on, stop, title):
-    code_bits = {"band": (fit["band"], 4), "trim": (CODES["trim"], 4), "icp": (CODES["icp"], 2)}
+    code_bits = {"band": (fit["band"], 4), "trim": (CODES["trim"], 4), "icp": (CODES["icp"], 3),
+                 "psel": (CODES["psel"], 2)}
 
     lines = [title] + header_lines(env) + [f".include {path}" for path in includes]
     lines += [mash_text, ""]
@@ -363,7 +364,8 @@ def loop_deck(env, includes, mash_text, fit, ref, pump_on, stop, title):
 
     lines += ["* loop",
               "x1 ref_in clk_out div_out p4 p3 p2 p1 p0 band3 band2 band1 band0",
-              "+ trim3 trim2 trim1 trim0 icp1 icp0 cal pump_en preset en early vdd 0 pll_core",
+              "+ trim3 trim2 trim1 trim0 icp2 icp1 icp0 cal pump_en preset psel1 psel0 en early vdd 0",
+              "+ pll_core",
               "xmash div_out rst_n p4 p3 p2 p1 p0 vdd 0 mash_port", ""]
 
     lines += ["* clock tree root and synchroniser loads",

@@ -2,6 +2,7 @@
 # ------------------------------------------------------------------------------
 # pfdcp_qphi.py : detector and pump charge against phase error
 # ------------------------------------------------------------------------------
+import argparse
 import os
 import re
 import subprocess
@@ -27,6 +28,8 @@ FB_DUTY     = 0.45          # divider output high time
 START       = 25 * NS       # first reference edge
 SETTLE      = 3             # cycles before the first measured one
 IREF        = 10e-6
+ICP         = 2             # nominal pump code, about 20 uA
+TRIM        = 8
 WINDOW      = 0.40          # control window margin from each rail
 FINE_STEP   = 20 * PS       # maximum time step of the fine sweep
 COARSE_STEP = 100 * PS      # maximum time step of the coarse and blind-zone runs
@@ -77,7 +80,13 @@ def pwl(rises, high_times, vdd, stop):
 # Deck
 # ------------------------------------------------------------------------------
 
-def deck(paths, vdd, vctrl, ref_rises, fb_rises, fb_period, stop, step, data):
+def code_sources(prefix, value, width):
+    return "\n".join(f"V{prefix}{bit:<3} {prefix}{bit:<4} 0 {{vdd}}" if (value >> bit) & 1
+                     else f"V{prefix}{bit:<3} {prefix}{bit:<4} 0 0"
+                     for bit in range(width - 1, -1, -1))
+
+
+def deck(paths, vdd, vctrl, ref_rises, fb_rises, fb_period, stop, step, data, icp=ICP):
     ref_wave = pwl(ref_rises, [PERIOD / 2] * len(ref_rises), vdd, stop)
     fb_wave = pwl(fb_rises, [FB_DUTY * fb_period] * len(fb_rises), vdd, stop)
     cells = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
@@ -98,20 +107,16 @@ Rref    ref_src ref {SOURCE_OHMS}
 Vfb     fb_src  0 pwl({fb_wave})
 Rfb     fb_src  fb {SOURCE_OHMS}
 
-* trim code 8, icp 01, calibration off, pump on
-Vtrim3  trim3   0 {{vdd}}
-Vtrim2  trim2   0 0
-Vtrim1  trim1   0 0
-Vtrim0  trim0   0 0
-Vicp1   icp1    0 0
-Vicp0   icp0    0 {{vdd}}
+* trim and icp codes, calibration off, pump on
+{code_sources("trim", TRIM, 4)}
+{code_sources("icp", icp, 3)}
 Vcal    cal     0 0
 Ven     pump_en 0 {{vdd}}
 
 * cpout held at the control voltage, the charge is read through this source
 Vcp     cpout   0 {vctrl:.4f}
 
-Xdut ref fb trim3 trim2 trim1 trim0 icp1 icp0 cal pump_en iref cpout early vdd vss pfdcp
+Xdut ref fb trim3 trim2 trim1 trim0 icp2 icp1 icp0 cal pump_en iref cpout early vdd vss pfdcp
 
 * first flop of the early synchroniser
 Xsync ref early vss vss vdd vdd sync1 sky130_fd_sc_hd__dfxtp_1
@@ -160,13 +165,14 @@ def simulate(paths, name, text):
 # Sweeps
 # ------------------------------------------------------------------------------
 
-def sweep(paths, vdd, vctrl, phases, step, name):
+def sweep(paths, vdd, vctrl, phases, step, name, icp=ICP):
     phases = np.sort(phases)
     schedule = np.concatenate([[phases[0]] * SETTLE, phases])
     ref_rises = START + PERIOD * np.arange(schedule.size)
     fb_rises = ref_rises + schedule
     stop = ref_rises[-1] + PERIOD
-    data = simulate(paths, name, deck(paths, vdd, vctrl, ref_rises, fb_rises, PERIOD, stop, step, "{DATA}"))
+    data = simulate(paths, name, deck(paths, vdd, vctrl, ref_rises, fb_rises, PERIOD, stop, step, "{DATA}",
+                                      icp))
     bounds = np.concatenate([ref_rises - PERIOD / 2, [ref_rises[-1] + PERIOD / 2]])
     charge = qphi.charge_between(data["time"], data["icp"], bounds)
     return phases, charge[SETTLE:]
@@ -197,10 +203,36 @@ def write_curve(path, phases, charges):
             handle.write(f"{phase:.6e}," + ",".join(row) + "\n")
 
 
+def code_table(paths, vdd, corner):
+    """Mean pump current and UP-DN imbalance at every icp code, mid-window."""
+    phases = np.array([-5 * NS, 5 * NS])
+    print(f"* pfdcp_qphi icp table, schematic, corner {corner}, trim {TRIM}, vctrl at vdd/2")
+    currents = []
+    for code in range(8):
+        phases_run, charge = sweep(paths, vdd, vdd / 2, phases, COARSE_STEP, f"icp_{code}", code)
+        current = abs(charge[1] - charge[0]) / (phases_run[1] - phases_run[0])
+        if not current > 1e-6:
+            fail(f"icp {code}: no pump current ({charge[0]:.3e}, {charge[1]:.3e} C)")
+        imbalance = (charge[1] + charge[0]) / (charge[1] - charge[0])
+        currents.append(current)
+        print(f"icp{code}_ua = {current * 1e6:.3f}")
+        print(f"icp{code}_imbalance_pct = {imbalance * 100:.3f}")
+    ratios = [high / low for low, high in zip(currents[:-1], currents[1:])]
+    print(f"icp_step_ratio_max = {max(ratios):.4f}")
+    print(f"icp_step_ratio_min = {min(ratios):.4f}")
+
+
 def main():
+    parser = argparse.ArgumentParser(description="Detector and pump charge against phase error.")
+    parser.add_argument("--codes", action="store_true",
+                        help="only the pump current at each icp code")
+    args = parser.parse_args()
     paths = environment()
     vdd = supply(paths["SIGNOFF_HEADER"])
     corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
+    if args.codes:
+        code_table(paths, vdd, corner)
+        return
     windows = {"low": WINDOW, "mid": vdd / 2, "high": vdd - WINDOW}
     coarse = np.round(np.linspace(-5 * NS, 5 * NS, 41) / PS) * PS
     fine = np.round(np.linspace(-0.5 * NS, 0.5 * NS, 101) / PS) * PS
@@ -247,7 +279,7 @@ def main():
     write_curve(os.path.join(paths["SIGNOFF_DIR"], f"qphi_{corner}.csv"), coarse,
                 {label: curves[label][1] for label in windows})
 
-    print(f"* pfdcp_qphi, schematic, corner {corner}, trim 8, icp 01, fine sweep at mid-window only")
+    print(f"* pfdcp_qphi, schematic, corner {corner}, trim {TRIM}, icp {ICP}, fine sweep at mid-window only")
     print(f"icp_ua = {mean * 1e6:.3f}")
     for label in windows:
         deviation, gain, where = results[label]

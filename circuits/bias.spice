@@ -1,8 +1,8 @@
 * ------------------------------------------------------------------------------
-* bias.spice : V/R current reference and mid-window voltage
+* bias.spice : V/R current reference and window voltages
 * ------------------------------------------------------------------------------
 
-.subckt bias en iref vmid vdd vss
+.subckt bias en iref vlo vmid vhi vdd vss
 
 * ------------------------------------------------------------------------------
 * Enable
@@ -11,21 +11,24 @@ Xen_p    en_b en vdd vdd  sky130_fd_pr__pfet_01v8  w=0.84 l=0.15 nf=1 ad=0.244 a
 Xen_n    en_b en vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42   $ minimum, static
 
 * ------------------------------------------------------------------------------
-* Divider for vmid and the reference tap
+* Divider for the window voltages and the reference tap
 * ------------------------------------------------------------------------------
-* Four equal 10 kOhm units give vmid = vdd/2 and vtap = vdd/4, with 10 kOhm
-* at vmid for the filter preset. vmid is pulled to vss while en = 0.
+* Four equal 10 kOhm units give vhi = 3 vdd/4, vmid = vdd/2 and vlo = vdd/4.
+* vlo is also the amplifier's reference tap. Its source impedance is 7.5 kOhm,
+* so a filter preset to vlo pulls iref for a few hundred ns. The pump is off
+* while the filter is preset, which makes that harmless. Every tap is pulled to
+* vss while en = 0.
 Xhead    top en_b vdd vdd  sky130_fd_pr__pfet_01v8  w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ Ron near 100 Ohm, 0.5 % of the string
-Xrd_0    top   upper vss  sky130_fd_pr__res_high_po_0p35  l=9.08   $ 10 kOhm unit
-Xrd_1    upper vmid  vss  sky130_fd_pr__res_high_po_0p35  l=9.08   $ 10 kOhm unit
-Xrd_2    vmid  vtap  vss  sky130_fd_pr__res_high_po_0p35  l=9.08   $ 10 kOhm unit
-Xrd_3    vtap  vss   vss  sky130_fd_pr__res_high_po_0p35  l=9.08   $ 10 kOhm unit
+Xrd_0    top   vhi   vss  sky130_fd_pr__res_high_po_0p35  l=9.08   $ 10 kOhm unit
+Xrd_1    vhi   vmid  vss  sky130_fd_pr__res_high_po_0p35  l=9.08   $ 10 kOhm unit
+Xrd_2    vmid  vlo   vss  sky130_fd_pr__res_high_po_0p35  l=9.08   $ 10 kOhm unit
+Xrd_3    vlo   vss   vss  sky130_fd_pr__res_high_po_0p35  l=9.08   $ 10 kOhm unit
 
 * ------------------------------------------------------------------------------
 * Error amplifier
 * ------------------------------------------------------------------------------
 Xtail    tail   pbias vdd  vdd   sky130_fd_pr__pfet_01v8  w=8 l=1 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ half the reference current
-Xin_a    amp_a  vtap  tail tail  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ body at source for input range near vdd/4
+Xin_a    amp_a  vlo   tail tail  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ body at source for input range near vdd/4
 Xin_b    gate   vres  tail tail  sky130_fd_pr__pfet_01v8  w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   $ matched to Xin_a
 Xload_a  amp_a  amp_a vss  vss   sky130_fd_pr__nfet_01v8  w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ long for matching
 Xload_b  gate   amp_a vss  vss   sky130_fd_pr__nfet_01v8  w=2 l=1 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58   $ matched to Xload_a
@@ -62,11 +65,11 @@ Xoff_n   gate   en_b vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 nf=1 ad=0.1
 * ------------------------------------------------------------------------------
 cw_en     en     vss  5f
 cw_iref   iref   vss  10f
+cw_vlo    vlo    vss  10f
 cw_vmid   vmid   vss  10f
+cw_vhi    vhi    vss  10f
 cw_en_b   en_b   vss  1f
 cw_top    top    vss  1f
-cw_upper  upper  vss  1f
-cw_vtap   vtap   vss  1f
 cw_tail   tail   vss  1f
 cw_amp_a  amp_a  vss  1f
 cw_gate   gate   vss  1f

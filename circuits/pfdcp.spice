@@ -9,8 +9,8 @@
 * result signals instead of the inputs, so that a reset is never held off while
 * an input is low (a lagging edge later than half a period).
 
-.subckt pfdcp ref fb trim3 trim2 trim1 trim0 icp1 icp0 cal pump_en iref cpout
-+ early vdd vss
+.subckt pfdcp ref fb trim3 trim2 trim1 trim0 icp2 icp1 icp0 cal pump_en iref
++ cpout early vdd vss
 
 * ------------------------------------------------------------------------------
 * First stage, upward
@@ -157,14 +157,23 @@ XNs2d  ns2   icp1    vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.2
 XIe2p  e2    e2_b    vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26
 XIe2n  e2    e2_b    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
 
+XNs3a  e3_b  pump_en vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26
+XNs3b  e3_b  icp2    vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26
+XNs3c  e3_b  pump_en ns3   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26
+XNs3d  ns3   icp2    vss   vss  sky130_fd_pr__nfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26
+XIe3p  e3    e3_b    vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26  ps=2.26
+XIe3n  e3    e3_b    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
+
 * The mirror gates are switched, not the drains, so the selection costs no
 * headroom at cpout.
-XGp0   g0    pump_en iref  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
-XGo0   g0    en_b    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
-XGp1   g1    e1      iref  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
-XGo1   g1    e1_b    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
-XGp2   g2    e2      iref  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
-XGo2   g2    e2_b    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
+XGp0   gm0   pump_en iref  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
+XGo0   gm0   en_b    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
+XGp1   gm1   e1      iref  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
+XGo1   gm1   e1_b    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
+XGp2   gm2   e2      iref  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
+XGo2   gm2   e2_b    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
+XGp3   gm3   e3      iref  vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
+XGo3   gm3   e3_b    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42
 
 * ------------------------------------------------------------------------------
 * Current reference
@@ -175,12 +184,14 @@ XGo2   g2    e2_b    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42 l=0.15 ad=0.1
 * reference and the outputs see the same small Vds.
 XMref  sr    iref    vss   vss  sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58  $ 10 uA unit, L=2 for matching
 XMrefc iref  iref    sr    vss  sky130_fd_pr__nfet_01v8     w=4    l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58  $ top of the pair, W/L four times
-XMm0   sm0   g0      vss   vss  sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
-XMm0c  pm    g0      sm0   vss  sky130_fd_pr__nfet_01v8     w=4    l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58
-XMm1   sm1   g1      vss   vss  sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
-XMm1c  pm    g1      sm1   vss  sky130_fd_pr__nfet_01v8     w=4    l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58
-XMm2   sm2   g2      vss   vss  sky130_fd_pr__nfet_01v8     w=8    l=2    ad=2.32  as=2.32  pd=16.58 ps=16.58 $ two units
-XMm2c  pm    g2      sm2   vss  sky130_fd_pr__nfet_01v8     w=8    l=0.5  ad=2.32  as=2.32  pd=16.58 ps=16.58
+XMm0   sm0   gm0     vss   vss  sky130_fd_pr__nfet_01v8     w=4.56  l=2    ad=1.3224 as=1.3224 pd=9.7   ps=9.7   $ 2.8 steps, always on
+XMm0c  pm    gm0     sm0   vss  sky130_fd_pr__nfet_01v8     w=4.56  l=0.5  ad=1.3224 as=1.3224 pd=9.7   ps=9.7
+XMm1   sm1   gm1     vss   vss  sky130_fd_pr__nfet_01v8     w=1.63  l=2    ad=0.4727 as=0.4727 pd=3.84  ps=3.84  $ one step of 4.08 uA
+XMm1c  pm    gm1     sm1   vss  sky130_fd_pr__nfet_01v8     w=1.63  l=0.5  ad=0.4727 as=0.4727 pd=3.84  ps=3.84
+XMm2   sm2   gm2     vss   vss  sky130_fd_pr__nfet_01v8     w=3.26  l=2    ad=0.9454 as=0.9454 pd=7.1   ps=7.1   $ icp1, two steps
+XMm2c  pm    gm2     sm2   vss  sky130_fd_pr__nfet_01v8     w=3.26  l=0.5  ad=0.9454 as=0.9454 pd=7.1   ps=7.1
+XMm3   sm3   gm3     vss   vss  sky130_fd_pr__nfet_01v8     w=6.52  l=2    ad=1.8908 as=1.8908 pd=13.62 ps=13.62 $ icp2, four steps
+XMm3c  pm    gm3     sm3   vss  sky130_fd_pr__nfet_01v8     w=6.52  l=0.5  ad=1.8908 as=1.8908 pd=13.62 ps=13.62
 XMpm   spm   pm      vdd   vdd  sky130_fd_pr__pfet_01v8     w=20   l=2    ad=5.8   as=5.8   pd=40.58 ps=40.58 $ 40 trim units of 0.5 um
 XMpmc  pm    pm      spm   vdd  sky130_fd_pr__pfet_01v8     w=20   l=0.5  ad=5.8   as=5.8   pd=40.58 ps=40.58
 XMpoff pm    pump_en vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42  ps=1.42  $ parks the UP mirror when off
@@ -231,12 +242,14 @@ XLu    dumu  dumu    vss   vss  sky130_fd_pr__nfet_01v8     w=3    l=2    ad=0.8
 * ------------------------------------------------------------------------------
 * DN pump, steered
 * ------------------------------------------------------------------------------
-XD0    sd0   g0      vss   vss  sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
-XD0c   dd    g0      sd0   vss  sky130_fd_pr__nfet_01v8     w=4    l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58
-XD1    sd1   g1      vss   vss  sky130_fd_pr__nfet_01v8     w=4    l=2    ad=1.16  as=1.16  pd=8.58  ps=8.58
-XD1c   dd    g1      sd1   vss  sky130_fd_pr__nfet_01v8     w=4    l=0.5  ad=1.16  as=1.16  pd=8.58  ps=8.58
-XD2    sd2   g2      vss   vss  sky130_fd_pr__nfet_01v8     w=8    l=2    ad=2.32  as=2.32  pd=16.58 ps=16.58
-XD2c   dd    g2      sd2   vss  sky130_fd_pr__nfet_01v8     w=8    l=0.5  ad=2.32  as=2.32  pd=16.58 ps=16.58
+XD0    sd0   gm0     vss   vss  sky130_fd_pr__nfet_01v8     w=4.56  l=2    ad=1.3224 as=1.3224 pd=9.7   ps=9.7   $ 2.8 steps, always on
+XD0c   dd    gm0     sd0   vss  sky130_fd_pr__nfet_01v8     w=4.56  l=0.5  ad=1.3224 as=1.3224 pd=9.7   ps=9.7
+XD1    sd1   gm1     vss   vss  sky130_fd_pr__nfet_01v8     w=1.63  l=2    ad=0.4727 as=0.4727 pd=3.84  ps=3.84  $ one step of 4.08 uA
+XD1c   dd    gm1     sd1   vss  sky130_fd_pr__nfet_01v8     w=1.63  l=0.5  ad=0.4727 as=0.4727 pd=3.84  ps=3.84
+XD2    sd2   gm2     vss   vss  sky130_fd_pr__nfet_01v8     w=3.26  l=2    ad=0.9454 as=0.9454 pd=7.1   ps=7.1   $ icp1, two steps
+XD2c   dd    gm2     sd2   vss  sky130_fd_pr__nfet_01v8     w=3.26  l=0.5  ad=0.9454 as=0.9454 pd=7.1   ps=7.1
+XD3    sd3   gm3     vss   vss  sky130_fd_pr__nfet_01v8     w=6.52  l=2    ad=1.8908 as=1.8908 pd=13.62 ps=13.62 $ icp2, four steps
+XD3c   dd    gm3     sd3   vss  sky130_fd_pr__nfet_01v8     w=6.52  l=0.5  ad=1.8908 as=1.8908 pd=13.62 ps=13.62
 XSdp   cpout dn_b    dd    vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
 XSdn   cpout dn      dd    vss  sky130_fd_pr__nfet_01v8     w=0.5  l=0.15 ad=0.145 as=0.145 pd=1.58  ps=1.58
 XSddp  dumd  dn      dd    vdd  sky130_fd_pr__pfet_01v8     w=1    l=0.15 ad=0.29  as=0.29  pd=2.58  ps=2.58
@@ -253,6 +266,7 @@ cw_early   early   vss 8f
 cw_iref    iref    vss 8f
 cw_cal     cal     vss 6f
 cw_pump_en pump_en vss 6f
+cw_icp2    icp2    vss 6f
 cw_icp1    icp1    vss 6f
 cw_icp0    icp0    vss 6f
 cw_trim3   trim3   vss 6f
@@ -304,13 +318,17 @@ cw_ml2     ml2     vss 0.5f
 cw_en_b    en_b    vss 1f
 cw_e1_b    e1_b    vss 1f
 cw_e2_b    e2_b    vss 1f
+cw_e3_b    e3_b    vss 1f
 cw_e1      e1      vss 1f
 cw_e2      e2      vss 1f
+cw_e3      e3      vss 1f
 cw_ns1     ns1     vss 0.5f
 cw_ns2     ns2     vss 0.5f
-cw_g0      g0      vss 1f
-cw_g1      g1      vss 1f
-cw_g2      g2      vss 1f
+cw_ns3     ns3     vss 0.5f
+cw_gm0     gm0     vss 1f
+cw_gm1     gm1     vss 1f
+cw_gm2     gm2     vss 1f
+cw_gm3     gm3     vss 1f
 cw_pm      pm      vss 2f
 cw_t3_b    t3_b    vss 0.5f
 cw_t2_b    t2_b    vss 0.5f
@@ -329,6 +347,7 @@ cw_sr      sr      vss 0.5f
 cw_sm0     sm0     vss 0.5f
 cw_sm1     sm1     vss 0.5f
 cw_sm2     sm2     vss 0.5f
+cw_sm3     sm3     vss 0.5f
 cw_spm     spm     vss 0.5f
 cw_su0     su0     vss 0.5f
 cw_su1     su1     vss 0.5f
@@ -338,5 +357,6 @@ cw_sux     sux     vss 0.5f
 cw_sd0     sd0     vss 0.5f
 cw_sd1     sd1     vss 0.5f
 cw_sd2     sd2     vss 0.5f
+cw_sd3     sd3     vss 0.5f
 
 .ends pfdcp

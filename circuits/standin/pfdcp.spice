@@ -4,9 +4,9 @@
 * Not part of the IP. XSPICE gates carry explicit delays, since their default
 * of 1 ns would set the both-on time on its own.
 
-.subckt pfdcp ref fb trim3 trim2 trim1 trim0 icp1 icp0 cal pump_en iref cpout
-+ early vdd vss
-+ params: iunit=10u tboth=0.35n tcal=2n tgate=5p
+.subckt pfdcp ref fb trim3 trim2 trim1 trim0 icp2 icp1 icp0 cal pump_en iref
++ cpout early vdd vss
++ params: ibase=11.4u istep=4.08u tboth=0.35n tcal=2n tgate=5p
 
 * ------------------------------------------------------------------------------
 * Inputs to logic
@@ -41,9 +41,11 @@ Aout   [up_d dn_d early_d] [up_a dn_a early_a] level
 * Pump
 * ------------------------------------------------------------------------------
 * The UP current follows the trim code (code 8 nominal, 2.5 % a step) and both
-* currents follow icp. The two ramps model the loss of compliance at the rails.
-Bpump  vss cpout I = u(v(pump_en,vss) - 0.5*v(vdd,vss)) * iunit
-+   * (1 + u(v(icp0,vss) - 0.5*v(vdd,vss)) + 2*u(v(icp1,vss) - 0.5*v(vdd,vss)))
+* currents follow icp (ibase plus istep a code). The two ramps model the loss
+* of compliance at the rails.
+Bpump  vss cpout I = u(v(pump_en,vss) - 0.5*v(vdd,vss))
++   * (ibase + istep * (u(v(icp0,vss) - 0.5*v(vdd,vss)) + 2*u(v(icp1,vss) - 0.5*v(vdd,vss))
++                       + 4*u(v(icp2,vss) - 0.5*v(vdd,vss))))
 +   * ( v(up_a) * (0.8 + 0.2*u(v(trim3,vss) - 0.5*v(vdd,vss)) + 0.1*u(v(trim2,vss) - 0.5*v(vdd,vss))
 +                    + 0.05*u(v(trim1,vss) - 0.5*v(vdd,vss)) + 0.025*u(v(trim0,vss) - 0.5*v(vdd,vss)))
 +       * min(1, max(0, v(vdd,cpout)/0.25))
