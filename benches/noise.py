@@ -1,0 +1,1049 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# noise.py : device noise sources of the loop at one corner
+# ------------------------------------------------------------------------------
+"""Noise sources of the oscillator, the pump and the reference buffer.
+
+ngspice has no periodic noise analysis and its devices are silent in
+transient, so every figure here is an estimate from simulated sensitivities
+and .noise at bias points, on the netlist that $SIGNOFF_NETLIST gives.
+
+measure(points) returns, and writes as noise.json in $SIGNOFF_DIR, one
+object. Spectra are one-sided.
+
+    {
+      "generator": "benches/noise.py",
+      "netlist":   "<path of $SIGNOFF_NETLIST>",
+      "corner":    "tt_27C_1v80",
+      "temp_c":    27.0,
+      "vdd":       1.8,
+      "vco": [                          # one entry per (band, vctrl) asked for
+        {
+          "band": 11, "vctrl": 0.9,
+          "f0_hz":      4.15e8,         # free-running, loaded as in the loop
+          "kvco_hz_v":  2.3e8,          # df/dvctrl at vctrl
+          "a2":         1.2e3,          # S_phi(f) = a2/f^2 + a3/f^3, rad^2/Hz
+          "a3":         4.0e8,
+          "ring":  {"a2": ..., "a3": ...},      # the three stages' own devices
+          "v2i":   {"a2": ..., "a3": ...,       # V-to-I and bias mirrors
+                    "white_v2_hz": ..., "flicker_v2": ...},   # referred to vctrl
+          "isf_rms_rad_c": ...,         # rms of the node's phase sensitivity
+          "isf": {"phase": [...], "rad_c": [...]},   # one value per kick
+          "fit_residual_s": ...          # rms residual of the edge-time fit
+        }
+      ],
+      "pump": {
+        "white_a2_hz":          1.0e-24, # cpout current noise with UP and DN on
+        "flicker_a2_hz_at_1hz": 1.0e-16, # S_i(f) = white + flicker/f
+        "duty":                 0.018,   # both-on time over the reference period
+        "on_time_s":            3.5e-10,
+        "icp_a":                2.0e-5,  # UP current in the noise run
+        "icp_code":             2
+      },
+      "ref": {
+        "white_rad2_hz": 1.0e-17,        # phase noise of the ref rising edge
+        "edge_jitter_s": 1.0e-13,        # rms, one edge
+        "slope_v_s":     1.5e10
+      }
+    }
+
+a2 is in rad^2 Hz and a3 in rad^2 Hz^2. The VCO's a2 and a3 are the sums of
+the ring and V-to-I parts. Flicker figures are taken at FLICKER_HZ and scaled
+as 1/f. The pump figures are for the current while both sources are steered
+to cpout; the mean PSD over a reference cycle is duty times that.
+"""
+
+import argparse
+import json
+import math
+import os
+import pathlib
+import re
+import resource
+import subprocess
+import sys
+import time
+
+import numpy as np
+
+ROOT = pathlib.Path(os.path.abspath(__file__)).parent.parent
+CELL_LIB = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+
+# ------------------------------------------------------------------------------
+# Settings
+# ------------------------------------------------------------------------------
+
+F_REF         = 50e6
+VCTRL_STEP    = 0.02        # V, either side of vctrl for the gain
+STEPS_PRERUN  = 40          # a cycle, frequency only
+STEPS_KICK    = 200         # a cycle, kicked run
+KICKS         = 24
+KICK_SPACING  = 2           # whole cycles between kick slots
+KICK_GUARD    = 1.0         # cycles after a kick left out of the fit
+KICK_CHARGE   = 1e-15       # C
+KICK_WIDTH    = 0.01        # of a period, base of the triangle
+SETTLE_CYCLES = 10          # before the first kick
+BIAS_POINTS   = 64          # stage bias points over one cycle
+SENSE_OHMS    = 10.0
+FLICKER_HZ    = 1e6
+WHITE_HZ      = 1e6
+
+RING_NODES = ("ring1", "ring2", "ring3")
+BIAS_NODES = ("nbias", "pbias")
+SWITCH_NODES = ("up", "dn")
+
+# band plan at typical, for the time steps of the pre-run only
+TOP_GUESS  = 1.1e9
+STEP_GUESS = 1.073
+SLOW       = 0.6
+FAST       = 1.5
+
+# loads on the oscillator output, as in the loop
+ROOT_WIRE  = 150e-15
+DIV_WIRE   = 20e-15         # div_out to pfdcp fb and the modulator
+
+# reference buffer drive and load
+REF_EDGE   = 200e-12
+REF_SOURCE = 50.0
+REF_WIRE   = 20e-15
+PUMP_SOURCE = 200.0
+PUMP_EDGE   = 100e-12
+PUMP_CYCLES = 4
+
+
+class NoiseError(RuntimeError):
+    pass
+
+
+# ------------------------------------------------------------------------------
+# Netlist handling
+# ------------------------------------------------------------------------------
+
+def subckt_lines(text, name):
+    """Lines of one .subckt, continuation lines joined to the header."""
+    lines, inside = [], False
+    for line in text.splitlines():
+        words = line.split()
+        head = words[0].lower() if words else ""
+        if head == ".subckt" and len(words) > 1 and words[1].lower() == name:
+            inside = True
+        if inside:
+            if line.lstrip().startswith("+") and lines:
+                lines[-1] += " " + line.lstrip()[1:]
+            else:
+                lines.append(line)
+            if head == ".ends":
+                return lines
+    raise NoiseError(f"no subckt {name} in the netlist")
+
+
+def ports_of(text, name):
+    words = subckt_lines(text, name)[0].split()[2:]
+    ports = []
+    for word in words:
+        if "=" in word or word.lower() == "params:":
+            break
+        ports.append(word.lower())
+    return ports
+
+
+def exposed(text, name, new_name, nodes):
+    """Copy of a subckt with inner nodes added to its ports."""
+    lines = subckt_lines(text, name)
+    body = " ".join(lines[1:]).split()
+    missing = [node for node in nodes if node not in body]
+    if missing:
+        raise NoiseError(f"subckt {name} has no node {', '.join(missing)}")
+    header = lines[0].split()
+    ports = ports_of(text, name)
+    lines[0] = " ".join([".subckt", new_name] + ports + list(nodes) + header[2 + len(ports):])
+    lines[-1] = f".ends {new_name}"
+    return "\n".join(lines) + "\n"
+
+
+def instance(label, subckt, ports, nets):
+    """Instance line that connects ports by name; a port with no net fails."""
+    unknown = [port for port in ports if port not in nets]
+    if unknown:
+        raise NoiseError(f"{subckt}: no connection for port {', '.join(unknown)}")
+    return f"{label} " + " ".join(nets[port] for port in ports) + f" {subckt}"
+
+
+def code_nets(prefix, value, width, ports):
+    """Nets of a code bus by bit; bits the block does not have are dropped."""
+    nets = {}
+    for bit in range(width):
+        name = f"{prefix}{bit}"
+        if name in ports:
+            nets[name] = "hi" if (value >> bit) & 1 else "lo"
+    return nets
+
+
+# ------------------------------------------------------------------------------
+# ngspice
+# ------------------------------------------------------------------------------
+
+SPICEINIT = """set ngbehavior=hsa
+set ng_nomodcheck
+set num_threads=1
+set numdgt=10
+"""
+
+FAILED = re.compile(r"(?im)^(error|.*simulation\(s\) aborted|.*timestep too small"
+                    r"|.*singular matrix|.*could not find|.*no such vector)")
+
+
+def run_ngspice(folder, name, text, timeout=900):
+    """Run one deck in folder; returns the log and the CPU seconds."""
+    deck = folder / f"{name}.sp"
+    deck.write_text(text)
+    env = dict(os.environ)
+    if not env.get("SPICE_USERINIT_DIR"):
+        (folder / ".spiceinit").write_text(SPICEINIT)
+        env["SPICE_USERINIT_DIR"] = str(folder)
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env,
+                              capture_output=True, text=True, timeout=timeout)
+    except FileNotFoundError as error:
+        raise NoiseError(f"ngspice not found: {error}") from error
+    except subprocess.TimeoutExpired as error:
+        raise NoiseError(f"{name}: ngspice ran over {timeout} s") from error
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    log = done.stdout + done.stderr
+    (folder / f"{name}.log").write_text(log)
+    failed = FAILED.search(log)
+    if done.returncode != 0 or failed:
+        reason = failed.group(0).strip() if failed else f"exit {done.returncode}"
+        raise NoiseError(f"{name}: ngspice failed ({reason}), see {folder / name}.log")
+    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    return log, cpu
+
+
+def read_table(path):
+    """Names and rows of a wrdata file written with wr_vecnames and wr_singlescale."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise NoiseError(f"{path}: no such file")
+    lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    if len(lines) < 2:
+        raise NoiseError(f"{path}: no data")
+    names = lines[0]
+    try:
+        float(names[0])
+        raise NoiseError(f"{path}: no header line")
+    except ValueError:
+        pass
+    rows = []
+    for number, words in enumerate(lines[1:], 2):
+        if len(words) != len(names):
+            raise NoiseError(f"{path}:{number}: {len(words)} columns, expected {len(names)}")
+        try:
+            rows.append([float(word) for word in words])
+        except ValueError:
+            raise NoiseError(f"{path}:{number}: not a number") from None
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise NoiseError(f"{path}: a value is not finite")
+    return names, data
+
+
+def column(names, data, name):
+    if name not in names:
+        raise NoiseError(f"no vector {name}")
+    return data[:, names.index(name)]
+
+
+def measured(log, name):
+    found = re.findall(rf"(?im)^{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log)
+    if not found:
+        raise NoiseError(f"measure {name} missing")
+    value = float(found[-1])
+    if not math.isfinite(value):
+        raise NoiseError(f"measure {name} is not finite")
+    return value
+
+
+# ------------------------------------------------------------------------------
+# Edge times
+# ------------------------------------------------------------------------------
+
+def crossings(time, values, level, edge):
+    """Crossing times of level, from a cubic through the four nearest samples."""
+    time = np.asarray(time, dtype=float)
+    values = np.asarray(values, dtype=float) - level
+    if time.size != values.size or time.size < 4:
+        raise NoiseError("trace too short or ragged")
+    if np.any(np.diff(time) <= 0):
+        raise NoiseError("time does not increase")
+    if edge == "rise":
+        index = np.nonzero((values[:-1] < 0) & (values[1:] >= 0))[0]
+    elif edge == "fall":
+        index = np.nonzero((values[:-1] >= 0) & (values[1:] < 0))[0]
+    else:
+        raise ValueError(f"edge must be 'rise' or 'fall', not {edge!r}")
+
+    result = []
+    for i in index:
+        left, right = time[i], time[i + 1]
+        linear = left - values[i] * (right - left) / (values[i + 1] - values[i])
+        lo, hi = max(i - 1, 0), min(i + 3, time.size)
+        if hi - lo < 4:
+            result.append(linear)
+            continue
+        scale = right - left
+        coefficients = np.polyfit((time[lo:hi] - left) / scale, values[lo:hi], 3)
+        roots = np.roots(coefficients)
+        roots = roots[(np.abs(roots.imag) < 1e-9) & (roots.real >= -1e-9) & (roots.real <= 1 + 1e-9)]
+        if roots.size == 0:
+            result.append(linear)
+        else:
+            guess = (linear - left) / scale
+            best = roots.real[np.argmin(np.abs(roots.real - guess))]
+            result.append(left + best * scale)
+    return np.array(result)
+
+
+def kick_steps(events, kicks, period, guard=KICK_GUARD, start=None):
+    """Time steps that each kick leaves on an otherwise periodic edge record.
+
+    events is a list of crossing-time arrays, one per edge kind; kicks the
+    kick centres. Every kind is fitted as t = t0_kind + n T + sum of the steps
+    of the kicks before it, with edges within guard periods after a kick left
+    out. Returns T, the steps (positive when the edges come later) and the rms
+    residual.
+    """
+    kicks = np.asarray(kicks, dtype=float)
+    if kicks.size == 0 or np.any(np.diff(kicks) <= guard * period):
+        raise NoiseError("kicks missing or closer than the guard")
+    if start is None:
+        start = kicks[0] - 4 * period
+    rows, times = [], []
+    kinds = len(events)
+    for kind, edges in enumerate(events):
+        edges = np.asarray(edges, dtype=float)
+        edges = edges[edges >= start]
+        if edges.size < 4:
+            raise NoiseError("too few edges of one kind")
+        cycles = np.round(np.diff(edges) / period)
+        if np.any(cycles != 1):
+            raise NoiseError("an edge is missing or doubled")
+        count = np.arange(edges.size)
+        for n, t in zip(count, edges):
+            since = t - kicks
+            if np.any((since > -0.02 * period) & (since < guard * period)):
+                continue
+            row = np.zeros(kinds + 1 + kicks.size)
+            row[kind] = 1.0
+            row[kinds] = n
+            row[kinds + 1:] = since > 0
+            rows.append(row)
+            times.append(t - edges[0])
+    matrix = np.array(rows)
+    target = np.array(times)
+
+    # each kick needs clean edges between it and the next
+    steps = matrix[:, kinds + 1:]
+    between = steps.sum(axis=1)
+    for k in range(kicks.size):
+        if np.count_nonzero(between == k + 1) < 2:
+            raise NoiseError(f"kick {k} has no clean edges after it")
+    solution, _, rank, _ = np.linalg.lstsq(matrix, target, rcond=None)
+    if rank < matrix.shape[1]:
+        raise NoiseError("edge-time fit is singular")
+    residual = target - matrix @ solution
+    return float(solution[kinds]), solution[kinds + 1:], float(np.sqrt(np.mean(residual ** 2)))
+
+
+def kick_phases(kicks, reference_edges, steps, period):
+    """Phase of each kick in the cycle, 0 at a reference edge, with steps applied."""
+    kicks = np.asarray(kicks, dtype=float)
+    reference_edges = np.asarray(reference_edges, dtype=float)
+    before = reference_edges[reference_edges < kicks[0] - 0.02 * period]
+    if before.size == 0:
+        raise NoiseError("no reference edge before the first kick")
+    origin = before[-1]
+    shift = np.concatenate([[0.0], np.cumsum(steps)[:-1]])
+    return np.mod((kicks - origin - shift) / period, 1.0)
+
+
+# ------------------------------------------------------------------------------
+# Noise generators
+# ------------------------------------------------------------------------------
+
+def generator_parts(names):
+    """Noise generator vectors that are not the sum of other listed ones."""
+    generators = [name for name in names
+                  if name.startswith("onoise") and name != "onoise_spectrum"]
+    totals = set()
+    ordered = sorted(generators)
+    for index, name in enumerate(ordered[:-1]):
+        following = ordered[index + 1]
+        if following.startswith(name + ".") or following.startswith(name + "_"):
+            totals.add(name)
+    return [name for name in generators if name not in totals]
+
+
+def split_noise(names, row, instance_name, scale=1.0):
+    """White total and flicker parts of the generators inside one instance.
+
+    row holds the rms density (V/sqrt(Hz)) of every generator at one
+    frequency, as ngspice writes it; scale converts the squares to the wanted
+    unit (1/R^2 for a current through a sense resistor). Returns the white PSD
+    and a map of flicker generator to PSD.
+    """
+    mark = f".{instance_name}."
+    white, flicker = 0.0, {}
+    selected = 0
+    parts = generator_parts(names)
+
+    # the parts must add up to the total that ngspice gives
+    if "onoise_spectrum" in names:
+        total = row[names.index("onoise_spectrum")] ** 2
+        summed = sum(row[names.index(name)] ** 2 for name in parts)
+        if not abs(summed - total) <= 1e-3 * total:
+            raise NoiseError(f"noise parts add to {summed:.4g}, not {total:.4g}")
+
+    for name in parts:
+        if mark not in name.replace("_", ".", 1):
+            continue
+        value = row[names.index(name)] ** 2 * scale
+        if not math.isfinite(value):
+            raise NoiseError(f"{name}: noise {value} is not finite")
+        selected += 1
+        if name.endswith("1overf"):
+            flicker[name] = value
+        else:
+            white += value
+    if selected == 0:
+        raise NoiseError(f"no noise generator inside {instance_name}")
+    return white, flicker
+
+
+# ------------------------------------------------------------------------------
+# Phase noise from the sensitivity
+# ------------------------------------------------------------------------------
+
+def periodic_interp(grid, phases, values):
+    """Linear interpolation of a periodic function sampled at phases in [0, 1)."""
+    phases = np.mod(np.asarray(phases, dtype=float), 1.0)
+    order = np.argsort(phases)
+    phases, values = phases[order], np.asarray(values, dtype=float)[order]
+    if phases.size < 4 or np.any(np.diff(phases) <= 0):
+        raise NoiseError("phase samples too few or repeated")
+    wrapped_x = np.concatenate([phases[-1:] - 1.0, phases, phases[:1] + 1.0])
+    wrapped_y = np.concatenate([values[-1:], values, values[:1]])
+    return np.interp(np.mod(grid, 1.0), wrapped_x, wrapped_y)
+
+
+def ring_phase_noise(phases, sensitivity, white, flicker, stages=3):
+    """a2 and a3 of a ring from its node sensitivity and the noise at bias points.
+
+    phases, sensitivity: kick phases and dphi/dq in rad/C at them.
+    white: white current PSD into the node (A^2/Hz) at BIAS_POINTS equal
+    steps of the cycle, the first at half a step. flicker: map of generator
+    to its current PSD times frequency (A^2) at the same points. Each flicker
+    generator is one source, so its sensitivity is the mean of h sqrt(F); the
+    white noise enters through the mean of h^2 S. The stages are alike, so
+    one node's sum is multiplied by their count.
+    """
+    white = np.asarray(white, dtype=float)
+    points = white.size
+    grid = (np.arange(points) + 0.5) / points
+    h = periodic_interp(grid, phases, sensitivity)
+    a2 = stages * np.mean(h ** 2 * white) / (4 * math.pi ** 2)
+    a3 = 0.0
+    for values in flicker.values():
+        values = np.asarray(values, dtype=float)
+        if values.size != points or np.any(values < 0):
+            raise NoiseError("flicker record does not match the bias points")
+        a3 += np.mean(h * np.sqrt(values)) ** 2
+    a3 *= stages / (4 * math.pi ** 2)
+    return float(a2), float(a3)
+
+
+def control_phase_noise(kvco, white_v2_hz, flicker_v2):
+    """a2 and a3 of a voltage noise at vctrl, through the oscillator gain in Hz/V."""
+    return kvco ** 2 * white_v2_hz, kvco ** 2 * flicker_v2
+
+
+def edge_phase_noise(jitter_s, rate_hz):
+    """One-sided white phase PSD of edges with independent rms timing error."""
+    return 2.0 * (2 * math.pi * rate_hz) ** 2 * jitter_s ** 2 / rate_hz
+
+
+# ------------------------------------------------------------------------------
+# Oscillator
+# ------------------------------------------------------------------------------
+
+def oscillator_bench(env, band, vctrl, vctrl_wave, kicks=None):
+    """Lines of a deck with the ring loaded as in the loop."""
+    vdd = env["vdd"]
+    word = int(min(max(round(env.get("modulus", 8)), 5), 20))
+    lines = [f".include {env['header']}", f".include {env['netlist']}",
+             f".include {env['cells']}", f".include {ROOT / 'circuits' / 'divider.spice'}",
+             f".include {env['folder'] / 'vco_open.spice'}", "",
+             "vdd vdd 0 {vdd}", "vhi hi 0 {vdd}", "vlo lo 0 0",
+             "ven en_src 0 pwl(0 0 1n 0 1.2n {vdd})", "ren en_src en 1k",
+             f"vctrl vctrl 0 {vctrl_wave}"]
+    for bit in range(4):
+        lines.append(f"rband{bit} band{bit} {'hi' if (band >> bit) & 1 else 'lo'} 1k")
+    for bit in range(5):
+        lines.append(f"rp{bit} p{bit} {'hi' if (word >> bit) & 1 else 'lo'} 1k")
+    lines += ["xring vctrl band3 band2 band1 band0 en out vdd 0 ring1 ring2 ring3 "
+              + " ".join(BIAS_NODES) + " vco_open",
+              "xdiv out p4 p3 p2 p1 p0 div_out vdd 0 divider",
+              f"cdiv div_out 0 {DIV_WIRE:.3e}",
+              "xoutbuf out clk_out vdd 0 outbuf",
+              "xroot clk_out 0 0 vdd vdd root_out sky130_fd_sc_hd__clkbuf_16",
+              f"croot clk_out 0 {ROOT_WIRE:.3e}"]
+    if kicks:
+        lines.append(f"ikick 0 ring1 pwl({kicks})")
+    del vdd
+    return lines
+
+
+def band_guess(band):
+    return TOP_GUESS / STEP_GUESS ** band
+
+
+def prerun(env, band, vctrl, name):
+    """Free-running frequency at vctrl and the gain from vctrl -/+ VCTRL_STEP."""
+    guess = band_guess(band)
+    slow_period = 1 / (SLOW * guess)
+    step = 1 / (STEPS_PRERUN * FAST * guess)
+    start = 3e-9 + 4 * slow_period
+    segment = 6 * slow_period
+    settle = 2 * slow_period
+    levels = (vctrl, vctrl - VCTRL_STEP, vctrl + VCTRL_STEP)
+    points = [f"0 {levels[0]:.5f}"]
+    for index in range(1, 3):
+        at = start + index * segment
+        points += [f"{at - 50e-12:.5e} {levels[index - 1]:.5f}", f"{at:.5e} {levels[index]:.5f}"]
+    stop = start + 3 * segment
+    lines = [f"oscillator pre-run, band {band}"]
+    lines += oscillator_bench(env, band, vctrl, f"pwl({' '.join(points)})")
+    lines += [".option method=trap",
+              ".control",
+              "set num_threads=1",
+              f"tran {step / 4:.4e} {stop:.5e} 0 {step:.4e}",
+              "set wr_vecnames", "set wr_singlescale",
+              "wrdata prerun.txt v(ring1)",
+              ".endc", ".end"]
+    folder = env["folder"] / name
+    folder.mkdir(parents=True, exist_ok=True)
+    _, cpu = run_ngspice(folder, "prerun", "\n".join(lines) + "\n")
+    names, data = read_table(folder / "prerun.txt")
+    rises = crossings(data[:, 0], column(names, data, "v(ring1)"), env["vdd"] / 2, "rise")
+    freq = []
+    for index in range(3):
+        begin = start + index * segment + settle
+        inside = rises[(rises > begin) & (rises < start + (index + 1) * segment)]
+        if inside.size < 3:
+            raise NoiseError(f"band {band}: the ring does not oscillate at {levels[index]:.3f} V")
+        freq.append((inside.size - 1) / (inside[-1] - inside[0]))
+    kvco = (freq[2] - freq[1]) / (2 * VCTRL_STEP)
+    if not kvco > 0:
+        raise NoiseError(f"band {band}: frequency does not rise with vctrl")
+    return freq[0], kvco, cpu
+
+
+def kick_order(count):
+    """Kick slots in an order that jumps about half a cycle each time.
+
+    Spread phases taken in order would make the summed steps a smooth curve
+    that a slow drift of the period could mimic; this order keeps every gap
+    between kicks within half a cycle of the spacing.
+    """
+    stride = count // 2 - 1
+    while math.gcd(stride, count) != 1:
+        stride -= 1
+    return (stride * np.arange(count)) % count
+
+
+def kick_schedule(first, period, count, spacing, charge=KICK_CHARGE):
+    """Kick centres and the PWL of triangular charge kicks."""
+    centres = first + period * (spacing * np.arange(count) + (kick_order(count) + 0.5) / count)
+    half = KICK_WIDTH * period / 2
+    peak = charge / half
+    points = ["0 0"]
+    for centre in centres:
+        points += [f"{centre - half:.6e} 0", f"{centre:.6e} {peak:.6e}", f"{centre + half:.6e} 0"]
+    return centres, " ".join(points)
+
+
+def kicked_run(env, band, vctrl, f0, name):
+    period = 1 / f0
+    step = period / STEPS_KICK
+    first = 1.2e-9 + SETTLE_CYCLES * period
+    centres, wave = kick_schedule(first, period, KICKS, KICK_SPACING)
+    stop = first + KICKS * KICK_SPACING * period + 2 * period
+    lines = [f"kicked oscillator, band {band}"]
+    lines += oscillator_bench(env, band, vctrl, f"{vctrl:.5f}", kicks=wave)
+    lines += [".option method=trap",
+              ".control",
+              "set num_threads=1",
+              "set numdgt=12",
+              f"tran {step / 4:.4e} {stop:.6e} 0 {step:.4e}",
+              "set wr_vecnames", "set wr_singlescale",
+              "wrdata kicked.txt " + " ".join(f"v({node})" for node in RING_NODES),
+              ".endc", ".end"]
+    folder = env["folder"] / name
+    _, cpu = run_ngspice(folder, "kicked", "\n".join(lines) + "\n", timeout=1200)
+    names, data = read_table(folder / "kicked.txt")
+    traces = {node: column(names, data, f"v({node})") for node in RING_NODES}
+    return data[:, 0], traces, centres, cpu
+
+
+def sensitivity(time, traces, centres, f0, vdd, charge=KICK_CHARGE):
+    """Kick phases and the node's phase sensitivity at them, rad/C, positive
+    where added charge advances the edges."""
+    level = vdd / 2
+    events = [crossings(time, traces[node], level, edge)
+              for node in RING_NODES for edge in ("rise", "fall")]
+    period, steps, residual = kick_steps(events, centres, 1 / f0)
+    phases = kick_phases(centres, events[0], steps, period)
+    rad_c = -2 * math.pi * steps / period / charge
+    return period, phases, rad_c, residual
+
+
+def bias_points(time, traces, centres, period, vdd):
+    """Ring node voltages at BIAS_POINTS phases of the last cycle before the kicks."""
+    rises = crossings(time, traces[RING_NODES[0]], vdd / 2, "rise")
+    rises = rises[rises < centres[0] - 0.02 * period]
+    if rises.size < 2:
+        raise NoiseError("no whole cycle before the first kick")
+    begin, end = rises[-2], rises[-1]
+    grid = begin + (end - begin) * (np.arange(BIAS_POINTS) + 0.5) / BIAS_POINTS
+    return {node: np.interp(grid, time, traces[node]) for node in RING_NODES}
+
+
+def stage_noise(env, band, vctrl, held, name):
+    """White and flicker current noise into ring1 at each held bias point."""
+    vdd = env["vdd"]
+    lines = [f"held stage noise, band {band}",
+             f".include {env['header']}", f".include {env['netlist']}",
+             f".include {env['folder'] / 'vco_open.spice'}", "",
+             "vdd vdd 0 {vdd}", "vhi hi 0 {vdd}", "vlo lo 0 0", "ven en 0 {vdd}",
+             f"vctrl vctrl 0 dc {vctrl:.5f} ac 1"]
+    for bit in range(4):
+        lines.append(f"rband{bit} band{bit} {'hi' if (band >> bit) & 1 else 'lo'} 1k")
+    lines += ["xring vctrl band3 band2 band1 band0 en out vdd 0 ring1 ring2 ring3 "
+              + " ".join(BIAS_NODES) + " vco_open",
+              "* bias held for noise only, so the mirrors' noise stays out",
+              ] + [f"c{node} {node} 0 1u" for node in BIAS_NODES] + [
+              "cout out 0 10f",
+              f"rsense ring1 hold1 {SENSE_OHMS}",
+              f"vhold1 hold1 0 {held['ring1'][0]:.6f}",
+              f"vhold2 ring2 0 {held['ring2'][0]:.6f}",
+              f"vhold3 ring3 0 {held['ring3'][0]:.6f}",
+              ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale"]
+    for point in range(BIAS_POINTS):
+        lines += [f"alter vhold1 dc={held['ring1'][point]:.6f}",
+                  f"alter vhold2 dc={held['ring2'][point]:.6f}",
+                  f"alter vhold3 dc={held['ring3'][point]:.6f}",
+                  f"noise v(ring1,hold1) vctrl lin 1 {WHITE_HZ:.4e} {WHITE_HZ:.4e} 1",
+                  f"wrdata stage_{point:02d}.txt all"]
+    lines += [".endc", ".end"]
+    folder = env["folder"] / name
+    _, cpu = run_ngspice(folder, "stage", "\n".join(lines) + "\n")
+    del vdd
+    if WHITE_HZ != FLICKER_HZ:
+        raise NoiseError("stage noise is read at one frequency")
+    white = np.zeros(BIAS_POINTS)
+    flicker = {}
+    for point in range(BIAS_POINTS):
+        names, data = read_table(folder / f"stage_{point:02d}.txt")
+        w, f = split_noise(names, data[0], "xring", 1 / SENSE_OHMS ** 2)
+        white[point] = w
+        for key, value in f.items():
+            flicker.setdefault(key, np.zeros(BIAS_POINTS))[point] = value * FLICKER_HZ
+    return white, flicker, cpu
+
+
+def control_noise(env, band, vctrl, name):
+    """Noise of the V-to-I and bias mirrors referred to vctrl, white and flicker."""
+    lines = [f"V-to-I noise, band {band}",
+             f".include {env['header']}", f".include {env['netlist']}",
+             f".include {env['folder'] / 'vco_open.spice'}", "",
+             "vdd vdd 0 {vdd}", "vhi hi 0 {vdd}", "vlo lo 0 0", "ven en 0 {vdd}",
+             f"vctrl vctrl 0 dc {vctrl:.5f} ac 1"]
+    for bit in range(4):
+        lines.append(f"rband{bit} band{bit} {'hi' if (band >> bit) & 1 else 'lo'} 1k")
+    lines += ["xring vctrl band3 band2 band1 band0 en out vdd 0 ring1 ring2 ring3 "
+              + " ".join(BIAS_NODES) + " vco_open",
+              "cout out 0 10f",
+              ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale",
+              f"noise v({BIAS_NODES[1]}) vctrl lin 1 {WHITE_HZ:.4e} {WHITE_HZ:.4e} 1",
+              "wrdata control.txt all",
+              ".endc", ".end"]
+    folder = env["folder"] / name
+    _, cpu = run_ngspice(folder, "control", "\n".join(lines) + "\n")
+    names, data = read_table(folder / "control.txt")
+    output = column(names, data, "onoise_spectrum")[0]
+    referred = column(names, data, "inoise_spectrum")[0]
+    if not output > 0 or not referred > 0:
+        raise NoiseError("V-to-I noise run has no gain from vctrl")
+    gain2 = (output / referred) ** 2
+    white, flicker = split_noise(names, data[0], "xring", 1 / gain2)
+    return white, sum(flicker.values()) * FLICKER_HZ, cpu
+
+
+def oscillator(env, band, vctrl, cpu):
+    name = f"vco_band{band}_{vctrl:.3f}"
+    (env["folder"] / name).mkdir(parents=True, exist_ok=True)
+    f_guess, kvco, used = prerun(env, band, vctrl, name)
+    cpu.append(used)
+    env["modulus"] = f_guess / F_REF
+    time_, traces, centres, used = kicked_run(env, band, vctrl, f_guess, name)
+    cpu.append(used)
+    period, phases, rad_c, residual = sensitivity(time_, traces, centres, f_guess, env["vdd"])
+    held = bias_points(time_, traces, centres, period, env["vdd"])
+    white, flicker, used = stage_noise(env, band, vctrl, held, name)
+    cpu.append(used)
+    ring_a2, ring_a3 = ring_phase_noise(phases, rad_c, white, flicker)
+    control_white, control_flicker, used = control_noise(env, band, vctrl, name)
+    cpu.append(used)
+    v2i_a2, v2i_a3 = control_phase_noise(kvco, control_white, control_flicker)
+    order = np.argsort(phases)
+    return {
+        "band": band, "vctrl": vctrl,
+        "f0_hz": 1 / period, "kvco_hz_v": kvco,
+        "a2": ring_a2 + v2i_a2, "a3": ring_a3 + v2i_a3,
+        "ring": {"a2": ring_a2, "a3": ring_a3},
+        "v2i": {"a2": v2i_a2, "a3": v2i_a3,
+                "white_v2_hz": control_white, "flicker_v2": control_flicker},
+        "isf_rms_rad_c": float(np.sqrt(np.mean(
+            periodic_interp((np.arange(256) + 0.5) / 256, phases, rad_c) ** 2))),
+        "isf": {"phase": [round(float(x), 5) for x in phases[order]],
+                "rad_c": [float(f"{y:.5g}") for y in rad_c[order]]},
+        "fit_residual_s": residual,
+        "stage_white_a2_hz": [float(f"{w:.5g}") for w in white],
+    }
+
+
+# ------------------------------------------------------------------------------
+# Pump
+# ------------------------------------------------------------------------------
+
+def pump_nets(env):
+    """Port nets of pfdcp and bias at lock: icp nominal, trim mid, cal off."""
+    text = env["netlist_text"]
+    pump_ports = ports_of(text, "pfdcp")
+    bias_ports = ports_of(text, "bias")
+    code = 2 if "icp2" in pump_ports else 1
+    nets = {"ref": "ref", "fb": "fb", "cal": "lo", "pump_en": "hi", "iref": "iref",
+            "cpout": "cpout", "early": "early", "vdd": "vdd", "vss": "0"}
+    nets.update(code_nets("trim", 8, 4, pump_ports))
+    nets.update(code_nets("icp", code, 3, pump_ports))
+    bias = {"en": "hi", "iref": "iref", "vlo": "vlo", "vmid": "vmid", "vhi": "vhi",
+            "vdd": "vdd", "vss": "0"}
+    return (instance("xpfdcp", "pfdcp", pump_ports, nets),
+            instance("xbias", "bias", bias_ports, bias), code)
+
+
+def pump_noise(env, cpu):
+    pump_line, bias_line, code = pump_nets(env)
+    vdd = env["vdd"]
+    lines = ["pump noise at lock bias",
+             f".include {env['header']}", f".include {env['netlist']}",
+             f".include {env['cells']}", "",
+             "vdd vdd 0 {vdd}", "vhi hi 0 {vdd}", "vlo lo 0 0",
+             "vref ref 0 dc 0", "vfb fb 0 dc 0",
+             bias_line, pump_line,
+             "xsync early 0 0 vdd vdd early_b sky130_fd_sc_hd__inv_1",
+             f"rsense cpout hold {SENSE_OHMS}",
+             f"vhold hold 0 dc {vdd / 2:.5f} ac 1",
+             ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale"]
+    for index, (ref, fb) in enumerate(((vdd, 0.0), (0.0, vdd))):
+        lines += [f"alter vref dc={ref}", f"alter vfb dc={fb}",
+                  "op", f"print i(vhold) v(xpfdcp.{SWITCH_NODES[0]}) v(xpfdcp.{SWITCH_NODES[1]})",
+                  f"noise v(cpout,hold) vhold lin 1 {WHITE_HZ:.4e} {WHITE_HZ:.4e} 1",
+                  f"wrdata pump_{index}.txt all"]
+    lines += [".endc", ".end"]
+    folder = env["folder"] / "pump"
+    folder.mkdir(parents=True, exist_ok=True)
+    log, used = run_ngspice(folder, "pump", "\n".join(lines) + "\n")
+    cpu.append(used)
+
+    # each state must steer exactly one source to cpout
+    currents = [float(value) for value in re.findall(r"(?im)^i\(vhold\)\s*=\s*([-+0-9.eE]+)", log)]
+    switches = [float(value) for value in
+                re.findall(r"(?im)^v\(xpfdcp\.(?:up|dn)\)\s*=\s*([-+0-9.eE]+)", log)]
+    if len(currents) != 2 or len(switches) != 4:
+        raise NoiseError("pump run printed no state")
+    if not (switches[0] > vdd * 0.9 and switches[1] < vdd * 0.1
+            and switches[2] < vdd * 0.1 and switches[3] > vdd * 0.9):
+        raise NoiseError("pump run did not reach the UP and DN states")
+    if not currents[0] * currents[1] < 0:
+        raise NoiseError("UP and DN states drive cpout the same way")
+
+    white, flicker = 0.0, 0.0
+    for index in range(2):
+        names, data = read_table(folder / f"pump_{index}.txt")
+        for block in ("xpfdcp", "xbias"):
+            w, f = split_noise(names, data[0], block, 1 / SENSE_OHMS ** 2)
+            white += w
+            flicker += sum(f.values()) * FLICKER_HZ
+    return {"white_a2_hz": white, "flicker_a2_hz_at_1hz": flicker,
+            "icp_a": abs(currents[0]), "icp_code": code}
+
+
+def pump_duty(env, cpu):
+    """Both-on time at zero phase error, from the UP and DN switch drives."""
+    pump_line, bias_line, _ = pump_nets(env)
+    period = 1 / F_REF
+    start = 5e-9
+    stop = start + PUMP_CYCLES * period
+    wave = ["0 0"]
+    for cycle in range(PUMP_CYCLES):
+        rise = start + cycle * period
+        wave += [f"{rise - PUMP_EDGE / 2:.5e} 0", f"{rise + PUMP_EDGE / 2:.5e} {{vdd}}",
+                 f"{rise + 0.45 * period - PUMP_EDGE / 2:.5e} {{vdd}}",
+                 f"{rise + 0.45 * period + PUMP_EDGE / 2:.5e} 0"]
+    lines = ["pump both-on time at lock",
+             f".include {env['header']}", f".include {env['netlist']}",
+             f".include {env['cells']}", "",
+             "vdd vdd 0 {vdd}", "vhi hi 0 {vdd}", "vlo lo 0 0",
+             f"vsrc src 0 pwl({' '.join(wave)})",
+             f"rref src ref {PUMP_SOURCE}", f"rfb src fb {PUMP_SOURCE}",
+             bias_line, pump_line,
+             "xsync early 0 0 vdd vdd early_b sky130_fd_sc_hd__inv_1",
+             f"vhold cpout 0 {env['vdd'] / 2:.5f}",
+             ".option method=trap",
+             ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale",
+             f"tran 10p {stop:.5e} 0 10p",
+             "wrdata duty.txt " + " ".join(f"v(xpfdcp.{node})" for node in SWITCH_NODES),
+             ".endc", ".end"]
+    folder = env["folder"] / "pump"
+    folder.mkdir(parents=True, exist_ok=True)
+    _, used = run_ngspice(folder, "duty", "\n".join(lines) + "\n")
+    cpu.append(used)
+    names, data = read_table(folder / "duty.txt")
+    widths = []
+    for node in SWITCH_NODES:
+        widths.append(pulse_widths(data[:, 0], column(names, data, f"v(xpfdcp.{node})"),
+                                   env["vdd"] / 2, start + 2 * period - period / 2))
+    on_time = float(np.mean(np.concatenate(widths)))
+    return {"on_time_s": on_time, "duty": on_time / period}
+
+
+def pulse_widths(time, values, level, begin):
+    """High times of the pulses that rise after begin."""
+    rises = crossings(time, values, level, "rise")
+    falls = crossings(time, values, level, "fall")
+    rises = rises[rises > begin]
+    widths = []
+    for rise in rises:
+        later = falls[falls > rise]
+        if later.size:
+            widths.append(later[0] - rise)
+    if len(widths) < 2:
+        raise NoiseError("fewer than two switch pulses")
+    return np.array(widths)
+
+
+# ------------------------------------------------------------------------------
+# Reference buffer
+# ------------------------------------------------------------------------------
+
+def reference_buffer(env, cpu):
+    """White phase noise of the ref rising edge from its switching point."""
+    vdd = env["vdd"]
+    folder = env["folder"] / "refbuf"
+    folder.mkdir(parents=True, exist_ok=True)
+    ports = ports_of(env["netlist_text"], "refbuf")
+    line = instance("xrefbuf", "refbuf", ports,
+                    {"ref_in": "ref_in", "ref": "ref", "vdd": "vdd", "vss": "0"})
+    flops = [f"xflop{k} ref 0 vdd 0 0 vdd vdd q{k} sky130_fd_sc_hd__dfrtp_1" for k in range(4)]
+    head = [f".include {env['header']}", f".include {env['netlist']}",
+            f".include {env['cells']}", "", "vdd vdd 0 {vdd}", line,
+            f"cwire ref 0 {REF_WIRE:.3e}"] + flops
+
+    # edge slope and 20-80 % time
+    period = 1 / F_REF
+    rise = REF_EDGE / 0.8
+    text = ["refbuf edge"] + head + [
+        f"vsrc src 0 pulse(0 {{vdd}} 1n {rise:.4e} {rise:.4e} {period / 2 - rise:.4e} {period:.4e})",
+        f"rsrc src ref_in {REF_SOURCE}",
+        ".option method=trap",
+        ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale",
+        f"tran 2p {3 * period + 1e-9:.4e} 0 2p",
+        "wrdata edge.txt v(ref)",
+        ".endc", ".end"]
+    _, used = run_ngspice(folder, "edge", "\n".join(text) + "\n")
+    cpu.append(used)
+    names, data = read_table(folder / "edge.txt")
+    time_, ref = data[:, 0], column(names, data, "v(ref)")
+    mid = crossings(time_, ref, vdd / 2, "rise")
+    low = crossings(time_, ref, 0.2 * vdd, "rise")
+    high = crossings(time_, ref, 0.8 * vdd, "rise")
+    if mid.size < 2 or low.size < 2 or high.size < 2:
+        raise NoiseError("refbuf: too few ref edges")
+    transition = float(high[-1] - low[-1])
+    slope = 0.6 * vdd / transition
+
+    # switching point, then noise there
+    text = ["refbuf noise at its switching point"] + head + [
+        "vin ref_in 0 dc 0 ac 1",
+        ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale",
+        f"dc vin 0 {vdd:.4f} 1m",
+        "wrdata transfer.txt v(ref)",
+        ".endc", ".end"]
+    _, used = run_ngspice(folder, "transfer", "\n".join(text) + "\n")
+    cpu.append(used)
+    names, data = read_table(folder / "transfer.txt")
+    trip = crossings(data[:, 0], column(names, data, "v(ref)"), vdd / 2, "rise")
+    if trip.size != 1:
+        raise NoiseError(f"refbuf: {trip.size} switching points")
+
+    # Only noise above 1/(2 pi t) can build up within an edge of 20-80 % time t.
+    low_hz = 1 / (2 * math.pi * transition)
+    text = ["refbuf noise at its switching point"] + head + [
+        f"vin ref_in 0 dc {trip[0]:.6f} ac 1",
+        ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale",
+        f"noise v(ref) vin dec 20 {low_hz:.4e} 1e12 1",
+        "setplot noise1",
+        "wrdata spectrum.txt all",
+        ".endc", ".end"]
+    _, used = run_ngspice(folder, "spectrum", "\n".join(text) + "\n")
+    cpu.append(used)
+    names, data = read_table(folder / "spectrum.txt")
+    freq = data[:, 0]
+    psd = np.array([split_noise(names, row, "xrefbuf")[0]
+                    + sum(split_noise(names, row, "xrefbuf")[1].values()) for row in data])
+    variance = float(np.sum(0.5 * (psd[1:] + psd[:-1]) * np.diff(freq)))
+    jitter = math.sqrt(variance) / slope
+    return {"white_rad2_hz": edge_phase_noise(jitter, F_REF), "edge_jitter_s": jitter,
+            "slope_v_s": slope, "switching_v": float(trip[0])}
+
+
+# ------------------------------------------------------------------------------
+# Top level
+# ------------------------------------------------------------------------------
+
+def environment(header=None, netlist=None, folder=None):
+    header = header or os.environ.get("SIGNOFF_HEADER")
+    netlist = netlist or os.environ.get("SIGNOFF_NETLIST")
+    folder = folder or os.environ.get("SIGNOFF_DIR")
+    if not header or not netlist or not folder:
+        raise NoiseError("SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR must be set")
+    header, netlist = pathlib.Path(header).resolve(), pathlib.Path(netlist).resolve()
+    for path in (header, netlist):
+        if not path.is_file():
+            raise NoiseError(f"{path}: no such file")
+    head = header.read_text()
+    vdd = re.search(r"(?im)^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", head)
+    temp = re.search(r"(?im)^\s*\.temp\s+([-0-9.eE+]+)", head)
+    if not vdd or not temp:
+        raise NoiseError(f"{header}: no .param vdd or .temp")
+    cells = pathlib.Path(os.environ.get("PDK_ROOT", "/opt/pdk")) / CELL_LIB
+    if not cells.is_file():
+        raise NoiseError(f"{cells}: no such file")
+    folder = pathlib.Path(folder).resolve() / "noise"
+    folder.mkdir(parents=True, exist_ok=True)
+    text = netlist.read_text()
+    (folder / "vco_open.spice").write_text(
+        exposed(text, "vco", "vco_open", RING_NODES + BIAS_NODES))
+    return {"header": header, "netlist": netlist, "netlist_text": text, "cells": cells,
+            "folder": folder, "vdd": float(vdd.group(1)), "temp": float(temp.group(1)),
+            "corner": os.environ.get("SIGNOFF_CORNER", header.parent.name)}
+
+
+def measure(points, header=None, netlist=None, folder=None):
+    """Noise sources at one corner for a list of (band, vctrl); writes noise.json."""
+    if not points:
+        raise NoiseError("no operating point")
+    env = environment(header, netlist, folder)
+    cpu = []
+    start = time.time()
+    result = {"generator": "benches/noise.py", "netlist": str(env["netlist"]),
+              "corner": env["corner"], "temp_c": env["temp"], "vdd": env["vdd"],
+              "vco": [oscillator(env, int(band), float(vctrl), cpu) for band, vctrl in points]}
+    result["pump"] = pump_noise(env, cpu)
+    result["pump"].update(pump_duty(env, cpu))
+    result["ref"] = reference_buffer(env, cpu)
+    result["cpu_s"] = round(sum(cpu), 1)
+    result["wall_s"] = round(time.time() - start, 1)
+    check(result)
+    (env["folder"] / "noise.json").write_text(json.dumps(result, indent=1) + "\n")
+    return result
+
+
+def check(result):
+    """Raise unless result has every figure, finite and of the right sign."""
+    def number(where, key, positive=True):
+        value = where.get(key) if isinstance(where, dict) else None
+        if not isinstance(value, (int, float)) or not math.isfinite(value) \
+                or (positive and not value > 0):
+            raise NoiseError(f"noise result: {key} missing or not a positive number")
+
+    if not isinstance(result, dict) or not isinstance(result.get("vco"), list) \
+            or not result["vco"]:
+        raise NoiseError("noise result: no vco list")
+    for key in ("corner",):
+        if not isinstance(result.get(key), str):
+            raise NoiseError(f"noise result: {key} missing")
+    number(result, "temp_c", positive=False)
+    for entry in result["vco"]:
+        for key in ("f0_hz", "kvco_hz_v", "a2", "a3"):
+            number(entry, key)
+        number(entry, "vctrl")
+        if not isinstance(entry.get("band"), int):
+            raise NoiseError("noise result: band missing")
+    for key in ("white_a2_hz", "flicker_a2_hz_at_1hz", "duty"):
+        number(result.get("pump"), key)
+    if not result["pump"]["duty"] < 1:
+        raise NoiseError("noise result: duty is not below 1")
+    number(result.get("ref"), "white_rad2_hz")
+    return result
+
+
+def load(path):
+    """Read and check a noise.json."""
+    try:
+        result = json.loads(pathlib.Path(path).read_text())
+    except (OSError, ValueError) as error:
+        raise NoiseError(f"{path}: {error}") from None
+    return check(result)
+
+
+def parse_point(text):
+    try:
+        band, vctrl = text.split(":")
+        point = (int(band), float(vctrl))
+    except ValueError:
+        raise argparse.ArgumentTypeError(f"{text!r} is not BAND:VCTRL") from None
+    if not 0 <= point[0] <= 15:
+        raise argparse.ArgumentTypeError(f"band {point[0]} outside 0 to 15")
+    return point
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Noise sources of the loop at one corner.")
+    parser.add_argument("--point", action="append", type=parse_point, required=True,
+                        help="oscillator operating point BAND:VCTRL, repeatable")
+    args = parser.parse_args()
+    result = measure(args.point)
+    for entry in result["vco"]:
+        tag = f"band{entry['band']}"
+        print(f"# {tag}: f0 {entry['f0_hz'] / 1e6:.1f} MHz, kvco {entry['kvco_hz_v'] / 1e6:.1f} MHz/V, "
+              f"ring a2 {entry['ring']['a2']:.3g} a3 {entry['ring']['a3']:.3g}, "
+              f"v2i a2 {entry['v2i']['a2']:.3g} a3 {entry['v2i']['a3']:.3g}")
+        print(f"{tag}_a2 = {entry['a2']:.5g}")
+        print(f"{tag}_a3 = {entry['a3']:.5g}")
+    pump, ref = result["pump"], result["ref"]
+    print(f"pump_white_a2_hz = {pump['white_a2_hz']:.5g}")
+    print(f"pump_flicker_a2 = {pump['flicker_a2_hz_at_1hz']:.5g}")
+    print(f"pump_duty = {pump['duty']:.5g}")
+    print(f"ref_white_rad2_hz = {ref['white_rad2_hz']:.5g}")
+    print(f"noise_cpu_s = {result['cpu_s']:.1f}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except NoiseError as error:
+        print(f"noise: {error}", file=sys.stderr)
+        sys.exit(1)

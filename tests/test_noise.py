@@ -1,0 +1,273 @@
+# ------------------------------------------------------------------------------
+# test_noise.py : known-answer tests of benches/noise.py
+# ------------------------------------------------------------------------------
+
+import json
+import math
+import pathlib
+import sys
+
+import numpy as np
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "benches"))
+
+import noise  # noqa: E402
+
+CASES = ROOT / "tests" / "cases"
+
+VDD    = 1.8
+F0     = 400e6
+PERIOD = 1 / F0
+CHARGE = 1e-15
+
+
+# ------------------------------------------------------------------------------
+# Synthetic kicked ring
+# ------------------------------------------------------------------------------
+
+def known_sensitivity(phase):
+    """Ring-like sensitivity in rad/C: negative on the fall, positive on the rise."""
+    return 1e13 * (-np.sin(2 * np.pi * phase) + 0.3 * np.cos(4 * np.pi * phase) + 0.05)
+
+
+def kicked_ring(phases, spacing=2, settle=10, steps_a_cycle=200, disturb=0.0):
+    """Three sine nodes 120 degrees apart whose phase jumps by h(x) q at each kick.
+
+    disturb adds a decaying phase error for half a cycle after each kick, which
+    the fit must leave out.
+    """
+    # each kick lands at its phase of the waveform as already shifted
+    first = settle * PERIOD
+    jumps = known_sensitivity(np.asarray(phases)) * CHARGE
+    before = np.concatenate([[0.0], np.cumsum(jumps)[:-1]])
+    slots = spacing * np.arange(len(phases)) + np.asarray(phases) - before / (2 * np.pi)
+    kicks = first + PERIOD * slots
+    stop = kicks[-1] + (spacing + 0.5) * PERIOD
+    time = np.arange(0, stop, PERIOD / steps_a_cycle)
+    phase = np.zeros_like(time)
+    for kick, jump in zip(kicks, jumps):
+        after = time > kick
+        phase[after] += jump
+        if disturb:
+            since = time[after] - kick
+            phase[after] += disturb * np.exp(-since / (0.1 * PERIOD))
+    angle = 2 * np.pi * F0 * time + phase
+    traces = {node: VDD / 2 + 0.8 * np.sin(angle - 2 * np.pi * index / 3)
+              for index, node in enumerate(noise.RING_NODES)}
+    return time, traces, kicks
+
+
+def test_crossings_of_a_sine():
+    time = np.linspace(0, 10 * PERIOD, 2001)
+    values = VDD / 2 + 0.8 * np.sin(2 * np.pi * F0 * time + 0.3)
+    rises = noise.crossings(time, values, VDD / 2, "rise")
+    falls = noise.crossings(time, values, VDD / 2, "fall")
+    offset = 0.3 / (2 * np.pi)
+    assert rises == pytest.approx((np.arange(1, 11) - offset) * PERIOD, abs=1e-16)
+    assert falls == pytest.approx((np.arange(0, 10) + 0.5 - offset) * PERIOD, abs=1e-16)
+
+
+def test_crossings_reject_bad_input():
+    with pytest.raises(noise.NoiseError):
+        noise.crossings([0, 1, 1, 2], [0, 1, 0, 1], 0.5, "rise")
+    with pytest.raises(ValueError):
+        noise.crossings([0, 1, 2, 3], [0, 1, 0, 1], 0.5, "up")
+
+
+def test_sensitivity_of_a_kicked_sine():
+    phases = (noise.kick_order(24) + 0.5) / 24
+    time, traces, kicks = kicked_ring(phases, disturb=2e-3)
+    period, found, rad_c, residual = noise.sensitivity(time, traces, kicks, F0 * 1.001, VDD,
+                                                       charge=CHARGE)
+    assert period == pytest.approx(PERIOD, rel=1e-7)
+    assert found == pytest.approx(phases, abs=1e-4)
+    assert rad_c == pytest.approx(known_sensitivity(phases), abs=2e10)
+    assert residual < 1e-15
+
+
+def test_sensitivity_sign_follows_the_edges():
+    # A kick that makes the edges later is a negative sensitivity.
+    phases = (np.arange(24) + 0.5) / 24
+    time, traces, kicks = kicked_ring(phases)
+    _, _, rad_c, _ = noise.sensitivity(time, traces, kicks, F0, VDD, charge=CHARGE)
+    falling = np.argmin(np.abs(phases - 0.25 - 0.5 / 24))
+    assert rad_c[falling] < -5e12
+
+
+def test_kicks_without_clean_edges_fail():
+    phases = (np.arange(8) + 0.5) / 8
+    time, traces, kicks = kicked_ring(phases)
+    rises = noise.crossings(time, traces["ring1"], VDD / 2, "rise")
+    with pytest.raises(noise.NoiseError):
+        noise.kick_steps([rises], kicks, PERIOD, guard=1.9)
+
+
+def test_missing_edge_fails():
+    phases = (np.arange(8) + 0.5) / 8
+    time, traces, kicks = kicked_ring(phases)
+    rises = noise.crossings(time, traces["ring1"], VDD / 2, "rise")
+    with pytest.raises(noise.NoiseError):
+        noise.kick_steps([np.delete(rises, 14)], kicks, PERIOD)
+
+
+# ------------------------------------------------------------------------------
+# Combination
+# ------------------------------------------------------------------------------
+
+POINTS = 64
+GRID = (np.arange(POINTS) + 0.5) / POINTS
+
+
+def test_white_combination_by_hand():
+    # h = +H on the first half, -H on the second; white S on the first half only
+    h = np.where(GRID < 0.5, 2e12, -2e12)
+    white = np.where(GRID < 0.5, 4e-23, 0.0)
+    a2, a3 = noise.ring_phase_noise(GRID, h, white, {})
+    assert a2 == pytest.approx(3 * (2e12) ** 2 * 4e-23 * 0.5 / (4 * math.pi ** 2), rel=1e-12)
+    assert a3 == 0
+
+
+def test_flicker_sources_do_not_cancel():
+    # Two sources on opposite halves of a sign-changing h: each adds, neither cancels.
+    h = np.where(GRID < 0.5, 2e12, -2e12)
+    first = np.where(GRID < 0.5, 1e-16, 0.0)
+    second = np.where(GRID < 0.5, 0.0, 4e-16)
+    _, a3 = noise.ring_phase_noise(GRID, h, np.zeros(POINTS), {"n": first, "p": second})
+    expected = 3 / (4 * math.pi ** 2) * ((2e12 * 1e-8 / 2) ** 2 + (2e12 * 2e-8 / 2) ** 2)
+    assert a3 == pytest.approx(expected, rel=1e-12)
+
+    # one source over the whole cycle cancels in a symmetric h
+    _, a3 = noise.ring_phase_noise(GRID, h, np.zeros(POINTS), {"both": np.full(POINTS, 1e-16)})
+    assert a3 == pytest.approx(0, abs=1e-12 * expected)
+
+
+def test_combination_interpolates_between_kicks():
+    phases = np.array([0.1, 0.35, 0.6, 0.85])
+    h = np.array([1.0, 3.0, 1.0, -1.0]) * 1e12
+    value = noise.periodic_interp(np.array([0.225, 0.975, 0.05]), phases, h)
+    assert value == pytest.approx(np.array([2.0, 0.0, 0.6]) * 1e12, abs=1e-3)
+
+
+def test_kick_schedule():
+    order = noise.kick_order(24)
+    assert sorted(order) == list(range(24))
+    assert np.all(np.abs(np.diff(order)) >= 11)
+    centres, wave = noise.kick_schedule(10e-9, PERIOD, 24, 2, charge=CHARGE)
+    assert np.all(np.diff(centres) > 1.4 * PERIOD)
+    values = np.array(wave.split(), dtype=float).reshape(-1, 2)
+    charge = np.sum(0.5 * (values[1:, 1] + values[:-1, 1]) * np.diff(values[:, 0]))
+    assert charge == pytest.approx(24 * CHARGE, rel=1e-4)
+
+
+def test_combination_rejects_mismatched_flicker():
+    with pytest.raises(noise.NoiseError):
+        noise.ring_phase_noise(GRID, np.ones(POINTS), np.ones(POINTS), {"x": np.ones(10)})
+
+
+def test_control_and_edge_phase_noise():
+    assert noise.control_phase_noise(2e8, 1e-15, 1e-9) == pytest.approx((40.0, 4e7))
+    assert noise.edge_phase_noise(1e-12, 50e6) == pytest.approx(
+        2 * (2 * math.pi * 50e6) ** 2 * 1e-24 / 50e6, rel=1e-12)
+
+
+# ------------------------------------------------------------------------------
+# Noise tables
+# ------------------------------------------------------------------------------
+
+def test_split_noise_of_a_table():
+    names, data = noise.read_table(CASES / "noise_table.txt")
+    white, flicker = noise.split_noise(names, data[0], "xring", 1 / 100.0)
+    # parts of xnswitch1 (2e-10, 1e-10 V/rtHz) and the resistor's thermal part (3e-10)
+    assert white == pytest.approx((2e-10 ** 2 + 3e-10 ** 2) / 100, rel=1e-9)
+    assert list(flicker) == ["onoise.m.xring.xnswitch1.msky130_fd_pr__nfet_01v8.1overf"]
+    assert flicker[list(flicker)[0]] == pytest.approx(1e-10 ** 2 / 100, rel=1e-9)
+
+
+def test_split_noise_needs_the_instance():
+    names, data = noise.read_table(CASES / "noise_table.txt")
+    with pytest.raises(noise.NoiseError):
+        noise.split_noise(names, data[0], "xpfdcp")
+
+
+@pytest.mark.parametrize("name", ["noise_table_garbled.txt", "noise_table_ragged.txt",
+                                  "no_such_table.txt"])
+def test_bad_tables_fail(name):
+    with pytest.raises(noise.NoiseError):
+        noise.read_table(CASES / name)
+
+
+def test_pulse_widths():
+    time = np.linspace(0, 100e-9, 10001)
+    values = np.where((time % 20e-9 > 5e-9) & (time % 20e-9 < 5.35e-9), VDD, 0.0)
+    widths = noise.pulse_widths(time, values, VDD / 2, 10e-9)
+    assert widths == pytest.approx(np.full(widths.size, 0.35e-9), abs=2e-11)
+    with pytest.raises(noise.NoiseError):
+        noise.pulse_widths(time, values, VDD / 2, 90e-9)
+
+
+# ------------------------------------------------------------------------------
+# Netlists
+# ------------------------------------------------------------------------------
+
+NETLIST = """* test
+.subckt vco vctrl en out vdd vss
+m1 ring1 ring3 vss vss n
+m2 ring2 ring1 vss vss n
+m3 ring3 ring2 vss vss n
+m4 nbias nbias vss vss n
+.ends vco
+.subckt pfdcp ref fb icp1 icp0 cpout
++ vdd vss
+r1 ref fb 1k
+.ends pfdcp
+"""
+
+
+def test_exposed_copy_adds_ports():
+    text = noise.exposed(NETLIST, "vco", "vco_open", ("ring1", "nbias"))
+    assert text.splitlines()[0] == ".subckt vco_open vctrl en out vdd vss ring1 nbias"
+    assert text.splitlines()[-1] == ".ends vco_open"
+    with pytest.raises(noise.NoiseError):
+        noise.exposed(NETLIST, "vco", "vco_open", ("pbias",))
+
+
+def test_ports_and_codes():
+    ports = noise.ports_of(NETLIST, "pfdcp")
+    assert ports == ["ref", "fb", "icp1", "icp0", "cpout", "vdd", "vss"]
+    assert noise.code_nets("icp", 2, 3, ports) == {"icp1": "hi", "icp0": "lo"}
+    with pytest.raises(noise.NoiseError):
+        noise.instance("x1", "pfdcp", ports, {"ref": "a"})
+    with pytest.raises(noise.NoiseError):
+        noise.ports_of(NETLIST, "bias")
+
+
+# ------------------------------------------------------------------------------
+# Result file
+# ------------------------------------------------------------------------------
+
+def test_good_result_loads():
+    result = noise.load(CASES / "noise_good.json")
+    assert result["vco"][0]["band"] == 11
+
+
+@pytest.mark.parametrize("change", [
+    lambda r: r["vco"][0].pop("a3"),
+    lambda r: r["vco"][0].update(a2=-1.0),
+    lambda r: r["pump"].update(duty=1.5),
+    lambda r: r.pop("ref"),
+    lambda r: r.update(vco=[]),
+])
+def test_bad_results_fail(change, tmp_path):
+    result = json.loads((CASES / "noise_good.json").read_text())
+    change(result)
+    path = tmp_path / "noise.json"
+    path.write_text(json.dumps(result))
+    with pytest.raises(noise.NoiseError):
+        noise.load(path)
+
+
+def test_garbled_result_fails():
+    with pytest.raises(noise.NoiseError):
+        noise.load(CASES / "noise_garbled.json")
