@@ -51,8 +51,8 @@ ICP_NOMINAL  = 2
 CAL_TRIMS    = (4, 12)
 
 # oscillator: vctrl grid and one slot a band
-VCO_SLOT     = 12e-9
-VCO_SETTLE   = 4e-9
+VCO_SLOTS    = (11e-9, 15e-9)        # bands 0-7 and 8-15, the slow bands get longer
+VCO_SETTLE   = 3e-9
 VCO_MODULI   = (6, 12, 18)           # one per active cell count, for the divider delay
 VCO_FMAX     = 1.6e9
 STEPS_CYCLE  = 50
@@ -423,8 +423,8 @@ def measure_vco(env):
     """
     vdd = env["vdd"]
     levels = vco_levels(vdd)
-    start = 5e-9
-    stop = start + 16 * VCO_SLOT
+    starts = 5e-9 + np.cumsum([0.0] + [VCO_SLOTS[band // 8] for band in range(16)])
+    stop = starts[-1]
     lines = ["vdd vdd 0 {vdd}",
              "ven en_src 0 pwl(0 0 1n 0 1.2n {vdd})",
              f"ren en_src en {SOURCE_OHMS}"]
@@ -433,7 +433,7 @@ def measure_vco(env):
     for bit in (3, 2, 1, 0):
         points, value = ["0 0"], "0"
         for band in range(1, 16):
-            at = start + band * VCO_SLOT
+            at = starts[band]
             points.append(f"{at:.4e} {value}")
             value = "{vdd}" if (band >> bit) & 1 else "0"
             points.append(f"{at + 100e-12:.4e} {value}")
@@ -478,7 +478,7 @@ def measure_vco(env):
         clock, output = data[:, 1 + 2 * index], data[:, 2 + 2 * index]
         try:
             freq[:, index] = loopfit.slot_frequencies(
-                data[:, 0], clock, 0.5 * vdd, start, VCO_SLOT, VCO_SETTLE, 16)
+                data[:, 0], clock, 0.5 * vdd, starts[:-1] + VCO_SETTLE, starts[1:])
             group_delay[modulus] = loopfit.fall_delays(data[:, 0], clock, output, 0.5 * vdd)
         except ValueError as error:
             raise BenchError(f"vco level {levels[index]:.3f} V: {error}") from error
@@ -726,10 +726,11 @@ def main():
     # random part from the measured device noise
     jitter = None
     if records:
+        # One operating point keeps the noise runs inside the corner's budget:
+        # the slowest channel, whose VCO noise in ps is the largest. Other
+        # channels scale its phase noise with the square of the carrier.
         slowest = min(records, key=lambda item: item[0]["ratio"])
-        fastest = max(records, key=lambda item: item[0]["ratio"])
-        points = sorted({(int(item[1]["band"]), round(item[1]["vctrl"], 3))
-                         for item in (slowest, fastest)})
+        points = [(int(slowest[1]["band"]), round(slowest[1]["vctrl"], 3))]
         noise_result, missing = noise_sources(env, points)
         if noise_result is None:
             print(f"# jitter not printed: its random part is missing ({missing})")

@@ -194,7 +194,7 @@ def test_slot_frequencies_known_answer():
                             np.arange(16.3e-9, 32e-9, 1 / 700e6),
                             np.arange(32.1e-9, 48e-9, 1 / 400e6)])
     value = square(time, edges, 0.5e-9)
-    freq = loopfit.slot_frequencies(time, value, 0.5, 0.0, 16e-9, 5e-9, 3)
+    freq = loopfit.slot_frequencies(time, value, 0.5, [5e-9, 21e-9, 37e-9], [16e-9, 32e-9, 48e-9])
     assert freq == pytest.approx([500e6, 700e6, 400e6], rel=2e-3)
 
 
@@ -202,7 +202,7 @@ def test_slot_frequencies_short_slot_fails():
     time = np.arange(0, 32e-9, 2e-12)
     value = square(time, np.arange(0.5e-9, 16e-9, 1 / 500e6), 0.5e-9)
     with pytest.raises(ValueError):
-        loopfit.slot_frequencies(time, value, 0.5, 0.0, 16e-9, 5e-9, 2)
+        loopfit.slot_frequencies(time, value, 0.5, [5e-9, 21e-9], [16e-9, 32e-9])
 
 
 def test_fall_delays_known_answer():

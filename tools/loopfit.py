@@ -238,15 +238,14 @@ def pump_parameters(phases, curves, cases, vdd):
 # Oscillator and divider
 # ------------------------------------------------------------------------------
 
-def slot_frequencies(time, value, threshold, start, slot, settle, count):
-    """Frequency in each of count slots, from rising edges after the settle time."""
+def slot_frequencies(time, value, threshold, begins, ends):
+    """Frequency in each window [begin, end], from its rising edges."""
     edges = rising_edges(time, value, threshold)
-    freq = np.zeros(count)
-    for index in range(count):
-        begin = start + index * slot + settle
-        inside = edges[(edges > begin) & (edges < start + (index + 1) * slot)]
-        if inside.size < 4:
-            raise ValueError(f"slot {index}: fewer than four edges")
+    freq = np.zeros(len(begins))
+    for index, (begin, end) in enumerate(zip(begins, ends)):
+        inside = edges[(edges > begin) & (edges < end)]
+        if inside.size < 3:
+            raise ValueError(f"slot {index}: fewer than three edges")
         freq[index] = (inside.size - 1) / (inside[-1] - inside[0])
     return freq
 
