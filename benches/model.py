@@ -5,7 +5,6 @@
 
 import argparse
 import json
-import math
 import os
 import pathlib
 import re
@@ -177,19 +176,6 @@ def head(env, title, cells=False):
     if cells:
         lines.append(f".include {env['cells']}")
     return "\n".join(lines) + "\n"
-
-
-def level(bit):
-    return "{vdd}" if bit else "0"
-
-
-def code_lines(prefix, nodes, value, width, ground="0"):
-    """Static code bits through 1 kOhm from the supply or ground rails."""
-    lines = []
-    for bit in range(width - 1, -1, -1):
-        rail = "vdd" if (value >> bit) & 1 else ground
-        lines.append(f"r{prefix}_{nodes}{bit} {nodes}{bit}_{prefix} {rail} 1k")
-    return lines
 
 
 # ------------------------------------------------------------------------------
@@ -784,21 +770,7 @@ def main():
     return 1 if failures else 0
 
 
-def probe():
-    env = environment()
-    step = os.environ["PROBE"]
-    bias = measure_bias(env)
-    if step == "pump":
-        pump, _ = measure_pump(env)
-        print(json.dumps(pump, indent=1))
-    if step == "vco":
-        print(json.dumps(measure_vco(env)))
-    print("cpu", CPU)
-
-
 if __name__ == "__main__":
-    if os.environ.get("PROBE"):
-        sys.exit(probe())
     try:
         sys.exit(main())
     except BenchError as error:
