@@ -400,74 +400,70 @@ def vco_levels(vdd):
 
 
 def measure_vco(env):
-    """Band table and divider delays from one transient.
+    """Band table and divider delays, one transient per control level.
 
-    One oscillator per control level steps through the sixteen band codes, each
-    with its own divider, output buffer and clock-tree root. The dividers run at
-    one modulus per active cell count, so their clk-to-div_out delays come from
-    the same run.
+    The ring steps through the sixteen band codes while it loads its divider,
+    output buffer and clock-tree root. Each level runs alone, because rings
+    that are not in step each force their own time points on the others. The
+    dividers run at one modulus per active cell count, so their clk-to-div_out
+    delays come from the same runs.
     """
     vdd = env["vdd"]
     levels = vco_levels(vdd)
     starts = 5e-9 + np.cumsum([0.0] + [VCO_SLOTS[band // 8] for band in range(16)])
     stop = starts[-1]
-    lines = ["vdd vdd 0 {vdd}",
-             "ven en_src 0 pwl(0 0 1n 0 1.2n {vdd})",
-             f"ren en_src en {SOURCE_OHMS}"]
 
     # band code steps, one slot per code
+    stimulus = ["vdd vdd 0 {vdd}",
+                "ven en_src 0 pwl(0 0 1n 0 1.2n {vdd})",
+                f"ren en_src en {SOURCE_OHMS}"]
     for bit in (3, 2, 1, 0):
         points, value = ["0 0"], "0"
         for band in range(1, 16):
-            at = starts[band]
-            points.append(f"{at:.4e} {value}")
+            points.append(f"{starts[band]:.4e} {value}")
             value = "{vdd}" if (band >> bit) & 1 else "0"
-            points.append(f"{at + 100e-12:.4e} {value}")
-        lines += [f"vband{bit} band_src{bit} 0 pwl({' '.join(points)})",
-                  f"rband{bit} band_src{bit} band{bit} 1k"]
+            points.append(f"{starts[band] + 100e-12:.4e} {value}")
+        stimulus += [f"vband{bit} band_src{bit} 0 pwl({' '.join(points)})",
+                     f"rband{bit} band_src{bit} band{bit} 1k"]
 
-    saved = []
-    for index, (vctrl, modulus) in enumerate(zip(levels, VCO_MODULI)):
-        lines += [f"* control level {vctrl:.3f} V, modulus {modulus}",
-                  f"vc{index} vc{index} 0 {vctrl:.4f}",
-                  vco_instance(env, f"vco{index}", f"vc{index}", "band", f"o{index}", en="en"),
-                  f"xdiv{index} o{index} " + " ".join(f"p{index}_{bit}" for bit in range(4, -1, -1))
-                  + f" d{index} vdd 0 divider",
-                  f"xdl{index} d{index} 0 0 vdd vdd dl{index} sky130_fd_sc_hd__inv_1",
-                  f"cdw{index} d{index} 0 10f",
-                  f"xob{index} o{index} k{index} vdd 0 outbuf",
-                  f"xroot{index} k{index} 0 0 vdd vdd root{index} sky130_fd_sc_hd__clkbuf_16",
-                  f"cw{index} k{index} 0 {TREE_WIRE:.3g}"]
-        lines += [f"rp{index}_{bit} p{index}_{bit} {'vdd' if (modulus >> bit) & 1 else '0'} 1k"
-                  for bit in range(5)]
-        saved += [f"v(o{index})", f"v(d{index})"]
-    # bypass skips the divider devices between their edges
-    lines += [".option method=trap klu bypass=1",
-              ".save " + " ".join(saved),
-              ".control",
-              "set num_threads=1",
-              f"tran 10p {stop:.4g} 0 {1 / (STEPS_CYCLE * VCO_FMAX):.4g}",
-              "set wr_singlescale",
-              "wrdata vco_bands.txt " + " ".join(saved),
-              ".endc",
-              ".end"]
-    text = head(env, f"model bench: oscillator bands and divider delay, {env['corner']}", cells=True)
-    text += f".include {ROOT / 'circuits' / 'divider.spice'}\n"
-    run_ngspice(env, "vco_bands", text + "\n".join(lines) + "\n", timeout=1500)
-
-    data = loopfit.read_table(env["dir"] / "vco_bands.txt")
-    if data.shape[1] != 1 + len(saved):
-        raise BenchError(f"vco_bands.txt: {data.shape[1]} columns, expected {1 + len(saved)}")
     freq = np.zeros((16, len(levels)))
     group_delay = {}
-    for index, modulus in enumerate(VCO_MODULI):
-        clock, output = data[:, 1 + 2 * index], data[:, 2 + 2 * index]
+    for index, (vctrl, modulus) in enumerate(zip(levels, VCO_MODULI)):
+        lines = stimulus + [
+            f"* control level {vctrl:.3f} V, modulus {modulus}",
+            f"vc vc 0 {vctrl:.4f}",
+            vco_instance(env, "vco", "vc", "band", "osc", en="en"),
+            "xdiv osc p4 p3 p2 p1 p0 div vdd 0 divider",
+            "xdl div 0 0 vdd vdd dl sky130_fd_sc_hd__inv_1",
+            "cdw div 0 10f",
+            "xob osc tree vdd 0 outbuf",
+            "xroot tree 0 0 vdd vdd root sky130_fd_sc_hd__clkbuf_16",
+            f"cw tree 0 {TREE_WIRE:.3g}"]
+        lines += [f"rp{bit} p{bit} {'vdd' if (modulus >> bit) & 1 else '0'} 1k" for bit in range(5)]
+        # bypass skips the divider devices between their edges
+        lines += [".option method=trap klu bypass=1",
+                  ".save v(osc) v(div)",
+                  ".control",
+                  "set num_threads=1",
+                  f"tran 10p {stop:.4g} 0 {1 / (STEPS_CYCLE * VCO_FMAX):.4g}",
+                  "set wr_singlescale",
+                  f"wrdata vco_level{index}.txt v(osc) v(div)",
+                  ".endc",
+                  ".end"]
+        text = head(env, f"model bench: oscillator bands at {vctrl:.3f} V and divider delay, "
+                         f"{env['corner']}", cells=True)
+        text += f".include {ROOT / 'circuits' / 'divider.spice'}\n"
+        run_ngspice(env, f"vco_level{index}", text + "\n".join(lines) + "\n", timeout=1500)
+
+        data = loopfit.read_table(env["dir"] / f"vco_level{index}.txt")
+        if data.shape[1] != 3:
+            raise BenchError(f"vco_level{index}.txt: {data.shape[1]} columns, expected 3")
         try:
             freq[:, index] = loopfit.slot_frequencies(
-                data[:, 0], clock, 0.5 * vdd, starts[:-1] + VCO_SETTLE, starts[1:])
-            group_delay[modulus] = loopfit.fall_delays(data[:, 0], clock, output, 0.5 * vdd)
+                data[:, 0], data[:, 1], 0.5 * vdd, starts[:-1] + VCO_SETTLE, starts[1:])
+            group_delay[modulus] = loopfit.fall_delays(data[:, 0], data[:, 1], data[:, 2], 0.5 * vdd)
         except ValueError as error:
-            raise BenchError(f"vco level {levels[index]:.3f} V: {error}") from error
+            raise BenchError(f"vco level {vctrl:.3f} V: {error}") from error
     vco = {"vctrl": [float(v) for v in levels], "freq": freq.tolist()}
     try:
         divider = {"delay": loopfit.delays_by_modulus(group_delay)}
