@@ -569,13 +569,14 @@ def retarget_plans(ratio):
 
 
 def read_record(path):
+    """Ref edge times and the VCO phase at the following ref falling edges."""
     try:
         data = np.loadtxt(path, delimiter=",", comments="#", skiprows=2, ndmin=2)
     except (OSError, ValueError) as error:
         raise BenchError(f"{path}: unreadable ({error})") from error
-    if data.shape[1] != 2 or data.shape[0] < 64:
-        raise BenchError(f"{path}: expected two columns and 64 rows or more")
-    return data[:, 0], data[:, 1]
+    if data.shape[1] != 3 or data.shape[0] < 64:
+        raise BenchError(f"{path}: expected three columns and 64 rows or more")
+    return data[:, 0], data[:, 2]
 
 
 # ------------------------------------------------------------------------------

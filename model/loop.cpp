@@ -193,6 +193,7 @@ void Loop::on_ref(bool level) {
         next_ref_fall_ = time_ + 0.5 * params_.ref_period;
         next_ref_ += params_.ref_period;
     } else {
+        record_.phase_at_fall.push_back(phase_);
         controller_->ref_clock(false);
         next_ref_fall_ = kNever;
     }

@@ -93,7 +93,8 @@ bool have_vt_ctrl();
 struct EdgeRecord {
     std::vector<double> ref;           // ref rising edges at the detector, s
     std::vector<double> div;           // div_out rising edges, s
-    std::vector<double> phase_at_ref;  // VCO phase at each ref edge, cycles
+    std::vector<double> phase_at_ref;  // VCO phase at each ref rising edge, cycles
+    std::vector<double> phase_at_fall; // VCO phase at each ref falling edge, cycles
     std::vector<int>    moduli;        // p of each finished div_out cycle
 };
 
