@@ -704,7 +704,8 @@ def main():
         theta = loopfit.output_phase(phase, channel["ratio"])
         frequency, psd = loopfit.phase_psd(theta, F_REF)
         quant.append((channel, figures, frequency, psd))
-        spurs.append(loopfit.worst_spur(theta, F_REF)[0])
+        level, offset, tone = loopfit.worst_spur(theta, F_REF)
+        spurs.append((level, offset, tone, channel["ratio"]))
 
     # random part from the measured device noise
     jitter = None
@@ -759,7 +760,10 @@ def main():
     else:
         failures.append("no retarget ran")
     if spurs:
-        print(f"spur_dbc = {max(spurs):.2f}")
+        level, offset, tone, ratio = max(spurs)
+        kind = "a tone" if tone else "no tone clear of the floor, largest bin as a bound"
+        print(f"# worst spur at N = {ratio:.4f}, {offset / 1e3:.0f} kHz offset ({kind})")
+        print(f"spur_dbc = {level:.2f}")
     print(f"# cpu: spice {CPU['spice']:.0f} s, model {CPU.get('model', 0):.0f} s, "
           f"noise {CPU.get('noise', 0):.0f} s, wall {time.time() - started:.0f} s")
     for failure in failures:

@@ -278,11 +278,20 @@ def test_jitter_seconds_known_answer():
 def test_worst_spur_picks_the_larger_tone_in_either_order():
     f_ref, count = 50e6, 5000
     k = np.arange(count)
+    floor = 1e-4 * np.random.default_rng(3).normal(size=count)
     for big, small in ((200e3, 600e3), (600e3, 200e3)):
         theta = 0.02 * np.sin(2 * np.pi * big * k / f_ref) + 0.005 * np.sin(2 * np.pi * small * k / f_ref)
-        level, where = loopfit.worst_spur(theta, f_ref)
+        level, where, tone = loopfit.worst_spur(theta + floor, f_ref)
         assert level == pytest.approx(20 * math.log10(0.01), abs=0.2)
         assert where == pytest.approx(big, rel=1e-3)
+        assert tone
+
+
+def test_worst_spur_without_a_tone_is_a_bound():
+    theta = 1e-3 * np.random.default_rng(5).normal(size=5000)
+    level, _, tone = loopfit.worst_spur(theta, 50e6)
+    assert not tone
+    assert level < -60
 
 
 def test_random_phase_noise_shaping():

@@ -329,22 +329,31 @@ def jitter_seconds(phase_variance, f_out):
     return math.sqrt(phase_variance) / (2 * math.pi * f_out)
 
 
-def worst_spur(theta, f_ref, low=10e3):
-    """Largest narrowband sideband in dBc and its offset.
+def worst_spur(theta, f_ref, low=10e3, margin_db=15.0, span=25):
+    """Largest tone of the output phase as a sideband in dBc, its offset, and
+    whether any bin stood clear of the floor.
 
-    A tone of peak phase deviation A rad puts A/2 into each sideband. Every bin
-    above low is taken as a possible tone, so the figure is an upper bound.
+    A tone of peak phase deviation A rad puts A/2 into each sideband. A bin is
+    a tone when it stands margin_db above the median of the span bins on each
+    side. With no such bin the largest bin is returned as an upper bound.
     """
     theta = _finite(np.asarray(theta, dtype=float), "theta")
     window = np.hanning(theta.size)
     amplitude = 2 * np.abs(np.fft.rfft(theta * window)) / np.sum(window)
     frequency = np.fft.rfftfreq(theta.size, 1 / f_ref)
-    use = frequency >= low
-    if not use.any():
+    use = np.nonzero(frequency >= low)[0]
+    if use.size == 0:
         raise ValueError("record too short for the spur search")
-    index = int(np.argmax(np.where(use, amplitude, 0)))
+    tones = []
+    for index in use:
+        around = np.concatenate([amplitude[max(index - span, 1):max(index - 2, 1)],
+                                 amplitude[index + 3:index + span + 1]])
+        if around.size and amplitude[index] > np.median(around) * 10 ** (margin_db / 20):
+            tones.append(index)
+    pool = tones if tones else list(use)
+    index = max(pool, key=lambda k: amplitude[k])
     level = 20 * math.log10(max(amplitude[index] / 2, 1e-30))
-    return level, float(frequency[index])
+    return level, float(frequency[index]), bool(tones)
 
 
 # ------------------------------------------------------------------------------
