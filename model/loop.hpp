@@ -123,6 +123,7 @@ public:
     double vco_phase() const { return phase_; }            // cycles
     Codes  codes() const { return codes_; }
     bool   early() const { return pfd_.early(); }
+    int    missed_edges() const { return pfd_.missed(); }
     const EdgeRecord& edges() const { return record_; }
     void   clear_edges() { record_ = EdgeRecord(); }
 

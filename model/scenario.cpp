@@ -101,6 +101,7 @@ FixedResult run_fixed(const Params& params, const FixedSetup& setup, double time
 
     FixedResult result;
     result.cycles = static_cast<int>(record.div.size());
+    result.missed = loop.missed_edges();
     result.final_error = loop.phase_error();
     return result;
 }
