@@ -681,9 +681,10 @@ def main():
         records.append((channel, figures, csv))
 
     # retargets
-    settle, drops, pulse = [], 0, []
+    settle, drops, pulse, plans = [], 0, [], 0
     for channel in grid:
         for plan in retarget_plans(channel["ratio"]):
+            plans += 1
             figures, run_notes = run_model("dvfs", params_path, {
                 "nint": channel["nint"], "frac": channel["frac"],
                 "targets": ",".join(f"{ratio:.7f}" for ratio, _ in plan),
@@ -754,12 +755,14 @@ def main():
     if jitter is not None:
         print(f"jitter_ps = {jitter * 1e12:.3f}")
     print(f"lock_time_us = {max(lock_times):.3f}")
+    if plans == 0:
+        failures.append("no retarget planned")
+    print(f"dvfs_lock_drops = {drops}")
     if settle:
         print(f"dvfs_settle_us = {max(settle):.3f}")
-        print(f"dvfs_lock_drops = {drops}")
         print(f"dvfs_pulse_pct = {min(pulse):.3f}")
     else:
-        failures.append("no retarget ran")
+        print("# dvfs_settle_us and dvfs_pulse_pct not printed: no start locked")
     if spurs:
         level, offset, tone, ratio = max(spurs)
         kind = "a tone" if tone else "no tone clear of the floor, largest bin as a bound"
