@@ -129,11 +129,18 @@ module vt_ramp #(
         .p       (p_mash)
     );
 
-    // The modulator's own output flop has no reset and stays unknown until the
-    // oscillator runs, so p is retimed once more through a flop that resets.
+    // The modulator's own output flop has no reset, and the divider takes p as
+    // soon as the oscillator starts, which can be before any div_out edge has
+    // cleared the flops of this domain. p is therefore retimed through a flop
+    // that resets and is forced to its reset value while the domain's reset is
+    // low, whatever state the flops powered up in.
+    logic [4:0] p_q;
+
     always_ff @(posedge clk_div_i or negedge rst_div_n) begin
-        if (!rst_div_n) p_o <= WordReset[24:20];
-        else            p_o <= p_mash;
+        if (!rst_div_n) p_q <= WordReset[24:20];
+        else            p_q <= p_mash;
     end
+
+    assign p_o = rst_div_n ? p_q : WordReset[24:20];
 
 endmodule
