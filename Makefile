@@ -135,3 +135,27 @@ params:
 
 clean:
 	rm -rf build
+
+# ------------------------------------------------------------------------------
+# Logic: lint, synthesis read, reset test and logic bench
+# ------------------------------------------------------------------------------
+
+LOGIC_DIR   := build/logic
+LOGIC_RTL   := rtl/vt_ctrl.sv rtl/vt_seq.sv rtl/vt_lock.sv rtl/vt_ramp.sv rtl/vt_regs.sv \
+               rtl/vt_sync.sv rtl/vt_reset_sync.sv rtl/mash111.sv
+
+.PHONY: logic-lint logic-synth logic-bench
+
+logic-lint:
+	verilator --lint-only -Wall $(LOGIC_RTL) --top-module vt_ctrl
+
+logic-synth:
+	@mkdir -p $(LOGIC_DIR)
+	TMPDIR=/tmp yosys -q -l $(LOGIC_DIR)/yosys.log \
+	    -p "read_slang $(LOGIC_RTL) --top vt_ctrl; synth -top vt_ctrl; stat"
+
+$(MODEL_DIR)/logic_bench: model/logic_bench.cpp $(MODEL_DIR)/libvtmodel.a
+	$(CXX) $(CXXFLAGS) $< $(MODEL_DIR)/libvtmodel.a $(LOGIC_LIBS) -o $@
+
+logic-bench: $(MODEL_DIR)/logic_bench
+	$(PYTHON) benches/logic.py

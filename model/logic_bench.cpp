@@ -1,0 +1,528 @@
+// ------------------------------------------------------------------------------
+// logic_bench.cpp : self-checking cases of vt_ctrl around the loop model
+// ------------------------------------------------------------------------------
+#include <algorithm>
+#include <cmath>
+#include <cstdio>
+#include <deque>
+#include <functional>
+#include <memory>
+#include <stdexcept>
+#include <string>
+#include <vector>
+
+#include "loop.hpp"
+#include "params.hpp"
+#include "scenario.hpp"
+
+using namespace vt;
+
+namespace {
+
+// ------------------------------------------------------------------------------
+// Limits of the checks
+// ------------------------------------------------------------------------------
+
+constexpr double kLockLimit     = 40e-6;    // cold start, from the enable write
+constexpr double kSettleLimit   = 10e-6;    // retarget, from the write
+constexpr double kFreqTolerance = 1e-3;     // 32-period average against N fref
+constexpr double kPulseMin      = 0.90;     // shortest half-period over the higher target's
+constexpr double kHoldTime      = 10e-6;    // lock must hold this long once declared
+
+// Settled phase at a lock declaration, the rule of tools/lockcheck.py
+constexpr int    kWindow        = 32;
+constexpr double kWindowLimit   = 0.5e-9;
+constexpr double kWindowMove    = 0.35e-9;
+constexpr int    kSlipGuard     = 64;
+
+constexpr int kStateBand   = 2;
+constexpr int kStateTrim   = 4;
+constexpr int kStateLocked = 6;
+constexpr int kStateFailed = 7;
+constexpr int kCauseBand   = 2;
+constexpr int kCauseTrim   = 5;
+
+struct Status {
+    int  state = 0, cause = 0;
+    bool locked = false, lost = false, fail = false, pending = false, ramping = false;
+};
+
+Status decode(uint32_t word) {
+    Status status;
+    status.state   = word & 7;
+    status.locked  = (word >> 4) & 1;
+    status.lost    = (word >> 5) & 1;
+    status.fail    = (word >> 6) & 1;
+    status.cause   = (word >> 8) & 7;
+    status.pending = (word >> 11) & 1;
+    status.ramping = (word >> 12) & 1;
+    return status;
+}
+
+// ------------------------------------------------------------------------------
+// One case: the loop, a monitor of every reference period and its misses
+// ------------------------------------------------------------------------------
+
+class Case {
+public:
+    Case(const std::string& name, const Params& params)
+        : name_(name), params_(params), loop_(params, make_vt_ctrl()),
+          period_(params.ref_period) {
+        loop_.run_until(20 * period_);
+    }
+
+    Loop& loop() { return loop_; }
+    double period() const { return period_; }
+
+    void check(bool condition, const std::string& miss) {
+        if (!condition) misses_.push_back(miss);
+    }
+
+    // One reference period, with the lock declaration checked against the phase
+    void step() {
+        loop_.run_until(loop_.time() + period_);
+        Codes codes = loop_.codes();
+        record_errors();
+        if (codes.locked && !locked_) {
+            ++declarations_;
+            std::string why = unsettled();
+            if (!why.empty())
+                check(false, "lock declared at " + us(loop_.time()) + " before the phase settled (" + why + ")");
+        }
+        if (!codes.locked && locked_) ++drops_;
+        if (codes.preset && !preset_) ++presets_;
+        if (codes.cal && codes.p != last_p_ && cal_) ++trim_p_changes_;
+        locked_ = codes.locked;
+        preset_ = codes.preset;
+        cal_    = codes.cal;
+        last_p_ = codes.p;
+    }
+
+    void run_for(double time) {
+        double end = loop_.time() + time;
+        while (loop_.time() < end - 0.5 * period_) step();
+    }
+
+    // Runs until the condition or the limit, and returns the time taken or -1
+    double run_until(const std::function<bool()>& condition, double limit) {
+        double start = loop_.time();
+        while (loop_.time() - start < limit) {
+            step();
+            if (condition()) return loop_.time() - start;
+        }
+        return -1;
+    }
+
+    Status status() { return decode(loop_.apb_read(kStatus)); }
+
+    // Enable with the ratio written first; returns the lock time from the enable write
+    double cold_start(double ratio, uint32_t ctrl = 0x3) {
+        check(!loop_.apb_write(kRatio, ratio_word(ratio)), "RATIO write refused");
+        check(!loop_.apb_write(kCtrl, ctrl), "CTRL write refused");
+        enable_time_ = loop_.time();
+        return run_until([&] { return loop_.codes().locked || loop_.codes().fail; }, 60e-6);
+    }
+
+    // Output frequency over the last 32 reference periods
+    double mean_frequency() const {
+        const auto& phase = loop_.edges().phase_at_ref;
+        if (phase.size() < kWindow + 1) return 0;
+        size_t last = phase.size() - 1;
+        return (phase[last] - phase[last - kWindow]) / (kWindow * period_);
+    }
+
+    // Settling of a retarget: time from now until the 32-period average stays
+    // within tolerance of the target through the hold time, or -1
+    double settle(double ratio, double limit) {
+        double target = ratio / period_;
+        double start = loop_.time(), inside_since = -1;
+        while (loop_.time() - start < limit + kHoldTime) {
+            step();
+            bool inside = std::fabs(mean_frequency() / target - 1) <= kFreqTolerance;
+            if (inside && inside_since < 0) inside_since = loop_.time() - start;
+            if (!inside) inside_since = -1;
+            if (inside_since >= 0 && loop_.time() - start - inside_since >= kHoldTime) break;
+        }
+        return inside_since;
+    }
+
+    // Checks of a loop that should be locked at the ratio
+    void check_locked_at(double ratio, const std::string& when) {
+        Status status = this->status();
+        check(status.state == kStateLocked, when + ": state " + std::to_string(status.state) + ", not LOCKED");
+        check(status.locked && loop_.codes().locked, when + ": lock not declared");
+        check(!status.fail, when + ": failure flag set");
+        double error = mean_frequency() * period_ / ratio - 1;
+        char text[96];
+        std::snprintf(text, sizeof text, "%s: frequency off by %.3f %%", when.c_str(), 100 * error);
+        check(std::fabs(error) <= kFreqTolerance, text);
+    }
+
+    // The loop open at the preset with the failure flag, as FAILED must leave it
+    void check_failed(int cause, const std::string& when) {
+        Status status = this->status();
+        Codes codes = loop_.codes();
+        check(status.state == kStateFailed, when + ": state " + std::to_string(status.state) + ", not FAILED");
+        check(status.fail && codes.fail, when + ": failure flag not set");
+        check(status.cause == cause, when + ": cause " + std::to_string(status.cause) +
+                                         ", expected " + std::to_string(cause));
+        check(!codes.pump_en, when + ": pump left on");
+        check(codes.preset, when + ": preset off, loop not opened");
+        check(!codes.cal, when + ": cal left high");
+        check(!codes.locked && !status.locked, when + ": lock declared");
+    }
+
+    int drops() const { return drops_; }
+    int presets() const { return presets_; }
+    int declarations() const { return declarations_; }
+    int trim_p_changes() const { return trim_p_changes_; }
+    double enable_time() const { return enable_time_; }
+
+    bool report() const {
+        if (misses_.empty()) {
+            std::printf("case %s: pass\n", name_.c_str());
+        } else {
+            std::printf("case %s: FAIL", name_.c_str());
+            for (size_t i = 0; i < misses_.size(); ++i)
+                std::printf("%s%s", i ? "; " : " (", misses_[i].c_str());
+            std::printf(")\n");
+        }
+        return misses_.empty();
+    }
+
+    static std::string us(double time) {
+        char text[32];
+        std::snprintf(text, sizeof text, "%.2f us", time * 1e6);
+        return text;
+    }
+
+private:
+    // Error of every new div_out edge against the nearest reference edge. Each
+    // edge is taken once, since sampling the last error once a period would
+    // drop or repeat edges as the modulator moves them across the sample.
+    void record_errors() {
+        const auto& div = loop_.edges().div;
+        const auto& ref = loop_.edges().ref;
+        if (ref.empty()) return;
+        for (; div_seen_ < div.size(); ++div_seen_) {
+            double t = div[div_seen_];
+            double nearest = ref.front() + std::round((t - ref.front()) / period_) * period_;
+            errors_.push_back(t - nearest);
+            if (errors_.size() > 4 * kWindow) errors_.pop_front();
+        }
+    }
+
+    // Empty when the last windows meet the lock rule, else the reason
+    std::string unsettled() const {
+        if (errors_.size() < 2 * kWindow) return "fewer than 64 cycles recorded";
+        double sums[2] = {0, 0};
+        size_t base = errors_.size() - 2 * kWindow;
+        for (int k = 0; k < 2 * kWindow; ++k) sums[k / kWindow] += errors_[base + k];
+        double first = sums[0] / kWindow, second = sums[1] / kWindow;
+        char text[128];
+        if (std::fabs(first) > kWindowLimit || std::fabs(second) > kWindowLimit) {
+            std::snprintf(text, sizeof text, "window means %.2f and %.2f ns", first * 1e9, second * 1e9);
+            return text;
+        }
+        if (std::fabs(second - first) > kWindowMove) {
+            std::snprintf(text, sizeof text, "window mean moved by %.2f ns", (second - first) * 1e9);
+            return text;
+        }
+
+        // Slip: div_out edges between mid-period marks over the guard must match
+        const auto& div = loop_.edges().div;
+        const auto& ref = loop_.edges().ref;
+        if (ref.size() < kSlipGuard + 2) return "too few reference edges";
+        double end   = ref.back() - 0.5 * period_;
+        double start = end - kSlipGuard * period_;
+        long count = std::count_if(div.begin(), div.end(),
+                                   [&](double t) { return t > start && t <= end; });
+        if (count != kSlipGuard) {
+            std::snprintf(text, sizeof text, "%ld div_out edges in %d periods", count, kSlipGuard);
+            return text;
+        }
+        return "";
+    }
+
+    std::string       name_;
+    Params            params_;
+    Loop              loop_;
+    double            period_;
+    std::deque<double> errors_;
+    size_t            div_seen_ = 0;
+    std::vector<std::string> misses_;
+    bool   locked_ = false, preset_ = true, cal_ = false;
+    int    last_p_ = 0;
+    int    drops_ = 0, presets_ = 0, declarations_ = 0, trim_p_changes_ = 0;
+    double enable_time_ = 0;
+};
+
+// ------------------------------------------------------------------------------
+// Cases
+// ------------------------------------------------------------------------------
+
+// Cold start: lock within the limit, settled, at the right frequency, held
+bool cold_start(const Params& params, const std::string& name, double ratio) {
+    Case test(name, params);
+    double time = test.cold_start(ratio);
+    test.check(time >= 0 && test.loop().codes().locked,
+               "no lock within 60 us" + std::string(test.loop().codes().fail ? ", failure flag set" : ""));
+    if (time >= 0) test.check(time <= kLockLimit, "lock took " + Case::us(time));
+
+    test.run_for(5e-6);
+    test.check_locked_at(ratio, "5 us after lock");
+
+    uint32_t counts = test.loop().apb_read(kCounts);
+    double low  = (counts & 0xFFFF) * std::floor(ratio) / 128;
+    double high = (counts >> 16) * std::floor(ratio) / 128;
+    test.check(low <= ratio && ratio <= high, "ratio outside the band's counted range");
+    int trim = (test.loop().apb_read(kCodes) >> 4) & 15;
+    test.check(trim > 0 && trim < 15, "trim at an end code");
+
+    test.run_for(kHoldTime);
+    test.check(test.drops() == 0, "lock dropped after declaration");
+    test.check(test.presets() == 0, "BAND rerun after lock");
+    std::printf("  %s: lock %.2f us, band %d, trim %d, icp %d\n", name.c_str(), time * 1e6,
+                test.loop().codes().band, trim, test.loop().codes().icp);
+    return test.report();
+}
+
+// Retarget by +4 % across an integer, without relock or short pulse
+bool retarget_cross(const Params& params) {
+    const double start = 12.9, target = start * 1.04;
+    Case test("retarget_plus4_cross_integer", params);
+    test.check(std::floor(start) != std::floor(target), "case ratios do not cross an integer");
+    test.check(test.cold_start(start) >= 0, "no lock before the retarget");
+    test.run_for(5e-6);
+
+    test.loop().clear_peak();
+    test.check(!test.loop().apb_write(kRatio, ratio_word(target)), "RATIO write refused");
+    double time = test.settle(target, kSettleLimit);
+    test.check(time >= 0 && time <= kSettleLimit,
+               time < 0 ? "never settled within 0.1 %" : "settled after " + Case::us(time));
+    double pulse = target / (test.loop().peak_frequency() * test.period());
+    test.check(pulse >= kPulseMin, "shortest half-period " + std::to_string(100 * pulse) + " % of the target's");
+    test.check(test.drops() == 0, "lock dropped during the retarget");
+    test.check(test.presets() == 0, "BAND rerun by a retarget inside the band");
+    Status status = test.status();
+    test.check(!status.lost, "STATUS.lost set");
+    test.check_locked_at(target, "after the retarget");
+    std::printf("  retarget %.4f to %.4f: settled in %.2f us, half-period %.1f %%\n", start, target,
+                time * 1e6, 100 * pulse);
+    return test.report();
+}
+
+// Back-to-back writes, each judged against the band's counted range
+bool chained_retargets(const Params& params) {
+    const double start = 12.3;
+    const std::vector<double> targets = {start * 1.03, start * 1.03 * 1.03,
+                                         start * 1.03, start};
+    Case test("chained_retargets_3pct", params);
+    test.check(test.cold_start(start) >= 0, "no lock before the retargets");
+    test.run_for(5e-6);
+
+    uint32_t counts = test.loop().apb_read(kCounts);
+    double nint = std::floor(start);
+    double low  = (counts & 0xFFFF) * nint / 128 * 1.05;
+    double high = (counts >> 16) * nint / 128 * 0.95;
+    bool inside = true;
+    for (double ratio : targets) inside = inside && ratio >= low && ratio <= high;
+    test.check(inside, "a target lies outside the retarget window, so the case cannot judge chaining");
+
+    // two writes 0.2 us apart, the second while the first ramps
+    for (size_t k = 0; k < targets.size(); k += 2) {
+        test.loop().clear_peak();
+        test.check(!test.loop().apb_write(kRatio, ratio_word(targets[k])), "RATIO write refused");
+        test.run_for(0.2e-6);
+        Status status = test.status();
+        test.check(status.ramping, "no ramp running after the first write of a pair");
+        test.check(!test.loop().apb_write(kRatio, ratio_word(targets[k + 1])), "RATIO write refused");
+        test.check(test.status().pending, "second write of a pair not held while the ramp runs");
+        double time = test.settle(targets[k + 1], kSettleLimit);
+        test.check(time >= 0 && time <= kSettleLimit, "pair " + std::to_string(k / 2 + 1) + " not settled in 10 us");
+        double higher = std::max({targets[k], targets[k + 1], k ? targets[k - 1] : start});
+        double pulse = higher / (test.loop().peak_frequency() * test.period());
+        test.check(pulse >= kPulseMin, "short half-period in pair " + std::to_string(k / 2 + 1));
+        test.check_locked_at(targets[k + 1], "after pair " + std::to_string(k / 2 + 1));
+    }
+    test.check(test.drops() == 0, "lock dropped during the retargets");
+    test.check(test.presets() == 0, "BAND rerun by retargets inside the window");
+    return test.report();
+}
+
+// A write during TRIM waits for LOCKED and never starts the modulator in TRIM
+bool write_during_trim(const Params& params) {
+    const double start = 10.2, target = start * 1.02;
+    Case test("write_during_trim", params);
+    test.check(!test.loop().apb_write(kRatio, ratio_word(start)), "RATIO write refused");
+    test.check(!test.loop().apb_write(kCtrl, 0x3), "CTRL write refused");
+    double time = test.run_until([&] { return test.loop().codes().cal; }, 40e-6);
+    test.check(time >= 0, "TRIM never reached");
+    test.run_for(0.5e-6);
+    test.check(test.status().state == kStateTrim, "not in TRIM at the write");
+    test.check(!test.loop().apb_write(kRatio, ratio_word(target)), "RATIO write refused");
+    Status status = test.status();
+    test.check(status.pending, "write not held as pending in TRIM");
+    test.check(status.state == kStateTrim, "write left TRIM");
+
+    time = test.run_until([&] { return test.loop().codes().locked; }, 40e-6);
+    test.check(time >= 0, "no lock after the write");
+    test.check(test.trim_p_changes() == 0, "modulus changed while cal was high");
+    double settle = test.settle(target, kSettleLimit);
+    test.check(settle >= 0, "held write not applied within 10 us of lock");
+    test.check(!test.status().pending, "write still pending after lock");
+    test.check_locked_at(target, "after the held write");
+    test.check(test.presets() == 0, "BAND rerun for a write inside the band");
+    return test.report();
+}
+
+// Loss of lock by an oscillator upset, with relock: sticky flag, BAND, lock again
+bool loss_and_recovery(const Params& params) {
+    const double ratio = 12.5;
+    Case test("loss_of_lock_recovery", params);
+    test.check(test.cold_start(ratio) >= 0, "no lock before the upset");
+    test.run_for(5e-6);
+
+    Loop& loop = test.loop();
+    double shift = 0.3;
+    loop.set_filter(loop.cpout() - shift, loop.vctrl() - shift, loop.vctrl() - shift);
+    double lost = test.run_until([&] { return !loop.codes().locked; }, 5e-6);
+    test.check(lost >= 0, "loss of lock not seen within 5 us of the upset");
+    test.check(test.status().lost, "STATUS.lost not set");
+    double band = test.run_until([&] { return loop.codes().preset; }, 2e-6);
+    test.check(band >= 0, "BAND not restarted with relock set");
+
+    double relock = test.run_until([&] { return loop.codes().locked || loop.codes().fail; }, 60e-6);
+    test.check(relock >= 0 && loop.codes().locked, "no lock again within 60 us");
+    test.run_for(5e-6);
+    test.check_locked_at(ratio, "after recovery");
+    test.check(test.status().lost, "STATUS.lost not sticky");
+    loop.apb_write(kStatus, 1u << 5);
+    test.check(!test.status().lost, "STATUS.lost not cleared by writing one");
+    return test.report();
+}
+
+// Relock clear: after an upset the loop pulls in by itself, and lock must not be
+// declared again before its phase has settled
+bool slip_without_relock(const Params& params) {
+    const double ratio = 8.3;
+    Case test("slip_without_relock", params);
+    test.check(test.cold_start(ratio, 0x1) >= 0, "no lock before the upset");
+    test.run_for(5e-6);
+
+    Loop& loop = test.loop();
+    double shift = 0.3;
+    loop.set_filter(loop.cpout() - shift, loop.vctrl() - shift, loop.vctrl() - shift);
+    double lost = test.run_until([&] { return !loop.codes().locked; }, 5e-6);
+    test.check(lost >= 0, "loss of lock not seen within 5 us of the upset");
+    test.check(test.status().lost, "STATUS.lost not set");
+    double relock = test.run_until([&] { return loop.codes().locked; }, 30e-6);
+    test.check(relock >= 0, "no lock again within 30 us");
+    test.check(test.presets() == 0, "BAND rerun with relock clear");
+    Status status = test.status();
+    test.check(status.state == kStateLocked, "left LOCKED with relock clear");
+    test.run_for(5e-6);
+    test.check_locked_at(ratio, "after the upset");
+    return test.report();
+}
+
+// Every band too slow: the top band 1 % short of the target at vhi
+bool band_out_of_reach(const Params& params) {
+    const double ratio = 15.99;
+    Params slow = params;
+    double target = ratio / params.ref_period;
+    double top = 0;
+    {
+        const auto& grid = params.vco.vctrl;
+        const auto& row  = params.vco.freq[0];
+        double v = params.filter.vhi;
+        for (size_t k = 0; k + 1 < grid.size(); ++k)
+            if (v >= grid[k] && v <= grid[k + 1])
+                top = row[k] + (row[k + 1] - row[k]) * (v - grid[k]) / (grid[k + 1] - grid[k]);
+    }
+    double scale = top > 0 ? 0.99 * target / top : 1;
+    for (auto& row : slow.vco.freq)
+        for (double& f : row) f *= scale;
+
+    Case test("band_out_of_reach", slow);
+    test.cold_start(ratio);
+    test.run_for(5e-6);
+    test.check_failed(kCauseBand, "target above every band");
+    test.check(test.declarations() == 0, "lock declared");
+    test.run_for(10e-6);
+    test.check(test.status().state == kStateFailed, "left FAILED");
+    test.check(!test.loop().codes().pump_en && test.loop().codes().preset, "loop closed again");
+    if (top <= 0) test.check(false, "vhi outside the oscillator table");
+    return test.report();
+}
+
+// UP current 35 % strong at every code: TRIM runs to its end code
+bool trim_out_of_range(const Params& params) {
+    const double ratio = 12.5;
+    Params strong = params;
+    for (double& current : strong.pump.i_up) current *= 1.35;
+    Case test("trim_out_of_range", strong);
+    test.cold_start(ratio);
+    test.run_for(5e-6);
+    test.check_failed(kCauseTrim, "UP 35 % strong");
+    int trim = (test.loop().apb_read(kCodes) >> 4) & 15;
+    test.check(trim == 0 || trim == 15, "trim " + std::to_string(trim) + " not at an end code");
+    test.check(test.declarations() == 0, "lock declared");
+    test.run_for(10e-6);
+    test.check(test.status().state == kStateFailed, "left FAILED");
+    return test.report();
+}
+
+}  // namespace
+
+// ------------------------------------------------------------------------------
+// Main
+// ------------------------------------------------------------------------------
+
+int main(int argc, char** argv) {
+    std::string path, only;
+    for (int i = 1; i + 1 < argc; i += 2) {
+        std::string key = argv[i];
+        if (key == "--params") path = argv[i + 1];
+        else if (key == "--case") only = argv[i + 1];
+        else { std::fprintf(stderr, "logic_bench: unknown option %s\n", key.c_str()); return 2; }
+    }
+    if (path.empty()) {
+        std::fprintf(stderr, "usage: logic_bench --params FILE [--case NAME]\n");
+        return 2;
+    }
+
+    try {
+        Params params = load_params(path);
+        check_params(params);
+        std::printf("# vt_ctrl around the loop model, parameters %s (corner %s)\n",
+                    path.c_str(), params.corner.c_str());
+
+        const std::vector<std::pair<std::string, std::function<bool()>>> cases = {
+            {"cold_start_n8",  [&] { return cold_start(params, "cold_start_n8", 8.3); }},
+            {"cold_start_n12", [&] { return cold_start(params, "cold_start_n12", 12.5); }},
+            {"cold_start_n15", [&] { return cold_start(params, "cold_start_n15", 15.8); }},
+            {"retarget_plus4_cross_integer", [&] { return retarget_cross(params); }},
+            {"chained_retargets_3pct", [&] { return chained_retargets(params); }},
+            {"write_during_trim", [&] { return write_during_trim(params); }},
+            {"loss_of_lock_recovery", [&] { return loss_and_recovery(params); }},
+            {"slip_without_relock", [&] { return slip_without_relock(params); }},
+            {"band_out_of_reach", [&] { return band_out_of_reach(params); }},
+            {"trim_out_of_range", [&] { return trim_out_of_range(params); }},
+        };
+
+        int run = 0;
+        for (const auto& entry : cases) {
+            if (!only.empty() && entry.first != only) continue;
+            entry.second();
+            ++run;
+            std::fflush(stdout);
+        }
+        if (run == 0) throw std::runtime_error("no case named " + only);
+        std::printf("cases run: %d\n", run);
+    } catch (const std::exception& error) {
+        std::fprintf(stderr, "logic_bench: %s\n", error.what());
+        return 2;
+    }
+    return 0;
+}
