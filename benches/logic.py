@@ -1,0 +1,98 @@
+#!/usr/bin/env python3
+# ------------------------------------------------------------------------------
+# logic.py : logic bench, reset test and cases around the model
+# ------------------------------------------------------------------------------
+
+import argparse
+import os
+import pathlib
+import subprocess
+import sys
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+import logiccases  # noqa: E402
+
+PARAMS    = "model/params/tt_27C_1v80.json"
+RESET_TB  = "tests/tb_vt_reset.sv"
+RTL       = ["rtl/vt_ctrl.sv", "rtl/vt_seq.sv", "rtl/vt_lock.sv", "rtl/vt_ramp.sv",
+             "rtl/vt_regs.sv", "rtl/vt_sync.sv", "rtl/vt_reset_sync.sv", "rtl/mash111.sv"]
+BUILD_DIR = "build/logic/model"
+RUN_LIMIT = 600
+
+
+def fail(message):
+    print(f"logic bench: {message}", file=sys.stderr)
+    sys.exit(1)
+
+
+def run(command, log, cwd=ROOT):
+    try:
+        result = subprocess.run(command, cwd=cwd, capture_output=True, text=True,
+                                timeout=RUN_LIMIT)
+    except FileNotFoundError as error:
+        fail(f"{command[0]} not found ({error})")
+    except subprocess.TimeoutExpired:
+        fail(f"{command[0]} ran past {RUN_LIMIT} s")
+    log.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        fail(f"{' '.join(command[:2])} failed ({result.returncode}), see {log}")
+    return result.stdout
+
+
+# ==============================================================================
+# Reset test in Icarus
+# ==============================================================================
+
+def reset_unknowns(work):
+    image = work / "reset.vvp"
+    run(["iverilog", "-g2012", "-o", str(image), RESET_TB] + RTL, work / "reset_build.log")
+    text = run(["vvp", "-n", str(image)], work / "reset.log")
+    try:
+        return logiccases.parse_reset(text)
+    except logiccases.OutputError as error:
+        fail(f"reset test: {error}")
+
+
+# ==============================================================================
+# Cases around the loop model
+# ==============================================================================
+
+def cases(work, params):
+    binary = f"{BUILD_DIR}/logic_bench"
+    run(["make", "-s", f"MODEL_DIR={BUILD_DIR}", binary], work / "build.log")
+    text = run([str(ROOT / binary), "--params", params], work / "cases.log")
+    try:
+        return logiccases.parse_cases(text), text
+    except logiccases.OutputError as error:
+        fail(f"cases: {error}")
+
+
+def main():
+    parser = argparse.ArgumentParser(description="logic bench of vt_ctrl")
+    parser.add_argument("--params", default=PARAMS,
+                        help="loop model parameters (default: the typical corner's)")
+    args = parser.parse_args()
+
+    work = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic" / "run")
+    work.mkdir(parents=True, exist_ok=True)
+    if not (ROOT / args.params).is_file():
+        fail(f"model parameters {args.params} not found")
+
+    unknowns = reset_unknowns(work)
+    results, text = cases(work, args.params)
+
+    print(f"# vt_ctrl RTL around the loop model with parameters {args.params}; reset test in Icarus")
+    for line in text.splitlines():
+        if line.startswith("  "):
+            print(f"# {line.strip()}")
+    misses = [(name, detail) for name, passed, detail in results if not passed]
+    for name, detail in misses:
+        print(f"# miss: {name}: {detail}")
+    print(f"cases = {len(results)}")
+    print(f"failures = {len(misses)}")
+    print(f"reset_unknowns = {unknowns}")
+
+
+if __name__ == "__main__":
+    main()
