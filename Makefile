@@ -75,7 +75,7 @@ MODEL_HDR   := $(wildcard model/*.hpp)
 VL_ROOT     := $(shell verilator --getenv VERILATOR_ROOT 2>/dev/null)
 VL_DIR      := $(MODEL_DIR)/vt_ctrl
 VL_LIBS     := $(VL_DIR)/Vvt_ctrl__ALL.a $(VL_DIR)/libverilated.a
-VL_FLAGS    := -I$(VL_DIR) -I$(VL_ROOT)/include -I$(VL_ROOT)/include/vltstd
+VL_FLAGS    := -isystem $(VL_DIR) -isystem $(VL_ROOT)/include -isystem $(VL_ROOT)/include/vltstd
 RTL_FILES   := $(wildcard rtl/*.sv)
 
 ifneq ($(wildcard rtl/vt_ctrl.sv),)
@@ -129,9 +129,13 @@ model-check: $(MODEL_DIR)/test_model
 
 # Typical-corner parameters for the logic bench, from the model bench's own
 # block measurements
-params:
-	$(PYTHON) benches/model.py --params-only --corner tt_27C_1v80 \
-	    --out model/params/tt_27C_1v80.json
+PARAMS := model/params/tt_27C_1v80.json
+
+params: model
+	@mkdir -p $(dir $(PARAMS))
+	rm -f $(PARAMS)
+	-MODEL_PARAMS_OUT=$(CURDIR)/$(PARAMS) signoff sim $(CONFIG) model --corner tt_27C_1v80
+	test -s $(PARAMS)
 
 clean:
 	rm -rf build
