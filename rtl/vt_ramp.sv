@@ -10,7 +10,8 @@ module vt_ramp #(
     input  logic                  clk_div_i,
     input  logic                  rst_ni,
 
-    // Command from the reference domain, held while req_i differs from ack_o
+    // Command from the reference domain, held while req_i differs from ack_o.
+    // A command is acknowledged when taken, and a new one ends a running ramp.
     input  logic                  req_i,
     input  logic [24:0]           word_i,
     input  logic                  ramp_i,
@@ -87,8 +88,9 @@ module vt_ramp #(
             steps_left_q <= '0;
             ramping_q    <= 1'b0;
             mash_on_q    <= 1'b0;
-        end else if (command && !ramping_q) begin
+        end else if (command) begin
             req_seen_q <= req_sync;
+            ack_q      <= req_sync;
             target_q   <= word_i;
             if (ramp_i) begin
                 step_q       <= distance >>> RampShift;
@@ -97,14 +99,13 @@ module vt_ramp #(
                 mash_on_q    <= 1'b1;
             end else begin
                 word_q    <= word_i;
+                ramping_q <= 1'b0;
                 mash_on_q <= 1'b0;
-                ack_q     <= req_sync;
             end
         end else if (ramping_q) begin
             if (steps_left_q == '0) begin
                 word_q    <= target_q;
                 ramping_q <= 1'b0;
-                ack_q     <= req_seen_q;
             end else begin
                 word_q       <= 25'($signed({1'b0, word_q}) + step_q);
                 steps_left_q <= steps_left_q - 1'b1;

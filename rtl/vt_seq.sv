@@ -15,6 +15,7 @@ module vt_seq #(
     parameter int AcquireCycles     = 250,
     parameter int TrimSettleCycles  = 16,
     parameter int TrimLimitCycles   = 350,
+    parameter int RampCycles        = 132,
     parameter int RampLimitCycles   = 160,
     parameter int LockHolds         = 4,
     parameter int LockLimitCycles   = 256,
@@ -115,6 +116,36 @@ module vt_seq #(
     );
 
     assign busy = req_q ^ ack_sync;
+
+    // The divider domain acknowledges a ramp as it starts, so its end is found
+    // here by counting div_out edges from the acknowledgement.
+    logic                  req_sent_q, sent;
+    logic                  ramp_wait_q, ramp_run_q, ramp_busy;
+    logic [CountWidth-1:0] ramp_origin_q;
+
+    assign sent      = req_q ^ req_sent_q;
+    assign ramp_busy = ramp_wait_q || ramp_run_q;
+
+    always_ff @(posedge clk_i or negedge rst_ni) begin
+        if (!rst_ni) begin
+            req_sent_q    <= 1'b0;
+            ramp_wait_q   <= 1'b0;
+            ramp_run_q    <= 1'b0;
+            ramp_origin_q <= '0;
+        end else begin
+            req_sent_q <= req_q;
+            if (sent) begin
+                ramp_wait_q <= ramp_q;
+                ramp_run_q  <= 1'b0;
+            end else if (ramp_wait_q && !busy) begin
+                ramp_wait_q   <= 1'b0;
+                ramp_run_q    <= 1'b1;
+                ramp_origin_q <= div_count_i;
+            end else if (ramp_run_q && (div_count_i - ramp_origin_q) >= CountWidth'(RampCycles)) begin
+                ramp_run_q <= 1'b0;
+            end
+        end
+    end
 
     // ==========================================================================
     // Edge count engine
@@ -570,7 +601,7 @@ module vt_seq #(
                             end
                         end
                         default: begin
-                            if (!busy) begin
+                            if (!busy && !sent && !ramp_busy) begin
                                 state_q    <= StLocked;
                                 timer_q    <= '0;
                                 step_q     <= '0;
@@ -605,7 +636,7 @@ module vt_seq #(
                             timer_q <= '0;
                             step_q  <= '0;
                         end
-                    end else if (locked_q && pending_q && !busy) begin
+                    end else if (locked_q && pending_q && !busy && !sent && !ramp_busy) begin
                         pending_q <= 1'b0;
                         ratio_q   <= ratio_i;
                         if (retarget_inside) begin
@@ -670,7 +701,7 @@ module vt_seq #(
     assign fail_o         = fail_q;
     assign fail_cause_o   = cause_q;
     assign pending_o      = pending_q;
-    assign ramp_busy_o    = busy && ramp_q;
+    assign ramp_busy_o    = ramp_busy;
     assign count_lo_o     = 16'(count_lo_q);
     assign count_hi_o     = 16'(count_hi_q);
     assign lock_restart_o = restart_q;
