@@ -22,7 +22,9 @@ Two signals cross between the domains. A free-running count of ``div_out``
 edges crosses to the reference domain in Gray code, where it serves both the
 band counts and the lock detector. A modulus command (the word, and whether it
 ramps) crosses the other way by a toggle handshake, and the reference domain
-holds the word until the divider domain has acknowledged it.
+holds the word until the divider domain has acknowledged it. The divider
+domain acknowledges a command as it takes it, and a new command ends a ramp
+that is still running.
 
 Every analog control is a flip-flop output of the reference domain. ``p`` is a
 flip-flop output of the divider domain with an asynchronous reset, so it is
@@ -332,5 +334,7 @@ whole word, integer and fraction together, ramps there in 128 equal steps, one
 per ``div_out`` cycle, with band, trim and icp held. The integer part then
 changes by a carry of the ramped word and never by a step of the modulator's
 mean. A target outside the window restarts the sequencer at BAND with the new
-ratio. A write that arrives while a ramp runs is held and compared with the
-same window once the ramp has ended.
+ratio. The reference domain takes the ramp as running (STATUS.ramp busy)
+until 132 ``div_out`` edges have been counted from its acknowledgement, which
+covers the 128 steps and the synchroniser delay. A write that arrives while a
+ramp runs is held and compared with the same window once the ramp has ended.
