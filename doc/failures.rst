@@ -195,3 +195,14 @@ the ring at the preset, its edges lie within 46 ps of a run at half the step,
 as they do with the old settings (47 ps). Over the first 90 reference cycles of
 the closed loop, the phase error of each cycle moved by at most 40 ps (14 ps
 rms) against the old settings, and the lock figures did not change.
+
+21 Trim decision in the loop's ringing
+======================================
+
+The first TRIM counted ``early`` over the last 16 cycles of each 32-cycle bit.
+In the logic bench, with the loop model on its nominal test parameters and the
+UP current 15 % weak, TRIM ended at code 13 where code 15 balances UP and DN.
+After each trial code the loop rings with a period of about 40 reference
+cycles, and the last 16 cycles of the trial at code 14 fell mostly in the half
+of the ring where the feedback edge came first. The count now spans the last 24
+cycles with a threshold of 12, and the same case ends at code 14.

@@ -306,9 +306,10 @@ lies outside.
 ======
 
 TRIM tests the four trim bits from the highest, 32 cycles a bit. The flag
-``early`` is counted over the last 16 cycles of each bit, and the bit is kept
-when it was high in at least 8 of them, since the reference edge coming first
-means that UP is too weak.
+``early`` is counted over the last 24 cycles of each bit, and the bit is kept
+when it was high in at least 12 of them, since the reference edge coming first
+means that UP is too weak. The loop rings for longer than one bit after each
+trial code, so the count spans most of the bit rather than its settled end.
 
 7 Lock detection
 ================

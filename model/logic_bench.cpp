@@ -473,6 +473,31 @@ bool trim_out_of_range(const Params& params) {
     return test.report();
 }
 
+// UP current off by a share within the trim range: TRIM must end within one
+// code of the code that balances UP and DN at the icp that BAND chose
+bool trim_accuracy(const Params& params, const std::string& name, double error) {
+    const double ratio = 10.2;
+    Params skewed = params;
+    for (double& current : skewed.pump.i_up) current *= 1 + error;
+    Case test(name, skewed);
+    test.check(test.cold_start(ratio) >= 0 && test.loop().codes().locked, "no lock");
+    test.run_for(2e-6);
+    Codes codes = test.loop().codes();
+    size_t icp = static_cast<size_t>(codes.icp);
+    int best = 0;
+    double best_error = 1e9;
+    for (int code = 0; code < 16; ++code) {
+        double balance = std::fabs(skewed.pump.i_up[icp] * skewed.pump.trim_ratio[code] /
+                                   skewed.pump.i_dn[icp] - 1);
+        if (balance < best_error) { best_error = balance; best = code; }
+    }
+    test.check(std::abs(codes.trim - best) <= 1, "trim " + std::to_string(codes.trim) +
+                                                     ", balance at " + std::to_string(best));
+    test.check_locked_at(ratio, "after trim");
+    std::printf("  %s: trim %d, balance at %d\n", name.c_str(), codes.trim, best);
+    return test.report();
+}
+
 }  // namespace
 
 // ------------------------------------------------------------------------------
@@ -507,6 +532,8 @@ int main(int argc, char** argv) {
             {"write_during_trim", [&] { return write_during_trim(params); }},
             {"loss_of_lock_recovery", [&] { return loss_and_recovery(params); }},
             {"slip_without_relock", [&] { return slip_without_relock(params); }},
+            {"trim_up_strong_15pct", [&] { return trim_accuracy(params, "trim_up_strong_15pct", 0.15); }},
+            {"trim_up_weak_15pct", [&] { return trim_accuracy(params, "trim_up_weak_15pct", -0.15); }},
             {"band_out_of_reach", [&] { return band_out_of_reach(params); }},
             {"trim_out_of_range", [&] { return trim_out_of_range(params); }},
         };

@@ -13,7 +13,7 @@ module vt_seq #(
     parameter int BandLimitCycles   = 900,
     parameter int AcquireHolds      = 2,
     parameter int AcquireCycles     = 250,
-    parameter int TrimSettleCycles  = 16,
+    parameter int TrimSettleCycles  = 8,
     parameter int TrimLimitCycles   = 350,
     parameter int RampCycles        = 132,
     parameter int RampLimitCycles   = 160,
