@@ -42,6 +42,27 @@ constexpr int kStateFailed = 7;
 constexpr int kCauseBand   = 2;
 constexpr int kCauseTrim   = 5;
 
+// Oscillator frequency of a band at a control voltage, from the parameter table
+double band_frequency(const Params& params, int band, double v) {
+    const auto& grid = params.vco.vctrl;
+    const auto& row  = params.vco.freq.at(static_cast<size_t>(band));
+    if (v <= grid.front()) return row.front();
+    for (size_t k = 0; k + 1 < grid.size(); ++k)
+        if (v <= grid[k + 1])
+            return row[k] + (row[k + 1] - row[k]) * (v - grid[k]) / (grid[k + 1] - grid[k]);
+    return row.back();
+}
+
+// Icp Kvco / N over its nominal 20 uA times 16.5 MHz/V
+double loop_gain(const Params& params, const Codes& codes, double ratio) {
+    const auto& filter = params.filter;
+    double kvco = (band_frequency(params, codes.band, filter.vhi) -
+                   band_frequency(params, codes.band, filter.vlo)) / (filter.vhi - filter.vlo);
+    size_t icp = static_cast<size_t>(codes.icp);
+    double current = 0.5 * (params.pump.i_up.at(icp) + params.pump.i_dn.at(icp));
+    return current * kvco / ratio / (20e-6 * 16.5e6);
+}
+
 struct Status {
     int  state = 0, cause = 0;
     bool locked = false, lost = false, fail = false, pending = false, ramping = false;
@@ -278,12 +299,14 @@ bool cold_start(const Params& params, const std::string& name, double ratio) {
     test.check(low <= ratio && ratio <= high, "ratio outside the band's counted range");
     int trim = (test.loop().apb_read(kCodes) >> 4) & 15;
     test.check(trim > 0 && trim < 15, "trim at an end code");
+    double gain = loop_gain(params, test.loop().codes(), ratio);
+    test.check(std::fabs(gain - 1) <= 0.3, "Icp Kvco/N at " + std::to_string(gain) + " of nominal");
 
     test.run_for(kHoldTime);
     test.check(test.drops() == 0, "lock dropped after declaration");
     test.check(test.presets() == 0, "BAND rerun after lock");
-    std::printf("  %s: lock %.2f us, band %d, trim %d, icp %d\n", name.c_str(), time * 1e6,
-                test.loop().codes().band, trim, test.loop().codes().icp);
+    std::printf("  %s: lock %.2f us, band %d, trim %d, icp %d, loop gain %.2f of nominal\n",
+                name.c_str(), time * 1e6, test.loop().codes().band, trim, test.loop().codes().icp, gain);
     return test.report();
 }
 

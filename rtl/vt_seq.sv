@@ -201,7 +201,7 @@ module vt_seq #(
     logic [23:0] band_error;
     logic        band_fast;
 
-    assign band_scaled = 23'(meas_count * nint) << 6;
+    assign band_scaled = ({11'd0, meas_count} * {18'd0, nint}) << 6;
     assign band_target = ratio_q[24:8];
     assign band_fast   = band_scaled >= 23'(band_target);
     assign band_error  = band_fast ? 24'(band_scaled - 23'(band_target))
@@ -213,8 +213,8 @@ module vt_seq #(
     logic [11:0]           target_128;
     logic                  target_in_band;
 
-    assign range_lo       = 17'(count_lo_q * nint);
-    assign range_hi       = 17'(count_hi_q * nint);
+    assign range_lo       = {5'd0, count_lo_q} * {12'd0, nint};
+    assign range_hi       = {5'd0, count_hi_q} * {12'd0, nint};
     assign target_128     = ratio_q[24:13];
     assign target_in_band = (17'(target_128) >= range_lo) && (17'(target_128) <= range_hi);
 
@@ -243,8 +243,8 @@ module vt_seq #(
     logic [26:0] gain_error;
 
     assign icp_level   = 10'(IcpOffset + IcpSlope * int'(icp_trial_q));
-    assign kvco_nint   = 17'(kvco_count * nint);
-    assign gain_trial  = 27'(icp_level * kvco_nint);
+    assign kvco_nint   = {5'd0, kvco_count} * {12'd0, nint};
+    assign gain_trial  = {17'd0, icp_level} * {10'd0, kvco_nint};
     assign gain_target = 27'((35'(IcpNominal * KvcoCountNominal) * 35'(ratio_q[24:12])) >> 8);
     assign gain_error  = (gain_trial >= gain_target) ? gain_trial - gain_target
                                                      : gain_target - gain_trial;
