@@ -106,7 +106,7 @@ public:
         record_errors();
         if (codes.locked && !locked_) {
             ++declarations_;
-            std::string why = unsettled();
+            std::string why = unsettled(&declared_means_);
             if (!why.empty())
                 check(false, "lock declared at " + us(loop_.time()) + " before the phase settled (" + why + ")");
         }
@@ -193,6 +193,19 @@ public:
         check(!codes.locked && !status.locked, when + ": lock declared");
     }
 
+    // div_out edges less reference edges up to the middle of the last period,
+    // which moves by one for each slipped cycle
+    int edge_balance() const {
+        const auto& div = loop_.edges().div;
+        const auto& ref = loop_.edges().ref;
+        if (ref.empty()) return 0;
+        double mark = ref.back() - 0.5 * period_;
+        long divs = std::upper_bound(div.begin(), div.end(), mark) - div.begin();
+        long refs = std::upper_bound(ref.begin(), ref.end(), mark) - ref.begin();
+        return static_cast<int>(divs - refs);
+    }
+
+    const std::string& declared_means() const { return declared_means_; }
     int drops() const { return drops_; }
     int presets() const { return presets_; }
     int declarations() const { return declarations_; }
@@ -234,13 +247,15 @@ private:
     }
 
     // Empty when the last windows meet the lock rule, else the reason
-    std::string unsettled() const {
+    std::string unsettled(std::string* means) const {
         if (errors_.size() < 2 * kWindow) return "fewer than 64 cycles recorded";
         double sums[2] = {0, 0};
         size_t base = errors_.size() - 2 * kWindow;
         for (int k = 0; k < 2 * kWindow; ++k) sums[k / kWindow] += errors_[base + k];
         double first = sums[0] / kWindow, second = sums[1] / kWindow;
         char text[128];
+        std::snprintf(text, sizeof text, "%.2f and %.2f ns", first * 1e9, second * 1e9);
+        *means = text;
         if (std::fabs(first) > kWindowLimit || std::fabs(second) > kWindowLimit) {
             std::snprintf(text, sizeof text, "window means %.2f and %.2f ns", first * 1e9, second * 1e9);
             return text;
@@ -271,6 +286,7 @@ private:
     double            period_;
     std::deque<double> errors_;
     size_t            div_seen_ = 0;
+    std::string       declared_means_;
     std::vector<std::string> misses_;
     bool   locked_ = false, preset_ = true, cal_ = false;
     int    last_p_ = 0;
@@ -305,8 +321,9 @@ bool cold_start(const Params& params, const std::string& name, double ratio) {
     test.run_for(kHoldTime);
     test.check(test.drops() == 0, "lock dropped after declaration");
     test.check(test.presets() == 0, "BAND rerun after lock");
-    std::printf("  %s: lock %.2f us, band %d, trim %d, icp %d, loop gain %.2f of nominal\n",
-                name.c_str(), time * 1e6, test.loop().codes().band, trim, test.loop().codes().icp, gain);
+    std::printf("  %s: lock %.2f us, band %d, trim %d, icp %d, loop gain %.2f of nominal, "
+                "window means at lock %s\n", name.c_str(), time * 1e6, test.loop().codes().band, trim,
+                test.loop().codes().icp, gain, test.declared_means().c_str());
     return test.report();
 }
 
@@ -335,41 +352,77 @@ bool retarget_cross(const Params& params) {
     return test.report();
 }
 
-// Back-to-back writes, each judged against the band's counted range
-bool chained_retargets(const Params& params) {
+// Back-to-back writes of 3 % each way, the second of each pair written while
+// the first ramps. Each write is judged against the retarget window that BAND
+// left (COUNTS at the Nint of the ratio BAND ran at, less 5 % at each end),
+// never against the previous write. With centre set, the pairs start from the
+// middle of the window, so that no write may rerun BAND.
+bool chained_retargets(const Params& params, const std::string& name, bool centre) {
     const double start = 12.3;
-    const std::vector<double> targets = {start * 1.03, start * 1.03 * 1.03,
-                                         start * 1.03, start};
-    Case test("chained_retargets_3pct", params);
+    Case test(name, params);
     test.check(test.cold_start(start) >= 0, "no lock before the retargets");
     test.run_for(5e-6);
 
-    uint32_t counts = test.loop().apb_read(kCounts);
-    double nint = std::floor(start);
-    double low  = (counts & 0xFFFF) * nint / 128 * 1.05;
-    double high = (counts >> 16) * nint / 128 * 0.95;
-    bool inside = true;
-    for (double ratio : targets) inside = inside && ratio >= low && ratio <= high;
-    test.check(inside, "a target lies outside the retarget window, so the case cannot judge chaining");
+    double band_ratio = start, low = 0, high = 0;
+    auto refresh = [&] {
+        uint32_t counts = test.loop().apb_read(kCounts);
+        double nint = std::floor(band_ratio);
+        low  = (counts & 0xFFFF) * nint / 128 * 1.05;
+        high = (counts >> 16) * nint / 128 * 0.95;
+    };
+    auto inside = [&](double ratio) {
+        test.check(std::fabs(ratio / low - 1) > 2e-3 && std::fabs(ratio / high - 1) > 2e-3,
+                   "a target within 0.2 % of a window end, so the case cannot judge it");
+        return ratio >= low && ratio <= high;
+    };
+    refresh();
 
-    // two writes 0.2 us apart, the second while the first ramps
-    for (size_t k = 0; k < targets.size(); k += 2) {
-        test.loop().clear_peak();
-        test.check(!test.loop().apb_write(kRatio, ratio_word(targets[k])), "RATIO write refused");
-        test.run_for(0.2e-6);
-        Status status = test.status();
-        test.check(status.ramping, "no ramp running after the first write of a pair");
-        test.check(!test.loop().apb_write(kRatio, ratio_word(targets[k + 1])), "RATIO write refused");
-        test.check(test.status().pending, "second write of a pair not held while the ramp runs");
-        double time = test.settle(targets[k + 1], kSettleLimit);
-        test.check(time >= 0 && time <= kSettleLimit, "pair " + std::to_string(k / 2 + 1) + " not settled in 10 us");
-        double higher = std::max({targets[k], targets[k + 1], k ? targets[k - 1] : start});
-        double pulse = higher / (test.loop().peak_frequency() * test.period());
-        test.check(pulse >= kPulseMin, "short half-period in pair " + std::to_string(k / 2 + 1));
-        test.check_locked_at(targets[k + 1], "after pair " + std::to_string(k / 2 + 1));
+    double base = centre ? std::sqrt(low * high) : start;
+    if (centre) {
+        test.check(!test.loop().apb_write(kRatio, ratio_word(base)), "RATIO write refused");
+        test.check(test.settle(base, kSettleLimit) >= 0, "move to the window centre not settled");
     }
-    test.check(test.drops() == 0, "lock dropped during the retargets");
-    test.check(test.presets() == 0, "BAND rerun by retargets inside the window");
+    const std::vector<double> targets = {base * 1.03, base * 1.03 * 1.03, base * 1.03, base};
+
+    for (size_t k = 0; k < targets.size(); k += 2) {
+        std::string pair = "pair " + std::to_string(k / 2 + 1);
+        double first = targets[k], second = targets[k + 1];
+        int presets = test.presets();
+        test.loop().clear_peak();
+        test.check(!test.loop().apb_write(kRatio, ratio_word(first)), "RATIO write refused");
+        test.run_for(0.2e-6);
+
+        if (inside(first)) {
+            test.check(test.status().ramping, pair + ": no ramp after a first write inside the window");
+            test.check(!test.loop().apb_write(kRatio, ratio_word(second)), "RATIO write refused");
+            test.check(test.status().pending, pair + ": second write not held while the ramp runs");
+            bool rerun = !inside(second);
+            double limit = rerun ? 60e-6 : kSettleLimit;
+            double time = test.settle(second, limit);
+            test.check(time >= 0 && time <= limit, pair + ": not settled at the second target");
+            test.check(test.presets() == presets + (rerun ? 1 : 0),
+                       pair + (rerun ? ": BAND not rerun for a second write outside the window"
+                                     : ": BAND rerun for writes inside the window"));
+            if (!rerun) {
+                double higher = std::max({first, second, k ? targets[k - 1] : base});
+                double pulse = higher / (test.loop().peak_frequency() * test.period());
+                test.check(pulse >= kPulseMin, pair + ": short half-period");
+            } else {
+                band_ratio = second;
+            }
+        } else {
+            test.check(test.presets() > presets, pair + ": first write outside the window did not rerun BAND");
+            test.check(!test.loop().apb_write(kRatio, ratio_word(second)), "RATIO write refused");
+            double time = test.settle(second, 120e-6);
+            test.check(time >= 0, pair + ": not settled at the second target within 120 us");
+            band_ratio = test.presets() > presets + 1 ? second : first;
+        }
+        test.check_locked_at(second, "after " + pair);
+        refresh();
+    }
+    test.check(!test.status().lost, "STATUS.lost set by retargets");
+    std::printf("  %s: pairs from %.4f, BAND reruns %d, last window %.4f to %.4f\n", name.c_str(),
+                base, test.presets(), low, high);
     return test.report();
 }
 
@@ -399,7 +452,20 @@ bool write_during_trim(const Params& params) {
     return test.report();
 }
 
-// Loss of lock by an oscillator upset, with relock: sticky flag, BAND, lock again
+// Drops every filter node so that the oscillator runs a share slower, as a
+// supply or substrate upset would
+void upset(Case& test, const Params& params, double share) {
+    Loop& loop = test.loop();
+    Codes codes = loop.codes();
+    double v = loop.vctrl(), f = band_frequency(params, codes.band, v);
+    double slope = (band_frequency(params, codes.band, v + 0.05) -
+                    band_frequency(params, codes.band, v - 0.05)) / 0.1;
+    double shift = share * f / slope;
+    loop.set_filter(loop.cpout() - shift, v - shift, v - shift);
+}
+
+// Loss of lock by an upset that slips the phase, with relock set: the sticky
+// flag, BAND again, and lock again at the ratio
 bool loss_and_recovery(const Params& params) {
     const double ratio = 12.5;
     Case test("loss_of_lock_recovery", params);
@@ -407,9 +473,13 @@ bool loss_and_recovery(const Params& params) {
     test.run_for(5e-6);
 
     Loop& loop = test.loop();
-    double shift = 0.3;
-    loop.set_filter(loop.cpout() - shift, loop.vctrl() - shift, loop.vctrl() - shift);
-    double lost = test.run_until([&] { return !loop.codes().locked; }, 5e-6);
+    int base = test.edge_balance(), moved = 0;
+    upset(test, params, 0.2);
+    double lost = test.run_until([&] {
+        moved = std::max(moved, std::abs(test.edge_balance() - base));
+        return !loop.codes().locked;
+    }, 5e-6);
+    test.check(moved >= 2 || lost >= 0, "the upset slipped the phase by less than 2 periods");
     test.check(lost >= 0, "loss of lock not seen within 5 us of the upset");
     test.check(test.status().lost, "STATUS.lost not set");
     double band = test.run_until([&] { return loop.codes().preset; }, 2e-6);
@@ -422,6 +492,8 @@ bool loss_and_recovery(const Params& params) {
     test.check(test.status().lost, "STATUS.lost not sticky");
     loop.apb_write(kStatus, 1u << 5);
     test.check(!test.status().lost, "STATUS.lost not cleared by writing one");
+    std::printf("  loss_of_lock_recovery: phase moved %d periods, loss after %.2f us, lock again after %.2f us\n",
+                moved, lost * 1e6, relock * 1e6);
     return test.report();
 }
 
@@ -434,9 +506,13 @@ bool slip_without_relock(const Params& params) {
     test.run_for(5e-6);
 
     Loop& loop = test.loop();
-    double shift = 0.3;
-    loop.set_filter(loop.cpout() - shift, loop.vctrl() - shift, loop.vctrl() - shift);
-    double lost = test.run_until([&] { return !loop.codes().locked; }, 5e-6);
+    int base = test.edge_balance(), moved = 0;
+    upset(test, params, 0.2);
+    double lost = test.run_until([&] {
+        moved = std::max(moved, std::abs(test.edge_balance() - base));
+        return !loop.codes().locked;
+    }, 5e-6);
+    test.check(moved >= 2 || lost >= 0, "the upset slipped the phase by less than 2 periods");
     test.check(lost >= 0, "loss of lock not seen within 5 us of the upset");
     test.check(test.status().lost, "STATUS.lost not set");
     double relock = test.run_until([&] { return loop.codes().locked; }, 30e-6);
@@ -446,6 +522,8 @@ bool slip_without_relock(const Params& params) {
     test.check(status.state == kStateLocked, "left LOCKED with relock clear");
     test.run_for(5e-6);
     test.check_locked_at(ratio, "after the upset");
+    std::printf("  slip_without_relock: loss after %.2f us, lock again after %.2f us, "
+                "window means then %s\n", lost * 1e6, relock * 1e6, test.declared_means().c_str());
     return test.report();
 }
 
@@ -551,7 +629,8 @@ int main(int argc, char** argv) {
             {"cold_start_n12", [&] { return cold_start(params, "cold_start_n12", 12.5); }},
             {"cold_start_n15", [&] { return cold_start(params, "cold_start_n15", 15.8); }},
             {"retarget_plus4_cross_integer", [&] { return retarget_cross(params); }},
-            {"chained_retargets_3pct", [&] { return chained_retargets(params); }},
+            {"chained_retargets_3pct", [&] { return chained_retargets(params, "chained_retargets_3pct", true); }},
+            {"chained_retargets_3pct_from_channel", [&] { return chained_retargets(params, "chained_retargets_3pct_from_channel", false); }},
             {"write_during_trim", [&] { return write_during_trim(params); }},
             {"loss_of_lock_recovery", [&] { return loss_and_recovery(params); }},
             {"slip_without_relock", [&] { return slip_without_relock(params); }},

@@ -13,7 +13,8 @@ module vt_seq #(
     parameter int BandLimitCycles   = 900,
     parameter int AcquireHolds      = 2,
     parameter int AcquireCycles     = 250,
-    parameter int TrimSettleCycles  = 8,
+    parameter int TrimBitCycles     = 64,
+    parameter int TrimSettleCycles  = 32,
     parameter int TrimLimitCycles   = 350,
     parameter int RampCycles        = 132,
     parameter int RampLimitCycles   = 160,
@@ -98,7 +99,6 @@ module vt_seq #(
     localparam int IcpSlope   = 64;
     localparam int IcpNominal = IcpOffset + IcpSlope * int'(IcpReset);
 
-    localparam int TrimBitCycles = 32;
 
     // ==========================================================================
     // Command handshake
@@ -272,7 +272,7 @@ module vt_seq #(
     logic [23:0]           best_error_q;
     logic [26:0]           best_gain_q;
     logic [2:0]            best_icp_q;
-    logic [4:0]            trim_cycle_q, early_count_q;
+    logic [6:0]            trim_cycle_q, early_count_q;
     logic [1:0]            trim_bit_q;
     logic                  declared_q, locked_q, pending_q, fail_q, failed_cmd_q;
     cause_e                cause_q;
@@ -291,11 +291,11 @@ module vt_seq #(
 
     // Trim decision on the early count of the last bit
     logic [3:0] trim_bit, trim_kept;
-    logic [4:0] early_total;
+    logic [6:0] early_total;
 
     assign trim_bit    = 4'b0001 << trim_bit_q;
-    assign early_total = early_count_q + 5'(early_i);
-    assign trim_kept   = (early_total >= 5'((TrimBitCycles - TrimSettleCycles) / 2))
+    assign early_total = early_count_q + 7'(early_i);
+    assign trim_kept   = (early_total >= 7'((TrimBitCycles - TrimSettleCycles) / 2))
                        ? trim_q : (trim_q & ~trim_bit);
 
     // Counts at vlo and vhi wait for the filter to reach the new preset
@@ -555,8 +555,9 @@ module vt_seq #(
                 // ------------------------------------------------------------------
                 StTrim: begin
                     trim_cycle_q <= trim_cycle_q + 1'b1;
-                    if (trim_cycle_q >= 5'(TrimSettleCycles)) early_count_q <= early_total;
-                    if (trim_cycle_q == 5'(TrimBitCycles - 1)) begin
+                    if (trim_cycle_q >= 7'(TrimSettleCycles)) early_count_q <= early_total;
+                    if (trim_cycle_q == 7'(TrimBitCycles - 1)) begin
+                        trim_cycle_q  <= '0;
                         early_count_q <= '0;
                         if (trim_bit_q != 2'd0) begin
                             trim_q     <= trim_kept | (trim_bit >> 1);
