@@ -199,10 +199,11 @@ rms) against the old settings, and the lock figures did not change.
 21 Trim decision in the loop's ringing
 ======================================
 
-The first TRIM counted ``early`` over the last 16 cycles of each 32-cycle bit.
-In the logic bench, with the loop model on its nominal test parameters and the
-UP current 15 % weak, TRIM ended at code 13 where code 15 balances UP and DN.
-After each trial code the loop rings with a period of about 40 reference
-cycles, and the last 16 cycles of the trial at code 14 fell mostly in the half
-of the ring where the feedback edge came first. The count now spans the last 24
-cycles with a threshold of 12, and the same case ends at code 14.
+The first TRIM tested each bit for 32 cycles and counted ``early`` over the
+last 16. In the logic bench, with the UP current 15 % weak, it ended two codes
+from the code that balances UP and DN, on the loop model with its nominal test
+parameters and again with the typical parameters. After each trial code the
+loop rings with a period of about 40 to 60 reference cycles, and the last
+cycles of a 32-cycle bit fell in the half of the ring where the feedback edge
+came first. Each bit now lasts 64 cycles and counts ``early`` over its last 32,
+and TRIM takes 5.1 µs of its 7 µs limit. Both runs then end within one code.

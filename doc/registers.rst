@@ -226,7 +226,7 @@ succeed, goes to FAILED with the cause of section 4.2.
    * - 4
      - TRIM
      - cal high, successive approximation of trim on ``early``
-     - 128 cycles (2.56 µs), limit 350
+     - 256 cycles (5.1 µs), limit 350 (7 µs)
    * - 5
      - RAMP
      - cal low, modulator on, the word ramps from M to N over 128 cycles
@@ -239,6 +239,10 @@ succeed, goes to FAILED with the cause of section 4.2.
      - FAILED
      - Preset to vmid, pump off, cal low, divider at Nint, codes held
      - Until CTRL.enable is cleared
+
+A cold start takes about 1516 reference cycles (30.3 µs) from the enable
+write to lock, when ACQUIRE hands over after its first two windows and lock is
+declared after the first four.
 
 After a loss of lock in LOCKED the sequencer restarts at BAND when CTRL.relock
 is set. With relock clear it stays in LOCKED and declares lock again once the
@@ -305,11 +309,13 @@ lies outside.
 6 Trim
 ======
 
-TRIM tests the four trim bits from the highest, 32 cycles a bit. The flag
-``early`` is counted over the last 24 cycles of each bit, and the bit is kept
-when it was high in at least 12 of them, since the reference edge coming first
-means that UP is too weak. The loop rings for longer than one bit after each
-trial code, so the count spans most of the bit rather than its settled end.
+TRIM tests the four trim bits from the highest, 64 cycles a bit. The flag
+``early`` is counted over the last 32 cycles of each bit, and the bit is kept
+when it was high in at least 16 of them, since the reference edge coming first
+means that UP is too weak. After each trial code the loop rings with a period
+of about 40 to 60 reference cycles, and a decision taken within 32 cycles of
+the change can fall in the half of the ring where the sign of the phase is
+reversed. The bit length is the parameter ``TrimBitCycles``.
 
 7 Lock detection
 ================
