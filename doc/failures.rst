@@ -200,9 +200,10 @@ rms) against the old settings, and the lock figures did not change.
 ======================================
 
 The first TRIM tested each bit for 32 cycles and counted ``early`` over the
-last 16. In the logic bench, with the UP current 15 % weak, it ended two codes
-from the code that balances UP and DN, on the loop model with its nominal test
-parameters and again with the typical parameters. After each trial code the
+last 16 of them. In the logic bench, with the UP current 15 % weak, it ended two
+codes from the code that balances UP and DN on the loop model's nominal test
+parameters. Counting over the last 24 cycles mended that run, but the same
+case on the typical parameters then ended two codes off. After each trial code the
 loop rings with a period of about 40 to 60 reference cycles, and the last
 cycles of a 32-cycle bit fell in the half of the ring where the feedback edge
 came first. Each bit now lasts 64 cycles and counts ``early`` over its last 32,
