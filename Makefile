@@ -161,5 +161,7 @@ logic-synth:
 $(MODEL_DIR)/logic_bench: model/logic_bench.cpp $(MODEL_DIR)/libvtmodel.a
 	$(CXX) $(CXXFLAGS) $< $(MODEL_DIR)/libvtmodel.a $(LOGIC_LIBS) -o $@
 
-logic-bench: $(MODEL_DIR)/logic_bench
+# The bench builds the model and its cases under build/logic, apart from the
+# model bench's own build.
+logic-bench:
 	$(PYTHON) benches/logic.py
