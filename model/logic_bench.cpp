@@ -35,7 +35,6 @@ constexpr double kWindowLimit   = 0.5e-9;
 constexpr double kWindowMove    = 0.35e-9;
 constexpr int    kSlipGuard     = 64;
 
-constexpr int kStateBand   = 2;
 constexpr int kStateTrim   = 4;
 constexpr int kStateLocked = 6;
 constexpr int kStateFailed = 7;
