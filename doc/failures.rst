@@ -195,3 +195,16 @@ the ring at the preset, its edges lie within 46 ps of a run at half the step,
 as they do with the old settings (47 ps). Over the first 90 reference cycles of
 the closed loop, the phase error of each cycle moved by at most 40 ps (14 ps
 rms) against the old settings, and the lock figures did not change.
+
+21 Trim decision in the loop's ringing
+======================================
+
+The first TRIM tested each bit for 32 cycles and counted ``early`` over the
+last 16 of them. In the logic bench, with the UP current 15 % weak, it ended two
+codes from the code that balances UP and DN on the loop model's nominal test
+parameters. Counting over the last 24 cycles mended that run, but the same
+case on the typical parameters then ended two codes off. After each trial code the
+loop rings with a period of about 40 to 60 reference cycles, and the last
+cycles of a 32-cycle bit fell in the half of the ring where the feedback edge
+came first. Each bit now lasts 64 cycles and counts ``early`` over its last 32,
+and TRIM takes 5.1 µs of its 7 µs limit. Both runs then end within one code.

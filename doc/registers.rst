@@ -22,7 +22,9 @@ Two signals cross between the domains. A free-running count of ``div_out``
 edges crosses to the reference domain in Gray code, where it serves both the
 band counts and the lock detector. A modulus command (the word, and whether it
 ramps) crosses the other way by a toggle handshake, and the reference domain
-holds the word until the divider domain has acknowledged it.
+holds the word until the divider domain has acknowledged it. The divider
+domain acknowledges a command as it takes it, and a new command ends a ramp
+that is still running.
 
 Every analog control is a flip-flop output of the reference domain. ``p`` is a
 flip-flop output of the divider domain with an asynchronous reset, so it is
@@ -224,7 +226,7 @@ succeed, goes to FAILED with the cause of section 4.2.
    * - 4
      - TRIM
      - cal high, successive approximation of trim on ``early``
-     - 128 cycles (2.56 µs), limit 350
+     - 256 cycles (5.1 µs), limit 350 (7 µs)
    * - 5
      - RAMP
      - cal low, modulator on, the word ramps from M to N over 128 cycles
@@ -237,6 +239,10 @@ succeed, goes to FAILED with the cause of section 4.2.
      - FAILED
      - Preset to vmid, pump off, cal low, divider at Nint, codes held
      - Until CTRL.enable is cleared
+
+A cold start takes about 1516 reference cycles (30.3 µs) from the enable
+write to lock, when ACQUIRE hands over after its first two windows and lock is
+declared after the first four.
 
 After a loss of lock in LOCKED the sequencer restarts at BAND when CTRL.relock
 is set. With relock clear it stays in LOCKED and declares lock again once the
@@ -303,10 +309,13 @@ lies outside.
 6 Trim
 ======
 
-TRIM tests the four trim bits from the highest, 32 cycles a bit. The flag
-``early`` is counted over the last 16 cycles of each bit, and the bit is kept
-when it was high in at least 8 of them, since the reference edge coming first
-means that UP is too weak.
+TRIM tests the four trim bits from the highest, 64 cycles a bit. The flag
+``early`` is counted over the last 32 cycles of each bit, and the bit is kept
+when it was high in at least 16 of them, since the reference edge coming first
+means that UP is too weak. After each trial code the loop rings with a period
+of about 40 to 60 reference cycles, and a decision taken within 32 cycles of
+the change can fall in the half of the ring where the sign of the phase is
+reversed. The bit length is the parameter ``TrimBitCycles``.
 
 7 Lock detection
 ================
@@ -332,5 +341,7 @@ whole word, integer and fraction together, ramps there in 128 equal steps, one
 per ``div_out`` cycle, with band, trim and icp held. The integer part then
 changes by a carry of the ramped word and never by a step of the modulator's
 mean. A target outside the window restarts the sequencer at BAND with the new
-ratio. A write that arrives while a ramp runs is held and compared with the
-same window once the ramp has ended.
+ratio. The reference domain takes the ramp as running (STATUS.ramp busy)
+until 132 ``div_out`` edges have been counted from its acknowledgement, which
+covers the 128 steps and the synchroniser delay. A write that arrives while a
+ramp runs is held and compared with the same window once the ramp has ended.

@@ -13,8 +13,10 @@ module vt_seq #(
     parameter int BandLimitCycles   = 900,
     parameter int AcquireHolds      = 2,
     parameter int AcquireCycles     = 250,
-    parameter int TrimSettleCycles  = 16,
+    parameter int TrimBitCycles     = 64,
+    parameter int TrimSettleCycles  = 32,
     parameter int TrimLimitCycles   = 350,
+    parameter int RampCycles        = 132,
     parameter int RampLimitCycles   = 160,
     parameter int LockHolds         = 4,
     parameter int LockLimitCycles   = 256,
@@ -97,7 +99,6 @@ module vt_seq #(
     localparam int IcpSlope   = 64;
     localparam int IcpNominal = IcpOffset + IcpSlope * int'(IcpReset);
 
-    localparam int TrimBitCycles = 32;
 
     // ==========================================================================
     // Command handshake
@@ -115,6 +116,36 @@ module vt_seq #(
     );
 
     assign busy = req_q ^ ack_sync;
+
+    // The divider domain acknowledges a ramp as it starts, so its end is found
+    // here by counting div_out edges from the acknowledgement.
+    logic                  req_sent_q, sent;
+    logic                  ramp_wait_q, ramp_run_q, ramp_busy;
+    logic [CountWidth-1:0] ramp_origin_q;
+
+    assign sent      = req_q ^ req_sent_q;
+    assign ramp_busy = ramp_wait_q || ramp_run_q;
+
+    always_ff @(posedge clk_i or negedge rst_ni) begin
+        if (!rst_ni) begin
+            req_sent_q    <= 1'b0;
+            ramp_wait_q   <= 1'b0;
+            ramp_run_q    <= 1'b0;
+            ramp_origin_q <= '0;
+        end else begin
+            req_sent_q <= req_q;
+            if (sent) begin
+                ramp_wait_q <= ramp_q;
+                ramp_run_q  <= 1'b0;
+            end else if (ramp_wait_q && !busy) begin
+                ramp_wait_q   <= 1'b0;
+                ramp_run_q    <= 1'b1;
+                ramp_origin_q <= div_count_i;
+            end else if (ramp_run_q && (div_count_i - ramp_origin_q) >= CountWidth'(RampCycles)) begin
+                ramp_run_q <= 1'b0;
+            end
+        end
+    end
 
     // ==========================================================================
     // Edge count engine
@@ -170,7 +201,7 @@ module vt_seq #(
     logic [23:0] band_error;
     logic        band_fast;
 
-    assign band_scaled = 23'(meas_count * nint) << 6;
+    assign band_scaled = ({11'd0, meas_count} * {18'd0, nint}) << 6;
     assign band_target = ratio_q[24:8];
     assign band_fast   = band_scaled >= 23'(band_target);
     assign band_error  = band_fast ? 24'(band_scaled - 23'(band_target))
@@ -182,8 +213,8 @@ module vt_seq #(
     logic [11:0]           target_128;
     logic                  target_in_band;
 
-    assign range_lo       = 17'(count_lo_q * nint);
-    assign range_hi       = 17'(count_hi_q * nint);
+    assign range_lo       = {5'd0, count_lo_q} * {12'd0, nint};
+    assign range_hi       = {5'd0, count_hi_q} * {12'd0, nint};
     assign target_128     = ratio_q[24:13];
     assign target_in_band = (17'(target_128) >= range_lo) && (17'(target_128) <= range_hi);
 
@@ -212,8 +243,8 @@ module vt_seq #(
     logic [26:0] gain_error;
 
     assign icp_level   = 10'(IcpOffset + IcpSlope * int'(icp_trial_q));
-    assign kvco_nint   = 17'(kvco_count * nint);
-    assign gain_trial  = 27'(icp_level * kvco_nint);
+    assign kvco_nint   = {5'd0, kvco_count} * {12'd0, nint};
+    assign gain_trial  = {17'd0, icp_level} * {10'd0, kvco_nint};
     assign gain_target = 27'((35'(IcpNominal * KvcoCountNominal) * 35'(ratio_q[24:12])) >> 8);
     assign gain_error  = (gain_trial >= gain_target) ? gain_trial - gain_target
                                                      : gain_target - gain_trial;
@@ -241,7 +272,7 @@ module vt_seq #(
     logic [23:0]           best_error_q;
     logic [26:0]           best_gain_q;
     logic [2:0]            best_icp_q;
-    logic [4:0]            trim_cycle_q, early_count_q;
+    logic [6:0]            trim_cycle_q, early_count_q;
     logic [1:0]            trim_bit_q;
     logic                  declared_q, locked_q, pending_q, fail_q, failed_cmd_q;
     cause_e                cause_q;
@@ -260,11 +291,11 @@ module vt_seq #(
 
     // Trim decision on the early count of the last bit
     logic [3:0] trim_bit, trim_kept;
-    logic [4:0] early_total;
+    logic [6:0] early_total;
 
     assign trim_bit    = 4'b0001 << trim_bit_q;
-    assign early_total = early_count_q + 5'(early_i);
-    assign trim_kept   = (early_total >= 5'((TrimBitCycles - TrimSettleCycles) / 2))
+    assign early_total = early_count_q + 7'(early_i);
+    assign trim_kept   = (early_total >= 7'((TrimBitCycles - TrimSettleCycles) / 2))
                        ? trim_q : (trim_q & ~trim_bit);
 
     // Counts at vlo and vhi wait for the filter to reach the new preset
@@ -524,8 +555,9 @@ module vt_seq #(
                 // ------------------------------------------------------------------
                 StTrim: begin
                     trim_cycle_q <= trim_cycle_q + 1'b1;
-                    if (trim_cycle_q >= 5'(TrimSettleCycles)) early_count_q <= early_total;
-                    if (trim_cycle_q == 5'(TrimBitCycles - 1)) begin
+                    if (trim_cycle_q >= 7'(TrimSettleCycles)) early_count_q <= early_total;
+                    if (trim_cycle_q == 7'(TrimBitCycles - 1)) begin
+                        trim_cycle_q  <= '0;
                         early_count_q <= '0;
                         if (trim_bit_q != 2'd0) begin
                             trim_q     <= trim_kept | (trim_bit >> 1);
@@ -570,7 +602,7 @@ module vt_seq #(
                             end
                         end
                         default: begin
-                            if (!busy) begin
+                            if (!busy && !sent && !ramp_busy) begin
                                 state_q    <= StLocked;
                                 timer_q    <= '0;
                                 step_q     <= '0;
@@ -605,7 +637,7 @@ module vt_seq #(
                             timer_q <= '0;
                             step_q  <= '0;
                         end
-                    end else if (locked_q && pending_q && !busy) begin
+                    end else if (locked_q && pending_q && !busy && !sent && !ramp_busy) begin
                         pending_q <= 1'b0;
                         ratio_q   <= ratio_i;
                         if (retarget_inside) begin
@@ -670,7 +702,7 @@ module vt_seq #(
     assign fail_o         = fail_q;
     assign fail_cause_o   = cause_q;
     assign pending_o      = pending_q;
-    assign ramp_busy_o    = busy && ramp_q;
+    assign ramp_busy_o    = ramp_busy;
     assign count_lo_o     = 16'(count_lo_q);
     assign count_hi_o     = 16'(count_hi_q);
     assign lock_restart_o = restart_q;
