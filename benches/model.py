@@ -50,7 +50,7 @@ ICP_NOMINAL  = 2
 CAL_TRIMS    = (4, 12)
 
 # oscillator: vctrl grid and one slot a band
-VCO_SLOTS    = (11e-9, 15e-9)        # bands 0-7 and 8-15, the slow bands get longer
+VCO_SLOTS    = (11e-9, 11e-9, 15e-9, 19e-9)   # bands 0-3, 4-7, 8-11, 12-15: slow bands get longer
 VCO_SETTLE   = 3e-9
 VCO_MODULI   = (6, 12, 18)           # one per active cell count, for the divider delay
 VCO_FMAX     = 1.6e9
@@ -410,7 +410,7 @@ def measure_vco(env):
     """
     vdd = env["vdd"]
     levels = vco_levels(vdd)
-    starts = 5e-9 + np.cumsum([0.0] + [VCO_SLOTS[band // 8] for band in range(16)])
+    starts = 5e-9 + np.cumsum([0.0] + [VCO_SLOTS[band // 4] for band in range(16)])
     stop = starts[-1]
 
     # band code steps, one slot per code
