@@ -108,16 +108,17 @@ Nint 8, 12 and 15 with fractions 0.0123, 0.5123 and 0.9877.
      - Cold start from the enable write to LOCKED, worst channel. A start that
        never locks prints the 100 us limit
    * - ``model.jitter_ps``
-     - Output phase at the reference edges over 102.4 us after lock, 10 kHz
-       to 25 MHz, plus the device noise of ``benches/noise.py`` at the slowest
+     - Output phase at the reference falling edges, after every pump pulse,
+       over 102.4 us after lock, 10 kHz to 25 MHz, plus the device noise of ``benches/noise.py`` at the slowest
        channel's operating point (VCO, pump, R2 and R3, reference), each shaped
        by the loop's transfer functions. An estimate
    * - ``model.dvfs_settle_us``, ``dvfs_lock_drops``, ``dvfs_pulse_pct``
      - Retargets of 4 % up and down inside 8 to 16, single and chained 0.6 us
        apart, from every channel
    * - ``model.spur_dbc``
-     - Largest bin of the output phase spectrum above 10 kHz as a sideband,
-       an upper bound on the worst spur
+     - Largest tone of the output phase spectrum above 10 kHz that stands
+       15 dB over its neighbours, as a sideband; with no such tone the largest
+       bin, an upper bound
 
 The phase noise of the worst channel by source is written as
 ``phase_noise.csv`` in the run folder; ``tools/plot_phase_noise.py`` draws it.
