@@ -75,14 +75,14 @@ CELL_LIB = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 F_REF         = 50e6
 VCTRL_STEP    = 0.02        # V, either side of vctrl for the gain
-STEPS_PRERUN  = 40          # a cycle, frequency only
+STEPS_PRERUN  = 30          # a cycle, frequency only
 STEPS_KICK    = 200         # a cycle, kicked run
-KICKS         = 24
+KICKS         = 20
 KICK_SPACING  = 2           # whole cycles between kick slots
 KICK_GUARD    = 1.0         # cycles after a kick left out of the fit
 KICK_CHARGE   = 1e-15       # C
 KICK_WIDTH    = 0.01        # of a period, base of the triangle
-SETTLE_CYCLES = 10          # before the first kick
+SETTLE_CYCLES = 3           # from the first edge to the first kick
 BIAS_POINTS   = 64          # stage bias points over one cycle
 SENSE_OHMS    = 10.0
 FLICKER_HZ    = 1e6
@@ -304,67 +304,71 @@ def crossings(time, values, level, edge):
     return np.array(result)
 
 
-def kick_steps(events, kicks, period, guard=KICK_GUARD, start=None):
-    """Time steps that each kick leaves on an otherwise periodic edge record.
+def kick_steps(kicked, twin, kicks, period, guard=KICK_GUARD):
+    """Time step that each kick leaves between a kicked ring and its twin.
 
-    events is a list of crossing-time arrays, one per edge kind; kicks the
-    kick centres. Every kind is fitted as t = t0_kind + n T + sum of the steps
-    of the kicks before it, with edges within guard periods after a kick left
-    out. Returns T, the steps (positive when the edges come later) and the rms
-    residual.
+    kicked and twin are lists of crossing-time arrays, one per edge kind, of
+    the two rings; kicks the kick centres. The edge-time differences form a
+    staircase, fitted as an offset per kind plus the sum of the steps of the
+    kicks before each edge, leaving out edges within guard periods after a
+    kick. Returns the steps (positive when the kicked edges come later) and
+    the rms residual.
     """
     kicks = np.asarray(kicks, dtype=float)
     if kicks.size == 0 or np.any(np.diff(kicks) <= guard * period):
         raise NoiseError("kicks missing or closer than the guard")
-    if start is None:
-        start = kicks[0] - 4 * period
-    rows, times = [], []
-    kinds = len(events)
-    for kind, edges in enumerate(events):
-        edges = np.asarray(edges, dtype=float)
-        edges = edges[edges >= start]
-        if edges.size < 4:
+    if len(kicked) != len(twin) or not kicked:
+        raise NoiseError("kicked and twin edges differ in kinds")
+    kinds = len(kicked)
+    rows, shifts = [], []
+    for kind, (moved, still) in enumerate(zip(kicked, twin)):
+        moved, still = np.asarray(moved, dtype=float), np.asarray(still, dtype=float)
+        if moved.size < 4 or still.size < 4:
             raise NoiseError("too few edges of one kind")
-        cycles = np.round(np.diff(edges) / period)
-        if np.any(cycles != 1):
-            raise NoiseError("an edge is missing or doubled")
-        count = np.arange(edges.size)
-        for n, t in zip(count, edges):
+        nearest = np.clip(np.searchsorted(still, moved), 1, still.size - 1)
+        pick = np.where(np.abs(still[nearest - 1] - moved) < np.abs(still[nearest] - moved),
+                        nearest - 1, nearest)
+        for t, partner in zip(moved, still[pick]):
+            if abs(t - partner) > 0.25 * period:
+                raise NoiseError("a kicked edge has no twin edge")
             since = t - kicks
             if np.any((since > -0.02 * period) & (since < guard * period)):
                 continue
-            row = np.zeros(kinds + 1 + kicks.size)
+            row = np.zeros(kinds + kicks.size)
             row[kind] = 1.0
-            row[kinds] = n
-            row[kinds + 1:] = since > 0
+            row[kinds:] = since > 0
             rows.append(row)
-            times.append(t - edges[0])
-    matrix = np.array(rows)
-    target = np.array(times)
+            shifts.append(t - partner)
+    matrix, shifts = np.array(rows), np.array(shifts)
 
     # each kick needs clean edges between it and the next
-    steps = matrix[:, kinds + 1:]
-    between = steps.sum(axis=1)
-    for k in range(kicks.size):
-        if np.count_nonzero(between == k + 1) < 2:
-            raise NoiseError(f"kick {k} has no clean edges after it")
-    solution, _, rank, _ = np.linalg.lstsq(matrix, target, rcond=None)
+    between = matrix[:, kinds:].sum(axis=1)
+    for k in range(kicks.size + 1):
+        if np.count_nonzero(between == k) < 2:
+            raise NoiseError(f"no clean edges after kick {k}")
+    solution, _, rank, _ = np.linalg.lstsq(matrix, shifts, rcond=None)
     if rank < matrix.shape[1]:
         raise NoiseError("edge-time fit is singular")
-    residual = target - matrix @ solution
-    return float(solution[kinds]), solution[kinds + 1:], float(np.sqrt(np.mean(residual ** 2)))
+    residual = shifts - matrix @ solution
+    return solution[kinds:], float(np.sqrt(np.mean(residual ** 2)))
 
 
-def kick_phases(kicks, reference_edges, steps, period):
-    """Phase of each kick in the cycle, 0 at a reference edge, with steps applied."""
+def kick_phases(kicks, reference_edges, steps):
+    """Phase of each kick in the kicked ring's cycle, 0 at a reference edge.
+
+    reference_edges are the twin's rising edges of the first node; the kicked
+    ring runs behind them by the steps of the earlier kicks.
+    """
     kicks = np.asarray(kicks, dtype=float)
-    reference_edges = np.asarray(reference_edges, dtype=float)
-    before = reference_edges[reference_edges < kicks[0] - 0.02 * period]
-    if before.size == 0:
-        raise NoiseError("no reference edge before the first kick")
-    origin = before[-1]
+    edges = np.asarray(reference_edges, dtype=float)
     shift = np.concatenate([[0.0], np.cumsum(steps)[:-1]])
-    return np.mod((kicks - origin - shift) / period, 1.0)
+    phases = []
+    for kick, late in zip(kicks, shift):
+        index = np.searchsorted(edges, kick - late) - 1
+        if index < 0 or index + 1 >= edges.size:
+            raise NoiseError("a kick has no reference edges around it")
+        phases.append((kick - late - edges[index]) / (edges[index + 1] - edges[index]))
+    return np.mod(np.array(phases), 1.0)
 
 
 # ------------------------------------------------------------------------------
@@ -476,9 +480,8 @@ def edge_phase_noise(jitter_s, rate_hz):
 # Oscillator
 # ------------------------------------------------------------------------------
 
-def oscillator_bench(env, band, vctrl, vctrl_wave, kicks=None):
-    """Lines of a deck with the ring loaded as in the loop."""
-    vdd = env["vdd"]
+def oscillator_bench(env, band, vctrl_wave, twin=False, kicks=None):
+    """Lines of a deck with the ring, and its twin if asked, loaded as in the loop."""
     word = int(min(max(round(env.get("modulus", 8)), 5), 20))
     lines = [f".include {env['header']}", f".include {env['netlist']}",
              f".include {env['cells']}", f".include {ROOT / 'circuits' / 'divider.spice'}",
@@ -490,16 +493,18 @@ def oscillator_bench(env, band, vctrl, vctrl_wave, kicks=None):
         lines.append(f"rband{bit} band{bit} {'hi' if (band >> bit) & 1 else 'lo'} 1k")
     for bit in range(5):
         lines.append(f"rp{bit} p{bit} {'hi' if (word >> bit) & 1 else 'lo'} 1k")
-    lines += ["xring vctrl band3 band2 band1 band0 en out vdd 0 ring1 ring2 ring3 "
-              + " ".join(BIAS_NODES) + " vco_open",
-              "xdiv out p4 p3 p2 p1 p0 div_out vdd 0 divider",
-              f"cdiv div_out 0 {DIV_WIRE:.3e}",
-              "xoutbuf out clk_out vdd 0 outbuf",
-              "xroot clk_out 0 0 vdd vdd root_out sky130_fd_sc_hd__clkbuf_16",
-              f"croot clk_out 0 {ROOT_WIRE:.3e}"]
+    for prefix in ("", "twin_") if twin else ("",):
+        lines += ["",
+                  f"x{prefix}ring vctrl band3 band2 band1 band0 en {prefix}out vdd 0 "
+                  + " ".join(prefix + node for node in RING_NODES + BIAS_NODES) + " vco_open",
+                  f"x{prefix}div {prefix}out p4 p3 p2 p1 p0 {prefix}div_out vdd 0 divider",
+                  f"c{prefix}div {prefix}div_out 0 {DIV_WIRE:.3e}",
+                  f"x{prefix}outbuf {prefix}out {prefix}clk_out vdd 0 outbuf",
+                  f"x{prefix}root {prefix}clk_out 0 0 vdd vdd {prefix}root_out "
+                  "sky130_fd_sc_hd__clkbuf_16",
+                  f"c{prefix}root {prefix}clk_out 0 {ROOT_WIRE:.3e}"]
     if kicks:
-        lines.append(f"ikick 0 ring1 pwl({kicks})")
-    del vdd
+        lines.append(f"ikick 0 {RING_NODES[0]} pwl({kicks})")
     return lines
 
 
@@ -508,7 +513,8 @@ def band_guess(band):
 
 
 def prerun(env, band, vctrl, name):
-    """Free-running frequency at vctrl and the gain from vctrl -/+ VCTRL_STEP."""
+    """Free-running frequency at vctrl, the gain from vctrl -/+ VCTRL_STEP and
+    the time of the first edge."""
     guess = band_guess(band)
     slow_period = 1 / (SLOW * guess)
     step = 1 / (STEPS_PRERUN * FAST * guess)
@@ -522,7 +528,7 @@ def prerun(env, band, vctrl, name):
         points += [f"{at - 50e-12:.5e} {levels[index - 1]:.5f}", f"{at:.5e} {levels[index]:.5f}"]
     stop = start + 3 * segment
     lines = [f"oscillator pre-run, band {band}"]
-    lines += oscillator_bench(env, band, vctrl, f"pwl({' '.join(points)})")
+    lines += oscillator_bench(env, band, f"pwl({' '.join(points)})")
     lines += [".option method=trap",
               ".control",
               "set num_threads=1",
@@ -545,7 +551,7 @@ def prerun(env, band, vctrl, name):
     kvco = (freq[2] - freq[1]) / (2 * VCTRL_STEP)
     if not kvco > 0:
         raise NoiseError(f"band {band}: frequency does not rise with vctrl")
-    return freq[0], kvco, cpu
+    return freq[0], kvco, float(rises[0]), cpu
 
 
 def kick_order(count):
@@ -572,37 +578,47 @@ def kick_schedule(first, period, count, spacing, charge=KICK_CHARGE):
     return centres, " ".join(points)
 
 
-def kicked_run(env, band, vctrl, f0, name):
+def kicked_run(env, band, vctrl, f0, first_edge, name):
+    """Kicked ring and its unkicked twin in one transient."""
     period = 1 / f0
     step = period / STEPS_KICK
-    first = 1.2e-9 + SETTLE_CYCLES * period
+    first = first_edge + SETTLE_CYCLES * period
     centres, wave = kick_schedule(first, period, KICKS, KICK_SPACING)
-    stop = first + KICKS * KICK_SPACING * period + 2 * period
-    lines = [f"kicked oscillator, band {band}"]
-    lines += oscillator_bench(env, band, vctrl, f"{vctrl:.5f}", kicks=wave)
+    stop = first + KICKS * KICK_SPACING * period + period
+    nodes = [node for node in RING_NODES] + ["twin_" + node for node in RING_NODES]
+    lines = [f"kicked oscillator and twin, band {band}"]
+    lines += oscillator_bench(env, band, f"{vctrl:.5f}", twin=True, kicks=wave)
     lines += [".option method=trap",
               ".control",
               "set num_threads=1",
               "set numdgt=12",
               f"tran {step / 4:.4e} {stop:.6e} 0 {step:.4e}",
               "set wr_vecnames", "set wr_singlescale",
-              "wrdata kicked.txt " + " ".join(f"v({node})" for node in RING_NODES),
+              "wrdata kicked.txt " + " ".join(f"v({node})" for node in nodes),
               ".endc", ".end"]
     folder = env["folder"] / name
     _, cpu = run_ngspice(folder, "kicked", "\n".join(lines) + "\n", timeout=1200)
     names, data = read_table(folder / "kicked.txt")
-    traces = {node: column(names, data, f"v({node})") for node in RING_NODES}
-    return data[:, 0], traces, centres, cpu
+    kicked = {node: column(names, data, f"v({node})") for node in RING_NODES}
+    twin = {node: column(names, data, f"v(twin_{node})") for node in RING_NODES}
+    return data[:, 0], kicked, twin, centres, cpu
 
 
-def sensitivity(time, traces, centres, f0, vdd, charge=KICK_CHARGE):
-    """Kick phases and the node's phase sensitivity at them, rad/C, positive
-    where added charge advances the edges."""
+def sensitivity(time, kicked, twin, centres, vdd, charge=KICK_CHARGE):
+    """Twin's period, kick phases and the node's phase sensitivity in rad/C,
+    positive where added charge advances the edges, and the fit residual."""
     level = vdd / 2
-    events = [crossings(time, traces[node], level, edge)
-              for node in RING_NODES for edge in ("rise", "fall")]
-    period, steps, residual = kick_steps(events, centres, 1 / f0)
-    phases = kick_phases(centres, events[0], steps, period)
+    moved = [crossings(time, kicked[node], level, edge)
+             for node in RING_NODES for edge in ("rise", "fall")]
+    still = [crossings(time, twin[node], level, edge)
+             for node in RING_NODES for edge in ("rise", "fall")]
+    reference = still[0]
+    inside = reference[(reference > centres[0]) & (reference < centres[-1])]
+    if inside.size < 3:
+        raise NoiseError("too few twin edges across the kicks")
+    period = (inside[-1] - inside[0]) / (inside.size - 1)
+    steps, residual = kick_steps(moved, still, centres, period)
+    phases = kick_phases(centres, reference, steps)
     rad_c = -2 * math.pi * steps / period / charge
     return period, phases, rad_c, residual
 
@@ -691,14 +707,16 @@ def control_noise(env, band, vctrl, name):
 
 def oscillator(env, band, vctrl, cpu):
     name = f"vco_band{band}_{vctrl:.3f}"
+    before = len(cpu)
     (env["folder"] / name).mkdir(parents=True, exist_ok=True)
-    f_guess, kvco, used = prerun(env, band, vctrl, name)
+    env["modulus"] = band_guess(band) / F_REF
+    f_guess, kvco, first_edge, used = prerun(env, band, vctrl, name)
     cpu.append(used)
     env["modulus"] = f_guess / F_REF
-    time_, traces, centres, used = kicked_run(env, band, vctrl, f_guess, name)
+    time_, kicked, twin, centres, used = kicked_run(env, band, vctrl, f_guess, first_edge, name)
     cpu.append(used)
-    period, phases, rad_c, residual = sensitivity(time_, traces, centres, f_guess, env["vdd"])
-    held = bias_points(time_, traces, centres, period, env["vdd"])
+    period, phases, rad_c, residual = sensitivity(time_, kicked, twin, centres, env["vdd"])
+    held = bias_points(time_, twin, centres, period, env["vdd"])
     white, flicker, used = stage_noise(env, band, vctrl, held, name)
     cpu.append(used)
     ring_a2, ring_a3 = ring_phase_noise(phases, rad_c, white, flicker)
@@ -719,6 +737,7 @@ def oscillator(env, band, vctrl, cpu):
                 "rad_c": [float(f"{y:.5g}") for y in rad_c[order]]},
         "fit_residual_s": residual,
         "stage_white_a2_hz": [float(f"{w:.5g}") for w in white],
+        "cpu_s": round(sum(cpu[before:]), 1),
     }
 
 

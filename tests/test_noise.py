@@ -32,19 +32,29 @@ def known_sensitivity(phase):
     return 1e13 * (-np.sin(2 * np.pi * phase) + 0.3 * np.cos(4 * np.pi * phase) + 0.05)
 
 
-def kicked_ring(phases, spacing=2, settle=10, steps_a_cycle=200, disturb=0.0):
-    """Three sine nodes 120 degrees apart whose phase jumps by h(x) q at each kick.
+def kicked_ring(phases, spacing=2, settle=4, steps_a_cycle=200, disturb=0.0, drift=0.0):
+    """A kicked ring and its twin: three sine nodes 120 degrees apart each.
 
-    disturb adds a decaying phase error for half a cycle after each kick, which
-    the fit must leave out.
+    Kicks sit in slots near the given phases; the kicked ring's phase jumps by
+    h(x) q, x being the kick's phase in the waveform as already shifted.
+    disturb adds a decaying phase error for half a cycle after each kick,
+    which the fit must leave out; drift a slow frequency change that both
+    rings share. Returns the time, both rings, the kicks and their phases.
     """
-    # each kick lands at its phase of the waveform as already shifted
     first = settle * PERIOD
-    jumps = known_sensitivity(np.asarray(phases)) * CHARGE
-    before = np.concatenate([[0.0], np.cumsum(jumps)[:-1]])
-    slots = spacing * np.arange(len(phases)) + np.asarray(phases) - before / (2 * np.pi)
-    kicks = first + PERIOD * slots
+    kicks = first + PERIOD * (spacing * np.arange(len(phases)) + np.asarray(phases))
     stop = kicks[-1] + (spacing + 0.5) * PERIOD
+
+    def common(t):
+        return 2 * np.pi * F0 * t * (1 + drift * t / stop)
+
+    true_phases, jumps, total = [], [], 0.0
+    for kick in kicks:
+        x = np.mod((common(kick) + total) / (2 * np.pi), 1.0)
+        true_phases.append(x)
+        jumps.append(known_sensitivity(x) * CHARGE)
+        total += jumps[-1]
+
     time = np.arange(0, stop, PERIOD / steps_a_cycle)
     phase = np.zeros_like(time)
     for kick, jump in zip(kicks, jumps):
@@ -53,10 +63,11 @@ def kicked_ring(phases, spacing=2, settle=10, steps_a_cycle=200, disturb=0.0):
         if disturb:
             since = time[after] - kick
             phase[after] += disturb * np.exp(-since / (0.1 * PERIOD))
-    angle = 2 * np.pi * F0 * time + phase
-    traces = {node: VDD / 2 + 0.8 * np.sin(angle - 2 * np.pi * index / 3)
-              for index, node in enumerate(noise.RING_NODES)}
-    return time, traces, kicks
+    rings = []
+    for extra in (phase, 0.0):
+        rings.append({node: VDD / 2 + 0.8 * np.sin(common(time) + extra - 2 * np.pi * index / 3)
+                      for index, node in enumerate(noise.RING_NODES)})
+    return time, rings[0], rings[1], kicks, np.array(true_phases)
 
 
 def test_crossings_of_a_sine():
@@ -78,38 +89,44 @@ def test_crossings_reject_bad_input():
 
 def test_sensitivity_of_a_kicked_sine():
     phases = (noise.kick_order(24) + 0.5) / 24
-    time, traces, kicks = kicked_ring(phases, disturb=2e-3)
-    period, found, rad_c, residual = noise.sensitivity(time, traces, kicks, F0 * 1.001, VDD,
+    time, kicked, twin, kicks, true_phases = kicked_ring(phases, disturb=2e-3, drift=3e-3)
+    period, found, rad_c, residual = noise.sensitivity(time, kicked, twin, kicks, VDD,
                                                        charge=CHARGE)
-    assert period == pytest.approx(PERIOD, rel=1e-7)
-    assert found == pytest.approx(phases, abs=1e-4)
-    assert rad_c == pytest.approx(known_sensitivity(phases), abs=2e10)
+    assert period == pytest.approx(PERIOD, rel=5e-3)
+    assert found == pytest.approx(true_phases, abs=2e-3)
+    assert rad_c == pytest.approx(known_sensitivity(true_phases), rel=5e-3, abs=3e10)
     assert residual < 1e-15
 
 
 def test_sensitivity_sign_follows_the_edges():
     # A kick that makes the edges later is a negative sensitivity.
     phases = (np.arange(24) + 0.5) / 24
-    time, traces, kicks = kicked_ring(phases)
-    _, _, rad_c, _ = noise.sensitivity(time, traces, kicks, F0, VDD, charge=CHARGE)
+    time, kicked, twin, kicks, _ = kicked_ring(phases)
+    _, _, rad_c, _ = noise.sensitivity(time, kicked, twin, kicks, VDD, charge=CHARGE)
     falling = np.argmin(np.abs(phases - 0.25 - 0.5 / 24))
     assert rad_c[falling] < -5e12
+    # kicked and twin swapped gives the opposite sign
+    _, _, swapped, _ = noise.sensitivity(time, twin, kicked, kicks, VDD, charge=CHARGE)
+    assert swapped[falling] > 5e12
 
 
 def test_kicks_without_clean_edges_fail():
     phases = (np.arange(8) + 0.5) / 8
-    time, traces, kicks = kicked_ring(phases)
-    rises = noise.crossings(time, traces["ring1"], VDD / 2, "rise")
+    time, kicked, twin, kicks, _ = kicked_ring(phases)
+    moved = [noise.crossings(time, kicked["ring1"], VDD / 2, "rise")]
+    still = [noise.crossings(time, twin["ring1"], VDD / 2, "rise")]
     with pytest.raises(noise.NoiseError):
-        noise.kick_steps([rises], kicks, PERIOD, guard=1.9)
+        noise.kick_steps(moved, still, kicks, PERIOD, guard=1.9)
 
 
 def test_missing_edge_fails():
     phases = (np.arange(8) + 0.5) / 8
-    time, traces, kicks = kicked_ring(phases)
-    rises = noise.crossings(time, traces["ring1"], VDD / 2, "rise")
+    time, kicked, twin, kicks, _ = kicked_ring(phases)
+    moved = [noise.crossings(time, kicked["ring1"], VDD / 2, "rise")]
+    still = [noise.crossings(time, twin["ring1"], VDD / 2, "rise")]
+    still[0][10] += 0.5 * PERIOD
     with pytest.raises(noise.NoiseError):
-        noise.kick_steps([np.delete(rises, 14)], kicks, PERIOD)
+        noise.kick_steps(moved, still, kicks, PERIOD)
 
 
 # ------------------------------------------------------------------------------
