@@ -8,7 +8,7 @@ ngspice has no periodic noise analysis and its devices are silent in
 transient, so every figure here is an estimate from simulated sensitivities
 and .noise at bias points, on the netlist that $SIGNOFF_NETLIST gives.
 
-measure(points) returns, and writes as noise.json in $SIGNOFF_DIR, one
+measure(points) returns, and writes as noise.json in $SIGNOFF_DIR/noise, one
 object. Spectra are one-sided.
 
     {
@@ -19,38 +19,52 @@ object. Spectra are one-sided.
       "vdd":       1.8,
       "vco": [                          # one entry per (band, vctrl) asked for
         {
-          "band": 11, "vctrl": 0.9,
+          "band": 11, "vctrl": 0.945,
           "f0_hz":      4.15e8,         # free-running, loaded as in the loop
-          "kvco_hz_v":  2.3e8,          # df/dvctrl at vctrl
-          "a2":         1.2e3,          # S_phi(f) = a2/f^2 + a3/f^3, rad^2/Hz
-          "a3":         4.0e8,
-          "ring":  {"a2": ..., "a3": ...},      # the three stages' own devices
-          "v2i":   {"a2": ..., "a3": ...,       # V-to-I and bias mirrors
-                    "white_v2_hz": ..., "flicker_v2": ...},   # referred to vctrl
+          "kvco_hz_v":  1.6e8,          # df/dvctrl at vctrl
+          "a2":         3.7e3,          # rad^2 Hz
+          "a3":         2.8e10,         # rad^2 Hz^2, at 1 MHz
+          "a3_slope":   0.15,           # s below
+          "ring": {"a2": ..., "a3": ..., "a3_slope": ...},   # the stages' own devices
+          "v2i":  {"a2": ..., "a3": ..., "a3_slope": ...,    # V-to-I and bias mirrors
+                   "white_v2_hz": ..., "flicker_v2": ...},   # referred to vctrl
           "isf_rms_rad_c": ...,         # rms of the node's phase sensitivity
           "isf": {"phase": [...], "rad_c": [...]},   # one value per kick
-          "fit_residual_s": ...          # rms residual of the edge-time fit
+          "fit_residual_s": ...,        # rms residual of the edge-time fit
+          "stage_white_a2_hz": [...],   # white noise into a node at 64 phases
+          "cpu_s": ...
         }
       ],
       "pump": {
-        "white_a2_hz":          1.0e-24, # cpout current noise with UP and DN on
-        "flicker_a2_hz_at_1hz": 1.0e-16, # S_i(f) = white + flicker/f
-        "duty":                 0.018,   # both-on time over the reference period
-        "on_time_s":            3.5e-10,
-        "icp_a":                2.0e-5,  # UP current in the noise run
+        "white_a2_hz":          5.8e-23, # cpout current noise with UP and DN on
+        "flicker_a2_hz_at_1hz": 3.4e-17, # at 1 MHz, times 1 MHz
+        "flicker_slope":        0.06,
+        "duty":                 0.016,   # both-on time over the reference period
+        "on_time_s":            3.2e-10,
+        "icp_a":                1.9e-5,  # UP current in the noise run
         "icp_code":             2
       },
       "ref": {
-        "white_rad2_hz": 1.0e-17,        # phase noise of the ref rising edge
-        "edge_jitter_s": 1.0e-13,        # rms, one edge
-        "slope_v_s":     1.5e10
-      }
+        "white_rad2_hz": 2.5e-17,        # phase noise of the ref rising edge
+        "edge_jitter_s": 7.9e-14,        # rms, one edge
+        "slope_v_s":     1.3e10,
+        "switching_v":   0.90
+      },
+      "cpu_s": ..., "wall_s": ...
     }
 
-a2 is in rad^2 Hz and a3 in rad^2 Hz^2. The VCO's a2 and a3 are the sums of
-the ring and V-to-I parts. Flicker figures are taken at FLICKER_HZ and scaled
-as 1/f. The pump figures are for the current while both sources are steered
-to cpout; the mean PSD over a reference cycle is duty times that.
+The oscillator's phase noise is
+
+    S_phi(f) = a2 / f^2 + a3 (f / 1 MHz)^s / f^3,   s = a3_slope,
+
+and the VCO's a2 and a3 are the sums of the ring and V-to-I parts. The pump's
+current noise while both sources are steered to cpout is
+
+    S_i(f) = white + flicker (f / 1 MHz)^s / f,     s = flicker_slope,
+
+and its mean over a reference cycle is duty times that. Flicker figures are
+read at 1 MHz and the slope between 100 kHz and 10 MHz; the kit's NMOS flicker
+falls more slowly than 1/f.
 """
 
 import argparse
@@ -80,13 +94,13 @@ STEPS_KICK    = 200         # a cycle, kicked run
 KICKS         = 20
 KICK_SPACING  = 2           # whole cycles between kick slots
 KICK_GUARD    = 1.0         # cycles after a kick left out of the fit
+FIT_LEAD      = 3           # cycles of edges before the first kick, no twin
 KICK_CHARGE   = 1e-15       # C
 KICK_WIDTH    = 0.01        # of a period, base of the triangle
-SETTLE_CYCLES = 3           # from the first edge to the first kick
+SETTLE_CYCLES = 4           # from the first edge to the first fitted edge
 BIAS_POINTS   = 64          # stage bias points over one cycle
 SENSE_OHMS    = 10.0
-FLICKER_HZ    = 1e6
-WHITE_HZ      = 1e6
+NOISE_HZ      = (1e5, 1e6, 1e7)   # flicker slope, white and flicker, slope
 
 RING_NODES = ("ring1", "ring2", "ring3")
 BIAS_NODES = ("nbias", "pbias")
@@ -304,70 +318,92 @@ def crossings(time, values, level, edge):
     return np.array(result)
 
 
-def kick_steps(kicked, twin, kicks, period, guard=KICK_GUARD):
-    """Time step that each kick leaves between a kicked ring and its twin.
+def kick_steps(kicked, kicks, period, twin=None, guard=KICK_GUARD, lead=FIT_LEAD):
+    """Time step that each kick leaves on the kicked ring's edges.
 
-    kicked and twin are lists of crossing-time arrays, one per edge kind, of
-    the two rings; kicks the kick centres. The edge-time differences form a
+    kicked (and twin) are lists of crossing-time arrays, one per edge kind;
+    kicks the kick centres. With a twin, the edge-time differences form a
     staircase, fitted as an offset per kind plus the sum of the steps of the
-    kicks before each edge, leaving out edges within guard periods after a
-    kick. Returns the steps (positive when the kicked edges come later) and
-    the rms residual.
+    kicks before each edge. Without one, each kind is fitted from lead periods
+    before the first kick as t0 + a cubic in the cycle count plus the same
+    sum, so that a slow drift of the period is not taken for the steps. Edges
+    within guard periods after a kick are left out. Returns the steps
+    (positive when the kicked edges come later) and the rms residual.
     """
     kicks = np.asarray(kicks, dtype=float)
     if kicks.size == 0 or np.any(np.diff(kicks) <= guard * period):
         raise NoiseError("kicks missing or closer than the guard")
-    if len(kicked) != len(twin) or not kicked:
+    if twin is not None and len(kicked) != len(twin):
         raise NoiseError("kicked and twin edges differ in kinds")
+    if not kicked:
+        raise NoiseError("no edges")
     kinds = len(kicked)
-    rows, shifts = [], []
-    for kind, (moved, still) in enumerate(zip(kicked, twin)):
-        moved, still = np.asarray(moved, dtype=float), np.asarray(still, dtype=float)
-        if moved.size < 4 or still.size < 4:
+    drift = 0 if twin is not None else 3
+    start = kicks[0] - lead * period
+    rows, targets = [], []
+    for kind, moved in enumerate(kicked):
+        moved = np.asarray(moved, dtype=float)
+        if twin is None:
+            moved = moved[moved >= start]
+        if moved.size < 4:
             raise NoiseError("too few edges of one kind")
-        nearest = np.clip(np.searchsorted(still, moved), 1, still.size - 1)
-        pick = np.where(np.abs(still[nearest - 1] - moved) < np.abs(still[nearest] - moved),
-                        nearest - 1, nearest)
-        for t, partner in zip(moved, still[pick]):
-            if abs(t - partner) > 0.25 * period:
+        if twin is not None:
+            still = np.asarray(twin[kind], dtype=float)
+            if still.size < 4:
+                raise NoiseError("too few twin edges of one kind")
+            nearest = np.clip(np.searchsorted(still, moved), 1, still.size - 1)
+            pick = np.where(np.abs(still[nearest - 1] - moved) < np.abs(still[nearest] - moved),
+                            nearest - 1, nearest)
+            reference = still[pick]
+            if np.any(np.abs(moved - reference) > 0.25 * period):
                 raise NoiseError("a kicked edge has no twin edge")
+        else:
+            if np.any(np.round(np.diff(moved) / period) != 1):
+                raise NoiseError("an edge is missing or doubled")
+            reference = np.full(moved.size, moved[0])
+        # one cycle count for every kind, so that the drift terms are shared
+        count = (np.arange(moved.size) + (moved[0] - start) / period) / 100.0
+        for n, t, base in zip(count, moved, reference):
             since = t - kicks
             if np.any((since > -0.02 * period) & (since < guard * period)):
                 continue
-            row = np.zeros(kinds + kicks.size)
+            row = np.zeros(kinds + drift + kicks.size)
             row[kind] = 1.0
-            row[kinds:] = since > 0
+            row[kinds:kinds + drift] = n ** np.arange(1, drift + 1)
+            row[kinds + drift:] = since > 0
             rows.append(row)
-            shifts.append(t - partner)
-    matrix, shifts = np.array(rows), np.array(shifts)
+            targets.append(t - base)
+    matrix, targets = np.array(rows), np.array(targets)
 
     # each kick needs clean edges between it and the next
-    between = matrix[:, kinds:].sum(axis=1)
+    between = matrix[:, kinds + drift:].sum(axis=1)
     for k in range(kicks.size + 1):
         if np.count_nonzero(between == k) < 2:
             raise NoiseError(f"no clean edges after kick {k}")
-    solution, _, rank, _ = np.linalg.lstsq(matrix, shifts, rcond=None)
+    solution, _, rank, _ = np.linalg.lstsq(matrix, targets, rcond=None)
     if rank < matrix.shape[1]:
         raise NoiseError("edge-time fit is singular")
-    residual = shifts - matrix @ solution
-    return solution[kinds:], float(np.sqrt(np.mean(residual ** 2)))
+    residual = targets - matrix @ solution
+    return solution[kinds + drift:], float(np.sqrt(np.mean(residual ** 2)))
 
 
-def kick_phases(kicks, reference_edges, steps):
+def kick_phases(kicks, reference_edges, shifts=None):
     """Phase of each kick in the kicked ring's cycle, 0 at a reference edge.
 
-    reference_edges are the twin's rising edges of the first node; the kicked
-    ring runs behind them by the steps of the earlier kicks.
+    reference_edges are rising edges of the first node: the kicked ring's own,
+    or its twin's, which the kicked ring then trails by shifts (the summed
+    steps of the earlier kicks).
     """
     kicks = np.asarray(kicks, dtype=float)
     edges = np.asarray(reference_edges, dtype=float)
-    shift = np.concatenate([[0.0], np.cumsum(steps)[:-1]])
+    if shifts is None:
+        shifts = np.zeros(kicks.size)
     phases = []
-    for kick, late in zip(kicks, shift):
+    for kick, late in zip(kicks, shifts):
         index = np.searchsorted(edges, kick - late) - 1
-        if index < 0 or index + 1 >= edges.size:
-            raise NoiseError("a kick has no reference edges around it")
-        phases.append((kick - late - edges[index]) / (edges[index + 1] - edges[index]))
+        if index < 1:
+            raise NoiseError("a kick has no reference edges before it")
+        phases.append((kick - late - edges[index]) / (edges[index] - edges[index - 1]))
     return np.mod(np.array(phases), 1.0)
 
 
@@ -422,6 +458,30 @@ def split_noise(names, row, instance_name, scale=1.0):
     if selected == 0:
         raise NoiseError(f"no noise generator inside {instance_name}")
     return white, flicker
+
+
+def noise_sweep():
+    """ngspice arguments of the noise sweep over NOISE_HZ, one point a decade."""
+    return f"dec 1 {NOISE_HZ[0]:.4e} {NOISE_HZ[-1]:.4e} 1"
+
+
+def sweep_rows(names, data):
+    """Rows of a noise table at each frequency of NOISE_HZ."""
+    freq = column(names, data, names[0])
+    rows = []
+    for wanted in NOISE_HZ:
+        index = int(np.argmin(np.abs(np.log(freq / wanted))))
+        if abs(freq[index] / wanted - 1) > 1e-3:
+            raise NoiseError(f"noise table has no point at {wanted:.3g} Hz")
+        rows.append(data[index])
+    return rows
+
+
+def slope(low, high):
+    """Exponent of a flicker coefficient F(f) = S(f) f between the ends of NOISE_HZ."""
+    if not low > 0 or not high > 0:
+        return 0.0
+    return math.log(high / low) / math.log(NOISE_HZ[-1] / NOISE_HZ[0])
 
 
 # ------------------------------------------------------------------------------
@@ -578,16 +638,16 @@ def kick_schedule(first, period, count, spacing, charge=KICK_CHARGE):
     return centres, " ".join(points)
 
 
-def kicked_run(env, band, vctrl, f0, first_edge, name):
-    """Kicked ring and its unkicked twin in one transient."""
+def kicked_run(env, band, vctrl, f0, first_edge, name, twin):
+    """Kicked ring, and its unkicked twin if asked, in one transient."""
     period = 1 / f0
     step = period / STEPS_KICK
-    first = first_edge + SETTLE_CYCLES * period
+    first = first_edge + (SETTLE_CYCLES + (0 if twin else FIT_LEAD)) * period
     centres, wave = kick_schedule(first, period, KICKS, KICK_SPACING)
     stop = first + KICKS * KICK_SPACING * period + period
-    nodes = [node for node in RING_NODES] + ["twin_" + node for node in RING_NODES]
-    lines = [f"kicked oscillator and twin, band {band}"]
-    lines += oscillator_bench(env, band, f"{vctrl:.5f}", twin=True, kicks=wave)
+    nodes = list(RING_NODES) + (["twin_" + node for node in RING_NODES] if twin else [])
+    lines = [f"kicked oscillator, band {band}"]
+    lines += oscillator_bench(env, band, f"{vctrl:.5f}", twin=twin, kicks=wave)
     lines += [".option method=trap",
               ".control",
               "set num_threads=1",
@@ -597,28 +657,36 @@ def kicked_run(env, band, vctrl, f0, first_edge, name):
               "wrdata kicked.txt " + " ".join(f"v({node})" for node in nodes),
               ".endc", ".end"]
     folder = env["folder"] / name
+    folder.mkdir(parents=True, exist_ok=True)
     _, cpu = run_ngspice(folder, "kicked", "\n".join(lines) + "\n", timeout=1200)
     names, data = read_table(folder / "kicked.txt")
     kicked = {node: column(names, data, f"v({node})") for node in RING_NODES}
-    twin = {node: column(names, data, f"v(twin_{node})") for node in RING_NODES}
-    return data[:, 0], kicked, twin, centres, cpu
+    still = None
+    if twin:
+        still = {node: column(names, data, f"v(twin_{node})") for node in RING_NODES}
+    return data[:, 0], kicked, still, centres, cpu
 
 
-def sensitivity(time, kicked, twin, centres, vdd, charge=KICK_CHARGE):
-    """Twin's period, kick phases and the node's phase sensitivity in rad/C,
-    positive where added charge advances the edges, and the fit residual."""
+def sensitivity(time, kicked, centres, vdd, twin=None, charge=KICK_CHARGE):
+    """Period, kick phases and the node's phase sensitivity in rad/C, positive
+    where added charge advances the edges, and the rms residual of the fit."""
     level = vdd / 2
     moved = [crossings(time, kicked[node], level, edge)
              for node in RING_NODES for edge in ("rise", "fall")]
-    still = [crossings(time, twin[node], level, edge)
-             for node in RING_NODES for edge in ("rise", "fall")]
-    reference = still[0]
+    still = None
+    if twin is not None:
+        still = [crossings(time, twin[node], level, edge)
+                 for node in RING_NODES for edge in ("rise", "fall")]
+    reference = moved[0] if still is None else still[0]
     inside = reference[(reference > centres[0]) & (reference < centres[-1])]
     if inside.size < 3:
-        raise NoiseError("too few twin edges across the kicks")
+        raise NoiseError("too few edges across the kicks")
     period = (inside[-1] - inside[0]) / (inside.size - 1)
-    steps, residual = kick_steps(moved, still, centres, period)
-    phases = kick_phases(centres, reference, steps)
+    steps, residual = kick_steps(moved, centres, period, twin=still)
+    if still is None:
+        phases = kick_phases(centres, reference)
+    else:
+        phases = kick_phases(centres, reference, np.concatenate([[0.0], np.cumsum(steps)[:-1]]))
     rad_c = -2 * math.pi * steps / period / charge
     return period, phases, rad_c, residual
 
@@ -635,7 +703,8 @@ def bias_points(time, traces, centres, period, vdd):
 
 
 def stage_noise(env, band, vctrl, held, name):
-    """White and flicker current noise into ring1 at each held bias point."""
+    """White current noise into ring1 at each held bias point, and the flicker
+    coefficient of every generator there at each frequency of NOISE_HZ."""
     vdd = env["vdd"]
     lines = [f"held stage noise, band {band}",
              f".include {env['header']}", f".include {env['netlist']}",
@@ -658,27 +727,31 @@ def stage_noise(env, band, vctrl, held, name):
         lines += [f"alter vhold1 dc={held['ring1'][point]:.6f}",
                   f"alter vhold2 dc={held['ring2'][point]:.6f}",
                   f"alter vhold3 dc={held['ring3'][point]:.6f}",
-                  f"noise v(ring1,hold1) vctrl lin 1 {WHITE_HZ:.4e} {WHITE_HZ:.4e} 1",
+                  f"noise v(ring1,hold1) vctrl {noise_sweep()}",
+                  f"setplot noise{2 * point + 1}",
                   f"wrdata stage_{point:02d}.txt all"]
     lines += [".endc", ".end"]
     folder = env["folder"] / name
+    folder.mkdir(parents=True, exist_ok=True)
     _, cpu = run_ngspice(folder, "stage", "\n".join(lines) + "\n")
     del vdd
-    if WHITE_HZ != FLICKER_HZ:
-        raise NoiseError("stage noise is read at one frequency")
     white = np.zeros(BIAS_POINTS)
-    flicker = {}
+    flicker = [{} for _ in NOISE_HZ]
     for point in range(BIAS_POINTS):
         names, data = read_table(folder / f"stage_{point:02d}.txt")
-        w, f = split_noise(names, data[0], "xring", 1 / SENSE_OHMS ** 2)
-        white[point] = w
-        for key, value in f.items():
-            flicker.setdefault(key, np.zeros(BIAS_POINTS))[point] = value * FLICKER_HZ
+        for index, row in enumerate(sweep_rows(names, data)):
+            w, f = split_noise(names, row, "xring", 1 / SENSE_OHMS ** 2)
+            if index == 1:
+                white[point] = w
+            for key, value in f.items():
+                flicker[index].setdefault(key, np.zeros(BIAS_POINTS))[point] = \
+                    value * NOISE_HZ[index]
     return white, flicker, cpu
 
 
 def control_noise(env, band, vctrl, name):
-    """Noise of the V-to-I and bias mirrors referred to vctrl, white and flicker."""
+    """Noise of the V-to-I and bias mirrors referred to vctrl: white, and the
+    flicker coefficient at each frequency of NOISE_HZ."""
     lines = [f"V-to-I noise, band {band}",
              f".include {env['header']}", f".include {env['netlist']}",
              f".include {env['folder'] / 'vco_open.spice'}", "",
@@ -690,22 +763,28 @@ def control_noise(env, band, vctrl, name):
               + " ".join(BIAS_NODES) + " vco_open",
               "cout out 0 10f",
               ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale",
-              f"noise v({BIAS_NODES[1]}) vctrl lin 1 {WHITE_HZ:.4e} {WHITE_HZ:.4e} 1",
+              f"noise v({BIAS_NODES[1]}) vctrl {noise_sweep()}",
+              "setplot noise1",
               "wrdata control.txt all",
               ".endc", ".end"]
     folder = env["folder"] / name
+    folder.mkdir(parents=True, exist_ok=True)
     _, cpu = run_ngspice(folder, "control", "\n".join(lines) + "\n")
     names, data = read_table(folder / "control.txt")
-    output = column(names, data, "onoise_spectrum")[0]
-    referred = column(names, data, "inoise_spectrum")[0]
-    if not output > 0 or not referred > 0:
-        raise NoiseError("V-to-I noise run has no gain from vctrl")
-    gain2 = (output / referred) ** 2
-    white, flicker = split_noise(names, data[0], "xring", 1 / gain2)
-    return white, sum(flicker.values()) * FLICKER_HZ, cpu
+    white, flicker = 0.0, []
+    for index, row in enumerate(sweep_rows(names, data)):
+        output = row[names.index("onoise_spectrum")]
+        referred = row[names.index("inoise_spectrum")]
+        if not output > 0 or not referred > 0:
+            raise NoiseError("V-to-I noise run has no gain from vctrl")
+        w, f = split_noise(names, row, "xring", (referred / output) ** 2)
+        if index == 1:
+            white = w
+        flicker.append(sum(f.values()) * NOISE_HZ[index])
+    return white, flicker, cpu
 
 
-def oscillator(env, band, vctrl, cpu):
+def oscillator(env, band, vctrl, cpu, twin=False):
     name = f"vco_band{band}_{vctrl:.3f}"
     before = len(cpu)
     (env["folder"] / name).mkdir(parents=True, exist_ok=True)
@@ -713,29 +792,35 @@ def oscillator(env, band, vctrl, cpu):
     f_guess, kvco, first_edge, used = prerun(env, band, vctrl, name)
     cpu.append(used)
     env["modulus"] = f_guess / F_REF
-    time_, kicked, twin, centres, used = kicked_run(env, band, vctrl, f_guess, first_edge, name)
+    time_, kicked, still, centres, used = kicked_run(env, band, vctrl, f_guess, first_edge,
+                                                      name, twin)
     cpu.append(used)
-    period, phases, rad_c, residual = sensitivity(time_, kicked, twin, centres, env["vdd"])
-    held = bias_points(time_, twin, centres, period, env["vdd"])
+    period, phases, rad_c, residual = sensitivity(time_, kicked, centres, env["vdd"], twin=still)
+    held = bias_points(time_, kicked if still is None else still, centres, period, env["vdd"])
     white, flicker, used = stage_noise(env, band, vctrl, held, name)
     cpu.append(used)
-    ring_a2, ring_a3 = ring_phase_noise(phases, rad_c, white, flicker)
+    ring_a3 = [ring_phase_noise(phases, rad_c, white, part)[1] for part in flicker]
+    ring_a2 = ring_phase_noise(phases, rad_c, white, {})[0]
     control_white, control_flicker, used = control_noise(env, band, vctrl, name)
     cpu.append(used)
-    v2i_a2, v2i_a3 = control_phase_noise(kvco, control_white, control_flicker)
+    v2i_a2 = control_phase_noise(kvco, control_white, 0.0)[0]
+    v2i_a3 = [control_phase_noise(kvco, 0.0, part)[1] for part in control_flicker]
+    total_a3 = [ring + v2i for ring, v2i in zip(ring_a3, v2i_a3)]
     order = np.argsort(phases)
     return {
         "band": band, "vctrl": vctrl,
         "f0_hz": 1 / period, "kvco_hz_v": kvco,
-        "a2": ring_a2 + v2i_a2, "a3": ring_a3 + v2i_a3,
-        "ring": {"a2": ring_a2, "a3": ring_a3},
-        "v2i": {"a2": v2i_a2, "a3": v2i_a3,
-                "white_v2_hz": control_white, "flicker_v2": control_flicker},
+        "a2": ring_a2 + v2i_a2, "a3": total_a3[1],
+        "a3_slope": slope(total_a3[0], total_a3[2]),
+        "ring": {"a2": ring_a2, "a3": ring_a3[1], "a3_slope": slope(ring_a3[0], ring_a3[2])},
+        "v2i": {"a2": v2i_a2, "a3": v2i_a3[1], "a3_slope": slope(v2i_a3[0], v2i_a3[2]),
+                "white_v2_hz": control_white, "flicker_v2": control_flicker[1]},
         "isf_rms_rad_c": float(np.sqrt(np.mean(
             periodic_interp((np.arange(256) + 0.5) / 256, phases, rad_c) ** 2))),
         "isf": {"phase": [round(float(x), 5) for x in phases[order]],
                 "rad_c": [float(f"{y:.5g}") for y in rad_c[order]]},
         "fit_residual_s": residual,
+        "reference": "twin" if twin else "drift fit",
         "stage_white_a2_hz": [float(f"{w:.5g}") for w in white],
         "cpu_s": round(sum(cpu[before:]), 1),
     }
@@ -777,7 +862,8 @@ def pump_noise(env, cpu):
     for index, (ref, fb) in enumerate(((vdd, 0.0), (0.0, vdd))):
         lines += [f"alter vref dc={ref}", f"alter vfb dc={fb}",
                   "op", f"print i(vhold) v(xpfdcp.{SWITCH_NODES[0]}) v(xpfdcp.{SWITCH_NODES[1]})",
-                  f"noise v(cpout,hold) vhold lin 1 {WHITE_HZ:.4e} {WHITE_HZ:.4e} 1",
+                  f"noise v(cpout,hold) vhold {noise_sweep()}",
+                  f"setplot noise{2 * index + 1}",
                   f"wrdata pump_{index}.txt all"]
     lines += [".endc", ".end"]
     folder = env["folder"] / "pump"
@@ -797,14 +883,17 @@ def pump_noise(env, cpu):
     if not currents[0] * currents[1] < 0:
         raise NoiseError("UP and DN states drive cpout the same way")
 
-    white, flicker = 0.0, 0.0
-    for index in range(2):
-        names, data = read_table(folder / f"pump_{index}.txt")
-        for block in ("xpfdcp", "xbias"):
-            w, f = split_noise(names, data[0], block, 1 / SENSE_OHMS ** 2)
-            white += w
-            flicker += sum(f.values()) * FLICKER_HZ
-    return {"white_a2_hz": white, "flicker_a2_hz_at_1hz": flicker,
+    white, flicker = 0.0, np.zeros(len(NOISE_HZ))
+    for state in range(2):
+        names, data = read_table(folder / f"pump_{state}.txt")
+        for index, row in enumerate(sweep_rows(names, data)):
+            for block in ("xpfdcp", "xbias"):
+                w, f = split_noise(names, row, block, 1 / SENSE_OHMS ** 2)
+                if index == 1:
+                    white += w
+                flicker[index] += sum(f.values()) * NOISE_HZ[index]
+    return {"white_a2_hz": white, "flicker_a2_hz_at_1hz": float(flicker[1]),
+            "flicker_slope": slope(flicker[0], flicker[2]),
             "icp_a": abs(currents[0]), "icp_code": code}
 
 
@@ -969,8 +1058,11 @@ def environment(header=None, netlist=None, folder=None):
             "corner": os.environ.get("SIGNOFF_CORNER", header.parent.name)}
 
 
-def measure(points, header=None, netlist=None, folder=None):
-    """Noise sources at one corner for a list of (band, vctrl); writes noise.json."""
+def measure(points, header=None, netlist=None, folder=None, twin=False):
+    """Noise sources at one corner for a list of (band, vctrl); writes noise.json.
+
+    twin measures each kick against an unkicked twin ring, which is exact but
+    takes twice the time; without it the ring's own drift is fitted."""
     if not points:
         raise NoiseError("no operating point")
     env = environment(header, netlist, folder)
@@ -978,7 +1070,8 @@ def measure(points, header=None, netlist=None, folder=None):
     start = time.time()
     result = {"generator": "benches/noise.py", "netlist": str(env["netlist"]),
               "corner": env["corner"], "temp_c": env["temp"], "vdd": env["vdd"],
-              "vco": [oscillator(env, int(band), float(vctrl), cpu) for band, vctrl in points]}
+              "vco": [oscillator(env, int(band), float(vctrl), cpu, twin)
+                      for band, vctrl in points]}
     result["pump"] = pump_noise(env, cpu)
     result["pump"].update(pump_duty(env, cpu))
     result["ref"] = reference_buffer(env, cpu)
@@ -1042,8 +1135,10 @@ def main():
     parser = argparse.ArgumentParser(description="Noise sources of the loop at one corner.")
     parser.add_argument("--point", action="append", type=parse_point, required=True,
                         help="oscillator operating point BAND:VCTRL, repeatable")
+    parser.add_argument("--twin", action="store_true",
+                        help="measure the kicks against an unkicked twin ring (twice the time)")
     args = parser.parse_args()
-    result = measure(args.point)
+    result = measure(args.point, twin=args.twin)
     for entry in result["vco"]:
         tag = f"band{entry['band']}"
         print(f"# {tag}: f0 {entry['f0_hz'] / 1e6:.1f} MHz, kvco {entry['kvco_hz_v'] / 1e6:.1f} MHz/V, "

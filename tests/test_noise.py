@@ -90,7 +90,7 @@ def test_crossings_reject_bad_input():
 def test_sensitivity_of_a_kicked_sine():
     phases = (noise.kick_order(24) + 0.5) / 24
     time, kicked, twin, kicks, true_phases = kicked_ring(phases, disturb=2e-3, drift=3e-3)
-    period, found, rad_c, residual = noise.sensitivity(time, kicked, twin, kicks, VDD,
+    period, found, rad_c, residual = noise.sensitivity(time, kicked, kicks, VDD, twin=twin,
                                                        charge=CHARGE)
     assert period == pytest.approx(PERIOD, rel=5e-3)
     assert found == pytest.approx(true_phases, abs=2e-3)
@@ -98,16 +98,27 @@ def test_sensitivity_of_a_kicked_sine():
     assert residual < 1e-15
 
 
+def test_sensitivity_without_twin_fits_the_drift():
+    phases = (noise.kick_order(20) + 0.5) / 20
+    time, kicked, _, kicks, true_phases = kicked_ring(phases, settle=8, disturb=2e-3, drift=3e-3)
+    period, found, rad_c, residual = noise.sensitivity(time, kicked, kicks, VDD, charge=CHARGE)
+    assert found == pytest.approx(true_phases, abs=3e-3)
+    assert rad_c == pytest.approx(known_sensitivity(true_phases), rel=1e-2, abs=5e10)
+    assert residual < 1e-14
+
+
 def test_sensitivity_sign_follows_the_edges():
     # A kick that makes the edges later is a negative sensitivity.
     phases = (np.arange(24) + 0.5) / 24
     time, kicked, twin, kicks, _ = kicked_ring(phases)
-    _, _, rad_c, _ = noise.sensitivity(time, kicked, twin, kicks, VDD, charge=CHARGE)
+    _, _, rad_c, _ = noise.sensitivity(time, kicked, kicks, VDD, twin=twin, charge=CHARGE)
     falling = np.argmin(np.abs(phases - 0.25 - 0.5 / 24))
     assert rad_c[falling] < -5e12
     # kicked and twin swapped gives the opposite sign
-    _, _, swapped, _ = noise.sensitivity(time, twin, kicked, kicks, VDD, charge=CHARGE)
+    _, _, swapped, _ = noise.sensitivity(time, twin, kicks, VDD, twin=kicked, charge=CHARGE)
     assert swapped[falling] > 5e12
+    _, _, alone, _ = noise.sensitivity(time, kicked, kicks, VDD, charge=CHARGE)
+    assert alone[falling] < -5e12
 
 
 def test_kicks_without_clean_edges_fail():
@@ -116,7 +127,9 @@ def test_kicks_without_clean_edges_fail():
     moved = [noise.crossings(time, kicked["ring1"], VDD / 2, "rise")]
     still = [noise.crossings(time, twin["ring1"], VDD / 2, "rise")]
     with pytest.raises(noise.NoiseError):
-        noise.kick_steps(moved, still, kicks, PERIOD, guard=1.9)
+        noise.kick_steps(moved, kicks, PERIOD, twin=still, guard=1.9)
+    with pytest.raises(noise.NoiseError):
+        noise.kick_steps(moved, kicks, PERIOD, guard=1.9)
 
 
 def test_missing_edge_fails():
@@ -126,7 +139,9 @@ def test_missing_edge_fails():
     still = [noise.crossings(time, twin["ring1"], VDD / 2, "rise")]
     still[0][10] += 0.5 * PERIOD
     with pytest.raises(noise.NoiseError):
-        noise.kick_steps(moved, still, kicks, PERIOD)
+        noise.kick_steps(moved, kicks, PERIOD, twin=still)
+    with pytest.raises(noise.NoiseError):
+        noise.kick_steps([np.delete(moved[0], 12)], kicks, PERIOD)
 
 
 # ------------------------------------------------------------------------------
