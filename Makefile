@@ -7,7 +7,7 @@ CONFIG  := signoff/valley_tick.toml
 CORNER  ?= tt_27C_1v80
 TOOLS   := ngspice iverilog vvp verilator signoff
 
-.PHONY: setup tools loop vco divider test unit signoff sequence plots clean
+.PHONY: setup tools loop vco divider noise test unit signoff sequence plots clean
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -32,6 +32,24 @@ loop: setup
 
 vco divider: setup
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# ------------------------------------------------------------------------------
+# Noise sources, outside CI
+# ------------------------------------------------------------------------------
+
+# POINTS lists the oscillator operating points as BAND:VCTRL. The bench runs as
+# a command bench of a configuration written to build/, since the model bench
+# already calls it in CI.
+POINTS ?= 11:0.945 1:0.900
+
+noise: tools
+	@mkdir -p build
+	@printf '%s\n' 'include = "$(CONFIG)"' 'name = "noise"' '' '[[bench]]' \
+	    'name    = "noise"' \
+	    'command = "python3 benches/noise.py $(foreach point,$(POINTS),--point $(point))"' \
+	    'cell    = ["refbuf", "pfdcp", "lpf", "vco", "div23", "bias", "outbuf"]' \
+	    'minutes = 20' > build/noise.toml
+	signoff sim build/noise.toml noise --corner $(CORNER)
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

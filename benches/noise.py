@@ -1098,13 +1098,14 @@ def check(result):
             raise NoiseError(f"noise result: {key} missing")
     number(result, "temp_c", positive=False)
     for entry in result["vco"]:
-        for key in ("f0_hz", "kvco_hz_v", "a2", "a3"):
+        for key in ("f0_hz", "kvco_hz_v", "a2", "a3", "vctrl"):
             number(entry, key)
-        number(entry, "vctrl")
+        number(entry, "a3_slope", positive=False)
         if not isinstance(entry.get("band"), int):
             raise NoiseError("noise result: band missing")
     for key in ("white_a2_hz", "flicker_a2_hz_at_1hz", "duty"):
         number(result.get("pump"), key)
+    number(result["pump"], "flicker_slope", positive=False)
     if not result["pump"]["duty"] < 1:
         raise NoiseError("noise result: duty is not below 1")
     number(result.get("ref"), "white_rad2_hz")

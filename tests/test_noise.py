@@ -286,6 +286,8 @@ def test_good_result_loads():
 
 @pytest.mark.parametrize("change", [
     lambda r: r["vco"][0].pop("a3"),
+    lambda r: r["vco"][0].update(a3_slope="0.1"),
+    lambda r: r["pump"].pop("flicker_slope"),
     lambda r: r["vco"][0].update(a2=-1.0),
     lambda r: r["pump"].update(duty=1.5),
     lambda r: r.pop("ref"),
