@@ -102,8 +102,9 @@ BIAS_POINTS   = 64          # stage bias points over one cycle
 SENSE_OHMS    = 10.0
 NOISE_HZ      = (1e5, 1e6, 1e7)   # flicker slope, white and flicker, slope
 
-RING_NODES = ("ring1", "ring2", "ring3")
-BIAS_NODES = ("nbias", "pbias")
+# inner nodes of vco and pfdcp that the benches reach
+RING_NODES   = ("ring1", "ring2", "ring3")
+BIAS_NODES   = ("nbias", "pbias")
 SWITCH_NODES = ("up", "dn")
 
 # band plan at typical, for the time steps of the pre-run only
@@ -120,6 +121,8 @@ DIV_WIRE   = 20e-15         # div_out to pfdcp fb and the modulator
 REF_EDGE   = 200e-12
 REF_SOURCE = 50.0
 REF_WIRE   = 20e-15
+
+# detector drive for the both-on time
 PUMP_SOURCE = 200.0
 PUMP_EDGE   = 100e-12
 PUMP_CYCLES = 4
@@ -266,16 +269,6 @@ def column(names, data, name):
     if name not in names:
         raise NoiseError(f"no vector {name}")
     return data[:, names.index(name)]
-
-
-def measured(log, name):
-    found = re.findall(rf"(?im)^{re.escape(name)}\s*=\s*([-+0-9.eE]+)", log)
-    if not found:
-        raise NoiseError(f"measure {name} missing")
-    value = float(found[-1])
-    if not math.isfinite(value):
-        raise NoiseError(f"measure {name} is not finite")
-    return value
 
 
 # ------------------------------------------------------------------------------
@@ -705,7 +698,6 @@ def bias_points(time, traces, centres, period, vdd):
 def stage_noise(env, band, vctrl, held, name):
     """White current noise into ring1 at each held bias point, and the flicker
     coefficient of every generator there at each frequency of NOISE_HZ."""
-    vdd = env["vdd"]
     lines = [f"held stage noise, band {band}",
              f".include {env['header']}", f".include {env['netlist']}",
              f".include {env['folder'] / 'vco_open.spice'}", "",
@@ -734,7 +726,7 @@ def stage_noise(env, band, vctrl, held, name):
     folder = env["folder"] / name
     folder.mkdir(parents=True, exist_ok=True)
     _, cpu = run_ngspice(folder, "stage", "\n".join(lines) + "\n")
-    del vdd
+
     white = np.zeros(BIAS_POINTS)
     flicker = [{} for _ in NOISE_HZ]
     for point in range(BIAS_POINTS):
