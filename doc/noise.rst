@@ -346,9 +346,10 @@ equal in both runs.
 
 The drift-fit runs took 336 s of CPU at tt_27C_1v80 and 326 s at ss_125C_1v71
 for both operating points, the pump and the reference buffer, of which 131 to
-139 s was each operating point. The twin runs took 551 and 515 s. All were
-made on a shared 8-core machine with a load average near 10, so single runs on
-an idle core take less.
+139 s was each operating point. The twin runs took 551 and 515 s. All four ran
+two at a time on a shared 8-core machine with a load average near 10. A later
+``make noise`` at tt_27C_1v80 on revision b8c6ed2, run alone, gave the same
+figures in 290 s.
 
 7 Running
 =========
