@@ -57,7 +57,7 @@ noise: tools
 
 test: setup unit signoff
 
-unit: model-check
+unit: model model-check
 	$(PYTHON) -m pytest -q tests
 
 signoff:

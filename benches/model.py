@@ -516,7 +516,10 @@ def write_params(path, params, corner, notes):
 # ------------------------------------------------------------------------------
 
 def build_model():
-    done = subprocess.run(["make", "-s", "model"], cwd=ROOT, capture_output=True, text=True)
+    # Corners run side by side, so the shared build is made under a lock.
+    (ROOT / "build").mkdir(exist_ok=True)
+    done = subprocess.run(["flock", "build/.model.lock", "make", "-s", "model"], cwd=ROOT,
+                          capture_output=True, text=True)
     if done.returncode != 0 or not MODEL.is_file():
         raise BenchError("make model failed:\n" + (done.stdout + done.stderr)[-2000:])
 
