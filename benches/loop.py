@@ -34,18 +34,13 @@ FRAC         = 314573                  # N = 8.3000, 415 MHz
 RATIO        = NINT + FRAC / 2**20
 F_TARGET     = RATIO * F_REF
 START_ERROR  = 4e-9                    # fb lags ref at the first compared edge
-RUN_TIME     = 2.0e-6                  # from the first compared edge, 100 cycles
+RUN_TIME     = 2.6e-6                  # from the first compared edge, 130 cycles
 SETUP_TIME   = 150e-9                  # bias and oscillator start, pump off
 STEPS_CYCLE  = 50
 WINDOW_LOW   = 0.40                    # pump compliance from either rail
 BAND_SPLIT   = 0.15                    # band pre-run at vmid -/+ this
 
 CODES = {"trim": 8, "icp": 2, "psel": 0, "cal": 0, "preset": 0}
-
-# The whole transistor deck runs at the typical corner. Elsewhere the bench still
-# runs the settling loop on stand-ins fitted to the corner's oscillator, so it
-# prints no loop.locked there.
-TYPICAL = "tt_27C_1v80"
 
 # ------------------------------------------------------------------------------
 # Blocks and stand-ins
@@ -65,6 +60,10 @@ LPF_NODES = ("x1.cpout", "x1.vctrl", "x1.xlpf.zero")
 
 # element letters that are not transistors, kit devices or wire loads
 BEHAVIOURAL = re.compile(r"^\s*[abefghsw]", re.IGNORECASE)
+
+
+# CPU and wall seconds of each ngspice run of this bench, by deck name
+RUN_TIMES = {}
 
 
 class BenchError(RuntimeError):
@@ -203,6 +202,7 @@ def run_ngspice(deck_path, log_path, timeout):
     log_path.write_text(done.stdout + done.stderr)
 
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    RUN_TIMES[deck_path.stem] = (cpu, time.time() - start)
     failed = re.search(r"(?im)^(error|.*simulation\(s\) aborted|.*timestep too small"
                        r"|.*singular matrix|.*could not find)", done.stdout + done.stderr)
     if done.returncode != 0 or failed:
@@ -229,33 +229,41 @@ def header_lines(env):
 # Band pre-run
 # ------------------------------------------------------------------------------
 
-def band_prerun(env, run_dir, netlist):
-    """Open-loop frequency of every band at vmid -/+ BAND_SPLIT.
+def band_prerun(env, run_dir, netlist, divider, bands, loaded, name, f_max=1.5e9):
+    """Open-loop frequency of the given bands at vmid -/+ BAND_SPLIT.
 
-    One oscillator per control level steps through the sixteen band codes in a
-    single transient, which costs far less than sixteen oscillators at once.
+    One oscillator per control level steps through the band codes in a single
+    transient, which costs far less than one oscillator per band. A loaded ring
+    drives what it drives in the loop: the divider, counting Nint, and outbuf
+    into the clock-tree root. The divider makes that run several times slower,
+    so the sweep of every band uses a kit inv_4 and 15 fF instead.
     """
     vdd = env["vdd"]
     vmid = 0.5 * vdd
     levels = (vmid - BAND_SPLIT, vmid + BAND_SPLIT)
-    f_max = 1.5e9
-    slot, settle = 30e-9, 10e-9
+    slot, settle = (45e-9, 15e-9) if loaded else (30e-9, 10e-9)
     start = 5e-9
 
     lines = [f"band pre-run of vco, {env['corner']}"] + header_lines(env) + [
         f".include {netlist}",
+        f".include {divider}",
         f".include {env['cells']}",
         "",
         "vdd vdd 0 {vdd}",
+        "vhi hi 0 {vdd}",
+        "vlo lo 0 0",
         "ven en_src 0 pwl(0 0 1n 0 1.2n {vdd})",
         "ren en_src en 1k",
     ]
+    for bit in range(4, -1, -1):
+        lines.append(f"rp{bit} p{bit} {'hi' if (NINT >> bit) & 1 else 'lo'} 1k")
 
     # band code steps, one slot per code
     for bit in (3, 2, 1, 0):
-        points, level = ["0 0"], "0"
-        for band in range(1, 16):
-            at = start + band * slot
+        level = "{vdd}" if (bands[0] >> bit) & 1 else "0"
+        points = [f"0 {level}"]
+        for slot_index, band in enumerate(bands[1:], start=1):
+            at = start + slot_index * slot
             points.append(f"{at:.4e} {level}")
             level = "{vdd}" if (band >> bit) & 1 else "0"
             points.append(f"{at + 100e-12:.4e} {level}")
@@ -265,12 +273,19 @@ def band_prerun(env, run_dir, netlist):
     outputs = []
     for index, level in enumerate(levels):
         lines += [f"vc{index} vc{index} 0 {level:.4f}",
-                  f"xv{index} vc{index} band3 band2 band1 band0 en o{index} vdd 0 vco",
-                  f"xl{index} o{index} 0 0 vdd vdd ol{index} sky130_fd_sc_hd__inv_4",
-                  f"cw_o{index} o{index} 0 15f"]
+                  f"xv{index} vc{index} band3 band2 band1 band0 en o{index} vdd 0 vco"]
+        if loaded:
+            lines += [f"xd{index} o{index} p4 p3 p2 p1 p0 d{index} vdd 0 divider",
+                      f"cw_d{index} d{index} 0 10f",
+                      f"xb{index} o{index} c{index} vdd 0 outbuf",
+                      f"xr{index} c{index} 0 0 vdd vdd r{index} sky130_fd_sc_hd__clkbuf_16",
+                      f"cw_c{index} c{index} 0 150f"]
+        else:
+            lines += [f"xl{index} o{index} 0 0 vdd vdd ol{index} sky130_fd_sc_hd__inv_4",
+                      f"cw_o{index} o{index} 0 15f"]
         outputs.append(f"v(o{index})")
 
-    stop = start + 16 * slot
+    stop = start + len(bands) * slot
     lines += [
         "",
         ".option method=trap klu",
@@ -278,21 +293,21 @@ def band_prerun(env, run_dir, netlist):
         ".control",
         "set num_threads=1",
         f"tran 10p {stop:.4g} 0 {1 / (STEPS_CYCLE * f_max):.4g}",
-        "wrdata bands.txt " + " ".join(outputs),
+        f"wrdata {name}.txt " + " ".join(outputs),
         ".endc",
         ".end",
     ]
-    deck = run_dir / "loop_bands.spice"
+    deck = run_dir / f"{name}.spice"
     deck.write_text("\n".join(lines) + "\n")
-    run_ngspice(deck, run_dir / "loop_bands.log", timeout=900)
+    run_ngspice(deck, run_dir / f"{name}.log", timeout=900)
 
-    data = read_columns(run_dir / "bands.txt", len(outputs))
+    data = read_columns(run_dir / f"{name}.txt", len(outputs))
     freq = np.full((16, len(levels)), np.nan)
     for index in range(len(levels)):
         edges = lockcheck.rising_edges(data[:, 2 * index], data[:, 2 * index + 1], 0.5 * vdd)
-        for band in range(16):
-            begin = start + band * slot + settle
-            inside = edges[(edges > begin) & (edges < start + (band + 1) * slot)]
+        for slot_index, band in enumerate(bands):
+            begin = start + slot_index * slot + settle
+            inside = edges[(edges > begin) & (edges < start + (slot_index + 1) * slot)]
             if inside.size >= 4:
                 freq[band, index] = (inside.size - 1) / (inside[-1] - inside[0])
     return levels, freq
@@ -462,8 +477,6 @@ def main():
         parser.error("--run-us must leave room to settle and hold 64 cycles")
 
     env = environment()
-    if args.standin is None and env["corner"] != TYPICAL:
-        args.standin = "all"
     standins = parse_standins(args.standin)
     run_dir = env["dir"]
 
@@ -473,13 +486,23 @@ def main():
         netlist = run_dir / "loop_cells.spice"
         netlist_without(env["netlist"], set(standins), netlist)
 
-    # band, gain and preset from the corner's own oscillator
-    levels, freq = band_prerun(env, run_dir, env["netlist"])
+    # band from a sweep of the corner's own oscillator, then the gain and the
+    # preset from that band loaded as in the loop
+    divider = ROOT / "circuits" / "divider.spice"
+    levels, freq = band_prerun(env, run_dir, env["netlist"], divider, list(range(16)), False,
+                               "loop_bands")
+    sweep_fit = choose_band(levels, freq, env["vdd"])
+    print("# band sweep, inv_4 load (MHz at vmid -/+ 0.15 V): " + " ".join(
+        f"{band}:{low / 1e6:.0f}/{high / 1e6:.0f}" for band, (low, high) in enumerate(freq)))
+    print(f"# band {sweep_fit['band']} on the sweep: {sweep_fit['fc'] / 1e6:.1f} MHz at vmid, "
+          f"kvco {sweep_fit['kvco'] / 1e6:.1f} MHz/V, preset {sweep_fit['preset']:.3f} V")
+    band = sweep_fit["band"]
+    levels, freq = band_prerun(env, run_dir, env["netlist"], divider, [band], True,
+                               "loop_bands_loaded", 1.2 * np.nanmax(freq[band]))
     fit = choose_band(levels, freq, env["vdd"])
     fit["lpf_nodes"] = LPF_NODES if "lpf" not in standins else LPF_NODES[:2]
-    print("# band pre-run (MHz at vmid -/+ 0.15 V): " + " ".join(
-        f"{band}:{low / 1e6:.0f}/{high / 1e6:.0f}" for band, (low, high) in enumerate(freq)))
-    print(f"# band {fit['band']}: {fit['fc'] / 1e6:.1f} MHz at vmid, "
+    print(f"# band {fit['band']} loaded as in the loop: {freq[band, 0] / 1e6:.1f}/"
+          f"{freq[band, 1] / 1e6:.1f} MHz at vmid -/+ 0.15 V, {fit['fc'] / 1e6:.1f} MHz at vmid, "
           f"kvco {fit['kvco'] / 1e6:.1f} MHz/V, preset {fit['preset']:.3f} V")
 
     includes = [netlist, env["cells"]]
@@ -551,6 +574,15 @@ def main():
     if word_summary["distinct"] < 3 or abs(word_summary["mean"] - RATIO) > 0.1:
         raise BenchError(f"the modulator did not act as N = {RATIO:.4f} asks")
 
+    # settled control voltage against the preset that the band pre-run chose
+    vctrl_data = read_columns(run_dir / "vctrl.txt", 1)
+    tail = vctrl_data[:, 0] > stop - 32 * 20e-9
+    times, levels = vctrl_data[tail, 0], vctrl_data[tail, 1]
+    area = np.sum(0.5 * (levels[1:] + levels[:-1]) * np.diff(times))
+    vctrl_settled = float(area / (times[-1] - times[0]))
+    print(f"# vctrl over the last 32 cycles {vctrl_settled:.4f} V, preset {fit['preset']:.4f} V")
+    print(f"vctrl_offset_mv = {(vctrl_settled - fit['preset']) * 1e3:.2f}")
+
     first_error = fb[0] - ref[0]
     transistors = not standins and check_transistors([env["netlist"],
                                                       ROOT / "circuits" / "divider.spice"])
@@ -575,6 +607,10 @@ def main():
         print(f"settle_us = {result['settle_s'] * 1e6:.3f}")
     print(f"phase_error_ns = {result['phase_error_s'] * 1e9:.4f}")
     print(f"sim_us_per_cpu_min = {(stop * 1e6) / (cpu / 60.0):.3f}")
+    print("# ngspice cpu/wall s: " + ", ".join(
+        f"{name} {run_cpu:.0f}/{run_wall:.0f}" for name, (run_cpu, run_wall) in RUN_TIMES.items())
+        + f"; all {sum(value[0] for value in RUN_TIMES.values()):.0f}"
+        f"/{sum(value[1] for value in RUN_TIMES.values()):.0f}")
     return 0
 
 
