@@ -195,3 +195,31 @@ the ring at the preset, its edges lie within 46 ps of a run at half the step,
 as they do with the old settings (47 ps). Over the first 90 reference cycles of
 the closed loop, the phase error of each cycle moved by at most 40 ps (14 ps
 rms) against the old settings, and the lock figures did not change.
+
+21 Preset switches at the crossings
+===================================
+
+The first three-way preset passed vmid through an LVT NMOS of 10 µm and vhi
+through a PMOS of 10 µm at minimum length, with every PMOS gate held at vhi
+when off. At ss, 1.71 V and −40 °C the preset from the top of the window to
+vmid took 1.68 µs and the preset to vhi 1.38 µs, because both switches had
+under 0.3 V of overdrive near the end of the swing. At ff, 1.71 V and 125 °C
+the vhi PMOS leaked at 0 V gate drive, so vctrl rose by 25 mV within 2 µs of
+releasing a preset to vlo, and the filter's admittance no longer fitted its
+network within 2 %. An LVT PMOS in its place left the fit 320 % off at
+tt_27C_1v80. vmid and vhi now pass transmission gates (vmid an LVT
+NMOS of 20 µm and a PMOS of 20 µm at 0.25 µm, vhi a PMOS of 30 µm at 0.25 µm
+and an LVT NMOS of 10 µm). Every preset settles within 1.29 µs at the slow and
+cold crossing, and the step at release is at most 1.7 mV at the fast and hot
+one.
+
+22 Filter fit weighted by its smallest part
+===========================================
+
+The lpf network fit of ``benches/blocks.py`` scaled each real and imaginary
+row of its least-squares problem by that row's own norm. The real part of the
+C2 branch is small over most of the sweep, so its rows dominated. Once the
+preset switches added about 8 fF of junction to cpout, the fit moved R2 from
+19.9 to 20.4 kΩ with a misfit of 1.7 %, where a direct search found 19.9 kΩ
+within 0.05 %. Both rows of a frequency are now scaled by the admittance at
+that frequency, and the fit returns 19.9 kΩ within 0.003 %.
