@@ -36,6 +36,7 @@ F_TARGET     = RATIO * F_REF
 START_ERROR  = 4e-9                    # fb lags ref at the first compared edge
 RUN_TIME     = 2.6e-6                  # from the first compared edge, 130 cycles
 SETUP_TIME   = 150e-9                  # bias and oscillator start, pump off
+REF_HOLD     = 80e-9                   # ref held low while the divider starts
 STEPS_CYCLE  = 50
 WINDOW_LOW   = 0.40                    # pump compliance from either rail
 BAND_SPLIT   = 0.15                    # band pre-run at vmid -/+ this
@@ -513,16 +514,19 @@ def main():
     mash_text = mash_cosim.build(run_dir, NINT, FRAC, ROOT, include_cells=False)
     mash_text += "\n" + adapters
 
-    # pre-run with the pump off, for the fb edge times and the refbuf delay
+    # pre-run with the pump off, for the fb edge times and the refbuf delay.
+    # The divider's first cycles depend on how its cells come up with the ring,
+    # and a ref edge during that start-up changes the time steps enough to
+    # change them too. Both runs therefore hold ref low for REF_HOLD.
     title = f"loop pre-run, {env['corner']}"
     deck = run_dir / "loop_prerun.spice"
-    deck.write_text(loop_deck(env, includes, mash_text, fit, {"delay": 1e-9}, None,
+    deck.write_text(loop_deck(env, includes, mash_text, fit, {"delay": REF_HOLD + 1e-9}, None,
                               SETUP_TIME + 100e-9, title))
     run_ngspice(deck, run_dir / "loop_prerun.log", timeout=600)
     ref, fb = first_edges(env, run_dir)
     if ref.size < 3 or fb.size < 3:
         raise BenchError("pre-run: ref or div_out does not toggle")
-    source = 1e-9 + 100e-12 + 20e-9 * np.arange(ref.size + 1)
+    source = REF_HOLD + 1e-9 + 100e-12 + 20e-9 * np.arange(ref.size + 1)
     delays = ref - source[np.searchsorted(source, ref) - 1]
     refbuf_delay = float(np.median(delays[1:]))
     if not 0 < refbuf_delay < 2e-9:
@@ -542,7 +546,7 @@ def main():
     ref_edge = compared - START_ERROR
     shift = refbuf_delay + 100e-12
     source_prev = ref_edge - 20e-9 - shift
-    ref_plan = {"delay": (ref_edge - shift) % 20e-9,
+    ref_plan = {"delay": REF_HOLD + (ref_edge - shift - REF_HOLD) % 20e-9,
                 "notch": (source_prev + 0.8e-9, previous - 1.2e-9 - shift)}
     pump_on = ref_edge - 5e-9
     stop = ref_edge + args.run_us * 1e-6
@@ -555,6 +559,9 @@ def main():
 
     # edge record from half a period before the compared ref edge
     ref, fb = first_edges(env, run_dir)
+    if fb.size == 0 or np.min(np.abs(fb - compared)) > 0.1e-9:
+        raise BenchError("main run: div_out left the pre-run's edge times before the "
+                         "compared edge, so the start error is not the one placed")
     begin = ref_edge - 3e-9
     ref, fb = ref[ref > begin], fb[fb > begin]
     if ref.size == 0 or abs(ref[0] - ref_edge) > 0.2e-9:
