@@ -14,10 +14,10 @@ Xen_n    en_b en vss vss  sky130_fd_pr__nfet_01v8  w=0.42 l=0.15 nf=1 ad=0.122 a
 * Divider for the window voltages and the reference tap
 * ------------------------------------------------------------------------------
 * Four equal 10 kOhm units give vhi = 3 vdd/4, vmid = vdd/2 and vlo = vdd/4.
-* vlo is also the amplifier's reference tap. Its source impedance is 7.5 kOhm,
-* so a filter preset to vlo pulls iref for a few hundred ns. The pump is off
-* while the filter is preset, which makes that harmless. Every tap is pulled to
-* vss while en = 0.
+* vlo is also the amplifier's reference tap. The taps have 7.5 to 10 kOhm of
+* source impedance, so a filter preset drags them, and iref through vlo, until
+* C2 has charged (about 1 us). The pump is off while the filter is preset, which
+* makes that harmless. Every tap is pulled to vss while en = 0.
 Xhead    top en_b vdd vdd  sky130_fd_pr__pfet_01v8  w=8 l=0.15 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58   $ Ron near 100 Ohm, 0.5 % of the string
 Xrd_0    top   vhi   vss  sky130_fd_pr__res_high_po_0p35  l=9.08   $ 10 kOhm unit
 Xrd_1    vhi   vmid  vss  sky130_fd_pr__res_high_po_0p35  l=9.08   $ 10 kOhm unit
