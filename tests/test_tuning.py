@@ -184,3 +184,100 @@ def test_table_round_trip(tmp_path):
     path = tmp_path / "tuning.csv"
     tuning.write_table(path, rows)
     assert tuning.summary(tuning.read_table(path)) == pytest.approx(tuning.summary(rows))
+
+
+# ------------------------------------------------------------------------------
+# Temperature hold
+# ------------------------------------------------------------------------------
+
+def hold_tables():
+    cold = tuning.read_table(os.path.join(CASES, "hold_cold.csv"))
+    hot = tuning.read_table(os.path.join(CASES, "hold_hot.csv"))
+    return cold, hot
+
+
+@pytest.mark.parametrize("targets", [[500, 700], [700, 500]])
+def test_hold_known_answer(targets):
+    # Chosen cold, 500 MHz takes band 1 (525 at vmid) and hot it spans 470 to 630,
+    # so 30 MHz or 6 %. Chosen hot, 500 MHz takes band 1 (550) and cold it spans
+    # 450 to 600, so 50 MHz or 10 %. 700 MHz leaves 8.57 % and 14.3 %.
+    cold, hot = hold_tables()
+    figure, worst = tuning.hold(cold, hot, 0.9, 0.45, 1.35, targets)
+    assert figure == pytest.approx(6.0)
+    assert worst["cold_to_hot"] == pytest.approx((6.0, 500, 1))
+    assert worst["hot_to_cold"] == pytest.approx((10.0, 500, 1))
+
+
+def test_hold_swapped_order_gives_other_direction():
+    cold, hot = hold_tables()
+    assert tuning.hold_direction(cold, hot, 0.9, 0.45, 1.35, [500, 700])[0] == pytest.approx(6.0)
+    assert tuning.hold_direction(hot, cold, 0.9, 0.45, 1.35, [500, 700])[0] == pytest.approx(10.0)
+    figure, worst = tuning.hold(hot, cold, 0.9, 0.45, 1.35, [500, 700])
+    assert figure == pytest.approx(6.0)
+    assert worst["hot_to_cold"] == pytest.approx((6.0, 500, 1))
+    assert worst["cold_to_hot"] == pytest.approx((10.0, 500, 1))
+
+
+def test_hold_nearest_band_at_vmid():
+    # 610 MHz lies 85 MHz from band 1 and 90 MHz from band 0 at vmid cold, so
+    # band 1 is chosen and hot it ends at 630: 20 / 610.
+    cold, hot = hold_tables()
+    margin, target, band = tuning.hold_direction(cold, hot, 0.9, 0.45, 1.35, [610])
+    assert (target, band) == (610, 1)
+    assert margin == pytest.approx(20 / 610 * 100)
+
+
+def test_hold_window_end_interpolated():
+    # With the window at 0.675 and 1.125 V, band 0 hot spans 690 to 790.
+    cold, hot = hold_tables()
+    margin, _, band = tuning.hold_direction(cold, hot, 0.9, 0.675, 1.125, [700])
+    assert band == 0
+    assert margin == pytest.approx(10 / 700 * 100)
+
+
+def test_hold_target_outside_every_band_is_negative():
+    # 900 MHz takes band 0, which tops out at 840 hot and 800 cold.
+    cold, hot = hold_tables()
+    figure, worst = tuning.hold(cold, hot, 0.9, 0.45, 1.35, [900])
+    assert figure == pytest.approx(-100 / 900 * 100)
+    assert worst["cold_to_hot"][0] == pytest.approx(-60 / 900 * 100)
+
+
+def test_hold_default_targets():
+    # Every 5 MHz from 400 to 800. Chosen hot, 640 MHz takes band 1 (550 against
+    # 740 at vmid), which cold ends at 600: -40 / 640. Chosen cold, 615 MHz takes
+    # band 0 (700 against 525), which hot starts at 640: -25 / 615.
+    cold, hot = hold_tables()
+    figure, worst = tuning.hold(cold, hot, 0.9, 0.45, 1.35)
+    assert len(tuning.HOLD_TARGETS) == 81
+    assert figure == pytest.approx(-6.25)
+    assert worst["hot_to_cold"] == pytest.approx((-6.25, 640, 1))
+    assert worst["cold_to_hot"] == pytest.approx((-25 / 615 * 100, 615, 0))
+
+
+def test_hold_garbled_table_fails():
+    with pytest.raises(tuning.MeasurementError):
+        tuning.read_table(os.path.join(CASES, "hold_garbled.csv"))
+
+
+def test_hold_missing_table_fails(tmp_path):
+    with pytest.raises(OSError):
+        tuning.read_table(tmp_path / "tuning_125.csv")
+
+
+def test_hold_band_missing_on_one_side_fails():
+    cold, hot = hold_tables()
+    with pytest.raises(tuning.MeasurementError):
+        tuning.hold(cold, [row for row in hot if row[0] != 2], 0.9, 0.45, 1.35)
+
+
+def test_hold_window_outside_the_points_fails():
+    cold, hot = hold_tables()
+    with pytest.raises(tuning.MeasurementError):
+        tuning.hold(cold, hot, 0.9, 0.40, 1.35)
+
+
+def test_hold_empty_targets_fail():
+    cold, hot = hold_tables()
+    with pytest.raises(tuning.MeasurementError):
+        tuning.hold(cold, hot, 0.9, 0.45, 1.35, [])

@@ -156,3 +156,56 @@ def summary(rows):
         "fmax_mhz": top[order[-1]],
         "overlap_pct": min(overlaps),
     }
+
+
+# ------------------------------------------------------------------------------
+# Temperature hold
+# ------------------------------------------------------------------------------
+
+HOLD_TARGETS = tuple(range(400, 805, 5))
+
+
+def frequency_at(points, vctrl):
+    """MHz at vctrl on one band's curve, linear between measured points."""
+    voltages = [voltage for voltage, _ in points]
+    if not voltages[0] - 1e-6 <= vctrl <= voltages[-1] + 1e-6:
+        raise MeasurementError(f"vctrl {vctrl:.4f} V lies outside the measured {voltages[0]:.4f} to {voltages[-1]:.4f} V")
+    return float(np.interp(vctrl, voltages, [mhz for _, mhz in points]))
+
+
+def hold_direction(chosen, held, vmid, low, high, targets=HOLD_TARGETS):
+    """Least hold margin (%) with the band chosen on one table and held on the other.
+
+    For each target the band whose frequency at vmid lies nearest is taken from
+    chosen. On held, the margin is the distance from the target to the nearer end
+    of that band's range between low and high, as a share of the target, and
+    negative outside. Returns (margin, target, band) at the least margin.
+    """
+    if not low < vmid < high:
+        raise MeasurementError(f"control window {low} < {vmid} < {high} is out of order")
+    chosen_curves = band_curves(chosen)
+    held_curves = band_curves(held)
+    if sorted(chosen_curves) != sorted(held_curves):
+        raise MeasurementError("the two tables hold different bands")
+    if not targets:
+        raise MeasurementError("no targets")
+    centres = {band: frequency_at(points, vmid) for band, points in chosen_curves.items()}
+    worst = None
+    for target in targets:
+        band = min(centres, key=lambda code: (abs(centres[code] - target), code))
+        bottom = frequency_at(held_curves[band], low)
+        top = frequency_at(held_curves[band], high)
+        margin = min(target - bottom, top - target) / target * 100.0
+        if worst is None or margin < worst[0]:
+            worst = (margin, target, band)
+    return worst
+
+
+def hold(cold, hot, vmid, low, high, targets=HOLD_TARGETS):
+    """vco.hold_pct: the least margin over targets and both directions.
+
+    Returns the figure and, per direction, (margin, target, band).
+    """
+    warming = hold_direction(cold, hot, vmid, low, high, targets)
+    cooling = hold_direction(hot, cold, vmid, low, high, targets)
+    return min(warming[0], cooling[0]), {"cold_to_hot": warming, "hot_to_cold": cooling}
