@@ -31,35 +31,100 @@ Xand_pout   therm3    band_nand vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.
 Xand_nout   therm3    band_nand vss       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * ------------------------------------------------------------------------------
-* Voltage to current
+* Reference divider
 * ------------------------------------------------------------------------------
 
-* The floor resistor carries about 30 uA, all of the reference current at
-* vctrl = 0.40 V and two thirds of it at vdd - 0.40 V. The ring never stops,
-* and each band spans 30 to 35 % at typical.
-* LVT, long for low gate leakage and flicker
-Xv2i        pref      vctrl     degen     vss  sky130_fd_pr__nfet_01v8_lvt  w=4     l=1    ad=1.16 as=1.16 pd=8.58 ps=8.58
-* degeneration, sets the tuning slope
-Xrdegen     degen     degen_en  vss       sky130_fd_pr__res_xhigh_po_0p35 l=4.48
-* enable switches, small drop at 40 uA
-Xdegen_en   degen_en  en        vss       vss  sky130_fd_pr__nfet_01v8_lvt  w=2     l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* floor current, sets the band centre
-Xrfloor     pref      floor_en  vss       sky130_fd_pr__res_xhigh_po_0p35 l=2.76
-Xfloor_en   floor_en  en        vss       vss  sky130_fd_pr__nfet_01v8_lvt  w=2     l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
-* mirror devices, L = 0.5 um for matching
-Xpref       pref      pref      vdd       vdd  sky130_fd_pr__pfet_01v8      w=10    l=0.5  ad=2.9 as=2.9 pd=20.6 ps=20.6
-* parks the mirror while en is low
-Xpref_off   pref      en        vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+* vref = vdd/2; only the ratio matters, so both halves are one type. About
+* 15 uA, so that vref settles within 5 ns of en.
+Xrtop       vdd       vref      vss       sky130_fd_pr__res_xhigh_po_0p35 l=9
+Xrbot       vref      div_en    vss       sky130_fd_pr__res_xhigh_po_0p35 l=9
+Xdiv_en     div_en    en        vss       vss  sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* filters the divider's noise above about 50 MHz
+Xcref       vref      vss       sky130_fd_pr__cap_mim_m3_1 w=7 l=7
+
+* ------------------------------------------------------------------------------
+* Floor current
+* ------------------------------------------------------------------------------
+* The amplifier forces vref onto rfloor, so the floor is vdd/2 over a resistor
+* and carries no threshold. rfloor and rtune are plain poly, whose coefficient
+* of +0.9e-3/K lowers the current by 14 % from -40 to 125 C and so offsets the
+* ring running faster hot at a fixed current.
+
+* amplifier pair and load, L = 1 um for offset and flicker
+Xfa         fd        fy        ftail     vss  sky130_fd_pr__nfet_01v8_lvt  w=4     l=1    ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xfb         pf        vref      ftail     vss  sky130_fd_pr__nfet_01v8_lvt  w=4     l=1    ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xfla        fd        fd        vdd       vdd  sky130_fd_pr__pfet_01v8_lvt  w=4     l=1    ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xflb        pf        fd        vdd       vdd  sky130_fd_pr__pfet_01v8_lvt  w=4     l=1    ad=1.16 as=1.16 pd=8.58 ps=8.58
+* tail of about 10 uA, so pf slews to its level within a few ns of en
+Xrftail     ftail     ftail_en  vss       sky130_fd_pr__res_xhigh_po_0p35 l=6
+Xftail_en   ftail_en  en        vss       vss  sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* LVT so that pf stays clear of the pair at 1.71 V; both copies match it
+Xfdrive     fy        pf        vdd       vdd  sky130_fd_pr__pfet_01v8_lvt  w=20    l=1    nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
+Xrfloor     fy        floor_en  sky130_fd_pr__res_generic_po w=0.5 l=366
+* wide, so its 100 ohm and its drift are lost in rfloor
+Xfloor_en   floor_en  en        vss       vss  sky130_fd_pr__nfet_01v8_lvt  w=10    l=0.15 nf=2 ad=1.45 as=2.9 pd=11.58 ps=23.16
+* Miller capacitor, splits the poles at pf and fy
+Xcfloor     pf        fy        sky130_fd_pr__cap_mim_m3_1 w=10 l=10
+* floor copy into the ring bias
+Xfcopy      nbias     pf        vdd       vdd  sky130_fd_pr__pfet_01v8_lvt  w=20    l=1    nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
+* Both ends of the Miller capacitor park at vdd while en is low, so it hardly
+* needs recharging and the floor settles within about 10 ns of en.
+Xpf_off     pf        en        vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xfy_off     fy        en        vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+
+* ------------------------------------------------------------------------------
+* Voltage to current
+* ------------------------------------------------------------------------------
+* A second amplifier forces vctrl onto rtune, so the tuning current is vctrl
+* over a resistor and the threshold drops out. vctrl spans vdd/4 to 3vdd/4,
+* more than either pair can follow at 1.71 V, so an NMOS and a PMOS pair share
+* the load: the NMOS pair works above about 0.7 V, the PMOS pair below 0.9 V.
+* Resistor tails let each pair fade out at its own end of the window.
+
+* NMOS pair and its PMOS load. The 10k degeneration lowers the gain so that
+* 20 uA tails slew fast without the crossover passing the mirror poles.
+Xvn1        gv        vctrl     vns1      vss  sky130_fd_pr__nfet_01v8_lvt  w=4     l=1    ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xvn2        vnd       vx        vns2      vss  sky130_fd_pr__nfet_01v8_lvt  w=4     l=1    ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xrvn1       vns1      vntail    vss       sky130_fd_pr__res_high_po_0p35 l=10
+Xrvn2       vns2      vntail    vss       sky130_fd_pr__res_high_po_0p35 l=10
+Xvnl1       gv        vnd       vdd       vdd  sky130_fd_pr__pfet_01v8_lvt  w=4     l=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xvnl2       vnd       vnd       vdd       vdd  sky130_fd_pr__pfet_01v8_lvt  w=4     l=0.5  ad=1.16 as=1.16 pd=8.58 ps=8.58
+Xrntail     vntail    ntail_en  vss       sky130_fd_pr__res_xhigh_po_0p35 l=3
+Xntail_en   ntail_en  en        vss       vss  sky130_fd_pr__nfet_01v8_lvt  w=1     l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* PMOS pair, its currents folded into the same load
+Xvp1        vpa       vctrl     vps1      vdd  sky130_fd_pr__pfet_01v8_lvt  w=8     l=1    ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xvp2        vpb       vx        vps2      vdd  sky130_fd_pr__pfet_01v8_lvt  w=8     l=1    ad=2.32 as=2.32 pd=16.58 ps=16.58
+Xrvp1       vptail    vps1      vss       sky130_fd_pr__res_high_po_0p35 l=10
+Xrvp2       vptail    vps2      vss       sky130_fd_pr__res_high_po_0p35 l=10
+Xrptail     ptail_en  vptail    vss       sky130_fd_pr__res_xhigh_po_0p35 l=3
+Xptail_en   ptail_en  en_b      vdd       vdd  sky130_fd_pr__pfet_01v8      w=2     l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xvpa        vpa       vpa       vss       vss  sky130_fd_pr__nfet_01v8      w=2     l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xvpa_fold   vnd       vpa       vss       vss  sky130_fd_pr__nfet_01v8      w=2     l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xvpb        vpb       vpb       vss       vss  sky130_fd_pr__nfet_01v8      w=2     l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xvpb_fold   gv        vpb       vss       vss  sky130_fd_pr__nfet_01v8      w=2     l=0.5  ad=0.58 as=0.58 pd=4.58 ps=4.58
+* drive and tuning resistor; 0.43 V across the drive at the top of the window
+Xvdrive     vx        gv        vdd       vdd  sky130_fd_pr__pfet_01v8_lvt  w=20    l=1    nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
+Xrtune      vx        tune_en   sky130_fd_pr__res_generic_po w=0.5 l=510
+Xtune_en    tune_en   en        vss       vss  sky130_fd_pr__nfet_01v8_lvt  w=10    l=0.15 nf=2 ad=1.45 as=2.9 pd=11.58 ps=23.16
+Xctune      gv        vx        sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+* tuning copy into the ring bias
+Xvcopy      nbias     gv        vdd       vdd  sky130_fd_pr__pfet_01v8_lvt  w=20    l=1    nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
+* Parked at vdd like the floor. vx then falls through rtune, which takes up to
+* about 50 ns at the slow corner; the loop's BIAS state allows 1 us.
+Xgv_off     gv        en        vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
+Xvx_off     vx        en        vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * ------------------------------------------------------------------------------
 * Bias mirrors
 * ------------------------------------------------------------------------------
 
-Xnmirror    nbias     pref      vdd       vdd  sky130_fd_pr__pfet_01v8      w=10    l=0.5  ad=2.9 as=2.9 pd=20.6 ps=20.6
-Xndiode     nbias     nbias     vss       vss  sky130_fd_pr__nfet_01v8      w=5     l=0.5  ad=1.45 as=1.45 pd=10.6 ps=10.6
+* Both diodes have the length of the starving devices they drive. With 0.5 um
+* diodes the mirror ratio rose with temperature, and the ring ran 25 % faster
+* at 125 C than at -40 C on the same current; matched, 12 %.
+Xndiode     nbias     nbias     vss       vss  sky130_fd_pr__nfet_01v8      w=3     l=0.3  ad=0.87 as=0.87 pd=6.58 ps=6.58
 Xnbias_off  nbias     en_b      vss       vss  sky130_fd_pr__nfet_01v8      w=0.42  l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
-Xpmirror    pbias     nbias     vss       vss  sky130_fd_pr__nfet_01v8      w=5     l=0.5  ad=1.45 as=1.45 pd=10.6 ps=10.6
-Xpdiode     pbias     pbias     vdd       vdd  sky130_fd_pr__pfet_01v8      w=10    l=0.5  ad=2.9 as=2.9 pd=20.6 ps=20.6
+Xpmirror    pbias     nbias     vss       vss  sky130_fd_pr__nfet_01v8      w=3     l=0.3  ad=0.87 as=0.87 pd=6.58 ps=6.58
+Xpdiode     pbias     pbias     vdd       vdd  sky130_fd_pr__pfet_01v8      w=6     l=0.3  ad=1.74 as=1.74 pd=12.58 ps=12.58
 Xpbias_off  pbias     en        vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 
 * ------------------------------------------------------------------------------
@@ -207,10 +272,28 @@ cw_therm1       therm1       vss 1f
 cw_band_nand    band_nand    vss 1f
 cw_nand_mid     nand_mid     vss 1f
 cw_therm3       therm3       vss 1f
-cw_pref         pref         vss 1f
-cw_degen        degen        vss 1f
-cw_degen_en     degen_en     vss 1f
+cw_vref         vref         vss 2f
+cw_div_en       div_en       vss 0.5f
+cw_fd           fd           vss 1f
+cw_fy           fy           vss 3f
+cw_ftail        ftail        vss 1f
+cw_ftail_en     ftail_en     vss 0.5f
+cw_pf           pf           vss 3f
+cw_ntail_en     ntail_en     vss 0.5f
 cw_floor_en     floor_en     vss 1f
+cw_tune_en      tune_en      vss 1f
+cw_ptail_en     ptail_en     vss 0.5f
+cw_vptail       vptail       vss 1f
+cw_vntail       vntail       vss 1f
+cw_vns1         vns1         vss 0.5f
+cw_vns2         vns2         vss 0.5f
+cw_vps1         vps1         vss 0.5f
+cw_vps2         vps2         vss 0.5f
+cw_vnd          vnd          vss 1f
+cw_vpa          vpa          vss 1f
+cw_vpb          vpb          vss 1f
+cw_gv           gv           vss 3f
+cw_vx           vx           vss 3f
 cw_nbias        nbias        vss 2f
 cw_pbias        pbias        vss 2f
 cw_msb1_1       msb1_1       vss 0.5f
