@@ -37,6 +37,7 @@ START_ERROR  = 4e-9                    # fb lags ref at the first compared edge
 RUN_TIME     = 2.6e-6                  # from the first compared edge, 130 cycles
 SETUP_TIME   = 150e-9                  # bias and oscillator start, pump off
 REF_HOLD     = 80e-9                   # ref held low while the divider starts
+BAND_START   = 80e-9                   # first band slot, after the tuning amplifier settles
 STEPS_CYCLE  = 50
 WINDOW_LOW   = 0.40                    # pump compliance from either rail
 BAND_SPLIT   = 0.15                    # band pre-run at vmid -/+ this
@@ -243,7 +244,7 @@ def band_prerun(env, run_dir, netlist, divider, bands, loaded, name, f_max=1.5e9
     vmid = 0.5 * vdd
     levels = (vmid - BAND_SPLIT, vmid + BAND_SPLIT)
     slot, settle = (45e-9, 15e-9) if loaded else (30e-9, 10e-9)
-    start = 5e-9
+    start = BAND_START
 
     lines = [f"band pre-run of vco, {env['corner']}"] + header_lines(env) + [
         f".include {netlist}",
