@@ -205,8 +205,13 @@ def run_ngspice(deck_path, log_path, timeout):
 
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
     RUN_TIMES[deck_path.stem] = (cpu, time.time() - start)
+    # A singular matrix met while stepping gmin or sources towards the operating
+    # point is not a failure once the transient op has found it.
+    text = done.stdout + done.stderr
+    text = re.sub(r"(?s)Note: Starting (dynamic|true) gmin stepping.*?"
+                  r"Note: Transient op finished successfully", "", text)
     failed = re.search(r"(?im)^(error|.*simulation\(s\) aborted|.*timestep too small"
-                       r"|.*singular matrix|.*could not find)", done.stdout + done.stderr)
+                       r"|.*singular matrix|.*could not find)", text)
     if done.returncode != 0 or failed:
         reason = failed.group(0) if failed else f"exit {done.returncode}"
         raise BenchError(f"{deck_path.name}: ngspice failed ({reason}), see {log_path}")
