@@ -38,6 +38,7 @@ RUN_TIME     = 2.6e-6                  # from the first compared edge, 130 cycle
 SETUP_TIME   = 150e-9                  # bias and oscillator start, pump off
 REF_HOLD     = 80e-9                   # ref held low while the divider starts
 BAND_START   = 80e-9                   # first band slot, after the tuning amplifier settles
+MASH_RELEASE = 80e-9                   # modulator reset held until div_out runs
 STEPS_CYCLE  = 50
 WINDOW_LOW   = 0.40                    # pump compliance from either rail
 BAND_SPLIT   = 0.15                    # band pre-run at vmid -/+ this
@@ -381,7 +382,10 @@ def loop_deck(env, includes, mash_text, fit, ref, pump_on, stop, title):
     else:
         lines += [f"vpump pump_src 0 pwl(0 0 {pump_on:.6e} 0 {pump_on + 200e-12:.6e} {{vdd}})",
                   "rpump pump_src pump_en 1k"]
-    lines += ["vrst rst_src 0 pwl(0 0 20n 0 20.2n {vdd})",
+    # The modulator's reset synchroniser is clocked by div_out, so its reset is
+    # released only after the divider has run a few cycles. A ring that starts
+    # late left the modulator unknown, and it held p at Nint for the whole run.
+    lines += [f"vrst rst_src 0 pwl(0 0 {MASH_RELEASE:.4e} 0 {MASH_RELEASE + 200e-12:.4e} {{vdd}})",
               "rrst rst_src rst_n 1k", ""]
 
     lines += ["* loop",
