@@ -223,3 +223,26 @@ preset switches added about 8 fF of junction to cpout, the fit moved R2 from
 19.9 to 20.4 kΩ with a misfit of 1.7 %, where a direct search found 19.9 kΩ
 within 0.05 %. Both rows of a frequency are now scaled by the admittance at
 that frequency, and the fit returns 19.9 kΩ within 0.003 %.
+
+23 Loop start placed on a different divider start-up
+====================================================
+
+The loop bench places the reference from the div_out edges of a pre-run with
+the pump off, and expects the main run to repeat them until the pump starts.
+At ff_n40C_1v89 the first div_out cycle of the main run was 38.6 ns long where
+the pre-run's was 29 ns, so the compared edge lagged by 13.7 ns instead of
+4 ns and the run slipped twice. The divider's cells come up with the ring in a
+state that the time steps decide, and the pre-run's reference edge at 11 ns
+fell inside that start-up while the main run's did not. Both runs now hold ref
+low for the first 80 ns, and the bench fails when the main run's div_out edge
+is not where the pre-run put it.
+
+24 Modulator left unknown by a late ring
+========================================
+
+The modulator's reset synchroniser is clocked by div_out, so the reset reaches
+its accumulators only through div_out edges. With the amplifier-forced ring at
+ss_125C_1v71, div_out first rose at 23 ns, after the reset was released at
+20 ns. The accumulators stayed unknown, the co-simulation wrapper held p at
+Nint, and the loop ran as an integer-N loop until the modulus check of the
+bench stopped it. The loop bench now releases the reset at 80 ns.
