@@ -20,6 +20,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 
 import lockcheck     # noqa: E402
 import mash_cosim    # noqa: E402
+import model_agreement  # noqa: E402
 import modulus       # noqa: E402
 
 CELL_LIB = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -34,18 +35,16 @@ FRAC         = 314573                  # N = 8.3000, 415 MHz
 RATIO        = NINT + FRAC / 2**20
 F_TARGET     = RATIO * F_REF
 START_ERROR  = 4e-9                    # fb lags ref at the first compared edge
-RUN_TIME     = 2.0e-6                  # from the first compared edge, 100 cycles
+RUN_TIME     = 2.6e-6                  # from the first compared edge, 130 cycles
 SETUP_TIME   = 150e-9                  # bias and oscillator start, pump off
+REF_HOLD     = 80e-9                   # ref held low while the divider starts
+BAND_START   = 80e-9                   # first band slot, after the tuning amplifier settles
+MASH_RELEASE = 80e-9                   # modulator reset held until div_out runs
 STEPS_CYCLE  = 50
 WINDOW_LOW   = 0.40                    # pump compliance from either rail
 BAND_SPLIT   = 0.15                    # band pre-run at vmid -/+ this
 
 CODES = {"trim": 8, "icp": 2, "psel": 0, "cal": 0, "preset": 0}
-
-# The whole transistor deck runs at the typical corner. Elsewhere the bench still
-# runs the settling loop on stand-ins fitted to the corner's oscillator, so it
-# prints no loop.locked there.
-TYPICAL = "tt_27C_1v80"
 
 # ------------------------------------------------------------------------------
 # Blocks and stand-ins
@@ -65,6 +64,10 @@ LPF_NODES = ("x1.cpout", "x1.vctrl", "x1.xlpf.zero")
 
 # element letters that are not transistors, kit devices or wire loads
 BEHAVIOURAL = re.compile(r"^\s*[abefghsw]", re.IGNORECASE)
+
+
+# CPU and wall seconds of each ngspice run of this bench, by deck name
+RUN_TIMES = {}
 
 
 class BenchError(RuntimeError):
@@ -203,8 +206,14 @@ def run_ngspice(deck_path, log_path, timeout):
     log_path.write_text(done.stdout + done.stderr)
 
     cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    RUN_TIMES[deck_path.stem] = (cpu, time.time() - start)
+    # A singular matrix met while stepping gmin or sources towards the operating
+    # point is not a failure once the transient op has found it.
+    text = done.stdout + done.stderr
+    text = re.sub(r"(?s)Note: Starting (dynamic|true) gmin stepping.*?"
+                  r"Note: Transient op finished successfully", "", text)
     failed = re.search(r"(?im)^(error|.*simulation\(s\) aborted|.*timestep too small"
-                       r"|.*singular matrix|.*could not find)", done.stdout + done.stderr)
+                       r"|.*singular matrix|.*could not find)", text)
     if done.returncode != 0 or failed:
         reason = failed.group(0) if failed else f"exit {done.returncode}"
         raise BenchError(f"{deck_path.name}: ngspice failed ({reason}), see {log_path}")
@@ -229,33 +238,41 @@ def header_lines(env):
 # Band pre-run
 # ------------------------------------------------------------------------------
 
-def band_prerun(env, run_dir, netlist):
-    """Open-loop frequency of every band at vmid -/+ BAND_SPLIT.
+def band_prerun(env, run_dir, netlist, divider, bands, loaded, name, f_max=1.5e9):
+    """Open-loop frequency of the given bands at vmid -/+ BAND_SPLIT.
 
-    One oscillator per control level steps through the sixteen band codes in a
-    single transient, which costs far less than sixteen oscillators at once.
+    One oscillator per control level steps through the band codes in a single
+    transient, which costs far less than one oscillator per band. A loaded ring
+    drives what it drives in the loop: the divider, counting Nint, and outbuf
+    into the clock-tree root. The divider makes that run several times slower,
+    so the sweep of every band uses a kit inv_4 and 15 fF instead.
     """
     vdd = env["vdd"]
     vmid = 0.5 * vdd
     levels = (vmid - BAND_SPLIT, vmid + BAND_SPLIT)
-    f_max = 1.5e9
-    slot, settle = 30e-9, 10e-9
-    start = 5e-9
+    slot, settle = (45e-9, 15e-9) if loaded else (30e-9, 10e-9)
+    start = BAND_START
 
     lines = [f"band pre-run of vco, {env['corner']}"] + header_lines(env) + [
         f".include {netlist}",
+        f".include {divider}",
         f".include {env['cells']}",
         "",
         "vdd vdd 0 {vdd}",
+        "vhi hi 0 {vdd}",
+        "vlo lo 0 0",
         "ven en_src 0 pwl(0 0 1n 0 1.2n {vdd})",
         "ren en_src en 1k",
     ]
+    for bit in range(4, -1, -1):
+        lines.append(f"rp{bit} p{bit} {'hi' if (NINT >> bit) & 1 else 'lo'} 1k")
 
     # band code steps, one slot per code
     for bit in (3, 2, 1, 0):
-        points, level = ["0 0"], "0"
-        for band in range(1, 16):
-            at = start + band * slot
+        level = "{vdd}" if (bands[0] >> bit) & 1 else "0"
+        points = [f"0 {level}"]
+        for slot_index, band in enumerate(bands[1:], start=1):
+            at = start + slot_index * slot
             points.append(f"{at:.4e} {level}")
             level = "{vdd}" if (band >> bit) & 1 else "0"
             points.append(f"{at + 100e-12:.4e} {level}")
@@ -265,12 +282,19 @@ def band_prerun(env, run_dir, netlist):
     outputs = []
     for index, level in enumerate(levels):
         lines += [f"vc{index} vc{index} 0 {level:.4f}",
-                  f"xv{index} vc{index} band3 band2 band1 band0 en o{index} vdd 0 vco",
-                  f"xl{index} o{index} 0 0 vdd vdd ol{index} sky130_fd_sc_hd__inv_4",
-                  f"cw_o{index} o{index} 0 15f"]
+                  f"xv{index} vc{index} band3 band2 band1 band0 en o{index} vdd 0 vco"]
+        if loaded:
+            lines += [f"xd{index} o{index} p4 p3 p2 p1 p0 d{index} vdd 0 divider",
+                      f"cw_d{index} d{index} 0 10f",
+                      f"xb{index} o{index} c{index} vdd 0 outbuf",
+                      f"xr{index} c{index} 0 0 vdd vdd r{index} sky130_fd_sc_hd__clkbuf_16",
+                      f"cw_c{index} c{index} 0 150f"]
+        else:
+            lines += [f"xl{index} o{index} 0 0 vdd vdd ol{index} sky130_fd_sc_hd__inv_4",
+                      f"cw_o{index} o{index} 0 15f"]
         outputs.append(f"v(o{index})")
 
-    stop = start + 16 * slot
+    stop = start + len(bands) * slot
     lines += [
         "",
         ".option method=trap klu",
@@ -278,21 +302,21 @@ def band_prerun(env, run_dir, netlist):
         ".control",
         "set num_threads=1",
         f"tran 10p {stop:.4g} 0 {1 / (STEPS_CYCLE * f_max):.4g}",
-        "wrdata bands.txt " + " ".join(outputs),
+        f"wrdata {name}.txt " + " ".join(outputs),
         ".endc",
         ".end",
     ]
-    deck = run_dir / "loop_bands.spice"
+    deck = run_dir / f"{name}.spice"
     deck.write_text("\n".join(lines) + "\n")
-    run_ngspice(deck, run_dir / "loop_bands.log", timeout=900)
+    run_ngspice(deck, run_dir / f"{name}.log", timeout=900)
 
-    data = read_columns(run_dir / "bands.txt", len(outputs))
+    data = read_columns(run_dir / f"{name}.txt", len(outputs))
     freq = np.full((16, len(levels)), np.nan)
     for index in range(len(levels)):
         edges = lockcheck.rising_edges(data[:, 2 * index], data[:, 2 * index + 1], 0.5 * vdd)
-        for band in range(16):
-            begin = start + band * slot + settle
-            inside = edges[(edges > begin) & (edges < start + (band + 1) * slot)]
+        for slot_index, band in enumerate(bands):
+            begin = start + slot_index * slot + settle
+            inside = edges[(edges > begin) & (edges < start + (slot_index + 1) * slot)]
             if inside.size >= 4:
                 freq[band, index] = (inside.size - 1) / (inside[-1] - inside[0])
     return levels, freq
@@ -359,7 +383,10 @@ def loop_deck(env, includes, mash_text, fit, ref, pump_on, stop, title):
     else:
         lines += [f"vpump pump_src 0 pwl(0 0 {pump_on:.6e} 0 {pump_on + 200e-12:.6e} {{vdd}})",
                   "rpump pump_src pump_en 1k"]
-    lines += ["vrst rst_src 0 pwl(0 0 20n 0 20.2n {vdd})",
+    # The modulator's reset synchroniser is clocked by div_out, so its reset is
+    # released only after the divider has run a few cycles. A ring that starts
+    # late left the modulator unknown, and it held p at Nint for the whole run.
+    lines += [f"vrst rst_src 0 pwl(0 0 {MASH_RELEASE:.4e} 0 {MASH_RELEASE + 200e-12:.4e} {{vdd}})",
               "rrst rst_src rst_n 1k", ""]
 
     lines += ["* loop",
@@ -462,8 +489,6 @@ def main():
         parser.error("--run-us must leave room to settle and hold 64 cycles")
 
     env = environment()
-    if args.standin is None and env["corner"] != TYPICAL:
-        args.standin = "all"
     standins = parse_standins(args.standin)
     run_dir = env["dir"]
 
@@ -473,13 +498,23 @@ def main():
         netlist = run_dir / "loop_cells.spice"
         netlist_without(env["netlist"], set(standins), netlist)
 
-    # band, gain and preset from the corner's own oscillator
-    levels, freq = band_prerun(env, run_dir, env["netlist"])
+    # band from a sweep of the corner's own oscillator, then the gain and the
+    # preset from that band loaded as in the loop
+    divider = ROOT / "circuits" / "divider.spice"
+    levels, freq = band_prerun(env, run_dir, env["netlist"], divider, list(range(16)), False,
+                               "loop_bands")
+    sweep_fit = choose_band(levels, freq, env["vdd"])
+    print("# band sweep, inv_4 load (MHz at vmid -/+ 0.15 V): " + " ".join(
+        f"{band}:{low / 1e6:.0f}/{high / 1e6:.0f}" for band, (low, high) in enumerate(freq)))
+    print(f"# band {sweep_fit['band']} on the sweep: {sweep_fit['fc'] / 1e6:.1f} MHz at vmid, "
+          f"kvco {sweep_fit['kvco'] / 1e6:.1f} MHz/V, preset {sweep_fit['preset']:.3f} V")
+    band = sweep_fit["band"]
+    levels, freq = band_prerun(env, run_dir, env["netlist"], divider, [band], True,
+                               "loop_bands_loaded", 1.2 * np.nanmax(freq[band]))
     fit = choose_band(levels, freq, env["vdd"])
     fit["lpf_nodes"] = LPF_NODES if "lpf" not in standins else LPF_NODES[:2]
-    print("# band pre-run (MHz at vmid -/+ 0.15 V): " + " ".join(
-        f"{band}:{low / 1e6:.0f}/{high / 1e6:.0f}" for band, (low, high) in enumerate(freq)))
-    print(f"# band {fit['band']}: {fit['fc'] / 1e6:.1f} MHz at vmid, "
+    print(f"# band {fit['band']} loaded as in the loop: {freq[band, 0] / 1e6:.1f}/"
+          f"{freq[band, 1] / 1e6:.1f} MHz at vmid -/+ 0.15 V, {fit['fc'] / 1e6:.1f} MHz at vmid, "
           f"kvco {fit['kvco'] / 1e6:.1f} MHz/V, preset {fit['preset']:.3f} V")
 
     includes = [netlist, env["cells"]]
@@ -490,16 +525,19 @@ def main():
     mash_text = mash_cosim.build(run_dir, NINT, FRAC, ROOT, include_cells=False)
     mash_text += "\n" + adapters
 
-    # pre-run with the pump off, for the fb edge times and the refbuf delay
+    # pre-run with the pump off, for the fb edge times and the refbuf delay.
+    # The divider's first cycles depend on how its cells come up with the ring,
+    # and a ref edge during that start-up changes the time steps enough to
+    # change them too. Both runs therefore hold ref low for REF_HOLD.
     title = f"loop pre-run, {env['corner']}"
     deck = run_dir / "loop_prerun.spice"
-    deck.write_text(loop_deck(env, includes, mash_text, fit, {"delay": 1e-9}, None,
+    deck.write_text(loop_deck(env, includes, mash_text, fit, {"delay": REF_HOLD + 1e-9}, None,
                               SETUP_TIME + 100e-9, title))
     run_ngspice(deck, run_dir / "loop_prerun.log", timeout=600)
     ref, fb = first_edges(env, run_dir)
     if ref.size < 3 or fb.size < 3:
         raise BenchError("pre-run: ref or div_out does not toggle")
-    source = 1e-9 + 100e-12 + 20e-9 * np.arange(ref.size + 1)
+    source = REF_HOLD + 1e-9 + 100e-12 + 20e-9 * np.arange(ref.size + 1)
     delays = ref - source[np.searchsorted(source, ref) - 1]
     refbuf_delay = float(np.median(delays[1:]))
     if not 0 < refbuf_delay < 2e-9:
@@ -519,7 +557,7 @@ def main():
     ref_edge = compared - START_ERROR
     shift = refbuf_delay + 100e-12
     source_prev = ref_edge - 20e-9 - shift
-    ref_plan = {"delay": (ref_edge - shift) % 20e-9,
+    ref_plan = {"delay": REF_HOLD + (ref_edge - shift - REF_HOLD) % 20e-9,
                 "notch": (source_prev + 0.8e-9, previous - 1.2e-9 - shift)}
     pump_on = ref_edge - 5e-9
     stop = ref_edge + args.run_us * 1e-6
@@ -532,6 +570,9 @@ def main():
 
     # edge record from half a period before the compared ref edge
     ref, fb = first_edges(env, run_dir)
+    if fb.size == 0 or np.min(np.abs(fb - compared)) > 0.1e-9:
+        raise BenchError("main run: div_out left the pre-run's edge times before the "
+                         "compared edge, so the start error is not the one placed")
     begin = ref_edge - 3e-9
     ref, fb = ref[ref > begin], fb[fb > begin]
     if ref.size == 0 or abs(ref[0] - ref_edge) > 0.2e-9:
@@ -550,6 +591,15 @@ def main():
           f"{word_summary['distinct']} distinct values")
     if word_summary["distinct"] < 3 or abs(word_summary["mean"] - RATIO) > 0.1:
         raise BenchError(f"the modulator did not act as N = {RATIO:.4f} asks")
+
+    # settled control voltage against the preset that the band pre-run chose
+    vctrl_data = read_columns(run_dir / "vctrl.txt", 1)
+    tail = vctrl_data[:, 0] > stop - 32 * 20e-9
+    times, levels = vctrl_data[tail, 0], vctrl_data[tail, 1]
+    area = np.sum(0.5 * (levels[1:] + levels[:-1]) * np.diff(times))
+    vctrl_settled = float(area / (times[-1] - times[0]))
+    print(f"# vctrl over the last 32 cycles {vctrl_settled:.4f} V, preset {fit['preset']:.4f} V")
+    print(f"vctrl_offset_mv = {(vctrl_settled - fit['preset']) * 1e3:.2f}")
 
     first_error = fb[0] - ref[0]
     transistors = not standins and check_transistors([env["netlist"],
@@ -575,9 +625,12 @@ def main():
         print(f"settle_us = {result['settle_s'] * 1e6:.3f}")
     print(f"phase_error_ns = {result['phase_error_s'] * 1e9:.4f}")
     print(f"sim_us_per_cpu_min = {(stop * 1e6) / (cpu / 60.0):.3f}")
+    print("# ngspice cpu/wall s: " + ", ".join(
+        f"{name} {run_cpu:.0f}/{run_wall:.0f}" for name, (run_cpu, run_wall) in RUN_TIMES.items())
+        + f"; all {sum(value[0] for value in RUN_TIMES.values()):.0f}"
+        f"/{sum(value[1] for value in RUN_TIMES.values()):.0f}")
 
     # loop model against this run
-    import model_agreement
     model_agreement.step_error(run_dir, NINT, FRAC, fit["band"], CODES["icp"], CODES["trim"],
                                fit["preset"], ref_edge, START_ERROR)
     return 0

@@ -197,7 +197,8 @@ the closed loop, the phase error of each cycle moved by at most 40 ps (14 ps
 rms) against the old settings, and the lock figures did not change.
 
 21 Trim decision in the loop's ringing
-======================================
+===============================
+
 
 The first TRIM tested each bit for 32 cycles and counted ``early`` over the
 last 16 of them. In the logic bench, with the UP current 15 % weak, it ended two
@@ -208,3 +209,54 @@ loop rings with a period of about 40 to 60 reference cycles, and the last
 cycles of a 32-cycle bit fell in the half of the ring where the feedback edge
 came first. Each bit now lasts 64 cycles and counts ``early`` over its last 32,
 and TRIM takes 5.1 µs of its 7 µs limit. Both runs then end within one code.
+=======
+22 Preset switches at the crossings
+===================================
+
+The first three-way preset passed vmid through an LVT NMOS of 10 µm and vhi
+through a PMOS of 10 µm at minimum length, with every PMOS gate held at vhi
+when off. At ss, 1.71 V and −40 °C the preset from the top of the window to
+vmid took 1.68 µs and the preset to vhi 1.38 µs, because both switches had
+under 0.3 V of overdrive near the end of the swing. At ff, 1.71 V and 125 °C
+the vhi PMOS leaked at 0 V gate drive, so vctrl rose by 25 mV within 2 µs of
+releasing a preset to vlo, and the filter's admittance no longer fitted its
+network within 2 %. An LVT PMOS in its place left the fit 320 % off at
+tt_27C_1v80. vmid and vhi now pass transmission gates (vmid an LVT
+NMOS of 20 µm and a PMOS of 20 µm at 0.25 µm, vhi a PMOS of 30 µm at 0.25 µm
+and an LVT NMOS of 10 µm). Every preset settles within 1.29 µs at the slow and
+cold crossing, and the step at release is at most 1.7 mV at the fast and hot
+one.
+
+23 Filter fit weighted by its smallest part
+===========================================
+
+The lpf network fit of ``benches/blocks.py`` scaled each real and imaginary
+row of its least-squares problem by that row's own norm. The real part of the
+C2 branch is small over most of the sweep, so its rows dominated. Once the
+preset switches added about 8 fF of junction to cpout, the fit moved R2 from
+19.9 to 20.4 kΩ with a misfit of 1.7 %, where a direct search found 19.9 kΩ
+within 0.05 %. Both rows of a frequency are now scaled by the admittance at
+that frequency, and the fit returns 19.9 kΩ within 0.003 %.
+
+24 Loop start placed on a different divider start-up
+====================================================
+
+The loop bench places the reference from the div_out edges of a pre-run with
+the pump off, and expects the main run to repeat them until the pump starts.
+At ff_n40C_1v89 the first div_out cycle of the main run was 38.6 ns long where
+the pre-run's was 29 ns, so the compared edge lagged by 13.7 ns instead of
+4 ns and the run slipped twice. The divider's cells come up with the ring in a
+state that the time steps decide, and the pre-run's reference edge at 11 ns
+fell inside that start-up while the main run's did not. Both runs now hold ref
+low for the first 80 ns, and the bench fails when the main run's div_out edge
+is not where the pre-run put it.
+
+25 Modulator left unknown by a late ring
+========================================
+
+The modulator's reset synchroniser is clocked by div_out, so the reset reaches
+its accumulators only through div_out edges. With the amplifier-forced ring at
+ss_125C_1v71, div_out first rose at 23 ns, after the reset was released at
+20 ns. The accumulators stayed unknown, the co-simulation wrapper held p at
+Nint, and the loop ran as an integer-N loop until the modulus check of the
+bench stopped it. The loop bench now releases the reset at 80 ns.
