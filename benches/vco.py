@@ -16,25 +16,26 @@ import tuning  # noqa: E402
 
 BANDS = 16
 EDGE = 100e-12
-CYCLES = 5
+CYCLES = 6
 HOLD_TEMPS = (-40.0, 125.0)
 REFERENCE_MHZ = 50.0
 OPERATING_MHZ = 415.0
 
-# The tuning amplifier starts with vx parked at vdd, and at the slow corner it
-# takes up to about 50 ns to bring it down to vdd/4, so the first window waits
-# for 80 ns. Each control level has its own oscillator for the same reason.
-START = 80e-9
+# The tuning amplifier starts with vx parked at vdd, and at the slow corner and
+# 125 C the ring still drifts 70 ns after en at vctrl = 0.40 V, so the first
+# window waits for 120 ns. Each control level has its own oscillator, because
+# a large step of vctrl takes tens of ns to settle in the same way.
+START = 120e-9
 GROUP = 8
 
-# Band centres at typical and 1.8 V, roughly, scaled by process and supply.
-# Windows are sized for a band 0.7x as fast and the time step for one 1.45x as
-# fast, which covers the control window and both temperature ends.
+# Band centres at vmid, typical and 1.8 V, roughly, scaled by process and
+# supply. Windows are sized for a band 0.7x as fast, and the time step gives 50
+# steps a cycle to one 1.25x as fast, the top of the control window.
 TOP_GUESS = 1100e6
 STEP_GUESS = 1.07
-PROCESS_SPEED = {"ss": 0.78, "tt": 1.0, "ff": 1.16}
+PROCESS_SPEED = {"ss": 0.68, "tt": 1.0, "ff": 1.16}
 SLOW = 0.7
-FAST = 1.45
+FAST = 1.25
 SPEED = 1.0
 
 # The divider runs at a fixed modulus of 8, as it does through BAND.
@@ -100,7 +101,7 @@ def schedule(bands):
                 old, new = (bands[order - 1] >> bit) & 1, (band >> bit) & 1
                 if old != new:
                     codes[bit] += [(now, old), (now + EDGE, new)]
-        settle = 1e-9 + 1.5 * slow_period
+        settle = 1e-9 + slow_period
         windows[band] = (now + settle, now + settle + CYCLES * slow_period)
         now = windows[band][1]
     return step, now, windows, codes
@@ -141,7 +142,7 @@ def deck(header, netlist, divider, cells, folder, vdd, temp, levels):
         ]
     lines += [
         "",
-        ".option method=trap klu bypass=1",
+        ".option method=trap klu bypass=1 reltol=2e-3",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",

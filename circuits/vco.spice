@@ -106,11 +106,11 @@ Xvpb_fold   gv        vpb       vss       vss  sky130_fd_pr__nfet_01v8      w=2 
 Xvdrive     vx        gv        vdd       vdd  sky130_fd_pr__pfet_01v8_lvt  w=20    l=1    nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
 Xrtune      vx        tune_en   sky130_fd_pr__res_generic_po w=0.5 l=510
 Xtune_en    tune_en   en        vss       vss  sky130_fd_pr__nfet_01v8_lvt  w=10    l=0.15 nf=2 ad=1.45 as=2.9 pd=11.58 ps=23.16
-Xctune      gv        vx        sky130_fd_pr__cap_mim_m3_1 w=14 l=14
+Xctune      gv        vx        sky130_fd_pr__cap_mim_m3_1 w=11 l=11
 * tuning copy into the ring bias
 Xvcopy      nbias     gv        vdd       vdd  sky130_fd_pr__pfet_01v8_lvt  w=20    l=1    nf=2 ad=2.9 as=5.8 pd=21.16 ps=42.32
 * Parked at vdd like the floor. vx then falls through rtune, which takes up to
-* about 50 ns at the slow corner; the loop's BIAS state allows 1 us.
+* about 70 ns at the slow corner and 125 C; the BIAS state allows 1 us.
 Xgv_off     gv        en        vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 Xvx_off     vx        en        vdd       vdd  sky130_fd_pr__pfet_01v8      w=0.84  l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26
 

@@ -195,3 +195,30 @@ the ring at the preset, its edges lie within 46 ps of a run at half the step,
 as they do with the old settings (47 ps). Over the first 90 reference cycles of
 the closed loop, the phase error of each cycle moved by at most 40 ps (14 ps
 rms) against the old settings, and the lock figures did not change.
+
+21 Oscillator drift over temperature
+====================================
+
+At the tt process and 1.8 V one band of the first ``vco`` ran 513 to 699 MHz at
+−40 °C and 862 to 1083 MHz at 125 °C, so a band chosen cold could not hold its
+target hot. The tuning current came from an LVT NMOS with source degeneration,
+whose threshold falls by about 1 mV/K, and the floor from a resistor to the
+mirror diode, whose current rose with the falling diode voltage and the
+negative coefficient of the xhigh_po resistor. The cold top of 774 MHz also
+missed the 800 MHz of the range row at tt, 1.8 V and −40 °C.
+
+Both currents are now amplifier-forced V/R forms that carry no threshold. One
+amplifier forces vdd/2 onto the floor resistor. A second, with an NMOS and a
+PMOS input pair sharing one load so that it follows vctrl from vdd/4 to 3vdd/4
+at 1.71 V, forces vctrl onto the tuning resistor. The ring itself still runs
+faster hot on a fixed current. Bias diodes of 0.5 µm against starving devices
+of 0.3 µm made the mirror ratio rise with temperature, and matching their
+lengths cut that drift from about 25 to 12 % at tt. The rest is offset by the
++0.9e-3/K of plain poly resistors, which lowers both currents by 14 % from
+−40 to 125 °C.
+
+Two trials were dropped on the way. P- and n-diffusion resistors, whose
+coefficient is larger, stopped every transient with "timestep too small" in
+their junction diodes, and LVT PMOS switches in the ring (0.35 µm, the shortest
+the kit allows) turned the drift the other way with 8 % between the fastest and
+the slowest band.
