@@ -237,6 +237,12 @@ def main():
         runs.append((temp, sorted(levels)))
 
     tables = {temp: simulate(header, netlist, divider, cells, folder, vdd, temp, levels) for temp, levels in runs}
+    report(folder, vdd, corner_temp, tables)
+
+
+def report(folder, vdd, corner_temp, tables):
+    low, mid, high = vdd / 4, vdd / 2, 3 * vdd / 4
+    window = [low, mid, high]
     tuning.write_table(os.path.join(folder, "tuning.csv"), tables[corner_temp])
     for temp in HOLD_TEMPS:
         tuning.write_table(os.path.join(folder, f"tuning_{temperature_name(temp)}.csv"), tables[temp])
