@@ -222,3 +222,9 @@ coefficient is larger, stopped every transient with "timestep too small" in
 their junction diodes, and LVT PMOS switches in the ring (0.35 µm, the shortest
 the kit allows) turned the drift the other way with 8 % between the fastest and
 the slowest band.
+
+On the schematic at tt and 1.8 V the ``vco`` bench now reads f(125 °C)/f(−40 °C)
+of 0.999 to 1.032 over every band at vdd/4, vdd/2 and 3vdd/4, band spans of 34
+to 39 %, and a temperature hold of 13.1 %. Short transients of bands 0 and 15 at
+vdd/2 read 1.063 to 1.090 at ss and 1.71 V, and 0.937 to 0.951 at ff and 1.89 V,
+so the ring's own drift still varies with process and supply by about 14 %.
