@@ -225,6 +225,8 @@ the slowest band.
 
 On the schematic at tt and 1.8 V the ``vco`` bench now reads f(125 °C)/f(−40 °C)
 of 0.999 to 1.032 over every band at vdd/4, vdd/2 and 3vdd/4, band spans of 34
-to 39 %, and a temperature hold of 13.1 %. Short transients of bands 0 and 15 at
-vdd/2 read 1.063 to 1.090 at ss and 1.71 V, and 0.937 to 0.951 at ff and 1.89 V,
-so the ring's own drift still varies with process and supply by about 14 %.
+to 39 %, and a temperature hold of 13.1 %. At ss_125C_1v71 it reads 1.051 to
+1.106 and a hold of −1.1 %, because band 0 tops out at 791 MHz at −40 °C and
+1.71 V. A run of bands 8 to 15 at ff and 1.89 V reads 0.927 to 0.947. The
+ring's own drift still varies with process and supply by about 15 %, which the
+resistors cannot follow, so the hold stays open.
