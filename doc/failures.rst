@@ -197,7 +197,8 @@ the closed loop, the phase error of each cycle moved by at most 40 ps (14 ps
 rms) against the old settings, and the lock figures did not change.
 
 21 Trim decision in the loop's ringing
-===============================
+========================
+
 
 
 The first TRIM tested each bit for 32 cycles and counted ``early`` over the
@@ -260,3 +261,46 @@ ss_125C_1v71, div_out first rose at 23 ns, after the reset was released at
 20 ns. The accumulators stayed unknown, the co-simulation wrapper held p at
 Nint, and the loop ran as an integer-N loop until the modulus check of the
 bench stopped it. The loop bench now releases the reset at 80 ns.
+=======
+26 Oscillator drift over temperature
+====================================
+
+At the tt process and 1.8 V one band of the first ``vco`` ran 513 to 699 MHz at
+−40 °C and 862 to 1083 MHz at 125 °C, so a band chosen cold could not hold its
+target hot. The tuning current came from an LVT NMOS with source degeneration,
+whose threshold falls by about 1 mV/K, and the floor from a resistor to the
+mirror diode, whose current rose with the falling diode voltage and the
+negative coefficient of the xhigh_po resistor. The cold top of 774 MHz also
+missed the 800 MHz of the range row at tt, 1.8 V and −40 °C.
+
+Both currents are now amplifier-forced V/R forms that carry no threshold. One
+amplifier forces vdd/2 onto the floor resistor. A second, with an NMOS and a
+PMOS input pair sharing one load so that it follows vctrl from vdd/4 to 3vdd/4
+at 1.71 V, forces vctrl onto the tuning resistor. The ring itself still runs
+faster hot on a fixed current. Bias diodes of 0.5 µm against starving devices
+of 0.3 µm made the mirror ratio rise with temperature, and matching their
+lengths cut that drift from about 25 to 12 % at tt. The rest is offset by the
++0.9e-3/K of plain poly resistors, which lowers both currents by 14 % from
+−40 to 125 °C.
+
+Two trials were dropped on the way. P- and n-diffusion resistors, whose
+coefficient is larger, stopped every transient with "timestep too small" in
+their junction diodes, and LVT PMOS switches in the ring (0.35 µm, the shortest
+the kit allows) turned the drift the other way with 8 % between the fastest and
+the slowest band.
+
+On the schematic at tt and 1.8 V the ``vco`` bench now reads f(125 °C)/f(−40 °C)
+of 0.999 to 1.032 over every band at vdd/4, vdd/2 and 3vdd/4, band spans of 34
+to 39 %, and a temperature hold of 13.1 %. At ss_125C_1v71 it reads 1.051 to
+1.106 and a hold of −1.1 %, because band 0 tops out at 791 MHz at −40 °C and
+1.71 V. A run of bands 8 to 15 at ff and 1.89 V reads 0.927 to 0.947. The
+ring's own drift still varies with process and supply by about 15 %, which the
+resistors cannot follow, so the hold stays open.
+
+The compensated ring is not in ``circuits/vco.spice`` yet, which keeps the
+first ring. At ff_n40C_1v89 the compensated ring's lowest band reads 421 MHz at
+0.40 V, so the range row that the first ring meets there would fail, and the
+closed loop at that corner settled with vctrl at 0.376 V, below the control
+window, and did not lock. Its netlist is commit 33c44aa of the project's
+history. The next attempt must widen the slow bands at the fast corner and
+follow the ring's own drift with process and supply.
