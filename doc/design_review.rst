@@ -41,8 +41,8 @@ item stands in ``signoff/pending``.
      - div_out high for 40 to 60 % of its period at every modulus (duty stage in
        ``circuits/divider.spice``); the model's detector is a state machine.
      - ``divider`` bench prints the duty range of div_out; the transistor loop in
-       the ``loop`` bench. The blind-zone bench and the cold-start model cases
-       are not built yet.
+       the ``loop`` bench at every corner; the model's detector state machine in
+       the ``model`` bench's cold starts. The blind-zone bench is not built yet.
    * - DR-3
      - Moduli 5 to 20 change the number of active 2/3 cells; a cell switched in
        from free-running lands its pulse a cycle early or late.
@@ -62,44 +62,50 @@ item stands in ``signoff/pending``.
      - high
      - TRIM runs with the modulator off at the nearest integer modulus, with the
        both-on time stretched to about 2 ns by ``cal``.
-     - ``cal`` is built in ``pfdcp``. The TRIM logic and its model cases are not
-       built yet.
+     - TRIM in ``rtl/vt_seq.sv``, 64 cycles a bit (design failure 21). The
+       ``logic`` bench's trim cases with the UP current 15 % off, its
+       trim-out-of-range case, and ``model.lock_time_us`` at every corner.
    * - DR-5
      - BAND counting against Nint instead of N, and a binary search, can end a
        whole band step from the target.
      - high
      - Compare with 64·N/Nint, take the nearest band, bands about equal in ratio
        with at least 12 % overlap at every corner.
-     - ``vco`` bench (``vco.overlap_pct``) at every corner. The band search and
-       its model cases are not built yet.
+     - ``vco`` bench (``vco.overlap_pct``) at every corner; band search in
+       ``rtl/vt_seq.sv``, run by the ``logic`` bench's cold starts at Nint 8, 12
+       and 15 and by ``model.lock_time_us`` at every corner.
    * - DR-6
      - A lock detector on 32-cycle counts declares lock with vctrl pinned at the
        rail and the frequency 1.25 % short.
      - high
      - Free-running counters crossing in Gray code, lock on their difference,
        failure flags on end codes.
-     - Not built yet (logic bench, calibration-failure case).
+     - ``rtl/vt_lock.sv``; the ``logic`` bench's loss-of-lock, band-out-of-reach
+       and trim-out-of-range cases; the fault ``fault_lock_count_window``.
    * - DR-7
      - Retarget settling judged on the per-period frequency can never pass,
        because the modulator alone moves it by 0.2 to 0.44 %.
      - high
      - Sliding average over 32 reference periods.
-     - Not built yet (model settling measurement and its known-answer test).
+     - ``model.dvfs_settle_us`` from the sliding mean in ``model/scenario.cpp``,
+       with known-answer checks in ``model/test_model.cpp``.
    * - DR-8
      - Ramping F alone cannot cross an integer, and an unsynchronised word can be
        captured half-changed.
      - high
      - Toggle handshake with the word held, whole Nint.F word ramped in the
        div_out domain, BAND rerun beyond 4 %.
-     - Not built yet (model and logic-bench cases).
+     - ``rtl/vt_ramp.sv``; the ``logic`` bench's +4 % retarget across an
+       integer and its chained retargets; the ``model`` bench's retarget rows.
    * - DR-9
      - With a self-biased reference the loop gain and the modulator term of the
        jitter grow at 125 °C beyond the budget.
      - medium
      - iref of the form V/R with R2's resistor type in ``bias``; icp set from a
        Kvco count; jitter budget lines for folding and gain.
-     - ``bias`` is built and characterised by ``benches/blocks.py``. The jitter
-       estimate at every corner is not built yet.
+     - ``bias`` is built and characterised by ``benches/blocks.py``; icp chosen
+       from the Kvco count in ``rtl/vt_seq.sv``; ``model.jitter_ps`` at every
+       corner, which is still over its row (``signoff/pending``).
    * - DR-10
      - A band plan derived from an extracted ring that is never drawn fails the
        range at the slow corner.
@@ -115,8 +121,7 @@ item stands in ``signoff/pending``.
        is recorded in the README's run notes. The whole transistor deck at
        tt_27C_1v80 now takes 11 to 12 minutes, after trtol was restored under
        the XSPICE devices and the run cut to 100 reference cycles (design
-       failure 20). The slow and fast corners still run the settling loop on
-       stand-ins.
+       failure 20). The whole deck now runs at every corner (RV-1 and RV-6).
 
 2 Findings of the second review
 ===============================
@@ -140,8 +145,9 @@ columns.
      - high
      - Each write is compared with the present ratio, and BAND reruns only when
        the target lies outside the range that the chosen band guarantees.
-     - Not built yet (logic). Chained same-direction retargets join the model's
-       retarget cases.
+     - ``rtl/vt_seq.sv`` compares each write with the band's measured range less
+       5 % at each end. The ``logic`` bench's two chained 3 % retargets and the
+       ``model`` bench's back-to-back writes.
    * - SR-2
      - A filter recomputed at each corner hides the loop-gain spread of the one
        drawn filter, so jitter, lock and spur rows read too well.
@@ -149,8 +155,9 @@ columns.
      - One set of drawn filter dimensions. At each corner the model takes R and
        C from simulation of that ``lpf`` netlist with the corner's res and cap
        settings.
-     - ``benches/blocks.py`` measures R2 and C2 of the drawn ``lpf`` at each
-       corner. The model is not built yet.
+     - The ``model`` bench fits R and C of the one ``lpf`` netlist at each corner
+       (``tools/loopfit.py``, with known-answer tests) and runs the model on
+       them.
    * - SR-3
      - Bands are held while locked, so a warm-up from −40 to 125 °C must fit in
        the few percent of control range left, and no bench tests it.
@@ -162,23 +169,26 @@ columns.
        once outside CI at −40 and 125 °C, puts band 2 at 513 to 699 MHz cold
        and 862 to 1083 MHz hot, because the threshold voltage of the V-to-I
        input falls with temperature. A band chosen cold for 600 MHz cannot
-       hold the target hot. The drift target, a compensated V-to-I and the
-       drift bench are not built yet.
+       hold the target hot. The ``vco`` bench now runs both temperature ends
+       at every corner and prints ``vco.hold_pct``. A compensated V-to-I is not
+       in the IP yet (RV-2, design failure 26).
    * - SR-4
      - BAND has no second preset voltage to measure Kvco, a two-count difference
        errs by 23 %, and four linear icp codes leave gaps wider than ±20 %.
      - medium
      - A preset select with voltages near both window ends, 128-cycle counts,
        and a third icp bit.
-     - Not built yet (bias, lpf, pfdcp ports and the logic).
+     - ``bias`` gives vlo and vhi, ``lpf`` presets by psel[1:0], ``pfdcp`` takes
+       icp[2:0], and BAND takes 128-cycle counts at vlo and vhi. The
+       ``logic`` bench's cold starts check the loop gain that icp sets.
    * - SR-5
      - A ratio write during TRIM starts the modulator and randomises the trim
        bits.
      - high
      - A new write is held pending and applied only in LOCKED with no ramp
        running.
-     - Not built yet (logic-bench cases writing in each start-up state and
-       during a ramp).
+     - The ``logic`` bench's write-during-TRIM case; a write is held while
+       STATUS[11] is set.
    * - SR-6
      - A gain-flatness mean taken over unevenly spaced samples is weighted
        towards zero phase, so a 19 % deviation there reads as 14 %.
@@ -187,3 +197,129 @@ columns.
        every incremental gain is compared with it.
      - ``tests/test_qphi.py`` with a two-level curve (gain 1.22 inside ±0.5 ns,
        1.00 outside).
+
+3 Findings of the review of the first loop
+==========================================
+
+The first loop locked on transistors at the typical corner. Its netlists,
+benches and run records were then read against the plan, and the cases below
+were found. The table gives the same columns. Figures are from the schematic
+unless the row says model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV-1
+     - At the slow and fast corners the loop bench replaced the detector, pump
+       and filter by stand-ins with typical values, so no corner figure came
+       from that run.
+     - high
+     - The whole transistor deck runs at every corner. Only the oscillator and
+       the divider may be behavioural in a settling run, and none is.
+     - ``loop`` bench at tt_27C_1v80, ss_125C_1v71 and ff_n40C_1v89
+       (``loop.locked``), every block transistors.
+   * - RV-2
+     - One band runs 513 to 699 MHz at −40 °C and 862 to 1083 MHz at 125 °C at
+       the tt process and 1.8 V, so a band chosen cold cannot hold hot.
+     - high
+     - A V-to-I and floor current compensated in temperature. Three designs
+       were tried (design failure 26). The amplifier-forced ring on poly
+       resistors holds at tt but not at ss, and loses the range at ff, so
+       the first ring stays.
+     - ``vco`` bench, ``vco.hold_pct`` at every corner, on the pending list.
+   * - RV-3
+     - A band spanning 27 % leaves too little room for drift and a 4 %
+       retarget from a channel midway between band centres, so BAND restarts.
+     - high
+     - Each band spans at least 30 % between VDD/4 and 3·VDD/4 at both
+       temperature ends.
+     - ``vco.hold_pct``; the ``model`` bench's retargets from channels midway
+       between band centres (``model.dvfs_lock_drops``, on the pending list).
+   * - RV-4
+     - The sequencer left BIAS after 1 µs without waiting for the ratio, so a
+       first write could lock at the reset ratio first.
+     - medium
+     - RESET is left only when software sets CTRL.enable after writing RATIO.
+     - The ``logic`` bench's cold starts, timed from the enable write, and
+       ``model.lock_time_us``.
+   * - RV-5
+     - The steered pump's switch nodes lag cpout near the window ends, so the
+       gain deviation reads 21 to 32 %.
+     - medium
+     - Switch nodes held at cpout's level.
+     - Not built yet. ``benches/pfdcp_qphi.py`` at the crossings reads 25 to
+       31 %; ``pfdcp.gain_dev_pct`` is on the pending list.
+   * - RV-6
+     - The typical transistor deck took 59 minutes against 30 a corner.
+     - medium
+     - trtol restored under the XSPICE devices, bypass, and runs no longer
+       than the lock definition needs.
+     - ``loop.sim_us_per_cpu_min`` at every corner; CI's time in the README's
+       run notes.
+   * - RV-7
+     - With icp steps 1.4 times apart and one count in 36, Icp·Kvco/N lands
+       within ±29 %, not ±20 %.
+     - low
+     - Aim at ±30 %. iref, vlo and vhi scale with VDD, so the supply cancels.
+       icp[2:0] gives 11.6 to 40.0 µA in steps of at most 1.33 times.
+     - ``benches/pfdcp_qphi.py --codes`` at every corner; the ``logic``
+       bench's cold starts check the loop gain that icp sets.
+   * - RV-8
+     - A modulus-5 cycle at the divider bench's 1.2 times clock is shorter than
+       the 4 ns that p may take.
+     - low
+     - Kept. The bench shortens such a word's delay and counts it.
+     - ``divider.delay_clamped``. The output delay on p in the flow's
+       constraints is not built yet.
+   * - RV-9
+     - The vco bench and the loop's band pre-run loaded the ring with kit
+       buffers, and the loop's ring ran 0.5 % slower than the fitted curve.
+     - low
+     - Every bench that characterises the ring loads it with the divider level
+       and outbuf with its clock-tree root.
+     - ``vco`` bench, the ``loop`` bench's band run (settled vctrl within 2 mV
+       of its preset at every corner), and the ``model`` bench.
+
+4 Findings of this revision's own runs
+======================================
+
+The runs of this revision found the cases below. Each stands in
+``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - TR-1
+     - The oscillator's phase noise is set by flicker in the two bias-mirror
+       NMOS devices of the V-to-I path (w 5 µm, l 0.5 µm), −78 dBc/Hz at 1 MHz
+       at 415 MHz and tt, several times the 15 ps budget.
+     - high
+     - Not built yet. Larger-area or filtered bias mirrors in ``vco``.
+     - ``benches/noise.py`` (``doc/noise.rst``) through ``model.jitter_ps``.
+   * - TR-2
+     - The modulator's quantization and its folding alone give 45 to 58 ps in
+       the model, against 26 ps from linear theory and 32.5 ps budgeted. An
+       ideal matched pump and a linear oscillator give the same, so the filter
+       sets it.
+     - high
+     - Not built yet. The filter and loop bandwidth must be revisited.
+     - ``model.jitter_ps`` at every corner.
+   * - TR-3
+     - With CTRL.relock clear, lock can be declared again while the 32-cycle
+       phase mean still moves by 0.79 ns, because the count detector cannot
+       see sub-nanosecond settling (model, nominal test parameters).
+     - medium
+     - Not built yet.
+     - The ``logic`` bench's case ``slip_without_relock``.
