@@ -257,22 +257,13 @@ Result run_retargets(const Params& params, int nint, uint32_t frac,
     uint32_t status = loop.apb_read(kStatus, &lost);
     if ((status >> 5) & 1) ++drops;    // sticky loss seen by the logic
 
-    // settling of the sliding 32-period mean frequency after the last write
     const EdgeRecord& record = loop.edges();
-    double target = targets.back() * f_ref;
-    double settled_at = -1;
-    for (size_t k = 32; k < record.ref.size(); ++k) {
-        double mean = (record.phase_at_ref[k] - record.phase_at_ref[k - 32]) / (32 * period);
-        if (record.ref[k] < last_write) continue;
-        if (std::fabs(mean / target - 1.0) > 1e-3) settled_at = record.ref[k];
-    }
-    double settle = (settled_at < 0 ? last_write : settled_at) - last_write;
-    if (record.ref.empty() || record.ref.back() - std::max(settled_at, last_write) < 32 * period)
-        settle = observe + (last_write - first_write);
+    double settle = settle_time(record.ref, record.phase_at_ref, period, targets.back() * f_ref,
+                                last_write, observe + (last_write - first_write));
 
     result.figures.push_back({"dvfs_settle_us", settle * 1e6});
     result.figures.push_back({"dvfs_lock_drops", drops});
-    result.figures.push_back({"dvfs_pulse_pct", 100.0 * highest / loop.peak_frequency()});
+    result.figures.push_back({"dvfs_pulse_pct", pulse_percent(highest, loop.peak_frequency())});
     return result;
 }
 
@@ -311,6 +302,40 @@ void print(const Result& result) {
     for (const auto& note : result.notes) std::printf("# %s\n", note.c_str());
     for (const auto& figure : result.figures)
         std::printf("%s = %.6g\n", figure.first.c_str(), figure.second);
+}
+
+// ------------------------------------------------------------------------------
+// Retarget figures
+// ------------------------------------------------------------------------------
+
+double settle_time(const std::vector<double>& ref, const std::vector<double>& phase,
+                   double period, double target, double last_write, double failing) {
+    if (phase.size() != ref.size())
+        throw std::invalid_argument("settle: one phase for every ref edge");
+    if (!(period > 0) || !(target > 0))
+        throw std::invalid_argument("settle: period and target must be positive");
+    for (size_t k = 0; k < ref.size(); ++k)
+        if (!std::isfinite(ref[k]) || !std::isfinite(phase[k]))
+            throw std::invalid_argument("settle: record holds a value that is not finite");
+
+    // last window end after the write still outside the tolerance
+    const size_t window = kSettleWindow;
+    double settled_at = -1;
+    for (size_t k = window; k < ref.size(); ++k) {
+        double mean = (phase[k] - phase[k - window]) / (kSettleWindow * period);
+        if (ref[k] < last_write) continue;
+        if (std::fabs(mean / target - 1.0) > kSettleTolerance) settled_at = ref[k];
+    }
+
+    if (ref.empty() || ref.back() - std::max(settled_at, last_write) < kSettleWindow * period)
+        return failing;
+    return (settled_at < 0 ? last_write : settled_at) - last_write;
+}
+
+double pulse_percent(double highest, double peak) {
+    if (!(highest > 0) || !(peak > 0))
+        throw std::invalid_argument("pulse: frequencies must be positive");
+    return 100.0 * highest / peak;
 }
 
 }  // namespace vt

@@ -48,6 +48,20 @@ Result run_record(const Params& params, int nint, uint32_t frac, double limit, d
                   const std::string& csv);
 void   print(const Result& result);
 
+// Retarget figures
+constexpr int    kSettleWindow    = 32;      // ref periods in the mean frequency
+constexpr double kSettleTolerance = 1e-3;
+
+// Time from last_write until the mean frequency over kSettleWindow ref periods,
+// taken from the VCO phase at each ref edge, stays within kSettleTolerance of
+// target. A record that ends before showing a whole window of settled periods
+// returns failing.
+double settle_time(const std::vector<double>& ref, const std::vector<double>& phase,
+                   double period, double target, double last_write, double failing);
+
+// Shortest output half-period against that of the highest target, percent
+double pulse_percent(double highest, double peak);
+
 // Register map
 constexpr uint8_t kCtrl   = 0x00;
 constexpr uint8_t kRatio  = 0x04;

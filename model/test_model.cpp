@@ -4,12 +4,14 @@
 #include <cmath>
 #include <cstdio>
 #include <memory>
+#include <stdexcept>
 #include <vector>
 
 #include "Vmash111.h"
 #include "divider.hpp"
 #include "filter.hpp"
 #include "loop.hpp"
+#include "scenario.hpp"
 #include "verilated.h"
 
 namespace {
@@ -186,12 +188,105 @@ void mash_tests() {
     }
 }
 
+// ------------------------------------------------------------------------------
+// Retarget figures
+// ------------------------------------------------------------------------------
+
+// Ref edges every period from zero and the VCO phase at each, the frequency
+// stepping from before to after at step
+struct SettleRecord {
+    std::vector<double> ref, phase;
+};
+
+SettleRecord stepped(int edges, double period, double before, double after, double step) {
+    SettleRecord record;
+    for (int k = 0; k < edges; ++k) {
+        double t = k * period;
+        record.ref.push_back(t);
+        record.phase.push_back(t < step ? before * t : before * step + after * (t - step));
+    }
+    return record;
+}
+
+template <typename Call>
+void throws(const char* what, Call call) {
+    bool thrown = false;
+    try {
+        call();
+    } catch (const std::invalid_argument&) {
+        thrown = true;
+    }
+    check(thrown, what, thrown, 1);
+}
+
+void retarget_tests() {
+    const double period = 20e-9;
+    const double target = 500e6;
+    const double before = 0.96 * target;
+    const double write = 100 * period;
+    const double step = write + 2.51e-6;
+    const double failing = 60e-6;
+
+    // 0.1 % of a 32-period window against a 4 % step lets the window hold 0.8
+    // periods before the step, and the figure is the last window end outside
+    const double settled = step - write + (32 - 0.8) * period;
+    for (double residual : {0.0, 7e-4, -7e-4}) {
+        SettleRecord record = stepped(600, period, before, target * (1 + residual), step);
+        char label[64];
+        std::snprintf(label, sizeof label, "settle after a step, residual %+.2f %%", residual * 100);
+        close(label, vt::settle_time(record.ref, record.phase, period, target, write, failing),
+              settled, period / settled);
+    }
+
+    SettleRecord steady = stepped(600, period, target, target, step);
+    check(vt::settle_time(steady.ref, steady.phase, period, target, write, failing) == 0,
+          "settle of a record already on target", 0, 0);
+
+    // an error left beyond the tolerance never settles
+    for (double residual : {2e-3, -2e-3, 1.5e-3}) {
+        SettleRecord record = stepped(600, period, before, target * (1 + residual), step);
+        char label[64];
+        std::snprintf(label, sizeof label, "no settle, residual %+.2f %%", residual * 100);
+        double got = vt::settle_time(record.ref, record.phase, period, target, write, failing);
+        check(got == failing, label, got, failing);
+    }
+
+    // records too short to show a settled window
+    SettleRecord empty;
+    double got = vt::settle_time(empty.ref, empty.phase, period, target, write, failing);
+    check(got == failing, "no settle, empty record", got, failing);
+    SettleRecord cut = stepped(120, period, before, target, write);
+    got = vt::settle_time(cut.ref, cut.phase, period, target, write, failing);
+    check(got == failing, "no settle, record ends 20 periods on", got, failing);
+    SettleRecord late = stepped(300, period, before, target, 300 * period - 48 * period);
+    got = vt::settle_time(late.ref, late.phase, period, target, write, failing);
+    check(got == failing, "no settle, 16 settled periods at the end", got, failing);
+
+    // garbled records
+    SettleRecord garbled = stepped(600, period, before, target, step);
+    garbled.phase[400] = NAN;
+    throws("settle refuses a NaN phase", [&] {
+        vt::settle_time(garbled.ref, garbled.phase, period, target, write, failing);
+    });
+    garbled.phase[400] = 0;
+    garbled.phase.pop_back();
+    throws("settle refuses a phase missing", [&] {
+        vt::settle_time(garbled.ref, garbled.phase, period, target, write, failing);
+    });
+
+    // half-period of 800 MHz against a peak of 820 MHz, and swapped
+    close("pulse ratio, peak above the target", vt::pulse_percent(800e6, 820e6), 97.5609756, 1e-8);
+    close("pulse ratio, swapped", vt::pulse_percent(820e6, 800e6), 102.5, 1e-12);
+    throws("pulse refuses a zero peak", [] { vt::pulse_percent(800e6, 0); });
+}
+
 }  // namespace
 
 int main() {
     filter_tests();
     crossing_tests();
     mash_tests();
+    retarget_tests();
     std::printf("%d failed\n", failures);
     return failures == 0 ? 0 : 1;
 }
