@@ -289,11 +289,12 @@ their junction diodes, and LVT PMOS switches in the ring (0.35 µm, the shortest
 the kit allows) turned the drift the other way with 8 % between the fastest and
 the slowest band.
 
-On the schematic at tt and 1.8 V the ``vco`` bench now reads f(125 °C)/f(−40 °C)
+On the schematic at tt and 1.8 V a ``vco`` bench that loads the ring with the
+divider level and runs both temperature ends read f(125 °C)/f(−40 °C)
 of 0.999 to 1.032 over every band at vdd/4, vdd/2 and 3vdd/4, band spans of 34
-to 39 %, and a temperature hold of 13.1 %. At ss_125C_1v71 it reads 1.051 to
+to 39 %, and a temperature hold of 13.1 %. At ss_125C_1v71 it read 1.051 to
 1.106 and a hold of −1.1 %, because band 0 tops out at 791 MHz at −40 °C and
-1.71 V. A run of bands 8 to 15 at ff and 1.89 V reads 0.927 to 0.947. The
+1.71 V. A run of bands 8 to 15 at ff and 1.89 V read 0.927 to 0.947. The
 ring's own drift still varies with process and supply by about 15 %, which the
 resistors cannot follow, so the hold stays open.
 
@@ -301,6 +302,11 @@ The compensated ring is not in ``circuits/vco.spice`` yet, which keeps the
 first ring. At ff_n40C_1v89 the compensated ring's lowest band reads 421 MHz at
 0.40 V, so the range row that the first ring meets there would fail, and the
 closed loop at that corner settled with vctrl at 0.376 V, below the control
-window, and did not lock. Its netlist is commit 33c44aa of the project's
-history. The next attempt must widen the slow bands at the fast corner and
-follow the ring's own drift with process and supply.
+window, and did not lock. Its netlist and that bench are commit 33c44aa of
+the project's history. The bench's measurement windows were sized for the
+compensated ring, and on the first ring, which runs at about 230 MHz in band 1
+at −40 °C and vdd/4 at the slow process, it found too few cycles and stopped,
+so ``benches/vco.py`` keeps its first form too, and ``tools/tuning.py`` holds
+the hold measurement for the next bench. The next attempt must widen the slow
+bands at the fast corner and follow the ring's own drift with process and
+supply.
