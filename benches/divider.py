@@ -246,10 +246,20 @@ def main():
         errors, duty_min, duty_max, rows = divcount.check(time, clock, divided, played,
                                                           vdd / 2, start=start)
         divcount.compare_edges(time, divided, vdd / 2, start, player_edges(output), REVERSAL_MAX)
+        divcount.write_log(os.path.join(directory, "cycles.csv"), rows)
+
+        # A miscounting divider leaves the played words off its edges, so the
+        # arrival check below cannot run. The count itself is the figure then.
+        if errors:
+            print(f"# {errors} miscounted cycles, p arrival not checked; see cycles.csv")
+            print(f"count_errors = {errors}")
+            print(f"duty_min_pct = {duty_min:.2f}")
+            print(f"duty_max_pct = {duty_max:.2f}")
+            print(f"delay_clamped = {clamped}")
+            return 0
         arrivals = divcount.arrival_delays(time, divided, pins, vdd / 2, start, played)
     except ValueError as error:
         fail(str(error))
-    divcount.write_log(os.path.join(directory, "cycles.csv"), rows)
 
     # p arrival against the programmed delay, for every word that moves a pin
     deviations = [abs(arrivals[edge] - targets[edge]) for edge in arrivals if edge < len(targets)]

@@ -309,7 +309,7 @@ The runs of this revision found the cases below. Each stands in
      - Not built yet. Larger-area or filtered bias mirrors in ``vco``.
      - ``benches/noise.py`` (``doc/noise.rst``) through ``model.jitter_ps``.
    * - TR-2
-     - The modulator's quantization and its folding alone give 45 to 58 ps in
+     - The modulator's quantization and its folding alone give 50 to 54 ps in
        the model, against 26 ps from linear theory and 32.5 ps budgeted. An
        ideal matched pump and a linear oscillator give the same, so the filter
        sets it.

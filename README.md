@@ -14,7 +14,9 @@ glitch-free phase-frequency detector with reduced dead and blind zones, after
 M. Esmaeilzadeh, "Time-Mode Circuit Techniques for High-Performance Readout
 Interfaces", doctoral thesis, Polytechnique Montréal, 2023, chapter 4, sections
 4.3.2 and 4.3.3. It drives a plain charge pump with an UP current trim into a
-third-order passive filter with a 1 MHz loop bandwidth.
+third-order passive filter with a 1 MHz loop bandwidth. The controller
+`vt_ctrl` starts the loop, searches the band, sets the pump current and trim,
+runs the modulator, watches lock and holds the registers (`doc/registers.rst`).
 
 ```
  ref_in ─▶ refbuf ─ref─▶┌────────┐ cpout ┌─────┐ vctrl ┌─────┐ vco_out ┌────────┐
@@ -32,34 +34,48 @@ third-order passive filter with a 1 MHz loop bandwidth.
 
 ## 1 Status
 
-The whole loop runs on first-cut transistors at the typical corner. The table
-below gives each figure from the benches of `signoff run
-signoff/valley_tick.toml`, run by CI on this revision. Every figure is from the
-schematic with estimated wire loads. Nothing is drawn or extracted yet, and no
-figure comes from a model. The limits are the specification's.
+The whole loop runs on first-cut transistors at every corner, and the
+controller and the loop model are built around it. The table below gives each
+figure from the benches of `signoff run signoff/valley_tick.toml`, run by CI on
+this revision. Schematic figures come from the transistor netlists with
+estimated wire loads. Model figures come from the loop model of `model/`, whose
+block parameters the `model` bench measures on the same corner's netlists.
+Nothing is drawn or extracted yet. The limits are the specification's.
 
-| Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Limit | Run |
+| Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Limit | Source and run |
 |---|---|---|---|---|---|
-| Lowest output frequency (MHz) | 268.5 | 232.8 | 350.9 | ≤ 400 | `vco` bench |
-| Highest output frequency (MHz) | 956.9 | 860.2 | 1184.8 | ≥ 800 | `vco` bench |
-| Least overlap of adjacent bands (%) | 17.9 | 13.7 | 19.2 | ≥ 5 | `vco` bench |
-| Miscounted divider cycles | 0 | 0 | 0 | 0 | `divider` bench, 83 cycles at 1.2 × the corner's top frequency |
-| div_out high time (%) | 50.8 to 54.8 | 50.8 to 55.3 | 50.9 to 55.1 | 40 to 60 | `divider` bench |
-| Closed loop locked, every block transistors | 1 | not run | not run | 1 | `loop` bench, whole transistor deck |
-| Settling run locked, on stand-ins | not run | 1 | 1 | | `loop` bench, stand-ins fitted to the corner's oscillator |
-| Settling time from a 4 ns start error (µs) | 0.40 | 0.52 | 0.36 | | `loop` bench, same runs |
+| Lowest output frequency (MHz) | 268.4 | 232.8 | 350.9 | ≤ 400 | schematic, `vco` bench |
+| Highest output frequency (MHz) | 956.9 | 860.2 | 1184.8 | ≥ 800 | schematic, `vco` bench |
+| Least overlap of adjacent bands (%) | 17.9 | 13.7 | 19.2 | ≥ 5 | schematic, `vco` bench |
+| Temperature hold (%) | not printed | not printed | not printed | ≥ 0 | pending, see section 4 |
+| Miscounted divider cycles | 0 | 0 | 0 | 0 | schematic, `divider` bench |
+| div_out high time (%) | 50.8 to 54.8 | 50.8 to 55.3 | 50.9 to 55.1 | 40 to 60 | schematic, `divider` bench |
+| Closed loop locked, every block transistors | 1 | 1 | 1 | 1 | schematic, `loop` bench, whole deck of 130 cycles |
+| Start of the settled windows, 4 ns start error (µs) | 0.06 | 0.70 | 0.02 | | schematic, `loop` bench |
+| Model against transistors, phase step (%) | 5.4 | 15.6 | 29.3 | ≤ 20 | `loop` bench, its transistor run and the model |
+| Integrated jitter, 10 kHz to 25 MHz, estimate (ps) | 134.5 | 119.2 | 133.4 | ≤ 45 | model, `model` bench |
+| Cold-start lock, worst channel (µs) | 30.3 | 30.3 | 30.3 | ≤ 40 | model, `model` bench |
+| Retarget settling (µs) | 29.3 | 29.5 | 25.5 | ≤ 10 | model, `model` bench |
+| Lock drops in retargets | 4 | 4 | 2 | 0 | model, `model` bench |
+| Shortest half-period in retargets (%) | 87.7 | 83.6 | 81.2 | ≥ 90 | model, `model` bench |
+| Worst fractional spur, upper bound (dBc) | −29.7 | −22.4 | −28.8 | ≤ −35, stretch | model, `model` bench |
+| Logic cases, failed cases | 13, 0 |  |  | ≥ 6, 0 | model and Verilated RTL, `logic` bench, one run |
+| Outputs unknown after reset | 0 |  |  | 0 | Icarus, `logic` bench, one run |
 
-The loop runs at N = 8 + 314573/2^20 (8.3, 415 MHz), a ratio whose modulus
-words cross the 7/8 boundary (words 6 to 11, mean 8.300 over the run). At
-tt_27C_1v80 the band pre-run picks band 11, and the loop settles from a 4 ns
-lag within 0.40 µs with no cycle slip. Its last two 32-cycle windows average a
-phase error of −0.099 and 0.025 ns. That run has no device noise, so it says
-nothing of random jitter. `doc/plots/lock_transient.png` shows vctrl and the
-phase error of each cycle, and `doc/plots/tuning.png` the bands at each corner.
+The loop bench runs at N = 8 + 314573/2^20 (8.3, 415 MHz), a ratio whose
+modulus words cross the 7/8 boundary (words 6 to 11). It starts 4 ns out of
+phase with the filter preset near lock, and the modulator acts throughout.
+These runs have no device noise, so they say nothing of random jitter. The
+jitter row is an estimate: the modulator's quantization and its folding come
+from the model's own time-domain run, and the device noise from the sources
+that `benches/noise.py` measures by impulse sensitivity and `.noise` at bias
+points (`doc/noise.rst`). `doc/plots/phase_noise.png` shows the phase noise by
+source at tt_27C_1v80, `doc/plots/lock_transient.png` the lock of the
+transistor loop, and `doc/plots/tuning.png` the bands at each corner.
 
-The rows still open, with their reasons, are listed in `signoff/pending`; CI
-prints that list. The detector-and-pump, duty-cycle, power, model and logic rows
-have no sign-off bench yet.
+The rows still open, with their reasons and best figures, are listed in
+`signoff/pending`, which CI prints. The detector-and-pump, duty-cycle and power
+rows have no sign-off bench yet, and the logic has not been through the flow.
 
 ## 2 Use
 
@@ -67,81 +83,124 @@ Two commands do all the set-up, from a clone with the tools below on the PATH:
 
 | Command | What it does |
 |---|---|
-| `make loop` | Main job. Runs the closed loop with every analog block as transistors and the modulator acting, at the typical corner, and prints its lock figures. It takes 11 to 12 minutes on one core. |
-| `make test` | Installs the Python packages, runs the unit tests, then `signoff run signoff/valley_tick.toml` whole. |
+| `make loop` | Main job. Runs the closed loop with every analog block as transistors and the modulator acting, at the typical corner, prints its lock figures, and compares the loop model with it. It takes about 22 minutes on one core. |
+| `make test` | Installs the Python packages, builds the loop model, runs the unit tests, then `signoff run signoff/valley_tick.toml` whole. |
 
-`make vco` and `make divider` run one bench at one corner (`CORNER=ss_125C_1v71`
-selects another). `make loop` at another corner runs the settling loop on
-stand-ins. `make plots` redraws `doc/plots` from the last sign-off run. The
-tools the project needs are ngspice 45 with XSPICE and its Icarus co-simulation
-library, Icarus Verilog, Verilator, Python 3 with NumPy and pytest, the sky130A
-kit under `PDK_ROOT`, and the sign-off command `signoff`. Only a last line of
-SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN means that every
-failing item is on the list in `signoff/pending`, which CI prints.
+Other targets are listed in the table below. `CORNER=ss_125C_1v71` selects
+another corner where a target runs at one.
+
+| Target | What it does |
+|---|---|
+| `make vco`, `make divider` | One bench at one corner |
+| `make model` | Builds the loop model `build/model/model` around the Verilated `vt_ctrl` |
+| `make params` | Writes `model/params/tt_27C_1v80.json`, the typical parameters that the `logic` bench reads, from the `model` bench's own block runs |
+| `make noise` | Runs the noise-source bench at one corner outside CI (`POINTS` lists BAND:VCTRL operating points) |
+| `make logic-lint`, `make logic-synth` | Verilator lint of the RTL, and its read and synthesis in Yosys through read_slang |
+| `make plots` | Redraws `doc/plots` from the last sign-off run |
+
+The tools the project needs are ngspice 45 with XSPICE and its Icarus
+co-simulation library, Icarus Verilog, Verilator, g++, Python 3 with NumPy and
+pytest, the sky130A kit under `PDK_ROOT`, and the sign-off command `signoff`.
+Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN
+means that every failing item is on the list in `signoff/pending`.
 
 ## 3 Layout of the repository
+
+The folders hold the following.
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | One hand-written SPICE subcircuit a block; `divider.spice` and `pll_core.spice` are parent levels |
-| `circuits/standin/` | Behavioural stand-ins of the blocks for the settling runs at the slow and fast corners, not part of the IP; the oscillator's is fitted at each corner |
-| `rtl/` | SystemVerilog logic: the MASH 1-1-1 modulator and its co-simulation wrapper |
-| `benches/` | Sign-off benches (`vco.py`, `divider.py`, `loop.py`) and characterisation benches |
+| `circuits/standin/` | Behavioural stand-ins of the blocks for `benches/loop.py --standin`, not part of the IP and used by no sign-off run |
+| `rtl/` | SystemVerilog: the controller `vt_ctrl` and its parts, the MASH 1-1-1 modulator, and the co-simulation wrappers of the benches |
+| `model/` | C++17 event-driven loop model around the Verilated controller, its checks, the logic bench's cases, and the generated typical parameters |
+| `benches/` | Sign-off benches (`vco.py`, `divider.py`, `loop.py`, `model.py`, `logic.py`) and characterisation benches (`pfdcp_qphi.py`, `blocks.py`, `noise.py`) |
 | `tools/` | Measurements used by the benches, each with tests, and the generators of test inputs and plots |
-| `tests/` | Unit tests; `tests/cases/` holds the inputs they use |
+| `tests/` | Unit tests; `tests/cases/` holds the inputs they use and `tests/faults/` the planted faults |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
-| `doc/` | Design review table, the record of design failures, and plots |
+| `doc/` | Controller registers, loop model, noise sources, design review, the record of design failures, and plots |
 
 ## 4 Run notes
 
-The table below comes from two runs of `.ci/run` on clean clones of this
-revision's code, on an 8-core machine with every bench of a corner on one core.
+The table below comes from one run of `.ci/run` on a clean clone of this
+revision's code, on an 8-core machine, with each bench run on one core.
 
 | Item | Figure |
 |---|---|
-| CI in all, `.ci/run` | 11.7 and 12.5 minutes, of which the sign-off run took 675 and 731 s |
-| `loop` bench at tt_27C_1v80, whole transistor deck | 11.3 and 12.2 minutes (band pre-run 1.0, pump-off pre-run 0.9 to 1.0, closed loop 9.3 to 10.2) |
-| Simulated microseconds per CPU minute, transistor deck | 0.234 and 0.213 (2.17 µs of simulated time in 555 and 607 CPU seconds) |
-| `loop` bench at ss and ff, settling run on stand-ins | 2 and 3.5 minutes |
+| CI in all, `.ci/run` | @CI_MIN@ minutes, of which the sign-off run took @SIGNOFF_S@ s |
+| `loop` transistor deck at tt, ss and ff (ngspice CPU, every run of the deck) | 15.7, 14.2 and 18.6 minutes |
+| Simulated µs per CPU minute, closed-loop run of 2.77 µs | 0.242, 0.266 and 0.207 |
+| `loop` bench in all, with the model comparison (wall) | 22, 21 and 27 minutes, of which the comparison took 6, 6 and 8 |
+| `model` bench at tt, ss and ff (wall) | 12.5, 11.7 and 14.1 minutes |
 | `divider` bench | about 5 minutes a corner |
 | `vco` bench | about 2 minutes a corner |
+| `logic` bench | under a minute, one run |
 
-The transistor deck at tt_27C_1v80 now takes 11 to 12 minutes, within the 20
-that the plan sets. Both runs gave the same lock figures. Before, it simulated
-0.054 µs a CPU minute in the CI run of the previous revision (59 minutes, with
-CI at 60), and 0.097 µs a CPU minute in a run of the same bench outside CI on
-this machine (2.76 µs in 1,716 CPU seconds, 33 minutes in all). ngspice had
-lowered trtol to 1 because of the modulator's XSPICE devices, which doubled the
-time points. The deck now restores it with `xtrtol`, sets `bypass`, and runs 100
-reference cycles instead of 130: the loop starts 4 ns out of phase with the
-filter preset near lock, settles within 0.4 µs (20 cycles) and is judged on the
-last 64 cycles. Short decks checked the settings before the whole run, and the
-lock figures did not change (design failure 20 in `doc/failures.rst`).
+Every corner now runs the whole transistor deck, with no stand-in, and each
+deck takes under 20 minutes. The loop bench at ff_n40C_1v89 runs 27 minutes in
+all because the model comparison re-measures the blocks, and the faults rerun
+the divider and model benches at every corner, so CI takes longer than the 30
+minutes aimed at. At the previous revision the deck
+simulated 0.234 and 0.213 µs a CPU minute at tt in two CI runs (100 cycles).
+Whole decks of the old pins at ss and ff, run outside CI with the stand-ins
+removed, simulated 0.315 and 0.194 µs a CPU minute. The deck runs 130
+reference cycles again, because at ss with 100 cycles the last two 32-cycle
+windows moved by 0.351 ns against the 0.35 ns of the lock definition. The
+settled vctrl lies within 1.3, 0.4 and 2.6 mV of its preset at tt, ss and ff,
+against 12 mV before, now that the band is measured with the ring loaded as in
+the loop.
+
+The loop's settling figure is the start of the first 32-cycle window from
+which every sliding window's mean phase error stays within 0.5 ns. Its last
+two windows read −0.023 and 0.124 ns at tt, −0.182 and 0.035 ns at ss, and
+0.053 and 0.177 ns at ff, with no slip in 130 cycles.
+
+The eight pump currents (icp[2:0]), measured outside CI with
+`benches/pfdcp_qphi.py --codes` at tt_27C_1v80, are 11.6, 15.3, 19.5, 23.2,
+28.7, 32.3, 36.4 and 40.0 µA, with adjacent codes at most 1.33 times apart. The
+ss and ff tables differ by under 2 %. UP and DN draw on the same legs.
 
 Other points that a reader of the figures should know:
 
-- The slow and fast corners run only the settling loop on stand-ins. Only the
-  oscillator stand-in is fitted to the corner; the filter and pump stand-ins
-  keep their typical values, and the ten transistor cycles started in lock that
-  complete the corner check are not written yet.
-- The `vco` bench loads the oscillator output with a kit clkbuf_2 in place of the
-  divider's clock input, and the band pre-run of the `loop` bench with a kit
-  inv_4 and 15 fF. The loop's filter preset absorbs the difference.
-- The divider bench reaches moduli 5 to 10 and 14 to 17. Every modulus from 5 to
-  20 was counted once outside CI at each corner, with no error.
-- A run of the `vco` bench at the tt process and 1.8 V, outside CI, at −40 and
-  125 °C (`signoff sim ... vco --corner tt_27C_1v80 --at temp=-40,125`) reads
-  212 to 774 MHz cold and 355 to 1216 MHz hot, so the oscillator runs about
-  60 % faster hot than cold in the same band. The band cannot absorb that drift
-  yet (second-review case SR-3 in `doc/design_review.rst`), and the cold top of
-  774 MHz misses the 800 MHz of the range row at that crossing, which
-  `signoff/pending` lists.
-- The detector-and-pump characterisation bench (`benches/pfdcp_qphi.py`, not a
-  sign-off bench yet), run once outside CI on the schematic at tt_27C_1v80 and
-  ss_125C_1v71, reads a gain deviation of 21 to 32 % near the window ends,
-  against the 15 % row, because the steered pump's switch nodes need about
-  0.3 ns to reach cpout there.
+- The oscillator is the first ring. An amplifier-forced ring on poly resistors,
+  designed for the temperature hold, read a hold of 13.05 % at tt_27C_1v80 and
+  −1.07 % at ss_125C_1v71 in runs outside CI, lost the range row at
+  ff_n40C_1v89 (421 MHz at 0.40 V), and did not lock the loop there, so it is
+  not in the IP (design failure 26). The vco bench therefore still prints no
+  hold figure, and still loads the ring with a kit clkbuf_2 in place of the
+  divider level. The loop's band run and the model bench load it as the loop
+  does.
+- The jitter estimate is dominated by the oscillator's own noise, most of it
+  flicker of the two bias-mirror NMOS devices on the V-to-I path (`doc/noise.rst`,
+  −78 dBc/Hz at 1 MHz at 415 MHz and tt, noise-source bench outside CI). At tt
+  the worst channel (N = 8.0123) splits into oscillator 121.8 ps, modulator
+  quantization and folding 54.4 ps, pump 2.1 ps and filter 1.9 ps.
+- The retarget rows miss because upward 4 % retargets from some channels leave
+  the chosen band's measured range less 5 %, so BAND runs again. The first
+  ring's bands span less than the 30 % that the plan asks for between VDD/4
+  and 3·VDD/4.
+- Runs outside CI at the crossings of the specification's ranges found the
+  following. The vco bench at ss, 1.71 V and −40 °C stops, because band 0 at
+  0.40 V runs too slowly for its window; at ff, 1.71 V and 125 °C it reads a
+  lowest frequency of 467 MHz. The divider bench counts every cycle right at
+  both crossings, after its time step was capped at 20 ps, but at ff, 1.71 V
+  and 125 °C div_out is high for up to 79.7 % of a cycle. pfdcp_qphi reads a
+  gain deviation of 25 to 31 % at three of four crossings. The bias taps and
+  the filter presets work at every crossing (presets within 1.28 µs). Each
+  case stands in `signoff/pending`.
+- The `logic` bench runs the Verilated controller around the loop model with
+  the typical parameters of `model/params/tt_27C_1v80.json`, which `make params`
+  writes from the model bench's own block runs. Cold starts lock 30.3 µs after
+  the enable write at every corner in the model. TRIM takes 64 cycles a bit,
+  because the loop rings for 40 to 60 cycles after each trial code (design
+  failure 21).
+- The faults `fault_divider_no_reset`, `fault_pump_up_mirror` and
+  `fault_lock_count_window` are planted by the sign-off run in copies of the
+  project. Run by hand on scratch copies, the first read 5 miscounted cycles at
+  tt, the second left TRIM at code 15 with the failure flag set (cold start
+  100 µs), and the third failed 9 of 13 logic cases.
 
 Design failures met so far, with their causes and fixes, are kept in
-`doc/failures.rst`. The plots in `doc/plots` are written by `make plots` from
-the run folders of the benches.
+`doc/failures.rst`, and the review findings with the runs that cover them in
+`doc/design_review.rst`. The plots in `doc/plots` are written by `make plots`
+and `tools/plot_phase_noise.py` from the run folders of the benches.
