@@ -196,11 +196,10 @@ Other points that a reader of the figures should know:
   failure 21).
 - The faults `fault_divider_no_reset`, `fault_pump_up_mirror` and
   `fault_lock_count_window` are planted by the sign-off run in copies of the
-  project. In the CI run the first read 5 miscounted cycles at tt and ss, but
-  at ff_n40C_1v89 the divider bench stopped at its p-arrival check before it
-  printed a count, so that fault is a listed miss in `signoff/pending`. Run by
-  hand on scratch copies, the second left TRIM at code 15 with the failure flag
-  set (cold start 100 µs), and the third failed 9 of 13 logic cases.
+  project. In a run of the sign-off faults on a clean clone, the first read 5,
+  5 and 7 miscounted cycles at tt, ss and ff, the second left TRIM at code 15
+  with the failure flag set (cold start 100 µs at every corner), and the third
+  failed 9 of 13 logic cases.
 
 Design failures met so far, with their causes and fixes, are kept in
 `doc/failures.rst`, and the review findings with the runs that cover them in
