@@ -210,7 +210,7 @@ loop rings with a period of about 40 to 60 reference cycles, and the last
 cycles of a 32-cycle bit fell in the half of the ring where the feedback edge
 came first. Each bit now lasts 64 cycles and counts ``early`` over its last 32,
 and TRIM takes 5.1 µs of its 7 µs limit. Both runs then end within one code.
-=======
+
 22 Preset switches at the crossings
 ===================================
 
@@ -261,7 +261,7 @@ ss_125C_1v71, div_out first rose at 23 ns, after the reset was released at
 20 ns. The accumulators stayed unknown, the co-simulation wrapper held p at
 Nint, and the loop ran as an integer-N loop until the modulus check of the
 bench stopped it. The loop bench now releases the reset at 80 ns.
-=======
+
 26 Oscillator drift over temperature
 ====================================
 
