@@ -122,25 +122,30 @@ The folders hold the following.
 
 ## 4 Run notes
 
-The table below comes from one run of `.ci/run` on a clean clone of this
-revision's code, on an 8-core machine, with each bench run on one core.
+The table below comes from one run of `.ci/run` on a clean clone of 7983bae,
+on an 8-core machine, with each bench run on one core. Other jobs shared the
+machine during that run (load average 5 to 9), so its times are longer than
+on a quiet machine. The run before it, on fd950c4 with the same benches and
+the machine to itself, took 52.4 minutes in all, and its loop decks took 15.7,
+14.2 and 18.6 CPU minutes at tt, ss and ff.
 
 | Item | Figure |
 |---|---|
-| CI in all, `.ci/run` | @CI_MIN@ minutes, of which the sign-off run took @SIGNOFF_S@ s |
-| `loop` transistor deck at tt, ss and ff (ngspice CPU, every run of the deck) | 15.7, 14.2 and 18.6 minutes |
-| Simulated µs per CPU minute, closed-loop run of 2.77 µs | 0.242, 0.266 and 0.207 |
-| `loop` bench in all, with the model comparison (wall) | 22, 21 and 27 minutes, of which the comparison took 6, 6 and 8 |
-| `model` bench at tt, ss and ff (wall) | 12.5, 11.7 and 14.1 minutes |
-| `divider` bench | about 5 minutes a corner |
-| `vco` bench | about 2 minutes a corner |
+| CI in all, `.ci/run` | 68.7 minutes, of which the sign-off run took 2847 s for the rows and 1208 s for the faults |
+| `loop` transistor deck at tt, ss and ff (ngspice CPU) | 14.6, 12.8 and 21.1 minutes |
+| Simulated µs per CPU minute, closed-loop run of 2.77 µs | 0.190, 0.215 and 0.131 |
+| `loop` bench in all, with the model comparison (wall) | 32, 28 and 41 minutes, of which the comparison took 11, 10 and 12 |
+| `model` bench at tt, ss and ff (wall) | 14.7, 14.4 and 16.5 minutes |
+| `divider` bench (wall) | 6.6, 6.5 and 7.3 minutes |
+| `vco` bench (wall) | 2.1, 1.7 and 2.3 minutes |
 | `logic` bench | under a minute, one run |
 
 Every corner now runs the whole transistor deck, with no stand-in, and each
-deck takes under 20 minutes. The loop bench at ff_n40C_1v89 runs 27 minutes in
-all because the model comparison re-measures the blocks, and the faults rerun
-the divider and model benches at every corner, so CI takes longer than the 30
-minutes aimed at. At the previous revision the deck
+deck stays within the 30 CPU minutes allowed a corner: 14 to 19 minutes on a
+quiet machine and up to 21 with the machine shared. The loop bench at
+ff_n40C_1v89 runs 27 to 41 minutes in all because the model comparison
+re-measures the blocks, and the faults rerun the divider and model benches at
+every corner, so CI takes longer than the 30 minutes aimed at. At the previous revision the deck
 simulated 0.234 and 0.213 µs a CPU minute at tt in two CI runs (100 cycles).
 Whole decks of the old pins at ss and ff, run outside CI with the stand-ins
 removed, simulated 0.315 and 0.194 µs a CPU minute. The deck runs 130
@@ -196,8 +201,8 @@ Other points that a reader of the figures should know:
   failure 21).
 - The faults `fault_divider_no_reset`, `fault_pump_up_mirror` and
   `fault_lock_count_window` are planted by the sign-off run in copies of the
-  project. In a run of the sign-off faults on a clean clone, the first read 5,
-  5 and 7 miscounted cycles at tt, ss and ff, the second left TRIM at code 15
+  project. In the CI run on 7983bae the first read 5, 5 and 7 miscounted
+  cycles at tt, ss and ff, the second left TRIM at code 15
   with the failure flag set (cold start 100 µs at every corner), and the third
   failed 9 of 13 logic cases.
 
