@@ -134,7 +134,9 @@ bool Loop::advance(double until) {
             double rate = a[kPhase][kOne] + a[kPhase][kVctrl] * xs[kVctrl];
             double next = s - error / std::max(rate, 1.0);
             if (!(next > low && next < high)) next = 0.5 * (low + high);
-            if (std::fabs(next - s) < 1e-18) break;
+            // Newton may converge from below, where high still holds the whole
+            // step, so the converged estimate is taken as the edge time.
+            if (std::fabs(next - s) < 1e-18) { high = next; break; }
             s = next;
         }
         dt = high;

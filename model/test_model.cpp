@@ -1,6 +1,7 @@
 // ------------------------------------------------------------------------------
 // test_model.cpp : closed-form checks of the loop model
 // ------------------------------------------------------------------------------
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <memory>
@@ -125,6 +126,31 @@ void crossing_tests() {
         close("div_out period p / f", div[10] - div[9], nint / f, 1e-12);
         close("div_out period far on", div.back() - div[div.size() - 2], nint / f, 1e-9);
     }
+
+    // falling frequency, the case where Newton converges from below
+    // With C1 and C2 too large to move, vctrl relaxes through R3 C3 alone and
+    // the phase is f(vc) t + K (v0 - vc) tau (1 - exp(-t / tau)).
+    vt::Params slow = p;
+    slow.filter.c1 = 1.0;
+    slow.filter.c2 = 1.0;
+    const double v0 = 1.3, vc = 0.5, tau = slow.filter.r3 * slow.filter.c3;
+    const double gain = 0.4 * f, f_end = f + gain * (vc - 0.9);
+    auto phase = [&](double t) { return f_end * t + gain * (v0 - vc) * tau * (1 - std::exp(-t / tau)); };
+    vt::Loop falling(slow, std::make_unique<vt::FixedCodes>(codes, nint, 0, false));
+    falling.set_filter(vc, vc, v0);
+    falling.run_until(300e-9);
+    double worst = 0;
+    int count = 0;
+    for (double edge : falling.edges().div) {
+        double low = 0, high = 300e-9, target = nint * (++count);
+        for (int k = 0; k < 200; ++k) {
+            double mid = 0.5 * (low + high);
+            (phase(mid) < target ? low : high) = mid;
+        }
+        worst = std::max(worst, std::fabs(edge - 0.3e-9 - low));
+    }
+    check(worst < 1e-12, "edges on a falling frequency, worst error (s)", worst, 0);
+    check(count > 10, "edges on a falling frequency, count", count, 10);
 
     // the pipeline: a word issued at edge k sets the cycle from k+2 to k+3
     vt::DividerParams dp = p.divider;
