@@ -488,7 +488,8 @@ def measure(env):
                                              "vlo", "vmid", "vhi")},
         "vco": vco,
         "pump": {key: pump[key] for key in ("i_up", "i_dn", "trim_ratio", "v_points",
-                                            "up_scale", "dn_scale", "both_on", "both_on_cal")},
+                                            "up_scale", "dn_scale", "both_on", "both_on_cal",
+                                            "fixed_charge", "fixed_charge_cal")},
         "divider": divider,
     }
     notes = []
@@ -649,6 +650,8 @@ def main():
     print("# pump UP/DN by icp (uA): " + " ".join(
         f"{up * 1e6:.1f}/{dn * 1e6:.1f}" for up, dn in zip(pump["i_up"], pump["i_dn"]))
           + f", both-on {pump['both_on'] * 1e12:.0f} ps, with cal {pump['both_on_cal'] * 1e9:.2f} ns")
+    print(f"# fixed charge at zero phase: {pump['fixed_charge'] * 1e15:.3f} fC, "
+          f"with cal {pump['fixed_charge_cal'] * 1e15:.3f} fC")
     print("# trim ratio 0/8/15: " + " ".join(f"{pump['trim_ratio'][code]:.3f}" for code in (0, 8, 15)))
     print("# band 0 and 15 at the window ends (MHz): " + " ".join(
         f"{params['vco']['freq'][band][0] / 1e6:.0f}-{params['vco']['freq'][band][-1] / 1e6:.0f}"

@@ -17,6 +17,10 @@ void positive(double value, const std::string& name) {
         throw std::runtime_error("params: " + name + " must be positive and finite");
 }
 
+void finite(double value, const std::string& name) {
+    if (!std::isfinite(value)) throw std::runtime_error("params: " + name + " must be finite");
+}
+
 void all_positive(const std::vector<double>& values, const std::string& name, size_t size) {
     if (values.size() != size)
         throw std::runtime_error("params: " + name + " has " + std::to_string(values.size()) +
@@ -58,6 +62,8 @@ Params load_params(const std::string& path) {
     params.pump.dn_scale    = pump.at("dn_scale").as_numbers();
     params.pump.both_on     = pump.at("both_on").as_number();
     params.pump.both_on_cal = pump.at("both_on_cal").as_number();
+    params.pump.fixed_charge     = pump.at("fixed_charge").as_number();
+    params.pump.fixed_charge_cal = pump.at("fixed_charge_cal").as_number();
 
     params.divider.delay = root.at("divider").at("delay").as_numbers();
 
@@ -97,6 +103,8 @@ void check_params(const Params& params) {
     all_positive(params.pump.dn_scale, "pump.dn_scale", levels);
     positive(params.pump.both_on, "pump.both_on");
     positive(params.pump.both_on_cal, "pump.both_on_cal");
+    finite(params.pump.fixed_charge, "pump.fixed_charge");
+    finite(params.pump.fixed_charge_cal, "pump.fixed_charge_cal");
 
     all_positive(params.divider.delay, "divider.delay", 16);
 }

@@ -25,8 +25,10 @@ struct PumpParams {
     std::vector<double> trim_ratio;            // [trim] UP current over trim 8
     std::vector<double> v_points;              // cpout levels of the compliance scale
     std::vector<double> up_scale, dn_scale;    // current over its value at vmid
-    double both_on     = 0;                    // s, cal low
-    double both_on_cal = 0;                    // s, cal high
+    double both_on          = 0;               // s, cal low
+    double both_on_cal      = 0;               // s, cal high
+    double fixed_charge     = 0;               // C at zero phase beyond mismatch, cal low
+    double fixed_charge_cal = 0;               // C, cal high
 };
 
 struct DividerParams {

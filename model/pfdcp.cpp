@@ -12,8 +12,8 @@ void Pfdcp::ref_edge(double time, bool cal) {
     if (up_) return;
     up_ = true;
     if (dn_) {
-        early_    = false;
-        reset_at_ = time + (cal ? p_.both_on_cal : p_.both_on);
+        early_ = false;
+        overlap(time, cal);
     }
 }
 
@@ -22,14 +22,23 @@ void Pfdcp::fb_edge(double time, bool cal) {
     if (dn_) return;
     dn_ = true;
     if (up_) {
-        early_    = true;
-        reset_at_ = time + (cal ? p_.both_on_cal : p_.both_on);
+        early_ = true;
+        overlap(time, cal);
     }
+}
+
+// The fixed charge (injection, sharing, skew) is spread over the overlap, so
+// that a cycle at zero phase carries the measured charge of its curve.
+void Pfdcp::overlap(double time, bool cal) {
+    double length = cal ? p_.both_on_cal : p_.both_on;
+    reset_at_ = time + length;
+    fixed_    = (cal ? p_.fixed_charge_cal : p_.fixed_charge) / length;
 }
 
 void Pfdcp::reset() {
     up_ = dn_ = false;
     reset_at_ = -1;
+    fixed_    = 0;
 }
 
 double Pfdcp::scale(const std::vector<double>& values, double cpout) const {
@@ -55,6 +64,7 @@ double Pfdcp::current(int icp, int trim, bool enabled, double cpout) const {
     double i = 0.0;
     if (up_) i += up_current(icp, trim, cpout);
     if (dn_) i -= dn_current(icp, cpout);
+    if (up_ && dn_) i += fixed_;
     return i;
 }
 

@@ -29,6 +29,8 @@ public:
     int  missed() const { return missed_; }
 
 private:
+    // The overlap's length and fixed charge follow cal at the second edge
+    void   overlap(double time, bool cal);
     double scale(const std::vector<double>& values, double cpout) const;
 
     PumpParams p_;
@@ -36,6 +38,7 @@ private:
     bool   dn_       = false;
     bool   early_    = false;
     double reset_at_ = -1;
+    double fixed_    = 0;
     int    missed_   = 0;
 };
 

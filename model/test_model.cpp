@@ -12,6 +12,7 @@
 #include "divider.hpp"
 #include "filter.hpp"
 #include "loop.hpp"
+#include "pfdcp.hpp"
 #include "scenario.hpp"
 #include "verilated.h"
 
@@ -166,6 +167,51 @@ void crossing_tests() {
 }
 
 // ------------------------------------------------------------------------------
+// Detector charge against the measured curve
+// ------------------------------------------------------------------------------
+
+// Charge of one detector cycle with fb at phase after ref, and the early flag
+double cycle_charge(vt::Pfdcp& pfd, double phase, bool cal, bool* early) {
+    const double cpout = 0.9;
+    double first = std::min(0.0, phase), second = std::max(0.0, phase);
+    if (phase >= 0) pfd.ref_edge(first, cal); else pfd.fb_edge(first, cal);
+    double charge = pfd.current(2, 8, true, cpout) * (second - first);
+    if (phase >= 0) pfd.fb_edge(second, cal); else pfd.ref_edge(second, cal);
+    charge += pfd.current(2, 8, true, cpout) * (pfd.reset_time() - second);
+    *early = pfd.early();
+    pfd.reset();
+    return charge;
+}
+
+void pump_tests() {
+    vt::PumpParams pp = nominal().pump;
+    const double up = 22e-6, dn = 18e-6;
+    pp.i_up.assign(8, up);
+    pp.i_dn.assign(8, dn);
+    pp.fixed_charge = 0.5e-15;
+    pp.fixed_charge_cal = -1.5e-15;
+    vt::Pfdcp pfd(pp);
+
+    // q = I_up t_up - I_dn t_dn + q_fixed, the form the pump curves are fitted to
+    for (bool cal : {false, true}) {
+        double both_on = cal ? pp.both_on_cal : pp.both_on;
+        double fixed = cal ? pp.fixed_charge_cal : pp.fixed_charge;
+        for (double phase : {-1e-9, 0.0, 1e-9}) {
+            double up_time = phase > 0 ? phase + both_on : both_on;
+            double dn_time = phase < 0 ? -phase + both_on : both_on;
+            bool early = false;
+            char label[64];
+            std::snprintf(label, sizeof label, "cycle charge, cal %d, phase %+.0f ns", cal, phase * 1e9);
+            close(label, cycle_charge(pfd, phase, cal, &early), up * up_time - dn * dn_time + fixed, 1e-9);
+            if (phase != 0) {
+                std::snprintf(label, sizeof label, "early flag, cal %d, phase %+.0f ns", cal, phase * 1e9);
+                check(early == (phase > 0), label, early, phase > 0);
+            }
+        }
+    }
+}
+
+// ------------------------------------------------------------------------------
 // Modulator copy against rtl/mash111.sv
 // ------------------------------------------------------------------------------
 
@@ -311,6 +357,7 @@ void retarget_tests() {
 int main() {
     filter_tests();
     crossing_tests();
+    pump_tests();
     mash_tests();
     retarget_tests();
     std::printf("%d failed\n", failures);

@@ -148,11 +148,20 @@ def test_both_on_time_either_order():
         loopfit.both_on_time(q0[:1], ups[:1], [dn])
 
 
+def test_fixed_charge_either_order():
+    ups, dn = np.array([16e-6, 20e-6, 24e-6]), 20e-6
+    q0 = (ups - dn) * 0.4e-9 - 0.3e-15
+    assert loopfit.fixed_charge(q0, ups, [dn] * 3) == pytest.approx(-0.3e-15, rel=1e-6)
+    assert loopfit.fixed_charge(q0[::-1], ups[::-1], [dn] * 3) == pytest.approx(-0.3e-15, rel=1e-6)
+    with pytest.raises(ValueError):
+        loopfit.fixed_charge([q0[0], np.nan, q0[2]], ups, [dn] * 3)
+
+
 def test_pump_parameters_known_answer():
     cases, curves = [], {}
     def add(label, icp, trim, cal, vcp, i_up, i_dn, both_on):
         cases.append((label, icp, trim, cal, vcp))
-        curves[label] = curve(i_up, i_dn, both_on, PHASES)
+        curves[label] = curve(i_up, i_dn, both_on, PHASES, 1.5e-15 if cal else 0.5e-15)
     for icp in (0, 1, 2, 4, 7):
         add(f"icp{icp}", icp, 8, 0, 0.9, 11.4e-6 + 4.08e-6 * icp, 11.2e-6 + 4.0e-6 * icp, 0.35e-9)
     nominal = 11.4e-6 + 2 * 4.08e-6
@@ -164,6 +173,8 @@ def test_pump_parameters_known_answer():
     add("vlow", 2, 8, 0, 0.4, 0.9 * nominal, 1.05 * dn_nominal, 0.35e-9)
     add("vhigh", 2, 8, 0, 1.4, 1.05 * nominal, 0.9 * dn_nominal, 0.35e-9)
     pump = loopfit.pump_parameters(PHASES, curves, cases, 1.8)
+    assert pump["fixed_charge"] == pytest.approx(0.5e-15, rel=1e-6)
+    assert pump["fixed_charge_cal"] == pytest.approx(1.5e-15, rel=1e-6)
     # codes 3, 5 and 6 by superposition of the bits
     for code in range(8):
         assert pump["i_up"][code] == pytest.approx(11.4e-6 + code * 4.08e-6, rel=1e-9)

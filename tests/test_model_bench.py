@@ -103,6 +103,15 @@ def test_cold_start_locks_with_the_logic(binary):
     assert 5 < figures["lock_time_us"] < 100
 
 
+def test_model_rejects_parameters_without_fixed_charge(binary, tmp_path):
+    broken = json.loads(NOMINAL.read_text())
+    del broken["pump"]["fixed_charge_cal"]
+    path = tmp_path / "missing.json"
+    path.write_text(json.dumps(broken))
+    with pytest.raises(model.BenchError):
+        model.run_model("cold", path, {"nint": 8, "frac": 314573, "limit": 10e-6})
+
+
 def test_model_rejects_garbled_parameters(binary, tmp_path):
     broken = json.loads(NOMINAL.read_text())
     broken["filter"]["r2"] = -1

@@ -190,8 +190,16 @@ def both_on_time(q0, i_up, i_dn):
     return float(slope)
 
 
+def fixed_charge(q0, i_up, i_dn):
+    """Charge at zero phase that no mismatch explains, q_inj of both_on_time."""
+    mismatch = np.asarray(i_up, dtype=float) - np.asarray(i_dn, dtype=float)
+    q0 = _finite(np.asarray(q0, dtype=float), "zero-phase charges")
+    both_on = both_on_time(q0, i_up, i_dn)
+    return float(np.mean(q0 - both_on * mismatch))
+
+
 def pump_parameters(phases, curves, cases, vdd):
-    """Pump currents by code, trim ratios, compliance and both-on times."""
+    """Pump currents by code, trim ratios, compliance, both-on times and fixed charges."""
     fitted = {label: curve_currents(phases, curves[label]) for label in curves}
     by_icp = {icp: fitted[label] for label, icp, _, _, _ in cases if label == f"icp{icp}"}
     if 0 not in by_icp or 2 not in by_icp:
@@ -222,6 +230,8 @@ def pump_parameters(phases, curves, cases, vdd):
     both_on = both_on_time(q0, [trims[c][0] for c in codes], [trims[c][1] for c in codes])
     cal = [fitted[label] for label, icp, trim, cal, _ in cases if cal == 1]
     both_on_cal = both_on_time([c[2] for c in cal], [c[0] for c in cal], [c[1] for c in cal])
+    fixed = fixed_charge(q0, [trims[c][0] for c in codes], [trims[c][1] for c in codes])
+    fixed_cal = fixed_charge([c[2] for c in cal], [c[0] for c in cal], [c[1] for c in cal])
 
     levels = [(vcp, fitted[label]) for label, icp, trim, cal, vcp in cases
               if label in ("vlow", "vhigh")] + [(vdd / 2, nominal)]
@@ -231,7 +241,7 @@ def pump_parameters(phases, curves, cases, vdd):
     dn_scale = [values[1] / nominal[1] for _, values in levels]
     return {"i_up": i_up, "i_dn": i_dn, "trim_ratio": trim_ratio, "v_points": v_points,
             "up_scale": up_scale, "dn_scale": dn_scale, "both_on": both_on,
-            "both_on_cal": both_on_cal}
+            "both_on_cal": both_on_cal, "fixed_charge": fixed, "fixed_charge_cal": fixed_cal}
 
 
 # ------------------------------------------------------------------------------
