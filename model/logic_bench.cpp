@@ -13,6 +13,7 @@
 
 #include "loop.hpp"
 #include "params.hpp"
+#include "pfdcp.hpp"
 #include "scenario.hpp"
 
 using namespace vt;
@@ -60,6 +61,38 @@ double loop_gain(const Params& params, const Codes& codes, double ratio) {
     size_t icp = static_cast<size_t>(codes.icp);
     double current = 0.5 * (params.pump.i_up.at(icp) + params.pump.i_dn.at(icp));
     return current * kvco / ratio / (20e-6 * 16.5e6);
+}
+
+// Net charge of a detector cycle at zero phase with cal low, the charge that
+// sets the static phase error in lock
+double static_charge(const Params& params, int icp, int trim, double cpout) {
+    Pfdcp pump(params.pump);
+    return (pump.up_current(icp, trim, cpout) - pump.dn_current(icp, cpout)) * params.pump.both_on +
+           params.pump.fixed_charge;
+}
+
+// Code whose static charge is smallest, and the fractional code of zero charge
+// (below 0 or above 15 where no code pair brackets it)
+struct Balance {
+    int    nearest = 0;
+    double code    = 0;
+};
+
+Balance balance(const Params& params, int icp, double cpout) {
+    Balance result;
+    double smallest = 1e9;
+    for (int code = 0; code < 16; ++code) {
+        double charge = std::fabs(static_charge(params, icp, code, cpout));
+        if (charge < smallest) { smallest = charge; result.nearest = code; }
+    }
+    double low = static_charge(params, icp, 0, cpout), high = static_charge(params, icp, 15, cpout);
+    result.code = low > 0 ? -1 : high < 0 ? 16 : 0;
+    for (int code = 0; code < 15; ++code) {
+        double below = static_charge(params, icp, code, cpout);
+        double above = static_charge(params, icp, code + 1, cpout);
+        if (below <= 0 && above > 0) result.code = code + below / (below - above);
+    }
+    return result;
 }
 
 struct Status {
@@ -112,6 +145,7 @@ public:
         if (!codes.locked && locked_) ++drops_;
         if (codes.preset && !preset_) ++presets_;
         if (codes.cal && codes.p != last_p_ && cal_) ++trim_p_changes_;
+        if (!codes.cal && cal_) cal_drop_vctrl_ = loop_.vctrl();
         locked_ = codes.locked;
         preset_ = codes.preset;
         cal_    = codes.cal;
@@ -209,6 +243,7 @@ public:
     int presets() const { return presets_; }
     int declarations() const { return declarations_; }
     int trim_p_changes() const { return trim_p_changes_; }
+    double cal_drop_vctrl() const { return cal_drop_vctrl_; }
     double enable_time() const { return enable_time_; }
 
     bool report() const {
@@ -291,6 +326,7 @@ private:
     int    last_p_ = 0;
     int    drops_ = 0, presets_ = 0, declarations_ = 0, trim_p_changes_ = 0;
     double enable_time_ = 0;
+    double cal_drop_vctrl_ = -1;
 };
 
 // ------------------------------------------------------------------------------
@@ -574,7 +610,8 @@ bool trim_out_of_range(const Params& params) {
 }
 
 // UP current off by a share within the trim range: TRIM must end within one
-// code of the code that balances UP and DN at the icp that BAND chose
+// code of the code that balances the pump at the operating overlap, at the icp
+// that BAND chose and the control voltage of TRIM
 bool trim_accuracy(const Params& params, const std::string& name, double error) {
     const double ratio = 10.2;
     Params skewed = params;
@@ -583,18 +620,12 @@ bool trim_accuracy(const Params& params, const std::string& name, double error) 
     test.check(test.cold_start(ratio) >= 0 && test.loop().codes().locked, "no lock");
     test.run_for(2e-6);
     Codes codes = test.loop().codes();
-    size_t icp = static_cast<size_t>(codes.icp);
-    int best = 0;
-    double best_error = 1e9;
-    for (int code = 0; code < 16; ++code) {
-        double balance = std::fabs(skewed.pump.i_up[icp] * skewed.pump.trim_ratio[code] /
-                                   skewed.pump.i_dn[icp] - 1);
-        if (balance < best_error) { best_error = balance; best = code; }
-    }
-    test.check(std::abs(codes.trim - best) <= 1, "trim " + std::to_string(codes.trim) +
-                                                     ", balance at " + std::to_string(best));
+    test.check(test.cal_drop_vctrl() > 0, "cal never dropped");
+    Balance best = balance(skewed, codes.icp, test.cal_drop_vctrl());
+    test.check(std::abs(codes.trim - best.nearest) <= 1, "trim " + std::to_string(codes.trim) +
+                                                              ", balance at " + std::to_string(best.code));
     test.check_locked_at(ratio, "after trim");
-    std::printf("  %s: trim %d, balance at %d\n", name.c_str(), codes.trim, best);
+    std::printf("  %s: trim %d, balance at code %.2f\n", name.c_str(), codes.trim, best.code);
     return test.report();
 }
 
