@@ -629,6 +629,46 @@ bool trim_accuracy(const Params& params, const std::string& name, double error) 
     return test.report();
 }
 
+// UP current set so that the pump balances at a fraction of the way from one
+// code to the next at the operating overlap. One code moves the lock point by
+// about 8.75 ps there, and TRIM must end on the nearer code. A first run at
+// the nominal currents finds the icp and control voltage that TRIM works at.
+bool trim_between_codes(const Params& params, const std::string& name, int code, double fraction) {
+    const double ratio = 10.2;
+    Case probe(name + "_probe", params);
+    probe.cold_start(ratio);
+    probe.run_for(1e-6);
+    int icp = probe.loop().codes().icp;
+    double vctrl = probe.cal_drop_vctrl();
+
+    // UP share for zero charge at the interpolated trim ratio
+    Pfdcp pump(params.pump);
+    const auto& ratios = params.pump.trim_ratio;
+    double share = ratios[code] + fraction * (ratios[code + 1] - ratios[code]);
+    double up = pump.up_current(icp, 8, vctrl) / ratios[8] * share;
+    double needed = pump.dn_current(icp, vctrl) - params.pump.fixed_charge / params.pump.both_on;
+    Params skewed = params;
+    for (double& current : skewed.pump.i_up) current *= needed / up;
+
+    Case test(name, skewed);
+    test.check(vctrl > 0, "cal never dropped in the probe run");
+    test.check(test.cold_start(ratio) >= 0 && test.loop().codes().locked, "no lock");
+    test.run_for(2e-6);
+    Codes codes = test.loop().codes();
+    test.check(codes.icp == icp, "icp differs from the probe run's");
+    Balance best = balance(skewed, codes.icp, test.cal_drop_vctrl());
+    char text[96];
+    std::snprintf(text, sizeof text, "balance at code %.3f, not %.3f", best.code, code + fraction);
+    test.check(std::fabs(best.code - code - fraction) < 0.02, text);
+    int nearer = fraction < 0.5 ? code : code + 1;
+    test.check(codes.trim == nearer, "trim " + std::to_string(codes.trim) + ", nearer code " +
+                                         std::to_string(nearer));
+    test.check_locked_at(ratio, "after trim");
+    std::printf("  %s: UP x %.4f, trim %d, balance at code %.3f\n", name.c_str(), needed / up,
+                codes.trim, best.code);
+    return test.report();
+}
+
 }  // namespace
 
 // ------------------------------------------------------------------------------
@@ -666,6 +706,8 @@ int main(int argc, char** argv) {
             {"slip_without_relock", [&] { return slip_without_relock(params); }},
             {"trim_up_strong_15pct", [&] { return trim_accuracy(params, "trim_up_strong_15pct", 0.15); }},
             {"trim_up_weak_15pct", [&] { return trim_accuracy(params, "trim_up_weak_15pct", -0.15); }},
+            {"trim_between_codes_low", [&] { return trim_between_codes(params, "trim_between_codes_low", 5, 0.3); }},
+            {"trim_between_codes_high", [&] { return trim_between_codes(params, "trim_between_codes_high", 5, 0.7); }},
             {"band_out_of_reach", [&] { return band_out_of_reach(params); }},
             {"trim_out_of_range", [&] { return trim_out_of_range(params); }},
         };

@@ -15,6 +15,7 @@ module vt_seq #(
     parameter int AcquireCycles     = 250,
     parameter int TrimBitCycles     = 64,
     parameter int TrimSettleCycles  = 32,
+    parameter int TrimCalDropCycles = 64,
     parameter int TrimLimitCycles   = 350,
     parameter int RampCycles        = 132,
     parameter int RampLimitCycles   = 160,
@@ -272,7 +273,8 @@ module vt_seq #(
     logic [23:0]           best_error_q;
     logic [26:0]           best_gain_q;
     logic [2:0]            best_icp_q;
-    logic [6:0]            trim_cycle_q, early_count_q;
+    logic [7:0]            trim_cycle_q;
+    logic [6:0]            early_count_q;
     logic [1:0]            trim_bit_q;
     logic                  declared_q, locked_q, pending_q, fail_q, failed_cmd_q;
     cause_e                cause_q;
@@ -289,14 +291,35 @@ module vt_seq #(
     assign band_bit = 4'b1000 >> index_q[1:0];
     assign sar_next = band_fast ? band_q : sar_q;
 
-    // Trim decision on the early count of the last bit
+    // Trim decision on the early count of the last bit. Bits 1 and 0 are
+    // decided with cal low, where the pump's fixed charge counts as in lock,
+    // and bit 1 settles longer because dropping cal moves the lock point.
     logic [3:0] trim_bit, trim_kept;
     logic [6:0] early_total;
+    logic [7:0] trim_length;
 
     assign trim_bit    = 4'b0001 << trim_bit_q;
+    assign trim_length = (trim_bit_q == 2'd1) ? 8'(TrimBitCycles + TrimCalDropCycles)
+                                              : 8'(TrimBitCycles);
     assign early_total = early_count_q + 7'(early_i);
     assign trim_kept   = (early_total >= 7'((TrimBitCycles - TrimSettleCycles) / 2))
                        ? trim_q : (trim_q & ~trim_bit);
+
+    // Each trial code and the code below it are driven on alternate cycles, so
+    // that the loop balances half a step below the trial and the search ends on
+    // the code nearest balance rather than the one below it.
+    logic       trim_odd_q;
+    logic [3:0] trim_out_q;
+
+    always_ff @(posedge clk_i or negedge rst_ni) begin
+        if (!rst_ni) begin
+            trim_odd_q <= 1'b0;
+            trim_out_q <= TrimReset;
+        end else begin
+            trim_odd_q <= (state_q == StTrim) && !trim_odd_q;
+            trim_out_q <= (state_q == StTrim && trim_odd_q && trim_q != '0) ? trim_q - 1'b1 : trim_q;
+        end
+    end
 
     // Counts at vlo and vhi wait for the filter to reach the new preset
     always_comb begin
@@ -555,13 +578,16 @@ module vt_seq #(
                 // ------------------------------------------------------------------
                 StTrim: begin
                     trim_cycle_q <= trim_cycle_q + 1'b1;
-                    if (trim_cycle_q >= 7'(TrimSettleCycles)) early_count_q <= early_total;
-                    if (trim_cycle_q == 7'(TrimBitCycles - 1)) begin
+                    if (trim_cycle_q >= trim_length - 8'(TrimBitCycles - TrimSettleCycles)) begin
+                        early_count_q <= early_total;
+                    end
+                    if (trim_cycle_q == trim_length - 1'b1) begin
                         trim_cycle_q  <= '0;
                         early_count_q <= '0;
                         if (trim_bit_q != 2'd0) begin
                             trim_q     <= trim_kept | (trim_bit >> 1);
                             trim_bit_q <= trim_bit_q - 1'b1;
+                            if (trim_bit_q == 2'd2) cal_q <= 1'b0;
                         end else begin
                             trim_q  <= trim_kept;
                             cal_q   <= 1'b0;
@@ -715,7 +741,7 @@ module vt_seq #(
     assign band_o       = band_q;
     assign preset_o     = preset_q;
     assign preset_sel_o = sel_q;
-    assign trim_o       = trim_q;
+    assign trim_o       = trim_out_q;
     assign icp_o        = icp_q;
     assign cal_o        = cal_q;
     assign pump_en_o    = pump_q;
