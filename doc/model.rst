@@ -46,7 +46,8 @@ The block models and the runs that measure them are listed in the table below.
        starts the reset, both drop after the both-on time. An edge that
        arrives while both are on is lost. ``early`` records which input came
        first. UP and DN currents by ``icp`` code, UP scaled by the trim ratio,
-       both scaled by the cpout compliance
+       both scaled by the cpout compliance. The both-on time and the fixed
+       charge follow ``cal`` at the second edge
      - Charge per cycle at five phase errors for icp codes 0, 1, 2, 4 and 7
        (other codes by superposition of the bits), trim codes 0, 8 and 15
        (codes between interpolated), cal high at trims 4 and 12, and cpout at
@@ -61,8 +62,16 @@ The block models and the runs that measure them are listed in the table below.
        edge k+3; delay from the clk fall to ``div_out`` by active cell count
      - The dividers of the band run, at moduli 6, 12 and 18
 
-The both-on time is the slope of the zero-phase charge against the UP and DN
-mismatch over the trim codes, so it needs no probe inside ``pfdcp``.
+The charge at zero phase is fitted as (I_up − I_dn)·t + q over the trim codes,
+once with cal low (trims 0, 8 and 15) and once with cal high (trims 4 and 12).
+The slope t is the both-on time and the intercept q the fixed charge of
+injection, sharing and skew, so neither needs a probe inside ``pfdcp``. The
+detector adds q as a current of q/t over the overlap, so every cycle at zero
+phase carries the measured charge of its own cal state, and TRIM sees the
+balance of cal high in its first two bits and that of lock in its last two.
+The fixed charge is taken at icp 2 and vmid and is held for every code and
+level. At tt_27C_1v80 the schematic gives 0.034 fC with cal low and 0.351 fC
+with cal high (``make params``, the model bench's block runs).
 
 3 Programming interface
 =======================

@@ -118,7 +118,7 @@ The ports of ``vt_ctrl`` are listed in the table below.
      - out
      - 1
      - ref
-     - Long both-on time, high during TRIM only
+     - Long both-on time, high during the first two trim bits only
    * - ``pump_en_o``
      - out
      - 1
@@ -225,8 +225,9 @@ succeed, goes to FAILED with the cause of section 4.2.
      - Limit 250 cycles (5 µs)
    * - 4
      - TRIM
-     - cal high, successive approximation of trim on ``early``
-     - 256 cycles (5.1 µs), limit 350 (7 µs)
+     - Successive approximation of trim on ``early``, bits 3 and 2 with cal
+       high and bits 1 and 0 with cal low (section 6)
+     - 320 cycles (6.4 µs), limit 350 (7 µs)
    * - 5
      - RAMP
      - cal low, modulator on, the word ramps from M to N over 128 cycles
@@ -240,7 +241,7 @@ succeed, goes to FAILED with the cause of section 4.2.
      - Preset to vmid, pump off, cal low, divider at Nint, codes held
      - Until CTRL.enable is cleared
 
-A cold start takes about 1516 reference cycles (30.3 µs) from the enable
+A cold start takes about 1580 reference cycles (31.6 µs) from the enable
 write to lock, when ACQUIRE hands over after its first two windows and lock is
 declared after the first four.
 
@@ -309,13 +310,56 @@ lies outside.
 6 Trim
 ======
 
-TRIM tests the four trim bits from the highest, 64 cycles a bit. The flag
-``early`` is counted over the last 32 cycles of each bit, and the bit is kept
-when it was high in at least 16 of them, since the reference edge coming first
-means that UP is too weak. After each trial code the loop rings with a period
-of about 40 to 60 reference cycles, and a decision taken within 32 cycles of
-the change can fall in the half of the ring where the sign of the phase is
-reversed. The bit length is the parameter ``TrimBitCycles``.
+TRIM tests the four trim bits from the highest, and keeps a bit when ``early``
+was high in at least 16 of the 32 cycles counted, since the reference edge
+coming first means that UP is too weak. Bits 3 and 2 are tested with cal high,
+where the overlap of UP and DN is about 2 ns and a code moves the lock point
+about seven times as far as in lock. cal then drops, and bits 1 and 0 are
+tested at the overlap of lock (about 0.35 ns), where the pump's fixed charge
+weighs as it does in lock.
+
+The cycles of each bit are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 10 18 18 42
+
+   * - Bit
+     - cal
+     - Settle (cycles)
+     - Count (cycles)
+     - Parameter
+   * - 3, 2
+     - high
+     - 32
+     - 32
+     - ``TrimBitCycles``, ``TrimSettleCycles``
+   * - 1
+     - low
+     - 96
+     - 32
+     - ``TrimCalDropCycles`` added, because dropping cal moves the lock point
+   * - 0
+     - low
+     - 32
+     - 32
+     - ``TrimBitCycles``, ``TrimSettleCycles``
+
+After each trial code the loop rings with a period of about 40 to 60 reference
+cycles, and a decision taken within 32 cycles of the change can fall in the
+half of the ring where the sign of the phase is reversed, hence the settling
+time of each bit.
+
+During TRIM, ``trim_o`` alternates every cycle between the trial code and the
+code below it, so the pump carries their mean and each trial is judged half a
+step below its code. The search therefore ends on the code nearest balance,
+not the one below it. The trim switches of ``pfdcp`` toggle every reference
+cycle while TRIM runs, and ``trim_o`` holds the result from RAMP on.
+
+Note that bits 1 and 0 can only move the code within the four codes that bits
+3 and 2 have chosen. A fixed charge that shifts the balance between cal high
+and cal low by more than half a code can leave the result as far from the
+nearest code as that shift.
 
 7 Lock detection
 ================
