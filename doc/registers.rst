@@ -350,11 +350,9 @@ cycles, and a decision taken within 32 cycles of the change can fall in the
 half of the ring where the sign of the phase is reversed, hence the settling
 time of each bit.
 
-During TRIM, ``trim_o`` alternates every cycle between the trial code and the
-code below it, so the pump carries their mean and each trial is judged half a
-step below its code. The search therefore ends on the code nearest balance,
-not the one below it. The trim switches of ``pfdcp`` toggle every reference
-cycle while TRIM runs, and ``trim_o`` holds the result from RAMP on.
+The search truncates, so it ends on the code just below balance. At cal low a
+code moves the lock point by about 8.75 ps, which bounds the static phase error
+that the code leaves. The trim code is held from RAMP on.
 
 Note that bits 1 and 0 can only move the code within the four codes that bits
 3 and 2 have chosen. A fixed charge that shifts the balance between cal high

@@ -631,8 +631,9 @@ bool trim_accuracy(const Params& params, const std::string& name, double error) 
 
 // UP current set so that the pump balances at a fraction of the way from one
 // code to the next at the operating overlap. One code moves the lock point by
-// about 8.75 ps there, and TRIM must end on the nearer code. A first run at
-// the nominal currents finds the icp and control voltage that TRIM works at.
+// about 8.75 ps there. The search truncates, so TRIM must end on the code just
+// below balance. A first run at the nominal currents finds the icp and control
+// voltage that TRIM works at.
 bool trim_between_codes(const Params& params, const std::string& name, int code, double fraction) {
     const double ratio = 10.2;
     Case probe(name + "_probe", params);
@@ -660,9 +661,8 @@ bool trim_between_codes(const Params& params, const std::string& name, int code,
     char text[96];
     std::snprintf(text, sizeof text, "balance at code %.3f, not %.3f", best.code, code + fraction);
     test.check(std::fabs(best.code - code - fraction) < 0.02, text);
-    int nearer = fraction < 0.5 ? code : code + 1;
-    test.check(codes.trim == nearer, "trim " + std::to_string(codes.trim) + ", nearer code " +
-                                         std::to_string(nearer));
+    test.check(codes.trim == code, "trim " + std::to_string(codes.trim) + ", code below balance " +
+                                       std::to_string(code));
     test.check_locked_at(ratio, "after trim");
     std::printf("  %s: UP x %.4f, trim %d, balance at code %.3f\n", name.c_str(), needed / up,
                 codes.trim, best.code);
@@ -708,6 +708,7 @@ int main(int argc, char** argv) {
             {"trim_up_weak_15pct", [&] { return trim_accuracy(params, "trim_up_weak_15pct", -0.15); }},
             {"trim_between_codes_low", [&] { return trim_between_codes(params, "trim_between_codes_low", 5, 0.3); }},
             {"trim_between_codes_high", [&] { return trim_between_codes(params, "trim_between_codes_high", 5, 0.7); }},
+            {"trim_next_code", [&] { return trim_between_codes(params, "trim_next_code", 6, 0.3); }},
             {"band_out_of_reach", [&] { return band_out_of_reach(params); }},
             {"trim_out_of_range", [&] { return trim_out_of_range(params); }},
         };

@@ -305,22 +305,6 @@ module vt_seq #(
     assign trim_kept   = (early_total >= 7'((TrimBitCycles - TrimSettleCycles) / 2))
                        ? trim_q : (trim_q & ~trim_bit);
 
-    // Each trial code and the code below it are driven on alternate cycles, so
-    // that the loop balances half a step below the trial and the search ends on
-    // the code nearest balance rather than the one below it.
-    logic       trim_odd_q;
-    logic [3:0] trim_out_q;
-
-    always_ff @(posedge clk_i or negedge rst_ni) begin
-        if (!rst_ni) begin
-            trim_odd_q <= 1'b0;
-            trim_out_q <= TrimReset;
-        end else begin
-            trim_odd_q <= (state_q == StTrim) && !trim_odd_q;
-            trim_out_q <= (state_q == StTrim && trim_odd_q && trim_q != '0) ? trim_q - 1'b1 : trim_q;
-        end
-    end
-
     // Counts at vlo and vhi wait for the filter to reach the new preset
     always_comb begin
         meas_start  = 1'b0;
@@ -741,7 +725,7 @@ module vt_seq #(
     assign band_o       = band_q;
     assign preset_o     = preset_q;
     assign preset_sel_o = sel_q;
-    assign trim_o       = trim_out_q;
+    assign trim_o       = trim_q;
     assign icp_o        = icp_q;
     assign cal_o        = cal_q;
     assign pump_en_o    = pump_q;
