@@ -1,6 +1,7 @@
 // ------------------------------------------------------------------------------
 // test_model.cpp : closed-form checks of the loop model
 // ------------------------------------------------------------------------------
+#include <algorithm>
 #include <cmath>
 #include <cstdio>
 #include <memory>
@@ -11,6 +12,7 @@
 #include "divider.hpp"
 #include "filter.hpp"
 #include "loop.hpp"
+#include "pfdcp.hpp"
 #include "scenario.hpp"
 #include "verilated.h"
 
@@ -126,6 +128,31 @@ void crossing_tests() {
         close("div_out period far on", div.back() - div[div.size() - 2], nint / f, 1e-9);
     }
 
+    // falling frequency, the case where Newton converges from below
+    // With C1 and C2 too large to move, vctrl relaxes through R3 C3 alone and
+    // the phase is f(vc) t + K (v0 - vc) tau (1 - exp(-t / tau)).
+    vt::Params slow = p;
+    slow.filter.c1 = 1.0;
+    slow.filter.c2 = 1.0;
+    const double v0 = 1.3, vc = 0.5, tau = slow.filter.r3 * slow.filter.c3;
+    const double gain = 0.4 * f, f_end = f + gain * (vc - 0.9);
+    auto phase = [&](double t) { return f_end * t + gain * (v0 - vc) * tau * (1 - std::exp(-t / tau)); };
+    vt::Loop falling(slow, std::make_unique<vt::FixedCodes>(codes, nint, 0, false));
+    falling.set_filter(vc, vc, v0);
+    falling.run_until(300e-9);
+    double worst = 0;
+    int count = 0;
+    for (double edge : falling.edges().div) {
+        double low = 0, high = 300e-9, target = nint * (++count);
+        for (int k = 0; k < 200; ++k) {
+            double mid = 0.5 * (low + high);
+            (phase(mid) < target ? low : high) = mid;
+        }
+        worst = std::max(worst, std::fabs(edge - 0.3e-9 - low));
+    }
+    check(worst < 1e-12, "edges on a falling frequency, worst error (s)", worst, 0);
+    check(count > 10, "edges on a falling frequency, count", count, 10);
+
     // the pipeline: a word issued at edge k sets the cycle from k+2 to k+3
     vt::DividerParams dp = p.divider;
     vt::Divider divider(dp);
@@ -137,6 +164,51 @@ void crossing_tests() {
         divider.load(words[k]);
     }
     check(lengths[2] == 11 && lengths[3] == 12, "word of edge k sets cycle k+2", lengths[2], 11);
+}
+
+// ------------------------------------------------------------------------------
+// Detector charge against the measured curve
+// ------------------------------------------------------------------------------
+
+// Charge of one detector cycle with fb at phase after ref, and the early flag
+double cycle_charge(vt::Pfdcp& pfd, double phase, bool cal, bool* early) {
+    const double cpout = 0.9;
+    double first = std::min(0.0, phase), second = std::max(0.0, phase);
+    if (phase >= 0) pfd.ref_edge(first, cal); else pfd.fb_edge(first, cal);
+    double charge = pfd.current(2, 8, true, cpout) * (second - first);
+    if (phase >= 0) pfd.fb_edge(second, cal); else pfd.ref_edge(second, cal);
+    charge += pfd.current(2, 8, true, cpout) * (pfd.reset_time() - second);
+    *early = pfd.early();
+    pfd.reset();
+    return charge;
+}
+
+void pump_tests() {
+    vt::PumpParams pp = nominal().pump;
+    const double up = 22e-6, dn = 18e-6;
+    pp.i_up.assign(8, up);
+    pp.i_dn.assign(8, dn);
+    pp.fixed_charge = 0.5e-15;
+    pp.fixed_charge_cal = -1.5e-15;
+    vt::Pfdcp pfd(pp);
+
+    // q = I_up t_up - I_dn t_dn + q_fixed, the form the pump curves are fitted to
+    for (bool cal : {false, true}) {
+        double both_on = cal ? pp.both_on_cal : pp.both_on;
+        double fixed = cal ? pp.fixed_charge_cal : pp.fixed_charge;
+        for (double phase : {-1e-9, 0.0, 1e-9}) {
+            double up_time = phase > 0 ? phase + both_on : both_on;
+            double dn_time = phase < 0 ? -phase + both_on : both_on;
+            bool early = false;
+            char label[64];
+            std::snprintf(label, sizeof label, "cycle charge, cal %d, phase %+.0f ns", cal, phase * 1e9);
+            close(label, cycle_charge(pfd, phase, cal, &early), up * up_time - dn * dn_time + fixed, 1e-9);
+            if (phase != 0) {
+                std::snprintf(label, sizeof label, "early flag, cal %d, phase %+.0f ns", cal, phase * 1e9);
+                check(early == (phase > 0), label, early, phase > 0);
+            }
+        }
+    }
 }
 
 // ------------------------------------------------------------------------------
@@ -285,6 +357,7 @@ void retarget_tests() {
 int main() {
     filter_tests();
     crossing_tests();
+    pump_tests();
     mash_tests();
     retarget_tests();
     std::printf("%d failed\n", failures);
