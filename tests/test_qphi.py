@@ -242,3 +242,255 @@ def test_backwards_time_raises():
     time = np.array([0, 2, 1, 3]) * NS
     with pytest.raises(ValueError):
         qphi.charge_between(time, np.ones(4) * UA, [0, 3 * NS])
+
+
+# ------------------------------------------------------------------------------
+# Worst of several windows or points
+# ------------------------------------------------------------------------------
+
+def three_windows(low, mid, high):
+    """Curves of a known deviation at each control voltage."""
+    phase = bench_grid()
+    return {label: two_level(phase, inner=inner) for label, inner in (("low", low), ("mid", mid), ("high", high))}
+
+
+@pytest.mark.parametrize("low, high", [(1.25, 0.70), (0.70, 1.25)])
+def test_worst_window_in_both_orders(low, high):
+    phase = bench_grid()
+    deviations = {label: qphi.gain_deviation(phase, charge)[0]
+                  for label, charge in three_windows(low, 1.0, high).items()}
+    label, worst = qphi.worst_magnitude(deviations)
+    mean = (0.70 * 1.0 + 9.0) / 10
+    assert label == ("low" if low < high else "high")
+    assert worst == pytest.approx(1 - 0.70 / mean, rel=1e-6)
+
+
+@pytest.mark.parametrize("values, label, value", [
+    ({"quarter": -40e-12, "mid": 5e-12, "three_quarter": 30e-12}, "quarter", -40e-12),
+    ({"quarter": 30e-12, "mid": 5e-12, "three_quarter": -40e-12}, "three_quarter", -40e-12),
+])
+def test_worst_static_point_by_magnitude(values, label, value):
+    assert qphi.worst_magnitude(values) == (label, value)
+
+
+def test_worst_of_garbled_values_raises():
+    with pytest.raises(ValueError):
+        qphi.worst_magnitude({})
+    with pytest.raises(ValueError):
+        qphi.worst_magnitude({"quarter": np.nan, "mid": 1e-12})
+
+
+# ------------------------------------------------------------------------------
+# Zero-charge phase and the trim search
+# ------------------------------------------------------------------------------
+
+def test_zero_phase_of_a_line():
+    phases = np.array([50 * PS, 0.0])
+    charges = 20 * UA * (phases - 12 * PS)
+    assert qphi.zero_phase_linear(phases, charges) == pytest.approx(12 * PS, rel=1e-9)
+    assert qphi.zero_phase_linear(phases[::-1], charges[::-1]) == pytest.approx(12 * PS, rel=1e-9)
+
+
+def test_zero_phase_of_a_reversed_pump_raises():
+    phases = np.array([50 * PS, 0.0])
+    with pytest.raises(ValueError):
+        qphi.zero_phase_linear(phases, -20 * UA * phases + 1e-16)
+    with pytest.raises(ValueError):
+        qphi.zero_phase_linear([0.0, 0.0], [1e-16, 2e-16])
+    with pytest.raises(ValueError):
+        qphi.zero_phase_linear(phases, [np.nan, 1e-16])
+
+
+class Pump:
+    """Pump whose UP current is (0.8 + 0.025 code) of DN, times (1 + mismatch)."""
+
+    def __init__(self, mismatch, fixed=0.0):
+        self.mismatch = mismatch
+        self.fixed = fixed
+        self.calls = []
+
+    def up(self, code):
+        return 20 * UA * (0.8 + 0.025 * code) * (1 + self.mismatch)
+
+    def zero_phase(self, code, cal):
+        self.calls.append((code, cal))
+        overlap = 2 * NS if cal else 0.35 * NS
+        up, down = self.up(code), 20 * UA
+        late = (down * overlap - self.fixed) / up - overlap
+        if late > 0:
+            return late
+        return -((up * overlap + self.fixed) / down - overlap)
+
+
+@pytest.mark.parametrize("mismatch, code", [(0.0, 7), (-0.06, 10), (0.043, 6), (0.11, 4), (-0.13, 13)])
+def test_trim_search_reaches_the_balancing_code(mismatch, code):
+    pump = Pump(mismatch)
+    found, trials = qphi.trim_search(pump.zero_phase)
+    ideal = (1 / (1 + mismatch) - 0.8) / 0.025
+    assert found == code == int(np.floor(ideal - 1e-9))
+    assert pump.up(found) < 20 * UA <= pump.up(found + 1)
+    assert [cal for _, cal, _, _ in trials] == [True, True, False, False]
+    assert [call[0] for call in pump.calls][0] == 8
+
+
+def test_trim_search_keeps_a_bit_when_ref_is_early():
+    pump = Pump(-0.06)
+    _, trials = qphi.trim_search(pump.zero_phase)
+    for code, _, phase, kept in trials:
+        assert kept == (phase > 0) == (pump.up(code) < 20 * UA)
+
+
+def test_trim_search_last_bits_see_the_operating_overlap():
+    # 0.3 fC of fixed UP charge moves the balance by a third of a step at 2 ns
+    # and by nearly two steps at 0.35 ns
+    pump = Pump(-0.06, fixed=0.3e-15)
+    found, _ = qphi.trim_search(pump.zero_phase)
+    assert found == 8
+    assert pump.zero_phase(found, False) > 0 > pump.zero_phase(found + 1, False)
+    cal_only, _ = qphi.trim_search(lambda code, cal: pump.zero_phase(code, True))
+    assert cal_only == 10
+
+
+def test_trim_search_garbled_trial_raises():
+    with pytest.raises(ValueError):
+        qphi.trim_search(lambda code, cal: np.nan)
+
+
+# ------------------------------------------------------------------------------
+# Blind zone by bisection, and the reset check
+# ------------------------------------------------------------------------------
+
+import importlib.util   # noqa: E402
+
+_spec = importlib.util.spec_from_file_location("pfdcp_bench", os.path.join(ROOT, "benches", "pfdcp.py"))
+bench = importlib.util.module_from_spec(_spec)
+_spec.loader.exec_module(bench)
+
+
+def detector(ref_edges, fb_edges, time, blind, ref_high, fb_high, stuck=False):
+    """Three-state detector deaf for blind after a reset.
+
+    With stuck, a closing edge that finds the leading input already low resets
+    only its own side, and the leading pulse stays on.
+    """
+    events = sorted([(t, 1) for t in ref_edges] + [(t, -1) for t in fb_edges])
+    high = {1: ref_high, -1: fb_high}
+    last_rise = {1: -np.inf, -1: -np.inf}
+    state, deaf_until, times, states = 0, -np.inf, [0.0], [0]
+    for t, step in events:
+        if t < deaf_until:
+            continue
+        last_rise[step] = t
+        if state == -step:
+            leading = -step
+            if stuck and t - last_rise[leading] > high[leading]:
+                continue
+            state, deaf_until = 0, t + blind
+        else:
+            state = max(-1, min(1, state + step))
+        times.append(t)
+        states.append(state)
+    index = np.searchsorted(np.array(times), time, side="right") - 1
+    return np.array(states)[index]
+
+
+def synthetic_trial(blind, stuck=False):
+    def trial(configuration, gap):
+        offset, duty = configuration
+        ref_edges, fb_edges, opening = bench.blind_edges(offset, gap, bench.blind_history(offset, gap))
+        time = np.arange(0, opening + 11 * NS, 5 * PS)
+        state = detector(ref_edges, fb_edges, time, blind, 10 * NS, duty * 20 * NS * (1 + offset), stuck)
+        return qphi.judge_edges(ref_edges, fb_edges, time, 20 * UA * state, 20 * UA, 20 * NS, 0.35 * NS)
+    return trial
+
+
+CONFIGURATIONS = [(offset, duty) for offset in (0.01, -0.01, 0.10, -0.10) for duty in (0.40, 0.60)]
+
+
+@pytest.mark.parametrize("offset", [0.01, -0.01, 0.10, -0.10])
+def test_blind_edges_open_at_the_gap(offset):
+    for gap in (0.1 * NS, 0.6 * NS, 1.9 * NS):
+        ref_edges, fb_edges, opening = bench.blind_edges(offset, gap, bench.blind_history(offset, gap))
+        time = np.arange(0, opening + 11 * NS, 5 * PS)
+        state = detector(ref_edges, fb_edges, time, 0.0, 10 * NS, 8 * NS)
+        judged = qphi.missed_edges(ref_edges, fb_edges, time, 20 * UA * state, 20 * UA, 20 * NS, skip=0.5)
+        gaps = sorted(judged_gap for judged_gap, _ in judged)
+        assert gaps[0] == pytest.approx(gap, abs=1e-15)
+        assert not any(flag for _, flag in judged)
+        assert opening in (ref_edges[-1], fb_edges[-1])
+
+
+@pytest.mark.parametrize("blind", [0.65 * NS, 0.31 * NS])
+def test_blind_search_finds_a_known_width(blind):
+    low, high, judged = qphi.blind_search(synthetic_trial(blind), CONFIGURATIONS, 2 * NS, 25 * PS)
+    assert low < blind <= high
+    assert high - low <= 25 * PS
+    assert set(judged) == set(CONFIGURATIONS)
+    assert all(judged[configuration] for configuration in CONFIGURATIONS)
+
+
+def test_blind_search_without_blind_zone():
+    low, high, _ = qphi.blind_search(synthetic_trial(0.0), CONFIGURATIONS, 2 * NS, 25 * PS)
+    assert low == 0.0
+    assert high <= 25 * PS
+
+
+def test_blind_search_worst_configuration_in_both_orders():
+    def trial(configuration, gap):
+        width = {(0.01, 0.4): 0.5 * NS, (-0.10, 0.6): 0.8 * NS}[configuration]
+        return [(gap, gap < width), (gap + 0.2 * NS, gap + 0.2 * NS < width)]
+    for order in ([(0.01, 0.4), (-0.10, 0.6)], [(-0.10, 0.6), (0.01, 0.4)]):
+        low, high, _ = qphi.blind_search(trial, order, 2 * NS, 25 * PS)
+        assert low < 0.8 * NS <= high <= low + 25 * PS
+
+
+def test_failed_reset_is_a_miss():
+    # The opening-edge check alone reads this detector as having no blind zone
+    ref_edges, fb_edges, opening = bench.blind_edges(0.10, 1.5 * NS, 2)
+    time = np.arange(0, opening + 11 * NS, 5 * PS)
+    current = 20 * UA * detector(ref_edges, fb_edges, time, 0.0, 10 * NS, 8.8 * NS, stuck=True)
+    opening_only = qphi.missed_edges(ref_edges, fb_edges, time, current, 20 * UA, 20 * NS, skip=0.5)
+    assert not any(flag for _, flag in opening_only)
+    failures = qphi.reset_failures(ref_edges, fb_edges, time, current, 20 * UA, 0.35 * NS)
+    assert failures and all(flag for _, flag in failures)
+
+    low, high, _ = qphi.blind_search(synthetic_trial(0.0, stuck=True), CONFIGURATIONS, 2 * NS, 25 * PS)
+    assert high is None
+    assert low >= 2 * NS
+
+
+def test_reset_that_ends_late_is_a_miss():
+    ref_edges, fb_edges, opening = bench.blind_edges(-0.10, 1.5 * NS, 2)
+    time = np.arange(0, opening + 11 * NS, 5 * PS)
+    state = detector(ref_edges, fb_edges, time, 0.0, 10 * NS, 7.2 * NS)
+    closings = np.array(ref_edges)
+    for closing in closings:
+        late = (time >= closing) & (time < closing + 0.35 * NS + 0.65 * NS)
+        state[late] = -1
+    failures = qphi.reset_failures(ref_edges, fb_edges, time, 20 * UA * state, 20 * UA, 0.35 * NS)
+    assert failures and all(flag for _, flag in failures)
+    state = detector(ref_edges, fb_edges, time, 0.0, 10 * NS, 7.2 * NS)
+    for closing in closings:
+        state[(time >= closing) & (time < closing + 0.35 * NS + 0.4 * NS)] = -1
+    failures = qphi.reset_failures(ref_edges, fb_edges, time, 20 * UA * state, 20 * UA, 0.35 * NS)
+    assert failures and not any(flag for _, flag in failures)
+
+
+def test_blind_search_garbled_trial_raises():
+    with pytest.raises(ValueError):
+        qphi.blind_search(lambda configuration, gap: [], CONFIGURATIONS, 2 * NS, 25 * PS)
+    with pytest.raises(ValueError):
+        qphi.blind_search(lambda configuration, gap: [(np.nan, False)], CONFIGURATIONS, 2 * NS, 25 * PS)
+    with pytest.raises(ValueError):
+        qphi.blind_search(synthetic_trial(0.0), CONFIGURATIONS, 2 * NS, 0.0)
+
+
+def test_reset_check_garbled_record_raises():
+    ref_edges, fb_edges, opening = bench.blind_edges(0.10, 1.5 * NS, 2)
+    time = np.arange(0, opening + 11 * NS, 5 * PS)
+    current = 20 * UA * detector(ref_edges, fb_edges, time, 0.0, 10 * NS, 8.8 * NS)
+    current[100] = np.nan
+    with pytest.raises(ValueError):
+        qphi.reset_failures(ref_edges, fb_edges, time, current, 20 * UA, 0.35 * NS)
+    with pytest.raises(ValueError):
+        qphi.judge_edges(ref_edges, fb_edges, time[:-1], current[:-1] * 0 + np.inf, 20 * UA, 20 * NS, 0.35 * NS)

@@ -240,3 +240,146 @@ def blind_zone(results):
     if above.size == 0:
         raise ValueError("no counted edge above the largest missed gap")
     return low, above.min()
+
+
+# ------------------------------------------------------------------------------
+# Reset check and blind-zone search
+# ------------------------------------------------------------------------------
+
+def reset_failures(ref_edges, fb_edges, time, current, gain, overlap, margin=0.5e-9, span=0.2e-9,
+                   guard=0.1e-9):
+    """Gap and verdict for every closing edge whose next opening edge leaves room to look.
+
+    A closing edge must end the other pulse within the overlap plus margin. The
+    mean current over span from then on is judged: a pulse still on carries at
+    least half the pump current. The gap is the time from the closing edge to
+    the next opening edge, so a failed reset counts as a miss at that gap.
+    """
+    ref_edges = _vector(ref_edges, "ref edges")
+    fb_edges = _vector(fb_edges, "fb edges")
+    time = _vector(time, "time")
+    if gain == 0:
+        raise ValueError("gain is zero")
+    times, states = ideal_state(ref_edges, fb_edges)
+    cumulative = cumulative_charge(time, current)
+    results = []
+    for index in range(1, times.size - 1):
+        if states[index] != 0 or states[index - 1] == 0:
+            continue
+        closing, following = times[index], times[index + 1]
+        begin = closing + overlap + margin
+        end = begin + span
+        if end > following - guard or end > time[-1]:
+            continue
+        charge = np.diff(np.interp([begin, end], time, cumulative))[0]
+        results.append((following - closing, abs(charge / span) > 0.5 * abs(gain)))
+    return results
+
+
+def judge_edges(ref_edges, fb_edges, time, current, gain, period, overlap, margin=0.5e-9, skip=0.5):
+    """Opening edges right after a reset and closing edges, each as (gap, missed)."""
+    return (missed_edges(ref_edges, fb_edges, time, current, gain, period, skip=skip)
+            + reset_failures(ref_edges, fb_edges, time, current, gain, overlap, margin))
+
+
+def worst_magnitude(values):
+    """Label and value of the entry of largest magnitude."""
+    if not values:
+        raise ValueError("no values")
+    for label, value in values.items():
+        if not np.isfinite(value):
+            raise ValueError(f"{label}: {value!r}")
+    label = max(values, key=lambda key: abs(values[key]))
+    return label, values[label]
+
+
+def blind_search(trial, configurations, gap_max, resolution):
+    """Largest blind zone over configurations, bisected to resolution.
+
+    trial(configuration, gap) simulates one stimulus whose last comparison opens
+    gap after a reset, and returns (gap, missed) for every edge it judged. The
+    first configuration is bisected over the whole range. Every other one is
+    tried just above the blind zone found so far and bisected only if it misses
+    there. Returns the largest missed gap, the smallest counted gap above it (None
+    when even gap_max is missed) and every judged edge by configuration.
+    """
+    if resolution <= 0 or gap_max <= resolution:
+        raise ValueError("resolution must be positive and below gap_max")
+    judged = {configuration: [] for configuration in configurations}
+    if not judged:
+        raise ValueError("no configuration")
+    low = 0.0
+
+    def bounds(configuration):
+        records = judged[configuration]
+        missed = [gap for gap, flag in records if flag]
+        own_low = max(missed, default=0.0)
+        counted = [gap for gap, flag in records if not flag and gap > own_low]
+        return own_low, min(counted, default=None)
+
+    for order, configuration in enumerate(judged):
+        probe = gap_max if order == 0 else min(low + resolution, gap_max)
+        for _ in range(64):
+            records = trial(configuration, probe)
+            if not records:
+                raise ValueError(f"{configuration}: the trial at {probe:g} judged no edge")
+            for gap, flag in records:
+                if not np.isfinite(gap) or gap < 0:
+                    raise ValueError(f"{configuration}: gap {gap!r}")
+            judged[configuration] += [(float(gap), bool(flag)) for gap, flag in records]
+            own_low, own_high = bounds(configuration)
+            low = max(low, own_low)
+            if own_low >= gap_max:
+                return low, None, judged
+            if own_high is not None and own_high - low <= resolution:
+                break
+            probe = gap_max if own_high is None else 0.5 * (low + own_high)
+        else:
+            raise ValueError(f"{configuration}: the search did not close")
+    high = max(bounds(configuration)[1] for configuration in judged)
+    return low, high, judged
+
+
+# ------------------------------------------------------------------------------
+# Trim search
+# ------------------------------------------------------------------------------
+
+def zero_phase_linear(phases, charges):
+    """Phase of zero charge on the straight line through the points.
+
+    The slope must be positive (a later fb gives more UP charge); a reversed
+    pump or swapped inputs fail here.
+    """
+    phases = _vector(phases, "phases")
+    charges = _vector(charges, "charges", phases.size)
+    if phases.size < 2 or np.ptp(phases) == 0:
+        raise ValueError("two distinct phases are needed")
+    slope, intercept = np.polyfit(phases, charges, 1)
+    if not slope > 0:
+        raise ValueError(f"charge falls with phase (slope {slope:.3e} A)")
+    return -intercept / slope
+
+
+def trim_search(zero_phase, width=4, cal_bits=2):
+    """Successive approximation of the UP trim in the order of the sequencer's TRIM.
+
+    The search starts from the top bit alone and decides one bit a trial, MSB
+    first. zero_phase(code, cal) gives the phase of zero net charge at the trial
+    code (positive when fb follows ref). A positive phase is what the early flag
+    reports in lock, and means UP is too weak, so the bit is kept. The first
+    cal_bits trials run with cal high, the rest with cal low.
+    Returns the code reached and the trials as (code, cal, phase, kept).
+    """
+    code = 1 << (width - 1)
+    trials = []
+    for bit in range(width - 1, -1, -1):
+        cal = width - 1 - bit < cal_bits
+        phase = float(zero_phase(code, cal))
+        if not np.isfinite(phase):
+            raise ValueError(f"trim {code}: zero phase {phase!r}")
+        kept = phase > 0
+        trials.append((code, cal, phase, kept))
+        code = code if kept else code & ~(1 << bit)
+        if bit:
+            code |= 1 << (bit - 1)
+    return code, trials
