@@ -27,7 +27,7 @@ PS = 1e-12
 # ------------------------------------------------------------------------------
 PERIOD         = 20 * NS       # 50 MHz reference
 SOURCE_OHMS    = 200
-START          = 5 * NS        # first reference edge
+START          = 10 * NS       # first reference edge, after the earliest fb edge
 FB_DUTY        = 0.45          # divider output high time in the sweeps
 IREF           = 10e-6
 ICP            = 2             # pump code that BAND picks at nominal gain
@@ -43,6 +43,7 @@ COARSE         = np.round(np.linspace(-5 * NS, 5 * NS, 41) / PS) * PS
 FINE           = np.round(np.linspace(-0.5 * NS, 0.5 * NS, 101) / PS) * PS
 SWEEP_CHUNK    = 70            # cycles a transient; ngspice's alter takes fewer than 1000 numbers
 SLOPE_PHASE    = 50 * PS       # second point of a zero-phase measurement
+SIDE_TOLERANCE = 5 * PS        # DN-side estimate measured again beyond this
 BLIND_OFFSETS  = (0.01, -0.01, 0.10, -0.10)
 BLIND_DUTIES   = (0.40, 0.60)
 GAP_MAX        = 2 * NS
@@ -219,12 +220,17 @@ Xsync ref early vss vss vdd vdd sync1 sky130_fd_sc_hd__dfxtp_1
 # Charge per cycle
 # ------------------------------------------------------------------------------
 
+def stop_after(ref_rises, fb_rises, fb_high, judged_until):
+    """End of a transient: past the judged time and past both inputs' last falling edges."""
+    return max(judged_until, ref_rises[-1] + PERIOD / 2, fb_rises[-1] + fb_high) + 1 * NS
+
+
 def sweep(session, name, phases, vctrl, code, step, settle=1):
     """Charge of each cycle, fb following ref by the phase (first settle cycles dropped)."""
     schedule = np.concatenate([[phases[0]] * settle, phases])
     ref_rises = START + PERIOD * np.arange(schedule.size)
     fb_rises = ref_rises + schedule
-    stop = ref_rises[-1] + PERIOD / 2 + 1 * NS
+    stop = stop_after(ref_rises, fb_rises, FB_DUTY * PERIOD, ref_rises[-1] + PERIOD / 2)
     record = session.run(name, ref_rises, fb_rises, FB_DUTY * PERIOD, stop, step, vctrl, code, False)
     bounds = np.concatenate([ref_rises - PERIOD / 2, [ref_rises[-1] + PERIOD / 2]])
     bounds[0] = max(bounds[0], 0.0)
@@ -246,7 +252,7 @@ def zero_phase(session, name, vctrl, code, cal, near=0.0):
     schedule = phases
     ref_rises = START + PERIOD * np.arange(schedule.size)
     fb_rises = ref_rises + schedule
-    stop = ref_rises[-1] + PERIOD / 2 + 1 * NS
+    stop = stop_after(ref_rises, fb_rises, FB_DUTY * PERIOD, ref_rises[-1] + PERIOD / 2)
     record = session.run(name, ref_rises, fb_rises, FB_DUTY * PERIOD, stop, STATIC_STEP, vctrl, code, cal)
     bounds = np.concatenate([ref_rises - PERIOD / 2, [ref_rises[-1] + PERIOD / 2]])
     bounds[0] = 0.0
@@ -258,9 +264,14 @@ def zero_phase(session, name, vctrl, code, cal, near=0.0):
 
 
 def static_phase(session, name, vctrl, code):
-    """Zero-charge phase at cal low, measured again around the first estimate when it lies far out."""
+    """Zero-charge phase at cal low, with both points on the side where it lies.
+
+    The first estimate takes its slope from the UP side. When it falls on the DN
+    side, or far out, it is measured again around itself, so the slope of the
+    side it lies on is used.
+    """
     estimate = zero_phase(session, name, vctrl, code, False)
-    if abs(estimate) > 2 * SLOPE_PHASE:
+    if estimate < -SIDE_TOLERANCE or abs(estimate) > 2 * SLOPE_PHASE:
         estimate = zero_phase(session, name + "_near", vctrl, code, False, near=round(estimate / PS) * PS)
     return estimate
 
@@ -312,10 +323,10 @@ def blind_trial(session, vdd, code, gain, configuration, gap):
         ref_rises, fb_rises, opening = blind_edges(offset, gap, blind_history(offset, gap))
     except ValueError as error:
         fail(str(error))
-    stop = opening + PERIOD / 2 + 1 * NS
+    fb_high = duty * PERIOD * (1 + offset)
+    stop = stop_after(ref_rises, fb_rises, fb_high, opening + PERIOD / 2)
     name = f"blind_{offset * 100:+.0f}_{duty * 100:.0f}_{gap / PS:.0f}"
-    record = session.run(name, ref_rises, fb_rises, duty * PERIOD * (1 + offset), stop, BLIND_STEP,
-                         vdd / 2, code, False)
+    record = session.run(name, ref_rises, fb_rises, fb_high, stop, BLIND_STEP, vdd / 2, code, False)
     try:
         return qphi.judge_edges(ref_rises, fb_rises, record["time"], record["icp"], gain, PERIOD, OVERLAP,
                                 RESET_MARGIN)

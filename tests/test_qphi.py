@@ -424,7 +424,7 @@ def test_blind_edges_open_at_the_gap(offset):
 def test_blind_search_finds_a_known_width(blind):
     low, high, judged = qphi.blind_search(synthetic_trial(blind), CONFIGURATIONS, 2 * NS, 25 * PS)
     assert low < blind <= high
-    assert high - low <= 25 * PS
+    assert high - low <= 25.001 * PS
     assert set(judged) == set(CONFIGURATIONS)
     assert all(judged[configuration] for configuration in CONFIGURATIONS)
 
@@ -432,7 +432,7 @@ def test_blind_search_finds_a_known_width(blind):
 def test_blind_search_without_blind_zone():
     low, high, _ = qphi.blind_search(synthetic_trial(0.0), CONFIGURATIONS, 2 * NS, 25 * PS)
     assert low == 0.0
-    assert high <= 25 * PS
+    assert high <= 25.001 * PS
 
 
 def test_blind_search_worst_configuration_in_both_orders():
@@ -441,7 +441,7 @@ def test_blind_search_worst_configuration_in_both_orders():
         return [(gap, gap < width), (gap + 0.2 * NS, gap + 0.2 * NS < width)]
     for order in ([(0.01, 0.4), (-0.10, 0.6)], [(-0.10, 0.6), (0.01, 0.4)]):
         low, high, _ = qphi.blind_search(trial, order, 2 * NS, 25 * PS)
-        assert low < 0.8 * NS <= high <= low + 25 * PS
+        assert low < 0.8 * NS <= high <= low + 25.001 * PS
 
 
 def test_failed_reset_is_a_miss():
@@ -485,6 +485,17 @@ def test_blind_search_garbled_trial_raises():
         qphi.blind_search(synthetic_trial(0.0), CONFIGURATIONS, 2 * NS, 0.0)
 
 
+def test_blind_search_truncated_record_raises():
+    def trial(configuration, gap):
+        offset, duty = configuration
+        ref_edges, fb_edges, opening = bench.blind_edges(offset, gap, bench.blind_history(offset, gap))
+        time = np.arange(0, opening + 5 * NS, 5 * PS)
+        state = detector(ref_edges, fb_edges, time, 0.0, 10 * NS, duty * 20 * NS * (1 + offset))
+        return qphi.judge_edges(ref_edges, fb_edges, time, 20 * UA * state, 20 * UA, 20 * NS, 0.35 * NS)
+    with pytest.raises(ValueError):
+        qphi.blind_search(trial, CONFIGURATIONS, 2 * NS, 25 * PS)
+
+
 def test_reset_check_garbled_record_raises():
     ref_edges, fb_edges, opening = bench.blind_edges(0.10, 1.5 * NS, 2)
     time = np.arange(0, opening + 11 * NS, 5 * PS)
@@ -494,3 +505,100 @@ def test_reset_check_garbled_record_raises():
         qphi.reset_failures(ref_edges, fb_edges, time, current, 20 * UA, 0.35 * NS)
     with pytest.raises(ValueError):
         qphi.judge_edges(ref_edges, fb_edges, time[:-1], current[:-1] * 0 + np.inf, 20 * UA, 20 * NS, 0.35 * NS)
+
+
+# ------------------------------------------------------------------------------
+# The bench's own chain on a synthetic detector and pump
+# ------------------------------------------------------------------------------
+
+class FakeSession:
+    """Stands in for ngspice: checks each stimulus and returns the current of a known pump.
+
+    UP is (0.8 + 0.025 code) of DN times (1 + mismatch); both are on for the
+    overlap after each closing edge (2 ns with cal), and the detector is deaf
+    for blind after each reset.
+    """
+
+    def __init__(self, mismatch=0.0, blind=0.0, down=20 * UA, stuck=False):
+        self.mismatch, self.blind, self.down, self.stuck = mismatch, blind, down, stuck
+        self.steps = {}
+        self.directory = None
+        self.runs = []
+
+    def up(self, code):
+        return self.down * (0.8 + 0.025 * code) * (1 + self.mismatch)
+
+    def run(self, name, ref_rises, fb_rises, fb_high, stop, step, vctrl, code, cal):
+        bench.pwl(ref_rises, [bench.PERIOD / 2] * len(ref_rises), 1.8, stop)
+        bench.pwl(fb_rises, [fb_high] * len(fb_rises), 1.8, stop)
+        self.runs.append(name)
+        self.steps[name] = step
+        times, states = qphi.ideal_state(ref_rises, fb_rises)
+        overlap = (2 * NS if cal else bench.OVERLAP)
+        # points just either side of every change keep the trapezoidal charge exact
+        changes = np.concatenate([times, times + overlap, times + self.blind])
+        time = np.unique(np.concatenate([np.arange(0, stop, 20 * PS), changes - 1e-19, changes + 1e-19, [stop]]))
+        time = time[(time >= 0) & (time <= stop)]
+        state = detector(ref_rises, fb_rises, time, self.blind, bench.PERIOD / 2, fb_high, self.stuck)
+        both = np.zeros(time.size, dtype=bool)
+        for index in range(1, times.size):
+            if states[index] == 0 and states[index - 1] != 0:
+                both |= (time >= times[index]) & (time < times[index] + overlap)
+        up, down = self.up(code), self.down
+        current = up * (state == 1) - down * (state == -1) + (up - down) * both
+        return {"time": time, "icp": current}
+
+
+def fake_zero_phase(session, code, cal):
+    overlap = 2 * NS if cal else bench.OVERLAP
+    up, down = session.up(code), session.down
+    return (down - up) * overlap / (up if down > up else down)
+
+
+@pytest.mark.parametrize("mismatch, code", [(-0.06, 10), (0.043, 6)])
+def test_bench_trim_and_static_on_a_known_pump(mismatch, code, capsys):
+    session = FakeSession(mismatch)
+    found, trials = bench.search_trim(session, 1.8)
+    assert found == code
+    assert [cal for _, cal, _, _ in trials] == [True, True, False, False]
+    for trial_code, cal, phase, _ in trials:
+        expected = fake_zero_phase(session, trial_code, cal)
+        assert np.sign(phase) == np.sign(expected)
+        if expected > 0:
+            assert phase == pytest.approx(expected, abs=0.01 * PS)
+    bench.print_static(session, 1.8, found)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    expected = abs(fake_zero_phase(session, found, False)) / PS
+    assert float(printed["static_error_ps"]) == pytest.approx(expected, abs=0.01)
+    assert float(printed["static_mid_ps"]) == pytest.approx(-expected if session.up(found) > 20 * UA
+                                                             else expected, abs=0.01)
+
+
+def test_bench_gain_on_a_known_pump(tmp_path, capsys):
+    session = FakeSession(-0.06)
+    session.directory = str(tmp_path)
+    mean = bench.print_gain(session, 1.8, 10)
+    up, down, overlap = session.up(10), session.down, bench.OVERLAP
+    expected_mean = (up * (5 * NS + overlap) - down * overlap + down * (5 * NS + overlap) - up * overlap) / (10 * NS)
+    assert mean == pytest.approx(expected_mean, rel=1e-3)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    worst = max(abs(up / expected_mean - 1), abs(down / expected_mean - 1))
+    assert float(printed["gain_dev_pct"]) == pytest.approx(worst * 100, abs=0.01)
+    assert float(printed["gain_ua"]) == pytest.approx(expected_mean / UA, rel=1e-3)
+
+
+@pytest.mark.parametrize("blind", [0.0, 0.55 * NS])
+def test_bench_blind_zone_on_a_known_detector(blind, capsys):
+    session = FakeSession(blind=blind)
+    bench.print_blind(session, 1.8, 8, 20 * UA)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    low, high = float(printed["blind_zone_low_ns"]), float(printed["blind_zone_ns"])
+    assert low * NS < blind + 1e-15 <= high * NS + 1e-15 if blind else low == 0.0
+    assert high - low <= 0.026
+
+
+def test_bench_blind_zone_with_a_failed_reset(capsys):
+    session = FakeSession(stuck=True)
+    bench.print_blind(session, 1.8, 8, 20 * UA)
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
+    assert float(printed["blind_zone_ns"]) >= 2.0

@@ -326,12 +326,14 @@ def blind_search(trial, configurations, gap_max, resolution):
             for gap, flag in records:
                 if not np.isfinite(gap) or gap < 0:
                     raise ValueError(f"{configuration}: gap {gap!r}")
+            if not any(abs(gap - probe) <= 1e-3 * resolution for gap, _ in records):
+                raise ValueError(f"{configuration}: the trial at {probe:g} did not judge that gap")
             judged[configuration] += [(float(gap), bool(flag)) for gap, flag in records]
             own_low, own_high = bounds(configuration)
             low = max(low, own_low)
             if own_low >= gap_max:
                 return low, None, judged
-            if own_high is not None and own_high - low <= resolution:
+            if own_high is not None and own_high - low <= resolution * (1 + 1e-6):
                 break
             probe = gap_max if own_high is None else 0.5 * (low + own_high)
         else:
