@@ -41,7 +41,7 @@ TRIM_FAILED    = (0, 15)       # codes at which the sequencer stops in FAILED
 # ------------------------------------------------------------------------------
 COARSE         = np.round(np.linspace(-5 * NS, 5 * NS, 41) / PS) * PS
 FINE           = np.round(np.linspace(-0.5 * NS, 0.5 * NS, 101) / PS) * PS
-SWEEP_CHUNK    = 70            # cycles a transient; ngspice's alter takes fewer than 1000 numbers
+SWEEP_SETTLE   = 6             # cycles before a sweep, to within 0.005 fC
 SLOPE_PHASE    = 50 * PS       # second point of a zero-phase measurement
 SIDE_TOLERANCE = 5 * PS        # DN-side estimate measured again beyond this
 BLIND_OFFSETS  = (0.01, -0.01, 0.10, -0.10)
@@ -102,9 +102,10 @@ class Session:
 
     ERRORS = re.compile(r"error|too many|no such|not found|failed|singular|abort|cannot", re.IGNORECASE)
 
-    def __init__(self, paths, vdd):
+    def __init__(self, paths, vdd, step_cap=None):
         self.directory = paths["SIGNOFF_DIR"]
         self.vdd = vdd
+        self.step_cap = step_cap
         self.count = 0
         self.steps = {}
         cells = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
@@ -122,9 +123,13 @@ Vss     vss     0 0
 Iref    vdd     iref {IREF}
 
 * reference and feedback, real edges through a source resistance
-Vref    ref_src 0 pwl(0 0 1 0)
+* Each input is two PWL sources in series, one for each half of its edges,
+* because alter takes fewer than 1000 numbers.
+Vref1   ref_src ref_half pwl(0 0 1 0)
+Vref2   ref_half 0       pwl(0 0 1 0)
 Rref    ref_src ref {SOURCE_OHMS}
-Vfb     fb_src  0 pwl(0 0 1 0)
+Vfb1    fb_src  fb_half  pwl(0 0 1 0)
+Vfb2    fb_half 0        pwl(0 0 1 0)
 Rfb     fb_src  fb {SOURCE_OHMS}
 
 * trim, icp, cal and enable
@@ -181,15 +186,20 @@ Xsync ref early vss vss vdd vdd sync1 sky130_fd_sc_hd__dfxtp_1
 
     def run(self, name, ref_rises, fb_rises, fb_high, stop, step, vctrl, code, cal):
         """Transient with the given edges and settings; time and cpout current."""
-        ref_wave = pwl(ref_rises, [PERIOD / 2] * len(ref_rises), self.vdd, stop)
-        fb_wave = pwl(fb_rises, [fb_high] * len(fb_rises), self.vdd, stop)
-        if max(len(ref_wave.split()), len(fb_wave.split())) > 900:
-            fail(f"{name}: stimulus too long for one alter")
+        if self.step_cap is not None:
+            step = min(step, self.step_cap)
+        pwl(ref_rises, [PERIOD / 2] * len(ref_rises), self.vdd, stop)
+        pwl(fb_rises, [fb_high] * len(fb_rises), self.vdd, stop)
         data = os.path.join(self.directory, name + ".txt")
         if os.path.exists(data):
             os.remove(data)
-        self.command(f"alter @vref[pwl] = [ {ref_wave} ]")
-        self.command(f"alter @vfb[pwl] = [ {fb_wave} ]")
+        for source, rises, high in (("ref", ref_rises, PERIOD / 2), ("fb", fb_rises, fb_high)):
+            half = (len(rises) + 1) // 2
+            for part, chunk in (("1", rises[:half]), ("2", rises[half:])):
+                wave = pwl(chunk, [high] * len(chunk), self.vdd, stop) if len(chunk) else f"0 0 {stop:.6e} 0"
+                if len(wave.split()) > 900:
+                    fail(f"{name}: stimulus too long for one alter")
+                self.command(f"alter @v{source}{part}[pwl] = [ {wave} ]")
         self.command(f"alter @vcp[dc] = {vctrl:.5f}")
         self.command(f"alter @vcal[dc] = {self.vdd if cal else 0:.4f}")
         for bit in range(4):
@@ -225,7 +235,7 @@ def stop_after(ref_rises, fb_rises, fb_high, judged_until):
     return max(judged_until, ref_rises[-1] + PERIOD / 2, fb_rises[-1] + fb_high) + 1 * NS
 
 
-def sweep(session, name, phases, vctrl, code, step, settle=1):
+def sweep(session, name, phases, vctrl, code, step, settle=SWEEP_SETTLE):
     """Charge of each cycle, fb following ref by the phase (first settle cycles dropped)."""
     schedule = np.concatenate([[phases[0]] * settle, phases])
     ref_rises = START + PERIOD * np.arange(schedule.size)
@@ -241,15 +251,22 @@ def sweep(session, name, phases, vctrl, code, step, settle=1):
     return charge[settle:]
 
 
-def zero_phase(session, name, vctrl, code, cal, near=0.0):
-    """Zero-charge phase from a cycle at near plus the slope point, one transient.
+def zero_phase(session, name, vctrl, code, cal, near=0.0, settle=0):
+    """Zero-charge phase from a slope cycle and a cycle at near, after settle cycles at near.
 
-    The slope point comes first and settles the pump; its own first-cycle error
-    (about 0.015 fC) only scales the slope.
+    The pump settles from its operating point over several cycles (0.15 to
+    0.54 fC off in the first, 0.01 to 0.04 fC in the second). With no settle
+    cycle the slope is off by up to a third, which leaves the sign, all that a
+    trim trial needs. The static points take one settle cycle, which leaves
+    about 1 ps.
     """
+    key = (round(vctrl, 6), code, cal, round(near / PS), settle)
+    known = session.__dict__.setdefault("known", {})
+    if key in known:
+        return known[key]
     side = SLOPE_PHASE if near >= 0 else -SLOPE_PHASE
     phases = np.array([near + side, near])
-    schedule = phases
+    schedule = np.concatenate([[near] * settle, phases])
     ref_rises = START + PERIOD * np.arange(schedule.size)
     fb_rises = ref_rises + schedule
     stop = stop_after(ref_rises, fb_rises, FB_DUTY * PERIOD, ref_rises[-1] + PERIOD / 2)
@@ -258,9 +275,10 @@ def zero_phase(session, name, vctrl, code, cal, near=0.0):
     bounds[0] = 0.0
     try:
         charge = qphi.charge_between(record["time"], record["icp"], bounds)
-        return qphi.zero_phase_linear(phases, charge)
+        known[key] = qphi.zero_phase_linear(phases, charge[settle:])
     except ValueError as error:
         fail(f"{name}: {error}")
+    return known[key]
 
 
 def static_phase(session, name, vctrl, code):
@@ -270,9 +288,10 @@ def static_phase(session, name, vctrl, code):
     side, or far out, it is measured again around itself, so the slope of the
     side it lies on is used.
     """
-    estimate = zero_phase(session, name, vctrl, code, False)
+    estimate = zero_phase(session, name, vctrl, code, False, settle=1)
     if estimate < -SIDE_TOLERANCE or abs(estimate) > 2 * SLOPE_PHASE:
-        estimate = zero_phase(session, name + "_near", vctrl, code, False, near=round(estimate / PS) * PS)
+        estimate = zero_phase(session, name + "_near", vctrl, code, False, near=round(estimate / PS) * PS,
+                              settle=1)
     return estimate
 
 
@@ -346,7 +365,7 @@ def blind_zone(session, vdd, code, gain):
 
 def pump_gain(session, vdd, code):
     """Mean gain at mid-window: charge at +5 ns less charge at -5 ns, over 10 ns."""
-    charge = sweep(session, "gain_ends", np.array([-5 * NS, 5 * NS]), vdd / 2, code, SWEEP_STEP)
+    charge = sweep(session, "gain_ends", np.array([-5 * NS, 5 * NS]), vdd / 2, code, SWEEP_STEP, settle=1)
     gain = (charge[1] - charge[0]) / (10 * NS)
     if not gain > 0:
         fail(f"mean gain {gain:.3e} A is not positive")
@@ -380,11 +399,7 @@ def print_gain(session, vdd, code):
     means = {}
     deviations = {}
     for label, vctrl in windows.items():
-        charges = []
-        for part, start in enumerate(range(0, phases.size, SWEEP_CHUNK)):
-            chunk = phases[start:start + SWEEP_CHUNK]
-            charges.append(sweep(session, f"sweep_{label}_{part}", chunk, vctrl, code, SWEEP_STEP))
-        charge = np.concatenate(charges)
+        charge = sweep(session, f"sweep_{label}", phases, vctrl, code, SWEEP_STEP)
         try:
             deviation, mean, where = qphi.gain_deviation(phases, charge)
         except ValueError as error:
@@ -428,6 +443,8 @@ def main():
     parser = argparse.ArgumentParser(description="Detector and pump sign-off figures after trim.")
     parser.add_argument("--blind", action="store_true",
                         help="only the blind zone, at the trim code that reset leaves (8)")
+    parser.add_argument("--max-step", type=float, metavar="PS",
+                        help="cap on every transient's maximum step, for convergence checks outside CI")
     args = parser.parse_args()
     paths, vdd = environment()
     corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
@@ -445,7 +462,7 @@ def main():
         kind = "nominal"
         print(f"# pfdcp {corner} nominal: trim search, static error, gain and blind zone")
 
-    session = Session(paths, vdd)
+    session = Session(paths, vdd, None if args.max_step is None else args.max_step * PS)
     try:
         if kind == "blind":
             code = 8
