@@ -100,7 +100,8 @@ class Session:
     trial of a run sees the same devices.
     """
 
-    ERRORS = re.compile(r"error|too many|no such|not found|failed|singular|abort|cannot", re.IGNORECASE)
+    ERRORS = re.compile(r"^\s*error|timestep too small|aborted|too many|no such|not found|singular|cannot|"
+                        r"meas\S* .*failed", re.IGNORECASE)
 
     def __init__(self, paths, vdd, step_cap=None):
         self.directory = paths["SIGNOFF_DIR"]
@@ -176,11 +177,10 @@ Xsync ref early vss vss vdd vdd sync1 sky130_fd_sc_hd__dfxtp_1
             lines.append(line)
         self.log.write("".join(lines))
         self.log.flush()
-        # The deck's own reading prints its title and notes once; only the
-        # lines after the echoed command belong to it.
+        # prompt lines only echo the command
         for line in lines:
             body = re.sub(r"^ngspice \d+ -> .*$", "", line)
-            if self.ERRORS.search(body) and "gmin stepping" not in body.lower():
+            if self.ERRORS.search(body):
                 fail(f"ngspice: '{body.strip()}' after '{text[:60]}' (see pfdcp.log)")
         return lines
 

@@ -602,3 +602,17 @@ def test_bench_blind_zone_with_a_failed_reset(capsys):
     bench.print_blind(session, 1.8, 8, 20 * UA)
     printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines() if " = " in line)
     assert float(printed["blind_zone_ns"]) >= 2.0
+
+
+@pytest.mark.parametrize("line, error", [
+    ("Error: no such device or model name vq", True),
+    ("alter: too many args.", True),
+    ("doAnalyses: TRAN:  Timestep too small; time = 1.2e-08", True),
+    ("bogus: no such command available in ngspice", True),
+    (" meas tran q integ i(vcp) from=1n to=2n failed!", True),
+    ("Note: Starting dynamic gmin stepping", False),
+    ("Warning: A2 = 1.21092 is larger than 1. A2 is set to 1 and A1 is set to 0.", False),
+    ("No. of Data Rows : 617", False),
+])
+def test_session_reads_ngspice_errors(line, error):
+    assert bool(bench.Session.ERRORS.search(line)) == error
