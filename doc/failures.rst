@@ -197,9 +197,7 @@ the closed loop, the phase error of each cycle moved by at most 40 ps (14 ps
 rms) against the old settings, and the lock figures did not change.
 
 21 Trim decision in the loop's ringing
-========================
-
-
+======================================
 
 The first TRIM tested each bit for 32 cycles and counted ``early`` over the
 last 16 of them. In the logic bench, with the UP current 15 % weak, it ended two
