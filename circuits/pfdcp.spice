@@ -49,21 +49,21 @@ XMC6   rn1   x2      vss   vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15 nf=2 
 XMC7   rst   x2      rn2   vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15 nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16
 XMC8   rn2   x1      vss   vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15 nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16
 XMCkp  rstb  rst     vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26  $ keeper inverter, minimum
-XMCkn  rstb  rst     vss   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMCkn  rstb  rst     vss   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42  $ minimum
 XMCfp  rst   rstb    vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=1    nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42  $ weak feedback, the stacks must win
 XMCfn  rst   rstb    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=1    nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 
 * ------------------------------------------------------------------------------
 * Result inverters
 * ------------------------------------------------------------------------------
-XIx1p  x1b   x1      vdd   vdd  sky130_fd_pr__pfet_01v8     w=4     l=0.15 nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16
+XIx1p  x1b   x1      vdd   vdd  sky130_fd_pr__pfet_01v8     w=4     l=0.15 nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16  $ wide, so x1b reaches its rail inside the closing pulse
 XIx1n  x1b   x1      vss   vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XIx2p  x2b   x2      vdd   vdd  sky130_fd_pr__pfet_01v8     w=4     l=0.15 nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16
 XIx2n  x2b   x2      vss   vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 * The arbiter has inverters of its own, so that its load, which changes with
 * the decision, stays off x1b and x2b, which time the end of UP and DN.
-XIa1p  x1e   x1      vdd   vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XIa1p  x1e   x1      vdd   vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58  $ minimum, drives the arbiter only
 XIa1n  x1e   x1      vss   vss  sky130_fd_pr__nfet_01v8     w=0.5   l=0.15 nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58
 XIa2p  x2e   x2      vdd   vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 XIa2n  x2e   x2      vss   vss  sky130_fd_pr__nfet_01v8     w=0.5   l=0.15 nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58
@@ -96,11 +96,11 @@ XMD2c  vss   dl2     vss   vss  sky130_fd_pr__nfet_01v8     w=0.5   l=0.5  nf=1 
 * inverters, so the two edges cross together. With one edge ahead, the switch
 * charge left cpout in a different share at the start and at the end of a
 * pulse, and UP and DN added theirs up instead of cancelling.
-XIupp  up    upg     vdd   vdd  sky130_fd_pr__pfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XIupp  up    upg     vdd   vdd  sky130_fd_pr__pfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58  $ drives the 2 um switch gates
 XIupn  up    upg     vss   vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 XPupp  upg   vss     dl1   vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58  $ always on, matches one inverter delay
 XPupn  upg   vdd     dl1   vss  sky130_fd_pr__nfet_01v8     w=0.5   l=0.15 nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58
-XIu1p  u1    dl1     vdd   vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XIu1p  u1    dl1     vdd   vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58  $ half size, matches the pass gate path
 XIu1n  u1    dl1     vss   vss  sky130_fd_pr__nfet_01v8     w=0.5   l=0.15 nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58
 XIubp  up_b  u1      vdd   vdd  sky130_fd_pr__pfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XIubn  up_b  u1      vss   vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
@@ -119,7 +119,7 @@ XIdbn  dn_b  d1      vss   vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1 
 * ------------------------------------------------------------------------------
 * A mutual-exclusion pair on x1e and x2e decides which result was set first,
 * and an SR latch keeps that decision until the next comparison.
-XMXa1  o1    x1e     vdd   vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMXa1  o1    x1e     vdd   vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58  $ minimum, off the timing path
 XMXa2  o1    o2      vdd   vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 XMXa3  o1    x1e     mx1   vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 XMXa4  mx1   o2      vss   vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
@@ -128,7 +128,7 @@ XMXb2  o2    o1      vdd   vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1 
 XMXb3  o2    x2e     mx2   vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 XMXb4  mx2   o1      vss   vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 
-XMLa1  q     o1      vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMLa1  q     o1      vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42  $ minimum, static latch
 XMLa2  q     qb      vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 XMLa3  q     o1      ml1   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 XMLa4  ml1   qb      vss   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
@@ -137,16 +137,16 @@ XMLb2  qb    q       vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 nf=1 
 XMLb3  qb    o2      ml2   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 XMLb4  ml2   q       vss   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 
-XIerp  early qb      vdd   vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XIerp  early qb      vdd   vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58  $ drives the synchroniser input
 XIern  early qb      vss   vss  sky130_fd_pr__nfet_01v8     w=0.5   l=0.15 nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58
 
 * ------------------------------------------------------------------------------
 * Pump current select
 * ------------------------------------------------------------------------------
-XIenp  en_b  pump_en vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+XIenp  en_b  pump_en vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26  $ minimum, static
 XIenn  en_b  pump_en vss   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 
-XNs1a  e1_b  pump_en vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+XNs1a  e1_b  pump_en vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26  $ minimum, static
 XNs1b  e1_b  icp0    vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 XNs1c  e1_b  pump_en ns1   vss  sky130_fd_pr__nfet_01v8     w=0.84  l=0.15 nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 XNs1d  ns1   icp0    vss   vss  sky130_fd_pr__nfet_01v8     w=0.84  l=0.15 nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
@@ -169,7 +169,7 @@ XIe3n  e3    e3_b    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1 
 
 * The mirror gates are switched, not the drains, so the selection costs no
 * headroom at cpout.
-XGp0   gm0   pump_en iref  vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XGp0   gm0   pump_en iref  vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42  $ minimum, static gate switch
 XGo0   gm0   en_b    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 XGp1   gm1   e1      iref  vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 XGo1   gm1   e1_b    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
@@ -202,7 +202,7 @@ XMpoff pm    pump_en vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 nf=1 
 * ------------------------------------------------------------------------------
 * UP trim select
 * ------------------------------------------------------------------------------
-XIt3p  t3_b  trim3   vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
+XIt3p  t3_b  trim3   vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26  $ minimum, static
 XIt3n  t3_b  trim3   vss   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 XIt2p  t2_b  trim2   vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 XIt2n  t2_b  trim2   vss   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
@@ -211,7 +211,7 @@ XIt1n  t1_b  trim1   vss   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1 
 XIt0p  t0_b  trim0   vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26
 XIt0n  t0_b  trim0   vss   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 
-XTp3   gt3   t3_b    pm    vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XTp3   gt3   t3_b    pm    vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42  $ minimum, static gate switch
 XTo3   gt3   trim3   vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 XTp2   gt2   t2_b    pm    vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 XTo2   gt2   trim2   vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
@@ -236,10 +236,9 @@ XU1c   du    gt1     su1   vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.5  nf=1 
 XU0    sux   gt0     vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58  $ 2.5 % step
 XU0c   du    gt0     sux   vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=0.5  nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58
 XSup   cpout up_b    du    vdd  sky130_fd_pr__pfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58  $ small, for low injection
-XSun   cpout up      du    vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XSun   cpout up      du    vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58  $ equal to the PMOS, so the switch charge stays small over the window
 XSudp  vdum  up      du    vdd  sky130_fd_pr__pfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XSudn  vdum  up_b    du    vss  sky130_fd_pr__nfet_01v8     w=1.5   l=0.15 nf=1  ad=0.435  as=0.435  pd=3.58   ps=3.58
-
+XSudn  vdum  up_b    du    vss  sky130_fd_pr__nfet_01v8     w=1.5   l=0.15 nf=1  ad=0.435  as=0.435  pd=3.58   ps=3.58  $ 1.5 um balances the zero-phase charge across the window
 * ------------------------------------------------------------------------------
 * DN pump, steered
 * ------------------------------------------------------------------------------
@@ -265,16 +264,16 @@ XSddn  vdum  dn_b    dd    vss  sky130_fd_pr__nfet_01v8     w=1.5   l=0.15 nf=1 
 * PMOS output stage gives the gain that holds the offset over the window,
 * sources any current and sinks up to 120 uA, above the largest UP current.
 XBn    sbn   iref    vss   vss  sky130_fd_pr__nfet_01v8     w=4     l=2    nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58  $ 10 uA into the PMOS bias diode
-XBnc   vbp   iref    sbn   vss  sky130_fd_pr__nfet_01v8     w=4     l=0.5  nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
+XBnc   vbp   iref    sbn   vss  sky130_fd_pr__nfet_01v8     w=4     l=0.5  nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58  $ top of the pair
 XBp    sbp   vbp     vdd   vdd  sky130_fd_pr__pfet_01v8     w=4     l=2    nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58  $ PMOS bias diode, unit of the buffer sources
 XBpc   vbp   vbp     sbp   vdd  sky130_fd_pr__pfet_01v8     w=4     l=0.5  nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
 
 XAn1   fp1   vdum    tn    vss  sky130_fd_pr__nfet_01v8     w=8     l=0.5  nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16 $ NMOS pair, upper half of the window
-XAn2   fp2   cpout   tn    vss  sky130_fd_pr__nfet_01v8     w=8     l=0.5  nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
+XAn2   fp2   cpout   tn    vss  sky130_fd_pr__nfet_01v8     w=8     l=0.5  nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16 $ matched to XAn1
 XTn    stn   iref    vss   vss  sky130_fd_pr__nfet_01v8     w=8     l=2    nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16 $ 20 uA tail
 XTnc   tn    iref    stn   vss  sky130_fd_pr__nfet_01v8     w=8     l=0.5  nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
 XAp1   fn1   vdum    tp    tp   sky130_fd_pr__pfet_01v8     w=16    l=0.5  nf=4  ad=2.32   as=3.48   pd=17.16  ps=25.74 $ PMOS pair, lower half, body at source for range
-XAp2   fn2   cpout   tp    tp   sky130_fd_pr__pfet_01v8     w=16    l=0.5  nf=4  ad=2.32   as=3.48   pd=17.16  ps=25.74
+XAp2   fn2   cpout   tp    tp   sky130_fd_pr__pfet_01v8     w=16    l=0.5  nf=4  ad=2.32   as=3.48   pd=17.16  ps=25.74 $ matched to XAp1
 XTp    stp   vbp     vdd   vdd  sky130_fd_pr__pfet_01v8     w=8     l=2    nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16 $ 20 uA tail
 XTpc   tp    vbp     stp   vdd  sky130_fd_pr__pfet_01v8     w=8     l=0.5  nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
 
