@@ -7,7 +7,7 @@ CONFIG  := signoff/valley_tick.toml
 CORNER  ?= tt_27C_1v80
 TOOLS   := ngspice iverilog vvp verilator signoff
 
-.PHONY: setup tools loop vco divider noise test unit signoff sequence plots clean model model-check params
+.PHONY: setup tools loop vco divider noise test unit signoff sequence plots clean model model-check params gds layout-plot
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -183,3 +183,22 @@ $(MODEL_DIR)/logic_bench: model/logic_bench.cpp $(MODEL_DIR)/libvtmodel.a
 # model bench's own build.
 logic-bench:
 	$(PYTHON) benches/logic.py
+
+# ------------------------------------------------------------------------------
+# Drawn detector and pump
+# ------------------------------------------------------------------------------
+
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+# The build takes seconds and always runs, so that a patched script is never
+# hidden by a newer GDS.
+gds:
+	@mkdir -p build/gds
+	@rm -f build/gds/pfdcp.gds
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/pfdcp.tcl > build/gds/pfdcp.log 2>&1 \
+	    || { tail -20 build/gds/pfdcp.log; exit 1; }
+	@! grep "^Error" build/gds/pfdcp.log || { rm -f build/gds/pfdcp.gds; exit 1; }
+	test -s build/gds/pfdcp.gds
+
+layout-plot: gds
+	klayout -zz -r tools/plot_layout.py -rd gds=build/gds/pfdcp.gds -rd png=doc/plots/pfdcp_layout.png

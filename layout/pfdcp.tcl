@@ -1,0 +1,629 @@
+# ------------------------------------------------------------------------------
+# pfdcp.tcl : drawn detector and charge pump
+# ------------------------------------------------------------------------------
+# Every device is one finger of a kit generator. The devices stand in one row
+# with their diffusion bottoms on y = 0, gates contacted on top. Below the row
+# runs one channel of horizontal metal2 tracks: source and drain strips drop to
+# their track on metal1, gates on metal3 over their own device. Two strips that
+# face each other and carry a net of their own are joined by a metal1 bridge.
+
+set out_gds [expr {[info exists ::env(PFDCP_GDS)] ? $::env(PFDCP_GDS) : "build/gds/pfdcp.gds"}]
+
+# ------------------------------------------------------------------------------
+# Rules and pitches (um)
+# ------------------------------------------------------------------------------
+
+set gap_same    0.34
+set gap_type    0.70
+set gap_well    1.70
+set track_top  -0.90
+set track_pitch 0.48
+set track_width 0.30
+set stub_width  0.26
+set part_max    6.6
+set tap_pitch   12.0
+
+# ------------------------------------------------------------------------------
+# Drawing helpers
+# ------------------------------------------------------------------------------
+
+proc fmt {v} { return [format "%.3fum" $v] }
+
+proc rect {layer x0 y0 x1 y1} {
+    if {$x0 > $x1} { lassign [list $x1 $x0] x0 x1 }
+    if {$y0 > $y1} { lassign [list $y1 $y0] y0 y1 }
+    box [fmt $x0] [fmt $y0] [fmt $x1] [fmt $y1]
+    paint $layer
+}
+
+proc square {layer x y half} {
+    rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+}
+
+# metal1 to metal2 at (x, y)
+proc via12 {x y} {
+    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
+    square via1 $x $y 0.13
+    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
+}
+
+# metal2 to metal3 at (x, y)
+proc via23 {x y} {
+    rect metal2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
+    square via2 $x $y 0.14
+    square metal3 $x $y 0.165
+}
+
+# metal3 to metal4 at (x, y)
+proc via34 {x y} {
+    rect metal3 [expr {$x - 0.19}] [expr {$y - 0.33}] [expr {$x + 0.19}] [expr {$y + 0.33}]
+    square via3 $x $y 0.16
+    square metal4 $x $y 0.165
+}
+
+# ------------------------------------------------------------------------------
+# Kit devices
+# ------------------------------------------------------------------------------
+
+array set model {
+    n  sky130_fd_pr__nfet_01v8
+    p  sky130_fd_pr__pfet_01v8
+    pl sky130_fd_pr__pfet_01v8_lvt
+    pt sky130_fd_pr__pfet_01v8
+}
+
+proc devdef {name params} {
+    set p [dict merge [sky130::${name}_defaults] $params]
+    catch {set p [sky130::${name}_check $p]}
+    set def ${name}_[magic::get_gencell_hash $p]
+    if {[cellname list exists $def] == 0} {
+        cellname create $def
+        pushstack $def
+        sky130::${name}_draw $p
+        property library sky130
+        property gencell $name
+        property parameters $p
+        popstack
+    }
+    return $def
+}
+
+# ------------------------------------------------------------------------------
+# Row of devices
+# ------------------------------------------------------------------------------
+# A line of the row is "TYPE NAME LEFT GATE RIGHT W L" with TYPE n, p, pl
+# (low threshold) or pt (PMOS in the well of net tp), "tap TYPE" for a body
+# tie, or "gap W" for free space. Every group starts with a body tie. A device wider than part_max is split into
+# equal parallel fingers. A change of well type starts a new group.
+
+array set body {p vdd pt tp}
+
+set terms [dict create]
+set xcur 0.0
+set last_tap 0.0
+set kind ""
+set wells {}
+set well_start 0.0
+set well_top 0.6
+
+proc term {net kind x y} {
+    global terms
+    dict lappend terms $net [list $kind $x $y]
+}
+
+proc close_well {} {
+    global kind wells well_start well_top xcur
+    if {$kind ne "n" && $kind ne ""} {
+        lappend wells [list [expr {$well_start - 0.18}] -0.31 [expr {$xcur + 0.18}] $well_top]
+    }
+}
+
+proc open_group {type} {
+    global kind xcur gap_same gap_type gap_well well_start well_top
+    set want [expr {$type eq "pl" ? "p" : $type}]
+    if {$kind eq $want} {
+        set xcur [expr {$xcur + $gap_same}]
+        return
+    }
+    if {$kind ne ""} {
+        close_well
+        set step [expr {$kind ne "n" && $want ne "n" ? $gap_well : $gap_type}]
+        set xcur [expr {$xcur + $step}]
+    }
+    set kind $want
+    set well_start $xcur
+    set well_top 0.78
+    draw_tap
+    set xcur [expr {$xcur + $gap_same}]
+}
+
+proc place_fet {type name left gate right w l} {
+    global model xcur well_top last_tap tap_pitch gap_same
+    open_group $type
+    if {$xcur + $l + 0.6 - $last_tap > $tap_pitch} {
+        draw_tap
+        set xcur [expr {$xcur + $gap_same}]
+    }
+    set def [devdef $model($type) [list w $w l $l nf 1 guard 0 botc 0 topc 1]]
+    set half [expr {$l / 2.0 + 0.29}]
+    set cx [expr {$xcur + $half}]
+    if {$type eq "n"} {
+        set cy [expr {0.155 + $w / 2.0}]
+        set gy [expr {$w + 0.275}]
+    } else {
+        set cy [expr {0.18 + $w / 2.0}]
+        set gy [expr {$w + 0.32}]
+        set well_top [expr {max($well_top, $w + 0.5)}]
+    }
+    box 0 0 0 0
+    getcell $def child 0 0 parent [fmt $cx] [fmt $cy]
+    identify $name
+    set sx [expr {$l / 2.0 + 0.145}]
+    set top [expr {min($w, 0.40)}]
+    term $left  strip [expr {$cx - $sx}] $top
+    term $gate  gate  $cx $gy
+    term $right strip [expr {$cx + $sx}] $top
+    set xcur [expr {$cx + $half}]
+}
+
+proc draw_tap {} {
+    global kind xcur last_tap
+    set cx [expr {$xcur + 0.25}]
+    set last_tap $cx
+    if {$kind eq "n"} {
+        set diff psubdiff ; set cont psubdiffcont ; set net vss
+    } else {
+        set diff nsubdiff ; set cont nsubdiffcont ; set net $::body($kind)
+    }
+    rect $diff [expr {$cx - 0.25}] 0.0 [expr {$cx + 0.25}] 0.60
+    square $cont $cx 0.285 0.085
+    rect locali [expr {$cx - 0.085}] 0.12 [expr {$cx + 0.085}] 0.45
+    square viali $cx 0.285 0.085
+    rect metal1 [expr {$cx - 0.13}] 0.14 [expr {$cx + 0.13}] 0.43
+    term $net strip $cx 0.40
+    set xcur [expr {$cx + 0.25}]
+}
+
+proc place_tap {type} {
+    global kind xcur gap_same
+    if {$kind ne [expr {$type eq "pl" ? "p" : $type}]} {
+        open_group $type
+    } else {
+        set xcur [expr {$xcur + $gap_same}]
+        draw_tap
+    }
+}
+
+# MIM capacitor with its bottom plate on y = 0
+proc place_cap {name top bottom w l} {
+    global xcur kind
+    close_well
+    set kind ""
+    set p [list w $w l $l]
+    set def [devdef sky130_fd_pr__cap_mim_m3_1 $p]
+    set xcur [expr {$xcur + 1.5}]
+    set cx [expr {$xcur + $w / 2.0 + 0.93}]
+    set cy [expr {$l / 2.0 + 0.2}]
+    box 0 0 0 0
+    getcell $def child 0 0 parent [fmt $cx] [fmt $cy]
+    identify $name
+    term $top    m4 [expr {$cx - $w / 2.0 + 1.0}] 0.6
+    term $bottom m3 [expr {$cx + $w / 2.0 + 0.6}] 0.3
+    set xcur [expr {$cx + $w / 2.0 + 0.93}]
+}
+
+proc row {lines} {
+    global part_max
+    foreach line [split $lines "\n"] {
+        set line [string trim $line]
+        if {$line eq "" || [string index $line 0] eq "#"} continue
+        set fields [regexp -all -inline {\S+} $line]
+        switch -- [lindex $fields 0] {
+            tap { place_tap [lindex $fields 1] }
+            cap { place_cap {*}[lrange $fields 1 end] }
+            gap { set ::xcur [expr {$::xcur + [lindex $fields 1]}] }
+            default {
+                lassign $fields type name left gate right w l
+                set parts [expr {int(ceil($w / $part_max - 1e-9))}]
+                while {abs($w * 200.0 / $parts - round($w * 200.0 / $parts)) > 1e-6} { incr parts }
+                set wp [expr {$w / $parts}]
+                for {set k 1} {$k <= $parts} {incr k} {
+                    set suffix [expr {$parts > 1 ? "_$k" : ""}]
+                    if {$k % 2} {
+                        place_fet $type $name$suffix $left $gate $right $wp $l
+                    } else {
+                        place_fet $type $name$suffix $right $gate $left $wp $l
+                    }
+                }
+            }
+        }
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Channel
+# ------------------------------------------------------------------------------
+# Tracks are listed from the row downward. Nets that share a track must not
+# overlap along it. A net with no track must be a pair of facing strips.
+
+proc span {net} {
+    global terms
+    set xs {}
+    foreach t [dict get $terms $net] { lappend xs [lindex $t 1] }
+    return [list [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+}
+
+proc bridge {net} {
+    global terms
+    set list [dict get $terms $net]
+    if {[llength $list] != 2} { error "net $net has no track" }
+    lassign [lindex $list 0] k0 x0
+    lassign [lindex $list 1] k1 x1
+    if {$k0 ne "strip" || $k1 ne "strip"} { error "net $net has no track" }
+    set lo [expr {min($x0, $x1)}]
+    set hi [expr {max($x0, $x1)}]
+    dict for {other ts} $terms {
+        if {$other eq $net} continue
+        foreach t $ts {
+            set x [lindex $t 1]
+            if {$x > $lo - 0.01 && $x < $hi + 0.01} { error "net $net: bridge crosses $other" }
+        }
+    }
+    rect metal1 [expr {$lo - 0.13}] -0.36 [expr {$hi + 0.13}] 0.20
+}
+
+proc stub {kind x ytop ytrack} {
+    global stub_width
+    set h [expr {$stub_width / 2.0}]
+    if {$kind eq "strip"} {
+        rect metal1 [expr {$x - $h}] [expr {$ytrack - 0.16}] [expr {$x + $h}] $ytop
+        via12 $x $ytrack
+    } elseif {$kind eq "m3"} {
+        rect metal3 [expr {$x - 0.165}] [expr {$ytrack - 0.165}] [expr {$x + 0.165}] $ytop
+        via23 $x $ytrack
+    } elseif {$kind eq "m4"} {
+        rect metal4 [expr {$x - 0.165}] [expr {$ytrack - 0.165}] [expr {$x + 0.165}] $ytop
+        via34 $x $ytrack
+        via23 $x $ytrack
+    } else {
+        rect metal1 [expr {$x - 0.16}] [expr {$ytop - 0.13}] [expr {$x + 0.16}] [expr {$ytop + 0.13}]
+        square via1 $x $ytop 0.13
+        via23 $x $ytop
+        rect metal3 [expr {$x - 0.165}] [expr {$ytrack - 0.165}] [expr {$x + 0.165}] [expr {$ytop + 0.165}]
+        via23 $x $ytrack
+    }
+}
+
+proc channel {tracks} {
+    global terms track_top track_pitch track_width trackof
+    set y $track_top
+    foreach nets $tracks {
+        set used {}
+        foreach net $nets {
+            if {![dict exists $terms $net]} { error "track net $net has no terminal" }
+            lassign [span $net] lo hi
+            set lo [expr {$lo - 0.25}]
+            set hi [expr {$hi + 0.25}]
+            foreach u $used {
+                if {$lo < [lindex $u 1] + 0.2 && $hi > [lindex $u 0] - 0.2} { error "track of $net overlaps [lindex $u 2]" }
+            }
+            lappend used [list $lo $hi $net]
+            rect metal2 $lo [expr {$y - $track_width / 2.0}] $hi [expr {$y + $track_width / 2.0}]
+            foreach t [dict get $terms $net] {
+                lassign $t kind x ytop
+                stub $kind $x $ytop $y
+            }
+            set trackof($net) [list $lo $y]
+        }
+        set y [expr {$y - $track_pitch}]
+    }
+    dict for {net ts} $terms {
+        if {![info exists trackof($net)]} { bridge $net }
+    }
+    return $y
+}
+
+# ------------------------------------------------------------------------------
+# Ports
+# ------------------------------------------------------------------------------
+
+proc ports {names} {
+    global trackof
+    foreach net $names {
+        if {![info exists trackof($net)]} { error "port $net has no track" }
+        lassign $trackof($net) x y
+        box [fmt $x] [fmt [expr {$y - 0.15}]] [fmt [expr {$x + 0.3}]] [fmt [expr {$y + 0.15}]]
+        label $net c metal2
+        port make
+    }
+}
+
+# ------------------------------------------------------------------------------
+# Placement
+# ------------------------------------------------------------------------------
+
+load pfdcp
+select top cell
+
+row {
+    # upward first stage
+    tap n
+    n  XIx1n   vss     x1      x1b     1     0.15
+    n  XMN4    x1      ref     ea1     6     0.15
+    n  XMN5    ea1     a       vss     6     0.15
+    n  XMN1    vss     rst     a       6     0.15
+    p  XMP2    x1      a       vdd     6     0.15
+    p  XMP1    a       ref     pa      6     0.15
+    p  XMP1a   pa      rst     vdd     6     0.15
+    p  XMP5    vdd     x1b     x1      0.42  0.5
+    p  XIx1p   vdd     x1      x1b     2     0.15
+    tap p
+
+    # reset C-element
+    p  XMC1    vdd     x1      rp1     4     0.15
+    p  XMC2    rp1     x2      rst     4     0.15
+    p  XMC4    rst     x1      rp2     4     0.15
+    p  XMC3    rp2     x2      vdd     4     0.15
+    p  XMCkp   vdd     rst     rstb    0.84  0.15
+    p  XMCfp   rst     rstb    vdd     0.42  1
+    n  XMCfn   rst     rstb    vss     0.42  1
+    n  XMCkn   vss     rst     rstb    0.42  0.15
+    n  XMC5    rst     x1      rn1     2     0.15
+    n  XMC6    rn1     x2      vss     2     0.15
+    n  XMC8    vss     x1      rn2     2     0.15
+    n  XMC7    rn2     x2      rst     2     0.15
+    tap n
+
+    # downward first stage
+    p  XIx2p   x2b     x2      vdd     2     0.15
+    p  XMP7    x2      x2b     vdd     0.42  0.5
+    p  XMP3a   vdd     rst     pb      6     0.15
+    p  XMP3    pb      fb      b       6     0.15
+    p  XMP4    vdd     b       x2      6     0.15
+    n  XMN6    b       rst     vss     6     0.15
+    n  XMN10   vss     b       eb1     6     0.15
+    n  XMN9    eb1     fb      x2      6     0.15
+    n  XIx2n   x2b     x2      vss     1     0.15
+    tap n
+
+    # arbiter and early flag
+    n  XMXa4   vss     o2      mx1     1     0.15
+    n  XMXa3   mx1     x1b     o1      1     0.15
+    n  XMXb4   vss     o1      mx2     1     0.15
+    n  XMXb3   mx2     x2b     o2      1     0.15
+    n  XMLa4   vss     qb      ml1     0.42  0.15
+    n  XMLa3   ml1     o1      q       0.42  0.15
+    n  XMLb4   vss     q       ml2     0.42  0.15
+    n  XMLb3   ml2     o2      qb      0.42  0.15
+    n  XIern   vss     qb      early   0.5   0.15
+    p  XIerp   early   qb      vdd     1     0.15
+    p  XMLb1   vdd     o2      qb      0.42  0.15
+    p  XMLb2   qb      q       vdd     0.42  0.15
+    p  XMLa2   vdd     qb      q       0.42  0.15
+    p  XMLa1   q       o1      vdd     0.42  0.15
+    p  XMXb1   vdd     x2b     o2      1     0.15
+    p  XMXb2   o2      o1      vdd     1     0.15
+    p  XMXa2   vdd     o2      o1      1     0.15
+    p  XMXa1   o1      x1b     vdd     1     0.15
+    tap p
+
+    # falling-edge delay, interdigitated
+    p  XDD1    vdd     vdd     vdd     1     0.15
+    p  XMD1s   ds1     vss     vdd     0.42  4
+    p  XMD2s   vdd     vss     ds2     0.42  4
+    p  XMD1f   ds1     cal     vdd     1     0.15
+    p  XMD2f   vdd     cal     ds2     1     0.15
+    p  XMD1p   ds1     x1b     dl1     1     0.15
+    p  XMD2p   dl2     x2b     ds2     1     0.15
+    p  XDD2    vdd     vdd     vdd     1     0.15
+    n  XDD3    vss     vss     vss     1     0.15
+    n  XMD1n   vss     x1b     dl1     2     0.15
+    n  XMD2n   dl2     x2b     vss     2     0.15
+    n  XMD1c   vss     dl1     vss     1     1
+    n  XMD2c   vss     dl2     vss     1     1
+    n  XDD4    vss     vss     vss     1     0.15
+    tap n
+
+    # switch drivers
+    n  XIupn   vss     dl1     up      1     0.15
+    n  XIubn   up_b    up      vss     1     0.15
+    n  XIdbn   vss     dn      dn_b    1     0.15
+    n  XIdnn   dn      dl2     vss     1     0.15
+    p  XIdnp   vdd     dl2     dn      2     0.15
+    p  XIdbp   dn_b    dn      vdd     2     0.15
+    p  XIubp   vdd     up      up_b    2     0.15
+    p  XIupp   up      dl1     vdd     2     0.15
+    tap p
+
+    # switches
+    p  XSup    cpout   up_b    du      1     0.15
+    p  XSudp   du      up      vdum    1     0.15
+    p  XSddp   vdum    dn      dd      1     0.15
+    p  XSdp    dd      dn_b    cpout   1     0.15
+    n  XSdn    cpout   dn      dd      0.5   0.15
+    n  XSddn   dd      dn_b    vdum    0.5   0.15
+    n  XSudn   vdum    up_b    du      0.5   0.15
+    n  XSun    du      up      cpout   0.5   0.15
+    tap n
+
+    # DN sources, reference and select switches
+    n  XDM1    vss     vss     vss     3.26  2
+    n  XD3_1   vss     gm3     sd3     3.26  2
+    n  XD3c_1  sd3     gm3     dd      3.26  0.5
+    n  XMm3_1  pm      gm3     sm3     3.26  0.5
+    n  XMm3_2  sm3     gm3     vss     3.26  2
+    n  XMm2    vss     gm2     sm2     3.26  2
+    n  XMm2c   sm2     gm2     pm      3.26  0.5
+    n  XD2c    dd      gm2     sd2     3.26  0.5
+    n  XD2     sd2     gm2     vss     3.26  2
+    n  XMref   vss     iref    sr      4     2
+    n  XMrefc  sr      iref    iref    4     0.5
+    n  XD0c    dd      gm0     sd0     4.56  0.5
+    n  XD0     sd0     gm0     vss     4.56  2
+    n  XMm0    vss     gm0     sm0     4.56  2
+    n  XMm0c   sm0     gm0     pm      4.56  0.5
+    n  XD1c    dd      gm1     sd1     1.63  0.5
+    n  XD1     sd1     gm1     vss     1.63  2
+    n  XMm1    vss     gm1     sm1     1.63  2
+    n  XMm1c   sm1     gm1     pm      1.63  0.5
+    n  XMm3_3  pm      gm3     sm3     3.26  0.5
+    n  XMm3_4  sm3     gm3     vss     3.26  2
+    n  XD3_2   vss     gm3     sd3     3.26  2
+    n  XD3c_2  sd3     gm3     dd      3.26  0.5
+    n  XDM2    vss     vss     vss     3.26  2
+    tap n
+    n  XGp0    iref    pump_en gm0     0.42  0.15
+    n  XGo0    gm0     en_b    vss     0.42  0.15
+    n  XGp1    iref    e1      gm1     0.42  0.15
+    n  XGo1    gm1     e1_b    vss     0.42  0.15
+    n  XGp2    iref    e2      gm2     0.42  0.15
+    n  XGo2    gm2     e2_b    vss     0.42  0.15
+    n  XGp3    iref    e3      gm3     0.42  0.15
+    n  XGo3    gm3     e3_b    vss     0.42  0.15
+
+    # pump current select
+    n  XIenn   vss     pump_en en_b    0.42  0.15
+    n  XNs1c   e1_b    pump_en ns1     0.84  0.15
+    n  XNs1d   ns1     icp0    vss     0.84  0.15
+    n  XIe1n   vss     e1_b    e1      0.42  0.15
+    n  XNs2c   e2_b    pump_en ns2     0.84  0.15
+    n  XNs2d   ns2     icp1    vss     0.84  0.15
+    n  XIe2n   vss     e2_b    e2      0.42  0.15
+    n  XNs3c   e3_b    pump_en ns3     0.84  0.15
+    n  XNs3d   ns3     icp2    vss     0.84  0.15
+    n  XIe3n   vss     e3_b    e3      0.42  0.15
+    n  XIt3n   vss     trim3   t3_b    0.42  0.15
+    n  XIt2n   vss     trim2   t2_b    0.42  0.15
+    n  XIt1n   vss     trim1   t1_b    0.42  0.15
+    n  XIt0n   vss     trim0   t0_b    0.42  0.15
+    tap n
+    p  XIenp   vdd     pump_en en_b    0.84  0.15
+    p  XNs1a   e1_b    pump_en vdd     0.84  0.15
+    p  XNs1b   vdd     icp0    e1_b    0.84  0.15
+    p  XIe1p   e1      e1_b    vdd     0.84  0.15
+    p  XNs2a   vdd     pump_en e2_b    0.84  0.15
+    p  XNs2b   e2_b    icp1    vdd     0.84  0.15
+    p  XIe2p   vdd     e2_b    e2      0.84  0.15
+    p  XNs3a   e3_b    pump_en vdd     0.84  0.15
+    p  XNs3b   vdd     icp2    e3_b    0.84  0.15
+    p  XIe3p   e3      e3_b    vdd     0.84  0.15
+
+    # UP trim select
+    p  XIt3p   vdd     trim3   t3_b    0.84  0.15
+    p  XIt2p   t2_b    trim2   vdd     0.84  0.15
+    p  XIt1p   vdd     trim1   t1_b    0.84  0.15
+    p  XIt0p   t0_b    trim0   vdd     0.84  0.15
+    p  XTo3    vdd     trim3   gt3     0.42  0.15
+    p  XTp3    gt3     t3_b    pm      0.42  0.15
+    p  XTp2    pm      t2_b    gt2     0.42  0.15
+    p  XTo2    gt2     trim2   vdd     0.42  0.15
+    p  XTo1    vdd     trim1   gt1     0.42  0.15
+    p  XTp1    gt1     t1_b    pm      0.42  0.15
+    p  XTp0    pm      t0_b    gt0     0.42  0.15
+    p  XTo0    gt0     trim0   vdd     0.42  0.15
+    p  XMpoff  vdd     pump_en pm      0.42  0.15
+    tap p
+
+    # UP mirror and sources, interdigitated
+    p  XUM1    vdd     vdd     vdd     4     2
+    p  XMpm_1  vdd     pm      spm     4     2
+    p  XMpmc_1 spm     pm      pm      4     0.5
+    p  XUbc_1  du      pm      su0     4     0.5
+    p  XUb_1   su0     pm      vdd     4     2
+    p  XMpm_2  vdd     pm      spm     4     2
+    p  XMpmc_2 spm     pm      pm      4     0.5
+    p  XUbc_2  du      pm      su0     4     0.5
+    p  XUb_2   su0     pm      vdd     4     2
+    p  XMpm_3  vdd     pm      spm     4     2
+    p  XMpmc_3 spm     pm      pm      4     0.5
+    p  XU3c    du      gt3     su3     4     0.5
+    p  XU3     su3     gt3     vdd     4     2
+    p  XMpm_4  vdd     pm      spm     4     2
+    p  XMpmc_4 spm     pm      pm      4     0.5
+    p  XUbc_3  du      pm      su0     4     0.5
+    p  XUb_3   su0     pm      vdd     4     2
+    p  XMpm_5  vdd     pm      spm     4     2
+    p  XMpmc_5 spm     pm      pm      4     0.5
+    p  XUbc_4  du      pm      su0     4     0.5
+    p  XUb_4   su0     pm      vdd     4     2
+    p  XU2     vdd     gt2     su2     2     2
+    p  XU2c    su2     gt2     du      2     0.5
+    p  XU1c    du      gt1     su1     1     0.5
+    p  XU1     su1     gt1     vdd     1     2
+    p  XU0     vdd     gt0     sux     0.5   2
+    p  XU0c    sux     gt0     du      0.5   0.5
+    p  XUM2    vdd     vdd     vdd     4     2
+    tap p
+
+    # dummy node buffer, bias and PMOS half
+    p  XBp     vdd     vbp     sbp     4     2
+    p  XBpc    sbp     vbp     vbp     4     0.5
+    p  XTp     vdd     vbp     stp     16    2
+    p  XTpc    stp     vbp     tp      16    0.5
+    p  XSp1    vdd     vbp     fp1     20    2
+    p  XSp1c   fp1     vbp     ol      20    0.5
+    p  XSp2    vdd     vbp     fp2     20    2
+    p  XSp2c   fp2     vbp     vdum    20    0.5
+    tap pt
+    pt XAp1_1  fn1     cpout   tp      4     0.5
+    pt XAp2_1  tp      vdum    fn2     4     0.5
+    pt XAp2_2  fn2     vdum    tp      4     0.5
+    pt XAp1_2  tp      cpout   fn1     4     0.5
+    pt XAp1_3  fn1     cpout   tp      4     0.5
+    pt XAp2_3  tp      vdum    fn2     4     0.5
+    pt XAp2_4  fn2     vdum    tp      4     0.5
+    pt XAp1_4  tp      cpout   fn1     4     0.5
+    tap pt
+
+    # dummy node buffer, NMOS half
+    tap n
+    n  XBn     vss     iref    sbn     4     2
+    n  XBnc    sbn     iref    vbp     4     0.5
+    n  XTn     vss     iref    stn     16    2
+    n  XTnc    stn     iref    tn      16    0.5
+    n  XAn1_1  fp1     cpout   tn      4     0.5
+    n  XAn2_1  tn      vdum    fp2     4     0.5
+    n  XAn2_2  fp2     vdum    tn      4     0.5
+    n  XAn1_2  tn      cpout   fp1     4     0.5
+    n  XSn1    vss     ol      fn1     8     2
+    n  XSn1c   fn1     ol      ol      8     0.5
+    n  XSn2    vss     ol      fn2     8     2
+    n  XSn2c   fn2     ol      vdum    8     0.5
+    tap n
+
+    cap XCdum vdum vss 24 24
+}
+close_well
+foreach w $wells {
+    rect nwell {*}$w
+}
+
+# ------------------------------------------------------------------------------
+# Wiring
+# ------------------------------------------------------------------------------
+
+if {[info exists ::env(PFDCP_SPANS)]} {
+    set f [open $::env(PFDCP_SPANS) w]
+    dict for {net ts} $terms {
+        puts $f "$net [llength $ts] [span $net]"
+    }
+    close $f
+}
+
+source [file join [file dirname [info script]] pfdcp_tracks.tcl]
+channel $tracks
+
+if {[info exists ::env(PFDCP_ALL_LABELS)]} {
+    ports [lsort [array names trackof]]
+} else {
+ports {ref fb trim3 trim2 trim1 trim0 icp2 icp1 icp0 cal pump_en iref cpout early vdd vss}
+}
+
+# ------------------------------------------------------------------------------
+# Output
+# ------------------------------------------------------------------------------
+
+select top cell
+file mkdir [file dirname $out_gds]
+gds write $out_gds
+quit -noprompt

@@ -1,0 +1,33 @@
+set tracks {
+    {x1 b}
+    {x2 a}
+    {rst}
+    {x1b}
+    {x2b rstb}
+    {ref fb o1 ds1 dl2 cpout}
+    {o2 ds2 up gm3 ns1 icp1 gt3 sux vbp stn}
+    {q dl1 cal du stp fp1}
+    {qb up_b sd3 pump_en spm tp tn}
+    {early dn pm ol}
+    {dn_b sm3 en_b gt2 fp2}
+    {vdum}
+    {dd e1 gt1 fn1}
+    {gm2 e3 gt0 fn2}
+    {iref}
+    {sr gm0 e1_b su0}
+    {gm1 e2}
+    {sd1 e2_b}
+    {e3_b}
+    {icp0}
+    {icp2}
+    {trim3}
+    {t3_b}
+    {trim2}
+    {t2_b}
+    {trim1}
+    {t1_b}
+    {trim0}
+    {t0_b}
+    {vdd}
+    {vss}
+}
