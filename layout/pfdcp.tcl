@@ -2,10 +2,11 @@
 # pfdcp.tcl : drawn detector and charge pump
 # ------------------------------------------------------------------------------
 # Every device is one finger of a kit generator. The devices stand in one row
-# with their diffusion bottoms on y = 0, gates contacted on top. Below the row
-# runs one channel of horizontal metal2 tracks: source and drain strips drop to
-# their track on metal1, gates on metal3 over their own device. Two strips that
-# face each other and carry a net of their own are joined by a metal1 bridge.
+# with their diffusion bottoms on y = 0 and their gates contacted below. Under
+# the row runs one channel of horizontal metal3 tracks. Gates drop to their
+# track on metal1, and sources and drains step aside on metal2 and drop beside
+# them, so no wire runs over a device. Two strips that face each other and
+# carry a net of their own are joined by a metal1 bridge.
 
 set out_gds [expr {[info exists ::env(PFDCP_GDS)] ? $::env(PFDCP_GDS) : "build/gds/pfdcp.gds"}]
 
@@ -16,10 +17,9 @@ set out_gds [expr {[info exists ::env(PFDCP_GDS)] ? $::env(PFDCP_GDS) : "build/g
 set gap_same    0.34
 set gap_type    0.70
 set gap_well    1.70
-set track_top  -0.90
-set track_pitch 0.48
-set track_width 0.30
-set stub_width  0.26
+set track_top  -1.00
+set track_pitch 0.64
+set track_width 0.34
 set part_max    6.6
 set tap_pitch   12.0
 
@@ -38,27 +38,6 @@ proc rect {layer x0 y0 x1 y1} {
 
 proc square {layer x y half} {
     rect $layer [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
-}
-
-# metal1 to metal2 at (x, y)
-proc via12 {x y} {
-    rect metal1 [expr {$x - 0.13}] [expr {$y - 0.16}] [expr {$x + 0.13}] [expr {$y + 0.16}]
-    square via1 $x $y 0.13
-    rect metal2 [expr {$x - 0.16}] [expr {$y - 0.13}] [expr {$x + 0.16}] [expr {$y + 0.13}]
-}
-
-# metal2 to metal3 at (x, y)
-proc via23 {x y} {
-    rect metal2 [expr {$x - 0.185}] [expr {$y - 0.14}] [expr {$x + 0.185}] [expr {$y + 0.14}]
-    square via2 $x $y 0.14
-    square metal3 $x $y 0.165
-}
-
-# metal3 to metal4 at (x, y)
-proc via34 {x y} {
-    rect metal3 [expr {$x - 0.19}] [expr {$y - 0.33}] [expr {$x + 0.19}] [expr {$y + 0.33}]
-    square via3 $x $y 0.16
-    square metal4 $x $y 0.165
 }
 
 # ------------------------------------------------------------------------------
@@ -114,7 +93,7 @@ proc term {net kind x y} {
 proc close_well {} {
     global kind wells well_start well_top xcur
     if {$kind ne "n" && $kind ne ""} {
-        lappend wells [list [expr {$well_start - 0.18}] -0.31 [expr {$xcur + 0.18}] $well_top]
+        lappend wells [list [expr {$well_start - 0.18}] -0.53 [expr {$xcur + 0.18}] $well_top]
     }
 }
 
@@ -144,25 +123,24 @@ proc place_fet {type name left gate right w l} {
         draw_tap
         set xcur [expr {$xcur + $gap_same}]
     }
-    set def [devdef $model($type) [list w $w l $l nf 1 guard 0 botc 0 topc 1]]
+    set def [devdef $model($type) [list w $w l $l nf 1 guard 0 botc 1 topc 0]]
     set half [expr {$l / 2.0 + 0.29}]
     set cx [expr {$xcur + $half}]
     if {$type eq "n"} {
-        set cy [expr {0.155 + $w / 2.0}]
-        set gy [expr {$w + 0.275}]
+        set cy [expr {$w / 2.0 - 0.155}]
+        set gy -0.275
     } else {
-        set cy [expr {0.18 + $w / 2.0}]
-        set gy [expr {$w + 0.32}]
-        set well_top [expr {max($well_top, $w + 0.5)}]
+        set cy [expr {$w / 2.0 - 0.18}]
+        set gy -0.32
+        set well_top [expr {max($well_top, $w + 0.31)}]
     }
     box 0 0 0 0
     getcell $def child 0 0 parent [fmt $cx] [fmt $cy]
     identify $name
     set sx [expr {$l / 2.0 + 0.145}]
-    set top [expr {min($w, 0.40)}]
-    term $left  strip [expr {$cx - $sx}] $top
-    term $gate  gate  $cx $gy
-    term $right strip [expr {$cx + $sx}] $top
+    term $left  sd   [expr {$cx - $sx}] -1
+    term $gate  gate $cx $gy
+    term $right sd   [expr {$cx + $sx}] 1
     set xcur [expr {$cx + $half}]
 }
 
@@ -179,8 +157,8 @@ proc draw_tap {} {
     square $cont $cx 0.285 0.085
     rect locali [expr {$cx - 0.085}] 0.12 [expr {$cx + 0.085}] 0.45
     square viali $cx 0.285 0.085
-    rect metal1 [expr {$cx - 0.13}] 0.14 [expr {$cx + 0.13}] 0.43
-    term $net strip $cx 0.40
+    rect metal1 [expr {$cx - 0.13}] 0.125 [expr {$cx + 0.13}] 0.445
+    term $net tap $cx 0.285
     set xcur [expr {$cx + 0.25}]
 }
 
@@ -208,7 +186,7 @@ proc place_cap {name top bottom w l} {
     getcell $def child 0 0 parent [fmt $cx] [fmt $cy]
     identify $name
     term $top    m4 [expr {$cx - $w / 2.0 + 1.0}] 0.6
-    term $bottom m3 [expr {$cx + $w / 2.0 + 0.6}] 0.3
+    term $bottom m4 [expr {$cx + $w / 2.0 + 0.67}] 0.3
     set xcur [expr {$cx + $w / 2.0 + 0.93}]
 }
 
@@ -244,7 +222,9 @@ proc row {lines} {
 # Channel
 # ------------------------------------------------------------------------------
 # Tracks are listed from the row downward. Nets that share a track must not
-# overlap along it. A net with no track must be a pair of facing strips.
+# overlap along it, "-" leaves a track free and "wide" makes a supply track.
+# The supplies run nearest the row, so that their many short drops cross no
+# signal track. A net with no track must be a pair of facing strips.
 
 proc span {net} {
     global terms
@@ -259,7 +239,7 @@ proc bridge {net} {
     if {[llength $list] != 2} { error "net $net has no track" }
     lassign [lindex $list 0] k0 x0
     lassign [lindex $list 1] k1 x1
-    if {$k0 ne "strip" || $k1 ne "strip"} { error "net $net has no track" }
+    if {$k0 ne "sd" || $k1 ne "sd"} { error "net $net has no track" }
     set lo [expr {min($x0, $x1)}]
     set hi [expr {max($x0, $x1)}]
     dict for {other ts} $terms {
@@ -269,28 +249,49 @@ proc bridge {net} {
             if {$x > $lo - 0.01 && $x < $hi + 0.01} { error "net $net: bridge crosses $other" }
         }
     }
-    rect metal1 [expr {$lo - 0.13}] -0.36 [expr {$hi + 0.13}] 0.20
+    rect metal1 [expr {$lo - 0.115}] 0.0 [expr {$hi + 0.115}] 0.30
 }
 
-proc stub {kind x ytop ytrack} {
-    global stub_width
-    set h [expr {$stub_width / 2.0}]
-    if {$kind eq "strip"} {
-        rect metal1 [expr {$x - $h}] [expr {$ytrack - 0.16}] [expr {$x + $h}] $ytop
-        via12 $x $ytrack
-    } elseif {$kind eq "m3"} {
-        rect metal3 [expr {$x - 0.165}] [expr {$ytrack - 0.165}] [expr {$x + 0.165}] $ytop
-        via23 $x $ytrack
+# Drop from a terminal to its track, returning the x of its metal2 landing
+proc stub {kind x arg ytrack} {
+    if {$kind eq "sd"} {
+        set jx [expr {$x + 0.135 * $arg}]
+        rect metal1 [expr {$x - 0.13}] 0.04 [expr {$x + 0.13}] 0.36
+        square via1 $x 0.20 0.13
+        rect metal2 [expr {min($x - 0.13, $jx - 0.07)}] 0.04 [expr {max($x + 0.13, $jx + 0.07)}] 0.36
+        rect metal2 [expr {$jx - 0.07}] $ytrack [expr {$jx + 0.07}] 0.36
+        return $jx
+    } elseif {$kind eq "tap"} {
+        square via1 $x $arg 0.13
+        rect metal2 [expr {$x - 0.13}] [expr {$arg - 0.16}] [expr {$x + 0.13}] [expr {$arg + 0.16}]
+        rect metal2 [expr {$x - 0.07}] $ytrack [expr {$x + 0.07}] $arg
+        return $x
     } elseif {$kind eq "m4"} {
-        rect metal4 [expr {$x - 0.165}] [expr {$ytrack - 0.165}] [expr {$x + 0.165}] $ytop
-        via34 $x $ytrack
-        via23 $x $ytrack
+        rect metal4 [expr {$x - 0.165}] [expr {$ytrack - 0.165}] [expr {$x + 0.165}] $arg
+        square via3 $x $ytrack 0.16
+        return ""
     } else {
-        rect metal1 [expr {$x - 0.16}] [expr {$ytop - 0.13}] [expr {$x + 0.16}] [expr {$ytop + 0.13}]
-        square via1 $x $ytop 0.13
-        via23 $x $ytop
-        rect metal3 [expr {$x - 0.165}] [expr {$ytrack - 0.165}] [expr {$x + 0.165}] [expr {$ytop + 0.165}]
-        via23 $x $ytrack
+        rect metal1 [expr {$x - 0.13}] [expr {$ytrack - 0.16}] [expr {$x + 0.13}] $arg
+        square via1 $x $ytrack 0.13
+        return $x
+    }
+}
+
+# Landings of one net on its track: a via2 each, and where two lie closer than
+# via2 spacing allows, one via and a metal2 strap
+proc land {xs y} {
+    set prev ""
+    set via ""
+    foreach x [lsort -real $xs] {
+        rect metal2 [expr {$x - 0.14}] [expr {$y - 0.185}] [expr {$x + 0.14}] [expr {$y + 0.185}]
+        if {$prev ne "" && $x - $prev < 0.6} {
+            rect metal2 $prev [expr {$y - 0.185}] $x [expr {$y + 0.185}]
+        }
+        if {$via eq "" || $x - $via >= 0.45} {
+            square via2 $x $y 0.14
+            set via $x
+        }
+        set prev $x
     }
 }
 
@@ -298,22 +299,38 @@ proc channel {tracks} {
     global terms track_top track_pitch track_width trackof
     set y $track_top
     foreach nets $tracks {
+        if {$nets eq "-"} {
+            set y [expr {$y - $track_pitch}]
+            continue
+        }
+        set width $track_width
+        if {[lindex $nets 0] eq "wide"} {
+            set width 0.8
+            set nets [lrange $nets 1 end]
+            set y [expr {$y - 0.25}]
+        }
         set used {}
         foreach net $nets {
             if {![dict exists $terms $net]} { error "track net $net has no terminal" }
             lassign [span $net] lo hi
-            set lo [expr {$lo - 0.25}]
-            set hi [expr {$hi + 0.25}]
+            set lo [expr {$lo - 0.4}]
+            set hi [expr {$hi + 0.4}]
             foreach u $used {
-                if {$lo < [lindex $u 1] + 0.2 && $hi > [lindex $u 0] - 0.2} { error "track of $net overlaps [lindex $u 2]" }
+                if {$lo < [lindex $u 1] + 0.35 && $hi > [lindex $u 0] - 0.35} { error "track of $net overlaps [lindex $u 2]" }
             }
             lappend used [list $lo $hi $net]
-            rect metal2 $lo [expr {$y - $track_width / 2.0}] $hi [expr {$y + $track_width / 2.0}]
+            rect metal3 $lo [expr {$y - $width / 2.0}] $hi [expr {$y + $width / 2.0}]
+            set landings {}
             foreach t [dict get $terms $net] {
-                lassign $t kind x ytop
-                stub $kind $x $ytop $y
+                lassign $t kind x arg
+                set jx [stub $kind $x $arg $y]
+                if {$jx ne ""} { lappend landings $jx }
             }
+            land $landings $y
             set trackof($net) [list $lo $y]
+        }
+        if {$width > $track_width} {
+            set y [expr {$y - 0.25}]
         }
         set y [expr {$y - $track_pitch}]
     }
@@ -333,7 +350,7 @@ proc ports {names} {
         if {![info exists trackof($net)]} { error "port $net has no track" }
         lassign $trackof($net) x y
         box [fmt $x] [fmt [expr {$y - 0.15}]] [fmt [expr {$x + 0.3}]] [fmt [expr {$y + 0.15}]]
-        label $net c metal2
+        label $net c metal3
         port make
     }
 }

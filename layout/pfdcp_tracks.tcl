@@ -1,13 +1,20 @@
 set tracks {
+    {wide vdd}
+    {wide vss}
     {x1 b}
+    -
     {x2 a}
+    -
     {rst}
+    -
     {x1b}
+    -
     {x2b rstb}
-    {ref fb o1 ds1 dl2 cpout}
-    {o2 ds2 up gm3 ns1 icp1 gt3 sux vbp stn}
-    {q dl1 cal du stp fp1}
-    {qb up_b sd3 pump_en spm tp tn}
+    -
+    {ref fb o1 ds1 up gm3 ns1 icp1 gt3 sux vbp stn}
+    {o2 ds2 up_b sd3 pump_en spm stp fp1}
+    {q dl1 cal cpout}
+    {qb dl2 du tp tn}
     {early dn pm ol}
     {dn_b sm3 en_b gt2 fp2}
     {vdum}
@@ -28,6 +35,4 @@ set tracks {
     {t1_b}
     {trim0}
     {t0_b}
-    {vdd}
-    {vss}
 }
