@@ -1,6 +1,4 @@
 set tracks {
-    {wide vdd}
-    {wide vss}
     {x1 b}
     -
     {x2 a}
@@ -11,6 +9,8 @@ set tracks {
     -
     {x2b rstb}
     -
+    {wide vdd}
+    {wide vss}
     {ref fb o1 ds1 up gm3 ns1 icp1 gt3 sux vbp stn}
     {o2 ds2 up_b sd3 pump_en spm stp fp1}
     {q dl1 cal cpout}
