@@ -2,7 +2,9 @@
 # pfdcp.tcl : drawn detector and charge pump
 # ------------------------------------------------------------------------------
 # Every device is one finger of a kit generator. The devices stand in one row
-# with their diffusion bottoms on y = 0 and their gates contacted below. Under
+# with their diffusion bottoms on y = 0 and their gates contacted below. Source
+# and drain strips are left in local interconnect, with metal1 only at their
+# foot, which takes about 0.15 fF/um off every strip. Under
 # the row runs one channel of horizontal metal3 tracks. Gates drop to their
 # track on metal1, and sources and drains step aside on metal2 and drop beside
 # them, so no wire runs over a device. Two strips that face each other and
@@ -123,7 +125,7 @@ proc place_fet {type name left gate right w l} {
         draw_tap
         set xcur [expr {$xcur + $gap_same}]
     }
-    set def [devdef $model($type) [list w $w l $l nf 1 guard 0 botc 1 topc 0]]
+    set def [devdef $model($type) [list w $w l $l nf 1 guard 0 botc 1 topc 0 viasrc 0 viadrn 0]]
     set half [expr {$l / 2.0 + 0.29}]
     set cx [expr {$xcur + $half}]
     if {$type eq "n"} {
@@ -249,13 +251,16 @@ proc bridge {net} {
             if {$x > $lo - 0.01 && $x < $hi + 0.01} { error "net $net: bridge crosses $other" }
         }
     }
-    rect metal1 [expr {$lo - 0.115}] 0.0 [expr {$hi + 0.115}] 0.30
+    square viali $lo 0.20 0.085
+    square viali $hi 0.20 0.085
+    rect metal1 [expr {$lo - 0.13}] 0.04 [expr {$hi + 0.13}] 0.36
 }
 
 # Drop from a terminal to its track, returning the x of its metal2 landing
 proc stub {kind x arg ytrack} {
     if {$kind eq "sd"} {
         set jx [expr {$x + 0.135 * $arg}]
+        square viali $x 0.20 0.085
         rect metal1 [expr {$x - 0.13}] 0.04 [expr {$x + 0.13}] 0.36
         square via1 $x 0.20 0.13
         rect metal2 [expr {min($x - 0.13, $jx - 0.07)}] 0.04 [expr {max($x + 0.13, $jx + 0.07)}] 0.36
