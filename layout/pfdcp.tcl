@@ -368,9 +368,8 @@ load pfdcp
 select top cell
 
 row {
-    # upward first stage
-    tap n
-    n  XIx1n   vss     x1      x1b     1     0.15
+    # first stages, mirrored about the reset C-element
+    n  XDS1    vss     vss     vss     6     0.15
     n  XMN4    x1      ref     ea1     6     0.15
     n  XMN5    ea1     a       vss     6     0.15
     n  XMN1    vss     rst     a       6     0.15
@@ -378,73 +377,68 @@ row {
     p  XMP1    a       ref     pa      6     0.15
     p  XMP1a   pa      rst     vdd     6     0.15
     p  XMP5    vdd     x1b     x1      0.42  0.5
-    p  XIx1p   vdd     x1      x1b     2     0.15
-    tap p
+    p  XIx1p   x1b     x1      vdd     2     0.15
 
-    # reset C-element
     p  XMC1    vdd     x1      rp1     4     0.15
     p  XMC2    rp1     x2      rst     4     0.15
     p  XMC4    rst     x1      rp2     4     0.15
     p  XMC3    rp2     x2      vdd     4     0.15
     p  XMCkp   vdd     rst     rstb    0.84  0.15
-    p  XMCfp   rst     rstb    vdd     0.42  1
+    p  XMCfp   vdd     rstb    rst     0.42  1
     n  XMCfn   rst     rstb    vss     0.42  1
     n  XMCkn   vss     rst     rstb    0.42  0.15
     n  XMC5    rst     x1      rn1     2     0.15
     n  XMC6    rn1     x2      vss     2     0.15
     n  XMC8    vss     x1      rn2     2     0.15
     n  XMC7    rn2     x2      rst     2     0.15
-    tap n
+    n  XIx1n   vss     x1      x1b     1     0.15
 
-    # downward first stage
-    p  XIx2p   x2b     x2      vdd     2     0.15
-    p  XMP7    x2      x2b     vdd     0.42  0.5
     p  XMP3a   vdd     rst     pb      6     0.15
     p  XMP3    pb      fb      b       6     0.15
     p  XMP4    vdd     b       x2      6     0.15
     n  XMN6    b       rst     vss     6     0.15
     n  XMN10   vss     b       eb1     6     0.15
     n  XMN9    eb1     fb      x2      6     0.15
-    n  XIx2n   x2b     x2      vss     1     0.15
-    tap n
+    n  XIx2n   vss     x2      x2b     1     0.15
+    n  XDS2    vss     vss     vss     6     0.15
+    p  XMP7    x2      x2b     vdd     0.42  0.5
+    p  XIx2p   vdd     x2      x2b     2     0.15
 
-    # arbiter and early flag
-    n  XMXa4   vss     o2      mx1     1     0.15
-    n  XMXa3   mx1     x1b     o1      1     0.15
-    n  XMXb4   vss     o1      mx2     1     0.15
-    n  XMXb3   mx2     x2b     o2      1     0.15
-    n  XMLa4   vss     qb      ml1     0.42  0.15
-    n  XMLa3   ml1     o1      q       0.42  0.15
-    n  XMLb4   vss     q       ml2     0.42  0.15
-    n  XMLb3   ml2     o2      qb      0.42  0.15
-    n  XIern   vss     qb      early   0.5   0.15
-    p  XIerp   early   qb      vdd     1     0.15
-    p  XMLb1   vdd     o2      qb      0.42  0.15
-    p  XMLb2   qb      q       vdd     0.42  0.15
-    p  XMLa2   vdd     qb      q       0.42  0.15
-    p  XMLa1   q       o1      vdd     0.42  0.15
-    p  XMXb1   vdd     x2b     o2      1     0.15
-    p  XMXb2   o2      o1      vdd     1     0.15
-    p  XMXa2   vdd     o2      o1      1     0.15
-    p  XMXa1   o1      x1b     vdd     1     0.15
-    tap p
-
-    # falling-edge delay, interdigitated
-    p  XDD1    vdd     vdd     vdd     1     0.15
-    p  XMD1s   ds1     vss     vdd     0.42  4
-    p  XMD2s   vdd     vss     ds2     0.42  4
-    p  XMD1f   ds1     cal     vdd     1     0.15
-    p  XMD2f   vdd     cal     ds2     1     0.15
-    p  XMD1p   ds1     x1b     dl1     1     0.15
-    p  XMD2p   dl2     x2b     ds2     1     0.15
-    p  XDD2    vdd     vdd     vdd     1     0.15
-    n  XDD3    vss     vss     vss     1     0.15
+    # falling-edge delay, interdigitated, and the arbiter inputs
+    n  XDD3    vss     vss     vss     2     0.15
     n  XMD1n   vss     x1b     dl1     2     0.15
     n  XMD2n   dl2     x2b     vss     2     0.15
+    n  XDD4    vss     vss     vss     2     0.15
+    n  XMXa4   vss     o2      mx1     1     0.15
+    n  XMXa3   mx1     x1b     o1      1     0.15
+    n  XMXb3   o2      x2b     mx2     1     0.15
+    n  XMXb4   mx2     o1      vss     1     0.15
+    p  XMXa1   o1      x1b     vdd     1     0.15
+    p  XMXb1   vdd     x2b     o2      1     0.15
+    p  XDD1    vdd     vdd     vdd     1     0.15
+    p  XMD1p   dl1     x1b     ds1     1     0.15
+    p  XMD2p   ds2     x2b     dl2     1     0.15
+    p  XDD2    vdd     vdd     vdd     1     0.15
+    p  XMD1f   ds1     cal     vdd     1     0.15
+    p  XMD2f   vdd     cal     ds2     1     0.15
+    p  XMD1s   ds1     vss     vdd     0.42  4
+    p  XMD2s   vdd     vss     ds2     0.42  4
+
+    # arbiter latch and early flag
+    p  XMXb2   o2      o1      vdd     1     0.15
+    p  XMXa2   vdd     o2      o1      1     0.15
+    p  XMLa1   q       o1      vdd     0.42  0.15
+    p  XMLa2   vdd     qb      q       0.42  0.15
+    p  XMLb2   qb      q       vdd     0.42  0.15
+    p  XMLb1   vdd     o2      qb      0.42  0.15
+    p  XIerp   early   qb      vdd     1     0.15
+    n  XIern   vss     qb      early   0.5   0.15
+    n  XMLb3   qb      o2      ml2     0.42  0.15
+    n  XMLb4   ml2     q       vss     0.42  0.15
+    n  XMLa4   vss     qb      ml1     0.42  0.15
+    n  XMLa3   ml1     o1      q       0.42  0.15
     n  XMD1c   vss     dl1     vss     1     1
     n  XMD2c   vss     dl2     vss     1     1
-    n  XDD4    vss     vss     vss     1     0.15
-    tap n
 
     # switch drivers
     n  XIupn   vss     dl1     up      1     0.15

@@ -1,5 +1,5 @@
 set tracks {
-    {x1 b}
+    {x1 b x2b}
     -
     {x2 a}
     -
@@ -7,17 +7,17 @@ set tracks {
     -
     {x1b}
     -
-    {x2b rstb}
+    {rstb}
     -
     {wide vdd}
     {wide vss}
-    {ref fb o1 ds1 up gm3 ns1 icp1 gt3 sux vbp stn}
-    {o2 ds2 up_b sd3 pump_en spm stp fp1}
-    {q dl1 cal cpout}
-    {qb dl2 du tp tn}
-    {early dn pm ol}
-    {dn_b sm3 en_b gt2 fp2}
-    {vdum}
+    {ref fb o1 up gm3 ns1 icp1 gt3 sux vbp stn}
+    {o2 up_b sd3 pump_en spm stp fp1}
+    {q ds1 dn pm tp tn}
+    {qb ds2 dn_b sm3 en_b gt2 ol}
+    {early cal cpout}
+    {dl1 du fp2}
+    {dl2 vdum}
     {dd e1 gt1 fn1}
     {gm2 e3 gt0 fn2}
     {iref}
