@@ -284,7 +284,8 @@ proc stub {kind x arg ytrack} {
 
 # Landings of one net on its track: a via2 each, and where two lie closer than
 # via2 spacing allows, one via and a metal2 strap
-proc land {xs y} {
+proc land {net xs y} {
+    if {$xs eq ""} { error "net $net does not land on its track" }
     set prev ""
     set via ""
     foreach x [lsort -real $xs] {
@@ -331,7 +332,7 @@ proc channel {tracks} {
                 set jx [stub $kind $x $arg $y]
                 if {$jx ne ""} { lappend landings $jx }
             }
-            land $landings $y
+            land $net $landings $y
             set trackof($net) [list $lo $y]
         }
         if {$width > $track_width} {
