@@ -405,15 +405,33 @@ row {
     p  XMP7    x2      x2b     vdd     0.42  0.5
     p  XIx2p   vdd     x2      x2b     2     0.15
 
-    # falling-edge delay, interdigitated, and the arbiter inputs
-    n  XDD3    vss     vss     vss     2     0.15
-    n  XMD1n   vss     x1b     dl1     2     0.15
-    n  XMD2n   dl2     x2b     vss     2     0.15
-    n  XDD4    vss     vss     vss     2     0.15
+    # arbiter inputs, falling-edge delay (interdigitated), drivers and switches
     n  XMXa4   vss     o2      mx1     1     0.15
     n  XMXa3   mx1     x1b     o1      1     0.15
     n  XMXb3   o2      x2b     mx2     1     0.15
     n  XMXb4   mx2     o1      vss     1     0.15
+    n  XDD3    vss     vss     vss     2     0.15
+    n  XMD1n   vss     x1b     dl1     2     0.15
+    n  XMD2n   dl2     x2b     vss     2     0.15
+    n  XDD4    vss     vss     vss     2     0.15
+    n  XMD1c   vss     dl1     vss     1     1
+    n  XMD2c   vss     dl2     vss     1     1
+    n  XIupn   vss     dl1     up      1     0.15
+    n  XIubn   up_b    up      vss     1     0.15
+    n  XIdbn   vss     dn      dn_b    1     0.15
+    n  XIdnn   dn      dl2     vss     1     0.15
+    n  XSun    cpout   up      du      0.5   0.15
+    n  XSudn   du      up_b    vdum    0.5   0.15
+    n  XSddn   vdum    dn_b    dd      0.5   0.15
+    n  XSdn    dd      dn      cpout   0.5   0.15
+    p  XSdp    cpout   dn_b    dd      1     0.15
+    p  XSddp   dd      dn      vdum    1     0.15
+    p  XSudp   vdum    up      du      1     0.15
+    p  XSup    du      up_b    cpout   1     0.15
+    p  XIupp   vdd     dl1     up      2     0.15
+    p  XIubp   up_b    up      vdd     2     0.15
+    p  XIdbp   vdd     dn      dn_b    2     0.15
+    p  XIdnp   dn      dl2     vdd     2     0.15
     p  XMXa1   o1      x1b     vdd     1     0.15
     p  XMXb1   vdd     x2b     o2      1     0.15
     p  XDD1    vdd     vdd     vdd     1     0.15
@@ -438,30 +456,6 @@ row {
     n  XMLb4   ml2     q       vss     0.42  0.15
     n  XMLa4   vss     qb      ml1     0.42  0.15
     n  XMLa3   ml1     o1      q       0.42  0.15
-    n  XMD1c   vss     dl1     vss     1     1
-    n  XMD2c   vss     dl2     vss     1     1
-
-    # switch drivers
-    n  XIupn   vss     dl1     up      1     0.15
-    n  XIubn   up_b    up      vss     1     0.15
-    n  XIdbn   vss     dn      dn_b    1     0.15
-    n  XIdnn   dn      dl2     vss     1     0.15
-    p  XIdnp   vdd     dl2     dn      2     0.15
-    p  XIdbp   dn_b    dn      vdd     2     0.15
-    p  XIubp   vdd     up      up_b    2     0.15
-    p  XIupp   up      dl1     vdd     2     0.15
-    tap p
-
-    # switches
-    p  XSup    cpout   up_b    du      1     0.15
-    p  XSudp   du      up      vdum    1     0.15
-    p  XSddp   vdum    dn      dd      1     0.15
-    p  XSdp    dd      dn_b    cpout   1     0.15
-    n  XSdn    cpout   dn      dd      0.5   0.15
-    n  XSddn   dd      dn_b    vdum    0.5   0.15
-    n  XSudn   vdum    up_b    du      0.5   0.15
-    n  XSun    du      up      cpout   0.5   0.15
-    tap n
 
     # DN sources, reference and select switches
     n  XDM1    vss     vss     vss     3.26  2

@@ -1,29 +1,35 @@
 set tracks {
     {x1 b x2b}
     -
-    {x2 a}
+    {x2 a dl1}
     -
-    {rst}
+    {rst dl2}
     -
     {x1b}
     -
-    {rstb}
+    {rstb up}
+    -
+    {up_b}
+    -
+    {dn}
+    -
+    {dn_b}
     -
     {wide vdd}
     {wide vss}
-    {ref fb o1 up gm3 ns1 icp1 gt3 sux vbp stn}
-    {o2 up_b sd3 pump_en spm stp fp1}
-    {q ds1 dn pm tp tn}
-    {qb ds2 dn_b sm3 en_b gt2 ol}
-    {early cal cpout}
-    {dl1 du fp2}
-    {dl2 vdum}
-    {dd e1 gt1 fn1}
-    {gm2 e3 gt0 fn2}
-    {iref}
-    {sr gm0 e1_b su0}
+    {ref fb o1 gm3 ns1 icp1 gt3 sux vbp stn}
+    {o2 sd3 pump_en spm stp fp1}
+    {q ds1 pm tp tn}
+    {qb ds2 sm3 en_b gt2 ol}
+    {early cal gm2 e3 gt1 fp2}
+    {cpout}
+    {du fn1}
+    {vdum}
+    {dd e1 gt0 fn2}
+    {sd2 iref}
+    {gm0 e1_b su0}
     {gm1 e2}
-    {sd1 e2_b}
+    {sm1 e2_b}
     {e3_b}
     {icp0}
     {icp2}
