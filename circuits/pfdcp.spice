@@ -15,23 +15,23 @@
 * ------------------------------------------------------------------------------
 * First stage, upward
 * ------------------------------------------------------------------------------
-XMP1a  pa    rst     vdd   vdd  sky130_fd_pr__pfet_01v8     w=6     l=0.15 nf=2  ad=0.87   as=1.74   pd=6.58   ps=13.16 $ precharge waits for the reset to end, loop device
-XMP1   a     ref     pa    vdd  sky130_fd_pr__pfet_01v8     w=6     l=0.15 nf=2  ad=0.87   as=1.74   pd=6.58   ps=13.16 $ loop device, re-arms A fast
-XMN1   a     rst     vss   vss  sky130_fd_pr__nfet_01v8     w=6     l=0.15 nf=2  ad=0.87   as=1.74   pd=6.58   ps=13.16 $ loop device, holds A low for the whole reset
-XMP2   x1    a       vdd   vdd  sky130_fd_pr__pfet_01v8     w=6     l=0.15 nf=2  ad=0.87   as=1.74   pd=6.58   ps=13.16 $ loop device, clears x1
-XMN4   x1    ref     ea1   vss  sky130_fd_pr__nfet_01v8     w=6     l=0.15 nf=2  ad=0.87   as=1.74   pd=6.58   ps=13.16 $ evaluate stack, Lmin for dead zone
-XMN5   ea1   a       vss   vss  sky130_fd_pr__nfet_01v8     w=6     l=0.15 nf=2  ad=0.87   as=1.74   pd=6.58   ps=13.16
+XMP1a  pa    rst     vdd   vdd  sky130_fd_pr__pfet_01v8     w=6     l=0.15 nf=3  ad=1.16   as=1.16   pd=9.16   ps=9.16  $ precharge waits for the reset to end, loop device
+XMP1   a     ref     pa    vdd  sky130_fd_pr__pfet_01v8     w=6     l=0.15 nf=3  ad=1.16   as=1.16   pd=9.16   ps=9.16  $ loop device, re-arms A fast
+XMN1   a     rst     vss   vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15 nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16  $ loop device, holds A low for the whole reset
+XMP2   x1    a       vdd   vdd  sky130_fd_pr__pfet_01v8     w=6     l=0.15 nf=3  ad=1.16   as=1.16   pd=9.16   ps=9.16  $ loop device, clears x1
+XMN4   x1    ref     ea1   vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15 nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16  $ evaluate stack, Lmin for dead zone
+XMN5   ea1   a       vss   vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15 nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16
 XMP5   x1    x1b     vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=0.5  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42  $ weak keeper, the evaluate stack must win
 
 * ------------------------------------------------------------------------------
 * First stage, downward
 * ------------------------------------------------------------------------------
-XMP3a  pb    rst     vdd   vdd  sky130_fd_pr__pfet_01v8     w=6     l=0.15 nf=2  ad=0.87   as=1.74   pd=6.58   ps=13.16 $ mirror of the upward side
-XMP3   b     fb      pb    vdd  sky130_fd_pr__pfet_01v8     w=6     l=0.15 nf=2  ad=0.87   as=1.74   pd=6.58   ps=13.16
-XMN6   b     rst     vss   vss  sky130_fd_pr__nfet_01v8     w=6     l=0.15 nf=2  ad=0.87   as=1.74   pd=6.58   ps=13.16
-XMP4   x2    b       vdd   vdd  sky130_fd_pr__pfet_01v8     w=6     l=0.15 nf=2  ad=0.87   as=1.74   pd=6.58   ps=13.16
-XMN9   x2    fb      eb1   vss  sky130_fd_pr__nfet_01v8     w=6     l=0.15 nf=2  ad=0.87   as=1.74   pd=6.58   ps=13.16
-XMN10  eb1   b       vss   vss  sky130_fd_pr__nfet_01v8     w=6     l=0.15 nf=2  ad=0.87   as=1.74   pd=6.58   ps=13.16
+XMP3a  pb    rst     vdd   vdd  sky130_fd_pr__pfet_01v8     w=6     l=0.15 nf=3  ad=1.16   as=1.16   pd=9.16   ps=9.16  $ mirror of the upward side
+XMP3   b     fb      pb    vdd  sky130_fd_pr__pfet_01v8     w=6     l=0.15 nf=3  ad=1.16   as=1.16   pd=9.16   ps=9.16
+XMN6   b     rst     vss   vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15 nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16
+XMP4   x2    b       vdd   vdd  sky130_fd_pr__pfet_01v8     w=6     l=0.15 nf=3  ad=1.16   as=1.16   pd=9.16   ps=9.16
+XMN9   x2    fb      eb1   vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15 nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16
+XMN10  eb1   b       vss   vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15 nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16
 XMP7   x2    x2b     vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=0.5  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 
 * ------------------------------------------------------------------------------
@@ -56,55 +56,76 @@ XMCfn  rst   rstb    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=1    nf=1 
 * ------------------------------------------------------------------------------
 * Result inverters
 * ------------------------------------------------------------------------------
-XIx1p  x1b   x1      vdd   vdd  sky130_fd_pr__pfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XIx1n  x1b   x1      vss   vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XIx2p  x2b   x2      vdd   vdd  sky130_fd_pr__pfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XIx2n  x2b   x2      vss   vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XIx1p  x1b   x1      vdd   vdd  sky130_fd_pr__pfet_01v8     w=4     l=0.15 nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16
+XIx1n  x1b   x1      vss   vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XIx2p  x2b   x2      vdd   vdd  sky130_fd_pr__pfet_01v8     w=4     l=0.15 nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16
+XIx2n  x2b   x2      vss   vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+
+* The arbiter has inverters of its own, so that its load, which changes with
+* the decision, stays off x1b and x2b, which time the end of UP and DN.
+XIa1p  x1e   x1      vdd   vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XIa1n  x1e   x1      vss   vss  sky130_fd_pr__nfet_01v8     w=0.5   l=0.15 nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58
+XIa2p  x2e   x2      vdd   vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XIa2n  x2e   x2      vss   vss  sky130_fd_pr__nfet_01v8     w=0.5   l=0.15 nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58
 
 * ------------------------------------------------------------------------------
 * Falling-edge delay, sets the both-on time
 * ------------------------------------------------------------------------------
 * dl1 and dl2 fall at once when a result is set and rise through a starved
-* pull-up when it clears, so only the end of UP and DN is delayed. With cal
-* high the normal pull-up is off and the long device alone gives about 2 ns.
+* pull-up when it clears, so only the end of UP and DN is delayed. Every node
+* from x1 to dl1 must reach its rail within the short pulse of the closing
+* side, because the slow rise turns any shortfall into an earlier end for that
+* side. With cal high the normal pull-up is off and the long device alone
+* gives about 2 ns.
 XMD1n  dl1   x1b     vss   vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58  $ fast start of UP
-XMD1p  dl1   x1b     ds1   vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMD1f  ds1   cal     vdd   vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58  $ normal both-on time
-XMD1s  ds1   vss     vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=4    nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42  $ cal both-on time, long L
+XMD1p  dl1   x1b     ds1   vdd  sky130_fd_pr__pfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMD1f  ds1   cal     vdd   vdd  sky130_fd_pr__pfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58  $ normal both-on time
+XMD1s  ds1   vss     vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=1    nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42  $ cal both-on time, long L
 XMD1c  vss   dl1     vss   vss  sky130_fd_pr__nfet_01v8     w=1     l=1    nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58  $ gate load, keeps wiring a small part of the delay
 
 XMD2n  dl2   x2b     vss   vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58  $ mirror of the upward cell
-XMD2p  dl2   x2b     ds2   vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMD2f  ds2   cal     vdd   vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMD2s  ds2   vss     vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=4    nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMD2p  dl2   x2b     ds2   vdd  sky130_fd_pr__pfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMD2f  ds2   cal     vdd   vdd  sky130_fd_pr__pfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMD2s  ds2   vss     vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=1    nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 XMD2c  vss   dl2     vss   vss  sky130_fd_pr__nfet_01v8     w=1     l=1    nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 * ------------------------------------------------------------------------------
 * Switch drivers
 * ------------------------------------------------------------------------------
-* Both sides use the same two inverters, so the UP and DN switches see the
-* same edges and their switching charge cancels.
-XIupp  up    dl1     vdd   vdd  sky130_fd_pr__pfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XIupn  up    dl1     vss   vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XIubp  up_b  up      vdd   vdd  sky130_fd_pr__pfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XIubn  up_b  up      vss   vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XIdnp  dn    dl2     vdd   vdd  sky130_fd_pr__pfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XIdnn  dn    dl2     vss   vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XIdbp  dn_b  dn      vdd   vdd  sky130_fd_pr__pfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XIdbn  dn_b  dn      vss   vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+* up goes through an always-on pass gate and one inverter, up_b through two
+* inverters, so the two edges cross together. With one edge ahead, the switch
+* charge left cpout in a different share at the start and at the end of a
+* pulse, and UP and DN added theirs up instead of cancelling.
+XIupp  up    upg     vdd   vdd  sky130_fd_pr__pfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XIupn  up    upg     vss   vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XPupp  upg   vss     dl1   vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58  $ always on, matches one inverter delay
+XPupn  upg   vdd     dl1   vss  sky130_fd_pr__nfet_01v8     w=0.5   l=0.15 nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58
+XIu1p  u1    dl1     vdd   vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XIu1n  u1    dl1     vss   vss  sky130_fd_pr__nfet_01v8     w=0.5   l=0.15 nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58
+XIubp  up_b  u1      vdd   vdd  sky130_fd_pr__pfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XIubn  up_b  u1      vss   vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+
+XIdnp  dn    dng     vdd   vdd  sky130_fd_pr__pfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58  $ mirror of the UP drivers
+XIdnn  dn    dng     vss   vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XPdnp  dng   vss     dl2   vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XPdnn  dng   vdd     dl2   vss  sky130_fd_pr__nfet_01v8     w=0.5   l=0.15 nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58
+XId1p  d1    dl2     vdd   vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XId1n  d1    dl2     vss   vss  sky130_fd_pr__nfet_01v8     w=0.5   l=0.15 nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58
+XIdbp  dn_b  d1      vdd   vdd  sky130_fd_pr__pfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XIdbn  dn_b  d1      vss   vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 * ------------------------------------------------------------------------------
 * Arbiter flag early
 * ------------------------------------------------------------------------------
-* A mutual-exclusion pair on x1b and x2b decides which result was set first,
+* A mutual-exclusion pair on x1e and x2e decides which result was set first,
 * and an SR latch keeps that decision until the next comparison.
-XMXa1  o1    x1b     vdd   vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMXa1  o1    x1e     vdd   vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 XMXa2  o1    o2      vdd   vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMXa3  o1    x1b     mx1   vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMXa3  o1    x1e     mx1   vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 XMXa4  mx1   o2      vss   vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMXb1  o2    x2b     vdd   vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMXb1  o2    x2e     vdd   vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 XMXb2  o2    o1      vdd   vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMXb3  o2    x2b     mx2   vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMXb3  o2    x2e     mx2   vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 XMXb4  mx2   o1      vss   vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 
 XMLa1  q     o1      vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
@@ -214,10 +235,10 @@ XU1    su1   gt1     vdd   vdd  sky130_fd_pr__pfet_01v8     w=1     l=2    nf=1 
 XU1c   du    gt1     su1   vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.5  nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 XU0    sux   gt0     vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=2    nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58  $ 2.5 % step
 XU0c   du    gt0     sux   vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=0.5  nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58
-XSup   cpout up_b    du    vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58  $ small, for low injection
-XSun   cpout up      du    vss  sky130_fd_pr__nfet_01v8     w=0.5   l=0.15 nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58
-XSudp  vdum  up      du    vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XSudn  vdum  up_b    du    vss  sky130_fd_pr__nfet_01v8     w=0.5   l=0.15 nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58
+XSup   cpout up_b    du    vdd  sky130_fd_pr__pfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58  $ small, for low injection
+XSun   cpout up      du    vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XSudp  vdum  up      du    vdd  sky130_fd_pr__pfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XSudn  vdum  up_b    du    vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 * ------------------------------------------------------------------------------
 * DN pump, steered
@@ -230,42 +251,46 @@ XD2    sd2   gm2     vss   vss  sky130_fd_pr__nfet_01v8     w=3.26  l=2    nf=1 
 XD2c   dd    gm2     sd2   vss  sky130_fd_pr__nfet_01v8     w=3.26  l=0.5  nf=1  ad=0.9454 as=0.9454 pd=7.1    ps=7.1
 XD3    sd3   gm3     vss   vss  sky130_fd_pr__nfet_01v8     w=6.52  l=2    nf=2  ad=0.9454 as=1.891  pd=7.1    ps=14.2  $ icp2, four steps
 XD3c   dd    gm3     sd3   vss  sky130_fd_pr__nfet_01v8     w=6.52  l=0.5  nf=2  ad=0.9454 as=1.891  pd=7.1    ps=14.2
-XSdp   cpout dn_b    dd    vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XSdn   cpout dn      dd    vss  sky130_fd_pr__nfet_01v8     w=0.5   l=0.15 nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58
-XSddp  vdum  dn      dd    vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XSddn  vdum  dn_b    dd    vss  sky130_fd_pr__nfet_01v8     w=0.5   l=0.15 nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58
+XSdp   cpout dn_b    dd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XSdn   cpout dn      dd    vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XSddp  vdum  dn      dd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XSddn  vdum  dn_b    dd    vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 * ------------------------------------------------------------------------------
 * Dummy node buffer
 * ------------------------------------------------------------------------------
-* Rail-to-rail folded cascode in unity gain, with complementary input pairs.
-* The self-cascode pairs fold the input currents into their middle nodes, so
-* the amplifier needs no cascode bias. The MIM capacitor on vdum is the load
-* that sets the dominant pole and takes the steered current while the buffer
-* settles.
+* Two-stage amplifier in unity gain. The first stage is a rail-to-rail folded
+* cascode with complementary input pairs, whose self-cascode pairs take the
+* input currents into their middle nodes, so it needs no cascode bias. The
+* PMOS output stage gives the gain that holds the offset over the window,
+* sources any current and sinks up to 120 uA, above the largest UP current.
 XBn    sbn   iref    vss   vss  sky130_fd_pr__nfet_01v8     w=4     l=2    nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58  $ 10 uA into the PMOS bias diode
 XBnc   vbp   iref    sbn   vss  sky130_fd_pr__nfet_01v8     w=4     l=0.5  nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
 XBp    sbp   vbp     vdd   vdd  sky130_fd_pr__pfet_01v8     w=4     l=2    nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58  $ PMOS bias diode, unit of the buffer sources
 XBpc   vbp   vbp     sbp   vdd  sky130_fd_pr__pfet_01v8     w=4     l=0.5  nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
 
-XAn1   fp1   cpout   tn    vss  sky130_fd_pr__nfet_01v8     w=8     l=0.5  nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16 $ NMOS pair, upper half of the window
-XAn2   fp2   vdum    tn    vss  sky130_fd_pr__nfet_01v8     w=8     l=0.5  nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
-XTn    stn   iref    vss   vss  sky130_fd_pr__nfet_01v8     w=16    l=2    nf=4  ad=2.32   as=3.48   pd=17.16  ps=25.74 $ 40 uA tail
-XTnc   tn    iref    stn   vss  sky130_fd_pr__nfet_01v8     w=16    l=0.5  nf=4  ad=2.32   as=3.48   pd=17.16  ps=25.74
-XAp1   fn1   cpout   tp    tp   sky130_fd_pr__pfet_01v8     w=16    l=0.5  nf=4  ad=2.32   as=3.48   pd=17.16  ps=25.74 $ PMOS pair, lower half, body at source for range
-XAp2   fn2   vdum    tp    tp   sky130_fd_pr__pfet_01v8     w=16    l=0.5  nf=4  ad=2.32   as=3.48   pd=17.16  ps=25.74
-XTp    stp   vbp     vdd   vdd  sky130_fd_pr__pfet_01v8     w=16    l=2    nf=4  ad=2.32   as=3.48   pd=17.16  ps=25.74 $ 40 uA tail
-XTpc   tp    vbp     stp   vdd  sky130_fd_pr__pfet_01v8     w=16    l=0.5  nf=4  ad=2.32   as=3.48   pd=17.16  ps=25.74
+XAn1   fp1   vdum    tn    vss  sky130_fd_pr__nfet_01v8     w=8     l=0.5  nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16 $ NMOS pair, upper half of the window
+XAn2   fp2   cpout   tn    vss  sky130_fd_pr__nfet_01v8     w=8     l=0.5  nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
+XTn    stn   iref    vss   vss  sky130_fd_pr__nfet_01v8     w=8     l=2    nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16 $ 20 uA tail
+XTnc   tn    iref    stn   vss  sky130_fd_pr__nfet_01v8     w=8     l=0.5  nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
+XAp1   fn1   vdum    tp    tp   sky130_fd_pr__pfet_01v8     w=16    l=0.5  nf=4  ad=2.32   as=3.48   pd=17.16  ps=25.74 $ PMOS pair, lower half, body at source for range
+XAp2   fn2   cpout   tp    tp   sky130_fd_pr__pfet_01v8     w=16    l=0.5  nf=4  ad=2.32   as=3.48   pd=17.16  ps=25.74
+XTp    stp   vbp     vdd   vdd  sky130_fd_pr__pfet_01v8     w=8     l=2    nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16 $ 20 uA tail
+XTpc   tp    vbp     stp   vdd  sky130_fd_pr__pfet_01v8     w=8     l=0.5  nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
 
-XSp1   fp1   vbp     vdd   vdd  sky130_fd_pr__pfet_01v8     w=20    l=2    nf=5  ad=3.48   as=3.48   pd=25.74  ps=25.74 $ 50 uA, above the full NMOS tail
-XSp1c  ol    vbp     fp1   vdd  sky130_fd_pr__pfet_01v8     w=20    l=0.5  nf=5  ad=3.48   as=3.48   pd=25.74  ps=25.74
-XSp2   fp2   vbp     vdd   vdd  sky130_fd_pr__pfet_01v8     w=20    l=2    nf=5  ad=3.48   as=3.48   pd=25.74  ps=25.74
-XSp2c  vdum  vbp     fp2   vdd  sky130_fd_pr__pfet_01v8     w=20    l=0.5  nf=5  ad=3.48   as=3.48   pd=25.74  ps=25.74
-XSn1   fn1   ol      vss   vss  sky130_fd_pr__nfet_01v8     w=8     l=2    nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16 $ output mirror
+XSp1   fp1   vbp     vdd   vdd  sky130_fd_pr__pfet_01v8     w=12    l=2    nf=3  ad=2.32   as=2.32   pd=17.16  ps=17.16 $ 30 uA, above the full NMOS tail
+XSp1c  ol    vbp     fp1   vdd  sky130_fd_pr__pfet_01v8     w=12    l=0.5  nf=3  ad=2.32   as=2.32   pd=17.16  ps=17.16
+XSp2   fp2   vbp     vdd   vdd  sky130_fd_pr__pfet_01v8     w=12    l=2    nf=3  ad=2.32   as=2.32   pd=17.16  ps=17.16
+XSp2c  bo    vbp     fp2   vdd  sky130_fd_pr__pfet_01v8     w=12    l=0.5  nf=3  ad=2.32   as=2.32   pd=17.16  ps=17.16
+XSn1   fn1   ol      vss   vss  sky130_fd_pr__nfet_01v8     w=8     l=2    nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16 $ first stage mirror
 XSn1c  ol    ol      fn1   vss  sky130_fd_pr__nfet_01v8     w=8     l=0.5  nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
 XSn2   fn2   ol      vss   vss  sky130_fd_pr__nfet_01v8     w=8     l=2    nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
-XSn2c  vdum  ol      fn2   vss  sky130_fd_pr__nfet_01v8     w=8     l=0.5  nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
+XSn2c  bo    ol      fn2   vss  sky130_fd_pr__nfet_01v8     w=8     l=0.5  nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16
 
+XOp    vdum  bo      vdd   vdd  sky130_fd_pr__pfet_01v8     w=24    l=0.3  nf=6  ad=3.48   as=4.64   pd=25.74  ps=34.32 $ output stage, gm for the second pole under 1 pF
+XOn    son   iref    vss   vss  sky130_fd_pr__nfet_01v8     w=48    l=2    nf=12 ad=6.96   as=8.12   pd=51.48  ps=60.06 $ 120 uA sink
+XOnc   vdum  iref    son   vss  sky130_fd_pr__nfet_01v8     w=48    l=0.5  nf=12 ad=6.96   as=8.12   pd=51.48  ps=60.06
+XCc    bo    vdum    sky130_fd_pr__cap_mim_m3_1  w=20 l=20 $ Miller capacitor, about 0.8 pF
 XCdum  vdum  vss     sky130_fd_pr__cap_mim_m3_1  w=24 l=24 $ 1.15 pF, at least 1 pF at low cap
 
 * ------------------------------------------------------------------------------

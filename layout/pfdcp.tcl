@@ -370,15 +370,16 @@ select top cell
 
 row {
     # first stages, mirrored about the reset C-element
-    n  XDS1    vss     vss     vss     6     0.15
-    n  XMN4    x1      ref     ea1     6     0.15
-    n  XMN5    ea1     a       vss     6     0.15
-    n  XMN1    vss     rst     a       6     0.15
+    n  XDS1    vss     vss     vss     4     0.15
+    n  XMN4    x1      ref     ea1     4     0.15
+    n  XMN5    ea1     a       vss     4     0.15
+    n  XMN1    vss     rst     a       4     0.15
     p  XMP2    x1      a       vdd     6     0.15
     p  XMP1    a       ref     pa      6     0.15
     p  XMP1a   pa      rst     vdd     6     0.15
     p  XMP5    vdd     x1b     x1      0.42  0.5
-    p  XIx1p   x1b     x1      vdd     2     0.15
+    p  XIx1p   x1b     x1      vdd     4     0.15
+    p  XIa1p   vdd     x1      x1e     1     0.15
 
     p  XMC1    vdd     x1      rp1     4     0.15
     p  XMC2    rp1     x2      rst     4     0.15
@@ -392,58 +393,65 @@ row {
     n  XMC6    rn1     x2      vss     2     0.15
     n  XMC8    vss     x1      rn2     2     0.15
     n  XMC7    rn2     x2      rst     2     0.15
-    n  XIx1n   vss     x1      x1b     1     0.15
+    n  XIx1n   vss     x1      x1b     2     0.15
+    n  XIa1n   x1e     x1      vss     0.5   0.15
 
     p  XMP3a   vdd     rst     pb      6     0.15
     p  XMP3    pb      fb      b       6     0.15
     p  XMP4    vdd     b       x2      6     0.15
-    n  XMN6    b       rst     vss     6     0.15
-    n  XMN10   vss     b       eb1     6     0.15
-    n  XMN9    eb1     fb      x2      6     0.15
-    n  XIx2n   vss     x2      x2b     1     0.15
-    n  XDS2    vss     vss     vss     6     0.15
+    n  XMN6    b       rst     vss     4     0.15
+    n  XMN10   vss     b       eb1     4     0.15
+    n  XMN9    eb1     fb      x2      4     0.15
+    n  XIx2n   vss     x2      x2b     2     0.15
+    n  XIa2n   x2e     x2      vss     0.5   0.15
+    n  XDS2    vss     vss     vss     4     0.15
     p  XMP7    x2      x2b     vdd     0.42  0.5
-    p  XIx2p   vdd     x2      x2b     2     0.15
+    p  XIx2p   vdd     x2      x2b     4     0.15
+    p  XIa2p   x2e     x2      vdd     1     0.15
 
-    # arbiter inputs, falling-edge delay (interdigitated), drivers and switches
-    n  XMXa4   vss     o2      mx1     1     0.15
-    n  XMXa3   mx1     x1b     o1      1     0.15
-    n  XMXb3   o2      x2b     mx2     1     0.15
-    n  XMXb4   mx2     o1      vss     1     0.15
+    # falling-edge delay (interdigitated), drivers and switches
     n  XDD3    vss     vss     vss     2     0.15
     n  XMD1n   vss     x1b     dl1     2     0.15
     n  XMD2n   dl2     x2b     vss     2     0.15
     n  XDD4    vss     vss     vss     2     0.15
     n  XMD1c   vss     dl1     vss     1     1
     n  XMD2c   vss     dl2     vss     1     1
-    n  XIupn   vss     dl1     up      1     0.15
-    n  XIubn   up_b    up      vss     1     0.15
-    n  XIdbn   vss     dn      dn_b    1     0.15
-    n  XIdnn   dn      dl2     vss     1     0.15
-    n  XSun    cpout   up      du      0.5   0.15
-    n  XSudn   du      up_b    vdum    0.5   0.15
-    n  XSddn   vdum    dn_b    dd      0.5   0.15
-    n  XSdn    dd      dn      cpout   0.5   0.15
-    p  XSdp    cpout   dn_b    dd      1     0.15
-    p  XSddp   dd      dn      vdum    1     0.15
-    p  XSudp   vdum    up      du      1     0.15
-    p  XSup    du      up_b    cpout   1     0.15
-    p  XIupp   vdd     dl1     up      2     0.15
-    p  XIubp   up_b    up      vdd     2     0.15
-    p  XIdbp   vdd     dn      dn_b    2     0.15
-    p  XIdnp   dn      dl2     vdd     2     0.15
-    p  XMXa1   o1      x1b     vdd     1     0.15
-    p  XMXb1   vdd     x2b     o2      1     0.15
-    p  XDD1    vdd     vdd     vdd     1     0.15
-    p  XMD1p   dl1     x1b     ds1     1     0.15
-    p  XMD2p   ds2     x2b     dl2     1     0.15
-    p  XDD2    vdd     vdd     vdd     1     0.15
-    p  XMD1f   ds1     cal     vdd     1     0.15
-    p  XMD2f   vdd     cal     ds2     1     0.15
-    p  XMD1s   ds1     vss     vdd     0.42  4
-    p  XMD2s   vdd     vss     ds2     0.42  4
+    n  XPupn   dl1     vdd     upg     0.5   0.15
+    n  XIupn   vss     upg     up      1     0.15
+    n  XIu1n   vss     dl1     u1      0.5   0.15
+    n  XIubn   vss     u1      up_b    1     0.15
+    n  XIdbn   dn_b    d1      vss     1     0.15
+    n  XId1n   d1      dl2     vss     0.5   0.15
+    n  XIdnn   dn      dng     vss     1     0.15
+    n  XPdnn   dng     vdd     dl2     0.5   0.15
+    n  XSun    cpout   up      du      2     0.15
+    n  XSudn   du      up_b    vdum    2     0.15
+    n  XSddn   vdum    dn_b    dd      2     0.15
+    n  XSdn    dd      dn      cpout   2     0.15
+    p  XSdp    cpout   dn_b    dd      2     0.15
+    p  XSddp   dd      dn      vdum    2     0.15
+    p  XSudp   vdum    up      du      2     0.15
+    p  XSup    du      up_b    cpout   2     0.15
+    p  XIupp   vdd     upg     up      2     0.15
+    p  XPupp   upg     vss     dl1     1     0.15
+    p  XIu1p   vdd     dl1     u1      1     0.15
+    p  XIubp   vdd     u1      up_b    2     0.15
+    p  XIdbp   dn_b    d1      vdd     2     0.15
+    p  XId1p   d1      dl2     vdd     1     0.15
+    p  XPdnp   dl2     vss     dng     1     0.15
+    p  XIdnp   vdd     dng     dn      2     0.15
+    p  XDD1    vdd     vdd     vdd     2     0.15
+    p  XMD1p   dl1     x1b     ds1     2     0.15
+    p  XMD2p   ds2     x2b     dl2     2     0.15
+    p  XDD2    vdd     vdd     vdd     2     0.15
+    p  XMD1f   ds1     cal     vdd     2     0.15
+    p  XMD2f   vdd     cal     ds2     2     0.15
+    p  XMD1s   ds1     vss     vdd     0.42  1
+    p  XMD2s   vdd     vss     ds2     0.42  1
 
-    # arbiter latch and early flag
+    # arbiter and early flag
+    p  XMXa1   o1      x1e     vdd     1     0.15
+    p  XMXb1   vdd     x2e     o2      1     0.15
     p  XMXb2   o2      o1      vdd     1     0.15
     p  XMXa2   vdd     o2      o1      1     0.15
     p  XMLa1   q       o1      vdd     0.42  0.15
@@ -456,13 +464,17 @@ row {
     n  XMLb4   ml2     q       vss     0.42  0.15
     n  XMLa4   vss     qb      ml1     0.42  0.15
     n  XMLa3   ml1     o1      q       0.42  0.15
+    n  XMXa4   vss     o2      mx1     1     0.15
+    n  XMXa3   mx1     x1e     o1      1     0.15
+    n  XMXb3   o2      x2e     mx2     1     0.15
+    n  XMXb4   mx2     o1      vss     1     0.15
 
     # DN sources, reference and select switches
     n  XDM1    vss     vss     vss     3.26  2
     n  XD3_1   vss     gm3     sd3     3.26  2
     n  XD3c_1  sd3     gm3     dd      3.26  0.5
-    n  XMm3_1  pm      gm3     sm3     3.26  0.5
-    n  XMm3_2  sm3     gm3     vss     3.26  2
+    n  XMm3c_1 pm      gm3     sm3     3.26  0.5
+    n  XMm3_1  sm3     gm3     vss     3.26  2
     n  XMm2    vss     gm2     sm2     3.26  2
     n  XMm2c   sm2     gm2     pm      3.26  0.5
     n  XD2c    dd      gm2     sd2     3.26  0.5
@@ -477,8 +489,8 @@ row {
     n  XD1     sd1     gm1     vss     1.63  2
     n  XMm1    vss     gm1     sm1     1.63  2
     n  XMm1c   sm1     gm1     pm      1.63  0.5
-    n  XMm3_3  pm      gm3     sm3     3.26  0.5
-    n  XMm3_4  sm3     gm3     vss     3.26  2
+    n  XMm3c_2 pm      gm3     sm3     3.26  0.5
+    n  XMm3_2  sm3     gm3     vss     3.26  2
     n  XD3_2   vss     gm3     sd3     3.26  2
     n  XD3c_2  sd3     gm3     dd      3.26  0.5
     n  XDM2    vss     vss     vss     3.26  2
@@ -566,42 +578,43 @@ row {
     p  XUM2    vdd     vdd     vdd     4     2
     tap p
 
-    # dummy node buffer, bias and PMOS half
+    # dummy node buffer, bias, PMOS half and output device
     p  XBp     vdd     vbp     sbp     4     2
     p  XBpc    sbp     vbp     vbp     4     0.5
-    p  XTp     vdd     vbp     stp     16    2
-    p  XTpc    stp     vbp     tp      16    0.5
-    p  XSp1    vdd     vbp     fp1     20    2
-    p  XSp1c   fp1     vbp     ol      20    0.5
-    p  XSp2    vdd     vbp     fp2     20    2
-    p  XSp2c   fp2     vbp     vdum    20    0.5
-    tap pt
-    pt XAp1_1  fn1     cpout   tp      4     0.5
-    pt XAp2_1  tp      vdum    fn2     4     0.5
-    pt XAp2_2  fn2     vdum    tp      4     0.5
-    pt XAp1_2  tp      cpout   fn1     4     0.5
-    pt XAp1_3  fn1     cpout   tp      4     0.5
-    pt XAp2_3  tp      vdum    fn2     4     0.5
-    pt XAp2_4  fn2     vdum    tp      4     0.5
-    pt XAp1_4  tp      cpout   fn1     4     0.5
+    p  XTp     vdd     vbp     stp     8     2
+    p  XTpc    stp     vbp     tp      8     0.5
+    p  XSp1    vdd     vbp     fp1     12    2
+    p  XSp1c   fp1     vbp     ol      12    0.5
+    p  XSp2    vdd     vbp     fp2     12    2
+    p  XSp2c   fp2     vbp     bo      12    0.5
+    p  XOp     vdd     bo      vdum    24    0.3
+    pt XAp1_1  fn1     vdum    tp      4     0.5
+    pt XAp2_1  tp      cpout   fn2     4     0.5
+    pt XAp2_2  fn2     cpout   tp      4     0.5
+    pt XAp1_2  tp      vdum    fn1     4     0.5
+    pt XAp1_3  fn1     vdum    tp      4     0.5
+    pt XAp2_3  tp      cpout   fn2     4     0.5
+    pt XAp2_4  fn2     cpout   tp      4     0.5
+    pt XAp1_4  tp      vdum    fn1     4     0.5
     tap pt
 
-    # dummy node buffer, NMOS half
-    tap n
+    # dummy node buffer, NMOS half and output sink
     n  XBn     vss     iref    sbn     4     2
     n  XBnc    sbn     iref    vbp     4     0.5
-    n  XTn     vss     iref    stn     16    2
-    n  XTnc    stn     iref    tn      16    0.5
-    n  XAn1_1  fp1     cpout   tn      4     0.5
-    n  XAn2_1  tn      vdum    fp2     4     0.5
-    n  XAn2_2  fp2     vdum    tn      4     0.5
-    n  XAn1_2  tn      cpout   fp1     4     0.5
+    n  XTn     vss     iref    stn     8     2
+    n  XTnc    stn     iref    tn      8     0.5
+    n  XAn1_1  fp1     vdum    tn      4     0.5
+    n  XAn2_1  tn      cpout   fp2     4     0.5
+    n  XAn2_2  fp2     cpout   tn      4     0.5
+    n  XAn1_2  tn      vdum    fp1     4     0.5
     n  XSn1    vss     ol      fn1     8     2
     n  XSn1c   fn1     ol      ol      8     0.5
     n  XSn2    vss     ol      fn2     8     2
-    n  XSn2c   fn2     ol      vdum    8     0.5
-    tap n
+    n  XSn2c   fn2     ol      bo      8     0.5
+    n  XOn     vss     iref    son     48    2
+    n  XOnc    son     iref    vdum    48    0.5
 
+    cap XCc   bo   vdum 20 20
     cap XCdum vdum vss 24 24
 }
 close_well

@@ -17,19 +17,19 @@ set tracks {
     -
     {wide vdd}
     {wide vss}
-    {ref fb o1 gm3 ns1 icp1 gt3 sux vbp stn}
-    {o2 sd3 pump_en spm stp fp1}
-    {q ds1 pm tp tn}
-    {qb ds2 sm3 en_b gt2 ol}
-    {early cal gm2 e3 gt1 fp2}
+    {ref fb o1 ds1 upg gm3 ns1 icp1 gt3 sux vbp stn son}
+    {o2 ds2 u1 sd3 pump_en spm stp fp1}
+    {q cal d1 pm tp tn}
+    {qb dng sm3 en_b gt2 ol}
+    {early gm2 e3 gt1 fp2}
+    {x1e iref}
+    {x2e sr gm0 e1 gt0 bo}
     {cpout}
     {du fn1}
     {vdum}
-    {dd e1 gt0 fn2}
-    {sd2 iref}
-    {gm0 e1_b su0}
+    {dd e1_b su0 fn2}
     {gm1 e2}
-    {sm1 e2_b}
+    {sd1 e2_b}
     {e3_b}
     {icp0}
     {icp2}
