@@ -1,16 +1,18 @@
 # ------------------------------------------------------------------------------
 # pfdcp.tcl : drawn detector and charge pump
 # ------------------------------------------------------------------------------
-# Every device is one finger of a kit generator. The devices stand in one row
-# with their diffusion bottoms on y = 0 and their gates contacted below. Source
-# and drain strips are left in local interconnect, with metal1 only at their
-# foot, which takes about 0.15 fF/um off every strip. Under
-# the row runs one channel of horizontal metal3 tracks. Gates drop to their
-# track on metal1, and sources and drains step aside on metal2 and drop beside
-# them, so no wire runs over a device. Two strips that face each other and
-# carry a net of their own are joined by a metal1 bridge.
+# Every device is one finger of a kit generator, and all of them stand in one
+# row with their diffusion bottoms on y = 0 and their gates contacted below.
+# Under the row runs one channel of horizontal metal3 tracks. Gates drop to
+# their track on metal1, sources and drains step aside on metal2 and drop
+# beside them, so no wire runs over a device. Two strips that face each other
+# and carry a net of their own are joined by a metal1 bridge.
+#
+# Source and drain strips are left in local interconnect with metal1 only at
+# their foot. A full metal1 strip couples to its neighbour across the gate and
+# cost 1 fF on each 6 um device of the detector loop.
 
-set out_gds [expr {[info exists ::env(PFDCP_GDS)] ? $::env(PFDCP_GDS) : "build/gds/pfdcp.gds"}]
+set out_gds build/gds/pfdcp.gds
 
 # ------------------------------------------------------------------------------
 # Rules and pitches (um)
@@ -49,7 +51,6 @@ proc square {layer x y half} {
 array set model {
     n  sky130_fd_pr__nfet_01v8
     p  sky130_fd_pr__pfet_01v8
-    pl sky130_fd_pr__pfet_01v8_lvt
     pt sky130_fd_pr__pfet_01v8
 }
 
@@ -72,10 +73,11 @@ proc devdef {name params} {
 # ------------------------------------------------------------------------------
 # Row of devices
 # ------------------------------------------------------------------------------
-# A line of the row is "TYPE NAME LEFT GATE RIGHT W L" with TYPE n, p, pl
-# (low threshold) or pt (PMOS in the well of net tp), "tap TYPE" for a body
-# tie, or "gap W" for free space. Every group starts with a body tie. A device wider than part_max is split into
-# equal parallel fingers. A change of well type starts a new group.
+# A line of the row is "TYPE NAME LEFT GATE RIGHT W L" with TYPE n, p or pt
+# (PMOS in the well of net tp), "tap TYPE" for an extra body tie, or "cap NAME
+# TOP BOTTOM W L" for a MIM capacitor. A change of type starts a new group,
+# which opens with a body tie, and ties repeat every tap_pitch. A device wider
+# than part_max is split into equal parallel fingers.
 
 array set body {p vdd pt tp}
 
@@ -101,7 +103,7 @@ proc close_well {} {
 
 proc open_group {type} {
     global kind xcur gap_same gap_type gap_well well_start well_top
-    set want [expr {$type eq "pl" ? "p" : $type}]
+    set want $type
     if {$kind eq $want} {
         set xcur [expr {$xcur + $gap_same}]
         return
@@ -166,7 +168,7 @@ proc draw_tap {} {
 
 proc place_tap {type} {
     global kind xcur gap_same
-    if {$kind ne [expr {$type eq "pl" ? "p" : $type}]} {
+    if {$kind ne $type} {
         open_group $type
     } else {
         set xcur [expr {$xcur + $gap_same}]
@@ -201,7 +203,6 @@ proc row {lines} {
         switch -- [lindex $fields 0] {
             tap { place_tap [lindex $fields 1] }
             cap { place_cap {*}[lrange $fields 1 end] }
-            gap { set ::xcur [expr {$::xcur + [lindex $fields 1]}] }
             default {
                 lassign $fields type name left gate right w l
                 set parts [expr {int(ceil($w / $part_max - 1e-9))}]
@@ -225,8 +226,7 @@ proc row {lines} {
 # ------------------------------------------------------------------------------
 # Tracks are listed from the row downward. Nets that share a track must not
 # overlap along it, "-" leaves a track free and "wide" makes a supply track.
-# The supplies run nearest the row, so that their many short drops cross no
-# signal track. A net with no track must be a pair of facing strips.
+# A net with no track must be a pair of facing strips.
 
 proc span {net} {
     global terms
@@ -343,7 +343,6 @@ proc channel {tracks} {
     dict for {net ts} $terms {
         if {![info exists trackof($net)]} { bridge $net }
     }
-    return $y
 }
 
 # ------------------------------------------------------------------------------
@@ -626,22 +625,55 @@ foreach w $wells {
 # Wiring
 # ------------------------------------------------------------------------------
 
-if {[info exists ::env(PFDCP_SPANS)]} {
-    set f [open $::env(PFDCP_SPANS) w]
-    dict for {net ts} $terms {
-        puts $f "$net [llength $ts] [span $net]"
-    }
-    close $f
+# Tracks from the row down. The loop nodes of the detector come first, each
+# with a free track below it, then the delay and switch drive, the supplies,
+# and the slower nets of the pump, its current select and the trim.
+channel {
+    {x1      b       x2b}
+    -
+    {x2      a       dl1}
+    -
+    {rst     dl2}
+    -
+    {x1b}
+    -
+    {rstb    up}
+    -
+    {up_b}
+    -
+    {dn}
+    -
+    {dn_b}
+    -
+    {wide vdd}
+    {wide vss}
+    {ref     fb      o1      ds1     upg     gm3     ns1     icp1    gt3     sux     vbp     stn     son}
+    {o2      ds2     u1      sd3     pump_en spm     stp     fp1}
+    {q       cal     d1      pm      tp      tn}
+    {qb      dng     sm3     en_b    gt2     ol}
+    {early   gm2     e3      gt1     fp2}
+    {x1e     iref}
+    {x2e     sr      gm0     e1      gt0     bo}
+    {cpout}
+    {du      fn1}
+    {vdum}
+    {dd      e1_b    su0     fn2}
+    {gm1     e2}
+    {sd1     e2_b}
+    {e3_b}
+    {icp0}
+    {icp2}
+    {trim3}
+    {t3_b}
+    {trim2}
+    {t2_b}
+    {trim1}
+    {t1_b}
+    {trim0}
+    {t0_b}
 }
 
-source [file join [file dirname [info script]] pfdcp_tracks.tcl]
-channel $tracks
-
-if {[info exists ::env(PFDCP_ALL_LABELS)]} {
-    ports [lsort [array names trackof]]
-} else {
 ports {ref fb trim3 trim2 trim1 trim0 icp2 icp1 icp0 cal pump_en iref cpout early vdd vss}
-}
 
 # ------------------------------------------------------------------------------
 # Output
