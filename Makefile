@@ -200,5 +200,9 @@ gds:
 	@! grep "^Error" build/gds/pfdcp.log || { rm -f build/gds/pfdcp.gds; exit 1; }
 	test -s build/gds/pfdcp.gds
 
+# The caption names the script's last commit, so commit layout/pfdcp.tcl first.
+LAYOUT_REV = $(shell git log -1 --format=%h -- layout/pfdcp.tcl)
+
 layout-plot: gds
-	klayout -zz -r tools/plot_layout.py -rd gds=build/gds/pfdcp.gds -rd png=doc/plots/pfdcp_layout.png
+	klayout -zz -r tools/plot_layout.py -rd gds=build/gds/pfdcp.gds -rd png=doc/plots/pfdcp_layout.png \
+	    -rd caption="pfdcp drawn layout, build/gds/pfdcp.gds from layout/pfdcp.tcl at $(LAYOUT_REV) (make layout-plot)"
