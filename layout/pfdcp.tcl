@@ -409,12 +409,24 @@ row {
     p  XIa2p   x2e     x2      vdd     1     0.15
 
     # falling-edge delay (interdigitated), drivers and switches
+    p  XDD1    vdd     vdd     vdd     2     0.15
+    p  XMD1s   vdd     vss     ds1     0.42  1
+    p  XMD1f   ds1     cal     vdd     2     0.15
+    p  XMD2f   vdd     cal     ds2     2     0.15
+    p  XMD2s   ds2     vss     vdd     0.42  1
+    p  XMD1p   ds1     x1b     dl1     2     0.15
+    p  XMD2p   dl2     x2b     ds2     2     0.15
+    p  XDD2    vdd     vdd     vdd     2     0.15
     n  XDD3    vss     vss     vss     2     0.15
     n  XMD1n   vss     x1b     dl1     2     0.15
     n  XMD2n   dl2     x2b     vss     2     0.15
     n  XDD4    vss     vss     vss     2     0.15
     n  XMD1c   vss     dl1     vss     1     1
     n  XMD2c   vss     dl2     vss     1     1
+    n  XSun    cpout   up      du      2     0.15
+    n  XSudn   du      up_b    vdum    2     0.15
+    n  XSddn   vdum    dn_b    dd      2     0.15
+    n  XSdn    dd      dn      cpout   2     0.15
     n  XPupn   dl1     vdd     upg     0.5   0.15
     n  XIupn   vss     upg     up      1     0.15
     n  XIu1n   vss     dl1     u1      0.5   0.15
@@ -423,14 +435,6 @@ row {
     n  XId1n   d1      dl2     vss     0.5   0.15
     n  XIdnn   dn      dng     vss     1     0.15
     n  XPdnn   dng     vdd     dl2     0.5   0.15
-    n  XSun    cpout   up      du      2     0.15
-    n  XSudn   du      up_b    vdum    2     0.15
-    n  XSddn   vdum    dn_b    dd      2     0.15
-    n  XSdn    dd      dn      cpout   2     0.15
-    p  XSdp    cpout   dn_b    dd      2     0.15
-    p  XSddp   dd      dn      vdum    2     0.15
-    p  XSudp   vdum    up      du      2     0.15
-    p  XSup    du      up_b    cpout   2     0.15
     p  XIupp   vdd     upg     up      2     0.15
     p  XPupp   upg     vss     dl1     1     0.15
     p  XIu1p   vdd     dl1     u1      1     0.15
@@ -439,14 +443,10 @@ row {
     p  XId1p   d1      dl2     vdd     1     0.15
     p  XPdnp   dl2     vss     dng     1     0.15
     p  XIdnp   vdd     dng     dn      2     0.15
-    p  XDD1    vdd     vdd     vdd     2     0.15
-    p  XMD1p   dl1     x1b     ds1     2     0.15
-    p  XMD2p   ds2     x2b     dl2     2     0.15
-    p  XDD2    vdd     vdd     vdd     2     0.15
-    p  XMD1f   ds1     cal     vdd     2     0.15
-    p  XMD2f   vdd     cal     ds2     2     0.15
-    p  XMD1s   ds1     vss     vdd     0.42  1
-    p  XMD2s   vdd     vss     ds2     0.42  1
+    p  XSdp    cpout   dn_b    dd      2     0.15
+    p  XSddp   dd      dn      vdum    2     0.15
+    p  XSudp   vdum    up      du      2     0.15
+    p  XSup    du      up_b    cpout   2     0.15
 
     # arbiter and early flag
     p  XMXa1   o1      x1e     vdd     1     0.15
@@ -629,13 +629,13 @@ foreach w $wells {
 # with a free track below it, then the delay and switch drive, the supplies,
 # and the slower nets of the pump, its current select and the trim.
 channel {
-    {x1      b       x2b}
+    {x1      b       x2b     upg}
     -
     {x2      a       dl1}
     -
     {rst     dl2}
     -
-    {x1b}
+    {x1b     u1}
     -
     {rstb    up}
     -
@@ -645,12 +645,16 @@ channel {
     -
     {dn_b}
     -
+    {dng}
+    -
+    {d1}
+    -
     {wide vdd}
     {wide vss}
-    {ref     fb      o1      ds1     upg     gm3     ns1     icp1    gt3     sux     vbp     stn     son}
-    {o2      ds2     u1      sd3     pump_en spm     stp     fp1}
-    {q       cal     d1      pm      tp      tn}
-    {qb      dng     sm3     en_b    gt2     ol}
+    {ref     fb      o1      ds1     gm3     ns1     icp1    gt3     sux     vbp     stn     son}
+    {o2      ds2     sd3     pump_en spm     stp     fp1}
+    {q       cal     pm      tp      tn}
+    {qb      sm3     en_b    gt2     ol}
     {early   gm2     e3      gt1     fp2}
     {x1e     iref}
     {x2e     sr      gm0     e1      gt0     bo}
