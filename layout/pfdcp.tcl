@@ -408,45 +408,46 @@ row {
     p  XIx2p   vdd     x2      x2b     4     0.15
     p  XIa2p   x2e     x2      vdd     1     0.15
 
-    # falling-edge delay (interdigitated), drivers and switches
-    p  XDD1    vdd     vdd     vdd     2     0.15
+    # switches, drivers and falling-edge delay: UP half, DN half mirrored,
+    # the delay PMOS pair interdigitated in the middle
+    n  XSun    cpout   up      du      2     0.15
+    n  XSudn   du      up_b    vdum    2     0.15
+    n  XIubn   up_b    u1      vss     1     0.15
+    n  XIupn   vss     upg     up      1     0.15
+    n  XIu1n   u1      dl1     vss     0.5   0.15
+    n  XPupn   dl1     vdd     upg     0.5   0.15
+    n  XMD1c   vss     dl1     vss     1     1
+    n  XMD1n   dl1     x1b     vss     2     0.15
+    n  XDD3    vss     vss     vss     2     0.15
+    p  XSup    cpout   up_b    du      2     0.15
+    p  XSudp   du      up      vdum    2     0.15
+    p  XIubp   up_b    u1      vdd     2     0.15
+    p  XIupp   vdd     upg     up      2     0.15
+    p  XIu1p   u1      dl1     vdd     1     0.15
+    p  XPupp   dl1     vss     upg     1     0.15
     p  XMD1s   vdd     vss     ds1     0.42  1
     p  XMD1f   ds1     cal     vdd     2     0.15
-    p  XMD2f   vdd     cal     ds2     2     0.15
-    p  XMD2s   ds2     vss     vdd     0.42  1
+    p  XDD1    vdd     vdd     vdd     2     0.15
     p  XMD1p   ds1     x1b     dl1     2     0.15
     p  XMD2p   dl2     x2b     ds2     2     0.15
     p  XDD2    vdd     vdd     vdd     2     0.15
-    n  XDD3    vss     vss     vss     2     0.15
-    n  XMD1n   vss     x1b     dl1     2     0.15
-    n  XMD2n   dl2     x2b     vss     2     0.15
+    p  XMD2f   vdd     cal     ds2     2     0.15
+    p  XMD2s   ds2     vss     vdd     0.42  1
+    p  XPdnp   dng     vss     dl2     1     0.15
+    p  XId1p   vdd     dl2     d1      1     0.15
+    p  XIdnp   dn      dng     vdd     2     0.15
+    p  XIdbp   vdd     d1      dn_b    2     0.15
+    p  XSddp   vdum    dn      dd      2     0.15
+    p  XSdp    dd      dn_b    cpout   2     0.15
     n  XDD4    vss     vss     vss     2     0.15
-    n  XMD1c   vss     dl1     vss     1     1
+    n  XMD2n   vss     x2b     dl2     2     0.15
     n  XMD2c   vss     dl2     vss     1     1
-    n  XSun    cpout   up      du      2     0.15
-    n  XSudn   du      up_b    vdum    2     0.15
+    n  XPdnn   dng     vdd     dl2     0.5   0.15
+    n  XId1n   vss     dl2     d1      0.5   0.15
+    n  XIdnn   dn      dng     vss     1     0.15
+    n  XIdbn   vss     d1      dn_b    1     0.15
     n  XSddn   vdum    dn_b    dd      2     0.15
     n  XSdn    dd      dn      cpout   2     0.15
-    n  XPupn   dl1     vdd     upg     0.5   0.15
-    n  XIupn   vss     upg     up      1     0.15
-    n  XIu1n   vss     dl1     u1      0.5   0.15
-    n  XIubn   vss     u1      up_b    1     0.15
-    n  XIdbn   dn_b    d1      vss     1     0.15
-    n  XId1n   d1      dl2     vss     0.5   0.15
-    n  XIdnn   dn      dng     vss     1     0.15
-    n  XPdnn   dng     vdd     dl2     0.5   0.15
-    p  XIupp   vdd     upg     up      2     0.15
-    p  XPupp   upg     vss     dl1     1     0.15
-    p  XIu1p   vdd     dl1     u1      1     0.15
-    p  XIubp   vdd     u1      up_b    2     0.15
-    p  XIdbp   dn_b    d1      vdd     2     0.15
-    p  XId1p   d1      dl2     vdd     1     0.15
-    p  XPdnp   dl2     vss     dng     1     0.15
-    p  XIdnp   vdd     dng     dn      2     0.15
-    p  XSdp    cpout   dn_b    dd      2     0.15
-    p  XSddp   dd      dn      vdum    2     0.15
-    p  XSudp   vdum    up      du      2     0.15
-    p  XSup    du      up_b    cpout   2     0.15
 
     # arbiter and early flag
     p  XMXa1   o1      x1e     vdd     1     0.15
@@ -629,30 +630,20 @@ foreach w $wells {
 # with a free track below it, then the delay and switch drive, the supplies,
 # and the slower nets of the pump, its current select and the trim.
 channel {
-    {x1      b       x2b     upg}
+    {x1      b       x2b}
+    {upg     ds1     d1}
+    {a       x2      dl1     dl2}
+    {u1      ds2}
+    {rst     up      dn}
     -
-    {x2      a       dl1}
+    {x1b     dng}
     -
-    {rst     dl2}
-    -
-    {x1b     u1}
-    -
-    {rstb    up}
-    -
-    {up_b}
-    -
-    {dn}
-    -
-    {dn_b}
-    -
-    {dng}
-    -
-    {d1}
+    {rstb    up_b    dn_b}
     -
     {wide vdd}
     {wide vss}
-    {ref     fb      o1      ds1     gm3     ns1     icp1    gt3     sux     vbp     stn     son}
-    {o2      ds2     sd3     pump_en spm     stp     fp1}
+    {ref     fb      o1      gm3     ns1     icp1    gt3     sux     vbp     stn     son}
+    {o2      sd3     pump_en spm     stp     fp1}
     {q       cal     pm      tp      tn}
     {qb      sm3     en_b    gt2     ol}
     {early   gm2     e3      gt1     fp2}
