@@ -626,9 +626,10 @@ foreach w $wells {
 # Wiring
 # ------------------------------------------------------------------------------
 
-# Tracks from the row down. The loop nodes of the detector come first, each
-# with a free track below it, then the delay and switch drive, the supplies,
-# and the slower nets of the pump, its current select and the trim.
+# Tracks from the row down. The loop nodes of the detector take the first rows,
+# kept apart by free tracks. The nets of the delay cells and switch drivers,
+# which also time the end of UP and DN, fill those rows beside the loop. The
+# supplies follow, then the slower nets of the pump, its select and the trim.
 channel {
     {x1      b       x2b}
     {upg     ds1     d1}
