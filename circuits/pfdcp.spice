@@ -15,23 +15,23 @@
 * ------------------------------------------------------------------------------
 * First stage, upward
 * ------------------------------------------------------------------------------
-XMP1a  pa    rst     vdd   vdd  sky130_fd_pr__pfet_01v8     w=6     l=0.15 nf=3  ad=1.16   as=1.16   pd=9.16   ps=9.16  $ precharge waits for the reset to end, loop device
-XMP1   a     ref     pa    vdd  sky130_fd_pr__pfet_01v8     w=6     l=0.15 nf=3  ad=1.16   as=1.16   pd=9.16   ps=9.16  $ loop device, re-arms A fast
-XMN1   a     rst     vss   vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15 nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16  $ loop device, holds A low for the whole reset
-XMP2   x1    a       vdd   vdd  sky130_fd_pr__pfet_01v8     w=6     l=0.15 nf=3  ad=1.16   as=1.16   pd=9.16   ps=9.16  $ loop device, clears x1
-XMN4   x1    ref     ea1   vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15 nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16  $ evaluate stack, Lmin for dead zone
-XMN5   ea1   a       vss   vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15 nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16
+XMP1a  pa    rst     vdd   vdd  sky130_fd_pr__pfet_01v8     w=8     l=0.15 nf=4  ad=1.16   as=1.74   pd=9.16   ps=13.74 $ precharge waits for the reset to end, loop device
+XMP1   a     ref     pa    vdd  sky130_fd_pr__pfet_01v8     w=8     l=0.15 nf=4  ad=1.16   as=1.74   pd=9.16   ps=13.74 $ loop device, re-arms A fast
+XMN1   a     rst     vss   vss  sky130_fd_pr__nfet_01v8     w=8     l=0.15 nf=4  ad=1.16   as=1.74   pd=9.16   ps=13.74 $ loop device, holds A low for the whole reset
+XMP2   x1    a       vdd   vdd  sky130_fd_pr__pfet_01v8     w=8     l=0.15 nf=4  ad=1.16   as=1.74   pd=9.16   ps=13.74 $ loop device, clears x1
+XMN4   x1    ref     ea1   vss  sky130_fd_pr__nfet_01v8     w=8     l=0.15 nf=4  ad=1.16   as=1.74   pd=9.16   ps=13.74 $ evaluate stack, Lmin for dead zone
+XMN5   ea1   a       vss   vss  sky130_fd_pr__nfet_01v8     w=8     l=0.15 nf=4  ad=1.16   as=1.74   pd=9.16   ps=13.74
 XMP5   x1    x1b     vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=0.5  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42  $ weak keeper, the evaluate stack must win
 
 * ------------------------------------------------------------------------------
 * First stage, downward
 * ------------------------------------------------------------------------------
-XMP3a  pb    rst     vdd   vdd  sky130_fd_pr__pfet_01v8     w=6     l=0.15 nf=3  ad=1.16   as=1.16   pd=9.16   ps=9.16  $ mirror of the upward side
-XMP3   b     fb      pb    vdd  sky130_fd_pr__pfet_01v8     w=6     l=0.15 nf=3  ad=1.16   as=1.16   pd=9.16   ps=9.16
-XMN6   b     rst     vss   vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15 nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16
-XMP4   x2    b       vdd   vdd  sky130_fd_pr__pfet_01v8     w=6     l=0.15 nf=3  ad=1.16   as=1.16   pd=9.16   ps=9.16
-XMN9   x2    fb      eb1   vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15 nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16
-XMN10  eb1   b       vss   vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15 nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16
+XMP3a  pb    rst     vdd   vdd  sky130_fd_pr__pfet_01v8     w=8     l=0.15 nf=4  ad=1.16   as=1.74   pd=9.16   ps=13.74 $ mirror of the upward side
+XMP3   b     fb      pb    vdd  sky130_fd_pr__pfet_01v8     w=8     l=0.15 nf=4  ad=1.16   as=1.74   pd=9.16   ps=13.74
+XMN6   b     rst     vss   vss  sky130_fd_pr__nfet_01v8     w=8     l=0.15 nf=4  ad=1.16   as=1.74   pd=9.16   ps=13.74
+XMP4   x2    b       vdd   vdd  sky130_fd_pr__pfet_01v8     w=8     l=0.15 nf=4  ad=1.16   as=1.74   pd=9.16   ps=13.74
+XMN9   x2    fb      eb1   vss  sky130_fd_pr__nfet_01v8     w=8     l=0.15 nf=4  ad=1.16   as=1.74   pd=9.16   ps=13.74
+XMN10  eb1   b       vss   vss  sky130_fd_pr__nfet_01v8     w=8     l=0.15 nf=4  ad=1.16   as=1.74   pd=9.16   ps=13.74
 XMP7   x2    x2b     vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=0.5  nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 
 * ------------------------------------------------------------------------------
@@ -40,14 +40,14 @@ XMP7   x2    x2b     vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=0.5  nf=1 
 * rst rises when x1 and x2 are both low and falls only when both are high
 * again. The stacks are doubled with the input order swapped, so the reset
 * takes the same time whichever input closes.
-XMC1   rp1   x1      vdd   vdd  sky130_fd_pr__pfet_01v8     w=4     l=0.15 nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16  $ loop device, fires the reset
-XMC2   rst   x2      rp1   vdd  sky130_fd_pr__pfet_01v8     w=4     l=0.15 nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16
-XMC3   rp2   x2      vdd   vdd  sky130_fd_pr__pfet_01v8     w=4     l=0.15 nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16
-XMC4   rst   x1      rp2   vdd  sky130_fd_pr__pfet_01v8     w=4     l=0.15 nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16
-XMC5   rst   x1      rn1   vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58  $ loop device, ends the reset
-XMC6   rn1   x2      vss   vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMC7   rst   x2      rn2   vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XMC8   rn2   x1      vss   vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMC1   rp1   x1      vdd   vdd  sky130_fd_pr__pfet_01v8     w=6     l=0.15 nf=3  ad=1.16   as=1.16   pd=9.16   ps=9.16  $ loop device, fires the reset
+XMC2   rst   x2      rp1   vdd  sky130_fd_pr__pfet_01v8     w=6     l=0.15 nf=3  ad=1.16   as=1.16   pd=9.16   ps=9.16
+XMC3   rp2   x2      vdd   vdd  sky130_fd_pr__pfet_01v8     w=6     l=0.15 nf=3  ad=1.16   as=1.16   pd=9.16   ps=9.16
+XMC4   rst   x1      rp2   vdd  sky130_fd_pr__pfet_01v8     w=6     l=0.15 nf=3  ad=1.16   as=1.16   pd=9.16   ps=9.16
+XMC5   rst   x1      rn1   vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15 nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16  $ loop device, ends the reset
+XMC6   rn1   x2      vss   vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15 nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16
+XMC7   rst   x2      rn2   vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15 nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16
+XMC8   rn2   x1      vss   vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15 nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16
 XMCkp  rstb  rst     vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.84  l=0.15 nf=1  ad=0.2436 as=0.2436 pd=2.26   ps=2.26  $ keeper inverter, minimum
 XMCkn  rstb  rst     vss   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 XMCfp  rst   rstb    vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=1    nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42  $ weak feedback, the stacks must win
@@ -77,17 +77,17 @@ XIa2n  x2e   x2      vss   vss  sky130_fd_pr__nfet_01v8     w=0.5   l=0.15 nf=1 
 * side, because the slow rise turns any shortfall into an earlier end for that
 * side. With cal high the normal pull-up is off and the long device alone
 * gives about 2 ns.
-XMD1n  dl1   x1b     vss   vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58  $ fast start of UP
+XMD1n  dl1   x1b     vss   vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15 nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16  $ fast start of UP
 XMD1p  dl1   x1b     ds1   vdd  sky130_fd_pr__pfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMD1f  ds1   cal     vdd   vdd  sky130_fd_pr__pfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58  $ normal both-on time
 XMD1s  ds1   vss     vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=1    nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42  $ cal both-on time, long L
-XMD1c  vss   dl1     vss   vss  sky130_fd_pr__nfet_01v8     w=1     l=1    nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58  $ gate load, keeps wiring a small part of the delay
+XMD1c  vss   dl1     vss   vss  sky130_fd_pr__nfet_01v8     w=0.5   l=0.5  nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58  $ small gate load, so the closing side still empties dl1 in time
 
-XMD2n  dl2   x2b     vss   vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58  $ mirror of the upward cell
+XMD2n  dl2   x2b     vss   vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15 nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16  $ mirror of the upward cell
 XMD2p  dl2   x2b     ds2   vdd  sky130_fd_pr__pfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMD2f  ds2   cal     vdd   vdd  sky130_fd_pr__pfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMD2s  ds2   vss     vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=1    nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMD2c  vss   dl2     vss   vss  sky130_fd_pr__nfet_01v8     w=1     l=1    nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMD2c  vss   dl2     vss   vss  sky130_fd_pr__nfet_01v8     w=0.5   l=0.5  nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58
 
 * ------------------------------------------------------------------------------
 * Switch drivers
@@ -238,7 +238,7 @@ XU0c   du    gt0     sux   vdd  sky130_fd_pr__pfet_01v8     w=0.5   l=0.5  nf=1 
 XSup   cpout up_b    du    vdd  sky130_fd_pr__pfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58  $ small, for low injection
 XSun   cpout up      du    vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XSudp  vdum  up      du    vdd  sky130_fd_pr__pfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XSudn  vdum  up_b    du    vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XSudn  vdum  up_b    du    vss  sky130_fd_pr__nfet_01v8     w=1.5   l=0.15 nf=1  ad=0.435  as=0.435  pd=3.58   ps=3.58
 
 * ------------------------------------------------------------------------------
 * DN pump, steered
@@ -254,7 +254,7 @@ XD3c   dd    gm3     sd3   vss  sky130_fd_pr__nfet_01v8     w=6.52  l=0.5  nf=2 
 XSdp   cpout dn_b    dd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XSdn   cpout dn      dd    vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XSddp  vdum  dn      dd    vdd  sky130_fd_pr__pfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XSddn  vdum  dn_b    dd    vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XSddn  vdum  dn_b    dd    vss  sky130_fd_pr__nfet_01v8     w=1.5   l=0.15 nf=1  ad=0.435  as=0.435  pd=3.58   ps=3.58
 
 * ------------------------------------------------------------------------------
 * Dummy node buffer

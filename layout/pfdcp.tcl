@@ -24,7 +24,7 @@ set gap_well    1.70
 set track_top  -1.00
 set track_pitch 0.64
 set track_width 0.34
-set part_max    6.6
+set part_max    8.0
 set tap_pitch   12.0
 
 # ------------------------------------------------------------------------------
@@ -369,41 +369,41 @@ select top cell
 
 row {
     # first stages, mirrored about the reset C-element
-    n  XDS1    vss     vss     vss     4     0.15
-    n  XMN4    x1      ref     ea1     4     0.15
-    n  XMN5    ea1     a       vss     4     0.15
-    n  XMN1    vss     rst     a       4     0.15
-    p  XMP2    x1      a       vdd     6     0.15
-    p  XMP1    a       ref     pa      6     0.15
-    p  XMP1a   pa      rst     vdd     6     0.15
+    n  XDS1    vss     vss     vss     8     0.15
+    n  XMN4    x1      ref     ea1     8     0.15
+    n  XMN5    ea1     a       vss     8     0.15
+    n  XMN1    vss     rst     a       8     0.15
+    p  XMP2    x1      a       vdd     8     0.15
+    p  XMP1    a       ref     pa      8     0.15
+    p  XMP1a   pa      rst     vdd     8     0.15
     p  XMP5    vdd     x1b     x1      0.42  0.5
     p  XIx1p   x1b     x1      vdd     4     0.15
     p  XIa1p   vdd     x1      x1e     1     0.15
 
-    p  XMC1    vdd     x1      rp1     4     0.15
-    p  XMC2    rp1     x2      rst     4     0.15
-    p  XMC4    rst     x1      rp2     4     0.15
-    p  XMC3    rp2     x2      vdd     4     0.15
+    p  XMC1    vdd     x1      rp1     6     0.15
+    p  XMC2    rp1     x2      rst     6     0.15
+    p  XMC4    rst     x1      rp2     6     0.15
+    p  XMC3    rp2     x2      vdd     6     0.15
     p  XMCkp   vdd     rst     rstb    0.84  0.15
     p  XMCfp   vdd     rstb    rst     0.42  1
     n  XMCfn   rst     rstb    vss     0.42  1
     n  XMCkn   vss     rst     rstb    0.42  0.15
-    n  XMC5    rst     x1      rn1     2     0.15
-    n  XMC6    rn1     x2      vss     2     0.15
-    n  XMC8    vss     x1      rn2     2     0.15
-    n  XMC7    rn2     x2      rst     2     0.15
+    n  XMC5    rst     x1      rn1     4     0.15
+    n  XMC6    rn1     x2      vss     4     0.15
+    n  XMC8    vss     x1      rn2     4     0.15
+    n  XMC7    rn2     x2      rst     4     0.15
     n  XIx1n   vss     x1      x1b     2     0.15
     n  XIa1n   x1e     x1      vss     0.5   0.15
 
-    p  XMP3a   vdd     rst     pb      6     0.15
-    p  XMP3    pb      fb      b       6     0.15
-    p  XMP4    vdd     b       x2      6     0.15
-    n  XMN6    b       rst     vss     4     0.15
-    n  XMN10   vss     b       eb1     4     0.15
-    n  XMN9    eb1     fb      x2      4     0.15
+    p  XMP3a   vdd     rst     pb      8     0.15
+    p  XMP3    pb      fb      b       8     0.15
+    p  XMP4    vdd     b       x2      8     0.15
+    n  XMN6    b       rst     vss     8     0.15
+    n  XMN10   vss     b       eb1     8     0.15
+    n  XMN9    eb1     fb      x2      8     0.15
     n  XIx2n   vss     x2      x2b     2     0.15
     n  XIa2n   x2e     x2      vss     0.5   0.15
-    n  XDS2    vss     vss     vss     4     0.15
+    n  XDS2    vss     vss     vss     8     0.15
     p  XMP7    x2      x2b     vdd     0.42  0.5
     p  XIx2p   vdd     x2      x2b     4     0.15
     p  XIa2p   x2e     x2      vdd     1     0.15
@@ -411,14 +411,14 @@ row {
     # switches, drivers and falling-edge delay: UP half, DN half mirrored,
     # the delay PMOS pair interdigitated in the middle
     n  XSun    cpout   up      du      2     0.15
-    n  XSudn   du      up_b    vdum    2     0.15
+    n  XSudn   du      up_b    vdum    1.5   0.15
     n  XIubn   up_b    u1      vss     1     0.15
     n  XIupn   vss     upg     up      1     0.15
     n  XIu1n   u1      dl1     vss     0.5   0.15
     n  XPupn   dl1     vdd     upg     0.5   0.15
-    n  XMD1c   vss     dl1     vss     1     1
-    n  XMD1n   dl1     x1b     vss     2     0.15
-    n  XDD3    vss     vss     vss     2     0.15
+    n  XMD1c   vss     dl1     vss     0.5   0.5
+    n  XMD1n   dl1     x1b     vss     4     0.15
+    n  XDD3    vss     vss     vss     4     0.15
     p  XSup    cpout   up_b    du      2     0.15
     p  XSudp   du      up      vdum    2     0.15
     p  XIubp   up_b    u1      vdd     2     0.15
@@ -439,14 +439,14 @@ row {
     p  XIdbp   vdd     d1      dn_b    2     0.15
     p  XSddp   vdum    dn      dd      2     0.15
     p  XSdp    dd      dn_b    cpout   2     0.15
-    n  XDD4    vss     vss     vss     2     0.15
-    n  XMD2n   vss     x2b     dl2     2     0.15
-    n  XMD2c   vss     dl2     vss     1     1
+    n  XDD4    vss     vss     vss     4     0.15
+    n  XMD2n   vss     x2b     dl2     4     0.15
+    n  XMD2c   vss     dl2     vss     0.5   0.5
     n  XPdnn   dng     vdd     dl2     0.5   0.15
     n  XId1n   vss     dl2     d1      0.5   0.15
     n  XIdnn   dn      dng     vss     1     0.15
     n  XIdbn   vss     d1      dn_b    1     0.15
-    n  XSddn   vdum    dn_b    dd      2     0.15
+    n  XSddn   vdum    dn_b    dd      1.5   0.15
     n  XSdn    dd      dn      cpout   2     0.15
 
     # arbiter and early flag
