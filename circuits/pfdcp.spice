@@ -292,117 +292,4 @@ XOnc   vdum  iref    son   vss  sky130_fd_pr__nfet_01v8     w=48    l=0.5  nf=12
 XCc    bo    vdum    sky130_fd_pr__cap_mim_m3_1  w=20 l=20 $ Miller capacitor, about 0.8 pF
 XCdum  vdum  vss     sky130_fd_pr__cap_mim_m3_1  w=24 l=24 $ 1.15 pF, at least 1 pF at low cap
 
-* ------------------------------------------------------------------------------
-* Wire loads
-* ------------------------------------------------------------------------------
-* Estimates until the layout replaces them. Every node of the re-arm loop
-* carries the 5 fF that the layout may spend on it.
-cw_ref     ref     vss 8f
-cw_fb      fb      vss 8f
-cw_cpout   cpout   vss 10f
-cw_early   early   vss 8f
-cw_iref    iref    vss 8f
-cw_cal     cal     vss 6f
-cw_pump_en pump_en vss 6f
-cw_icp2    icp2    vss 6f
-cw_icp1    icp1    vss 6f
-cw_icp0    icp0    vss 6f
-cw_trim3   trim3   vss 6f
-cw_trim2   trim2   vss 6f
-cw_trim1   trim1   vss 6f
-cw_trim0   trim0   vss 6f
-cw_a       a       vss 5f
-cw_b       b       vss 5f
-cw_pa      pa      vss 5f
-cw_pb      pb      vss 5f
-cw_ea1     ea1     vss 5f
-cw_eb1     eb1     vss 5f
-cw_x1      x1      vss 5f
-cw_x2      x2      vss 5f
-cw_rst     rst     vss 5f
-cw_rp1     rp1     vss 5f
-cw_rp2     rp2     vss 5f
-cw_rn1     rn1     vss 5f
-cw_rn2     rn2     vss 5f
-cw_rstb    rstb    vss 2f
-cw_x1b     x1b     vss 5f
-cw_x2b     x2b     vss 5f
-cw_x1e     x1e     vss 1f
-cw_x2e     x2e     vss 1f
-cw_dl1     dl1     vss 3f
-cw_dl2     dl2     vss 3f
-cw_ds1     ds1     vss 1f
-cw_ds2     ds2     vss 1f
-cw_up      up      vss 3f
-cw_up_b    up_b    vss 3f
-cw_dn      dn      vss 3f
-cw_dn_b    dn_b    vss 3f
-cw_upg     upg     vss 1f
-cw_dng     dng     vss 1f
-cw_u1      u1      vss 1f
-cw_d1      d1      vss 1f
-cw_o1      o1      vss 1f
-cw_o2      o2      vss 1f
-cw_mx1     mx1     vss 0.5f
-cw_mx2     mx2     vss 0.5f
-cw_q       q       vss 1f
-cw_qb      qb      vss 1f
-cw_ml1     ml1     vss 0.5f
-cw_ml2     ml2     vss 0.5f
-cw_en_b    en_b    vss 1f
-cw_e1_b    e1_b    vss 1f
-cw_e2_b    e2_b    vss 1f
-cw_e3_b    e3_b    vss 1f
-cw_e1      e1      vss 1f
-cw_e2      e2      vss 1f
-cw_e3      e3      vss 1f
-cw_ns1     ns1     vss 0.5f
-cw_ns2     ns2     vss 0.5f
-cw_ns3     ns3     vss 0.5f
-cw_gm0     gm0     vss 1f
-cw_gm1     gm1     vss 1f
-cw_gm2     gm2     vss 1f
-cw_gm3     gm3     vss 1f
-cw_pm      pm      vss 2f
-cw_t3_b    t3_b    vss 0.5f
-cw_t2_b    t2_b    vss 0.5f
-cw_t1_b    t1_b    vss 0.5f
-cw_t0_b    t0_b    vss 0.5f
-cw_gt3     gt3     vss 1f
-cw_gt2     gt2     vss 1f
-cw_gt1     gt1     vss 1f
-cw_gt0     gt0     vss 1f
-cw_du      du      vss 3f
-cw_dd      dd      vss 3f
-cw_vdum    vdum    vss 5f
-cw_sr      sr      vss 0.5f
-cw_sm0     sm0     vss 0.5f
-cw_sm1     sm1     vss 0.5f
-cw_sm2     sm2     vss 0.5f
-cw_sm3     sm3     vss 0.5f
-cw_spm     spm     vss 0.5f
-cw_su0     su0     vss 0.5f
-cw_su1     su1     vss 0.5f
-cw_su2     su2     vss 0.5f
-cw_su3     su3     vss 0.5f
-cw_sux     sux     vss 0.5f
-cw_sd0     sd0     vss 0.5f
-cw_sd1     sd1     vss 0.5f
-cw_sd2     sd2     vss 0.5f
-cw_sd3     sd3     vss 0.5f
-cw_sbn     sbn     vss 0.5f
-cw_sbp     sbp     vss 0.5f
-cw_vbp     vbp     vss 3f
-cw_tn      tn      vss 2f
-cw_tp      tp      vss 2f
-cw_stn     stn     vss 0.5f
-cw_stp     stp     vss 0.5f
-cw_fp1     fp1     vss 2f
-cw_fp2     fp2     vss 2f
-cw_fn1     fn1     vss 2f
-cw_fn2     fn2     vss 2f
-cw_ol      ol      vss 2f
-cw_bo      bo      vss 2f
-cw_son     son     vss 0.5f
-
 .ends pfdcp
