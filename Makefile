@@ -5,9 +5,9 @@
 PYTHON  ?= python3
 CONFIG  := signoff/valley_tick.toml
 CORNER  ?= tt_27C_1v80
-TOOLS   := ngspice iverilog vvp verilator signoff
+TOOLS   := ngspice iverilog vvp verilator magic netgen klayout signoff
 
-.PHONY: setup tools loop vco divider noise test unit signoff sequence plots clean model model-check params gds layout-plot
+.PHONY: setup tools loop vco divider pfdcp noise test unit signoff sequence plots clean model model-check params gds layout-plot
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -27,10 +27,10 @@ tools:
 # Main job: closed loop on transistors at one corner
 # ------------------------------------------------------------------------------
 
-loop: setup
+loop: setup gds
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
-vco divider: setup
+vco divider pfdcp: setup gds
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # ------------------------------------------------------------------------------
@@ -42,7 +42,7 @@ vco divider: setup
 # already calls it in CI.
 POINTS ?= 11:0.945 1:0.900
 
-noise: tools
+noise: tools gds
 	@mkdir -p build
 	@printf '%s\n' 'include = "$(CONFIG)"' 'name = "noise"' '' '[[bench]]' \
 	    'name    = "noise"' \
@@ -60,8 +60,13 @@ test: setup unit signoff
 unit: model model-check
 	$(PYTHON) -m pytest -q tests
 
-signoff:
-	signoff run $(CONFIG)
+# The drawn block is signed off first, and both runs are made even when the
+# first fails, so that CI prints every figure.
+signoff: gds
+	status=0; \
+	signoff run signoff/pfdcp.toml || status=1; \
+	signoff run $(CONFIG) || status=1; \
+	exit $$status
 
 # ------------------------------------------------------------------------------
 # Generated inputs
@@ -149,7 +154,7 @@ model-check: $(MODEL_DIR)/test_model
 # block measurements
 PARAMS := model/params/tt_27C_1v80.json
 
-params: model
+params: model gds
 	@mkdir -p $(dir $(PARAMS))
 	rm -f $(PARAMS)
 	-MODEL_PARAMS_OUT=$(CURDIR)/$(PARAMS) signoff sim $(CONFIG) model --corner tt_27C_1v80
