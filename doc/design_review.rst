@@ -286,7 +286,149 @@ unless the row says model.
      - ``vco`` bench, the ``loop`` bench's band run (settled vctrl within 2 mV
        of its preset at every corner), and the ``model`` bench.
 
-4 Findings of this revision's own runs
+4 Findings of the review of the corners, the model and the logic
+================================================================
+
+The whole loop, the controller and the loop model were read again with short
+runs of single blocks. The table gives the same columns. Rows marked "not built
+yet" stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV-10
+     - The both-on delay sat inside the re-arm loop, and 30 fF of wiring on
+       each loop node gave a blind zone of 2.25 ns at ss.
+     - high
+     - The re-arm loop holds no delay. Matched cells after the loop delay only
+       the falling edges of UP and DN. Loop devices are 4 to 8 µm.
+     - ``pfdcp.blind_zone_ns`` on the extracted layout at every corner
+       (``signoff/pfdcp.toml``) and at ss in ``signoff/valley_tick.toml``. Six
+       loop nodes carry 6.3 to 16.4 fF against the 5 fF of the plan
+       (``review_pfdcp_loop_wiring`` in ``signoff/pending``).
+   * - RV-11
+     - With the leading input already low at the closing edge, the faster
+       side ended the slower side's reset and UP stayed on.
+     - high
+     - One C-element resets both first stages and releases only when both
+       results are high again. It also holds off the precharge.
+     - The ``pfdcp`` bench counts a closing edge that leaves the other pulse
+       on past the overlap plus 0.5 ns as a miss, at fb high times of 40 and
+       60 %, with known-answer tests in ``tests/test_qphi.py``.
+   * - RV-12
+     - The switch nodes rested near vmid and jumped to cpout, so the charge at
+       zero phase was +17.1 and −11.7 fC at the window ends at ss.
+     - high
+     - One dummy node, shared by both switch pairs, is held at cpout by a
+       two-stage buffer with 1.15 pF of MIM decoupling.
+     - ``pfdcp.static_error_ps`` at cpout of VDD/4, VDD/2 and 3·VDD/4. The
+       buffer reaches 26 to 36 MHz at VDD/4 against the 50 MHz of the plan
+       (``review_pfdcp_buffer_bandwidth``).
+   * - RV-13
+     - TRIM nulled the mismatch at the 2 ns cal overlap, where the pump's fixed
+       charge weighs about a fifth of what it does in lock.
+     - medium
+     - Bits 1 and 0 are decided with cal low. The model carries the fitted
+       fixed charge of each cal state.
+     - The ``logic`` bench's trim cases, one of which ends a step higher for a
+       balance 0.6 of a code higher. ``pfdcp.static_error_ps`` over 30 seeds
+       is on the pending list, because the balance at cal high lies about two
+       codes from the balance at cal low, out of reach of the last two bits
+       (``review_trim_reach``).
+   * - RV-14
+     - The modulator's three chained additions take about 20 ns at the slow
+       library.
+     - high
+     - A pipelined modulator with p straight from a register.
+     - Not built yet. ``flow.setup_slack_ns`` is on the pending list.
+   * - RV-15
+     - BAND's products and compares miss setup by 8.7 ns at the slow library.
+     - medium
+     - One addition and one compare a cycle, one shared multiplier.
+     - Not built yet. ``flow.setup_slack_ns`` is on the pending list.
+   * - RV-16
+     - Asynchronous clock groups leave the Gray count, the held word and the
+       handshake unbounded.
+     - medium
+     - set_max_delay with latency ignored on each crossing, and
+       set_false_path -hold on the same paths.
+     - Not built yet. ``flow.violations`` is on the pending list.
+   * - RV-17
+     - The model's crossing search kept the whole step when it converged from
+       below, so some edges landed up to 1 ns late.
+     - high
+     - The converged estimate is the edge time.
+     - ``make model-check`` checks edge times against a closed-form relaxing
+       control voltage (0.97 ns off before the fix). The comparison of the
+       modulator-only jitter with a linear loop is not built yet.
+   * - RV-18
+     - Device bypass in the model bench and the loop deck moved a ring by 3.4 %
+       at ff.
+     - high
+     - No bypass in a measuring run unless the bench shows its figures
+       unchanged without it.
+     - Not built yet. ``loop.step_error_pct`` at ff is on the pending list.
+   * - RV-19
+     - The noise bench weighted every bias generator by the full Kvco and left
+       the poly resistors silent.
+     - medium
+     - Each generator weighted by its own node's gain, and 4kT/R added for
+       each poly resistor.
+     - Not built yet.
+   * - RV-20
+     - The bias chain of the oscillator gives about −81 dBc/Hz at 1 MHz.
+     - high
+     - A fixed bias filtered below 50 kHz carries most of the ring current,
+       with a smaller tuning part and mirrors of ten times the gate area.
+     - Not built yet. ``model.jitter_ps`` is on the pending list.
+   * - RV-21
+     - Bands span about ±13 % and BAND's counts round down.
+     - medium
+     - Wider bands, counts rounded to nearest.
+     - Not built yet. The retarget rows are on the pending list.
+   * - RV-22
+     - Lock could be declared with up to 1.6 % frequency error.
+     - low
+     - Eight 32-cycle windows before lock is declared.
+     - Not built yet.
+   * - RV-23
+     - A retarget guard of 5 % against a drift of 8 % can strand a write.
+     - high
+     - A guard of 8 %, bands of at least 40 %, and the hold of the targets
+       ×0.96 and ×1.04.
+     - Not built yet. ``vco.hold_pct`` is on the pending list.
+   * - RV-24
+     - The model's band table has no point at VDD/4 or 3·VDD/4.
+     - high
+     - Five points a band, and a loader that rejects a falling band.
+     - Not built yet.
+   * - RV-25
+     - A fixed bias filtered below 50 kHz has no settling target after its
+       bypass.
+     - high
+     - Within 0.1 % of final 1.0 µs after en and 80 ns after a band step,
+       and loop decks started from a pre-run.
+     - Not built yet.
+   * - RV-26
+     - The tuning path's pole falls to about 8 MHz near vlo.
+     - medium
+     - A standing current of at least 15 % at VDD/4 and a pole of at least
+       60 MHz.
+     - Not built yet.
+   * - RV-27
+     - The jitter budget scaled the modulator's share by 1.14 where a linear
+       loop gives 1.33.
+     - medium
+     - 33 ps for the modulator, 39 ps in all. A fourth icp bit is the lever.
+     - Not built yet. ``model.jitter_ps`` is on the pending list.
+
+5 Findings of this revision's own runs
 ======================================
 
 The runs of this revision found the cases below. Each stands in

@@ -308,3 +308,155 @@ so ``benches/vco.py`` keeps its first form too, and ``tools/tuning.py`` holds
 the hold measurement for the next bench. The next attempt must widen the slow
 bands at the fast corner and follow the ring's own drift with process and
 supply.
+
+27 Loop devices in a failing model bin
+======================================
+
+The first cut of the new detector used NMOS loop devices of 6 µm at 0.15 µm.
+That width falls in the kit's bin for 5 to 7 µm, whose parameters are invalid
+at ff and −40 °C (a negative Pclm), and the operating point failed there with
+NaN. The NMOS loop devices are now 4 and 8 µm, in 2 µm fingers, outside that
+bin.
+
+28 Unmatched pulse ends
+=======================
+
+With the first sizes of the new detector the leading side's UP or DN ended 5
+to 8 ps after the closing side's, because x2, x2b and the delay node of the
+closing side had not reached their rails when the reset came, and the slow
+rise of the delay cell turned the shortfall into time. The gain near zero
+phase read 14.8 % above the mean at ss_125C_1v71 (schematic, trim 8). The
+evaluate stacks and x pull-ups are now 8 µm, the result inverters 4 µm and the
+delay cell's pull-down 4 µm with a smaller gate load. About 1 ps remains, and
+the deviation near zero reads 10.3 % at trim 8 and 11.6 % at the code that the
+trim search reaches.
+
+Ending UP and DN from one delayed copy of the reset was tried as well. The
+closing side then had too short a window to discharge its delay node, the ends
+differed by about 20 ps, and that form was dropped.
+
+29 Switch driver edges
+======================
+
+With up_b taken from up through one inverter, the switch charge left cpout in
+different shares at turn-on and turn-off, and the UP and DN sides added their
+errors instead of cancelling them. Each switch pair is now driven by a pass
+gate and an inverter against two inverters, so its two gate edges cross
+together.
+
+30 Dummy-node buffer
+====================
+
+A single folded stage held the dummy node 10 to 15 mV from cpout at VDD/4. An
+output stage with Miller compensation then gave about 40 MHz with 4.4 dB of
+peaking. The buffer now has a 0.8 pF MIM Miller capacitor and a 120 µA output
+stage, which give 1 to 3 mV of offset over the window and 26 to 63 MHz of
+bandwidth over VDD/4 to 3·VDD/4 and the three corners (schematic). The 50 MHz
+of the plan is still missed at VDD/4 at every corner and at 3·VDD/4 at
+ss_125C_1v71.
+
+31 UP current at the slow and cold crossing
+===========================================
+
+At ss, 1.71 V and −40 °C the UP current at trim 8 reads 15.5 µA against 19.4
+µA of DN (schematic), about 20 % low, and the characterisation bench at trim 8
+reads a gain deviation of 17.9 % there. The likely cause is the headroom of
+the UP sources when cold. TRIM would have to absorb the whole offset at the end
+of its ±20 % range. The case stays open.
+
+32 Trim trial read from the first cycle
+=======================================
+
+The sign-off bench first judged each trim trial from the first cycle after the
+operating point. With cal high that cycle carries about 0.27 fC of start-up
+charge at tt_27C_1v80, so trial 8 read −0.03 fC where the settled pump gives
++0.24 fC, and the bit went the wrong way. Each trial now runs a cycle at +50 ps
+first and reads the zero-phase cycle second.
+
+33 Pump settling from its operating point
+=========================================
+
+The pump reaches its periodic state slowly. At ss_125C_1v71 with cpout at
+VDD − 0.40 V, on the first-cut schematic, the first cycle was 0.54 fC off and
+the fourth still 0.016 fC. A gain sweep split into two transients read a 6.3 µA
+increment at the joint, and static points read from the first two cycles gave
+454 ps where the settled pump gives 671 ps. Each sweep is now one transient
+after six settle cycles, and each static point takes one settle cycle.
+
+34 Trim bits at the operating overlap
+=====================================
+
+With trim bits 1 and 0 first decided with cal low, the logic bench ended two
+codes from balance with the UP current 15 % strong, on the typical parameters.
+The loop model's divider crossing search kept its whole 1 ns step when Newton
+converged from below, so about one div_out edge in 25 came 0.57 ns late,
+against 8.75 ps a code at cal low. The converged estimate is now the edge time
+(RV-17). The model had no fixed charge either, so TRIM saw the same balance at
+both cal states. The model bench now fits the zero-phase charge of each cal
+state, and bit 1 settles 64 cycles longer, because dropping cal moves the lock
+point.
+
+Driving each trial code and the code below it on alternate cycles, so that the
+search ends on the nearest code, was tried in the logic as well. It toggles
+every trim leg onto the shared UP mirror gate each reference cycle, which the
+model cannot see, so it was dropped. The search truncates, and ends on the code
+just below balance.
+
+35 Wells of the first layout
+============================
+
+The first GDS of ``pfdcp`` matched in Magic's own extraction but not in the
+sign-off extraction, where vss merged with the buffer nets. The script closed
+the well of the last PMOS group a second time after the MIM capacitor, so one
+n-well covered the buffer's NMOS half. One PMOS group of the DN stage had no
+body tie, and the same build broke the latch-up distance rules at 117 places.
+A well is now drawn only for a PMOS group, every group opens with a body tie,
+and ties repeat every 12 µm.
+
+36 Fingers off the grid
+=======================
+
+Buffer tails split into three fingers of 16/3 µm came out of the kit
+generator 15 µm wide in all, and LVS read W = 15 against 16. A device is now
+split into the fewest equal fingers whose width lies on the 5 nm grid.
+
+37 Via and track spacing in the channel
+=======================================
+
+Moving the gate contacts below the row and the tracks to metal3 brought
+several hundred DRC errors: metal2 enclosures at the body ties, metal2 spacing
+between the source and drain via pads of one device, via2 spacing where two
+landings of one net met on a track, and metal3 enclosures at track ends. The
+via pads now run along the strip, landings closer than 0.45 µm share one via2
+and a metal2 strap, tracks run 0.4 µm past their last landing, and nets on one
+track keep 0.35 µm apart. A via stack under the MIM capacitor's top plate
+failed the metal3 minimum area and was widened.
+
+38 Wiring on the loop nodes
+===========================
+
+The first extraction put 8 to 25 fF on the detector's loop nodes against the
+5 fF of the plan (a 8.7, x1 14.9, x1b 25.2 and rst 21.9 fF), on the netlist
+before its sizes were fixed. Gate wires ran in metal3 over their own devices
+and coupled each gate to its drain strip, the generator's metal1 on every
+source and drain strip coupled strip to strip across the gate, and supply
+drops crossed every signal track. Gates are now contacted below the row, no
+wire runs over a device, strips stay in local interconnect with metal1 only at
+their foot, and loop tracks run nearest the row. The extraction now reads a
+5.4, b 4.5, pa and pb 1.6, ea1 and eb1 1.5, rp1 and rp2 1.2 and rn1 and rn2
+0.9 fF. x1 (11.0), x2 (13.7), x1b (14.8), x2b (11.8), rst (16.4) and rstb
+(6.3 fF) stay above the budget, because each has 11 or 12 terminals in a
+one-row channel. The blind zone meets its row with them (section 1 of the
+README).
+
+39 Late end of UP and DN in the layout
+======================================
+
+With the delay cells 56 µm from the switch drivers, dl1 and dl2 carried 20 fF
+against an estimate of 3 fF, and up, up_b, dn and dn_b 13 to 17 fF. UP and DN
+then ended 0.84 to 0.87 ns after the closing edge at ss_125C_1v71, against the
+0.85 ns that the overlap plus 0.5 ns allows, so the bench judged every gap a
+miss and read a blind zone of 4.5 ns (extracted). Switches, drivers and delay
+cells now stand as an UP half and a DN half, mirrored about the interdigitated
+delay PMOS pair, with their nets on the first tracks. dl1 and dl2 carry 9 to
+10 fF and the drive nets 6 to 8 fF.
