@@ -31,9 +31,9 @@ item stands in ``signoff/pending``.
      - high
      - Matched both-on time of about 0.35 ns on UP and DN in ``pfdcp``; blind zone
        budgeted as reset path plus that time.
-     - ``benches/pfdcp_qphi.py`` samples 10 ps steps across ±0.5 ns as well as
-       41 points over ±5 ns. The sign-off bench for ``pfdcp.gain_dev_pct`` is
-       not built yet.
+     - The ``pfdcp`` bench samples 10 ps steps across ±0.5 ns as well as 41
+       points over ±5 ns, at three control voltages, for
+       ``pfdcp.gain_dev_pct``.
    * - DR-2
      - A narrow div_out pulse lets the first stage of the precharged detector miss
        edges, and the loop runs to the rail.
@@ -253,8 +253,10 @@ unless the row says model.
        gain deviation reads 21 to 32 %.
      - medium
      - Switch nodes held at cpout's level.
-     - Not built yet. ``benches/pfdcp_qphi.py`` at the crossings reads 25 to
-       31 %; ``pfdcp.gain_dev_pct`` is on the pending list.
+     - The drawn block's shared dummy node is held at cpout by a buffer
+       (RV-12). ``pfdcp.gain_dev_pct`` reads 11.6 % at ss on its schematic and
+       40.4 % extracted, and 50.6 % on the first cut that the loop still runs,
+       on the pending list.
    * - RV-6
      - The typical transistor deck took 59 minutes against 30 a corner.
      - medium
@@ -309,9 +311,10 @@ yet" stand in ``signoff/pending``.
      - The re-arm loop holds no delay. Matched cells after the loop delay only
        the falling edges of UP and DN. Loop devices are 4 to 8 µm.
      - ``pfdcp.blind_zone_ns`` on the extracted layout at every corner
-       (``signoff/pfdcp.toml``) and at ss in ``signoff/valley_tick.toml``. Six
-       loop nodes carry 6.3 to 16.4 fF against the 5 fF of the plan
-       (``review_pfdcp_loop_wiring`` in ``signoff/pending``).
+       (``signoff/pfdcp.toml``): 0.375, 0.450 and 0.300 ns at tt, ss and ff.
+       Six loop nodes carry 6.3 to 16.4 fF against the 5 fF of the plan
+       (``review_pfdcp_loop_wiring`` in ``signoff/pending``). The drawn block
+       is not in the loop yet (``pfdcp_in_loop``).
    * - RV-11
      - With the leading input already low at the closing edge, the faster
        side ended the slower side's reset and UP stayed on.
@@ -327,8 +330,9 @@ yet" stand in ``signoff/pending``.
      - high
      - One dummy node, shared by both switch pairs, is held at cpout by a
        two-stage buffer with 1.15 pF of MIM decoupling.
-     - ``pfdcp.static_error_ps`` at cpout of VDD/4, VDD/2 and 3·VDD/4. The
-       buffer reaches 26 to 36 MHz at VDD/4 against the 50 MHz of the plan
+     - ``pfdcp.static_error_ps`` at cpout of VDD/4, VDD/2 and 3·VDD/4, 27 to
+       113 ps over 30 seeds on the drawn block's schematic and 75 to 262 ps
+       extracted, on the pending list (design failure 40). The buffer reaches 26 to 36 MHz at VDD/4 against the 50 MHz of the plan
        (``review_pfdcp_buffer_bandwidth``).
    * - RV-13
      - TRIM nulled the mismatch at the 2 ns cal overlap, where the pump's fixed

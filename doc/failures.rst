@@ -460,3 +460,40 @@ miss and read a blind zone of 4.5 ns (extracted). Switches, drivers and delay
 cells now stand as an UP half and a DN half, mirrored about the interdigitated
 delay PMOS pair, with their nets on the first tracks. dl1 and dl2 carry 9 to
 10 fF and the drive nets 6 to 8 fF.
+
+40 Charge of the switch nodes in the layout
+===========================================
+
+At ss_125C_1v71 the extracted detector and pump trimmed to code 3 and left a
+static phase error of 165.6 ps at VDD/4 and a gain deviation of 40.4 %, against
+11.6 % on the schematic. At zero phase and trim 8 the extracted UP pulse
+delivered 0.9 fC less than its current times its gate width and the DN pulse
+1.1 fC more, so the balance with cal low lay about eight codes above the
+balance with cal high, where the schematic puts them within one code. The row
+is mirrored, and a netlist with the UP drive wiring copied onto the DN nets
+still left four codes between them.
+
+The cause is the capacitance of the switch nodes, which run on long tracks to
+their sources (du 83 fF, of which 28 fF to cpout and 28 fF to vdum, and dd
+38 fF). With their wiring taken out of the extracted netlist the two balances
+lie 0.8 codes apart, and with half of it 5.5 codes apart. At VDD/4 the slow
+ends of the drive edges add to it (up_b 60 ps behind up, against 10 ps on the
+schematic). Device sizes changed on both sides alike did not bring the
+balances closer than 7.5 codes. This is not mended. The sources must stand
+beside their switches, or the steering must be made insensitive to the
+capacitance of du and dd.
+
+41 Drawn detector in the loop bench
+===================================
+
+With the drawn detector extracted in every bench, the loop bench stopped at
+every corner. At tt_27C_1v80 and ff_n40C_1v89 the transistor deck ran over its
+1500 s limit, because the extracted block slowed it to 0.12 µs of simulated
+time a CPU minute at tt, against 0.19 to 0.24 µs for the first cut. At
+ss_125C_1v71 div_out in the main run drifted from the pre-run's edges from
+87 ns on, by 120 ps at the compared edge, before the pump was turned on. The
+two runs differ only in when ref starts to toggle, and with pump_en low the
+detector still steers its switches, so the switch nodes share their charge
+with cpout and move vctrl. The pump's switches must rest at the dummy node
+while pump_en is low. Until that is drawn, the loop and the model run the
+first-cut schematic, and the drawn block is signed off alone.

@@ -35,12 +35,17 @@ runs the modulator, watches lock and holds the registers (`doc/registers.rst`).
 ## 1 Status
 
 The whole loop runs on first-cut transistors at every corner, and the
-controller and the loop model are built around it. The table below gives each
-figure from the benches of `signoff run signoff/valley_tick.toml`, run by CI on
-this revision. Schematic figures come from the transistor netlists with
-estimated wire loads. Model figures come from the loop model of `model/`, whose
-block parameters the `model` bench measures on the same corner's netlists.
-Nothing is drawn or extracted yet. The limits are the specification's.
+controller and the loop model are built around it. The detector and pump has
+been redesigned (`circuits/drawn/pfdcp.spice`) and drawn in Magic
+(`layout/pfdcp.tcl`), and the drawn block is signed off alone by
+`signoff run signoff/pfdcp.toml`: zero DRC errors, an LVS match and the blind
+zone met on the extracted netlist at every corner. It is not in the loop yet
+(design failure 41), so the loop, the model and the `pfdcp` bench of
+`signoff/valley_tick.toml` still run the first-cut schematic. The table below
+gives each figure with its run. Schematic figures come from the transistor
+netlists with estimated wire loads. Model figures come from the loop model of
+`model/`, whose block parameters the `model` bench measures on the same
+corner's netlists. The limits are the specification's.
 
 | Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Limit | Source and run |
 |---|---|---|---|---|---|
@@ -53,14 +58,31 @@ Nothing is drawn or extracted yet. The limits are the specification's.
 | Closed loop locked, every block transistors | 1 | 1 | 1 | 1 | schematic, `loop` bench, whole deck of 130 cycles |
 | Start of the settled windows, 4 ns start error (µs) | 0.06 | 0.70 | 0.02 | | schematic, `loop` bench |
 | Model against transistors, phase step (%) | 5.4 | 15.6 | 29.3 | ≤ 20 | `loop` bench, its transistor run and the model |
-| Integrated jitter, 10 kHz to 25 MHz, estimate (ps) | 134.5 | 119.2 | 133.4 | ≤ 45 | model, `model` bench |
-| Cold-start lock, worst channel (µs) | 30.3 | 30.3 | 30.3 | ≤ 40 | model, `model` bench |
-| Retarget settling (µs) | 29.3 | 29.5 | 25.5 | ≤ 10 | model, `model` bench |
+| Integrated jitter, 10 kHz to 25 MHz, estimate (ps) | 124.5 | 119.2 | 133.4 | ≤ 45 | model, `model` bench (tt from the run below) |
+| Cold-start lock, worst channel (µs) | 31.6 | 30.3 | 30.3 | ≤ 40 | model, `model` bench (tt from the run below) |
+| Retarget settling (µs) | 30.6 | 29.5 | 25.5 | ≤ 10 | model, `model` bench (tt from the run below) |
 | Lock drops in retargets | 4 | 4 | 2 | 0 | model, `model` bench |
 | Shortest half-period in retargets (%) | 87.7 | 83.6 | 81.2 | ≥ 90 | model, `model` bench |
-| Worst fractional spur, upper bound (dBc) | −29.7 | −22.4 | −28.8 | ≤ −35, stretch | model, `model` bench |
-| Logic cases, failed cases | 13, 0 |  |  | ≥ 6, 0 | model and Verilated RTL, `logic` bench, one run |
+| Worst fractional spur, upper bound (dBc) | −45.0 | −22.4 | −28.8 | ≤ −35, stretch | model, `model` bench (tt from the run below) |
+| Detector and pump gain deviation after trim (%) |  | 50.6 |  | ≤ 15 | schematic (first cut), `pfdcp` bench |
+| Blind zone (ns) |  | 0.775 |  | ≤ 1 | schematic (first cut), `pfdcp` bench |
+| Static phase error after trim, 30 seeds (ps) | 790 to 888 |  |  | ≤ 60 | schematic (first cut), `pfdcp` bench |
+| Drawn pfdcp blind zone (ns) | 0.375 | 0.450 | 0.300 | ≤ 1 | extracted, `signoff/pfdcp.toml` |
+| Drawn pfdcp gain deviation after trim (%) |  | 40.4 |  | ≤ 15 | extracted, `pfdcp` bench outside CI |
+| Drawn pfdcp static phase error, 30 seeds (ps) | 75 to 262 |  |  | ≤ 60 | extracted, `pfdcp` bench outside CI |
+| Drawn pfdcp DRC errors, LVS, area | 0, match, 21,953 µm² |  |  | 0, match | extracted, `signoff/pfdcp.toml` |
+| Logic cases, failed cases | 16, 0 |  |  | ≥ 6, 0 | model and Verilated RTL, `logic` bench, one run |
 | Outputs unknown after reset | 0 |  |  | 0 | Icarus, `logic` bench, one run |
+
+The vco, divider and loop figures and the ss and ff model figures are from
+the CI run on 7983bae; none of their circuits or benches changed since, but
+the model's edge times (RV-17) and TRIM changed after it. The tt model figures
+are from one `model` bench run outside CI at 1cfd616, after both changes. The
+first-cut `pfdcp` figures are from `signoff sim` runs of the `pfdcp` bench at
+6a4ae9d, and the drawn block's from `signoff run signoff/pfdcp.toml` at
+010e539 (blind zone, DRC, LVS, area) and from `signoff sim` of the `pfdcp`
+bench on its extracted netlist at 868824b. CI prints every row of this
+revision.
 
 The loop bench runs at N = 8 + 314573/2^20 (8.3, 415 MHz), a ratio whose
 modulus words cross the 7/8 boundary (words 6 to 11). It starts 4 ns out of
@@ -74,8 +96,9 @@ source at tt_27C_1v80, `doc/plots/lock_transient.png` the lock of the
 transistor loop, and `doc/plots/tuning.png` the bands at each corner.
 
 The rows still open, with their reasons and best figures, are listed in
-`signoff/pending`, which CI prints. The detector-and-pump, duty-cycle and power
-rows have no sign-off bench yet, and the logic has not been through the flow.
+`signoff/pending`, which CI prints. The duty-cycle and power rows have no
+sign-off bench yet, and the logic has not been through the flow.
+`doc/plots/pfdcp_layout.png` shows the drawn detector and pump.
 
 ## 2 Use
 
@@ -84,14 +107,16 @@ Two commands do all the set-up, from a clone with the tools below on the PATH:
 | Command | What it does |
 |---|---|
 | `make loop` | Main job. Runs the closed loop with every analog block as transistors and the modulator acting, at the typical corner, prints its lock figures, and compares the loop model with it. It takes about 22 minutes on one core. |
-| `make test` | Installs the Python packages, builds the loop model, runs the unit tests, then `signoff run signoff/valley_tick.toml` whole. |
+| `make test` | Installs the Python packages, builds the loop model, runs the unit tests, builds the GDS, then `signoff run` whole on `signoff/pfdcp.toml` and on `signoff/valley_tick.toml`. |
 
 Other targets are listed in the table below. `CORNER=ss_125C_1v71` selects
 another corner where a target runs at one.
 
 | Target | What it does |
 |---|---|
-| `make vco`, `make divider` | One bench at one corner |
+| `make vco`, `make divider`, `make pfdcp` | One bench at one corner |
+| `make gds` | Builds `build/gds/pfdcp.gds` from `layout/pfdcp.tcl` in Magic, in seconds |
+| `make layout-plot` | Redraws `doc/plots/pfdcp_layout.png` from that GDS |
 | `make model` | Builds the loop model `build/model/model` around the Verilated `vt_ctrl` |
 | `make params` | Writes `model/params/tt_27C_1v80.json`, the typical parameters that the `logic` bench reads, from the `model` bench's own block runs |
 | `make noise` | Runs the noise-source bench at one corner outside CI (`POINTS` lists BAND:VCTRL operating points) |
@@ -100,7 +125,8 @@ another corner where a target runs at one.
 
 The tools the project needs are ngspice 45 with XSPICE and its Icarus
 co-simulation library, Icarus Verilog, Verilator, g++, Python 3 with NumPy and
-pytest, the sky130A kit under `PDK_ROOT`, and the sign-off command `signoff`.
+pytest, Magic, Netgen and KLayout, the sky130A kit under `PDK_ROOT`, and the
+sign-off command `signoff`.
 Only a last line of SIGNOFF PASS from `signoff run` is signed off. SIGNOFF OPEN
 means that every failing item is on the list in `signoff/pending`.
 
@@ -111,10 +137,12 @@ The folders hold the following.
 | Folder | Contents |
 |---|---|
 | `circuits/` | One hand-written SPICE subcircuit a block; `divider.spice` and `pll_core.spice` are parent levels |
+| `circuits/drawn/` | The redesigned detector and pump that `layout/pfdcp.tcl` draws, signed off alone until it joins the loop |
+| `layout/` | The Magic script of the drawn detector and pump |
 | `circuits/standin/` | Behavioural stand-ins of the blocks for `benches/loop.py --standin`, not part of the IP and used by no sign-off run |
 | `rtl/` | SystemVerilog: the controller `vt_ctrl` and its parts, the MASH 1-1-1 modulator, and the co-simulation wrappers of the benches |
 | `model/` | C++17 event-driven loop model around the Verilated controller, its checks, the logic bench's cases, and the generated typical parameters |
-| `benches/` | Sign-off benches (`vco.py`, `divider.py`, `loop.py`, `model.py`, `logic.py`) and characterisation benches (`pfdcp_qphi.py`, `blocks.py`, `noise.py`) |
+| `benches/` | Sign-off benches (`vco.py`, `divider.py`, `pfdcp.py`, `loop.py`, `model.py`, `logic.py`) and characterisation benches (`pfdcp_qphi.py`, `blocks.py`, `noise.py`) |
 | `tools/` | Measurements used by the benches, each with tests, and the generators of test inputs and plots |
 | `tests/` | Unit tests; `tests/cases/` holds the inputs they use and `tests/faults/` the planted faults |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
@@ -205,6 +233,20 @@ Other points that a reader of the figures should know:
   cycles at tt, ss and ff, the second left TRIM at code 15
   with the failure flag set (cold start 100 µs at every corner), and the third
   failed 9 of 13 logic cases.
+
+The `pfdcp` bench takes about 610 CPU seconds for its nominal run at
+ss_125C_1v71 (trim search, static error, gain sweeps and blind zone) and 34 s
+on average for each of its 30 mismatch samples at tt_27C_1v80, about 27 CPU
+minutes in all on the first cut (`signoff sim` at 6a4ae9d). It caps the time
+step at 1 ns in the sweeps and static points and at 100 ps in the blind-zone
+runs, and prints the cap as `pfdcp.max_step_ps`; the accuracy comes from a
+reltol of 1e-5. Against a run at 5 ps and a reltol of 1e-6 the zero-phase
+charge agreed within 0.01 fC and the 10 ps gain increments within about 2.5 %,
+and the blind zone did not move at a 25 ps cap. `signoff run
+signoff/pfdcp.toml` took 364 s wall at 010e539, with its three blind-zone runs
+at 277 to 352 CPU seconds each. The drawn block's extracted transistor loop
+ran at 0.12 µs of simulated time a CPU minute at tt in a run outside CI, too
+slow for the deck's limit (design failure 41).
 
 Design failures met so far, with their causes and fixes, are kept in
 `doc/failures.rst`, and the review findings with the runs that cover them in
