@@ -566,7 +566,9 @@ def main():
     deck = run_dir / "loop.spice"
     deck.write_text(loop_deck(env, includes, mash_text, fit, ref_plan, pump_on,
                               stop, title))
-    cpu, wall = run_ngspice(deck, run_dir / "loop.log", timeout=1500)
+    # The deck ran 1315 CPU seconds at tt in one CI run, so its guard leaves
+    # room for ff and for a machine shared by the other benches.
+    cpu, wall = run_ngspice(deck, run_dir / "loop.log", timeout=3000)
 
     # edge record from half a period before the compared ref edge
     ref, fb = first_edges(env, run_dir)

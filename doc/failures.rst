@@ -488,9 +488,12 @@ capacitance of du and dd.
 
 With the drawn detector extracted in every bench, the loop bench stopped at
 every corner. At tt_27C_1v80 and ff_n40C_1v89 the transistor deck ran over its
-1500 s limit, because the extracted block slowed it to 0.12 µs of simulated
-time a CPU minute at tt, against 0.19 to 0.24 µs for the first cut. At
-ss_125C_1v71 div_out in the main run drifted from the pre-run's edges from
+1500 s limit, at 0.12 µs of simulated time a CPU minute at tt. The first cut
+ran at 0.126 µs a CPU minute at tt in the next CI run, against 0.19 to 0.24 in
+earlier ones, and its ff deck ran over the same limit there, so the machine's
+speed on that day and the other benches sharing it set these two time-outs,
+not the extracted block. The deck's guard is now 3000 s. At ss_125C_1v71
+div_out in the main run drifted from the pre-run's edges from
 87 ns on, by 120 ps at the compared edge, before the pump was turned on. The
 two runs differ only in when ref starts to toggle, and with pump_en low the
 detector still steers its switches, so the switch nodes share their charge

@@ -244,9 +244,14 @@ reltol of 1e-5. Against a run at 5 ps and a reltol of 1e-6 the zero-phase
 charge agreed within 0.01 fC and the 10 ps gain increments within about 2.5 %,
 and the blind zone did not move at a 25 ps cap. `signoff run
 signoff/pfdcp.toml` took 364 s wall at 010e539, with its three blind-zone runs
-at 277 to 352 CPU seconds each. The drawn block's extracted transistor loop
-ran at 0.12 µs of simulated time a CPU minute at tt in a run outside CI, too
-slow for the deck's limit (design failure 41).
+at 277 to 352 CPU seconds each.
+
+In a CI run on 40dc835, the loop decks ran at 0.126 µs of simulated time a CPU
+minute at tt (1315 CPU seconds), against 0.19 to 0.24 in the runs above, and
+the ff deck ran over the 1500 s guard that the loop bench then had. The guard
+is now 3000 s, the loop bench may take 90 minutes and the model bench 45, so
+a whole corner's transistor deck can now take longer than the 30 minutes
+aimed at.
 
 Design failures met so far, with their causes and fixes, are kept in
 `doc/failures.rst`, and the review findings with the runs that cover them in
