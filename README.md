@@ -57,13 +57,13 @@ corner's netlists. The limits are the specification's.
 | div_out high time (%) | 50.8 to 54.8 | 50.8 to 55.3 | 50.9 to 55.1 | 40 to 60 | schematic, `divider` bench |
 | Closed loop locked, every block transistors | 1 | 1 | 1 | 1 | schematic, `loop` bench, whole deck of 130 cycles |
 | Start of the settled windows, 4 ns start error (µs) | 0.06 | 0.70 | 0.02 | | schematic, `loop` bench |
-| Model against transistors, phase step (%) | 5.4 | 15.6 | 29.3 | ≤ 20 | `loop` bench, its transistor run and the model |
-| Integrated jitter, 10 kHz to 25 MHz, estimate (ps) | 124.5 | 119.2 | 133.4 | ≤ 45 | model, `model` bench (tt from the run below) |
-| Cold-start lock, worst channel (µs) | 31.6 | 30.3 | 30.3 | ≤ 40 | model, `model` bench (tt from the run below) |
-| Retarget settling (µs) | 30.6 | 29.5 | 25.5 | ≤ 10 | model, `model` bench (tt from the run below) |
+| Model against transistors, phase step (%) | 7.3 | 16.8 | 29.3 | ≤ 20 | `loop` bench, its transistor run and the model |
+| Integrated jitter, 10 kHz to 25 MHz, estimate (ps) | 125.6 | 119.8 | 124.5 | ≤ 45 | model, `model` bench |
+| Cold-start lock, worst channel (µs) | 31.6 | 31.6 | 31.6 | ≤ 40 | model, `model` bench |
+| Retarget settling (µs) | 30.5 | 30.8 | 24.7 | ≤ 10 | model, `model` bench |
 | Lock drops in retargets | 4 | 4 | 2 | 0 | model, `model` bench |
 | Shortest half-period in retargets (%) | 87.7 | 83.6 | 81.2 | ≥ 90 | model, `model` bench |
-| Worst fractional spur, upper bound (dBc) | −45.0 | −22.4 | −28.8 | ≤ −35, stretch | model, `model` bench (tt from the run below) |
+| Worst fractional spur, upper bound (dBc) | −45.0 | −37.4 | −44.9 | ≤ −35, stretch | model, `model` bench |
 | Detector and pump gain deviation after trim (%) |  | 50.6 |  | ≤ 15 | schematic (first cut), `pfdcp` bench |
 | Blind zone (ns) |  | 0.775 |  | ≤ 1 | schematic (first cut), `pfdcp` bench |
 | Static phase error after trim, 30 seeds (ps) | 790 to 888 |  |  | ≤ 60 | schematic (first cut), `pfdcp` bench |
@@ -74,12 +74,12 @@ corner's netlists. The limits are the specification's.
 | Logic cases, failed cases | 16, 0 |  |  | ≥ 6, 0 | model and Verilated RTL, `logic` bench, one run |
 | Outputs unknown after reset | 0 |  |  | 0 | Icarus, `logic` bench, one run |
 
-The vco, divider and loop figures and the ss and ff model figures are from
-the CI run on 7983bae; none of their circuits or benches changed since, but
-the model's edge times (RV-17) and TRIM changed after it. The tt model figures
-are from one `model` bench run outside CI at 1cfd616, after both changes. The
-first-cut `pfdcp` figures are from `signoff sim` runs of the `pfdcp` bench at
-6a4ae9d, and the drawn block's from `signoff run signoff/pfdcp.toml` at
+The vco, divider, model, first-cut `pfdcp` and logic figures and the tt and
+ss loop figures are from a CI run on 40dc835, after the model's edge times
+(RV-17) and TRIM changed. Its ff loop deck ran over the time guard that the
+loop bench then had (section 4), so the ff loop figures are still those of the
+CI run on 7983bae. The first-cut `pfdcp` figures were also read by `signoff
+sim` runs of the `pfdcp` bench at 6a4ae9d, and the drawn block's from `signoff run signoff/pfdcp.toml` at
 010e539 (blind zone, DRC, LVS, area) and from `signoff sim` of the `pfdcp`
 bench on its extracted netlist at 868824b. CI prints every row of this
 revision.
