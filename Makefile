@@ -27,10 +27,10 @@ tools:
 # Main job: closed loop on transistors at one corner
 # ------------------------------------------------------------------------------
 
-loop: setup
+loop: setup gds
 	signoff sim $(CONFIG) loop --corner $(CORNER)
 
-vco divider pfdcp: setup
+vco divider pfdcp: setup gds
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # ------------------------------------------------------------------------------
@@ -42,7 +42,7 @@ vco divider pfdcp: setup
 # already calls it in CI.
 POINTS ?= 11:0.945 1:0.900
 
-noise: tools
+noise: tools gds
 	@mkdir -p build
 	@printf '%s\n' 'include = "$(CONFIG)"' 'name = "noise"' '' '[[bench]]' \
 	    'name    = "noise"' \
@@ -154,7 +154,7 @@ model-check: $(MODEL_DIR)/test_model
 # block measurements
 PARAMS := model/params/tt_27C_1v80.json
 
-params: model
+params: model gds
 	@mkdir -p $(dir $(PARAMS))
 	rm -f $(PARAMS)
 	-MODEL_PARAMS_OUT=$(CURDIR)/$(PARAMS) signoff sim $(CONFIG) model --corner tt_27C_1v80

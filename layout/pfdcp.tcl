@@ -408,47 +408,6 @@ row {
     p  XIx2p   vdd     x2      x2b     4     0.15
     p  XIa2p   x2e     x2      vdd     1     0.15
 
-    # switches, drivers and falling-edge delay: UP half, DN half mirrored,
-    # the delay PMOS pair interdigitated in the middle
-    n  XSun    cpout   up      du      2     0.15
-    n  XSudn   du      up_b    vdum    1.5   0.15
-    n  XIubn   up_b    u1      vss     1     0.15
-    n  XIupn   vss     upg     up      1     0.15
-    n  XIu1n   u1      dl1     vss     0.5   0.15
-    n  XPupn   dl1     vdd     upg     0.5   0.15
-    n  XMD1c   vss     dl1     vss     0.5   0.5
-    n  XMD1n   dl1     x1b     vss     4     0.15
-    n  XDD3    vss     vss     vss     4     0.15
-    p  XSup    cpout   up_b    du      2     0.15
-    p  XSudp   du      up      vdum    2     0.15
-    p  XIubp   up_b    u1      vdd     2     0.15
-    p  XIupp   vdd     upg     up      2     0.15
-    p  XIu1p   u1      dl1     vdd     1     0.15
-    p  XPupp   dl1     vss     upg     1     0.15
-    p  XMD1s   vdd     vss     ds1     0.42  1
-    p  XMD1f   ds1     cal     vdd     2     0.15
-    p  XDD1    vdd     vdd     vdd     2     0.15
-    p  XMD1p   ds1     x1b     dl1     2     0.15
-    p  XMD2p   dl2     x2b     ds2     2     0.15
-    p  XDD2    vdd     vdd     vdd     2     0.15
-    p  XMD2f   vdd     cal     ds2     2     0.15
-    p  XMD2s   ds2     vss     vdd     0.42  1
-    p  XPdnp   dng     vss     dl2     1     0.15
-    p  XId1p   vdd     dl2     d1      1     0.15
-    p  XIdnp   dn      dng     vdd     2     0.15
-    p  XIdbp   vdd     d1      dn_b    2     0.15
-    p  XSddp   vdum    dn      dd      2     0.15
-    p  XSdp    dd      dn_b    cpout   2     0.15
-    n  XDD4    vss     vss     vss     4     0.15
-    n  XMD2n   vss     x2b     dl2     4     0.15
-    n  XMD2c   vss     dl2     vss     0.5   0.5
-    n  XPdnn   dng     vdd     dl2     0.5   0.15
-    n  XId1n   vss     dl2     d1      0.5   0.15
-    n  XIdnn   dn      dng     vss     1     0.15
-    n  XIdbn   vss     d1      dn_b    1     0.15
-    n  XSddn   vdum    dn_b    dd      1.5   0.15
-    n  XSdn    dd      dn      cpout   2     0.15
-
     # arbiter and early flag
     p  XMXa1   o1      x1e     vdd     1     0.15
     p  XMXb1   vdd     x2e     o2      1     0.15
@@ -469,30 +428,100 @@ row {
     n  XMXb3   o2      x2e     mx2     1     0.15
     n  XMXb4   mx2     o1      vss     1     0.15
 
-    # DN sources, reference and select switches
-    n  XDM1    vss     vss     vss     3.26  2
+    # UP sources beside their switches, interdigitated, with dummies
+    p  XUM1    vdd     vdd     vdd     4     2
+    p  XUb_1   vdd     pm      su0     4     2
+    p  XUbc_1  su0     pm      du      4     0.5
+    p  XUbc_2  du      pm      su0     4     0.5
+    p  XUb_2   su0     pm      vdd     4     2
+    p  XU3     vdd     gt3     su3     4     2
+    p  XU3c    su3     gt3     du      4     0.5
+    p  XU2c    du      gt2     su2     2     0.5
+    p  XU2     su2     gt2     vdd     2     2
+    p  XU1     vdd     gt1     su1     1     2
+    p  XU1c    su1     gt1     du      1     0.5
+    p  XU0c    du      gt0     sux     0.5   0.5
+    p  XU0     sux     gt0     vdd     0.5   2
+    p  XUb_3   vdd     pm      su0     4     2
+    p  XUbc_3  su0     pm      du      4     0.5
+    p  XUbc_4  du      pm      su0     4     0.5
+    p  XUb_4   su0     pm      vdd     4     2
+    p  XUM2    vdd     vdd     vdd     4     2
+    tap p
+
+    # switches, drivers and falling-edge delay: UP half, DN half mirrored,
+    # the delay PMOS pair interdigitated in the middle
+    n  XSun    cpout   up      du      2     0.15
+    n  XSudn   du      up_b    vdum    1.5   0.15
+    n  XIubn   up_b    u1      vss     1     0.15
+    n  XIupn   vss     upg     up      1     0.15
+    n  XIu1n   u1      dl1     vss     0.5   0.15
+    n  XPupn   dl1     vdd     upg     0.5   0.15
+    n  XMD1c   vss     dl1     vss     0.5   0.5
+    n  XMD1n   dl1     x1b     dz1     4     0.15
+    n  XMD1e   dz1     pump_en vss     8     0.15
+    n  XDD3    vss     vss     vss     4     0.15
+    p  XSup    cpout   up_b    du      2     0.15
+    p  XSudp   du      up      vdum    2     0.15
+    p  XIubp   up_b    u1      vdd     2     0.15
+    p  XIupp   vdd     upg     up      2     0.15
+    p  XIu1p   u1      dl1     vdd     1     0.15
+    p  XPupp   dl1     vss     upg     1     0.15
+    p  XMD1o   vdd     pump_en dl1     0.42  0.15
+    p  XMD1s   vdd     vss     ds1     0.42  1
+    p  XMD1f   ds1     cal     vdd     2     0.15
+    p  XMD1p   ds1     x1b     dl1     2     0.15
+    p  XDD1    vdd     vdd     vdd     2     0.15
+    p  XDD2    vdd     vdd     vdd     2     0.15
+    p  XMD2p   dl2     x2b     ds2     2     0.15
+    p  XMD2f   vdd     cal     ds2     2     0.15
+    p  XMD2s   ds2     vss     vdd     0.42  1
+    p  XMD2o   dl2     pump_en vdd     0.42  0.15
+    p  XPdnp   dng     vss     dl2     1     0.15
+    p  XId1p   vdd     dl2     d1      1     0.15
+    p  XIdnp   dn      dng     vdd     2     0.15
+    p  XIdbp   vdd     d1      dn_b    2     0.15
+    p  XSddp   vdum    dn      dd      2     0.15
+    p  XSdp    dd      dn_b    cpout   2     0.15
+    n  XDD4    vss     vss     vss     4     0.15
+    n  XMD2e   vss     pump_en dz2     8     0.15
+    n  XMD2n   dz2     x2b     dl2     4     0.15
+    n  XMD2c   vss     dl2     vss     0.5   0.5
+    n  XPdnn   dng     vdd     dl2     0.5   0.15
+    n  XId1n   vss     dl2     d1      0.5   0.15
+    n  XIdnn   dn      dng     vss     1     0.15
+    n  XIdbn   vss     d1      dn_b    1     0.15
+    n  XSddn   vdum    dn_b    dd      1.5   0.15
+    n  XSdn    dd      dn      cpout   2     0.15
+
+    # DN sources beside their switches, interdigitated, with dummies
+    n  XDN1    vss     vss     vss     3.26  2
     n  XD3_1   vss     gm3     sd3     3.26  2
     n  XD3c_1  sd3     gm3     dd      3.26  0.5
-    n  XMm3c_1 pm      gm3     sm3     3.26  0.5
-    n  XMm3_1  sm3     gm3     vss     3.26  2
-    n  XMm2    vss     gm2     sm2     3.26  2
-    n  XMm2c   sm2     gm2     pm      3.26  0.5
     n  XD2c    dd      gm2     sd2     3.26  0.5
     n  XD2     sd2     gm2     vss     3.26  2
-    n  XMref   vss     iref    sr      4     2
-    n  XMrefc  sr      iref    iref    4     0.5
-    n  XD0c    dd      gm0     sd0     4.56  0.5
-    n  XD0     sd0     gm0     vss     4.56  2
-    n  XMm0    vss     gm0     sm0     4.56  2
-    n  XMm0c   sm0     gm0     pm      4.56  0.5
+    n  XD0     vss     gm0     sd0     4.56  2
+    n  XD0c    sd0     gm0     dd      4.56  0.5
     n  XD1c    dd      gm1     sd1     1.63  0.5
     n  XD1     sd1     gm1     vss     1.63  2
+    n  XD3_2   vss     gm3     sd3     3.26  2
+    n  XD3c_2  sd3     gm3     dd      3.26  0.5
+    n  XDN2    vss     vss     vss     3.26  2
+
+    # pump mirror bank: the NMOS that feed the UP mirror, and the reference
+    n  XDM1    vss     vss     vss     3.26  2
+    n  XMm3_1  vss     gm3     sm3     3.26  2
+    n  XMm3c_1 sm3     gm3     pm      3.26  0.5
+    n  XMm2c   pm      gm2     sm2     3.26  0.5
+    n  XMm2    sm2     gm2     vss     3.26  2
+    n  XMref   vss     iref    sr      4     2
+    n  XMrefc  sr      iref    iref    4     0.5
+    n  XMm0c   pm      gm0     sm0     4.56  0.5
+    n  XMm0    sm0     gm0     vss     4.56  2
     n  XMm1    vss     gm1     sm1     1.63  2
     n  XMm1c   sm1     gm1     pm      1.63  0.5
     n  XMm3c_2 pm      gm3     sm3     3.26  0.5
     n  XMm3_2  sm3     gm3     vss     3.26  2
-    n  XD3_2   vss     gm3     sd3     3.26  2
-    n  XD3c_2  sd3     gm3     dd      3.26  0.5
     n  XDM2    vss     vss     vss     3.26  2
     tap n
     n  XGp0    iref    pump_en gm0     0.42  0.15
@@ -547,35 +576,19 @@ row {
     p  XMpoff  vdd     pump_en pm      0.42  0.15
     tap p
 
-    # UP mirror and sources, interdigitated
-    p  XUM1    vdd     vdd     vdd     4     2
+    # UP mirror diode, five fingers between dummies
+    p  XPM1    vdd     vdd     vdd     4     2
     p  XMpm_1  vdd     pm      spm     4     2
     p  XMpmc_1 spm     pm      pm      4     0.5
-    p  XUbc_1  du      pm      su0     4     0.5
-    p  XUb_1   su0     pm      vdd     4     2
-    p  XMpm_2  vdd     pm      spm     4     2
-    p  XMpmc_2 spm     pm      pm      4     0.5
-    p  XUbc_2  du      pm      su0     4     0.5
-    p  XUb_2   su0     pm      vdd     4     2
+    p  XMpmc_2 pm      pm      spm     4     0.5
+    p  XMpm_2  spm     pm      vdd     4     2
     p  XMpm_3  vdd     pm      spm     4     2
     p  XMpmc_3 spm     pm      pm      4     0.5
-    p  XU3c    du      gt3     su3     4     0.5
-    p  XU3     su3     gt3     vdd     4     2
-    p  XMpm_4  vdd     pm      spm     4     2
-    p  XMpmc_4 spm     pm      pm      4     0.5
-    p  XUbc_3  du      pm      su0     4     0.5
-    p  XUb_3   su0     pm      vdd     4     2
+    p  XMpmc_4 pm      pm      spm     4     0.5
+    p  XMpm_4  spm     pm      vdd     4     2
     p  XMpm_5  vdd     pm      spm     4     2
     p  XMpmc_5 spm     pm      pm      4     0.5
-    p  XUbc_4  du      pm      su0     4     0.5
-    p  XUb_4   su0     pm      vdd     4     2
-    p  XU2     vdd     gt2     su2     2     2
-    p  XU2c    su2     gt2     du      2     0.5
-    p  XU1c    du      gt1     su1     1     0.5
-    p  XU1     su1     gt1     vdd     1     2
-    p  XU0     vdd     gt0     sux     0.5   2
-    p  XU0c    sux     gt0     du      0.5   0.5
-    p  XUM2    vdd     vdd     vdd     4     2
+    p  XPM2    vdd     vdd     vdd     4     2
     tap p
 
     # dummy node buffer, bias, PMOS half and output device
@@ -631,34 +644,41 @@ foreach w $wells {
 # which also time the end of UP and DN, fill those rows beside the loop. The
 # supplies follow, then the slower nets of the pump, its select and the trim.
 channel {
-    {x1      b       x2b}
-    {upg     ds1     d1}
-    {a       x2      dl1     dl2}
-    {u1      ds2}
+    {x1      b}
+    {upg     dng}
+    {a       dl1     dl2}
+    {u1      d1}
     {rst     up      dn}
-    -
-    {x1b     dng}
+    {x2      ds1     ds2}
     -
     {rstb    up_b    dn_b}
     -
+    {x1b}
     {wide vdd}
+    {x2b}
     {wide vss}
-    {ref     fb      o1      gm3     ns1     icp1    gt3     sux     vbp     stn     son}
-    {o2      sd3     pump_en spm     stp     fp1}
-    {q       cal     pm      tp      tn}
-    {qb      sm3     en_b    gt2     ol}
-    {early   gm2     e3      gt1     fp2}
-    {x1e     iref}
-    {x2e     sr      gm0     e1      gt0     bo}
-    {cpout}
-    {du      fn1}
-    {vdum}
-    {dd      e1_b    su0     fn2}
+    {x1e}
+    -
+    {x2e}
+    {ref     fb      o1      su0     cal     sd3     ns1     icp1    spm     vbp     stn     son}
+    {o2      pump_en stp     fp1}
+    {q       pm      tp      tn}
+    {qb      gt3     ol}
+    {early   gt2     fp2}
+    {gt1     bo}
+    {su1     gt0}
+    {gm3     icp0}
+    {gm2     icp2}
+    {gm0     e3}
     {gm1     e2}
-    {sd1     e2_b}
+    {sm3     en_b}
+    {cpout}
+    {du      dd      e1      fn1}
+    {vdum}
+    {e1_b    fn2}
+    {iref}
+    {sm0     e2_b}
     {e3_b}
-    {icp0}
-    {icp2}
     {trim3}
     {t3_b}
     {trim2}
