@@ -118,7 +118,7 @@ The ports of ``vt_ctrl`` are listed in the table below.
      - out
      - 1
      - ref
-     - Long both-on time, high during the first two trim bits only
+     - Long both-on time, high during the first trim bit only
    * - ``pump_en_o``
      - out
      - 1
@@ -225,8 +225,8 @@ succeed, goes to FAILED with the cause of section 4.2.
      - Limit 250 cycles (5 µs)
    * - 4
      - TRIM
-     - Successive approximation of trim on ``early``, bits 3 and 2 with cal
-       high and bits 1 and 0 with cal low (section 6)
+     - Successive approximation of trim on ``early``, bit 3 with cal high
+       and bits 2, 1 and 0 with cal low (section 6)
      - 320 cycles (6.4 µs), limit 350 (7 µs)
    * - 5
      - RAMP
@@ -312,11 +312,13 @@ lies outside.
 
 TRIM tests the four trim bits from the highest, and keeps a bit when ``early``
 was high in at least 16 of the 32 cycles counted, since the reference edge
-coming first means that UP is too weak. Bits 3 and 2 are tested with cal high,
-where the overlap of UP and DN is about 2 ns and a code moves the lock point
-about seven times as far as in lock. cal then drops, and bits 1 and 0 are
-tested at the overlap of lock (about 0.35 ns), where the pump's fixed charge
-weighs as it does in lock.
+coming first means that UP is too weak. Bit 3 is tested with cal high, where
+the overlap of UP and DN is about 2 ns and a code moves the lock point about
+seven times as far as in lock. cal then drops, and bits 2, 1 and 0 are tested
+at the overlap of lock (about 0.35 ns), where the pump's fixed charge weighs
+as it does in lock. On the drawn detector the balance at cal low lies up to
+four codes from the balance at cal high (design failure 43), which the last
+three bits reach.
 
 The cycles of each bit are listed in the table below.
 
@@ -329,17 +331,17 @@ The cycles of each bit are listed in the table below.
      - Settle (cycles)
      - Count (cycles)
      - Parameter
-   * - 3, 2
+   * - 3
      - high
      - 32
      - 32
      - ``TrimBitCycles``, ``TrimSettleCycles``
-   * - 1
+   * - 2
      - low
      - 96
      - 32
      - ``TrimCalDropCycles`` added, because dropping cal moves the lock point
-   * - 0
+   * - 1, 0
      - low
      - 32
      - 32
@@ -354,10 +356,10 @@ The search truncates, so it ends on the code just below balance. At cal low a
 code moves the lock point by about 8.75 ps, which bounds the static phase error
 that the code leaves. The trim code is held from RAMP on.
 
-Note that bits 1 and 0 can only move the code within the four codes that bits
-3 and 2 have chosen. A fixed charge that shifts the balance between cal high
-and cal low by more than half a code can leave the result as far from the
-nearest code as that shift.
+Note that bits 2, 1 and 0 can only move the code within the eight codes that
+bit 3 has chosen. Where the balances at cal high and cal low lie on either
+side of code 8, the result stays at code 7 or 8, as far from the balance as
+the balance from code 8.
 
 7 Lock detection
 ================

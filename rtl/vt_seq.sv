@@ -291,15 +291,16 @@ module vt_seq #(
     assign band_bit = 4'b1000 >> index_q[1:0];
     assign sar_next = band_fast ? band_q : sar_q;
 
-    // Trim decision on the early count of the last bit. Bits 1 and 0 are
-    // decided with cal low, where the pump's fixed charge counts as in lock,
-    // and bit 1 settles longer because dropping cal moves the lock point.
+    // Trim decision on the early count of the last bit. Bit 3 is decided with
+    // cal high; bits 2, 1 and 0 with cal low, where the pump's fixed charge
+    // counts as in lock, and bit 2 settles longer because dropping cal moves
+    // the lock point.
     logic [3:0] trim_bit, trim_kept;
     logic [6:0] early_total;
     logic [7:0] trim_length;
 
     assign trim_bit    = 4'b0001 << trim_bit_q;
-    assign trim_length = (trim_bit_q == 2'd1) ? 8'(TrimBitCycles + TrimCalDropCycles)
+    assign trim_length = (trim_bit_q == 2'd2) ? 8'(TrimBitCycles + TrimCalDropCycles)
                                               : 8'(TrimBitCycles);
     assign early_total = early_count_q + 7'(early_i);
     assign trim_kept   = (early_total >= 7'((TrimBitCycles - TrimSettleCycles) / 2))
@@ -571,7 +572,7 @@ module vt_seq #(
                         if (trim_bit_q != 2'd0) begin
                             trim_q     <= trim_kept | (trim_bit >> 1);
                             trim_bit_q <= trim_bit_q - 1'b1;
-                            if (trim_bit_q == 2'd2) cal_q <= 1'b0;
+                            if (trim_bit_q == 2'd3) cal_q <= 1'b0;
                         end else begin
                             trim_q  <= trim_kept;
                             cal_q   <= 1'b0;

@@ -329,7 +329,7 @@ def test_trim_search_reaches_the_balancing_code(mismatch, code):
     ideal = (1 / (1 + mismatch) - 0.8) / 0.025
     assert found == code == int(np.floor(ideal - 1e-9))
     assert pump.up(found) < 20 * UA <= pump.up(found + 1)
-    assert [cal for _, cal, _, _ in trials] == [True, True, False, False]
+    assert [cal for _, cal, _, _ in trials] == [True, False, False, False]
     assert [call[0] for call in pump.calls][0] == 8
 
 
@@ -349,6 +349,27 @@ def test_trim_search_last_bits_see_the_operating_overlap():
     assert pump.zero_phase(found, False) > 0 > pump.zero_phase(found + 1, False)
     cal_only, _ = qphi.trim_search(lambda code, cal: pump.zero_phase(code, True))
     assert cal_only == 10
+
+
+def test_trim_search_low_bits_reach_a_balance_four_codes_off():
+    # -0.45 fC of fixed charge puts the balance at 0.35 ns four codes above the
+    # one at 2 ns; three bits with cal low reach it, two do not
+    pump = Pump(-0.06, fixed=-0.45e-15)
+    found, _ = qphi.trim_search(pump.zero_phase)
+    assert found == 13
+    assert pump.zero_phase(found, False) > 0 > pump.zero_phase(found + 1, False)
+    two_bits, _ = qphi.trim_search(pump.zero_phase, cal_bits=2)
+    assert two_bits == 11
+
+
+def test_trim_search_top_bit_bounds_the_result():
+    # +0.45 fC puts the balance at 0.35 ns just below code 8 while the balance
+    # at 2 ns lies above it: bit 3, decided with cal high, stays set
+    pump = Pump(-0.06, fixed=0.45e-15)
+    found, trials = qphi.trim_search(pump.zero_phase)
+    assert found == 8
+    assert trials[0][:2] == (8, True) and trials[0][3]
+    assert pump.zero_phase(7, False) > 0 > pump.zero_phase(8, False)
 
 
 def test_trim_search_garbled_trial_raises():
@@ -560,7 +581,7 @@ def test_bench_trim_and_static_on_a_known_pump(mismatch, code, capsys):
     session = FakeSession(mismatch)
     found, trials = bench.search_trim(session, 1.8)
     assert found == code
-    assert [cal for _, cal, _, _ in trials] == [True, True, False, False]
+    assert [cal for _, cal, _, _ in trials] == [True, False, False, False]
     for trial_code, cal, phase, _ in trials:
         expected = fake_zero_phase(session, trial_code, cal)
         assert np.sign(phase) == np.sign(expected)

@@ -362,7 +362,7 @@ def zero_phase_linear(phases, charges):
     return -intercept / slope
 
 
-def trim_search(zero_phase, width=4, cal_bits=2):
+def trim_search(zero_phase, width=4, cal_bits=1):
     """Successive approximation of the UP trim in the order of the sequencer's TRIM.
 
     The search starts from the top bit alone and decides one bit a trial, MSB
