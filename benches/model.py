@@ -602,6 +602,11 @@ def noise_sources(env, points):
         raise BenchError(f"noise sources: {error}") from error
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     CPU["noise"] = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    left_out = result["pump"].get("left_out", [])
+    if left_out:
+        print(f"# pump noise: ngspice gave the drain-current noise of {len(left_out)} generators as NaN "
+              f"and left them out of its total, as does the sum here; each device's drain and source "
+              f"resistance noise reaches cpout at under 1e-12 of the total: {' '.join(left_out)}")
     return result, None
 
 

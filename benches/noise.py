@@ -260,9 +260,21 @@ def read_table(path):
         except ValueError:
             raise NoiseError(f"{path}:{number}: not a number") from None
     data = np.array(rows)
-    if not np.all(np.isfinite(data)):
+    blank = [name for index, name in enumerate(names)
+             if not np.all(np.isfinite(data[:, index]))]
+    if any(not drain_thermal(name) for name in blank):
         raise NoiseError(f"{path}: a value is not finite")
     return names, data
+
+
+def drain_thermal(name):
+    """A MOSFET's drain-current noise generator in a noise table.
+
+    ngspice gives NaN for this one generator of an 8 um single-finger
+    nfet_01v8 at zero drain-source voltage at ff and -40 C, and leaves it out
+    of its own total; split_noise decides whether it may be left out here.
+    """
+    return name.startswith("onoise.m.") and name.endswith(".id")
 
 
 def column(names, data, name):
@@ -429,16 +441,32 @@ def split_noise(names, row, instance_name, scale=1.0):
     white, flicker = 0.0, {}
     selected = 0
     parts = generator_parts(names)
+    blank = [name for name in parts if not math.isfinite(row[names.index(name)])]
 
     # the parts must add up to the total that ngspice gives
     if "onoise_spectrum" in names:
         total = row[names.index("onoise_spectrum")] ** 2
-        summed = sum(row[names.index(name)] ** 2 for name in parts)
+        summed = sum(row[names.index(name)] ** 2 for name in parts if name not in blank)
         if not abs(summed - total) <= 1e-3 * total:
             raise NoiseError(f"noise parts add to {summed:.4g}, not {total:.4g}")
+    elif blank:
+        raise NoiseError(f"{blank[0]}: noise is not finite and no total is given")
+
+    # a drain-current generator that ngspice gives as NaN is left out, as in
+    # ngspice's own total, only where the same device's drain and source
+    # resistance generators, at the same nodes, reach the output at under
+    # 1e-12 of the total power
+    for name in blank:
+        device = name[:-len(".id")]
+        beside = [device + ".rd", device + ".rs"]
+        if not drain_thermal(name) or any(other not in names for other in beside):
+            raise NoiseError(f"{name}: noise is not finite")
+        reach = sum(row[names.index(other)] ** 2 for other in beside)
+        if not reach < 1e-12 * total:
+            raise NoiseError(f"{name}: noise is not finite, and its device reaches the output")
 
     for name in parts:
-        if mark not in name.replace("_", ".", 1):
+        if mark not in name.replace("_", ".", 1) or name in blank:
             continue
         value = row[names.index(name)] ** 2 * scale
         if not math.isfinite(value):
@@ -876,8 +904,11 @@ def pump_noise(env, cpu):
         raise NoiseError("UP and DN states drive cpout the same way")
 
     white, flicker = 0.0, np.zeros(len(NOISE_HZ))
+    left_out = set()
     for state in range(2):
         names, data = read_table(folder / f"pump_{state}.txt")
+        left_out.update(name for index, name in enumerate(names)
+                        if drain_thermal(name) and not np.all(np.isfinite(data[:, index])))
         for index, row in enumerate(sweep_rows(names, data)):
             for block in ("xpfdcp", "xbias"):
                 w, f = split_noise(names, row, block, 1 / SENSE_OHMS ** 2)
@@ -886,7 +917,7 @@ def pump_noise(env, cpu):
                 flicker[index] += sum(f.values()) * NOISE_HZ[index]
     return {"white_a2_hz": white, "flicker_a2_hz_at_1hz": float(flicker[1]),
             "flicker_slope": slope(flicker[0], flicker[2]),
-            "icp_a": abs(currents[0]), "icp_code": code}
+            "icp_a": abs(currents[0]), "icp_code": code, "left_out": sorted(left_out)}
 
 
 def pump_duty(env, cpu):
@@ -1140,6 +1171,9 @@ def main():
         print(f"{tag}_a2 = {entry['a2']:.5g}")
         print(f"{tag}_a3 = {entry['a3']:.5g}")
     pump, ref = result["pump"], result["ref"]
+    if pump["left_out"]:
+        print(f"# pump: ngspice gave the drain-current noise of {len(pump['left_out'])} generators as NaN; "
+              f"left out as in its own total: {' '.join(pump['left_out'])}")
     print(f"pump_white_a2_hz = {pump['white_a2_hz']:.5g}")
     print(f"pump_flicker_a2 = {pump['flicker_a2_hz_at_1hz']:.5g}")
     print(f"pump_duty = {pump['duty']:.5g}")

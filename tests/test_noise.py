@@ -223,6 +223,29 @@ def test_split_noise_needs_the_instance():
         noise.split_noise(names, data[0], "xpfdcp")
 
 
+def test_split_noise_leaves_out_a_quiet_nan_drain_generator():
+    # x1's drain-current generator is NaN, as ngspice gives it for an 8 um
+    # nfet at zero drain-source voltage; its drain and source resistance
+    # generators reach the output at 1e-62 V^2/Hz against a total of 5e-20
+    names, data = noise.read_table(CASES / "noise_table_nan_quiet.txt")
+    white, flicker = noise.split_noise(names, data[0], "xpfdcp")
+    assert white == pytest.approx(2e-10 ** 2, rel=1e-9)
+    assert sorted(flicker) == sorted(name for name in names if name.endswith("1overf"))
+    assert flicker["onoise.m.xpfdcp.x2.msky130_fd_pr__nfet_01v8.1overf"] == pytest.approx(1e-20, rel=1e-9)
+
+
+def test_split_noise_refuses_a_nan_drain_generator_that_reaches_the_output():
+    # the same NaN, but x1's drain resistance reaches the output at 1e-20
+    names, data = noise.read_table(CASES / "noise_table_nan_loud.txt")
+    with pytest.raises(noise.NoiseError):
+        noise.split_noise(names, data[0], "xpfdcp")
+
+
+def test_read_table_refuses_nan_outside_a_drain_generator():
+    with pytest.raises(noise.NoiseError):
+        noise.read_table(CASES / "noise_table_nan_flicker.txt")
+
+
 @pytest.mark.parametrize("name", ["noise_table_garbled.txt", "noise_table_ragged.txt",
                                   "no_such_table.txt"])
 def test_bad_tables_fail(name):
