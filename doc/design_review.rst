@@ -254,9 +254,9 @@ unless the row says model.
      - medium
      - Switch nodes held at cpout's level.
      - The drawn block's shared dummy node is held at cpout by a buffer
-       (RV-12). ``pfdcp.gain_dev_pct`` reads 11.6 % at ss on its schematic and
-       40.4 % extracted, and 50.6 % on the first cut that the loop still runs,
-       on the pending list.
+       (RV-12). ``pfdcp.gain_dev_pct`` reads 9.5 % at ss on its schematic and
+       74.1 % extracted, where the charge peaks near zero phase (design
+       failure 44), on the pending list.
    * - RV-6
      - The typical transistor deck took 59 minutes against 30 a corner.
      - medium
@@ -312,9 +312,9 @@ yet" stand in ``signoff/pending``.
        the falling edges of UP and DN. Loop devices are 4 to 8 µm.
      - ``pfdcp.blind_zone_ns`` on the extracted layout at every corner
        (``signoff/pfdcp.toml``): 0.375, 0.450 and 0.300 ns at tt, ss and ff.
-       Six loop nodes carry 6.3 to 16.4 fF against the 5 fF of the plan
-       (``review_pfdcp_loop_wiring`` in ``signoff/pending``). The drawn block
-       is not in the loop yet (``pfdcp_in_loop``).
+       0.375, 0.475 and 0.300 ns at bd73085. Loop nodes carry 5.9 to
+       16.8 fF and the delay-cell inputs 31 and 37 fF against the 5 fF of
+       the plan (``review_pfdcp_loop_wiring`` in ``signoff/pending``).
    * - RV-11
      - With the leading input already low at the closing edge, the faster
        side ended the slower side's reset and UP stayed on.
@@ -330,21 +330,24 @@ yet" stand in ``signoff/pending``.
      - high
      - One dummy node, shared by both switch pairs, is held at cpout by a
        two-stage buffer with 1.15 pF of MIM decoupling.
-     - ``pfdcp.static_error_ps`` at cpout of VDD/4, VDD/2 and 3·VDD/4, 27 to
-       113 ps over 30 seeds on the drawn block's schematic and 75 to 262 ps
-       extracted, on the pending list (design failure 40). The buffer reaches 26 to 36 MHz at VDD/4 against the 50 MHz of the plan
+     - ``pfdcp.static_error_ps`` at cpout of VDD/4, VDD/2 and 3·VDD/4: 112 to
+       310 ps on 26 of 30 seeds extracted, and 4 seeds end TRIM at code 0,
+       on the pending list (design failures 43 and 45); 48.8 ps at ss on the
+       schematic. The buffer reaches 26 to 36 MHz at VDD/4 against the 50 MHz of the plan
        (``review_pfdcp_buffer_bandwidth``).
    * - RV-13
      - TRIM nulled the mismatch at the 2 ns cal overlap, where the pump's fixed
        charge weighs about a fifth of what it does in lock.
      - medium
-     - Bits 1 and 0 are decided with cal low. The model carries the fitted
-       fixed charge of each cal state.
-     - The ``logic`` bench's trim cases, one of which ends a step higher for a
-       balance 0.6 of a code higher. ``pfdcp.static_error_ps`` over 30 seeds
-       is on the pending list, because the balance at cal high lies about two
-       codes from the balance at cal low, out of reach of the last two bits
-       (``review_trim_reach``).
+     - Bits 1 and 0 were decided with cal low; on the extracted block the two
+       balances lie up to four codes apart at tt, so bits 2, 1 and 0 now are
+       (design failure 43). The model carries the fitted fixed charge of each
+       cal state.
+     - The ``logic`` bench's trim cases, 16 of 16 with the extracted block's
+       parameters, one of which ends a step higher for a balance 0.6 of a
+       code higher; known-answer tests of the search in
+       ``tests/test_qphi.py``. The fixed charge is 0.22 fC with cal low and
+       5.6 fC with cal high at tt extracted (``review_pfdcp_fixed_charge``).
    * - RV-14
      - The modulator's three chained additions take about 20 ns at the slow
        library.

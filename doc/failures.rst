@@ -481,7 +481,8 @@ ends of the drive edges add to it (up_b 60 ps behind up, against 10 ps on the
 schematic). Device sizes changed on both sides alike did not bring the
 balances closer than 7.5 codes. This is not mended. The sources must stand
 beside their switches, or the steering must be made insensitive to the
-capacitance of du and dd.
+capacitance of du and dd. The sources were then moved
+(design failure 43).
 
 41 Drawn detector in the loop bench
 ===================================
@@ -499,4 +500,75 @@ two runs differ only in when ref starts to toggle, and with pump_en low the
 detector still steers its switches, so the switch nodes share their charge
 with cpout and move vctrl. The pump's switches must rest at the dummy node
 while pump_en is low. Until that is drawn, the loop and the model run the
-first-cut schematic, and the drawn block is signed off alone.
+first-cut schematic, and the drawn block is signed off alone. The fix is design
+failure 42.
+
+42 Switches steered while the pump is off
+=========================================
+
+Design failure 41 found the drawn detector steering its switches while
+pump_en was low, so the switch nodes shared their charge with cpout before the
+loop was closed. The start of UP and DN now goes through a series NMOS on
+pump_en (8 µm, twice the pull-down it feeds), and a minimum PMOS holds dl1 and
+dl2 high while pump_en is low, so both switch pairs rest on the dummy node.
+With the extracted block the loop bench then locked at every corner
+(``signoff sim`` of the ``loop`` bench on the layout before the track change of
+failure 43): 0 slips, step agreement 8.95, 17.87 and 29.5 % at tt, ss and ff.
+
+43 Trim balances apart in the redrawn layout
+============================================
+
+The sources were moved beside their switches: du fell from 83 to 28 fF and dd
+from 38 to 26 fF. At ss_125C_1v71 the extracted block still trimmed to code 3,
+with the balance at cal high near code 2 and at cal low near code 6.4, and the
+``pfdcp`` bench read 66.8 % gain deviation and 134 to 278 ps of static error
+over the 30 seeds. With the model's parameters from that layout, the ``logic``
+bench failed 6 of its 16 cases, all on trim: at tt the balance at cal low lay
+6 to 9 codes above the one at cal high, out of reach of the last two bits.
+
+Runs with the wiring of one group of nets removed from the extracted netlist
+found no single group that closed the gap, except the nets of the delay cells
+and switch drivers (dl, ds, u1, d1, upg, dng, up, up_b, dn, dn_b), without
+whose wiring the two balances lay 0.7 codes apart. Their wiring had different
+neighbours on the UP and DN sides: dl1 ran beside upg and u1, dl2 beside dn,
+dng and d1. Each UP net now shares its track with its DN counterpart, mirrored
+about the delay PMOS pair, so both sides see the same neighbours; x1b and x2b
+run apart with the vdd track between them (they had 10.6 fF between them when
+adjacent); the arbiter inputs moved below the supplies, and x2 away from x1.
+The gap at ss fell to 1.4 codes, and at tt the fixed charge with cal low to
+0.22 fC, but with cal high it stays 5.6 fC, so the balances still lie 2.8 to
+3.9 codes apart at tt, and the ``logic`` bench failed 4 cases. Doubling the
+switch drivers gave 7.8 fC with cal high and was taken back.
+
+TRIM now decides bit 3 with cal high and bits 2, 1 and 0 with cal low, so the
+cal-low bits reach a balance up to seven codes from the one at cal high, and
+the ``pfdcp`` bench's search follows it. All 16 ``logic`` cases pass with the
+parameters of this layout. A balance at cal low on the other side of code 8
+from the balance at cal high is still out of reach, and bounds the result to
+code 7 or 8 (a known-answer test in ``tests/test_qphi.py``).
+
+44 Gain peak near zero phase, extracted
+=======================================
+
+On the extracted block the charge rises up to 1.9 times faster than the mean
+gain within about 150 ps of zero phase, where the schematic stays within 7 %
+(``pfdcp`` bench, qphi_mid at ss_125C_1v71). The pfd_gain_flatness row reads
+66.8 % on the layout of failure 43 and 74.1 % after its track change. The
+loads of x1b and x2b, the delay cells' inputs, are the largest single cause:
+without their wiring (31 and 37 fF) the deviation reads 32.8 %; without the
+drive nets' wiring 31.0 %; without any wiring 9.3 %, as on the schematic. The
+likely mechanism, not isolated by a run, is that the starts of UP and DN are
+slow under these loads, so the two switch transitions overlap near zero
+phase. This is not mended. The delay cells' inputs need short wires, or the
+cells must stand next to the first stages.
+
+45 Trim range under mismatch, extracted
+=======================================
+
+Over the 30 seeds at tt_27C_1v80 the extracted block's balance at cal low
+spread from below code 0 to above code 8, and 4 seeds ended TRIM at code 0,
+where the sequencer stops in FAILED; the other 26 left 112 to 310 ps of static
+error, worst at VDD/4 in each. The cause is not isolated by a run. The likely
+one is the mismatch of the separate UP and DN delay cells, since about 9 ps
+between the ends of UP and DN is one code at cal low. This is not mended; one
+delay that ends both pulses would remove it.

@@ -34,18 +34,20 @@ runs the modulator, watches lock and holds the registers (`doc/registers.rst`).
 
 ## 1 Status
 
-The whole loop runs on first-cut transistors at every corner, and the
-controller and the loop model are built around it. The detector and pump has
-been redesigned (`circuits/drawn/pfdcp.spice`) and drawn in Magic
-(`layout/pfdcp.tcl`), and the drawn block is signed off alone by
-`signoff run signoff/pfdcp.toml`: zero DRC errors, an LVS match and the blind
-zone met on the extracted netlist at every corner. It is not in the loop yet
-(design failure 41), so the loop, the model and the `pfdcp` bench of
-`signoff/valley_tick.toml` still run the first-cut schematic. The table below
-gives each figure with its run. Schematic figures come from the transistor
-netlists with estimated wire loads. Model figures come from the loop model of
-`model/`, whose block parameters the `model` bench measures on the same
-corner's netlists. The limits are the specification's.
+The whole loop runs on transistors at every corner, with the detector and pump
+simulated from its extracted layout, and the controller and the loop model are
+built around it. The detector and pump (`circuits/pfdcp.spice`) is drawn in
+Magic by `layout/pfdcp.tcl` and signed off alone by `signoff run
+signoff/pfdcp.toml`: zero DRC errors, an LVS match and the blind zone met on
+the extracted netlist at every corner. `signoff/valley_tick.toml` gives it its
+layout, so every bench, the model's block measurements and the transistor
+loops simulate the netlist that signoff extracts from `build/gds/pfdcp.gds`.
+The table below gives each figure with its run. Schematic figures come from
+the transistor netlists, with estimated wire loads in the blocks that are not
+drawn; extracted figures come from the drawn block's extracted netlist inside
+such a run. Model figures come from the loop model of `model/`, whose block
+parameters the `model` bench measures on the same corner's netlists. The
+limits are the specification's.
 
 | Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Limit | Source and run |
 |---|---|---|---|---|---|
@@ -55,34 +57,31 @@ corner's netlists. The limits are the specification's.
 | Temperature hold (%) | not printed | not printed | not printed | ≥ 0 | pending, see section 4 |
 | Miscounted divider cycles | 0 | 0 | 0 | 0 | schematic, `divider` bench |
 | div_out high time (%) | 50.8 to 54.8 | 50.8 to 55.3 | 50.9 to 55.1 | 40 to 60 | schematic, `divider` bench |
-| Closed loop locked, every block transistors | 1 | 1 | 1 | 1 | schematic, `loop` bench, whole deck of 130 cycles |
-| Start of the settled windows, 4 ns start error (µs) | 0.06 | 0.70 | 0.02 | | schematic, `loop` bench |
-| Model against transistors, phase step (%) | 7.3 | 16.8 | 29.3 | ≤ 20 | `loop` bench, its transistor run and the model |
-| Integrated jitter, 10 kHz to 25 MHz, estimate (ps) | 125.6 | 119.8 | 124.5 | ≤ 45 | model, `model` bench |
+| Closed loop locked, every block transistors | 1 | 1 | 1 | 1 | schematic with pfdcp extracted, `loop` bench, whole deck of 130 cycles |
+| Start of the settled windows, 4 ns start error (µs) | 0.08 | 0.20 | 0.04 | | schematic with pfdcp extracted, `loop` bench |
+| Model against transistors, phase step (%) | 9.3 | 34.0 | 29.2 | ≤ 20 | `loop` bench, its transistor run and the model |
+| Integrated jitter, 10 kHz to 25 MHz, estimate (ps) | 126.7 | 114.2 | 132.1 | ≤ 45 | model, `model` bench |
 | Cold-start lock, worst channel (µs) | 31.6 | 31.6 | 31.6 | ≤ 40 | model, `model` bench |
-| Retarget settling (µs) | 30.5 | 30.8 | 24.7 | ≤ 10 | model, `model` bench |
+| Retarget settling (µs) | 30.5 | 30.8 | 22.6 | ≤ 10 | model, `model` bench |
 | Lock drops in retargets | 4 | 4 | 2 | 0 | model, `model` bench |
 | Shortest half-period in retargets (%) | 87.7 | 83.6 | 81.2 | ≥ 90 | model, `model` bench |
-| Worst fractional spur, upper bound (dBc) | −45.0 | −37.4 | −44.9 | ≤ −35, stretch | model, `model` bench |
-| Detector and pump gain deviation after trim (%) |  | 50.6 |  | ≤ 15 | schematic (first cut), `pfdcp` bench |
-| Blind zone (ns) |  | 0.775 |  | ≤ 1 | schematic (first cut), `pfdcp` bench |
-| Static phase error after trim, 30 seeds (ps) | 790 to 888 |  |  | ≤ 60 | schematic (first cut), `pfdcp` bench |
-| Drawn pfdcp blind zone (ns) | 0.375 | 0.450 | 0.300 | ≤ 1 | extracted, `signoff/pfdcp.toml` |
-| Drawn pfdcp gain deviation after trim (%) |  | 40.4 |  | ≤ 15 | extracted, `pfdcp` bench outside CI |
-| Drawn pfdcp static phase error, 30 seeds (ps) | 75 to 262 |  |  | ≤ 60 | extracted, `pfdcp` bench outside CI |
-| Drawn pfdcp DRC errors, LVS, area | 0, match, 21,953 µm² |  |  | 0, match | extracted, `signoff/pfdcp.toml` |
+| Worst fractional spur, upper bound (dBc) | −44.0 | −44.1 | −43.0 | ≤ −35, stretch | model, `model` bench |
+| Detector and pump gain deviation after trim (%) |  | 74.1 |  | ≤ 15 | extracted, `pfdcp` bench |
+| Blind zone (ns) |  | 0.475 |  | ≤ 1 | extracted, `pfdcp` bench |
+| Static phase error after trim, 30 seeds (ps) | 112 to 310 on 26 seeds; 4 seeds end TRIM at code 0 |  |  | ≤ 60 | extracted, `pfdcp` bench |
+| Drawn pfdcp blind zone (ns) | 0.375 | 0.475 | 0.300 | ≤ 1 | extracted, `signoff/pfdcp.toml` |
+| Drawn pfdcp DRC errors, LVS, area | 0, match, 24,994 µm² |  |  | 0, match | `signoff/pfdcp.toml` |
 | Logic cases, failed cases | 16, 0 |  |  | ≥ 6, 0 | model and Verilated RTL, `logic` bench, one run |
 | Outputs unknown after reset | 0 |  |  | 0 | Icarus, `logic` bench, one run |
 
-The vco, divider, model, first-cut `pfdcp` and logic figures and the tt and
-ss loop figures are from a CI run on 40dc835, after the model's edge times
-(RV-17) and TRIM changed. Its ff loop deck ran over the time guard that the
-loop bench then had (section 4), so the ff loop figures are still those of the
-CI run on 7983bae. The first-cut `pfdcp` figures were also read by `signoff
-sim` runs of the `pfdcp` bench at 6a4ae9d, and the drawn block's from `signoff run signoff/pfdcp.toml` at
-010e539 (blind zone, DRC, LVS, area) and from `signoff sim` of the `pfdcp`
-bench on its extracted netlist at 868824b. CI prints every row of this
-revision.
+The figures are from `signoff sim` runs of each bench at bd73085 (the loop,
+`pfdcp`, `vco`, `divider`, `logic` and the model at tt and ss), the model at
+ff at c8970a2, and `signoff run signoff/pfdcp.toml` at bd73085, all outside CI
+on the design that CI runs. CI prints every row of this revision. On its
+schematic the drawn block reads a gain deviation of 9.5 % and a static error
+of 48.8 ps at ss_125C_1v71 (nominal runs at bd73085); its extraction loses both
+rows (design failures 43 to 45). The first-cut detector that the loop ran
+before read 50.6 % and 790 to 888 ps (CI run on 40dc835).
 
 The loop bench runs at N = 8 + 314573/2^20 (8.3, 415 MHz), a ratio whose
 modulus words cross the 7/8 boundary (words 6 to 11). It starts 4 ns out of
@@ -137,7 +136,6 @@ The folders hold the following.
 | Folder | Contents |
 |---|---|
 | `circuits/` | One hand-written SPICE subcircuit a block; `divider.spice` and `pll_core.spice` are parent levels |
-| `circuits/drawn/` | The redesigned detector and pump that `layout/pfdcp.tcl` draws, signed off alone until it joins the loop |
 | `layout/` | The Magic script of the drawn detector and pump |
 | `circuits/standin/` | Behavioural stand-ins of the blocks for `benches/loop.py --standin`, not part of the IP and used by no sign-off run |
 | `rtl/` | SystemVerilog: the controller `vt_ctrl` and its parts, the MASH 1-1-1 modulator, and the co-simulation wrappers of the benches |
@@ -223,35 +221,48 @@ Other points that a reader of the figures should know:
   case stands in `signoff/pending`.
 - The `logic` bench runs the Verilated controller around the loop model with
   the typical parameters of `model/params/tt_27C_1v80.json`, which `make params`
-  writes from the model bench's own block runs. Cold starts lock 30.3 µs after
-  the enable write at every corner in the model. TRIM takes 64 cycles a bit,
-  because the loop rings for 40 to 60 cycles after each trial code (design
-  failure 21).
+  writes from the model bench's own block runs, now on the extracted
+  detector. The worst cold start locks 31.6 µs after the enable write at tt
+  and ss in the model. TRIM takes 64 cycles a bit, because the loop rings for
+  40 to 60 cycles after each trial code (design failure 21), and decides bit 3
+  with cal high and bits 2, 1 and 0 with cal low (design failure 43).
 - The faults `fault_divider_no_reset`, `fault_pump_up_mirror` and
   `fault_lock_count_window` are planted by the sign-off run in copies of the
   project. In the CI run on 7983bae the first read 5, 5 and 7 miscounted
   cycles at tt, ss and ff, the second left TRIM at code 15
   with the failure flag set (cold start 100 µs at every corner), and the third
-  failed 9 of 13 logic cases.
+  failed 9 of 13 logic cases. `fault_pump_up_mirror` now shrinks the UP source
+  in the schematic and in the layout alike and is built with `make gds`, so
+  LVS still matches; `fault_pfdcp_layout_open` in `signoff/pfdcp.toml` drops
+  one via2 on du and fails LVS.
 
-The `pfdcp` bench takes about 610 CPU seconds for its nominal run at
-ss_125C_1v71 (trim search, static error, gain sweeps and blind zone) and 34 s
-on average for each of its 30 mismatch samples at tt_27C_1v80, about 27 CPU
-minutes in all on the first cut (`signoff sim` at 6a4ae9d). It caps the time
-step at 1 ns in the sweeps and static points and at 100 ps in the blind-zone
-runs, and prints the cap as `pfdcp.max_step_ps`; the accuracy comes from a
-reltol of 1e-5. Against a run at 5 ps and a reltol of 1e-6 the zero-phase
-charge agreed within 0.01 fC and the 10 ps gain increments within about 2.5 %,
-and the blind zone did not move at a 25 ps cap. `signoff run
-signoff/pfdcp.toml` took 364 s wall at 010e539, with its three blind-zone runs
-at 277 to 352 CPU seconds each.
+The `pfdcp` bench took 205 CPU seconds of ngspice for its nominal run at
+ss_125C_1v71 (trim search, static error, gain sweeps and blind zone) and 13 s
+on average for each of its 30 mismatch samples at tt_27C_1v80, on the
+extracted block at bd73085. It caps the time step at 1 ns in the sweeps and
+static points and at 100 ps in the blind-zone runs, and prints the cap as
+`pfdcp.max_step_ps`; the accuracy comes from a reltol of 1e-5. Against a run
+at 5 ps and a reltol of 1e-6 the zero-phase charge agreed within 0.01 fC and
+the 10 ps gain increments within about 2.5 %, and the blind zone did not move
+at a 25 ps cap (first cut, 6a4ae9d). `signoff run signoff/pfdcp.toml` ran its
+three blind-zone runs in 34 to 57 CPU seconds each at bd73085.
 
-In a CI run on 40dc835, the loop decks ran at 0.126 µs of simulated time a CPU
-minute at tt (1315 CPU seconds), against 0.19 to 0.24 in the runs above, and
-the ff deck ran over the 1500 s guard that the loop bench then had. The guard
-is now 3000 s, the loop bench may take 90 minutes and the model bench 45, so
-a whole corner's transistor deck can now take longer than the 30 minutes
-aimed at.
+The machine was quicker in these runs than in the CI runs above: the
+transistor loop decks with the extracted detector ran at 0.56, 0.60 and 0.38
+µs of simulated time a CPU minute at tt, ss and ff (431, 277 and 297 CPU
+seconds for the main deck), and the model bench took 279 s wall at tt. In the
+CI run on 40dc835 the first cut's decks had run at 0.126 µs a CPU minute at
+tt, and the ff deck ran over the 1500 s guard that the loop bench then had;
+the guard is now 3000 s, the loop bench may take 90 minutes and the model
+bench 45.
+
+ngspice gives NaN for the drain-current noise of an 8 µm single-finger
+nfet_01v8 at zero drain-source voltage at ff_n40C_1v89, as in the evaluate
+stacks and the pump_en devices of the delay cells when the noise bench holds
+the detector in its UP or DN state. ngspice's own total leaves these
+generators out. The noise bench leaves them out too, only where the same
+device's drain and source resistance noise reaches cpout at under 1e-12 of
+the total, and the model bench prints the generators it left out.
 
 Design failures met so far, with their causes and fixes, are kept in
 `doc/failures.rst`, and the review findings with the runs that cover them in
