@@ -56,10 +56,10 @@ XMCfn  rst   rstb    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=1    nf=1 
 * ------------------------------------------------------------------------------
 * Result inverters
 * ------------------------------------------------------------------------------
-XIx1p  x1b   x1      vdd   vdd  sky130_fd_pr__pfet_01v8     w=4     l=0.15 nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16  $ wide, so x1b reaches its rail inside the closing pulse
-XIx1n  x1b   x1      vss   vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
-XIx2p  x2b   x2      vdd   vdd  sky130_fd_pr__pfet_01v8     w=4     l=0.15 nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16
-XIx2n  x2b   x2      vss   vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XIx1p  x1b   x1      vdd   vdd  sky130_fd_pr__pfet_01v8     w=8     l=0.15 nf=4  ad=1.16   as=1.74   pd=9.16   ps=13.74 $ wide, so x1b reaches its rail inside the closing pulse and stays sharp under its 30 fF wire
+XIx1n  x1b   x1      vss   vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15 nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16
+XIx2p  x2b   x2      vdd   vdd  sky130_fd_pr__pfet_01v8     w=8     l=0.15 nf=4  ad=1.16   as=1.74   pd=9.16   ps=13.74
+XIx2n  x2b   x2      vss   vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15 nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16
 
 * The arbiter has inverters of its own, so that its load, which changes with
 * the decision, stays off x1b and x2b, which time the end of UP and DN.
@@ -79,20 +79,20 @@ XIa2n  x2e   x2      vss   vss  sky130_fd_pr__nfet_01v8     w=0.5   l=0.15 nf=1 
 * gives about 2 ns. While pump_en is low the fast pull-down is cut and dl1 and
 * dl2 are held high, so UP and DN stay parked on the dummy node and the switch
 * nodes share no charge with cpout.
-XMD1n  dl1   x1b     dz1   vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15 nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16  $ fast start of UP
+XMD1n  dl1   x1b     dz1   vss  sky130_fd_pr__nfet_01v8     w=8     l=0.15 nf=4  ad=1.16   as=1.74   pd=9.16   ps=13.74 $ fast start of UP
 XMD1p  dl1   x1b     ds1   vdd  sky130_fd_pr__pfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMD1f  ds1   cal     vdd   vdd  sky130_fd_pr__pfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58  $ normal both-on time
 XMD1s  ds1   vss     vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=1    nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42  $ cal both-on time, long L
 XMD1c  vss   dl1     vss   vss  sky130_fd_pr__nfet_01v8     w=0.5   l=0.5  nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58  $ small gate load, so the closing side still empties dl1 in time
-XMD1e  dz1   pump_en vss   vss  sky130_fd_pr__nfet_01v8     w=8     l=0.15 nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16 $ twice the pull-down, so the start of UP stays fast
+XMD1e  dz1   pump_en vss   vss  sky130_fd_pr__nfet_01v8     w=16    l=0.15 nf=8  ad=2.32   as=2.9    pd=18.32  ps=22.9 $ twice the pull-down, so the start of UP stays fast
 XMD1o  dl1   pump_en vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42  $ minimum, holds dl1 high while the pump is off
 
-XMD2n  dl2   x2b     dz2   vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15 nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16  $ mirror of the upward cell
+XMD2n  dl2   x2b     dz2   vss  sky130_fd_pr__nfet_01v8     w=8     l=0.15 nf=4  ad=1.16   as=1.74   pd=9.16   ps=13.74 $ mirror of the upward cell
 XMD2p  dl2   x2b     ds2   vdd  sky130_fd_pr__pfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMD2f  ds2   cal     vdd   vdd  sky130_fd_pr__pfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 XMD2s  ds2   vss     vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=1    nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 XMD2c  vss   dl2     vss   vss  sky130_fd_pr__nfet_01v8     w=0.5   l=0.5  nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58
-XMD2e  dz2   pump_en vss   vss  sky130_fd_pr__nfet_01v8     w=8     l=0.15 nf=2  ad=1.16   as=2.32   pd=8.58   ps=17.16 $ twice the pull-down, so the start of DN stays fast
+XMD2e  dz2   pump_en vss   vss  sky130_fd_pr__nfet_01v8     w=16    l=0.15 nf=8  ad=2.32   as=2.9    pd=18.32  ps=22.9 $ twice the pull-down, so the start of DN stays fast
 XMD2o  dl2   pump_en vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42  $ minimum, holds dl2 high while the pump is off
 
 * ------------------------------------------------------------------------------

@@ -377,7 +377,7 @@ row {
     p  XMP1    a       ref     pa      8     0.15
     p  XMP1a   pa      rst     vdd     8     0.15
     p  XMP5    vdd     x1b     x1      0.42  0.5
-    p  XIx1p   x1b     x1      vdd     4     0.15
+    p  XIx1p   x1b     x1      vdd     8     0.15
     p  XIa1p   vdd     x1      x1e     1     0.15
 
     p  XMC1    vdd     x1      rp1     6     0.15
@@ -392,7 +392,7 @@ row {
     n  XMC6    rn1     x2      vss     4     0.15
     n  XMC8    vss     x1      rn2     4     0.15
     n  XMC7    rn2     x2      rst     4     0.15
-    n  XIx1n   vss     x1      x1b     2     0.15
+    n  XIx1n   vss     x1      x1b     4     0.15
     n  XIa1n   x1e     x1      vss     0.5   0.15
 
     p  XMP3a   vdd     rst     pb      8     0.15
@@ -401,11 +401,11 @@ row {
     n  XMN6    b       rst     vss     8     0.15
     n  XMN10   vss     b       eb1     8     0.15
     n  XMN9    eb1     fb      x2      8     0.15
-    n  XIx2n   vss     x2      x2b     2     0.15
+    n  XIx2n   vss     x2      x2b     4     0.15
     n  XIa2n   x2e     x2      vss     0.5   0.15
     n  XDS2    vss     vss     vss     8     0.15
     p  XMP7    x2      x2b     vdd     0.42  0.5
-    p  XIx2p   vdd     x2      x2b     4     0.15
+    p  XIx2p   vdd     x2      x2b     8     0.15
     p  XIa2p   x2e     x2      vdd     1     0.15
 
     # arbiter and early flag
@@ -458,8 +458,8 @@ row {
     n  XIu1n   u1      dl1     vss     0.5   0.15
     n  XPupn   dl1     vdd     upg     0.5   0.15
     n  XMD1c   vss     dl1     vss     0.5   0.5
-    n  XMD1n   dl1     x1b     dz1     4     0.15
-    n  XMD1e   dz1     pump_en vss     8     0.15
+    n  XMD1n   dl1     x1b     dz1     8     0.15
+    n  XMD1e   dz1     pump_en vss     16    0.15
     n  XDD3    vss     vss     vss     4     0.15
     p  XSup    cpout   up_b    du      2     0.15
     p  XSudp   du      up      vdum    2     0.15
@@ -484,8 +484,8 @@ row {
     p  XSddp   vdum    dn      dd      2     0.15
     p  XSdp    dd      dn_b    cpout   2     0.15
     n  XDD4    vss     vss     vss     4     0.15
-    n  XMD2e   vss     pump_en dz2     8     0.15
-    n  XMD2n   dz2     x2b     dl2     4     0.15
+    n  XMD2e   vss     pump_en dz2     16    0.15
+    n  XMD2n   dz2     x2b     dl2     8     0.15
     n  XMD2c   vss     dl2     vss     0.5   0.5
     n  XPdnn   dng     vdd     dl2     0.5   0.15
     n  XId1n   vss     dl2     d1      0.5   0.15
@@ -649,7 +649,7 @@ channel {
     {a       dl1     dl2}
     {u1      d1}
     {rst     up      dn}
-    {x2      ds1     ds2}
+    {x2      dz1     ds1     ds2     dz2}
     -
     {rstb    up_b    dn_b}
     -
@@ -675,9 +675,9 @@ channel {
     {cpout}
     {du      dd      e1      fn1}
     {vdum}
-    {e1_b    fn2}
+    {sd2     e1_b    fn2}
     {iref}
-    {sm0     e2_b}
+    {sr      sm0     e2_b}
     {e3_b}
     {trim3}
     {t3_b}
