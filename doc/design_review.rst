@@ -255,7 +255,7 @@ unless the row says model.
      - Switch nodes held at cpout's level.
      - The drawn block's shared dummy node is held at cpout by a buffer
        (RV-12). ``pfdcp.gain_dev_pct`` reads 9.5 % at ss on its schematic and
-       74.1 % extracted, where the charge peaks near zero phase (design
+       28.6 % extracted, where the charge rises near zero phase (design
        failure 44), on the pending list.
    * - RV-6
      - The typical transistor deck took 59 minutes against 30 a corner.
@@ -311,10 +311,9 @@ yet" stand in ``signoff/pending``.
      - The re-arm loop holds no delay. Matched cells after the loop delay only
        the falling edges of UP and DN. Loop devices are 4 to 8 µm.
      - ``pfdcp.blind_zone_ns`` on the extracted layout at every corner
-       (``signoff/pfdcp.toml``): 0.375, 0.450 and 0.300 ns at tt, ss and ff.
-       0.375, 0.475 and 0.300 ns at bd73085. Loop nodes carry 5.9 to
-       16.8 fF and the delay-cell inputs 31 and 37 fF against the 5 fF of
-       the plan (``review_pfdcp_loop_wiring`` in ``signoff/pending``).
+       (``signoff/pfdcp.toml``): 0.400, 0.475 and 0.300 ns at tt, ss and ff.
+       Loop nodes carry 5.9 to 16.9 fF and the delay-cell inputs 32 and
+       39 fF against the 5 fF of the plan (``review_pfdcp_loop_wiring`` in ``signoff/pending``).
    * - RV-11
      - With the leading input already low at the closing edge, the faster
        side ended the slower side's reset and UP stayed on.
@@ -330,8 +329,8 @@ yet" stand in ``signoff/pending``.
      - high
      - One dummy node, shared by both switch pairs, is held at cpout by a
        two-stage buffer with 1.15 pF of MIM decoupling.
-     - ``pfdcp.static_error_ps`` at cpout of VDD/4, VDD/2 and 3·VDD/4: 112 to
-       310 ps on 26 of 30 seeds extracted, and 4 seeds end TRIM at code 0,
+     - ``pfdcp.static_error_ps`` at cpout of VDD/4, VDD/2 and 3·VDD/4: 139 to
+       279 ps on 29 of 30 seeds extracted, and 1 seed ends TRIM at code 0,
        on the pending list (design failures 43 and 45); 48.8 ps at ss on the
        schematic. The buffer reaches 26 to 36 MHz at VDD/4 against the 50 MHz of the plan
        (``review_pfdcp_buffer_bandwidth``).
@@ -346,8 +345,8 @@ yet" stand in ``signoff/pending``.
      - The ``logic`` bench's trim cases, 16 of 16 with the extracted block's
        parameters, one of which ends a step higher for a balance 0.6 of a
        code higher; known-answer tests of the search in
-       ``tests/test_qphi.py``. The fixed charge is 0.22 fC with cal low and
-       5.6 fC with cal high at tt extracted (``review_pfdcp_fixed_charge``).
+       ``tests/test_qphi.py``. The fixed charge is 0.16 fC with cal low and
+       6.1 fC with cal high at tt extracted (``review_pfdcp_fixed_charge``).
    * - RV-14
      - The modulator's three chained additions take about 20 ns at the slow
        library.

@@ -559,8 +559,16 @@ without their wiring (31 and 37 fF) the deviation reads 32.8 %; without the
 drive nets' wiring 31.0 %; without any wiring 9.3 %, as on the schematic. The
 likely mechanism, not isolated by a run, is that the starts of UP and DN are
 slow under these loads, so the two switch transitions overlap near zero
-phase. This is not mended. The delay cells' inputs need short wires, or the
-cells must stand next to the first stages.
+phase. The inverters that drive x1b and x2b were then doubled (8 and 4 µm), and
+the delay cells' pull-downs with them (8 µm, and 16 µm on pump_en): the peak
+fell to a broad rise of about 1.25 times the mean gain within 200 ps of zero,
+and the row reads 28.6 % at ss_125C_1v71 (``signoff sim`` of the ``pfdcp``
+bench at the commit that made the change). Tripling the inverters gave 27.4 %
+in a run on the edited netlist, so the drivers are no longer the limit. The
+loop bench's step agreement at ss_125C_1v71 moved from 34.0 to 20.3 % with
+this change. The
+rest is not mended; short wires to the delay cells, or cells next to the first
+stages, are the next step.
 
 45 Trim range under mismatch, extracted
 =======================================
@@ -568,7 +576,9 @@ cells must stand next to the first stages.
 Over the 30 seeds at tt_27C_1v80 the extracted block's balance at cal low
 spread from below code 0 to above code 8, and 4 seeds ended TRIM at code 0,
 where the sequencer stops in FAILED; the other 26 left 112 to 310 ps of static
-error, worst at VDD/4 in each. The cause is not isolated by a run. The likely
+error, worst at VDD/4 in each. With the stronger x1b and x2b drivers of design
+failure 44, 1 seed ended at code 0 and 29 left 139 to 279 ps. The cause is not
+isolated by a run. The likely
 one is the mismatch of the separate UP and DN delay cells, since about 9 ps
 between the ends of UP and DN is one code at cal low. This is not mended; one
 delay that ends both pulses would remove it.

@@ -70,9 +70,8 @@ detector adds q as a current of q/t over the overlap, so every cycle at zero
 phase carries the measured charge of its own cal state, and TRIM sees the
 balance of cal high in its first bit and that of lock in its last three.
 The fixed charge is taken at icp 2 and vmid and is held for every code and
-level. At tt_27C_1v80 the extracted detector gives 0.221 fC with cal low and
-5.619 fC with cal high (``make params`` at bd73085, the model bench's block
-runs); its schematic gives 0.513 and 2.155 fC.
+level. At tt_27C_1v80 the extracted detector gives 0.157 fC with cal low and
+6.104 fC with cal high (``make params``, the model bench's block runs).
 
 3 Programming interface
 =======================

@@ -58,29 +58,30 @@ limits are the specification's.
 | Miscounted divider cycles | 0 | 0 | 0 | 0 | schematic, `divider` bench |
 | div_out high time (%) | 50.8 to 54.8 | 50.8 to 55.3 | 50.9 to 55.1 | 40 to 60 | schematic, `divider` bench |
 | Closed loop locked, every block transistors | 1 | 1 | 1 | 1 | schematic with pfdcp extracted, `loop` bench, whole deck of 130 cycles |
-| Start of the settled windows, 4 ns start error (µs) | 0.08 | 0.20 | 0.04 | | schematic with pfdcp extracted, `loop` bench |
-| Model against transistors, phase step (%) | 9.3 | 34.0 | 29.2 | ≤ 20 | `loop` bench, its transistor run and the model |
-| Integrated jitter, 10 kHz to 25 MHz, estimate (ps) | 126.7 | 114.2 | 132.1 | ≤ 45 | model, `model` bench |
+| Start of the settled windows, 4 ns start error (µs) | 0.08 | 0.70 | 0.04 | | schematic with pfdcp extracted, `loop` bench |
+| Model against transistors, phase step (%) | 9.7 | 20.3 | 30.1 | ≤ 20 | `loop` bench, its transistor run and the model |
+| Integrated jitter, 10 kHz to 25 MHz, estimate (ps) | 126.6 | 114.2 | 131.8 | ≤ 45 | model, `model` bench |
 | Cold-start lock, worst channel (µs) | 31.6 | 31.6 | 31.6 | ≤ 40 | model, `model` bench |
 | Retarget settling (µs) | 30.5 | 30.8 | 22.6 | ≤ 10 | model, `model` bench |
 | Lock drops in retargets | 4 | 4 | 2 | 0 | model, `model` bench |
 | Shortest half-period in retargets (%) | 87.7 | 83.6 | 81.2 | ≥ 90 | model, `model` bench |
-| Worst fractional spur, upper bound (dBc) | −44.0 | −44.1 | −43.0 | ≤ −35, stretch | model, `model` bench |
-| Detector and pump gain deviation after trim (%) |  | 74.1 |  | ≤ 15 | extracted, `pfdcp` bench |
+| Worst fractional spur, upper bound (dBc) | −44.2 | −44.2 | −43.7 | ≤ −35, stretch | model, `model` bench |
+| Detector and pump gain deviation after trim (%) |  | 28.6 |  | ≤ 15 | extracted, `pfdcp` bench |
 | Blind zone (ns) |  | 0.475 |  | ≤ 1 | extracted, `pfdcp` bench |
-| Static phase error after trim, 30 seeds (ps) | 112 to 310 on 26 seeds; 4 seeds end TRIM at code 0 |  |  | ≤ 60 | extracted, `pfdcp` bench |
-| Drawn pfdcp blind zone (ns) | 0.375 | 0.475 | 0.300 | ≤ 1 | extracted, `signoff/pfdcp.toml` |
-| Drawn pfdcp DRC errors, LVS, area | 0, match, 24,994 µm² |  |  | 0, match | `signoff/pfdcp.toml` |
+| Static phase error after trim, 30 seeds (ps) | 139 to 279 on 29 seeds; 1 seed ends TRIM at code 0 |  |  | ≤ 60 | extracted, `pfdcp` bench |
+| Drawn pfdcp blind zone (ns) | 0.400 | 0.475 | 0.300 | ≤ 1 | extracted, `signoff/pfdcp.toml` |
+| Drawn pfdcp DRC errors, LVS, area | 0, match, 25,153 µm² |  |  | 0, match | `signoff/pfdcp.toml` |
 | Logic cases, failed cases | 16, 0 |  |  | ≥ 6, 0 | model and Verilated RTL, `logic` bench, one run |
 | Outputs unknown after reset | 0 |  |  | 0 | Icarus, `logic` bench, one run |
 
-The figures are from `signoff sim` runs of each bench at bd73085 (the loop,
-`pfdcp`, `vco`, `divider`, `logic` and the model at tt and ss), the model at
-ff at c8970a2, and `signoff run signoff/pfdcp.toml` at bd73085, all outside CI
-on the design that CI runs. CI prints every row of this revision. On its
-schematic the drawn block reads a gain deviation of 9.5 % and a static error
-of 48.8 ps at ss_125C_1v71 (nominal runs at bd73085); its extraction loses both
-rows (design failures 43 to 45). The first-cut detector that the loop ran
+The figures are from `signoff sim` runs of the `loop`, `pfdcp`, `logic` and
+`model` benches and from `signoff run signoff/pfdcp.toml` at 020b99a, and of
+the `vco` and `divider` benches at bd73085 (neither block changed since), all
+outside CI on the design that CI runs. CI prints every row of this revision.
+On its schematic the drawn block reads a gain deviation of 9.5 % and a static
+error of 48.8 ps at ss_125C_1v71 (nominal runs at bd73085, before the driver
+change of design failure 44); its extraction loses both rows (design failures
+43 to 45). The first-cut detector that the loop ran
 before read 50.6 % and 790 to 888 ps (CI run on 40dc835).
 
 The loop bench runs at N = 8 + 314573/2^20 (8.3, 415 MHz), a ratio whose
@@ -105,7 +106,7 @@ Two commands do all the set-up, from a clone with the tools below on the PATH:
 
 | Command | What it does |
 |---|---|
-| `make loop` | Main job. Runs the closed loop with every analog block as transistors and the modulator acting, at the typical corner, prints its lock figures, and compares the loop model with it. It takes about 22 minutes on one core. |
+| `make loop` | Main job. Runs the closed loop with every analog block as transistors and the modulator acting, at the typical corner, prints its lock figures, and compares the loop model with it. It builds the GDS of the drawn detector first and simulates its extracted netlist. It took about 11 minutes on one core at 020b99a. |
 | `make test` | Installs the Python packages, builds the loop model, runs the unit tests, builds the GDS, then `signoff run` whole on `signoff/pfdcp.toml` and on `signoff/valley_tick.toml`. |
 
 Other targets are listed in the table below. `CORNER=ss_125C_1v71` selects
@@ -237,9 +238,9 @@ Other points that a reader of the figures should know:
   one via2 on du and fails LVS.
 
 The `pfdcp` bench took 205 CPU seconds of ngspice for its nominal run at
-ss_125C_1v71 (trim search, static error, gain sweeps and blind zone) and 13 s
+ss_125C_1v71 (trim search, static error, gain sweeps and blind zone) and 14 s
 on average for each of its 30 mismatch samples at tt_27C_1v80, on the
-extracted block at bd73085. It caps the time step at 1 ns in the sweeps and
+extracted block at 020b99a. It caps the time step at 1 ns in the sweeps and
 static points and at 100 ps in the blind-zone runs, and prints the cap as
 `pfdcp.max_step_ps`; the accuracy comes from a reltol of 1e-5. Against a run
 at 5 ps and a reltol of 1e-6 the zero-phase charge agreed within 0.01 fC and
@@ -248,9 +249,14 @@ at a 25 ps cap (first cut, 6a4ae9d). `signoff run signoff/pfdcp.toml` ran its
 three blind-zone runs in 34 to 57 CPU seconds each at bd73085.
 
 The machine was quicker in these runs than in the CI runs above: the
-transistor loop decks with the extracted detector ran at 0.56, 0.60 and 0.38
-µs of simulated time a CPU minute at tt, ss and ff (431, 277 and 297 CPU
-seconds for the main deck), and the model bench took 279 s wall at tt. In the
+transistor loop decks with the extracted detector ran at 0.53, 0.61 and 0.36
+µs of simulated time a CPU minute at tt, ss and ff (462, 273 and 312 CPU
+seconds for the main deck, at 020b99a), and the model bench took 257 to 301 s
+wall at each corner. A whole `.ci/run` on a clean clone of e9dd36e, the design
+before the driver change of design failure 44, with an empty HOME, took 24.2
+minutes wall on 8 cores: `signoff/pfdcp.toml` ended SIGNOFF PASS, and
+`signoff/valley_tick.toml` SIGNOFF OPEN with its rows in 968 s and its three
+faults caught in 351 s. In the
 CI run on 40dc835 the first cut's decks had run at 0.126 µs a CPU minute at
 tt, and the ff deck ran over the 1500 s guard that the loop bench then had;
 the guard is now 3000 s, the loop bench may take 90 minutes and the model
