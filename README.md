@@ -216,8 +216,10 @@ Other points that a reader of the figures should know:
   0.40 V runs too slowly for its window; at ff, 1.71 V and 125 °C it reads a
   lowest frequency of 467 MHz. The divider bench counts every cycle right at
   both crossings, after its time step was capped at 20 ps, but at ff, 1.71 V
-  and 125 °C div_out is high for up to 79.7 % of a cycle. pfdcp_qphi reads a
-  gain deviation of 25 to 31 % at three of four crossings. The bias taps and
+  and 125 °C div_out is high for up to 79.7 % of a cycle. The `pfdcp` bench
+  on the extracted drawn block reads a gain deviation of 42.9 % after trim at
+  ss, 1.71 V and −40 °C (`signoff sim --at temp=-40` at 020b99a); on the
+  first cut pfdcp_qphi had read 25 to 31 % at three of four crossings. The bias taps and
   the filter presets work at every crossing (presets within 1.28 µs). Each
   case stands in `signoff/pending`.
 - The `logic` bench runs the Verilated controller around the loop model with
