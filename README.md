@@ -79,9 +79,10 @@ The figures are from `signoff sim` runs of the `loop`, `pfdcp`, `logic` and
 the `vco` and `divider` benches at bd73085 (neither block changed since), all
 outside CI on the design that CI runs. CI prints every row of this revision.
 On its schematic the drawn block reads a gain deviation of 9.5 % and a static
-error of 48.8 ps at ss_125C_1v71 (nominal runs at bd73085, before the driver
-change of design failure 44); its extraction loses both rows (design failures
-43 to 45). The first-cut detector that the loop ran
+error of 48.8 ps at ss_125C_1v71 (one nominal `signoff sim --schematic` run
+on the circuit of cdc60bc, with the earlier trim order of bits 3 and 2 at cal
+high, before the TRIM change of design failure 43 and the driver change of
+design failure 44); its extraction loses both rows (design failures 43 to 45). The first-cut detector that the loop ran
 before read 50.6 % and 790 to 888 ps (CI run on 40dc835).
 
 The loop bench runs at N = 8 + 314573/2^20 (8.3, 415 MHz), a ratio whose
