@@ -7,7 +7,7 @@ CONFIG  := signoff/valley_tick.toml
 CORNER  ?= tt_27C_1v80
 TOOLS   := ngspice iverilog vvp verilator magic netgen klayout signoff
 
-.PHONY: setup tools loop vco divider pfdcp noise test unit signoff sequence plots clean model model-check params gds layout-plot
+.PHONY: setup tools loop vco divider pfdcp noise test unit signoff sequence plots datasheet clean model model-check params gds layout-plot
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -83,6 +83,12 @@ plots: setup
 	$(PYTHON) tools/plots.py --out doc/plots \
 	    --vco $(RUNS)/vco/ff_n40C_1v89 $(RUNS)/vco/tt_27C_1v80 $(RUNS)/vco/ss_125C_1v71 \
 	    --loop $(RUNS)/loop/tt_27C_1v80
+
+# Specification table of the datasheet from the last sign-off run, which RUN
+# names in words
+datasheet:
+	@test -n "$(RUN)" || { echo "RUN must name the run"; exit 1; }
+	$(PYTHON) tools/datasheet.py --spec $(RUNS) --run "$(RUN)"
 
 # ------------------------------------------------------------------------------
 # Loop model: C++ around the Verilated logic
