@@ -69,6 +69,13 @@ DVFS_GAP     = 30e-6
 DVFS_CHAIN   = 0.6e-6            # back-to-back writes
 DVFS_OBSERVE = 30e-6
 
+# spur channels: first spurs at 98, 244, 488 and 879 kHz, above and below Nint
+LOOP_BANDWIDTH = 1e6
+SPUR_NINTS     = (8, 11)         # words cross the 7/8 cell boundary at 8 only
+SPUR_FRACS     = (2048, 5120, 10240, 18432)
+SPUR_SETTLE    = 1024            # ref cycles dropped after the model's own 256
+SPUR_CYCLES    = 16384           # 3.05 kHz bins
+
 
 class BenchError(RuntimeError):
     pass
@@ -559,6 +566,21 @@ def channels():
     return grid
 
 
+def spur_channels():
+    """Channels whose first spurs fall inside the loop bandwidth, grid excluded."""
+    chosen = []
+    for nint in SPUR_NINTS:
+        for frac in SPUR_FRACS:
+            for word in (frac, 2 ** 20 - frac):
+                chosen.append({"nint": nint, "frac": word, "ratio": nint + word / 2 ** 20})
+    return chosen
+
+
+def spur_in_band(channel):
+    offset = loopfit.first_spur_offset(channel["frac"], F_REF)
+    return JITTER_BAND[0] <= offset <= LOOP_BANDWIDTH
+
+
 def retarget_plans(ratio):
     """Retarget sequences from one channel: each a list of (ratio, gap after it)."""
     plans = []
@@ -626,6 +648,86 @@ def write_noise_csv(path, frequency, parts):
         handle.write("frequency_hz," + ",".join(f"{name}_rad2_hz" for name in names) + "\n")
         for index, f in enumerate(frequency):
             handle.write(f"{f:.6e}," + ",".join(f"{parts[name][index]:.6e}" for name in names) + "\n")
+
+
+# ------------------------------------------------------------------------------
+# Fractional spurs
+# ------------------------------------------------------------------------------
+
+def channel_name(channel):
+    return f"N = {channel['nint']} + {channel['frac']}/2^20"
+
+
+def spur_of(channel, phase):
+    first = loopfit.first_spur_offset(channel["frac"], F_REF)
+    try:
+        theta = loopfit.output_phase(phase, channel["ratio"])
+        result = loopfit.worst_spur(theta, F_REF, first, low=JITTER_BAND[0])
+    except ValueError as error:
+        raise BenchError(f"spur at {channel_name(channel)}: {error}") from error
+    result.update({"channel": channel, "first_hz": first, "cycles": theta.size})
+    return result
+
+
+def measure_spurs(env, params_path, grid, records):
+    """Worst bin of every in-band channel: the grid's records, then runs of their own."""
+    results, missing = [], []
+    locked = {(channel["nint"], channel["frac"]): csv for channel, _, csv in records}
+    for channel in grid:
+        key = (channel["nint"], channel["frac"])
+        if not spur_in_band(channel):
+            continue
+        if key not in locked:
+            missing.append(channel)
+            continue
+        _, phase = read_record(locked[key])
+        results.append(spur_of(channel, phase))
+
+    model_before, python_before = CPU.get("model", 0.0), time.process_time()
+    for channel in spur_channels():
+        csv = env["dir"] / f"spur_n{channel['nint']}_f{channel['frac']}.csv"
+        figures, _ = run_model("record", params_path, {
+            "nint": channel["nint"], "frac": channel["frac"], "limit": LOCK_LIMIT,
+            "time": f"{(SPUR_SETTLE + SPUR_CYCLES) * REF_PERIOD:.6e}", "out": csv})
+        if not figures.get("locked"):
+            missing.append(channel)
+            continue
+        _, phase = read_record(csv)
+        if phase.size < SPUR_SETTLE + SPUR_CYCLES:
+            raise BenchError(f"{csv}: {phase.size} ref cycles, expected "
+                             f"{SPUR_SETTLE + SPUR_CYCLES}")
+        results.append(spur_of(channel, phase[SPUR_SETTLE:SPUR_SETTLE + SPUR_CYCLES]))
+    CPU["spur"] = CPU.get("model", 0.0) - model_before + time.process_time() - python_before
+    return results, missing
+
+
+def report_spurs(env, results, missing):
+    for result in results:
+        print(f"# spur at {channel_name(result['channel'])} (first spur "
+              f"{result['first_hz'] / 1e3:.1f} kHz, {result['cycles']} cycles): "
+              f"{result['level_dbc']:.2f} dBc at {result['offset_hz'] / 1e3:.1f} kHz, "
+              f"{'tone' if result['tone'] else 'bound'}")
+    if missing:
+        # The stretch row then reads as missing, which fails it without
+        # failing the rows of the other figures.
+        names = ", ".join(channel_name(channel) for channel in missing)
+        print(f"# spur_dbc not printed: no lock at {names}")
+        print(f"model: spur channels without lock: {names}", file=sys.stderr)
+        return
+    if not results:
+        print("# spur_dbc not printed: no channel with its first spur in the loop bandwidth")
+        return
+    worst = loopfit.worst_channel(results)
+    channel = worst["channel"]
+    kind = "a tone" if worst["tone"] else "no tone clear of the floor, largest bin as a bound"
+    print(f"# worst spur at {channel_name(channel)}, {worst['offset_hz'] / 1e3:.1f} kHz offset "
+          f"({kind}); periodic Hann window, {worst['cycles']} cycles, "
+          f"{worst['resolution_hz'] / 1e3:.2f} kHz bins")
+    loopfit.write_spur_csv(env["dir"] / "spur_spectrum.csv", worst, {
+        "corner": env["corner"], "nint": channel["nint"], "frac": channel["frac"],
+        "first_spur_hz": f"{worst['first_hz']:.6g}", "record_cycles": worst["cycles"],
+        "window": "periodic Hann", "loop_bandwidth_hz": f"{LOOP_BANDWIDTH:g}"})
+    print(f"spur_dbc = {worst['level_dbc']:.2f}")
 
 
 # ------------------------------------------------------------------------------
@@ -710,15 +812,15 @@ def main():
             drops += int(figures["dvfs_lock_drops"])
             pulse.append(figures["dvfs_pulse_pct"])
 
-    # quantization part of the jitter and spurs from the records
-    quant, spurs = [], []
+    # quantization part of the jitter from the records
+    quant = []
     for channel, figures, csv in records:
         _, phase = read_record(csv)
         theta = loopfit.output_phase(phase, channel["ratio"])
         frequency, psd = loopfit.phase_psd(theta, F_REF)
         quant.append((channel, figures, frequency, psd))
-        level, offset, tone = loopfit.worst_spur(theta, F_REF)
-        spurs.append((level, offset, tone, channel["ratio"]))
+
+    spurs, spur_missing = measure_spurs(env, params_path, grid, records)
 
     # random part from the measured device noise
     jitter = None
@@ -774,13 +876,10 @@ def main():
         print(f"dvfs_pulse_pct = {min(pulse):.3f}")
     else:
         print("# dvfs_settle_us and dvfs_pulse_pct not printed: no start locked")
-    if spurs:
-        level, offset, tone, ratio = max(spurs)
-        kind = "a tone" if tone else "no tone clear of the floor, largest bin as a bound"
-        print(f"# worst spur at N = {ratio:.4f}, {offset / 1e3:.0f} kHz offset ({kind})")
-        print(f"spur_dbc = {level:.2f}")
-    print(f"# cpu: spice {CPU['spice']:.0f} s, model {CPU.get('model', 0):.0f} s, "
-          f"noise {CPU.get('noise', 0):.0f} s, wall {time.time() - started:.0f} s")
+    report_spurs(env, spurs, spur_missing)
+    print(f"# cpu: spice {CPU['spice']:.0f} s, model {CPU.get('model', 0):.0f} s "
+          f"(spur channels {CPU.get('spur', 0):.0f} s), noise {CPU.get('noise', 0):.0f} s, "
+          f"wall {time.time() - started:.0f} s")
     for failure in failures:
         print(f"model: {failure}", file=sys.stderr)
     return 1 if failures else 0

@@ -339,31 +339,121 @@ def jitter_seconds(phase_variance, f_out):
     return math.sqrt(phase_variance) / (2 * math.pi * f_out)
 
 
-def worst_spur(theta, f_ref, low=10e3, margin_db=15.0, span=25):
-    """Largest tone of the output phase as a sideband in dBc, its offset, and
-    whether any bin stood clear of the floor.
+# ------------------------------------------------------------------------------
+# Fractional spurs
+# ------------------------------------------------------------------------------
 
-    A tone of peak phase deviation A rad puts A/2 into each sideband. A bin is
-    a tone when it stands margin_db above the median of the span bins on each
-    side. With no such bin the largest bin is returned as an upper bound.
+SPUR_CLEAR_DB = 15.0     # over the median of the neighbours
+SPUR_SPAN     = 25       # neighbours each side (bins)
+SPUR_LOBE     = 2        # Hann main lobe half-width (bins)
+SPUR_MIN_BINS = 8        # lowest offset from zero (bins)
+
+
+def first_spur_offset(frac, f_ref, bits=20):
+    """Offset of the first fractional spur, from the nearer integer."""
+    modulus = 1 << bits
+    if not 0 <= frac < modulus:
+        raise ValueError(f"fraction {frac} outside 0..2^{bits}-1")
+    return min(frac, modulus - frac) / modulus * f_ref
+
+
+def sideband_spectrum(theta, f_ref):
+    """Single-sideband level in dBc of every bin of a phase record.
+
+    The periodic Hann window is scaled for tones: a tone of peak deviation
+    A rad on a bin reads 20 log10(A/2), and falls off the bin by up to 1.4 dB.
     """
     theta = _finite(np.asarray(theta, dtype=float), "theta")
-    window = np.hanning(theta.size)
+    count = theta.size
+    window = 0.5 - 0.5 * np.cos(2 * np.pi * np.arange(count) / count)
     amplitude = 2 * np.abs(np.fft.rfft(theta * window)) / np.sum(window)
-    frequency = np.fft.rfftfreq(theta.size, 1 / f_ref)
-    use = np.nonzero(frequency >= low)[0]
-    if use.size == 0:
-        raise ValueError("record too short for the spur search")
-    tones = []
-    for index in use:
-        around = np.concatenate([amplitude[max(index - span, 1):max(index - 2, 1)],
-                                 amplitude[index + 3:index + span + 1]])
-        if around.size and amplitude[index] > np.median(around) * 10 ** (margin_db / 20):
-            tones.append(index)
-    pool = tones if tones else list(use)
-    index = max(pool, key=lambda k: amplitude[k])
-    level = 20 * math.log10(max(amplitude[index] / 2, 1e-30))
-    return level, float(frequency[index]), bool(tones)
+    level = 20 * np.log10(np.maximum(amplitude / 2, 1e-15))
+    frequency = np.fft.rfftfreq(count, 1 / f_ref)
+    return frequency[1:], level[1:]
+
+
+def worst_spur(theta, f_ref, lowest, low=10e3):
+    """Largest bin at or above low, and whether it stands clear as a tone.
+
+    The record must place lowest, the channel's first spur offset, at least
+    SPUR_MIN_BINS bins from zero. A bin is a tone when it stands SPUR_CLEAR_DB
+    over the median of SPUR_SPAN bins each side, its own main lobe left out.
+    A largest bin that is no tone is an upper bound on every spur of the record.
+    """
+    frequency, level = sideband_spectrum(theta, f_ref)
+    resolution = frequency[0]
+    if not lowest > 0:
+        raise ValueError("lowest spur offset must be positive")
+    if lowest < SPUR_MIN_BINS * resolution:
+        raise ValueError(f"record of {frequency.size * 2} samples too short: {resolution:.4g} Hz bins "
+                         f"put {lowest:.4g} Hz under {SPUR_MIN_BINS} bins")
+    first = max(int(np.searchsorted(frequency, low)), SPUR_LOBE)
+    if first >= frequency.size:
+        raise ValueError(f"no bin at or above {low:g} Hz")
+    index = first + int(np.argmax(level[first:]))
+
+    # tone test on amplitude, main lobe left out
+    amplitude = 10 ** (level / 20)
+    around = np.concatenate([amplitude[max(index - SPUR_SPAN, 0):max(index - SPUR_LOBE, 0)],
+                             amplitude[index + SPUR_LOBE + 1:index + SPUR_SPAN + 1]])
+    tone = bool(around.size) and \
+        amplitude[index] > np.median(around) * 10 ** (SPUR_CLEAR_DB / 20)
+    return {"level_dbc": float(level[index]), "offset_hz": float(frequency[index]), "tone": tone,
+            "resolution_hz": float(resolution), "frequency": frequency, "level": level}
+
+
+def worst_channel(results):
+    """The result of largest level among channels."""
+    results = list(results)
+    if not results:
+        raise ValueError("no channel to compare")
+    for result in results:
+        if not math.isfinite(result["level_dbc"]):
+            raise ValueError("a channel's spur level is not finite")
+    return max(results, key=lambda result: result["level_dbc"])
+
+
+def write_spur_csv(path, result, about):
+    """Spectrum of one channel, with its facts as '# key = value' lines."""
+    facts = {**about, "worst_offset_hz": f"{result['offset_hz']:.6g}",
+             "worst_level_dbc": f"{result['level_dbc']:.3f}",
+             "kind": "tone" if result["tone"] else "bound",
+             "resolution_hz": f"{result['resolution_hz']:.6g}"}
+    with open(path, "w") as handle:
+        handle.write("# generated by benches/model.py, single-sideband output phase spectrum (model)\n")
+        for key, value in facts.items():
+            handle.write(f"# {key} = {value}\n")
+        handle.write("offset_hz,level_dbc\n")
+        for f, value in zip(result["frequency"], result["level"]):
+            handle.write(f"{f:.6e},{value:.3f}\n")
+
+
+def read_spur_csv(path):
+    """Offsets, levels and facts of a file of write_spur_csv."""
+    try:
+        with open(path) as handle:
+            lines = handle.read().splitlines()
+    except OSError as error:
+        raise ValueError(f"{path}: cannot open ({error.strerror})") from None
+    facts, rows = {}, []
+    for line in lines:
+        if line.startswith("#"):
+            key, equals, value = line[1:].partition("=")
+            if equals:
+                facts[key.strip()] = value.strip()
+        elif line.strip() and line.strip() != "offset_hz,level_dbc":
+            rows.append(line.split(","))
+    try:
+        table = np.array(rows, dtype=float)
+    except ValueError:
+        raise ValueError(f"{path}: unparsed or ragged rows") from None
+    if table.ndim != 2 or table.shape[0] < 2 or table.shape[1] != 2:
+        raise ValueError(f"{path}: expected two columns and two rows or more")
+    table = _finite(table, str(path))
+    for key in ("worst_offset_hz", "worst_level_dbc", "kind", "loop_bandwidth_hz"):
+        if key not in facts:
+            raise ValueError(f"{path}: no '{key}' line")
+    return table[:, 0], table[:, 1], facts
 
 
 # ------------------------------------------------------------------------------
