@@ -75,14 +75,19 @@ signoff: gds
 sequence:
 	$(PYTHON) tools/mash_sequence.py
 
-# Datasheet plots from the run folders of the last sign-off run
-RUNS := build/signoff/valley_tick/spec
+# Datasheet plots from the run folders of the last sign-off run. SPUR_RUN and
+# SPUR_LABEL name another model bench run folder and its caption.
+RUNS       := build/signoff/valley_tick/spec
+SPUR_RUN   ?= $(RUNS)/model/tt_27C_1v80
+SPUR_LABEL ?= model bench, tt_27C_1v80, run folder $(SPUR_RUN)
 
 plots: setup
 	$(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) tools/plots.py --out doc/plots \
 	    --vco $(RUNS)/vco/ff_n40C_1v89 $(RUNS)/vco/tt_27C_1v80 $(RUNS)/vco/ss_125C_1v71 \
 	    --loop $(RUNS)/loop/tt_27C_1v80
+	$(PYTHON) tools/plot_spur.py $(SPUR_RUN)/spur_spectrum.csv --run "$(SPUR_LABEL)" \
+	    --out doc/plots/spur.png
 
 # ------------------------------------------------------------------------------
 # Loop model: C++ around the Verilated logic

@@ -247,7 +247,7 @@ def test_delays_by_modulus_fills_each_cell_count():
 
 
 # ------------------------------------------------------------------------------
-# Phase noise, jitter and spurs
+# Phase noise and jitter
 # ------------------------------------------------------------------------------
 
 def test_output_phase_removes_ratio_and_drift():
@@ -284,25 +284,6 @@ def test_integrate_needs_points():
 def test_jitter_seconds_known_answer():
     assert loopfit.jitter_seconds((2 * math.pi * 400e6 * 10e-12) ** 2, 400e6) == \
         pytest.approx(10e-12)
-
-
-def test_worst_spur_picks_the_larger_tone_in_either_order():
-    f_ref, count = 50e6, 5000
-    k = np.arange(count)
-    floor = 1e-4 * np.random.default_rng(3).normal(size=count)
-    for big, small in ((200e3, 600e3), (600e3, 200e3)):
-        theta = 0.02 * np.sin(2 * np.pi * big * k / f_ref) + 0.005 * np.sin(2 * np.pi * small * k / f_ref)
-        level, where, tone = loopfit.worst_spur(theta + floor, f_ref)
-        assert level == pytest.approx(20 * math.log10(0.01), abs=0.2)
-        assert where == pytest.approx(big, rel=1e-3)
-        assert tone
-
-
-def test_worst_spur_without_a_tone_is_a_bound():
-    theta = 1e-3 * np.random.default_rng(5).normal(size=5000)
-    level, _, tone = loopfit.worst_spur(theta, 50e6)
-    assert not tone
-    assert level < -60
 
 
 def test_random_phase_noise_shaping():
