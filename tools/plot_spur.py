@@ -45,7 +45,7 @@ def main():
 
     # stems from the floor, so that single lines stay visible
     shown = np.maximum(level, FLOOR_DBC)
-    figure, axes = pyplot.subplots(figsize=(7, 3.8))
+    figure, axes = pyplot.subplots(figsize=(7, 4.2))
     axes.vlines(offset, FLOOR_DBC, shown, color="tab:blue", linewidth=0.6)
     axes.plot([worst_offset], [worst_level], marker="v", color="tab:red", linestyle="none",
               label=f"worst {kind}: {worst_level:.1f} dBc at {worst_offset / 1e3:.1f} kHz")
@@ -62,7 +62,7 @@ def main():
     axes.set_title(f"Output spectrum at {channel}, {facts['corner']} (loop model)\n"
                    f"{facts['record_cycles']} ref cycles, "
                    f"{float(facts['resolution_hz']) / 1e3:.2f} kHz bins, "
-                   f"{facts['window']} window; {args.run}", fontsize=9)
+                   f"{facts['window']} window\n{args.run}", fontsize=9)
     axes.grid(True, which="both", alpha=0.3)
     axes.legend(fontsize=8, loc="lower left")
     figure.tight_layout()
