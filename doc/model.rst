@@ -125,14 +125,121 @@ Nint 8, 12 and 15 with fractions 0.0123, 0.5123 and 0.9877.
      - Retargets of 4 % up and down inside 8 to 16, single and chained 0.6 us
        apart, from every channel
    * - ``model.spur_dbc``
-     - Largest tone of the output phase spectrum above 10 kHz that stands
-       15 dB over its neighbours, as a sideband; with no such tone the largest
-       bin, an upper bound
+     - Largest sideband bin above 10 kHz over channels whose first spur
+       falls inside the loop bandwidth (section 5)
 
 The phase noise of the worst channel by source is written as
 ``phase_noise.csv`` in the run folder; ``tools/plot_phase_noise.py`` draws it.
 
-5 Agreement with the transistor loop
+5 Fractional spurs
+==================
+
+``model.spur_dbc`` is taken over channels whose first fractional spur falls
+between 10 kHz and the 1 MHz loop bandwidth. The first spur lies at the
+fraction's distance from the nearer integer, times the reference frequency.
+The bench runs sixteen channels of its own and reuses the records of the six
+grid channels that qualify, as listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 40 24 20
+
+   * - Nint
+     - F, and 2^20 − F below the integer
+     - First spur (kHz)
+     - Record (cycles)
+   * - 8, 11
+     - 2048, 5120, 10240, 18432
+     - 97.7, 244.1, 488.3, 878.9
+     - 16384
+   * - 8, 12, 15
+     - 12897 (0.0123), and 1035679 (0.9877)
+     - 615.0
+     - 5120, the grid's
+
+At Nint 8 the modulus words (5 to 12) cross the boundary between moduli 7 and
+8, where the divider adds a cell. At Nint 11 they stay within 8 to 15, one cell
+count.
+
+Each spur channel is a cold start in the model's record mode. The record begins
+256 reference cycles after LOCKED, the bench drops a further 1024 cycles, and
+the next 16384 cycles (327.68 µs) are analysed, which gives bins of 3.05 kHz.
+With these words the loop repeats itself every 2048 or 4096 reference cycles
+(to within 1e-4 rad of phase at tt_27C_1v80), so each record holds whole
+periods and every line, the first spur included, falls on a bin. The grid
+records hold 5120 cycles from 256 cycles after LOCKED (9.77 kHz bins), and
+their first spur lies 0.02 bin from bin 63. A record that puts the channel's
+first spur under 8 bins from zero fails the bench.
+
+The output phase is sampled at the reference falling edges, its mean and
+linear drift are removed, and it is weighted by a periodic Hann window. The
+spectrum is scaled for tones: a tone of peak phase deviation A rad on a bin
+reads 20·log10(A/2) dBc in each sideband, and up to 1.4 dB less halfway
+between bins. A line on a bin spreads only into the bin on either side, so
+between the lines of the worst channel's record no bin from 10 kHz up reaches
+−118 dBc at tt_27C_1v80. Every bin from 10 kHz to 25 MHz is searched. The model
+has no device noise, so the spectrum holds only the modulator's lines and what
+the loop's nonlinearity makes of them.
+
+The largest bin of a channel is a tone when it stands 15 dB over the median of
+the 25 bins on each side, its own main lobe of ±2 bins left out. The figure is
+the largest bin over all channels even where a smaller bin is the only tone,
+because a bin of unresolved lines can hold a spur as large as itself. When the
+largest bin is no tone, it is printed as an upper bound. A channel that does
+not lock leaves the figure unprinted, which fails the row. The row is a stretch
+row and gates nothing.
+
+The bench prints the worst bin, its offset and its kind for every channel,
+names the worst channel, and writes that channel's spectrum as
+``spur_spectrum.csv`` in the run folder, from which ``tools/plot_spur.py``
+draws ``doc/plots/spur.png`` (``make plots``). The sixteen runs add 31 CPU
+seconds to the bench at tt_27C_1v80.
+
+The worst bin of each channel at tt_27C_1v80 is given in the table below.
+The worst bin of every spur channel is a tone, and that of every grid channel
+a bound.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 35 35
+
+   * - Channel
+     - Nint 8, dBc at kHz
+     - Nint 11, dBc at kHz
+   * - F = 2048
+     - −46.10 at 683.6
+     - −44.67 at 683.6
+   * - F = 2^20 − 2048
+     - −46.51 at 8618.2
+     - −45.63 at 8618.2
+   * - F = 5120
+     - −45.81 at 244.1
+     - −44.39 at 244.1
+   * - F = 2^20 − 5120
+     - −46.40 at 244.1
+     - −45.19 at 244.1
+   * - F = 10240
+     - −44.84 at 683.6
+     - −43.48 at 683.6
+   * - F = 2^20 − 10240
+     - −46.12 at 683.6
+     - −44.60 at 683.6
+   * - F = 18432
+     - −44.90 at 878.9
+     - −43.07 at 878.9
+   * - F = 2^20 − 18432
+     - −45.56 at 878.9
+     - −43.74 at 878.9
+
+On the grid channels the largest bin lies on the first spur, 615.2 kHz, at
+−47.09 and −46.18 dBc (Nint 8, fractions 0.0123 and 0.9877), −47.00 and
+−44.24 dBc (Nint 12) and −45.91 and −45.01 dBc (Nint 15). The figure is
+−43.07 dBc, a tone at 878.9 kHz, the first spur of N = 11 + 18432/2^20.
+``doc/plots/spur.png`` shows that channel's spectrum. All of these come from
+the loop model, from one ``signoff sim signoff/valley_tick.toml model --corner
+tt_27C_1v80`` run at 68f415d.
+
+6 Agreement with the transistor loop
 ====================================
 
 After its transistor run, ``benches/loop.py`` calls
