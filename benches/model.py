@@ -69,7 +69,7 @@ DVFS_GAP     = 30e-6
 DVFS_CHAIN   = 0.6e-6            # back-to-back writes
 DVFS_OBSERVE = 30e-6
 
-# spur channels: first spurs at 98, 244, 488 and 879 kHz, above and below Nint
+# spur channels, first spurs from 98 to 879 kHz on both sides of Nint
 LOOP_BANDWIDTH = 1e6
 SPUR_NINTS     = (8, 11)         # words cross the 7/8 cell boundary at 8 only
 SPUR_FRACS     = (2048, 5120, 10240, 18432)
