@@ -385,7 +385,7 @@ def worst_spur(theta, f_ref, lowest, low=10e3):
     if not lowest > 0:
         raise ValueError("lowest spur offset must be positive")
     if lowest < SPUR_MIN_BINS * resolution:
-        raise ValueError(f"record of {frequency.size * 2} samples too short: {resolution:.4g} Hz bins "
+        raise ValueError(f"record of {np.size(theta)} samples too short: {resolution:.4g} Hz bins "
                          f"put {lowest:.4g} Hz under {SPUR_MIN_BINS} bins")
     first = max(int(np.searchsorted(frequency, low)), SPUR_LOBE)
     if first >= frequency.size:
