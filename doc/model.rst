@@ -192,8 +192,8 @@ row and gates nothing.
 The bench prints the worst bin, its offset and its kind for every channel,
 names the worst channel, and writes that channel's spectrum as
 ``spur_spectrum.csv`` in the run folder, from which ``tools/plot_spur.py``
-draws ``doc/plots/spur.png`` (``make plots``). The sixteen runs add 31 CPU
-seconds to the bench at tt_27C_1v80.
+draws ``doc/plots/spur.png`` (``make plots``). The sixteen runs add 27 to 31
+CPU seconds to the bench at each corner.
 
 The worst bin of each channel at tt_27C_1v80 is given in the table below.
 The worst bin of every spur channel is a tone, and that of every grid channel
@@ -238,6 +238,41 @@ On the grid channels the largest bin lies on the first spur, 615.2 kHz, at
 ``doc/plots/spur.png`` shows that channel's spectrum. All of these come from
 the loop model, from one ``signoff sim signoff/valley_tick.toml model --corner
 tt_27C_1v80`` run at 68f415d.
+
+The figure at each corner is given in the table below, from ``signoff sim``
+runs of the model bench at 68f415d (tt_27C_1v80), 7033b71 (ss_125C_1v71) and
+08e9180 (ff_n40C_1v89), whose spur measurement is the same. Every worst bin is
+a tone.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 30 15 15
+
+   * - Corner
+     - Figure (dBc)
+     - Channel
+     - Offset (kHz)
+     - CPU (s)
+   * - tt_27C_1v80
+     - −43.07
+     - N = 11 + 18432/2^20
+     - 878.9
+     - 31
+   * - ss_125C_1v71
+     - −43.61
+     - N = 8 + 1030144/2^20
+     - 878.9
+     - 30
+   * - ff_n40C_1v89
+     - −42.21
+     - N = 8 + 1030144/2^20
+     - 878.9
+     - 27
+
+At ff_n40C_1v89 the largest bin of fifteen of the 22 channels lies between 3.9
+and 10.4 MHz, outside the loop bandwidth, where the shaped lines of the
+modulator are strongest. No channel comes within 7 dB of the −35 dBc limit at
+any corner.
 
 6 Agreement with the transistor loop
 ====================================
