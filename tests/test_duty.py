@@ -2,7 +2,6 @@
 # test_duty.py : known-answer tests of tools/dutycycle.py
 # ------------------------------------------------------------------------------
 
-import math
 import pathlib
 import sys
 
