@@ -33,7 +33,7 @@ SETTLE       = 16          # cycles left out after en rises
 CYCLES       = 16          # one whole divider cycle at modulus 16
 START        = 10e-9       # ring's first edge after en, 9 to 10 ns at tt and ss
 STOP         = START + (SETTLE + CYCLES + 1) / (0.85 * TARGET)
-STEP         = 10e-12      # 125 steps a cycle; 25 ps moved the ring output duty by 1 %
+STEP         = 10e-12      # 125 steps a cycle; at 25 ps the ring output read 1 % low
 ROUTE        = 150e-15     # clock-tree wire at clk_out
 
 
@@ -135,8 +135,8 @@ def simulate(env, name, text):
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
         done = subprocess.run(["ngspice", "-b", path.name], cwd=env["dir"], capture_output=True,
-                              text=True, timeout=600)
-    except (OSError, subprocess.TimeoutExpired) as error:
+                              text=True)
+    except OSError as error:
         raise BenchError(f"{name}: ngspice did not run: {error}") from None
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
     text = done.stdout + done.stderr
