@@ -11,7 +11,10 @@
 
 namespace vt {
 
-// Bit-exact copy of rtl/mash111.sv from the enabled state on
+// div_out edges between the unpipelined modulator and p of rtl/mash111.sv
+constexpr int kMashLatency = 3;
+
+// Bit-exact copy of the unpipelined rtl/mash111.sv from the enabled state on
 class Mash111 {
 public:
     void clear();

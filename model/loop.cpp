@@ -22,7 +22,8 @@ constexpr double kNever     = 1e300;
 // ------------------------------------------------------------------------------
 
 FixedCodes::FixedCodes(const Codes& codes, int nint, uint32_t frac, bool modulate)
-    : codes_(codes), nint_(nint), frac_(frac), modulate_(modulate) {
+    : codes_(codes), nint_(nint), frac_(frac), modulate_(modulate),
+      pipeline_(kMashLatency, {false, 0}) {
     codes_.p = nint;
 }
 
@@ -30,21 +31,25 @@ void FixedCodes::reset(bool asserted) {
     if (asserted) {
         mash_.clear();
         running_ = false;
+        pipeline_.assign(kMashLatency, {false, 0});
         codes_.p = nint_;
     }
 }
 
-// p register of mash111: the modulator runs one div_out cycle after enable
+// p register of mash111: the modulator runs one div_out cycle after enable,
+// and each value reaches p kMashLatency edges after the edge that made it.
+// While the last stage is stopped p is Nint, without the delay.
 void FixedCodes::div_clock(bool level) {
     bool rising = level && !div_;
     div_ = level;
     if (!rising) return;
-    if (running_) {
-        codes_.p = mash_.step(nint_, frac_);
-    } else {
-        mash_.clear();
-        codes_.p = nint_;
-    }
+    int value = nint_;
+    if (running_) value = mash_.step(nint_, frac_);
+    else          mash_.clear();
+    pipeline_.emplace_back(running_, value);
+    auto [was_running, delayed] = pipeline_.front();
+    pipeline_.pop_front();
+    codes_.p = was_running ? delayed : nint_;
     running_ = modulate_;
 }
 

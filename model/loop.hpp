@@ -4,6 +4,7 @@
 #pragma once
 
 #include <cstdint>
+#include <deque>
 #include <memory>
 #include <string>
 #include <vector>
@@ -80,6 +81,9 @@ private:
     bool     running_ = false;
     bool     early_   = false;
     bool     div_     = false;
+
+    // Values in flight through the modulator's pipeline, with the running flag
+    std::deque<std::pair<bool, int>> pipeline_;
 };
 
 // Verilated rtl/vt_ctrl.sv, built only when the RTL is present

@@ -235,23 +235,36 @@ void mash_tests() {
         for (int k = 0; k < 4; ++k) clock();
         rtl->rst_n = 1;
         for (int k = 0; k < 4; ++k) clock();
-        rtl->enable = 1;
+        char label[64];
+
+        // Running, stopped for 20 edges, running again
+        auto enabled = [](int k) { return k < 400 || k >= 420; };
         std::vector<int> from_rtl;
-        for (int k = 0; k < 400; ++k) from_rtl.push_back(clock());
+        for (int k = 0; k < 500; ++k) {
+            rtl->enable = enabled(k);
+            from_rtl.push_back(clock());
+        }
 
         vt::Codes codes;
         vt::FixedCodes copy(codes, nint, frac, true);
         std::vector<int> from_copy;
-        for (int k = 0; k < 400; ++k) {
+        for (int k = 0; k < 500; ++k) {
+            copy.set_modulate(enabled(k));
             copy.div_clock(true);
             copy.div_clock(false);
             from_copy.push_back(copy.codes().p);
         }
 
+        // The unpipelined values follow the enable edge and kMashLatency more
         bool same = from_rtl == from_copy;
+        vt::Mash111 core;
+        bool delayed = true;
+        for (int k = 0; k <= vt::kMashLatency; ++k) delayed = delayed && from_rtl[k] == nint;
+        for (int k = vt::kMashLatency + 1; k < 400; ++k) delayed = delayed && from_rtl[k] == core.step(nint, frac);
+        std::snprintf(label, sizeof label, "mash RTL is the unpipelined form delayed, F = %u", frac);
+        check(delayed, label, delayed, 1);
         long sum = 0;
-        for (int word : from_copy) sum += word;
-        char label[64];
+        for (int k = 0; k < 400; ++k) sum += from_copy[k];
         std::snprintf(label, sizeof label, "mash copy equals RTL, F = %u", frac);
         check(same, label, same, 1);
         std::snprintf(label, sizeof label, "mash mean ratio, F = %u", frac);

@@ -10,6 +10,8 @@ module tb_mash;
     localparam longint Unit      = 64'd1 << FracBits;
     localparam int     LongRun   = 1 << 16;
     localparam int     DumpCount = 512;
+    localparam int     Latency   = 3;
+    localparam int     Shuffles  = 4000;
 
     logic        div_out = 1'b0;
     logic        rst_n   = 1'b0;
@@ -64,18 +66,18 @@ module tb_mash;
         #3 rst_n  = 1'b1;
         enable = 1'b1;
 
-        // Two synchroniser stages and the registered enable
-        repeat (3) begin
+        // Two synchroniser stages, the registered enable and the pipeline
+        repeat (3 + Latency) begin
             next_p(value);
             if (value != new_nint)
                 fail($sformatf("p = %0d after reset release, expected Nint %0d", value, new_nint));
         end
     endtask
 
-    task automatic dump_values(string label, int count);
+    task automatic dump_values(string label, int count, bit header = 1'b1);
         int value;
 
-        $fdisplay(dump_file, "# %s %0d %0d", label, nint, frac);
+        if (header) $fdisplay(dump_file, "# %s %0d %0d", label, nint, frac);
         repeat (count) begin
             next_p(value);
             $fdisplay(dump_file, "%0d", value);
@@ -123,6 +125,31 @@ module tb_mash;
     endtask
 
     // ==========================================================================
+    // Random word and enable
+    // ==========================================================================
+
+    // Each line holds the enable, Nint and F applied before an edge and the p
+    // loaded by it. The run starts with the modulator stopped and its
+    // pipeline empty.
+    task automatic shuffle();
+        int value, seed;
+
+        seed = 20261;
+        start(12, 0);
+        enable = 1'b0;
+        repeat (4 + Latency) next_p(value);
+        $fdisplay(dump_file, "# shuffle 0 0");
+        repeat (Shuffles) begin
+            if ($urandom(seed) % 16 == 0) enable = ~enable;
+            if ($urandom(seed) % 8 == 0)  nint   = 5'(5 + $urandom(seed) % 16);
+            if ($urandom(seed) % 4 == 0)  frac   = 20'($urandom(seed));
+            $fwrite(dump_file, "%0d %0d %0d ", enable, nint, frac);
+            next_p(value);
+            $fdisplay(dump_file, "%0d", value);
+        end
+    endtask
+
+    // ==========================================================================
     // Cases
     // ==========================================================================
 
@@ -145,28 +172,37 @@ module tb_mash;
         // Nint 17 lies outside the product range, so y = +4 must clamp to 20
         long_run(17, 1038090, 1'b1);
 
-        // Recorded divider sequence, word changed without reset
+        // Recorded divider sequence, word changed without reset. The word
+        // changes while the last values of the first word are in the pipeline.
         start(7, 660603);
-        dump_values("sequence", 120);
+        dump_values("sequence", 120 - Latency);
         nint = 5'd15;
         frac = 20'd639631;
-        dump_values("sequence", 120);
+        dump_values("sequence", Latency, 1'b0);
+        $fdisplay(dump_file, "# sequence %0d %0d", nint, frac);
+        dump_values("sequence", 120, 1'b0);
 
         // Enable low holds p at Nint
         start(12, 786432);
         repeat (40) next_p(value);
         enable = 1'b0;
-        next_p(value);
+        repeat (1 + Latency) next_p(value);
         repeat (32) begin
             next_p(value);
             if (value != 12) fail($sformatf("p = %0d with enable low, expected 12", value));
         end
 
-        // Enable high restarts from cleared accumulators one edge later
+        // Enable high restarts from cleared accumulators one edge later, and
+        // the first value leaves the pipeline three edges after that
         enable = 1'b1;
-        next_p(value);
-        if (value != 12) fail($sformatf("p = %0d on the enable edge, expected 12", value));
+        repeat (1 + Latency) begin
+            next_p(value);
+            if (value != 12) fail($sformatf("p = %0d after the enable edge, expected 12", value));
+        end
         dump_values("case", 64);
+
+        // Word and enable changed at random edges, for the cycle model
+        shuffle();
 
         $fclose(dump_file);
         if (failures != 0) $fatal(1, "tb_mash: %0d failures", failures);

@@ -15,7 +15,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import mash_cosim                                  # noqa: E402
-from mash_model import fraction_word, mash111, new_state, offsets  # noqa: E402
+from mash_model import LATENCY, edges, fraction_word, mash111, new_state, offsets  # noqa: E402
 
 RTL      = ROOT / "rtl" / "mash111.sv"
 WRAPPER  = ROOT / "rtl" / "mash_cosim.sv"
@@ -78,7 +78,8 @@ def bench_dump(tmp_path_factory):
             label, nint, frac = line[1:].split()
             sections.append((label, int(nint), int(frac), []))
         else:
-            sections[-1][3].append(int(line))
+            fields = [int(field) for field in line.split()]
+            sections[-1][3].append(fields[0] if len(fields) == 1 else tuple(fields))
     assert sections, "empty dump"
     return sections
 
@@ -88,6 +89,15 @@ def test_bench_matches_model(bench_dump):
     assert len(cases) >= 9
     for _, nint, frac, values in cases:
         assert values == mash111(nint, frac, len(values)), (nint, frac)
+
+
+def test_bench_matches_cycle_model(bench_dump):
+    shuffles = [section[3] for section in bench_dump if section[0] == "shuffle"]
+    assert len(shuffles) == 1 and len(shuffles[0]) >= 4000
+    lines = shuffles[0]
+    words = [line[:3] for line in lines]
+    assert any(not enable for enable, _, _ in words) and any(enable for enable, _, _ in words)
+    assert [line[3] for line in lines] == edges(words)
 
 
 def test_bench_reproduces_recorded_sequence(bench_dump):
@@ -118,6 +128,22 @@ def test_model_mean_and_range(nint, frac):
     error = sum(values) * (1 << 20) - cycles * (nint * (1 << 20) + frac)
     assert abs(error) <= 2 * (1 << 20)
     assert nint - 3 <= min(values) and max(values) <= nint + 4
+
+
+def test_cycle_model_delay():
+    # Running throughout: the unpipelined values, LATENCY edges later
+    words = [(1, 12, 524289)] * 40
+    unpipelined = edges(words, latency=0)
+    assert unpipelined[:1] == [12] and unpipelined[1:] == mash111(12, 524289, 39)
+    assert edges(words) == [12] * LATENCY + unpipelined[:-LATENCY]
+
+    # Stopped: p follows Nint at once, with no delay
+    assert edges([(0, 9, 1000), (0, 14, 1000), (0, 7, 1000)]) == [9, 14, 7]
+
+    # A stop reaches p LATENCY edges after it reaches the unpipelined form
+    words = [(1, 8, 1 << 19)] * 8 + [(0, 8, 1 << 19)] * 8
+    pipelined, unpipelined = edges(words), edges(words, latency=0)
+    assert pipelined[LATENCY:] == unpipelined[:-LATENCY]
 
 
 def test_model_clamps():
@@ -256,8 +282,10 @@ wrdata {wave} v(div_out) v(p4) v(p3) v(p2) v(p1) v(p0)
     results = mash_cosim.p_edges(times, columns[0], columns[1:], vdd)
     released = [result for result in results if result[0] > 30.1e-9]
 
-    # Three edges pass through the reset synchroniser and the enable flop
-    expected = [nint] * 3 + mash111(nint, frac, len(released) - 3)
+    # Three edges pass through the reset synchroniser and the enable flop,
+    # and LATENCY more through the pipeline
+    lead = 3 + LATENCY
+    expected = [nint] * lead + mash111(nint, frac, len(released) - lead)
     assert [value for _, value, _ in released] == expected
     assert all(value == nint for edge, value, _ in results if edge < 30e-9)
     assert max(settle for _, _, settle in results) < 4e-9

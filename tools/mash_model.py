@@ -2,10 +2,13 @@
 # mash_model.py : bit-exact golden model of mash111
 # ------------------------------------------------------------------------------
 
+from collections import deque
+
 FRAC_BITS = 20
 MODULUS   = 1 << FRAC_BITS
 P_MIN     = 5
 P_MAX     = 20
+LATENCY   = 3
 
 
 def new_state():
@@ -53,6 +56,29 @@ def mash111(nint, frac, cycles, state=None):
     if state is None:
         state = new_state()
     return [clamp(nint + step(state, frac)) for _ in range(cycles)]
+
+
+def edges(words, latency=LATENCY):
+    """Return p after each div_out edge for (enable, nint, frac) applied before it.
+
+    The run starts from reset with the modulator stopped. The enable is
+    registered, so it acts one edge later. A running modulator's value leaves
+    the pipeline `latency` edges after the edge that computed it; while the
+    last stage is stopped p is the Nint applied before the edge. With latency
+    0 this is the unpipelined modulator.
+    """
+    state, running, out = new_state(), False, []
+    pipeline = deque([(False, 0)] * latency)
+    for enable, nint, frac in words:
+        if running:
+            value = clamp(nint + step(state, frac))
+        else:
+            state, value = new_state(), nint
+        pipeline.append((running, value))
+        was_running, value = pipeline.popleft()
+        out.append(value if was_running else nint)
+        running = bool(enable)
+    return out
 
 
 def offsets(frac, cycles, state=None):
