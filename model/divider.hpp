@@ -12,7 +12,7 @@
 namespace vt {
 
 // div_out edges between the unpipelined modulator and p of rtl/mash111.sv
-constexpr int kMashLatency = 3;
+constexpr int kMashLatency = 4;
 
 // Bit-exact copy of the unpipelined rtl/mash111.sv from the enabled state on
 class Mash111 {

@@ -21,6 +21,22 @@ public:
         top_->paddr_i  = 0;
         top_->pwdata_i = 0;
         top_->early_i  = 0;
+
+        // Verilator acts on an asynchronous reset at its falling edge only, and
+        // the synchronised resets fall only once they have risen. Both clocks
+        // therefore run three cycles out of reset before the reset is applied,
+        // so that every flop takes its reset value.
+        top_->rst_ni = 1;
+        top_->eval();
+        for (int k = 0; k < 3; ++k) {
+            top_->clk_ref_i = 1;
+            top_->clk_div_i = 1;
+            top_->eval();
+            top_->clk_ref_i = 0;
+            top_->clk_div_i = 0;
+            top_->eval();
+        }
+        top_->rst_ni = 0;
         top_->eval();
     }
 

@@ -41,109 +41,142 @@ module mash111 (
     // ==========================================================================
     // Pipelined accumulator cascade
     // ==========================================================================
-    // Stage k adds one div_out cycle after stage k-1, so every stage carries
-    // its own copy of the running flag and of Nint, and the carries are
-    // delayed to line up before the recombination. p then equals the
-    // unpipelined modulator's output three div_out cycles later.
+    // Each accumulator adds its low ten bits on one div_out edge and its high
+    // ten bits, with the low half's carry, on the next. A stage starts its low
+    // half as the stage before ends its high half, so every stage and the
+    // recombination carry their own copy of the running flag, and the carries
+    // and Nint are delayed to line up. p then equals the unpipelined
+    // modulator's output four div_out cycles later.
+
+    localparam int Half = FracBits / 2;
+
+    logic [3:0] run_q;
+
+    always_ff @(posedge div_out or negedge rst_sync_n) begin
+        if (!rst_sync_n) run_q <= '0;
+        else             run_q <= {run_q[2:0], running};
+    end
 
     // Stage 1
-    logic [FracBits-1:0] acc1;
-    logic [FracBits:0]   sum1;
-    logic                stage1_c1, stage1_run;
-    logic [4:0]          stage1_nint;
+    logic [Half-1:0] acc1_lo, acc1_hi, frac_hi_q;
+    logic [Half:0]   sum1_lo, sum1_hi;
+    logic            carry1_q, c1_q, c1_d1;
 
-    assign sum1 = {1'b0, acc1} + {1'b0, frac};
+    assign sum1_lo = {1'b0, acc1_lo} + {1'b0, frac[Half-1:0]};
+    assign sum1_hi = 11'(({1'b0, acc1_hi, 1'b1} + {1'b0, frac_hi_q, carry1_q}) >> 1);
 
     always_ff @(posedge div_out or negedge rst_sync_n) begin
         if (!rst_sync_n) begin
-            acc1       <= '0;
-            stage1_c1  <= 1'b0;
-            stage1_run <= 1'b0;
+            acc1_lo   <= '0;
+            carry1_q  <= 1'b0;
+            acc1_hi   <= '0;
+            c1_q      <= 1'b0;
+            c1_d1     <= 1'b0;
         end else begin
-            stage1_run <= running;
             if (running) begin
-                acc1      <= sum1[FracBits-1:0];
-                stage1_c1 <= sum1[FracBits];
+                acc1_lo  <= sum1_lo[Half-1:0];
+                carry1_q <= sum1_lo[Half];
             end else begin
-                acc1      <= '0;
-                stage1_c1 <= 1'b0;
+                acc1_lo  <= '0;
+                carry1_q <= 1'b0;
             end
+            if (run_q[0]) begin
+                acc1_hi <= sum1_hi[Half-1:0];
+                c1_q    <= sum1_hi[Half];
+            end else begin
+                acc1_hi <= '0;
+                c1_q    <= 1'b0;
+            end
+            c1_d1 <= c1_q;
         end
     end
-
-    always_ff @(posedge div_out) stage1_nint <= nint;
 
     // Stage 2
-    logic [FracBits-1:0] acc2;
-    logic [FracBits:0]   sum2;
-    logic                stage2_run;
-    logic                stage2_c1, stage2_c2, stage2_c2_d1;
-    logic [4:0]          stage2_nint;
+    logic [Half-1:0] acc2_lo, acc2_hi;
+    logic [Half:0]   sum2_lo, sum2_hi;
+    logic            carry2_q, c2_q, c2_d1;
 
-    assign sum2 = {1'b0, acc2} + {1'b0, acc1};
+    assign sum2_lo = {1'b0, acc2_lo} + {1'b0, acc1_lo};
+    assign sum2_hi = 11'(({1'b0, acc2_hi, 1'b1} + {1'b0, acc1_hi, carry2_q}) >> 1);
 
     always_ff @(posedge div_out or negedge rst_sync_n) begin
         if (!rst_sync_n) begin
-            acc2         <= '0;
-            stage2_c1    <= 1'b0;
-            stage2_c2    <= 1'b0;
-            stage2_c2_d1 <= 1'b0;
-            stage2_run   <= 1'b0;
+            acc2_lo  <= '0;
+            carry2_q <= 1'b0;
+            acc2_hi  <= '0;
+            c2_q     <= 1'b0;
+            c2_d1    <= 1'b0;
         end else begin
-            stage2_run <= stage1_run;
-            if (stage1_run) begin
-                acc2         <= sum2[FracBits-1:0];
-                stage2_c1    <= stage1_c1;
-                stage2_c2    <= sum2[FracBits];
-                stage2_c2_d1 <= stage2_c2;
+            if (run_q[0]) begin
+                acc2_lo  <= sum2_lo[Half-1:0];
+                carry2_q <= sum2_lo[Half];
             end else begin
-                acc2         <= '0;
-                stage2_c1    <= 1'b0;
-                stage2_c2    <= 1'b0;
-                stage2_c2_d1 <= 1'b0;
+                acc2_lo  <= '0;
+                carry2_q <= 1'b0;
+            end
+            if (run_q[1]) begin
+                acc2_hi <= sum2_hi[Half-1:0];
+                c2_q    <= sum2_hi[Half];
+                c2_d1   <= c2_q;
+            end else begin
+                acc2_hi <= '0;
+                c2_q    <= 1'b0;
+                c2_d1   <= 1'b0;
             end
         end
     end
 
-    always_ff @(posedge div_out) stage2_nint <= stage1_nint;
+    // Stage 3
+    logic [Half-1:0] acc3_lo, acc3_hi;
+    logic [Half:0]   sum3_lo, sum3_hi;
+    logic            carry3_q, c3_q, c3_d1, c3_d2;
 
-    // Stage 3, with the first-order part of the recombination added to Nint
-    logic [FracBits-1:0] acc3;
-    logic [FracBits:0]   sum3;
-    logic                stage3_run;
-    logic                stage3_c3, stage3_c3_d1, stage3_c3_d2;
-    logic signed [6:0]   stage3_base;
-
-    assign sum3 = {1'b0, acc3} + {1'b0, acc2};
+    assign sum3_lo = {1'b0, acc3_lo} + {1'b0, acc2_lo};
+    assign sum3_hi = 11'(({1'b0, acc3_hi, 1'b1} + {1'b0, acc2_hi, carry3_q}) >> 1);
 
     always_ff @(posedge div_out or negedge rst_sync_n) begin
         if (!rst_sync_n) begin
-            acc3         <= '0;
-            stage3_c3    <= 1'b0;
-            stage3_c3_d1 <= 1'b0;
-            stage3_c3_d2 <= 1'b0;
-            stage3_run   <= 1'b0;
+            acc3_lo  <= '0;
+            carry3_q <= 1'b0;
+            acc3_hi  <= '0;
+            c3_q     <= 1'b0;
+            c3_d1    <= 1'b0;
+            c3_d2    <= 1'b0;
         end else begin
-            stage3_run <= stage2_run;
-            if (stage2_run) begin
-                acc3         <= sum3[FracBits-1:0];
-                stage3_c3    <= sum3[FracBits];
-                stage3_c3_d1 <= stage3_c3;
-                stage3_c3_d2 <= stage3_c3_d1;
+            if (run_q[1]) begin
+                acc3_lo  <= sum3_lo[Half-1:0];
+                carry3_q <= sum3_lo[Half];
             end else begin
-                acc3         <= '0;
-                stage3_c3    <= 1'b0;
-                stage3_c3_d1 <= 1'b0;
-                stage3_c3_d2 <= 1'b0;
+                acc3_lo  <= '0;
+                carry3_q <= 1'b0;
+            end
+            if (run_q[2]) begin
+                acc3_hi <= sum3_hi[Half-1:0];
+                c3_q    <= sum3_hi[Half];
+                c3_d1   <= c3_q;
+                c3_d2   <= c3_d1;
+            end else begin
+                acc3_hi <= '0;
+                c3_q    <= 1'b0;
+                c3_d1   <= 1'b0;
+                c3_d2   <= 1'b0;
             end
         end
     end
 
-    // Nint + c1 + (1 - z^-1) c2, from Nint - 1 to Nint + 2
+    // High half of F for stage 1, Nint to the recombination, and
+    // Nint + c1 + (1 - z^-1) c2, from Nint - 1 to Nint + 2, beside stage 3
+    logic [4:0]        nint_q [3];
+    logic signed [6:0] base_q;
+
     always_ff @(posedge div_out) begin
-        stage3_base <= $signed({2'b00, stage2_nint})
-                     + $signed({6'd0, stage2_c1})
-                     + $signed({6'd0, stage2_c2}) - $signed({6'd0, stage2_c2_d1});
+        frac_hi_q <= frac[FracBits-1:Half];
+        nint_q[0] <= nint;
+        nint_q[1] <= nint_q[0];
+        nint_q[2] <= nint_q[1];
+        base_q    <= $signed({2'b00, nint_q[2]})
+                   + $signed({6'd0, c1_d1})
+                   + $signed({6'd0, c2_q}) - $signed({6'd0, c2_d1});
     end
 
     // ==========================================================================
@@ -154,9 +187,9 @@ module mash111 (
     logic signed [6:0] modulus;
     logic        [4:0] p_next;
 
-    assign modulus = stage3_base
-                   + $signed({6'd0, stage3_c3}) - $signed({5'd0, stage3_c3_d1, 1'b0})
-                   + $signed({6'd0, stage3_c3_d2});
+    assign modulus = base_q
+                   + $signed({6'd0, c3_q}) - $signed({5'd0, c3_d1, 1'b0})
+                   + $signed({6'd0, c3_d2});
 
     // Clamp to the divider range
     assign p_next = (modulus < 7'(PMin)) ? PMin[4:0]
@@ -167,8 +200,8 @@ module mash111 (
     // input. While the last stage is not running it loads Nint directly, so p
     // is known one edge into reset and follows Nint without the pipeline delay.
     always_ff @(posedge div_out) begin
-        if (stage3_run) p <= p_next;
-        else            p <= nint;
+        if (run_q[3]) p <= p_next;
+        else          p <= nint;
     end
 
 endmodule

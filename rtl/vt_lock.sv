@@ -20,7 +20,7 @@ module vt_lock #(
     // Divider count in the reference domain
     // ==========================================================================
 
-    logic [CountWidth-1:0] gray_sync;
+    logic [CountWidth-1:0] gray_sync, decoded, div_count_q;
 
     vt_sync #(
         .Width (CountWidth)
@@ -32,11 +32,20 @@ module vt_lock #(
     );
 
     always_comb begin
-        div_count_o[CountWidth-1] = gray_sync[CountWidth-1];
+        decoded[CountWidth-1] = gray_sync[CountWidth-1];
         for (int i = CountWidth - 2; i >= 0; i--) begin
-            div_count_o[i] = div_count_o[i+1] ^ gray_sync[i];
+            decoded[i] = decoded[i+1] ^ gray_sync[i];
         end
     end
+
+    // The sequencer takes the decoded count as it is, so that its band counts
+    // keep their timing. The lock detector registers it, and the phase too.
+    always_ff @(posedge clk_i or negedge rst_ni) begin
+        if (!rst_ni) div_count_q <= '0;
+        else         div_count_q <= decoded;
+    end
+
+    assign div_count_o = decoded;
 
     // ==========================================================================
     // Reference count and windows
@@ -65,29 +74,30 @@ module vt_lock #(
     // The difference of the two counts is the phase in reference periods plus
     // a constant. Sampled at an edge that coincides with div_out it reads one
     // of two neighbours, which the hold band of +-1 absorbs.
-    logic        [CountWidth-1:0] phase, anchor_q;
+    logic        [CountWidth-1:0] phase_q, anchor_q;
     logic signed [CountWidth-1:0] drift;
     logic                         anchored_q, holding;
     logic        [2:0]            holds_q;
 
-    assign phase   = ref_count_q - div_count_o;
-    assign drift   = $signed(phase - anchor_q);
+    assign drift   = $signed(phase_q - anchor_q);
     assign holding = (drift >= -1) && (drift <= 1);
 
     always_ff @(posedge clk_i or negedge rst_ni) begin
         if (!rst_ni) begin
+            phase_q    <= '0;
             anchor_q   <= '0;
             anchored_q <= 1'b0;
             holds_q    <= '0;
             slip_o     <= 1'b0;
         end else begin
-            slip_o <= 1'b0;
+            slip_o  <= 1'b0;
+            phase_q <= ref_count_q - div_count_q;
             if (restart_i) begin
                 anchored_q <= 1'b0;
                 holds_q    <= '0;
             end else if (window_end) begin
                 if (!anchored_q || !holding) begin
-                    anchor_q   <= phase;
+                    anchor_q   <= phase_q;
                     anchored_q <= 1'b1;
                     holds_q    <= '0;
                     slip_o     <= anchored_q;

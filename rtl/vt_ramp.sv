@@ -4,7 +4,7 @@
 
 module vt_ramp #(
     parameter int          CountWidth = 12,
-    parameter int          RampShift  = 7,
+    parameter int          RampShift  = 6,
     parameter logic [24:0] WordReset  = {5'd12, 20'd0}
 ) (
     input  logic                  clk_div_i,
@@ -71,44 +71,65 @@ module vt_ramp #(
 
     // The word is held with 20 fraction bits and ramps in equal steps, so the
     // integer part changes by a carry and never by a jump of the modulator mean.
-    logic        [24:0]          word_q, target_q;
-    logic signed [25:0]          step_q, distance;
+    //
+    // The ramp_* registers load through their adders only on every second
+    // div_out edge, counted from the command that last moved any of them, so
+    // the paths among them are multicycle paths of two div_out cycles in the
+    // SDC. The step is taken two edges after the command and the first ramp
+    // step two edges later; the word then moves every second edge and reaches
+    // the target 130 edges after the command.
+    logic        [24:0]          ramp_word_q, ramp_target_q, ramp_step_q;
+    logic signed [25:0]          distance;
+    logic        [24:0]          word_stepped;
     logic        [RampShift-1:0] steps_left_q;
-    logic                        ramping_q, mash_on_q;
+    logic                        ramping_q, stepping_q, tick_q, last_q, mash_on_q;
 
-    assign distance = $signed({1'b0, word_i}) - $signed({1'b0, word_q});
+    assign distance     = $signed({1'b0, ramp_target_q}) - $signed({1'b0, ramp_word_q});
+    assign word_stepped = ramp_word_q + ramp_step_q;
 
     always_ff @(posedge clk_div_i or negedge rst_div_n) begin
         if (!rst_div_n) begin
-            req_seen_q   <= 1'b0;
-            ack_q        <= 1'b0;
-            word_q       <= WordReset;
-            target_q     <= WordReset;
-            step_q       <= '0;
-            steps_left_q <= '0;
-            ramping_q    <= 1'b0;
-            mash_on_q    <= 1'b0;
+            req_seen_q    <= 1'b0;
+            ack_q         <= 1'b0;
+            ramp_word_q   <= WordReset;
+            ramp_target_q <= WordReset;
+            ramp_step_q   <= '0;
+            steps_left_q  <= '0;
+            ramping_q     <= 1'b0;
+            stepping_q    <= 1'b0;
+            tick_q        <= 1'b0;
+            last_q        <= 1'b0;
+            mash_on_q     <= 1'b0;
         end else if (command) begin
-            req_seen_q <= req_sync;
-            ack_q      <= req_sync;
-            target_q   <= word_i;
+            req_seen_q    <= req_sync;
+            ack_q         <= req_sync;
+            ramp_target_q <= word_i;
+            stepping_q    <= 1'b0;
+            tick_q        <= 1'b0;
+            last_q        <= 1'b0;
             if (ramp_i) begin
-                step_q       <= distance >>> RampShift;
                 steps_left_q <= RampShift'(RampSteps - 1);
                 ramping_q    <= 1'b1;
                 mash_on_q    <= 1'b1;
             end else begin
-                word_q    <= word_i;
-                ramping_q <= 1'b0;
-                mash_on_q <= 1'b0;
+                ramp_word_q <= word_i;
+                ramping_q   <= 1'b0;
+                mash_on_q   <= 1'b0;
             end
         end else if (ramping_q) begin
-            if (steps_left_q == '0) begin
-                word_q    <= target_q;
-                ramping_q <= 1'b0;
-            end else begin
-                word_q       <= 25'($signed({1'b0, word_q}) + step_q);
-                steps_left_q <= steps_left_q - 1'b1;
+            tick_q <= !tick_q;
+            if (tick_q) begin
+                if (!stepping_q) begin
+                    ramp_step_q <= 25'(distance >>> RampShift);
+                    stepping_q  <= 1'b1;
+                end else if (last_q) begin
+                    ramp_word_q <= ramp_target_q;
+                    ramping_q   <= 1'b0;
+                end else begin
+                    ramp_word_q  <= word_stepped;
+                    steps_left_q <= steps_left_q - 1'b1;
+                    last_q       <= steps_left_q == RampShift'(1);
+                end
             end
         end
     end
@@ -125,16 +146,15 @@ module vt_ramp #(
         .div_out (clk_div_i),
         .rst_n   (rst_ni),
         .enable  (mash_on_q),
-        .nint    (word_q[24:20]),
-        .frac    (word_q[19:0]),
+        .nint    (ramp_word_q[24:20]),
+        .frac    (ramp_word_q[19:0]),
         .p       (p_mash)
     );
 
     // The modulator's own output flop has no reset, and the divider takes p as
-    // soon as the oscillator starts, which can be before any div_out edge has
-    // cleared the flops of this domain. p is therefore retimed through a flop
-    // that resets and is forced to its reset value while the domain's reset is
-    // low, whatever state the flops powered up in.
+    // soon as the oscillator starts, which can be before any div_out edge. p is
+    // therefore retimed through a flop with an asynchronous reset, which holds
+    // Nint of the reset word while the domain's reset is low.
     logic [4:0] p_q;
 
     always_ff @(posedge clk_div_i or negedge rst_div_n) begin
@@ -142,6 +162,6 @@ module vt_ramp #(
         else            p_q <= p_mash;
     end
 
-    assign p_o = rst_div_n ? p_q : WordReset[24:20];
+    assign p_o = p_q;
 
 endmodule

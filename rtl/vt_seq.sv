@@ -17,7 +17,7 @@ module vt_seq #(
     parameter int TrimSettleCycles  = 32,
     parameter int TrimCalDropCycles = 64,
     parameter int TrimLimitCycles   = 350,
-    parameter int RampCycles        = 132,
+    parameter int RampCycles        = 134,
     parameter int RampLimitCycles   = 160,
     parameter int LockHolds         = 4,
     parameter int LockLimitCycles   = 256,
@@ -122,7 +122,11 @@ module vt_seq #(
     // here by counting div_out edges from the acknowledgement.
     logic                  req_sent_q, sent;
     logic                  ramp_wait_q, ramp_run_q, ramp_busy;
-    logic [CountWidth-1:0] ramp_origin_q;
+    logic [CountWidth-1:0] ramp_end_q, ramp_left;
+
+    // The ramp ends when the count passes its start by RampCycles, which the
+    // sign of one subtraction shows
+    assign ramp_left = div_count_i - ramp_end_q;
 
     assign sent      = req_q ^ req_sent_q;
     assign ramp_busy = ramp_wait_q || ramp_run_q;
@@ -132,7 +136,7 @@ module vt_seq #(
             req_sent_q    <= 1'b0;
             ramp_wait_q   <= 1'b0;
             ramp_run_q    <= 1'b0;
-            ramp_origin_q <= '0;
+            ramp_end_q    <= '0;
         end else begin
             req_sent_q <= req_q;
             if (sent) begin
@@ -141,8 +145,8 @@ module vt_seq #(
             end else if (ramp_wait_q && !busy) begin
                 ramp_wait_q   <= 1'b0;
                 ramp_run_q    <= 1'b1;
-                ramp_origin_q <= div_count_i;
-            end else if (ramp_run_q && (div_count_i - ramp_origin_q) >= CountWidth'(RampCycles)) begin
+                ramp_end_q    <= div_count_i + CountWidth'(RampCycles);
+            end else if (ramp_run_q && !ramp_left[CountWidth-1]) begin
                 ramp_run_q <= 1'b0;
             end
         end
@@ -189,6 +193,8 @@ module vt_seq #(
     // ==========================================================================
     // Ratio arithmetic
     // ==========================================================================
+    // Every path here holds at most one addition or one compare, so that the
+    // logic of this domain is never deeper than the div_out domain's adders.
 
     state_e      state_q;
     logic [24:0] ratio_q;
@@ -196,71 +202,136 @@ module vt_seq #(
 
     assign nint = ratio_q[24:20];
 
-    // Band count against 64 N / Nint, both sides times 64 Nint
-    logic [22:0] band_scaled;
-    logic [16:0] band_target;
-    logic [23:0] band_error;
-    logic        band_fast;
+    // Serial multiplier, one addition a cycle. It forms every product of
+    // BAND: the band counts, the ranges and the Kvco count times Nint, the gain
+    // target, the first pump trial and both ends of the retarget window.
+    localparam int GainFactor = IcpNominal * KvcoCountNominal;
 
-    assign band_scaled = ({11'd0, meas_count} * {18'd0, nint}) << 6;
+    typedef enum logic [3:0] {
+        JobBand     = 4'd0,
+        JobTarget   = 4'd1,
+        JobRangeLo  = 4'd2,
+        JobWindowLo = 4'd3,
+        JobRangeHi  = 4'd4,
+        JobKvco     = 4'd5,
+        JobTrial    = 4'd6,
+        JobWindowHi = 4'd7,
+        JobNone     = 4'd8
+    } job_e;
+
+    job_e        job_next_q, job_q;
+    logic [26:0] serial_operand_q, serial_sum_q;
+    logic [15:0] serial_factor_q;
+    logic        serial_busy, serial_done;
+
+    assign serial_busy = job_q != JobNone;
+    assign serial_done = serial_busy && (serial_factor_q == '0);
+
+    // Serial divider by 64 Nint, restoring, one subtraction a cycle. Quotients
+    // of 2048 and more read as 2047, beyond any count of this domain.
+    typedef enum logic [1:0] {
+        DivNone = 2'd0,
+        DivFast = 2'd1,
+        DivLow  = 2'd2,
+        DivHigh = 2'd3
+    } division_e;
+
+    division_e          div_job_q;
+    logic [23:0]        div_rest_q;
+    logic [21:0]        div_shifted_q;
+    logic [11:0]        div_quotient_q;
+    logic [3:0]         div_steps_q;
+    logic signed [24:0] div_trial;
+    logic [10:0]        div_result;
+    logic               div_done;
+
+    assign div_trial  = $signed({1'b0, div_rest_q}) - $signed({3'd0, div_shifted_q});
+    assign div_result = div_quotient_q[11] ? 11'd2047 : div_quotient_q[10:0];
+    assign div_done   = (div_job_q != DivNone) && (div_steps_q == '0);
+
+    // Band count against 64 N / Nint, both sides times 64 Nint. The band is
+    // fast when the count reaches ceil(N 4096 / 64 Nint), and the last trial
+    // beats the best when its count lies in [low, high). Each threshold is
+    // added to the count's origin beforehand, so that a count is judged by
+    // the sign of one subtraction as it ends. The difference stays within
+    // 2^11 because no count of 128 cycles reaches 2^10 at 175 MHz.
+    logic [16:0]           band_target;
+    logic [10:0]           fast_count_q, low_count_q, high_count_q;
+    logic [CountWidth-1:0] fast_mark_q, low_mark_q, high_mark_q;
+    logic [CountWidth-1:0] fast_left, low_left, high_left;
+    logic                  band_fast, band_better;
+
     assign band_target = ratio_q[24:8];
-    assign band_fast   = band_scaled >= 23'(band_target);
-    assign band_error  = band_fast ? 24'(band_scaled - 23'(band_target))
-                                   : 24'(23'(band_target) - band_scaled);
+    assign fast_left   = div_count_i - fast_mark_q;
+    assign low_left    = div_count_i - low_mark_q;
+    assign high_left   = div_count_i - high_mark_q;
+    assign band_fast   = !fast_left[CountWidth-1];
+    assign band_better = !low_left[CountWidth-1] && high_left[CountWidth-1];
+
+    // Error of each band count, formed after the count for the best band
+    typedef enum logic [3:0] {
+        ErrorIdle     = 4'd0,
+        ErrorProduct  = 4'd1,
+        ErrorDiffer   = 4'd2,
+        ErrorSelect   = 4'd3,
+        ErrorCompare  = 4'd4,
+        ErrorLow      = 4'd5,
+        ErrorLowWait  = 4'd6,
+        ErrorHigh     = 4'd7,
+        ErrorHighWait = 4'd8
+    } error_e;
+
+    error_e             error_step_q;
+    logic [3:0]         band_measured_q;
+    logic [2:0]         band_index_q;
+    logic [16:0]        band_product_q;
+    logic signed [24:0] band_above_q;
+    logic [23:0]        band_below_q;
+    logic [23:0]        band_error_q, best_error_q;
+    logic [16:0]        target_less_q;
+    logic signed [24:0] low_numerator;
+
+    assign low_numerator = $signed({8'd0, band_target}) - $signed({1'b0, best_error_q});
 
     // Band range from the preset counts, in 1/128 of the ratio
     logic [CountWidth-1:0] count_lo_q, count_hi_q;
-    logic [16:0]           range_lo, range_hi;
+    logic [16:0]           range_lo_q, range_hi_q;
     logic [11:0]           target_128;
-    logic                  target_in_band;
+    logic                  target_low_q, target_high_q;
+    logic                  near_low_q, near_high_q, far_low_q, far_high_q;
+    logic                  target_in_band, near_in_band, far_in_band;
 
-    assign range_lo       = {5'd0, count_lo_q} * {12'd0, nint};
-    assign range_hi       = {5'd0, count_hi_q} * {12'd0, nint};
-    assign target_128     = ratio_q[24:13];
-    assign target_in_band = (17'(target_128) >= range_lo) && (17'(target_128) <= range_hi);
+    assign target_128 = ratio_q[24:13];
 
     // Integer modulus for ACQUIRE and TRIM: the nearer integer, else the other
     logic [4:0] m_near, m_far;
-    logic       near_in_band, far_in_band;
 
     assign m_near       = nint + 5'(ratio_q[19]);
     assign m_far        = ratio_q[19] ? nint : nint + 1'b1;
-    assign near_in_band = (17'({m_near, 7'd0}) >= range_lo) && (17'({m_near, 7'd0}) <= range_hi);
-    assign far_in_band  = (17'({m_far, 7'd0})  >= range_lo) && (17'({m_far, 7'd0})  <= range_hi);
+    assign target_in_band = target_low_q && target_high_q;
+    assign near_in_band   = near_low_q && near_high_q;
+    assign far_in_band    = far_low_q && far_high_q;
 
     // Kvco count difference
-    logic signed [CountWidth:0] kvco_diff;
-    logic        [CountWidth-1:0] kvco_count;
+    logic signed [CountWidth:0] kvco_diff_q;
 
-    assign kvco_diff  = $signed({1'b0, count_hi_q}) - $signed({1'b0, count_lo_q});
-    assign kvco_count = kvco_diff[CountWidth-1:0];
-
-    // Pump code: I(code) * D * Nint nearest to I(nominal) * D(nominal) * N
-    logic [2:0]  icp_trial_q;
-    logic [9:0]  icp_level;
-    logic [16:0] kvco_nint;
-    logic [26:0] gain_trial;
-    logic [26:0] gain_target;
-    logic [26:0] gain_error;
-
-    assign icp_level   = 10'(IcpOffset + IcpSlope * int'(icp_trial_q));
-    assign kvco_nint   = {5'd0, kvco_count} * {12'd0, nint};
-    assign gain_trial  = {17'd0, icp_level} * {10'd0, kvco_nint};
-    assign gain_target = 27'((35'(IcpNominal * KvcoCountNominal) * 35'(ratio_q[24:12])) >> 8);
-    assign gain_error  = (gain_trial >= gain_target) ? gain_trial - gain_target
-                                                     : gain_target - gain_trial;
+    // Pump code: I(code) * D * Nint nearest to I(nominal) * D(nominal) * N.
+    // The factor D * Nint is registered once and the trial for each code
+    // steps from the last by 64 D Nint.
+    logic [16:0]        kvco_nint_q;
+    logic [26:0]        gain_target_q, gain_trial_q;
+    logic signed [27:0] gain_above_q;
+    logic [26:0]        gain_below_q;
+    logic [26:0]        gain_error_q, best_gain_q;
+    logic [2:0]         icp_trial_q, diff_icp_q, error_icp_q;
+    logic               trial_run_q, diff_valid_q, error_valid_q, gain_done_q;
 
     // Retarget window, the measured range less the drift margin at each end
     logic [18:0] retarget_lo_q, retarget_hi_q;
-    logic [18:0] retarget_lo, retarget_hi;
     logic [12:0] ratio_new_256;
-    logic        retarget_inside;
+    logic        retarget_inside_q;
 
-    assign retarget_lo     = 19'((26'(range_lo) * 26'(256 + DriftMargin)) >> 7);
-    assign retarget_hi     = 19'((26'(range_hi) * 26'(256 - DriftMargin)) >> 7);
-    assign ratio_new_256   = ratio_i[24:12];
-    assign retarget_inside = (19'(ratio_new_256) >= retarget_lo_q)
-                          && (19'(ratio_new_256) <= retarget_hi_q);
+    assign ratio_new_256 = ratio_i[24:12];
 
     // ==========================================================================
     // Sequencer
@@ -270,8 +341,6 @@ module vt_seq #(
     logic [3:0]            step_q;
     logic [2:0]            index_q;
     logic [3:0]            sar_q, best_band_q;
-    logic [23:0]           best_error_q;
-    logic [26:0]           best_gain_q;
     logic [2:0]            best_icp_q;
     logic [7:0]            trim_cycle_q;
     logic [6:0]            early_count_q;
@@ -336,11 +405,57 @@ module vt_seq #(
             best_error_q  <= '0;
             best_gain_q   <= '0;
             best_icp_q    <= IcpReset;
-            icp_trial_q   <= '0;
             count_lo_q    <= '0;
             count_hi_q    <= '0;
+            range_lo_q    <= '0;
+            range_hi_q    <= '0;
+            target_low_q  <= 1'b0;
+            target_high_q <= 1'b0;
+            near_low_q    <= 1'b0;
+            near_high_q   <= 1'b0;
+            far_low_q     <= 1'b0;
+            far_high_q    <= 1'b0;
+            job_next_q    <= JobNone;
+            job_q         <= JobNone;
+            serial_operand_q <= '0;
+            serial_factor_q  <= '0;
+            serial_sum_q  <= '0;
+            div_job_q     <= DivNone;
+            div_rest_q    <= '0;
+            div_shifted_q <= '0;
+            div_quotient_q <= '0;
+            div_steps_q   <= '0;
+            fast_count_q  <= '0;
+            low_count_q   <= '0;
+            high_count_q  <= '0;
+            fast_mark_q   <= '0;
+            low_mark_q    <= '0;
+            high_mark_q   <= '0;
+            error_step_q  <= ErrorIdle;
+            band_measured_q <= '0;
+            band_index_q  <= '0;
+            band_product_q <= '0;
+            band_above_q  <= '0;
+            band_below_q  <= '0;
+            band_error_q  <= '0;
+            target_less_q <= '0;
+            kvco_diff_q   <= '0;
+            kvco_nint_q   <= '0;
+            gain_target_q <= '0;
+            gain_trial_q  <= '0;
+            gain_above_q  <= '0;
+            gain_below_q  <= '0;
+            gain_error_q  <= '0;
+            icp_trial_q   <= '0;
+            diff_icp_q    <= '0;
+            error_icp_q   <= '0;
+            trial_run_q   <= 1'b0;
+            diff_valid_q  <= 1'b0;
+            error_valid_q <= 1'b0;
+            gain_done_q   <= 1'b0;
             retarget_lo_q <= '0;
             retarget_hi_q <= '0;
+            retarget_inside_q <= 1'b0;
             trim_cycle_q  <= '0;
             trim_bit_q    <= '0;
             early_count_q <= '0;
@@ -364,6 +479,135 @@ module vt_seq #(
             lost_q    <= 1'b0;
             restart_q <= 1'b0;
             timer_q   <= timer_q + 1'b1;
+
+            // Registered compares and differences of the ratio arithmetic
+            target_less_q     <= band_target - 1'b1;
+            kvco_diff_q       <= $signed({1'b0, count_hi_q}) - $signed({1'b0, count_lo_q});
+            target_low_q      <= 17'(target_128) >= range_lo_q;
+            target_high_q     <= 17'(target_128) <= range_hi_q;
+            near_low_q        <= 17'({m_near, 7'd0}) >= range_lo_q;
+            near_high_q       <= 17'({m_near, 7'd0}) <= range_hi_q;
+            far_low_q         <= 17'({m_far, 7'd0}) >= range_lo_q;
+            far_high_q        <= 17'({m_far, 7'd0}) <= range_hi_q;
+            retarget_inside_q <= (19'(ratio_new_256) >= retarget_lo_q)
+                              && (19'(ratio_new_256) <= retarget_hi_q);
+
+            // Count thresholds, moved with the origin of the running count
+            fast_mark_q <= meas_origin_q + CountWidth'(fast_count_q);
+            low_mark_q  <= meas_origin_q + CountWidth'(low_count_q);
+            high_mark_q <= meas_origin_q + CountWidth'(high_count_q);
+
+            // Serial multiplier, and the result of the job that ends
+            if (serial_busy && !serial_done) begin
+                if (serial_factor_q[0]) serial_sum_q <= serial_sum_q + serial_operand_q;
+                serial_operand_q <= serial_operand_q << 1;
+                serial_factor_q  <= serial_factor_q >> 1;
+            end
+            if (serial_done) begin
+                job_q <= JobNone;
+                unique case (job_q)
+                    JobBand:     band_product_q <= serial_sum_q[16:0];
+                    JobTarget:   gain_target_q  <= serial_sum_q >> 8;
+                    JobRangeLo:  range_lo_q     <= serial_sum_q[16:0];
+                    JobWindowLo: retarget_lo_q  <= serial_sum_q[25:7];
+                    JobRangeHi:  range_hi_q     <= serial_sum_q[16:0];
+                    JobKvco:     kvco_nint_q    <= serial_sum_q[16:0];
+                    JobTrial: begin
+                        gain_trial_q <= serial_sum_q;
+                        icp_trial_q  <= '0;
+                        trial_run_q  <= 1'b1;
+                    end
+                    default:     retarget_hi_q  <= serial_sum_q[25:7];
+                endcase
+            end
+
+            // Serial divider, and the threshold that ends
+            if (div_job_q != DivNone && div_steps_q != '0) begin
+                if (!div_trial[24]) div_rest_q <= div_trial[23:0];
+                div_quotient_q <= {div_quotient_q[10:0], !div_trial[24]};
+                div_shifted_q  <= div_shifted_q >> 1;
+                div_steps_q    <= div_steps_q - 1'b1;
+            end
+            if (div_done) begin
+                div_job_q <= DivNone;
+                unique case (div_job_q)
+                    DivFast: fast_count_q <= div_result;
+                    DivLow:  low_count_q  <= (div_result == 11'd2047) ? div_result : div_result + 1'b1;
+                    default: high_count_q <= (div_result == 11'd2047) ? div_result : div_result + 1'b1;
+                endcase
+            end
+
+            // Error of the last band count and the best band so far. After the
+            // fifth count the bounds of a better count follow from the best
+            // error: |64 Nint c - T| < E holds for c in [low, high).
+            unique case (error_step_q)
+                ErrorProduct: if (serial_done) error_step_q <= ErrorDiffer;
+                ErrorDiffer: begin
+                    band_above_q <= $signed({1'b0, band_product_q, 6'd0}) - $signed({8'd0, band_target});
+                    band_below_q <= {7'd0, band_target} - {1'b0, band_product_q, 6'd0};
+                    error_step_q <= ErrorSelect;
+                end
+                ErrorSelect: begin
+                    band_error_q <= band_above_q[24] ? band_below_q : band_above_q[23:0];
+                    error_step_q <= ErrorCompare;
+                end
+                ErrorCompare: begin
+                    if (band_index_q == '0 || band_error_q < best_error_q) begin
+                        best_error_q <= band_error_q;
+                        best_band_q  <= band_measured_q;
+                    end
+                    if (band_index_q == 3'd4) error_step_q <= ErrorLow;
+                    else                      error_step_q <= ErrorIdle;
+                end
+                ErrorLow: begin
+                    if (low_numerator[24]) begin
+                        low_count_q  <= '0;
+                        error_step_q <= ErrorHigh;
+                    end else begin
+                        div_job_q      <= DivLow;
+                        div_rest_q     <= low_numerator[23:0];
+                        div_shifted_q  <= {nint, 17'd0};
+                        div_quotient_q <= '0;
+                        div_steps_q    <= 4'd12;
+                        error_step_q   <= ErrorLowWait;
+                    end
+                end
+                ErrorLowWait: if (div_done) error_step_q <= ErrorHigh;
+                ErrorHigh: begin
+                    div_job_q      <= DivHigh;
+                    div_rest_q     <= 24'(target_less_q) + best_error_q;
+                    div_shifted_q  <= {nint, 17'd0};
+                    div_quotient_q <= '0;
+                    div_steps_q    <= 4'd12;
+                    error_step_q   <= ErrorHighWait;
+                end
+                ErrorHighWait: if (div_done) error_step_q <= ErrorIdle;
+                default: ;
+            endcase
+
+            // Gain trials: the differences of one code, the error of the one
+            // before and the compare of the one before that
+            diff_valid_q <= trial_run_q;
+            if (trial_run_q) begin
+                gain_above_q <= $signed({1'b0, gain_trial_q}) - $signed({1'b0, gain_target_q});
+                gain_below_q <= gain_target_q - gain_trial_q;
+                gain_trial_q <= gain_trial_q + 27'({kvco_nint_q, 6'd0});
+                diff_icp_q   <= icp_trial_q;
+                icp_trial_q  <= icp_trial_q + 1'b1;
+                if (icp_trial_q == 3'd7) trial_run_q <= 1'b0;
+            end
+            error_valid_q <= diff_valid_q;
+            if (diff_valid_q) begin
+                gain_error_q <= gain_above_q[27] ? gain_below_q : gain_above_q[26:0];
+                error_icp_q  <= diff_icp_q;
+            end
+            if (error_valid_q) begin
+                if (error_icp_q == '0 || gain_error_q < best_gain_q) begin
+                    best_gain_q <= gain_error_q;
+                    best_icp_q  <= error_icp_q;
+                end
+                if (error_icp_q == 3'd7) gain_done_q <= 1'b1;
+            end
 
             if (ratio_write_i && state_q != StReset && state_q != StFailed) pending_q <= 1'b1;
 
@@ -425,9 +669,70 @@ module vt_seq #(
                     pump_q   <= 1'b0;
                     cal_q    <= 1'b0;
                     locked_q <= 1'b0;
+
+                    // Serial jobs after the band search, each once its operand is known
+                    if (!serial_busy) begin
+                        serial_sum_q <= '0;
+                        unique case (job_next_q)
+                            JobTarget: if (step_q >= 4'd3) begin
+                                serial_operand_q <= 27'(ratio_q[24:12]);
+                                serial_factor_q  <= 16'(GainFactor);
+                                job_q            <= JobTarget;
+                                job_next_q       <= JobRangeLo;
+                            end
+                            JobRangeLo: if (step_q >= 4'd4) begin
+                                serial_operand_q <= 27'(count_lo_q);
+                                serial_factor_q  <= 16'(nint);
+                                job_q            <= JobRangeLo;
+                                job_next_q       <= JobWindowLo;
+                            end
+                            JobWindowLo: begin
+                                serial_operand_q <= 27'(range_lo_q);
+                                serial_factor_q  <= 16'(256 + DriftMargin);
+                                job_q            <= JobWindowLo;
+                                job_next_q       <= JobRangeHi;
+                            end
+                            JobRangeHi: if (step_q >= 4'd5) begin
+                                serial_operand_q <= 27'(count_hi_q);
+                                serial_factor_q  <= 16'(nint);
+                                job_q            <= JobRangeHi;
+                                job_next_q       <= JobKvco;
+                            end
+                            JobKvco: begin
+                                serial_operand_q <= 27'(kvco_diff_q[CountWidth-1:0]);
+                                serial_factor_q  <= 16'(nint);
+                                job_q            <= JobKvco;
+                                job_next_q       <= JobTrial;
+                            end
+                            JobTrial: begin
+                                serial_operand_q <= 27'(kvco_nint_q);
+                                serial_factor_q  <= 16'(IcpOffset);
+                                job_q            <= JobTrial;
+                                job_next_q       <= JobWindowHi;
+                            end
+                            JobWindowHi: begin
+                                serial_operand_q <= 27'(range_hi_q);
+                                serial_factor_q  <= 16'(256 - DriftMargin);
+                                job_q            <= JobWindowHi;
+                                job_next_q       <= JobNone;
+                            end
+                            default: ;
+                        endcase
+                    end
+
                     unique case (step_q)
                         4'd0: begin
-                            sel_q <= SelMid;
+                            sel_q         <= SelMid;
+                            job_q         <= JobNone;
+                            job_next_q    <= JobTarget;
+                            serial_factor_q <= '0;
+                            div_job_q     <= DivNone;
+                            div_steps_q   <= '0;
+                            error_step_q  <= ErrorIdle;
+                            trial_run_q   <= 1'b0;
+                            diff_valid_q  <= 1'b0;
+                            error_valid_q <= 1'b0;
+                            gain_done_q   <= 1'b0;
                             if (!busy) begin
                                 word_q <= {ratio_q[24:20], 20'd0};
                                 ramp_q <= 1'b0;
@@ -441,14 +746,25 @@ module vt_seq #(
                                 index_q <= '0;
                                 band_q  <= 4'b1000;
                                 step_q  <= 4'd2;
+
+                                // A band is fast from ceil(T / 64 Nint) counts on
+                                div_job_q      <= DivFast;
+                                div_rest_q     <= 24'(target_less_q) + 24'({nint, 6'd0});
+                                div_shifted_q  <= {nint, 17'd0};
+                                div_quotient_q <= '0;
+                                div_steps_q    <= 4'd12;
                             end
                         end
                         4'd2: begin
                             if (meas_done) begin
-                                if (index_q == '0 || band_error < best_error_q) begin
-                                    best_error_q <= band_error;
-                                    best_band_q  <= band_q;
-                                end
+                                band_measured_q  <= band_q;
+                                band_index_q     <= index_q;
+                                serial_operand_q <= 27'(meas_count);
+                                serial_factor_q  <= 16'(nint);
+                                serial_sum_q     <= '0;
+                                job_q            <= JobBand;
+                                error_step_q     <= ErrorProduct;
+
                                 index_q <= index_q + 1'b1;
                                 if (index_q < 3'd4) sar_q <= sar_next;
                                 unique case (index_q)
@@ -456,8 +772,7 @@ module vt_seq #(
                                     3'd3:             band_q <= sar_next;
                                     3'd4:             band_q <= (sar_q == 4'd15) ? 4'd14 : sar_q + 1'b1;
                                     default: begin
-                                        band_q <= (index_q == '0 || band_error < best_error_q)
-                                                ? band_q : best_band_q;
+                                        band_q <= band_better ? band_q : best_band_q;
                                         sel_q  <= SelLo;
                                         step_q <= 4'd3;
                                     end
@@ -473,31 +788,23 @@ module vt_seq #(
                         end
                         4'd4: begin
                             if (meas_done) begin
-                                count_hi_q  <= meas_count;
-                                sel_q       <= SelMid;
-                                icp_trial_q <= '0;
-                                step_q      <= 4'd5;
+                                count_hi_q <= meas_count;
+                                sel_q      <= SelMid;
+                                step_q     <= 4'd5;
                             end
                         end
                         4'd5: begin
-                            if (icp_trial_q == '0 || gain_error < best_gain_q) begin
-                                best_gain_q <= gain_error;
-                                best_icp_q  <= icp_trial_q;
-                            end
-                            icp_trial_q <= icp_trial_q + 1'b1;
-                            if (icp_trial_q == 3'd7) step_q <= 4'd6;
+                            if (gain_done_q && job_next_q == JobNone && !serial_busy) step_q <= 4'd6;
                         end
                         default: begin
-                            retarget_lo_q <= retarget_lo;
-                            retarget_hi_q <= retarget_hi;
-                            icp_q         <= best_icp_q;
-                            timer_q       <= '0;
-                            step_q        <= '0;
+                            icp_q   <= best_icp_q;
+                            timer_q <= '0;
+                            step_q  <= '0;
                             if (!target_in_band || !(near_in_band || far_in_band)) begin
                                 state_q <= StFailed;
                                 fail_q  <= 1'b1;
                                 cause_q <= CauseBand;
-                            end else if (kvco_diff <= 0) begin
+                            end else if (kvco_diff_q <= 0) begin
                                 state_q <= StFailed;
                                 fail_q  <= 1'b1;
                                 cause_q <= CauseGain;
@@ -651,7 +958,7 @@ module vt_seq #(
                     end else if (locked_q && pending_q && !busy && !sent && !ramp_busy) begin
                         pending_q <= 1'b0;
                         ratio_q   <= ratio_i;
-                        if (retarget_inside) begin
+                        if (retarget_inside_q) begin
                             word_q <= ratio_i;
                             ramp_q <= 1'b1;
                             req_q  <= !req_q;

@@ -10,7 +10,7 @@ module tb_mash;
     localparam longint Unit      = 64'd1 << FracBits;
     localparam int     LongRun   = 1 << 16;
     localparam int     DumpCount = 512;
-    localparam int     Latency   = 3;
+    localparam int     Latency   = 4;
     localparam int     Shuffles  = 4000;
 
     logic        div_out = 1'b0;
@@ -193,7 +193,7 @@ module tb_mash;
         end
 
         // Enable high restarts from cleared accumulators one edge later, and
-        // the first value leaves the pipeline three edges after that
+        // the first value leaves the pipeline Latency edges after that
         enable = 1'b1;
         repeat (1 + Latency) begin
             next_p(value);

@@ -8,7 +8,7 @@ FRAC_BITS = 20
 MODULUS   = 1 << FRAC_BITS
 P_MIN     = 5
 P_MAX     = 20
-LATENCY   = 3
+LATENCY   = 4
 
 
 def new_state():
