@@ -582,3 +582,60 @@ isolated by a run. The likely
 one is the mismatch of the separate UP and DN delay cells, since about 9 ps
 between the ends of UP and DN is one code at cal low. This is not mended; one
 delay that ends both pulses would remove it.
+
+46 Modulator stage of one 20-bit addition
+=========================================
+
+The first pipelined ``mash111`` added one whole 20-bit accumulator a stage, and
+p followed the unpipelined form three ``div_out`` cycles later. Its adders
+missed the 5.7 ns ``div_out`` period by 0.36 ns. That figure is from a synthesis
+outside the project, before placement: Yosys with read_slang, ABC mapping to
+sky130_fd_sc_hd at ss_100C_1v60 with ``vt_ramp`` and ``mash111`` kept as their
+own modules, and OpenSTA with ideal clocks and a 5 % late derate. Each
+accumulator now adds its low ten bits on one edge and its high ten bits, with
+the low half's carry, on the next. The worst ``div_out`` setup slack then reads
++0.86 ns in the same synthesis, and p follows the unpipelined form four cycles
+later.
+
+47 Divider domain stretched by flat synthesis
+=============================================
+
+Synthesised flat, the modulator of design failure 46 read −3.4 ns in the same
+timing, although one 20-bit adder alone maps to 4.4 ns. ABC's area recovery
+lengthens every path of a module up to its longest one, and the reference
+domain's sequencer, about 8 ns deep and well inside its 20 ns period, set that
+length for the ``div_out`` adders too. With ``vt_ramp`` and ``mash111`` kept as
+separate modules through synthesis, each is mapped against its own longest path
+(design failure 46). Extracting full adders into the kit's fa and ha cells made
+a lone 20-bit adder 8.6 to 9.6 ns at the same library, which no stage of a
+5.7 ns period can take. Neither is mended in the RTL. The synthesis of the
+logic must keep the two modules and leave the adders to ABC.
+
+48 BAND counts moved by a later decision
+========================================
+
+In a first cut the band product of each count was formed after the count, and
+the search acted two cycles later. Every later count of BAND then started later,
+and a count of a free-running oscillator can move by one with the position of
+its window. At N = 12.3 the search chose band 5 instead of 4, so the ``logic``
+bench's chained_retargets_3pct started from 11.88 instead of 12.54 and
+chained_retargets_3pct_from_channel reran BAND, both cases still passing.
+BAND now acts in the cycle a count ends, as before, against thresholds found in
+advance by a serial divider (``doc/registers.rst``, section 5). The model gives
+the same counts, bands, trims and pump codes as the previous logic at N = 8.3,
+12.3, 12.5 and 15.8, and the ``logic`` bench prints the same bands, trims, pump
+codes and retarget windows.
+
+49 Model controller never reset
+===============================
+
+The Verilated controller started from zero-initialised flip-flops. Verilator
+acts on an asynchronous reset only at its falling edge, the model held rst_ni
+low from the start, and the synchronised resets of both domains never fell.
+The multiplexer that forced ``p_o`` to 12 during reset hid this until ``p_o``
+came straight from its flip-flop: the model's divider then ran at modulus 5
+for the first cycles of BIAS and the count at vlo moved by one (117 instead of
+118 at N = 12.5). The model's controller now runs both clocks for three cycles
+before it asserts the reset, so every flip-flop starts from its reset value, as
+a reset does in silicon.
+

@@ -77,10 +77,14 @@ level. At tt_27C_1v80 the extracted detector gives 0.157 fC with cal low and
 =======================
 
 ``model/loop.hpp`` declares ``vt::Loop``, which owns the analog model and a
-controller. ``vt::make_vt_ctrl()`` gives the Verilated ``vt_ctrl``;
-``vt::FixedCodes`` holds codes by hand and runs a C++ copy of ``mash111``,
-checked against the Verilated RTL by ``make model-check``. The members used by
-a testbench are listed in the table below.
+controller. ``vt::make_vt_ctrl()`` gives the Verilated ``vt_ctrl``. Verilator
+acts on an asynchronous reset only at its falling edge, so the controller runs
+both clocks for three cycles and then asserts its reset, and every flip-flop
+starts from its reset value. ``vt::FixedCodes`` holds codes by hand and runs a
+C++ copy of ``mash111`` with its pipeline, so that p follows the unpipelined
+modulator four ``div_out`` cycles later. ``make model-check`` checks the copy
+against the Verilated RTL, with the modulator stopped and restarted within the
+run. The members used by a testbench are listed in the table below.
 
 .. list-table::
    :header-rows: 1

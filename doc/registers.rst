@@ -13,7 +13,8 @@ The controller ``vt_ctrl`` runs in two clock domains. The reference domain is
 clocked by the 50 MHz reference, which is also the APB clock, and holds the
 register block, the sequencer, the band and trim searches and the lock
 detector. The divider domain is clocked by ``div_out`` and holds the modulus
-word, its ramp and the MASH 1-1-1 modulator (``mash111``). The reset asserts
+word, its ramp and the MASH 1-1-1 modulator (``mash111``), whose timing is given
+in section 9. The reset asserts
 asynchronously and is released through a two-stage synchroniser in each domain.
 The arbiter flag ``early`` passes through a two-stage synchroniser into the
 reference domain.
@@ -218,7 +219,7 @@ succeed, goes to FAILED with the cause of section 4.2.
    * - 2
      - BAND
      - Band search at vmid, counts at vlo and vhi, pump code (section 5)
-     - About 816 cycles (16.3 µs), limit 900
+     - About 843 cycles (16.9 µs), limit 900
    * - 3
      - ACQUIRE
      - Preset off, pump on, divider at the integer modulus M, modulator off
@@ -230,8 +231,9 @@ succeed, goes to FAILED with the cause of section 4.2.
      - 320 cycles (6.4 µs), limit 350 (7 µs)
    * - 5
      - RAMP
-     - cal low, modulator on, the word ramps from M to N over 128 cycles
-     - About 133 cycles, limit 160
+     - cal low, modulator on, the word ramps from M to N over 130 ``div_out``
+       cycles (section 9)
+     - About 141 cycles, limit 160
    * - 6
      - LOCKED
      - Lock watch, retargets
@@ -302,6 +304,16 @@ Icp·Kvco/N comes nearest its nominal value, taking Icp(code) as
 11.4 + 4.08·code µA and a nominal count difference of 38 at N = Nint (the
 parameter ``KvcoCountNominal``). Since iref, vlo and vhi all scale with the
 supply, the supply cancels in this choice.
+
+Each count is judged in the cycle it ends, by the sign of its difference from a
+threshold that was added to its origin beforehand. A band is fast from
+ceil(T/(64·Nint)) counts on, where T is the ratio in units of 2^-12. A serial
+divider finds this threshold during the first count. After the fifth count it
+also finds the range of counts whose error, the magnitude of 64·Nint·count − T,
+would beat the best so far, which decides the sixth. The error of every count is
+formed after the count by a serial multiplier, one addition a cycle. The ranges,
+the Kvco product, the gain target, the pump code trials and the retarget window
+follow the vhi count in the same way, which takes about 27 cycles.
 
 ACQUIRE and TRIM run at the integer modulus M nearest N whose frequency lies
 inside the measured range, or at the other neighbour of N if the nearer one
@@ -381,11 +393,51 @@ ACQUIRE uses the same detector and hands over to TRIM after two held windows.
 BAND leaves a retarget window, the band's range from its vlo and vhi counts
 narrowed by 5 % at each end for temperature drift. Every retarget is compared
 with that window. A target inside it is passed to the divider domain and the
-whole word, integer and fraction together, ramps there in 128 equal steps, one
-per ``div_out`` cycle, with band, trim and icp held. The integer part then
-changes by a carry of the ramped word and never by a step of the modulator's
-mean. A target outside the window restarts the sequencer at BAND with the new
-ratio. The reference domain takes the ramp as running (STATUS.ramp busy)
-until 132 ``div_out`` edges have been counted from its acknowledgement, which
-covers the 128 steps and the synchroniser delay. A write that arrives while a
+whole word, integer and fraction together, ramps there in 64 equal steps, one
+every second ``div_out`` cycle, with band, trim and icp held (section 9). The
+integer part then changes by a carry of the ramped word and never by a step of
+the modulator's mean. A target outside the window restarts the sequencer at
+BAND with the new ratio. The reference domain takes the ramp as running
+(STATUS.ramp busy) until 134 ``div_out`` edges have been counted from its
+acknowledgement, which covers the 130 cycles of the ramp and the synchroniser
+delay. A write that arrives while a
 ramp runs is held and compared with the same window once the ramp has ended.
+
+9 Modulator and ramp timing
+===========================
+
+``mash111`` adds each 20-bit accumulator in two ten-bit halves on successive
+``div_out`` edges, and delays the carries and Nint so that they meet again at
+the recombination. Its output is the sequence of the unpipelined MASH 1-1-1,
+delayed by exactly four ``div_out`` cycles, for any sequence of word and enable.
+While its last stage is off, p is the Nint at its input without that delay.
+``vt_ramp`` retimes p through one flip-flop with an asynchronous reset, which
+drives ``p_o`` with no logic after it.
+
+A ramp command is taken on one edge. The step, (target − word)/64, is formed
+two edges later, the word takes its first step two edges after that and then
+one step every second edge, and the last of the 64 steps loads the target
+itself. The delays in ``div_out`` cycles are listed in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 70 30
+
+   * - From, to
+     - div_out cycles
+   * - Unpipelined modulator value, p of ``mash111``
+     - 4
+   * - p of ``mash111``, ``p_o``
+     - 1
+   * - Ramp command taken, step formed
+     - 2
+   * - Step formed, first word step
+     - 2
+   * - Ramp command taken, target word reached
+     - 130
+
+The ramp registers ``ramp_word_q``, ``ramp_step_q`` and ``ramp_target_q`` of
+``vt_ramp`` load through the ramp's adders only on every second edge counted
+from the command that last changed any of them, so the paths among them are
+timed as multicycle paths of two ``div_out`` cycles. Every other path of the
+divider domain is timed in one cycle.

@@ -2,6 +2,9 @@
 // mash111.sv : third-order MASH 1-1-1 divider modulus generator
 // ------------------------------------------------------------------------------
 
+// Kept as its own module through synthesis, so that ABC maps it against its
+// own longest path and not against the deeper logic of the reference domain.
+(* keep_hierarchy *)
 module mash111 (
     input  logic        div_out,
     input  logic        rst_n,

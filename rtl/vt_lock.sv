@@ -31,10 +31,11 @@ module vt_lock #(
         .q_o    (gray_sync)
     );
 
+    // Bit i is the XOR of Gray bits i and above, formed as a prefix tree
     always_comb begin
-        decoded[CountWidth-1] = gray_sync[CountWidth-1];
-        for (int i = CountWidth - 2; i >= 0; i--) begin
-            decoded[i] = decoded[i+1] ^ gray_sync[i];
+        decoded = gray_sync;
+        for (int level = 0; level < $clog2(CountWidth); level++) begin
+            decoded = decoded ^ (decoded >> (1 << level));
         end
     end
 
@@ -80,7 +81,7 @@ module vt_lock #(
     logic        [2:0]            holds_q;
 
     assign drift   = $signed(phase_q - anchor_q);
-    assign holding = (drift >= -1) && (drift <= 1);
+    assign holding = (drift[CountWidth-1:1] == '0) || (&drift);
 
     always_ff @(posedge clk_i or negedge rst_ni) begin
         if (!rst_ni) begin

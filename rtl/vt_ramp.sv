@@ -2,6 +2,9 @@
 // vt_ramp.sv : divider-domain ratio ramp, modulator and edge counter
 // ------------------------------------------------------------------------------
 
+// Kept as its own module through synthesis, so that ABC maps it against its
+// own longest path and not against the deeper logic of the reference domain.
+(* keep_hierarchy *)
 module vt_ramp #(
     parameter int          CountWidth = 12,
     parameter int          RampShift  = 6,

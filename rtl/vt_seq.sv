@@ -285,8 +285,7 @@ module vt_seq #(
     logic [3:0]         band_measured_q;
     logic [2:0]         band_index_q;
     logic [16:0]        band_product_q;
-    logic signed [24:0] band_above_q;
-    logic [23:0]        band_below_q;
+    logic signed [24:0] band_diff_q;
     logic [23:0]        band_error_q, best_error_q;
     logic [16:0]        target_less_q;
     logic signed [24:0] low_numerator;
@@ -320,8 +319,7 @@ module vt_seq #(
     // steps from the last by 64 D Nint.
     logic [16:0]        kvco_nint_q;
     logic [26:0]        gain_target_q, gain_trial_q;
-    logic signed [27:0] gain_above_q;
-    logic [26:0]        gain_below_q;
+    logic signed [27:0] gain_diff_q;
     logic [26:0]        gain_error_q, best_gain_q;
     logic [2:0]         icp_trial_q, diff_icp_q, error_icp_q;
     logic               trial_run_q, diff_valid_q, error_valid_q, gain_done_q;
@@ -435,16 +433,14 @@ module vt_seq #(
             band_measured_q <= '0;
             band_index_q  <= '0;
             band_product_q <= '0;
-            band_above_q  <= '0;
-            band_below_q  <= '0;
+            band_diff_q   <= '0;
             band_error_q  <= '0;
             target_less_q <= '0;
             kvco_diff_q   <= '0;
             kvco_nint_q   <= '0;
             gain_target_q <= '0;
             gain_trial_q  <= '0;
-            gain_above_q  <= '0;
-            gain_below_q  <= '0;
+            gain_diff_q   <= '0;
             gain_error_q  <= '0;
             icp_trial_q   <= '0;
             diff_icp_q    <= '0;
@@ -543,12 +539,11 @@ module vt_seq #(
             unique case (error_step_q)
                 ErrorProduct: if (serial_done) error_step_q <= ErrorDiffer;
                 ErrorDiffer: begin
-                    band_above_q <= $signed({1'b0, band_product_q, 6'd0}) - $signed({8'd0, band_target});
-                    band_below_q <= {7'd0, band_target} - {1'b0, band_product_q, 6'd0};
+                    band_diff_q  <= $signed({1'b0, band_product_q, 6'd0}) - $signed({8'd0, band_target});
                     error_step_q <= ErrorSelect;
                 end
                 ErrorSelect: begin
-                    band_error_q <= band_above_q[24] ? band_below_q : band_above_q[23:0];
+                    band_error_q <= band_diff_q[24] ? 24'(-band_diff_q) : band_diff_q[23:0];
                     error_step_q <= ErrorCompare;
                 end
                 ErrorCompare: begin
@@ -585,12 +580,11 @@ module vt_seq #(
                 default: ;
             endcase
 
-            // Gain trials: the differences of one code, the error of the one
+            // Gain trials: the difference of one code, the error of the one
             // before and the compare of the one before that
             diff_valid_q <= trial_run_q;
             if (trial_run_q) begin
-                gain_above_q <= $signed({1'b0, gain_trial_q}) - $signed({1'b0, gain_target_q});
-                gain_below_q <= gain_target_q - gain_trial_q;
+                gain_diff_q  <= $signed({1'b0, gain_trial_q}) - $signed({1'b0, gain_target_q});
                 gain_trial_q <= gain_trial_q + 27'({kvco_nint_q, 6'd0});
                 diff_icp_q   <= icp_trial_q;
                 icp_trial_q  <= icp_trial_q + 1'b1;
@@ -598,7 +592,7 @@ module vt_seq #(
             end
             error_valid_q <= diff_valid_q;
             if (diff_valid_q) begin
-                gain_error_q <= gain_above_q[27] ? gain_below_q : gain_above_q[26:0];
+                gain_error_q <= gain_diff_q[27] ? 27'(-gain_diff_q) : gain_diff_q[26:0];
                 error_icp_q  <= diff_icp_q;
             end
             if (error_valid_q) begin
