@@ -594,7 +594,7 @@ sky130_fd_sc_hd at ss_100C_1v60 with ``vt_ramp`` and ``mash111`` kept as their
 own modules, and OpenSTA with ideal clocks and a 5 % late derate. Each
 accumulator now adds its low ten bits on one edge and its high ten bits, with
 the low half's carry, on the next. The worst ``div_out`` setup slack then reads
-+0.86 ns in the same synthesis, and p follows the unpipelined form four cycles
++0.96 ns in the same synthesis, and p follows the unpipelined form four cycles
 later.
 
 47 Divider domain stretched by flat synthesis
@@ -606,10 +606,11 @@ lengthens every path of a module up to its longest one, and the reference
 domain's sequencer, about 8 ns deep and well inside its 20 ns period, set that
 length for the ``div_out`` adders too. With ``vt_ramp`` and ``mash111`` kept as
 separate modules through synthesis, each is mapped against its own longest path
-(design failure 46). Extracting full adders into the kit's fa and ha cells made
-a lone 20-bit adder 8.6 to 9.6 ns at the same library, which no stage of a
-5.7 ns period can take. Neither is mended in the RTL. The synthesis of the
-logic must keep the two modules and leave the adders to ABC.
+(design failure 46). Both modules now carry the keep_hierarchy attribute, so a
+flat synthesis keeps them too. Extracting full adders into the kit's fa and ha
+cells made a lone 20-bit adder 8.6 to 9.6 ns at the same library, which no stage
+of a 5.7 ns period can take. That is not mended in the RTL, and the adders must
+be left to ABC.
 
 48 BAND counts moved by a later decision
 ========================================
