@@ -114,7 +114,7 @@ def exact_table(rng, ratio):
     """Rates of whole counts: every count over 64 or 128 cycles is exact.
 
     The counts of the bands around the target lie within two of it, so that
-    errors tie and the sixth count falls on the bounds of a better count.
+    errors tie.
     """
     nint = ratio >> 20
     target = 64 * ratio / (1 << 20) / nint
