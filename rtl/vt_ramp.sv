@@ -75,12 +75,11 @@ module vt_ramp #(
     // The word is held with 20 fraction bits and ramps in equal steps, so the
     // integer part changes by a carry and never by a jump of the modulator mean.
     //
-    // The ramp_* registers load through their adders only on every second
-    // div_out edge, counted from the command that last moved any of them, so
-    // the paths among them are multicycle paths of two div_out cycles in the
-    // SDC. The step is taken two edges after the command and the first ramp
-    // step two edges later; the word then moves every second edge and reaches
-    // the target 130 edges after the command.
+    // The ramp_* registers load through their adders only on every second edge
+    // counted from the last command, so the SDC times the paths among them as
+    // two-cycle multicycle paths. The step is formed two edges after a command,
+    // and the word first moves two edges later and reaches the target 130
+    // edges after the command.
     logic        [24:0]          ramp_word_q, ramp_target_q, ramp_step_q;
     logic signed [25:0]          distance;
     logic        [24:0]          word_stepped;

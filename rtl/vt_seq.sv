@@ -193,8 +193,8 @@ module vt_seq #(
     // ==========================================================================
     // Ratio arithmetic
     // ==========================================================================
-    // Every path here holds at most one addition or one compare, so that the
-    // logic of this domain is never deeper than the div_out domain's adders.
+    // The arithmetic does one addition or one compare a cycle, and the band
+    // search acts on one subtraction as each count ends.
 
     state_e      state_q;
     logic [24:0] ratio_q;
@@ -254,7 +254,7 @@ module vt_seq #(
     // beats the best when its count lies in [low, high). Each threshold is
     // added to the count's origin beforehand, so that a count is judged by
     // the sign of one subtraction as it ends. The difference stays within
-    // 2^11 because no count of 128 cycles reaches 2^10 at 175 MHz.
+    // 2^11, since no count of 64 cycles reaches 2^10 at 175 MHz.
     logic [16:0]           band_target;
     logic [10:0]           fast_count_q, low_count_q, high_count_q;
     logic [CountWidth-1:0] fast_mark_q, low_mark_q, high_mark_q;
@@ -305,8 +305,8 @@ module vt_seq #(
     // Integer modulus for ACQUIRE and TRIM: the nearer integer, else the other
     logic [4:0] m_near, m_far;
 
-    assign m_near       = nint + 5'(ratio_q[19]);
-    assign m_far        = ratio_q[19] ? nint : nint + 1'b1;
+    assign m_near         = nint + 5'(ratio_q[19]);
+    assign m_far          = ratio_q[19] ? nint : nint + 1'b1;
     assign target_in_band = target_low_q && target_high_q;
     assign near_in_band   = near_low_q && near_high_q;
     assign far_in_band    = far_low_q && far_high_q;
