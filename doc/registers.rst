@@ -396,12 +396,12 @@ with that window. A target inside it is passed to the divider domain and the
 whole word, integer and fraction together, ramps there in 64 equal steps, one
 every second ``div_out`` cycle, with band, trim and icp held (section 9). The
 integer part then changes by a carry of the ramped word and never by a step of
-the modulator's mean. A target outside the window restarts the sequencer at
-BAND with the new ratio. The reference domain takes the ramp as running
-(STATUS.ramp busy) until 134 ``div_out`` edges have been counted from its
-acknowledgement, which covers the 130 cycles of the ramp and the synchroniser
-delay. A write that arrives while a
-ramp runs is held and compared with the same window once the ramp has ended.
+the modulator's mean. A target outside the window restarts the sequencer at BAND
+with the new ratio. The reference domain takes the ramp as running (STATUS.ramp
+busy) until 134 ``div_out`` edges have been counted from its acknowledgement,
+which covers the 130 cycles of the ramp and the synchroniser delay. A write that
+arrives while a ramp runs is held and compared with the same window once the
+ramp has ended.
 
 9 Modulator and ramp timing
 ===========================
@@ -409,8 +409,9 @@ ramp runs is held and compared with the same window once the ramp has ended.
 ``mash111`` adds each 20-bit accumulator in two ten-bit halves on successive
 ``div_out`` edges, and delays the carries and Nint so that they meet again at
 the recombination. Its output is the sequence of the unpipelined MASH 1-1-1,
-delayed by exactly four ``div_out`` cycles, for any sequence of word and enable.
-While its last stage is off, p is the Nint at its input without that delay.
+delayed by exactly four ``div_out`` cycles. While its last stage is off, p is
+the Nint at its input without that delay, so the two differ only where Nint
+changes while the modulator is off.
 ``vt_ramp`` retimes p through one flip-flop with an asynchronous reset, which
 drives ``p_o`` with no logic after it.
 
