@@ -608,9 +608,9 @@ length for the ``div_out`` adders too. With ``vt_ramp`` and ``mash111`` kept as
 separate modules through synthesis, each is mapped against its own longest path
 (design failure 46). Both modules now carry the keep_hierarchy attribute, so a
 flat synthesis keeps them too. Extracting full adders into the kit's fa and ha
-cells made a lone 20-bit adder 8.6 to 9.6 ns at the same library, which no stage
-of a 5.7 ns period can take. That is not mended in the RTL, and the adders must
-be left to ABC.
+cells made a lone 20-bit adder 8.6 to 9.6 ns at the same library, and with it
+even a ten-bit half of ``mash111``, synthesised alone, misses by 0.11 ns. That
+is not mended in the RTL, and the adders must be left to ABC.
 
 48 BAND counts moved by a later decision
 ========================================
