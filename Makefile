@@ -189,6 +189,12 @@ $(MODEL_DIR)/logic_bench: model/logic_bench.cpp $(MODEL_DIR)/libvtmodel.a
 logic-bench:
 	$(PYTHON) benches/logic.py
 
+# The flow bench runs flow/run.sh into build/flow, then times the routed design.
+.PHONY: flow
+
+flow:
+	$(PYTHON) benches/flow.py
+
 # ------------------------------------------------------------------------------
 # Drawn detector and pump
 # ------------------------------------------------------------------------------
