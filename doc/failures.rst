@@ -582,3 +582,35 @@ isolated by a run. The likely
 one is the mismatch of the separate UP and DN delay cells, since about 9 ps
 between the ends of UP and DN is one code at cal low. This is not mended; one
 delay that ends both pulses would remove it.
+
+46 Logic through the stock flow, first pass
+===========================================
+
+The controller as it stands went through the stock flow on sky130hd
+(``signoff sim`` of the ``flow`` bench at 03a8a36, in a clean clone) and was
+timed on the routed layout with the flow's extracted parasitics and a 5 %
+derate. Routing ends with no violation and hold is met at both corners, but
+setup misses at the slow corner (ss_100C_1v60) in three places:
+
+* the modulator's chained additions, from ``u_ramp.word_q`` to
+  ``u_ramp.u_mash.p``, at −12.4 ns on the 5.7 ns div_out period (RV-14);
+* BAND's products, from ``u_seq.count_lo_q`` to ``u_seq.best_gain_q``, at
+  −8.4 ns on the 20 ns reference period (RV-15);
+* the held word into the div_out domain, from ``u_seq.word_o`` to
+  ``u_ramp.step_q``, at −5.6 ns against its 5 ns crossing bound.
+
+The last was not in the review. The div_out domain subtracts its own word from
+the incoming one before any flop, so the 26-bit subtraction lies inside the
+crossing. The fast corner (ff_n40C_1v95) meets every bound, with 0.20 ns of
+setup slack left on the modulator. None is mended in the flow. The RTL rework
+of RV-14 and RV-15 must also take the word into a div_out flop before the
+subtraction.
+
+The first run of the flow spent about 4 CPU minutes in last-gasp setup repair
+after global route, which made some 1,100 moves on the modulator's path without
+gain, so last-gasp repair is now skipped. The flow still takes 29.3 CPU minutes
+(16 minutes on two threads) against the 10 budgeted for it in CI. Pin access,
+run by global route, by detailed route and again after the antenna repair,
+takes about 4 CPU minutes each time, and detailed routing about 8. Both grow
+with the design, 7,071 cells and 66,500 µm² here, which RV-15 puts mostly down
+to BAND's multipliers, so the rework should also shorten the flow.
