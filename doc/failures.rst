@@ -657,18 +657,24 @@ setup misses at the slow corner (ss_100C_1v60) in three places:
 * the held word into the div_out domain, from ``u_seq.word_o`` to
   ``u_ramp.step_q``, at −5.6 ns against its 5 ns crossing bound.
 
-The last was not in the review. The div_out domain subtracts its own word from
-the incoming one before any flop, so the 26-bit subtraction lies inside the
-crossing. The fast corner (ff_n40C_1v95) meets every bound, with 0.20 ns of
-setup slack left on the modulator. None is mended in the flow. The RTL rework
-of RV-14 and RV-15 must also take the word into a div_out flop before the
-subtraction.
+The last was not in the review. The div_out domain subtracted its own word
+from the incoming one before any flop, so the 26-bit subtraction lay inside the
+crossing. The fast corner (ff_n40C_1v95) met every bound, with 0.20 ns of
+setup slack left on the modulator.
 
-The first run of the flow spent about 4 CPU minutes in last-gasp setup repair
-after global route, which made some 1,100 moves on the modulator's path without
-gain, so last-gasp repair is now skipped. The flow still takes 29.3 CPU minutes
-(16 minutes on two threads) against the 10 budgeted for it in CI. Pin access,
-run by global route, by detailed route and again after the antenna repair,
-takes about 4 CPU minutes each time, and detailed routing about 8. Both grow
-with the design, 7,071 cells and 66,500 µm² here, which RV-15 puts mostly down
-to BAND's multipliers, so the rework should also shorten the flow.
+The pipelined modulator and the threshold BAND of design failures 46 to 48 mend
+the first two, and the ramp now takes the incoming word straight into its
+registers, which mends the third. The ramp registers step every second div_out
+cycle and are timed as two-cycle paths, and the adders are left to ABC
+(``ADDER_MAP_FILE`` empty), as design failure 47 found. The same flow bench
+(``signoff sim`` at the commit that carries this entry) then reads 0 violations,
++0.267 ns of setup slack at the slow corner on the modulator and +0.147 ns of
+hold slack at the fast corner, and p settles 3.50 ns after div_out at the slow
+corner.
+
+The first run also spent about 4 CPU minutes in last-gasp setup repair after
+global route, with some 1,100 moves on the modulator's path and no gain, so
+last-gasp repair is skipped. At 40 % utilisation and a placement density of
+0.60 the detailed router then took 17 CPU minutes clearing met1 shorts, and
+the whole flow 26 to 29. At 30 % and 0.40 the flow takes 16.5 CPU minutes
+(9.2 minutes on two threads) with the same timing.

@@ -13,6 +13,10 @@ export VERILOG_FILES = $(addprefix $(FLOW_PROJECT)/rtl/, \
                          vt_ctrl.sv vt_seq.sv vt_lock.sv vt_ramp.sv vt_regs.sv \
                          vt_sync.sv vt_reset_sync.sv mash111.sv)
 export SYNTH_HDL_FRONTEND = slang
+
+# The kit's full-adder cells made a ten-bit half of the modulator miss the
+# div_out period at the slow corner, so the adders are left to ABC.
+export ADDER_MAP_FILE =
 export SDC_FILE           = $(FLOW_PROJECT)/flow/constraints.sdc
 export LOGIC_SDC          = $(FLOW_PROJECT)/flow/constraints.sdc
 
@@ -32,8 +36,10 @@ export FAST_LIB_FILES = $(KIT_LIB)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 # Floorplan, placement and repair
 # ------------------------------------------------------------------------------
 
-export CORE_UTILIZATION = 40
-export PLACE_DENSITY    = 0.60
+# A sparse floorplan: at 40 % and a density of 0.60 the detailed router spent
+# 17 CPU minutes on met1 shorts, at 30 % and 0.40 it took 11.
+export CORE_UTILIZATION = 30
+export PLACE_DENSITY    = 0.40
 export NUM_CORES        = 2
 
 export HOLD_SLACK_MARGIN      = 0.1
@@ -43,3 +49,4 @@ export POST_CTS_TCL           = $(FLOW_PROJECT)/flow/post_cts.tcl
 # Last-gasp repair made about 1,100 moves on the modulator's path after global
 # route without gain, at some 4 CPU minutes, so it is left out.
 export SKIP_LAST_GASP = 1
+

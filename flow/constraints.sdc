@@ -46,6 +46,13 @@ set_output_delay -clock clk_ref_i -min 0.0  $controls
 set_output_delay -clock clk_div_i -max 1.7 [get_ports {p_o[*]}]
 set_output_delay -clock clk_div_i -min 0.0 [get_ports {p_o[*]}]
 
+# Ramp registers load through their adders on every second div_out edge
+# counted from the last command, so paths among them have two cycles.
+set ramp_from [get_cells {u_ramp/ramp_word_q* u_ramp/ramp_step_q* u_ramp/ramp_target_q*}]
+set ramp_to   [get_pins  {u_ramp/ramp_word_q*/D u_ramp/ramp_step_q*/D}]
+set_multicycle_path 2 -setup -from $ramp_from -to $ramp_to
+set_multicycle_path 1 -hold  -from $ramp_from -to $ramp_to
+
 # ==============================================================================
 # Crossings and asynchronous inputs
 # ==============================================================================
