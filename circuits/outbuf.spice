@@ -1,9 +1,6 @@
 * ------------------------------------------------------------------------------
-* outbuf.spice : balanced inverter chain into the clock-tree root
+* outbuf.spice : inverter chain into the clock-tree root
 * ------------------------------------------------------------------------------
-* Each inverter is sized P/N = 2.3 (2.4 at the driver), which puts its switching point near vdd/2 at
-* typical, so the chain adds little duty-cycle error. Three stages with a fan-out
-* of about three drive the clkbuf_16 input and 150 fF of route.
 
 .subckt outbuf in clk_out vdd vss
 
@@ -11,17 +8,22 @@
 * Inverter chain
 * ------------------------------------------------------------------------------
 
-* first stage, small to keep the load on the ring output low
-Xfirst_p    mid1      in        vdd       vdd  sky130_fd_pr__pfet_01v8      w=1.6   l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
-Xfirst_n    mid1      in        vss       vss  sky130_fd_pr__nfet_01v8      w=0.7   l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
+* First stage, 2.3 um of gate on the ring output as before. P/N is 1.9 so its
+* threshold sits within about 20 mV of vdd/2 at ss and 125 C, where the slow
+* ring edges turn a threshold offset into duty error.
+Xfirst_p    mid1      in        vdd       vdd  sky130_fd_pr__pfet_01v8      w=1.5   l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58
+Xfirst_n    mid1      in        vss       vss  sky130_fd_pr__nfet_01v8      w=0.8   l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18
 
-* fan-out of three
-Xsecond_p   mid2      mid1      vdd       vdd  sky130_fd_pr__pfet_01v8      w=4.6   l=0.15 nf=2 ad=0.667 as=1.33 pd=5.18 ps=10.4
-Xsecond_n   mid2      mid1      vss       vss  sky130_fd_pr__nfet_01v8      w=2     l=0.15 nf=2 ad=0.29 as=0.58 pd=2.58 ps=5.16
+* The middle stage is kept small on purpose, a fan-out of about 11 into the
+* driver. Its slow edges skew with corner against the ring output and the
+* first stage, so clk_out stays near 50 % from ss and 125 C to ff and -40 C.
+* Narrower devices centre the corners better but spread more under mismatch.
+Xsecond_p   mid2      mid1      vdd       vdd  sky130_fd_pr__pfet_01v8      w=1.6   l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
+Xsecond_n   mid2      mid1      vss       vss  sky130_fd_pr__nfet_01v8      w=0.7   l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
 
-* driver for about 165 fF, edges near 50 ps
-Xdrive_p    clk_out   mid2      vdd       vdd  sky130_fd_pr__pfet_01v8      w=12    l=0.15 nf=2 ad=1.74 as=3.48 pd=12.6 ps=25.2
-Xdrive_n    clk_out   mid2      vss       vss  sky130_fd_pr__nfet_01v8      w=5     l=0.15 nf=2 ad=0.725 as=1.45 pd=5.58 ps=11.2
+* driver for the clkbuf_16 input and 150 fF of route, P/N 2.25
+Xdrive_p    clk_out   mid2      vdd       vdd  sky130_fd_pr__pfet_01v8      w=18    l=0.15 nf=4 ad=2.61 as=3.92 pd=19.2 ps=28.7
+Xdrive_n    clk_out   mid2      vss       vss  sky130_fd_pr__nfet_01v8      w=8     l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
 
 * ------------------------------------------------------------------------------
 * Wire loads
