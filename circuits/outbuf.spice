@@ -22,7 +22,7 @@ Xsecond_p   mid2      mid1      vdd       vdd  sky130_fd_pr__pfet_01v8      w=1.
 Xsecond_n   mid2      mid1      vss       vss  sky130_fd_pr__nfet_01v8      w=0.7   l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
 
 * driver for the clkbuf_16 input and 150 fF of route, P/N 2.25
-Xdrive_p    clk_out   mid2      vdd       vdd  sky130_fd_pr__pfet_01v8      w=18    l=0.15 nf=4 ad=2.61 as=3.92 pd=19.2 ps=28.7
+Xdrive_p    clk_out   mid2      vdd       vdd  sky130_fd_pr__pfet_01v8      w=18    l=0.15 nf=2 ad=2.61 as=5.22 pd=19.2 ps=38.4
 Xdrive_n    clk_out   mid2      vss       vss  sky130_fd_pr__nfet_01v8      w=8     l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
 
 * ------------------------------------------------------------------------------
