@@ -582,3 +582,91 @@ isolated by a run. The likely
 one is the mismatch of the separate UP and DN delay cells, since about 9 ps
 between the ends of UP and DN is one code at cal low. This is not mended; one
 delay that ends both pulses would remove it.
+
+46 Output duty skewed by corner
+===============================
+
+The first ``outbuf`` (three inverters, P/N 2.3 to 2.4, a 0.7 µm first NMOS, a
+fan-out of three) put clk_out at 51.13 to 53.69 % at ss_125C_1v71 over the 30
+seeds of the ``duty`` bench (mean 52.19 %, σ 0.75 %), and at 48.99 and 46.43 %
+in the nominal runs at tt_27C_1v80 and ff_n40C_1v89. The duty_high row held by
+0.3 %. The ring output itself reads 49.78, 51.42 and 53.11 % in the nominal
+runs, and the chain inverts it, so the ring alone would give 50.22, 48.58 and
+46.89 % at clk_out.
+
+The split by stage comes from the nominal final deck of each corner, rerun
+outside ``signoff`` with every outbuf node saved (schematic). The table below
+gives each stage's share of the clk_out duty, in percent, on the first design.
+
+=====================  ============  ===========  ============
+Stage                  ss_125C_1v71  tt_27C_1v80  ff_n40C_1v89
+=====================  ============  ===========  ============
+Ring output, inverted  50.22         48.58        46.89
+First stage            +1.50         +0.34        −0.51
+Second stage           −0.10         +0.55        +0.74
+Driver                 +0.63         −0.48        −0.65
+clk_out                52.25         48.99        46.47
+=====================  ============  ===========  ============
+
+Every inverter here has a higher threshold and a weaker pull-down, relative to
+its pull-up, at ss and 125 °C than at ff and −40 °C (DC runs put the first
+stage's threshold 37 mV above vdd/2 at ss and 55 mV below at ff). The first
+stage sees the ring's 108 to 138 ps edges, so its skew is the largest, and it
+adds to the ring's own skew over the corners. Only the middle stage enters with
+the opposite sign. Its fall and rise delays at ss were 70.3 and 69.1 ps, at tt
+50.9 and 57.9 ps, at ff 39.0 and 48.3 ps, too fast to offset the rest.
+
+The first fix made the middle stage small (0.5 and 1.15 µm) against a driver
+of 6 and 14 µm, so its slow edges carry a corner skew that cancels the others.
+Probe runs at the nominal control levels read 49.5 to 50.0 % at all three
+corners, but over the 30 seeds at ss clk_out spread from 48.08 to 53.53 % (mean
+50.30 %, σ 1.30 %), because the mismatch of so small a stage acts on edges of
+about 220 ps (20 to 80 %) at ss. The outbuf's own share had a σ of 1.39 %, the
+ring output's 0.67 %. The middle stage was widened
+to 0.6 and 1.4 µm (design failure 47).
+
+47 Middle stage mismatch
+========================
+
+With a middle stage of 0.6 and 1.4 µm and a driver of 8 and 18 µm, the 30 seeds
+at ss_125C_1v71 read 48.44 to 52.99 % (mean 50.22 %, σ 1.08 %), still wider
+than the ±2.5 % aimed at, with seed 17 the highest as before. Probe runs over 12
+seeds at fixed control showed that σ falls and the corner centring worsens as
+the middle stage grows. The middle stage is now 0.7 and 1.6 µm, and the first
+stage's P/N was lowered from 2.3 to 1.9 (0.8 and 1.5 µm, the same gate area)
+so that its threshold lies about 20 mV above vdd/2 at ss instead of 37 mV. This
+removes a fixed share at ss and some of the skew, so the wider middle stage
+still centres the corners.
+
+48 Transient operating point stalled at ff
+==========================================
+
+The duty bench holds the ring with en for the operating point, and ngspice
+finds it only by its transient operating point at ff_n40C_1v89, even with the
+first ``outbuf``. With the driver PMOS of 18 µm drawn as four fingers, the first
+run of the bench at that corner (band 0, cpout 0.945 V) did not finish in five
+minutes, where it normally takes 11 s, under the ``signoff`` settings. The same
+deck finished under a plain ngspice start-up file, and the stall followed the
+``ng_nomodcheck`` setting, so it is a numerical trap and not a fault of the
+circuit. Two fingers of 9 µm ran every ff run in seconds. A trim of that
+device to 17.5 µm, meant to lower the ss mean by about 0.3 %, stalled again at
+the third run of the ff bench and was dropped.
+
+The design kept reads 48.89 to 52.56 % over the 30 seeds at ss_125C_1v71 (mean
+50.34 %, σ 0.82 %), with seed 17 just above the 52.5 % aimed at, and 49.34 and
+47.82 % in the nominal runs at tt_27C_1v80 and ff_n40C_1v89. The ``loop`` and
+``model`` benches also run ``outbuf`` at ff and were not run on this design, so
+a stall there is not excluded.
+
+The table below gives the stage shares of the design kept, in percent, from the
+same probe runs as the table of design failure 46 (schematic).
+
+=====================  ============  ===========  ============
+Stage                  ss_125C_1v71  tt_27C_1v80  ff_n40C_1v89
+=====================  ============  ===========  ============
+Ring output, inverted  50.21         48.58        46.89
+First stage            +0.55         −0.30        −0.85
+Second stage           −0.34         +1.95        +3.28
+Driver                 −0.22         −0.89        −1.41
+clk_out                50.20         49.34        47.91
+=====================  ============  ===========  ============
