@@ -21,7 +21,9 @@ Xfirst_n    mid1      in        vss       vss  sky130_fd_pr__nfet_01v8      w=0.
 Xsecond_p   mid2      mid1      vdd       vdd  sky130_fd_pr__pfet_01v8      w=1.6   l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78
 Xsecond_n   mid2      mid1      vss       vss  sky130_fd_pr__nfet_01v8      w=0.7   l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98
 
-* driver for the clkbuf_16 input and 150 fF of route, P/N 2.25
+* Driver for the clkbuf_16 input and 150 fF of route, P/N 2.25. Its PMOS stays
+* in two fingers, because four stalled ngspice's transient operating point in
+* the duty bench at ff (design failure 48).
 Xdrive_p    clk_out   mid2      vdd       vdd  sky130_fd_pr__pfet_01v8      w=18    l=0.15 nf=2 ad=2.61 as=5.22 pd=19.2 ps=38.4
 Xdrive_n    clk_out   mid2      vss       vss  sky130_fd_pr__nfet_01v8      w=8     l=0.15 nf=2 ad=1.16 as=2.32 pd=8.58 ps=17.2
 
