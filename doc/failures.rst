@@ -654,9 +654,11 @@ the third run of the ff bench and was dropped.
 
 The design kept reads 48.89 to 52.56 % over the 30 seeds at ss_125C_1v71 (mean
 50.34 %, σ 0.82 %), with seed 17 just above the 52.5 % aimed at, and 49.34 and
-47.82 % in the nominal runs at tt_27C_1v80 and ff_n40C_1v89. The ``loop`` and
-``model`` benches also run ``outbuf`` at ff and were not run on this design, so
-a stall there is not excluded.
+47.82 % in the nominal runs at tt_27C_1v80 and ff_n40C_1v89. The ``loop``,
+``model`` and ``power`` benches at ff_n40C_1v89 and the ``loop`` bench at
+ss_125C_1v71 ran to the end on this design (one ``signoff sim`` run each), so
+the stall has not been met outside the duty bench. A later change of size can
+meet it again there.
 
 The table below gives the stage shares of the design kept, in percent, from the
 same probe runs as the table of design failure 46 (schematic).
