@@ -5,7 +5,7 @@
 PYTHON  ?= python3
 CONFIG  := signoff/valley_tick.toml
 CORNER  ?= tt_27C_1v80
-TOOLS   := ngspice iverilog vvp verilator magic netgen klayout signoff
+TOOLS   := ngspice iverilog vvp verilator yosys openroad magic netgen klayout signoff
 
 .PHONY: setup tools loop vco divider pfdcp noise test unit signoff sequence plots datasheet clean model model-check params gds layout-plot
 
@@ -22,6 +22,7 @@ tools:
 	    command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; \
 	done
 	@test -n "$(PDK_ROOT)" && test -d "$(PDK_ROOT)/sky130A" || { echo "missing kit: PDK_ROOT/sky130A"; exit 1; }
+	@test -n "$(FLOW_HOME)" && test -f "$(FLOW_HOME)/Makefile" || { echo "missing stock flow: FLOW_HOME"; exit 1; }
 
 # ------------------------------------------------------------------------------
 # Main job: closed loop on transistors at one corner
@@ -75,22 +76,22 @@ signoff: gds
 sequence:
 	$(PYTHON) tools/mash_sequence.py
 
-# Datasheet plots from the run folders of the last sign-off run. SPUR_RUN and
-# SPUR_LABEL name another model bench run folder and its caption.
-RUNS       := build/signoff/valley_tick/spec
+# Datasheet plots and table from the run folders of a sign-off run (RUNS),
+# which RUN names in words, for example RUNS=build/sim_x/spec RUN="signoff sim
+# at 1234abc"
+RUNS       ?= build/signoff/valley_tick/spec
+RUN        ?=
 SPUR_RUN   ?= $(RUNS)/model/tt_27C_1v80
-SPUR_LABEL ?= model bench, tt_27C_1v80, run folder $(SPUR_RUN)
+SPUR_LABEL ?= model bench, tt_27C_1v80, $(RUN)
 
 plots: setup
 	$(PYTHON) -m pip install --quiet matplotlib
 	$(PYTHON) tools/plots.py --out doc/plots \
 	    --vco $(RUNS)/vco/ff_n40C_1v89 $(RUNS)/vco/tt_27C_1v80 $(RUNS)/vco/ss_125C_1v71 \
-	    --loop $(RUNS)/loop/tt_27C_1v80
+	    --loop $(RUNS)/loop/tt_27C_1v80 --run "$(RUN)"
 	$(PYTHON) tools/plot_spur.py $(SPUR_RUN)/spur_spectrum.csv --run "$(SPUR_LABEL)" \
 	    --out doc/plots/spur.png
 
-# Specification table of the datasheet from the last sign-off run, which RUN
-# names in words
 datasheet:
 	@test -n "$(RUN)" || { echo "RUN must name the run"; exit 1; }
 	$(PYTHON) tools/datasheet.py --spec $(RUNS) --run "$(RUN)"

@@ -188,11 +188,98 @@ The logic's timing rows are judged on the routed design at the slow and fast
 standard-cell libraries with a 5 % derate, once, and appear under the typical
 corner.
 
-6 Plots
+6 Power
+=======
+
+The supply power of each analog block at the typical corner, with the loop
+locked at N = 16 and clk_out at 800.08 MHz, is given in the table below. It
+comes from the ``power`` bench (schematic, pfdcp extracted), which runs the
+closed transistor loop with each block on its own supply and averages 20
+reference cycles, in the run named in section 5. The clock-tree root that
+outbuf drives (a clkbuf_16 and 150 fF) is not part of the IP and is listed
+apart.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Block
+     - Power (mW)
+     - Budget (mW)
+   * - refbuf
+     - 0.011
+     - 0.2
+   * - pfdcp, with its buffer
+     - 0.526
+     - 0.5
+   * - vco, with its bias
+     - 0.806
+     - 3
+   * - divider level
+     - 0.342
+     - 1.5
+   * - bias
+     - 0.125
+     - 0.2
+   * - outbuf
+     - 0.573
+     - 0.5
+   * - Analog total (``power.total_mw``)
+     - 2.383
+     - 5.9
+   * - Clock-tree root, apart
+     - 0.240
+     -
+
+The logic's power comes from the stock flow's routed design (section 7) and is
+5.74 mW at the typical standard-cell library, with both clocks at 50 MHz as in
+lock and every data net toggling 0.1 times a cycle. The IP's total, analog and
+logic, is 8.1 mW against the specification's 20 mW.
+
+7 Logic implementation
+======================
+
+The controller is taken through the stock OpenROAD flow on sky130hd by
+``flow/run.sh`` and timed on its routed layout, with the flow's extracted
+parasitics, one corner at a time and a 5 % derate. The slow and fast corners
+use the ss_100C_1v60 and ff_n40C_1v95 standard-cell libraries, the nearest
+that the kit has to the IP's slow and fast corners. The results of the
+``flow`` bench in the run named in section 5 are given in the table below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25
+
+   * - Quantity
+     - Value
+   * - Routing and antenna violations
+     - 0
+   * - Worst setup slack, slow corner (on the modulator)
+     - +0.267 ns
+   * - Worst hold slack, fast corner (reset release)
+     - +0.147 ns
+   * - p settles after the div_out rising edge, slow and fast
+     - 3.50 and 1.23 ns, against 4 ns
+   * - Worst crossing against its bound, slow corner
+     - 1.16 ns to spare
+   * - Cells and cell area (taps, decaps and fillers excluded)
+     - 6,994 cells, 68,419 µm²
+   * - Power, typical library
+     - 5.74 mW
+
+The clocks are the reference (20 ns) and div_out at its fastest, 175 MHz
+(5.7 ns), which it reaches only while the band is searched. The two domains
+have no clock groups. Each crossing is bounded by a maximum delay with clock
+latency ignored, 5 ns on the Gray count and the modulus word and 10 ns on the
+acknowledge, and is exempt from hold. The ramp registers step every second
+div_out cycle and are timed as two-cycle paths. One RC set of the flow's
+extraction is used at both corners.
+
+8 Plots
 =======
 
 The plots below are drawn from bench runs by ``make plots`` and ``make
-layout-plot``. Each names its run in the controller's or the model's document.
+layout-plot``, and each title names the run it comes from.
 
 .. list-table::
    :header-rows: 1
@@ -216,3 +303,13 @@ layout-plot``. Each names its run in the controller's or the model's document.
 .. image:: plots/phase_noise.png
 .. image:: plots/spur.png
 .. image:: plots/pfdcp_layout.png
+
+9 Open items
+============
+
+Rows with a status of pending in section 5 are listed in ``signoff/pending``
+with their reasons, best figures and recorded attempts. The oscillator's
+temperature hold has no figure yet, because the vco bench does not print it.
+The jitter, retarget and agreement rows miss at the present oscillator, whose
+bias sets most of the jitter and whose bands are narrower than planned. The
+detector's gain flatness and static phase error miss on its extracted layout.

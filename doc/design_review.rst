@@ -277,8 +277,10 @@ unless the row says model.
        the 4 ns that p may take.
      - low
      - Kept. The bench shortens such a word's delay and counts it.
-     - ``divider.delay_clamped``. The output delay on p in the flow's
-       constraints is not built yet.
+     - ``divider.delay_clamped``, and the output delay on p in
+       ``flow/constraints.sdc``. In the ``flow`` bench p settles 3.50 ns after
+       div_out at the clk_div_i pin at the slow corner and 1.23 ns at the fast
+       one, clock tree included.
    * - RV-9
      - The vco bench and the loop's band pre-run loaded the ring with kit
        buffers, and the loop's ring ran 0.5 % slower than the fitted curve.
@@ -351,20 +353,38 @@ yet" stand in ``signoff/pending``.
      - The modulator's three chained additions take about 20 ns at the slow
        library.
      - high
-     - A pipelined modulator with p straight from a register.
-     - Not built yet. ``flow.setup_slack_ns`` is on the pending list.
+     - ``mash111`` adds each accumulator in two ten-bit halves on successive
+       div_out edges, with the carries and Nint delayed, so p is the
+       unpipelined sequence four cycles later, straight from a flip-flop. The
+       ramp steps every second div_out cycle and its registers are timed as
+       two-cycle paths. The adders are left to ABC (design failures 46, 47
+       and 50).
+     - ``tests/tb_mash.sv`` and the model's copy check the four-cycle delay.
+       ``flow.setup_slack_ns`` reads +0.267 ns at the slow corner, on the
+       modulator.
    * - RV-15
      - BAND's products and compares miss setup by 8.7 ns at the slow library.
      - medium
-     - One addition and one compare a cycle, one shared multiplier.
-     - Not built yet. ``flow.setup_slack_ns`` is on the pending list.
+     - BAND judges each count as it ends against thresholds found beforehand
+       by a serial divider, and forms every product by a serial shift and add,
+       one addition a cycle, with no combinational multiplier. The lock
+       detector registers the decoded count and the phase (design failure 48).
+     - ``tests/test_band.py`` against the direct arithmetic, and the ``logic``
+       bench's 16 cases with the same bands, trims, pump codes and windows.
+       The reference domain's worst register path has 2.3 ns of setup slack at
+       the slow corner in the ``flow`` bench.
    * - RV-16
      - Asynchronous clock groups leave the Gray count, the held word and the
        handshake unbounded.
      - medium
-     - set_max_delay with latency ignored on each crossing, and
-       set_false_path -hold on the same paths.
-     - Not built yet. ``flow.violations`` is on the pending list.
+     - set_max_delay with latency ignored on each crossing (5 ns on the Gray
+       count and the word, 10 ns on the acknowledge), set_false_path -hold on
+       the same paths and no clock groups; rst_ni and early_i in the same
+       form. The ramp takes the incoming word straight into its registers
+       (design failure 50).
+     - ``flow/constraints.sdc`` and the ``flow`` bench: 0 violations, and every
+       crossing inside its bound at both corners, the worst with 1.16 ns to
+       spare at the slow corner (ramp flag into the ramp word).
    * - RV-17
      - The model's crossing search kept the whole step when it converged from
        below, so some edges landed up to 1 ns late.

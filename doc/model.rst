@@ -168,12 +168,12 @@ count.
 Each spur channel is a cold start in the model's record mode. The record begins
 256 reference cycles after LOCKED, the bench drops a further 1024 cycles, and
 the next 16384 cycles (327.68 µs) are analysed, which gives bins of 3.05 kHz.
-With these words the loop repeats itself every 2048 or 4096 reference cycles
-(to within 1e-4 rad of phase at tt_27C_1v80), so each record holds whole
-periods and every line, the first spur included, falls on a bin. The grid
-records hold 5120 cycles from 256 cycles after LOCKED (9.77 kHz bins), and
-their first spur lies 0.02 bin from bin 63. A record that puts the channel's
-first spur under 8 bins from zero fails the bench.
+With these words the locked loop repeats itself every 1024 reference cycles
+(to within 4e-5 rad of phase at tt_27C_1v80 and ff_n40C_1v89), so each record
+holds whole periods and every line falls on a bin. The grid records hold 5120
+cycles from 256 cycles after LOCKED (9.77 kHz bins), and their first spur lies
+0.02 bin from bin 63. A record that puts the channel's first spur under 8 bins
+from zero fails the bench.
 
 The output phase is sampled at the reference falling edges, its mean and
 linear drift are removed, and it is weighted by a periodic Hann window. The
@@ -199,9 +199,9 @@ names the worst channel, and writes that channel's spectrum as
 draws ``doc/plots/spur.png`` (``make plots``). The sixteen runs add 27 to 31
 CPU seconds to the bench at each corner.
 
-The worst bin of each channel at tt_27C_1v80 is given in the table below.
-The worst bin of every spur channel is a tone, and that of every grid channel
-a bound.
+The worst bin of each channel at tt_27C_1v80 is given in the table below,
+from the ``signoff sim`` run of every bench at 39630cb. The worst bin of every
+spur channel is a tone, and that of every grid channel a bound.
 
 .. list-table::
    :header-rows: 1
@@ -211,42 +211,38 @@ a bound.
      - Nint 8, dBc at kHz
      - Nint 11, dBc at kHz
    * - F = 2048
-     - −46.10 at 683.6
-     - −44.67 at 683.6
+     - −42.00 at 5175.8
+     - −40.89 at 537.1
    * - F = 2^20 − 2048
-     - −46.51 at 8618.2
-     - −45.63 at 8618.2
+     - −40.87 at 5175.8
+     - −39.91 at 5175.8
    * - F = 5120
-     - −45.81 at 244.1
-     - −44.39 at 244.1
+     - −43.80 at 732.4
+     - −42.62 at 732.4
    * - F = 2^20 − 5120
-     - −46.40 at 244.1
-     - −45.19 at 244.1
+     - −44.28 at 5517.6
+     - −43.50 at 5517.6
    * - F = 10240
-     - −44.84 at 683.6
-     - −43.48 at 683.6
+     - −41.67 at 439.5
+     - −40.20 at 439.5
    * - F = 2^20 − 10240
-     - −46.12 at 683.6
-     - −44.60 at 683.6
+     - −42.29 at 5371.1
+     - −41.13 at 5371.1
    * - F = 18432
-     - −44.90 at 878.9
-     - −43.07 at 878.9
+     - −39.26 at 3418.0
+     - −38.85 at 3418.0
    * - F = 2^20 − 18432
-     - −45.56 at 878.9
-     - −43.74 at 878.9
+     - −40.11 at 2832.0
+     - −39.35 at 2832.0
 
-On the grid channels the largest bin lies on the first spur, 615.2 kHz, at
-−47.09 and −46.18 dBc (Nint 8, fractions 0.0123 and 0.9877), −47.00 and
-−44.24 dBc (Nint 12) and −45.91 and −45.01 dBc (Nint 15). The figure is
-−43.07 dBc, a tone at 878.9 kHz, the first spur of N = 11 + 18432/2^20.
-``doc/plots/spur.png`` shows that channel's spectrum. All of these come from
-the loop model, from one ``signoff sim signoff/valley_tick.toml model --corner
-tt_27C_1v80`` run at 68f415d.
+On the grid channels the largest bin reads −48.40 and −46.96 dBc (Nint 8,
+fractions 0.0123 and 0.9877), −47.96 and −44.34 dBc (Nint 12) and −47.37 and
+−44.99 dBc (Nint 15). The figure is −38.85 dBc, a tone at 3418.0 kHz in the
+channel N = 11 + 18432/2^20. ``doc/plots/spur.png`` shows that channel's
+spectrum, drawn from the same run.
 
-The figure at each corner is given in the table below, from ``signoff sim``
-runs of the model bench at 68f415d (tt_27C_1v80), 7033b71 (ss_125C_1v71) and
-08e9180 (ff_n40C_1v89), whose spur measurement is the same. Every worst bin is
-a tone.
+The figure at each corner is given in the table below, from the same run.
+Every worst bin is a tone.
 
 .. list-table::
    :header-rows: 1
@@ -258,25 +254,33 @@ a tone.
      - Offset (kHz)
      - CPU (s)
    * - tt_27C_1v80
-     - −43.07
+     - −38.85
      - N = 11 + 18432/2^20
-     - 878.9
-     - 31
+     - 3418.0
+     - 27
    * - ss_125C_1v71
-     - −43.61
-     - N = 8 + 1030144/2^20
-     - 878.9
-     - 30
+     - −40.36
+     - N = 11 + 1030144/2^20
+     - 2832.0
+     - 26
    * - ff_n40C_1v89
-     - −42.21
-     - N = 8 + 1030144/2^20
-     - 878.9
+     - −37.29
+     - N = 8 + 18432/2^20
+     - 3418.0
      - 27
 
-At ff_n40C_1v89 the largest bin of fifteen of the 22 channels lies between 3.9
-and 10.4 MHz, outside the loop bandwidth, where the shaped lines of the
-modulator are strongest. No channel comes within 7 dB of the −35 dBc limit at
-any corner.
+The worst lines now lie between 2.8 and 5.5 MHz, outside the loop bandwidth,
+where the modulator's shaped lines are strongest. They are idle tones of the
+modulator, whose words here are multiples of 2048 and whose accumulators carry
+no dither, so the sequence after lock repeats every 1024 cycles. Before the
+logic's timing rework the same channels read −43.07, −43.61 and −42.21 dBc at
+tt, ss and ff (runs at 68f415d to 08e9180), with the loop repeating every 2048
+or 4096 cycles. Between those runs and this one the modulator was pipelined,
+the ramp went to 64 double steps and the model's controller is now reset
+(design failures 46 to 49), and the accumulators' state after lock differs.
+Which of these moved the lines was not isolated. The figure still meets the
+stretch limit of −35 dBc at every corner. A dither of the first accumulator's
+least significant bit would spread these lines and is not built.
 
 6 Agreement with the transistor loop
 ====================================

@@ -28,7 +28,7 @@ def tuning_table(path):
     return table
 
 
-def plot_tuning(pyplot, folders, out):
+def plot_tuning(pyplot, folders, out, run=""):
     figure, axes = pyplot.subplots(1, len(folders), figsize=(4 * len(folders), 3.4),
                                    sharey=True)
     axes = np.atleast_1d(axes)
@@ -42,12 +42,12 @@ def plot_tuning(pyplot, folders, out):
         axis.set_xlabel("vctrl (V)")
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("clk_out (MHz)")
-    figure.suptitle("vco bench: frequency of every band", fontsize=10)
+    figure.suptitle(f"vco bench: frequency of every band{run}", fontsize=10)
     figure.tight_layout()
     figure.savefig(out, dpi=72, metadata=GENERATED)
 
 
-def plot_lock(pyplot, folder, out):
+def plot_lock(pyplot, folder, out, run=""):
     # Pair edges as the lock judgement does, so a slipped cycle shows as a gap
     # instead of shifting every later error by a period.
     centre, error, _ = lockcheck.pair_edges(*lockcheck.read_edges(folder / "loop_edges.csv"))
@@ -63,7 +63,7 @@ def plot_lock(pyplot, folder, out):
     bottom.set_ylabel("fb - ref (ns)")
     bottom.set_xlabel("time (us)")
     bottom.grid(alpha=0.3)
-    top.set_title(f"loop bench, {folder.name}, every block transistors (schematic)",
+    top.set_title(f"loop bench, {folder.name}, transistors (schematic, pfdcp extracted){run}",
                   fontsize=9)
     figure.tight_layout()
     figure.savefig(out, dpi=72, metadata=GENERATED)
@@ -75,6 +75,7 @@ def main():
                         help="vco bench run folders, one a corner")
     parser.add_argument("--loop", type=pathlib.Path, help="loop bench run folder")
     parser.add_argument("--out", type=pathlib.Path, default=pathlib.Path("doc/plots"))
+    parser.add_argument("--run", default="", help="words naming the run, for the titles")
     args = parser.parse_args()
 
     import matplotlib
@@ -83,9 +84,9 @@ def main():
 
     args.out.mkdir(parents=True, exist_ok=True)
     if args.vco:
-        plot_tuning(pyplot, args.vco, args.out / "tuning.png")
+        plot_tuning(pyplot, args.vco, args.out / "tuning.png", f", {args.run}" if args.run else "")
     if args.loop:
-        plot_lock(pyplot, args.loop, args.out / "lock_transient.png")
+        plot_lock(pyplot, args.loop, args.out / "lock_transient.png", f"\n{args.run}" if args.run else "")
     return 0
 
 
