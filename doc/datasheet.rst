@@ -184,6 +184,9 @@ and its transient runs are noiseless.
 
 .. include:: datasheet_rows.rst
 
+A run of the project's CI on a clean clone of 59b8664, the design of that run
+with this datasheet's first draft, printed the same figure for every row.
+
 The logic's timing rows are judged on the routed design at the slow and fast
 standard-cell libraries with a 5 % derate, once, and appear under the typical
 corner.

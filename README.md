@@ -165,43 +165,37 @@ The folders hold the following.
 
 ## 4 Run notes
 
-The table below comes from one run of `.ci/run` on a clean clone of 7983bae,
-on an 8-core machine, with each bench run on one core. Other jobs shared the
-machine during that run (load average 5 to 9), so its times are longer than
-on a quiet machine. The run before it, on fd950c4 with the same benches and
-the machine to itself, took 52.4 minutes in all, and its loop decks took 15.7,
-14.2 and 18.6 CPU minutes at tt, ss and ff.
+The table below comes from one run of `.ci/run` on a clean clone of 59b8664,
+with an empty HOME and the shared folder read-only, on an 8-core machine with
+each bench run on one core (the flow on two threads). It ended with exit 0:
+`signoff/pfdcp.toml` SIGNOFF PASS, and `signoff/valley_tick.toml` SIGNOFF OPEN
+with every failing row on the pending list. Its figures equal those of the
+datasheet's run row for row.
 
 | Item | Figure |
 |---|---|
-| CI in all, `.ci/run` | 68.7 minutes, of which the sign-off run took 2847 s for the rows and 1208 s for the faults |
-| `loop` transistor deck at tt, ss and ff (ngspice CPU) | 14.6, 12.8 and 21.1 minutes |
-| Simulated µs per CPU minute, closed-loop run of 2.77 µs | 0.190, 0.215 and 0.131 |
-| `loop` bench in all, with the model comparison (wall) | 32, 28 and 41 minutes, of which the comparison took 11, 10 and 12 |
-| `model` bench at tt, ss and ff (wall) | 14.7, 14.4 and 16.5 minutes |
-| `divider` bench (wall) | 6.6, 6.5 and 7.3 minutes |
-| `vco` bench (wall) | 2.1, 1.7 and 2.3 minutes |
-| `logic` bench | under a minute, one run |
+| CI in all, `.ci/run` | 16.6 minutes wall, 72.2 CPU minutes |
+| `signoff/valley_tick.toml` | rows 717 s, faults 196 s (3 of 3 caught) |
+| `signoff/pfdcp.toml` | rows 35 s, DRC, LVS and the layout fault in seconds |
+| `loop` transistor deck at tt, ss and ff (ngspice CPU) | 163, 143 and 273 s |
+| Simulated µs per CPU minute, closed-loop run of 2.77 µs | 1.01, 1.16 and 0.61 |
+| `model` bench at tt, ss and ff (wall) | 173, 167 and 196 s, of which the spur channels 26 to 27 CPU s |
+| `flow` bench, once | 992 CPU s, 556 s wall |
+| `duty` bench, 30 samples at ss_125C_1v71 (ngspice CPU) | 370 s |
+| `power` bench, once (ngspice CPU) | 120 s |
+| `pfdcp` bench (ngspice CPU) | 128 s nominal at ss_125C_1v71, 227 s for the 30 samples at tt_27C_1v80 |
 
-Every corner now runs the whole transistor deck, with no stand-in, and each
-deck stays within the 30 CPU minutes allowed a corner: 14 to 19 minutes on a
-quiet machine and up to 21 with the machine shared. The loop bench at
-ff_n40C_1v89 runs 27 to 41 minutes in all because the model comparison
-re-measures the blocks, and the faults rerun the divider and model benches at
-every corner, so CI takes longer than the 30 minutes aimed at. At the previous revision the deck
-simulated 0.234 and 0.213 µs a CPU minute at tt in two CI runs (100 cycles).
-Whole decks of the old pins at ss and ff, run outside CI with the stand-ins
-removed, simulated 0.315 and 0.194 µs a CPU minute. The deck runs 130
-reference cycles again, because at ss with 100 cycles the last two 32-cycle
-windows moved by 0.351 ns against the 0.35 ns of the lock definition. The
-settled vctrl lies within 1.3, 0.4 and 2.6 mV of its preset at tt, ss and ff,
-against 12 mV before, now that the band is measured with the ring loaded as in
-the loop.
+At 72 CPU minutes the whole run stays inside the 120 minutes that CI may take
+on a 2-core machine. The flow is the largest single item, and the loop decks
+stay far inside the 30 CPU minutes allowed a corner. The faults rerun the
+divider bench and the model bench at every corner, and the logic bench once.
 
 The loop's settling figure is the start of the first 32-cycle window from
-which every sliding window's mean phase error stays within 0.5 ns. Its last
-two windows read −0.023 and 0.124 ns at tt, −0.182 and 0.035 ns at ss, and
-0.053 and 0.177 ns at ff, with no slip in 130 cycles.
+which every sliding window's mean phase error stays within 0.5 ns. It reads 0
+at every corner in this run, and the four window means read 0.294, 0.125,
+0.013 and 0.134 ns at tt, 0.200, −0.115, 0.021 and −0.034 ns at ss, and 0.243,
+0.286, 0.185 and 0.317 ns at ff, with no slip in 130 cycles. The settled vctrl
+lies within 2.6 mV of its preset at every corner.
 
 The eight pump currents (icp[2:0]), measured outside CI with
 `benches/pfdcp_qphi.py --codes` at tt_27C_1v80, are 11.6, 15.3, 19.5, 23.2,
@@ -221,8 +215,9 @@ Other points that a reader of the figures should know:
 - The jitter estimate is dominated by the oscillator's own noise, most of it
   flicker of the two bias-mirror NMOS devices on the V-to-I path (`doc/noise.rst`,
   −78 dBc/Hz at 1 MHz at 415 MHz and tt, noise-source bench outside CI). At tt
-  the worst channel (N = 8.0123) splits into oscillator 121.8 ps, modulator
-  quantization and folding 54.4 ps, pump 2.1 ps and filter 1.9 ps.
+  the worst channel (N = 8.0123) splits into oscillator 124.2 ps, modulator
+  quantization and folding 24.3 ps, pump 2.9 ps, R2 1.2 ps and R3 2.1 ps
+  (CI run on 59b8664).
 - The retarget rows miss because upward 4 % retargets from some channels leave
   the chosen band's measured range less 5 %, so BAND runs again. The first
   ring's bands span less than the 30 % that the plan asks for between VDD/4
@@ -247,10 +242,9 @@ Other points that a reader of the figures should know:
   with cal high and bits 2, 1 and 0 with cal low (design failure 43).
 - The faults `fault_divider_no_reset`, `fault_pump_up_mirror` and
   `fault_lock_count_window` are planted by the sign-off run in copies of the
-  project. In the CI run on 7983bae the first read 5, 5 and 7 miscounted
-  cycles at tt, ss and ff, the second left TRIM at code 15
-  with the failure flag set (cold start 100 µs at every corner), and the third
-  failed 9 of 13 logic cases. `fault_pump_up_mirror` now shrinks the UP source
+  project. In the CI run on 59b8664 the first read 5 to 7 miscounted cycles
+  (7 at ff), the second left TRIM at code 15 with the failure flag set (cold
+  start 100 µs at every corner), and the third failed 12 of 16 logic cases. `fault_pump_up_mirror` now shrinks the UP source
   in the schematic and in the layout alike and is built with `make gds`, so
   LVS still matches; `fault_pfdcp_layout_open` in `signoff/pfdcp.toml` drops
   one via2 on du and fails LVS.
@@ -266,19 +260,10 @@ the 10 ps gain increments within about 2.5 %, and the blind zone did not move
 at a 25 ps cap (first cut, 6a4ae9d). `signoff run signoff/pfdcp.toml` ran its
 three blind-zone runs in 34 to 57 CPU seconds each at bd73085.
 
-The machine was quicker in these runs than in the CI runs above: the
-transistor loop decks with the extracted detector ran at 0.53, 0.61 and 0.36
-µs of simulated time a CPU minute at tt, ss and ff (462, 273 and 312 CPU
-seconds for the main deck, at 020b99a), and the model bench took 257 to 301 s
-wall at each corner. A whole `.ci/run` on a clean clone of e9dd36e, the design
-before the driver change of design failure 44, with an empty HOME, took 24.2
-minutes wall on 8 cores: `signoff/pfdcp.toml` ended SIGNOFF PASS, and
-`signoff/valley_tick.toml` SIGNOFF OPEN with its rows in 968 s and its three
-faults caught in 351 s. In the
-CI run on 40dc835 the first cut's decks had run at 0.126 µs a CPU minute at
-tt, and the ff deck ran over the 1500 s guard that the loop bench then had;
-the guard is now 3000 s, the loop bench may take 90 minutes and the model
-bench 45.
+In the CI run on 40dc835 the first cut's decks had run at 0.126 µs a CPU
+minute at tt, and the ff deck ran over the 1500 s guard that the loop bench
+then had; the guard is now 3000 s, the loop bench may take 90 minutes and the
+model bench 45.
 
 ngspice gives NaN for the drain-current noise of an 8 µm single-finger
 nfet_01v8 at zero drain-source voltage at ff_n40C_1v89, as in the evaluate
