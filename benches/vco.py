@@ -26,6 +26,12 @@ STEP_GUESS = 1.073
 SLOW = 0.65
 FAST = 1.45
 
+# Temperature ends of the hold figure. Their windows are sized for a band 0.3x
+# as fast, since at ss, 1.71 V and -40 C band 0 at 0.40 V runs at under half
+# its typical rate.
+ENDS = (-40, 125)
+SLOW_ENDS = 0.3
+
 
 def environment():
     names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
@@ -54,10 +60,10 @@ def environment():
 # Deck
 # ------------------------------------------------------------------------------
 
-def schedule(band, voltages):
+def schedule(band, voltages, slow=SLOW):
     """Time step, stop time and measurement windows for one band."""
     guess = TOP_GUESS / STEP_GUESS ** band
-    slow_period = 1.0 / (SLOW * guess)
+    slow_period = 1.0 / (slow * guess)
     step = 1.0 / (50 * FAST * guess)
     settle = 1e-9 + 1.5 * slow_period
     length = settle + CYCLES * slow_period
@@ -71,7 +77,20 @@ def schedule(band, voltages):
     return step, begin, windows, points
 
 
-def deck(header, netlist, cells, folder, vdd, voltages):
+def trace_name(tag, band):
+    return f"band{band:02d}{'_' + tag if tag else ''}.txt"
+
+
+def sweeps_for(corner_temp):
+    """The corner's own sweep, then each temperature end that differs from it."""
+    sweeps = [("", None, SLOW)]
+    for temp in ENDS:
+        if corner_temp is None or abs(temp - corner_temp) > 0.5:
+            sweeps.append((f"t{temp:+d}C".replace("+", "p").replace("-", "n"), temp, SLOW_ENDS))
+    return sweeps
+
+
+def deck(header, netlist, cells, folder, vdd, voltages, sweeps):
     lines = [
         "* vco bench",
         f".include {header}",
@@ -107,19 +126,22 @@ def deck(header, netlist, cells, folder, vdd, voltages):
         "set wr_vecnames=false",
     ]
     plan = {}
-    for band in range(BANDS):
-        step, stop, windows, points = schedule(band, voltages)
-        plan[band] = windows
-        pwl = " ".join(f"{time:.4g} {value:.4f}" for time, value in points)
-        path = os.path.join(folder, f"band{band:02d}.txt")
-        for bit in range(4):
-            lines.append(f"alter vband{bit} dc = {vdd if (band >> bit) & 1 else 0}")
-        lines += [
-            f"alter @vcontrol[pwl] = [ {pwl} ]",
-            f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
-            f"wrdata {path} v(clk_out)",
-            "destroy all",
-        ]
+    for tag, temp, slow in sweeps:
+        if temp is not None:
+            lines.append(f"option temp={temp}")
+        for band in range(BANDS):
+            step, stop, windows, points = schedule(band, voltages, slow)
+            plan[tag, band] = windows
+            pwl = " ".join(f"{time:.4g} {value:.4f}" for time, value in points)
+            path = os.path.join(folder, trace_name(tag, band))
+            for bit in range(4):
+                lines.append(f"alter vband{bit} dc = {vdd if (band >> bit) & 1 else 0}")
+            lines += [
+                f"alter @vcontrol[pwl] = [ {pwl} ]",
+                f"tran {step:.4g} {stop:.4g} 0 {step:.4g}",
+                f"wrdata {path} v(clk_out)",
+                "destroy all",
+            ]
     lines += ["quit", ".endc", ".end"]
     return "\n".join(lines) + "\n", plan
 
@@ -128,14 +150,43 @@ def deck(header, netlist, cells, folder, vdd, voltages):
 # Run and measure
 # ------------------------------------------------------------------------------
 
+def corner_temperature(header):
+    value = os.environ.get("SIGNOFF_TEMP")
+    if value is None:
+        found = re.search(r"^\s*\.temp\s+([0-9.eE+-]+)", open(header).read(), re.M | re.I)
+        if not found:
+            raise RuntimeError("no temperature in SIGNOFF_TEMP or the header")
+        value = found.group(1)
+    return float(value)
+
+
+def measure(folder, plan, tag, voltages, vdd):
+    rows = []
+    for band in range(BANDS):
+        times, values = tuning.read_wrdata(os.path.join(folder, trace_name(tag, band)))
+        for vctrl, (start, stop) in zip(voltages, plan[tag, band]):
+            if times[-1] < stop * 0.999:
+                raise RuntimeError(f"band {band}{' ' + tag if tag else ''}: run ended at {times[-1]:.4g} s")
+            try:
+                hertz = tuning.frequency(times, values, vdd / 2, start, stop)
+            except tuning.MeasurementError as error:
+                raise RuntimeError(f"band {band}{' ' + tag if tag else ''}, vctrl {vctrl:.3f} V: "
+                                   f"{error}") from None
+            rows.append((band, vctrl, hertz / 1e6))
+    return rows
+
+
 def main():
     header, netlist, cells, folder, vdd = environment()
+    corner_temp = corner_temperature(header)
     voltages = list(np.linspace(0.40, vdd - 0.40, POINTS))
-    text, plan = deck(header, netlist, cells, folder, vdd, voltages)
-    for band in range(BANDS):
-        stale = os.path.join(folder, f"band{band:02d}.txt")
-        if os.path.exists(stale):
-            os.remove(stale)
+    sweeps = sweeps_for(corner_temp)
+    text, plan = deck(header, netlist, cells, folder, vdd, voltages, sweeps)
+    for tag, _, _ in sweeps:
+        for band in range(BANDS):
+            stale = os.path.join(folder, trace_name(tag, band))
+            if os.path.exists(stale):
+                os.remove(stale)
     path = os.path.join(folder, "vco_bench.sp")
     with open(path, "w") as handle:
         handle.write(text)
@@ -148,21 +199,37 @@ def main():
     if fatal:
         raise RuntimeError("ngspice: " + fatal.group(0).strip())
 
-    rows = []
-    for band in range(BANDS):
-        times, values = tuning.read_wrdata(os.path.join(folder, f"band{band:02d}.txt"))
-        for vctrl, (start, stop) in zip(voltages, plan[band]):
-            if times[-1] < stop * 0.999:
-                raise RuntimeError(f"band {band}: run ended at {times[-1]:.4g} s")
-            try:
-                hertz = tuning.frequency(times, values, vdd / 2, start, stop)
-            except tuning.MeasurementError as error:
-                raise RuntimeError(f"band {band}, vctrl {vctrl:.3f} V: {error}") from None
-            rows.append((band, vctrl, hertz / 1e6))
+    # range and bands at the corner
+    rows = measure(folder, plan, "", voltages, vdd)
     tuning.write_table(os.path.join(folder, "tuning.csv"), rows)
     figures = tuning.summary(rows)
     for name in ("fmin_mhz", "fmax_mhz", "overlap_pct"):
         print(f"{name} = {figures[name]:.2f}")
+
+    # temperature hold, the corner's process and supply at both ends
+    tables = {}
+    for tag, temp, _ in sweeps:
+        tables[corner_temp if temp is None else temp] = rows if temp is None else \
+            measure(folder, plan, tag, voltages, vdd)
+    for temp in ENDS:
+        match = [key for key in tables if abs(key - temp) <= 0.5]
+        if not match:
+            raise RuntimeError(f"no tuning table at {temp} C")
+        tables[temp] = tables[match[0]]
+        if temp != corner_temp:
+            tuning.write_table(os.path.join(folder, f"tuning_{temp:+d}C.csv"), tables[temp])
+    cold, hot = tables[ENDS[0]], tables[ENDS[1]]
+    low, high = voltages[0], voltages[-1]
+    figure, worst = tuning.hold(cold, hot, vdd / 2, low, high)
+    retarget, where = tuning.retarget_hold(cold, hot, vdd / 2, low, high)
+    for direction, (margin, target, band) in worst.items():
+        print(f"# hold {direction.replace('_', ' ')}: least {margin:.2f} % at {target} MHz, band {band}")
+    print(f"# retarget hold: least {where[0]:.2f} % from {where[1]} MHz times {where[3]}, band {where[2]}, "
+          f"{where[4].replace('_', ' ')}")
+    print(f"# hold window {low:.2f} to {high:.2f} V, band chosen at vdd/2, targets 400 to 800 MHz "
+          f"every 5 MHz, ring loaded by outbuf and a kit clkbuf_2")
+    print(f"hold_pct = {figure:.2f}")
+    print(f"hold_retarget_pct = {retarget:.2f}")
 
 
 if __name__ == "__main__":

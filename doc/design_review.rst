@@ -287,8 +287,10 @@ unless the row says model.
      - low
      - Every bench that characterises the ring loads it with the divider level
        and outbuf with its clock-tree root.
-     - ``vco`` bench, the ``loop`` bench's band run (settled vctrl within 2 mV
-       of its preset at every corner), and the ``model`` bench.
+     - The ``loop`` bench's band run (settled vctrl within 2.6 mV of its
+       preset at every corner) and the ``model`` bench. The ``vco`` bench still
+       loads the ring with outbuf and a kit clkbuf_2 in place of the divider
+       level, which stays on the pending list (``review_vco_ring_loads``).
 
 4 Findings of the review of the corners, the model and the logic
 ================================================================
@@ -428,7 +430,10 @@ yet" stand in ``signoff/pending``.
      - high
      - A guard of 8 %, bands of at least 40 %, and the hold of the targets
        ×0.96 and ×1.04.
-     - Not built yet. ``vco.hold_pct`` is on the pending list.
+     - The ``vco`` bench prints ``vco.hold_pct`` and, beside it,
+       ``vco.hold_retarget_pct`` for the targets ×0.96 and ×1.04, from tuning
+       sweeps at both temperature ends; both are on the pending list with the
+       first ring. The guard of 8 % and the wider bands are not built yet.
    * - RV-24
      - The model's band table has no point at VDD/4 or 3·VDD/4.
      - high

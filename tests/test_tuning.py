@@ -281,3 +281,27 @@ def test_hold_empty_targets_fail():
     cold, hot = hold_tables()
     with pytest.raises(tuning.MeasurementError):
         tuning.hold(cold, hot, 0.9, 0.45, 1.35, [])
+
+
+@pytest.mark.parametrize("scales", [(0.96, 1.04), (1.04, 0.96)])
+def test_retarget_hold_known_answer(scales):
+    # 500 MHz takes band 1 either way. Chosen cold and held hot (470 to 630),
+    # 480 MHz leaves 10 MHz, 2.08 %, and 520 MHz 50 MHz; chosen hot and held
+    # cold (450 to 600), 480 and 520 MHz leave 30 and 70 MHz.
+    cold, hot = hold_tables()
+    figure, worst = tuning.retarget_hold(cold, hot, 0.9, 0.45, 1.35, [500], scales)
+    assert figure == pytest.approx(10 / 480 * 100)
+    assert worst[1:] == (500, 1, 0.96, "cold_to_hot")
+
+
+def test_retarget_hold_scale_moves_the_frequency_not_the_band():
+    cold, hot = hold_tables()
+    margin, target, band = tuning.hold_direction(cold, hot, 0.9, 0.45, 1.35, [500], 1.04)
+    assert (target, band) == (500, 1)
+    assert margin == pytest.approx(50 / 520 * 100)
+
+
+def test_retarget_hold_refuses_a_bad_scale():
+    cold, hot = hold_tables()
+    with pytest.raises(tuning.MeasurementError):
+        tuning.hold_direction(cold, hot, 0.9, 0.45, 1.35, [500], 0.0)

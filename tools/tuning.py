@@ -173,16 +173,20 @@ def frequency_at(points, vctrl):
     return float(np.interp(vctrl, voltages, [mhz for _, mhz in points]))
 
 
-def hold_direction(chosen, held, vmid, low, high, targets=HOLD_TARGETS):
+def hold_direction(chosen, held, vmid, low, high, targets=HOLD_TARGETS, scale=1.0):
     """Least hold margin (%) with the band chosen on one table and held on the other.
 
     For each target the band whose frequency at vmid lies nearest is taken from
-    chosen. On held, the margin is the distance from the target to the nearer end
-    of that band's range between low and high, as a share of the target, and
-    negative outside. Returns (margin, target, band) at the least margin.
+    chosen. On held, the margin is the distance from the target times scale to
+    the nearer end of that band's range between low and high, as a share of
+    that frequency, and negative outside. A scale other than 1 gives the margin
+    of a retarget from the chosen target. Returns (margin, target, band) at the
+    least margin.
     """
     if not low < vmid < high:
         raise MeasurementError(f"control window {low} < {vmid} < {high} is out of order")
+    if not scale > 0:
+        raise MeasurementError(f"retarget scale {scale} is not positive")
     chosen_curves = band_curves(chosen)
     held_curves = band_curves(held)
     if sorted(chosen_curves) != sorted(held_curves):
@@ -195,7 +199,8 @@ def hold_direction(chosen, held, vmid, low, high, targets=HOLD_TARGETS):
         band = min(centres, key=lambda code: (abs(centres[code] - target), code))
         bottom = frequency_at(held_curves[band], low)
         top = frequency_at(held_curves[band], high)
-        margin = min(target - bottom, top - target) / target * 100.0
+        wanted = target * scale
+        margin = min(wanted - bottom, top - wanted) / wanted * 100.0
         if worst is None or margin < worst[0]:
             worst = (margin, target, band)
     return worst
@@ -209,3 +214,17 @@ def hold(cold, hot, vmid, low, high, targets=HOLD_TARGETS):
     warming = hold_direction(cold, hot, vmid, low, high, targets)
     cooling = hold_direction(hot, cold, vmid, low, high, targets)
     return min(warming[0], cooling[0]), {"cold_to_hot": warming, "hot_to_cold": cooling}
+
+
+def retarget_hold(cold, hot, vmid, low, high, targets=HOLD_TARGETS, scales=(0.96, 1.04)):
+    """Least hold margin (%) of the targets times each scale, both directions.
+
+    Returns the figure and the (margin, target, band, scale, direction) of it.
+    """
+    worst = None
+    for scale in scales:
+        for direction, chosen, held in (("cold_to_hot", cold, hot), ("hot_to_cold", hot, cold)):
+            margin, target, band = hold_direction(chosen, held, vmid, low, high, targets, scale)
+            if worst is None or margin < worst[0]:
+                worst = (margin, target, band, scale, direction)
+    return worst[0], worst
