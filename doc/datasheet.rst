@@ -184,9 +184,6 @@ and its transient runs are noiseless.
 
 .. include:: datasheet_rows.rst
 
-A run of the project's CI on a clean clone of 59b8664, the design of that run
-with this datasheet's first draft, printed the same figure for every row.
-
 The logic's timing rows are judged on the routed design at the slow and fast
 standard-cell libraries with a 5 % derate, once, and appear under the typical
 corner.
@@ -312,7 +309,7 @@ layout-plot``, and each title names the run it comes from.
 
 Rows with a status of pending in section 5 are listed in ``signoff/pending``
 with their reasons, best figures and recorded attempts. The oscillator's
-temperature hold has no figure yet, because the vco bench does not print it.
-The jitter, retarget and agreement rows miss at the present oscillator, whose
+drift over temperature is too large for a band chosen at one end to hold at
+the other. The jitter, retarget and agreement rows miss at the present oscillator, whose
 bias sets most of the jitter and whose bands are narrower than planned. The
 detector's gain flatness and static phase error miss on its extracted layout.

@@ -60,7 +60,7 @@ measures on the same corner's netlists. The limits are the specification's.
 | Lowest output frequency (MHz) | 268.4 | 232.8 | 350.9 | ≤ 400 | schematic, `vco` |
 | Highest output frequency (MHz) | 956.9 | 860.2 | 1184.6 | ≥ 800 | schematic, `vco` |
 | Least overlap of adjacent bands (%) | 17.9 | 13.7 | 19.2 | ≥ 5 | schematic, `vco` |
-| Temperature hold (%) | not printed | not printed | not printed | ≥ 0 | pending |
+| Temperature hold (%) | −48.2 | −63.0 | −34.8 | ≥ 0 | schematic, `vco`, sweeps at −40 and 125 °C |
 | Miscounted divider cycles | 0 | 0 | 0 | 0 | schematic, `divider` |
 | div_out high time (%) | 50.8 to 54.8 | 50.8 to 55.3 | 50.9 to 55.1 | 40 to 60 | schematic, `divider` |
 | Detector and pump gain deviation after trim (%) |  | 28.6 |  | ≤ 15 | extracted, `pfdcp` |
@@ -82,9 +82,11 @@ measures on the same corner's netlists. The limits are the specification's.
 | Drawn pfdcp DRC errors, LVS, area | 0, match, 25,153 µm² |  |  | 0, match | `signoff/pfdcp.toml` |
 
 The figures are from one `signoff sim` run of every bench of
-`signoff/valley_tick.toml` at 39630cb, and from `signoff run
+`signoff/valley_tick.toml` at b83fb7d, and from `signoff run
 signoff/pfdcp.toml` at 020b99a (the drawn block has not changed since), both
-outside CI on the design that CI runs. CI prints every row of this revision.
+outside CI on the design that CI runs. A run of every bench at 39630cb, before
+the vco bench printed the hold, gave the same value for every other row, and
+the plots come from it. CI prints every row of this revision.
 On its schematic the drawn block reads a gain deviation of 9.5 % and a static
 error of 48.8 ps at ss_125C_1v71 (one nominal `signoff sim --schematic` run
 on the circuit of cdc60bc, with the earlier trim order of bits 3 and 2 at cal
@@ -208,10 +210,12 @@ Other points that a reader of the figures should know:
   designed for the temperature hold, read a hold of 13.05 % at tt_27C_1v80 and
   −1.07 % at ss_125C_1v71 in runs outside CI, lost the range row at
   ff_n40C_1v89 (421 MHz at 0.40 V), and did not lock the loop there, so it is
-  not in the IP (design failure 26). The vco bench therefore still prints no
-  hold figure, and still loads the ring with a kit clkbuf_2 in place of the
-  divider level. The loop's band run and the model bench load it as the loop
-  does.
+  not in the IP (design failure 26). The vco bench sweeps every band at −40
+  and 125 °C at the corner's process and supply as well, and prints the hold
+  of the first ring, which runs about 60 % faster hot than cold (band 0 at
+  vdd/2 at tt: 677 MHz at −40 °C and 1093 MHz at 125 °C). It still loads the
+  ring with outbuf and a kit clkbuf_2 in place of the divider level. The
+  loop's band run and the model bench load it as the loop does.
 - The jitter estimate is dominated by the oscillator's own noise, most of it
   flicker of the two bias-mirror NMOS devices on the V-to-I path (`doc/noise.rst`,
   −78 dBc/Hz at 1 MHz at 415 MHz and tt, noise-source bench outside CI). At tt
@@ -223,9 +227,9 @@ Other points that a reader of the figures should know:
   ring's bands span less than the 30 % that the plan asks for between VDD/4
   and 3·VDD/4.
 - Runs outside CI at the crossings of the specification's ranges found the
-  following. The vco bench at ss, 1.71 V and −40 °C stops, because band 0 at
-  0.40 V runs too slowly for its window; at ff, 1.71 V and 125 °C it reads a
-  lowest frequency of 467 MHz. The divider bench counts every cycle right at
+  following. At ss, 1.71 V and −40 °C, the cold end of the vco bench's hold
+  sweep at ss_125C_1v71, the first ring covers only 126.7 to 501.0 MHz; at ff,
+  1.71 V and 125 °C the vco bench reads a lowest frequency of 467 MHz. The divider bench counts every cycle right at
   both crossings, after its time step was capped at 20 ps, but at ff, 1.71 V
   and 125 °C div_out is high for up to 79.7 % of a cycle. The `pfdcp` bench
   on the extracted drawn block reads a gain deviation of 42.9 % after trim at
