@@ -184,6 +184,9 @@ and its transient runs are noiseless.
 
 .. include:: datasheet_rows.rst
 
+The project's CI, run on a clean clone of b5ba1c7 (this design), printed the
+same figure for every row.
+
 The logic's timing rows are judged on the routed design at the slow and fast
 standard-cell libraries with a 5 % derate, once, and appear under the typical
 corner.

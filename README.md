@@ -167,7 +167,7 @@ The folders hold the following.
 
 ## 4 Run notes
 
-The table below comes from one run of `.ci/run` on a clean clone of 59b8664,
+The table below comes from one run of `.ci/run` on a clean clone of b5ba1c7,
 with an empty HOME and the shared folder read-only, on an 8-core machine with
 each bench run on one core (the flow on two threads). It ended with exit 0:
 `signoff/pfdcp.toml` SIGNOFF PASS, and `signoff/valley_tick.toml` SIGNOFF OPEN
@@ -176,18 +176,19 @@ datasheet's run row for row.
 
 | Item | Figure |
 |---|---|
-| CI in all, `.ci/run` | 16.6 minutes wall, 72.2 CPU minutes |
-| `signoff/valley_tick.toml` | rows 717 s, faults 196 s (3 of 3 caught) |
-| `signoff/pfdcp.toml` | rows 35 s, DRC, LVS and the layout fault in seconds |
-| `loop` transistor deck at tt, ss and ff (ngspice CPU) | 163, 143 and 273 s |
-| Simulated µs per CPU minute, closed-loop run of 2.77 µs | 1.01, 1.16 and 0.61 |
-| `model` bench at tt, ss and ff (wall) | 173, 167 and 196 s, of which the spur channels 26 to 27 CPU s |
-| `flow` bench, once | 992 CPU s, 556 s wall |
-| `duty` bench, 30 samples at ss_125C_1v71 (ngspice CPU) | 370 s |
-| `power` bench, once (ngspice CPU) | 120 s |
-| `pfdcp` bench (ngspice CPU) | 128 s nominal at ss_125C_1v71, 227 s for the 30 samples at tt_27C_1v80 |
+| CI in all, `.ci/run` | 17.3 minutes wall, 76.4 CPU minutes |
+| `signoff/valley_tick.toml` | rows 738 s, faults 212 s (3 of 3 caught) |
+| `signoff/pfdcp.toml` | rows 37 s, DRC, LVS and the layout fault in seconds |
+| `loop` transistor deck at tt, ss and ff (ngspice CPU) | 162, 145 and 260 s |
+| Simulated µs per CPU minute, closed-loop run of 2.77 µs | 1.02, 1.14 and 0.63 |
+| `model` bench at tt, ss and ff (wall) | 181, 175 and 204 s, of which the spur channels 27 to 28 CPU s |
+| `vco` bench at tt, ss and ff, with the hold sweeps (CPU, `signoff sim` at b83fb7d) | 112, 61 and 79 s |
+| `flow` bench, once | 973 CPU s, 547 s wall |
+| `duty` bench, 30 samples at ss_125C_1v71 (ngspice CPU) | 405 s |
+| `power` bench, once (ngspice CPU) | 123 s |
+| `pfdcp` bench (ngspice CPU) | 133 s nominal at ss_125C_1v71, 232 s for the 30 samples at tt_27C_1v80 |
 
-At 72 CPU minutes the whole run stays inside the 120 minutes that CI may take
+At 76 CPU minutes the whole run stays inside the 120 minutes that CI may take
 on a 2-core machine. The flow is the largest single item, and the loop decks
 stay far inside the 30 CPU minutes allowed a corner. The faults rerun the
 divider bench and the model bench at every corner, and the logic bench once.
