@@ -222,7 +222,7 @@ Other points that a reader of the figures should know:
   −78 dBc/Hz at 1 MHz at 415 MHz and tt, noise-source bench outside CI). At tt
   the worst channel (N = 8.0123) splits into oscillator 124.2 ps, modulator
   quantization and folding 24.3 ps, pump 2.9 ps, R2 1.2 ps and R3 2.1 ps
-  (CI run on 59b8664).
+  (CI run on b5ba1c7).
 - The retarget rows miss because upward 4 % retargets from some channels leave
   the chosen band's measured range less 5 %, so BAND runs again. The first
   ring's bands span less than the 30 % that the plan asks for between VDD/4
@@ -247,7 +247,7 @@ Other points that a reader of the figures should know:
   with cal high and bits 2, 1 and 0 with cal low (design failure 43).
 - The faults `fault_divider_no_reset`, `fault_pump_up_mirror` and
   `fault_lock_count_window` are planted by the sign-off run in copies of the
-  project. In the CI run on 59b8664 the first read 5 to 7 miscounted cycles
+  project. In the CI run on b5ba1c7 the first read 5 to 7 miscounted cycles
   (7 at ff), the second left TRIM at code 15 with the failure flag set (cold
   start 100 µs at every corner), and the third failed 12 of 16 logic cases. `fault_pump_up_mirror` now shrinks the UP source
   in the schematic and in the layout alike and is built with `make gds`, so
