@@ -33,6 +33,17 @@ ENDS = (-40, 125)
 SLOW_ENDS = 0.3
 
 
+def setting(header, variable, statement):
+    """A corner value from its environment variable, else from the header."""
+    value = os.environ.get(variable)
+    if value is None:
+        found = re.search(rf"^\s*{statement}\s*([0-9.eE+-]+)", open(header).read(), re.M | re.I)
+        if not found:
+            raise RuntimeError(f"no value in {variable} or the header")
+        value = found.group(1)
+    return float(value)
+
+
 def environment():
     names = ["SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR"]
     missing = [name for name in names if not os.environ.get(name)]
@@ -42,12 +53,7 @@ def environment():
     for path in (header, netlist):
         if not os.path.isfile(path):
             raise RuntimeError(f"no such file: {path}")
-    vdd = os.environ.get("SIGNOFF_VDD")
-    if vdd is None:
-        found = re.search(r"^\s*\.param\s+vdd\s*=\s*([0-9.eE+-]+)", open(header).read(), re.M | re.I)
-        if not found:
-            raise RuntimeError("no vdd in SIGNOFF_VDD or the header")
-        vdd = found.group(1)
+    vdd = setting(header, "SIGNOFF_VDD", r"\.param\s+vdd\s*=")
     cells = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
                          "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
     if not os.path.isfile(cells):
@@ -150,16 +156,6 @@ def deck(header, netlist, cells, folder, vdd, voltages, sweeps):
 # Run and measure
 # ------------------------------------------------------------------------------
 
-def corner_temperature(header):
-    value = os.environ.get("SIGNOFF_TEMP")
-    if value is None:
-        found = re.search(r"^\s*\.temp\s+([0-9.eE+-]+)", open(header).read(), re.M | re.I)
-        if not found:
-            raise RuntimeError("no temperature in SIGNOFF_TEMP or the header")
-        value = found.group(1)
-    return float(value)
-
-
 def measure(folder, plan, tag, voltages, vdd):
     rows = []
     for band in range(BANDS):
@@ -178,7 +174,7 @@ def measure(folder, plan, tag, voltages, vdd):
 
 def main():
     header, netlist, cells, folder, vdd = environment()
-    corner_temp = corner_temperature(header)
+    corner_temp = setting(header, "SIGNOFF_TEMP", r"\.temp\s")
     voltages = list(np.linspace(0.40, vdd - 0.40, POINTS))
     sweeps = sweeps_for(corner_temp)
     text, plan = deck(header, netlist, cells, folder, vdd, voltages, sweeps)
