@@ -37,10 +37,19 @@ constexpr double kWindowMove    = 0.35e-9;
 constexpr int    kSlipGuard     = 64;
 
 constexpr int kStateTrim   = 4;
+constexpr int kStateRamp   = 5;
 constexpr int kStateLocked = 6;
 constexpr int kStateFailed = 7;
 constexpr int kCauseBand   = 2;
 constexpr int kCauseTrim   = 5;
+constexpr int kCauseLock   = 6;
+
+// Retarget guard of vt_seq, DriftMargin / 256 at each end of the band's range
+constexpr int kDriftMargin = 21;
+
+// Ends of the band's range from COUNTS, each count at the middle of its unit,
+// in 1/256 of the ratio as vt_seq forms them
+int range_256(uint32_t count, int nint) { return static_cast<int>(2 * count + 1) * nint; }
 
 // Oscillator frequency of a band at a control voltage, from the parameter table
 double band_frequency(const Params& params, int band, double v) {
@@ -112,14 +121,44 @@ Status decode(uint32_t word) {
     return status;
 }
 
+// vt_ctrl with its pump enable forced low on demand, while the logic still
+// believes the pump is on
+class HeldPump : public Controller {
+public:
+    explicit HeldPump(std::unique_ptr<Controller> inner) : inner_(std::move(inner)) {}
+
+    void hold(bool on) { held_ = on; }
+
+    void reset(bool asserted) override { inner_->reset(asserted); }
+    void ref_clock(bool level) override { inner_->ref_clock(level); }
+    void div_clock(bool level) override { inner_->div_clock(level); }
+    void set_early(bool early) override { inner_->set_early(early); }
+    Codes codes() const override {
+        Codes codes = inner_->codes();
+        if (held_) codes.pump_en = false;
+        return codes;
+    }
+    void apb_drive(bool sel, bool enable, bool write, uint8_t address, uint32_t data) override {
+        inner_->apb_drive(sel, enable, write, address, data);
+    }
+    bool apb_ready() const override { return inner_->apb_ready(); }
+    bool apb_error() const override { return inner_->apb_error(); }
+    uint32_t apb_rdata() const override { return inner_->apb_rdata(); }
+
+private:
+    std::unique_ptr<Controller> inner_;
+    bool held_ = false;
+};
+
 // ------------------------------------------------------------------------------
 // One case: the loop, a monitor of every reference period and its misses
 // ------------------------------------------------------------------------------
 
 class Case {
 public:
-    Case(const std::string& name, const Params& params)
-        : name_(name), params_(params), loop_(params, make_vt_ctrl()),
+    Case(const std::string& name, const Params& params,
+         std::unique_ptr<Controller> controller = make_vt_ctrl())
+        : name_(name), params_(params), loop_(params, std::move(controller)),
           period_(params.ref_period) {
         loop_.run_until(20 * period_);
     }
@@ -345,8 +384,9 @@ bool cold_start(const Params& params, const std::string& name, double ratio) {
     test.check_locked_at(ratio, "5 us after lock");
 
     uint32_t counts = test.loop().apb_read(kCounts);
-    double low  = (counts & 0xFFFF) * std::floor(ratio) / 128;
-    double high = (counts >> 16) * std::floor(ratio) / 128;
+    int nint = static_cast<int>(std::floor(ratio));
+    double low  = range_256(counts & 0xFFFF, nint) / 256.0;
+    double high = range_256(counts >> 16, nint) / 256.0;
     test.check(low <= ratio && ratio <= high, "ratio outside the band's counted range");
     int trim = (test.loop().apb_read(kCodes) >> 4) & 15;
     test.check(trim > 0 && trim < 15, "trim at an end code");
@@ -389,9 +429,9 @@ bool retarget_cross(const Params& params) {
 
 // Back-to-back writes of 3 % each way, the second of each pair written while
 // the first ramps. Each write is judged against the retarget window that BAND
-// left (COUNTS at the Nint of the ratio BAND ran at, less 5 % at each end),
+// left (COUNTS at the Nint of the ratio BAND ran at, less 21/256 at each end),
 // never against the previous write. With centre set, the pairs start from the
-// middle of the window, so that no write may rerun BAND.
+// middle of the window.
 bool chained_retargets(const Params& params, const std::string& name, bool centre) {
     const double start = 12.3;
     Case test(name, params);
@@ -401,9 +441,9 @@ bool chained_retargets(const Params& params, const std::string& name, bool centr
     double band_ratio = start, low = 0, high = 0;
     auto refresh = [&] {
         uint32_t counts = test.loop().apb_read(kCounts);
-        double nint = std::floor(band_ratio);
-        low  = (counts & 0xFFFF) * nint / 128 * 1.05;
-        high = (counts >> 16) * nint / 128 * 0.95;
+        int nint = static_cast<int>(std::floor(band_ratio));
+        low  = range_256(counts & 0xFFFF, nint) / 256.0 * (256 + kDriftMargin) / 256;
+        high = range_256(counts >> 16, nint) / 256.0 * (256 - kDriftMargin) / 256;
     };
     auto inside = [&](double ratio) {
         test.check(std::fabs(ratio / low - 1) > 2e-3 && std::fabs(ratio / high - 1) > 2e-3,
@@ -458,6 +498,107 @@ bool chained_retargets(const Params& params, const std::string& name, bool centr
     test.check(!test.status().lost, "STATUS.lost set by retargets");
     std::printf("  %s: pairs from %.4f, BAND reruns %d, last window %.4f to %.4f\n", name.c_str(),
                 base, test.presets(), low, high);
+    return test.report();
+}
+
+// Control voltage at which a band runs at the given frequency, by bisection
+// over the table
+double voltage_for(const Params& params, int band, double frequency) {
+    double low = params.vco.vctrl.front(), high = params.vco.vctrl.back();
+    for (int k = 0; k < 60; ++k) {
+        double middle = 0.5 * (low + high);
+        if (band_frequency(params, band, middle) < frequency) low = middle;
+        else                                                   high = middle;
+    }
+    return 0.5 * (low + high);
+}
+
+// div_out 1.25 % slow through LOCKED, as with vctrl pinned at the end of the
+// band: from the start of RAMP the pump is held off and the filter moved so
+// that the ring runs 1.25 % under the target. The phase then drifts by 0.4
+// counts a window, which five windows can take for a hold but eight cannot, so
+// lock must never be declared and LOCKED must end at its limit with the cause
+// LOCK.
+bool div_out_slow(const Params& params) {
+    const double ratio = 12.5, slow = 0.0125;
+    auto controller = std::make_unique<HeldPump>(make_vt_ctrl());
+    HeldPump* pump = controller.get();
+    Case test("div_out_slow_1p25pct", params, std::move(controller));
+    Loop& loop = test.loop();
+
+    test.check(!loop.apb_write(kRatio, ratio_word(ratio)), "RATIO write refused");
+    test.check(!loop.apb_write(kCtrl, 0x3), "CTRL write refused");
+    test.check(test.run_until([&] { return loop.codes().cal; }, 40e-6) >= 0, "TRIM never reached");
+    test.check(test.run_until([&] { return test.status().state == kStateRamp; }, 10e-6) >= 0,
+               "RAMP never reached");
+
+    pump->hold(true);
+    int band = loop.codes().band;
+    double v = voltage_for(params, band, (1 - slow) * ratio / test.period());
+    loop.set_filter(v, v, v);
+
+    // RAMP takes about 141 cycles, and LOCKED gives up 352 cycles after it
+    // starts, so 300 cycles in the slip is measured well inside LOCKED
+    test.run_for(300 * test.period());
+    Status status = test.status();
+    test.check(status.state == kStateLocked, "not in LOCKED 300 cycles after RAMP began");
+    double share = 1 - test.mean_frequency() * test.period() / ratio;
+    char text[96];
+    std::snprintf(text, sizeof text, "div_out %.3f %% slow, not 1.25 %%", 100 * share);
+    test.check(std::fabs(share - slow) < 5e-4, text);
+
+    double end = test.run_until([&] { return loop.codes().fail || loop.codes().locked; }, 10e-6);
+    test.check(end >= 0, "LOCKED neither declared lock nor failed within 10 us");
+    test.run_for(1e-6);
+    test.check(test.declarations() == 0, "lock declared with div_out 1.25 % slow");
+    test.check_failed(kCauseLock, "div_out 1.25 % slow");
+    std::printf("  div_out_slow_1p25pct: band %d, div_out %.3f %% slow, FAILED %.2f us after the slip began\n",
+                band, 100 * share, (end + 300 * test.period()) * 1e6);
+    return test.report();
+}
+
+// The 128-cycle count at vhi with a fraction of 0.9: the table of the band
+// that BAND takes is scaled so that its true count there is c + 0.9. COUNTS
+// reads c or c + 1 with the phase of the window, and the window's top must be
+// (2 count + 1) Nint (256 - 21) / 256 in 1/256 of the ratio, truncated: a
+// write on the top ramps without BAND, and one 1/256 above it runs BAND again.
+bool count_fraction(const Params& params) {
+    const double ratio = 12.5, fraction = 0.9;
+    const int nint = 12;
+    Case probe("band_count_fraction_0p9_probe", params);
+    probe.cold_start(ratio);
+    int band = probe.loop().codes().band;
+
+    double counted = 128 * band_frequency(params, band, params.filter.vhi) * params.ref_period / nint;
+    int whole = static_cast<int>(std::floor(counted));
+    Params scaled = params;
+    for (double& f : scaled.vco.freq.at(static_cast<size_t>(band))) f *= (whole + fraction) / counted;
+
+    Case test("band_count_fraction_0p9", scaled);
+    test.check(test.cold_start(ratio) >= 0 && test.loop().codes().locked, "no lock");
+    test.check(test.loop().codes().band == band, "band differs from the probe run's");
+    test.run_for(2e-6);
+    uint32_t high = test.loop().apb_read(kCounts) >> 16;
+    test.check(high == static_cast<uint32_t>(whole) || high == static_cast<uint32_t>(whole) + 1,
+               "vhi count " + std::to_string(high) + ", true count " + std::to_string(whole) + ".9");
+
+    int top = range_256(high, nint) * (256 - kDriftMargin) / 256;
+    test.loop().clear_peak();
+    test.check(!test.loop().apb_write(kRatio, static_cast<uint32_t>(top) << 12), "RATIO write refused");
+    double time = test.settle(top / 256.0, kSettleLimit);
+    test.check(time >= 0 && time <= kSettleLimit, "write on the window's top not settled within 10 us");
+    test.check(test.presets() == 0, "BAND rerun for a write on the window's top");
+    test.check_locked_at(top / 256.0, "after the write on the top");
+
+    test.check(!test.loop().apb_write(kRatio, static_cast<uint32_t>(top + 1) << 12), "RATIO write refused");
+    double rerun = test.run_until([&] { return test.loop().codes().preset; }, 2e-6);
+    test.check(rerun >= 0, "BAND not rerun for a write 1/256 above the window's top");
+    double relock = test.run_until([&] { return test.loop().codes().locked || test.loop().codes().fail; }, 60e-6);
+    test.check(relock >= 0 && test.loop().codes().locked, "no lock after BAND again");
+    test.run_for(5e-6);
+    test.check_locked_at((top + 1) / 256.0, "after BAND again");
+    std::printf("  band_count_fraction_0p9: band %d, vhi count %.2f read %u, window top %.4f, "
+                "settled in %.2f us\n", band, whole + fraction, high, top / 256.0, time * 1e6);
     return test.report();
 }
 
@@ -703,6 +844,8 @@ int main(int argc, char** argv) {
             {"chained_retargets_3pct_from_channel", [&] { return chained_retargets(params, "chained_retargets_3pct_from_channel", false); }},
             {"write_during_trim", [&] { return write_during_trim(params); }},
             {"loss_of_lock_recovery", [&] { return loss_and_recovery(params); }},
+            {"div_out_slow_1p25pct", [&] { return div_out_slow(params); }},
+            {"band_count_fraction_0p9", [&] { return count_fraction(params); }},
             {"slip_without_relock", [&] { return slip_without_relock(params); }},
             {"trim_up_strong_15pct", [&] { return trim_accuracy(params, "trim_up_strong_15pct", 0.15); }},
             {"trim_up_weak_15pct", [&] { return trim_accuracy(params, "trim_up_weak_15pct", -0.15); }},

@@ -19,9 +19,9 @@ module vt_seq #(
     parameter int TrimLimitCycles   = 350,
     parameter int RampCycles        = 134,
     parameter int RampLimitCycles   = 160,
-    parameter int LockHolds         = 4,
-    parameter int LockLimitCycles   = 256,
-    parameter int DriftMargin       = 13
+    parameter int LockHolds         = 7,
+    parameter int LockLimitCycles   = 352,
+    parameter int DriftMargin       = 21
 ) (
     input  logic                  clk_i,
     input  logic                  rst_ni,
@@ -292,15 +292,17 @@ module vt_seq #(
 
     assign low_numerator = $signed({8'd0, band_target}) - $signed({1'b0, best_error_q});
 
-    // Band range from the preset counts, in 1/128 of the ratio
+    // Band range from the preset counts, in 1/256 of the ratio. Each count is
+    // taken at the middle of its unit, 2 count + 1 half counts, so that the
+    // range is rounded to nearest rather than truncated.
     logic [CountWidth-1:0] count_lo_q, count_hi_q;
-    logic [16:0]           range_lo_q, range_hi_q;
-    logic [11:0]           target_128;
+    logic [17:0]           range_lo_q, range_hi_q;
+    logic [12:0]           target_256;
     logic                  target_low_q, target_high_q;
     logic                  near_low_q, near_high_q, far_low_q, far_high_q;
     logic                  target_in_band, near_in_band, far_in_band;
 
-    assign target_128 = ratio_q[24:13];
+    assign target_256 = ratio_q[24:12];
 
     // Integer modulus for ACQUIRE and TRIM: the nearer integer, else the other
     logic [4:0] m_near, m_far;
@@ -479,12 +481,12 @@ module vt_seq #(
             // Registered compares and differences of the ratio arithmetic
             target_less_q     <= band_target - 1'b1;
             kvco_diff_q       <= $signed({1'b0, count_hi_q}) - $signed({1'b0, count_lo_q});
-            target_low_q      <= 17'(target_128) >= range_lo_q;
-            target_high_q     <= 17'(target_128) <= range_hi_q;
-            near_low_q        <= 17'({m_near, 7'd0}) >= range_lo_q;
-            near_high_q       <= 17'({m_near, 7'd0}) <= range_hi_q;
-            far_low_q         <= 17'({m_far, 7'd0}) >= range_lo_q;
-            far_high_q        <= 17'({m_far, 7'd0}) <= range_hi_q;
+            target_low_q      <= 18'(target_256) >= range_lo_q;
+            target_high_q     <= 18'(target_256) <= range_hi_q;
+            near_low_q        <= 18'({m_near, 8'd0}) >= range_lo_q;
+            near_high_q       <= 18'({m_near, 8'd0}) <= range_hi_q;
+            far_low_q         <= 18'({m_far, 8'd0}) >= range_lo_q;
+            far_high_q        <= 18'({m_far, 8'd0}) <= range_hi_q;
             retarget_inside_q <= (19'(ratio_new_256) >= retarget_lo_q)
                               && (19'(ratio_new_256) <= retarget_hi_q);
 
@@ -504,16 +506,16 @@ module vt_seq #(
                 unique case (job_q)
                     JobBand:     band_product_q <= serial_sum_q[16:0];
                     JobTarget:   gain_target_q  <= serial_sum_q >> 8;
-                    JobRangeLo:  range_lo_q     <= serial_sum_q[16:0];
-                    JobWindowLo: retarget_lo_q  <= serial_sum_q[25:7];
-                    JobRangeHi:  range_hi_q     <= serial_sum_q[16:0];
+                    JobRangeLo:  range_lo_q     <= serial_sum_q[17:0];
+                    JobWindowLo: retarget_lo_q  <= serial_sum_q[26:8];
+                    JobRangeHi:  range_hi_q     <= serial_sum_q[17:0];
                     JobKvco:     kvco_nint_q    <= serial_sum_q[16:0];
                     JobTrial: begin
                         gain_trial_q <= serial_sum_q;
                         icp_trial_q  <= '0;
                         trial_run_q  <= 1'b1;
                     end
-                    default:     retarget_hi_q  <= serial_sum_q[25:7];
+                    default:     retarget_hi_q  <= serial_sum_q[26:8];
                 endcase
             end
 
@@ -675,7 +677,7 @@ module vt_seq #(
                                 job_next_q       <= JobRangeLo;
                             end
                             JobRangeLo: if (step_q >= 4'd4) begin
-                                serial_operand_q <= 27'(count_lo_q);
+                                serial_operand_q <= 27'({count_lo_q, 1'b1});
                                 serial_factor_q  <= 16'(nint);
                                 job_q            <= JobRangeLo;
                                 job_next_q       <= JobWindowLo;
@@ -687,7 +689,7 @@ module vt_seq #(
                                 job_next_q       <= JobRangeHi;
                             end
                             JobRangeHi: if (step_q >= 4'd5) begin
-                                serial_operand_q <= 27'(count_hi_q);
+                                serial_operand_q <= 27'({count_hi_q, 1'b1});
                                 serial_factor_q  <= 16'(nint);
                                 job_q            <= JobRangeHi;
                                 job_next_q       <= JobKvco;
@@ -794,14 +796,17 @@ module vt_seq #(
                             icp_q   <= best_icp_q;
                             timer_q <= '0;
                             step_q  <= '0;
-                            if (!target_in_band || !(near_in_band || far_in_band)) begin
-                                state_q <= StFailed;
-                                fail_q  <= 1'b1;
-                                cause_q <= CauseBand;
-                            end else if (kvco_diff_q <= 0) begin
+                            // Gain first: equal counts leave a range of one
+                            // odd number of half counts, which holds no integer
+                            // modulus, so the band test alone would hide them.
+                            if (kvco_diff_q <= 0) begin
                                 state_q <= StFailed;
                                 fail_q  <= 1'b1;
                                 cause_q <= CauseGain;
+                            end else if (!target_in_band || !(near_in_band || far_in_band)) begin
+                                state_q <= StFailed;
+                                fail_q  <= 1'b1;
+                                cause_q <= CauseBand;
                             end else begin
                                 word_q  <= {near_in_band ? m_near : m_far, 20'd0};
                                 state_q <= StAcquire;

@@ -81,13 +81,28 @@ module tb_band;
     logic [31:0] rates [0:3*Bands-1];
     logic [31:0] sixth   = '0;
     logic [31:0] edges_q = '0;
-    logic        sixth_count;
+    logic        sixth_count, origin_edge;
 
     assign sixth_count = sixth != 0 && dut.state_q == 3'd2 && dut.step_q == 4'd2
                       && dut.index_q == 3'd5;
 
+    // With +align the edge phase is set to the given fraction of an edge as
+    // each count takes its origin, so that a count reads floor(align + rate
+    // times its length) exactly. Without it the phase runs on from enable.
+    logic [15:0] align    = '0;
+    logic        aligning = 1'b0;
+
+    assign origin_edge = dut.meas_busy_q && !dut.meas_counting_q && dut.meas_timer_q == '0
+                      && !dut.meas_start;
+
     always @(posedge clk) begin
-        if (en) edges_q <= edges_q + (sixth_count ? sixth : rates[int'(sel) * Bands + int'(band)]);
+        if (en) begin
+            if (aligning && origin_edge)
+                edges_q <= {edges_q[31:16], align}
+                         + (sixth_count ? sixth : rates[int'(sel) * Bands + int'(band)]);
+            else
+                edges_q <= edges_q + (sixth_count ? sixth : rates[int'(sel) * Bands + int'(band)]);
+        end
     end
 
     assign div_count = edges_q[27:16];
@@ -108,6 +123,7 @@ module tb_band;
         if (!$value$plusargs("ratio=%h", ratio)) $fatal(1, "no +ratio");
         if (!$value$plusargs("rates=%s", path)) $fatal(1, "no +rates");
         void'($value$plusargs("sixth=%h", sixth));
+        if ($value$plusargs("align=%h", align)) aligning = 1'b1;
         $readmemh(path, rates);
         for (int i = 0; i < 3 * Bands; i++) begin
             if ($isunknown(rates[i])) $fatal(1, "rate %0d missing from %s", i, path);

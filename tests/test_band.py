@@ -14,7 +14,7 @@ BENCH = ROOT / "tests" / "tb_band.sv"
 RTL   = [ROOT / "rtl" / name for name in ("vt_seq.sv", "vt_sync.sv")]
 
 BANDS       = 16
-DRIFT       = 13
+DRIFT       = 21
 ICP_OFFSET  = 179
 ICP_SLOPE   = 64
 GAIN_FACTOR = (ICP_OFFSET + 2 * ICP_SLOPE) * 38
@@ -63,11 +63,18 @@ def search(ratio, counts):
     return bands
 
 
+def band_range(ratio, count_lo, count_hi):
+    """Ends of the band's range in 1/256 of the ratio, each count at the
+    middle of its unit."""
+    nint = ratio >> 20
+    return (2 * count_lo + 1) * nint, (2 * count_hi + 1) * nint
+
+
 def outcome(ratio, count_lo, count_hi):
     """State, cause, icp, retarget window ends and word Nint after BAND."""
     nint = ratio >> 20
-    range_lo, range_hi = count_lo * nint, count_hi * nint
-    target_128 = ratio >> 13
+    range_lo, range_hi = band_range(ratio, count_lo, count_hi)
+    target_256 = ratio >> 12
     half = (ratio >> 19) & 1
     m_near = nint + half
     m_far = nint if half else nint + 1
@@ -84,12 +91,12 @@ def outcome(ratio, count_lo, count_hi):
         if code == 0 or error < best_error:
             best_icp, best_error = code, error
 
-    window = ((range_lo * (256 + DRIFT)) >> 7, (range_hi * (256 - DRIFT)) >> 7)
-    if not inside(target_128) or not (inside(m_near * 128) or inside(m_far * 128)):
-        return 7, 2, best_icp, window, nint
+    window = ((range_lo * (256 + DRIFT)) >> 8, (range_hi * (256 - DRIFT)) >> 8)
     if kvco_diff <= 0:
         return 7, 3, best_icp, window, nint
-    return 3, 0, best_icp, window, m_near if inside(m_near * 128) else m_far
+    if not inside(target_256) or not (inside(m_near * 256) or inside(m_far * 256)):
+        return 7, 2, best_icp, window, nint
+    return 3, 0, best_icp, window, m_near if inside(m_near * 256) else m_far
 
 
 # ==============================================================================
@@ -173,11 +180,12 @@ def _tried(ratio, counts):
     return tried
 
 
-def run_case(work, image, ratio, rates, sixth=0):
+def run_case(work, image, ratio, rates, sixth=0, align=None):
     path = work / f"rates_{ratio:07x}.mem"
     path.write_text("\n".join(f"{value:08x}" for value in rates) + "\n")
+    extra = [] if align is None else [f"+align={align:x}"]
     result = subprocess.run([tool("vvp"), "-n", str(image), f"+ratio={ratio:x}",
-                             f"+rates={path}", f"+sixth={sixth:x}"],
+                             f"+rates={path}", f"+sixth={sixth:x}"] + extra,
                             capture_output=True, text=True, cwd=work)
     assert result.returncode == 0, result.stdout + result.stderr
     counts, final = [], None
@@ -224,6 +232,11 @@ def cases():
     # No gain: every band counts exactly 128 at vlo and vhi, on the target
     flat = [int(1.115 ** (8 - band) * 65536) for band in range(BANDS)] + [1 << 16] * (2 * BANDS)
     found.append((12 << 20, flat, 0))
+
+    # Every band too slow, so the fastest band's range ends below the target
+    for _ in range(2):
+        ratio = (rng.randint(8, 16) << 20) | rng.randrange(1 << 20)
+        found.append((ratio, rate_table(rng, ratio, reach=0.3), 0))
     return found
 
 
@@ -235,9 +248,18 @@ def test_direct_arithmetic_known_answer():
     assert search(ratio, [53, 66, 60, 64, 67, 64])[2] == 2
     state, cause, icp, window, word = outcome(ratio, 118, 152)
     assert (state, cause, word) == (3, 0, 13)
-    assert window == ((118 * 12 * 269) >> 7, (152 * 12 * 243) >> 7)
-    assert outcome(ratio, 152, 118)[:2] == (7, 2)
+
+    # Ranges of 237 and 305 half counts times Nint: 2844/256 = 11.109 and
+    # 3660/256 = 14.297. Less 21/256 at each end: 2844 * 277 / 256 = 3077.3
+    # and 3660 * 235 / 256 = 3359.8, truncated.
+    assert band_range(ratio, 118, 152) == (2844, 3660)
+    assert window == (3077, 3359)
+    assert outcome(ratio, 118, 151)[3] == (3077, 3337)
+    assert outcome(ratio, 152, 118)[:2] == (7, 3)
     assert outcome(12 << 20, 128, 128)[:2] == (7, 3)
+
+    # 281 half counts at vlo: 3372/256 = 13.17 lies above 12.5
+    assert outcome(ratio, 140, 152)[:2] == (7, 2)
 
 
 def test_band_decisions(image):
@@ -266,6 +288,32 @@ def test_band_decisions(image):
 
     # Every outcome of BAND is exercised
     assert outcomes == {(3, 0), (7, 2), (7, 3)}
+
+
+def test_count_rounding_known_answer(image):
+    """Counts at vlo and vhi of 118.4 and 151.9 in 128 cycles, at N = 12.5.
+
+    With each window opened half an edge in, a count reads its true value
+    rounded to nearest: 151.9 rounds up to 152 and 118.4 down to 118. With
+    the window opened on an edge it reads the value truncated, 151 and 118.
+    Every band has the same vlo and vhi rates, so the band taken does not
+    matter. One count in 128 cycles is a rate of 512 in units of 2^-16.
+    """
+    work, image_path = image
+    ratio = (12 << 20) | (1 << 19)
+    mid = [round(64 * 12.5 / 12 * 1.115 ** (8 - band)) * 1024 for band in range(BANDS)]
+    low, high = 512 * 118 + 205, 512 * 151 + 461
+    assert (low % 512) / 512 == pytest.approx(0.4, abs=1e-3)
+    assert (high % 512) / 512 == pytest.approx(0.9, abs=1e-3)
+    rates = mid + [low] * BANDS + [high] * BANDS
+
+    for align, counts, window in ((0x8000, [118, 152], (3077, 3359)),
+                                  (0x0000, [118, 151], (3077, 3337))):
+        _, final = run_case(work, image_path, ratio, rates, align=align)
+        assert final[4:6] == counts, align
+        assert tuple(final[6:8]) == window, align
+        assert final[0:2] == [3, 0] and final[8] == 13, align
+        assert final[3] == outcome(ratio, *counts)[2], align
 
 
 def test_missing_rate_table_fails(image):
