@@ -12,7 +12,8 @@ constexpr uint32_t kMask = (1u << 20) - 1;
 }
 
 void Mash111::clear() {
-    acc1_ = acc2_ = acc3_ = 0;
+    acc1_ = kMashSeed;
+    acc2_ = acc3_ = 0;
     c2_d1_ = c3_d1_ = c3_d2_ = 0;
 }
 

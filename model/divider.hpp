@@ -14,6 +14,9 @@ namespace vt {
 // div_out edges between the unpipelined modulator and p of rtl/mash111.sv
 constexpr int kMashLatency = 4;
 
+// Odd start of the first accumulator, as in rtl/mash111.sv
+constexpr uint32_t kMashSeed = 1;
+
 // Bit-exact copy of the unpipelined rtl/mash111.sv from the enabled state on
 class Mash111 {
 public:
@@ -21,7 +24,7 @@ public:
     int  step(int nint, uint32_t frac);   // next p, clamped to 5..20
 
 private:
-    uint32_t acc1_ = 0, acc2_ = 0, acc3_ = 0;
+    uint32_t acc1_ = kMashSeed, acc2_ = 0, acc3_ = 0;
     int      c2_d1_ = 0, c3_d1_ = 0, c3_d2_ = 0;
 };
 

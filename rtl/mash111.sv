@@ -60,7 +60,12 @@ module mash111 (
         else             run_q <= {run_q[2:0], running};
     end
 
-    // Stage 1
+    // Stage 1. Its accumulator restarts from an odd seed, 1 in its least
+    // significant bit, whenever the modulator stops. The seed leaves the mean
+    // unchanged, and without it a word such as F = 18432 repeats every 1024
+    // cycles and leaves idle tones inside the loop bandwidth.
+    localparam logic [Half-1:0] Seed = Half'(1);
+
     logic [Half-1:0] acc1_lo, acc1_hi, frac_hi_q;
     logic [Half:0]   sum1_lo, sum1_hi;
     logic            carry1_q, c1_q, c1_d1;
@@ -70,7 +75,7 @@ module mash111 (
 
     always_ff @(posedge div_out or negedge rst_sync_n) begin
         if (!rst_sync_n) begin
-            acc1_lo   <= '0;
+            acc1_lo   <= Seed;
             carry1_q  <= 1'b0;
             acc1_hi   <= '0;
             c1_q      <= 1'b0;
@@ -80,7 +85,7 @@ module mash111 (
                 acc1_lo  <= sum1_lo[Half-1:0];
                 carry1_q <= sum1_lo[Half];
             end else begin
-                acc1_lo  <= '0;
+                acc1_lo  <= Seed;
                 carry1_q <= 1'b0;
             end
             if (run_q[0]) begin

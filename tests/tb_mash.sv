@@ -12,6 +12,8 @@ module tb_mash;
     localparam int     DumpCount = 512;
     localparam int     Latency   = 4;
     localparam int     Shuffles  = 4000;
+    localparam int     PeriodMin = 16384;
+    localparam int     PeriodRun = PeriodMin + 4096;
 
     logic        div_out = 1'b0;
     logic        rst_n   = 1'b0;
@@ -125,6 +127,37 @@ module tb_mash;
     endtask
 
     // ==========================================================================
+    // Period
+    // ==========================================================================
+
+    // A p sequence of period L <= PeriodMin would equal itself shifted by L
+    // over the whole record, so one differing pair for every lag up to
+    // PeriodMin puts the period above it. Without the seed F = 18432 repeats
+    // every 1024 cycles.
+    task automatic period_check(int new_nint, int new_frac);
+        int record [PeriodRun];
+        int value, first;
+
+        start(new_nint, new_frac);
+        foreach (record[index]) begin
+            next_p(value);
+            record[index] = value;
+        end
+
+        for (int lag = 1; lag <= PeriodMin; lag++) begin
+            first = -1;
+            for (int index = 0; index + lag < PeriodRun && first < 0; index++) begin
+                if (record[index] != record[index + lag]) first = index;
+            end
+            if (first < 0) begin
+                fail($sformatf("N = %0d + %0d/2^20: p repeats after %0d cycles", new_nint, new_frac, lag));
+                return;
+            end
+        end
+        $display("N = %2d + %7d/2^20  p does not repeat within %0d cycles", new_nint, new_frac, PeriodMin);
+    endtask
+
+    // ==========================================================================
     // Random word and enable
     // ==========================================================================
 
@@ -192,14 +225,17 @@ module tb_mash;
             if (value != 12) fail($sformatf("p = %0d with enable low, expected 12", value));
         end
 
-        // Enable high restarts from cleared accumulators one edge later, and
-        // the first value leaves the pipeline Latency edges after that
+        // Enable high restarts from the seed one edge later, and the first
+        // value leaves the pipeline Latency edges after that
         enable = 1'b1;
         repeat (1 + Latency) begin
             next_p(value);
             if (value != 12) fail($sformatf("p = %0d after the enable edge, expected 12", value));
         end
         dump_values("case", 64);
+
+        // Idle tones: the seeded sequence is long
+        period_check(12, 18432);
 
         // Word and enable changed at random edges, for the cycle model
         shuffle();

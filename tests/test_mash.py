@@ -15,7 +15,8 @@ sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import mash_cosim                                  # noqa: E402
-from mash_model import LATENCY, edges, fraction_word, mash111, new_state, offsets  # noqa: E402
+from mash_model import (LATENCY, SEED, edges, fraction_word, mash111, new_state,  # noqa: E402
+                        offsets, period)
 
 RTL      = ROOT / "rtl" / "mash111.sv"
 WRAPPER  = ROOT / "rtl" / "mash_cosim.sv"
@@ -115,10 +116,27 @@ def test_bench_reproduces_recorded_sequence(bench_dump):
 # ==============================================================================
 
 def test_model_known_answer():
-    # Worked by hand for F = 1/2 from cleared accumulators
+    # Worked by hand for F = 1/2 from the seed
     assert offsets(1 << 19, 4) == [0, 2, -1, 1]
     assert mash111(8, 1 << 19, 4) == [8, 10, 7, 9]
     assert mash111(12, 0, 100) == [12] * 100
+
+    # F = 2^20 - 1, where the seed carries at once: acc1 runs 0, 2^20 - 1,
+    # 2^20 - 2, and the third edge carries out of all three stages
+    assert new_state()["acc1"] == SEED == 1
+    assert offsets((1 << 20) - 1, 3) == [1, 0, 3]
+    cleared = dict(new_state(), acc1=0)
+    assert offsets((1 << 20) - 1, 3, cleared) == [0, 3, 0]
+
+
+def test_model_period():
+    # The accumulators from the seed repeat after 2^21 cycles; from zero,
+    # F = 18432 = 9 * 2^11 repeats after 1024
+    assert period(18432, 1 << 22) == 1 << 21
+    assert period(18432, 1 << 22, seed=0) == 1024
+    assert period(18432, 1 << 14) is None
+    with pytest.raises(ValueError):
+        period(1 << 20, 10)
 
 
 @pytest.mark.parametrize("nint, frac", [(8, 1049), (12, 524289), (16, 1038090)])
@@ -126,7 +144,7 @@ def test_model_mean_and_range(nint, frac):
     cycles = 1 << 16
     values = mash111(nint, frac, cycles)
     error = sum(values) * (1 << 20) - cycles * (nint * (1 << 20) + frac)
-    assert abs(error) <= 2 * (1 << 20)
+    assert -2 * (1 << 20) < error <= 2 * (1 << 20) + SEED
     assert nint - 3 <= min(values) and max(values) <= nint + 4
 
 

@@ -9,10 +9,12 @@ MODULUS   = 1 << FRAC_BITS
 P_MIN     = 5
 P_MAX     = 20
 LATENCY   = 4
+SEED      = 1
 
 
 def new_state():
-    return {"acc1": 0, "acc2": 0, "acc3": 0,
+    # The first accumulator starts from the odd seed of rtl/mash111.sv
+    return {"acc1": SEED, "acc2": 0, "acc3": 0,
             "c2_d1": 0, "c3_d1": 0, "c3_d2": 0}
 
 
@@ -94,3 +96,20 @@ def fraction_word(ratio):
     if frac == MODULUS:
         nint, frac = nint + 1, 0
     return nint, frac
+
+
+def period(frac, limit, seed=SEED):
+    """Cycles until the three accumulators first return to their start, or
+    None within limit cycles. Each step of the accumulators is a bijection, so
+    they run in a pure cycle from the start, and p repeats with them."""
+    if not 0 <= frac < MODULUS:
+        raise ValueError(f"fraction {frac} outside 0..2^{FRAC_BITS}-1")
+    mask = MODULUS - 1
+    acc1, acc2, acc3 = seed, 0, 0
+    for cycle in range(1, limit + 1):
+        acc1 = (acc1 + frac) & mask
+        acc2 = (acc2 + acc1) & mask
+        acc3 = (acc3 + acc2) & mask
+        if acc1 == seed and acc2 == 0 and acc3 == 0:
+            return cycle
+    return None

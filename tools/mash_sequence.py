@@ -50,8 +50,8 @@ def main():
         "# Generated file, do not edit. Regenerate with:",
         f"#   {command}",
         "# Divider modulus p on successive div_out cycles from tools/mash_model.py,",
-        "# MASH 1-1-1 with 20-bit accumulators cleared at the start and one state",
-        "# carried across segments:",
+        "# MASH 1-1-1 with 20-bit accumulators, the first started from the odd seed",
+        "# and the others cleared, and one state carried across segments:",
         *notes,
         f"# {len(values)} values, {crossings[7]} crossings of 7/8, "
         f"{crossings[15]} crossings of 15/16",
