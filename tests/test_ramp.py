@@ -53,13 +53,16 @@ def run(work, start, target, second):
                              f"+target={target}", f"+second={second}"],
                             capture_output=True, text=True, cwd=work)
     assert result.returncode == 0, result.stdout + result.stderr
-    edges = {}
+    edges, loads = {}, None
     for line in result.stdout.splitlines():
         fields = line.split()
         if fields and fields[0] == "edge":
             edges[int(fields[1])] = tuple(int(field) for field in fields[2:])
+        elif line.startswith("ramp paths:"):
+            loads = int(fields[2])
     assert edges, result.stdout
-    return edges
+    assert loads is not None, "no summary of the two-cycle path check"
+    return edges, loads
 
 
 def taken(edges):
@@ -83,10 +86,14 @@ def test_step_rule_known_answer():
     ((15 << 20) | 900000, (14 << 20) | 5, (16 << 20) | 1048575),
 ])
 def test_ramp(tmp_path, start, target, second):
-    edges = run(tmp_path, start, target, second)
+    edges, loads = run(tmp_path, start, target, second)
     commands = taken(edges)
-    assert len(commands) == 4, commands
-    load, first, interrupted, last = commands
+    assert len(commands) == 6, commands
+    load, first, interrupted, last, interrupted_again, last_again = commands
+
+    # The two-cycle path check saw the loads of three whole ramps, one step
+    # and 64 word loads each, and of the two cut short
+    assert loads >= 3 * 65 + 2 * 19
 
     # Direct load: the word at once and the modulator off
     assert edges[load][0] == start and edges[load][1] == 0
@@ -98,10 +105,13 @@ def test_ramp(tmp_path, start, target, second):
     assert all(edges[first + offset][1] == 1 for offset in range(LAST_EDGE + 1))
     assert all(edges[first + LAST_EDGE + offset][0] == target for offset in range(5))
 
-    # A command during a ramp ramps on from the word it finds
-    found = edges[last - 1][0]
-    assert found != target and found != second
-    expected = ramp_words(found, start)
-    got = [edges[last + offset][0] for offset in range(LAST_EDGE + 1)]
-    assert got == expected
-    assert interrupted < last
+    # A command during a ramp ramps on from the word it finds, with the cut
+    # falling on either phase of the step
+    for cut, resumed, goal in ((interrupted, last, start), (interrupted_again, last_again, target)):
+        found = edges[resumed - 1][0]
+        assert found not in (goal, second)
+        expected = ramp_words(found, goal)
+        got = [edges[resumed + offset][0] for offset in range(LAST_EDGE + 1)]
+        assert got == expected
+        assert cut < resumed
+    assert (last - interrupted) % 2 != (last_again - interrupted_again) % 2
