@@ -293,8 +293,8 @@ module vt_seq #(
     assign low_numerator = $signed({8'd0, band_target}) - $signed({1'b0, best_error_q});
 
     // Band range from the preset counts, in 1/256 of the ratio. Each count is
-    // taken at the middle of its unit, 2 count + 1 half counts, so that the
-    // range is rounded to nearest rather than truncated.
+    // taken at the middle of its unit, as 2 count + 1 half counts, and not at
+    // its truncated value.
     logic [CountWidth-1:0] count_lo_q, count_hi_q;
     logic [17:0]           range_lo_q, range_hi_q;
     logic [12:0]           target_256;
