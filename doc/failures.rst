@@ -768,3 +768,28 @@ Second stage           −0.34         +1.95        +3.28
 Driver                 −0.22         −0.89        −1.41
 clk_out                50.20         49.34        47.91
 =====================  ============  ===========  ============
+
+54 GAIN failure hidden by half-count ranges
+===========================================
+
+Once BAND formed each end of the band's range from 2·count + 1 half counts,
+the testbench of the band search (``tests/tb_band.sv``) no longer reached the
+GAIN failure. Equal counts at vlo and vhi now give a range of a single odd
+number of half counts times Nint, which holds no whole multiple of 256, so no
+integer modulus lies inside it and the BAND failure was raised first. The gain
+test now comes before the range test, so a band without gain reads GAIN again,
+and a table with every band too slow was added to the testbench's cases to
+keep the BAND failure covered.
+
+55 Retarget of 4 % outside the drift guard
+==========================================
+
+With the retarget guard at 21/256 (8.2 %), the logic bench's retarget from
+12.9 to 13.416 (+4 %, across an integer) runs BAND again and does not settle
+within 10 µs (logic bench, tt_27C_1v80, model, at d36fd05). There BAND takes
+band 4 for 12.9 with a vhi count of 151, so the window ends at
+(303·12·235/256)/256 = 13.035, below the target.
+The first ring's bands span about ±13 % about their centres, where the 8 %
+guard with a 4 % retarget from a channel 3.5 % off a centre needs a span of at
+least 40 %. Nothing in the logic can recover it. The case stays in the logic
+bench as a miss until the ring's bands span 40 %.

@@ -237,15 +237,16 @@ succeed, goes to FAILED with the cause of section 4.2.
    * - 6
      - LOCKED
      - Lock watch, retargets
-     - First lock within 256 cycles (5.1 µs)
+     - First lock within 352 cycles (7.0 µs)
    * - 7
      - FAILED
      - Preset to vmid, pump off, cal low, divider at Nint, codes held
      - Until CTRL.enable is cleared
 
-A cold start takes about 1580 reference cycles (31.6 µs) from the enable
+A cold start takes about 1676 reference cycles (33.5 µs) from the enable
 write to lock, when ACQUIRE hands over after its first two windows and lock is
-declared after the first four.
+declared after the first eight. The logic bench's three cold starts read
+33.52 µs each at tt_27C_1v80 (model, at d36fd05).
 
 After a loss of lock in LOCKED the sequencer restarts at BAND when CTRL.relock
 is set. With relock clear it stays in LOCKED and declares lock again once the
@@ -270,10 +271,11 @@ when the sequencer leaves RESET.
    * - 2
      - BAND
      - The target lies outside the chosen band's range between its vlo and vhi
-       counts, or no integer modulus next to N lies inside it
+       counts (section 5), or no integer modulus next to N lies inside it
    * - 3
      - GAIN
-     - The count at vhi is not above the count at vlo
+     - The count at vhi is not above the count at vlo. It is tested before
+       BAND, since equal counts give a range that holds no integer modulus
    * - 4
      - ACQUIRE
      - The phase did not hold for two windows within the ACQUIRE limit
@@ -299,7 +301,13 @@ The band whose count lies nearest the target over all six counts is taken.
 
 The filter is then preset to vlo and to vhi in turn, and after 70 cycles each
 preset level is held for a count over 128 cycles (COUNTS). These two counts
-give the band's range and the oscillator gain. The pump code is chosen so that
+give the band's range and the oscillator gain. Each end of the range is formed
+from the count c as (2·c + 1)·Nint in 1/256 of the ratio, which takes the count
+at the middle of its unit instead of truncating it. Note that a count window
+opens at any phase of ``div_out``, so a count reads the true count rounded
+either down or up, and an end of the range can then lie from 0.5 count below
+to 1.5 counts above the true end (−0.4 to +1.2 % of a count of 128). The pump
+code is chosen so that
 Icp·Kvco/N comes nearest its nominal value, taking Icp(code) as
 11.4 + 4.08·code µA and a nominal count difference of 38 at N = Nint (the
 parameter ``KvcoCountNominal``). Since iref, vlo and vhi all scale with the
@@ -317,7 +325,7 @@ follow the vhi count in the same way, which takes about 27 cycles.
 
 ACQUIRE and TRIM run at the integer modulus M nearest N whose frequency lies
 inside the measured range, or at the other neighbour of N if the nearer one
-lies outside.
+lies outside. The ratio is compared with the range truncated to 1/256.
 
 6 Trim
 ======
@@ -379,11 +387,14 @@ the balance from code 8.
 The lock detector compares free-running counts of reference edges and of
 ``div_out`` edges. Their difference is the phase in reference periods plus a
 constant, and it is sampled at the end of every 32-cycle window. The first
-sample after a restart becomes the anchor. Lock is declared when four further
-samples lie within ±1 of the anchor, which takes at least 128 cycles. Once
-locked, a sample 2 or more away from the anchor is a loss of lock. A frequency
-error shows as a drift of the difference, so a slow slip is seen even where
-two 32-cycle counts would agree.
+sample after a restart becomes the anchor. Lock is declared when seven further
+samples lie within ±1 of the anchor, eight windows in all, which takes at
+least 224 cycles after the anchor (``LockHolds``). Once locked, a sample 2 or
+more away from the anchor is a loss of lock. A frequency error shows as a
+drift of the difference, so a slow slip is seen even where two 32-cycle counts
+would agree. The anchor can read either neighbour of the phase, so five
+windows would hold a drift of up to 1.6 % in frequency. With eight, a
+``div_out`` 1.25 % slow (0.4 counts a window) is never declared locked.
 
 ACQUIRE uses the same detector and hands over to TRIM after two held windows.
 
@@ -391,8 +402,12 @@ ACQUIRE uses the same detector and hands over to TRIM after two held windows.
 ===========
 
 BAND leaves a retarget window, the band's range from its vlo and vhi counts
-narrowed by 5 % at each end for temperature drift. Every retarget is compared
-with that window. A target inside it is passed to the divider domain and the
+(section 5) narrowed by 21/256 (8.2 %) at each end, which covers the ring's
+temperature drift of up to 8 % in either direction (``DriftMargin``). In 1/256
+of the ratio the window runs from (2·c_lo + 1)·Nint·277/256 to
+(2·c_hi + 1)·Nint·235/256, each truncated, and a written ratio truncated to
+1/256 is inside when it lies within these ends, both included. Every retarget
+is compared with that window. A target inside it is passed to the divider domain and the
 whole word, integer and fraction together, ramps there in 64 equal steps, one
 every second ``div_out`` cycle, with band, trim and icp held (section 9). The
 integer part then changes by a carry of the ramped word and never by a step of
@@ -412,6 +427,14 @@ the recombination. Its output is the sequence of the unpipelined MASH 1-1-1,
 delayed by exactly four ``div_out`` cycles. While its last stage is off, p is
 the Nint at its input without that delay, so the two differ only where Nint
 changes while the modulator is off.
+
+The first accumulator restarts from 1, an odd seed, whenever the modulator
+stops, and so at every start. The seed leaves the mean ratio unchanged and
+lengthens the sequence. From it the accumulators repeat after 2,097,152 cycles
+at each word tried (F = 1, 18432, 314573, 524288 and 660603 in
+``tools/mash_model.py``, and F = 18432 in an Icarus run of ``mash111``, at
+271bbdb), against 1024 cycles at F = 18432 from a cleared accumulator, whose
+short period leaves idle tones inside the loop bandwidth.
 ``vt_ramp`` retimes p through one flip-flop with an asynchronous reset, which
 drives ``p_o`` with no logic after it.
 
