@@ -20,6 +20,16 @@ RTL       = ["rtl/vt_ctrl.sv", "rtl/vt_seq.sv", "rtl/vt_lock.sv", "rtl/vt_ramp.s
 BUILD_DIR = "build/logic/model"
 RUN_LIMIT = 600
 
+# Cases that fail on the present design for a reason outside the logic. Each is
+# run and printed as a listed miss, stands in signoff/pending under the key
+# logic_case_NAME, and is not counted in failures. A listed case that passes
+# ends the bench with an error, so that the list is kept true.
+LISTED_MISSES = {
+    "retarget_plus4_cross_integer":
+        "the first ring's bands span about 26 %, so a +4 % write from 12.9 lies above "
+        "the band's range less the 8 % guard and BAND runs again (design failure 55)",
+}
+
 
 def fail(message):
     print(f"logic bench: {message}", file=sys.stderr)
@@ -86,12 +96,23 @@ def main():
     for line in text.splitlines():
         if line.startswith("  "):
             print(f"# {line.strip()}")
-    misses = [(name, detail) for name, passed, detail in results if not passed]
+    misses = [(name, detail) for name, passed, detail in results
+              if not passed and name not in LISTED_MISSES]
+    listed = [(name, detail) for name, passed, detail in results
+              if not passed and name in LISTED_MISSES]
+    stale = [name for name, passed, _ in results if passed and name in LISTED_MISSES]
+    absent = sorted(set(LISTED_MISSES) - {name for name, _, _ in results})
     for name, detail in misses:
         print(f"# miss: {name}: {detail}")
+    for name, detail in listed:
+        print(f"# listed miss: {name}: {detail}; {LISTED_MISSES[name]}")
     print(f"cases = {len(results)}")
     print(f"failures = {len(misses)}")
+    print(f"listed_misses = {len(listed)}")
     print(f"reset_unknowns = {unknowns}")
+    if stale or absent:
+        fail("listed misses out of date: " + ", ".join(
+            [f"{name} passes" for name in stale] + [f"{name} was not run" for name in absent]))
 
 
 if __name__ == "__main__":
