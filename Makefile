@@ -61,12 +61,17 @@ test: setup unit signoff
 unit: model model-check
 	$(PYTHON) -m pytest -q tests
 
-# The drawn block is signed off first, and both runs are made even when the
-# first fails, so that CI prints every figure.
+# Both configurations run side by side, so that the drawn block's short run
+# fills cores that the long loop decks leave idle. Its output is kept in a log
+# and printed after the main run, and both verdicts count.
 signoff: gds
+	@mkdir -p build
 	status=0; \
-	signoff run signoff/pfdcp.toml || status=1; \
+	signoff run signoff/pfdcp.toml > build/signoff_pfdcp.log 2>&1 & pfdcp=$$!; \
 	signoff run $(CONFIG) || status=1; \
+	wait $$pfdcp || status=1; \
+	echo "---- signoff run signoff/pfdcp.toml ----"; \
+	cat build/signoff_pfdcp.log; \
 	exit $$status
 
 # ------------------------------------------------------------------------------
