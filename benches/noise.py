@@ -25,9 +25,19 @@ object. Spectra are one-sided.
           "a2":         3.7e3,          # rad^2 Hz
           "a3":         2.8e10,         # rad^2 Hz^2, at 1 MHz
           "a3_slope":   0.15,           # s below
-          "ring": {"a2": ..., "a3": ..., "a3_slope": ...},   # the stages' own devices
-          "v2i":  {"a2": ..., "a3": ..., "a3_slope": ...,    # V-to-I and bias mirrors
-                   "white_v2_hz": ..., "flicker_v2": ...},   # referred to vctrl
+          "l_1mhz_dbc": -80.7,          # L(1 MHz) at f0, every part
+          "parts": {                    # a2, a3, a3_slope and l_1mhz_dbc each
+            "ring": ...,                # the stages' own devices, by sensitivity
+            "tuning": ...,              # V-to-I device and its enable switch
+            "bias_floor": ..., "bias_pref": ..., "bias_nbias": ...,
+            "bias_pbias": ..., "bias_other": ...,
+            "resistors": ...            # 4kT/R of the poly resistors
+          },
+          "node_gain_hz_v": {"nbias": 3.0e9, "pbias": -5.6e8},
+          "kvco_nodes_hz_v": ...,       # vctrl gain rebuilt from the node gains
+          "kvco_small_signal_hz_v": ...,
+          "devices": {"xndiode": {"a2": ..., "a3": ...}, ...},
+          "resistors": [{"name": "xrdegen", "ohms": ..., "a2": ...}, ...],
           "isf_rms_rad_c": ...,         # rms of the node's phase sensitivity
           "isf": {"phase": [...], "rad_c": [...]},   # one value per kick
           "fit_residual_s": ...,        # rms residual of the edge-time fit
@@ -39,6 +49,8 @@ object. Spectra are one-sided.
         "white_a2_hz":          5.8e-23, # cpout current noise with UP and DN on
         "flicker_a2_hz_at_1hz": 3.4e-17, # at 1 MHz, times 1 MHz
         "flicker_slope":        0.06,
+        "resistor_white_a2_hz": 2.0e-24, # part of white_a2_hz from 4kT/R
+        "resistors": {"xbias.xref": {"ohms": ..., "white_a2_hz": ...}, ...},
         "duty":                 0.016,   # both-on time over the reference period
         "on_time_s":            3.2e-10,
         "icp_a":                1.9e-5,  # UP current in the noise run
@@ -57,8 +69,10 @@ The oscillator's phase noise is
 
     S_phi(f) = a2 / f^2 + a3 (f / 1 MHz)^s / f^3,   s = a3_slope,
 
-and the VCO's a2 and a3 are the sums of the ring and V-to-I parts. The pump's
-current noise while both sources are steered to cpout is
+and the VCO's a2 and a3 are the sums of its parts. Generators outside the
+stages are weighted by the frequency gain of the bias nodes they move, and the
+poly resistors, silent in .noise, by 4kT/R from their operating point. The
+pump's current noise while both sources are steered to cpout is
 
     S_i(f) = white + flicker (f / 1 MHz)^s / f,     s = flicker_slope,
 
@@ -100,7 +114,20 @@ KICK_WIDTH    = 0.01        # of a period, base of the triangle
 SETTLE_CYCLES = 4           # from the first edge to the first fitted edge
 BIAS_POINTS   = 64          # stage bias points over one cycle
 SENSE_OHMS    = 10.0
+INJECT_A      = 4e-6        # into each bias node, both ways, for its gain
+NODE_STEP     = (1e-3, 60e-3)   # V, accepted move of an injected node
+GAIN_AGREE    = 0.10        # node gains against the vctrl gain, relative
+MIN_SENSE_A   = 1e-9        # least resistor current that gives its resistance
 NOISE_HZ      = (1e5, 1e6, 1e7)   # flicker slope, white and flicker, slope
+
+# oscillator devices outside the stages, by group; the rest go to bias_other
+TUNING_DEVICES = ("xv2i", "xdegen_en")
+BIAS_GROUPS = {
+    "floor": ("xfloor_en",),
+    "pref":  ("xpref", "xpref_off"),
+    "nbias": ("xnmirror", "xndiode", "xnbias_off"),
+    "pbias": ("xpmirror", "xpdiode", "xpbias_off"),
+}
 
 # inner nodes of vco and pfdcp that the benches reach
 RING_NODES   = ("ring1", "ring2", "ring3")
@@ -126,6 +153,11 @@ REF_WIRE   = 20e-15
 PUMP_SOURCE = 200.0
 PUMP_EDGE   = 100e-12
 PUMP_CYCLES = 4
+
+
+# kit poly resistors, whose bodies are silent in .noise
+POLY_RESISTOR = re.compile(r"^sky130_fd_pr__res_(high|xhigh|generic)_po")
+BOLTZMANN     = 1.380649e-23
 
 
 class NoiseError(RuntimeError):
@@ -176,6 +208,56 @@ def exposed(text, name, new_name, nodes):
     lines[0] = " ".join([".subckt", new_name] + ports + list(nodes) + header[2 + len(ports):])
     lines[-1] = f".ends {new_name}"
     return "\n".join(lines) + "\n"
+
+
+def poly_resistors(text, name, pattern=None):
+    """Kit poly resistors of one subckt: name, model and its two ends.
+
+    A subckt instance that holds a poly resistor deeper down fails, since its
+    resistor could not be sensed from here.
+    """
+    pattern = pattern or POLY_RESISTOR
+    found = []
+    for line in subckt_lines(text, name)[1:-1]:
+        words = [word for word in line.split() if "=" not in word]
+        if not words or not words[0].lower().startswith("x") or len(words) < 3:
+            continue
+        model = words[-1].lower()
+        if pattern.search(model):
+            if len(words) != 5:
+                raise NoiseError(f"{name}: {words[0]} is not a three-terminal resistor")
+            found.append({"name": words[0].lower(), "model": model,
+                          "r0": words[1].lower(), "r1": words[2].lower()})
+        elif model != name and f".subckt {model}" in text.lower() \
+                and poly_resistors(text, model, pattern):
+            raise NoiseError(f"{name}: {words[0]} holds a poly resistor inside {model}")
+    return found
+
+
+def sensed(text, name, new_name, nodes=(), pattern=None):
+    """Copy of a subckt whose poly resistors each get a 0 V source on their r0
+    end, for the current, and an idle current source across them, for the
+    transfer of their noise; inner nodes may be added to the ports as well.
+    Returns the text and the resistors."""
+    copy = exposed(text, name, new_name, nodes) if nodes else None
+    if copy is None:
+        lines = subckt_lines(text, name)
+        lines[0] = " ".join([".subckt", new_name] + lines[0].split()[2:])
+        lines[-1] = f".ends {new_name}"
+        copy = "\n".join(lines) + "\n"
+    resistors = poly_resistors(text, name, pattern)
+    lines = copy.splitlines()
+    for resistor in resistors:
+        label, split = resistor["name"], f"{resistor['name']}_r0"
+        for index, line in enumerate(lines):
+            words = line.split()
+            if words and words[0].lower() == label:
+                words[1] = split
+                lines[index] = " ".join(words)
+                break
+        lines[-1:-1] = [f"vsense_{label} {resistor['r0']} {split} 0",
+                        f"iinject_{label} {split} {resistor['r1']} dc 0 ac 0"]
+    return "\n".join(lines) + "\n", resistors
 
 
 def instance(label, subckt, ports, nets):
@@ -481,6 +563,118 @@ def split_noise(names, row, instance_name, scale=1.0):
     return white, flicker
 
 
+def generator_device(name, instance_name):
+    """Device inside instance_name that a noise generator belongs to, or None."""
+    if name.startswith("onoise_"):
+        name = "onoise." + name[len("onoise_"):]
+    words = name.split(".")
+    if instance_name not in words[:-1]:
+        return None
+    return words[words.index(instance_name) + 1]
+
+
+def device_noise(names, row, instance_name, scale=1.0, skip=()):
+    """White and flicker PSD of every device inside one instance, as a map of
+    device to (white, flicker); devices named in skip are left out."""
+    parts = generator_parts(names)
+    checked = split_noise(names, row, instance_name, scale)
+    devices = {}
+    for name in parts:
+        device = generator_device(name, instance_name)
+        value = row[names.index(name)]
+        if device is None or device in skip or not math.isfinite(value):
+            continue
+        white, flicker = devices.get(device, (0.0, 0.0))
+        if name.endswith("1overf"):
+            flicker += value ** 2 * scale
+        else:
+            white += value ** 2 * scale
+        devices[device] = (white, flicker)
+    summed = sum(w + f for w, f in devices.values())
+    skipped = sum(row[names.index(name)] ** 2 * scale for name in parts
+                  if generator_device(name, instance_name) in skip)
+    whole = checked[0] + sum(checked[1].values())
+    if not abs(summed + skipped - whole) <= 1e-9 * whole:
+        raise NoiseError(f"devices of {instance_name} add to {summed + skipped:.4g}, not {whole:.4g}")
+    return devices
+
+
+def thermal_current_psd(ohms, temp_c):
+    """One-sided thermal current noise 4kT/R of a resistor, in A^2/Hz."""
+    kelvin = temp_c + 273.15
+    if not math.isfinite(ohms) or not ohms > 0:
+        raise NoiseError(f"resistance {ohms} is not a positive number")
+    if not math.isfinite(kelvin) or not kelvin > 0:
+        raise NoiseError(f"temperature {temp_c} C is below absolute zero")
+    return 4 * BOLTZMANN * kelvin / ohms
+
+
+def printed(log, name):
+    """Value that an ngspice print gave for name, as a complex number."""
+    number = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+    found = re.findall(rf"(?im)^{re.escape(name)}\s*=\s*({number})(?:\s*,\s*({number}))?\s*$", log)
+    if len(found) != 1:
+        raise NoiseError(f"ngspice printed {name} {len(found)} times, not once")
+    real, imag = found[0]
+    return complex(float(real), float(imag) if imag else 0.0)
+
+
+def probe_names(tag, index):
+    return tuple(f"{tag}{kind}{index}" for kind in ("rv", "ri", "rh"))
+
+
+def resistor_probes(label, resistors, node_of, output, source, tag):
+    """Control lines that print each resistor's voltage and current at the
+    operating point, then its transfer from a unit current across it to output
+    at 1 MHz, with the input source's AC turned off meanwhile."""
+    lines = ["op"]
+    for index, resistor in enumerate(resistors):
+        volts, amps, _ = probe_names(tag, index)
+        across = f"{node_of(resistor['name'] + '_r0')}-{node_of(resistor['r1'])}"
+        lines += [f"let {volts} = {across}",
+                  f"let {amps} = i(v.{label}.vsense_{resistor['name']})",
+                  f"print {volts} {amps}"]
+    if resistors:
+        lines.append(f"alter @{source}[acmag]=0")
+    for index, resistor in enumerate(resistors):
+        transfer = probe_names(tag, index)[2]
+        lines += [f"alter @i.{label}.iinject_{resistor['name']}[acmag]=1",
+                  f"ac lin 1 {NOISE_HZ[1]:.4e} {NOISE_HZ[1]:.4e}",
+                  f"let {transfer} = {output}",
+                  f"print {transfer}",
+                  f"alter @i.{label}.iinject_{resistor['name']}[acmag]=0"]
+    if resistors:
+        lines.append(f"alter @{source}[acmag]=1")
+    return lines
+
+
+def node_voltage(label, ports, nets):
+    """Function giving the ngspice expression of a node inside one instance."""
+    def voltage(node):
+        net = nets[ports.index(node)] if node in ports else f"{label}.{node}"
+        return "0" if net == "0" else f"v({net})"
+    return voltage
+
+
+def resistor_noise(log, tag, resistors, temp_c, scale=1.0):
+    """4kT/R of each resistor from its operating-point resistance, carried to
+    the output by the printed transfer; scale converts |transfer|^2 times
+    A^2/Hz to the output unit. Returns one record a resistor."""
+    records = []
+    for index, resistor in enumerate(resistors):
+        volts, amps, transfer = (printed(log, name) for name in probe_names(tag, index))
+        volts, amps = volts.real, amps.real
+        if not abs(amps) >= MIN_SENSE_A:
+            raise NoiseError(f"{resistor['name']}: {amps:.3g} A at the operating point, too little "
+                             "for its resistance")
+        ohms = volts / amps
+        current = thermal_current_psd(ohms, temp_c)
+        records.append({"name": resistor["name"], "model": resistor["model"], "ohms": ohms,
+                        "current_a2_hz": current, "transfer": abs(transfer),
+                        "psd": current * abs(transfer) ** 2 * scale})
+    return records
+
+
 def noise_sweep():
     """ngspice arguments of the noise sweep over NOISE_HZ, one point a decade."""
     return f"dec 1 {NOISE_HZ[0]:.4e} {NOISE_HZ[-1]:.4e} 1"
@@ -547,11 +741,6 @@ def ring_phase_noise(phases, sensitivity, white, flicker, stages=3):
     return float(a2), float(a3)
 
 
-def control_phase_noise(kvco, white_v2_hz, flicker_v2):
-    """a2 and a3 of a voltage noise at vctrl, through the oscillator gain in Hz/V."""
-    return kvco ** 2 * white_v2_hz, kvco ** 2 * flicker_v2
-
-
 def edge_phase_noise(jitter_s, rate_hz):
     """One-sided white phase PSD of edges with independent rms timing error."""
     return 2.0 * (2 * math.pi * rate_hz) ** 2 * jitter_s ** 2 / rate_hz
@@ -594,45 +783,91 @@ def band_guess(band):
 
 
 def prerun(env, band, vctrl, name):
-    """Free-running frequency at vctrl, the gain from vctrl -/+ VCTRL_STEP and
-    the time of the first edge."""
+    """Free-running frequency at vctrl, the gain from vctrl -/+ VCTRL_STEP, the
+    gains of the bias nodes and the time of the first edge."""
     guess = band_guess(band)
     slow_period = 1 / (SLOW * guess)
     step = 1 / (STEPS_PRERUN * FAST * guess)
     start = 3e-9 + 4 * slow_period
     segment = 6 * slow_period
     settle = 2 * slow_period
-    levels = (vctrl, vctrl - VCTRL_STEP, vctrl + VCTRL_STEP)
-    points = [f"0 {levels[0]:.5f}"]
-    for index in range(1, 3):
+
+    # vctrl, then a current into each bias node, stepped both ways
+    levels = [(vctrl, 0.0, 0.0), (vctrl - VCTRL_STEP, 0.0, 0.0), (vctrl + VCTRL_STEP, 0.0, 0.0),
+              (vctrl, -INJECT_A, 0.0), (vctrl, INJECT_A, 0.0),
+              (vctrl, 0.0, -INJECT_A), (vctrl, 0.0, INJECT_A)]
+    waves = [[f"0 {value:.5g}"] for value in levels[0]]
+    for index in range(1, len(levels)):
         at = start + index * segment
-        points += [f"{at - 50e-12:.5e} {levels[index - 1]:.5f}", f"{at:.5e} {levels[index]:.5f}"]
-    stop = start + 3 * segment
+        for wave, before, after in zip(waves, levels[index - 1], levels[index]):
+            wave += [f"{at - 50e-12:.5e} {before:.5g}", f"{at:.5e} {after:.5g}"]
+    stop = start + len(levels) * segment
     lines = [f"oscillator pre-run, band {band}"]
-    lines += oscillator_bench(env, band, f"pwl({' '.join(points)})")
+    lines += oscillator_bench(env, band, f"pwl({' '.join(waves[0])})")
+    lines += [f"iinject_{node} 0 {node} pwl({' '.join(wave)})"
+              for node, wave in zip(BIAS_NODES, waves[1:])]
     lines += [".option method=trap",
               ".control",
               "set num_threads=1",
               f"tran {step / 4:.4e} {stop:.5e} 0 {step:.4e}",
               "set wr_vecnames", "set wr_singlescale",
-              "wrdata prerun.txt v(ring1)",
+              "wrdata prerun.txt v(ring1) " + " ".join(f"v({node})" for node in BIAS_NODES),
               ".endc", ".end"]
     folder = env["folder"] / name
     folder.mkdir(parents=True, exist_ok=True)
     _, cpu = run_ngspice(folder, "prerun", "\n".join(lines) + "\n")
     names, data = read_table(folder / "prerun.txt")
-    rises = crossings(data[:, 0], column(names, data, "v(ring1)"), env["vdd"] / 2, "rise")
-    freq = []
-    for index in range(3):
+    time_ = data[:, 0]
+    rises = crossings(time_, column(names, data, "v(ring1)"), env["vdd"] / 2, "rise")
+    bias = [column(names, data, f"v({node})") for node in BIAS_NODES]
+    freq, volts = [], []
+    for index in range(len(levels)):
         begin = start + index * segment + settle
         inside = rises[(rises > begin) & (rises < start + (index + 1) * segment)]
         if inside.size < 3:
-            raise NoiseError(f"band {band}: the ring does not oscillate at {levels[index]:.3f} V")
+            raise NoiseError(f"band {band}: the ring does not oscillate in pre-run segment {index}")
         freq.append((inside.size - 1) / (inside[-1] - inside[0]))
+        volts.append([cycle_mean(time_, trace, inside[0], inside[-1]) for trace in bias])
     kvco = (freq[2] - freq[1]) / (2 * VCTRL_STEP)
     if not kvco > 0:
         raise NoiseError(f"band {band}: frequency does not rise with vctrl")
-    return freq[0], kvco, float(rises[0]), cpu
+    gains = node_gains(np.array(volts[3:7]), np.array(freq[3:7]))
+    moved = np.array(volts[2]) - np.array(volts[1])
+    return {"f0": freq[0], "kvco": kvco, "first_edge": float(rises[0]), "cpu": cpu,
+            "node_gain_hz_v": dict(zip(BIAS_NODES, gains)),
+            "kvco_nodes_hz_v": float(np.dot(gains, moved) / (2 * VCTRL_STEP)),
+            "node_step_v": {node: float(volts[4 + 2 * k][k] - volts[3 + 2 * k][k])
+                            for k, node in enumerate(BIAS_NODES)}}
+
+
+def cycle_mean(time, values, begin, end):
+    """Mean of a trace between two times, from the trapezoids of its samples."""
+    inside = (time > begin) & (time < end)
+    grid = np.concatenate([[begin], time[inside], [end]])
+    trace = np.interp(grid, time, values)
+    return float(np.sum(0.5 * (trace[1:] + trace[:-1]) * np.diff(grid)) / (end - begin))
+
+
+def node_gains(volts, freq):
+    """Frequency gain of each bias node with the other held, in Hz/V.
+
+    volts holds the mean nbias and pbias, freq the frequency, of four runs:
+    a current out of and into nbias, then out of and into pbias. A current
+    into nbias moves pbias as well through its mirror, so the two pairs are
+    solved together.
+    """
+    volts, freq = np.asarray(volts, dtype=float), np.asarray(freq, dtype=float)
+    if volts.shape != (4, 2) or freq.shape != (4,):
+        raise NoiseError("node gains need four runs of two node voltages")
+    moved = volts[1::2] - volts[0::2]
+    shift = freq[1::2] - freq[0::2]
+    for k in range(2):
+        if not NODE_STEP[0] <= abs(moved[k, k]) <= NODE_STEP[1]:
+            raise NoiseError(f"{BIAS_NODES[k]} moved {moved[k, k] * 1e3:.2f} mV under the injected "
+                             f"current, outside {NODE_STEP[0] * 1e3:g} to {NODE_STEP[1] * 1e3:g} mV")
+    if abs(np.linalg.det(moved)) < 0.1 * abs(moved[0, 0] * moved[1, 1]):
+        raise NoiseError("node gains: the two injections move the nodes alike")
+    return np.linalg.solve(moved, shift)
 
 
 def kick_order(count):
@@ -769,9 +1004,17 @@ def stage_noise(env, band, vctrl, held, name):
     return white, flicker, cpu
 
 
-def control_noise(env, band, vctrl, name):
-    """Noise of the V-to-I and bias mirrors referred to vctrl: white, and the
-    flicker coefficient at each frequency of NOISE_HZ."""
+def control_noise(env, band, vctrl, gains, name):
+    """Frequency noise of the V-to-I, the bias mirrors and the resistors.
+
+    The output is the frequency that the nbias and pbias voltages set, each
+    through its own gain, so every generator is weighted by where it moves
+    the two nodes. Returns per device the white S_f in Hz^2/Hz and its flicker
+    S_f times frequency in Hz^2 at each frequency of NOISE_HZ, the resistors'
+    records, and the gain from vctrl that the node gains give.
+    """
+    ports = ports_of(env["netlist_text"], "vco") + list(RING_NODES + BIAS_NODES)
+    nets = ["0" if port == "vss" else port for port in ports]
     lines = [f"V-to-I noise, band {band}",
              f".include {env['header']}", f".include {env['netlist']}",
              f".include {env['folder'] / 'vco_open.spice'}", "",
@@ -779,29 +1022,69 @@ def control_noise(env, band, vctrl, name):
              f"vctrl vctrl 0 dc {vctrl:.5f} ac 1"]
     for bit in range(4):
         lines.append(f"rband{bit} band{bit} {'hi' if (band >> bit) & 1 else 'lo'} 1k")
-    lines += ["xring vctrl band3 band2 band1 band0 en out vdd 0 ring1 ring2 ring3 "
-              + " ".join(BIAS_NODES) + " vco_open",
+    lines += ["xring " + " ".join(nets) + " vco_open",
               "cout out 0 10f",
-              ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale",
-              f"noise v({BIAS_NODES[1]}) vctrl {noise_sweep()}",
-              "setplot noise1",
+              "* frequency in MHz from the bias nodes, each through its own gain",
+              f"efreq_{BIAS_NODES[0]} fsum fmid {BIAS_NODES[0]} 0 {gains[BIAS_NODES[0]] * 1e-6:.6e}",
+              f"efreq_{BIAS_NODES[1]} fmid 0 {BIAS_NODES[1]} 0 {gains[BIAS_NODES[1]] * 1e-6:.6e}",
+              ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale"]
+    resistors = env["vco_resistors"]
+    lines += resistor_probes("xring", resistors, node_voltage("xring", ports, nets),
+                             "v(fsum)", "vctrl", "vco_")
+    lines += [f"noise v(fsum) vctrl {noise_sweep()}",
+              "setplot previous",
               "wrdata control.txt all",
               ".endc", ".end"]
     folder = env["folder"] / name
     folder.mkdir(parents=True, exist_ok=True)
-    _, cpu = run_ngspice(folder, "control", "\n".join(lines) + "\n")
+    log, cpu = run_ngspice(folder, "control", "\n".join(lines) + "\n")
+
     names, data = read_table(folder / "control.txt")
-    white, flicker = 0.0, []
+    skip = {resistor["name"] for resistor in resistors}
+    devices = {}
     for index, row in enumerate(sweep_rows(names, data)):
         output = row[names.index("onoise_spectrum")]
         referred = row[names.index("inoise_spectrum")]
         if not output > 0 or not referred > 0:
             raise NoiseError("V-to-I noise run has no gain from vctrl")
-        w, f = split_noise(names, row, "xring", (referred / output) ** 2)
         if index == 1:
-            white = w
-        flicker.append(sum(f.values()) * NOISE_HZ[index])
-    return white, flicker, cpu
+            kvco_small = output / referred * 1e6
+        for device, (white, flicker) in device_noise(names, row, "xring", 1e12, skip).items():
+            entry = devices.setdefault(device, {"white": 0.0, "flicker": [0.0] * len(NOISE_HZ)})
+            if index == 1:
+                entry["white"] = white
+            entry["flicker"][index] = flicker * NOISE_HZ[index]
+    records = resistor_noise(log, "vco_", resistors, env["temp"], 1e12)
+    return devices, records, kvco_small, cpu
+
+
+def group_parts(devices, records):
+    """a2, a3 and slope of the tuning path, of each bias group and of the
+    resistors, from the per-device frequency noise of control_noise."""
+    known = set(TUNING_DEVICES).union(*BIAS_GROUPS.values())
+    stale = sorted(known - set(devices))
+    if stale:
+        raise NoiseError(f"no noise from {', '.join(stale)}: the device groups do not match the vco")
+    groups = {"tuning": TUNING_DEVICES}
+    groups.update({f"bias_{name}": members for name, members in BIAS_GROUPS.items()})
+    groups["bias_other"] = tuple(sorted(set(devices) - known))
+    parts = {}
+    for group, members in groups.items():
+        white = sum(devices[device]["white"] for device in members)
+        flicker = [sum(devices[device]["flicker"][index] for device in members)
+                   for index in range(len(NOISE_HZ))]
+        parts[group] = {"a2": white, "a3": flicker[1], "a3_slope": slope(flicker[0], flicker[2]),
+                        "devices": list(members), "flicker": flicker}
+    parts["resistors"] = {"a2": sum(record["psd"] for record in records), "a3": 0.0,
+                          "a3_slope": 0.0, "devices": [record["name"] for record in records],
+                          "flicker": [0.0] * len(NOISE_HZ)}
+    return parts
+
+
+def l_dbc(a2, a3, offset=1e6):
+    """L(offset) in dBc/Hz of S_phi = a2/f^2 + a3/f^3, a3 read at 1 MHz."""
+    value = (a2 / offset ** 2 + a3 / offset ** 3) / 2
+    return 10 * math.log10(value) if value > 0 else -math.inf
 
 
 def oscillator(env, band, vctrl, cpu, twin=False):
@@ -809,11 +1092,12 @@ def oscillator(env, band, vctrl, cpu, twin=False):
     before = len(cpu)
     (env["folder"] / name).mkdir(parents=True, exist_ok=True)
     env["modulus"] = band_guess(band) / F_REF
-    f_guess, kvco, first_edge, used = prerun(env, band, vctrl, name)
-    cpu.append(used)
-    env["modulus"] = f_guess / F_REF
-    time_, kicked, still, centres, used = kicked_run(env, band, vctrl, f_guess, first_edge,
-                                                      name, twin)
+    pre = prerun(env, band, vctrl, name)
+    cpu.append(pre["cpu"])
+    kvco = pre["kvco"]
+    env["modulus"] = pre["f0"] / F_REF
+    time_, kicked, still, centres, used = kicked_run(env, band, vctrl, pre["f0"],
+                                                      pre["first_edge"], name, twin)
     cpu.append(used)
     period, phases, rad_c, residual = sensitivity(time_, kicked, centres, env["vdd"], twin=still)
     held = bias_points(time_, kicked if still is None else still, centres, period, env["vdd"])
@@ -821,20 +1105,42 @@ def oscillator(env, band, vctrl, cpu, twin=False):
     cpu.append(used)
     ring_a3 = [ring_phase_noise(phases, rad_c, white, part)[1] for part in flicker]
     ring_a2 = ring_phase_noise(phases, rad_c, white, {})[0]
-    control_white, control_flicker, used = control_noise(env, band, vctrl, name)
+
+    # bias nodes, each through its own gain
+    devices, records, kvco_small, used = control_noise(env, band, vctrl,
+                                                       pre["node_gain_hz_v"], name)
     cpu.append(used)
-    v2i_a2 = control_phase_noise(kvco, control_white, 0.0)[0]
-    v2i_a3 = [control_phase_noise(kvco, 0.0, part)[1] for part in control_flicker]
-    total_a3 = [ring + v2i for ring, v2i in zip(ring_a3, v2i_a3)]
+    for label, value in (("the pre-run's vctrl step", pre["kvco_nodes_hz_v"]),
+                         ("the small-signal gain to the nodes", kvco_small)):
+        if not abs(value / kvco - 1) <= GAIN_AGREE:
+            raise NoiseError(f"band {band}: the node gains give {value / 1e6:.1f} MHz/V through "
+                             f"{label}, against a measured {kvco / 1e6:.1f} MHz/V")
+    parts = {"ring": {"a2": ring_a2, "a3": ring_a3[1], "a3_slope": slope(ring_a3[0], ring_a3[2]),
+                      "flicker": ring_a3}}
+    parts.update(group_parts(devices, records))
+    total_a3 = [sum(part["flicker"][index] for part in parts.values())
+                for index in range(len(NOISE_HZ))]
+    total_a2 = sum(part["a2"] for part in parts.values())
     order = np.argsort(phases)
+    f0 = 1 / period
     return {
         "band": band, "vctrl": vctrl,
-        "f0_hz": 1 / period, "kvco_hz_v": kvco,
-        "a2": ring_a2 + v2i_a2, "a3": total_a3[1],
+        "f0_hz": f0, "kvco_hz_v": kvco,
+        "a2": total_a2, "a3": total_a3[1],
         "a3_slope": slope(total_a3[0], total_a3[2]),
-        "ring": {"a2": ring_a2, "a3": ring_a3[1], "a3_slope": slope(ring_a3[0], ring_a3[2])},
-        "v2i": {"a2": v2i_a2, "a3": v2i_a3[1], "a3_slope": slope(v2i_a3[0], v2i_a3[2]),
-                "white_v2_hz": control_white, "flicker_v2": control_flicker[1]},
+        "parts": {key: {"a2": part["a2"], "a3": part["a3"], "a3_slope": part["a3_slope"],
+                        "l_1mhz_dbc": l_dbc(part["a2"], part["a3"]),
+                        **({"devices": part["devices"]} if "devices" in part else {})}
+                  for key, part in parts.items()},
+        "l_1mhz_dbc": l_dbc(total_a2, total_a3[1]),
+        "node_gain_hz_v": pre["node_gain_hz_v"],
+        "node_step_v": pre["node_step_v"],
+        "kvco_nodes_hz_v": pre["kvco_nodes_hz_v"],
+        "kvco_small_signal_hz_v": kvco_small,
+        "devices": {device: {"a2": value["white"], "a3": value["flicker"][1]}
+                    for device, value in sorted(devices.items())},
+        "resistors": [{key: record[key] for key in ("name", "model", "ohms", "current_a2_hz")}
+                      | {"a2": record["psd"]} for record in records],
         "isf_rms_rad_c": float(np.sqrt(np.mean(
             periodic_interp((np.arange(256) + 0.5) / 256, phases, rad_c) ** 2))),
         "isf": {"phase": [round(float(x), 5) for x in phases[order]],
@@ -850,8 +1156,9 @@ def oscillator(env, band, vctrl, cpu, twin=False):
 # Pump
 # ------------------------------------------------------------------------------
 
-def pump_nets(env):
-    """Port nets of pfdcp and bias at lock: icp nominal, trim mid, cal off."""
+def pump_nets(env, suffix=""):
+    """Port nets of pfdcp and bias at lock: icp nominal, trim mid, cal off;
+    suffix picks the copies with sensed resistors."""
     text = env["netlist_text"]
     pump_ports = ports_of(text, "pfdcp")
     bias_ports = ports_of(text, "bias")
@@ -862,16 +1169,20 @@ def pump_nets(env):
     nets.update(code_nets("icp", code, 3, pump_ports))
     bias = {"en": "hi", "iref": "iref", "vlo": "vlo", "vmid": "vmid", "vhi": "vhi",
             "vdd": "vdd", "vss": "0"}
-    return (instance("xpfdcp", "pfdcp", pump_ports, nets),
-            instance("xbias", "bias", bias_ports, bias), code)
+    return (instance("xpfdcp", "pfdcp" + suffix, pump_ports, nets),
+            instance("xbias", "bias" + suffix, bias_ports, bias), code)
 
 
 def pump_noise(env, cpu):
-    pump_line, bias_line, code = pump_nets(env)
+    pump_line, bias_line, code = pump_nets(env, "_open")
     vdd = env["vdd"]
+    text = env["netlist_text"]
+    blocks = {"xpfdcp": "pfdcp", "xbias": "bias"}
     lines = ["pump noise at lock bias",
              f".include {env['header']}", f".include {env['netlist']}",
-             f".include {env['cells']}", "",
+             f".include {env['cells']}",
+             f".include {env['folder'] / 'pfdcp_open.spice'}",
+             f".include {env['folder'] / 'bias_open.spice'}", "",
              "vdd vdd 0 {vdd}", "vhi hi 0 {vdd}", "vlo lo 0 0",
              "vref ref 0 dc 0", "vfb fb 0 dc 0",
              bias_line, pump_line,
@@ -881,9 +1192,14 @@ def pump_noise(env, cpu):
              ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale"]
     for index, (ref, fb) in enumerate(((vdd, 0.0), (0.0, vdd))):
         lines += [f"alter vref dc={ref}", f"alter vfb dc={fb}",
-                  "op", f"print i(vhold) v(xpfdcp.{SWITCH_NODES[0]}) v(xpfdcp.{SWITCH_NODES[1]})",
-                  f"noise v(cpout,hold) vhold {noise_sweep()}",
-                  f"setplot noise{2 * index + 1}",
+                  "op", f"print i(vhold) v(xpfdcp.{SWITCH_NODES[0]}) v(xpfdcp.{SWITCH_NODES[1]})"]
+        for label, block in blocks.items():
+            nets = pump_line if label == "xpfdcp" else bias_line
+            lines += resistor_probes(label, env["pump_resistors"][block],
+                                     node_voltage(label, ports_of(text, block), nets.split()[1:-1]),
+                                     "v(cpout)-v(hold)", "vhold", f"pump{index}_{block}_")
+        lines += [f"noise v(cpout,hold) vhold {noise_sweep()}",
+                  "setplot previous",
                   f"wrdata pump_{index}.txt all"]
     lines += [".endc", ".end"]
     folder = env["folder"] / "pump"
@@ -903,19 +1219,31 @@ def pump_noise(env, cpu):
     if not currents[0] * currents[1] < 0:
         raise NoiseError("UP and DN states drive cpout the same way")
 
+    # devices, with the resistors' own generators left out for their 4kT/R
     white, flicker = 0.0, np.zeros(len(NOISE_HZ))
+    resistors = {}
     left_out = set()
     for state in range(2):
         names, data = read_table(folder / f"pump_{state}.txt")
         left_out.update(name for index, name in enumerate(names)
                         if drain_thermal(name) and not np.all(np.isfinite(data[:, index])))
         for index, row in enumerate(sweep_rows(names, data)):
-            for block in ("xpfdcp", "xbias"):
-                w, f = split_noise(names, row, block, 1 / SENSE_OHMS ** 2)
-                if index == 1:
-                    white += w
-                flicker[index] += sum(f.values()) * NOISE_HZ[index]
-    return {"white_a2_hz": white, "flicker_a2_hz_at_1hz": float(flicker[1]),
+            for label, block in blocks.items():
+                skip = {resistor["name"] for resistor in env["pump_resistors"][block]}
+                for w, f in device_noise(names, row, label, 1 / SENSE_OHMS ** 2, skip).values():
+                    if index == 1:
+                        white += w
+                    flicker[index] += f * NOISE_HZ[index]
+        for label, block in blocks.items():
+            for record in resistor_noise(log, f"pump{state}_{block}_", env["pump_resistors"][block],
+                                         env["temp"], 1 / SENSE_OHMS ** 2):
+                entry = resistors.setdefault(f"{label}.{record['name']}",
+                                             {"ohms": record["ohms"], "white_a2_hz": 0.0})
+                entry["white_a2_hz"] += record["psd"]
+    resistor_white = sum(entry["white_a2_hz"] for entry in resistors.values())
+    return {"white_a2_hz": white + resistor_white, "device_white_a2_hz": white,
+            "resistor_white_a2_hz": resistor_white, "resistors": resistors,
+            "flicker_a2_hz_at_1hz": float(flicker[1]),
             "flicker_slope": slope(flicker[0], flicker[2]),
             "icp_a": abs(currents[0]), "icp_code": code, "left_out": sorted(left_out)}
 
@@ -1074,11 +1402,18 @@ def environment(header=None, netlist=None, folder=None):
     folder = pathlib.Path(folder).resolve() / "noise"
     folder.mkdir(parents=True, exist_ok=True)
     text = netlist.read_text()
-    (folder / "vco_open.spice").write_text(
-        exposed(text, "vco", "vco_open", RING_NODES + BIAS_NODES))
+    opened, vco_resistors = sensed(text, "vco", "vco_open", RING_NODES + BIAS_NODES)
+    (folder / "vco_open.spice").write_text(opened)
+    pump_resistors = {}
+    for block in ("pfdcp", "bias"):
+        opened, pump_resistors[block] = sensed(text, block, f"{block}_open")
+        (folder / f"{block}_open.spice").write_text(opened)
+    if poly_resistors(text, "refbuf"):
+        raise NoiseError("refbuf holds poly resistors, whose noise this bench does not carry")
     return {"header": header, "netlist": netlist, "netlist_text": text, "cells": cells,
             "folder": folder, "vdd": float(vdd.group(1)), "temp": float(temp.group(1)),
-            "corner": os.environ.get("SIGNOFF_CORNER", header.parent.name)}
+            "corner": os.environ.get("SIGNOFF_CORNER", header.parent.name),
+            "vco_resistors": vco_resistors, "pump_resistors": pump_resistors}
 
 
 def measure(points, header=None, netlist=None, folder=None, twin=False):
@@ -1126,8 +1461,28 @@ def check(result):
         number(entry, "a3_slope", positive=False)
         if not isinstance(entry.get("band"), int):
             raise NoiseError("noise result: band missing")
+        parts = entry.get("parts")
+        if not isinstance(parts, dict) or not {"ring", "tuning", "resistors"} <= set(parts) \
+                or not any(key.startswith("bias_") for key in parts):
+            raise NoiseError("noise result: the oscillator's parts are missing")
+        for part in parts.values():
+            for key in ("a2", "a3"):
+                number(part, key, positive=False)
+                if part[key] < 0:
+                    raise NoiseError(f"noise result: a part's {key} is negative")
+        for key in ("a2", "a3"):
+            summed = sum(part[key] for part in parts.values())
+            if not abs(summed - entry[key]) <= 1e-6 * entry[key]:
+                raise NoiseError(f"noise result: the parts' {key} do not add to the total")
+        if not isinstance(entry.get("node_gain_hz_v"), dict):
+            raise NoiseError("noise result: node gains missing")
+        for node in BIAS_NODES:
+            number(entry["node_gain_hz_v"], node, positive=False)
     for key in ("white_a2_hz", "flicker_a2_hz_at_1hz", "duty"):
         number(result.get("pump"), key)
+    number(result["pump"], "resistor_white_a2_hz", positive=False)
+    if not 0 <= result["pump"]["resistor_white_a2_hz"] <= result["pump"]["white_a2_hz"]:
+        raise NoiseError("noise result: the pump's resistor noise is outside its white noise")
     number(result["pump"], "flicker_slope", positive=False)
     if not result["pump"]["duty"] < 1:
         raise NoiseError("noise result: duty is not below 1")
@@ -1165,16 +1520,35 @@ def main():
     result = measure(args.point, twin=args.twin)
     for entry in result["vco"]:
         tag = f"band{entry['band']}"
-        print(f"# {tag}: f0 {entry['f0_hz'] / 1e6:.1f} MHz, kvco {entry['kvco_hz_v'] / 1e6:.1f} MHz/V, "
-              f"ring a2 {entry['ring']['a2']:.3g} a3 {entry['ring']['a3']:.3g}, "
-              f"v2i a2 {entry['v2i']['a2']:.3g} a3 {entry['v2i']['a3']:.3g}")
+        gains = entry["node_gain_hz_v"]
+        print(f"# {tag}: f0 {entry['f0_hz'] / 1e6:.1f} MHz, kvco {entry['kvco_hz_v'] / 1e6:.1f} MHz/V "
+              f"(from the node gains {entry['kvco_nodes_hz_v'] / 1e6:.1f} in transient, "
+              f"{entry['kvco_small_signal_hz_v'] / 1e6:.1f} small-signal), node gains "
+              + ", ".join(f"{node} {gains[node] / 1e6:.1f}" for node in BIAS_NODES) + " MHz/V")
+        for resistor in entry["resistors"]:
+            print(f"# {tag}: {resistor['name']} {resistor['ohms'] / 1e3:.2f} kOhm, "
+                  f"L(1 MHz) {l_dbc(resistor['a2'], 0.0):.1f} dBc/Hz")
+        loudest = sorted(entry["devices"].items(), key=lambda item: -l_dbc(item[1]["a2"], item[1]["a3"]))
+        print(f"# {tag}: loudest devices outside the stages, L(1 MHz) in dBc/Hz: " + ", ".join(
+            f"{device} {l_dbc(value['a2'], value['a3']):.1f}" for device, value in loudest[:4]))
+        print(f"# {tag}: L(1 MHz) at {entry['f0_hz'] / 1e6:.1f} MHz by source, dBc/Hz")
+        bias_a2 = sum(part["a2"] for key, part in entry["parts"].items() if key.startswith("bias_"))
+        bias_a3 = sum(part["a3"] for key, part in entry["parts"].items() if key.startswith("bias_"))
+        for key, part in entry["parts"].items():
+            print(f"{tag}_l1m_{key} = {part['l_1mhz_dbc']:.2f}")
+        print(f"{tag}_l1m_bias = {l_dbc(bias_a2, bias_a3):.2f}")
+        print(f"{tag}_l1m_total = {entry['l_1mhz_dbc']:.2f}")
         print(f"{tag}_a2 = {entry['a2']:.5g}")
         print(f"{tag}_a3 = {entry['a3']:.5g}")
     pump, ref = result["pump"], result["ref"]
     if pump["left_out"]:
         print(f"# pump: ngspice gave the drain-current noise of {len(pump['left_out'])} generators as NaN; "
               f"left out as in its own total: {' '.join(pump['left_out'])}")
+    for name, resistor in pump["resistors"].items():
+        print(f"# pump: {name} {resistor['ohms'] / 1e3:.2f} kOhm, {resistor['white_a2_hz']:.3g} A^2/Hz "
+              "at cpout, both states")
     print(f"pump_white_a2_hz = {pump['white_a2_hz']:.5g}")
+    print(f"pump_resistor_white_a2_hz = {pump['resistor_white_a2_hz']:.5g}")
     print(f"pump_flicker_a2 = {pump['flicker_a2_hz_at_1hz']:.5g}")
     print(f"pump_duty = {pump['duty']:.5g}")
     print(f"ref_white_rad2_hz = {ref['white_rad2_hz']:.5g}")

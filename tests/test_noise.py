@@ -5,6 +5,7 @@
 import json
 import math
 import pathlib
+import re
 import sys
 
 import numpy as np
@@ -198,8 +199,7 @@ def test_combination_rejects_mismatched_flicker():
         noise.ring_phase_noise(GRID, np.ones(POINTS), np.ones(POINTS), {"x": np.ones(10)})
 
 
-def test_control_and_edge_phase_noise():
-    assert noise.control_phase_noise(2e8, 1e-15, 1e-9) == pytest.approx((40.0, 4e7))
+def test_edge_phase_noise():
     assert noise.edge_phase_noise(1e-12, 50e6) == pytest.approx(
         2 * (2 * math.pi * 50e6) ** 2 * 1e-24 / 50e6, rel=1e-12)
 
@@ -253,6 +253,24 @@ def test_bad_tables_fail(name):
         noise.read_table(CASES / name)
 
 
+def test_devices_of_a_table():
+    names, data = noise.read_table(CASES / "noise_table.txt")
+    devices = noise.device_noise(names, data[0], "xring", 1 / 100.0)
+    assert sorted(devices) == ["xnswitch1", "xrdegen"]
+    assert devices["xnswitch1"] == pytest.approx((2e-10 ** 2 / 100, 1e-10 ** 2 / 100), rel=1e-9)
+    assert devices["xrdegen"] == pytest.approx((3e-10 ** 2 / 100, 0.0), rel=1e-9)
+    # a sensed resistor's own generators give way to its 4kT/R
+    devices = noise.device_noise(names, data[0], "xring", 1 / 100.0, skip={"xrdegen"})
+    assert sorted(devices) == ["xnswitch1"]
+
+
+def test_generator_device():
+    assert noise.generator_device("onoise.m.xring.xpref_off.msky130_fd_pr__pfet_01v8.1overf",
+                                  "xring") == "xpref_off"
+    assert noise.generator_device("onoise_r.xring.xrdegen.x0.rend1", "xring") == "xrdegen"
+    assert noise.generator_device("onoise_rsense", "xring") is None
+
+
 def test_pulse_widths():
     time = np.linspace(0, 100e-9, 10001)
     values = np.where((time % 20e-9 > 5e-9) & (time % 20e-9 < 5.35e-9), VDD, 0.0)
@@ -260,6 +278,138 @@ def test_pulse_widths():
     assert widths == pytest.approx(np.full(widths.size, 0.35e-9), abs=2e-11)
     with pytest.raises(noise.NoiseError):
         noise.pulse_widths(time, values, VDD / 2, 90e-9)
+
+
+# ------------------------------------------------------------------------------
+# Bias node gains
+# ------------------------------------------------------------------------------
+
+def test_node_gains_of_a_known_ring():
+    # A current into nbias moves pbias the other way through its mirror; one
+    # into pbias moves pbias alone. The frequency follows both nodes.
+    gain_n, gain_p = 2.987e9, -0.563e9
+    volts = np.array([[0.600, 0.900], [0.610, 0.894],
+                      [0.605, 0.895], [0.605, 0.911]])
+    freq = 4.15e8 + volts @ np.array([gain_n, gain_p])
+    assert noise.node_gains(volts, freq) == pytest.approx([gain_n, gain_p], rel=1e-9)
+
+    # the pbias mirror's noise moves pbias only: a full-gain weighting reads
+    # (2987/563)^2 = 28 times its power
+    found = noise.node_gains(volts, freq)
+    assert (gain_n / found[1]) ** 2 == pytest.approx(28.15, rel=1e-3)
+
+
+def test_node_gains_refuse_a_node_that_does_not_move():
+    volts = np.array([[0.600, 0.900], [0.6001, 0.8999],
+                      [0.605, 0.895], [0.605, 0.911]])
+    with pytest.raises(noise.NoiseError):
+        noise.node_gains(volts, np.array([4.0e8, 4.1e8, 4.2e8, 4.3e8]))
+    with pytest.raises(noise.NoiseError):
+        noise.node_gains(volts[:3], np.array([4.0e8, 4.1e8, 4.2e8]))
+
+
+def test_cycle_mean():
+    time = np.linspace(0, 10 * PERIOD, 4001)
+    values = 0.6 + 0.05 * np.sin(2 * np.pi * F0 * time)
+    assert noise.cycle_mean(time, values, 2 * PERIOD, 7 * PERIOD) == pytest.approx(0.6, abs=1e-7)
+    assert noise.cycle_mean(time, 0.6 + time / PERIOD * 1e-3, 0, 4 * PERIOD) == \
+        pytest.approx(0.602, rel=1e-9)
+
+
+def test_parts_add_by_group():
+    devices = {name: {"white": 1.0, "flicker": [2.0, 1.0, 0.5]}
+               for name in noise.TUNING_DEVICES + sum(noise.BIAS_GROUPS.values(), ())}
+    devices["xen_p"] = {"white": 0.25, "flicker": [0.0, 0.0, 0.0]}
+    records = [{"name": "xrdegen", "psd": 3.0}, {"name": "xrfloor", "psd": 4.0}]
+    parts = noise.group_parts(devices, records)
+    assert parts["bias_nbias"]["a2"] == 3.0 and parts["bias_nbias"]["a3"] == 3.0
+    assert parts["tuning"]["a2"] == 2.0
+    assert parts["bias_other"]["a2"] == 0.25
+    assert parts["resistors"]["a2"] == 7.0 and parts["resistors"]["a3"] == 0.0
+    assert parts["bias_pbias"]["a3_slope"] == pytest.approx(-0.30103, abs=1e-5)
+    del devices["xndiode"]
+    with pytest.raises(noise.NoiseError):
+        noise.group_parts(devices, records)
+
+
+def test_l_dbc():
+    # white 1e-8 rad^2/Hz at 1 MHz is -83.0 dBc/Hz
+    assert noise.l_dbc(1e4, 0.0) == pytest.approx(-83.0103, abs=1e-4)
+    assert noise.l_dbc(1e4, 1e10) == pytest.approx(-80.0, abs=1e-3)
+    assert noise.l_dbc(1e4, 1e10, offset=1e5) == pytest.approx(10 * math.log10(5.5e-6), abs=1e-9)
+
+
+# ------------------------------------------------------------------------------
+# Resistor noise
+# ------------------------------------------------------------------------------
+
+PLAIN = [{"name": "xr", "model": "plain_res", "r0": "a", "r1": "vss"}]
+
+
+def four_ktr(ohms, temp_c):
+    return 4 * 1.380649e-23 * (temp_c + 273.15) * ohms
+
+
+def test_thermal_noise_of_a_plain_resistor():
+    log = (CASES / "noise_resistor_plain.txt").read_text()
+    record, = noise.resistor_noise(log, "t_", PLAIN, 27.0)
+    assert record["ohms"] == pytest.approx(20e3, rel=1e-9)
+    assert record["current_a2_hz"] == pytest.approx(four_ktr(1 / 20e3, 27.0), rel=1e-9)
+    # the voltage across it: 4kTR, 18.2 nV/sqrt(Hz) at 27 C
+    assert record["psd"] == pytest.approx(four_ktr(20e3, 27.0), rel=1e-9)
+    assert math.sqrt(record["psd"]) == pytest.approx(18.2e-9, abs=0.05e-9)
+    hot, = noise.resistor_noise(log, "t_", PLAIN, 125.0)
+    assert hot["psd"] / record["psd"] == pytest.approx(398.15 / 300.15, rel=1e-9)
+
+
+@pytest.mark.parametrize("name", ["noise_resistor_garbled.txt", "noise_resistor_idle.txt",
+                                  "noise_resistor_twice.txt"])
+def test_bad_resistor_probes_fail(name):
+    with pytest.raises(noise.NoiseError):
+        noise.resistor_noise((CASES / name).read_text(), "t_", PLAIN, 27.0)
+
+
+def test_missing_resistor_probe_fails():
+    log = (CASES / "noise_resistor_plain.txt").read_text()
+    with pytest.raises(noise.NoiseError):
+        noise.resistor_noise(log, "t_", PLAIN * 2, 27.0)
+    with pytest.raises(noise.NoiseError):
+        noise.thermal_current_psd(20e3, -300.0)
+    with pytest.raises(noise.NoiseError):
+        noise.thermal_current_psd(-20e3, 27.0)
+
+
+PLAIN_NETLIST = """* plain resistor in a sensed block
+.subckt plain_res r0 r1 b
+r1 r0 r1 20k
+.ends plain_res
+.subckt block a vss
+xr a vss vss plain_res
+.ends block
+"""
+
+
+@pytest.mark.parametrize("temp_c", [27.0, 125.0])
+def test_resistor_noise_against_ngspice(temp_c, tmp_path):
+    # The bench's sensing and 4kT/R on a plain resistor, which ngspice does
+    # make noise for, against ngspice's own figure and 4kTR.
+    pattern = re.compile("^plain_res")
+    text, resistors = noise.sensed(PLAIN_NETLIST, "block", "block_open", pattern=pattern)
+    assert [resistor["name"] for resistor in resistors] == ["xr"]
+    (tmp_path / "block.spice").write_text(PLAIN_NETLIST + text)
+    probes = noise.resistor_probes("xblock", resistors,
+                                   noise.node_voltage("xblock", ["a", "vss"], ["a", "0"]),
+                                   "v(a)", "ibias", "t_")
+    deck = ["plain resistor", f".include {tmp_path / 'block.spice'}", f".temp {temp_c}",
+            "ibias 0 a dc 50u ac 1", "xblock a 0 block_open",
+            ".control", "set num_threads=1"] + probes + [
+            "noise v(a) ibias lin 1 1e6 1e6 1", "setplot noise1", "print onoise_spectrum",
+            ".endc", ".end"]
+    log, _ = noise.run_ngspice(tmp_path, "plain", "\n".join(deck) + "\n")
+    record, = noise.resistor_noise(log, "t_", resistors, temp_c)
+    assert record["ohms"] == pytest.approx(20e3, rel=1e-6)
+    assert record["psd"] == pytest.approx(four_ktr(20e3, temp_c), rel=1e-5)
+    assert record["psd"] == pytest.approx(abs(noise.printed(log, "onoise_spectrum")) ** 2, rel=1e-5)
 
 
 # ------------------------------------------------------------------------------
@@ -288,6 +438,33 @@ def test_exposed_copy_adds_ports():
         noise.exposed(NETLIST, "vco", "vco_open", ("pbias",))
 
 
+RESISTOR_NETLIST = """* test
+.subckt bias en iref vss
+Xr_0 top mid vss sky130_fd_pr__res_high_po_0p35 l=9.08
+Xr_1 mid vss vss sky130_fd_pr__res_xhigh_po_0p35 l=4
+m1 iref mid vss vss n
+.ends bias
+.subckt outer a vss
+xinner a vss bias
+.ends outer
+"""
+
+
+def test_sensed_copy_splits_each_poly_resistor():
+    text, resistors = noise.sensed(RESISTOR_NETLIST, "bias", "bias_open")
+    assert [(r["name"], r["r0"], r["r1"]) for r in resistors] == \
+        [("xr_0", "top", "mid"), ("xr_1", "mid", "vss")]
+    lines = text.splitlines()
+    assert lines[0] == ".subckt bias_open en iref vss"
+    assert "Xr_0 xr_0_r0 mid vss sky130_fd_pr__res_high_po_0p35 l=9.08" in lines
+    assert "vsense_xr_0 top xr_0_r0 0" in lines
+    assert "iinject_xr_1 xr_1_r0 vss dc 0 ac 0" in lines
+    assert lines[-1] == ".ends bias_open"
+    # a resistor one level down can't be sensed from its parent
+    with pytest.raises(noise.NoiseError):
+        noise.poly_resistors(RESISTOR_NETLIST, "outer")
+
+
 def test_ports_and_codes():
     ports = noise.ports_of(NETLIST, "pfdcp")
     assert ports == ["ref", "fb", "icp1", "icp0", "cpout", "vdd", "vss"]
@@ -309,6 +486,13 @@ def test_good_result_loads():
 
 @pytest.mark.parametrize("change", [
     lambda r: r["vco"][0].pop("a3"),
+    lambda r: r["vco"][0].pop("parts"),
+    lambda r: r["vco"][0]["parts"].pop("resistors"),
+    lambda r: r["vco"][0]["parts"]["bias_nbias"].update(a2=2400.0),
+    lambda r: r["vco"][0]["parts"]["bias_other"].update(a3=-1.0),
+    lambda r: r["vco"][0].pop("node_gain_hz_v"),
+    lambda r: r["pump"].pop("resistor_white_a2_hz"),
+    lambda r: r["pump"].update(resistor_white_a2_hz=1e-22),
     lambda r: r["vco"][0].update(a3_slope="0.1"),
     lambda r: r["pump"].pop("flicker_slope"),
     lambda r: r["vco"][0].update(a2=-1.0),
