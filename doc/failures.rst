@@ -768,3 +768,31 @@ Second stage           −0.34         +1.95        +3.28
 Driver                 −0.22         −0.89        −1.41
 clk_out                50.20         49.34        47.91
 =====================  ============  ===========  ============
+
+61 Bias mirror noise counted at the full oscillator gain
+========================================================
+
+The noise bench first referred every generator of the V-to-I and the bias
+mirrors to vctrl through its gain to pbias, and turned it into phase noise with
+the full K\ :sub:`vco`. A generator in the pbias mirror moves pbias alone, whose
+gain at tt_27C_1v80 and band 11 is −587 MHz/V against 2959 MHz/V at nbias, so
+its power was counted about 25 times too high, and the oscillator read
+−78.0 dBc/Hz at 1 MHz at 415 MHz. The plan's review, RV-19, found it. The
+bench now measures the frequency gain of nbias and of pbias in its pre-run and
+takes K\ :sub:`n`·v(nbias) + K\ :sub:`p`·v(pbias) as the output of the
+``.noise`` run, so each generator is weighted by where it moves the two nodes.
+The same point reads −80.7 dBc/Hz (``make noise`` at e12c1dc, schematic).
+
+62 Poly resistor bodies silent in .noise
+========================================
+
+The body of the kit's ``res_xhigh_po`` is a voltage-dependent behavioural
+resistor, and ngspice gives it no noise, so the V-to-I's degeneration and floor
+resistors added nothing to the oscillator's noise. Only their 110 Ω heads were
+counted. The bench now reads each poly resistor's operating-point resistance
+through a 0 V source, and adds 4kT/R at the corner's temperature through the
+resistor's own AC transfer to the output, in place of ngspice's generators in
+that instance. At tt_27C_1v80 the two resistors read 32.8 and 20.1 kΩ and add
+−104.8 dBc/Hz at 1 MHz at 415 MHz (same run). In the pump's bias, whose
+``res_high_po`` bodies are noisy in the combined models, the bench's sum equals
+ngspice's own within 0.01 %.

@@ -10,9 +10,11 @@ The random part of the jitter estimate starts from three device noise sources:
 the free-running phase noise of the oscillator, the output current noise of the
 charge pump and the phase noise of the reference buffer. ``benches/noise.py``
 measures them at one corner on the netlist that sign-off gives it, and the loop
-model shapes them by the loop's transfer functions. The filter's resistor noise
-is computed by the model from the measured R, and the modulator's quantization
-comes from the model's own time-domain run.
+model shapes them by the loop's transfer functions. The thermal noise of the
+poly resistors in the oscillator and the pump's bias is added by the bench from
+each resistor's operating point. The filter's resistor noise is computed by the
+model from the measured R, and the modulator's quantization comes from the
+model's own time-domain run.
 
 ngspice has no periodic noise analysis and its devices are silent in transient.
 Every figure here is therefore an estimate from simulated sensitivities and
@@ -35,14 +37,14 @@ the model takes them. Spectra are one-sided.
    * - Oscillator
      - S\ :sub:`φ`\ (f) = a2/f² + a3·(f/1 MHz)\ :sup:`s`/f³ in rad²/Hz, for each
        (band, vctrl) asked for
-     - ``vco[].a2``, ``a3``, ``a3_slope``, ``f0_hz``, ``kvco_hz_v``; ring and
-       V-to-I parts apart
+     - ``vco[].a2``, ``a3``, ``a3_slope``, ``f0_hz``, ``kvco_hz_v``; each
+       source apart in ``parts``, with ``l_1mhz_dbc``
    * - Charge pump
      - S\ :sub:`i`\ (f) = white + flicker·(f/1 MHz)\ :sup:`s`/f in A²/Hz while UP
        and DN are steered to cpout, and the share of the reference period they are
        steered there
      - ``pump.white_a2_hz``, ``flicker_a2_hz_at_1hz``, ``flicker_slope``,
-       ``duty``
+       ``duty``; the resistors' part in ``resistor_white_a2_hz``
    * - Reference buffer
      - white S\ :sub:`φ` of the ref rising edge in rad²/Hz
      - ``ref.white_rad2_hz``
@@ -61,8 +63,8 @@ NMOS devices dominate and near 0 for PMOS.
 The ring runs free at the asked band and vctrl, loaded as the loop loads it:
 the divider level of ``circuits/divider.spice`` with p at the nearest integer
 ratio, ``outbuf``, and a kit clkbuf_16 with 150 fF of wire on clk_out. A short
-pre-run at about 50 steps a cycle gives the free-running frequency and the gain
-from vctrl ± 20 mV.
+pre-run at about 50 steps a cycle gives the free-running frequency, the gain
+from vctrl ± 20 mV and the gains of the two bias nodes (section 2.4).
 
 Twenty triangular charge kicks of 1 fC, 1 % of a period wide, are then
 injected into ring1 in one transient with trap and 200 steps a cycle. They lie
@@ -111,15 +113,84 @@ bias, so it enters through the mean of its effective sensitivity; the NMOS and
 PMOS generators are separate sources and do not cancel each other. h is
 interpolated linearly between the kick phases onto the 64 points.
 
-2.4 V-to-I and bias mirrors
----------------------------
+2.4 Bias nodes
+--------------
 
-The V-to-I, its floor resistor and the nbias and pbias mirrors feed every stage
-at once. A ``.noise`` run with pbias as output and the vctrl source as input
-refers their noise to vctrl as S\ :sub:`v`\ (f), white plus flicker, which the
-measured gain K\ :sub:`vco` turns into a2 = K²·white and a3 = K²·flicker. The
-pbias mirror's own noise moves only the PMOS starving devices and is counted
-at the full gain, which overstates it.
+The V-to-I device, the floor resistor and the three mirrors feed every stage at
+once through two nodes: nbias sets the NMOS starving devices and pbias the PMOS
+ones. A generator moves the frequency only through the voltages it puts on
+these two nodes, and the two nodes have very different gains, so each
+generator is weighted by where it moves them and never by the gain from vctrl.
+
+The pre-run holds vctrl at its point for four more segments and injects 4 µA
+out of and then into nbias, and the same into pbias. The mean node voltages
+over whole cycles and the frequency of each segment give the gain of each node
+with the other held, K\ :sub:`n` and K\ :sub:`p` in Hz/V. A current into nbias
+moves pbias as well through the pbias mirror, so the two pairs are solved
+together. The bench fails when an injection moves its node by less than 1 mV
+or more than 60 mV.
+
+A ``.noise`` run at the vctrl bias point then takes as its output
+K\ :sub:`n`·v(nbias) + K\ :sub:`p`·v(pbias), built from two voltage-controlled
+sources that load nothing. Each generator's output is then its frequency noise
+S\ :sub:`f` in Hz²/Hz, its white part is its a2 and its flicker part times
+frequency at 1 MHz is its a3, since S\ :sub:`φ` = S\ :sub:`f`/f². The node gains
+are checked twice against the measured K\ :sub:`vco`: through the node voltages
+of the pre-run's vctrl steps, and through the ``.noise`` run's own gain from
+vctrl. The bench fails when either differs by more than 10 %.
+
+The generators are summed by device group as the table below lists. Any other
+device of the oscillator seen in this run falls in ``bias_other``, which holds
+the decode logic and the stage devices, whose own noise is counted in section
+2.3. The bench fails when a listed device gives no noise, so the table cannot
+fall out of step with the netlist unnoticed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 18 40 42
+
+   * - Part
+     - Devices
+     - Role
+   * - ``tuning``
+     - Xv2i, Xdegen_en
+     - V-to-I device and its enable switch, the tuning path from vctrl
+   * - ``bias_floor``
+     - Xfloor_en
+     - enable switch of the floor current
+   * - ``bias_pref``
+     - Xpref, Xpref_off
+     - PMOS diode that sums the V-to-I and floor currents
+   * - ``bias_nbias``
+     - Xnmirror, Xndiode, Xnbias_off
+     - mirror to nbias and the nbias diode
+   * - ``bias_pbias``
+     - Xpmirror, Xpdiode, Xpbias_off
+     - NMOS mirror to pbias and the pbias diode
+   * - ``resistors``
+     - Xrdegen, Xrfloor
+     - thermal noise, section 2.5
+
+2.5 Resistor noise
+------------------
+
+The body of the kit's ``res_xhigh_po`` is a behavioural resistor whose value
+depends on its own voltage, and ngspice gives it no noise. With the combined
+models that sign-off loads, the bodies of ``res_high_po`` and
+``res_generic_po`` are plain resistors and are noisy, as are the heads of all
+three. The bench treats every instance of the three alike, in the oscillator,
+in ``bias`` and in ``pfdcp``.
+
+A copy of each block puts a 0 V source at the r0 end of every poly resistor and
+an idle current source across it. At the bias point the voltage across the
+resistor and the current through it give R = V/I. The current source, set to
+1 A of AC in turn, gives the transfer H from the resistor to the run's output at
+1 MHz. The resistor then adds 4kT/R·\|H\|², white, at the corner's temperature,
+and ngspice's own generators inside that instance are left out so that nothing
+is counted twice. A resistor that carries less than 1 nA at its bias point
+fails the bench, since V/I then says nothing. A poly resistor in ``refbuf``, or
+one inside a subcircuit nested in a block, also fails it, because no sense
+source can reach it from here.
 
 3 Charge pump
 =============
@@ -136,6 +207,10 @@ The duty is the mean high time of the UP and DN switch drives over the
 reference period, from a transient with ref and fb rising together through
 200 Ω with 100 ps edges. The mean current noise over a reference cycle is the
 duty times S\ :sub:`i`.
+
+The five poly resistors of ``bias`` (the four 10 kΩ units of the window divider
+and the 44.5 kΩ reference) add their 4kT/R through their transfer to cpout in
+each state, as in section 2.5. ``pfdcp`` has none.
 
 4 Reference buffer
 ==================
@@ -159,8 +234,13 @@ for independent edges at 50 MHz.
   the output tap, which the estimate ignores.
 * Noise of devices whose drains are not on a ring node (the tap inverters, the
   output inverter, the divider and ``outbuf``) is not counted.
-* The V-to-I part holds only below the ring frequency, and counts the pbias
-  mirror at the full gain. The filter's noise on vctrl is the model's.
+* The bias node gains are static and hold only well below the ring frequency.
+  They come from the mean node voltages, so the ripple that the stages couple
+  onto nbias and pbias is averaged, not modelled. The filter's noise on vctrl
+  is the model's.
+* The resistor noise is thermal only. Any flicker that ngspice gives a
+  resistor's own generators is dropped with them, under 1e-6 of the pump's
+  flicker at tt.
 * The drift fit leaves an error in h that the twin runs in section 6 bound.
 * The pump estimate counts its shared reference twice and holds only while the
   switches are fully on; the noise of the edges of the switch drives is not
@@ -173,138 +253,163 @@ for independent edges at 50 MHz.
 6 Results
 =========
 
-The figures below come from two runs of the bench on the schematic with
-estimated wire loads, outside CI, each as ``signoff sim`` of the configuration
-that ``make noise`` writes: POINTS "11:0.945 1:0.900" at tt_27C_1v80 and
-POINTS "9:0.947 0:0.946" at ss_125C_1v71, with the drift fit, on revision
-0dba1ac of ``benches/noise.py``. The bands and control voltages are those that
-put the ring at 415 and 790 MHz, from the band pre-run of ``benches/loop.py``
-at each corner. Nothing here comes from the model, and no figure is a jitter.
+The figures below are schematic estimates from ``.noise`` at bias points and
+the impulse sensitivity, with estimated wire loads, and never the jitter of a
+transient run. Those at tt_27C_1v80 come from one ``make noise`` run,
+``signoff sim`` of the configuration it writes, with POINTS "11:0.945 1:0.900"
+and the drift fit, on e12c1dc, outside CI. The bands and control voltages are
+those that put the ring at 415 and 790 MHz in the band pre-run of
+``benches/loop.py``. Nothing here comes from the model.
 
 6.1 Oscillator
 --------------
 
-The table below gives the oscillator's phase noise at each operating point.
-L(1 MHz) is S\ :sub:`φ`\ (1 MHz)/2 in dB.
+The node gains and the two checks of section 2.4 read as follows in the same
+run.
 
 .. list-table::
    :header-rows: 1
-   :widths: 14 8 8 10 10 10 10 10 10 10
+   :widths: 12 10 12 12 18 18
 
-   * - Corner
-     - Band
-     - vctrl (V)
+   * - Band
      - f0 (MHz)
-     - K\ :sub:`vco` (MHz/V)
-     - a2 ring
-     - a2 V-to-I
-     - a3 ring
-     - a3 V-to-I
-     - L(1 MHz) (dBc/Hz)
-   * - tt_27C_1v80
-     - 11
-     - 0.945
+     - K\ :sub:`n` (MHz/V)
+     - K\ :sub:`p` (MHz/V)
+     - K\ :sub:`vco` measured (MHz/V)
+     - K\ :sub:`vco` from the node gains, pre-run / small-signal (MHz/V)
+   * - 11
      - 414.6
-     - 164
-     - 240
-     - 3468
-     - 9.7e8
-     - 2.69e10
-     - −78.0
-   * - tt_27C_1v80
-     - 1
-     - 0.900
+     - 2959
+     - −587
+     - 164.1
+     - 163.0 / 162.9
+   * - 1
      - 788.9
-     - 288
-     - 1092
-     - 10826
-     - 3.1e9
-     - 8.28e10
-     - −73.1
-   * - ss_125C_1v71
-     - 9
-     - 0.947
-     - 414.1
-     - 140
-     - 299
-     - 4017
-     - 6.3e8
-     - 1.81e10
-     - −79.4
-   * - ss_125C_1v71
-     - 0
-     - 0.946
-     - 790.2
-     - 239
-     - 1300
-     - 11750
-     - 1.9e9
-     - 5.29e10
-     - −74.7
+     - 5186
+     - −1026
+     - 288.1
+     - 284.5 / 284.7
 
-a2 is in rad²·Hz and a3 in rad²·Hz² at 1 MHz, with a slope s of 0.16 in every
-case. The V-to-I part is 90 to 94 % of a2 and 96 to 97 % of a3. Of its noise at
-1 MHz, 93 % (tt, band 11) and 92 % (ss, band 0) comes from the flicker and
-channel noise of two NMOS devices of the bias mirrors, the nbias diode and the
-pbias mirror (w 5 µm, l 0.5 µm each). The pbias mirror is counted at the full
-gain (section 2.4), so the V-to-I part may be up to about a third lower. A
-single kit ``nfet_01v8`` of that size at 26 µA has a flicker corner near
-15 MHz in ``.noise``.
+The table below splits L(1 MHz) = S\ :sub:`φ`\ (1 MHz)/2 by source at each
+point's own carrier, in dBc/Hz, with each source's share of the total power.
 
-Integrated by hand from 1 to 25 MHz, with no loop shaping and nothing below
-1 MHz, the free-running noise of the table gives 52 and 49 ps rms at
-tt_27C_1v80 and 46 and 41 ps at ss_125C_1v71, against the 15 ps that the
-architecture budgets for the oscillator. These are not model figures, but they
-show that the bias mirrors, not the ring, set the oscillator's share of the
-jitter.
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Source
+     - Band 11, 414.6 MHz
+     - Share (%)
+     - Band 1, 788.9 MHz
+     - Share (%)
+   * - Ring devices (``ring``)
+     - −92.2
+     - 7.1
+     - −86.8
+     - 8.0
+   * - Tuning path (``tuning``)
+     - −114.6
+     - 0.04
+     - −109.5
+     - 0.04
+   * - Bias, nbias mirror and diode (``bias_nbias``)
+     - −81.4
+     - 86.1
+     - −76.5
+     - 85.2
+   * - Bias, pbias mirror and diode (``bias_pbias``)
+     - −95.2
+     - 3.5
+     - −90.4
+     - 3.5
+   * - Bias, pref diode (``bias_pref``)
+     - −96.2
+     - 2.8
+     - −91.3
+     - 2.8
+   * - Bias, floor switch (``bias_floor``)
+     - −124.5
+     - 0.00
+     - −119.5
+     - 0.00
+   * - Bias, other devices (``bias_other``)
+     - −154.9
+     - 0.00
+     - −149.8
+     - 0.00
+   * - Resistors, Xrdegen and Xrfloor (``resistors``)
+     - −104.8
+     - 0.39
+     - −99.9
+     - 0.39
+   * - Total
+     - −80.7
+     - 100
+     - −75.8
+     - 100
+
+The nbias diode (Xndiode, w 5 µm, l 0.5 µm) alone gives 82 % of the total at
+both points, and its flicker sets the slope s of 0.16. The degeneration and
+floor resistors read 32.8 and 20.1 kΩ at their operating points, and add
+−110.0 and −106.3 dBc/Hz at band 11. The ring devices' part is unchanged from
+the earlier method.
+
+The same ``make noise`` run at the parent revision, dcfac04, with every
+generator outside the stages referred to vctrl through pbias and the full
+K\ :sub:`vco`, and no noise from the xhigh_po bodies, read −78.0 dBc/Hz at band
+11 and −73.1 dBc/Hz at band 1. The pbias mirror was counted about 25 times too
+high in power there (design failure 61). The architecture's budget is
+−93 dBc/Hz at 400 MHz, so the bias chain, not the ring, still sets the
+oscillator's share of the jitter. The ss_125C_1v71 figures of the earlier
+method are withdrawn and have not been rerun.
 
 6.2 Pump and reference buffer
 -----------------------------
 
-The table below gives the pump and reference buffer figures.
+The table below gives the pump and reference buffer figures at tt_27C_1v80 from
+the same run, on the extracted ``pfdcp`` that sign-off gives the bench.
 
 .. list-table::
    :header-rows: 1
-   :widths: 40 20 20
+   :widths: 60 20
 
    * - Figure
      - tt_27C_1v80
-     - ss_125C_1v71
    * - Pump UP current at icp code 2 (µA)
-     - 19.2
-     - 15.6
+     - 18.8
    * - Pump white current noise, UP and DN on (A²/Hz)
-     - 5.8e-23
-     - 8.3e-23
+     - 5.89e-23
+   * - of which the five resistors of ``bias`` (A²/Hz)
+     - 2.6e-24
    * - Pump flicker at 1 MHz times 1 MHz (A²)
-     - 3.4e-17
-     - 2.4e-17
+     - 3.5e-17
    * - Pump flicker slope
-     - 0.06
-     - −0.02
+     - −0.01
    * - Both-on time (ps)
-     - 319
-     - 419
+     - 444
    * - Duty
-     - 0.0159
-     - 0.0210
+     - 0.0222
    * - ref edge slope at vdd/2 (V/ns)
      - 12.9
-     - 10.3
    * - ref edge rms timing error (fs)
      - 79
-     - 111
    * - ref white phase noise (rad²/Hz)
      - 2.5e-17
-     - 4.8e-17
+
+The reference resistor of 44.5 kΩ gives 86 % of the resistors' part. The
+``res_high_po`` bodies of ``bias`` are noisy in ngspice with the combined
+models, and the pump's white noise equals that of the run at dcfac04, which
+summed ngspice's own generators, within 0.01 %. This checks the sense sources,
+the transfers and 4kT/R on the kit's own resistors.
 
 6.3 Drift fit against the twin
 ------------------------------
 
-The same operating points were run with the twin reference (revision e997ab6,
-flicker read at 1 MHz only, otherwise the same method). The table below
-compares the ring part. The V-to-I part does not depend on the kicks and is
-equal in both runs.
+The operating points of the earlier runs at tt_27C_1v80 and ss_125C_1v71 were
+also run with the twin reference (revision e997ab6, flicker read at 1 MHz only),
+against the drift fit of revision 0dba1ac. The table below compares the ring
+part, which the node weighting and the resistors leave unchanged. The parts
+outside the stages do not depend on the kicks.
 
 .. list-table::
    :header-rows: 1
@@ -344,12 +449,13 @@ equal in both runs.
 6.4 Run time
 ------------
 
-The drift-fit runs took 336 s of CPU at tt_27C_1v80 and 326 s at ss_125C_1v71
-for both operating points, the pump and the reference buffer, of which 131 to
-139 s was each operating point. The twin runs took 551 and 515 s. All four ran
-two at a time on a shared 8-core machine with a load average near 10. A later
-``make noise`` at tt_27C_1v80 on revision b8c6ed2, run alone, gave the same
-figures in 290 s.
+The ``make noise`` run at tt_27C_1v80 on e12c1dc took 650 s of ngspice CPU and
+700 s wall for both points, the pump and the reference buffer, of which 258 and
+242 s were the two points. The same run at dcfac04 took 545 s and 596 s wall on
+the same host, so the node gains and the resistor probes add 105 s of CPU
+(19 %), nearly all of it in the longer pre-run. Both ran alone on one core of a
+shared 8-core machine with a load average near 8. The earlier figures of this
+section, 290 s for a run at b8c6ed2, were from a faster host.
 
 7 Running
 =========
