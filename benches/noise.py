@@ -155,7 +155,7 @@ PUMP_EDGE   = 100e-12
 PUMP_CYCLES = 4
 
 
-# kit poly resistors, whose bodies are silent in .noise
+# kit poly resistors, whose noise is added as 4kT/R
 POLY_RESISTOR = re.compile(r"^sky130_fd_pr__res_(high|xhigh|generic)_po")
 BOLTZMANN     = 1.380649e-23
 
@@ -239,14 +239,8 @@ def sensed(text, name, new_name, nodes=(), pattern=None):
     end, for the current, and an idle current source across them, for the
     transfer of their noise; inner nodes may be added to the ports as well.
     Returns the text and the resistors."""
-    copy = exposed(text, name, new_name, nodes) if nodes else None
-    if copy is None:
-        lines = subckt_lines(text, name)
-        lines[0] = " ".join([".subckt", new_name] + lines[0].split()[2:])
-        lines[-1] = f".ends {new_name}"
-        copy = "\n".join(lines) + "\n"
     resistors = poly_resistors(text, name, pattern)
-    lines = copy.splitlines()
+    lines = exposed(text, name, new_name, nodes).splitlines()
     for resistor in resistors:
         label, split = resistor["name"], f"{resistor['name']}_r0"
         for index, line in enumerate(lines):
