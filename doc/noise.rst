@@ -446,7 +446,41 @@ outside the stages do not depend on the kicks.
      - −0.5
      - −1.4
 
-6.4 Run time
+6.4 Jitter estimate
+-------------------
+
+The model bench measures one operating point, that of its slowest channel, and
+scales it to the others by the square of the carrier. At tt_27C_1v80 this is
+band 11 at 0.845 V, where the bench reads 398.4 MHz and −80.8 dBc/Hz at 1 MHz.
+In one ``signoff sim`` run of the model bench at tt_27C_1v80 on e4788b2, the
+worst channel (N = 8.0123) reads model.jitter_ps = 94.6 ps. The table below
+splits it as the bench prints it. These are model figures built on schematic
+block runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Part (ps rms)
+     - CI run on b5ba1c7
+     - e4788b2
+   * - Oscillator
+     - 124.2
+     - 91.4
+   * - Modulator quantization and folding
+     - 24.3
+     - 24.3
+   * - Pump
+     - 2.9
+     - 2.9
+   * - R2, R3
+     - 1.2, 2.1
+     - 1.2, 2.1
+   * - Total, model.jitter_ps
+     - 126.6
+     - 94.6
+
+6.5 Run time
 ------------
 
 The ``make noise`` run at tt_27C_1v80 on e12c1dc took 650 s of ngspice CPU and
@@ -455,7 +489,9 @@ The ``make noise`` run at tt_27C_1v80 on e12c1dc took 650 s of ngspice CPU and
 the same host, so the node gains and the resistor probes add 105 s of CPU
 (19 %), nearly all of it in the longer pre-run. Both ran alone on one core of a
 shared 8-core machine with a load average near 8. The earlier figures of this
-section, 290 s for a run at b8c6ed2, were from a faster host.
+section, 290 s for a run at b8c6ed2, were from a faster host. In the model
+bench run of section 6.4, which took 1907 s wall on the same host, the noise
+sources of its one point took 368 s of CPU.
 
 7 Running
 =========
