@@ -505,4 +505,9 @@ the same runs are made by
    python3 benches/noise.py --point 11:0.945 --point 1:0.900 [--twin]
 
 which prints the main figures as ``name = value`` and writes
-``$SIGNOFF_DIR/noise/noise.json``.
+``$SIGNOFF_DIR/noise/noise.json``. For each point it prints L(1 MHz) at the
+point's carrier for every part of section 2.4, for the bias groups together
+and for the total (``band11_l1m_bias_nbias``, ``band11_l1m_bias``,
+``band11_l1m_total``), with the node gains, each resistor and the loudest
+devices in comment lines. ``make noise CORNER=... POINTS="..."`` runs it at one
+corner.
