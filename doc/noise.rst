@@ -255,43 +255,62 @@ for independent edges at 50 MHz.
 
 The figures below are schematic estimates from ``.noise`` at bias points and
 the impulse sensitivity, with estimated wire loads, and never the jitter of a
-transient run. Those at tt_27C_1v80 come from one ``make noise`` run,
-``signoff sim`` of the configuration it writes, with POINTS "11:0.945 1:0.900"
-and the drift fit, on e12c1dc, outside CI. The bands and control voltages are
-those that put the ring at 415 and 790 MHz in the band pre-run of
-``benches/loop.py``. Nothing here comes from the model.
+transient run. They come from two ``make noise`` runs outside CI, each
+``signoff sim`` of the configuration it writes, with the drift fit: POINTS
+"11:0.945 1:0.900" at tt_27C_1v80 on e12c1dc, and POINTS "9:0.947 0:0.946" at
+ss_125C_1v71 on e4788b2, whose bench differs only in form. The bands and
+control voltages are those that put the ring at 415 and 790 MHz in the band
+pre-run of ``benches/loop.py``. Nothing here comes from the model except
+section 6.4.
 
 6.1 Oscillator
 --------------
 
-The node gains and the two checks of section 2.4 read as follows in the same
-run.
+The node gains and the two checks of section 2.4 read as follows.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 10 12 12 18 18
+   :widths: 14 8 10 12 12 18 18
 
-   * - Band
+   * - Corner
+     - Band
      - f0 (MHz)
      - K\ :sub:`n` (MHz/V)
      - K\ :sub:`p` (MHz/V)
      - K\ :sub:`vco` measured (MHz/V)
      - K\ :sub:`vco` from the node gains, pre-run / small-signal (MHz/V)
-   * - 11
+   * - tt_27C_1v80
+     - 11
      - 414.6
      - 2959
      - −587
      - 164.1
      - 163.0 / 162.9
-   * - 1
+   * - tt_27C_1v80
+     - 1
      - 788.9
      - 5186
      - −1026
      - 288.1
      - 284.5 / 284.7
+   * - ss_125C_1v71
+     - 9
+     - 414.1
+     - 2311
+     - −544
+     - 139.8
+     - 138.8 / 138.9
+   * - ss_125C_1v71
+     - 0
+     - 790.2
+     - 3899
+     - −915
+     - 239.6
+     - 233.2 / 234.3
 
 The table below splits L(1 MHz) = S\ :sub:`φ`\ (1 MHz)/2 by source at each
-point's own carrier, in dBc/Hz, with each source's share of the total power.
+point's own carrier at tt_27C_1v80, in dBc/Hz, with each source's share of the
+total power.
 
 .. list-table::
    :header-rows: 1
@@ -348,10 +367,68 @@ point's own carrier, in dBc/Hz, with each source's share of the total power.
      - −75.8
      - 100
 
+The next table gives the same split at ss_125C_1v71.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 36 16 16 16 16
+
+   * - Source
+     - Band 9, 414.1 MHz
+     - Share (%)
+     - Band 0, 790.2 MHz
+     - Share (%)
+   * - Ring devices (``ring``)
+     - −93.3
+     - 7.4
+     - −87.9
+     - 8.9
+   * - Tuning path (``tuning``)
+     - −113.3
+     - 0.07
+     - −108.8
+     - 0.07
+   * - Bias, nbias mirror and diode (``bias_nbias``)
+     - −82.8
+     - 83.8
+     - −78.2
+     - 82.4
+   * - Bias, pbias mirror and diode (``bias_pbias``)
+     - −95.6
+     - 4.4
+     - −91.1
+     - 4.3
+   * - Bias, pref diode (``bias_pref``)
+     - −96.3
+     - 3.8
+     - −91.7
+     - 3.7
+   * - Bias, floor switch (``bias_floor``)
+     - −122.0
+     - 0.01
+     - −117.5
+     - 0.01
+   * - Bias, other devices (``bias_other``)
+     - −154.9
+     - 0.00
+     - −150.3
+     - 0.00
+   * - Resistors, Xrdegen and Xrfloor (``resistors``)
+     - −104.2
+     - 0.60
+     - −99.7
+     - 0.59
+   * - Total
+     - −82.0
+     - 100
+     - −77.4
+     - 100
+
 The nbias diode (Xndiode, w 5 µm, l 0.5 µm) alone gives 82 % of the total at
-both points, and its flicker sets the slope s of 0.16. The degeneration and
-floor resistors read 32.8 and 20.1 kΩ at their operating points, and add
-−110.0 and −106.3 dBc/Hz at band 11. The ring devices' part is unchanged from
+both points at tt and 77 to 79 % at ss, and its flicker sets the slope s of
+0.16. The degeneration and
+floor resistors read 32.8 and 20.1 kΩ at their operating points at tt (37.7 and
+23.1 kΩ at ss), and add −110.0 and −106.3 dBc/Hz at band 11. The ring devices' part is unchanged from
 the earlier method.
 
 The same ``make noise`` run at the parent revision, dcfac04, with every
@@ -360,43 +437,55 @@ K\ :sub:`vco`, and no noise from the xhigh_po bodies, read −78.0 dBc/Hz at ban
 11 and −73.1 dBc/Hz at band 1. The pbias mirror was counted about 25 times too
 high in power there (design failure 61). The architecture's budget is
 −93 dBc/Hz at 400 MHz, so the bias chain, not the ring, still sets the
-oscillator's share of the jitter. The ss_125C_1v71 figures of the earlier
-method are withdrawn and have not been rerun.
+oscillator's share of the jitter. At ss_125C_1v71 the earlier method had read
+−79.4 and −74.7 dBc/Hz (revision 0dba1ac).
 
 6.2 Pump and reference buffer
 -----------------------------
 
-The table below gives the pump and reference buffer figures at tt_27C_1v80 from
-the same run, on the extracted ``pfdcp`` that sign-off gives the bench.
+The table below gives the pump and reference buffer figures from the same runs,
+on the extracted ``pfdcp`` that sign-off gives the bench.
 
 .. list-table::
    :header-rows: 1
-   :widths: 60 20
+   :widths: 50 20 20
 
    * - Figure
      - tt_27C_1v80
+     - ss_125C_1v71
    * - Pump UP current at icp code 2 (µA)
      - 18.8
+     - 15.4
    * - Pump white current noise, UP and DN on (A²/Hz)
      - 5.89e-23
+     - 7.51e-23
    * - of which the five resistors of ``bias`` (A²/Hz)
      - 2.6e-24
+     - 3.1e-24
    * - Pump flicker at 1 MHz times 1 MHz (A²)
      - 3.5e-17
+     - 2.3e-17
    * - Pump flicker slope
      - −0.01
+     - −0.10
    * - Both-on time (ps)
      - 444
+     - 552
    * - Duty
      - 0.0222
+     - 0.0276
    * - ref edge slope at vdd/2 (V/ns)
      - 12.9
+     - 10.3
    * - ref edge rms timing error (fs)
      - 79
+     - 111
    * - ref white phase noise (rad²/Hz)
      - 2.5e-17
+     - 4.8e-17
 
-The reference resistor of 44.5 kΩ gives 86 % of the resistors' part. The
+The reference resistor (44.5 kΩ at tt, 52.0 kΩ at ss) gives 86 to 87 % of the
+resistors' part. The
 ``res_high_po`` bodies of ``bias`` are noisy in ngspice with the combined
 models, and the pump's white noise equals that of the run at dcfac04, which
 summed ngspice's own generators, within 0.01 %. This checks the sense sources,
@@ -487,7 +576,8 @@ The ``make noise`` run at tt_27C_1v80 on e12c1dc took 650 s of ngspice CPU and
 700 s wall for both points, the pump and the reference buffer, of which 258 and
 242 s were the two points. The same run at dcfac04 took 545 s and 596 s wall on
 the same host, so the node gains and the resistor probes add 105 s of CPU
-(19 %), nearly all of it in the longer pre-run. Both ran alone on one core of a
+(19 %), nearly all of it in the longer pre-run. The run at ss_125C_1v71 took
+508 s of ngspice CPU and 540 s wall. Both ran alone on one core of a
 shared 8-core machine with a load average near 8. The earlier figures of this
 section, 290 s for a run at b8c6ed2, were from a faster host. In the model
 bench run of section 6.4, which took 1907 s wall on the same host, the noise
