@@ -8,6 +8,7 @@ import os
 import subprocess
 import sys
 
+import numpy as np
 import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -42,9 +43,8 @@ def test_cases_match_generator(tmp_path):
 # Locked record
 # ------------------------------------------------------------------------------
 
-def expected_settle_s():
-    # window mean of 4 ns * exp(-k/12) falls to 0.5 ns at this cycle
-    tau, width = make_lock_cases.TAU, 32
+def expected_settle_s(width=lockcheck.SETTLE_CYCLES, tau=make_lock_cases.TAU):
+    # window mean of 4 ns * exp(-k/tau) falls to 0.5 ns at this cycle
     gain = (1 - math.exp(-width / tau)) / (width * (1 - math.exp(-1 / tau)))
     cycle = math.ceil(tau * math.log(make_lock_cases.START * gain / 0.5e-9))
     return cycle * make_lock_cases.T_REF
@@ -67,6 +67,68 @@ def test_lag_is_positive():
     assert result["slips"] == 0
     assert result["phase_error_s"] == pytest.approx(7.0 * NS, abs=0.1 * NS)
     assert result["settle_s"] is None
+
+
+# ------------------------------------------------------------------------------
+# Settling and first cycles
+# ------------------------------------------------------------------------------
+
+def test_decay_settles_on_8_cycle_means():
+    result = judge_case("lock_decay")
+    assert result["cycles"] == 130
+    assert result["locked"] == 1
+    assert result["settle_s"] == pytest.approx(22 * make_lock_cases.T_REF, abs=1e-12)
+    assert result["settle_s"] == pytest.approx(expected_settle_s(), abs=1e-12)
+
+
+@pytest.mark.parametrize("width, tau", [(32, 12.0), (4, 12.0), (8, 24.0), (8, 6.0)])
+def test_decay_settle_tells_window_and_time_constant(width, tau):
+    result = judge_case("lock_decay")
+    assert abs(result["settle_s"] - expected_settle_s(width, tau)) >= make_lock_cases.T_REF
+
+
+def test_ripple_alone_never_settles_cycle_by_cycle():
+    ripple = make_lock_cases.pattern(130)
+    assert np.max(np.abs(ripple)) > 0.5 * NS
+    index = lockcheck.settling_index(ripple, np.zeros(130, dtype=bool))
+    assert index == 0
+    assert lockcheck.settling_index(ripple, np.zeros(130, dtype=bool), width=1) is None
+
+
+def test_first_cycles_in_order_and_sign():
+    result = judge_case("lock_decay")
+    expected = (make_lock_cases.settling(16) + make_lock_cases.pattern(16))
+    assert len(result["first_errors_s"]) == 16
+    assert result["first_errors_s"] == pytest.approx(list(expected), abs=2e-12)
+    assert result["first_errors_s"][0] == pytest.approx(4.843 * NS, abs=2e-12)
+
+
+def test_lead_settles_alike():
+    ref, fb = lockcheck.read_edges(os.path.join(CASES, "lock_decay.csv"))
+    error = fb - ref[:-1]
+    result = lockcheck.judge(ref, ref[:-1] - error)
+    assert result["first_errors_s"][0] == pytest.approx(-4.843 * NS, abs=2e-12)
+    assert result["settle_s"] == pytest.approx(22 * make_lock_cases.T_REF, abs=1e-12)
+
+
+def test_late_excursion_moves_settle():
+    ref, fb = lockcheck.read_edges(os.path.join(CASES, "lock_decay.csv"))
+    late = fb.copy()
+    late[100:104] += 1.5 * NS
+    result = lockcheck.judge(ref, late)
+
+    # windows from cycle 95 to 101 hold three or four of the late cycles
+    assert result["settle_s"] == pytest.approx(102 * make_lock_cases.T_REF, abs=1e-12)
+
+
+def test_garbled_decay_record_raises():
+    with pytest.raises(lockcheck.RecordError, match="not finite"):
+        judge_case("lock_decay_garbled")
+
+
+def test_settle_needs_one_window():
+    with pytest.raises(lockcheck.RecordError):
+        lockcheck.settling_index(np.zeros(7), np.zeros(7, dtype=bool))
 
 
 # ------------------------------------------------------------------------------

@@ -19,6 +19,11 @@ WINDOW_LIMIT_S    = 0.5e-9
 WINDOW_MOVE_S     = 0.35e-9
 SLIP_GUARD_CYCLES = 64
 
+# settling figure
+SETTLE_CYCLES     = 8
+SETTLE_LIMIT_S    = 0.5e-9
+FIRST_CYCLES      = 16
+
 
 class RecordError(ValueError):
     pass
@@ -145,8 +150,10 @@ def window_means(error, width=WINDOW_CYCLES):
     return tail.reshape(windows, width).mean(axis=1)
 
 
-def settling_index(error, slip, width=WINDOW_CYCLES, limit=WINDOW_LIMIT_S):
+def settling_index(error, slip, width=SETTLE_CYCLES, limit=SETTLE_LIMIT_S):
     """First cycle from which every sliding window stays inside the limit."""
+    if error.size < width:
+        raise RecordError(f"only {error.size} cycles, fewer than one {width}-cycle window")
     sums = np.concatenate(([0.0], np.cumsum(error)))
     means = (sums[width:] - sums[:-width]) / width
     slips = np.concatenate(([0], np.cumsum(slip)))
@@ -192,6 +199,7 @@ def judge(ref, fb):
         "settle_s": settle,
         "phase_error_s": float(last),
         "window_means_s": [float(value) for value in means],
+        "first_errors_s": [float(value) for value in error[:FIRST_CYCLES]],
         "cycles": int(cycles),
         "slips": int(np.count_nonzero(slip)),
         "recent_slips": recent_slips,
@@ -224,6 +232,8 @@ def main(argv=None):
     print(f"settle_us = {settle}")
     print(f"phase_error_ns = {result['phase_error_s'] * 1e9:.4f}")
     print(f"slips = {result['slips']}")
+    print("first_errors_ns = "
+          + " ".join(f"{value * 1e9:.3f}" for value in result["first_errors_s"]))
     print("window_means_ns = "
           + " ".join(f"{value * 1e9:.3f}" for value in result["window_means_s"]))
     return 0

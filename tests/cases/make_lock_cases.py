@@ -16,6 +16,9 @@ START    = 4e-9
 TAU      = 12.0
 FRACTION = 0.3
 
+# decay record: 8-cycle pattern of zero mean, in VCO periods
+PATTERN  = np.array([0.35, -0.25, 0.15, -0.45, 0.30, -0.10, 0.20, -0.20])
+
 # ------------------------------------------------------------------------------
 # Phase error shapes, in seconds per cycle
 # ------------------------------------------------------------------------------
@@ -26,8 +29,14 @@ def dither(cycles=CYCLES):
     return T_VCO * (residue - residue[:10].mean())
 
 
-def settling(cycles=CYCLES):
-    return START * np.exp(-np.arange(cycles) / TAU)
+def settling(cycles=CYCLES, tau=TAU):
+    return START * np.exp(-np.arange(cycles) / tau)
+
+
+def pattern(cycles=CYCLES):
+    """Per-cycle ripple that every 8-cycle window averages to zero."""
+    ripple = PATTERN - PATTERN.mean()
+    return T_VCO * np.resize(ripple, cycles)
 
 
 def record(error, extra=(), missing=()):
@@ -63,6 +72,7 @@ def cases():
         "lock_offset_inside": record(base + 0.4e-9),
         "lock_lag_7ns":       record(np.full(CYCLES, 7e-9) + dither()),
         "lock_short":         record(dither(40)),
+        "lock_decay":         record(settling(130) + pattern(130)),
     }
 
 
@@ -105,6 +115,13 @@ def main(directory=HERE):
         lines = handle.readlines()
     lines[200] = "fb;2.0e-06 x\n"
     with open(os.path.join(directory, "lock_garbled.csv"), "w", encoding="ascii") as handle:
+        handle.writelines(lines)
+
+    # decay record with one time not a number
+    with open(os.path.join(directory, "lock_decay.csv"), encoding="ascii") as handle:
+        lines = handle.readlines()
+    lines[41] = lines[41].split(",")[0] + ",nan\n"
+    with open(os.path.join(directory, "lock_decay_garbled.csv"), "w", encoding="ascii") as handle:
         handle.writelines(lines)
 
 
