@@ -28,8 +28,14 @@ tools:
 # Main job: closed loop on transistors at one corner
 # ------------------------------------------------------------------------------
 
+.PHONY: loop790
+
 loop: setup gds
 	signoff sim $(CONFIG) loop --corner $(CORNER)
+
+# the second ratio, N = 15.8 (790 MHz), with words crossing 15/16
+loop790: setup gds
+	signoff sim $(CONFIG) loop790 --corner $(CORNER)
 
 vco divider pfdcp: setup gds
 	signoff sim $(CONFIG) $@ --corner $(CORNER)

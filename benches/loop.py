@@ -30,10 +30,6 @@ CELL_LIB = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 # ------------------------------------------------------------------------------
 
 F_REF        = 50e6
-NINT         = 8
-FRAC         = 314573                  # N = 8.3000, 415 MHz
-RATIO        = NINT + FRAC / 2**20
-F_TARGET     = RATIO * F_REF
 START_ERROR  = 4e-9                    # fb lags ref at the first compared edge
 RUN_TIME     = 2.6e-6                  # from the first compared edge, 130 cycles
 SETUP_TIME   = 150e-9                  # bias and oscillator start, pump off
@@ -41,8 +37,16 @@ REF_HOLD     = 80e-9                   # ref held low while the divider starts
 BAND_START   = 80e-9                   # first band slot, after the tuning amplifier settles
 MASH_RELEASE = 80e-9                   # modulator reset held until div_out runs
 STEPS_CYCLE  = 50
+LOOP_GUARD   = 12000                   # wall seconds of the main deck
 WINDOW_LOW   = 0.40                    # pump compliance from either rail
 BAND_SPLIT   = 0.15                    # band pre-run at vmid -/+ this
+SWEEP_F_MAX  = 1.5e9                   # step limit of the every-band sweep
+
+# ratios by output frequency in MHz: Nint and the 20-bit fraction
+RATIOS = {
+    415: (8, 314573),                  # N = 8.3000, words cross 7/8
+    790: (15, 838861),                 # N = 15.8000, words cross 15/16
+}
 
 CODES = {"trim": 8, "icp": 2, "psel": 0, "cal": 0, "preset": 0}
 
@@ -238,7 +242,7 @@ def header_lines(env):
 # Band pre-run
 # ------------------------------------------------------------------------------
 
-def band_prerun(env, run_dir, netlist, divider, bands, loaded, name, f_max=1.5e9):
+def band_prerun(env, run_dir, netlist, divider, bands, loaded, name, nint, f_max=SWEEP_F_MAX):
     """Open-loop frequency of the given bands at vmid -/+ BAND_SPLIT.
 
     One oscillator per control level steps through the band codes in a single
@@ -265,7 +269,7 @@ def band_prerun(env, run_dir, netlist, divider, bands, loaded, name, f_max=1.5e9
         "ren en_src en 1k",
     ]
     for bit in range(4, -1, -1):
-        lines.append(f"rp{bit} p{bit} {'hi' if (NINT >> bit) & 1 else 'lo'} 1k")
+        lines.append(f"rp{bit} p{bit} {'hi' if (nint >> bit) & 1 else 'lo'} 1k")
 
     # band code steps, one slot per code
     for bit in (3, 2, 1, 0):
@@ -322,27 +326,28 @@ def band_prerun(env, run_dir, netlist, divider, bands, loaded, name, f_max=1.5e9
     return levels, freq
 
 
-def choose_band(levels, freq, vdd):
+def choose_band(levels, freq, vdd, f_target):
     """Band nearest the target at vmid, its gain and the preset voltage."""
     centre = freq.mean(axis=1)
     if np.all(np.isnan(centre)):
         raise BenchError("no band oscillated in the pre-run")
-    band = int(np.nanargmin(np.abs(centre - F_TARGET)))
+    band = int(np.nanargmin(np.abs(centre - f_target)))
     kvco = (freq[band, 1] - freq[band, 0]) / (levels[1] - levels[0])
     if not kvco > 0:
         raise BenchError(f"band {band}: frequency does not rise with vctrl")
     vmid = 0.5 * vdd
-    preset = vmid + (F_TARGET - centre[band]) / kvco
+    preset = vmid + (f_target - centre[band]) / kvco
+    inside = WINDOW_LOW <= preset <= vdd - WINDOW_LOW
     preset = min(max(preset, WINDOW_LOW), vdd - WINDOW_LOW)
     return {"band": band, "fc": float(centre[band]), "kvco": float(kvco),
-            "vc": vmid, "preset": float(preset)}
+            "vc": vmid, "preset": float(preset), "inside": inside}
 
 
 # ------------------------------------------------------------------------------
 # Loop deck
 # ------------------------------------------------------------------------------
 
-def loop_deck(env, includes, mash_text, fit, ref, pump_on, stop, title):
+def loop_deck(env, includes, mash_text, fit, ref, pump_on, stop, title, f_target):
     code_bits = {"band": (fit["band"], 4), "trim": (CODES["trim"], 4), "icp": (CODES["icp"], 3),
                  "psel": (CODES["psel"], 2)}
 
@@ -406,12 +411,10 @@ def loop_deck(env, includes, mash_text, fit, ref, pump_on, stop, title):
               ""]
 
     # ngspice drops trtol to 1 once XSPICE devices are present, which doubles
-    # the time points under the same step limit. xtrtol restores the default,
-    # and bypass skips devices whose bias has not moved, such as the static
-    # trim legs. The ring's edges then lie as close to a run at half the step
-    # as they do with the defaults.
-    max_step = 1.0 / (STEPS_CYCLE * F_TARGET)
-    lines += [".option method=trap klu bypass=1",
+    # the time points under the same step limit, so xtrtol restores the
+    # default. Device bypass stays off because it moves the ring's frequency.
+    max_step = 1.0 / (STEPS_CYCLE * f_target)
+    lines += [".option method=trap klu bypass=0",
               ".save v(x1.ref) v(div_out) v(x1.vctrl) " + " ".join(f"v(p{bit})" for bit in range(4, -1, -1)),
               ".control",
               "set num_threads=1",
@@ -484,9 +487,14 @@ def main():
                              "circuits/standin, or a list of vco,pfdcp,divider,lpf")
     parser.add_argument("--run-us", type=float, default=RUN_TIME * 1e6,
                         help="closed-loop time from the first compared edge")
+    parser.add_argument("--ratio", type=int, choices=sorted(RATIOS), default=415,
+                        help="output frequency in MHz, which sets Nint and the fraction")
     args = parser.parse_args()
     if args.run_us * 1e-6 < 1.6e-6:
         parser.error("--run-us must leave room to settle and hold 64 cycles")
+    nint, frac = RATIOS[args.ratio]
+    ratio = nint + frac / 2**20
+    f_target = ratio * F_REF
 
     env = environment()
     standins = parse_standins(args.standin)
@@ -501,28 +509,47 @@ def main():
     # band from a sweep of the corner's own oscillator, then the gain and the
     # preset from that band loaded as in the loop
     divider = ROOT / "circuits" / "divider.spice"
-    levels, freq = band_prerun(env, run_dir, env["netlist"], divider, list(range(16)), False,
-                               "loop_bands")
-    sweep_fit = choose_band(levels, freq, env["vdd"])
+    print(f"# N = {nint} + {frac}/2^20 = {ratio:.4f}, {f_target / 1e6:.1f} MHz")
+    levels, sweep = band_prerun(env, run_dir, env["netlist"], divider, list(range(16)), False,
+                                "loop_bands", nint)
+    sweep_fit = choose_band(levels, sweep, env["vdd"], f_target)
     print("# band sweep, inv_4 load (MHz at vmid -/+ 0.15 V): " + " ".join(
-        f"{band}:{low / 1e6:.0f}/{high / 1e6:.0f}" for band, (low, high) in enumerate(freq)))
+        f"{band}:{low / 1e6:.0f}/{high / 1e6:.0f}" for band, (low, high) in enumerate(sweep)))
     print(f"# band {sweep_fit['band']} on the sweep: {sweep_fit['fc'] / 1e6:.1f} MHz at vmid, "
           f"kvco {sweep_fit['kvco'] / 1e6:.1f} MHz/V, preset {sweep_fit['preset']:.3f} V")
+    if np.nanmax(sweep[sweep_fit["band"]]) > SWEEP_F_MAX:
+        raise BenchError(f"band {sweep_fit['band']} runs above the sweep's step limit "
+                         f"of {SWEEP_F_MAX / 1e6:.0f} MHz")
+
+    # The divider and outbuf slow the ring, so a band chosen near the top of
+    # the range can need a preset beyond the pump window once loaded. The
+    # neighbour on the needed side is then tried before the bench gives up.
     band = sweep_fit["band"]
-    levels, freq = band_prerun(env, run_dir, env["netlist"], divider, [band], True,
-                               "loop_bands_loaded", 1.2 * np.nanmax(freq[band]))
-    fit = choose_band(levels, freq, env["vdd"])
+    for attempt in range(2):
+        levels, freq = band_prerun(env, run_dir, env["netlist"], divider, [band], True,
+                                   f"loop_bands_loaded{'_' + str(band) if attempt else ''}",
+                                   nint, 1.2 * np.nanmax(sweep[band]))
+        fit = choose_band(levels, freq, env["vdd"], f_target)
+        print(f"# band {fit['band']} loaded as in the loop: {freq[band, 0] / 1e6:.1f}/"
+              f"{freq[band, 1] / 1e6:.1f} MHz at vmid -/+ 0.15 V, {fit['fc'] / 1e6:.1f} MHz "
+              f"at vmid, kvco {fit['kvco'] / 1e6:.1f} MHz/V, preset {fit['preset']:.3f} V")
+        if fit["inside"]:
+            break
+        centre = np.nanmean(sweep, axis=1)
+        faster = fit["fc"] < f_target
+        side = centre > centre[band] if faster else centre < centre[band]
+        if attempt or not np.any(side):
+            raise BenchError(f"no band reaches {f_target / 1e6:.1f} MHz inside the pump window")
+        candidates = np.where(side, np.abs(centre - centre[band]), np.inf)
+        band = int(np.argmin(candidates))
     fit["lpf_nodes"] = LPF_NODES if "lpf" not in standins else LPF_NODES[:2]
-    print(f"# band {fit['band']} loaded as in the loop: {freq[band, 0] / 1e6:.1f}/"
-          f"{freq[band, 1] / 1e6:.1f} MHz at vmid -/+ 0.15 V, {fit['fc'] / 1e6:.1f} MHz at vmid, "
-          f"kvco {fit['kvco'] / 1e6:.1f} MHz/V, preset {fit['preset']:.3f} V")
 
     includes = [netlist, env["cells"]]
     if "divider" not in standins:
         includes.append(ROOT / "circuits" / "divider.spice")
     includes.append(ROOT / "circuits" / "pll_core.spice")
     adapters = standin_text(standins, fit, run_dir)
-    mash_text = mash_cosim.build(run_dir, NINT, FRAC, ROOT, include_cells=False)
+    mash_text = mash_cosim.build(run_dir, nint, frac, ROOT, include_cells=False)
     mash_text += "\n" + adapters
 
     # pre-run with the pump off, for the fb edge times and the refbuf delay.
@@ -532,7 +559,7 @@ def main():
     title = f"loop pre-run, {env['corner']}"
     deck = run_dir / "loop_prerun.spice"
     deck.write_text(loop_deck(env, includes, mash_text, fit, {"delay": REF_HOLD + 1e-9}, None,
-                              SETUP_TIME + 100e-9, title))
+                              SETUP_TIME + 100e-9, title, f_target))
     run_ngspice(deck, run_dir / "loop_prerun.log", timeout=600)
     ref, fb = first_edges(env, run_dir)
     if ref.size < 3 or fb.size < 3:
@@ -565,10 +592,8 @@ def main():
     title = f"loop, {env['corner']}"
     deck = run_dir / "loop.spice"
     deck.write_text(loop_deck(env, includes, mash_text, fit, ref_plan, pump_on,
-                              stop, title))
-    # The deck ran 1315 CPU seconds at tt in one CI run, so its guard leaves
-    # room for ff and for a machine shared by the other benches.
-    cpu, wall = run_ngspice(deck, run_dir / "loop.log", timeout=3000)
+                              stop, title, f_target))
+    cpu, wall = run_ngspice(deck, run_dir / "loop.log", timeout=LOOP_GUARD)
 
     # edge record from half a period before the compared ref edge
     ref, fb = first_edges(env, run_dir)
@@ -591,8 +616,8 @@ def main():
     print(f"# moduli at div_out edges: mean {word_summary['mean']:.3f}, "
           f"{word_summary['low']} to {word_summary['high']}, "
           f"{word_summary['distinct']} distinct values")
-    if word_summary["distinct"] < 3 or abs(word_summary["mean"] - RATIO) > 0.1:
-        raise BenchError(f"the modulator did not act as N = {RATIO:.4f} asks")
+    if word_summary["distinct"] < 3 or abs(word_summary["mean"] - ratio) > 0.1:
+        raise BenchError(f"the modulator did not act as N = {ratio:.4f} asks")
 
     # settled control voltage against the preset that the band pre-run chose
     vctrl_data = read_columns(run_dir / "vctrl.txt", 1)
@@ -621,8 +646,10 @@ def main():
         print("# locked not printed: settling run on stand-ins "
               + ",".join(standins) + ", no transistor cycles yet")
         print(f"standin_locked = {result['locked']}")
+    print("# phase error of the first 16 cycles (ns): "
+          + " ".join(f"{value * 1e9:.3f}" for value in result["first_errors_s"]))
     if result["settle_s"] is None:
-        print("# settle_us not printed: the phase error never stayed inside 0.5 ns")
+        print("# settle_us not printed: the 8-cycle means never stayed inside 0.5 ns")
     else:
         print(f"settle_us = {result['settle_s'] * 1e6:.3f}")
     print(f"phase_error_ns = {result['phase_error_s'] * 1e9:.4f}")
@@ -633,7 +660,7 @@ def main():
         f"/{sum(value[1] for value in RUN_TIMES.values()):.0f}")
 
     # loop model against this run
-    model_agreement.step_error(run_dir, NINT, FRAC, fit["band"], CODES["icp"], CODES["trim"],
+    model_agreement.step_error(run_dir, nint, frac, fit["band"], CODES["icp"], CODES["trim"],
                                fit["preset"], ref_edge, START_ERROR)
     return 0
 
