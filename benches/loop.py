@@ -37,10 +37,14 @@ REF_HOLD     = 80e-9                   # ref held low while the divider starts
 BAND_START   = 80e-9                   # first band slot, after the tuning amplifier settles
 MASH_RELEASE = 80e-9                   # modulator reset held until div_out runs
 STEPS_CYCLE  = 50
-LOOP_GUARD   = 12000                   # wall seconds of the main deck
 WINDOW_LOW   = 0.40                    # pump compliance from either rail
 BAND_SPLIT   = 0.15                    # band pre-run at vmid -/+ this
 SWEEP_F_MAX  = 1.5e9                   # step limit of the every-band sweep
+
+# wall-second guards, ten times the slowest run met on a slow host
+BAND_GUARD   = 4000
+PRERUN_GUARD = 6000
+LOOP_GUARD   = 12000
 
 # ratios by output frequency in MHz: Nint and the 20-bit fraction
 RATIOS = {
@@ -312,7 +316,7 @@ def band_prerun(env, run_dir, netlist, divider, bands, loaded, name, nint, f_max
     ]
     deck = run_dir / f"{name}.spice"
     deck.write_text("\n".join(lines) + "\n")
-    run_ngspice(deck, run_dir / f"{name}.log", timeout=900)
+    run_ngspice(deck, run_dir / f"{name}.log", timeout=BAND_GUARD)
 
     data = read_columns(run_dir / f"{name}.txt", len(outputs))
     freq = np.full((16, len(levels)), np.nan)
@@ -560,7 +564,7 @@ def main():
     deck = run_dir / "loop_prerun.spice"
     deck.write_text(loop_deck(env, includes, mash_text, fit, {"delay": REF_HOLD + 1e-9}, None,
                               SETUP_TIME + 100e-9, title, f_target))
-    run_ngspice(deck, run_dir / "loop_prerun.log", timeout=600)
+    run_ngspice(deck, run_dir / "loop_prerun.log", timeout=PRERUN_GUARD)
     ref, fb = first_edges(env, run_dir)
     if ref.size < 3 or fb.size < 3:
         raise BenchError("pre-run: ref or div_out does not toggle")
