@@ -768,3 +768,27 @@ Second stage           −0.34         +1.95        +3.28
 Driver                 −0.22         −0.89        −1.41
 clk_out                50.20         49.34        47.91
 =====================  ============  ===========  ============
+
+63 Model agreement lost at 790 MHz
+==================================
+
+The loop bench at N = 15 + 838861/2^20 (``loop790``, ss_125C_1v71, schematic
+with the extracted pfdcp, commit 0ba167a) locked on transistors, with a settle
+time of 0.32 µs on 8-cycle means and a last window of 0.019 ns. Its comparison
+with the model read 59.5 % against the 20 % of the agreement row. The
+transistor error falls from 4 ns to −3 ns in eight cycles and stays within
+0.5 ns on 8-cycle means after 16 cycles, while the model's 8-cycle means climb
+to 2.4 ns around cycle 30 and take 90 cycles to come back.
+
+The loop runs band 0 at that corner with a preset of 0.941 V, 86 mV above vmid.
+The model's band table for the corner holds three points (0.40 V, vmid and
+1.31 V), measured with device bypass on. It reads band 0 at 761.6 MHz at vmid,
+against 770.1 MHz in the loop bench's loaded pre-run, and a line from vmid to
+1.31 V gives 199 MHz/V against 230 MHz/V measured about vmid. The model's ring
+therefore runs near 779 MHz at the preset instead of 790 MHz, and its loop must
+move vctrl by about 56 mV, which is the slow hump. The 415 MHz run presets
+within 50 mV of vmid, where the table is closest to the transistors.
+
+The fix belongs to the model bench's band table, as the architecture's model
+and verification sections ask (five points, the local slope at the preset and
+no device bypass). It is not made yet, so agreement_790 fails at ss_125C_1v71.
