@@ -7,7 +7,7 @@ CONFIG  := signoff/valley_tick.toml
 CORNER  ?= tt_27C_1v80
 TOOLS   := ngspice iverilog vvp verilator yosys openroad magic netgen klayout signoff
 
-.PHONY: setup tools loop vco divider pfdcp noise test unit signoff sequence plots datasheet clean model model-check params gds layout-plot
+.PHONY: setup tools loop vco divider divider-loop-clocks pfdcp noise test unit signoff sequence plots datasheet clean model model-check params gds layout-plot
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -57,6 +57,24 @@ noise: tools gds
 	    'cell    = ["refbuf", "pfdcp", "lpf", "vco", "div23", "bias", "outbuf"]' \
 	    'minutes = 20' > build/noise.toml
 	signoff sim build/noise.toml noise --corner $(CORNER)
+
+# ------------------------------------------------------------------------------
+# Divider at the loop's own clocks, outside CI
+# ------------------------------------------------------------------------------
+
+# The divider bench with its runs over moduli 5 to 20 at 400 and 800 MHz, for
+# the high time at the loop's clock. AT takes signoff's --at, for example
+# AT="--at vdd=1.71 --at temp=125" with CORNER=ff_n40C_1v89.
+AT ?=
+
+divider-loop-clocks: tools gds
+	@mkdir -p build
+	@printf '%s\n' 'include = "$(CONFIG)"' 'name = "divider_loop_clocks"' '' '[[bench]]' \
+	    'name    = "divider_loop_clocks"' \
+	    'command = "python3 benches/divider.py --loop-clocks"' \
+	    'cell    = ["div23", "vco"]' \
+	    'minutes = 300' > build/divider_loop_clocks.toml
+	signoff sim build/divider_loop_clocks.toml divider_loop_clocks --corner $(CORNER) $(AT)
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off

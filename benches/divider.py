@@ -220,6 +220,13 @@ def player_edges(output):
 
 
 def main():
+    # The runs at the loop's own clocks are kept out of the sign-off run's
+    # corners, where the count at 1.2 times the top clock is the row; they run
+    # with --loop-clocks at the crossings.
+    loop_clocks = "--loop-clocks" in sys.argv[1:]
+    unknown = [word for word in sys.argv[1:] if word != "--loop-clocks"]
+    if unknown:
+        fail(f"unknown arguments {unknown}")
     header    = env("SIGNOFF_HEADER")
     netlist   = env("SIGNOFF_NETLIST")
     directory = env("SIGNOFF_DIR")
@@ -252,7 +259,7 @@ def main():
     loop_runs = [run_sequence(setup, ramp_sequence(*LOOP_MODULI), clock,
                               f"divider_{clock / 1e6:.0f}", f"waveform_{clock / 1e6:.0f}.txt",
                               f"p_played_{clock / 1e6:.0f}.txt", f"cycles_{clock / 1e6:.0f}.csv")
-                 for clock in LOOP_CLOCKS]
+                 for clock in (LOOP_CLOCKS if loop_clocks else ())]
 
     rows, errors = main_run["rows"], main_run["errors"]
     near_low = sum(1 for row in rows if row[2] <= 11)
@@ -277,9 +284,10 @@ def main():
     print(f"duty_min_pct = {main_run['duty_min']:.2f}")
     print(f"duty_max_pct = {main_run['duty_max']:.2f}")
     print(f"delay_clamped = {main_run['clamped']}")
-    print(f"loop_count_errors = {sum(run['errors'] for run in loop_runs)}")
-    print(f"loop_duty_min_pct = {min(run['duty_min'] for run in loop_runs):.2f}")
-    print(f"loop_duty_max_pct = {max(run['duty_max'] for run in loop_runs):.2f}")
+    if loop_runs:
+        print(f"loop_count_errors = {sum(run['errors'] for run in loop_runs)}")
+        print(f"loop_duty_min_pct = {min(run['duty_min'] for run in loop_runs):.2f}")
+        print(f"loop_duty_max_pct = {max(run['duty_max'] for run in loop_runs):.2f}")
     return 0
 
 
