@@ -31,7 +31,9 @@ CELL_LIB = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 F_REF        = 50e6
 START_ERROR  = 4e-9                    # fb lags ref at the first compared edge
-RUN_TIME     = 2.6e-6                  # from the first compared edge, 130 cycles
+# The run ends once the model comparison has its 96 cycles and the lock check
+# its last two 32-cycle windows after settling, since the deck sets CI's time.
+RUN_TIME     = 2.0e-6                  # from the first compared edge, 100 cycles
 SETUP_TIME   = 150e-9                  # bias and oscillator start, pump off
 REF_HOLD     = 80e-9                   # ref held low while the divider starts
 BAND_START   = 80e-9                   # first band slot, after the tuning amplifier settles
