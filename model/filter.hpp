@@ -8,8 +8,9 @@
 
 namespace vt {
 
-// State order in the loop's augmented vector
-enum State { kCpout = 0, kZero = 1, kVctrl = 2, kPhase = 3, kOne = 4 };
+// State order in the loop's augmented vector. kTune is the oscillator's own
+// tuning node behind its pole; it comes last so that kOne keeps its place.
+enum State { kCpout = 0, kZero = 1, kVctrl = 2, kPhase = 3, kOne = 4, kTune = 5 };
 
 class Filter {
 public:

@@ -8,7 +8,7 @@
 
 namespace vt {
 
-constexpr int kStates = 5;
+constexpr int kStates = 6;
 
 using Vector = std::array<double, kStates>;
 using Matrix = std::array<Vector, kStates>;

@@ -67,6 +67,7 @@ Loop::Loop(const Params& params, std::unique_ptr<Controller> controller)
     divider_.reset(codes_.p);
     double level = filter_.preset_level(codes_.preset_sel);
     filter_.set(level, level, level);
+    tune_ = level;
     next_rise_phase_ = divider_.length();
     next_fall_phase_ = 0.5 * divider_.length();
     next_ref_ = params_.ref_period;
@@ -74,7 +75,7 @@ Loop::Loop(const Params& params, std::unique_ptr<Controller> controller)
 
 double Loop::frequency() const {
     if (!codes_.en) return 0.0;
-    return vco_.frequency(codes_.band, filter_.vctrl());
+    return vco_.frequency(codes_.band, tune_);
 }
 
 void Loop::set_reset(bool asserted) {
@@ -104,39 +105,84 @@ void Loop::apply_codes() {
 // Analog state between events
 // ------------------------------------------------------------------------------
 
+// The phase row feeds nothing back, so the exponential is taken with the
+// oscillator's input integrated at unit gain and the phase row is scaled after.
+// Between edges the rest of the matrix and the step repeat, so their
+// exponentials are kept.
+Vector Loop::propagate(const Matrix& a, double dt, const Vector& x) {
+    const int input = vco_.pole() > 0 ? kTune : kVctrl;
+    Matrix unit = a;
+    unit[kPhase] = Vector{};
+    unit[kPhase][input] = 1.0;
+
+    const Matrix* e = nullptr;
+    for (const auto& entry : cache_)
+        if (entry.used && entry.dt == dt && entry.a == unit) { e = &entry.e; break; }
+    if (!e) {
+        CacheEntry& slot = cache_[next_slot_];
+        next_slot_ = (next_slot_ + 1) % cache_.size();
+        slot = {true, dt, unit, expm(unit, dt)};
+        e = &slot.e;
+    }
+
+    // the integral leaves out the phase itself, which can be large
+    Vector end = multiply(*e, x);
+    double integral = 0;
+    for (int j = 0; j < kStates; ++j)
+        if (j != kPhase) integral += (*e)[kPhase][j] * x[j];
+    end[kPhase] = x[kPhase] + a[kPhase][input] * integral + a[kPhase][kOne] * dt;
+    return end;
+}
+
 // Advances towards until and stops early where the VCO phase reaches the next
 // divider count. Returns true when it stopped on such a crossing.
 bool Loop::advance(double until) {
     double current = pfd_.current(codes_.icp, codes_.trim, codes_.pump_en, filter_.cpout());
     Matrix a{};
     filter_.rows(a, current, codes_.preset, filter_.preset_level(codes_.preset_sel));
-    double v0 = filter_.vctrl();
-    if (codes_.en) {
-        double f0 = vco_.frequency(codes_.band, v0);
-        double k  = vco_.gain(codes_.band, v0);
-        a[kPhase][kVctrl] = k;
-        a[kPhase][kOne]   = f0 - k * v0;
+
+    // The ring follows vctrl through its tuning pole when the table has one
+    const bool lag = vco_.pole() > 0;
+    const int input = lag ? kTune : kVctrl;
+    if (lag) {
+        double rate = 2 * M_PI * vco_.pole();
+        a[kTune][kVctrl] = rate;
+        a[kTune][kTune]  = -rate;
     }
-    Vector x = {filter_.cpout(), filter_.zero(), v0, phase_, 1.0};
+    double v0 = filter_.vctrl();
+    double u0 = lag ? tune_ : v0;
+    if (codes_.en) {
+        double f0 = vco_.frequency(codes_.band, u0);
+        double k  = vco_.gain(codes_.band, u0);
+        a[kPhase][input] = k;
+        a[kPhase][kOne]  = f0 - k * u0;
+    }
+    Vector x{};
+    x[kCpout] = filter_.cpout();
+    x[kZero]  = filter_.zero();
+    x[kVctrl] = v0;
+    x[kPhase] = phase_;
+    x[kOne]   = 1.0;
+    x[kTune]  = u0;
 
     // land exactly on until, so that the event there is due
     bool last = until - time_ <= kMaxStep;
     double dt = last ? until - time_ : kMaxStep;
-    Vector end = multiply(expm(a, dt), x);
+    Vector end = propagate(a, dt, x);
 
     double target = std::min(next_rise_phase_, fall_armed_ ? next_fall_phase_ : kNever);
     bool crossed = codes_.en && end[kPhase] >= target;
     if (crossed) {
         // safeguarded Newton on the crossing time
         double low = 0, high = dt;
-        double s = std::clamp((target - phase_) / std::max(a[kPhase][kOne] + a[kPhase][kVctrl] * v0, 1.0),
+        double s = std::clamp((target - phase_) / std::max(a[kPhase][kOne] + a[kPhase][input] * u0, 1.0),
                               0.0, dt);
         for (int iteration = 0; iteration < 60; ++iteration) {
-            Vector xs = multiply(expm(a, s), x);
+            Vector xs = propagate(a, s, x);
             double error = xs[kPhase] - target;
             if (error >= 0) high = s; else low = s;
             if (high - low < 1e-17) break;
-            double rate = a[kPhase][kOne] + a[kPhase][kVctrl] * xs[kVctrl];
+            double rate = a[kPhase][kOne] + a[kPhase][input] * xs[input];
             double next = s - error / std::max(rate, 1.0);
             if (!(next > low && next < high)) next = 0.5 * (low + high);
             // Newton may converge from below, where high still holds the whole
@@ -145,12 +191,13 @@ bool Loop::advance(double until) {
             s = next;
         }
         dt = high;
-        end = multiply(expm(a, dt), x);
+        end = propagate(a, dt, x);
         end[kPhase] = std::max(end[kPhase], target);
     }
 
     filter_.load(end);
     phase_ = end[kPhase];
+    tune_  = lag ? end[kTune] : end[kVctrl];
     time_ = (last && !crossed) ? until : time_ + dt;
     peak_frequency_ = std::max(peak_frequency_, frequency());
 

@@ -3,6 +3,7 @@
 // ------------------------------------------------------------------------------
 #pragma once
 
+#include <array>
 #include <cstdint>
 #include <deque>
 #include <memory>
@@ -122,6 +123,7 @@ public:
     // Read-outs
     double phase_error() const { return phase_error_; }    // last fb - ref, s
     double vctrl() const { return filter_.vctrl(); }
+    double tune() const { return tune_; }                  // ring's own tuning node, V
     double cpout() const { return filter_.cpout(); }
     double frequency() const;                              // output, Hz
     double vco_phase() const { return phase_; }            // cycles
@@ -136,7 +138,10 @@ public:
     void   clear_peak() { peak_frequency_ = 0; }
 
     // Start state for runs without logic
-    void set_filter(double cpout, double zero, double vctrl) { filter_.set(cpout, zero, vctrl); }
+    void set_filter(double cpout, double zero, double vctrl) {
+        filter_.set(cpout, zero, vctrl);
+        tune_ = vctrl;
+    }
     void set_first_ref(double time) { next_ref_ = time; }
     void set_vco_phase(double cycles) { phase_ = cycles; }
     void set_next_div_phase(double cycles);
@@ -151,6 +156,7 @@ private:
 
     void apply_codes();
     bool advance(double until);
+    Vector propagate(const Matrix& a, double dt, const Vector& x);
     void on_ref(bool level);
     void on_div(bool level);
     bool apb_transfer(bool write, uint8_t address, uint32_t data);
@@ -165,6 +171,7 @@ private:
 
     double time_            = 0;
     double phase_           = 0;       // VCO cycles
+    double tune_            = 0;       // vctrl behind the tuning pole
     double next_ref_        = 0;       // next ref rising edge at the detector
     bool   ref_level_       = false;
     double next_ref_fall_   = 1e300;
@@ -177,6 +184,14 @@ private:
     double last_ref_        = -1;
     double peak_frequency_  = 0;
     EdgeRecord record_;
+
+    struct CacheEntry {
+        bool   used = false;
+        double dt   = 0;
+        Matrix a{}, e{};
+    };
+    std::array<CacheEntry, 8> cache_{};
+    size_t                    next_slot_ = 0;
 
     ApbState apb_state_   = ApbState::Idle;
     bool     apb_write_   = false;

@@ -4,9 +4,11 @@
 #include "params.hpp"
 
 #include <cmath>
+#include <cstdio>
 #include <stdexcept>
 
 #include "json.hpp"
+#include "vco.hpp"
 
 namespace vt {
 
@@ -28,7 +30,59 @@ void all_positive(const std::vector<double>& values, const std::string& name, si
     for (double value : values) positive(value, name);
 }
 
+// Window ends and the fall allowed by the band checks
+constexpr double kWindow      = 0.40;
+constexpr double kFallAllowed = 5e-4;
+constexpr double kSlopeMatch  = 0.02;
+constexpr double kPoleLow     = 1e6;
+constexpr double kPoleHigh    = 100e9;
+
+std::string band_name(size_t band) { return "params: vco band " + std::to_string(band); }
+
+void check_vco(const VcoParams& vco, double vdd) {
+    std::vector<double> levels = vco_levels(vdd);
+    if (vco.vctrl.size() != levels.size())
+        throw std::runtime_error("params: vco.vctrl has " + std::to_string(vco.vctrl.size()) +
+                                 " levels, expected 0.40 V, VDD/4, VDD/2, 3 VDD/4 and VDD - 0.40 V");
+    for (size_t k = 0; k < levels.size(); ++k)
+        if (std::fabs(vco.vctrl[k] - levels[k]) > 1e-3)
+            throw std::runtime_error("params: vco.vctrl level " + std::to_string(k) + " is " +
+                                     std::to_string(vco.vctrl[k]) + " V, expected " +
+                                     std::to_string(levels[k]) + " V");
+    if (vco.freq.size() != 16) throw std::runtime_error("params: vco.freq needs 16 bands");
+    for (const auto& band : vco.freq) all_positive(band, "vco.freq", levels.size());
+    if (std::fabs(vco.slope_vctrl - levels[2]) > 1e-3)
+        throw std::runtime_error("params: vco.slope_vctrl is not VDD/2");
+    all_positive(vco.slope, "vco.slope", 16);
+    if (!(vco.pole >= kPoleLow && vco.pole <= kPoleHigh))
+        throw std::runtime_error("params: vco.pole_hz " + std::to_string(vco.pole) +
+                                 " lies outside 1 MHz to 100 GHz");
+
+    Vco curve(vco);
+    for (size_t band = 0; band < 16; ++band) {
+        const auto& f = vco.freq[band];
+        for (size_t k = 1; k < f.size(); ++k)
+            if (f[k] < f[k - 1] * (1 - kFallAllowed))
+                throw std::runtime_error(band_name(band) + " falls by more than 0.05 % between " +
+                                         std::to_string(vco.vctrl[k - 1]) + " and " +
+                                         std::to_string(vco.vctrl[k]) + " V");
+        if (!(f[2] > f[1] && f[3] > f[2]))
+            throw std::runtime_error(band_name(band) + " does not rise between VDD/4 and 3 VDD/4");
+        double gain = curve.gain(static_cast<int>(band), vco.slope_vctrl);
+        if (std::fabs(gain - vco.slope[band]) > kSlopeMatch * vco.slope[band]) {
+            char text[160];
+            std::snprintf(text, sizeof text, " gains %.4g Hz/V at VDD/2 against a measured slope of "
+                          "%.4g Hz/V", gain, vco.slope[band]);
+            throw std::runtime_error(band_name(band) + text);
+        }
+    }
+}
+
 }  // namespace
+
+std::vector<double> vco_levels(double vdd) {
+    return {kWindow, vdd / 4, vdd / 2, 3 * vdd / 4, vdd - kWindow};
+}
 
 Params load_params(const std::string& path) {
     Json root = read_json(path);
@@ -52,6 +106,9 @@ Params load_params(const std::string& path) {
     const Json& vco = root.at("vco");
     params.vco.vctrl = vco.at("vctrl").as_numbers();
     for (const Json& band : vco.at("freq").items) params.vco.freq.push_back(band.as_numbers());
+    params.vco.slope_vctrl = vco.at("slope_vctrl").as_number();
+    params.vco.slope       = vco.at("slope").as_numbers();
+    params.vco.pole        = vco.at("pole_hz").as_number();
 
     const Json& pump = root.at("pump");
     params.pump.i_up        = pump.at("i_up").as_numbers();
@@ -86,13 +143,7 @@ void check_params(const Params& params) {
     positive(f.vmid, "filter.vmid");
     positive(f.vhi, "filter.vhi");
 
-    size_t grid = params.vco.vctrl.size();
-    if (grid < 2) throw std::runtime_error("params: vco.vctrl needs two points or more");
-    for (size_t k = 1; k < grid; ++k)
-        if (!(params.vco.vctrl[k] > params.vco.vctrl[k - 1]))
-            throw std::runtime_error("params: vco.vctrl must rise");
-    if (params.vco.freq.size() != 16) throw std::runtime_error("params: vco.freq needs 16 bands");
-    for (const auto& band : params.vco.freq) all_positive(band, "vco.freq", grid);
+    check_vco(params.vco, params.vdd);
 
     all_positive(params.pump.i_up, "pump.i_up", 8);
     all_positive(params.pump.i_dn, "pump.i_dn", 8);

@@ -17,6 +17,9 @@ struct FilterParams {
 struct VcoParams {
     std::vector<double> vctrl;                 // grid, V
     std::vector<std::vector<double>> freq;     // [band][grid], output Hz
+    double              slope_vctrl = 0;       // grid point where the slope is imposed, V
+    std::vector<double> slope;                 // [band] local gain there, Hz/V; empty for none
+    double              pole = 0;              // tuning-path pole, Hz; 0 for none
 };
 
 struct PumpParams {
@@ -43,6 +46,9 @@ struct Params {
     PumpParams    pump;
     DividerParams divider;
 };
+
+// Control levels of the band table: 0.40 V, VDD/4, VDD/2, 3 VDD/4, VDD - 0.40 V
+std::vector<double> vco_levels(double vdd);
 
 Params load_params(const std::string& path);
 void   check_params(const Params& params);

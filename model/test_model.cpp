@@ -6,6 +6,7 @@
 #include <cstdio>
 #include <memory>
 #include <stdexcept>
+#include <string>
 #include <vector>
 
 #include "Vmash111.h"
@@ -365,6 +366,233 @@ void retarget_tests() {
     throws("pulse refuses a zero peak", [] { vt::pulse_percent(800e6, 0); });
 }
 
+
+// ------------------------------------------------------------------------------
+// Band table: monotone cubic with the slope at VDD/2, and the loader's checks
+// ------------------------------------------------------------------------------
+
+// Ring-like band with a knee at the bottom: f = f0 (1 + a u + b u^2 + c u^3),
+// u = v - VDD/2, rising over the whole window
+double curved(double f0, double v) {
+    double u = v - 0.9;
+    return f0 * (1 + 0.30 * u + 0.10 * u * u - 0.20 * u * u * u);
+}
+
+double curved_slope(double f0) { return f0 * 0.30; }
+
+vt::Params curved_params() {
+    vt::Params p = nominal();
+    p.vco.vctrl = vt::vco_levels(p.vdd);
+    p.vco.freq.clear();
+    p.vco.slope.clear();
+    for (int band = 0; band < 16; ++band) {
+        double f0 = 1.0e9 * std::pow(0.93, band);
+        std::vector<double> row;
+        for (double v : p.vco.vctrl) row.push_back(curved(f0, v));
+        p.vco.freq.push_back(row);
+        p.vco.slope.push_back(curved_slope(f0));
+    }
+    p.vco.slope_vctrl = p.vdd / 2;
+    p.vco.pole = 80e6;
+    return p;
+}
+
+std::string numbers(const std::vector<double>& values) {
+    std::string text = "[";
+    char item[40];
+    for (size_t k = 0; k < values.size(); ++k) {
+        std::snprintf(item, sizeof item, "%s%.17g", k ? ", " : "", values[k]);
+        text += item;
+    }
+    return text + "]";
+}
+
+// Parameter file of p, with one key of the vco section left out when asked
+std::string write_params(const vt::Params& p, const std::string& name, const std::string& drop = "") {
+    std::string path = "build/model/test_" + name + ".json";
+    std::string bands;
+    for (size_t k = 0; k < p.vco.freq.size(); ++k) bands += (k ? ", " : "") + numbers(p.vco.freq[k]);
+    char scalars[512];
+    std::snprintf(scalars, sizeof scalars,
+                  "\"corner\": \"test\", \"vdd\": %.17g, \"temp\": 27, \"ref_period\": %.17g,\n"
+                  "\"filter\": {\"r2\": %.17g, \"c1\": %.17g, \"c2\": %.17g, \"r3\": %.17g, \"c3\": %.17g,"
+                  " \"r_switch\": %.17g, \"vlo\": %.17g, \"vmid\": %.17g, \"vhi\": %.17g},\n",
+                  p.vdd, p.ref_period, p.filter.r2, p.filter.c1, p.filter.c2, p.filter.r3,
+                  p.filter.c3, p.filter.r_switch, p.filter.vlo, p.filter.vmid, p.filter.vhi);
+    std::vector<std::pair<std::string, std::string>> vco = {
+        {"vctrl", numbers(p.vco.vctrl)}, {"freq", "[" + bands + "]"},
+        {"slope_vctrl", std::to_string(p.vco.slope_vctrl)}, {"slope", numbers(p.vco.slope)},
+        {"pole_hz", std::to_string(p.vco.pole)}};
+    std::string vco_text;
+    for (const auto& [key, value] : vco)
+        if (key != drop) vco_text += (vco_text.empty() ? "" : ", ") + ("\"" + key + "\": " + value);
+    char pump[256];
+    std::snprintf(pump, sizeof pump, "\"both_on\": %.17g, \"both_on_cal\": %.17g, \"fixed_charge\": 0, "
+                  "\"fixed_charge_cal\": 0", p.pump.both_on, p.pump.both_on_cal);
+    std::FILE* file = std::fopen(path.c_str(), "w");
+    if (!file) throw std::runtime_error("cannot write " + path);
+    std::fprintf(file, "{%s\"vco\": {%s},\n\"pump\": {\"i_up\": %s, \"i_dn\": %s, \"trim_ratio\": %s, "
+                 "\"v_points\": %s, \"up_scale\": %s, \"dn_scale\": %s, %s},\n\"divider\": {\"delay\": %s}}\n",
+                 scalars, vco_text.c_str(), numbers(p.pump.i_up).c_str(), numbers(p.pump.i_dn).c_str(),
+                 numbers(p.pump.trim_ratio).c_str(), numbers(p.pump.v_points).c_str(),
+                 numbers(p.pump.up_scale).c_str(), numbers(p.pump.dn_scale).c_str(), pump,
+                 numbers(p.divider.delay).c_str());
+    std::fclose(file);
+    return path;
+}
+
+bool loads(const std::string& path, std::string* reason = nullptr) {
+    try {
+        vt::load_params(path);
+    } catch (const std::exception& error) {
+        if (reason) *reason = error.what();
+        return false;
+    }
+    return true;
+}
+
+void refused(const char* what, const vt::Params& p, const std::string& name, const std::string& drop = "") {
+    std::string reason;
+    bool ok = loads(write_params(p, name, drop), &reason);
+    check(!ok, what, ok, 0);
+    if (!ok) std::printf("     (%s)\n", reason.c_str());
+}
+
+void band_table_tests() {
+    vt::Params p = curved_params();
+    vt::Vco vco(p.vco);
+
+    // the measured slope at VDD/2, the points themselves, and monotone between
+    for (int band : {0, 9, 15}) {
+        double f0 = 1.0e9 * std::pow(0.93, band);
+        char label[64];
+        std::snprintf(label, sizeof label, "curve gain at VDD/2 is the slope, band %d", band);
+        close(label, vco.gain(band, 0.9), curved_slope(f0), 1e-12);
+        double worst = 0;
+        for (double v : p.vco.vctrl) worst = std::max(worst, std::fabs(vco.frequency(band, v) / curved(f0, v) - 1));
+        std::snprintf(label, sizeof label, "curve through the five points, band %d", band);
+        check(worst < 1e-14, label, worst, 0);
+        double fall = 0, previous = vco.frequency(band, 0.3);
+        for (int k = 1; k <= 1200; ++k) {
+            double f = vco.frequency(band, 0.3 + k * 1e-3);
+            fall = std::max(fall, previous - f);
+            previous = f;
+        }
+        std::snprintf(label, sizeof label, "curve rises from 0.3 to 1.5 V, band %d", band);
+        check(fall <= 0, label, fall, 0);
+        // against the cubic it came from, between the points
+        double miss = 0;
+        for (double v = 0.45; v <= 1.35; v += 0.01) miss = std::max(miss, std::fabs(vco.frequency(band, v) / curved(f0, v) - 1));
+        std::snprintf(label, sizeof label, "curve within 0.5 %% of the band, band %d", band);
+        check(miss < 5e-3, label, miss, 0);
+    }
+
+    // straight lines through the points would give the secant, well off the slope
+    double secant = (p.vco.freq[9][3] - p.vco.freq[9][1]) / (p.vco.vctrl[3] - p.vco.vctrl[1]);
+    check(std::fabs(secant / p.vco.slope[9] - 1) > 0.05, "table's secant differs from its slope", secant,
+          p.vco.slope[9]);
+
+    // the loader takes the good table
+    std::string reason;
+    bool ok = loads(write_params(p, "curved"), &reason);
+    check(ok, ("loader takes the curved table " + reason).c_str(), ok, 1);
+
+    // a fall within 0.05 % passes, beyond it fails, in either segment order
+    vt::Params flat = p;
+    flat.vco.freq[4][1] = flat.vco.freq[4][0] * (1 - 4e-4);
+    check(loads(write_params(flat, "fall_small")), "loader takes a fall of 0.04 %", 1, 1);
+    vt::Params falling = p;
+    falling.vco.freq[4][1] = falling.vco.freq[4][0] * (1 - 6e-4);
+    refused("loader refuses a fall of 0.06 % at the bottom", falling, "fall_bottom");
+    vt::Params top = p;
+    top.vco.freq[11][4] = top.vco.freq[11][3] * (1 - 6e-4);
+    refused("loader refuses a fall of 0.06 % at the top", top, "fall_top");
+    vt::Params still = p;
+    still.vco.freq[7][3] = still.vco.freq[7][2];
+    refused("loader refuses a band flat from VDD/2 to 3 VDD/4", still, "flat_middle");
+
+    // slope off the curve, slope missing, levels missing or moved
+    vt::Params steep = p;
+    steep.vco.slope[3] *= 4;
+    refused("loader refuses a slope no monotone cubic holds", steep, "steep");
+    refused("loader refuses a table without slopes", p, "no_slope", "slope");
+    vt::Params short_slope = p;
+    short_slope.vco.slope.pop_back();
+    refused("loader refuses 15 slopes", short_slope, "short_slope");
+    vt::Params three = p;
+    three.vco.vctrl = {0.4, 0.9, 1.4};
+    for (auto& row : three.vco.freq) row = {row[0], row[2], row[4]};
+    refused("loader refuses a three-level table", three, "three_levels");
+    vt::Params moved = p;
+    moved.vco.vctrl[1] = 0.65;
+    refused("loader refuses a level away from VDD/4", moved, "moved_level");
+    vt::Params ragged = p;
+    ragged.vco.freq[5].pop_back();
+    refused("loader refuses a band of four points", ragged, "ragged");
+    refused("loader refuses a table without the pole", p, "no_pole", "pole_hz");
+    vt::Params slow = p;
+    slow.vco.pole = 0;
+    refused("loader refuses a pole of zero", slow, "zero_pole");
+}
+
+// ------------------------------------------------------------------------------
+// Tuning pole against closed form
+// ------------------------------------------------------------------------------
+
+// vctrl relaxes from v0 to vc through R3 C3 alone (tau3) and the ring follows
+// through its pole (taup), so with a straight band the phase is
+// f(vc) t + K (v0 - vc) [tau3^2 (1 - e^-t/tau3) - taup^2 (1 - e^-t/taup)] / (tau3 - taup)
+void tuning_pole_tests() {
+    vt::Params p = nominal();
+    p.filter.c1 = 1.0;
+    p.filter.c2 = 1.0;
+    const int nint = 10;
+    vt::Codes codes;
+    codes.en = true;
+    codes.band = 3;
+    codes.preset = false;
+    codes.pump_en = false;
+    codes.p = nint;
+    const double f = 1.0e9 * std::pow(0.93, 3), gain = 0.4 * f;
+    const double v0 = 1.3, vc = 0.5, tau3 = p.filter.r3 * p.filter.c3;
+
+    for (double pole : {20e6, 60e6}) {
+        vt::Params lagged = p;
+        lagged.vco.pole = pole;
+        const double taup = 1 / (2 * M_PI * pole), f_end = f + gain * (vc - 0.9);
+        auto phase = [&](double t) {
+            return f_end * t + gain * (v0 - vc) *
+                   (tau3 * tau3 * (1 - std::exp(-t / tau3)) - taup * taup * (1 - std::exp(-t / taup))) /
+                   (tau3 - taup);
+        };
+        vt::Loop loop(lagged, std::make_unique<vt::FixedCodes>(codes, nint, 0, false));
+        loop.set_filter(vc, vc, v0);
+        loop.run_until(300e-9);
+        double worst = 0;
+        int count = 0;
+        for (double edge : loop.edges().div) {
+            double low = 0, high = 300e-9, target = nint * (++count);
+            for (int k = 0; k < 200; ++k) {
+                double mid = 0.5 * (low + high);
+                (phase(mid) < target ? low : high) = mid;
+            }
+            worst = std::max(worst, std::fabs(edge - 0.3e-9 - low));
+        }
+        char label[64];
+        std::snprintf(label, sizeof label, "edges behind a %.0f MHz pole, worst error (s)", pole / 1e6);
+        check(worst < 1e-12 && count > 10, label, worst, 0);
+
+        // the lag is worth a lasting phase of K dv taup against a ring without
+        // it, here a gain as the ring falls behind vctrl
+        vt::Loop quick(p, std::make_unique<vt::FixedCodes>(codes, nint, 0, false));
+        quick.set_filter(vc, vc, v0);
+        quick.run_until(300e-9);
+        double lead = loop.vco_phase() - quick.vco_phase();
+        std::snprintf(label, sizeof label, "phase lost to a %.0f MHz pole (cycles)", pole / 1e6);
+        close(label, lead, gain * (v0 - vc) * taup, 2e-3);
+    }
+}
+
 }  // namespace
 
 int main() {
@@ -373,6 +601,8 @@ int main() {
     pump_tests();
     mash_tests();
     retarget_tests();
+    band_table_tests();
+    tuning_pole_tests();
     std::printf("%d failed\n", failures);
     return failures == 0 ? 0 : 1;
 }
