@@ -292,6 +292,7 @@ Result run_record(const Params& params, int nint, uint32_t frac, double limit, d
     result.figures.push_back({"locked", 1});
     result.figures.push_back({"lock_time_us", lock * 1e6});
     result.figures.push_back({"vctrl", loop.vctrl()});
+    result.figures.push_back({"kvco", Vco(params.vco).gain(codes.band, loop.tune())});
     result.figures.push_back({"band", codes.band});
     result.figures.push_back({"icp", codes.icp});
     result.figures.push_back({"trim", codes.trim});

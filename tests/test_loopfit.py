@@ -315,3 +315,64 @@ def test_step_error_known_answer():
 def test_step_error_short_record_fails():
     with pytest.raises(ValueError):
         loopfit.step_error_pct(np.zeros(5), np.zeros(5), 4e-9)
+
+
+# ------------------------------------------------------------------------------
+# Tuning lag from a vctrl step
+# ------------------------------------------------------------------------------
+
+def lagged_edges(tau, f0=415e6, change=5.4e6, steps=(120e-9, 260e-9), end=400e-9):
+    """Rising edges of a ring whose frequency follows vctrl steps up then down
+    through a first-order lag."""
+    def response(s):
+        s = np.maximum(s, 0.0)
+        return s - tau * (1 - np.exp(-s / tau)) if tau > 0 else s
+    time = np.linspace(0, end, 400001)
+    phase = f0 * time + change * (response(time - steps[0]) - response(time - steps[1]))
+    cycles = np.arange(1, int(phase[-1]))
+    return np.interp(cycles, phase, time), np.array(steps), end
+
+
+@pytest.mark.parametrize("tau", [1.5e-9, 3e-9])
+def test_tuning_lag_known_answer(tau):
+    edges, steps, end = lagged_edges(tau)
+    taus, rates, residual = loopfit.tuning_lag(edges, steps, 40e-9, end)
+    assert taus == pytest.approx([tau, tau], rel=0.02)
+    assert rates == pytest.approx([415e6, 420.4e6, 415e6], rel=1e-6)
+    assert residual < 1e-3
+
+
+def test_tuning_lag_falling_step_first():
+    edges, steps, end = lagged_edges(2e-9, change=-5.4e6)
+    taus, rates, _ = loopfit.tuning_lag(edges, steps, 40e-9, end)
+    assert taus == pytest.approx([2e-9, 2e-9], rel=0.02)
+    assert rates[1] < rates[0]
+
+
+def test_tuning_lag_without_lag_reads_zero():
+    edges, steps, end = lagged_edges(0.0)
+    taus, _, _ = loopfit.tuning_lag(edges, steps, 40e-9, end)
+    assert np.max(np.abs(taus)) < 0.05e-9
+
+
+def test_tuning_lag_garbled_fails():
+    edges, steps, end = lagged_edges(2e-9)
+    with pytest.raises(ValueError):
+        loopfit.tuning_lag(edges[:5], steps, 40e-9, end)
+    with pytest.raises(ValueError):
+        loopfit.tuning_lag(edges, steps, 200e-9, end)
+    broken = edges.copy()
+    broken[100] = np.nan
+    with pytest.raises(ValueError):
+        loopfit.tuning_lag(broken, steps, 40e-9, end)
+    flat, steps, end = lagged_edges(2e-9, change=0.0)
+    with pytest.raises(ValueError):
+        loopfit.tuning_lag(flat, steps, 40e-9, end)
+
+
+def test_slot_cycles_counts_whole_cycles():
+    time = np.linspace(0, 100e-9, 100001)
+    value = np.sin(2 * np.pi * 400e6 * time)
+    # edges every 2.5 ns from 2.5 ns
+    cycles = loopfit.slot_cycles(time, value, 0.0, [1e-9, 51e-9], [49e-9, 59e-9])
+    assert list(cycles) == [18, 2]

@@ -260,6 +260,60 @@ def slot_frequencies(time, value, threshold, begins, ends):
     return freq
 
 
+def slot_cycles(time, value, threshold, begins, ends):
+    """Whole cycles between the first and last rising edge of each window."""
+    edges = rising_edges(time, value, threshold)
+    return np.array([max(int(np.sum((edges > begin) & (edges < end))) - 1, 0)
+                     for begin, end in zip(begins, ends)])
+
+
+def _line(edges, first, last):
+    """Phase in cycles against time, fitted over the edges in [first, last]."""
+    inside = (edges >= first) & (edges <= last)
+    if inside.sum() < 8:
+        raise ValueError(f"fewer than eight edges between {first * 1e9:.2f} and {last * 1e9:.2f} ns")
+    index = np.nonzero(inside)[0].astype(float)
+    rate, offset = np.polyfit(edges[inside], index, 1)
+    return float(rate), float(offset)
+
+
+def tuning_lag(edges, steps, settle, end):
+    """Tuning-path time constant from rising edges around vctrl steps.
+
+    steps holds the mid-ramp times of the vctrl steps. Before each step the
+    edges give a line of phase against time; after it, from settle on, another.
+    A first-order lag leaves the second line behind the first one carried on at
+    the new rate by K dv tau cycles, so tau is that lasting deficit over the
+    change of frequency. Returns tau (s) for each step, the frequencies of the
+    len(steps) + 1 lines (Hz), and the worst residual of the lines (cycles).
+    """
+    edges = _finite(np.asarray(edges, dtype=float), "edges")
+    steps = _finite(np.asarray(steps, dtype=float), "steps")
+    if steps.size < 1 or np.any(np.diff(steps) <= settle) or steps[-1] + settle >= end:
+        raise ValueError("steps must leave the settling time before the next step and the end")
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError("edges do not rise")
+    bounds = np.concatenate([[edges[0]], steps, [end]])
+    lines = [_line(edges, bounds[0], bounds[1])]
+    for k in range(1, bounds.size - 1):
+        lines.append(_line(edges, bounds[k] + settle, bounds[k + 1]))
+
+    taus, residual = [], 0.0
+    for k, step in enumerate(steps):
+        (rate0, offset0), (rate1, offset1) = lines[k], lines[k + 1]
+        change = rate1 - rate0
+        if abs(change) < 1e-5 * abs(rate0):
+            raise ValueError(f"step {k}: the frequency did not move")
+        deficit = (offset0 + rate0 * step) - (offset1 + rate1 * step)
+        taus.append(deficit / change)
+    for k, (rate, offset) in enumerate(lines):
+        first = bounds[0] if k == 0 else bounds[k] + settle
+        inside = (edges >= first) & (edges <= bounds[k + 1])
+        index = np.nonzero(inside)[0]
+        residual = max(residual, float(np.max(np.abs(index - (offset + rate * edges[inside])))))
+    return np.array(taus), np.array([rate for rate, _ in lines]), residual
+
+
 def fall_delays(time, clock, output, threshold):
     """Delay from the last clk fall to each div_out rise.
 
