@@ -49,13 +49,34 @@ TRIM_MID     = 8
 ICP_NOMINAL  = 2
 CAL_TRIMS    = (4, 12)
 
-# oscillator: vctrl grid and one slot a band
+# pump into the filter: one cycle at +/-4 ns after the preset lets go
+LOADED_PHASE     = 4e-9
+LOADED_CYCLE     = PUMP_SETTLE + 1
+LOADED_TOLERANCE = 0.02
+
+# oscillator: five control levels, one slot a band
 VCO_SLOTS    = (11e-9, 11e-9, 15e-9, 19e-9)   # bands 0-3, 4-7, 8-11, 12-15: slow bands get longer
 VCO_SETTLE   = 3e-9
-VCO_MODULI   = (6, 12, 18)           # one per active cell count, for the divider delay
+BAND_GROUPS  = (tuple(range(8)), tuple(range(8, 16)))
+LEVEL_MODULI = (6, 8, 12, 8, 18)     # dividers as load; 6, 12 and 18 give one delay per cell count
+DELAY_LEVELS = (0, 2, 4)
+LEVEL_MARGIN = 1.3                   # highest level over VDD/2, for the step cap
 VCO_FMAX     = 1.6e9
 STEPS_CYCLE  = 50
 TREE_WIRE    = 150e-15
+
+# local slope at VDD/2
+SLOPE_SPLIT  = 25e-3
+SLOPE_CYCLES = 20
+SLOPE_MARGIN = 1.05
+
+# tuning lag: vctrl steps in the band nearest the loop's output
+F_LOOP       = 415e6
+STEP_SIZE    = 30e-3
+LAG_START    = 10e-9                 # ring start-up before the first line
+LAG_CYCLES   = 40                    # cycles in each fitted line
+STEP_SETTLE  = 40e-9
+LAG_STEPS    = 100                   # steps a cycle, for the edge times
 
 
 # model runs over the channel grid
@@ -142,6 +163,7 @@ def subckt_ports(text):
 
 
 CPU = {"spice": 0.0}
+RUN_CPU = {}
 
 
 def run_ngspice(env, name, text, timeout=900):
@@ -157,7 +179,9 @@ def run_ngspice(env, name, text, timeout=900):
     except subprocess.TimeoutExpired as error:
         raise BenchError(f"{name}: ngspice ran over {timeout} s") from error
     after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    CPU["spice"] += (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    used = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    CPU["spice"] += used
+    RUN_CPU[name] = used
     output = done.stdout + done.stderr
     log.write_text(output)
     failed = re.search(r"(?im)^(error|.*simulation\(s\) aborted|.*timestep too small"
@@ -343,7 +367,22 @@ def pwl(rises, high, vdd, stop):
     return " ".join(f"{t:.6e} {v:.4g}" for t, v in points)
 
 
+def loaded_instance(env, label, vdd, release):
+    """Filter after the pump's 0 V sense source, preset to vmid until release,
+    with a stopped ring on vctrl as the filter's own load."""
+    levels = {"vlo": f"vlo_{label}", "vmid": f"vmid_{label}", "vhi": f"vhi_{label}"}
+    return [f"vsense_{label} cp_{label} cpl_{label} 0",
+            f"vpre_{label} pre_src_{label} 0 pwl(0 {vdd:.4f} {release:.6e} {vdd:.4f} "
+            f"{release + EDGE:.6e} 0)",
+            f"rpre_{label} pre_src_{label} pre_{label} 1k",
+            lpf_instance(env, f"f_{label}", f"cpl_{label}", f"vctrl_{label}", f"pre_{label}", levels),
+            vco_instance(env, f"v_{label}", f"vctrl_{label}", f"lb_{label}", f"lo_{label}", en="0"),
+            *[f"rlb_{label}{bit} lb_{label}{bit} 0 1k" for bit in range(4)]]
+
+
 def measure_pump(env):
+    """Charge against phase of every code with cpout held at its level, and
+    the charge at +/-LOADED_PHASE with cpout loaded by the filter instead."""
     vdd = env["vdd"]
     icp_bits = sum(1 for port in env["ports"]["pfdcp"] if re.fullmatch(r"icp\d", port))
     cases = [case for case in pump_cases(vdd) if case[1] < 2 ** icp_bits]
@@ -352,7 +391,7 @@ def measure_pump(env):
     start = 25e-9
     ref_rises = start + REF_PERIOD * np.arange(schedule.size)
     fb_rises = ref_rises + schedule
-    stop = ref_rises[-1] + REF_PERIOD
+    stop = ref_rises[-1] + REF_PERIOD / 2
 
     lines = ["vdd vdd 0 {vdd}",
              f"vref ref_src 0 pwl({pwl(ref_rises, REF_PERIOD / 2, vdd, stop)})",
@@ -366,21 +405,39 @@ def measure_pump(env):
                   f"vcp_{label} cp_{label} 0 {vcp:.4f}",
                   f"ce_{label} early_{label} 0 5f"]
         saves.append(f"i(vcp_{label})")
+
+    # loaded pumps: the settling cycles with the preset on, then one cycle
+    # at +/-LOADED_PHASE into the released filter, then no more pulses
+    loaded = {}
+    release = ref_rises[LOADED_CYCLE] - 6e-9
+    for sign in (+1, -1):
+        label = f"load{'lag' if sign > 0 else 'lead'}"
+        phases = np.concatenate([schedule[:LOADED_CYCLE], [sign * LOADED_PHASE]])
+        lines += [f"vfb_{label} fbs_{label} 0 pwl({pwl(ref_rises[:phases.size] + phases, 0.45 * REF_PERIOD, vdd, stop)})",
+                  f"rr_{label} ref_src ref_{label} {SOURCE_OHMS}",
+                  f"rf_{label} fbs_{label} fb_{label} {SOURCE_OHMS}",
+                  bias_instance(env, f"b_{label}", f"iref_{label}", label),
+                  pfdcp_instance(env, label, ICP_NOMINAL, TRIM_MID, 0),
+                  f"ce_{label} early_{label} 0 5f",
+                  *loaded_instance(env, label, vdd, release)]
+        loaded[sign] = f"i(vsense_{label})"
+
+    reads = saves + list(loaded.values())
     lines += [".option method=trap reltol=1e-4",
-              ".save " + " ".join(saves),
+              ".save " + " ".join(reads),
               ".control",
               "set num_threads=1",
               "set numdgt=12",
               f"tran {PUMP_STEP:.3e} {stop:.6e} 0 {PUMP_STEP:.3e}",
               "set wr_singlescale",
               "set wr_vecnames",
-              "wrdata pump.txt " + " ".join(saves),
+              "wrdata pump.txt " + " ".join(reads),
               ".endc",
               ".end"]
     run_ngspice(env, "pump", head(env, f"model bench: pfdcp charge against phase, {env['corner']}")
                 + "\n".join(lines) + "\n", timeout=1200)
 
-    columns = ["time"] + saves
+    columns = ["time"] + reads
     try:
         data = qphi.read_wrdata(env["dir"] / "pump.txt", columns)
     except ValueError as error:
@@ -395,7 +452,45 @@ def measure_pump(env):
     except ValueError as error:
         raise BenchError(f"pump: {error}") from error
     pump["icp_bits"] = icp_bits
+    pump["loaded"] = {sign: float(qphi.charge_between(data["time"], data[column], bounds)[LOADED_CYCLE])
+                      for sign, column in loaded.items()}
     return pump, curves
+
+
+def held_charge(pump, phase):
+    """The model's charge of one cycle at icp ICP_NOMINAL, trim TRIM_MID, vmid."""
+    up = pump["i_up"][ICP_NOMINAL] * pump["trim_ratio"][TRIM_MID]
+    down = pump["i_dn"][ICP_NOMINAL]
+    both = pump["both_on"]
+    return up * (max(phase, 0) + both) - down * (max(-phase, 0) + both) + pump["fixed_charge"]
+
+
+def loaded_check(pump):
+    """Model charges at +/-LOADED_PHASE against the loaded pump.
+
+    Beyond LOADED_TOLERANCE the UP and DN currents of every code are scaled
+    so that the model's two charges equal the loaded ones. Returns the
+    charges, their ratios and the scales (1 when kept).
+    """
+    model = {sign: held_charge(pump, sign * LOADED_PHASE) for sign in (+1, -1)}
+    ratio = {sign: pump["loaded"][sign] / model[sign] for sign in (+1, -1)}
+    result = {"model": model, "loaded": dict(pump["loaded"]), "ratio": ratio,
+              "up_scale": 1.0, "dn_scale": 1.0}
+    if max(abs(value - 1) for value in ratio.values()) <= LOADED_TOLERANCE:
+        return result
+    up = pump["i_up"][ICP_NOMINAL] * pump["trim_ratio"][TRIM_MID]
+    down = pump["i_dn"][ICP_NOMINAL]
+    both, fixed = pump["both_on"], pump["fixed_charge"]
+    matrix = np.array([[up * (LOADED_PHASE + both), -down * both],
+                       [up * both, -down * (LOADED_PHASE + both)]])
+    target = np.array([pump["loaded"][+1] - fixed, pump["loaded"][-1] - fixed])
+    up_scale, dn_scale = np.linalg.solve(matrix, target)
+    if not (0.5 < up_scale < 2 and 0.5 < dn_scale < 2):
+        raise BenchError(f"loaded pump: scales {up_scale:.3f} and {dn_scale:.3f} are implausible")
+    pump["i_up"] = [value * up_scale for value in pump["i_up"]]
+    pump["i_dn"] = [value * dn_scale for value in pump["i_dn"]]
+    result.update({"up_scale": float(up_scale), "dn_scale": float(dn_scale)})
+    return result
 
 
 # ------------------------------------------------------------------------------
@@ -403,80 +498,185 @@ def measure_pump(env):
 # ------------------------------------------------------------------------------
 
 def vco_levels(vdd):
-    return np.array([WINDOW, vdd / 2, vdd - WINDOW])
+    return np.array([WINDOW, vdd / 4, vdd / 2, 3 * vdd / 4, vdd - WINDOW])
 
 
-def measure_vco(env):
-    """Band table and divider delays, one transient per control level.
+def band_run(env, name, vctrl, bands, slots, cap, modulus, title):
+    """Frequency of each band in its slot, one ring stepping through the codes.
 
-    The ring steps through the sixteen band codes while it loads its divider,
-    output buffer and clock-tree root. Each level runs alone, because rings
-    that are not in step each force their own time points on the others. The
-    dividers run at one modulus per active cell count, so their clk-to-div_out
-    delays come from the same runs.
+    The ring loads its divider, output buffer and clock-tree root as in the
+    loop. vctrl is either a level or (times, levels) of a PWL. Returns the
+    frequency and the whole cycles counted of each band, and the record.
     """
     vdd = env["vdd"]
-    levels = vco_levels(vdd)
-    starts = 5e-9 + np.cumsum([0.0] + [VCO_SLOTS[band // 4] for band in range(16)])
+    starts = 5e-9 + np.cumsum([0.0] + list(slots))
     stop = starts[-1]
 
-    # band code steps, one slot per code
     stimulus = ["vdd vdd 0 {vdd}",
                 "ven en_src 0 pwl(0 0 1n 0 1.2n {vdd})",
                 f"ren en_src en {SOURCE_OHMS}"]
     for bit in (3, 2, 1, 0):
-        points, value = ["0 0"], "0"
-        for band in range(1, 16):
-            points.append(f"{starts[band]:.4e} {value}")
+        value = "{vdd}" if (bands[0] >> bit) & 1 else "0"
+        points = [f"0 {value}"]
+        for index, band in enumerate(bands[1:], start=1):
+            points.append(f"{starts[index]:.4e} {value}")
             value = "{vdd}" if (band >> bit) & 1 else "0"
-            points.append(f"{starts[band] + 100e-12:.4e} {value}")
+            points.append(f"{starts[index] + 100e-12:.4e} {value}")
         stimulus += [f"vband{bit} band_src{bit} 0 pwl({' '.join(points)})",
                      f"rband{bit} band_src{bit} band{bit} 1k"]
+    if isinstance(vctrl, tuple):
+        source = "pwl(" + " ".join(f"{time:.6e} {level:.5f}" for time, level in zip(*vctrl)) + ")"
+    else:
+        source = f"{vctrl:.5f}"
+    lines = stimulus + [
+        f"vc vc 0 {source}",
+        vco_instance(env, "vco", "vc", "band", "osc", en="en"),
+        "xdiv osc p4 p3 p2 p1 p0 div vdd 0 divider",
+        "xdl div 0 0 vdd vdd dl sky130_fd_sc_hd__inv_1",
+        "cdw div 0 10f",
+        "xob osc tree vdd 0 outbuf",
+        "xroot tree 0 0 vdd vdd root sky130_fd_sc_hd__clkbuf_16",
+        f"cw tree 0 {TREE_WIRE:.3g}"]
+    lines += [f"rp{bit} p{bit} {'vdd' if (modulus >> bit) & 1 else '0'} 1k" for bit in range(5)]
+    lines += [".option method=trap klu",
+              ".save v(osc) v(div)",
+              ".control",
+              "set num_threads=1",
+              f"tran 10p {stop:.4g} 0 {cap:.4g}",
+              "set wr_singlescale",
+              f"wrdata {name}.txt v(osc) v(div)",
+              ".endc",
+              ".end"]
+    text = head(env, f"model bench: {title}, {env['corner']}", cells=True)
+    text += f".include {ROOT / 'circuits' / 'divider.spice'}\n"
+    run_ngspice(env, name, text + "\n".join(lines) + "\n", timeout=1500)
 
-    freq = np.zeros((16, len(levels)))
+    data = loopfit.read_table(env["dir"] / f"{name}.txt")
+    if data.shape[1] != 3:
+        raise BenchError(f"{name}.txt: {data.shape[1]} columns, expected 3")
+    begins, ends = starts[:-1] + VCO_SETTLE, starts[1:]
+    try:
+        freq = loopfit.slot_frequencies(data[:, 0], data[:, 1], 0.5 * vdd, begins, ends)
+        cycles = loopfit.slot_cycles(data[:, 0], data[:, 1], 0.5 * vdd, begins, ends)
+    except ValueError as error:
+        raise BenchError(f"{name}: {error}") from error
+    # the step cap must give every band its 50 points a cycle
+    if np.max(freq) * cap * STEPS_CYCLE > 1 + 1e-9:
+        raise BenchError(f"{name}: {np.max(freq) / 1e6:.1f} MHz has fewer than {STEPS_CYCLE} "
+                         f"steps a cycle under the {cap * 1e12:.1f} ps cap")
+    return freq, cycles, data
+
+
+def group_cap(frequencies, margin):
+    return 1 / (STEPS_CYCLE * margin * max(frequencies))
+
+
+def measure_vco(env):
+    """Band table, local slopes at VDD/2, tuning pole and divider delays.
+
+    Each run is one ring stepping through a group of band codes, because rings
+    that are not in step each force their own time points on the others. The
+    fast and slow halves of the bands run apart, each under the step cap of its
+    own fastest band, which the VDD/2 run measures first. The dividers run at
+    one modulus per active cell count at three of the levels, so their
+    clk-to-div_out delays come from the same runs.
+    """
+    vdd = env["vdd"]
+    levels = vco_levels(vdd)
+    vmid = levels[2]
+    freq = np.zeros((16, levels.size))
     group_delay = {}
-    for index, (vctrl, modulus) in enumerate(zip(levels, VCO_MODULI)):
-        lines = stimulus + [
-            f"* control level {vctrl:.3f} V, modulus {modulus}",
-            f"vc vc 0 {vctrl:.4f}",
-            vco_instance(env, "vco", "vc", "band", "osc", en="en"),
-            "xdiv osc p4 p3 p2 p1 p0 div vdd 0 divider",
-            "xdl div 0 0 vdd vdd dl sky130_fd_sc_hd__inv_1",
-            "cdw div 0 10f",
-            "xob osc tree vdd 0 outbuf",
-            "xroot tree 0 0 vdd vdd root sky130_fd_sc_hd__clkbuf_16",
-            f"cw tree 0 {TREE_WIRE:.3g}"]
-        lines += [f"rp{bit} p{bit} {'vdd' if (modulus >> bit) & 1 else '0'} 1k" for bit in range(5)]
-        # bypass skips the divider devices between their edges
-        lines += [".option method=trap klu bypass=1",
-                  ".save v(osc) v(div)",
-                  ".control",
-                  "set num_threads=1",
-                  f"tran 10p {stop:.4g} 0 {1 / (STEPS_CYCLE * VCO_FMAX):.4g}",
-                  "set wr_singlescale",
-                  f"wrdata vco_level{index}.txt v(osc) v(div)",
-                  ".endc",
-                  ".end"]
-        text = head(env, f"model bench: oscillator bands at {vctrl:.3f} V and divider delay, "
-                         f"{env['corner']}", cells=True)
-        text += f".include {ROOT / 'circuits' / 'divider.spice'}\n"
-        run_ngspice(env, f"vco_level{index}", text + "\n".join(lines) + "\n", timeout=1500)
+    slots = [VCO_SLOTS[band // 4] for band in range(16)]
 
-        data = loopfit.read_table(env["dir"] / f"vco_level{index}.txt")
-        if data.shape[1] != 3:
-            raise BenchError(f"vco_level{index}.txt: {data.shape[1]} columns, expected 3")
-        try:
-            freq[:, index] = loopfit.slot_frequencies(
-                data[:, 0], data[:, 1], 0.5 * vdd, starts[:-1] + VCO_SETTLE, starts[1:])
-            group_delay[modulus] = loopfit.fall_delays(data[:, 0], data[:, 1], data[:, 2], 0.5 * vdd)
-        except ValueError as error:
-            raise BenchError(f"vco level {vctrl:.3f} V: {error}") from error
-    vco = {"vctrl": [float(v) for v in levels], "freq": freq.tolist()}
+    def level_run(index, group, cap):
+        modulus = LEVEL_MODULI[index]
+        found, _, data = band_run(env, f"vco_level{index}_bands{group[0]}", float(levels[index]),
+                                  group, [slots[band] for band in group], cap, modulus,
+                                  f"oscillator bands {group[0]}-{group[-1]} at {levels[index]:.3f} V")
+        freq[list(group), index] = found
+        if index in DELAY_LEVELS and group == BAND_GROUPS[0]:
+            try:
+                group_delay[modulus] = loopfit.fall_delays(data[:, 0], data[:, 1], data[:, 2],
+                                                           0.5 * vdd)
+            except ValueError as error:
+                raise BenchError(f"divider delay at modulus {modulus}: {error}") from error
+
+    # VDD/2 first: the fast half under the fixed cap, then the slow half under
+    # the cap of the slowest fast band, which no slower band can pass
+    fast, slow = BAND_GROUPS
+    level_run(2, fast, 1 / (STEPS_CYCLE * VCO_FMAX))
+    level_run(2, slow, group_cap([freq[fast[-1], 2]], 1.0))
+
+    # the other levels, each half under the cap its VDD/2 frequencies allow
+    for index in (0, 1, 3, 4):
+        margin = LEVEL_MARGIN if index > 2 else 1.0
+        for group in BAND_GROUPS:
+            level_run(index, group, group_cap(freq[list(group), 2], margin))
+
+    # local slope at VDD/2 over SLOPE_CYCLES cycles or more at each side
+    sides = []
+    for sign in (-1, +1):
+        found = np.zeros(16)
+        for group in BAND_GROUPS:
+            mid = freq[list(group), 2]
+            group_slots = [VCO_SETTLE + (SLOPE_CYCLES + 2) / f for f in mid]
+            name = f"vco_slope{'low' if sign < 0 else 'high'}_bands{group[0]}"
+            values, cycles, _ = band_run(env, name, float(vmid + sign * SLOPE_SPLIT), group,
+                                         group_slots, group_cap(mid, SLOPE_MARGIN), 8,
+                                         f"oscillator bands {group[0]}-{group[-1]} at VDD/2 "
+                                         f"{'-' if sign < 0 else '+'} {SLOPE_SPLIT * 1e3:.0f} mV")
+            if np.min(cycles) < SLOPE_CYCLES:
+                raise BenchError(f"{name}: {np.min(cycles)} cycles in a slot, fewer than "
+                                 f"{SLOPE_CYCLES}")
+            found[list(group)] = values
+        sides.append(found)
+    slope = (sides[1] - sides[0]) / (2 * SLOPE_SPLIT)
+
+    lag = measure_lag(env, freq[:, 2])
+    vco = {"vctrl": [float(v) for v in levels], "freq": freq.tolist(),
+           "slope_vctrl": float(vmid), "slope": [float(value) for value in slope],
+           "pole_hz": lag["pole"]}
     try:
         divider = {"delay": loopfit.delays_by_modulus(group_delay)}
     except ValueError as error:
         raise BenchError(f"divider delay: {error}") from error
-    return vco, divider
+    return vco, divider, lag
+
+
+def measure_lag(env, mid):
+    """Tuning pole from vctrl steps of STEP_SIZE about VDD/2 in the loop's band.
+
+    The ring of the band nearest the loop's output at VDD/2 runs loaded as in
+    the loop, with vctrl stepped up and back down. The pole follows from the
+    lasting phase deficit after each step (loopfit.tuning_lag).
+    """
+    vdd = env["vdd"]
+    vmid = 0.5 * vdd
+    band = int(np.argmin(np.abs(mid - F_LOOP)))
+    period = 1 / mid[band]
+    low, high = vmid - STEP_SIZE / 2, vmid + STEP_SIZE / 2
+    first = 5e-9 + LAG_START
+    up = first + LAG_CYCLES * period
+    down = up + STEP_SETTLE + LAG_CYCLES * period
+    end = down + STEP_SETTLE + LAG_CYCLES * period
+    ramp = 50e-12
+    times = [0, up - ramp / 2, up + ramp / 2, down - ramp / 2, down + ramp / 2, end]
+    values = [low, low, high, high, low, low]
+    cap = 1 / (LAG_STEPS * 1.05 * mid[band])
+    _, _, data = band_run(env, "vco_step", (times, values), [band], [end - 5e-9], cap, 8,
+                          f"oscillator band {band}, vctrl steps of {STEP_SIZE * 1e3:.0f} mV")
+    try:
+        edges = loopfit.rising_edges(data[:, 0], data[:, 1], 0.5 * vdd)
+        edges = edges[edges > first]
+        taus, rates, residual = loopfit.tuning_lag(edges, [up, down], STEP_SETTLE, end)
+    except ValueError as error:
+        raise BenchError(f"tuning lag: {error}") from error
+    tau = float(np.mean(taus))
+    if not (np.all(taus > 0) and STEP_SETTLE >= 8 * np.max(taus)):
+        raise BenchError(f"tuning lag: time constants {taus * 1e9} ns after the steps, none "
+                         f"negative and each under {STEP_SETTLE / 8 * 1e9:.1f} ns expected")
+    return {"band": band, "taus": taus.tolist(), "tau": tau, "pole": 1 / (2 * np.pi * tau),
+            "step_slope": float((rates[1] - rates[0]) / STEP_SIZE), "residual": residual}
 
 
 # ------------------------------------------------------------------------------
@@ -487,7 +687,8 @@ def measure(env):
     bias = measure_bias(env)
     lpf = measure_lpf(env, bias)
     pump, curves = measure_pump(env)
-    vco, divider = measure_vco(env)
+    check = loaded_check(pump)
+    vco, divider, lag = measure_vco(env)
     params = {
         "corner": env["corner"], "vdd": env["vdd"], "temp": env["temp"],
         "ref_period": REF_PERIOD,
@@ -506,8 +707,35 @@ def measure(env):
     if bias["vlo"] < 0 or bias["vhi"] < 0:
         notes.append("bias has no vlo or vhi port; the preset levels vlo and vhi are vmid")
         params["filter"]["vlo"] = params["filter"]["vhi"] = bias["vmid"]
-    info = {"bias": bias, "lpf": lpf, "pump": pump, "curves": curves}
+    info = {"bias": bias, "lpf": lpf, "pump": pump, "curves": curves, "check": check, "lag": lag}
     return params, notes, info
+
+
+def describe(params, info):
+    """Comment lines on the oscillator's slopes, its pole and the pump check."""
+    vco, lag, check = params["vco"], info["lag"], info["check"]
+    lines = [
+        "local slope at VDD/2 by band, from VDD/2 -/+ 25 mV over 20 cycles or more (MHz/V): "
+        + " ".join(f"{band}:{value / 1e6:.1f}" for band, value in enumerate(vco["slope"])),
+        "secant from VDD/4 to 3 VDD/4 by band (MHz/V): " + " ".join(
+            f"{band}:{(row[3] - row[1]) / (vco['vctrl'][3] - vco['vctrl'][1]) / 1e6:.1f}"
+            for band, row in enumerate(vco["freq"])),
+        f"tuning pole {vco['pole_hz'] / 1e6:.1f} MHz (time constant {lag['tau'] * 1e9:.3f} ns; "
+        f"{' and '.join(f'{tau * 1e9:.3f}' for tau in lag['taus'])} ns after the step up and down) "
+        f"from vctrl steps of {STEP_SIZE * 1e3:.0f} mV about VDD/2 in band {lag['band']}, where "
+        f"the step reads {lag['step_slope'] / 1e6:.1f} MHz/V against the slope run's "
+        f"{vco['slope'][lag['band']] / 1e6:.1f}; worst line residual {lag['residual']:.4f} cycles",
+        "pump charge at -/+4 ns, icp 2, trim 8, model (held cpout) / loaded by the filter (fC): "
+        + ", ".join(f"{check['model'][sign] * 1e15:.2f} / {check['loaded'][sign] * 1e15:.2f} "
+                    f"(ratio {check['ratio'][sign]:.4f})" for sign in (-1, +1)),
+    ]
+    if check["up_scale"] != 1.0:
+        lines.append(f"the model takes the loaded charge: UP currents of every code scaled by "
+                     f"{check['up_scale']:.4f}, DN by {check['dn_scale']:.4f}")
+    else:
+        lines.append(f"held and loaded charges agree within {LOADED_TOLERANCE * 100:.0f} %, "
+                     f"the held currents are kept")
+    return lines
 
 
 def write_params(path, params, corner, notes):
@@ -760,6 +988,10 @@ def main():
     print(f"# fixed charge at zero phase: {pump['fixed_charge'] * 1e15:.3f} fC, "
           f"with cal {pump['fixed_charge_cal'] * 1e15:.3f} fC")
     print("# trim ratio 0/8/15: " + " ".join(f"{pump['trim_ratio'][code]:.3f}" for code in (0, 8, 15)))
+    for line in describe(params, info):
+        print(f"# {line}")
+    print("# ngspice cpu by run (s): " + ", ".join(f"{name} {seconds:.1f}"
+                                                  for name, seconds in RUN_CPU.items()))
     print("# band 0 and 15 at the window ends (MHz): " + " ".join(
         f"{params['vco']['freq'][band][0] / 1e6:.0f}-{params['vco']['freq'][band][-1] / 1e6:.0f}"
         for band in (0, 15)))
@@ -840,11 +1072,10 @@ def main():
                 f_out = channel["ratio"] * F_REF
                 icp = params["pump"]["i_up"][int(figures["icp"])] * \
                     params["pump"]["trim_ratio"][int(figures["trim"])]
-                band = int(figures["band"])
-                kvco = float(np.interp(figures["vctrl"], params["vco"]["vctrl"],
-                                       np.gradient(params["vco"]["freq"][band],
-                                                   params["vco"]["vctrl"])))
-                loop = {"icp": icp, "kvco": kvco, "ratio": channel["ratio"], "f_out": f_out}
+                if "kvco" not in figures:
+                    raise BenchError("model record printed no kvco")
+                loop = {"icp": icp, "kvco": figures["kvco"], "pole": params["vco"]["pole_hz"],
+                        "ratio": channel["ratio"], "f_out": f_out}
                 parts = loopfit.random_phase_noise(frequency, params["filter"], loop,
                                                    sources_for(noise_result, f_out), env["temp"])
                 parts["quantization"] = psd

@@ -376,3 +376,12 @@ def test_slot_cycles_counts_whole_cycles():
     # edges every 2.5 ns from 2.5 ns
     cycles = loopfit.slot_cycles(time, value, 0.0, [1e-9, 51e-9], [49e-9, 59e-9])
     assert list(cycles) == [18, 2]
+
+
+def test_tuning_pole_halves_the_gain_at_the_pole():
+    frequency = np.array([1e6, 60e6, 600e6])
+    gain = loopfit.tuning_gain(frequency, 200e6, 60e6)
+    assert abs(gain[1]) == pytest.approx(200e6 / math.sqrt(2), rel=1e-9)
+    assert abs(gain[0]) == pytest.approx(200e6, rel=1e-3)
+    assert np.angle(gain[1]) == pytest.approx(-math.pi / 4)
+    assert loopfit.tuning_gain(frequency, 200e6) == 200e6

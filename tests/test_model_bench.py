@@ -119,3 +119,82 @@ def test_model_rejects_garbled_parameters(binary, tmp_path):
     path.write_text(json.dumps(broken))
     with pytest.raises(model.BenchError):
         model.run_model("cold", path, {"nint": 8, "frac": 314573, "limit": 10e-6})
+
+
+# ------------------------------------------------------------------------------
+# Band table levels and the loaded pump check
+# ------------------------------------------------------------------------------
+
+def test_vco_levels_are_the_five_of_the_table():
+    assert list(model.vco_levels(1.8)) == pytest.approx([0.40, 0.45, 0.90, 1.35, 1.40])
+    assert list(model.vco_levels(1.71)) == pytest.approx([0.40, 0.4275, 0.855, 1.2825, 1.31])
+
+
+def pump_table(up=20e-6, down=18e-6):
+    return {"i_up": [up] * 8, "i_dn": [down] * 8, "trim_ratio": [1.0] * 16,
+            "both_on": 0.4e-9, "fixed_charge": 0.2e-15}
+
+
+def test_held_charge_known_answer():
+    pump = pump_table()
+    # 20 uA for 4.4 ns against 18 uA for 0.4 ns, plus the fixed charge
+    assert model.held_charge(pump, 4e-9) == pytest.approx(88e-15 - 7.2e-15 + 0.2e-15)
+    assert model.held_charge(pump, -4e-9) == pytest.approx(8e-15 - 79.2e-15 + 0.2e-15)
+
+
+@pytest.mark.parametrize("up_scale, dn_scale", [(0.95, 0.97), (0.97, 0.95), (1.06, 0.9)])
+def test_loaded_check_takes_the_loaded_charge(up_scale, dn_scale):
+    pump = pump_table()
+    truth = pump_table(20e-6 * up_scale, 18e-6 * dn_scale)
+    pump["loaded"] = {sign: model.held_charge(truth, sign * 4e-9) for sign in (+1, -1)}
+    check = model.loaded_check(pump)
+    assert check["up_scale"] == pytest.approx(up_scale, rel=1e-9)
+    assert check["dn_scale"] == pytest.approx(dn_scale, rel=1e-9)
+    for sign in (+1, -1):
+        assert model.held_charge(pump, sign * 4e-9) == pytest.approx(pump["loaded"][sign], rel=1e-9)
+
+
+@pytest.mark.parametrize("scale", [1.01, 0.99])
+def test_loaded_check_keeps_close_charges(scale):
+    pump = pump_table()
+    pump["loaded"] = {sign: scale * model.held_charge(pump, sign * 4e-9) for sign in (+1, -1)}
+    check = model.loaded_check(pump)
+    assert check["up_scale"] == 1.0 and check["dn_scale"] == 1.0
+    assert pump["i_up"][2] == 20e-6
+    assert check["ratio"][+1] == pytest.approx(scale)
+
+
+def test_loaded_check_refuses_a_swapped_sign():
+    pump = pump_table()
+    pump["loaded"] = {sign: -model.held_charge(pump, sign * 4e-9) for sign in (+1, -1)}
+    with pytest.raises(model.BenchError):
+        model.loaded_check(pump)
+
+
+@pytest.mark.parametrize("key", ["slope", "pole_hz"])
+def test_model_rejects_a_table_without_slope_or_pole(binary, tmp_path, key):
+    broken = json.loads(NOMINAL.read_text())
+    del broken["vco"][key]
+    path = tmp_path / "no_key.json"
+    path.write_text(json.dumps(broken))
+    with pytest.raises(model.BenchError):
+        model.run_model("cold", path, {"nint": 8, "frac": 314573, "limit": 10e-6})
+
+
+def test_model_rejects_a_three_level_table(binary, tmp_path):
+    broken = json.loads(NOMINAL.read_text())
+    broken["vco"]["vctrl"] = [0.4, 0.9, 1.4]
+    broken["vco"]["freq"] = [[row[0], row[2], row[4]] for row in broken["vco"]["freq"]]
+    path = tmp_path / "three.json"
+    path.write_text(json.dumps(broken))
+    with pytest.raises(model.BenchError):
+        model.run_model("cold", path, {"nint": 8, "frac": 314573, "limit": 10e-6})
+
+
+def test_record_prints_the_gain_at_its_operating_point(binary, tmp_path):
+    figures, _ = model.run_model("record", NOMINAL, {
+        "nint": 8, "frac": 314573, "limit": 100e-6, "time": 2e-6, "out": tmp_path / "record.csv"})
+    band = int(figures["band"])
+    table = json.loads(NOMINAL.read_text())["vco"]
+    # the nominal bands are straight, so the gain is the slope everywhere
+    assert figures["kvco"] == pytest.approx(table["slope"][band], rel=1e-5)

@@ -527,24 +527,32 @@ def node_impedances(frequency, filt):
     return np.linalg.inv(y)
 
 
-def open_loop_gain(frequency, filt, icp, kvco, ratio):
+def tuning_gain(frequency, kvco, pole=None):
+    """Kvco behind the tuning path's first-order pole (Hz/V, complex)."""
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    return kvco if not pole else kvco / (1 + s / (2 * np.pi * pole))
+
+
+def open_loop_gain(frequency, filt, icp, kvco, ratio, pole=None):
     """Open-loop gain of the phase loop: Icp/2pi Z(s) 2pi Kvco / s / N."""
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
     z = node_impedances(frequency, filt)[:, 2, 0]
-    return icp / (2 * np.pi) * z * 2 * np.pi * kvco / s / ratio
+    return icp / (2 * np.pi) * z * 2 * np.pi * tuning_gain(frequency, kvco, pole) / s / ratio
 
 
 def random_phase_noise(frequency, filt, loop, sources, temp_c):
     """Output phase noise in rad^2/Hz of each device source, shaped by the loop.
 
-    loop: icp (A), kvco (Hz/V), ratio, f_out (Hz). sources: vco a2, a3, f0;
-    pump white, flicker, duty; ref white (rad^2/Hz at the reference edge).
+    loop: icp (A), kvco (Hz/V), ratio, f_out (Hz), and the tuning pole (Hz)
+    where known. sources: vco a2, a3, f0; pump white, flicker, duty; ref
+    white (rad^2/Hz at the reference edge).
     """
     frequency = _finite(np.asarray(frequency, dtype=float), "frequency")
     s = 2j * np.pi * frequency
-    gain = open_loop_gain(frequency, filt, loop["icp"], loop["kvco"], loop["ratio"])
+    pole = loop.get("pole")
+    gain = open_loop_gain(frequency, filt, loop["icp"], loop["kvco"], loop["ratio"], pole)
     error = 1 / (1 + gain)
-    vco_gain = 2 * np.pi * loop["kvco"] / s               # rad per V at the output
+    vco_gain = 2 * np.pi * tuning_gain(frequency, loop["kvco"], pole) / s   # rad per V at the output
     z = node_impedances(frequency, filt)
     kt4 = 4 * BOLTZMANN * (temp_c + 273.15)
 
