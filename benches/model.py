@@ -41,7 +41,10 @@ AC_START, AC_STOP, AC_PER_DECADE = 1e3, 100e6, 10
 # pump: phases of the charge sweep and the codes measured
 PUMP_PHASES  = (-3e-9, -1e-9, 0.0, 1e-9, 3e-9)
 PUMP_SETTLE  = 2
-PUMP_STEP    = 50e-12
+# Accuracy comes from reltol, as in the pfdcp bench, and the step is left
+# free between the pulses.
+PUMP_STEP    = 1e-9
+PUMP_OPTIONS = "method=trap reltol=1e-5 klu"
 PUMP_TRIMS   = (0, 15)
 PUMP_ICPS    = (0, 1, 2, 4, 7)
 PUMP_VLEVELS = ("low", "mid", "high")
@@ -391,7 +394,7 @@ def measure_pump(env):
     start = 25e-9
     ref_rises = start + REF_PERIOD * np.arange(schedule.size)
     fb_rises = ref_rises + schedule
-    stop = ref_rises[-1] + REF_PERIOD / 2
+    stop = ref_rises[-1] + REF_PERIOD / 2 + EDGE
 
     lines = ["vdd vdd 0 {vdd}",
              f"vref ref_src 0 pwl({pwl(ref_rises, REF_PERIOD / 2, vdd, stop)})",
@@ -423,7 +426,7 @@ def measure_pump(env):
         loaded[sign] = f"i(vsense_{label})"
 
     reads = saves + list(loaded.values())
-    lines += [".option method=trap reltol=1e-4",
+    lines += [f".option {PUMP_OPTIONS}",
               ".save " + " ".join(reads),
               ".control",
               "set num_threads=1",

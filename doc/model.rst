@@ -13,11 +13,15 @@ The loop model is an event-driven C++17 simulator (``model/``) built around
 the Verilated controller ``vt_ctrl``. Its events are the reference edges, the
 ``div_out`` edges and the transitions of the detector. A ``div_out`` edge is
 due when the oscillator phase crosses the end of the divider cycle, and it is
-placed after the divider's measured delay. Between events the filter and the
-oscillator phase are advanced exactly: the pump current is constant over the
-interval, the network is linear, and the state is carried by a matrix
-exponential. The oscillator's gain is taken afresh at least once a nanosecond,
-so a curved tuning characteristic is followed piecewise.
+placed after the divider's measured delay. Between events the filter, the
+ring's own tuning node and the oscillator phase are advanced exactly: the pump
+current is constant over the interval, the network is linear, and the state is
+carried by a matrix exponential. The ring follows vctrl through a first-order
+pole, so its frequency is that of the tuning node and not of vctrl itself. The
+oscillator's gain is taken afresh at the tuning node at least once a
+nanosecond, so the curved tuning characteristic is followed piecewise. The
+phase feeds nothing back, so the exponential of the rest is kept between
+edges and only the phase row is scaled at each step.
 
 Every parameter comes from simulation of the corner's own netlist by the model
 bench (``benches/model.py``). No value of the blocks is typed into the model.
@@ -53,14 +57,31 @@ The block models and the runs that measure them are listed in the table below.
        (codes between interpolated), cal high at trims 4 and 12, and cpout at
        the window ends; iref from a ``bias`` instance each
    * - vco
-     - Output frequency of every band, linear between three control levels
-     - One transient per corner: a ring per control level steps through the
-       sixteen bands, each ring loading its own divider, ``outbuf``,
-       ``clkbuf_16`` and 150 fF
+     - Output frequency of every band on a monotone cubic through five control
+       levels, with the band's local slope imposed at VDD/2; a first-order
+       pole between vctrl and the frequency
+     - One ring steps through the bands at each level, loading its own
+       divider, ``outbuf``, ``clkbuf_16`` and 150 fF, in fast and slow halves
+       (section 2.1); the pole from vctrl steps in the loop's band (section
+       2.2)
    * - divider
      - A word loaded at ``div_out`` edge k sets the cycle from edge k+2 to
        edge k+3; delay from the clk fall to ``div_out`` by active cell count
      - The dividers of the band run, at moduli 6, 12 and 18
+
+The pump's curves come from instances whose cpout is held by a source at its
+level. The same transient runs two more instances at icp 2, trim 8 and cal
+low, each with cpout loaded by an ``lpf`` instance through a 0 V source that
+reads the charge. The filter's vctrl is loaded by a stopped ring (en low), and
+its preset holds vmid until 6 ns before the measured cycle, which is one cycle
+at +4 ns on one instance and at −4 ns on the other. The bench prints the
+model's charge at ±4 ns from the held fit beside the loaded charge, and their
+ratio. Where either ratio is off by more than 2 %, the UP and DN currents of
+every code are scaled so that the model's two charges equal the loaded ones
+(two linear equations in the two scales), and the bench prints the scales.
+The pump transient runs under reltol 1e-5 with KLU and the step free up to
+1 ns. Against the earlier cap of 50 ps at reltol 1e-4 the charges moved by
+under 0.1 % (two instances over three cycles at tt_27C_1v80, outside CI).
 
 The charge at zero phase is fitted as (I_up − I_dn)·t + q over the trim codes,
 once with cal low (trims 0, 8 and 15) and once with cal high (trims 4 and 12).
@@ -72,6 +93,76 @@ balance of cal high in its first bit and that of lock in its last three.
 The fixed charge is taken at icp 2 and vmid and is held for every code and
 level. At tt_27C_1v80 the extracted detector gives 0.157 fC with cal low and
 6.104 fC with cal high (``make params``, the model bench's block runs).
+
+2.1 Band table
+--------------
+
+Each band is measured at the five control levels 0.40 V, VDD/4, VDD/2,
+3·VDD/4 and VDD − 0.40 V, and at VDD/2 ± 25 mV for its local slope. The model
+joins the five points with a monotone cubic after Fritsch and Carlson, whose
+slope at VDD/2 is the measured one. The slopes at the other points are
+weighted harmonic means of the neighbouring secants, and every slope is kept
+inside the box 0 ≤ m/d ≤ 3 of each segment it ends, so the curve never falls
+where the points rise. Beyond the window the curve goes on straight with its
+end slope. Straight lines through three points had read 0.73 of the ring's
+gain at the ff preset (the plan's review, RV-32).
+
+The rings run without device bypass. Each run is one ring stepping through
+eight band codes, loaded as in the loop, as listed in the table below. The step
+cap gives the fastest band of each run 50 steps a cycle, from the VDD/2 run of
+the same bands. A run whose measured fastest band gets fewer fails the bench,
+as does a slope slot with fewer than 20 whole cycles.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 24 16 24 20
+
+   * - Run
+     - vctrl
+     - Bands
+     - Slot
+     - Step cap from
+   * - Levels
+     - Each of the five, two runs
+     - 0–7, 8–15
+     - 11 to 19 ns, 3 ns settling
+     - 1.6 GHz for bands 0–7 at VDD/2; else VDD/2 frequency, ×1.3 above VDD/2
+   * - Slope
+     - VDD/2 − 25 mV, VDD/2 + 25 mV
+     - 0–7, 8–15
+     - 3 ns and 22 cycles
+     - VDD/2 frequency ×1.05
+   * - Step
+     - VDD/2 ∓ 15 mV, stepped twice
+     - Nearest 415 MHz
+     - Three lines of 40 cycles
+     - 100 steps a cycle
+
+The loader refuses a table that is not on the five levels, a band that falls by
+more than 0.05 % between two points or does not rise from VDD/4 to VDD/2 and
+from VDD/2 to 3·VDD/4, a missing slope or pole, and a curve whose gain at VDD/2
+differs by more than 2 % from the measured slope. The last happens where no
+monotone cubic through the points can hold the slope. ``make model-check``
+runs these checks on a curved table with a known slope and on garbled tables.
+
+2.2 Tuning pole
+---------------
+
+The ring follows vctrl through its tuning path. The bench steps vctrl of the
+band nearest 415 MHz at VDD/2 from VDD/2 − 15 mV to VDD/2 + 15 mV and back,
+with the ring loaded as in the loop and vctrl driven by a source. A line of
+phase against time is fitted over 40 cycles before each step and over 40
+cycles from 40 ns after it. A first-order lag of time constant τ leaves the
+later line behind the earlier one, carried on at the new rate, by K·Δv·τ
+cycles, so τ is that lasting deficit over the change of frequency
+(``loopfit.tuning_lag``). The pole is 1/(2πτ), with τ the mean of the two
+steps, and is written as ``vco.pole_hz``. The bench fails when either τ is not
+positive or the 40 ns of settling is under 8τ, and the loader accepts a pole
+from 1 MHz to 100 GHz. The step also gives the band's slope over 30 mV, which
+the bench prints beside that of the slope run. The jitter estimate carries the
+same pole in the loop's transfer functions.
+
+TUNING_FIGURES
 
 3 Programming interface
 =======================
@@ -291,4 +382,7 @@ and started as the transistor run was: the same band, preset, icp, trim and
 ratio, fb lagging by 4 ns at the first compared edge, and the modulus words
 read from the transistor run at each ``div_out`` edge. ``loop.step_error_pct``
 is the largest difference of the 8-cycle averaged phase error over 96 cycles,
-over the start error.
+over the start error. The bench prints the phase error of the first 16 cycles
+of both side by side, and the 8-cycle means.
+
+AGREEMENT_FIGURES
