@@ -45,6 +45,7 @@ PUMP_SETTLE  = 2
 # free between the pulses.
 PUMP_STEP    = 1e-9
 PUMP_OPTIONS = "method=trap reltol=1e-5 klu"
+PUMP_CHUNK   = 4                     # pumps a deck
 PUMP_TRIMS   = (0, 15)
 PUMP_ICPS    = (0, 1, 2, 4, 7)
 PUMP_VLEVELS = ("low", "mid", "high")
@@ -60,7 +61,7 @@ LOADED_TOLERANCE = 0.02
 # oscillator: five control levels, one slot a band
 VCO_SLOTS    = (11e-9, 11e-9, 15e-9, 19e-9)   # bands 0-3, 4-7, 8-11, 12-15: slow bands get longer
 VCO_SETTLE   = 3e-9
-BAND_GROUPS  = (tuple(range(8)), tuple(range(8, 16)))
+BAND_GROUPS  = tuple(tuple(range(first, first + 4)) for first in (0, 4, 8, 12))
 LEVEL_MODULI = (6, 8, 12, 8, 18)     # dividers as load; 6, 12 and 18 give one delay per cell count
 DELAY_LEVELS = (0, 2, 4)
 LEVEL_MARGIN = 1.3                   # highest level over VDD/2, for the step cap
@@ -79,7 +80,7 @@ STEP_SIZE    = 30e-3
 LAG_START    = 10e-9                 # ring start-up before the first line
 LAG_CYCLES   = 40                    # cycles in each fitted line
 STEP_SETTLE  = 40e-9
-LAG_STEPS    = 100                   # steps a cycle, for the edge times
+LAG_STEPS    = 50                    # steps a cycle, for the edge times
 
 
 # model runs over the channel grid
@@ -396,67 +397,75 @@ def measure_pump(env):
     fb_rises = ref_rises + schedule
     stop = ref_rises[-1] + REF_PERIOD / 2 + EDGE
 
-    lines = ["vdd vdd 0 {vdd}",
-             f"vref ref_src 0 pwl({pwl(ref_rises, REF_PERIOD / 2, vdd, stop)})",
-             f"vfb fb_src 0 pwl({pwl(fb_rises, 0.45 * REF_PERIOD, vdd, stop)})"]
-    saves = []
+    held = []
     for label, icp, trim, cal, vcp in cases:
-        lines += [f"rr_{label} ref_src ref_{label} {SOURCE_OHMS}",
-                  f"rf_{label} fb_src fb_{label} {SOURCE_OHMS}",
-                  bias_instance(env, f"b_{label}", f"iref_{label}", label),
-                  pfdcp_instance(env, label, icp, trim, cal),
-                  f"vcp_{label} cp_{label} 0 {vcp:.4f}",
-                  f"ce_{label} early_{label} 0 5f"]
-        saves.append(f"i(vcp_{label})")
+        held.append(([f"rr_{label} ref_src ref_{label} {SOURCE_OHMS}",
+                      f"rf_{label} fb_src fb_{label} {SOURCE_OHMS}",
+                      bias_instance(env, f"b_{label}", f"iref_{label}", label),
+                      pfdcp_instance(env, label, icp, trim, cal),
+                      f"vcp_{label} cp_{label} 0 {vcp:.4f}",
+                      f"ce_{label} early_{label} 0 5f"], f"i(vcp_{label})"))
 
     # loaded pumps: the settling cycles with the preset on, then one cycle
-    # at +/-LOADED_PHASE into the released filter, then no more pulses
-    loaded = {}
+    # at +/-LOADED_PHASE into the released filter, and the run ends there
+    loaded = []
     release = ref_rises[LOADED_CYCLE] - 6e-9
+    loaded_stop = ref_rises[LOADED_CYCLE] + REF_PERIOD / 2 + EDGE
     for sign in (+1, -1):
         label = f"load{'lag' if sign > 0 else 'lead'}"
         phases = np.concatenate([schedule[:LOADED_CYCLE], [sign * LOADED_PHASE]])
-        lines += [f"vfb_{label} fbs_{label} 0 pwl({pwl(ref_rises[:phases.size] + phases, 0.45 * REF_PERIOD, vdd, stop)})",
-                  f"rr_{label} ref_src ref_{label} {SOURCE_OHMS}",
-                  f"rf_{label} fbs_{label} fb_{label} {SOURCE_OHMS}",
-                  bias_instance(env, f"b_{label}", f"iref_{label}", label),
-                  pfdcp_instance(env, label, ICP_NOMINAL, TRIM_MID, 0),
-                  f"ce_{label} early_{label} 0 5f",
-                  *loaded_instance(env, label, vdd, release)]
-        loaded[sign] = f"i(vsense_{label})"
+        fb = pwl(ref_rises[:phases.size] + phases, 0.45 * REF_PERIOD, vdd, loaded_stop)
+        loaded.append(([f"vfb_{label} fbs_{label} 0 pwl({fb})",
+                        f"rr_{label} ref_src ref_{label} {SOURCE_OHMS}",
+                        f"rf_{label} fbs_{label} fb_{label} {SOURCE_OHMS}",
+                        bias_instance(env, f"b_{label}", f"iref_{label}", label),
+                        pfdcp_instance(env, label, ICP_NOMINAL, TRIM_MID, 0),
+                        f"ce_{label} early_{label} 0 5f",
+                        *loaded_instance(env, label, vdd, release)], f"i(vsense_{label})"))
 
-    reads = saves + list(loaded.values())
-    lines += [f".option {PUMP_OPTIONS}",
-              ".save " + " ".join(reads),
-              ".control",
-              "set num_threads=1",
-              "set numdgt=12",
-              f"tran {PUMP_STEP:.3e} {stop:.6e} 0 {PUMP_STEP:.3e}",
-              "set wr_singlescale",
-              "set wr_vecnames",
-              "wrdata pump.txt " + " ".join(reads),
-              ".endc",
-              ".end"]
-    run_ngspice(env, "pump", head(env, f"model bench: pfdcp charge against phase, {env['corner']}")
-                + "\n".join(lines) + "\n", timeout=1200)
+    # A few pumps a deck: one deck of every pump took half again as long per
+    # pump and cycle as decks of two.
+    decks = [held[first:first + PUMP_CHUNK] for first in range(0, len(held), PUMP_CHUNK)]
+    decks = [(chunk, stop) for chunk in decks] + [(loaded, loaded_stop)]
+    data = {}
+    for index, (chunk, end) in enumerate(decks):
+        reads = [read for _, read in chunk]
+        lines = ["vdd vdd 0 {vdd}",
+                 f"vref ref_src 0 pwl({pwl(ref_rises, REF_PERIOD / 2, vdd, end)})",
+                 f"vfb fb_src 0 pwl({pwl(fb_rises, 0.45 * REF_PERIOD, vdd, end)})"]
+        for instance, _ in chunk:
+            lines += instance
+        lines += [f".option {PUMP_OPTIONS}",
+                  ".save " + " ".join(reads),
+                  ".control",
+                  "set num_threads=1",
+                  "set numdgt=12",
+                  f"tran {PUMP_STEP:.3e} {end:.6e} 0 {PUMP_STEP:.3e}",
+                  "set wr_singlescale",
+                  "set wr_vecnames",
+                  f"wrdata pump{index}.txt " + " ".join(reads),
+                  ".endc",
+                  ".end"]
+        run_ngspice(env, f"pump{index}", head(env, f"model bench: pfdcp charge against phase, "
+                                                   f"{env['corner']}") + "\n".join(lines) + "\n",
+                    timeout=3000)
+        try:
+            table = qphi.read_wrdata(env["dir"] / f"pump{index}.txt", ["time"] + reads)
+        except ValueError as error:
+            raise BenchError(str(error)) from error
+        bounds = np.concatenate([ref_rises - REF_PERIOD / 2, [ref_rises[-1] + REF_PERIOD / 2]])
+        bounds = bounds[bounds <= end]
+        for read in reads:
+            data[read] = qphi.charge_between(table["time"], table[read], bounds)
 
-    columns = ["time"] + reads
-    try:
-        data = qphi.read_wrdata(env["dir"] / "pump.txt", columns)
-    except ValueError as error:
-        raise BenchError(str(error)) from error
-    bounds = np.concatenate([ref_rises - REF_PERIOD / 2, [ref_rises[-1] + REF_PERIOD / 2]])
-    curves = {}
-    for (label, *_), column in zip(cases, saves):
-        charge = qphi.charge_between(data["time"], data[column], bounds)
-        curves[label] = charge[PUMP_SETTLE:]
+    curves = {label: data[read][PUMP_SETTLE:] for (label, *_), (_, read) in zip(cases, held)}
     try:
         pump = loopfit.pump_parameters(np.array(PUMP_PHASES), curves, cases, vdd)
     except ValueError as error:
         raise BenchError(f"pump: {error}") from error
     pump["icp_bits"] = icp_bits
-    pump["loaded"] = {sign: float(qphi.charge_between(data["time"], data[column], bounds)[LOADED_CYCLE])
-                      for sign, column in loaded.items()}
+    pump["loaded"] = {sign: float(data[read][LOADED_CYCLE])
+                      for sign, (_, read) in zip((+1, -1), loaded)}
     return pump, curves
 
 
@@ -579,8 +588,8 @@ def measure_vco(env):
 
     Each run is one ring stepping through a group of band codes, because rings
     that are not in step each force their own time points on the others. The
-    fast and slow halves of the bands run apart, each under the step cap of its
-    own fastest band, which the VDD/2 run measures first. The dividers run at
+    bands run in groups of four, each under the step cap of its own fastest
+    band, which the VDD/2 runs measure first. The dividers run at
     one modulus per active cell count at three of the levels, so their
     clk-to-div_out delays come from the same runs.
     """
@@ -604,11 +613,11 @@ def measure_vco(env):
             except ValueError as error:
                 raise BenchError(f"divider delay at modulus {modulus}: {error}") from error
 
-    # VDD/2 first: the fast half under the fixed cap, then the slow half under
-    # the cap of the slowest fast band, which no slower band can pass
-    fast, slow = BAND_GROUPS
-    level_run(2, fast, 1 / (STEPS_CYCLE * VCO_FMAX))
-    level_run(2, slow, group_cap([freq[fast[-1], 2]], 1.0))
+    # VDD/2 first: the fastest group under the fixed cap, then each group
+    # under the cap of the slowest band before it, which no slower band passes
+    level_run(2, BAND_GROUPS[0], 1 / (STEPS_CYCLE * VCO_FMAX))
+    for before, group in zip(BAND_GROUPS, BAND_GROUPS[1:]):
+        level_run(2, group, group_cap([freq[before[-1], 2]], 1.0))
 
     # the other levels, each half under the cap its VDD/2 frequencies allow
     for index in (0, 1, 3, 4):
@@ -622,7 +631,7 @@ def measure_vco(env):
         found = np.zeros(16)
         for group in BAND_GROUPS:
             mid = freq[list(group), 2]
-            group_slots = [VCO_SETTLE + (SLOPE_CYCLES + 2) / f for f in mid]
+            group_slots = [VCO_SETTLE + (SLOPE_CYCLES + 1.5) / f for f in mid]
             name = f"vco_slope{'low' if sign < 0 else 'high'}_bands{group[0]}"
             values, cycles, _ = band_run(env, name, float(vmid + sign * SLOPE_SPLIT), group,
                                          group_slots, group_cap(mid, SLOPE_MARGIN), 8,
