@@ -41,10 +41,10 @@ AC_START, AC_STOP, AC_PER_DECADE = 1e3, 100e6, 10
 # pump: phases of the charge sweep and the codes measured
 PUMP_PHASES  = (-3e-9, -1e-9, 0.0, 1e-9, 3e-9)
 PUMP_SETTLE  = 2
-# Accuracy comes from reltol, as in the pfdcp bench, and the step is left
-# free between the pulses.
-PUMP_STEP    = 1e-9
-PUMP_OPTIONS = "method=trap reltol=1e-5 klu"
+# reltol 1e-5 with the step free to 1 ns read the same charges within 0.1 %
+# in a quarter less time, but its operating point fails at ff_n40C_1v89.
+PUMP_STEP    = 50e-12
+PUMP_OPTIONS = "method=trap reltol=1e-4"
 PUMP_CHUNK   = 4                     # pumps a deck
 PUMP_TRIMS   = (0, 15)
 PUMP_ICPS    = (0, 1, 2, 4, 7)
