@@ -768,3 +768,18 @@ Second stage           −0.34         +1.95        +3.28
 Driver                 −0.22         −0.89        −1.41
 clk_out                50.20         49.34        47.91
 =====================  ============  ===========  ============
+
+57 Pump decks of the model bench
+================================
+
+The model bench ran its eleven held pumps in one transient, and the two pumps
+loaded by the filter were first added to the same deck. On the shared 8-core
+host that deck took 784 s at tt_27C_1v80 (ngspice under reltol 1e-5 with KLU
+and the step free to 1 ns), where the same pumps four to a deck took 472 s, so
+the pumps now run four to a deck and the loaded pair in a deck that ends after
+its cycle. Those settings had read the held charges within 0.1 % of the 50 ps
+cap at reltol 1e-4 (two pumps over three cycles at tt_27C_1v80), but at
+ff_n40C_1v89 the operating point of a deck of four failed with and without KLU
+(gmin and source stepping both failed). At reltol 1e-4 it holds, so the decks
+keep the earlier 50 ps cap and reltol 1e-4. All runs were made on the model
+bench's own decks outside CI, on the schematic with the extracted detector.

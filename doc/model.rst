@@ -79,9 +79,10 @@ model's charge at ±4 ns from the held fit beside the loaded charge, and their
 ratio. Where either ratio is off by more than 2 %, the UP and DN currents of
 every code are scaled so that the model's two charges equal the loaded ones
 (two linear equations in the two scales), and the bench prints the scales.
-The pump transient runs under reltol 1e-5 with KLU and the step free up to
-1 ns. Against the earlier cap of 50 ps at reltol 1e-4 the charges moved by
-under 0.1 % (two instances over three cycles at tt_27C_1v80, outside CI).
+The pumps run four to a deck under a 50 ps step cap and reltol 1e-4, and the
+loaded pair in a deck of its own that ends after its measured cycle. One deck
+of all thirteen pumps took 784 s of ngspice at tt_27C_1v80 where four decks
+took 472 s (design failure 57).
 
 The charge at zero phase is fitted as (I_up − I_dn)·t + q over the trim codes,
 once with cal low (trims 0, 8 and 15) and once with cal high (trims 4 and 12).
