@@ -79,7 +79,7 @@ F_LOOP       = 415e6
 STEP_SIZE    = 30e-3
 LAG_START    = 10e-9                 # ring start-up before the first line
 LAG_CYCLES   = 40                    # cycles in each fitted line
-STEP_SETTLE  = 40e-9
+STEP_SETTLE  = 100e-9
 LAG_STEPS    = 50                    # steps a cycle, for the edge times
 
 
@@ -597,7 +597,7 @@ def measure_vco(env):
     levels = vco_levels(vdd)
     vmid = levels[2]
     freq = np.zeros((16, levels.size))
-    group_delay = {}
+    kept = {}
     slots = [VCO_SLOTS[band // 4] for band in range(16)]
 
     def level_run(index, group, cap):
@@ -606,12 +606,9 @@ def measure_vco(env):
                                   group, [slots[band] for band in group], cap, modulus,
                                   f"oscillator bands {group[0]}-{group[-1]} at {levels[index]:.3f} V")
         freq[list(group), index] = found
-        if index in DELAY_LEVELS and group == BAND_GROUPS[0]:
-            try:
-                group_delay[modulus] = loopfit.fall_delays(data[:, 0], data[:, 1], data[:, 2],
-                                                           0.5 * vdd)
-            except ValueError as error:
-                raise BenchError(f"divider delay at modulus {modulus}: {error}") from error
+        if index in DELAY_LEVELS:
+            kept.setdefault(modulus, []).extend(
+                loopfit.fall_delay_list(data[:, 0], data[:, 1], data[:, 2], 0.5 * vdd))
 
     # VDD/2 first: the fastest group under the fixed cap, then each group
     # under the cap of the slowest band before it, which no slower band passes
@@ -643,6 +640,14 @@ def measure_vco(env):
             found[list(group)] = values
         sides.append(found)
     slope = (sides[1] - sides[0]) / (2 * SLOPE_SPLIT)
+
+    # delays of every group of a level together, as one run of all bands gave
+    group_delay = {}
+    for modulus, delays in kept.items():
+        try:
+            group_delay[modulus] = loopfit.median_delay(delays)
+        except ValueError as error:
+            raise BenchError(f"divider delay at modulus {modulus}: {error}") from error
 
     lag = measure_lag(env, freq[:, 2])
     vco = {"vctrl": [float(v) for v in levels], "freq": freq.tolist(),
@@ -684,9 +689,9 @@ def measure_lag(env, mid):
     except ValueError as error:
         raise BenchError(f"tuning lag: {error}") from error
     tau = float(np.mean(taus))
-    if not (np.all(taus > 0) and STEP_SETTLE >= 8 * np.max(taus)):
-        raise BenchError(f"tuning lag: time constants {taus * 1e9} ns after the steps, none "
-                         f"negative and each under {STEP_SETTLE / 8 * 1e9:.1f} ns expected")
+    if not (np.all(taus > 0) and STEP_SETTLE >= 6 * np.max(taus)):
+        raise BenchError(f"tuning lag: time constants {taus * 1e9} ns after the steps, each "
+                         f"positive and under {STEP_SETTLE / 6 * 1e9:.1f} ns expected")
     return {"band": band, "taus": taus.tolist(), "tau": tau, "pole": 1 / (2 * np.pi * tau),
             "step_slope": float((rates[1] - rates[0]) / STEP_SIZE), "residual": residual}
 

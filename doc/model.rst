@@ -136,7 +136,7 @@ as does a slope slot with fewer than 20 whole cycles.
    * - Step
      - VDD/2 ∓ 15 mV, stepped twice
      - Nearest 415 MHz
-     - Three lines of 40 cycles
+     - Three lines of 40 cycles, 100 ns settling
      - 100 steps a cycle
 
 The loader refuses a table that is not on the five levels, a band that falls by
@@ -153,12 +153,12 @@ The ring follows vctrl through its tuning path. The bench steps vctrl of the
 band nearest 415 MHz at VDD/2 from VDD/2 − 15 mV to VDD/2 + 15 mV and back,
 with the ring loaded as in the loop and vctrl driven by a source. A line of
 phase against time is fitted over 40 cycles before each step and over 40
-cycles from 40 ns after it. A first-order lag of time constant τ leaves the
+cycles from 100 ns after it. A first-order lag of time constant τ leaves the
 later line behind the earlier one, carried on at the new rate, by K·Δv·τ
 cycles, so τ is that lasting deficit over the change of frequency
 (``loopfit.tuning_lag``). The pole is 1/(2πτ), with τ the mean of the two
 steps, and is written as ``vco.pole_hz``. The bench fails when either τ is not
-positive or the 40 ns of settling is under 8τ, and the loader accepts a pole
+positive or the 100 ns of settling is under 6τ, and the loader accepts a pole
 from 1 MHz to 100 GHz. The step also gives the band's slope over 30 mV, which
 the bench prints beside that of the slope run. The jitter estimate carries the
 same pole in the loop's transfer functions.

@@ -314,7 +314,7 @@ def tuning_lag(edges, steps, settle, end):
     return np.array(taus), np.array([rate for rate, _ in lines]), residual
 
 
-def fall_delays(time, clock, output, threshold):
+def fall_delay_list(time, clock, output, threshold):
     """Delay from the last clk fall to each div_out rise.
 
     Only rises within three quarters of a clk period of their last fall are
@@ -330,10 +330,19 @@ def fall_delays(time, clock, output, threshold):
         period = falls[index + 1] - falls[index]
         delay = rise - falls[index]
         if delay < 0.75 * period:
-            kept.append(delay)
+            kept.append(float(delay))
+    return kept
+
+
+def median_delay(kept):
     if len(kept) < 3:
         raise ValueError("fewer than three div_out edges with a clear clk fall")
     return float(np.median(kept))
+
+
+def fall_delays(time, clock, output, threshold):
+    """Median delay from the last clk fall to a div_out rise."""
+    return median_delay(fall_delay_list(time, clock, output, threshold))
 
 
 def delays_by_modulus(group_delay):
