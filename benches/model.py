@@ -985,12 +985,17 @@ def main():
                         help="measure the blocks, write the parameter file and stop")
     parser.add_argument("--corner", help="corner the environment must be at")
     parser.add_argument("--out", type=pathlib.Path, help="parameter file to write")
+    parser.add_argument("--replay", type=pathlib.Path,
+                        help="skip the block runs and run the model on this parameter file, "
+                             "outside CI")
     args = parser.parse_args()
     out = args.out or (pathlib.Path(os.environ["MODEL_PARAMS_OUT"])
                        if os.environ.get("MODEL_PARAMS_OUT") else None)
 
     started = time.time()
     env = environment(args.corner)
+    if args.replay:
+        return figures(env, json.loads(args.replay.read_text()), args.replay, [], started)
     params, notes, info = measure(env)
     params_path = env["dir"] / "params.json"
     write_params(params_path, params, env["corner"], notes)
@@ -1020,7 +1025,13 @@ def main():
         write_params(out, params, env["corner"], notes)
         print(f"# parameters written to {out}")
         return 0 if not notes else 1
+    return figures(env, params, params_path, notes, started)
 
+
+def figures(env, params, params_path, notes, started):
+    """The model's rows from a parameter file of this corner."""
+    if params.get("corner") != env["corner"]:
+        raise BenchError(f"parameters of {params.get('corner')} at {env['corner']}")
     build_model()
     failures = list(notes)
     grid = channels()
