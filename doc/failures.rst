@@ -783,3 +783,41 @@ ff_n40C_1v89 the operating point of a deck of four failed with and without KLU
 (gmin and source stepping both failed). At reltol 1e-4 it holds, so the decks
 keep the earlier 50 ps cap and reltol 1e-4. All runs were made on the model
 bench's own decks outside CI, on the schematic with the extracted detector.
+
+58 Agreement at tt after the band table, pole and loaded pump
+=============================================================
+
+With the five-level table and its local slope, the tuning pole and the loaded
+pump charge, ``loop.step_error_pct`` read 20.91 % at tt_27C_1v80, against 9.9 %
+with straight lines through three points. The comparison was replayed from
+Python on the transistor record of a ``loop`` run of the same design at
+dcfac04 (its window means equal those of the CI run), with the parameters of
+``make params`` at c2d45f8. Over the first four cycles the transistors' error
+falls 0.69 to 0.73 ns a cycle and the model's 0.82 to 0.99 ns. Neither the
+pole (131.7 MHz, 0.3 % of the figure when removed) nor an added 0.15 or 0.3 pF
+at cpout (21.46 and 22.03 %) closes the gap. The ff record shows why: its
+vctrl falls from 906.9 to 902.3 mV over the first 40 ns from the compared edge,
+through two UP pulses of 4 and 3.3 ns, while its error falls about 0.7 ns a
+cycle, so the transistor ring runs about 3.5 % above the target from the start
+with vctrl near its preset. That offset comes from the loop deck's start, not
+from the loop's response, and the review's RV-25 (the ring's filtered bias
+still settling when the deck starts) is the likely cause. The loop deck has
+to start the filtered node from a pre-run before the model can be judged
+against it; that deck is not part of the model.
+
+59 Band groups measured during the ring's start-up
+==================================================
+
+The band table was first measured in groups of four bands a run, each run
+starting its ring 3.8 ns before the first slot. At ff_n40C_1v89 the loader
+then refused the table, because bands 4, 8 and 12, the first band of their
+runs, fall by more than 0.05 % from 0.40 V to VDD/4, and band 15 read
+437.5 MHz at VDD/2 where the loop bench's loaded pre-run read 422.6 MHz (model
+bench at c2d45f8, schematic with the extracted detector). The ring's filtered
+bias is still settling in the first tens of nanoseconds (the plan's review,
+RV-25), so every slot measured early in a run reads fast. A diagnostic replay
+on that table with the three bottom points set level gave 102 % at ff, the
+model's ring running about 3.5 % above the target at the preset. The fix is
+a start-up before the first slot of each run that the fixed bias settles in,
+or the band runs started from a pre-run, which is not built yet; until then
+the ff table and the ff agreement are not valid.

@@ -163,7 +163,30 @@ from 1 MHz to 100 GHz. The step also gives the band's slope over 30 mV, which
 the bench prints beside that of the slope run. The jitter estimate carries the
 same pole in the loop's transfer functions.
 
-TUNING_FIGURES
+The figures at tt_27C_1v80 from the ``make params`` run at c2d45f8 (schematic,
+detector extracted) are given in the table below. The local slopes at VDD/2
+stand 1.19 to 1.24 times above the secant from VDD/4 to 3·VDD/4 of the same
+band. Without device bypass the bands at VDD/2 read 0.15 to 0.35 % slower
+than with it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 50
+
+   * - Figure
+     - tt_27C_1v80
+   * - Local slope at VDD/2, band 0 to band 15 (MHz/V)
+     - 300.6 to 128.0
+   * - Slope of band 11, slope run and step run (MHz/V)
+     - 162.4, 163.9
+   * - Tuning time constant, step up and down (ns)
+     - 1.62, 0.80
+   * - Tuning pole (MHz)
+     - 131.7
+   * - Pump charge at −4 and +4 ns, model held and loaded (fC)
+     - −76.28 and −69.40, 74.76 and 68.44
+   * - Loaded over held, scales taken (UP, DN)
+     - 0.910 and 0.916; 0.915, 0.911
 
 3 Programming interface
 =======================
@@ -386,4 +409,51 @@ is the largest difference of the 8-cycle averaged phase error over 96 cycles,
 over the start error. The bench prints the phase error of the first 16 cycles
 of both side by side, and the 8-cycle means.
 
-AGREEMENT_FIGURES
+The figures replayed on transistor records after this change are given in the
+table below (design failures 58 and 59). No ss_125C_1v71 record was replayed.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 26 52
+
+   * - Corner
+     - loop.step_error_pct
+     - Record and parameters
+   * - tt_27C_1v80
+     - 20.91
+     - ``loop`` run of dcfac04, ``make params`` at c2d45f8
+   * - ff_n40C_1v89
+     - not judged
+     - ``loop`` run of dcfac04; the loader refuses the table of c2d45f8
+
+7 Run time
+==========
+
+The ngspice time of the block runs at tt_27C_1v80 is given in the table below,
+from the ``make params`` run at c2d45f8 on a shared 8-core host where the tt
+loop deck took 1740 CPU s (about eleven times the 160 s of the CI host). The
+model's rows took 86 CPU s of the model (50 s of them the spur channels) and
+287 s of the noise bench, 394 s wall, in a replay of the same parameters.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 50 25 25
+
+   * - Runs
+     - Count
+     - ngspice CPU (s)
+   * - Pump decks, held and loaded
+     - 4
+     - 623
+   * - Table levels
+     - 20
+     - 635
+   * - Slopes at VDD/2
+     - 8
+     - 680
+   * - Vctrl steps
+     - 1
+     - 187
+   * - Bias and filter
+     - 2
+     - 1
