@@ -260,7 +260,61 @@ def slot_frequencies(time, value, threshold, begins, ends):
     return freq
 
 
-def fall_delays(time, clock, output, threshold):
+def slot_cycles(time, value, threshold, begins, ends):
+    """Whole cycles between the first and last rising edge of each window."""
+    edges = rising_edges(time, value, threshold)
+    return np.array([max(int(np.sum((edges > begin) & (edges < end))) - 1, 0)
+                     for begin, end in zip(begins, ends)])
+
+
+def _line(edges, first, last):
+    """Phase in cycles against time, fitted over the edges in [first, last]."""
+    inside = (edges >= first) & (edges <= last)
+    if inside.sum() < 8:
+        raise ValueError(f"fewer than eight edges between {first * 1e9:.2f} and {last * 1e9:.2f} ns")
+    index = np.nonzero(inside)[0].astype(float)
+    rate, offset = np.polyfit(edges[inside], index, 1)
+    return float(rate), float(offset)
+
+
+def tuning_lag(edges, steps, settle, end):
+    """Tuning-path time constant from rising edges around vctrl steps.
+
+    steps holds the mid-ramp times of the vctrl steps. Before each step the
+    edges give a line of phase against time; after it, from settle on, another.
+    A first-order lag leaves the second line behind the first one carried on at
+    the new rate by K dv tau cycles, so tau is that lasting deficit over the
+    change of frequency. Returns tau (s) for each step, the frequencies of the
+    len(steps) + 1 lines (Hz), and the worst residual of the lines (cycles).
+    """
+    edges = _finite(np.asarray(edges, dtype=float), "edges")
+    steps = _finite(np.asarray(steps, dtype=float), "steps")
+    if steps.size < 1 or np.any(np.diff(steps) <= settle) or steps[-1] + settle >= end:
+        raise ValueError("steps must leave the settling time before the next step and the end")
+    if np.any(np.diff(edges) <= 0):
+        raise ValueError("edges do not rise")
+    bounds = np.concatenate([[edges[0]], steps, [end]])
+    lines = [_line(edges, bounds[0], bounds[1])]
+    for k in range(1, bounds.size - 1):
+        lines.append(_line(edges, bounds[k] + settle, bounds[k + 1]))
+
+    taus, residual = [], 0.0
+    for k, step in enumerate(steps):
+        (rate0, offset0), (rate1, offset1) = lines[k], lines[k + 1]
+        change = rate1 - rate0
+        if abs(change) < 1e-5 * abs(rate0):
+            raise ValueError(f"step {k}: the frequency did not move")
+        deficit = (offset0 + rate0 * step) - (offset1 + rate1 * step)
+        taus.append(deficit / change)
+    for k, (rate, offset) in enumerate(lines):
+        first = bounds[0] if k == 0 else bounds[k] + settle
+        inside = (edges >= first) & (edges <= bounds[k + 1])
+        index = np.nonzero(inside)[0]
+        residual = max(residual, float(np.max(np.abs(index - (offset + rate * edges[inside])))))
+    return np.array(taus), np.array([rate for rate, _ in lines]), residual
+
+
+def fall_delay_list(time, clock, output, threshold):
     """Delay from the last clk fall to each div_out rise.
 
     Only rises within three quarters of a clk period of their last fall are
@@ -276,10 +330,19 @@ def fall_delays(time, clock, output, threshold):
         period = falls[index + 1] - falls[index]
         delay = rise - falls[index]
         if delay < 0.75 * period:
-            kept.append(delay)
+            kept.append(float(delay))
+    return kept
+
+
+def median_delay(kept):
     if len(kept) < 3:
         raise ValueError("fewer than three div_out edges with a clear clk fall")
     return float(np.median(kept))
+
+
+def fall_delays(time, clock, output, threshold):
+    """Median delay from the last clk fall to a div_out rise."""
+    return median_delay(fall_delay_list(time, clock, output, threshold))
 
 
 def delays_by_modulus(group_delay):
@@ -473,24 +536,32 @@ def node_impedances(frequency, filt):
     return np.linalg.inv(y)
 
 
-def open_loop_gain(frequency, filt, icp, kvco, ratio):
+def tuning_gain(frequency, kvco, pole=None):
+    """Kvco behind the tuning path's first-order pole (Hz/V, complex)."""
+    s = 2j * np.pi * np.asarray(frequency, dtype=float)
+    return kvco if not pole else kvco / (1 + s / (2 * np.pi * pole))
+
+
+def open_loop_gain(frequency, filt, icp, kvco, ratio, pole=None):
     """Open-loop gain of the phase loop: Icp/2pi Z(s) 2pi Kvco / s / N."""
     s = 2j * np.pi * np.asarray(frequency, dtype=float)
     z = node_impedances(frequency, filt)[:, 2, 0]
-    return icp / (2 * np.pi) * z * 2 * np.pi * kvco / s / ratio
+    return icp / (2 * np.pi) * z * 2 * np.pi * tuning_gain(frequency, kvco, pole) / s / ratio
 
 
 def random_phase_noise(frequency, filt, loop, sources, temp_c):
     """Output phase noise in rad^2/Hz of each device source, shaped by the loop.
 
-    loop: icp (A), kvco (Hz/V), ratio, f_out (Hz). sources: vco a2, a3, f0;
-    pump white, flicker, duty; ref white (rad^2/Hz at the reference edge).
+    loop: icp (A), kvco (Hz/V), ratio, f_out (Hz), and the tuning pole (Hz)
+    where known. sources: vco a2, a3, f0; pump white, flicker, duty; ref
+    white (rad^2/Hz at the reference edge).
     """
     frequency = _finite(np.asarray(frequency, dtype=float), "frequency")
     s = 2j * np.pi * frequency
-    gain = open_loop_gain(frequency, filt, loop["icp"], loop["kvco"], loop["ratio"])
+    pole = loop.get("pole")
+    gain = open_loop_gain(frequency, filt, loop["icp"], loop["kvco"], loop["ratio"], pole)
     error = 1 / (1 + gain)
-    vco_gain = 2 * np.pi * loop["kvco"] / s               # rad per V at the output
+    vco_gain = 2 * np.pi * tuning_gain(frequency, loop["kvco"], pole) / s   # rad per V at the output
     z = node_impedances(frequency, filt)
     kt4 = 4 * BOLTZMANN * (temp_c + 273.15)
 
