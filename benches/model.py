@@ -61,6 +61,7 @@ LOADED_TOLERANCE = 0.02
 # oscillator: five control levels, one slot a band
 VCO_SLOTS    = (11e-9, 11e-9, 15e-9, 19e-9)   # bands 0-3, 4-7, 8-11, 12-15: slow bands get longer
 VCO_SETTLE   = 3e-9
+START_SETTLE = 8e-9                  # more for a run's first slot, after en
 BAND_GROUPS  = tuple(tuple(range(first, first + 4)) for first in (0, 4, 8, 12))
 LEVEL_MODULI = (6, 8, 12, 8, 18)     # dividers as load; 6, 12 and 18 give one delay per cell count
 DELAY_LEVELS = (0, 2, 4)
@@ -521,7 +522,10 @@ def band_run(env, name, vctrl, bands, slots, cap, modulus, title):
     frequency and the whole cycles counted of each band, and the record.
     """
     vdd = env["vdd"]
-    starts = 5e-9 + np.cumsum([0.0] + list(slots))
+
+    # The ring's first cycles after en run fast (727 against 703 MHz for band 4
+    # at 0.40 V at ff), so the first slot is longer and measured later.
+    starts = 5e-9 + np.cumsum([0.0, slots[0] + START_SETTLE] + list(slots[1:]))
     stop = starts[-1]
 
     stimulus = ["vdd vdd 0 {vdd}",
@@ -567,6 +571,7 @@ def band_run(env, name, vctrl, bands, slots, cap, modulus, title):
     if data.shape[1] != 3:
         raise BenchError(f"{name}.txt: {data.shape[1]} columns, expected 3")
     begins, ends = starts[:-1] + VCO_SETTLE, starts[1:]
+    begins[0] += START_SETTLE
     try:
         freq = loopfit.slot_frequencies(data[:, 0], data[:, 1], 0.5 * vdd, begins, ends)
         cycles = loopfit.slot_cycles(data[:, 0], data[:, 1], 0.5 * vdd, begins, ends)
