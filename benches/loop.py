@@ -7,10 +7,11 @@ import argparse
 import os
 import pathlib
 import re
-import resource
 import subprocess
 import sys
+import threading
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -203,29 +204,37 @@ def check_transistors(netlist_paths):
 # ------------------------------------------------------------------------------
 
 def run_ngspice(deck_path, log_path, timeout):
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    """Run one deck. The model comparison's block runs go on beside the loop
+    deck, so each run's CPU time is read from its own process."""
     start = time.time()
-    try:
-        done = subprocess.run(["ngspice", "-b", str(deck_path)], cwd=deck_path.parent,
-                              capture_output=True, text=True, timeout=timeout)
-    except FileNotFoundError as error:
-        raise BenchError(f"ngspice not found: {error}") from error
-    except subprocess.TimeoutExpired as error:
-        raise BenchError(f"{deck_path.name}: ngspice ran over {timeout} s") from error
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log_path.write_text(done.stdout + done.stderr)
+    with open(log_path, "w") as stream:
+        try:
+            process = subprocess.Popen(["ngspice", "-b", str(deck_path)], cwd=deck_path.parent,
+                                       stdout=stream, stderr=subprocess.STDOUT)
+        except FileNotFoundError as error:
+            raise BenchError(f"ngspice not found: {error}") from error
+        expired = threading.Event()
+        timer = threading.Timer(timeout, lambda: (expired.set(), process.kill()))
+        timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+    process.returncode = os.waitstatus_to_exitcode(status)
+    if expired.is_set():
+        raise BenchError(f"{deck_path.name}: ngspice ran over {timeout} s")
 
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
+    cpu = usage.ru_utime + usage.ru_stime
     RUN_TIMES[deck_path.stem] = (cpu, time.time() - start)
     # A singular matrix met while stepping gmin or sources towards the operating
     # point is not a failure once the transient op has found it.
-    text = done.stdout + done.stderr
+    text = log_path.read_text(errors="replace")
     text = re.sub(r"(?s)Note: Starting (dynamic|true) gmin stepping.*?"
                   r"Note: Transient op finished successfully", "", text)
     failed = re.search(r"(?im)^(error|.*simulation\(s\) aborted|.*timestep too small"
                        r"|.*singular matrix|.*could not find)", text)
-    if done.returncode != 0 or failed:
-        reason = failed.group(0) if failed else f"exit {done.returncode}"
+    if process.returncode != 0 or failed:
+        reason = failed.group(0) if failed else f"exit {process.returncode}"
         raise BenchError(f"{deck_path.name}: ngspice failed ({reason}), see {log_path}")
     return cpu, time.time() - start
 
@@ -599,6 +608,11 @@ def main():
     deck = run_dir / "loop.spice"
     deck.write_text(loop_deck(env, includes, mash_text, fit, ref_plan, pump_on,
                               stop, title, f_target))
+    # The model comparison's block runs need nothing from the deck, so they go
+    # on beside it, which keeps them off the bench's longest path.
+    side = ThreadPoolExecutor(1)
+    measured = side.submit(model_agreement.measure_blocks, run_dir, fit["band"])
+    side.shutdown(wait=False)
     cpu, wall = run_ngspice(deck, run_dir / "loop.log", timeout=LOOP_GUARD)
 
     # edge record from half a period before the compared ref edge
@@ -667,7 +681,7 @@ def main():
 
     # loop model against this run
     model_agreement.step_error(run_dir, nint, frac, fit["band"], CODES["icp"], CODES["trim"],
-                               fit["preset"], ref_edge, START_ERROR)
+                               fit["preset"], ref_edge, START_ERROR, measured)
     return 0
 
 

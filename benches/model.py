@@ -11,7 +11,9 @@ import re
 import resource
 import subprocess
 import sys
+import threading
 import time
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
@@ -169,30 +171,43 @@ def subckt_ports(text):
 
 CPU = {"spice": 0.0}
 RUN_CPU = {}
+CPU_LOCK = threading.Lock()
+
+# ngspice runs of the block measurements at once, one thread each
+WORKERS = 3
 
 
 def run_ngspice(env, name, text, timeout=900):
+    """Run one deck, one thread. Decks run side by side, so each run's CPU time
+    is read from its own process rather than from the bench's children."""
     deck = env["dir"] / f"{name}.spice"
     log = env["dir"] / f"{name}.log"
     deck.write_text(text)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=env["dir"], capture_output=True,
-                              text=True, timeout=timeout)
-    except FileNotFoundError as error:
-        raise BenchError(f"ngspice not found: {error}") from error
-    except subprocess.TimeoutExpired as error:
-        raise BenchError(f"{name}: ngspice ran over {timeout} s") from error
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    used = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    CPU["spice"] += used
-    RUN_CPU[name] = used
-    output = done.stdout + done.stderr
-    log.write_text(output)
+    with open(log, "w") as stream:
+        try:
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=env["dir"],
+                                       stdout=stream, stderr=subprocess.STDOUT)
+        except FileNotFoundError as error:
+            raise BenchError(f"ngspice not found: {error}") from error
+        expired = threading.Event()
+        timer = threading.Timer(timeout, lambda: (expired.set(), process.kill()))
+        timer.start()
+        try:
+            _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+    process.returncode = os.waitstatus_to_exitcode(status)
+    used = usage.ru_utime + usage.ru_stime
+    with CPU_LOCK:
+        CPU["spice"] += used
+        RUN_CPU[name] = used
+    output = log.read_text(errors="replace")
+    if expired.is_set():
+        raise BenchError(f"{name}: ngspice ran over {timeout} s")
     failed = re.search(r"(?im)^(error|.*simulation\(s\) aborted|.*timestep too small"
                        r"|.*singular matrix|.*could not find)", output)
-    if done.returncode != 0 or failed:
-        reason = failed.group(0) if failed else f"exit {done.returncode}"
+    if process.returncode != 0 or failed:
+        reason = failed.group(0) if failed else f"exit {process.returncode}"
         raise BenchError(f"{name}: ngspice failed ({reason}), see {log}")
     return output
 
@@ -588,7 +603,7 @@ def group_cap(frequencies, margin):
     return 1 / (STEPS_CYCLE * margin * max(frequencies))
 
 
-def measure_vco(env):
+def measure_vco(env, workers=WORKERS, only=None):
     """Band table, local slopes at VDD/2, tuning pole and divider delays.
 
     Each run is one ring stepping through a group of band codes, because rings
@@ -604,47 +619,65 @@ def measure_vco(env):
     freq = np.zeros((16, levels.size))
     kept = {}
     slots = [VCO_SLOTS[band // 4] for band in range(16)]
+    groups = BAND_GROUPS if only is None else [(only,)]
+
+    lock = threading.Lock()
 
     def level_run(index, group, cap):
         modulus = LEVEL_MODULI[index]
         found, _, data = band_run(env, f"vco_level{index}_bands{group[0]}", float(levels[index]),
                                   group, [slots[band] for band in group], cap, modulus,
                                   f"oscillator bands {group[0]}-{group[-1]} at {levels[index]:.3f} V")
-        freq[list(group), index] = found
-        if index in DELAY_LEVELS:
-            kept.setdefault(modulus, []).extend(
-                loopfit.fall_delay_list(data[:, 0], data[:, 1], data[:, 2], 0.5 * vdd))
+        delays = (loopfit.fall_delay_list(data[:, 0], data[:, 1], data[:, 2], 0.5 * vdd)
+                  if index in DELAY_LEVELS else [])
+        with lock:
+            freq[list(group), index] = found
+            if index in DELAY_LEVELS:
+                kept.setdefault(modulus, []).extend(delays)
 
     # VDD/2 first: the fastest group under the fixed cap, then each group
     # under the cap of the slowest band before it, which no slower band passes
-    level_run(2, BAND_GROUPS[0], 1 / (STEPS_CYCLE * VCO_FMAX))
-    for before, group in zip(BAND_GROUPS, BAND_GROUPS[1:]):
+    level_run(2, groups[0], 1 / (STEPS_CYCLE * VCO_FMAX))
+    for before, group in zip(groups, groups[1:]):
         level_run(2, group, group_cap([freq[before[-1], 2]], 1.0))
 
-    # the other levels, each half under the cap its VDD/2 frequencies allow
-    for index in (0, 1, 3, 4):
-        margin = LEVEL_MARGIN if index > 2 else 1.0
-        for group in BAND_GROUPS:
-            level_run(index, group, group_cap(freq[list(group), 2], margin))
-
     # local slope at VDD/2 over SLOPE_CYCLES cycles or more at each side
-    sides = []
-    for sign in (-1, +1):
-        found = np.zeros(16)
-        for group in BAND_GROUPS:
-            mid = freq[list(group), 2]
-            group_slots = [VCO_SETTLE + (SLOPE_CYCLES + 1.5) / f for f in mid]
-            name = f"vco_slope{'low' if sign < 0 else 'high'}_bands{group[0]}"
-            values, cycles, _ = band_run(env, name, float(vmid + sign * SLOPE_SPLIT), group,
-                                         group_slots, group_cap(mid, SLOPE_MARGIN), 8,
-                                         f"oscillator bands {group[0]}-{group[-1]} at VDD/2 "
-                                         f"{'-' if sign < 0 else '+'} {SLOPE_SPLIT * 1e3:.0f} mV")
-            if np.min(cycles) < SLOPE_CYCLES:
-                raise BenchError(f"{name}: {np.min(cycles)} cycles in a slot, fewer than "
-                                 f"{SLOPE_CYCLES}")
-            found[list(group)] = values
-        sides.append(found)
-    slope = (sides[1] - sides[0]) / (2 * SLOPE_SPLIT)
+    sides = {-1: np.zeros(16), +1: np.zeros(16)}
+
+    def slope_run(sign, group, mid):
+        group_slots = [VCO_SETTLE + (SLOPE_CYCLES + 1.5) / f for f in mid]
+        name = f"vco_slope{'low' if sign < 0 else 'high'}_bands{group[0]}"
+        values, cycles, _ = band_run(env, name, float(vmid + sign * SLOPE_SPLIT), group,
+                                     group_slots, group_cap(mid, SLOPE_MARGIN), 8,
+                                     f"oscillator bands {group[0]}-{group[-1]} at VDD/2 "
+                                     f"{'-' if sign < 0 else '+'} {SLOPE_SPLIT * 1e3:.0f} mV")
+        if np.min(cycles) < SLOPE_CYCLES:
+            raise BenchError(f"{name}: {np.min(cycles)} cycles in a slot, fewer than "
+                             f"{SLOPE_CYCLES}")
+        with lock:
+            sides[sign][list(group)] = values
+
+    # The other levels, each half under the cap its VDD/2 frequencies allow,
+    # the slope runs and the step run depend on VDD/2 alone, so they run side
+    # by side.
+    mid = freq[:, 2].copy()
+    with ThreadPoolExecutor(workers) as pool:
+        jobs = [pool.submit(level_run, index, group,
+                            group_cap(mid[list(group)], LEVEL_MARGIN if index > 2 else 1.0))
+                for index in (0, 1, 3, 4) for group in groups]
+        jobs += [pool.submit(slope_run, sign, group, mid[list(group)])
+                 for sign in (-1, +1) for group in groups]
+        lag_job = pool.submit(measure_lag, env, mid, only)
+    for job in jobs:
+        job.result()
+    lag = lag_job.result()
+    slope = (sides[+1] - sides[-1]) / (2 * SLOPE_SPLIT)
+
+    # A run with its band held needs that band alone. Every row then repeats
+    # it, so that the table has the form the loader checks.
+    if only is not None:
+        freq[:] = freq[only]
+        slope[:] = slope[only]
 
     # delays of every group of a level together, as one run of all bands gave
     group_delay = {}
@@ -654,7 +687,6 @@ def measure_vco(env):
         except ValueError as error:
             raise BenchError(f"divider delay at modulus {modulus}: {error}") from error
 
-    lag = measure_lag(env, freq[:, 2])
     vco = {"vctrl": [float(v) for v in levels], "freq": freq.tolist(),
            "slope_vctrl": float(vmid), "slope": [float(value) for value in slope],
            "pole_hz": lag["pole"]}
@@ -665,7 +697,7 @@ def measure_vco(env):
     return vco, divider, lag
 
 
-def measure_lag(env, mid):
+def measure_lag(env, mid, band=None):
     """Tuning pole from vctrl steps of STEP_SIZE about VDD/2 in the loop's band.
 
     The ring of the band nearest the loop's output at VDD/2 runs loaded as in
@@ -674,7 +706,8 @@ def measure_lag(env, mid):
     """
     vdd = env["vdd"]
     vmid = 0.5 * vdd
-    band = int(np.argmin(np.abs(mid - F_LOOP)))
+    if band is None:
+        band = int(np.argmin(np.abs(mid - F_LOOP)))
     period = 1 / mid[band]
     low, high = vmid - STEP_SIZE / 2, vmid + STEP_SIZE / 2
     first = 5e-9 + LAG_START
@@ -705,12 +738,17 @@ def measure_lag(env, mid):
 # Parameters
 # ------------------------------------------------------------------------------
 
-def measure(env):
+def measure(env, only=None):
+    """Block parameters of the corner; with only, the oscillator's band only
+    (for a run whose band is held), its value repeated for every band."""
     bias = measure_bias(env)
     lpf = measure_lpf(env, bias)
-    pump, curves = measure_pump(env)
+    # the pump decks run one at a time beside the oscillator runs
+    with ThreadPoolExecutor(1) as side:
+        pump_job = side.submit(measure_pump, env)
+        vco, divider, lag = measure_vco(env, WORKERS - 1, only)
+    pump, curves = pump_job.result()
     check = loaded_check(pump)
-    vco, divider, lag = measure_vco(env)
     params = {
         "corner": env["corner"], "vdd": env["vdd"], "temp": env["temp"],
         "ref_period": REF_PERIOD,

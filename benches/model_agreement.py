@@ -42,33 +42,56 @@ def transistor_record(run_dir, ref_edge, vdd):
     return errors[:CYCLES], words
 
 
-def step_error(run_dir, nint, frac, band, icp, trim, preset, ref_edge, start_error):
+def measure_blocks(run_dir, band):
+    """The model's parameters at this corner, from its own block runs.
+
+    The run holds its band, so the oscillator is measured in that band alone.
+    The loop bench starts this beside its transistor deck.
+    """
+    folder = pathlib.Path(run_dir) / "model"
+    env = model.environment()
+    env["dir"] = folder
+    folder.mkdir(parents=True, exist_ok=True)
+    params, notes, info = model.measure(env, only=band)
+    params_path = folder / "params.json"
+    model.write_params(params_path, params, env["corner"], notes)
+    model.build_model()
+    return params_path, notes, model.describe(params, info)
+
+
+def step_error(run_dir, nint, frac, band, icp, trim, preset, ref_edge, start_error, measured=None):
     """Print loop.step_error_pct for a finished transistor run in run_dir.
 
-    A failure ends the bench with a non-zero exit, so no figure is left unjudged.
+    measured, when given, is the future of measure_blocks begun beside the
+    deck. A failure ends the bench with a non-zero exit, so no figure is left
+    unjudged.
     """
     try:
-        return compare(run_dir, nint, frac, band, icp, trim, preset, ref_edge, start_error)
+        if measured is not None:
+            measured = measured.result()
+        value = compare(run_dir, nint, frac, band, icp, trim, preset, ref_edge, start_error,
+                        measured=measured)
+        print(f"# model comparison: block runs of band {band} alone, ngspice cpu "
+              f"{model.CPU['spice']:.0f} s beside the deck")
+        return value
     except (model.BenchError, ValueError, OSError) as error:
         print(f"loop: model agreement: {error}", file=sys.stderr)
         sys.exit(1)
 
 
-def compare(run_dir, nint, frac, band, icp, trim, preset, ref_edge, start_error, params_path=None):
+def compare(run_dir, nint, frac, band, icp, trim, preset, ref_edge, start_error, params_path=None,
+            measured=None):
     """The comparison; params_path replays it on parameters already measured."""
     run_dir = pathlib.Path(run_dir)
     folder = run_dir / "model"
-    os.environ["SIGNOFF_DIR"] = str(folder)
+    folder.mkdir(parents=True, exist_ok=True)
     env = model.environment()
     transistor, words = transistor_record(run_dir, ref_edge, env["vdd"])
 
-    # the model at this corner, from its own block runs
     notes = []
     if params_path is None:
-        params, notes, info = model.measure(env)
-        params_path = folder / "params.json"
-        model.write_params(params_path, params, env["corner"], notes)
-        for line in model.describe(params, info):
+        params_path, notes, lines = measured or measure_blocks(run_dir, band)
+        for line in lines:
             print(f"# model parameters: {line}")
     model.build_model()
     words_path = folder / "moduli_at_fb.txt"
