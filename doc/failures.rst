@@ -794,58 +794,6 @@ guard with a 4 % retarget from a channel 3.5 % off a centre needs a span of at
 least 40 %. Nothing in the logic can recover it. The case stays in the logic
 bench as a miss until the ring's bands span 40 %.
 
-61 Bias mirror noise counted at the full oscillator gain
-========================================================
-
-The noise bench first referred every generator of the V-to-I and the bias
-mirrors to vctrl through its gain to pbias, and turned it into phase noise with
-the full K\ :sub:`vco`. A generator in the pbias mirror moves pbias alone, whose
-gain at tt_27C_1v80 and band 11 is −587 MHz/V against 2959 MHz/V at nbias, so
-its power was counted about 25 times too high, and the oscillator read
-−78.0 dBc/Hz at 1 MHz at 415 MHz. The plan's review, RV-19, found it. The
-bench now measures the frequency gain of nbias and of pbias in its pre-run and
-takes K\ :sub:`n`·v(nbias) + K\ :sub:`p`·v(pbias) as the output of the
-``.noise`` run, so each generator is weighted by where it moves the two nodes.
-The same point reads −80.7 dBc/Hz (``make noise`` at e12c1dc, schematic).
-
-62 Poly resistor bodies silent in .noise
-========================================
-
-The body of the kit's ``res_xhigh_po`` is a voltage-dependent behavioural
-resistor, and ngspice gives it no noise, so the V-to-I's degeneration and floor
-resistors added nothing to the oscillator's noise. Only their 110 Ω heads were
-counted. The bench now reads each poly resistor's operating-point resistance
-through a 0 V source, and adds 4kT/R at the corner's temperature through the
-resistor's own AC transfer to the output, in place of ngspice's generators in
-that instance. At tt_27C_1v80 the two resistors read 32.8 and 20.1 kΩ and add
-−104.8 dBc/Hz at 1 MHz at 415 MHz (same run). In the pump's bias, whose
-``res_high_po`` bodies are noisy in the combined models, the bench's sum equals
-ngspice's own within 0.01 %.
-
-63 Model agreement lost at 790 MHz
-==================================
-
-The loop bench at N = 15 + 838861/2^20 (``loop790``, ss_125C_1v71, schematic
-with the extracted pfdcp, commit 0ba167a) locked on transistors, with a settle
-time of 0.32 µs on 8-cycle means and a last window of 0.019 ns. Its comparison
-with the model read 59.5 % against the 20 % of the agreement row. The
-transistor error falls from 4 ns to −3 ns in eight cycles and stays within
-0.5 ns on 8-cycle means after 16 cycles, while the model's 8-cycle means climb
-to 2.4 ns around cycle 30 and take 90 cycles to come back.
-
-The loop runs band 0 at that corner with a preset of 0.941 V, 86 mV above vmid.
-The model's band table for the corner holds three points (0.40 V, vmid and
-1.31 V), measured with device bypass on. It reads band 0 at 761.6 MHz at vmid,
-against 770.1 MHz in the loop bench's loaded pre-run, and a line from vmid to
-1.31 V gives 199 MHz/V against 230 MHz/V measured about vmid. The model's ring
-therefore runs near 779 MHz at the preset instead of 790 MHz, and its loop must
-move vctrl by about 56 mV, which is the slow hump. The 415 MHz run presets
-within 50 mV of vmid, where the table is closest to the transistors.
-
-The fix belongs to the model bench's band table, as the architecture's model
-and verification sections ask (five points, the local slope at the preset and
-no device bypass). It is not made yet, so agreement_790 fails at ss_125C_1v71.
-
 57 Pump decks of the model bench
 ================================
 
@@ -898,3 +846,55 @@ model's ring running about 3.5 % above the target at the preset. The fix is
 a start-up before the first slot of each run that the fixed bias settles in,
 or the band runs started from a pre-run, which is not built yet; until then
 the ff table and the ff agreement are not valid.
+
+61 Bias mirror noise counted at the full oscillator gain
+========================================================
+
+The noise bench first referred every generator of the V-to-I and the bias
+mirrors to vctrl through its gain to pbias, and turned it into phase noise with
+the full K\ :sub:`vco`. A generator in the pbias mirror moves pbias alone, whose
+gain at tt_27C_1v80 and band 11 is −587 MHz/V against 2959 MHz/V at nbias, so
+its power was counted about 25 times too high, and the oscillator read
+−78.0 dBc/Hz at 1 MHz at 415 MHz. The plan's review, RV-19, found it. The
+bench now measures the frequency gain of nbias and of pbias in its pre-run and
+takes K\ :sub:`n`·v(nbias) + K\ :sub:`p`·v(pbias) as the output of the
+``.noise`` run, so each generator is weighted by where it moves the two nodes.
+The same point reads −80.7 dBc/Hz (``make noise`` at e12c1dc, schematic).
+
+62 Poly resistor bodies silent in .noise
+========================================
+
+The body of the kit's ``res_xhigh_po`` is a voltage-dependent behavioural
+resistor, and ngspice gives it no noise, so the V-to-I's degeneration and floor
+resistors added nothing to the oscillator's noise. Only their 110 Ω heads were
+counted. The bench now reads each poly resistor's operating-point resistance
+through a 0 V source, and adds 4kT/R at the corner's temperature through the
+resistor's own AC transfer to the output, in place of ngspice's generators in
+that instance. At tt_27C_1v80 the two resistors read 32.8 and 20.1 kΩ and add
+−104.8 dBc/Hz at 1 MHz at 415 MHz (same run). In the pump's bias, whose
+``res_high_po`` bodies are noisy in the combined models, the bench's sum equals
+ngspice's own within 0.01 %.
+
+63 Model agreement lost at 790 MHz
+==================================
+
+The loop bench at N = 15 + 838861/2^20 (``loop790``, ss_125C_1v71, schematic
+with the extracted pfdcp, commit 0ba167a) locked on transistors, with a settle
+time of 0.32 µs on 8-cycle means and a last window of 0.019 ns. Its comparison
+with the model read 59.5 % against the 20 % of the agreement row. The
+transistor error falls from 4 ns to −3 ns in eight cycles and stays within
+0.5 ns on 8-cycle means after 16 cycles, while the model's 8-cycle means climb
+to 2.4 ns around cycle 30 and take 90 cycles to come back.
+
+The loop runs band 0 at that corner with a preset of 0.941 V, 86 mV above vmid.
+The model's band table for the corner holds three points (0.40 V, vmid and
+1.31 V), measured with device bypass on. It reads band 0 at 761.6 MHz at vmid,
+against 770.1 MHz in the loop bench's loaded pre-run, and a line from vmid to
+1.31 V gives 199 MHz/V against 230 MHz/V measured about vmid. The model's ring
+therefore runs near 779 MHz at the preset instead of 790 MHz, and its loop must
+move vctrl by about 56 mV, which is the slow hump. The 415 MHz run presets
+within 50 mV of vmid, where the table is closest to the transistors.
+
+The fix belongs to the model bench's band table, as the architecture's model
+and verification sections ask (five points, the local slope at the preset and
+no device bypass). It is not made yet, so agreement_790 fails at ss_125C_1v71.
