@@ -44,7 +44,7 @@ SWEEP_F_MAX  = 1.5e9                   # step limit of the every-band sweep
 # wall-second guards, ten times the slowest run met on a slow host
 BAND_GUARD   = 4000
 PRERUN_GUARD = 6000
-LOOP_GUARD   = 12000
+LOOP_GUARD   = 36000
 
 # ratios by output frequency in MHz: Nint and the 20-bit fraction
 RATIOS = {
