@@ -792,3 +792,8 @@ within 50 mV of vmid, where the table is closest to the transistors.
 The fix belongs to the model bench's band table, as the architecture's model
 and verification sections ask (five points, the local slope at the preset and
 no device bypass). It is not made yet, so agreement_790 fails at ss_125C_1v71.
+
+At tt_27C_1v80 (same bench and commit) the loop also locked, with a settle
+time of 0.68 µs, and the comparison read 25.9 %. There the preset lies at vmid
+and the worst window is the first undershoot, −0.88 ns on transistors against
+−1.92 ns in the model, so the model's loop rings harder than the transistors.
