@@ -401,14 +401,21 @@ yet" stand in ``signoff/pending``.
      - high
      - No bypass in a measuring run unless the bench shows its figures
        unchanged without it.
-     - Not built yet. ``loop.step_error_pct`` at ff is on the pending list.
+     - No device bypass in the ``model`` bench, the loop decks and the
+       ``divider`` bench. Without it the bands at VDD/2 read 0.15 to 0.35 %
+       slower at tt, and the 250 ns loop pre-run took 5 % more CPU time.
    * - RV-19
      - The noise bench weighted every bias generator by the full Kvco and left
        the poly resistors silent.
      - medium
      - Each generator weighted by its own node's gain, and 4kT/R added for
        each poly resistor.
-     - Not built yet.
+     - ``benches/noise.py`` measures the frequency gain of nbias and pbias by
+       current injection and adds 4kT/R for every poly resistor from its
+       operating point (with the kit's combined models only the xhigh_po
+       bodies were silent). ``tests/test_noise.py`` checks a plain resistor
+       against 4kTR. The ring reads −80.7 dBc/Hz at 1 MHz at 414.6 MHz at tt
+       (``make noise`` at e12c1dc, schematic).
    * - RV-20
      - The bias chain of the oscillator gives about −81 dBc/Hz at 1 MHz.
      - high
@@ -419,12 +426,14 @@ yet" stand in ``signoff/pending``.
      - Bands span about ±13 % and BAND's counts round down.
      - medium
      - Wider bands, counts rounded to nearest.
-     - Not built yet. The retarget rows are on the pending list.
+     - Counts are rounded (RV-35). The wider bands are not built yet, and the
+       retarget rows are on the pending list.
    * - RV-22
      - Lock could be declared with up to 1.6 % frequency error.
      - low
      - Eight 32-cycle windows before lock is declared.
-     - Not built yet.
+     - ``LockHolds`` = 7, and the ``logic`` bench's case
+       ``div_out_slow_1p25pct`` (RV-35).
    * - RV-23
      - A retarget guard of 5 % against a drift of 8 % can strand a write.
      - high
@@ -438,7 +447,7 @@ yet" stand in ``signoff/pending``.
      - The model's band table has no point at VDD/4 or 3·VDD/4.
      - high
      - Five points a band, and a loader that rejects a falling band.
-     - Not built yet.
+     - Built with the local slope of RV-32 and RV-42.
    * - RV-25
      - A fixed bias filtered below 50 kHz has no settling target after its
        bypass.
@@ -451,7 +460,9 @@ yet" stand in ``signoff/pending``.
      - medium
      - A standing current of at least 15 % at VDD/4 and a pole of at least
        60 MHz.
-     - Not built yet.
+     - The model carries the pole that the ``model`` bench fits (RV-45). The
+       new tuning path and the ``vco`` bench's print of its pole are not built
+       yet.
    * - RV-27
      - The jitter budget scaled the modulator's share by 1.14 where a linear
        loop gives 1.33.
@@ -459,7 +470,173 @@ yet" stand in ``signoff/pending``.
      - 33 ps for the modulator, 39 ps in all. A fourth icp bit is the lever.
      - Not built yet. ``model.jitter_ps`` is on the pending list.
 
-5 Findings of this revision's own runs
+5 Findings of the review of the drawn detector, the flow and the oscillator plan
+================================================================================
+
+The drawn detector and pump, the logic with its flow and model, and the loop
+with the oscillator plan were read again, with runs of the ``pfdcp`` bench on
+the extracted and schematic netlists, the flow to clock-tree synthesis, and
+ring sweeps at ff with and without device bypass. The table gives the same
+columns. Rows marked "not built yet" stand in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - RV-28
+     - The pump's switch legs overshoot near zero phase on the extracted
+       block: the switch nodes rest 138 mV above and 102 mV below cpout with
+       30 fF each, and the UP leg gives 28 µA against 18.2 µA steady.
+     - high
+     - Legs that make before they break, switch nodes of at most 10 fF with
+       the sources abutting the switches, R_on·C of at most 60 ps at ss.
+     - Not built yet. ``pfdcp.gain_dev_pct`` extracted at ss is on the
+       pending list.
+   * - RV-29
+     - TRIM tilts the UP current, so after trim the UP and DN gains stand 6 %
+       apart extracted.
+     - high
+     - Fixed charge of at most 0.4 fC by design, and a trim that moves the
+       end of the UP pulse in time.
+     - Not built yet.
+   * - RV-30
+     - The static error at VDD/4 (170 ps at ss, no mismatch) comes from the
+       switch legs, whose NMOS halves alone conduct there.
+     - high
+     - The RV-28 legs with each leg's charge flat from VDD/4 to 3·VDD/4,
+       decoupled source-gate and mirror nodes, one delay ending both pulses.
+     - Not built yet. ``pfdcp.static_error_ps`` is on the pending list.
+   * - RV-31
+     - The ``pfdcp`` bench holds cpout with a voltage source, and the charge
+       near zero moves 2 to 4.6 % once the filter loads it.
+     - medium
+     - cpout loaded by the lpf subcircuit through a 0 V source.
+     - The ``model`` bench loads two pumps with the lpf subcircuit through a 0 V
+       source and compares their charge at ±4 ns with the held pumps; beyond
+       2 % the model takes the loaded charge (UP and DN scaled by 0.915 and
+       0.911 at tt). The ``pfdcp`` bench still holds cpout, which is not built
+       yet.
+   * - RV-32
+     - The model joins three points a band with straight lines, and reads
+       135 MHz/V at the ff preset where the ring runs at 182 to 187 MHz/V.
+     - high
+     - Five points a band and the local slope at the preset, joined by a
+       monotone cubic; the loader rejects a falling band and a curve whose
+       gain at the preset is more than 2 % from the measured slope.
+     - The ``model`` bench's five levels and local slopes, and the loader's
+       checks with their tests in ``make model-check`` (a curved table with
+       a known slope, and garbled tables). ``loop.step_error_pct`` is on the
+       pending list (design failures 58 and 63).
+   * - RV-33
+     - The loop bench closes one ratio, N = 8.3, and never the 15/16
+       boundary or four active cells.
+     - medium
+     - A second whole transistor run at N = 15 + 838861/2^20.
+     - The bench entry ``loop790`` with the rows ``lock_790`` and
+       ``agreement_790`` at ss_125C_1v71 in CI; tt and ff run as
+       ``make loop790`` outside CI. The run locked at ss and tt on 130
+       cycles (design failure 63).
+   * - RV-34
+     - Settling judged on 32-cycle means reads 0 at every corner.
+     - medium
+     - The error of each of the first 16 cycles, and a settling time from
+       8-cycle means.
+     - ``tools/lockcheck.py`` prints the first 16 errors and ``loop.settle_us``
+       from 8-cycle means; ``tests/test_lockcheck.py`` checks a decaying
+       record whose settling time is exactly 22 cycles.
+   * - RV-35
+     - The retarget guard is 5.1 %, counts load unrounded and lock is declared
+       after five windows.
+     - high
+     - Guard of 21/256, counts rounded to nearest, eight windows.
+     - ``rtl/vt_seq.sv``, ``tests/test_band.py`` and the ``logic`` bench's cases
+       ``div_out_slow_1p25pct`` and ``band_count_fraction_0p9``. The case
+       ``retarget_plus4_cross_integer`` is a listed miss until the bands span
+       40 % (design failure 55), and the half count that rounding adds is on
+       the pending list (``review_band_count_rounding``).
+   * - RV-36
+     - The first accumulator starts at zero, so the sequence repeats every
+       1024 cycles and leaves tones inside the loop bandwidth.
+     - medium
+     - An odd seed in the first accumulator when the modulator starts.
+     - The first accumulator loads 1 at reset and whenever the modulator stops,
+       in the RTL, the model and ``tools/mash_model.py``.
+       ``tests/tb_mash.sv`` measures a period of 2,097,152 cycles at
+       F = 18432 (1,024 without the seed); ``model.spur_dbc`` at every
+       corner.
+   * - RV-37
+     - No test holds the ramp's two-cycle paths.
+     - low
+     - An assertion in the ramp testbench.
+     - ``tests/tb_ramp.sv`` asserts both properties on every load (235 in
+       its run); two broken copies of the ramp, kept out of the project,
+       failed it.
+   * - RV-38
+     - The oscillator's noise and drift targets were unchecked, and the
+       compensated ring of design failure 26 spread about 15 % over process.
+     - high
+     - Vgs/R part of the fixed current from a device of the ring's own
+       flavour and length, its ratio set by sweeps at all three processes,
+       LVT only in the band switches.
+     - Not built yet. ``vco.hold_pct`` and ``model.jitter_ps`` are on the
+       pending list.
+   * - RV-39
+     - The divider's high time was judged at 1.73 GHz at ff, 1.71 V and
+       125 °C, where the loop never runs it.
+     - low
+     - The datasheet names the commit its run measured, and the divider bench
+       also prints the high time at the loop's own clock.
+     - ``make divider-loop-clocks`` runs the divider bench over moduli 5 to 20
+       at 400 and 800 MHz. At ff, 1.71 V and 125 °C the high time there is
+       50.23 to 52.91 % (79.64 % at 1.69 GHz), run at 3f8c16e outside CI.
+   * - RV-40
+     - With a timing trim, TRIM's first bit at cal high is wrong and a sample
+       can end 50 ps off with no failure flag.
+     - high
+     - Every bit decided with cal low, 64 cycles a bit.
+     - Not built yet.
+   * - RV-41
+     - Sixteen steps of 10 ps reach −70 to +60 ps, short of the 55 to 65 ps
+       needed at every corner.
+     - high
+     - A reach of at least ±75 ps in steps of 5 to 10 ps, so trim[4:0].
+     - Not built yet.
+   * - RV-42
+     - A 0.05 V grid of the band table costs 14 to 41 CPU minutes more.
+     - high
+     - Five levels and the local slope at the preset over at least 20
+       cycles with no bypass.
+     - Five levels and the slope runs cost about 2,100 ngspice CPU seconds at
+       tt on the slowest host met; the bench runs them three at a time.
+   * - RV-43
+     - With the current trim gone, nothing holds UP and DN within 3 %.
+     - medium
+     - UP and DN within 3 % at 3σ from VDD/4 to 3·VDD/4, printed under
+       mismatch.
+     - Not built yet.
+   * - RV-44
+     - The legs made before they broke only at the pulse start.
+     - low
+     - Make before break at both ends.
+     - Not built yet.
+   * - RV-45
+     - With the right slope the ff agreement still reads 20.6 %, because the
+       model's proportional response to the pump's kick is about 40 % too
+       strong.
+     - high
+     - The model carries the tuning path's lag fitted from a vctrl step, and
+       its pump charge at ±4 ns is checked against the filter-loaded pump.
+     - The model's sixth state carries the pole fitted from vctrl steps
+       (131.7 MHz at tt, 166.3 MHz at ff), the pump check of RV-31, and both
+       loop runs print 16 cycles of transistors and model side by side.
+       ``loop.step_error_pct`` is on the pending list.
+
+6 Findings of this revision's own runs
 ======================================
 
 The runs of this revision found the cases below. Each stands in
