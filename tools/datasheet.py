@@ -22,6 +22,7 @@ SOURCES = {
     "power":   "schematic, pfdcp extracted",
     "pfdcp":   "extracted",
     "loop":    "schematic, pfdcp extracted",
+    "loop790": "schematic, pfdcp extracted",
     "model":   "model",
     "logic":   "RTL (Verilator and Icarus)",
     "flow":    "routed logic (OpenROAD)",
@@ -36,22 +37,26 @@ class DatasheetError(Exception):
 # Inputs
 # ------------------------------------------------------------------------------
 
-def read_limits(path):
-    try:
-        with open(path, "rb") as handle:
-            data = tomllib.load(handle)
-    except (OSError, tomllib.TOMLDecodeError) as error:
-        raise DatasheetError(f"{path}: {error}") from error
-    corners = data.get("corner", [])
-    rows = data.get("spec", [])
+def read_limits(*paths):
+    """Corners and rows of the locked limits and of the project's own rows."""
+    corners, rows = [], []
+    for path in paths:
+        try:
+            with open(path, "rb") as handle:
+                data = tomllib.load(handle)
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            raise DatasheetError(f"{path}: {error}") from error
+        corners += data.get("corner", [])
+        rows += data.get("spec", [])
+    names = ", ".join(str(path) for path in paths)
     if not corners or not rows:
-        raise DatasheetError(f"{path}: no corners or no rows")
+        raise DatasheetError(f"{names}: no corners or no rows")
     for row in rows:
         for key in ("name", "figure"):
             if key not in row:
-                raise DatasheetError(f"{path}: a row has no {key}")
+                raise DatasheetError(f"{names}: a row has no {key}")
         if "min" not in row and "max" not in row:
-            raise DatasheetError(f"{path}: row {row['name']} has no limit")
+            raise DatasheetError(f"{names}: row {row['name']} has no limit")
     return corners, rows
 
 
@@ -257,7 +262,9 @@ def rst_table(corners, table, run):
 
 def main(argv=None):
     parser = argparse.ArgumentParser()
-    parser.add_argument("--limits", default="signoff/valley_tick.limits.toml")
+    parser.add_argument("--limits", action="append",
+                        help="limits file; repeat for the project's own rows (default: the "
+                             "locked limits and signoff/valley_tick.toml)")
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--spec", action="append", required=True,
                         help="spec folder of a signoff run; repeat for several runs")
@@ -265,7 +272,8 @@ def main(argv=None):
     parser.add_argument("--out", default="doc/datasheet_rows.rst")
     args = parser.parse_args(argv)
     try:
-        corners, rows = read_limits(args.limits)
+        corners, rows = read_limits(*(args.limits or ["signoff/valley_tick.limits.toml",
+                                                      "signoff/valley_tick.toml"]))
         table = entries(corners, rows, args.spec, read_pending(args.pending))
     except (DatasheetError, OSError) as error:
         print(f"datasheet: {error}", file=sys.stderr)
