@@ -53,13 +53,7 @@ int range_256(uint32_t count, int nint) { return static_cast<int>(2 * count + 1)
 
 // Oscillator frequency of a band at a control voltage, from the parameter table
 double band_frequency(const Params& params, int band, double v) {
-    const auto& grid = params.vco.vctrl;
-    const auto& row  = params.vco.freq.at(static_cast<size_t>(band));
-    if (v <= grid.front()) return row.front();
-    for (size_t k = 0; k + 1 < grid.size(); ++k)
-        if (v <= grid[k + 1])
-            return row[k] + (row[k + 1] - row[k]) * (v - grid[k]) / (grid[k + 1] - grid[k]);
-    return row.back();
+    return Vco(params.vco).frequency(band, v);
 }
 
 // Icp Kvco / N over its nominal 20 uA times 16.5 MHz/V
@@ -572,7 +566,9 @@ bool count_fraction(const Params& params) {
     double counted = 128 * band_frequency(params, band, params.filter.vhi) * params.ref_period / nint;
     int whole = static_cast<int>(std::floor(counted));
     Params scaled = params;
-    for (double& f : scaled.vco.freq.at(static_cast<size_t>(band))) f *= (whole + fraction) / counted;
+    double scale = (whole + fraction) / counted;
+    for (double& f : scaled.vco.freq.at(static_cast<size_t>(band))) f *= scale;
+    if (!scaled.vco.slope.empty()) scaled.vco.slope.at(static_cast<size_t>(band)) *= scale;
 
     Case test("band_count_fraction_0p9", scaled);
     test.check(test.cold_start(ratio) >= 0 && test.loop().codes().locked, "no lock");
@@ -708,18 +704,11 @@ bool band_out_of_reach(const Params& params) {
     const double ratio = 15.99;
     Params slow = params;
     double target = ratio / params.ref_period;
-    double top = 0;
-    {
-        const auto& grid = params.vco.vctrl;
-        const auto& row  = params.vco.freq[0];
-        double v = params.filter.vhi;
-        for (size_t k = 0; k + 1 < grid.size(); ++k)
-            if (v >= grid[k] && v <= grid[k + 1])
-                top = row[k] + (row[k + 1] - row[k]) * (v - grid[k]) / (grid[k + 1] - grid[k]);
-    }
+    double top = band_frequency(params, 0, params.filter.vhi);
     double scale = top > 0 ? 0.99 * target / top : 1;
     for (auto& row : slow.vco.freq)
         for (double& f : row) f *= scale;
+    for (double& gain : slow.vco.slope) gain *= scale;
 
     Case test("band_out_of_reach", slow);
     test.cold_start(ratio);
