@@ -35,7 +35,7 @@ loop: setup gds
 
 # the second ratio, N = 15.8 (790 MHz), with words crossing 15/16
 loop790: setup gds
-	signoff sim $(CONFIG) loop790 --corner $(CORNER)
+	signoff sim signoff/loop790.toml loop790 --corner $(CORNER)
 
 vco divider pfdcp: setup gds
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
@@ -85,15 +85,24 @@ test: setup unit signoff
 unit: model model-check
 	$(PYTHON) -m pytest -q tests
 
-# Both configurations run side by side, so that the drawn block's short run
-# fills cores that the long loop decks leave idle. Its output is kept in a log
-# and printed after the main run, and both verdicts count.
+# The three configurations run side by side, so that the 790 MHz loop and the
+# drawn block start at once. A configuration starts its runs in the order of
+# its rows, which puts the long loop runs behind sixty short mismatch samples,
+# so the main run keeps SIGNOFF_JOBS runs going on the machine's cores; every
+# run is one thread, and memory allows about 24 at once. The side runs' output
+# is kept in logs and printed after the main run, and every verdict counts.
+SIGNOFF_JOBS ?= 24
+
 signoff: gds
 	@mkdir -p build
 	status=0; \
 	signoff run signoff/pfdcp.toml > build/signoff_pfdcp.log 2>&1 & pfdcp=$$!; \
-	signoff run $(CONFIG) || status=1; \
+	signoff run signoff/loop790.toml > build/signoff_loop790.log 2>&1 & loop790=$$!; \
+	signoff run signoff/valley_tick.toml -j $(SIGNOFF_JOBS) || status=1; \
 	wait $$pfdcp || status=1; \
+	wait $$loop790 || status=1; \
+	echo "---- signoff run signoff/loop790.toml ----"; \
+	cat build/signoff_loop790.log; \
 	echo "---- signoff run signoff/pfdcp.toml ----"; \
 	cat build/signoff_pfdcp.log; \
 	exit $$status

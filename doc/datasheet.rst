@@ -49,9 +49,10 @@ frequency counts with the filter preset to the middle of its window, measures
 the oscillator gain at both ends of the window to set the pump current, closes
 the loop at the nearest integer modulus, trims the UP current on the
 detector's arbiter flag, and ramps the modulus word to the fractional ratio.
-Lock is declared on phase, from counts of reference and divider edges. A later
-ratio write within the chosen band's range retargets the loop by a ramp of the
-modulus word, with no relock.
+Lock is declared on phase, from counts of reference and divider edges, once
+their difference has held for eight 32-cycle windows. A later ratio write
+within the chosen band's measured range, less 8 % at each end for drift,
+retargets the loop by a ramp of the modulus word, with no relock.
 
 2 Ports
 =======
@@ -235,9 +236,9 @@ apart.
      -
 
 The logic's power comes from the stock flow's routed design (section 7) and is
-5.74 mW at the typical standard-cell library, with both clocks at 50 MHz as in
+5.92 mW at the typical standard-cell library, with both clocks at 50 MHz as in
 lock and every data net toggling 0.1 times a cycle. The IP's total, analog and
-logic, is 8.1 mW against the specification's 20 mW.
+logic, is 8.3 mW against the specification's 20 mW.
 
 7 Logic implementation
 ======================
@@ -258,17 +259,17 @@ that the kit has to the IP's slow and fast corners. The results of the
    * - Routing and antenna violations
      - 0
    * - Worst setup slack, slow corner (on the modulator)
-     - +0.267 ns
+     - +0.441 ns
    * - Worst hold slack, fast corner (reset release)
-     - +0.147 ns
-   * - p settles after the div_out rising edge, slow and fast
-     - 3.50 and 1.23 ns, against 4 ns
+     - +0.146 ns
+   * - p settles after the div_out rising edge, slow corner
+     - 2.95 ns, against 4 ns
    * - Worst crossing against its bound, slow corner
      - 1.16 ns to spare
    * - Cells and cell area (taps, decaps and fillers excluded)
-     - 6,994 cells, 68,419 µm²
+     - 7,026 cells, 69,241 µm²
    * - Power, typical library
-     - 5.74 mW
+     - 5.92 mW
 
 The clocks are the reference (20 ns) and div_out at its fastest, 175 MHz
 (5.7 ns), which it reaches only while the band is searched. The two domains
