@@ -89,15 +89,17 @@ unit: model model-check
 # drawn block start at once. A configuration starts its runs in the order of
 # its rows, which puts the long loop runs behind sixty short mismatch samples,
 # so the main run keeps SIGNOFF_JOBS runs going on the machine's cores; every
-# run is one thread, and memory allows about 24 at once. The side runs' output
-# is kept in logs and printed after the main run, and every verdict counts.
+# ngspice run is one thread, and memory allows about 24 runs at once. The
+# 790 MHz configuration holds one run, and the drawn block's takes two at a
+# time, so that neither crowds the main run's. The side runs' output is kept
+# in logs and printed after the main run, and every verdict counts.
 SIGNOFF_JOBS ?= 24
 
 signoff: gds
 	@mkdir -p build
 	status=0; \
-	signoff run signoff/pfdcp.toml > build/signoff_pfdcp.log 2>&1 & pfdcp=$$!; \
-	signoff run signoff/loop790.toml > build/signoff_loop790.log 2>&1 & loop790=$$!; \
+	signoff run signoff/pfdcp.toml -j 2 > build/signoff_pfdcp.log 2>&1 & pfdcp=$$!; \
+	signoff run signoff/loop790.toml -j 1 > build/signoff_loop790.log 2>&1 & loop790=$$!; \
 	signoff run signoff/valley_tick.toml -j $(SIGNOFF_JOBS) || status=1; \
 	wait $$pfdcp || status=1; \
 	wait $$loop790 || status=1; \

@@ -611,7 +611,7 @@ def main():
     # The model comparison's block runs need nothing from the deck, so they go
     # on beside it, which keeps them off the bench's longest path.
     side = ThreadPoolExecutor(1)
-    measured = side.submit(model_agreement.measure_blocks, run_dir, fit["band"])
+    measured = side.submit(model_agreement.measure_blocks, run_dir, fit["band"], fit["fc"])
     side.shutdown(wait=False)
     cpu, wall = run_ngspice(deck, run_dir / "loop.log", timeout=LOOP_GUARD)
 

@@ -65,8 +65,16 @@ VCO_SLOTS    = (11e-9, 11e-9, 15e-9, 19e-9)   # bands 0-3, 4-7, 8-11, 12-15: slo
 VCO_SETTLE   = 3e-9
 START_SETTLE = 8e-9                  # more for a run's first slot, after en
 BAND_GROUPS  = tuple(tuple(range(first, first + 4)) for first in (0, 4, 8, 12))
-LEVEL_MODULI = (6, 8, 12, 8, 18)     # dividers as load; 6, 12 and 18 give one delay per cell count
+# dividers as load; 6, 12 and 18 give one delay per cell count. The modulus
+# moves the ring by about 0.5 % (band 8 at 3 VDD/4 at ff: 739.4 MHz at 8,
+# 736.0 at 18), so the two close pairs of levels share theirs.
+LEVEL_MODULI = (6, 6, 12, 18, 18)
 DELAY_LEVELS = (0, 2, 4)
+# a run with its band held measures one band, so its delay levels run long
+# enough for LEAN_EDGES div_out periods at the band's frequency times the
+# level's floor: about 0.6 of VDD/2's at 0.40 V, 0.9 of the hint at VDD/2
+LEAN_EDGES   = 4
+LEAN_FLOOR   = {0: 0.5, 2: 0.85, 4: 1.0}
 LEVEL_MARGIN = 1.3                   # highest level over VDD/2, for the step cap
 VCO_FMAX     = 1.6e9
 STEPS_CYCLE  = 50
@@ -603,7 +611,7 @@ def group_cap(frequencies, margin):
     return 1 / (STEPS_CYCLE * margin * max(frequencies))
 
 
-def measure_vco(env, workers=WORKERS, only=None):
+def measure_vco(env, workers=WORKERS, only=None, f_hint=None):
     """Band table, local slopes at VDD/2, tuning pole and divider delays.
 
     Each run is one ring stepping through a group of band codes, because rings
@@ -611,7 +619,9 @@ def measure_vco(env, workers=WORKERS, only=None):
     bands run in groups of four, each under the step cap of its own fastest
     band, which the VDD/2 runs measure first. The dividers run at
     one modulus per active cell count at three of the levels, so their
-    clk-to-div_out delays come from the same runs.
+    clk-to-div_out delays come from the same runs. With only, the band that a
+    run holds is measured alone, and f_hint, its frequency near VDD/2, sets
+    the length of the delay levels' runs.
     """
     vdd = env["vdd"]
     levels = vco_levels(vdd)
@@ -620,13 +630,19 @@ def measure_vco(env, workers=WORKERS, only=None):
     kept = {}
     slots = [VCO_SLOTS[band // 4] for band in range(16)]
     groups = BAND_GROUPS if only is None else [(only,)]
+    if only is not None and not (f_hint and f_hint > 0):
+        raise BenchError("a run of one band needs its frequency near VDD/2")
 
     lock = threading.Lock()
 
     def level_run(index, group, cap):
         modulus = LEVEL_MODULI[index]
+        group_slots = [slots[band] for band in group]
+        if only is not None and index in DELAY_LEVELS:
+            group_slots = [max(group_slots[0],
+                               LEAN_EDGES * modulus / (LEAN_FLOOR[index] * f_hint))]
         found, _, data = band_run(env, f"vco_level{index}_bands{group[0]}", float(levels[index]),
-                                  group, [slots[band] for band in group], cap, modulus,
+                                  group, group_slots, cap, modulus,
                                   f"oscillator bands {group[0]}-{group[-1]} at {levels[index]:.3f} V")
         delays = (loopfit.fall_delay_list(data[:, 0], data[:, 1], data[:, 2], 0.5 * vdd)
                   if index in DELAY_LEVELS else [])
@@ -738,15 +754,16 @@ def measure_lag(env, mid, band=None):
 # Parameters
 # ------------------------------------------------------------------------------
 
-def measure(env, only=None):
+def measure(env, only=None, f_hint=None):
     """Block parameters of the corner; with only, the oscillator's band only
-    (for a run whose band is held), its value repeated for every band."""
+    (for a run whose band is held, f_hint its frequency near VDD/2), its
+    value repeated for every band."""
     bias = measure_bias(env)
     lpf = measure_lpf(env, bias)
     # the pump decks run one at a time beside the oscillator runs
     with ThreadPoolExecutor(1) as side:
         pump_job = side.submit(measure_pump, env)
-        vco, divider, lag = measure_vco(env, WORKERS - 1, only)
+        vco, divider, lag = measure_vco(env, WORKERS - 1, only, f_hint)
     pump, curves = pump_job.result()
     check = loaded_check(pump)
     params = {

@@ -42,17 +42,18 @@ def transistor_record(run_dir, ref_edge, vdd):
     return errors[:CYCLES], words
 
 
-def measure_blocks(run_dir, band):
+def measure_blocks(run_dir, band, f_hint):
     """The model's parameters at this corner, from its own block runs.
 
-    The run holds its band, so the oscillator is measured in that band alone.
-    The loop bench starts this beside its transistor deck.
+    The run holds its band, so the oscillator is measured in that band alone;
+    f_hint is that band's frequency near VDD/2 from the loop's pre-run. The
+    loop bench starts this beside its transistor deck.
     """
     folder = pathlib.Path(run_dir) / "model"
     env = model.environment()
     env["dir"] = folder
     folder.mkdir(parents=True, exist_ok=True)
-    params, notes, info = model.measure(env, only=band)
+    params, notes, info = model.measure(env, only=band, f_hint=f_hint)
     params_path = folder / "params.json"
     model.write_params(params_path, params, env["corner"], notes)
     model.build_model()
@@ -90,7 +91,9 @@ def compare(run_dir, nint, frac, band, icp, trim, preset, ref_edge, start_error,
 
     notes = []
     if params_path is None:
-        params_path, notes, lines = measured or measure_blocks(run_dir, band)
+        if measured is None:
+            raise model.BenchError("no block parameters: none measured and none given")
+        params_path, notes, lines = measured
         for line in lines:
             print(f"# model parameters: {line}")
     model.build_model()

@@ -843,9 +843,11 @@ bias is still settling in the first tens of nanoseconds (the plan's review,
 RV-25), so every slot measured early in a run reads fast. A diagnostic replay
 on that table with the three bottom points set level gave 102 % at ff, the
 model's ring running about 3.5 % above the target at the preset. The fix is
-a start-up before the first slot of each run that the fixed bias settles in,
-or the band runs started from a pre-run, which is not built yet; until then
-the ff table and the ff agreement are not valid.
+a start-up before the first slot of each run that the fixed bias settles in:
+the first slot of every band run now starts 8 ns later (``START_SETTLE``), and
+the ff table measured so reads every band rising from 0.40 V to VDD − 0.40 V
+and passes the loader (model bench at ff_n40C_1v89 outside CI, schematic with
+the extracted detector).
 
 61 Bias mirror noise counted at the full oscillator gain
 ========================================================
@@ -897,9 +899,22 @@ within 50 mV of vmid, where the table is closest to the transistors.
 
 The fix belongs to the model bench's band table, as the architecture's model
 and verification sections ask (five points, the local slope at the preset and
-no device bypass). It is not made yet, so agreement_790 fails at ss_125C_1v71.
+no device bypass). The table is now built so, and CI prints agreement_790 at
+ss_125C_1v71 from it.
 
 At tt_27C_1v80 (same bench and commit) the loop also locked, with a settle
 time of 0.68 µs, and the comparison read 25.9 %. There the preset lies at vmid
 and the worst window is the first undershoot, −0.88 ns on transistors against
 −1.92 ns in the model, so the model's loop rings harder than the transistors.
+
+64 Comparison's block runs with too few divider edges
+=====================================================
+
+The loop bench's comparison first measured the held band alone in runs of one
+slot of 11 to 19 ns after the start-up, so a run at divider modulus 6, 12 or
+18 saw one ``div_out`` edge with a clear clk fall, where the divider delay
+needs three. The block runs failed after the deck, and the check run of
+``.ci/run`` at ac444df printed no ``loop.step_error_pct`` at any corner. The
+delay levels' runs of a held band now last four divider periods at the band's
+frequency from the loop's pre-run, taken at half, 0.85 and one times that
+frequency at 0.40 V, VDD/2 and VDD − 0.40 V.
