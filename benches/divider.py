@@ -105,7 +105,7 @@ vword word 0 pwl(0 0 2n 0 {2e-9 + DAC_EDGE} {vdd} 5n {vdd} {5e-9 + DAC_EDGE} 0)
 xbuf word 0 0 vdd vdd pin sky130_fd_sc_hd__buf_2
 cpin pin 0 {PIN_LOAD}
 
-.option method=trap klu
+.option method=trap klu bypass=0
 .tran 10p 80n
 .meas tran period trig v(out) val={vdd / 2} rise=10 targ v(out) val={vdd / 2} rise=30
 .meas tran buffer_rise trig v(word) val={vdd / 2} rise=1 targ v(pin) val={vdd / 2} rise=1
@@ -200,7 +200,10 @@ xdut clk {" ".join(f"p{bit}" for bit in bits)} div_out vdd_div 0 divider
 xload div_out 0 0 vdd vdd div_sense sky130_fd_sc_hd__buf_2
 cdetector div_out 0 5f
 
-.option method=trap klu bypass=0
+* rshunt: 1 Tohm from every node to ground (about 1 ms with a node's few fF)
+* lets the operating point settle the TSPC cells' floating nodes, which it
+* did not at ff_n40C_1v89 without device bypass
+.option method=trap klu bypass=0 rshunt=1e12
 .tran {step} {stop} 0 {step}
 .meas tran supply avg i(vdiv) from={stop / 4} to={stop}
 .control

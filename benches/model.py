@@ -607,6 +607,13 @@ def band_run(env, name, vctrl, bands, slots, cap, modulus, title):
     return freq, cycles, data
 
 
+def held_slot(slot, modulus, f_low):
+    """Slot of a held band's delay run: LEAN_EDGES div_out periods at f_low."""
+    if not (f_low > 0 and modulus >= 2):
+        raise BenchError(f"held band: no slot at {f_low} Hz and modulus {modulus}")
+    return max(slot, LEAN_EDGES * modulus / f_low)
+
+
 def group_cap(frequencies, margin):
     return 1 / (STEPS_CYCLE * margin * max(frequencies))
 
@@ -639,8 +646,7 @@ def measure_vco(env, workers=WORKERS, only=None, f_hint=None):
         modulus = LEVEL_MODULI[index]
         group_slots = [slots[band] for band in group]
         if only is not None and index in DELAY_LEVELS:
-            group_slots = [max(group_slots[0],
-                               LEAN_EDGES * modulus / (LEAN_FLOOR[index] * f_hint))]
+            group_slots = [held_slot(group_slots[0], modulus, LEAN_FLOOR[index] * f_hint)]
         found, _, data = band_run(env, f"vco_level{index}_bands{group[0]}", float(levels[index]),
                                   group, group_slots, cap, modulus,
                                   f"oscillator bands {group[0]}-{group[-1]} at {levels[index]:.3f} V")

@@ -918,3 +918,34 @@ needs three. The block runs failed after the deck, and the check run of
 delay levels' runs of a held band now last four divider periods at the band's
 frequency from the loop's pre-run, taken at half, 0.85 and one times that
 frequency at 0.40 V, VDD/2 and VDD − 0.40 V.
+
+65 Band table levels on different divider moduli
+================================================
+
+At ff_n40C_1v89 the loader refused the table of the model bench, because
+band 8 fell by 0.054 % from 3·VDD/4 to VDD − 0.40 V (739.42 to 739.02 MHz,
+model bench at ac444df, schematic with the extracted detector). The ring is
+nearly flat there, and the two levels ran with the divider at moduli 8 and
+18. Rerun alone on the same deck, band 8 at 3·VDD/4 read 739.42 MHz at
+modulus 8 and 736.03 MHz at modulus 18, so the divider's modulus moves the
+ring by about 0.5 %, more than the rise between the two levels (739.02 MHz
+at VDD − 0.40 V on modulus 18, +0.41 %). The close pairs of levels, 0.40 V
+with VDD/4 and 3·VDD/4 with VDD − 0.40 V, now share their modulus (6 and 18),
+and VDD/2 keeps 12, so the three moduli still give one delay for each count
+of active cells. In the loop the modulus changes every cycle, so this
+dependence is also a source of modulus-dependent phase steps that the model
+does not carry.
+
+66 Divider operating point at ff without device bypass
+======================================================
+
+With device bypass off (RV-18), the divider bench's deck at ff_n40C_1v89 found
+no transient operating point: dynamic gmin, true gmin and source stepping all
+failed at the analog-to-digital bridge on ``div_out`` (``signoff sim`` of the
+divider bench at 6989423, schematic). The same deck found it with bypass on, and
+with bypass off and ``rshunt=1e12``, with KLU or without. A 1 TΩ resistor from
+every node to ground gives the TSPC cells' floating nodes a DC path, and with a
+node's few femtofarads its time constant is about a millisecond, against the
+bench's 0.74 µs. The deck now runs with bypass off and ``rshunt=1e12``. The
+calibration deck, which measures the ring's top frequency, also runs with
+bypass off; its period read 17.0256 and 17.0258 ns with bypass on and off.

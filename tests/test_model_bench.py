@@ -198,3 +198,18 @@ def test_record_prints_the_gain_at_its_operating_point(binary, tmp_path):
     table = json.loads(NOMINAL.read_text())["vco"]
     # the nominal bands are straight, so the gain is the slope everywhere
     assert figures["kvco"] == pytest.approx(table["slope"][band], rel=1e-5)
+
+
+def test_held_slot_holds_four_divider_periods():
+    # 400 MHz at modulus 18: 45 ns a div_out period, four of them
+    assert model.held_slot(11e-9, 18, 400e6) == pytest.approx(180e-9)
+    assert model.held_slot(11e-9, 6, 800e6) == pytest.approx(30e-9)
+    # a slot already long enough is kept
+    assert model.held_slot(200e-9, 18, 400e6) == pytest.approx(200e-9)
+
+
+@pytest.mark.parametrize("f_low", [0.0, -1e6, float("nan")])
+def test_held_slot_refuses_a_missing_frequency(f_low):
+    with pytest.raises(model.BenchError):
+        model.held_slot(11e-9, 12, f_low)
+
