@@ -316,7 +316,7 @@ def band_prerun(env, run_dir, netlist, divider, bands, loaded, name, nint, f_max
     stop = start + len(bands) * slot
     lines += [
         "",
-        ".option method=trap klu",
+        ".option method=trap klu bypass=0",
         ".save " + " ".join(outputs),
         ".control",
         "set num_threads=1",
@@ -427,9 +427,12 @@ def loop_deck(env, includes, mash_text, fit, ref, pump_on, stop, title, f_target
 
     # ngspice drops trtol to 1 once XSPICE devices are present, which doubles
     # the time points under the same step limit, so xtrtol restores the
-    # default. Device bypass stays off because it moves the ring's frequency.
+    # default. Device bypass stays off because it moves the ring's frequency,
+    # and a 1 Tohm shunt on every node (about 1 ms with a node's few fF) gives
+    # the divider's floating nodes the DC path that the operating point needs
+    # at ff_n40C_1v89 without bypass (design failure 66).
     max_step = 1.0 / (STEPS_CYCLE * f_target)
-    lines += [".option method=trap klu bypass=0",
+    lines += [".option method=trap klu bypass=0 rshunt=1e12",
               ".save v(x1.ref) v(div_out) v(x1.vctrl) " + " ".join(f"v(p{bit})" for bit in range(4, -1, -1)),
               ".control",
               "set num_threads=1",

@@ -401,9 +401,13 @@ yet" stand in ``signoff/pending``.
      - high
      - No bypass in a measuring run unless the bench shows its figures
        unchanged without it.
-     - No device bypass in the ``model`` bench, the loop decks and the
-       ``divider`` bench. Without it the bands at VDD/2 read 0.15 to 0.35 %
-       slower at tt, and the 250 ns loop pre-run took 5 % more CPU time.
+     - No device bypass in the ``model`` bench, the loop's band pre-runs and
+       decks, and the ``divider`` bench and its calibration. Without it the
+       bands at VDD/2 read 0.15 to 0.35 % slower at tt, and the 250 ns loop
+       pre-run took 5 % more CPU time. The loop decks and the divider deck
+       add a 1 TΩ shunt on every node for the operating point at ff (design
+       failure 66). The ``duty`` and ``power`` benches still run with
+       ngspice's default bypass, which is not built yet.
    * - RV-19
      - The noise bench weighted every bias generator by the full Kvco and left
        the poly resistors silent.

@@ -949,3 +949,5 @@ node's few femtofarads its time constant is about a millisecond, against the
 bench's 0.74 µs. The deck now runs with bypass off and ``rshunt=1e12``. The
 calibration deck, which measures the ring's top frequency, also runs with
 bypass off; its period read 17.0256 and 17.0258 ns with bypass on and off.
+The loop bench's pre-run at ff_n40C_1v89 failed its operating point the same
+way (same commit), and its decks take the same shunt.
