@@ -200,11 +200,11 @@ xdut clk {" ".join(f"p{bit}" for bit in bits)} div_out vdd_div 0 divider
 xload div_out 0 0 vdd vdd div_sense sky130_fd_sc_hd__buf_2
 cdetector div_out 0 5f
 
-* rshunt: 1 Tohm from every node to ground (about 1 ms with a node's few fF)
-* lets the operating point settle the TSPC cells' floating nodes, which it
-* did not at ff_n40C_1v89 without device bypass
-.option method=trap klu bypass=0 rshunt=1e12
-.tran {step} {stop} 0 {step}
+* The run starts from every node at 0 V (uic) with the supply on: without
+* device bypass the operating point through the modulus loop failed at
+* ff_n40C_1v89, and the divider must start from any state in any case.
+.option method=trap klu bypass=0
+.tran {step} {stop} 0 {step} uic
 .meas tran supply avg i(vdiv) from={stop / 4} to={stop}
 .control
 run

@@ -37,6 +37,12 @@ START_ERROR  = 4e-9                    # fb lags ref at the first compared edge
 RUN_TIME     = 2.0e-6                  # from the first compared edge, 100 cycles
 SETUP_TIME   = 150e-9                  # bias and oscillator start, pump off
 REF_HOLD     = 80e-9                   # ref held low while the divider starts
+# operating-point aids tried in turn: none, then 1 Tohm from every node to
+# ground (about 1 ms with a node's few fF), which gives the divider's floating
+# nodes a DC path (design failure 66)
+OP_AIDS      = ("", "rshunt=1e12")
+PROBE_TIME   = 1e-9                    # probe run that checks the start
+PRESET_HELD  = 1e-3                    # vctrl at the start within this of the preset
 BAND_START   = 80e-9                   # first band slot, after the tuning amplifier settles
 MASH_RELEASE = 80e-9                   # modulator reset held until div_out runs
 STEPS_CYCLE  = 50
@@ -362,7 +368,7 @@ def choose_band(levels, freq, vdd, f_target):
 # Loop deck
 # ------------------------------------------------------------------------------
 
-def loop_deck(env, includes, mash_text, fit, ref, pump_on, stop, title, f_target):
+def loop_deck(env, includes, mash_text, fit, ref, pump_on, stop, title, f_target, op_aid=""):
     code_bits = {"band": (fit["band"], 4), "trim": (CODES["trim"], 4), "icp": (CODES["icp"], 3),
                  "psel": (CODES["psel"], 2)}
 
@@ -427,12 +433,10 @@ def loop_deck(env, includes, mash_text, fit, ref, pump_on, stop, title, f_target
 
     # ngspice drops trtol to 1 once XSPICE devices are present, which doubles
     # the time points under the same step limit, so xtrtol restores the
-    # default. Device bypass stays off because it moves the ring's frequency,
-    # and a 1 Tohm shunt on every node (about 1 ms with a node's few fF) gives
-    # the divider's floating nodes the DC path that the operating point needs
-    # at ff_n40C_1v89 without bypass (design failure 66).
+    # default. Device bypass stays off because it moves the ring's frequency.
+    # op_aid is an option for the operating point (see OP_AIDS).
     max_step = 1.0 / (STEPS_CYCLE * f_target)
-    lines += [".option method=trap klu bypass=0 rshunt=1e12",
+    lines += [f".option method=trap klu bypass=0 {op_aid}".rstrip(),
               ".save v(x1.ref) v(div_out) v(x1.vctrl) " + " ".join(f"v(p{bit})" for bit in range(4, -1, -1)),
               ".control",
               "set num_threads=1",
@@ -444,6 +448,38 @@ def loop_deck(env, includes, mash_text, fit, ref, pump_on, stop, title, f_target
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n"
+
+
+def run_loop_deck(build, deck, log, timeout, preset):
+    """Run a loop deck from an operating point that holds the filter's preset.
+
+    build(op_aid, stop) gives the deck's text. Without device bypass the
+    operating point through the divider and the modulator's bridges fails at
+    some corners and ratios, or ngspice falls back on its transient op, which
+    drops the preset's .ic (vctrl 0.450 V for 0.897 V, loop790 at
+    ff_n40C_1v89). A probe of 1 ns tries each of OP_AIDS in turn; the first
+    whose start holds the preset runs the whole deck, and it is checked again.
+    """
+    reasons = []
+    for aid in OP_AIDS:
+        name = aid or "no aid"
+        for stop in (PROBE_TIME, None):
+            deck.write_text(build(aid, stop))
+            try:
+                result = run_ngspice(deck, log, timeout)
+            except BenchError as error:
+                reasons.append(f"{name}: {error}")
+                break
+            start = read_columns(deck.parent / "vctrl.txt", 1)[0, 1]
+            if "Transient op started" in log.read_text(errors="replace") \
+                    or abs(start - preset) > PRESET_HELD:
+                reasons.append(f"{name}: the start holds vctrl at {start:.4f} V against the "
+                               f"preset {preset:.4f} V")
+                break
+            if stop is None:
+                print(f"# {deck.stem}: operating point with {name}")
+                return result
+    raise BenchError(f"{deck.name}: no operating point holds the preset: " + "; ".join(reasons))
 
 
 def first_edges(env, run_dir):
@@ -576,9 +612,10 @@ def main():
     # change them too. Both runs therefore hold ref low for REF_HOLD.
     title = f"loop pre-run, {env['corner']}"
     deck = run_dir / "loop_prerun.spice"
-    deck.write_text(loop_deck(env, includes, mash_text, fit, {"delay": REF_HOLD + 1e-9}, None,
-                              SETUP_TIME + 100e-9, title, f_target))
-    run_ngspice(deck, run_dir / "loop_prerun.log", timeout=PRERUN_GUARD)
+    run_loop_deck(lambda aid, end: loop_deck(env, includes, mash_text, fit,
+                                             {"delay": REF_HOLD + 1e-9}, None,
+                                             end or SETUP_TIME + 100e-9, title, f_target, aid),
+                  deck, run_dir / "loop_prerun.log", PRERUN_GUARD, fit["preset"])
     ref, fb = first_edges(env, run_dir)
     if ref.size < 3 or fb.size < 3:
         raise BenchError("pre-run: ref or div_out does not toggle")
@@ -609,14 +646,15 @@ def main():
 
     title = f"loop, {env['corner']}"
     deck = run_dir / "loop.spice"
-    deck.write_text(loop_deck(env, includes, mash_text, fit, ref_plan, pump_on,
-                              stop, title, f_target))
     # The model comparison's block runs need nothing from the deck, so they go
     # on beside it, which keeps them off the bench's longest path.
     side = ThreadPoolExecutor(1)
     measured = side.submit(model_agreement.measure_blocks, run_dir, fit["band"], fit["fc"])
     side.shutdown(wait=False)
-    cpu, wall = run_ngspice(deck, run_dir / "loop.log", timeout=LOOP_GUARD)
+    cpu, wall = run_loop_deck(lambda aid, end: loop_deck(env, includes, mash_text, fit, ref_plan,
+                                                         pump_on, end or stop, title, f_target,
+                                                         aid),
+                              deck, run_dir / "loop.log", LOOP_GUARD, fit["preset"])
 
     # edge record from half a period before the compared ref edge
     ref, fb = first_edges(env, run_dir)

@@ -1,0 +1,61 @@
+# ------------------------------------------------------------------------------
+# test_loop_start.py : the loop bench's operating-point aids and start check
+# ------------------------------------------------------------------------------
+
+import pathlib
+import sys
+
+import pytest
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "tools"))
+
+import loop         # noqa: E402
+
+
+def fake_runs(monkeypatch, starts, fallback=(), aborted=()):
+    """run_ngspice stand-in: the start of vctrl for each aid, as ngspice
+    would leave it, and the log text of a transient op or an abort."""
+    calls = []
+
+    def run(deck, log, timeout):
+        aid = "rshunt=1e12" if "rshunt" in deck.read_text() else ""
+        calls.append((aid, "stop" if "1.000000e-09" in deck.read_text() else "whole"))
+        if aid in aborted:
+            raise loop.BenchError(f"{deck.name}: ngspice failed (simulation(s) aborted)")
+        log.write_text("Note: Transient op started\n" if aid in fallback else "run\n")
+        (deck.parent / "vctrl.txt").write_text(
+            "".join(f"{step * 1e-10:.1e} {starts[aid]}\n" for step in range(12)))
+        return 1.0, 1.0
+    monkeypatch.setattr(loop, "run_ngspice", run)
+    return calls
+
+
+def build(aid, stop):
+    return f".option method=trap klu bypass=0 {aid}\ntran 10p {stop or 2e-6:.6e}\n"
+
+
+def test_plain_start_holding_the_preset_runs_alone(monkeypatch, tmp_path):
+    calls = fake_runs(monkeypatch, {"": 0.8972, "rshunt=1e12": 0.8972})
+    loop.run_loop_deck(build, tmp_path / "loop.spice", tmp_path / "loop.log", 10, 0.8972)
+    assert calls == [("", "stop"), ("", "whole")]
+
+
+def test_aborted_operating_point_takes_the_shunt(monkeypatch, tmp_path):
+    calls = fake_runs(monkeypatch, {"": 0.0, "rshunt=1e12": 0.9020}, aborted=("",))
+    loop.run_loop_deck(build, tmp_path / "loop.spice", tmp_path / "loop.log", 10, 0.9020)
+    assert calls == [("", "stop"), ("rshunt=1e12", "stop"), ("rshunt=1e12", "whole")]
+
+
+def test_transient_op_that_drops_the_preset_is_refused(monkeypatch, tmp_path):
+    # loop790 at ff_n40C_1v89: ngspice's transient op left vctrl at 0.450 V
+    fake_runs(monkeypatch, {"": 0.4502, "rshunt=1e12": 0.4502}, fallback=("", "rshunt=1e12"))
+    with pytest.raises(loop.BenchError, match="no operating point holds the preset"):
+        loop.run_loop_deck(build, tmp_path / "loop.spice", tmp_path / "loop.log", 10, 0.8972)
+
+
+def test_start_off_the_preset_by_2_mv_is_refused(monkeypatch, tmp_path):
+    fake_runs(monkeypatch, {"": 0.8992, "rshunt=1e12": 0.8952})
+    with pytest.raises(loop.BenchError):
+        loop.run_loop_deck(build, tmp_path / "loop.spice", tmp_path / "loop.log", 10, 0.8972)
