@@ -946,8 +946,19 @@ divider bench at 6989423, schematic). The same deck found it with bypass on, and
 with bypass off and ``rshunt=1e12``, with KLU or without. A 1 TΩ resistor from
 every node to ground gives the TSPC cells' floating nodes a DC path, and with a
 node's few femtofarads its time constant is about a millisecond, against the
-bench's 0.74 µs. The deck now runs with bypass off and ``rshunt=1e12``. The
+bench's 0.74 µs. The
 calibration deck, which measures the ring's top frequency, also runs with
 bypass off; its period read 17.0256 and 17.0258 ns with bypass on and off.
 The loop bench's pre-run at ff_n40C_1v89 failed its operating point the same
-way (same commit), and its decks take the same shunt.
+way (same commit). With the shunt the 415 MHz pre-run found it, but the
+790 MHz pre-run at the same corner failed gmin and source stepping, and
+ngspice's transient op then dropped the filter's ``.ic``: vctrl started at
+0.450 V instead of the 0.897 V preset, and the bench stopped because no
+``div_out`` edge fitted its start sequence (89416c9). The same deck without the
+shunt held the preset. The shunt left the divider bench's TSPC cells in a
+state that never toggled, so that bench now starts from every node at 0 V
+instead (``uic``) and counts every cycle right at ff. The loop bench runs a
+1 ns probe of each deck first, with no aid and then with the shunt, takes the
+first whose start holds the preset within 1 mV with no transient op, and
+checks the whole run's start again; ``tests/test_loop_start.py`` covers the
+order and the refusals.

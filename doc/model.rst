@@ -283,20 +283,19 @@ count.
 Each spur channel is a cold start in the model's record mode. The record begins
 256 reference cycles after LOCKED, the bench drops a further 1024 cycles, and
 the next 16384 cycles (327.68 µs) are analysed, which gives bins of 3.05 kHz.
-With these words the locked loop repeats itself every 1024 reference cycles
-(to within 4e-5 rad of phase at tt_27C_1v80 and ff_n40C_1v89), so each record
-holds whole periods and every line falls on a bin. The grid records hold 5120
-cycles from 256 cycles after LOCKED (9.77 kHz bins), and their first spur lies
-0.02 bin from bin 63. A record that puts the channel's first spur under 8 bins
-from zero fails the bench.
+
+The first accumulator starts from an odd seed (RV-36), so the modulator's
+sequence repeats only after 2,097,152 cycles at F = 18432 (1,024 without the
+seed, ``tests/tb_mash.sv``) and a record holds no whole period. Each line then spreads over the
+window's main lobe of ±2 bins. The grid records hold 5120 cycles from 256
+cycles after LOCKED (9.77 kHz bins). A record that puts the channel's first
+spur under 8 bins from zero fails the bench.
 
 The output phase is sampled at the reference falling edges, its mean and
 linear drift are removed, and it is weighted by a periodic Hann window. The
 spectrum is scaled for tones: a tone of peak phase deviation A rad on a bin
 reads 20·log10(A/2) dBc in each sideband, and up to 1.4 dB less halfway
-between bins. A line on a bin spreads only into the bin on either side, so
-between the lines of the worst channel's record no bin from 10 kHz up reaches
-−118 dBc at tt_27C_1v80. Every bin from 10 kHz to 25 MHz is searched. The model
+between bins. Every bin from 10 kHz to 25 MHz is searched. The model
 has no device noise, so the spectrum holds only the modulator's lines and what
 the loop's nonlinearity makes of them.
 
@@ -314,9 +313,10 @@ names the worst channel, and writes that channel's spectrum as
 draws ``doc/plots/spur.png`` (``make plots``). The sixteen runs add 27 to 31
 CPU seconds to the bench at each corner.
 
-The worst bin of each channel at tt_27C_1v80 is given in the table below,
-from the ``signoff sim`` run of every bench at 39630cb. The worst bin of every
-spur channel is a tone, and that of every grid channel a bound.
+The worst bin of each spur channel at tt_27C_1v80, from the ``signoff sim``
+run of the model bench at 6989423, is given in the table below. Every worst
+bin of a spur channel is a tone at the channel's first spur, and that of every
+grid channel a bound.
 
 .. list-table::
    :header-rows: 1
@@ -326,76 +326,61 @@ spur channel is a tone, and that of every grid channel a bound.
      - Nint 8, dBc at kHz
      - Nint 11, dBc at kHz
    * - F = 2048
-     - −42.00 at 5175.8
-     - −40.89 at 537.1
+     - −50.34 at 97.7
+     - −49.20 at 634.8 (bound)
    * - F = 2^20 − 2048
-     - −40.87 at 5175.8
-     - −39.91 at 5175.8
+     - −49.93 at 97.7
+     - −49.17 at 97.7
    * - F = 5120
-     - −43.80 at 732.4
-     - −42.62 at 732.4
+     - −48.70 at 244.1
+     - −47.36 at 244.1
    * - F = 2^20 − 5120
-     - −44.28 at 5517.6
-     - −43.50 at 5517.6
+     - −50.01 at 244.1
+     - −49.38 at 244.1
    * - F = 10240
-     - −41.67 at 439.5
-     - −40.20 at 439.5
+     - −46.47 at 488.3
+     - −45.18 at 488.3
    * - F = 2^20 − 10240
-     - −42.29 at 5371.1
-     - −41.13 at 5371.1
+     - −47.20 at 488.3
+     - −46.18 at 488.3
    * - F = 18432
-     - −39.26 at 3418.0
-     - −38.85 at 3418.0
+     - −47.14 at 878.9
+     - −46.29 at 878.9
    * - F = 2^20 − 18432
-     - −40.11 at 2832.0
-     - −39.35 at 2832.0
+     - −47.73 at 878.9
+     - −46.73 at 878.9
 
-On the grid channels the largest bin reads −48.40 and −46.96 dBc (Nint 8,
-fractions 0.0123 and 0.9877), −47.96 and −44.34 dBc (Nint 12) and −47.37 and
-−44.99 dBc (Nint 15). The figure is −38.85 dBc, a tone at 3418.0 kHz in the
-channel N = 11 + 18432/2^20. ``doc/plots/spur.png`` shows that channel's
-spectrum, drawn from the same run.
-
-The figure at each corner is given in the table below, from the same run.
-Every worst bin is a tone.
+On the grid channels the largest bin reads −47.45 to −46.06 dBc, each a bound.
+The figure at tt is −45.18 dBc, a tone at 488.3 kHz in the channel
+N = 11 + 10240/2^20, whose spectrum ``doc/plots/spur.png`` shows, drawn from
+the same run. The figure at each corner, from the model bench's runs at
+6989423, is given in the table below.
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 18 30 15 15
+   :widths: 22 18 30 15
 
    * - Corner
      - Figure (dBc)
      - Channel
      - Offset (kHz)
-     - CPU (s)
    * - tt_27C_1v80
-     - −38.85
-     - N = 11 + 18432/2^20
-     - 3418.0
-     - 27
+     - −45.18
+     - N = 11 + 10240/2^20
+     - 488.3
    * - ss_125C_1v71
-     - −40.36
-     - N = 11 + 1030144/2^20
-     - 2832.0
-     - 26
+     - −44.55
+     - N = 8 + 1038336/2^20
+     - 488.3
    * - ff_n40C_1v89
-     - −37.29
-     - N = 8 + 18432/2^20
-     - 3418.0
-     - 27
+     - −41.08
+     - N = 8 + 1030144/2^20
+     - 878.9
 
-The worst lines now lie between 2.8 and 5.5 MHz, outside the loop bandwidth,
-where the modulator's shaped lines are strongest. They are idle tones of the
-modulator, whose words here are multiples of 2048 and whose accumulators carry
-no dither, so the sequence after lock repeats every 1024 cycles. Before the
-logic's timing rework the same channels read −43.07, −43.61 and −42.21 dBc at
-tt, ss and ff (runs at 68f415d to 08e9180), with the loop repeating every 2048
-or 4096 cycles. Between those runs and this one the modulator was pipelined,
-the ramp went to 64 double steps and the model's controller is now reset
-(design failures 46 to 49), and the accumulators' state after lock differs.
-Which of these moved the lines was not isolated. The figure still meets the
-stretch limit of −35 dBc at every corner. A dither of the first accumulator's
-least significant bit would spread these lines and is not built.
+Before the seed, the same channels read −38.85, −40.36 and −37.29 dBc at tt,
+ss and ff (runs at 39630cb), with the worst lines between 2.8 and 5.5 MHz,
+idle tones of a modulator that repeated every 1024 cycles. With the seed the
+worst lines lie at the first fractional spur, inside the loop bandwidth.
 
 6 Agreement with the transistor loop
 ====================================
