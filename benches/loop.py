@@ -567,6 +567,10 @@ def main():
     levels, sweep = band_prerun(env, run_dir, env["netlist"], divider, list(range(16)), False,
                                 "loop_bands", nint)
     sweep_fit = choose_band(levels, sweep, env["vdd"], f_target)
+    # the model bench measures the tuning lag in the band nearest 415 MHz
+    centres = np.nanmean(sweep, axis=1)
+    lag_band = int(np.nanargmin(np.abs(centres - model_agreement.model.F_LOOP)))
+    lag_at = (lag_band, float(centres[lag_band]))
     print("# band sweep, inv_4 load (MHz at vmid -/+ 0.15 V): " + " ".join(
         f"{band}:{low / 1e6:.0f}/{high / 1e6:.0f}" for band, (low, high) in enumerate(sweep)))
     print(f"# band {sweep_fit['band']} on the sweep: {sweep_fit['fc'] / 1e6:.1f} MHz at vmid, "
@@ -649,7 +653,8 @@ def main():
     # The model comparison's block runs need nothing from the deck, so they go
     # on beside it, which keeps them off the bench's longest path.
     side = ThreadPoolExecutor(1)
-    measured = side.submit(model_agreement.measure_blocks, run_dir, fit["band"], fit["fc"])
+    measured = side.submit(model_agreement.measure_blocks, run_dir, fit["band"], fit["fc"],
+                           lag_at)
     side.shutdown(wait=False)
     cpu, wall = run_loop_deck(lambda aid, end: loop_deck(env, includes, mash_text, fit, ref_plan,
                                                          pump_on, end or stop, title, f_target,

@@ -618,7 +618,7 @@ def group_cap(frequencies, margin):
     return 1 / (STEPS_CYCLE * margin * max(frequencies))
 
 
-def measure_vco(env, workers=WORKERS, only=None, f_hint=None):
+def measure_vco(env, workers=WORKERS, only=None, f_hint=None, lag_at=None):
     """Band table, local slopes at VDD/2, tuning pole and divider delays.
 
     Each run is one ring stepping through a group of band codes, because rings
@@ -628,7 +628,9 @@ def measure_vco(env, workers=WORKERS, only=None, f_hint=None):
     one modulus per active cell count at three of the levels, so their
     clk-to-div_out delays come from the same runs. With only, the band that a
     run holds is measured alone, and f_hint, its frequency near VDD/2, sets
-    the length of the delay levels' runs.
+    the length of the delay levels' runs. The tuning lag is measured in the
+    band nearest F_LOOP, as the whole table's run does; lag_at gives that
+    band and its frequency near VDD/2 where the table holds one band alone.
     """
     vdd = env["vdd"]
     levels = vco_levels(vdd)
@@ -689,7 +691,10 @@ def measure_vco(env, workers=WORKERS, only=None, f_hint=None):
                 for index in (0, 1, 3, 4) for group in groups]
         jobs += [pool.submit(slope_run, sign, group, mid[list(group)])
                  for sign in (-1, +1) for group in groups]
-        lag_job = pool.submit(measure_lag, env, mid, only)
+        if lag_at is None:
+            lag_job = pool.submit(measure_lag, env, mid)
+        else:
+            lag_job = pool.submit(measure_lag, env, np.full(16, lag_at[1]), lag_at[0])
     for job in jobs:
         job.result()
     lag = lag_job.result()
@@ -760,16 +765,19 @@ def measure_lag(env, mid, band=None):
 # Parameters
 # ------------------------------------------------------------------------------
 
-def measure(env, only=None, f_hint=None):
+def measure(env, only=None, f_hint=None, lag_at=None):
     """Block parameters of the corner; with only, the oscillator's band only
     (for a run whose band is held, f_hint its frequency near VDD/2), its
-    value repeated for every band."""
+    value repeated for every band, and lag_at the band nearest F_LOOP and its
+    frequency near VDD/2, where the tuning lag is measured."""
+    if only is not None and lag_at is None:
+        raise BenchError("a run of one band needs the band of the tuning lag")
     bias = measure_bias(env)
     lpf = measure_lpf(env, bias)
     # the pump decks run one at a time beside the oscillator runs
     with ThreadPoolExecutor(1) as side:
         pump_job = side.submit(measure_pump, env)
-        vco, divider, lag = measure_vco(env, WORKERS - 1, only, f_hint)
+        vco, divider, lag = measure_vco(env, WORKERS - 1, only, f_hint, lag_at)
     pump, curves = pump_job.result()
     check = loaded_check(pump)
     params = {

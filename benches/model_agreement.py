@@ -42,18 +42,20 @@ def transistor_record(run_dir, ref_edge, vdd):
     return errors[:CYCLES], words
 
 
-def measure_blocks(run_dir, band, f_hint):
+def measure_blocks(run_dir, band, f_hint, lag_at):
     """The model's parameters at this corner, from its own block runs.
 
     The run holds its band, so the oscillator is measured in that band alone;
-    f_hint is that band's frequency near VDD/2 from the loop's pre-run. The
-    loop bench starts this beside its transistor deck.
+    f_hint is that band's frequency near VDD/2 from the loop's pre-run, and
+    lag_at the band nearest 415 MHz and its frequency there, where the model
+    bench measures the tuning lag. The loop bench starts this beside its
+    transistor deck.
     """
     folder = pathlib.Path(run_dir) / "model"
     env = model.environment()
     env["dir"] = folder
     folder.mkdir(parents=True, exist_ok=True)
-    params, notes, info = model.measure(env, only=band, f_hint=f_hint)
+    params, notes, info = model.measure(env, only=band, f_hint=f_hint, lag_at=lag_at)
     params_path = folder / "params.json"
     model.write_params(params_path, params, env["corner"], notes)
     model.build_model()
@@ -64,8 +66,9 @@ def step_error(run_dir, nint, frac, band, icp, trim, preset, ref_edge, start_err
     """Print loop.step_error_pct for a finished transistor run in run_dir.
 
     measured, when given, is the future of measure_blocks begun beside the
-    deck. A failure ends the bench with a non-zero exit, so no figure is left
-    unjudged.
+    deck. A failure prints its reason and no figure, so that the agreement row
+    has no value and fails, while the lock figures already printed still
+    stand; it returns None.
     """
     try:
         if measured is not None:
@@ -76,8 +79,9 @@ def step_error(run_dir, nint, frac, band, icp, trim, preset, ref_edge, start_err
               f"{model.CPU['spice']:.0f} s beside the deck")
         return value
     except (model.BenchError, ValueError, OSError) as error:
+        print(f"# step_error_pct not printed: the model comparison failed: {error}")
         print(f"loop: model agreement: {error}", file=sys.stderr)
-        sys.exit(1)
+        return None
 
 
 def compare(run_dir, nint, frac, band, icp, trim, preset, ref_edge, start_error, params_path=None,

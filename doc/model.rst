@@ -415,10 +415,10 @@ table below (design failures 58 and 59). No ss_125C_1v71 record was replayed.
 ==========
 
 The ngspice time of the block runs at tt_27C_1v80 is given in the table below,
-from the ``make params`` run at c2d45f8 on a shared 8-core host where the tt
-loop deck took 1740 CPU s (about eleven times the 160 s of the CI host). The
-model's rows took 86 CPU s of the model (50 s of them the spur channels) and
-287 s of the noise bench, 394 s wall, in a replay of the same parameters.
+from the ``signoff sim`` run of the model bench at 6989423, on the 8-core host
+of the README's run notes with other benches running beside it. The bench took
+1898 s of ngspice CPU, 54 s of the model (31 s of them the spur channels) and
+253 s of the noise bench, 29.0 minutes wall and 2206 CPU s in all.
 
 .. list-table::
    :header-rows: 1
@@ -429,16 +429,16 @@ model's rows took 86 CPU s of the model (50 s of them the spur channels) and
      - ngspice CPU (s)
    * - Pump decks, held and loaded
      - 4
-     - 623
+     - 567
    * - Table levels
      - 20
-     - 635
+     - 565
    * - Slopes at VDD/2
      - 8
-     - 680
+     - 599
    * - Vctrl steps
      - 1
-     - 187
+     - 166
    * - Bias and filter
      - 2
      - 1

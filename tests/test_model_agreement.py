@@ -61,3 +61,19 @@ def test_transistor_record_errors_and_words(tmp_path):
 def test_transistor_record_missing_file_fails(tmp_path):
     with pytest.raises((model.BenchError, ValueError)):
         model_agreement.transistor_record(tmp_path, 40e-9, VDD)
+
+
+class FailedFuture:
+    """The block runs' future, failed as a lag fit can fail."""
+
+    def result(self):
+        raise model_agreement.model.BenchError("tuning lag: time constants [4.4 -0.8] ns")
+
+
+def test_failed_comparison_prints_no_figure_and_does_not_exit(tmp_path, capsys):
+    value = model_agreement.step_error(tmp_path, 8, 314573, 11, 2, 8, 0.9468, 160e-9, 4e-9,
+                                       FailedFuture())
+    out = capsys.readouterr()
+    assert value is None
+    assert "step_error_pct =" not in out.out
+    assert "step_error_pct not printed" in out.out and "tuning lag" in out.err
