@@ -541,10 +541,14 @@ columns. Rows marked "not built yet" stand in ``signoff/pending``.
        boundary or four active cells.
      - medium
      - A second whole transistor run at N = 15 + 838861/2^20.
-     - The bench entry ``loop790`` with the rows ``lock_790`` and
-       ``agreement_790`` at ss_125C_1v71 in CI; tt and ff run as
-       ``make loop790`` outside CI. The run locked at ss and tt on 130
-       cycles (design failure 63).
+     - The bench entry ``loop790`` in ``signoff/loop790.toml``, which runs
+       beside the main configuration from the start, with the rows
+       ``lock_790`` and ``agreement_790`` at ss_125C_1v71 in CI; tt and ff run
+       as ``make loop790`` outside CI. At tt the run locked with a settle time
+       of 0.32 µs on 100 cycles (89416c9), and its comparison failed on the
+       lag fit that design failure 67 records. The ff run at 89416c9 stopped
+       at its start, whose operating point dropped the preset (design failure
+       66), and was not run again after the start check was built.
    * - RV-34
      - Settling judged on 32-cycle means reads 0 at every corner.
      - medium
@@ -636,9 +640,11 @@ columns. Rows marked "not built yet" stand in ``signoff/pending``.
      - The model carries the tuning path's lag fitted from a vctrl step, and
        its pump charge at ±4 ns is checked against the filter-loaded pump.
      - The model's sixth state carries the pole fitted from vctrl steps
-       (131.7 MHz at tt, 166.3 MHz at ff), the pump check of RV-31, and both
-       loop runs print 16 cycles of transistors and model side by side.
-       ``loop.step_error_pct`` is on the pending list.
+       (121.8 MHz at tt in the model bench at 6989423), the pump check of
+       RV-31, and both loop runs print 16 cycles of transistors and model
+       side by side. The comparison reads 19.86, 23.35 and 17.51 % at tt, ss
+       and ff at 415 MHz (design failure 67); ``loop.step_error_pct`` is on
+       the pending list.
 
 6 Findings of this revision's own runs
 ======================================

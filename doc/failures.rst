@@ -962,3 +962,28 @@ instead (``uic``) and counts every cycle right at ff. The loop bench runs a
 first whose start holds the preset within 1 mV with no transient op, and
 checks the whole run's start again; ``tests/test_loop_start.py`` covers the
 order and the refusals.
+
+67 Agreement on the live comparison, and the lag in the 790 MHz band
+====================================================================
+
+With the held band measured beside the deck (design failure 64) and the close
+pairs of table levels on one modulus (design failure 65), the loop bench's own
+comparison read 19.86 % at tt_27C_1v80 and 17.51 % at ff_n40C_1v89 (``signoff
+sim`` runs of the loop bench at 89416c9) and 23.35 % at ss_125C_1v71 (at
+d954ad6), against the row's 20 %. The worst window is the first: over the
+first four cycles the model's error falls 0.83 to 1.0 ns a cycle at tt against
+the transistors' 0.70 to 0.73, so its response to the pump's first kicks is
+still about 35 % too strong, as RV-45 found at ff. The tuning pole (121.8 MHz
+at tt) and the loaded pump charge do not close it. This is the third recorded
+attempt after design failures 58 and 63, and the row stays on the pending list
+with these figures.
+
+The 790 MHz run at tt_27C_1v80 (89416c9) locked with a settle time of 0.32 µs,
+but its comparison stopped: the vctrl steps that fit the tuning pole in its
+band 1 gave time constants of 4.4 and −0.8 ns after the step up and down,
+where a single pole needs both positive, and 80 cycles a line in place of 40
+gave 3.8 and −0.7 ns. The ring at 790 MHz does not follow a single pole after
+a downward step. The model bench fits its one pole in the band nearest
+415 MHz, so the comparison now does the same at both ratios, and a comparison
+that fails prints its reason and no figure while the lock figures stand.
+
