@@ -223,6 +223,9 @@ def player_edges(output):
 
 
 def main():
+    # the transistor loop decks are the longest runs of a sign-off run, and
+    # this bench's runs yield to them
+    os.nice(10)
     # The runs at the loop's own clocks are kept out of the sign-off run's
     # corners, where the count at 1.2 times the top clock is the row; they run
     # with --loop-clocks at the crossings.

@@ -184,6 +184,9 @@ class Ring:
 
 
 def main():
+    # the transistor loop decks are the longest runs of a sign-off run, and
+    # this bench's runs yield to them
+    os.nice(10)
     env = environment()
     vdd = env["vdd"]
     middle = vdd / 2

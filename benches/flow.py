@@ -306,6 +306,9 @@ def cells_and_power(liberty, files, work):
 # ==============================================================================
 
 def main():
+    # the transistor loop decks are the longest runs of a sign-off run, and
+    # this bench's runs yield to them
+    os.nice(10)
     parser = argparse.ArgumentParser(description="vt_ctrl through the stock flow")
     parser.parse_args()
 

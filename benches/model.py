@@ -183,6 +183,10 @@ CPU_LOCK = threading.Lock()
 
 # ngspice runs of the block measurements at once, one thread each
 WORKERS = 3
+# The transistor loop decks are the longest runs of a sign-off run, and every
+# other simulation yields to them: this bench's decks, also those that the loop
+# bench runs beside its deck for the comparison, run at this niceness.
+NICE = 10
 
 
 def run_ngspice(env, name, text, timeout=900):
@@ -193,7 +197,8 @@ def run_ngspice(env, name, text, timeout=900):
     deck.write_text(text)
     with open(log, "w") as stream:
         try:
-            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=env["dir"],
+            process = subprocess.Popen(["nice", "-n", str(NICE), "ngspice", "-b", deck.name],
+                                       cwd=env["dir"],
                                        stdout=stream, stderr=subprocess.STDOUT)
         except FileNotFoundError as error:
             raise BenchError(f"ngspice not found: {error}") from error
@@ -1054,6 +1059,8 @@ def report_spurs(env, results, missing):
 # ------------------------------------------------------------------------------
 
 def main():
+    # the noise bench's runs too yield to the loop decks
+    os.nice(NICE)
     parser = argparse.ArgumentParser(description="Block measurements and loop model figures.")
     parser.add_argument("--params-only", action="store_true",
                         help="measure the blocks, write the parameter file and stop")

@@ -440,6 +440,9 @@ def print_blind(session, vdd, code, gain):
 
 
 def main():
+    # the transistor loop decks are the longest runs of a sign-off run, and
+    # this bench's runs yield to them
+    os.nice(10)
     parser = argparse.ArgumentParser(description="Detector and pump sign-off figures after trim.")
     parser.add_argument("--blind", action="store_true",
                         help="only the blind zone, at the trim code that reset leaves (8)")

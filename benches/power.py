@@ -3,6 +3,7 @@
 # power.py : supply power of the locked loop at 800 MHz
 # ------------------------------------------------------------------------------
 
+import os
 import pathlib
 import sys
 
@@ -132,6 +133,9 @@ def edges(env, name, vdd):
 # ------------------------------------------------------------------------------
 
 def main():
+    # the transistor loop decks are the longest runs of a sign-off run, and
+    # this bench's runs yield to them
+    os.nice(10)
     env = duty.environment()
     vdd = env["vdd"]
     cpu = {}

@@ -173,6 +173,9 @@ def measure(folder, plan, tag, voltages, vdd):
 
 
 def main():
+    # the transistor loop decks are the longest runs of a sign-off run, and
+    # this bench's runs yield to them
+    os.nice(10)
     header, netlist, cells, folder, vdd = environment()
     corner_temp = setting(header, "SIGNOFF_TEMP", r"\.temp\s")
     voltages = list(np.linspace(0.40, vdd - 0.40, POINTS))
