@@ -642,9 +642,9 @@ columns. Rows marked "not built yet" stand in ``signoff/pending``.
      - The model's sixth state carries the pole fitted from vctrl steps
        (121.8 MHz at tt in the model bench at 6989423), the pump check of
        RV-31, and both loop runs print 16 cycles of transistors and model
-       side by side. The comparison reads 19.86, 23.35 and 17.51 % at tt, ss
-       and ff at 415 MHz (design failure 67); ``loop.step_error_pct`` is on
-       the pending list.
+       side by side. The comparison reads 22.25, 23.35 and 17.51 % at tt, ss
+       and ff at 415 MHz and 11.80 % at ss at 790 MHz (design failure 67);
+       ``loop.step_error_pct`` is on the pending list.
 
 6 Findings of this revision's own runs
 ======================================

@@ -968,9 +968,11 @@ order and the refusals.
 
 With the held band measured beside the deck (design failure 64) and the close
 pairs of table levels on one modulus (design failure 65), the loop bench's own
-comparison read 19.86 % at tt_27C_1v80 and 17.51 % at ff_n40C_1v89 (``signoff
-sim`` runs of the loop bench at 89416c9) and 23.35 % at ss_125C_1v71 (at
-d954ad6), against the row's 20 %. The worst window is the first: over the
+comparison read 22.25 % at tt_27C_1v80 and 23.35 % at ss_125C_1v71 in a
+clean-clone check of ``.ci/run`` at c8da363, and 17.51 % at ff_n40C_1v89
+(``signoff sim`` at 89416c9), against the row's 20 %. At 89416c9, whose decks
+started with a 1 TΩ shunt on every node, tt read 19.86 %. At 790 MHz the same
+check read 11.80 % at ss_125C_1v71, which meets the row. The worst window is the first: over the
 first four cycles the model's error falls 0.83 to 1.0 ns a cycle at tt against
 the transistors' 0.70 to 0.73, so its response to the pump's first kicks is
 still about 35 % too strong, as RV-45 found at ff. The tuning pole (121.8 MHz
