@@ -195,7 +195,7 @@ is now removed, and no later check of the whole of CI was run.
 In that run the main configuration started its loop runs only after 36 to 38
 minutes, behind the sixty mismatch samples that come first in the order of
 its rows, and the ff loop's pre-runs took until minute 67 among about thirty
-other runs; its deck (about 1,600 CPU s alone) ended near minute 99. Since
+other runs; its deck (1201 CPU s, nearly alone by then) ended near minute 99. Since
 then every bench other than the loop decks runs its simulations at niceness
 10, so that a loop deck keeps its core once started; that change has not been
 through a whole CI run. The tt loop deck took 924 CPU s in this run. CI's
@@ -205,7 +205,7 @@ it and the CPU time is not.
 
 | Item | Slowest wall in the CI check (min) | Notes |
 |---|---|---|
-| `loop`, 415 MHz, one corner | 59 | ngspice CPU of the deck 924, 860 and about 1,600 s at tt, ss and ff |
+| `loop`, 415 MHz, one corner | 59 | ngspice CPU of the deck 924, 860 and 1201 s at tt, ss and ff |
 | `loop790`, ss_125C_1v71 | 76 | deck 1347 CPU s; the comparison's block runs 807 CPU s beside it |
 | `model`, one corner | 47 | 2206 CPU s at tt in a `signoff sim` run at 6989423 |
 | `pfdcp`, nominal or one seed | 65 | |
