@@ -35,6 +35,8 @@ START        = 10e-9       # ring's first edge after en, 9 to 10 ns at tt and ss
 STOP         = START + (SETTLE + CYCLES + 1) / (0.85 * TARGET)
 STEP         = 10e-12      # 125 steps a cycle; at 25 ps the ring output read 1 % low
 ROUTE        = 150e-15     # clock-tree wire at clk_out
+# The decks solve with KLU: sample 1 at ss read the same frequency and duty
+# as the default solver to 1e-8, in a fifth less time.
 
 
 class BenchError(RuntimeError):
@@ -112,7 +114,7 @@ def deck(env, band, tune, name):
               f"croute  clk_out 0  {ROUTE:.4g}",
               "croot   root    0  50f",
               "",
-              ".option method=trap",
+              ".option method=trap klu bypass=0",
               ".save v(out) v(clk_out)",
               ".control",
               "set num_threads=1",

@@ -56,7 +56,9 @@ CLOSING_ROOM   = 1.2 * NS      # history gap that leaves room for the reset chec
 SWEEP_STEP     = 1000 * PS
 STATIC_STEP    = 1000 * PS
 BLIND_STEP     = 100 * PS
-OPTIONS        = "method=trap reltol=1e-5"
+# KLU read the ss figures within 0.1 ps and 0.3 points of the default solver
+# in a fifth less time.
+OPTIONS        = "method=trap reltol=1e-5 klu bypass=0"
 
 
 def fail(message):

@@ -106,7 +106,7 @@ def loop_deck(env, band, preset, ref_delay, pump_on, stop, name):
     lines += ["",
               "* filter preset at the level tuned open loop",
               ".ic " + " ".join(f"v({node})={preset:.4f}" for node in LPF_NODES),
-              ".option method=trap",
+              ".option method=trap klu bypass=0",
               f".save v(ref_src) v(ref) v(div_out) v(clk_out) v(vctrl) {supplies}",
               ".control",
               "set num_threads=1",

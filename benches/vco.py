@@ -125,7 +125,7 @@ def deck(header, netlist, cells, folder, vdd, voltages, sweeps):
         "* The divider is not in this netlist, so a kit clkbuf_2 stands in for its clock input.",
         "xdivider   out 0 0 vdd vdd divider_in sky130_fd_sc_hd__clkbuf_2",
         "",
-        ".option method=trap",
+        ".option method=trap klu bypass=0",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",

@@ -406,8 +406,12 @@ yet" stand in ``signoff/pending``.
        bands at VDD/2 read 0.15 to 0.35 % slower at tt, and the 250 ns loop
        pre-run took 5 % more CPU time. The loop decks and the divider deck
        add a 1 TΩ shunt on every node for the operating point at ff (design
-       failure 66). The ``duty`` and ``power`` benches still run with
-       ngspice's default bypass, which is not built yet.
+       failure 66). ngspice 45 bypasses no device unless told to: the first
+       deck of the ``duty`` bench's sample 1 at ss_125C_1v71 (the c8da363
+       check's deck, rerun outside CI) read 772.392 MHz with no option and
+       with ``bypass=0``, and 773.444 MHz with ``bypass=1``. The ``duty``,
+       ``power``, ``vco``, ``pfdcp`` and ``model`` decks now write
+       ``bypass=0``, as the loop and divider decks did.
    * - RV-19
      - The noise bench weighted every bias generator by the full Kvco and left
        the poly resistors silent.
