@@ -46,9 +46,10 @@ PUMP_SETTLE  = 2
 # reltol 1e-5 with the step free to 1 ns read the same charges within 0.1 %
 # in a quarter less time, but its operating point fails at ff_n40C_1v89.
 PUMP_STEP    = 50e-12
-# KLU read the held charges of a deck at ff within 0.2 % of the default
-# solver in a fifth less time.
-PUMP_OPTIONS = "method=trap reltol=1e-4 klu bypass=0"
+# The default solver, not KLU: at ff_n40C_1v89 KLU read the held charges
+# within 0.2 %, but the loaded UP charge at +4 ns 7.4 % lower (design failure
+# 68).
+PUMP_OPTIONS = "method=trap reltol=1e-4 bypass=0"
 PUMP_CHUNK   = 4                     # pumps a deck
 PUMP_TRIMS   = (0, 15)
 PUMP_ICPS    = (0, 1, 2, 4, 7)

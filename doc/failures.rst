@@ -989,3 +989,21 @@ a downward step. The model bench fits its one pole in the band nearest
 415 MHz, so the comparison now does the same at both ratios, and a comparison
 that fails prints its reason and no figure while the lock figures stand.
 
+
+68 KLU and the loaded pump deck at ff
+=====================================
+
+The benches' decks were moved to ngspice's KLU solver to shorten CI. On the
+decks of the clean-clone check of c8da363, rerun outside CI, KLU read the
+``duty`` deck, the ``power`` bench and the ``vco`` bench as the default solver
+did (frequency and duty within 1e-8, power 2.3832 mW both, band frequencies
+within 0.02 %) and the ``pfdcp`` bench at ss_125C_1v71 within 0.06 ps of
+static error and 0.27 points of gain deviation, in 4 to 25 % less CPU time.
+The model bench's pump decks at ff_n40C_1v89 agreed within 0.2 % on the held
+charges, but the deck that loads the pump with the filter read the UP charge
+at +4 ns as 74.7 fC with KLU and 80.7 fC with the default solver, at reltol
+1e-4 and 1e-5 alike; the DN charge at −4 ns moved 0.6 %. The cause was not
+found; a state that the operating point leaves open in the detector or in the
+stopped ring on vctrl would give two solvers two answers. The model bench's
+pump decks keep the default solver, and the loop comparison with them, so
+that the loaded charge stays the one that the recorded comparisons used.
