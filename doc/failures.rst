@@ -998,7 +998,8 @@ decks of the clean-clone check of c8da363, rerun outside CI, KLU read the
 ``duty`` deck, the ``power`` bench and the ``vco`` bench as the default solver
 did (frequency and duty within 1e-8, power 2.3832 mW both, band frequencies
 within 0.02 %) and the ``pfdcp`` bench at ss_125C_1v71 within 0.06 ps of
-static error and 0.27 points of gain deviation, in 4 to 25 % less CPU time.
+static error and 0.27 points of gain deviation, and its samples 1 and 2 at
+tt_27C_1v80 within 0.21 ps, in 4 to 25 % less CPU time.
 The model bench's pump decks at ff_n40C_1v89 agreed within 0.2 % on the held
 charges, but the deck that loads the pump with the filter read the UP charge
 at +4 ns as 74.7 fC with KLU and 80.7 fC with the default solver, at reltol
