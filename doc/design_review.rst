@@ -548,11 +548,12 @@ columns. Rows marked "not built yet" stand in ``signoff/pending``.
      - The bench entry ``loop790`` in ``signoff/loop790.toml``, which runs
        beside the main configuration from the start, with the rows
        ``lock_790`` and ``agreement_790`` at ss_125C_1v71 in CI; tt and ff run
-       as ``make loop790`` outside CI. At tt the run locked with a settle time
-       of 0.32 µs on 100 cycles (89416c9), and its comparison failed on the
-       lag fit that design failure 67 records. The ff run at 89416c9 stopped
-       at its start, whose operating point dropped the preset (design failure
-       66), and was not run again after the start check was built.
+       as ``make loop790`` outside CI. At 6b008df (``signoff sim`` runs,
+       schematic, detector extracted) tt locked with a settle time of 0.68 µs
+       and a comparison of 16.29 %, and ff locked with 0.66 µs and 15.18 %,
+       on 100 cycles each. Before the start check and the lag band of design
+       failures 66 and 67, the ff run at 89416c9 had stopped at its start and
+       the tt comparison had failed on its lag fit.
    * - RV-34
      - Settling judged on 32-cycle means reads 0 at every corner.
      - medium
@@ -647,7 +648,8 @@ columns. Rows marked "not built yet" stand in ``signoff/pending``.
        (121.8 MHz at tt in the model bench at 6989423), the pump check of
        RV-31, and both loop runs print 16 cycles of transistors and model
        side by side. The comparison reads 22.25, 23.35 and 17.51 % at tt, ss
-       and ff at 415 MHz and 11.80 % at ss at 790 MHz (design failure 67);
+       and ff at 415 MHz and 11.80 % at ss at 790 MHz (design failure 67),
+       16.29 and 15.18 % at tt and ff at 790 MHz outside CI (6b008df);
        ``loop.step_error_pct`` is on the pending list.
 
 6 Findings of this revision's own runs

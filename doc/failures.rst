@@ -988,6 +988,10 @@ gave 3.8 and −0.7 ns. The ring at 790 MHz does not follow a single pole after
 a downward step. The model bench fits its one pole in the band nearest
 415 MHz, so the comparison now does the same at both ratios, and a comparison
 that fails prints its reason and no figure while the lock figures stand.
+With the lag measured in the band nearest 415 MHz (11 at tt, 15 at ff),
+``make loop790`` at 6b008df read 16.29 % at tt_27C_1v80 (locked, settle
+0.68 µs, deck 1447 CPU s) and 15.18 % at ff_n40C_1v89 (locked, settle 0.66 µs,
+deck 1699 CPU s), both inside the row.
 
 
 68 KLU and the loaded pump deck at ff
