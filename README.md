@@ -68,14 +68,14 @@ measures on the same corner's netlists. The limits are the specification's.
 | div_out high time (%) | 50.8 to 54.7 | 50.8 to 55.3 | 50.9 to 55.1 | 40 to 60 | schematic, `divider` |
 | Detector and pump gain deviation after trim (%) |  | 28.6 |  | ≤ 15 | extracted, `pfdcp` |
 | Blind zone (ns) |  | 0.475 |  | ≤ 1 | extracted, `pfdcp` |
-| Static phase error after trim, 30 seeds (ps) | 139 to 323 on 29 seeds; 1 seed ends TRIM at code 0 |  |  | ≤ 60 | extracted, `pfdcp` |
+| Static phase error after trim, 30 seeds (ps) | 139 to 279 on 29 seeds; seed 11 ends TRIM at code 0 (323) |  |  | ≤ 60 | extracted, `pfdcp` |
 | clk_out duty cycle at 800 MHz, 30 seeds (%) |  | 48.9 to 52.6 |  | 46 to 54 | schematic, `duty` |
 | Analog supply power at 800 MHz (mW) | 2.38 |  |  | ≤ 20 | schematic, pfdcp extracted, `power` |
 | Closed loop locked at 415 MHz, every block transistors | 1 | 1 | 1 | 1 | schematic, pfdcp extracted, `loop`, 100 cycles |
-| Closed loop locked at 790 MHz | 1 | 1 | not run after the start check | 1 | schematic, pfdcp extracted, `loop790`, 100 cycles |
-| Settling on 8-cycle means, 415 / 790 MHz (µs) | 0.06 / 0.32 | 0.06 / 0.32 | 1.56 / – |  | schematic, pfdcp extracted, `loop`, `loop790` |
+| Closed loop locked at 790 MHz | 1 | 1 | 1 | 1 | schematic, pfdcp extracted, `loop790`, 100 cycles |
+| Settling on 8-cycle means, 415 / 790 MHz (µs) | 0.06 / 0.68 | 0.06 / 0.32 | 1.56 / 0.66 |  | schematic, pfdcp extracted, `loop`, `loop790` |
 | Model against transistors, phase step, 415 MHz (%) | 22.25 | 23.35 | 17.52 | ≤ 20 | `loop`, its transistor run and the model |
-| Model against transistors, phase step, 790 MHz (%) | no figure, lag fit failed | 11.80 | not run after the start check | ≤ 20 | `loop790`, its transistor run and the model |
+| Model against transistors, phase step, 790 MHz (%) | 16.29 | 11.80 | 15.18 | ≤ 20 | `loop790`, its transistor run and the model |
 | Integrated jitter, 10 kHz to 25 MHz, estimate (ps) | 85.6 | 83.1 | 94.0 | ≤ 45 | model, `model` |
 | Cold-start lock, worst channel (µs) | 33.5 | 33.5 | 33.5 | ≤ 40 | model, `model` |
 | Retarget settling (µs) | 35.0 | 35.1 | 31.2 | ≤ 10 | model, `model` |
@@ -87,18 +87,16 @@ measures on the same corner's netlists. The limits are the specification's.
 | Drawn pfdcp blind zone (ns) | 0.400 | 0.475 | 0.300 | ≤ 1 | extracted, `signoff/pfdcp.toml` |
 | Drawn pfdcp DRC errors, LVS, area | 0, match, 25,153 µm² |  |  | 0, match | `signoff/pfdcp.toml` |
 
-The figures come from one check of `.ci/run` on a clean clone of c8da363,
+The figures come from one check of `.ci/run` on a clean clone of 1ab48a3,
 with an empty HOME, outside the project's CI (run notes, section 4), except
-the 790 MHz loop at tt_27C_1v80, which is the `loop790` bench's `signoff sim`
-run at 89416c9, and the drawn block's own figures, from `signoff run
-signoff/pfdcp.toml` at 020b99a (the drawn block has not changed since).
-`signoff sim` runs of the block benches and the model bench at 6989423 to
-1502f85, with the same circuits, gave the same figures row for row; the loop
-bench at 89416c9, whose decks then started with a 1 TΩ shunt on every node,
-read 19.86 % at tt against 22.25 % here. The 790 MHz loop at ff was not
-run after the start check of design failure 66. CI prints every row of this
-revision. On its schematic the drawn block reads a gain deviation of 9.5 %
-and a static error of 48.8 ps at ss_125C_1v71 (one nominal `signoff sim
+the 790 MHz loop at tt_27C_1v80 and ff_n40C_1v89, which are `make loop790`
+runs (`signoff sim`) at 6b008df, whose loop and model benches differ from
+1ab48a3's only in writing `bypass=0`, which is ngspice's default (RV-18).
+The check of c8da363 before it gave the same figures in the datasheet's table
+of rows but for the gain deviation (28.58 % there, 28.61 % here, KLU against
+the default solver, design failure 68). CI prints every row of this revision.
+On its schematic the drawn block reads a gain deviation of 9.5 % and a static
+error of 48.8 ps at ss_125C_1v71 (one nominal `signoff sim
 --schematic` run on the circuit of cdc60bc, with the earlier trim order of
 bits 3 and 2 at cal high, before the TRIM change of design failure 43 and the
 driver change of design failure 44); its extraction loses both rows (design
@@ -129,7 +127,7 @@ Two commands do all the set-up, from a clone with the tools below on the PATH:
 
 | Command | What it does |
 |---|---|
-| `make loop` | Main job. Runs the closed loop at 415 MHz with every analog block as transistors and the modulator acting, at the typical corner, prints its lock figures and the first 16 cycles, and compares the loop model with it. It builds the GDS of the drawn detector first and simulates its extracted netlist. In the CI check of c8da363 it took 43 minutes wall beside the other runs, 924 CPU s of them the transistor deck (run notes). |
+| `make loop` | Main job. Runs the closed loop at 415 MHz with every analog block as transistors and the modulator acting, at the typical corner, prints its lock figures and the first 16 cycles, and compares the loop model with it. It builds the GDS of the drawn detector first and simulates its extracted netlist. In the CI check of 1ab48a3 it took 21 minutes wall beside the other runs, 862 CPU s of them the transistor deck (run notes). |
 | `make test` | Installs the Python packages, builds the loop model, runs the unit tests, builds the GDS, then `signoff run` whole on `signoff/pfdcp.toml`, `signoff/loop790.toml` and `signoff/valley_tick.toml`, side by side. |
 
 Other targets are listed in the table below. `CORNER=ss_125C_1v71` selects
@@ -146,7 +144,7 @@ another corner where a target runs at one.
 | `make params` | Writes `model/params/tt_27C_1v80.json`, the typical parameters that the `logic` bench reads, from the `model` bench's own block runs |
 | `make noise` | Runs the noise-source bench at one corner outside CI (`POINTS` lists BAND:VCTRL operating points) |
 | `make logic-lint`, `make logic-synth` | Verilator lint of the RTL, and its read and synthesis in Yosys through read_slang |
-| `make flow` | Takes the controller through the stock OpenROAD flow on sky130hd into `build/flow` (34 CPU minutes on the host of the run notes) |
+| `make flow` | Takes the controller through the stock OpenROAD flow on sky130hd into `build/flow` (29 CPU minutes in the check of the run notes) |
 | `make plots`, `make datasheet` | Redraw `doc/plots` and the datasheet's table of rows from a sign-off run (`RUNS` names its `spec` folder, `RUN` the run in words) |
 
 The tools the project needs are ngspice 45 with XSPICE and its Icarus
@@ -178,44 +176,48 @@ The folders hold the following.
 ## 4 Run notes
 
 The figures below were taken on an 8-core host (AMD EPYC, 24 GiB) where
-ngspice runs about four times slower than on the host of the earlier notes:
-the tt loop deck of b5ba1c7, 162 CPU s there, took 649 CPU s here. Every
-ngspice run is one thread.
+ngspice runs four to five times slower than on the host of the earlier notes,
+whose CI table gave the tt loop deck 163 CPU s: the same deck of b5ba1c7 took
+649 CPU s here, and the present tt deck 722 CPU s in a `make loop` run at
+86c0b9d with the machine otherwise nearly quiet. The same host's speed moves
+from one hour to the next: a duty deck that took 117.8 CPU s in the check of
+c8da363 took 39 s when rerun alone later. Every ngspice run is one thread.
 
-One check of `.ci/run` on a clean clone of c8da363, with an empty HOME and
-CI=true, outside the project's CI, took 98.9 minutes wall and 601.9 CPU
-minutes. For its first 40 minutes two `loop790` runs of this document's own
-ran beside it, so its times are somewhat long. It ended with exit 2:
+One check of `.ci/run` on a clean clone of 1ab48a3, with an empty HOME and
+CI=true and the machine otherwise quiet, outside the project's CI, took 64.8
+minutes wall and 422.6 CPU minutes, and ended with exit 0:
 `signoff/valley_tick.toml` SIGNOFF OPEN (every failing row on the pending
-list, 3 of 3 faults caught in 393 s), `signoff/pfdcp.toml` SIGNOFF PASS, and
-`signoff/loop790.toml` SIGNOFF FAIL, only because its pending row
-`agreement_790` had nothing failing under it (11.80 % at ss, met); that row
-is now removed, and no later check of the whole of CI was run.
+list, 3 of 3 faults caught in 455 s), `signoff/loop790.toml` SIGNOFF PASS and
+`signoff/pfdcp.toml` SIGNOFF PASS. The main configuration started its loop
+runs 14.5 minutes after its first run, and its last run, the model bench at
+ff_n40C_1v89, ended after 56 minutes; the faults followed. The tt loop deck took 862 CPU s in this run. CI's budget is 20 minutes
+wall and 90 CPU minutes where that deck takes 160 CPU s; scaled by the run's
+own deck, as the earlier notes' 163 s was, that is 108 minutes wall and 485
+CPU minutes here, and the check is inside both. Scaled by the quiet deck of
+722 s it is 90 minutes wall and 406 CPU minutes, and the check's CPU time is
+4 % over it.
 
-In that run the main configuration started its loop runs only after 36 to 38
-minutes, behind the sixty mismatch samples that come first in the order of
-its rows, and the ff loop's pre-runs took until minute 67 among about thirty
-other runs; its deck (1201 CPU s, nearly alone by then) ended near minute 99. Since
-then every bench other than the loop decks runs its simulations at niceness
-10, so that a loop deck keeps its core once started; that change has not been
-through a whole CI run. The tt loop deck took 924 CPU s in this run. CI's
-budget is 20 minutes wall and 90 CPU minutes where that deck takes 160 CPU s,
-which here is 115 minutes wall and 520 CPU minutes: the wall time is inside
-it and the CPU time is not.
+The check of c8da363 before it, on the same host, took 98.9 minutes wall and
+601.9 CPU minutes (exit 2, `signoff/loop790.toml` failing only on a pending
+row that was met). Since then every bench other than the loop decks runs at
+niceness 10, so that a loop deck keeps its core once started, and the
+`duty`, `power`, `vco` and `pfdcp` decks solve with KLU, which read their
+figures as the default solver did in 4 to 25 % less CPU time; the model
+bench's pump decks keep the default solver (design failure 68).
 
-| Item | Slowest wall in the CI check (min) | Notes |
-|---|---|---|
-| `loop`, 415 MHz, one corner | 59 | ngspice CPU of the deck 924, 860 and 1201 s at tt, ss and ff |
-| `loop790`, ss_125C_1v71 | 76 | deck 1347 CPU s; the comparison's block runs 807 CPU s beside it |
-| `model`, one corner | 47 | 2206 CPU s at tt in a `signoff sim` run at 6989423 |
-| `pfdcp`, nominal or one seed | 65 | |
-| `vco`, one corner | 42 | |
-| `divider`, one corner | 42 | |
-| `power` | 51 | |
-| `duty`, one seed | 22 | |
-| `flow` | 38 | two threads |
-| `logic` | 2.3 | |
-| `pfdcp` of `signoff/pfdcp.toml`, one corner | 29.5 | |
+| Item | Slowest wall, check of 1ab48a3 (min) | Slowest wall, check of c8da363 (min) | ngspice CPU in the check of 1ab48a3 |
+|---|---|---|---|
+| `loop`, 415 MHz, one corner | 38.5 | 59 | decks 862, 768 and 1356 s at tt, ss and ff; the comparison's block runs 710, 661 and 908 s beside them |
+| `loop790`, ss_125C_1v71 | 28.7 | 76 | deck 1204 s; block runs 642 s beside it |
+| `model`, one corner | 43.1 | 47 | 1287, 1161 and 1652 s at tt, ss and ff, the pump decks 410, 376 and 444 s of them; noise bench 153 to 265 s |
+| `pfdcp`, nominal or one seed | 37.0 | 65 | nominal at ss 759 s; seeds 31 to 43 s |
+| `vco`, one corner | 28.2 | 42 | |
+| `divider`, one corner | 23.5 | 42 | 382 to 396 s |
+| `power` | 33.6 | 51 | 1058 s |
+| `duty`, one seed | 10.0 | 22 | 49 to 138 s a seed, one to three decks |
+| `flow` | 29.1 | 38 | 1767 CPU s of the flow, two threads |
+| `logic` | 0.4 | 2.3 | |
+| `pfdcp` of `signoff/pfdcp.toml`, one corner | 13.4 | 29.5 | 135 to 199 s |
 
 Each bench's time limit in `signoff/` is at least ten times its slowest run
 in this table: `loop` and `loop790` 1000 minutes, `pfdcp` 700, `model` and
@@ -279,21 +281,21 @@ Other points that a reader of the figures should know:
   with cal high and bits 2, 1 and 0 with cal low (design failure 43).
 - The faults `fault_divider_no_reset`, `fault_pump_up_mirror` and
   `fault_lock_count_window` are planted by the sign-off run in copies of the
-  project. In the CI check of c8da363 all three were caught. `fault_pump_up_mirror` shrinks the UP source
+  project. In the CI check of 1ab48a3 all three were caught, in 455 s. `fault_pump_up_mirror` shrinks the UP source
   in the schematic and in the layout alike and is built with `make gds`, so
   LVS still matches; `fault_pfdcp_layout_open` in `signoff/pfdcp.toml` drops
   one via2 on du and fails LVS.
 
-The `pfdcp` bench took 205 CPU seconds of ngspice for its nominal run at
-ss_125C_1v71 (trim search, static error, gain sweeps and blind zone) and 14 s
-on average for each of its 30 mismatch samples at tt_27C_1v80, on the
-extracted block at 020b99a. It caps the time step at 1 ns in the sweeps and
+In the check of 1ab48a3 the `pfdcp` bench took 759 CPU seconds of ngspice for
+its nominal run at ss_125C_1v71 (trim search, static error, gain sweeps and
+blind zone) and 31 to 43 s for each of its 30 mismatch samples at
+tt_27C_1v80, on the extracted block, under KLU. It caps the time step at 1 ns in the sweeps and
 static points and at 100 ps in the blind-zone runs, and prints the cap as
 `pfdcp.max_step_ps`; the accuracy comes from a reltol of 1e-5. Against a run
 at 5 ps and a reltol of 1e-6 the zero-phase charge agreed within 0.01 fC and
 the 10 ps gain increments within about 2.5 %, and the blind zone did not move
-at a 25 ps cap (first cut, 6a4ae9d). `signoff run signoff/pfdcp.toml` ran its
-three blind-zone runs in 34 to 57 CPU seconds each at bd73085.
+at a 25 ps cap (first cut, 6a4ae9d). In the same check `signoff run signoff/pfdcp.toml` ran its
+three blind-zone runs in 135 to 199 CPU seconds each.
 
 ngspice gives NaN for the drain-current noise of an 8 µm single-finger
 nfet_01v8 at zero drain-source voltage at ff_n40C_1v89, as in the evaluate
