@@ -205,6 +205,14 @@ niceness 10, so that a loop deck keeps its core once started, and the
 figures as the default solver did in 4 to 25 % less CPU time; the model
 bench's pump decks keep the default solver (design failure 68).
 
+The model rows of this check are the first with the model, the logic and the
+loop bench of this revision and before the oscillator is rebuilt. At tt, ss
+and ff the jitter estimate reads 85.6, 83.1 and 94.0 ps, retarget settling
+35.0, 35.1 and 31.2 µs, lock drops in retargets 6, 14 and 4, the shortest
+half-period in retargets 87.0, 80.5 and 72.4 %, the cold start 33.5 µs at
+each, and the worst spur, with the modulator's odd seed, −45.2, −44.6 and
+−41.1 dBc (model, `model` bench). The check of c8da363 read the same.
+
 | Item | Slowest wall, check of 1ab48a3 (min) | Slowest wall, check of c8da363 (min) | ngspice CPU in the check of 1ab48a3 |
 |---|---|---|---|
 | `loop`, 415 MHz, one corner | 38.5 | 59 | decks 862, 768 and 1356 s at tt, ss and ff; the comparison's block runs 710, 661 and 908 s beside them |
