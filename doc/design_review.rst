@@ -409,9 +409,9 @@ yet" stand in ``signoff/pending``.
        failure 66). ngspice 45 bypasses no device unless told to: the first
        deck of the ``duty`` bench's sample 1 at ss_125C_1v71 (the c8da363
        check's deck, rerun outside CI) read 772.392 MHz with no option and
-       with ``bypass=0``, and 773.444 MHz with ``bypass=1``. The ``duty``,
-       ``power``, ``vco``, ``pfdcp`` and ``model`` decks now write
-       ``bypass=0``, as the loop and divider decks did.
+       with ``bypass=0``, and 773.444 MHz with ``bypass=1``. The transient
+       decks of the ``duty``, ``power``, ``vco``, ``pfdcp`` and ``model``
+       benches now write ``bypass=0``, as the loop and divider decks did.
    * - RV-19
      - The noise bench weighted every bias generator by the full Kvco and left
        the poly resistors silent.
