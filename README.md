@@ -190,8 +190,8 @@ minutes wall and 422.6 CPU minutes, and ended with exit 0:
 list, 3 of 3 faults caught in 455 s), `signoff/loop790.toml` SIGNOFF PASS and
 `signoff/pfdcp.toml` SIGNOFF PASS. The main configuration started its loop
 runs 14.5 minutes after its first run, and its last run, the model bench at
-ff_n40C_1v89, ended after 56 minutes; the faults followed. The tt loop deck took 862 CPU s in this run. CI's budget is 20 minutes
-wall and 90 CPU minutes where that deck takes 160 CPU s; scaled by the run's
+ff_n40C_1v89, ended after 56 minutes; the faults followed. The tt loop deck
+took 862 CPU s in this run. CI's budget is 20 minutes wall and 90 CPU minutes where that deck takes 160 CPU s; scaled by the run's
 own deck, as the earlier notes' 163 s was, that is 108 minutes wall and 485
 CPU minutes here, and the check is inside both. Scaled by the quiet deck of
 722 s it is 90 minutes wall and 406 CPU minutes, and the check's CPU time is
@@ -217,7 +217,7 @@ each, and the worst spur, with the modulator's odd seed, −45.2, −44.6 and
 |---|---|---|---|
 | `loop`, 415 MHz, one corner | 38.5 | 59 | decks 862, 768 and 1356 s at tt, ss and ff; the comparison's block runs 710, 661 and 908 s beside them |
 | `loop790`, ss_125C_1v71 | 28.7 | 76 | deck 1204 s; block runs 642 s beside it |
-| `model`, one corner | 43.1 | 47 | 1287, 1161 and 1652 s at tt, ss and ff, the pump decks 410, 376 and 444 s of them; noise bench 153 to 265 s |
+| `model`, one corner | 43.1 | 47 | 1287, 1161 and 1652 s at tt, ss and ff, the pump decks 410, 376 and 444 s of them; noise bench 149 to 265 s |
 | `pfdcp`, nominal or one seed | 37.0 | 65 | nominal at ss 759 s; seeds 31 to 43 s |
 | `vco`, one corner | 28.2 | 42 | |
 | `divider`, one corner | 23.5 | 42 | 382 to 396 s |
