@@ -998,7 +998,8 @@ deck 1699 CPU s), both inside the row.
 =====================================
 
 The benches' decks were moved to ngspice's KLU solver to shorten CI. On the
-decks of the clean-clone check of c8da363, rerun outside CI, KLU read the
+decks of the clean-clone check of c8da363 (schematic, detector extracted),
+rerun outside CI, KLU read the
 ``duty`` deck, the ``power`` bench and the ``vco`` bench as the default solver
 did (frequency and duty within 1e-8, power 2.3832 mW both, band frequencies
 within 0.02 %) and the ``pfdcp`` bench at ss_125C_1v71 within 0.06 ps of
