@@ -47,15 +47,15 @@ vco divider pfdcp: setup gds
 # POINTS lists the oscillator operating points as BAND:VCTRL. The bench runs as
 # a command bench of a configuration written to build/, since the model bench
 # already calls it in CI.
-POINTS ?= 11:0.945 1:0.900
+POINTS ?= 13:0.900 3:0.870
 
 noise: tools gds
 	@mkdir -p build
 	@printf '%s\n' 'include = "$(CONFIG)"' 'name = "noise"' '' '[[bench]]' \
 	    'name    = "noise"' \
-	    'command = "python3 benches/noise.py $(foreach point,$(POINTS),--point $(point))"' \
+	    'command = "python3 benches/noise.py --twin $(foreach point,$(POINTS),--point $(point))"' \
 	    'cell    = ["refbuf", "pfdcp", "lpf", "vco", "div23", "bias", "outbuf"]' \
-	    'minutes = 20' > build/noise.toml
+	    'minutes = 90' > build/noise.toml
 	signoff sim build/noise.toml noise --corner $(CORNER)
 
 # ------------------------------------------------------------------------------

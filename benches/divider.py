@@ -98,8 +98,11 @@ def calibrate(header, netlist, cells, directory, vdd):
 .include {cells}
 vsupply vdd 0 {vdd}
 vtune   vctrl 0 {vdd - 0.4}
-xvco vctrl 0 0 0 0 vdd out vdd 0 vco
+xbias vdd iref vlo vmid vhi vdd 0 bias
+viref iref 0 0
+xvco vctrl vlo 0 0 0 0 vdd out vdd 0 vco
 cload out 0 10f
+.ic v(xvco.ring1)=0 v(xvco.ring2)={vdd} v(xvco.ring3)=0
 
 vword word 0 pwl(0 0 2n 0 {2e-9 + DAC_EDGE} {vdd} 5n {vdd} {5e-9 + DAC_EDGE} 0)
 xbuf word 0 0 vdd vdd pin sky130_fd_sc_hd__buf_2

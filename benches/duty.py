@@ -29,9 +29,9 @@ BAND_TRIALS  = 3
 TUNE_STEPS   = 5
 SLOPE_GUESS  = 0.30        # relative gain df/f per volt, first Newton step
 WINDOW_EDGE  = 0.40        # V, pump compliance from either rail
-SETTLE       = 16          # cycles left out after en rises
+SETTLE       = 16          # cycles left out after START
 CYCLES       = 16          # one whole divider cycle at modulus 16
-START        = 10e-9       # ring's first edge after en, 9 to 10 ns at tt and ss
+START        = 10e-9       # left out after the ring starts from its operating point
 STOP         = START + (SETTLE + CYCLES + 1) / (0.85 * TARGET)
 STEP         = 10e-12      # 125 steps a cycle; at 25 ps the ring output read 1 % low
 ROUTE        = 150e-15     # clock-tree wire at clk_out
@@ -88,7 +88,7 @@ def deck(env, band, tune, name):
              "vdd     vdd     0  {vdd}",
              "vhi     hi      0  {vdd}",
              "vlo     lo      0  0",
-             "ven     en_src  0  pwl(0 0 0.2n 0 0.3n {vdd})",
+             "ven     en_src  0  {vdd}",
              "ren     en_src  en 1k",
              ""]
 
@@ -106,7 +106,10 @@ def deck(env, band, tune, name):
               "xlpf    cpout vctrl lo lo lo vlo vmid vhi 0  lpf",
               "",
               "* ring, its divider and the output buffer into the clock-tree root",
-              "xvco    vctrl band3 band2 band1 band0 en out vdd 0  vco",
+              "xvco    vctrl vlo band3 band2 band1 band0 en out vdd 0  vco",
+              "* The ring starts from its operating point with en high, where the",
+              "* filtered fixed bias already holds its final value.",
+              ".ic v(xvco.ring1)=0 v(xvco.ring2)={vdd} v(xvco.ring3)=0",
               "xdiv    out p4 p3 p2 p1 p0 div_out vdd 0  divider",
               "cdiv    div_out 0  10f",
               "xoutbuf out clk_out vdd 0  outbuf",

@@ -4,6 +4,7 @@
 # ------------------------------------------------------------------------------
 
 import argparse
+import math
 import os
 import pathlib
 import re
@@ -61,7 +62,21 @@ RATIOS = {
     790: (15, 838861),                 # N = 15.8000, words cross 15/16
 }
 
-CODES = {"trim": 8, "icp": 2, "psel": 0, "cal": 0, "preset": 0}
+CODES = {"trim": 8, "psel": 0, "cal": 0, "preset": 0}
+
+# icp as BAND sets it: the pump current of each code in units of IcpSlope
+# (rtl/vt_seq.sv) and the loop gain Icp Kvco/N that the codes hold, 19.5 uA
+# at 16.5 MHz/V
+ICP_OFFSET   = 179
+ICP_SLOPE    = 64
+ICP_NOMINAL  = ICP_OFFSET + 2 * ICP_SLOPE
+GAIN_NOMINAL = 16.5e6
+
+# fixed oscillator bias: the current that benches read, and the drift allowed
+# over the compared cycles (RV-25)
+FIXED_SENSE  = "@m.x1.xvco.xfix_sense.msky130_fd_pr__nfet_01v8[id]"
+FIXED_DRIFT  = 0.05                    # %
+FIXED_MEAN   = 100e-9                  # averaging window at each end
 
 # ------------------------------------------------------------------------------
 # Blocks and stand-ins
@@ -70,7 +85,7 @@ CODES = {"trim": 8, "icp": 2, "psel": 0, "cal": 0, "preset": 0}
 ANALOG = ("refbuf", "pfdcp", "lpf", "vco", "divider", "div23", "bias", "outbuf")
 
 PORTS = {
-    "vco":     "vctrl band3 band2 band1 band0 en out vdd vss",
+    "vco":     "vctrl vlo band3 band2 band1 band0 en out vdd vss",
     "pfdcp":   "ref fb trim3 trim2 trim1 trim0 icp2 icp1 icp0 cal pump_en iref cpout early vdd vss",
     "divider": "clk p4 p3 p2 p1 p0 div_out vdd vss",
     "lpf":     "cpout vctrl preset psel1 psel0 vlo vmid vhi vss",
@@ -286,8 +301,10 @@ def band_prerun(env, run_dir, netlist, divider, bands, loaded, name, nint, f_max
         "vdd vdd 0 {vdd}",
         "vhi hi 0 {vdd}",
         "vlo lo 0 0",
-        "ven en_src 0 pwl(0 0 1n 0 1.2n {vdd})",
+        "ven en_src 0 {vdd}",
         "ren en_src en 1k",
+        "xbias en iref bias_lo bias_mid bias_hi vdd 0 bias",
+        "viref iref 0 0",
     ]
     for bit in range(4, -1, -1):
         lines.append(f"rp{bit} p{bit} {'hi' if (nint >> bit) & 1 else 'lo'} 1k")
@@ -307,7 +324,8 @@ def band_prerun(env, run_dir, netlist, divider, bands, loaded, name, nint, f_max
     outputs = []
     for index, level in enumerate(levels):
         lines += [f"vc{index} vc{index} 0 {level:.4f}",
-                  f"xv{index} vc{index} band3 band2 band1 band0 en o{index} vdd 0 vco"]
+                  f"xv{index} vc{index} bias_lo band3 band2 band1 band0 en o{index} vdd 0 vco",
+                  f".ic v(xv{index}.ring1)=0 v(xv{index}.ring2)={{vdd}} v(xv{index}.ring3)=0"]
         if loaded:
             lines += [f"xd{index} o{index} p4 p3 p2 p1 p0 d{index} vdd 0 divider",
                       f"cw_d{index} d{index} 0 10f",
@@ -361,7 +379,30 @@ def choose_band(levels, freq, vdd, f_target):
     inside = WINDOW_LOW <= preset <= vdd - WINDOW_LOW
     preset = min(max(preset, WINDOW_LOW), vdd - WINDOW_LOW)
     return {"band": band, "fc": float(centre[band]), "kvco": float(kvco),
-            "vc": vmid, "preset": float(preset), "inside": inside}
+            "vc": vmid, "preset": float(preset), "inside": inside,
+            "icp": icp_code(kvco, f_target / F_REF)}
+
+
+def icp_code(kvco, ratio):
+    """The icp code whose Icp Kvco/N lies nearest the nominal loop gain."""
+    gain = kvco / ratio / GAIN_NOMINAL
+    return min(range(8), key=lambda code: abs(math.log((ICP_OFFSET + ICP_SLOPE * code) * gain
+                                                       / ICP_NOMINAL)))
+
+
+def fixed_drift(run_dir, begin, end):
+    """Drift of the fixed bias current over the compared cycles, in %."""
+    data = read_columns(run_dir / "fixed.txt", 1)
+    times, current = data[:, 0], data[:, 1]
+    first = (times >= begin) & (times <= begin + FIXED_MEAN)
+    last = (times >= end - FIXED_MEAN) & (times <= end)
+    if first.sum() < 3 or last.sum() < 3:
+        raise BenchError("fixed bias: too few samples at the ends of the compared cycles")
+    start, finish = (float(np.trapezoid(current[mask], times[mask]) / np.ptp(times[mask]))
+                     for mask in (first, last))
+    if not start > 0:
+        raise BenchError(f"fixed bias: sense current {start:.4g} A is not positive")
+    return start, finish, abs(finish / start - 1) * 100.0
 
 
 # ------------------------------------------------------------------------------
@@ -369,7 +410,7 @@ def choose_band(levels, freq, vdd, f_target):
 # ------------------------------------------------------------------------------
 
 def loop_deck(env, includes, mash_text, fit, ref, pump_on, stop, title, f_target, op_aid=""):
-    code_bits = {"band": (fit["band"], 4), "trim": (CODES["trim"], 4), "icp": (CODES["icp"], 3),
+    code_bits = {"band": (fit["band"], 4), "trim": (CODES["trim"], 4), "icp": (fit["icp"], 3),
                  "psel": (CODES["psel"], 2)}
 
     lines = [title] + header_lines(env) + [f".include {path}" for path in includes]
@@ -402,7 +443,7 @@ def loop_deck(env, includes, mash_text, fit, ref, pump_on, stop, title, f_target
               f"rpreset preset {'hi' if CODES['preset'] else 'lo'} 1k", ""]
 
     lines += ["* enables and modulator reset",
-              "ven en_src 0 pwl(0 0 2n 0 2.2n {vdd})",
+              "ven en_src 0 {vdd}" if fit.get("fixed_check") else "ven en_src 0 pwl(0 0 2n 0 2.2n {vdd})",
               "ren en_src en 1k"]
     if pump_on is None:
         lines.append("rpump pump_en lo 1k")
@@ -430,6 +471,14 @@ def loop_deck(env, includes, mash_text, fit, ref, pump_on, stop, title, f_target
     lines += ["* filter preset near lock",
               ".ic " + " ".join(f"v({node})={fit['preset']:.4f}" for node in fit["lpf_nodes"]),
               ""]
+    saves = ""
+    if fit.get("fixed_check"):
+        # The deck starts from an operating point with en high, which holds the
+        # oscillator's filtered bias at its final value, and the ring is
+        # started by its initial condition.
+        lines += ["* ring started from its operating point",
+                  ".ic v(x1.xvco.ring1)=0 v(x1.xvco.ring2)={vdd} v(x1.xvco.ring3)=0", ""]
+        saves = f" {FIXED_SENSE}"
 
     # ngspice drops trtol to 1 once XSPICE devices are present, which doubles
     # the time points under the same step limit, so xtrtol restores the
@@ -437,7 +486,8 @@ def loop_deck(env, includes, mash_text, fit, ref, pump_on, stop, title, f_target
     # op_aid is an option for the operating point (see OP_AIDS).
     max_step = 1.0 / (STEPS_CYCLE * f_target)
     lines += [f".option method=trap klu bypass=0 {op_aid}".rstrip(),
-              ".save v(x1.ref) v(div_out) v(x1.vctrl) " + " ".join(f"v(p{bit})" for bit in range(4, -1, -1)),
+              ".save v(x1.ref) v(div_out) v(x1.vctrl) " + " ".join(f"v(p{bit})" for bit in range(4, -1, -1))
+              + saves,
               ".control",
               "set num_threads=1",
               "set xtrtol=7",
@@ -445,6 +495,7 @@ def loop_deck(env, includes, mash_text, fit, ref, pump_on, stop, title, f_target
               "wrdata edges.txt v(x1.ref) v(div_out)",
               "wrdata vctrl.txt v(x1.vctrl)",
               "wrdata moduli.txt " + " ".join(f"v(p{bit})" for bit in range(4, -1, -1)),
+              *([f"wrdata fixed.txt {FIXED_SENSE}"] if saves else []),
               ".endc",
               ".end"]
     return "\n".join(lines) + "\n"
@@ -601,6 +652,8 @@ def main():
         candidates = np.where(side, np.abs(centre - centre[band]), np.inf)
         band = int(np.argmin(candidates))
     fit["lpf_nodes"] = LPF_NODES if "lpf" not in standins else LPF_NODES[:2]
+    print(f"# icp code {fit['icp']} for kvco {fit['kvco'] / 1e6:.1f} MHz/V at N = {ratio:.4f}")
+    fit["fixed_check"] = "vco" not in standins
 
     includes = [netlist, env["cells"]]
     if "divider" not in standins:
@@ -725,8 +778,16 @@ def main():
         + f"; all {sum(value[0] for value in RUN_TIMES.values()):.0f}"
         f"/{sum(value[1] for value in RUN_TIMES.values()):.0f}")
 
+    # fixed bias over the compared cycles
+    if fit.get("fixed_check"):
+        start, finish, drift = fixed_drift(run_dir, ref_edge, stop)
+        print(f"# fixed bias current {start * 1e6:.4f} uA at the compared edge, "
+              f"{finish * 1e6:.4f} uA at the end, drift {drift:.4f} % (limit {FIXED_DRIFT} %)")
+        if drift > FIXED_DRIFT:
+            raise BenchError(f"the fixed bias drifted {drift:.4f} % over the compared cycles")
+
     # loop model against this run
-    model_agreement.step_error(run_dir, nint, frac, fit["band"], CODES["icp"], CODES["trim"],
+    model_agreement.step_error(run_dir, nint, frac, fit["band"], fit["icp"], CODES["trim"],
                                fit["preset"], ref_edge, START_ERROR, measured)
     return 0
 

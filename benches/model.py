@@ -64,7 +64,7 @@ LOADED_CYCLE     = PUMP_SETTLE + 1
 LOADED_TOLERANCE = 0.02
 
 # oscillator: five control levels, one slot a band
-VCO_SLOTS    = (11e-9, 11e-9, 15e-9, 19e-9)   # bands 0-3, 4-7, 8-11, 12-15: slow bands get longer
+VCO_SLOTS    = (13e-9, 16e-9, 20e-9, 26e-9)   # bands 0-3, 4-7, 8-11, 12-15: slow bands get longer
 VCO_SETTLE   = 3e-9
 START_SETTLE = 8e-9                  # more for a run's first slot, after en
 BAND_GROUPS  = tuple(tuple(range(first, first + 4)) for first in (0, 4, 8, 12))
@@ -96,6 +96,18 @@ LAG_CYCLES   = 40                    # cycles in each fitted line
 STEP_SETTLE  = 100e-9
 LAG_STEPS    = 50                    # steps a cycle, for the edge times
 
+# fixed bias settling after en, same band and loads; the bypass ends 0.4 to
+# 1.1 us after en, hence the dense times there. The model takes the error as 0
+# after the last point.
+SETTLE_TIMES  = (0.2e-6, 0.3e-6, 0.4e-6, 0.5e-6, 0.6e-6, 0.7e-6, 0.8e-6, 0.9e-6, 1.0e-6, 1.1e-6,
+                 1.3e-6, 1.5e-6)
+SETTLE_WINDOW = 40e-9                # centred on each time
+SETTLE_EN     = 5e-9                 # en rises here
+SETTLE_STEPS  = 20                   # steps a cycle
+FINAL_SPAN    = (20e-9, 140e-9)      # final frequency, after the ring's first cycles
+PROBE_EDGES   = (5, 25)              # rising edges of the probe run that time the step cap
+SETTLE_POINTS = 20                   # longest curve the model takes
+SETTLE_MARGIN = 1.25                 # the precharge runs the ring up to 15 % fast
 
 # model runs over the channel grid
 NINTS        = (8, 12, 15)
@@ -298,8 +310,8 @@ def lpf_instance(env, name, cpout, vctrl, preset, levels):
     return f"x{name} " + " ".join(nets[port] for port in ports) + " lpf"
 
 
-def vco_instance(env, name, vctrl, band, out, en="vdd"):
-    nets = {"vctrl": vctrl, "band3": f"{band}3", "band2": f"{band}2", "band1": f"{band}1",
+def vco_instance(env, name, vctrl, band, out, vlo, en="vdd"):
+    nets = {"vctrl": vctrl, "vlo": vlo, "band3": f"{band}3", "band2": f"{band}2", "band1": f"{band}1",
             "band0": f"{band}0", "en": en, "out": out, "vdd": "vdd", "vss": "0"}
     ports = env["ports"]["vco"]
     unknown = [port for port in ports if port not in nets]
@@ -331,7 +343,7 @@ def measure_lpf(env, bias):
         f"vc3 c3 0 dc {vmid:.6f}",
         f"vv3 v3 0 dc {vmid:.6f} ac 1",
         lpf_instance(env, "lpf3", "c3", "v3", "pre_off", levels),
-        vco_instance(env, "vco3", "v3", "bandm", "osc3"),
+        vco_instance(env, "vco3", "v3", "bandm", "osc3", "lev_lo"),
         *[f"rbandm{bit} bandm{bit} {'vdd' if bit == 3 else '0'} 1k" for bit in range(4)],
         "* preset on",
         f"vcp cp 0 dc {vmid:.6f} ac 1",
@@ -412,7 +424,8 @@ def loaded_instance(env, label, vdd, release):
             f"{release + EDGE:.6e} 0)",
             f"rpre_{label} pre_src_{label} pre_{label} 1k",
             lpf_instance(env, f"f_{label}", f"cpl_{label}", f"vctrl_{label}", f"pre_{label}", levels),
-            vco_instance(env, f"v_{label}", f"vctrl_{label}", f"lb_{label}", f"lo_{label}", en="0"),
+            vco_instance(env, f"v_{label}", f"vctrl_{label}", f"lb_{label}", f"lo_{label}",
+                         f"vlo_{label}", en="0"),
             *[f"rlb_{label}{bit} lb_{label}{bit} 0 1k" for bit in range(4)]]
 
 
@@ -545,6 +558,17 @@ def vco_levels(vdd):
     return np.array([WINDOW, vdd / 4, vdd / 2, 3 * vdd / 4, vdd - WINDOW])
 
 
+def ring_loads(modulus):
+    """Divider at modulus, output buffer and clock-tree root on osc."""
+    return ["xdiv osc p4 p3 p2 p1 p0 div vdd 0 divider",
+            "xdl div 0 0 vdd vdd dl sky130_fd_sc_hd__inv_1",
+            "cdw div 0 10f",
+            "xob osc tree vdd 0 outbuf",
+            "xroot tree 0 0 vdd vdd root sky130_fd_sc_hd__clkbuf_16",
+            f"cw tree 0 {TREE_WIRE:.3g}",
+            *[f"rp{bit} p{bit} {'vdd' if (modulus >> bit) & 1 else '0'} 1k" for bit in range(5)]]
+
+
 def band_run(env, name, vctrl, bands, slots, cap, modulus, title):
     """Frequency of each band in its slot, one ring stepping through the codes.
 
@@ -554,13 +578,14 @@ def band_run(env, name, vctrl, bands, slots, cap, modulus, title):
     """
     vdd = env["vdd"]
 
-    # The ring's first cycles after en run fast (727 against 703 MHz for band 4
-    # at 0.40 V at ff), so the first slot is longer and measured later.
+    # The ring starts from its operating point with en high, where the fixed
+    # bias holds its final value, and its first cycles still run fast, so the
+    # first slot is longer and measured later.
     starts = 5e-9 + np.cumsum([0.0, slots[0] + START_SETTLE] + list(slots[1:]))
     stop = starts[-1]
 
     stimulus = ["vdd vdd 0 {vdd}",
-                "ven en_src 0 pwl(0 0 1n 0 1.2n {vdd})",
+                "ven en_src 0 {vdd}",
                 f"ren en_src en {SOURCE_OHMS}"]
     for bit in (3, 2, 1, 0):
         value = "{vdd}" if (bands[0] >> bit) & 1 else "0"
@@ -577,14 +602,11 @@ def band_run(env, name, vctrl, bands, slots, cap, modulus, title):
         source = f"{vctrl:.5f}"
     lines = stimulus + [
         f"vc vc 0 {source}",
-        vco_instance(env, "vco", "vc", "band", "osc", en="en"),
-        "xdiv osc p4 p3 p2 p1 p0 div vdd 0 divider",
-        "xdl div 0 0 vdd vdd dl sky130_fd_sc_hd__inv_1",
-        "cdw div 0 10f",
-        "xob osc tree vdd 0 outbuf",
-        "xroot tree 0 0 vdd vdd root sky130_fd_sc_hd__clkbuf_16",
-        f"cw tree 0 {TREE_WIRE:.3g}"]
-    lines += [f"rp{bit} p{bit} {'vdd' if (modulus >> bit) & 1 else '0'} 1k" for bit in range(5)]
+        bias_instance(env, "bias", "iref", "b"),
+        "viref iref 0 0",
+        vco_instance(env, "vco", "vc", "band", "osc", "vlo_b", en="en"),
+        *ring_loads(modulus),
+        ".ic v(xvco.ring1)=0 v(xvco.ring2)={vdd} v(xvco.ring3)=0"]
     lines += [".option method=trap klu bypass=0",
               ".save v(osc) v(div)",
               ".control",
@@ -596,7 +618,7 @@ def band_run(env, name, vctrl, bands, slots, cap, modulus, title):
               ".end"]
     text = head(env, f"model bench: {title}, {env['corner']}", cells=True)
     text += f".include {ROOT / 'circuits' / 'divider.spice'}\n"
-    run_ngspice(env, name, text + "\n".join(lines) + "\n", timeout=1500)
+    run_ngspice(env, name, text + "\n".join(lines) + "\n", timeout=6000)
 
     data = loopfit.read_table(env["dir"] / f"{name}.txt")
     if data.shape[1] != 3:
@@ -693,7 +715,11 @@ def measure_vco(env, workers=WORKERS, only=None, f_hint=None, lag_at=None):
     # the slope runs and the step run depend on VDD/2 alone, so they run side
     # by side.
     mid = freq[:, 2].copy()
+    lag_band = int(np.argmin(np.abs(mid - F_LOOP))) if lag_at is None else lag_at[0]
     with ThreadPoolExecutor(workers) as pool:
+        # The settling run is the longest, so it starts first. A run with its
+        # band held starts its model settled and has no use for it.
+        settle_job = pool.submit(measure_settle, env, lag_band) if only is None else None
         jobs = [pool.submit(level_run, index, group,
                             group_cap(mid[list(group)], LEVEL_MARGIN if index > 2 else 1.0))
                 for index in (0, 1, 3, 4) for group in groups]
@@ -706,6 +732,7 @@ def measure_vco(env, workers=WORKERS, only=None, f_hint=None, lag_at=None):
     for job in jobs:
         job.result()
     lag = lag_job.result()
+    settle = settle_job.result() if settle_job else None
     slope = (sides[+1] - sides[-1]) / (2 * SLOPE_SPLIT)
 
     # A run with its band held needs that band alone. Every row then repeats
@@ -725,11 +752,13 @@ def measure_vco(env, workers=WORKERS, only=None, f_hint=None, lag_at=None):
     vco = {"vctrl": [float(v) for v in levels], "freq": freq.tolist(),
            "slope_vctrl": float(vmid), "slope": [float(value) for value in slope],
            "pole_hz": lag["pole"]}
+    if settle:
+        vco.update({"settle_s": settle["times"], "settle_error": settle["errors"]})
     try:
         divider = {"delay": loopfit.delays_by_modulus(group_delay)}
     except ValueError as error:
         raise BenchError(f"divider delay: {error}") from error
-    return vco, divider, lag
+    return vco, divider, lag, settle
 
 
 def measure_lag(env, mid, band=None):
@@ -769,6 +798,90 @@ def measure_lag(env, mid, band=None):
             "step_slope": float((rates[1] - rates[0]) / STEP_SIZE), "residual": residual}
 
 
+def settle_errors(time, value, threshold, t_en, final, times=SETTLE_TIMES, width=SETTLE_WINDOW):
+    """f/final - 1 over a window of width centred on each time after t_en."""
+    if not (np.isfinite(final) and final > 0):
+        raise ValueError(f"final frequency {final} is not a frequency")
+    centres = t_en + np.asarray(times, dtype=float)
+    if np.any(np.diff(centres) <= width) or centres[0] - width / 2 < t_en:
+        raise ValueError("settling windows overlap or begin before en")
+    if time[-1] < centres[-1] + width / 2:
+        raise ValueError(f"record ends at {time[-1] * 1e6:.3f} us, before the last window")
+    freq = loopfit.slot_frequencies(time, value, threshold, centres - width / 2, centres + width / 2)
+    return freq / final - 1
+
+
+def measure_settle(env, band):
+    """Frequency error after en at VDD/2 in the given band, loaded as in the loop.
+
+    One deck of three runs, each started from the operating point: a probe with
+    en high times the ring for the step cap, the ring with en high under that
+    cap gives the final frequency, and then en rises from low at SETTLE_EN.
+    """
+    vdd = env["vdd"]
+    if len(SETTLE_TIMES) > SETTLE_POINTS:
+        raise BenchError(f"settling: {len(SETTLE_TIMES)} points, at most {SETTLE_POINTS}")
+    probe_cap = 1 / (SETTLE_STEPS * VCO_FMAX)
+    cycles = PROBE_EDGES[1] - PROBE_EDGES[0]
+    final_stop = FINAL_SPAN[1] + 2e-9
+    stop = SETTLE_EN + SETTLE_TIMES[-1] + SETTLE_WINDOW / 2 + 2e-9
+    rise = (f"0 0 {SETTLE_EN - EDGE / 2:.4e} 0 {SETTLE_EN + EDGE / 2:.4e} {vdd:.4f} "
+            f"{stop:.6e} {vdd:.4f}")
+    lines = [
+        "vdd vdd 0 {vdd}",
+        f"ven en_src 0 pwl(0 {vdd:.4f} {stop:.6e} {vdd:.4f})",
+        f"ren en_src en {SOURCE_OHMS}",
+        f"vc vc 0 {0.5 * vdd:.5f}",
+        bias_instance(env, "bias", "iref", "b"),
+        "viref iref 0 0",
+        vco_instance(env, "vco", "vc", "band", "osc", "vlo_b", en="en"),
+        *[f"rband{bit} band{bit} {'vdd' if (band >> bit) & 1 else '0'} 1k" for bit in range(4)],
+        *ring_loads(8),
+        ".ic v(xvco.ring1)=0 v(xvco.ring2)={vdd} v(xvco.ring3)=0",
+        ".option method=trap klu bypass=0",
+        ".save v(osc)",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        f"tran 10p {final_stop:.4g} 0 {probe_cap:.4g}",
+        f"meas tran probe_span trig v(osc) val={0.5 * vdd:.4f} rise={PROBE_EDGES[0]} "
+        f"targ v(osc) val={0.5 * vdd:.4f} rise={PROBE_EDGES[1]}",
+        f"let settle_cap = probe_span / {cycles} / {SETTLE_STEPS} / {SETTLE_MARGIN}",
+        # a variable, since each run opens a plot where the vector is unseen
+        "set settle_cap = $&settle_cap",
+        "echo settle_cap = $settle_cap",
+        f"tran 10p {final_stop:.4g} 0 $settle_cap",
+        "wrdata settle_final.txt v(osc)",
+        f"alter @ven[pwl] = [ {rise} ]",
+        f"tran 10p {stop:.6g} 0 $settle_cap",
+        "wrdata settle_en.txt v(osc)",
+        ".endc",
+        ".end"]
+    text = head(env, f"model bench: oscillator band {band} settling after en, {env['corner']}",
+                cells=True)
+    text += f".include {ROOT / 'circuits' / 'divider.spice'}\n"
+    # The deck took 1316 s of ngspice at tt here, and hosts differ several-fold.
+    output = run_ngspice(env, "vco_settle", text + "\n".join(lines) + "\n", timeout=13000)
+    cap = printed(output, ("settle_cap",), "vco_settle")["settle_cap"]
+
+    try:
+        final_data = loopfit.read_table(env["dir"] / "settle_final.txt")
+        data = loopfit.read_table(env["dir"] / "settle_en.txt")
+        final = loopfit.slot_frequencies(final_data[:, 0], final_data[:, 1], 0.5 * vdd,
+                                         [FINAL_SPAN[0]], [FINAL_SPAN[1]])[0]
+        errors = settle_errors(data[:, 0], data[:, 1], 0.5 * vdd, SETTLE_EN, final)
+    except ValueError as error:
+        raise BenchError(f"settling: {error}") from error
+    if not np.all(np.isfinite(errors)):
+        raise BenchError("settling: an error is not finite")
+    fastest = final * (1 + max(0.0, float(np.max(errors))))
+    if not 0 < fastest * cap * SETTLE_STEPS <= 1 + 1e-9:
+        raise BenchError(f"settling: {fastest / 1e6:.1f} MHz has fewer than {SETTLE_STEPS} steps "
+                         f"a cycle under the {cap * 1e12:.1f} ps cap")
+    return {"band": band, "final": float(final), "cap": cap, "times": [float(t) for t in SETTLE_TIMES],
+            "errors": [float(e) for e in errors]}
+
+
 # ------------------------------------------------------------------------------
 # Parameters
 # ------------------------------------------------------------------------------
@@ -785,7 +898,7 @@ def measure(env, only=None, f_hint=None, lag_at=None):
     # the pump decks run one at a time beside the oscillator runs
     with ThreadPoolExecutor(1) as side:
         pump_job = side.submit(measure_pump, env)
-        vco, divider, lag = measure_vco(env, WORKERS - 1, only, f_hint, lag_at)
+        vco, divider, lag, settle = measure_vco(env, WORKERS - 1, only, f_hint, lag_at)
     pump, curves = pump_job.result()
     check = loaded_check(pump)
     params = {
@@ -806,13 +919,14 @@ def measure(env, only=None, f_hint=None, lag_at=None):
     if bias["vlo"] < 0 or bias["vhi"] < 0:
         notes.append("bias has no vlo or vhi port; the preset levels vlo and vhi are vmid")
         params["filter"]["vlo"] = params["filter"]["vhi"] = bias["vmid"]
-    info = {"bias": bias, "lpf": lpf, "pump": pump, "curves": curves, "check": check, "lag": lag}
+    info = {"bias": bias, "lpf": lpf, "pump": pump, "curves": curves, "check": check, "lag": lag,
+            "settle": settle}
     return params, notes, info
 
 
 def describe(params, info):
-    """Comment lines on the oscillator's slopes, its pole and the pump check."""
-    vco, lag, check = params["vco"], info["lag"], info["check"]
+    """Comment lines on the oscillator's slopes, pole and settling, and the pump check."""
+    vco, lag, check, settle = params["vco"], info["lag"], info["check"], info.get("settle")
     lines = [
         "local slope at VDD/2 by band, from VDD/2 -/+ 25 mV over 20 cycles or more (MHz/V): "
         + " ".join(f"{band}:{value / 1e6:.1f}" for band, value in enumerate(vco["slope"])),
@@ -828,6 +942,12 @@ def describe(params, info):
         + ", ".join(f"{check['model'][sign] * 1e15:.2f} / {check['loaded'][sign] * 1e15:.2f} "
                     f"(ratio {check['ratio'][sign]:.4f})" for sign in (-1, +1)),
     ]
+    if settle:
+        lines.insert(3, f"fixed-bias settling in band {settle['band']} at VDD/2, f/f_final - 1 over "
+                        f"{SETTLE_WINDOW * 1e9:.0f} ns after en (us:%), f_final "
+                        f"{settle['final'] / 1e6:.2f} MHz, cap {settle['cap'] * 1e12:.1f} ps: "
+                        + " ".join(f"{t * 1e6:.1f}:{e * 100:+.3f}"
+                                   for t, e in zip(settle["times"], settle["errors"])))
     if check["up_scale"] != 1.0:
         lines.append(f"the model takes the loaded charge: UP currents of every code scaled by "
                      f"{check['up_scale']:.4f}, DN by {check['dn_scale']:.4f}")
@@ -946,7 +1066,10 @@ def noise_sources(env, points):
     folder.mkdir(exist_ok=True)
     before = resource.getrusage(resource.RUSAGE_CHILDREN)
     try:
-        result = noise.measure(points, header=env["header"], netlist=env["netlist"], folder=folder)
+        # The twin ring without kicks takes out the divider's own pattern in
+        # the edge times, which the kicks' fit could not follow.
+        result = noise.measure(points, header=env["header"], netlist=env["netlist"], folder=folder,
+                               twin=True)
     except Exception as error:                       # noqa: BLE001
         raise BenchError(f"noise sources: {error}") from error
     after = resource.getrusage(resource.RUSAGE_CHILDREN)

@@ -19,25 +19,25 @@ object. Spectra are one-sided.
       "vdd":       1.8,
       "vco": [                          # one entry per (band, vctrl) asked for
         {
-          "band": 11, "vctrl": 0.945,
+          "band": 15, "vctrl": 0.9,
           "f0_hz":      4.15e8,         # free-running, loaded as in the loop
           "kvco_hz_v":  1.6e8,          # df/dvctrl at vctrl
           "a2":         3.7e3,          # rad^2 Hz
           "a3":         2.8e10,         # rad^2 Hz^2, at 1 MHz
           "a3_slope":   0.15,           # s below
-          "l_1mhz_dbc": -80.7,          # L(1 MHz) at f0, every part
+          "l_1mhz_dbc": -93.5,          # L(1 MHz) at f0, every part
           "parts": {                    # a2, a3, a3_slope and l_1mhz_dbc each
             "ring": ...,                # the stages' own devices, by sensitivity
-            "tuning": ...,              # V-to-I device and its enable switch
-            "bias_floor": ..., "bias_pref": ..., "bias_nbias": ...,
-            "bias_pbias": ..., "bias_other": ...,
-            "resistors": ...            # 4kT/R of the poly resistors
+            "fixed": ...,               # Xfix_ devices, through the four nodes
+            "tuning": ...,              # Xtune_ devices, through the four nodes
+            "resistors": ...,           # 4kT/R of the poly resistors, bias block's too
+            "other": ...                # every other device, the bias block's too
           },
-          "node_gain_hz_v": {"nbias": 3.0e9, "pbias": -5.6e8},
+          "node_gain_hz_v": {"nfix": ..., "pfix": ..., "ntune": ..., "ptune": ...},
           "kvco_nodes_hz_v": ...,       # vctrl gain rebuilt from the node gains
           "kvco_small_signal_hz_v": ...,
-          "devices": {"xndiode": {"a2": ..., "a3": ...}, ...},
-          "resistors": [{"name": "xrdegen", "ohms": ..., "a2": ...}, ...],
+          "devices": {"xfix_nd": {"a2": ..., "a3": ...}, "xbias.xhead": ...},
+          "resistors": [{"name": "xfix_rfn", "ohms": ..., "a2": ...}, ...],
           "isf_rms_rad_c": ...,         # rms of the node's phase sensitivity
           "isf": {"phase": [...], "rad_c": [...]},   # one value per kick
           "fit_residual_s": ...,        # rms residual of the edge-time fit
@@ -70,8 +70,8 @@ The oscillator's phase noise is
     S_phi(f) = a2 / f^2 + a3 (f / 1 MHz)^s / f^3,   s = a3_slope,
 
 and the VCO's a2 and a3 are the sums of its parts. Generators outside the
-stages are weighted by the frequency gain of the bias nodes they move, and the
-poly resistors, silent in .noise, by 4kT/R from their operating point. The
+stages are weighted by the frequency gain of the four bias nodes they move, and
+the poly resistors, silent in .noise, by 4kT/R from their operating point. The
 pump's current noise while both sources are steered to cpout is
 
     S_i(f) = white + flicker (f / 1 MHz)^s / f,     s = flicker_slope,
@@ -106,7 +106,7 @@ VCTRL_STEP    = 0.02        # V, either side of vctrl for the gain
 STEPS_PRERUN  = 30          # a cycle, frequency only
 STEPS_KICK    = 200         # a cycle, kicked run
 KICKS         = 20
-KICK_SPACING  = 2           # whole cycles between kick slots
+KICK_SPACING  = 3           # whole cycles between kick slots; with 2 a kick late in its slot left no clean edge before the next
 KICK_GUARD    = 1.0         # cycles after a kick left out of the fit
 FIT_LEAD      = 3           # cycles of edges before the first kick, no twin
 KICK_CHARGE   = 1e-15       # C
@@ -117,21 +117,21 @@ SENSE_OHMS    = 10.0
 INJECT_A      = 4e-6        # into each bias node, both ways, for its gain
 NODE_STEP     = (1e-3, 60e-3)   # V, accepted move of an injected node
 GAIN_AGREE    = 0.10        # node gains against the vctrl gain, relative
-MIN_SENSE_A   = 1e-9        # least resistor current that gives its resistance
+MIN_SENSE_A   = 1e-9        # least resistor current for V/I
+RESISTANCE_HZ = 1e3         # small-signal resistance of an idle resistor
+NODE_SPREAD   = 0.01        # least Hadamard ratio of the node moves
 NOISE_HZ      = (1e5, 1e6, 1e7)   # flicker slope, white and flicker, slope
 
-# oscillator devices outside the stages, by group; the rest go to bias_other
-TUNING_DEVICES = ("xv2i", "xdegen_en")
-BIAS_GROUPS = {
-    "floor": ("xfloor_en",),
-    "pref":  ("xpref", "xpref_off"),
-    "nbias": ("xnmirror", "xndiode", "xnbias_off"),
-    "pbias": ("xpmirror", "xpdiode", "xpbias_off"),
-}
+# oscillator devices by name prefix; the rest of those outside the stages go to other
+SOURCE_GROUPS = {"fixed": ("xfix_",), "tuning": ("xtune_",)}
+RING_GROUPS   = {"starving": ("xstarve_",), "switches": ("xpswitch", "xnswitch")}
+
+# sources of the oscillator's noise, in the order printed
+PARTS = ("ring", "fixed", "tuning", "resistors", "other")
 
 # inner nodes of vco and pfdcp that the benches reach
 RING_NODES   = ("ring1", "ring2", "ring3")
-BIAS_NODES   = ("nbias", "pbias")
+BIAS_NODES   = ("nfix", "pfix", "ntune", "ptune")
 SWITCH_NODES = ("up", "dn")
 
 # band plan at typical, for the time steps of the pre-run only
@@ -139,6 +139,10 @@ TOP_GUESS  = 1.1e9
 STEP_GUESS = 1.073
 SLOW       = 0.6
 FAST       = 1.5
+
+# free-running figure, L(1 MHz) at 400 MHz, rising 20 dB a decade of carrier
+LIMIT_DBC = -93.0
+LIMIT_HZ  = 400e6
 
 # loads on the oscillator output, as in the loop
 ROOT_WIRE  = 150e-15
@@ -168,10 +172,14 @@ class NoiseError(RuntimeError):
 # Netlist handling
 # ------------------------------------------------------------------------------
 
+INLINE_COMMENT = re.compile(r"\s+\$.*$")
+
+
 def subckt_lines(text, name):
     """Lines of one .subckt, continuation lines joined to the header."""
     lines, inside = [], False
     for line in text.splitlines():
+        line = INLINE_COMMENT.sub("", line)
         words = line.split()
         head = words[0].lower() if words else ""
         if head == ".subckt" and len(words) > 1 and words[1].lower() == name:
@@ -210,6 +218,31 @@ def exposed(text, name, new_name, nodes):
     return "\n".join(lines) + "\n"
 
 
+def device_names(text, name):
+    """Instance names of one subckt, lower case."""
+    names = []
+    for line in subckt_lines(text, name)[1:-1]:
+        words = line.split()
+        if words and words[0][0].lower() in "xmrcvilebgdq":
+            names.append(words[0].lower())
+    return names
+
+
+def group_members(names, prefixes):
+    return sorted(name for name in names if name.startswith(prefixes))
+
+
+def check_groups(text, name="vco"):
+    """Fail on a device group of the bench that has no member in the subckt."""
+    names = device_names(text, name)
+    groups = dict(SOURCE_GROUPS)
+    groups.update({f"ring {group}": prefixes for group, prefixes in RING_GROUPS.items()})
+    for group, prefixes in groups.items():
+        if not group_members(names, prefixes):
+            raise NoiseError(f"{name} has no device named {' or '.join(prefixes)}*: "
+                             f"the {group} group does not match the netlist")
+
+
 def poly_resistors(text, name, pattern=None):
     """Kit poly resistors of one subckt: name, model and its two ends.
 
@@ -224,8 +257,10 @@ def poly_resistors(text, name, pattern=None):
             continue
         model = words[-1].lower()
         if pattern.search(model):
-            if len(words) != 5:
-                raise NoiseError(f"{name}: {words[0]} is not a three-terminal resistor")
+            # generic_po has no body terminal, the others have one
+            terminals = 2 if "generic" in model else 3
+            if len(words) != terminals + 2:
+                raise NoiseError(f"{name}: {words[0]} is not a {terminals}-terminal {model}")
             found.append({"name": words[0].lower(), "model": model,
                           "r0": words[1].lower(), "r1": words[2].lower()})
         elif model != name and f".subckt {model}" in text.lower() \
@@ -237,8 +272,8 @@ def poly_resistors(text, name, pattern=None):
 def sensed(text, name, new_name, nodes=(), pattern=None):
     """Copy of a subckt whose poly resistors each get a 0 V source on their r0
     end, for the current, and an idle current source across them, for the
-    transfer of their noise; inner nodes may be added to the ports as well.
-    Returns the text and the resistors."""
+    transfer of their noise and the small-signal resistance; inner nodes may
+    be added to the ports as well. Returns the text and the resistors."""
     resistors = poly_resistors(text, name, pattern)
     lines = exposed(text, name, new_name, nodes).splitlines()
     for resistor in resistors:
@@ -505,12 +540,13 @@ def generator_parts(names):
     return [name for name in generators if name not in totals]
 
 
-def split_noise(names, row, instance_name, scale=1.0):
+def split_noise(names, row, instance_name, scale=1.0, leave_out=()):
     """White total and flicker parts of the generators inside one instance.
 
     row holds the rms density (V/sqrt(Hz)) of every generator at one
     frequency, as ngspice writes it; scale converts the squares to the wanted
-    unit (1/R^2 for a current through a sense resistor). Returns the white PSD
+    unit (1/R^2 for a current through a sense resistor). Devices whose names
+    start with a prefix in leave_out are not counted. Returns the white PSD
     and a map of flicker generator to PSD.
     """
     mark = f".{instance_name}."
@@ -543,6 +579,9 @@ def split_noise(names, row, instance_name, scale=1.0):
 
     for name in parts:
         if mark not in name.replace("_", ".", 1) or name in blank:
+            continue
+        device = generator_device(name, instance_name)
+        if leave_out and device and device.startswith(tuple(leave_out)):
             continue
         value = row[names.index(name)] ** 2 * scale
         if not math.isfinite(value):
@@ -614,25 +653,35 @@ def printed(log, name):
 
 
 def probe_names(tag, index):
-    return tuple(f"{tag}{kind}{index}" for kind in ("rv", "ri", "rh"))
+    return tuple(f"{tag}{kind}{index}" for kind in ("rv", "ri", "rh", "rz"))
 
 
 def resistor_probes(label, resistors, node_of, output, source, tag):
     """Control lines that print each resistor's voltage and current at the
-    operating point, then its transfer from a unit current across it to output
-    at 1 MHz, with the input source's AC turned off meanwhile."""
+    operating point, then its small-signal resistance at RESISTANCE_HZ and its
+    transfer from a unit current across it to output at 1 MHz, with the input
+    source's AC turned off meanwhile."""
     lines = ["op"]
     for index, resistor in enumerate(resistors):
-        volts, amps, _ = probe_names(tag, index)
+        volts, amps, _, _ = probe_names(tag, index)
         across = f"{node_of(resistor['name'] + '_r0')}-{node_of(resistor['r1'])}"
         lines += [f"let {volts} = {across}",
                   f"let {amps} = i(v.{label}.vsense_{resistor['name']})",
                   f"print {volts} {amps}"]
     if resistors:
         lines.append(f"alter @{source}[acmag]=0")
+
+    # A resistor with no standing current (a filter's) has no V/I, so its
+    # resistance is also taken at RESISTANCE_HZ as the voltage across it over
+    # the unit current less the part that the sense source returns outside.
     for index, resistor in enumerate(resistors):
-        transfer = probe_names(tag, index)[2]
+        _, _, transfer, ohms = probe_names(tag, index)
+        sense = f"v.{label}.vsense_{resistor['name']}"
+        across = f"{node_of(resistor['name'] + '_r0')}-{node_of(resistor['r1'])}"
         lines += [f"alter @i.{label}.iinject_{resistor['name']}[acmag]=1",
+                  f"ac lin 1 {RESISTANCE_HZ:.4e} {RESISTANCE_HZ:.4e}",
+                  f"let {ohms} = ({across})/(i({sense})-1)",
+                  f"print {ohms}",
                   f"ac lin 1 {NOISE_HZ[1]:.4e} {NOISE_HZ[1]:.4e}",
                   f"let {transfer} = {output}",
                   f"print {transfer}",
@@ -653,20 +702,37 @@ def node_voltage(label, ports, nets):
 def resistor_noise(log, tag, resistors, temp_c, scale=1.0):
     """4kT/R of each resistor from its operating-point resistance, carried to
     the output by the printed transfer; scale converts |transfer|^2 times
-    A^2/Hz to the output unit. Returns one record a resistor."""
+    A^2/Hz to the output unit. A resistor carrying less than MIN_SENSE_A
+    takes its small-signal resistance instead of V/I. Returns one record a
+    resistor."""
     records = []
     for index, resistor in enumerate(resistors):
-        volts, amps, transfer = (printed(log, name) for name in probe_names(tag, index))
+        names = probe_names(tag, index)
+        volts, amps, transfer = (printed(log, name) for name in names[:3])
         volts, amps = volts.real, amps.real
-        if not abs(amps) >= MIN_SENSE_A:
-            raise NoiseError(f"{resistor['name']}: {amps:.3g} A at the operating point, too little "
-                             "for its resistance")
-        ohms = volts / amps
+        if abs(amps) >= MIN_SENSE_A:
+            ohms, method = volts / amps, "dc"
+        else:
+            ohms, method = small_signal_ohms(log, names[3], resistor["name"], amps), "ac"
         current = thermal_current_psd(ohms, temp_c)
         records.append({"name": resistor["name"], "model": resistor["model"], "ohms": ohms,
-                        "current_a2_hz": current, "transfer": abs(transfer),
+                        "method": method, "current_a2_hz": current, "transfer": abs(transfer),
                         "psd": current * abs(transfer) ** 2 * scale})
     return records
+
+
+def small_signal_ohms(log, name, resistor, amps):
+    """Resistance of an idle resistor from its printed small-signal ratio,
+    which must be real and positive."""
+    try:
+        ratio = printed(log, name)
+    except NoiseError as error:
+        raise NoiseError(f"{resistor}: {amps:.3g} A at the operating point, too little for V/I, "
+                         f"and no small-signal resistance ({error})") from None
+    if not ratio.real > 0 or not abs(ratio.imag) <= 1e-3 * ratio.real:
+        raise NoiseError(f"{resistor}: small-signal resistance {ratio:.4g} is not a positive "
+                         "real number")
+    return ratio.real
 
 
 def noise_sweep():
@@ -745,13 +811,19 @@ def edge_phase_noise(jitter_s, rate_hz):
 # ------------------------------------------------------------------------------
 
 def oscillator_bench(env, band, vctrl_wave, twin=False, kicks=None):
-    """Lines of a deck with the ring, and its twin if asked, loaded as in the loop."""
+    """Lines of a deck with the ring, and its twin if asked, each with its own
+    bias block and loaded as in the loop.
+
+    en is high from the start, so the fixed bias starts settled from the
+    operating point, and the initial condition on the ring nodes starts the
+    ring. An en edge in the run would leave the filtered nodes settling for
+    microseconds, which the frequency and the kicks would read as drift.
+    """
     word = int(min(max(round(env.get("modulus", 8)), 5), 20))
     lines = [f".include {env['header']}", f".include {env['netlist']}",
              f".include {env['cells']}", f".include {ROOT / 'circuits' / 'divider.spice'}",
              f".include {env['folder'] / 'vco_open.spice'}", "",
-             "vdd vdd 0 {vdd}", "vhi hi 0 {vdd}", "vlo lo 0 0",
-             "ven en_src 0 pwl(0 0 1n 0 1.2n {vdd})", "ren en_src en 1k",
+             "vdd vdd 0 {vdd}", "vhi hi 0 {vdd}", "vlo lo 0 0", "ven en 0 {vdd}",
              f"vctrl vctrl 0 {vctrl_wave}"]
     for bit in range(4):
         lines.append(f"rband{bit} band{bit} {'hi' if (band >> bit) & 1 else 'lo'} 1k")
@@ -759,17 +831,36 @@ def oscillator_bench(env, band, vctrl_wave, twin=False, kicks=None):
         lines.append(f"rp{bit} p{bit} {'hi' if (word >> bit) & 1 else 'lo'} 1k")
     for prefix in ("", "twin_") if twin else ("",):
         lines += ["",
-                  f"x{prefix}ring vctrl band3 band2 band1 band0 en {prefix}out vdd 0 "
-                  + " ".join(prefix + node for node in RING_NODES + BIAS_NODES) + " vco_open",
+                  bias_instance(env, prefix),
+                  ring_instance(env, prefix),
                   f"x{prefix}div {prefix}out p4 p3 p2 p1 p0 {prefix}div_out vdd 0 divider",
                   f"c{prefix}div {prefix}div_out 0 {DIV_WIRE:.3e}",
                   f"x{prefix}outbuf {prefix}out {prefix}clk_out vdd 0 outbuf",
                   f"x{prefix}root {prefix}clk_out 0 0 vdd vdd {prefix}root_out "
                   "sky130_fd_sc_hd__clkbuf_16",
-                  f"c{prefix}root {prefix}clk_out 0 {ROOT_WIRE:.3e}"]
+                  f"c{prefix}root {prefix}clk_out 0 {ROOT_WIRE:.3e}",
+                  f".ic v({prefix}ring1)=0 v({prefix}ring2)={{vdd}} v({prefix}ring3)=0"]
     if kicks:
         lines.append(f"ikick 0 {RING_NODES[0]} pwl({kicks})")
     return lines
+
+
+def ring_instance(env, prefix="", subckt="vco_open"):
+    """Instance of the opened vco; its inner nodes and vlo carry the prefix."""
+    ports = ports_of(env["netlist_text"], "vco")
+    nets = {port: port for port in ports}
+    nets.update({"vss": "0", "out": f"{prefix}out", "vlo": f"{prefix}vlo"})
+    nets.update({node: prefix + node for node in RING_NODES + BIAS_NODES})
+    return instance(f"x{prefix}ring", subckt, ports + list(RING_NODES + BIAS_NODES), nets)
+
+
+def bias_instance(env, prefix="", subckt="bias"):
+    """The bias block driving vlo, with iref into a 0 V source as in the loop."""
+    ports = ports_of(env["netlist_text"], "bias")
+    nets = {"en": "en", "vdd": "vdd", "vss": "0"}
+    nets.update({port: prefix + port for port in ("iref", "vlo", "vmid", "vhi")})
+    return (instance(f"x{prefix}bias", subckt, ports, nets)
+            + f"\nv{prefix}iref {prefix}iref 0 0")
 
 
 def band_guess(band):
@@ -786,10 +877,15 @@ def prerun(env, band, vctrl, name):
     segment = 6 * slow_period
     settle = 2 * slow_period
 
-    # vctrl, then a current into each bias node, stepped both ways
-    levels = [(vctrl, 0.0, 0.0), (vctrl - VCTRL_STEP, 0.0, 0.0), (vctrl + VCTRL_STEP, 0.0, 0.0),
-              (vctrl, -INJECT_A, 0.0), (vctrl, INJECT_A, 0.0),
-              (vctrl, 0.0, -INJECT_A), (vctrl, 0.0, INJECT_A)]
+    # vctrl, then a current out of and into each bias node in turn
+    nodes = len(BIAS_NODES)
+    levels = [(vctrl,) + (0.0,) * nodes, (vctrl - VCTRL_STEP,) + (0.0,) * nodes,
+              (vctrl + VCTRL_STEP,) + (0.0,) * nodes]
+    for k in range(nodes):
+        for sign in (-1, 1):
+            level = [vctrl] + [0.0] * nodes
+            level[1 + k] = sign * INJECT_A
+            levels.append(tuple(level))
     waves = [[f"0 {value:.5g}"] for value in levels[0]]
     for index in range(1, len(levels)):
         at = start + index * segment
@@ -800,7 +896,7 @@ def prerun(env, band, vctrl, name):
     lines += oscillator_bench(env, band, f"pwl({' '.join(waves[0])})")
     lines += [f"iinject_{node} 0 {node} pwl({' '.join(wave)})"
               for node, wave in zip(BIAS_NODES, waves[1:])]
-    lines += [".option method=trap",
+    lines += [".option method=trap bypass=0",
               ".control",
               "set num_threads=1",
               f"tran {step / 4:.4e} {stop:.5e} 0 {step:.4e}",
@@ -825,13 +921,13 @@ def prerun(env, band, vctrl, name):
     kvco = (freq[2] - freq[1]) / (2 * VCTRL_STEP)
     if not kvco > 0:
         raise NoiseError(f"band {band}: frequency does not rise with vctrl")
-    gains = node_gains(np.array(volts[3:7]), np.array(freq[3:7]))
-    moved = np.array(volts[2]) - np.array(volts[1])
+    volts, freq = np.array(volts), np.array(freq)
+    rows = [0] + list(range(3, len(levels)))
+    gains = node_gains(volts[rows], freq[rows])
     return {"f0": freq[0], "kvco": kvco, "first_edge": float(rises[0]), "cpu": cpu,
             "node_gain_hz_v": dict(zip(BIAS_NODES, gains)),
-            "kvco_nodes_hz_v": float(np.dot(gains, moved) / (2 * VCTRL_STEP)),
-            "node_step_v": {node: float(volts[4 + 2 * k][k] - volts[3 + 2 * k][k])
-                            for k, node in enumerate(BIAS_NODES)}}
+            "kvco_nodes_hz_v": float(np.dot(gains, volts[2] - volts[1]) / (2 * VCTRL_STEP)),
+            "node_step_v": dict(zip(BIAS_NODES, own_moves(volts[rows])))}
 
 
 def cycle_mean(time, values, begin, end):
@@ -842,26 +938,48 @@ def cycle_mean(time, values, begin, end):
     return float(np.sum(0.5 * (trace[1:] + trace[:-1]) * np.diff(grid)) / (end - begin))
 
 
-def node_gains(volts, freq):
-    """Frequency gain of each bias node with the other held, in Hz/V.
+def own_moves(volts):
+    """Largest move of each node from the base run in its own two runs."""
+    volts = np.asarray(volts, dtype=float)
+    nodes = volts.shape[1]
+    moved = volts[1:] - volts[0]
+    return [float(max(moved[2 * k:2 * k + 2, k], key=abs)) for k in range(nodes)]
 
-    volts holds the mean nbias and pbias, freq the frequency, of four runs:
-    a current out of and into nbias, then out of and into pbias. A current
-    into nbias moves pbias as well through its mirror, so the two pairs are
-    solved together.
+
+def node_gains(volts, freq):
+    """Frequency gain of each bias node with the others held, in Hz/V.
+
+    volts holds the mean voltage of every node, freq the frequency, of a base
+    run and then of two runs a node, with a current out of and into it. A
+    current into one node moves the others too (ntune drives ptune through
+    its mirror), and a filtered node integrates the current, so it is still
+    displaced in the runs after its own. All runs are therefore fitted
+    together as the base frequency plus each gain times its node's voltage.
     """
     volts, freq = np.asarray(volts, dtype=float), np.asarray(freq, dtype=float)
-    if volts.shape != (4, 2) or freq.shape != (4,):
-        raise NoiseError("node gains need four runs of two node voltages")
-    moved = volts[1::2] - volts[0::2]
-    shift = freq[1::2] - freq[0::2]
-    for k in range(2):
-        if not NODE_STEP[0] <= abs(moved[k, k]) <= NODE_STEP[1]:
-            raise NoiseError(f"{BIAS_NODES[k]} moved {moved[k, k] * 1e3:.2f} mV under the injected "
+    if volts.ndim != 2 or volts.shape[1] < 1 or volts.shape[0] != 1 + 2 * volts.shape[1] \
+            or freq.shape != (volts.shape[0],):
+        raise NoiseError("node gains need a base run and two runs a node, of every node voltage")
+    if not np.all(np.isfinite(volts)) or not np.all(np.isfinite(freq)):
+        raise NoiseError("node gains: a voltage or frequency is not finite")
+    nodes = volts.shape[1]
+    names = BIAS_NODES if len(BIAS_NODES) == nodes else [f"node {k}" for k in range(nodes)]
+    own = own_moves(volts)
+    for k in range(nodes):
+        if not NODE_STEP[0] <= abs(own[k]) <= NODE_STEP[1]:
+            raise NoiseError(f"{names[k]} moved {own[k] * 1e3:.2f} mV under the injected "
                              f"current, outside {NODE_STEP[0] * 1e3:g} to {NODE_STEP[1] * 1e3:g} mV")
-    if abs(np.linalg.det(moved)) < 0.1 * abs(moved[0, 0] * moved[1, 1]):
-        raise NoiseError("node gains: the two injections move the nodes alike")
-    return np.linalg.solve(moved, shift)
+
+    # columns scaled by their own move; a low Hadamard ratio means two nodes moved alike
+    moved = (volts[1:] - volts[0]) / np.array(own)
+    gram = moved.T @ moved
+    if np.linalg.det(gram) < NODE_SPREAD * np.prod(np.diag(gram)):
+        raise NoiseError("node gains: the injections move the nodes alike")
+    design = np.hstack([np.ones((volts.shape[0], 1)), volts - volts[0]])
+    solution, _, rank, _ = np.linalg.lstsq(design, freq, rcond=None)
+    if rank < design.shape[1]:
+        raise NoiseError("node gains: the fit is singular")
+    return solution[1:]
 
 
 def kick_order(count):
@@ -898,7 +1016,7 @@ def kicked_run(env, band, vctrl, f0, first_edge, name, twin):
     nodes = list(RING_NODES) + (["twin_" + node for node in RING_NODES] if twin else [])
     lines = [f"kicked oscillator, band {band}"]
     lines += oscillator_bench(env, band, f"{vctrl:.5f}", twin=twin, kicks=wave)
-    lines += [".option method=trap",
+    lines += [".option method=trap bypass=0",
               ".control",
               "set num_threads=1",
               "set numdgt=12",
@@ -954,7 +1072,7 @@ def bias_points(time, traces, centres, period, vdd):
 
 def stage_noise(env, band, vctrl, held, name):
     """White current noise into ring1 at each held bias point, and the flicker
-    coefficient of every generator there at each frequency of NOISE_HZ."""
+    coefficient of every stage generator there at each frequency of NOISE_HZ."""
     lines = [f"held stage noise, band {band}",
              f".include {env['header']}", f".include {env['netlist']}",
              f".include {env['folder'] / 'vco_open.spice'}", "",
@@ -962,9 +1080,8 @@ def stage_noise(env, band, vctrl, held, name):
              f"vctrl vctrl 0 dc {vctrl:.5f} ac 1"]
     for bit in range(4):
         lines.append(f"rband{bit} band{bit} {'hi' if (band >> bit) & 1 else 'lo'} 1k")
-    lines += ["xring vctrl band3 band2 band1 band0 en out vdd 0 ring1 ring2 ring3 "
-              + " ".join(BIAS_NODES) + " vco_open",
-              "* bias held for noise only, so the mirrors' noise stays out",
+    lines += [bias_instance(env), ring_instance(env),
+              "* bias held for noise only, so the fixed and tuning parts stay out",
               ] + [f"c{node} {node} 0 1u" for node in BIAS_NODES] + [
               "cout out 0 10f",
               f"rsense ring1 hold1 {SENSE_OHMS}",
@@ -984,12 +1101,16 @@ def stage_noise(env, band, vctrl, held, name):
     folder.mkdir(parents=True, exist_ok=True)
     _, cpu = run_ngspice(folder, "stage", "\n".join(lines) + "\n")
 
+    # the fixed and tuning devices are counted through the bias nodes instead
+    outside = tuple(prefix for prefixes in SOURCE_GROUPS.values() for prefix in prefixes)
     white = np.zeros(BIAS_POINTS)
     flicker = [{} for _ in NOISE_HZ]
     for point in range(BIAS_POINTS):
         names, data = read_table(folder / f"stage_{point:02d}.txt")
+        if point == 0:
+            check_ring_noise(names)
         for index, row in enumerate(sweep_rows(names, data)):
-            w, f = split_noise(names, row, "xring", 1 / SENSE_OHMS ** 2)
+            w, f = split_noise(names, row, "xring", 1 / SENSE_OHMS ** 2, leave_out=outside)
             if index == 1:
                 white[point] = w
             for key, value in f.items():
@@ -998,33 +1119,53 @@ def stage_noise(env, band, vctrl, held, name):
     return white, flicker, cpu
 
 
-def control_noise(env, band, vctrl, gains, name):
-    """Frequency noise of the V-to-I, the bias mirrors and the resistors.
+def check_ring_noise(names):
+    """Fail when a stage group gives no generator in the held-stage table."""
+    devices = {generator_device(name, "xring") for name in generator_parts(names)}
+    devices.discard(None)
+    for group, prefixes in RING_GROUPS.items():
+        if not group_members(devices, prefixes):
+            raise NoiseError(f"no noise from the ring's {group} ({' or '.join(prefixes)}*) in the "
+                             "held-stage run")
 
-    The output is the frequency that the nbias and pbias voltages set, each
+
+def control_noise(env, band, vctrl, gains, name):
+    """Frequency noise of the fixed and tuning parts, the bias block and the
+    resistors.
+
+    The output is the frequency that the four bias node voltages set, each
     through its own gain, so every generator is weighted by where it moves
-    the two nodes. Returns per device the white S_f in Hz^2/Hz and its flicker
-    S_f times frequency in Hz^2 at each frequency of NOISE_HZ, the resistors'
-    records, and the gain from vctrl that the node gains give.
+    the nodes. The bias block drives vlo, so its noise reaches the output
+    through the reference and the tuning amplifier. Returns per device the
+    white S_f in Hz^2/Hz and its flicker S_f times frequency in Hz^2 at each
+    frequency of NOISE_HZ (the bias block's devices as xbias.<device>), the
+    resistors' records, and the gain from vctrl that the node gains give.
     """
-    ports = ports_of(env["netlist_text"], "vco") + list(RING_NODES + BIAS_NODES)
-    nets = ["0" if port == "vss" else port for port in ports]
-    lines = [f"V-to-I noise, band {band}",
+    lines = [f"bias noise, band {band}",
              f".include {env['header']}", f".include {env['netlist']}",
-             f".include {env['folder'] / 'vco_open.spice'}", "",
+             f".include {env['folder'] / 'vco_open.spice'}",
+             f".include {env['folder'] / 'bias_open.spice'}", "",
              "vdd vdd 0 {vdd}", "vhi hi 0 {vdd}", "vlo lo 0 0", "ven en 0 {vdd}",
              f"vctrl vctrl 0 dc {vctrl:.5f} ac 1"]
     for bit in range(4):
         lines.append(f"rband{bit} band{bit} {'hi' if (band >> bit) & 1 else 'lo'} 1k")
-    lines += ["xring " + " ".join(nets) + " vco_open",
-              "cout out 0 10f",
-              "* frequency in MHz from the bias nodes, each through its own gain",
-              f"efreq_{BIAS_NODES[0]} fsum fmid {BIAS_NODES[0]} 0 {gains[BIAS_NODES[0]] * 1e-6:.6e}",
-              f"efreq_{BIAS_NODES[1]} fmid 0 {BIAS_NODES[1]} 0 {gains[BIAS_NODES[1]] * 1e-6:.6e}",
-              ".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale"]
-    resistors = env["vco_resistors"]
-    lines += resistor_probes("xring", resistors, node_voltage("xring", ports, nets),
-                             "v(fsum)", "vctrl", "vco_")
+    ring_line = ring_instance(env)
+    bias_line = bias_instance(env, subckt="bias_open")
+    lines += [bias_line, ring_line, "cout out 0 10f",
+              "* frequency in MHz from the bias nodes, each through its own gain"]
+    chain = [f"f{k}" for k in range(1, len(BIAS_NODES))] + ["0"]
+    for node, high, low in zip(BIAS_NODES, ["fsum"] + chain[:-1], chain):
+        lines.append(f"efreq_{node} {high} {low} {node} 0 {gains[node] * 1e-6:.6e}")
+    lines += [".control", "set num_threads=1", "set wr_vecnames", "set wr_singlescale"]
+    blocks = {"xring": ("vco", "vco_open", ring_line, env["vco_resistors"]),
+              "xbias": ("bias", "bias_open", bias_line.splitlines()[0],
+                        env["block_resistors"]["bias"])}
+    for label, (block, _, line, resistors) in blocks.items():
+        ports = ports_of(env["netlist_text"], block)
+        if block == "vco":
+            ports += list(RING_NODES + BIAS_NODES)
+        lines += resistor_probes(label, resistors, node_voltage(label, ports, line.split()[1:-1]),
+                                 "v(fsum)", "vctrl", f"{label}_")
     lines += [f"noise v(fsum) vctrl {noise_sweep()}",
               "setplot previous",
               "wrdata control.txt all",
@@ -1034,34 +1175,44 @@ def control_noise(env, band, vctrl, gains, name):
     log, cpu = run_ngspice(folder, "control", "\n".join(lines) + "\n")
 
     names, data = read_table(folder / "control.txt")
-    skip = {resistor["name"] for resistor in resistors}
     devices = {}
     for index, row in enumerate(sweep_rows(names, data)):
         output = row[names.index("onoise_spectrum")]
         referred = row[names.index("inoise_spectrum")]
         if not output > 0 or not referred > 0:
-            raise NoiseError("V-to-I noise run has no gain from vctrl")
+            raise NoiseError("bias noise run has no gain from vctrl")
         if index == 1:
             kvco_small = output / referred * 1e6
-        for device, (white, flicker) in device_noise(names, row, "xring", 1e12, skip).items():
-            entry = devices.setdefault(device, {"white": 0.0, "flicker": [0.0] * len(NOISE_HZ)})
-            if index == 1:
-                entry["white"] = white
-            entry["flicker"][index] = flicker * NOISE_HZ[index]
-    records = resistor_noise(log, "vco_", resistors, env["temp"], 1e12)
+        for label, (_, _, _, resistors) in blocks.items():
+            skip = {resistor["name"] for resistor in resistors}
+            found = device_noise(names, row, label, 1e12, skip)
+            for device, (white, flicker) in found.items():
+                key = device if label == "xring" else f"{label}.{device}"
+                entry = devices.setdefault(key, {"white": 0.0, "flicker": [0.0] * len(NOISE_HZ)})
+                if index == 1:
+                    entry["white"] = white
+                entry["flicker"][index] = flicker * NOISE_HZ[index]
+    records = []
+    for label, (_, _, _, resistors) in blocks.items():
+        for record in resistor_noise(log, f"{label}_", resistors, env["temp"], 1e12):
+            if label != "xring":
+                record["name"] = f"{label}.{record['name']}"
+            records.append(record)
     return devices, records, kvco_small, cpu
 
 
 def group_parts(devices, records):
-    """a2, a3 and slope of the tuning path, of each bias group and of the
-    resistors, from the per-device frequency noise of control_noise."""
-    known = set(TUNING_DEVICES).union(*BIAS_GROUPS.values())
-    stale = sorted(known - set(devices))
-    if stale:
-        raise NoiseError(f"no noise from {', '.join(stale)}: the device groups do not match the vco")
-    groups = {"tuning": TUNING_DEVICES}
-    groups.update({f"bias_{name}": members for name, members in BIAS_GROUPS.items()})
-    groups["bias_other"] = tuple(sorted(set(devices) - known))
+    """a2, a3 and slope of the fixed bias, the tuning path, the resistors and
+    the other devices, from the per-device frequency noise of control_noise.
+    A group that gives no noise fails, since its names no longer match."""
+    groups = {}
+    for group, prefixes in SOURCE_GROUPS.items():
+        groups[group] = tuple(group_members(devices, prefixes))
+        if not groups[group]:
+            raise NoiseError(f"no noise from {' or '.join(prefixes)}* devices: the {group} group "
+                             "does not match the vco")
+    grouped = set().union(*groups.values())
+    groups["other"] = tuple(sorted(set(devices) - grouped))
     parts = {}
     for group, members in groups.items():
         white = sum(devices[device]["white"] for device in members)
@@ -1072,7 +1223,14 @@ def group_parts(devices, records):
     parts["resistors"] = {"a2": sum(record["psd"] for record in records), "a3": 0.0,
                           "a3_slope": 0.0, "devices": [record["name"] for record in records],
                           "flicker": [0.0] * len(NOISE_HZ)}
-    return parts
+    return {key: parts[key] for key in ("fixed", "tuning", "resistors", "other")}
+
+
+def limit_dbc(f0):
+    """Free-running L(1 MHz) limit at carrier f0, in dBc/Hz."""
+    if not f0 > 0:
+        raise NoiseError(f"carrier {f0} is not a positive frequency")
+    return LIMIT_DBC + 20 * math.log10(f0 / LIMIT_HZ)
 
 
 def l_dbc(a2, a3, offset=1e6):
@@ -1133,7 +1291,9 @@ def oscillator(env, band, vctrl, cpu, twin=False):
         "kvco_small_signal_hz_v": kvco_small,
         "devices": {device: {"a2": value["white"], "a3": value["flicker"][1]}
                     for device, value in sorted(devices.items())},
-        "resistors": [{key: record[key] for key in ("name", "model", "ohms", "current_a2_hz")}
+        "l_1mhz_limit_dbc": limit_dbc(f0),
+        "resistors": [{key: record[key] for key in ("name", "model", "ohms", "method",
+                                                     "current_a2_hz")}
                       | {"a2": record["psd"]} for record in records],
         "isf_rms_rad_c": float(np.sqrt(np.mean(
             periodic_interp((np.arange(256) + 0.5) / 256, phases, rad_c) ** 2))),
@@ -1189,7 +1349,7 @@ def pump_noise(env, cpu):
                   "op", f"print i(vhold) v(xpfdcp.{SWITCH_NODES[0]}) v(xpfdcp.{SWITCH_NODES[1]})"]
         for label, block in blocks.items():
             nets = pump_line if label == "xpfdcp" else bias_line
-            lines += resistor_probes(label, env["pump_resistors"][block],
+            lines += resistor_probes(label, env["block_resistors"][block],
                                      node_voltage(label, ports_of(text, block), nets.split()[1:-1]),
                                      "v(cpout)-v(hold)", "vhold", f"pump{index}_{block}_")
         lines += [f"noise v(cpout,hold) vhold {noise_sweep()}",
@@ -1223,13 +1383,13 @@ def pump_noise(env, cpu):
                         if drain_thermal(name) and not np.all(np.isfinite(data[:, index])))
         for index, row in enumerate(sweep_rows(names, data)):
             for label, block in blocks.items():
-                skip = {resistor["name"] for resistor in env["pump_resistors"][block]}
+                skip = {resistor["name"] for resistor in env["block_resistors"][block]}
                 for w, f in device_noise(names, row, label, 1 / SENSE_OHMS ** 2, skip).values():
                     if index == 1:
                         white += w
                     flicker[index] += f * NOISE_HZ[index]
         for label, block in blocks.items():
-            for record in resistor_noise(log, f"pump{state}_{block}_", env["pump_resistors"][block],
+            for record in resistor_noise(log, f"pump{state}_{block}_", env["block_resistors"][block],
                                          env["temp"], 1 / SENSE_OHMS ** 2):
                 entry = resistors.setdefault(f"{label}.{record['name']}",
                                              {"ohms": record["ohms"], "white_a2_hz": 0.0})
@@ -1396,18 +1556,19 @@ def environment(header=None, netlist=None, folder=None):
     folder = pathlib.Path(folder).resolve() / "noise"
     folder.mkdir(parents=True, exist_ok=True)
     text = netlist.read_text()
+    check_groups(text)
     opened, vco_resistors = sensed(text, "vco", "vco_open", RING_NODES + BIAS_NODES)
     (folder / "vco_open.spice").write_text(opened)
-    pump_resistors = {}
+    block_resistors = {}
     for block in ("pfdcp", "bias"):
-        opened, pump_resistors[block] = sensed(text, block, f"{block}_open")
+        opened, block_resistors[block] = sensed(text, block, f"{block}_open")
         (folder / f"{block}_open.spice").write_text(opened)
     if poly_resistors(text, "refbuf"):
         raise NoiseError("refbuf holds poly resistors, whose noise this bench does not carry")
     return {"header": header, "netlist": netlist, "netlist_text": text, "cells": cells,
             "folder": folder, "vdd": float(vdd.group(1)), "temp": float(temp.group(1)),
             "corner": os.environ.get("SIGNOFF_CORNER", header.parent.name),
-            "vco_resistors": vco_resistors, "pump_resistors": pump_resistors}
+            "vco_resistors": vco_resistors, "block_resistors": block_resistors}
 
 
 def measure(points, header=None, netlist=None, folder=None, twin=False):
@@ -1456,9 +1617,8 @@ def check(result):
         if not isinstance(entry.get("band"), int):
             raise NoiseError("noise result: band missing")
         parts = entry.get("parts")
-        if not isinstance(parts, dict) or not {"ring", "tuning", "resistors"} <= set(parts) \
-                or not any(key.startswith("bias_") for key in parts):
-            raise NoiseError("noise result: the oscillator's parts are missing")
+        if not isinstance(parts, dict) or set(parts) != set(PARTS):
+            raise NoiseError(f"noise result: the oscillator's parts are not {', '.join(PARTS)}")
         for part in parts.values():
             for key in ("a2", "a3"):
                 number(part, key, positive=False)
@@ -1493,6 +1653,37 @@ def load(path):
     return check(result)
 
 
+def point_tag(entry):
+    """Name prefix of one point's printed figures, as band15_900mv."""
+    return f"band{entry['band']}_{round(entry['vctrl'] * 1000)}mv"
+
+
+def point_lines(entry):
+    """Printed lines of one oscillator point: comments, then name = value."""
+    tag = point_tag(entry)
+    gains = entry["node_gain_hz_v"]
+    lines = [f"# {tag}: f0 {entry['f0_hz'] / 1e6:.1f} MHz, kvco {entry['kvco_hz_v'] / 1e6:.1f} MHz/V "
+             f"(from the node gains {entry['kvco_nodes_hz_v'] / 1e6:.1f} in transient, "
+             f"{entry['kvco_small_signal_hz_v'] / 1e6:.1f} small-signal), node gains "
+             + ", ".join(f"{node} {gains[node] / 1e6:.1f}" for node in BIAS_NODES) + " MHz/V",
+             f"# {tag}: kicks against the {entry['reference']}, fit residual "
+             f"{entry['fit_residual_s'] * 1e12:.3f} ps, h rms {entry['isf_rms_rad_c'] * 1e-12:.2f} rad/pC"]
+    for resistor in entry["resistors"]:
+        lines.append(f"# {tag}: {resistor['name']} {resistor['ohms'] / 1e3:.2f} kOhm "
+                     f"({resistor['method']}), L(1 MHz) {l_dbc(resistor['a2'], 0.0):.1f} dBc/Hz")
+    loudest = sorted(entry["devices"].items(), key=lambda item: -l_dbc(item[1]["a2"], item[1]["a3"]))
+    lines.append(f"# {tag}: loudest devices outside the stages, L(1 MHz) in dBc/Hz: " + ", ".join(
+        f"{device} {l_dbc(value['a2'], value['a3']):.1f}" for device, value in loudest[:4]))
+    lines.append(f"{tag}_f0_mhz = {entry['f0_hz'] / 1e6:.2f}")
+    for key in PARTS:
+        lines.append(f"{tag}_l1m_{key} = {entry['parts'][key]['l_1mhz_dbc']:.2f}")
+    lines += [f"{tag}_l1m_total = {entry['l_1mhz_dbc']:.2f}",
+              f"{tag}_l1m_limit = {entry['l_1mhz_limit_dbc']:.2f}",
+              f"{tag}_a2 = {entry['a2']:.5g}",
+              f"{tag}_a3 = {entry['a3']:.5g}"]
+    return lines
+
+
 def parse_point(text):
     try:
         band, vctrl = text.split(":")
@@ -1513,27 +1704,8 @@ def main():
     args = parser.parse_args()
     result = measure(args.point, twin=args.twin)
     for entry in result["vco"]:
-        tag = f"band{entry['band']}"
-        gains = entry["node_gain_hz_v"]
-        print(f"# {tag}: f0 {entry['f0_hz'] / 1e6:.1f} MHz, kvco {entry['kvco_hz_v'] / 1e6:.1f} MHz/V "
-              f"(from the node gains {entry['kvco_nodes_hz_v'] / 1e6:.1f} in transient, "
-              f"{entry['kvco_small_signal_hz_v'] / 1e6:.1f} small-signal), node gains "
-              + ", ".join(f"{node} {gains[node] / 1e6:.1f}" for node in BIAS_NODES) + " MHz/V")
-        for resistor in entry["resistors"]:
-            print(f"# {tag}: {resistor['name']} {resistor['ohms'] / 1e3:.2f} kOhm, "
-                  f"L(1 MHz) {l_dbc(resistor['a2'], 0.0):.1f} dBc/Hz")
-        loudest = sorted(entry["devices"].items(), key=lambda item: -l_dbc(item[1]["a2"], item[1]["a3"]))
-        print(f"# {tag}: loudest devices outside the stages, L(1 MHz) in dBc/Hz: " + ", ".join(
-            f"{device} {l_dbc(value['a2'], value['a3']):.1f}" for device, value in loudest[:4]))
-        print(f"# {tag}: L(1 MHz) at {entry['f0_hz'] / 1e6:.1f} MHz by source, dBc/Hz")
-        bias_a2 = sum(part["a2"] for key, part in entry["parts"].items() if key.startswith("bias_"))
-        bias_a3 = sum(part["a3"] for key, part in entry["parts"].items() if key.startswith("bias_"))
-        for key, part in entry["parts"].items():
-            print(f"{tag}_l1m_{key} = {part['l_1mhz_dbc']:.2f}")
-        print(f"{tag}_l1m_bias = {l_dbc(bias_a2, bias_a3):.2f}")
-        print(f"{tag}_l1m_total = {entry['l_1mhz_dbc']:.2f}")
-        print(f"{tag}_a2 = {entry['a2']:.5g}")
-        print(f"{tag}_a3 = {entry['a3']:.5g}")
+        for line in point_lines(entry):
+            print(line)
     pump, ref = result["pump"], result["ref"]
     if pump["left_out"]:
         print(f"# pump: ngspice gave the drain-current noise of {len(pump['left_out'])} generators as NaN; "

@@ -70,7 +70,7 @@ def loop_deck(env, band, preset, ref_delay, pump_on, stop, name):
             lines.append(f"r{name_code}{bit}  {name_code}{bit}  {'hi' if (value >> bit) & 1 else 'lo'}  1k")
     lines += ["rcal     cal     lo  1k",
               "rpreset  preset  lo  1k",
-              "ven   en_src   0  pwl(0 0 2n 0 2.2n {vdd})",
+              "ven   en_src   0  {vdd}",
               "ren   en_src   en 1k",
               f"vpump pump_src 0  pwl(0 0 {pump_on:.6e} 0 {pump_on + 200e-12:.6e} {{vdd}})",
               "rpump pump_src pump_en 1k",
@@ -81,7 +81,8 @@ def loop_deck(env, band, preset, ref_delay, pump_on, stop, name):
               "xpfdcp    ref div_out trim3 trim2 trim1 trim0 icp2 icp1 icp0 cal pump_en iref",
               "+         cpout early s_pfdcp 0  pfdcp",
               "xlpf      cpout vctrl preset psel1 psel0 vlo vmid vhi 0  lpf",
-              "xvco      vctrl band3 band2 band1 band0 en vco_out s_vco 0  vco",
+              "xvco      vctrl vlo band3 band2 band1 band0 en vco_out s_vco 0  vco",
+              ".ic v(xvco.ring1)=0 v(xvco.ring2)={vdd} v(xvco.ring3)=0",
               "xdivider  vco_out p4 p3 p2 p1 p0 div_out s_divider 0  divider",
               "xoutbuf   vco_out clk_out s_outbuf 0  outbuf",
               "",

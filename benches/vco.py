@@ -10,11 +10,11 @@ import sys
 
 import numpy as np
 
+ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tools"))
 import tuning  # noqa: E402
 
 BANDS = 16
-POINTS = 5
 EDGE = 100e-12
 START = 10e-9
 CYCLES = 5
@@ -24,13 +24,31 @@ CYCLES = 5
 TOP_GUESS = 900e6
 STEP_GUESS = 1.073
 SLOW = 0.65
-FAST = 1.45
+FAST = 1.8
 
-# Temperature ends of the hold figure. Their windows are sized for a band 0.3x
-# as fast, since at ss, 1.71 V and -40 C band 0 at 0.40 V runs at under half
-# its typical rate.
+# Temperature ends of the hold figure, at the bias taps only. Their windows are
+# sized for a band half as fast, since at ss, 1.71 V and -40 C band 15 at vdd/4
+# runs at 0.55 of its typical rate.
 ENDS = (-40, 125)
-SLOW_ENDS = 0.3
+SLOW_ENDS = 0.5
+
+# divider word while it loads the ring, as the loop's integer part
+NINT = 8
+
+# fixed bias settling: en at EN_AT, band SETTLE_BAND, then a step to the next
+# slower band STEP_AFTER later; errors read at these times after en and after
+# the step
+EN_AT = 20e-9
+SETTLE_BAND = 8
+STEP_AFTER = 5.0e-6
+AFTER_EN = (1.0e-6, 1.1e-6, 2.4e-6, 5.0e-6)
+AFTER_STEP = 80e-9
+SETTLE_STEP = 100e-12
+SETTLE_WINDOW = 20e-9       # mean over the ring's ripple
+
+# tuning pole, ac sweep from vctrl to the ring's tuning gates
+POLE_SWEEP = "dec 40 1e5 1e10"
+TUNING_NODES = ("ntune", "ptune")
 
 
 def setting(header, variable, statement):
@@ -42,6 +60,16 @@ def setting(header, variable, statement):
             raise RuntimeError(f"no value in {variable} or the header")
         value = found.group(1)
     return float(value)
+
+
+def control_levels(vdd):
+    """Pump compliance ends and vdd/4, vdd/2, 3 vdd/4, the model's five points."""
+    return [0.40, vdd / 4, vdd / 2, 3 * vdd / 4, vdd - 0.40]
+
+
+def tap_levels(vdd):
+    """The bias taps vdd/4, vdd/2 and 3 vdd/4."""
+    return [vdd / 4, vdd / 2, 3 * vdd / 4]
 
 
 def environment():
@@ -96,34 +124,52 @@ def sweeps_for(corner_temp):
     return sweeps
 
 
-def deck(header, netlist, cells, folder, vdd, voltages, sweeps):
+def fixture(header, netlist, cells, enable, band_sources=None):
+    """The ring with the bias block, the divider level and outbuf into the
+    clock-tree root, as the loop loads it."""
     lines = [
         "* vco bench",
         f".include {header}",
         f".include {netlist}",
+        f".include {os.path.join(ROOT, 'circuits', 'divider.spice')}",
         f".include {cells}",
         "",
         "* supply, enable and band code",
         "vsupply    vdd     0     {vdd}",
-        "venable    en_src  0     pwl(0 0 0.2n 0 0.3n {vdd})",
+        f"venable    en_src  0     {enable}",
         "renable    en_src  en    1k",
     ]
     for bit in range(4):
-        lines += [f"vband{bit}     b{bit}_src  0     0", f"rband{bit}     b{bit}_src  band{bit}  1k"]
+        source = band_sources[bit] if band_sources else "0"
+        lines += [f"vband{bit}     b{bit}_src  0     {source}", f"rband{bit}     b{bit}_src  band{bit}  1k"]
+    lines += ["vhigh      high    0     {vdd}", "vlow       low     0     0"]
+    for bit in range(4, -1, -1):
+        lines.append(f"rp{bit}        p{bit}      {'high' if (NINT >> bit) & 1 else 'low'}  1k")
     lines += [
         "",
-        "* control voltage through a resistor, stepped across the window",
+        "* control voltage through a resistor",
         "vcontrol   vc_src  0     0",
         "rcontrol   vc_src  vctrl 10k",
         "",
-        "* device under test and its loads",
-        "xvco       vctrl band3 band2 band1 band0 en out vdd 0 vco",
+        "* device under test, its bias and its loads",
+        "xbias      en iref vlo vmid vhi vdd 0 bias",
+        "viref      iref    0     0",
+        "xvco       vctrl vlo band3 band2 band1 band0 en out vdd 0 vco",
+        "xdivider   out p4 p3 p2 p1 p0 div_out vdd 0 divider",
+        "cdiv       div_out 0     20f",
         "xoutbuf    out clk_out vdd 0 outbuf",
         "xroot      clk_out 0 0 vdd vdd root sky130_fd_sc_hd__clkbuf_16",
         "croute     clk_out 0 150f",
         "croot      root    0 50f",
-        "* The divider is not in this netlist, so a kit clkbuf_2 stands in for its clock input.",
-        "xdivider   out 0 0 vdd vdd divider_in sky130_fd_sc_hd__clkbuf_2",
+    ]
+    return lines
+
+
+def deck(header, netlist, cells, folder, vdd, levels, sweeps):
+    # The bias starts settled from the operating point with en high, and the
+    # ring is started by its initial condition.
+    lines = fixture(header, netlist, cells, "{vdd}") + [
+        ".ic v(xvco.ring1)=0 v(xvco.ring2)={vdd} v(xvco.ring3)=0",
         "",
         ".option method=trap klu bypass=0",
         ".control",
@@ -136,7 +182,7 @@ def deck(header, netlist, cells, folder, vdd, voltages, sweeps):
         if temp is not None:
             lines.append(f"option temp={temp}")
         for band in range(BANDS):
-            step, stop, windows, points = schedule(band, voltages, slow)
+            step, stop, windows, points = schedule(band, levels[tag], slow)
             plan[tag, band] = windows
             pwl = " ".join(f"{time:.4g} {value:.4f}" for time, value in points)
             path = os.path.join(folder, trace_name(tag, band))
@@ -152,9 +198,130 @@ def deck(header, netlist, cells, folder, vdd, voltages, sweeps):
     return "\n".join(lines) + "\n", plan
 
 
+SENSE = "@m.xvco.xfix_sense.msky130_fd_pr__nfet_01v8[id]"
+
+
+def settle_deck(header, netlist, cells, folder, vdd, vmid):
+    """en rising with the ring at SETTLE_BAND, then one band step."""
+    step_at = EN_AT + STEP_AFTER
+    stepped = SETTLE_BAND + 1
+    sources = {}
+    for bit in range(4):
+        before = vdd if (SETTLE_BAND >> bit) & 1 else 0
+        after = vdd if (stepped >> bit) & 1 else 0
+        sources[bit] = f"pwl(0 {before} {step_at:.6e} {before} {step_at + EDGE:.6e} {after})"
+    stop = step_at + AFTER_STEP + 20e-9
+    lines = fixture(header, netlist, cells,
+                    f"pwl(0 0 {EN_AT:.4e} 0 {EN_AT + EDGE:.4e} {{vdd}})", sources) + [
+        "",
+        ".option method=trap klu bypass=0",
+        f".save {SENSE} v(out)",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames=false",
+        f"alter vcontrol dc = {vmid:.4f}",
+    ]
+    # final currents at the two bands, from the operating point with en high
+    for band, tag in ((SETTLE_BAND, "before"), (stepped, "after")):
+        for bit in range(4):
+            level = vdd if (band >> bit) & 1 else 0
+            lines.append(f"alter @vband{bit}[pwl] = [ 0 {level} 1 {level} ]")
+        lines += [f"alter @venable[pwl] = [ 0 {vdd} 1 {vdd} ]", "op",
+                  f"let final_{tag} = {SENSE}", f"print final_{tag}", "destroy all"]
+    for bit in range(4):
+        lines.append(f"alter @vband{bit}[pwl] = [ {sources[bit][4:-1]} ]")
+    lines += [f"alter @venable[pwl] = [ 0 0 {EN_AT:.4e} 0 {EN_AT + EDGE:.4e} {vdd} ]",
+              f"tran {SETTLE_STEP:.4g} {stop:.6e} 0 {SETTLE_STEP:.4g}",
+              f"wrdata {os.path.join(folder, 'settle.txt')} {SENSE}",
+              "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n", step_at
+
+
+def pole_deck(header, netlist, cells, folder, vdd, levels):
+    """Small-signal gain from vctrl to the ring's tuning gates at each level."""
+    lines = fixture(header, netlist, cells, "{vdd}") + [
+        "vac        vctrl_ac vc_src dc 0 ac 1",
+        "",
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames=false",
+    ]
+    # the ac source sits between vcontrol and the resistor into vctrl
+    lines = [line.replace("rcontrol   vc_src  vctrl 10k", "rcontrol   vctrl_ac vctrl 10k") for line in lines]
+    for index, level in enumerate(levels):
+        path = os.path.join(folder, f"pole_{index}.txt")
+        lines += [f"alter vcontrol dc = {level:.4f}",
+                  f"ac {POLE_SWEEP}",
+                  f"wrdata {path} " + " ".join(f"mag(v(xvco.{node}))" for node in TUNING_NODES)
+                  + " mag(v(vctrl))",
+                  "destroy all"]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
 # ------------------------------------------------------------------------------
 # Run and measure
 # ------------------------------------------------------------------------------
+
+def run_deck(folder, name, text):
+    path = os.path.join(folder, f"{name}.sp")
+    with open(path, "w") as handle:
+        handle.write(text)
+    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
+        handle.write(log)
+    if result.returncode != 0:
+        raise RuntimeError(f"{name}: ngspice exited with {result.returncode}")
+    fatal = re.search(r"^.*(error|singular|timestep too small).*$", log, re.M | re.I)
+    if fatal:
+        raise RuntimeError(f"{name}: ngspice: " + fatal.group(0).strip())
+    return log
+
+
+def read_columns(path, count):
+    """The scale and count vectors of a wrdata file written with one scale."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 1 + count:
+        raise RuntimeError(f"{path}: expected {1 + count} columns, got {data.shape[1]}")
+    return data
+
+
+def settling(folder, header, netlist, cells, vdd):
+    text, step_at = settle_deck(header, netlist, cells, folder, vdd, vdd / 2)
+    log = run_deck(folder, "settle", text)
+    finals = {}
+    for tag in ("before", "after"):
+        found = re.search(rf"^final_{tag} = ([-0-9.eE+]+)\s*$", log, re.M)
+        if not found:
+            raise RuntimeError(f"settle: no final_{tag} current in the log")
+        finals[tag] = float(found.group(1))
+    data = read_columns(os.path.join(folder, "settle.txt"), 1)
+    times, current = data[:, 0], data[:, 1]
+    keep = np.concatenate([[True], np.diff(times) > 0])
+    times, current = times[keep], current[keep]
+    after_en = tuning.settling_error(times, current, finals["before"], [EN_AT + at for at in AFTER_EN],
+                                     SETTLE_WINDOW)
+    after_step = tuning.settling_error(times, current, finals["after"], [step_at + AFTER_STEP],
+                                       SETTLE_WINDOW)[0]
+    return after_en, after_step, finals
+
+
+def poles(folder, header, netlist, cells, vdd, levels):
+    run_deck(folder, "pole", pole_deck(header, netlist, cells, folder, vdd, levels))
+    found = []
+    for index, _ in enumerate(levels):
+        data = read_columns(os.path.join(folder, f"pole_{index}.txt"), len(TUNING_NODES) + 1)
+        freqs = data[:, 0]
+        drive = data[:, -1]
+        per_node = []
+        for column, _ in enumerate(TUNING_NODES):
+            per_node.append(tuning.pole_hz(freqs, data[:, column + 1] / drive))
+        found.append(per_node)
+    return found
+
 
 def measure(folder, plan, tag, voltages, vdd):
     rows = []
@@ -178,25 +345,16 @@ def main():
     os.nice(10)
     header, netlist, cells, folder, vdd = environment()
     corner_temp = setting(header, "SIGNOFF_TEMP", r"\.temp\s")
-    voltages = list(np.linspace(0.40, vdd - 0.40, POINTS))
+    voltages = control_levels(vdd)
     sweeps = sweeps_for(corner_temp)
-    text, plan = deck(header, netlist, cells, folder, vdd, voltages, sweeps)
+    levels = {tag: voltages if temp is None else tap_levels(vdd) for tag, temp, _ in sweeps}
+    text, plan = deck(header, netlist, cells, folder, vdd, levels, sweeps)
     for tag, _, _ in sweeps:
         for band in range(BANDS):
             stale = os.path.join(folder, trace_name(tag, band))
             if os.path.exists(stale):
                 os.remove(stale)
-    path = os.path.join(folder, "vco_bench.sp")
-    with open(path, "w") as handle:
-        handle.write(text)
-    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
-    with open(os.path.join(folder, "vco_bench.log"), "w") as handle:
-        handle.write(result.stdout + result.stderr)
-    if result.returncode != 0:
-        raise RuntimeError(f"ngspice exited with {result.returncode}")
-    fatal = re.search(r"^.*(error|singular|timestep too small).*$", result.stdout + result.stderr, re.M | re.I)
-    if fatal:
-        raise RuntimeError("ngspice: " + fatal.group(0).strip())
+    run_deck(folder, "vco_bench", text)
 
     # range and bands at the corner
     rows = measure(folder, plan, "", voltages, vdd)
@@ -205,11 +363,11 @@ def main():
     for name in ("fmin_mhz", "fmax_mhz", "overlap_pct"):
         print(f"{name} = {figures[name]:.2f}")
 
-    # temperature hold, the corner's process and supply at both ends
+    # both temperature ends at the corner's process and supply
     tables = {}
     for tag, temp, _ in sweeps:
         tables[corner_temp if temp is None else temp] = rows if temp is None else \
-            measure(folder, plan, tag, voltages, vdd)
+            measure(folder, plan, tag, levels[tag], vdd)
     for temp in ENDS:
         match = [key for key in tables if abs(key - temp) <= 0.5]
         if not match:
@@ -218,17 +376,50 @@ def main():
         if temp != corner_temp:
             tuning.write_table(os.path.join(folder, f"tuning_{temp:+d}C.csv"), tables[temp])
     cold, hot = tables[ENDS[0]], tables[ENDS[1]]
-    low, high = voltages[0], voltages[-1]
-    figure, worst = tuning.hold(cold, hot, vdd / 2, low, high)
-    retarget, where = tuning.retarget_hold(cold, hot, vdd / 2, low, high)
+    low, mid, high = vdd / 4, vdd / 2, 3 * vdd / 4
+
+    # drift and spans
+    _, lowest, highest = tuning.drift_ratios(cold, hot, [low, mid, high])
+    print(f"# drift f({ENDS[1]} C)/f({ENDS[0]} C) at vdd/4, vdd/2 and 3 vdd/4: "
+          f"{lowest[0]:.3f} (band {lowest[1]}, {lowest[2]:.3f} V) to "
+          f"{highest[0]:.3f} (band {highest[1]}, {highest[2]:.3f} V)")
+    print(f"drift_low = {lowest[0]:.4f}")
+    print(f"drift_high = {highest[0]:.4f}")
+    for temp, table in ((ENDS[0], cold), (ENDS[1], hot)):
+        _, (span, band) = tuning.band_spans(table, low, mid, high)
+        name = f"span_{'cold' if temp < 0 else 'hot'}_pct"
+        print(f"# least band span from vdd/4 to 3 vdd/4 at {temp} C: {span:.2f} % of f(vdd/2), band {band}")
+        print(f"{name} = {span:.2f}")
+
+    # temperature hold over the bias taps' window
+    figure, worst = tuning.hold(cold, hot, mid, low, high)
+    retarget, where = tuning.retarget_hold(cold, hot, mid, low, high)
     for direction, (margin, target, band) in worst.items():
         print(f"# hold {direction.replace('_', ' ')}: least {margin:.2f} % at {target} MHz, band {band}")
     print(f"# retarget hold: least {where[0]:.2f} % from {where[1]} MHz times {where[3]}, band {where[2]}, "
           f"{where[4].replace('_', ' ')}")
-    print(f"# hold window {low:.2f} to {high:.2f} V, band chosen at vdd/2, targets 400 to 800 MHz "
-          f"every 5 MHz, ring loaded by outbuf and a kit clkbuf_2")
+    print(f"# hold window vdd/4 to 3 vdd/4 ({low:.3f} to {high:.3f} V), band chosen at vdd/2, targets "
+          f"400 to 800 MHz every 5 MHz, ring loaded by the divider level and outbuf into the clock-tree root")
     print(f"hold_pct = {figure:.2f}")
     print(f"hold_retarget_pct = {retarget:.2f}")
+
+    # tuning pole at the bias taps
+    found = poles(folder, header, netlist, cells, vdd, [low, mid, high])
+    for level, per_node in zip(("vdd/4", "vdd/2", "3 vdd/4"), found):
+        print(f"# tuning pole at {level}: " + ", ".join(
+            f"{node} {pole / 1e6:.1f} MHz" for node, pole in zip(TUNING_NODES, per_node)))
+    print(f"pole_mhz = {min(min(per_node) for per_node in found) / 1e6:.1f}")
+
+    # fixed bias settling
+    after_en, after_step, finals = settling(folder, header, netlist, cells, vdd)
+    print(f"# fixed current {finals['before'] * 1e6:.3f} uA at band {SETTLE_BAND}, "
+          f"{finals['after'] * 1e6:.3f} uA at band {SETTLE_BAND + 1} (operating point)")
+    for at, error in zip(AFTER_EN, after_en):
+        print(f"# fixed current error {at * 1e6:.1f} us after en: {error:.4f} %")
+    print(f"# fixed current error {AFTER_STEP * 1e9:.0f} ns after a step to band {SETTLE_BAND + 1}: "
+          f"{after_step:.4f} %")
+    print(f"settle_en_pct = {after_en[0]:.4f}")
+    print(f"settle_step_pct = {after_step:.4f}")
 
 
 if __name__ == "__main__":

@@ -22,7 +22,7 @@ xlpf     cpout vctrl preset psel1 psel0 vlo vmid vhi vss  lpf
 * ------------------------------------------------------------------------------
 * Oscillator, feedback divider and output
 * ------------------------------------------------------------------------------
-xvco     vctrl band3 band2 band1 band0 en vco_out vdd vss  vco
+xvco     vctrl vlo band3 band2 band1 band0 en vco_out vdd vss  vco
 xdivider vco_out p4 p3 p2 p1 p0 div_out vdd vss  divider
 xoutbuf  vco_out clk_out vdd vss  outbuf
 

@@ -1013,3 +1013,99 @@ found; a state that the operating point leaves open in the detector or in the
 stopped ring on vctrl would give two solvers two answers. The model bench's
 pump decks keep the default solver, and the loop comparison with them, so
 that the loaded charge stays the one that the recorded comparisons used.
+
+69 Starving devices of ten times the first ring's area
+======================================================
+
+The rebuilt oscillator was first drawn with starving devices of about ten
+times the first ring's gate area at L = 1 µm (NMOS 38 + 16 µm and PMOS
+76 + 32 µm a stage, fixed and tuning parts) and switches of twice the first
+ring's width. At tt, 1.8 V and 125 °C, band 8 settled into a small swing near
+1.8 GHz around mid-rail (ring1 0.87 to 0.92 V) and out never toggled. Runs with
+ideal bias currents showed the cause. The channel and junction charge of so
+large a starving device on psource and nsource is as large as the charge that
+swings the ring node. While a switch is off, its starving device runs on into
+triode and charges that node toward the rail, and the charge is dumped on the
+ring node when the switch closes. The starving devices then conduct almost all
+the time, the frequency follows the switches more than the current (exponent
+0.13 to 0.36 of the fixed current), and the bands span only 10 to 35 %
+between VDD/4 and 3·VDD/4. Smaller switches removed the mid-rail mode but left
+the spans narrow.
+
+The ring now has twice the first ring's width, capacitance and current. Its
+starving devices are 24 + 12 µm (NMOS) and 48 + 24 µm (PMOS) at L = 0.3 µm,
+with even fingers and the drains inside, which halves the drain charge on
+psource and nsource, and its mirrors share that length. Drawn with ideal
+currents, that ring ran full swing at every process at both temperature ends
+and both supply ends, with bands spanning 42 to 60 %. The gate area is twice
+the first ring's, not ten times, so the ring devices' flicker falls by the
+doubled ring, not by the larger area.
+
+70 A Vgs/R share that does not follow process
+=============================================
+
+The fixed current was planned as V/R plus a Vgs/R part from a device of the
+ring's own flavour and length, whose share would follow process. A Vgs/R loop
+around an nfet_01v8 of 4/0.15 µm with res_high_po resistors, summed with vlo
+forced onto a res_high_po resistor, gave f(125 °C)/f(−40 °C) of the current
+of 0.926 with no Vgs/R part and 0.767 with half of it, at tt, ss and ff
+alike within 0.01 (.op sweeps at each process and its supply). The ring with
+ideal currents, for its part, ran 10 % faster hot at tt, 18 % at ss and 6 %
+slower to 2 % faster at ff. No share of Vgs/R follows that spread, and the
+loop needed 5 pF of compensation and a start-up kick. The fixed current is
+now vlo forced onto res_high_po and res_generic_po in series, which lower it
+by about 10 % from −40 to 125 °C, the middle of the three processes' needs.
+The drift left at ss and ff is covered by the wider bands in the hold figure.
+
+71 Fixed bias settling after en
+===============================
+
+The filtered fixed bias took 0.8 µs to reach 34 µA at tt with the 10 pF
+capacitors charged by the reference current alone, so BAND would have counted
+on a ring 0.1 to 8 % slow. Three faults followed in turn, each found with a
+transient of the ring and its bias after en (draft decks, tt, ss and ff).
+
+* Copies of the reference current that scaled the diodes up during a
+  precharge loaded fix_gate with about 110 µm² of gate. The V/R loop then
+  rang at fix_top, ±60 mV. The precharge current now comes from a resistor
+  through a switch, and fix_gate carries only its four copies.
+* A 2 µm NMOS bypass across the filter resistor conducts weakly at nfix,
+  0.84 V, at ss, 1.71 V and −40 °C, and the current read −6.8 % of final at
+  1 µs. The bypass switches are 24 µm with a half-size dummy each, and a
+  second timer starts when the precharge ends, so the bypass holds for as long
+  again.
+* With 17 pF on each filtered node, the ring's switching moved the fixed
+  current by 0.07 % over the 2 µs of the loop bench's comparison at tt (the
+  current relaxes from its operating point to its value with the ring
+  running), against the 0.05 % the loop decks allow. The capacitors are now
+  about 34 pF and the filter resistors 200 kΩ, which halves that offset and
+  keeps the corner at 23 kHz.
+
+72 Benches that started the ring with en
+========================================
+
+The loop bench's band pre-run, the duty and power benches and the model
+bench's oscillator runs raised en at 1 to 2 ns and read the ring from 40 ns
+on, while the fixed bias still charged. At tt the band sweep read bands 2 to 5
+at 436 to 443 MHz, band 8 was chosen at 334.6 MHz with 347 MHz/V, and the
+loop's pre-run found no div_out edge that fitted its start sequence. Every
+bench that measures a frequency now starts from the operating point with en
+high, where the filtered nodes hold their final values, and starts the ring
+by initial conditions on its three nodes. The vco bench prints the settling
+after en from its own run.
+
+73 False operating points of the tuning amplifier
+=================================================
+
+At ss_125C_1v71 the loop bench's band sweep read band 10 at 511 MHz at
+vmid + 0.15 V, where the same ring ran at 409 MHz in a deck that differed only
+in the source of en. The transient's operating point had put the tuning
+amplifier's PMOS pair tail at 8.5 V and its load at 6.4 V, a solution that no
+circuit can reach. Its input pair had its bulk on the tail, which left the tail
+node without a path that the solver could hold. The pairs of the tuning and
+fixed amplifiers now have their bulk at vdd, which cost about 0.1 V of input
+range and no dead zone in the window, and the sweep read 407 MHz. A plain
+``.op`` of the oscillator at ss, 125 °C and vdd/4 still returns a point with
+the tail far outside the rails, while the transient from the same netlist
+runs at the expected rate, so an operating point of this amplifier is not to
+be trusted without a transient behind it.

@@ -17,7 +17,8 @@ placed after the divider's measured delay. Between events the filter, the
 ring's own tuning node and the oscillator phase are advanced exactly: the pump
 current is constant over the interval, the network is linear, and the state is
 carried by a matrix exponential. The ring follows vctrl through a first-order
-pole, so its frequency is that of the tuning node and not of vctrl itself. The
+pole, so its frequency is that of the tuning node and not of vctrl itself,
+scaled after en by the settling curve of the fixed bias. The
 oscillator's gain is taken afresh at the tuning node at least once a
 nanosecond, so the curved tuning characteristic is followed piecewise. The
 phase feeds nothing back, so the exponential of the rest is kept between
@@ -59,11 +60,12 @@ The block models and the runs that measure them are listed in the table below.
    * - vco
      - Output frequency of every band on a monotone cubic through five control
        levels, with the band's local slope imposed at VDD/2; a first-order
-       pole between vctrl and the frequency
+       pole between vctrl and the frequency; a scale of 1 + e(t − t_en) from
+       the fixed bias's settling after en
      - One ring steps through the bands at each level, loading its own
        divider, ``outbuf``, ``clkbuf_16`` and 150 fF, in fast and slow halves
        (section 2.1); the pole from vctrl steps in the loop's band (section
-       2.2)
+       2.2); the settling curve from en rising in the same band (section 2.3)
    * - divider
      - A word loaded at ``div_out`` edge k sets the cycle from edge k+2 to
        edge k+3; delay from the clk fall to ``div_out`` by active cell count
@@ -138,12 +140,18 @@ as does a slope slot with fewer than 20 whole cycles.
      - Nearest 415 MHz
      - Three lines of 40 cycles, 100 ns settling
      - 100 steps a cycle
+   * - Settling
+     - VDD/2
+     - Nearest 415 MHz
+     - 40 ns windows to 5 µs after en
+     - 30 steps a cycle of the settled ring, ×1.05
 
 The loader refuses a table that is not on the five levels, a band that falls by
 more than 0.05 % between two points or does not rise from VDD/4 to VDD/2 and
 from VDD/2 to 3·VDD/4, a missing slope or pole, and a curve whose gain at VDD/2
 differs by more than 2 % from the measured slope. The last happens where no
-monotone cubic through the points can hold the slope. ``make model-check``
+monotone cubic through the points can hold the slope. The loader's checks of
+the settling curve are given in section 2.3. ``make model-check``
 runs these checks on a curved table with a known slope and on garbled tables.
 
 2.2 Tuning pole
@@ -187,6 +195,96 @@ than with it.
      - −76.28 and −69.40, 74.76 and 68.44
    * - Loaded over held, scales taken (UP, DN)
      - 0.910 and 0.916; 0.915, 0.911
+
+2.3 Fixed-bias settling
+-----------------------
+
+The ring takes most of its current from the fixed reference, which is
+RC-filtered below 50 kHz. A bypass shorts the filter resistors after en until
+a timer inside the block releases it, near 0.45 µs at tt. The model multiplies
+the oscillator's frequency by 1 + e(t − t_en), where t_en is the last rise of
+en from the controller. The error e is held at its first point from en to
+that point, is linear between points, and is 0 after the last point and
+while en is low. A loop built with en already high, as in the fixed-code and
+agreement runs, starts settled, like the transistor decks that begin from a
+pre-run. The points of the curve are events of the loop, so each step lies on
+one straight segment, and the phase takes the segment's slope as a quadratic
+term. The curve then gives the phase exactly at a fixed vctrl.
+
+The bench measures e in the band of the tuning lag at VDD/2, with the ring
+loaded as in the band runs and its vlo from a ``bias`` instance. One deck
+holds three transient runs, each from its own operating point, and runs in
+the oscillator's pool beside the band runs:
+
+1. A probe with en high times 20 cycles of the ring, and the step cap is set
+   to 1/30 of that period over 1.05.
+2. The ring with en high under that cap gives f_final over 20 to 140 ns. Its
+   filtered nodes start at their final values, and ``.ic`` on the three ring
+   stages starts it.
+3. En rises from low 5 ns into the run, and f is taken from the rising edges
+   at VDD/2 over 40 ns centred on each time of the curve.
+
+The second and third runs share one cap because the ring's frequency depends
+on it. At tt the settled ring of band 5 read 714.80 MHz under a 78 ps cap and
+719.52 MHz under 44 ps (schematic, the bench's deck). The bench fails where the
+fastest frequency of the curve gets fewer than 30 steps a cycle.
+
+The curve is written as ``vco.settle_s`` and ``vco.settle_error`` and printed
+on a comment line with the tuning pole. The loader refuses the curve when a
+time is not positive or does not rise, an error is not finite or not above
+−1, the two lists differ in length, or it holds more than 20 points. A file
+without the two keys reads as a ring settled from en, as do the files written
+before the curve.
+
+The curve at tt_27C_1v80 is given in the table below, from one direct call of
+the bench's measurement on the schematic netlist of the blocks, outside
+``signoff``. Band 5 was the band nearest 415 MHz at VDD/2 in a band run of the
+same netlist, the cap was 44.0 ps, and f_final was 719.52 MHz. The deck took
+1316 s of ngspice CPU.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 25 25 25
+
+   * - After en (µs)
+     - e (%)
+     - After en (µs)
+     - e (%)
+   * - 0.2
+     - −36.21
+     - 1.0
+     - −27.85
+   * - 0.3
+     - −29.32
+     - 1.1
+     - −27.66
+   * - 0.4
+     - −29.10
+     - 1.5
+     - −26.89
+   * - 0.5
+     - −28.87
+     - 2.4
+     - −24.99
+   * - 0.6
+     - −28.67
+     - 3.5
+     - −22.54
+   * - 0.8
+     - −28.25
+     - 5.0
+     - −28.21
+
+The ring had not reached its final frequency 5 µs after en, against 0.1 % at
+1 µs that the bypass is meant to give, so a model built from this curve steps
+up by 28 % at its last point. A copy of the same deck that saved the fixed
+bias's nodes (tt, 78 ps cap) shows the cause. The timer released the bypass
+near 0.3 µs, when pfix still stood at 1.68 V, and pfix then fell through its
+filter to 0.84 V at 5 µs, against 0.67 V at the operating point with en high.
+The band, slope and step runs measure the ring within about 0.5 µs of en, so at
+this state of the oscillator they read it before its fixed bias has settled.
+In a band run of the same netlist, band 5 read 406.2 MHz at VDD/2, against the
+719.52 MHz above.
 
 3 Programming interface
 =======================

@@ -10,9 +10,11 @@ The random part of the jitter estimate starts from three device noise sources:
 the free-running phase noise of the oscillator, the output current noise of the
 charge pump and the phase noise of the reference buffer. ``benches/noise.py``
 measures them at one corner on the netlist that sign-off gives it, and the loop
-model shapes them by the loop's transfer functions. The thermal noise of the
-poly resistors in the oscillator and the pump's bias is added by the bench from
-each resistor's operating point. The filter's resistor noise is computed by the
+model shapes them by the loop's transfer functions. The oscillator is always
+simulated with ``bias`` driving its vlo port, so the reference tap's noise
+reaches the fixed reference and the tuning amplifier as it does in the loop.
+The thermal noise of the poly resistors in the oscillator and in ``bias`` is
+added by the bench from each resistor's operating point. The filter's resistor noise is computed by the
 model from the measured R, and the modulator's quantization comes from the
 model's own time-domain run.
 
@@ -52,7 +54,14 @@ the model takes them. Spectra are one-sided.
 The flicker coefficients are read at 1 MHz, near the loop bandwidth where the
 oscillator's noise matters most, and the slope s between 100 kHz and 10 MHz.
 The kit's NMOS flicker falls as about f\ :sup:`−0.84`, so s is near 0.15 where
-NMOS devices dominate and near 0 for PMOS.
+NMOS devices dominate and near 0 for PMOS. Noise of the fixed reference passes
+its filter (below 50 kHz) on the way to the ring, so that part's s is well
+below zero.
+
+The oscillator must meet a free-running L(1 MHz) of at most −93 dBc/Hz at
+400 MHz and −87 dBc/Hz at 800 MHz at tt. Both figures lie on one line rising
+20 dB a decade with the carrier, and the bench prints that line's value at each
+point's own carrier beside the measured total.
 
 2 Oscillator
 ============
@@ -64,7 +73,12 @@ The ring runs free at the asked band and vctrl, loaded as the loop loads it:
 the divider level of ``circuits/divider.spice`` with p at the nearest integer
 ratio, ``outbuf``, and a kit clkbuf_16 with 150 fF of wire on clk_out. A short
 pre-run at about 50 steps a cycle gives the free-running frequency, the gain
-from vctrl ± 20 mV and the gains of the two bias nodes (section 2.4).
+from vctrl ± 20 mV and the gains of the four bias nodes (section 2.4). Each
+ring, the twin included, has its own ``bias`` block on vlo with iref into a
+0 V source. en is high from the operating point on, and an initial condition
+on the ring nodes starts the ring. An en edge inside the run is avoided because
+the filtered fixed bias would then settle for microseconds, which the frequency
+and the kicks would read as drift.
 
 Twenty triangular charge kicks of 1 fC, 1 % of a period wide, are then
 injected into ring1 in one transient with trap and 200 steps a cycle. They lie
@@ -90,10 +104,14 @@ edge-time difference, which cancels the drift exactly at twice the cost.
 The ring node voltages are read at 64 equal phases of the last cycle before
 the first kick. For each phase a ``.noise`` run holds ring2 and ring3 at their
 voltages and ring1 through a 10 Ω sense resistor, which opens the ring and
-holds stage 1 at that point of the cycle. nbias and pbias are held for AC by
-1 µF, so that the bias mirrors' noise stays out of this part. The noise
-current into ring1 is the sense voltage over 10 Ω, and only generators inside
-the oscillator are counted, so the sense resistor's own noise is left out.
+holds stage 1 at that point of the cycle. nfix, pfix, ntune and ptune are held
+for AC by 1 µF, so that the bias noise stays out of this part. The noise
+current into ring1 is the sense voltage over 10 Ω. Only generators inside the
+oscillator that are not ``Xfix_`` or ``Xtune_`` devices are counted, since
+those reach the ring through the bias nodes and are counted in section 2.4.
+The sense resistor's own noise is left out as well. The bench fails when the
+starving devices (``Xstarve_``) or the stage switches (``Xpswitch``,
+``Xnswitch``) give no generator in this run.
 Each generator's white part and each flicker generator are kept apart. The
 run is repeated at 100 kHz, 1 MHz and 10 MHz.
 
@@ -116,60 +134,61 @@ interpolated linearly between the kick phases onto the 64 points.
 2.4 Bias nodes
 --------------
 
-The V-to-I device, the floor resistor and the three mirrors feed every stage at
-once through two nodes: nbias sets the NMOS starving devices and pbias the PMOS
-ones. A generator moves the frequency only through the voltages it puts on
-these two nodes, and the two nodes have very different gains, so each
+Each stage is starved by a fixed pair, whose gates are nfix (NMOS) and pfix
+(PMOS), in parallel with a tuning pair on ntune and ptune. nfix and pfix come
+from the fixed reference through an RC filter below 50 kHz, and ntune and
+ptune from the amplifier that forces vctrl − vlo across a resistor. A
+generator moves the frequency only through the voltages it puts on these four
+nodes, and their gains differ by more than an order of magnitude, so each
 generator is weighted by where it moves them and never by the gain from vctrl.
 
-The pre-run holds vctrl at its point for four more segments and injects 4 µA
-out of and then into nbias, and the same into pbias. The mean node voltages
-over whole cycles and the frequency of each segment give the gain of each node
-with the other held, K\ :sub:`n` and K\ :sub:`p` in Hz/V. A current into nbias
-moves pbias as well through the pbias mirror, so the two pairs are solved
-together. The bench fails when an injection moves its node by less than 1 mV
-or more than 60 mV.
+The pre-run holds vctrl at its point for eight more segments and injects 4 µA
+out of and then into each node in turn. The mean node voltages over whole
+cycles and the frequency of each segment are fitted together with the segment
+before the vctrl steps as the base frequency plus each node's gain
+K\ :sub:`k` in Hz/V times its voltage. A joint fit is needed because a
+current into ntune moves ptune through its mirror, and because the filtered
+nodes integrate the injected current and stay displaced after their own
+segments. The bench fails when an injection moves its own node by less than
+1 mV or more than 60 mV, and when the moves are so alike that the Hadamard
+ratio of the scaled move matrix falls below 0.01.
 
 A ``.noise`` run at the vctrl bias point then takes as its output
-K\ :sub:`n`·v(nbias) + K\ :sub:`p`·v(pbias), built from two voltage-controlled
+Σ\ :sub:`k` K\ :sub:`k`·v(node\ :sub:`k`), built from four voltage-controlled
 sources that load nothing. Each generator's output is then its frequency noise
 S\ :sub:`f` in Hz²/Hz, its white part is its a2 and its flicker part times
-frequency at 1 MHz is its a3, since S\ :sub:`φ` = S\ :sub:`f`/f². The node gains
-are checked twice against the measured K\ :sub:`vco`: through the node voltages
-of the pre-run's vctrl steps, and through the ``.noise`` run's own gain from
-vctrl. The bench fails when either differs by more than 10 %.
+frequency at 1 MHz is its a3, since S\ :sub:`φ` = S\ :sub:`f`/f². The node
+gains are checked twice against the measured K\ :sub:`vco`: through the node
+voltages of the pre-run's vctrl steps, and through the ``.noise`` run's own
+gain from vctrl. The bench fails when either differs by more than 10 %.
 
-The generators are summed by device group as the table below lists. Any other
-device of the oscillator seen in this run falls in ``bias_other``, which holds
-the decode logic and the stage devices, whose own noise is counted in section
-2.3. The bench fails when a listed device gives no noise, so the table cannot
-fall out of step with the netlist unnoticed.
+The generators are summed by the device name prefixes that the table below
+lists. The bench fails when a group has no member in the oscillator's netlist,
+and when a group gives no noise in this run, so the groups cannot fall out of
+step with the netlist unnoticed.
 
 .. list-table::
    :header-rows: 1
-   :widths: 18 40 42
+   :widths: 18 30 52
 
    * - Part
      - Devices
      - Role
+   * - ``ring``
+     - stage devices, section 2.3
+     - starving pairs (``Xstarve_``), switches, band capacitor switches and taps
+   * - ``fixed``
+     - ``Xfix_*``
+     - fixed reference, its filter, bypass and timer
    * - ``tuning``
-     - Xv2i, Xdegen_en
-     - V-to-I device and its enable switch, the tuning path from vctrl
-   * - ``bias_floor``
-     - Xfloor_en
-     - enable switch of the floor current
-   * - ``bias_pref``
-     - Xpref, Xpref_off
-     - PMOS diode that sums the V-to-I and floor currents
-   * - ``bias_nbias``
-     - Xnmirror, Xndiode, Xnbias_off
-     - mirror to nbias and the nbias diode
-   * - ``bias_pbias``
-     - Xpmirror, Xpdiode, Xpbias_off
-     - NMOS mirror to pbias and the pbias diode
+     - ``Xtune_*``
+     - tuning amplifier, its V/R stage and the mirrors to ntune and ptune
    * - ``resistors``
-     - Xrdegen, Xrfloor
+     - every poly resistor of ``vco`` and ``bias``
      - thermal noise, section 2.5
+   * - ``other``
+     - every other device of ``vco`` and ``bias``
+     - enable and band decode, and the ``bias`` devices that reach vlo
 
 2.5 Resistor noise
 ------------------
@@ -187,10 +206,19 @@ resistor and the current through it give R = V/I. The current source, set to
 1 A of AC in turn, gives the transfer H from the resistor to the run's output at
 1 MHz. The resistor then adds 4kT/R·\|H\|², white, at the corner's temperature,
 and ngspice's own generators inside that instance are left out so that nothing
-is counted twice. A resistor that carries less than 1 nA at its bias point
-fails the bench, since V/I then says nothing. A poly resistor in ``refbuf``, or
-one inside a subcircuit nested in a block, also fails it, because no sense
-source can reach it from here.
+is counted twice. A resistor that carries less than 1 nA at its bias point,
+such as the fixed bias's filter resistors, has no useful V/I. Its resistance
+is then taken from a unit AC voltage on its own sense source at 1 kHz, as the
+AC voltage across it over the AC current through it, and the bench fails when
+that ratio is missing or not a positive real number. A poly resistor in
+``refbuf``, or one inside a subcircuit nested in a block, also fails the bench,
+because no sense source can reach it from here.
+
+The resistors of ``bias`` are counted in the oscillator's ``resistors`` part
+as well as in the pump's noise. vlo is the tap of the 4 × 10 kΩ string, and it
+sets the fixed reference and the zero of the tuning amplifier, so the string's
+noise reaches the ring. The reference resistor of ``bias`` does not set vlo
+and is counted for completeness.
 
 3 Charge pump
 =============
@@ -236,12 +264,19 @@ for independent edges at 50 MHz.
   output inverter, the divider and ``outbuf``) is not counted.
 * The bias node gains are static and hold only well below the ring frequency.
   They come from the mean node voltages, so the ripple that the stages couple
-  onto nbias and pbias is averaged, not modelled. The filter's noise on vctrl
+  onto the four nodes is averaged, not modelled. The filter's noise on vctrl
   is the model's.
+* White noise outside the stages is read at 1 MHz and extended as 1/f² by the
+  model. Noise of the fixed part falls faster above its 50 kHz filter, so the
+  model overstates it above 1 MHz and understates it below. L(1 MHz) itself
+  is exact to this method.
 * The resistor noise is thermal only. Any flicker that ngspice gives a
   resistor's own generators is dropped with them, under 1e-6 of the pump's
   flicker at tt.
 * The drift fit leaves an error in h that the twin runs in section 6 bound.
+  A ring started from its operating point can still be settling over its
+  first tens of cycles. Where the printed fit residual is not well below the
+  kick steps (a few ps), the point is run again with ``--twin``.
 * The pump estimate counts its shared reference twice and holds only while the
   switches are fully on; the noise of the edges of the switch drives is not
   counted.
@@ -253,7 +288,10 @@ for independent edges at 50 MHz.
 6 Results
 =========
 
-The figures below are schematic estimates from ``.noise`` at bias points and
+The figures below come from the first ring (``circuits/vco.spice`` before the
+rebuild, with nbias and pbias and a V-to-I tuning device), split by the device
+groups of that bench. The rebuilt oscillator has not yet been run through the
+bench in this tree. They are schematic estimates from ``.noise`` at bias points and
 the impulse sensitivity, with estimated wire loads, and never the jitter of a
 transient run. They come from two ``make noise`` runs outside CI, each
 ``signoff sim`` of the configuration it writes, with the drift fit: POINTS
@@ -587,17 +625,39 @@ sources of its one point took 368 s of CPU.
 =========
 
 The model bench calls ``noise.measure(points)`` with the corner's
-$SIGNOFF_HEADER and $SIGNOFF_NETLIST in its environment. From a command bench
-the same runs are made by
+$SIGNOFF_HEADER and $SIGNOFF_NETLIST in its environment and reads only the
+totals (``f0_hz``, ``a2``, ``a3`` of the point nearest its carrier, and the
+pump and ref entries). From a command bench the same runs are made by
 
 .. code-block:: console
 
-   python3 benches/noise.py --point 11:0.945 --point 1:0.900 [--twin]
+   python3 benches/noise.py --point 15:0.900 --point 2:0.900 [--twin]
 
-which prints the main figures as ``name = value`` and writes
-``$SIGNOFF_DIR/noise/noise.json``. For each point it prints L(1 MHz) at the
-point's carrier for every part of section 2.4, for the bias groups together
-and for the total (``band11_l1m_bias_nbias``, ``band11_l1m_bias``,
-``band11_l1m_total``), with the node gains, each resistor and the loudest
-devices in comment lines. ``make noise CORNER=... POINTS="..."`` runs it at one
-corner.
+which writes ``$SIGNOFF_DIR/noise/noise.json`` and prints, for each point,
+the lines that the table below lists. A 400 MHz and an 800 MHz point in one
+run check both figures of section 1. ``make noise CORNER=... POINTS="..."``
+runs it at one corner.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - Printed name (point band 15, vctrl 0.900 V)
+     - Value
+   * - ``band15_900mv_f0_mhz``
+     - free-running carrier f0 in MHz
+   * - ``band15_900mv_l1m_ring``, ``_fixed``, ``_tuning``, ``_resistors``,
+       ``_other``
+     - L(1 MHz) of each part of section 2.4 at f0, in dBc/Hz
+   * - ``band15_900mv_l1m_total``
+     - L(1 MHz) of the whole oscillator at f0, in dBc/Hz
+   * - ``band15_900mv_l1m_limit``
+     - −93 dBc/Hz + 20·log10(f0 / 400 MHz)
+   * - ``band15_900mv_a2``, ``band15_900mv_a3``
+     - the totals that the model reads
+
+Comment lines beside them give the node gains and both K\ :sub:`vco` checks,
+the kick reference with its fit residual and rms sensitivity, each resistor with its resistance and how it was found, and the loudest
+devices outside the stages. The pump and reference figures follow as
+``pump_white_a2_hz``, ``pump_resistor_white_a2_hz``, ``pump_flicker_a2``,
+``pump_duty`` and ``ref_white_rad2_hz``.

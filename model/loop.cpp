@@ -64,6 +64,8 @@ Loop::Loop(const Params& params, std::unique_ptr<Controller> controller)
     controller_->reset(true);
     controller_->reset(false);
     codes_ = controller_->codes();
+    // a loop built with en high starts settled, as the decks it is held against
+    en_time_ = codes_.en ? -kNever : kNever;
     divider_.reset(codes_.p);
     double level = filter_.preset_level(codes_.preset_sel);
     filter_.set(level, level, level);
@@ -75,7 +77,7 @@ Loop::Loop(const Params& params, std::unique_ptr<Controller> controller)
 
 double Loop::frequency() const {
     if (!codes_.en) return 0.0;
-    return vco_.frequency(codes_.band, tune_);
+    return vco_.frequency(codes_.band, tune_) * vco_.settle_scale(time_ - en_time_);
 }
 
 void Loop::set_reset(bool asserted) {
@@ -97,8 +99,23 @@ void Loop::apply_codes() {
         next_rise_phase_ = phase_ + divider_.length();
         next_fall_phase_ = phase_ + 0.5 * divider_.length();
         fall_armed_ = true;
+        en_time_ = time_;
     }
     codes_ = codes;
+}
+
+// Next point of the settling curve, where its slope changes. The time since en
+// is rounded, so a point already reached is passed over here rather than
+// returned again, which would stall the event loop.
+double Loop::settle_event() const {
+    if (!codes_.en) return kNever;
+    double since = time_ - en_time_;
+    for (;;) {
+        double point = vco_.next_settle_point(since);
+        if (point < 0) return kNever;
+        if (en_time_ + point > time_) return en_time_ + point;
+        since = point;
+    }
 }
 
 // ------------------------------------------------------------------------------
@@ -108,8 +125,9 @@ void Loop::apply_codes() {
 // The phase row feeds nothing back, so the exponential is taken with the
 // oscillator's input integrated at unit gain and the phase row is scaled after.
 // Between edges the rest of the matrix and the step repeat, so their
-// exponentials are kept.
-Vector Loop::propagate(const Matrix& a, double dt, const Vector& x) {
+// exponentials are kept. ramp adds a phase of ramp dt^2 / 2, the settling
+// curve's slope over the step.
+Vector Loop::propagate(const Matrix& a, double dt, const Vector& x, double ramp) {
     const int input = vco_.pole() > 0 ? kTune : kVctrl;
     Matrix unit = a;
     unit[kPhase] = Vector{};
@@ -130,7 +148,7 @@ Vector Loop::propagate(const Matrix& a, double dt, const Vector& x) {
     double integral = 0;
     for (int j = 0; j < kStates; ++j)
         if (j != kPhase) integral += (*e)[kPhase][j] * x[j];
-    end[kPhase] = x[kPhase] + a[kPhase][input] * integral + a[kPhase][kOne] * dt;
+    end[kPhase] = x[kPhase] + a[kPhase][input] * integral + a[kPhase][kOne] * dt + 0.5 * ramp * dt * dt;
     return end;
 }
 
@@ -151,11 +169,24 @@ bool Loop::advance(double until) {
     }
     double v0 = filter_.vctrl();
     double u0 = lag ? tune_ : v0;
+
+    // land exactly on until, so that the event there is due
+    bool last = until - time_ <= kMaxStep;
+    double dt = last ? until - time_ : kMaxStep;
+
+    // Curve points are events, so the settling scale is one straight segment
+    // over the step. It is read at the middle of the step, clear of the points,
+    // where the rounded time since en could fall on either side of one.
+    double ramp = 0;
     if (codes_.en) {
+        double middle = time_ + 0.5 * dt - en_time_;
+        double slope = vco_.settle_slope(middle);
+        double scale = vco_.settle_scale(middle) - 0.5 * dt * slope;
         double f0 = vco_.frequency(codes_.band, u0);
         double k  = vco_.gain(codes_.band, u0);
-        a[kPhase][input] = k;
-        a[kPhase][kOne]  = f0 - k * u0;
+        a[kPhase][input] = scale * k;
+        a[kPhase][kOne]  = scale * (f0 - k * u0);
+        ramp = slope * f0;
     }
     Vector x{};
     x[kCpout] = filter_.cpout();
@@ -165,10 +196,7 @@ bool Loop::advance(double until) {
     x[kOne]   = 1.0;
     x[kTune]  = u0;
 
-    // land exactly on until, so that the event there is due
-    bool last = until - time_ <= kMaxStep;
-    double dt = last ? until - time_ : kMaxStep;
-    Vector end = propagate(a, dt, x);
+    Vector end = propagate(a, dt, x, ramp);
 
     double target = std::min(next_rise_phase_, fall_armed_ ? next_fall_phase_ : kNever);
     bool crossed = codes_.en && end[kPhase] >= target;
@@ -178,11 +206,11 @@ bool Loop::advance(double until) {
         double s = std::clamp((target - phase_) / std::max(a[kPhase][kOne] + a[kPhase][input] * u0, 1.0),
                               0.0, dt);
         for (int iteration = 0; iteration < 60; ++iteration) {
-            Vector xs = propagate(a, s, x);
+            Vector xs = propagate(a, s, x, ramp);
             double error = xs[kPhase] - target;
             if (error >= 0) high = s; else low = s;
             if (high - low < 1e-17) break;
-            double rate = a[kPhase][kOne] + a[kPhase][input] * xs[input];
+            double rate = a[kPhase][kOne] + a[kPhase][input] * xs[input] + ramp * s;
             double next = s - error / std::max(rate, 1.0);
             if (!(next > low && next < high)) next = 0.5 * (low + high);
             // Newton may converge from below, where high still holds the whole
@@ -191,7 +219,7 @@ bool Loop::advance(double until) {
             s = next;
         }
         dt = high;
-        end = propagate(a, dt, x);
+        end = propagate(a, dt, x, ramp);
         end[kPhase] = std::max(end[kPhase], target);
     }
 
@@ -286,7 +314,8 @@ void Loop::on_div(bool level) {
 void Loop::run_until(double until) {
     while (time_ < until) {
         double reset = pfd_.reset_time() >= 0 ? pfd_.reset_time() : kNever;
-        double next = std::min({until, next_ref_, next_ref_fall_, rise_at_, fall_at_, reset});
+        double next = std::min({until, next_ref_, next_ref_fall_, rise_at_, fall_at_, reset,
+                                settle_event()});
         if (next > time_ && advance(next)) continue;
         if (time_ < next) continue;
 

@@ -155,8 +155,9 @@ private:
     enum class ApbState { Idle, Setup, Access };
 
     void apply_codes();
+    double settle_event() const;
     bool advance(double until);
-    Vector propagate(const Matrix& a, double dt, const Vector& x);
+    Vector propagate(const Matrix& a, double dt, const Vector& x, double ramp);
     void on_ref(bool level);
     void on_div(bool level);
     bool apb_transfer(bool write, uint8_t address, uint32_t data);
@@ -182,6 +183,7 @@ private:
     bool   fall_armed_      = true;
     double phase_error_     = 0;
     double last_ref_        = -1;
+    double en_time_         = 0;       // last rise of en, for the settling curve
     double peak_frequency_  = 0;
     EdgeRecord record_;
 

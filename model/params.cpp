@@ -39,6 +39,25 @@ constexpr double kPoleHigh    = 100e9;
 
 std::string band_name(size_t band) { return "params: vco band " + std::to_string(band); }
 
+void check_settle(const VcoParams& vco) {
+    const auto& times = vco.settle_s;
+    const auto& errors = vco.settle_error;
+    if (times.size() != errors.size())
+        throw std::runtime_error("params: vco.settle_s has " + std::to_string(times.size()) +
+                                 " times against " + std::to_string(errors.size()) + " errors");
+    if (times.size() > kSettlePoints)
+        throw std::runtime_error("params: vco settling curve has " + std::to_string(times.size()) +
+                                 " points, at most " + std::to_string(kSettlePoints) + " allowed");
+    for (size_t k = 0; k < times.size(); ++k) {
+        positive(times[k], "vco.settle_s");
+        finite(errors[k], "vco.settle_error");
+        if (!(errors[k] > -1))
+            throw std::runtime_error("params: vco.settle_error stops the ring");
+        if (k > 0 && !(times[k] > times[k - 1]))
+            throw std::runtime_error("params: vco.settle_s does not rise at point " + std::to_string(k));
+    }
+}
+
 void check_vco(const VcoParams& vco, double vdd) {
     std::vector<double> levels = vco_levels(vdd);
     if (vco.vctrl.size() != levels.size())
@@ -57,6 +76,7 @@ void check_vco(const VcoParams& vco, double vdd) {
     if (!(vco.pole >= kPoleLow && vco.pole <= kPoleHigh))
         throw std::runtime_error("params: vco.pole_hz " + std::to_string(vco.pole) +
                                  " lies outside 1 MHz to 100 GHz");
+    check_settle(vco);
 
     Vco curve(vco);
     for (size_t band = 0; band < 16; ++band) {
@@ -109,6 +129,15 @@ Params load_params(const std::string& path) {
     params.vco.slope_vctrl = vco.at("slope_vctrl").as_number();
     params.vco.slope       = vco.at("slope").as_numbers();
     params.vco.pole        = vco.at("pole_hz").as_number();
+
+    // Files written before the settling curve read as settled from en.
+    bool has_times = vco.fields.count("settle_s") > 0, has_errors = vco.fields.count("settle_error") > 0;
+    if (has_times != has_errors)
+        throw std::runtime_error("params: vco.settle_s and vco.settle_error come together");
+    if (has_times) {
+        params.vco.settle_s     = vco.at("settle_s").as_numbers();
+        params.vco.settle_error = vco.at("settle_error").as_numbers();
+    }
 
     const Json& pump = root.at("pump");
     params.pump.i_up        = pump.at("i_up").as_numbers();

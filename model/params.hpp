@@ -20,6 +20,8 @@ struct VcoParams {
     double              slope_vctrl = 0;       // grid point where the slope is imposed, V
     std::vector<double> slope;                 // [band] local gain there, Hz/V; empty for none
     double              pole = 0;              // tuning-path pole, Hz; 0 for none
+    std::vector<double> settle_s;              // times after en, s; empty for none
+    std::vector<double> settle_error;          // f / f_final - 1 at each time
 };
 
 struct PumpParams {
@@ -46,6 +48,9 @@ struct Params {
     PumpParams    pump;
     DividerParams divider;
 };
+
+// Longest fixed-bias settling curve
+constexpr size_t kSettlePoints = 20;
 
 // Control levels of the band table: 0.40 V, VDD/4, VDD/2, 3 VDD/4, VDD - 0.40 V
 std::vector<double> vco_levels(double vdd);

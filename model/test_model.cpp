@@ -423,6 +423,10 @@ std::string write_params(const vt::Params& p, const std::string& name, const std
         {"vctrl", numbers(p.vco.vctrl)}, {"freq", "[" + bands + "]"},
         {"slope_vctrl", std::to_string(p.vco.slope_vctrl)}, {"slope", numbers(p.vco.slope)},
         {"pole_hz", std::to_string(p.vco.pole)}};
+    if (!p.vco.settle_s.empty() || !p.vco.settle_error.empty()) {
+        vco.push_back({"settle_s", numbers(p.vco.settle_s)});
+        vco.push_back({"settle_error", numbers(p.vco.settle_error)});
+    }
     std::string vco_text;
     for (const auto& [key, value] : vco)
         if (key != drop) vco_text += (vco_text.empty() ? "" : ", ") + ("\"" + key + "\": " + value);
@@ -593,6 +597,142 @@ void tuning_pole_tests() {
     }
 }
 
+// ------------------------------------------------------------------------------
+// Fixed-bias settling after en
+// ------------------------------------------------------------------------------
+
+// Loop at a fixed vctrl, pump off, with en raised at the first ref edge (20 ns)
+struct EnLoop {
+    vt::Loop          loop;
+    vt::FixedCodes*   fixed;
+    static constexpr double kEn = 20e-9;
+
+    explicit EnLoop(const vt::Params& p, vt::Codes start)
+        : loop(p, std::make_unique<vt::FixedCodes>(start, start.p, 0, false)),
+          fixed(static_cast<vt::FixedCodes*>(&loop.controller())) {
+        loop.set_filter(0.9, 0.9, 0.9);
+        loop.run_until(10e-9);
+        start.en = true;
+        fixed->set(start);
+    }
+};
+
+void settle_tests() {
+    vt::Params p = nominal();
+    vt::Codes start;
+    start.en = false;
+    start.band = 3;
+    start.preset = false;
+    start.pump_en = false;
+    start.p = 10;
+    const double f = 1.0e9 * std::pow(0.93, 3);
+
+    // scale on its own: held, linear, past the end, before en
+    vt::Params ramp = p;
+    ramp.vco.settle_s = {0.2e-6, 0.6e-6, 1.0e-6};
+    ramp.vco.settle_error = {-0.04, -0.02, -0.02};
+    vt::Vco curve(ramp.vco);
+    close("settle scale held before the first point", curve.settle_scale(0.1e-6), 0.96, 1e-12);
+    close("settle scale midway along a segment", curve.settle_scale(0.4e-6), 0.97, 1e-12);
+    close("settle scale at the last point", curve.settle_scale(1.0e-6), 0.98, 1e-12);
+    close("settle scale past the last point", curve.settle_scale(1.5e-6), 1.0, 0);
+    close("settle scale before en", curve.settle_scale(-1e-9), 1.0, 0);
+    close("settle slope along a segment (1/s)", curve.settle_slope(0.4e-6), 0.02 / 0.4e-6, 1e-12);
+    close("settle slope where held", curve.settle_slope(0.1e-6) + 1, 1.0, 0);
+
+    // a step of -2 % that ends 1 us after en, through the loop
+    vt::Params step = p;
+    step.vco.settle_s = {0.3e-6, 1.0e-6};
+    step.vco.settle_error = {-0.02, -0.02};
+    EnLoop stepped(step, start);
+    vt::Loop& loop = stepped.loop;
+    check(loop.frequency() == 0 && loop.vco_phase() == 0, "no frequency before en", loop.frequency(), 0);
+    loop.run_until(EnLoop::kEn + 0.5e-6);
+    close("frequency inside the step", loop.frequency(), 0.98 * f, 1e-12);
+    close("phase inside the step (cycles)", loop.vco_phase(), 0.98 * f * 0.5e-6, 1e-9);
+    loop.run_until(EnLoop::kEn + 1.5e-6);
+    close("frequency after the step", loop.frequency(), f, 1e-12);
+    close("phase after the step (cycles)", loop.vco_phase(), f * (0.98 * 1.0e-6 + 0.5e-6), 1e-9);
+
+    // the ramp through the loop: the phase integrates the linear segment
+    EnLoop ramped(ramp, start);
+    ramped.loop.run_until(EnLoop::kEn + 0.6e-6);
+    close("phase over held and linear parts (cycles)", ramped.loop.vco_phase(),
+          f * (0.96 * 0.2e-6 + 0.97 * 0.4e-6), 1e-9);
+    close("frequency at the segment's end", ramped.loop.frequency(), 0.98 * f, 1e-12);
+
+    // a loop built with en high is taken as settled
+    vt::Codes running = start;
+    running.en = true;
+    vt::Loop settled(step, std::make_unique<vt::FixedCodes>(running, 10, 0, false));
+    settled.set_filter(0.9, 0.9, 0.9);
+    settled.run_until(0.5e-6);
+    close("loop built with en high has no settling", settled.frequency(), f, 1e-12);
+
+    // loader: the good curve, no curve, and garbled ones
+    vt::Params good = curved_params();
+    good.vco.settle_s = {0.2e-6, 0.5e-6, 1.0e-6, 5.0e-6};
+    good.vco.settle_error = {-0.01, 0.002, -0.0004, 0.0};
+    std::string reason;
+    bool ok = loads(write_params(good, "settle_good"), &reason);
+    check(ok, ("loader takes a settling curve " + reason).c_str(), ok, 1);
+    vt::Params none = curved_params();
+    ok = loads(write_params(none, "settle_none"), &reason);
+    check(ok, "loader takes a file without the curve", ok, 1);
+    if (ok) {
+        vt::Vco plain(vt::load_params(write_params(none, "settle_none")).vco);
+        close("no curve reads as settled", plain.settle_scale(0.2e-6), 1.0, 0);
+    }
+
+    vt::Params falling = good;
+    falling.vco.settle_s[2] = 0.4e-6;
+    refused("loader refuses settling times that fall", falling, "settle_falling");
+    vt::Params repeated = good;
+    repeated.vco.settle_s[2] = repeated.vco.settle_s[1];
+    refused("loader refuses a repeated settling time", repeated, "settle_repeated");
+    vt::Params negative = good;
+    negative.vco.settle_s[0] = -0.2e-6;
+    refused("loader refuses a settling time before en", negative, "settle_negative");
+    vt::Params ragged = good;
+    ragged.vco.settle_error.pop_back();
+    refused("loader refuses times and errors of two lengths", ragged, "settle_ragged");
+    refused("loader refuses times without errors", good, "settle_no_errors", "settle_error");
+    vt::Params longer = good;
+    longer.vco.settle_s.clear();
+    longer.vco.settle_error.clear();
+    for (int k = 1; k <= 21; ++k) {
+        longer.vco.settle_s.push_back(k * 0.25e-6);
+        longer.vco.settle_error.push_back(0.0);
+    }
+    refused("loader refuses a curve of 21 points", longer, "settle_long");
+    longer.vco.settle_s.pop_back();
+    longer.vco.settle_error.pop_back();
+    check(loads(write_params(longer, "settle_twenty")), "loader takes a curve of 20 points", 1, 1);
+
+    // an error too large for a double reads as infinite
+    std::string path = write_params(good, "settle_infinite");
+    {
+        std::FILE* file = std::fopen(path.c_str(), "r");
+        std::string text;
+        for (int c; file && (c = std::fgetc(file)) != EOF;) text += static_cast<char>(c);
+        if (file) std::fclose(file);
+        size_t at = text.find("\"settle_error\": [");
+        if (at != std::string::npos) text.insert(text.find('[', at) + 1, "1e999, ");
+        size_t times = text.find("\"settle_s\": [");
+        if (times != std::string::npos) text.insert(text.find('[', times) + 1, "0.1e-6, ");
+        file = std::fopen(path.c_str(), "w");
+        if (file) { std::fputs(text.c_str(), file); std::fclose(file); }
+    }
+    ok = loads(path, &reason);
+    check(!ok, "loader refuses an infinite settling error", ok, 0);
+    if (!ok) std::printf("     (%s)\n", reason.c_str());
+    vt::Params garbled = good;
+    garbled.vco.settle_error[1] = NAN;
+    bool thrown = false;
+    try { vt::check_params(garbled); } catch (const std::exception&) { thrown = true; }
+    check(thrown, "checks refuse a NaN settling error", thrown, 1);
+}
+
 }  // namespace
 
 int main() {
@@ -603,6 +743,7 @@ int main() {
     retarget_tests();
     band_table_tests();
     tuning_pole_tests();
+    settle_tests();
     std::printf("%d failed\n", failures);
     return failures == 0 ? 0 : 1;
 }

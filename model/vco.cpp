@@ -114,4 +114,33 @@ double Vco::gain(int band, double vctrl) const {
     return (d00 * f[k] + d01 * f[k + 1]) / h + d10 * m[k] + d11 * m[k + 1];
 }
 
+// ------------------------------------------------------------------------------
+// Fixed-bias settling
+// ------------------------------------------------------------------------------
+
+double Vco::settle_scale(double since_en) const {
+    const auto& times = p_.settle_s;
+    const auto& errors = p_.settle_error;
+    if (times.empty() || since_en < 0 || since_en > times.back()) return 1.0;
+    if (since_en <= times.front()) return 1 + errors.front();
+    size_t k = static_cast<size_t>(std::upper_bound(times.begin(), times.end(), since_en) - times.begin());
+    if (k >= times.size()) return 1 + errors.back();
+    double t = (since_en - times[k - 1]) / (times[k] - times[k - 1]);
+    return 1 + errors[k - 1] + t * (errors[k] - errors[k - 1]);
+}
+
+double Vco::settle_slope(double since_en) const {
+    const auto& times = p_.settle_s;
+    const auto& errors = p_.settle_error;
+    if (times.empty() || since_en <= times.front() || since_en >= times.back()) return 0.0;
+    size_t k = static_cast<size_t>(std::upper_bound(times.begin(), times.end(), since_en) - times.begin());
+    return (errors[k] - errors[k - 1]) / (times[k] - times[k - 1]);
+}
+
+double Vco::next_settle_point(double since_en) const {
+    const auto& times = p_.settle_s;
+    auto next = std::upper_bound(times.begin(), times.end(), since_en);
+    return next == times.end() ? -1.0 : *next;
+}
+
 }  // namespace vt

@@ -23,6 +23,17 @@ public:
     // Tuning-path pole, Hz; 0 when the table carries none
     double pole() const { return p_.pole; }
 
+    // Frequency scale 1 + e(since_en) of the fixed bias's settling: e is held at
+    // its first point from en on, linear between points, and 0 beyond the last
+    // point or before en
+    double settle_scale(double since_en) const;
+
+    // Slope of that scale, 1/s
+    double settle_slope(double since_en) const;
+
+    // First curve point later than since_en, or a negative value when none is
+    double next_settle_point(double since_en) const;
+
     const VcoParams& params() const { return p_; }
 
 private:

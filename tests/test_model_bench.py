@@ -213,3 +213,64 @@ def test_held_slot_refuses_a_missing_frequency(f_low):
     with pytest.raises(model.BenchError):
         model.held_slot(11e-9, 12, f_low)
 
+
+
+# ------------------------------------------------------------------------------
+# Fixed-bias settling after en
+# ------------------------------------------------------------------------------
+
+def settling_ring(final, drop, tau, t_en=5e-9, stop=5.03e-6, step=10e-12):
+    """Sine at final (1 + drop e^(-(t - t_en)/tau)) from en on, sampled every step."""
+    time = np.arange(0.0, stop, step)
+    since = np.clip(time - t_en, 0.0, None)
+    phase = final * (time + drop * tau * (1 - np.exp(-since / tau)))
+    return time, 0.9 + 0.9 * np.sin(2 * np.pi * phase)
+
+
+def test_settle_errors_follow_a_known_decay():
+    time, value = settling_ring(406e6, -0.02, 0.5e-6)
+    errors = model.settle_errors(time, value, 0.9, 5e-9, 406e6)
+    want = -0.02 * np.exp(-np.array(model.SETTLE_TIMES) / 0.5e-6)
+    assert len(errors) == len(model.SETTLE_TIMES) <= model.SETTLE_POINTS
+    # whole cycles centre a window within half a period of its time, worth
+    # 3e-5 on the steepest point here
+    assert errors == pytest.approx(want, abs=5e-5)
+
+
+def test_settle_errors_of_a_settled_ring_are_zero():
+    time, value = settling_ring(406e6, 0.0, 0.5e-6)
+    assert np.max(np.abs(model.settle_errors(time, value, 0.9, 5e-9, 406e6))) < 2e-5
+
+
+@pytest.mark.parametrize("final", [0.0, -406e6, float("nan")])
+def test_settle_errors_refuse_a_missing_final_frequency(final):
+    time, value = settling_ring(406e6, -0.02, 0.5e-6, stop=1.2e-6)
+    with pytest.raises(ValueError):
+        model.settle_errors(time, value, 0.9, 5e-9, final, times=(0.2e-6, 1.0e-6))
+
+
+def test_settle_errors_refuse_a_short_record():
+    time, value = settling_ring(406e6, -0.02, 0.5e-6, stop=model.SETTLE_TIMES[-1] - 0.1e-6)
+    with pytest.raises(ValueError):
+        model.settle_errors(time, value, 0.9, 5e-9, 406e6)
+
+
+def test_settle_errors_refuse_overlapping_windows():
+    time, value = settling_ring(406e6, -0.02, 0.5e-6, stop=1.2e-6)
+    with pytest.raises(ValueError):
+        model.settle_errors(time, value, 0.9, 5e-9, 406e6, times=(0.2e-6, 0.22e-6))
+
+
+def test_settling_line_follows_the_pole():
+    params = {"vco": {"slope": [200e6] * 16, "freq": [[1e8, 2e8, 3e8, 4e8, 5e8]] * 16,
+                      "vctrl": [0.4, 0.45, 0.9, 1.35, 1.4], "pole_hz": 100e6}}
+    lag = {"tau": 1.6e-9, "taus": [1.6e-9, 1.6e-9], "band": 5, "step_slope": 200e6, "residual": 0.001}
+    check = {"model": {1: 7e-14, -1: -7e-14}, "loaded": {1: 7e-14, -1: -7e-14},
+             "ratio": {1: 1.0, -1: 1.0}, "up_scale": 1.0, "dn_scale": 1.0}
+    settle = {"band": 5, "final": 719.52e6, "cap": 44e-12, "times": [0.2e-6, 5.0e-6],
+              "errors": [-0.362115, 0.0001]}
+    lines = model.describe(params, {"lag": lag, "check": check, "settle": settle})
+    assert lines[2].startswith("tuning pole") and lines[3].startswith("fixed-bias settling in band 5")
+    assert lines[3].endswith("0.2:-36.212 5.0:+0.010")
+    held = model.describe(params, {"lag": lag, "check": check})
+    assert not any(line.startswith("fixed-bias") for line in held)

@@ -284,28 +284,66 @@ def test_pulse_widths():
 # Bias node gains
 # ------------------------------------------------------------------------------
 
-def test_node_gains_of_a_known_ring():
-    # A current into nbias moves pbias the other way through its mirror; one
-    # into pbias moves pbias alone. The frequency follows both nodes.
-    gain_n, gain_p = 2.987e9, -0.563e9
-    volts = np.array([[0.600, 0.900], [0.610, 0.894],
-                      [0.605, 0.895], [0.605, 0.911]])
-    freq = 4.15e8 + volts @ np.array([gain_n, gain_p])
-    assert noise.node_gains(volts, freq) == pytest.approx([gain_n, gain_p], rel=1e-9)
+GAINS = np.array([2.04e9, -0.05e9, 0.58e9, -0.084e9])
 
-    # the pbias mirror's noise moves pbias only: a full-gain weighting reads
-    # (2987/563)^2 = 28 times its power
+
+def known_runs(gains=GAINS):
+    """Mean node voltages and frequencies of a base run and two runs a node.
+
+    nfix and pfix integrate the injected current, so each stays displaced
+    after its own runs; a current into ntune moves ptune the other way
+    through its mirror.
+    """
+    base = np.array([0.62, 1.05, 0.55, 1.10])
+    moves = np.array([[-0.021, 0.001, -0.008, 0.010],
+                      [-0.011, 0.001, -0.007, 0.012],
+                      [-0.001, -0.018, -0.002, 0.004],
+                      [-0.001, -0.009, -0.002, 0.003],
+                      [-0.001, 0.000, -0.031, 0.035],
+                      [-0.001, 0.000, 0.023, -0.022],
+                      [-0.001, 0.001, -0.002, -0.031],
+                      [-0.001, 0.000, -0.002, 0.037]])
+    volts = np.vstack([base, base + moves])
+    return volts, 4.785e8 + (volts - base) @ gains
+
+
+def test_node_gains_of_a_known_ring():
+    volts, freq = known_runs()
+    assert noise.node_gains(volts, freq) == pytest.approx(GAINS, rel=1e-9)
+    assert noise.own_moves(volts) == pytest.approx([-0.021, -0.018, -0.031, 0.037], abs=1e-12)
+
+    # each node weighted by the gain of vctrl's own node would read the pfix
+    # mirror (2.04 / 0.05)^2 = 1665 times too loud in power
     found = noise.node_gains(volts, freq)
-    assert (gain_n / found[1]) ** 2 == pytest.approx(28.15, rel=1e-3)
+    assert (found[0] / found[1]) ** 2 == pytest.approx(1664.6, rel=1e-3)
 
 
 def test_node_gains_refuse_a_node_that_does_not_move():
-    volts = np.array([[0.600, 0.900], [0.6001, 0.8999],
-                      [0.605, 0.895], [0.605, 0.911]])
+    volts, freq = known_runs()
+    quiet = volts.copy()
+    quiet[5:7, 2] = quiet[0, 2] + 0.0004
+    with pytest.raises(noise.NoiseError, match="ntune moved"):
+        noise.node_gains(quiet, freq)
+    loud = volts.copy()
+    loud[7, 3] = loud[0, 3] - 0.08
+    with pytest.raises(noise.NoiseError, match="ptune moved"):
+        noise.node_gains(loud, freq)
     with pytest.raises(noise.NoiseError):
-        noise.node_gains(volts, np.array([4.0e8, 4.1e8, 4.2e8, 4.3e8]))
+        noise.node_gains(volts[:7], freq[:7])
     with pytest.raises(noise.NoiseError):
-        noise.node_gains(volts[:3], np.array([4.0e8, 4.1e8, 4.2e8]))
+        noise.node_gains(volts, freq[:8])
+    garbled = freq.copy()
+    garbled[3] = np.nan
+    with pytest.raises(noise.NoiseError):
+        noise.node_gains(volts, garbled)
+
+
+def test_node_gains_refuse_nodes_that_move_alike():
+    volts, freq = known_runs()
+    alike = volts.copy()
+    alike[:, 3] = volts[0, 3] - (volts[:, 2] - volts[0, 2]) * 1.1
+    with pytest.raises(noise.NoiseError, match="alike"):
+        noise.node_gains(alike, freq)
 
 
 def test_cycle_mean():
@@ -318,18 +356,77 @@ def test_cycle_mean():
 
 def test_parts_add_by_group():
     devices = {name: {"white": 1.0, "flicker": [2.0, 1.0, 0.5]}
-               for name in noise.TUNING_DEVICES + sum(noise.BIAS_GROUPS.values(), ())}
+               for name in ("xfix_nd", "xfix_pd", "xfix_ain", "xtune_drive", "xtune_copy")}
     devices["xen_p"] = {"white": 0.25, "flicker": [0.0, 0.0, 0.0]}
-    records = [{"name": "xrdegen", "psd": 3.0}, {"name": "xrfloor", "psd": 4.0}]
+    devices["xbias.xhead"] = {"white": 0.5, "flicker": [0.0, 0.0, 0.0]}
+    records = [{"name": "xfix_rfn", "psd": 3.0}, {"name": "xbias.xrd_3", "psd": 4.0}]
     parts = noise.group_parts(devices, records)
-    assert parts["bias_nbias"]["a2"] == 3.0 and parts["bias_nbias"]["a3"] == 3.0
-    assert parts["tuning"]["a2"] == 2.0
-    assert parts["bias_other"]["a2"] == 0.25
+    assert list(parts) == ["fixed", "tuning", "resistors", "other"]
+    assert parts["fixed"]["a2"] == 3.0 and parts["fixed"]["a3"] == 3.0
+    assert parts["tuning"]["a2"] == 2.0 and parts["tuning"]["devices"] == ["xtune_copy", "xtune_drive"]
+    assert parts["other"]["a2"] == 0.75
     assert parts["resistors"]["a2"] == 7.0 and parts["resistors"]["a3"] == 0.0
-    assert parts["bias_pbias"]["a3_slope"] == pytest.approx(-0.30103, abs=1e-5)
-    del devices["xndiode"]
-    with pytest.raises(noise.NoiseError):
+    assert parts["fixed"]["a3_slope"] == pytest.approx(-0.30103, abs=1e-5)
+    for name in ("xtune_drive", "xtune_copy"):
+        del devices[name]
+    with pytest.raises(noise.NoiseError, match="tuning"):
         noise.group_parts(devices, records)
+
+
+GROUP_NETLIST = """* named as the rebuilt oscillator
+.subckt vco vctrl vlo en out vdd vss
+Xfix_nd nfix_raw nfix_raw vss vss n $ diode
+Xtune_copy ntune gv vdd vdd p
+Xstarve_nf1 nsource1 nfix vss vss n
+Xpswitch1 ring1 ring3 psource1 vdd p
+Xnswitch1 ring1 ring3 nsource1 vss n
+.ends vco
+"""
+
+
+def test_device_groups_follow_the_netlist():
+    noise.check_groups(GROUP_NETLIST)
+    assert noise.device_names(GROUP_NETLIST, "vco")[0] == "xfix_nd"
+    for name in ("Xfix_nd", "Xtune_copy", "Xstarve_nf1"):
+        stale = GROUP_NETLIST.replace(name, "Xfirst_" + name[1:])
+        with pytest.raises(noise.NoiseError, match="does not match the netlist"):
+            noise.check_groups(stale)
+    stale = GROUP_NETLIST.replace("Xpswitch1", "Xp1").replace("Xnswitch1", "Xn1")
+    with pytest.raises(noise.NoiseError, match="switches"):
+        noise.check_groups(stale)
+
+
+def test_ring_part_leaves_out_the_bias_devices():
+    names, data = noise.read_table(CASES / "noise_table.txt")
+    white, flicker = noise.split_noise(names, data[0], "xring", 1 / 100.0, leave_out=("xrdegen",))
+    assert white == pytest.approx(2e-10 ** 2 / 100, rel=1e-9)
+    assert list(flicker) == ["onoise.m.xring.xnswitch1.msky130_fd_pr__nfet_01v8.1overf"]
+    # the table holds a switch but no starving device
+    with pytest.raises(noise.NoiseError, match="starving"):
+        noise.check_ring_noise(names)
+
+
+def test_limit_and_printed_lines():
+    assert noise.limit_dbc(400e6) == pytest.approx(-93.0, abs=1e-12)
+    assert noise.limit_dbc(800e6) == pytest.approx(-86.979, abs=1e-3)
+    with pytest.raises(noise.NoiseError):
+        noise.limit_dbc(0.0)
+    entry = good_result()["vco"][0]
+    entry.update(vctrl=0.9, band=15, l_1mhz_dbc=-93.456, l_1mhz_limit_dbc=noise.limit_dbc(415e6),
+                 kvco_nodes_hz_v=1.6e8, kvco_small_signal_hz_v=1.6e8, devices={},
+                 reference="twin", fit_residual_s=3e-15, isf_rms_rad_c=8.3e12,
+                 resistors=[{"name": "xfix_rfn", "ohms": 4.1e5, "method": "ac", "a2": 12.0}])
+    for part in entry["parts"].values():
+        part["l_1mhz_dbc"] = noise.l_dbc(part["a2"], part["a3"])
+    lines = noise.point_lines(entry)
+    assert "fit residual 0.003 ps, h rms 8.30 rad/pC" in lines[1]
+    values = dict(line.split(" = ") for line in lines if not line.startswith("#"))
+    assert values["band15_900mv_f0_mhz"] == "415.00"
+    assert values["band15_900mv_l1m_total"] == "-93.46"
+    assert values["band15_900mv_l1m_limit"] == "-92.68"
+    assert values["band15_900mv_l1m_fixed"] == f"{noise.l_dbc(1200.0, 1.2e10):.2f}"
+    assert [key for key in values if "_l1m_" in key] == \
+        [f"band15_900mv_l1m_{key}" for key in noise.PARTS + ("total", "limit")]
 
 
 def test_l_dbc():
@@ -369,6 +466,35 @@ def test_bad_resistor_probes_fail(name):
         noise.resistor_noise((CASES / name).read_text(), "t_", PLAIN, 27.0)
 
 
+IDLE_LOG = """* probe lines of a filter resistor that carries no current at its operating point
+t_rv0 = 1.000000e-12
+t_ri0 = 2.000000e-18
+t_rz0 = 4.140000e+05,-2.000000e+00
+t_rh0 = 4.140000e+05,0.000000e+00
+"""
+
+
+def test_idle_resistor_takes_its_small_signal_resistance():
+    record, = noise.resistor_noise(IDLE_LOG, "t_", PLAIN, 27.0)
+    assert record["method"] == "ac"
+    assert record["ohms"] == pytest.approx(414e3, rel=1e-9)
+    assert record["psd"] == pytest.approx(four_ktr(414e3, 27.0), rel=1e-9)
+    # a resistor that carries current keeps V/I whatever else is printed
+    busy = IDLE_LOG.replace("t_rv0 = 1.000000e-12", "t_rv0 = 1.000000e+00") \
+        .replace("t_ri0 = 2.000000e-18", "t_ri0 = 5.000000e-05")
+    record, = noise.resistor_noise(busy, "t_", PLAIN, 27.0)
+    assert (record["method"], record["ohms"]) == ("dc", pytest.approx(20e3, rel=1e-9))
+
+
+@pytest.mark.parametrize("line", ["t_rz0 = -4.140000e+05,0.000000e+00",
+                                  "t_rz0 = 4.140000e+05,4.000000e+04",
+                                  "t_rz0 = 4.14e+05x", ""])
+def test_bad_small_signal_resistance_fails(line):
+    log = IDLE_LOG.replace("t_rz0 = 4.140000e+05,-2.000000e+00", line)
+    with pytest.raises(noise.NoiseError):
+        noise.resistor_noise(log, "t_", PLAIN, 27.0)
+
+
 def test_missing_resistor_probe_fails():
     log = (CASES / "noise_resistor_plain.txt").read_text()
     with pytest.raises(noise.NoiseError):
@@ -389,10 +515,11 @@ xr a vss vss plain_res
 """
 
 
-@pytest.mark.parametrize("temp_c", [27.0, 125.0])
-def test_resistor_noise_against_ngspice(temp_c, tmp_path):
+@pytest.mark.parametrize("temp_c, bias_a", [(27.0, 50e-6), (125.0, 50e-6), (27.0, 0.0)])
+def test_resistor_noise_against_ngspice(temp_c, bias_a, tmp_path):
     # The bench's sensing and 4kT/R on a plain resistor, which ngspice does
-    # make noise for, against ngspice's own figure and 4kTR.
+    # make noise for, against ngspice's own figure and 4kTR; with no bias
+    # current the resistance comes from the small-signal probe.
     pattern = re.compile("^plain_res")
     text, resistors = noise.sensed(PLAIN_NETLIST, "block", "block_open", pattern=pattern)
     assert [resistor["name"] for resistor in resistors] == ["xr"]
@@ -401,12 +528,13 @@ def test_resistor_noise_against_ngspice(temp_c, tmp_path):
                                    noise.node_voltage("xblock", ["a", "vss"], ["a", "0"]),
                                    "v(a)", "ibias", "t_")
     deck = ["plain resistor", f".include {tmp_path / 'block.spice'}", f".temp {temp_c}",
-            "ibias 0 a dc 50u ac 1", "xblock a 0 block_open",
+            f"ibias 0 a dc {bias_a:g} ac 1", "xblock a 0 block_open",
             ".control", "set num_threads=1"] + probes + [
-            "noise v(a) ibias lin 1 1e6 1e6 1", "setplot noise1", "print onoise_spectrum",
+            "noise v(a) ibias lin 1 1e6 1e6 1", "print onoise_spectrum",
             ".endc", ".end"]
     log, _ = noise.run_ngspice(tmp_path, "plain", "\n".join(deck) + "\n")
     record, = noise.resistor_noise(log, "t_", resistors, temp_c)
+    assert record["method"] == ("dc" if bias_a else "ac")
     assert record["ohms"] == pytest.approx(20e3, rel=1e-6)
     assert record["psd"] == pytest.approx(four_ktr(20e3, temp_c), rel=1e-5)
     assert record["psd"] == pytest.approx(abs(noise.printed(log, "onoise_spectrum")) ** 2, rel=1e-5)
@@ -440,8 +568,9 @@ def test_exposed_copy_adds_ports():
 
 RESISTOR_NETLIST = """* test
 .subckt bias en iref vss
-Xr_0 top mid vss sky130_fd_pr__res_high_po_0p35 l=9.08
+Xr_0 top mid vss sky130_fd_pr__res_high_po_0p35 l=9.08   $ 10 kOhm unit
 Xr_1 mid vss vss sky130_fd_pr__res_xhigh_po_0p35 l=4
+Xr_2 iref low sky130_fd_pr__res_generic_po w=0.5 l=40
 m1 iref mid vss vss n
 .ends bias
 .subckt outer a vss
@@ -453,16 +582,24 @@ xinner a vss bias
 def test_sensed_copy_splits_each_poly_resistor():
     text, resistors = noise.sensed(RESISTOR_NETLIST, "bias", "bias_open")
     assert [(r["name"], r["r0"], r["r1"]) for r in resistors] == \
-        [("xr_0", "top", "mid"), ("xr_1", "mid", "vss")]
+        [("xr_0", "top", "mid"), ("xr_1", "mid", "vss"), ("xr_2", "iref", "low")]
     lines = text.splitlines()
     assert lines[0] == ".subckt bias_open en iref vss"
     assert "Xr_0 xr_0_r0 mid vss sky130_fd_pr__res_high_po_0p35 l=9.08" in lines
     assert "vsense_xr_0 top xr_0_r0 0" in lines
     assert "iinject_xr_1 xr_1_r0 vss dc 0 ac 0" in lines
+    assert "Xr_2 xr_2_r0 low sky130_fd_pr__res_generic_po w=0.5 l=40" in lines
     assert lines[-1] == ".ends bias_open"
     # a resistor one level down can't be sensed from its parent
     with pytest.raises(noise.NoiseError):
         noise.poly_resistors(RESISTOR_NETLIST, "outer")
+    # a body terminal on generic_po, or none on high_po, is refused
+    for wrong in ("Xr_2 iref low vss sky130_fd_pr__res_generic_po w=0.5 l=40",
+                  "Xr_0 top mid sky130_fd_pr__res_high_po_0p35 l=9.08"):
+        garbled = RESISTOR_NETLIST.replace(wrong.split()[0] + " " + wrong.split()[1], "Xgone gone") \
+            .replace(".ends bias", wrong + "\n.ends bias")
+        with pytest.raises(noise.NoiseError, match="terminal"):
+            noise.poly_resistors(garbled, "bias")
 
 
 def test_ports_and_codes():
@@ -479,18 +616,36 @@ def test_ports_and_codes():
 # Result file
 # ------------------------------------------------------------------------------
 
-def test_good_result_loads():
+def good_result():
+    """The stored good result, split by the oscillator's sources and its four
+    bias nodes."""
+    return json.loads((CASES / "noise_good.json").read_text())
+
+
+def test_good_result_loads(tmp_path):
     result = noise.load(CASES / "noise_good.json")
     assert result["vco"][0]["band"] == 11
+    # a result split by the first ring's groups is refused
+    old = good_result()
+    old["vco"][0]["parts"] = {"ring": {"a2": 1.0, "a3": 1.0, "a3_slope": 0.0},
+                              "tuning": {"a2": 1.0, "a3": 1.0, "a3_slope": 0.0},
+                              "bias_nbias": {"a2": 1.0, "a3": 1.0, "a3_slope": 0.0}}
+    path = tmp_path / "noise.json"
+    path.write_text(json.dumps(old))
+    with pytest.raises(noise.NoiseError, match="parts"):
+        noise.load(path)
 
 
 @pytest.mark.parametrize("change", [
     lambda r: r["vco"][0].pop("a3"),
     lambda r: r["vco"][0].pop("parts"),
     lambda r: r["vco"][0]["parts"].pop("resistors"),
-    lambda r: r["vco"][0]["parts"]["bias_nbias"].update(a2=2400.0),
-    lambda r: r["vco"][0]["parts"]["bias_other"].update(a3=-1.0),
+    lambda r: r["vco"][0]["parts"].pop("other"),
+    lambda r: r["vco"][0]["parts"].update(bias_nbias={"a2": 0.0, "a3": 0.0}),
+    lambda r: r["vco"][0]["parts"]["fixed"].update(a2=2400.0),
+    lambda r: r["vco"][0]["parts"]["other"].update(a3=-1.0),
     lambda r: r["vco"][0].pop("node_gain_hz_v"),
+    lambda r: r["vco"][0]["node_gain_hz_v"].pop("ptune"),
     lambda r: r["pump"].pop("resistor_white_a2_hz"),
     lambda r: r["pump"].update(resistor_white_a2_hz=1e-22),
     lambda r: r["vco"][0].update(a3_slope="0.1"),
@@ -501,7 +656,7 @@ def test_good_result_loads():
     lambda r: r.update(vco=[]),
 ])
 def test_bad_results_fail(change, tmp_path):
-    result = json.loads((CASES / "noise_good.json").read_text())
+    result = good_result()
     change(result)
     path = tmp_path / "noise.json"
     path.write_text(json.dumps(result))

@@ -305,3 +305,104 @@ def test_retarget_hold_refuses_a_bad_scale():
     cold, hot = hold_tables()
     with pytest.raises(tuning.MeasurementError):
         tuning.hold_direction(cold, hot, 0.9, 0.45, 1.35, [500], 0.0)
+
+
+# ------------------------------------------------------------------------------
+# Drift, span, settling and pole
+# ------------------------------------------------------------------------------
+
+def test_drift_ratios_known():
+    cold = table([500, 600], [300, 400])
+    hot = table([550, 540], [330, 360])
+    ratios, lowest, highest = tuning.drift_ratios(cold, hot, [0.4, 0.9, 1.4])
+    assert ratios[0] == pytest.approx([1.1, 1.1, 1.1])
+    assert ratios[1] == pytest.approx([0.9, 0.9, 0.9])
+    assert lowest[:2] == (pytest.approx(0.9), 1)
+    assert highest[:2] == (pytest.approx(1.1), 0)
+
+
+def test_drift_ratios_swapped_tables_invert():
+    cold = table([500, 600], [300, 400])
+    hot = table([550, 540], [330, 360])
+    _, lowest, highest = tuning.drift_ratios(hot, cold, [0.9])
+    assert lowest[0] == pytest.approx(1 / 1.1)
+    assert highest[0] == pytest.approx(1 / 0.9)
+
+
+def test_drift_ratios_refuse_other_bands():
+    with pytest.raises(tuning.MeasurementError):
+        tuning.drift_ratios(table([500, 600], [300, 400]), table([500, 600], [300, 400], codes=[1, 2]), [0.9])
+    with pytest.raises(tuning.MeasurementError):
+        tuning.drift_ratios(table([500, 600], [300, 400]), table([500, 600], [300, 400]), [1.5])
+
+
+def test_band_spans_known_and_least():
+    # band 0: (500 - 300) / 400 = 50 %; band 1: (600 - 500) / 550 = 18.2 %
+    spans, least = tuning.band_spans(table([500, 600], [300, 500]), 0.4, 0.9, 1.4)
+    assert spans[0] == pytest.approx(50.0)
+    assert spans[1] == pytest.approx(100 / 550 * 100)
+    assert least == (pytest.approx(100 / 550 * 100), 1)
+    spans, least = tuning.band_spans(table([600, 500], [500, 300]), 0.4, 0.9, 1.4)
+    assert least[1] == 0
+
+
+def test_band_spans_refuse_disorder():
+    with pytest.raises(tuning.MeasurementError):
+        tuning.band_spans(table([500, 600], [300, 400]), 0.9, 0.4, 1.4)
+
+
+def test_settling_error_known():
+    times = np.linspace(0, 10e-6, 1001)
+    values = 20e-6 * (1 - 0.01 * np.exp(-times / 1e-6))
+    errors = tuning.settling_error(times, values, 20e-6, [1e-6, 2e-6])
+    assert errors[0] == pytest.approx(np.exp(-1), rel=1e-3)
+    assert errors[1] == pytest.approx(np.exp(-2), rel=1e-3)
+    # an error above final counts the same as one below
+    errors = tuning.settling_error(times, 40e-6 - values, 20e-6, [1e-6])
+    assert errors[0] == pytest.approx(np.exp(-1), rel=1e-3)
+
+
+def test_settling_error_window_averages_ripple():
+    times = np.linspace(0, 2e-6, 200001)
+    ripple = 20e-6 * (1 + 0.01 * np.sin(2 * np.pi * 500e6 * times))
+    # instantaneous reads see up to 1 %, a 20 ns mean sees the ten whole cycles' 0
+    peak = tuning.settling_error(times, ripple, 20e-6, [1e-6 + 0.5e-9])[0]
+    assert peak == pytest.approx(1.0, rel=1e-3)
+    mean = tuning.settling_error(times, ripple, 20e-6, [1e-6 + 0.5e-9], window=20e-9)[0]
+    assert mean < 1e-3
+    # a step of 0.2 % is kept whole by the mean
+    step = 20e-6 * (1 + 0.002 * (times > 0.5e-6))
+    assert tuning.settling_error(times, step, 20e-6, [1e-6], window=20e-9)[0] == pytest.approx(0.2, rel=1e-6)
+    with pytest.raises(tuning.MeasurementError):
+        tuning.settling_error(times, step, 20e-6, [2e-6], window=20e-9)
+
+
+def test_settling_error_refuses_bad_input():
+    times = np.linspace(0, 1e-6, 11)
+    with pytest.raises(tuning.MeasurementError):
+        tuning.settling_error(times, np.ones(11), 1.0, [2e-6])
+    with pytest.raises(tuning.MeasurementError):
+        tuning.settling_error(times, np.ones(11), 0.0, [0.5e-6])
+    values = np.ones(11)
+    values[3] = np.nan
+    with pytest.raises(tuning.MeasurementError):
+        tuning.settling_error(times, values, 1.0, [0.5e-6])
+
+
+def test_pole_of_first_order_response():
+    freqs = np.logspace(5, 10, 201)
+    response = 1 / np.abs(1 + 1j * freqs / 80e6)
+    assert tuning.pole_hz(freqs, response) == pytest.approx(80e6, rel=0.01)
+    # two poles at 100 MHz give the 3 dB point at 64.4 MHz, not 100 or 50
+    twin = 1 / np.abs(1 + 1j * freqs / 100e6) ** 2
+    assert tuning.pole_hz(freqs, twin) == pytest.approx(100e6 * np.sqrt(np.sqrt(2) - 1), rel=0.01)
+
+
+def test_pole_refuses_flat_or_bad_sweep():
+    freqs = np.logspace(5, 7, 21)
+    with pytest.raises(tuning.MeasurementError):
+        tuning.pole_hz(freqs, np.ones(21))
+    with pytest.raises(tuning.MeasurementError):
+        tuning.pole_hz(freqs[::-1], np.ones(21))
+    with pytest.raises(tuning.MeasurementError):
+        tuning.pole_hz(freqs, np.zeros(21))

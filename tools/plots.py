@@ -28,21 +28,35 @@ def tuning_table(path):
     return table
 
 
+def end_table(folder, temp):
+    """The tuning table of a vco run folder at one temperature end: its own
+    sweep where the corner sits at that end, else the end's sweep."""
+    path = folder / f"tuning_{temp:+d}C.csv"
+    return tuning_table(path if path.exists() else folder / "tuning.csv")
+
+
 def plot_tuning(pyplot, folders, out, run=""):
-    figure, axes = pyplot.subplots(1, len(folders), figsize=(4 * len(folders), 3.4),
+    figure, axes = pyplot.subplots(1, len(folders), figsize=(4 * len(folders), 3.6),
                                    sharey=True)
     axes = np.atleast_1d(axes)
+    colours = pyplot.get_cmap("viridis")
     for axis, folder in zip(axes, folders):
-        table = tuning_table(folder / "tuning.csv")
-        for band, points in sorted(table.items()):
-            vctrl, mhz = zip(*sorted(points))
-            axis.plot(vctrl, mhz, marker=".", linewidth=1, label=f"{band}")
+        for temp, style in ((-40, "-"), (125, "--")):
+            table = end_table(folder, temp)
+            for band, points in sorted(table.items()):
+                vctrl, mhz = zip(*sorted(points))
+                axis.plot(vctrl, mhz, style, marker=".", markersize=3, linewidth=0.9,
+                          color=colours(band / 15))
+        axis.plot([], [], "-", color="0.3", label="-40 C")
+        axis.plot([], [], "--", color="0.3", label="125 C")
+        axis.legend(fontsize=7, loc="upper left")
         axis.axhspan(400, 800, color="0.9", zorder=0)
-        axis.set_title(f"{folder.name}, schematic", fontsize=9)
+        axis.set_title(f"{folder.name.split('_')[0]} at {folder.name.split('_')[-1]}, "
+                       "schematic", fontsize=9)
         axis.set_xlabel("vctrl (V)")
         axis.grid(alpha=0.3)
     axes[0].set_ylabel("clk_out (MHz)")
-    figure.suptitle(f"vco bench: frequency of every band{run}", fontsize=10)
+    figure.suptitle(f"vco bench: every band at both temperature ends{run}", fontsize=10)
     figure.tight_layout()
     figure.savefig(out, dpi=72, metadata=GENERATED)
 

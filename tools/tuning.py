@@ -228,3 +228,105 @@ def retarget_hold(cold, hot, vmid, low, high, targets=HOLD_TARGETS, scales=(0.96
             if worst is None or margin < worst[0]:
                 worst = (margin, target, band, scale, direction)
     return worst[0], worst
+
+
+# ------------------------------------------------------------------------------
+# Drift over temperature and band span
+# ------------------------------------------------------------------------------
+
+def drift_ratios(cold, hot, levels):
+    """f(hot)/f(cold) of every band at each control level.
+
+    Returns {band: [ratio at each level]} and the (ratio, band, vctrl) of the
+    lowest and of the highest ratio.
+    """
+    cold_curves = band_curves(cold)
+    hot_curves = band_curves(hot)
+    if sorted(cold_curves) != sorted(hot_curves):
+        raise MeasurementError("the two tables hold different bands")
+    if not levels:
+        raise MeasurementError("no control levels")
+    ratios, lowest, highest = {}, None, None
+    for band in sorted(cold_curves):
+        ratios[band] = []
+        for vctrl in levels:
+            ratio = frequency_at(hot_curves[band], vctrl) / frequency_at(cold_curves[band], vctrl)
+            ratios[band].append(ratio)
+            if lowest is None or ratio < lowest[0]:
+                lowest = (ratio, band, vctrl)
+            if highest is None or ratio > highest[0]:
+                highest = (ratio, band, vctrl)
+    return ratios, lowest, highest
+
+
+def band_spans(rows, low, mid, high):
+    """Per band, (f(high) - f(low)) / f(mid) in %, and the (span, band) of the least."""
+    if not low < mid < high:
+        raise MeasurementError(f"control levels {low} < {mid} < {high} are out of order")
+    curves = band_curves(rows)
+    spans = {}
+    for band, points in curves.items():
+        bottom, centre, top = (frequency_at(points, vctrl) for vctrl in (low, mid, high))
+        spans[band] = (top - bottom) / centre * 100.0
+    least = min(spans, key=lambda band: (spans[band], band))
+    return spans, (spans[least], least)
+
+
+# ------------------------------------------------------------------------------
+# Bias settling and tuning pole
+# ------------------------------------------------------------------------------
+
+def settling_error(times, values, final, at, window=0.0):
+    """|value(t) / final - 1| in % at each time of at.
+
+    With a window, the value is the mean over that span centred on t, which
+    averages out the oscillator's ripple; without one it is read linearly
+    between samples.
+    """
+    times = np.asarray(times, dtype=float)
+    values = np.asarray(values, dtype=float)
+    if times.shape != values.shape or times.ndim != 1 or times.size < 2:
+        raise MeasurementError("settling trace: time and value arrays differ or are empty")
+    if not (np.all(np.isfinite(times)) and np.all(np.isfinite(values))):
+        raise MeasurementError("settling trace holds a non-finite sample")
+    if np.any(np.diff(times) <= 0):
+        raise MeasurementError("settling trace: time is not strictly increasing")
+    if not (math.isfinite(final) and final != 0):
+        raise MeasurementError(f"settling trace: final value {final} is not usable")
+    if not window >= 0:
+        raise MeasurementError(f"settling window {window} is negative")
+    errors = []
+    for moment in at:
+        low, high = moment - window / 2, moment + window / 2
+        if not (times[0] <= low and high <= times[-1]):
+            raise MeasurementError(f"settling trace does not cover {moment:.4g} s")
+        if window > 0:
+            grid = np.concatenate([[low], times[(times > low) & (times < high)], [high]])
+            value = float(np.trapezoid(np.interp(grid, times, values), grid)) / window
+        else:
+            value = float(np.interp(moment, times, values))
+        errors.append(abs(value / final - 1) * 100.0)
+    return errors
+
+
+def pole_hz(freqs, magnitudes):
+    """Frequency at which |H| falls 3 dB below its value at the lowest frequency."""
+    freqs = np.asarray(freqs, dtype=float)
+    magnitudes = np.abs(np.asarray(magnitudes, dtype=float))
+    if freqs.shape != magnitudes.shape or freqs.ndim != 1 or freqs.size < 3:
+        raise MeasurementError("ac sweep: frequency and magnitude arrays differ or are short")
+    if not (np.all(np.isfinite(freqs)) and np.all(np.isfinite(magnitudes))):
+        raise MeasurementError("ac sweep holds a non-finite sample")
+    if np.any(np.diff(freqs) <= 0) or freqs[0] <= 0:
+        raise MeasurementError("ac sweep: frequency is not positive and increasing")
+    if not magnitudes[0] > 0:
+        raise MeasurementError("ac sweep: no gain at the lowest frequency")
+    level = magnitudes[0] / math.sqrt(2)
+    below = np.nonzero(magnitudes < level)[0]
+    if below.size == 0:
+        raise MeasurementError(f"ac sweep: no 3 dB point below {freqs[-1]:.4g} Hz")
+    index = below[0]
+    # log-log interpolation between the samples either side of the crossing
+    x0, x1 = math.log(freqs[index - 1]), math.log(freqs[index])
+    y0, y1 = math.log(magnitudes[index - 1]), math.log(magnitudes[index])
+    return math.exp(x0 + (math.log(level) - y0) * (x1 - x0) / (y1 - y0))
