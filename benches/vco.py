@@ -21,16 +21,17 @@ CYCLES = 5
 
 # Band centres at typical, roughly. Windows are sized for a band 0.65x as fast
 # and the time step for one 1.45x as fast, which covers every corner.
-TOP_GUESS = 900e6
-STEP_GUESS = 1.073
+# Windows and steps follow the rates of bands 0 and 15 at vdd/2 that a short
+# pre-run measures at each temperature: windows for a band 0.65x as fast as
+# its rate at vdd/2, the time step for one 1.4x as fast.
 SLOW = 0.65
-FAST = 1.8
+FAST = 1.4
+GUESS_BANDS = (0, 15)
+GUESS_STOP = 40e-9
+GUESS_FROM = 15e-9
 
-# Temperature ends of the hold figure, at the bias taps only. Their windows are
-# sized for a band half as fast, since at ss, 1.71 V and -40 C band 15 at vdd/4
-# runs at 0.55 of its typical rate.
+# Temperature ends of the hold figure, at the bias taps only
 ENDS = (-40, 125)
-SLOW_ENDS = 0.5
 
 # divider word while it loads the ring, as the loop's integer part
 NINT = 8
@@ -94,9 +95,18 @@ def environment():
 # Deck
 # ------------------------------------------------------------------------------
 
-def schedule(band, voltages, slow=SLOW):
+def band_rate(rates, band):
+    """Rate of a band at vdd/2, geometric between the pre-run's two bands."""
+    (low_band, top), (high_band, bottom) = sorted(rates.items())
+    if not (top > 0 and bottom > 0 and high_band > low_band):
+        raise RuntimeError(f"pre-run rates {rates} are not usable")
+    ratio = (top / bottom) ** (1.0 / (high_band - low_band))
+    return top / ratio ** (band - low_band)
+
+
+def schedule(band, voltages, rates, slow=SLOW):
     """Time step, stop time and measurement windows for one band."""
-    guess = TOP_GUESS / STEP_GUESS ** band
+    guess = band_rate(rates, band)
     slow_period = 1.0 / (slow * guess)
     step = 1.0 / (50 * FAST * guess)
     settle = 1e-9 + 1.5 * slow_period
@@ -120,7 +130,7 @@ def sweeps_for(corner_temp):
     sweeps = [("", None, SLOW)]
     for temp in ENDS:
         if corner_temp is None or abs(temp - corner_temp) > 0.5:
-            sweeps.append((f"t{temp:+d}C".replace("+", "p").replace("-", "n"), temp, SLOW_ENDS))
+            sweeps.append((f"t{temp:+d}C".replace("+", "p").replace("-", "n"), temp, SLOW))
     return sweeps
 
 
@@ -165,7 +175,59 @@ def fixture(header, netlist, cells, enable, band_sources=None):
     return lines
 
 
-def deck(header, netlist, cells, folder, vdd, levels, sweeps):
+def guess_deck(header, netlist, cells, folder, vdd, sweeps):
+    """Bands 0 and 15 at vdd/2 at each temperature of the sweeps, one ring each
+    under a kit inv_4, for the windows of the main deck."""
+    lines = [
+        "* vco bench pre-run",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {cells}",
+        "",
+        "vsupply    vdd     0     {vdd}",
+        "venable    en      0     {vdd}",
+        "vcontrol   vctrl   0     {vdd/2}",
+        "xbias      en iref vlo vmid vhi vdd 0 bias",
+        "viref      iref    0     0",
+    ]
+    for band in GUESS_BANDS:
+        codes = " ".join(f"g{band}_{bit}" for bit in (3, 2, 1, 0))
+        lines += [f"vg{band}_{bit}  g{band}_{bit}  0  {vdd if (band >> bit) & 1 else 0}" for bit in range(4)]
+        lines += [f"xg{band} vctrl vlo {codes} en go{band} vdd 0 vco",
+                  f"xl{band} go{band} 0 0 vdd vdd gl{band} sky130_fd_sc_hd__inv_4",
+                  f"cl{band} go{band} 0 15f",
+                  f".ic v(xg{band}.ring1)=0 v(xg{band}.ring2)={{vdd}} v(xg{band}.ring3)=0"]
+    lines += ["", ".option method=trap klu bypass=0", ".control", "set num_threads=1",
+              "set wr_singlescale", "set wr_vecnames=false"]
+    for tag, temp, _ in sweeps:
+        if temp is not None:
+            lines.append(f"option temp={temp}")
+        path = os.path.join(folder, f"guess{'_' + tag if tag else ''}.txt")
+        lines += ["tran 5p {:.4g} 0 5p".format(GUESS_STOP),
+                  f"wrdata {path} " + " ".join(f"v(go{band})" for band in GUESS_BANDS),
+                  "destroy all"]
+    lines += ["quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def guess_rates(folder, sweeps, vdd):
+    """Per sweep, {band: Hz} at vdd/2 from the pre-run."""
+    found = {}
+    for tag, _, _ in sweeps:
+        path = os.path.join(folder, f"guess{'_' + tag if tag else ''}.txt")
+        data = read_columns(path, len(GUESS_BANDS))
+        rates = {}
+        for index, band in enumerate(GUESS_BANDS):
+            try:
+                rates[band] = tuning.frequency(data[:, 0], data[:, index + 1], vdd / 2,
+                                               GUESS_FROM, GUESS_STOP, settle_tol=0.02)
+            except tuning.MeasurementError as error:
+                raise RuntimeError(f"pre-run{' ' + tag if tag else ''}, band {band}: {error}") from None
+        found[tag] = rates
+    return found
+
+
+def deck(header, netlist, cells, folder, vdd, levels, sweeps, rates):
     # The bias starts settled from the operating point with en high, and the
     # ring is started by its initial condition.
     lines = fixture(header, netlist, cells, "{vdd}") + [
@@ -182,7 +244,7 @@ def deck(header, netlist, cells, folder, vdd, levels, sweeps):
         if temp is not None:
             lines.append(f"option temp={temp}")
         for band in range(BANDS):
-            step, stop, windows, points = schedule(band, levels[tag], slow)
+            step, stop, windows, points = schedule(band, levels[tag], rates[tag], slow)
             plan[tag, band] = windows
             pwl = " ".join(f"{time:.4g} {value:.4f}" for time, value in points)
             path = os.path.join(folder, trace_name(tag, band))
@@ -348,7 +410,12 @@ def main():
     voltages = control_levels(vdd)
     sweeps = sweeps_for(corner_temp)
     levels = {tag: voltages if temp is None else tap_levels(vdd) for tag, temp, _ in sweeps}
-    text, plan = deck(header, netlist, cells, folder, vdd, levels, sweeps)
+    run_deck(folder, "vco_guess", guess_deck(header, netlist, cells, folder, vdd, sweeps))
+    rates = guess_rates(folder, sweeps, vdd)
+    for tag, temp, _ in sweeps:
+        print(f"# pre-run at {'the corner' if temp is None else f'{temp} C'}: band 0 "
+              f"{rates[tag][0] / 1e6:.1f} MHz, band 15 {rates[tag][15] / 1e6:.1f} MHz at vdd/2")
+    text, plan = deck(header, netlist, cells, folder, vdd, levels, sweeps, rates)
     for tag, _, _ in sweeps:
         for band in range(BANDS):
             stale = os.path.join(folder, trace_name(tag, band))

@@ -14,7 +14,14 @@ many-core accelerator. It multiplies a 50 MHz reference to any frequency from
 400 to 800 MHz at 1.8 V ±5 % and −40 to 125 °C, in steps of 47.7 Hz.
 
 The oscillator is a three-stage current-starved ring whose range is split into
-16 switched-capacitor bands. The feedback divider is an extended-range chain of
+16 switched-capacitor bands. Most of its current is fixed: vdd/4 forced onto a
+pair of poly resistors, whose coefficient lowers it by about 10 % from −40 to
+125 °C, and filtered at 23 kHz so that the reference's noise stays off the
+ring. A self-timed precharge and bypass bring the filter to its final value
+after enable. A smaller tuning current, from an amplifier that forces
+vctrl − vlo across a resistor of the loop filter's R2 type, sets each band's
+span of about 45 to 60 % between vdd/4 and 3·vdd/4 and keeps a standing
+current at vdd/4. The feedback divider is an extended-range chain of
 four TSPC 2/3 cells, stepped between moduli 5 and 20 by a third-order MASH
 1-1-1 modulator around an integer part of 8 to 16. The detector is the
 precharged, glitch-free phase-frequency detector with reduced dead and blind

@@ -288,9 +288,10 @@ unless the row says model.
      - Every bench that characterises the ring loads it with the divider level
        and outbuf with its clock-tree root.
      - The ``loop`` bench's band run (settled vctrl within 2.6 mV of its
-       preset at every corner) and the ``model`` bench. The ``vco`` bench still
-       loads the ring with outbuf and a kit clkbuf_2 in place of the divider
-       level, which stays on the pending list (``review_vco_ring_loads``).
+       preset at every corner) and the ``model`` bench. The ``vco`` bench now
+       loads the ring with the divider level counting 8 and outbuf into a
+       clkbuf_16 and 150 fF, as the loop does, in its tuning sweeps at the
+       corner and at both temperature ends.
 
 4 Findings of the review of the corners, the model and the logic
 ================================================================
@@ -429,13 +430,21 @@ yet" stand in ``signoff/pending``.
      - high
      - A fixed bias filtered below 50 kHz carries most of the ring current,
        with a smaller tuning part and mirrors of ten times the gate area.
-     - Not built yet. ``model.jitter_ps`` is on the pending list.
+     - Built with a fixed V/R bias filtered at 23 kHz and a tuning current
+       from vctrl − vlo, at twice the first ring's gate area, since ten times
+       lost the ring's swing (design failure 69, ``review_vco_gate_area``).
+       The noise bench on a draft of it read −90.1 dBc/Hz at 479 MHz (ring
+       −96.0, tuning −93.7, resistors −95.9, fixed −103.9; tt, outside CI).
+       ``model.jitter_ps`` is on the pending list with no figure on the
+       rebuilt oscillator yet.
    * - RV-21
      - Bands span about ±13 % and BAND's counts round down.
      - medium
      - Wider bands, counts rounded to nearest.
-     - Counts are rounded (RV-35). The wider bands are not built yet, and the
-       retarget rows are on the pending list.
+     - Counts are rounded (RV-35). The rebuilt oscillator's bands span 44 to
+       60 % between VDD/4 and 3·VDD/4 at both temperature ends (draft runs
+       with an inv_4 load, outside CI); the ``vco`` bench prints the least span
+       at each end.
    * - RV-22
      - Lock could be declared with up to 1.6 % frequency error.
      - low
@@ -449,8 +458,9 @@ yet" stand in ``signoff/pending``.
        ×0.96 and ×1.04.
      - The ``vco`` bench prints ``vco.hold_pct`` and, beside it,
        ``vco.hold_retarget_pct`` for the targets ×0.96 and ×1.04, from tuning
-       sweeps at both temperature ends; both are on the pending list with the
-       first ring. The guard of 8 % and the wider bands are not built yet.
+       sweeps at both temperature ends. The guard of 8 % is built (RV-35), and
+       the rebuilt oscillator's bands span 44 to 60 %; its drift reads about
+       1.03 at tt, 1.10 at ss and 0.92 to 0.95 at ff (``review_band_drift``).
    * - RV-24
      - The model's band table has no point at VDD/4 or 3·VDD/4.
      - high
@@ -462,15 +472,24 @@ yet" stand in ``signoff/pending``.
      - high
      - Within 0.1 % of final 1.0 µs after en and 80 ns after a band step,
        and loop decks started from a pre-run.
-     - Not built yet.
+     - A self-timed precharge and bypass (design failure 71). The ``vco``
+       bench prints the error 1.0, 1.1, 2.4 and 5 µs after en and 80 ns after
+       a band step; draft transients read +0.04, +0.03 and +0.17 % at 1.0 µs
+       at tt, ss and ff (``review_vco_bias_settling``). The loop decks start
+       from the operating point with en high, where the filtered nodes hold
+       their final values, and fail above 0.05 % drift of the fixed current
+       over the compared cycles; 0.036 % at tt (``signoff sim``, outside CI).
    * - RV-26
      - The tuning path's pole falls to about 8 MHz near vlo.
      - medium
      - A standing current of at least 15 % at VDD/4 and a pole of at least
        60 MHz.
-     - The model carries the pole that the ``model`` bench fits (RV-45). The
-       new tuning path and the ``vco`` bench's print of its pole are not built
-       yet.
+     - The model carries the pole that the ``model`` bench fits (RV-45), and
+       the ``vco`` bench prints the pole of ntune and ptune from an ac sweep
+       at VDD/4, VDD/2 and 3·VDD/4; a draft of the tuning path read 69.5 MHz
+       at its lowest (ptune, VDD/4, ss). The standing current reads 12.4 to
+       18.5 % of full scale over the corners and crossings
+       (``review_vco_standing_current``).
    * - RV-27
      - The jitter budget scaled the modulator's share by 1.14 where a linear
        loop gives 1.33.
@@ -596,8 +615,10 @@ columns. Rows marked "not built yet" stand in ``signoff/pending``.
      - Vgs/R part of the fixed current from a device of the ring's own
        flavour and length, its ratio set by sweeps at all three processes,
        LVT only in the band switches.
-     - Not built yet. ``vco.hold_pct`` and ``model.jitter_ps`` are on the
-       pending list.
+     - The sweep set the Vgs/R share to zero, since its coefficient was the
+       same at all three processes while the ring's drift was not (design
+       failure 70); LVT devices stand only in the band switches. The ``vco``
+       bench prints the drift and the hold at every corner.
    * - RV-39
      - The divider's high time was judged at 1.73 GHz at ff, 1.71 V and
        125 °C, where the loop never runs it.

@@ -128,7 +128,7 @@ as does a slope slot with fewer than 20 whole cycles.
    * - Levels
      - Each of the five, two runs
      - 0–7, 8–15
-     - 11 to 19 ns, 3 ns settling
+     - 13 to 26 ns, 3 ns settling
      - 1.6 GHz for bands 0–7 at VDD/2; else VDD/2 frequency, ×1.3 above VDD/2
    * - Slope
      - VDD/2 − 25 mV, VDD/2 + 25 mV
@@ -143,8 +143,8 @@ as does a slope slot with fewer than 20 whole cycles.
    * - Settling
      - VDD/2
      - Nearest 415 MHz
-     - 40 ns windows to 5 µs after en
-     - 30 steps a cycle of the settled ring, ×1.05
+     - 40 ns windows to 1.5 µs after en
+     - 20 steps a cycle of the settled ring, ×1.25
 
 The loader refuses a table that is not on the five levels, a band that falls by
 more than 0.05 % between two points or does not rise from VDD/4 to VDD/2 and
@@ -200,8 +200,9 @@ than with it.
 -----------------------
 
 The ring takes most of its current from the fixed reference, which is
-RC-filtered below 50 kHz. A bypass shorts the filter resistors after en until
-a timer inside the block releases it, near 0.45 µs at tt. The model multiplies
+RC-filtered below 50 kHz. After en a self-timed precharge and then a bypass
+of the filter resistors bring the filter to its final value, and the bypass
+ends 0.4 to 1.1 µs after en over the corners. The model multiplies
 the oscillator's frequency by 1 + e(t − t_en), where t_en is the last rise of
 en from the controller. The error e is held at its first point from en to
 that point, is linear between points, and is 0 after the last point and
@@ -217,7 +218,8 @@ holds three transient runs, each from its own operating point, and runs in
 the oscillator's pool beside the band runs:
 
 1. A probe with en high times 20 cycles of the ring, and the step cap is set
-   to 1/30 of that period over 1.05.
+   to 1/20 of that period over 1.25, since the precharge can run the ring up
+   to 15 % fast.
 2. The ring with en high under that cap gives f_final over 20 to 140 ns. Its
    filtered nodes start at their final values, and ``.ic`` on the three ring
    stages starts it.
@@ -225,9 +227,8 @@ the oscillator's pool beside the band runs:
    at VDD/2 over 40 ns centred on each time of the curve.
 
 The second and third runs share one cap because the ring's frequency depends
-on it. At tt the settled ring of band 5 read 714.80 MHz under a 78 ps cap and
-719.52 MHz under 44 ps (schematic, the bench's deck). The bench fails where the
-fastest frequency of the curve gets fewer than 30 steps a cycle.
+on it. The bench fails where the fastest frequency of the curve gets fewer
+than 20 steps a cycle.
 
 The curve is written as ``vco.settle_s`` and ``vco.settle_error`` and printed
 on a comment line with the tuning pole. The loader refuses the curve when a
@@ -236,55 +237,11 @@ time is not positive or does not rise, an error is not finite or not above
 without the two keys reads as a ring settled from en, as do the files written
 before the curve.
 
-The curve at tt_27C_1v80 is given in the table below, from one direct call of
-the bench's measurement on the schematic netlist of the blocks, outside
-``signoff``. Band 5 was the band nearest 415 MHz at VDD/2 in a band run of the
-same netlist, the cap was 44.0 ps, and f_final was 719.52 MHz. The deck took
-1316 s of ngspice CPU.
-
-.. list-table::
-   :header-rows: 1
-   :widths: 25 25 25 25
-
-   * - After en (µs)
-     - e (%)
-     - After en (µs)
-     - e (%)
-   * - 0.2
-     - −36.21
-     - 1.0
-     - −27.85
-   * - 0.3
-     - −29.32
-     - 1.1
-     - −27.66
-   * - 0.4
-     - −29.10
-     - 1.5
-     - −26.89
-   * - 0.5
-     - −28.87
-     - 2.4
-     - −24.99
-   * - 0.6
-     - −28.67
-     - 3.5
-     - −22.54
-   * - 0.8
-     - −28.25
-     - 5.0
-     - −28.21
-
-The ring had not reached its final frequency 5 µs after en, against 0.1 % at
-1 µs that the bypass is meant to give, so a model built from this curve steps
-up by 28 % at its last point. A copy of the same deck that saved the fixed
-bias's nodes (tt, 78 ps cap) shows the cause. The timer released the bypass
-near 0.3 µs, when pfix still stood at 1.68 V, and pfix then fell through its
-filter to 0.84 V at 5 µs, against 0.67 V at the operating point with en high.
-The band, slope and step runs measure the ring within about 0.5 µs of en, so at
-this state of the oscillator they read it before its fixed bias has settled.
-In a band run of the same netlist, band 5 read 406.2 MHz at VDD/2, against the
-719.52 MHz above.
+The committed oscillator's curve has no recorded run yet. A run on an earlier
+draft of the oscillator, whose timer released the bypass before pfix had
+charged, read −28 % at 5 µs at tt (design failure 71); the precharge and the
+second timer mend that, and the band, slope and step runs now start the ring
+from its operating point with en high (design failure 72).
 
 3 Programming interface
 =======================
