@@ -44,7 +44,10 @@ REF_HOLD     = 80e-9                   # ref held low while the divider starts
 OP_AIDS      = ("", "rshunt=1e12")
 PROBE_TIME   = 1e-9                    # probe run that checks the start
 PRESET_HELD  = 1e-3                    # vctrl at the start within this of the preset
-BAND_START   = 80e-9                   # first band slot, after the tuning amplifier settles
+# First band slot of the band pre-runs, after en and the oscillator's fixed
+# bias has settled. An operating point with en high failed gmin and source
+# stepping in the loaded pre-run at ff_n40C_1v89, so these runs raise en.
+BAND_START   = 1.3e-6
 MASH_RELEASE = 80e-9                   # modulator reset held until div_out runs
 STEPS_CYCLE  = 50
 WINDOW_LOW   = 0.40                    # pump compliance from either rail
@@ -301,7 +304,7 @@ def band_prerun(env, run_dir, netlist, divider, bands, loaded, name, nint, f_max
         "vdd vdd 0 {vdd}",
         "vhi hi 0 {vdd}",
         "vlo lo 0 0",
-        "ven en_src 0 {vdd}",
+        "ven en_src 0 pwl(0 0 1n 0 1.2n {vdd})",
         "ren en_src en 1k",
         "xbias en iref bias_lo bias_mid bias_hi vdd 0 bias",
         "viref iref 0 0",
@@ -324,8 +327,7 @@ def band_prerun(env, run_dir, netlist, divider, bands, loaded, name, nint, f_max
     outputs = []
     for index, level in enumerate(levels):
         lines += [f"vc{index} vc{index} 0 {level:.4f}",
-                  f"xv{index} vc{index} bias_lo band3 band2 band1 band0 en o{index} vdd 0 vco",
-                  f".ic v(xv{index}.ring1)=0 v(xv{index}.ring2)={{vdd}} v(xv{index}.ring3)=0"]
+                  f"xv{index} vc{index} bias_lo band3 band2 band1 band0 en o{index} vdd 0 vco"]
         if loaded:
             lines += [f"xd{index} o{index} p4 p3 p2 p1 p0 d{index} vdd 0 divider",
                       f"cw_d{index} d{index} 0 10f",

@@ -26,6 +26,10 @@ CYCLES = 5
 # its rate at vdd/2, the time step for one 1.4x as fast.
 SLOW = 0.65
 FAST = 1.4
+# A step of vctrl between the control levels slews the tuning amplifier; at tt
+# band 0 still moved 4 % within 3 ns of a 0.45 V step, so each window waits
+# this long for each volt of the step before it.
+SLEW_WAIT = 60e-9
 GUESS_BANDS = (0, 15)
 GUESS_STOP = 40e-9
 GUESS_FROM = 15e-9
@@ -109,11 +113,12 @@ def schedule(band, voltages, rates, slow=SLOW):
     guess = band_rate(rates, band)
     slow_period = 1.0 / (slow * guess)
     step = 1.0 / (50 * FAST * guess)
-    settle = 1e-9 + 1.5 * slow_period
-    length = settle + CYCLES * slow_period
     windows, points = [], [(0.0, voltages[0])]
     begin = START + slow_period
     for index, vctrl in enumerate(voltages):
+        jump = abs(vctrl - voltages[index - 1]) if index else 0.0
+        settle = 1e-9 + 1.5 * slow_period + SLEW_WAIT * jump
+        length = settle + CYCLES * slow_period
         if index:
             points += [(begin, voltages[index - 1]), (begin + EDGE, vctrl)]
         windows.append((begin + settle, begin + length))

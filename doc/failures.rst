@@ -1088,11 +1088,16 @@ The loop bench's band pre-run, the duty and power benches and the model
 bench's oscillator runs raised en at 1 to 2 ns and read the ring from 40 ns
 on, while the fixed bias still charged. At tt the band sweep read bands 2 to 5
 at 436 to 443 MHz, band 8 was chosen at 334.6 MHz with 347 MHz/V, and the
-loop's pre-run found no div_out edge that fitted its start sequence. Every
-bench that measures a frequency now starts from the operating point with en
-high, where the filtered nodes hold their final values, and starts the ring
-by initial conditions on its three nodes. The vco bench prints the settling
-after en from its own run.
+loop's pre-run found no div_out edge that fitted its start sequence. The
+benches that measure a frequency now start from the operating point with en
+high, where the filtered nodes hold their final values, and start the ring by
+initial conditions on its three nodes. The loop's band pre-runs are the
+exception: in the clean-clone check of a0ed3de the operating point with en
+high failed gmin and source stepping in the loaded pre-run at ff_n40C_1v89 and
+fell back on a transient operating point that had not ended after 42 CPU
+minutes, so those runs raise en and start their first band slot 1.3 µs
+later, when the fixed bias is within about 0.2 % of final. The vco bench
+prints the settling after en from its own run.
 
 73 False operating points of the tuning amplifier
 =================================================
@@ -1109,3 +1114,16 @@ range and no dead zone in the window, and the sweep read 407 MHz. A plain
 the tail far outside the rails, while the transient from the same netlist
 runs at the expected rate, so an operating point of this amplifier is not to
 be trusted without a transient behind it.
+
+74 vco bench windows after a large control step
+===============================================
+
+The vco bench's control levels are 0.40 V, vdd/4, vdd/2, 3·vdd/4 and
+vdd − 0.40 V, so vctrl steps by up to 0.45 V between two windows. At tt
+(``signoff sim`` at 16c9fc7) band 0 at 0.9 V read 958.9 MHz in the first half
+of its window and 1000.1 MHz in the second, and the bench stopped, because
+the tuning amplifier was still slewing 3 ns after the step. Each window now
+waits 60 ns for each volt of the step before it, on top of one and a half
+periods. The same run read band 0 at vdd/2 at 993.4 MHz and band 15 at
+357.9 MHz at tt from the bench's pre-run, which now sizes the windows and the
+time step at each temperature; no whole run of the bench has ended since.

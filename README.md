@@ -60,8 +60,13 @@ check of a0ed3de the transistor loop at 415 MHz locked on it at tt and ss
 cycles against the 0.05 % the loop decks allow, model agreement 27.79 and
 24.72 %), and the divider bench counted every cycle at every corner. That
 check had not ended when this was written: its vco benches, whose sweeps took
-about 70 minutes each on the loaded host, were stopped, and the vco bench now
-sizes its windows and steps from a short pre-run at each temperature. The
+about 70 minutes each on the loaded host, were stopped, and its loop at ff
+was still in an operating point that had failed gmin and source stepping in
+the loaded band pre-run. The vco bench now sizes its windows and steps from a
+short pre-run at each temperature and waits for the tuning amplifier after
+each control step (design failures 72 to 74), and the loop's band pre-runs
+raise en and start their first band slot 1.3 µs later; neither change has a
+whole run behind it yet. The
 table below still gives the first ring's figures from the check of 1ab48a3 for
 every oscillator and model row.
 
