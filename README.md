@@ -58,7 +58,12 @@ temperature ends (draft runs with an inv_4 load, outside CI). In the clean-clone
 check of a0ed3de the transistor loop at 415 MHz locked on it at tt and ss
 (settle 0.22 and 0.32 µs, fixed bias drift 0.037 and 0.018 % over the compared
 cycles against the 0.05 % the loop decks allow, model agreement 27.79 and
-24.72 %), and the divider bench counted every cycle at every corner. That
+24.72 %), and the divider bench counted every cycle at every corner. The
+model bench read the jitter estimate at 58.2 ps at tt and 62.9 ps at ss
+(85.6 and 83.1 ps on the first ring), no lock drop, 5.96 and 6.18 µs of
+retarget settling and a shortest half-period of 99.4 and 99.6 % in the
+retargets at tt and ss, and the power bench 3.19 mW in all at 800 MHz, of
+which 1.62 mW in the oscillator and its bias. That
 check had not ended when this was written: its vco benches, whose sweeps took
 about 70 minutes each on the loaded host, were stopped, and its loop at ff
 was still in an operating point that had failed gmin and source stepping in
