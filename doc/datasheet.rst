@@ -20,8 +20,8 @@ pair of poly resistors, whose coefficient lowers it by about 10 % from −40 to
 ring. A self-timed precharge and bypass bring the filter to its final value
 after enable. A smaller tuning current, from an amplifier that forces
 vctrl − vlo across a resistor of the loop filter's R2 type, sets each band's
-span of about 45 to 60 % between vdd/4 and 3·vdd/4 and keeps a standing
-current at vdd/4. The feedback divider is an extended-range chain of
+span of about 44 to 60 % between vdd/4 and 3·vdd/4 (schematic, draft runs
+with an inv_4 load outside CI) and keeps a standing current at vdd/4. The feedback divider is an extended-range chain of
 four TSPC 2/3 cells, stepped between moduli 5 and 20 by a third-order MASH
 1-1-1 modulator around an integer part of 8 to 16. The detector is the
 precharged, glitch-free phase-frequency detector with reduced dead and blind
@@ -203,10 +203,11 @@ corner.
 =======
 
 The supply power of each analog block at the typical corner, with the loop
-locked at N = 16 and clk_out at 800.08 MHz, is given in the table below. It
+locked at N = 16 and clk_out at 800.17 MHz, is given in the table below. It
 comes from the ``power`` bench (schematic, pfdcp extracted), which runs the
 closed transistor loop with each block on its own supply and averages 20
-reference cycles, in the run named in section 5. The clock-tree root that
+reference cycles, in the clean-clone check of a0ed3de, whose power bench ended although the
+check as a whole did not. The clock-tree root that
 outbuf drives (a clkbuf_16 and 150 fF) is not part of the IP and is listed
 apart.
 
@@ -224,7 +225,7 @@ apart.
      - 0.526
      - 0.5
    * - vco, with its bias
-     - 0.806
+     - 1.616
      - 3
    * - divider level
      - 0.342
@@ -236,7 +237,7 @@ apart.
      - 0.573
      - 0.5
    * - Analog total (``power.total_mw``)
-     - 2.383
+     - 3.193
      - 5.9
    * - Clock-tree root, apart
      - 0.240
