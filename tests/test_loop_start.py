@@ -59,3 +59,48 @@ def test_start_off_the_preset_by_2_mv_is_refused(monkeypatch, tmp_path):
     fake_runs(monkeypatch, {"": 0.8992, "rshunt=1e12": 0.8952})
     with pytest.raises(loop.BenchError):
         loop.run_loop_deck(build, tmp_path / "loop.spice", tmp_path / "loop.log", 10, 0.8972)
+
+
+# ------------------------------------------------------------------------------
+# Pump code and fixed-bias drift
+# ------------------------------------------------------------------------------
+
+def test_icp_code_holds_the_loop_gain():
+    ratio = 8.3
+    assert loop.icp_code(16.5e6 * ratio, ratio) == 2
+    assert loop.icp_code(22e6 * ratio, ratio) == 1
+    # a gain twice the nominal wants the lowest code, half of it a high one
+    assert loop.icp_code(33e6 * ratio, ratio) == 0
+    assert loop.icp_code(8.25e6 * ratio, ratio) == 7
+
+
+def write_fixed(path, times, current):
+    path.write_text("".join(f"{t:.9e} {i:.9e}\n" for t, i in zip(times, current)))
+
+
+def test_fixed_drift_known_answer(tmp_path):
+    import numpy as np
+    times = np.linspace(0, 2e-6, 2001)
+    current = 30e-6 * (1 + 0.001 * times / 2e-6)
+    write_fixed(tmp_path / "fixed.txt", times, current)
+    start, finish, drift = loop.fixed_drift(tmp_path, 0.0, 2e-6)
+    # means over the first and last 100 ns: 0.1 % * (1.9 - 0.05) / 2 apart
+    assert drift == pytest.approx(0.1 * 0.95, rel=1e-3)
+    assert finish > start
+    # a falling current reads the same drift, not a negative one
+    write_fixed(tmp_path / "fixed.txt", times, 30e-6 * (1 - 0.001 * times / 2e-6))
+    assert loop.fixed_drift(tmp_path, 0.0, 2e-6)[2] == pytest.approx(0.1 * 0.95, rel=1e-3)
+
+
+def test_fixed_drift_refuses_short_or_missing_records(tmp_path):
+    import numpy as np
+    times = np.linspace(0, 2e-6, 11)
+    write_fixed(tmp_path / "fixed.txt", times, np.full(11, 30e-6))
+    with pytest.raises(loop.BenchError):
+        loop.fixed_drift(tmp_path, 0.0, 2e-6)
+    write_fixed(tmp_path / "fixed.txt", np.linspace(0, 2e-6, 2001), np.zeros(2001))
+    with pytest.raises(loop.BenchError):
+        loop.fixed_drift(tmp_path, 0.0, 2e-6)
+    (tmp_path / "fixed.txt").unlink()
+    with pytest.raises(Exception):
+        loop.fixed_drift(tmp_path, 0.0, 2e-6)

@@ -406,3 +406,14 @@ def test_pole_refuses_flat_or_bad_sweep():
         tuning.pole_hz(freqs[::-1], np.ones(21))
     with pytest.raises(tuning.MeasurementError):
         tuning.pole_hz(freqs, np.zeros(21))
+
+
+def test_vco_bench_band_rate_interpolates_geometrically():
+    sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+    import vco  # noqa: E402
+    rates = {15: 350e6, 0: 1000e6}
+    assert vco.band_rate(rates, 0) == pytest.approx(1000e6)
+    assert vco.band_rate(rates, 15) == pytest.approx(350e6)
+    assert vco.band_rate(rates, 5) == pytest.approx(1000e6 / (1000 / 350) ** (5 / 15))
+    with pytest.raises(RuntimeError):
+        vco.band_rate({0: 1000e6, 15: 0.0}, 3)
