@@ -23,14 +23,13 @@ CELL_LIB = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 TARGET       = 800e6
 TOLERANCE    = 0.005       # share of the target
-MODULUS      = 16          # divider word at 800 MHz
 BAND_RATIO   = 1.073       # frequency ratio of adjacent bands, roughly
 BAND_TRIALS  = 3
 TUNE_STEPS   = 5
 SLOPE_GUESS  = 0.30        # relative gain df/f per volt, first Newton step
 WINDOW_EDGE  = 0.40        # V, pump compliance from either rail
 SETTLE       = 16          # cycles left out after START
-CYCLES       = 16          # one whole divider cycle at modulus 16
+CYCLES       = 16          # a whole number of the input stage's 4-cycle pattern
 START        = 10e-9       # left out after the ring starts from its operating point
 STOP         = START + (SETTLE + CYCLES + 1) / (0.85 * TARGET)
 STEP         = 10e-12      # 125 steps a cycle; at 25 ps the ring output read 1 % low
@@ -56,8 +55,9 @@ def environment():
         "vdd":     float(os.environ["SIGNOFF_VDD"]),
         "cells":   cells,
         "divider": ROOT / "circuits" / "divider.spice",
+        "input":   ROOT / "benches" / "divider_input.spice",
     }
-    for key in ("header", "netlist", "cells", "divider"):
+    for key in ("header", "netlist", "cells", "divider", "input"):
         if not env[key].is_file():
             raise BenchError(f"{key} file not found: {env[key]}")
     env["dir"].mkdir(parents=True, exist_ok=True)
@@ -83,6 +83,7 @@ def deck(env, band, tune, name):
              f".include {env['netlist']}",
              f".include {env['cells']}",
              f".include {env['divider']}",
+             f".include {env['input']}",
              "",
              "* supply and code levels",
              "vdd     vdd     0  {vdd}",
@@ -92,11 +93,9 @@ def deck(env, band, tune, name):
              "ren     en_src  en 1k",
              ""]
 
-    lines.append("* band and divider words")
+    lines.append("* band word")
     for bit in range(3, -1, -1):
         lines.append(f"rband{bit}  band{bit}  {'hi' if (band >> bit) & 1 else 'lo'}  1k")
-    for bit in range(4, -1, -1):
-        lines.append(f"rp{bit}     p{bit}     {'hi' if (MODULUS >> bit) & 1 else 'lo'}  1k")
 
     lines += ["",
               "* filter held at the level of a locked pump, preset off",
@@ -105,13 +104,13 @@ def deck(env, band, tune, name):
               "xiref   iref iref 0 0  sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58",
               "xlpf    cpout vctrl lo lo lo vlo vmid vhi 0  lpf",
               "",
-              "* ring, its divider and the output buffer into the clock-tree root",
+              "* ring, the divider level's input stage and the output buffer into the",
+              "* clock-tree root",
               "xvco    vctrl vlo band3 band2 band1 band0 en out vdd 0  vco",
               "* The ring starts from its operating point with en high, where the",
               "* filtered fixed bias already holds its final value.",
               ".ic v(xvco.ring1)=0 v(xvco.ring2)={vdd} v(xvco.ring3)=0",
-              "xdiv    out p4 p3 p2 p1 p0 div_out vdd 0  divider",
-              "cdiv    div_out 0  10f",
+              "xdiv    out vdd 0  divider_input",
               "xoutbuf out clk_out vdd 0  outbuf",
               "xroot   clk_out 0 0 vdd vdd root  sky130_fd_sc_hd__clkbuf_16",
               f"croute  clk_out 0  {ROUTE:.4g}",

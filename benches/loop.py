@@ -21,6 +21,7 @@ sys.path.insert(0, str(ROOT / "benches"))
 sys.path.insert(0, str(ROOT / "tools"))
 
 import lockcheck     # noqa: E402
+import spicewatch    # noqa: E402
 import mash_cosim    # noqa: E402
 import model_agreement  # noqa: E402
 import modulus       # noqa: E402
@@ -40,14 +41,16 @@ SETUP_TIME   = 150e-9                  # bias and oscillator start, pump off
 REF_HOLD     = 80e-9                   # ref held low while the divider starts
 # operating-point aids tried in turn: none, then 1 Tohm from every node to
 # ground (about 1 ms with a node's few fF), which gives the divider's floating
-# nodes a DC path (design failure 66)
-OP_AIDS      = ("", "rshunt=1e12")
+# nodes a DC path (design failure 66), then 10 Gohm (10 us on 1 fF, 0.2 nA at
+# vdd), the first that converged for the rebuilt oscillator's loop at
+# ff_n40C_1v89 (design failure 75)
+OP_AIDS      = ("", "rshunt=1e12", "rshunt=1e10")
 PROBE_TIME   = 1e-9                    # probe run that checks the start
 PRESET_HELD  = 1e-3                    # vctrl at the start within this of the preset
-# First band slot of the band pre-runs, after en and the oscillator's fixed
-# bias has settled. An operating point with en high failed gmin and source
-# stepping in the loaded pre-run at ff_n40C_1v89, so these runs raise en.
-BAND_START   = 1.3e-6
+# First band slot of the band pre-runs, after the tuning amplifier settles.
+# They start from an operating point with en high, where the fixed bias holds
+# its final value, with 1 Tohm from every node to ground (design failure 75).
+BAND_START   = 80e-9
 MASH_RELEASE = 80e-9                   # modulator reset held until div_out runs
 STEPS_CYCLE  = 50
 WINDOW_LOW   = 0.40                    # pump compliance from either rail
@@ -227,9 +230,11 @@ def check_transistors(netlist_paths):
 # ngspice
 # ------------------------------------------------------------------------------
 
-def run_ngspice(deck_path, log_path, timeout):
+def run_ngspice(deck_path, log_path, timeout, refuse_transient_op=False):
     """Run one deck. The model comparison's block runs go on beside the loop
-    deck, so each run's CPU time is read from its own process."""
+    deck, so each run's CPU time is read from its own process. With
+    refuse_transient_op the run stops as soon as ngspice falls back on its
+    transient op (tools/spicewatch.py)."""
     start = time.time()
     with open(log_path, "w") as stream:
         try:
@@ -240,13 +245,20 @@ def run_ngspice(deck_path, log_path, timeout):
         expired = threading.Event()
         timer = threading.Timer(timeout, lambda: (expired.set(), process.kill()))
         timer.start()
+        watch = spicewatch.TransientOpWatch(log_path, process)
         try:
-            _, status, usage = os.wait4(process.pid, 0)
+            if refuse_transient_op:
+                with watch:
+                    _, status, usage = os.wait4(process.pid, 0)
+            else:
+                _, status, usage = os.wait4(process.pid, 0)
         finally:
             timer.cancel()
     process.returncode = os.waitstatus_to_exitcode(status)
     if expired.is_set():
         raise BenchError(f"{deck_path.name}: ngspice ran over {timeout} s")
+    if watch.refused.is_set():
+        raise BenchError(f"{deck_path.name}: ngspice fell back on its transient op")
 
     cpu = usage.ru_utime + usage.ru_stime
     RUN_TIMES[deck_path.stem] = (cpu, time.time() - start)
@@ -281,14 +293,15 @@ def header_lines(env):
 # Band pre-run
 # ------------------------------------------------------------------------------
 
-def band_prerun(env, run_dir, netlist, divider, bands, loaded, name, nint, f_max=SWEEP_F_MAX):
+def band_prerun(env, run_dir, netlist, divider, bands, loaded, name, f_max=SWEEP_F_MAX):
     """Open-loop frequency of the given bands at vmid -/+ BAND_SPLIT.
 
     One oscillator per control level steps through the band codes in a single
     transient, which costs far less than one oscillator per band. A loaded ring
-    drives what it drives in the loop: the divider, counting Nint, and outbuf
-    into the clock-tree root. The divider makes that run several times slower,
-    so the sweep of every band uses a kit inv_4 and 15 fF instead.
+    drives what it drives in the loop: the divider level's input stage
+    (benches/divider_input.spice, which the vco bench checks against the whole
+    divider) and outbuf into the clock-tree root. The sweep of every band uses
+    a kit inv_4 and 15 fF instead.
     """
     vdd = env["vdd"]
     vmid = 0.5 * vdd
@@ -299,18 +312,17 @@ def band_prerun(env, run_dir, netlist, divider, bands, loaded, name, nint, f_max
     lines = [f"band pre-run of vco, {env['corner']}"] + header_lines(env) + [
         f".include {netlist}",
         f".include {divider}",
+        f".include {ROOT / 'benches' / 'divider_input.spice'}",
         f".include {env['cells']}",
         "",
         "vdd vdd 0 {vdd}",
         "vhi hi 0 {vdd}",
         "vlo lo 0 0",
-        "ven en_src 0 pwl(0 0 1n 0 1.2n {vdd})",
+        "ven en_src 0 {vdd}",
         "ren en_src en 1k",
         "xbias en iref bias_lo bias_mid bias_hi vdd 0 bias",
         "viref iref 0 0",
     ]
-    for bit in range(4, -1, -1):
-        lines.append(f"rp{bit} p{bit} {'hi' if (nint >> bit) & 1 else 'lo'} 1k")
 
     # band code steps, one slot per code
     for bit in (3, 2, 1, 0):
@@ -327,10 +339,10 @@ def band_prerun(env, run_dir, netlist, divider, bands, loaded, name, nint, f_max
     outputs = []
     for index, level in enumerate(levels):
         lines += [f"vc{index} vc{index} 0 {level:.4f}",
-                  f"xv{index} vc{index} bias_lo band3 band2 band1 band0 en o{index} vdd 0 vco"]
+                  f"xv{index} vc{index} bias_lo band3 band2 band1 band0 en o{index} vdd 0 vco",
+                  f".ic v(xv{index}.ring1)=0 v(xv{index}.ring2)={{vdd}} v(xv{index}.ring3)=0"]
         if loaded:
-            lines += [f"xd{index} o{index} p4 p3 p2 p1 p0 d{index} vdd 0 divider",
-                      f"cw_d{index} d{index} 0 10f",
+            lines += [f"xd{index} o{index} vdd 0 divider_input",
                       f"xb{index} o{index} c{index} vdd 0 outbuf",
                       f"xr{index} c{index} 0 0 vdd vdd r{index} sky130_fd_sc_hd__clkbuf_16",
                       f"cw_c{index} c{index} 0 150f"]
@@ -342,7 +354,7 @@ def band_prerun(env, run_dir, netlist, divider, bands, loaded, name, nint, f_max
     stop = start + len(bands) * slot
     lines += [
         "",
-        ".option method=trap klu bypass=0",
+        ".option method=trap klu bypass=0 rshunt=1e12",
         ".save " + " ".join(outputs),
         ".control",
         "set num_threads=1",
@@ -353,7 +365,7 @@ def band_prerun(env, run_dir, netlist, divider, bands, loaded, name, nint, f_max
     ]
     deck = run_dir / f"{name}.spice"
     deck.write_text("\n".join(lines) + "\n")
-    run_ngspice(deck, run_dir / f"{name}.log", timeout=BAND_GUARD)
+    run_ngspice(deck, run_dir / f"{name}.log", timeout=BAND_GUARD, refuse_transient_op=True)
 
     data = read_columns(run_dir / f"{name}.txt", len(outputs))
     freq = np.full((16, len(levels)), np.nan)
@@ -519,7 +531,7 @@ def run_loop_deck(build, deck, log, timeout, preset):
         for stop in (PROBE_TIME, None):
             deck.write_text(build(aid, stop))
             try:
-                result = run_ngspice(deck, log, timeout)
+                result = run_ngspice(deck, log, timeout, refuse_transient_op=True)
             except BenchError as error:
                 reasons.append(f"{name}: {error}")
                 break
@@ -618,7 +630,7 @@ def main():
     divider = ROOT / "circuits" / "divider.spice"
     print(f"# N = {nint} + {frac}/2^20 = {ratio:.4f}, {f_target / 1e6:.1f} MHz")
     levels, sweep = band_prerun(env, run_dir, env["netlist"], divider, list(range(16)), False,
-                                "loop_bands", nint)
+                                "loop_bands")
     sweep_fit = choose_band(levels, sweep, env["vdd"], f_target)
     # the model bench measures the tuning lag in the band nearest 415 MHz
     centres = np.nanmean(sweep, axis=1)
@@ -632,14 +644,14 @@ def main():
         raise BenchError(f"band {sweep_fit['band']} runs above the sweep's step limit "
                          f"of {SWEEP_F_MAX / 1e6:.0f} MHz")
 
-    # The divider and outbuf slow the ring, so a band chosen near the top of
+    # The divider's input stage and outbuf slow the ring, so a band chosen near the top of
     # the range can need a preset beyond the pump window once loaded. The
     # neighbour on the needed side is then tried before the bench gives up.
     band = sweep_fit["band"]
     for attempt in range(2):
         levels, freq = band_prerun(env, run_dir, env["netlist"], divider, [band], True,
                                    f"loop_bands_loaded{'_' + str(band) if attempt else ''}",
-                                   nint, 1.2 * np.nanmax(sweep[band]))
+                                   1.2 * np.nanmax(sweep[band]))
         fit = choose_band(levels, freq, env["vdd"], f_target)
         print(f"# band {fit['band']} loaded as in the loop: {freq[band, 0] / 1e6:.1f}/"
               f"{freq[band, 1] / 1e6:.1f} MHz at vmid -/+ 0.15 V, {fit['fc'] / 1e6:.1f} MHz "

@@ -22,6 +22,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import loopfit       # noqa: E402
+import spicewatch    # noqa: E402
 import qphi          # noqa: E402
 
 CELL_LIB = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
@@ -68,11 +69,14 @@ VCO_SLOTS    = (13e-9, 16e-9, 20e-9, 26e-9)   # bands 0-3, 4-7, 8-11, 12-15: slo
 VCO_SETTLE   = 3e-9
 START_SETTLE = 8e-9                  # more for a run's first slot, after en
 BAND_GROUPS  = tuple(tuple(range(first, first + 4)) for first in (0, 4, 8, 12))
-# dividers as load; 6, 12 and 18 give one delay per cell count. The modulus
-# moves the ring by about 0.5 % (band 8 at 3 VDD/4 at ff: 739.4 MHz at 8,
-# 736.0 at 18), so the two close pairs of levels share theirs.
-LEVEL_MODULI = (6, 6, 12, 18, 18)
-DELAY_LEVELS = (0, 2, 4)
+# dividers as load: the delay levels run the whole divider at 6, 12 and 18,
+# one delay per cell count; the other levels, which give no delay, run under
+# the divider's input stage. The first-cut ring moved about 0.5 % with the
+# modulus (band 8 at 3 VDD/4 at ff: 739.4 MHz at 8, 736.0 at 18); the rebuilt
+# ring moves under 0.01 % between the whole divider and its input stage (vco
+# bench, band 8 at tt).
+LEVEL_MODULI = (6, None, 12, None, 18)
+DELAY_LEVELS = tuple(index for index, modulus in enumerate(LEVEL_MODULI) if modulus)
 # a run with its band held measures one band, so its delay levels run long
 # enough for LEAN_EDGES div_out periods at the band's frequency times the
 # level's floor: about 0.6 of VDD/2's at 0.40 V, 0.9 of the hint at VDD/2
@@ -80,6 +84,12 @@ LEAN_EDGES   = 4
 LEAN_FLOOR   = {0: 0.5, 2: 0.85, 4: 1.0}
 LEVEL_MARGIN = 1.3                   # highest level over VDD/2, for the step cap
 VCO_FMAX     = 1.6e9
+# Shunts from every node to ground, tried in turn: the operating point of the
+# ring held by its .ic under the whole divider fell back on ngspice's
+# transient op at ff_n40C_1v89 and ran for over an hour, and with 1 Tohm the
+# run at 0.40 V still fell back (design failure 75)
+RING_AIDS    = ("rshunt=1e12", "rshunt=1e10")
+RING_OPTIONS = RING_AIDS[0]
 STEPS_CYCLE  = 50
 TREE_WIRE    = 150e-15
 
@@ -129,6 +139,10 @@ SPUR_CYCLES    = 16384           # 3.05 kHz bins
 
 
 class BenchError(RuntimeError):
+    pass
+
+
+class TransientOpError(BenchError):
     pass
 
 
@@ -204,9 +218,11 @@ WORKERS = 3
 NICE = 10
 
 
-def run_ngspice(env, name, text, timeout=900):
+def run_ngspice(env, name, text, timeout=900, refuse_transient_op=False):
     """Run one deck, one thread. Decks run side by side, so each run's CPU time
-    is read from its own process rather than from the bench's children."""
+    is read from its own process rather than from the bench's children. With
+    refuse_transient_op the run stops as soon as ngspice falls back on its
+    transient op (tools/spicewatch.py)."""
     deck = env["dir"] / f"{name}.spice"
     log = env["dir"] / f"{name}.log"
     deck.write_text(text)
@@ -220,8 +236,13 @@ def run_ngspice(env, name, text, timeout=900):
         expired = threading.Event()
         timer = threading.Timer(timeout, lambda: (expired.set(), process.kill()))
         timer.start()
+        watch = spicewatch.TransientOpWatch(log, process)
         try:
-            _, status, usage = os.wait4(process.pid, 0)
+            if refuse_transient_op:
+                with watch:
+                    _, status, usage = os.wait4(process.pid, 0)
+            else:
+                _, status, usage = os.wait4(process.pid, 0)
         finally:
             timer.cancel()
     process.returncode = os.waitstatus_to_exitcode(status)
@@ -232,12 +253,28 @@ def run_ngspice(env, name, text, timeout=900):
     output = log.read_text(errors="replace")
     if expired.is_set():
         raise BenchError(f"{name}: ngspice ran over {timeout} s")
+    if watch.refused.is_set():
+        raise TransientOpError(f"{name}: ngspice fell back on its transient op, which drops the "
+                               f"ring's .ic, see {log}")
     failed = re.search(r"(?im)^(error|.*simulation\(s\) aborted|.*timestep too small"
                        r"|.*singular matrix|.*could not find)", output)
     if process.returncode != 0 or failed:
         reason = failed.group(0) if failed else f"exit {process.returncode}"
         raise BenchError(f"{name}: ngspice failed ({reason}), see {log}")
     return output
+
+
+def run_ring_deck(env, name, text, timeout):
+    """A deck whose ring starts from its .ic, with each of RING_AIDS in turn
+    until its operating point holds without the transient op."""
+    reasons = []
+    for aid in RING_AIDS:
+        try:
+            return run_ngspice(env, name, text.replace(RING_OPTIONS, aid), timeout,
+                               refuse_transient_op=True)
+        except TransientOpError as error:
+            reasons.append(f"{aid}: {error}")
+    raise BenchError(f"{name}: no operating point: " + "; ".join(reasons))
 
 
 def printed(output, names, name="deck"):
@@ -559,22 +596,35 @@ def vco_levels(vdd):
 
 
 def ring_loads(modulus):
-    """Divider at modulus, output buffer and clock-tree root on osc."""
+    """Divider at modulus, output buffer and clock-tree root on osc. Without a
+    modulus the divider level's input stage stands for the divider: it loads
+    osc as the whole divider does, in about half the ngspice time, but has no
+    div_out (benches/divider_input.spice, which the vco bench checks)."""
+    tree = ["xob osc tree vdd 0 outbuf",
+            "xroot tree 0 0 vdd vdd root sky130_fd_sc_hd__clkbuf_16",
+            f"cw tree 0 {TREE_WIRE:.3g}"]
+    if modulus is None:
+        return ["xdiv osc vdd 0 divider_input", *tree]
     return ["xdiv osc p4 p3 p2 p1 p0 div vdd 0 divider",
             "xdl div 0 0 vdd vdd dl sky130_fd_sc_hd__inv_1",
             "cdw div 0 10f",
-            "xob osc tree vdd 0 outbuf",
-            "xroot tree 0 0 vdd vdd root sky130_fd_sc_hd__clkbuf_16",
-            f"cw tree 0 {TREE_WIRE:.3g}",
+            *tree,
             *[f"rp{bit} p{bit} {'vdd' if (modulus >> bit) & 1 else '0'} 1k" for bit in range(5)]]
+
+
+def ring_includes():
+    return (f".include {ROOT / 'circuits' / 'divider.spice'}\n"
+            f".include {ROOT / 'benches' / 'divider_input.spice'}\n")
 
 
 def band_run(env, name, vctrl, bands, slots, cap, modulus, title):
     """Frequency of each band in its slot, one ring stepping through the codes.
 
     The ring loads its divider, output buffer and clock-tree root as in the
-    loop. vctrl is either a level or (times, levels) of a PWL. Returns the
-    frequency and the whole cycles counted of each band, and the record.
+    loop; with modulus None the divider's input stage stands for the divider
+    and the record has no div_out column. vctrl is either a level or (times,
+    levels) of a PWL. Returns the frequency and the whole cycles counted of
+    each band, and the record.
     """
     vdd = env["vdd"]
 
@@ -607,22 +657,24 @@ def band_run(env, name, vctrl, bands, slots, cap, modulus, title):
         vco_instance(env, "vco", "vc", "band", "osc", "vlo_b", en="en"),
         *ring_loads(modulus),
         ".ic v(xvco.ring1)=0 v(xvco.ring2)={vdd} v(xvco.ring3)=0"]
-    lines += [".option method=trap klu bypass=0",
-              ".save v(osc) v(div)",
+    vectors = "v(osc)" if modulus is None else "v(osc) v(div)"
+    lines += [f".option method=trap klu bypass=0 {RING_OPTIONS}",
+              f".save {vectors}",
               ".control",
               "set num_threads=1",
               f"tran 10p {stop:.4g} 0 {cap:.4g}",
               "set wr_singlescale",
-              f"wrdata {name}.txt v(osc) v(div)",
+              f"wrdata {name}.txt {vectors}",
               ".endc",
               ".end"]
     text = head(env, f"model bench: {title}, {env['corner']}", cells=True)
-    text += f".include {ROOT / 'circuits' / 'divider.spice'}\n"
-    run_ngspice(env, name, text + "\n".join(lines) + "\n", timeout=6000)
+    text += ring_includes()
+    run_ring_deck(env, name, text + "\n".join(lines) + "\n", timeout=6000)
 
     data = loopfit.read_table(env["dir"] / f"{name}.txt")
-    if data.shape[1] != 3:
-        raise BenchError(f"{name}.txt: {data.shape[1]} columns, expected 3")
+    columns = 2 if modulus is None else 3
+    if data.shape[1] != columns:
+        raise BenchError(f"{name}.txt: {data.shape[1]} columns, expected {columns}")
     begins, ends = starts[:-1] + VCO_SETTLE, starts[1:]
     begins[0] += START_SETTLE
     try:
@@ -702,7 +754,7 @@ def measure_vco(env, workers=WORKERS, only=None, f_hint=None, lag_at=None):
         group_slots = [VCO_SETTLE + (SLOPE_CYCLES + 1.5) / f for f in mid]
         name = f"vco_slope{'low' if sign < 0 else 'high'}_bands{group[0]}"
         values, cycles, _ = band_run(env, name, float(vmid + sign * SLOPE_SPLIT), group,
-                                     group_slots, group_cap(mid, SLOPE_MARGIN), 8,
+                                     group_slots, group_cap(mid, SLOPE_MARGIN), None,
                                      f"oscillator bands {group[0]}-{group[-1]} at VDD/2 "
                                      f"{'-' if sign < 0 else '+'} {SLOPE_SPLIT * 1e3:.0f} mV")
         if np.min(cycles) < SLOPE_CYCLES:
@@ -782,7 +834,7 @@ def measure_lag(env, mid, band=None):
     times = [0, up - ramp / 2, up + ramp / 2, down - ramp / 2, down + ramp / 2, end]
     values = [low, low, high, high, low, low]
     cap = 1 / (LAG_STEPS * 1.05 * mid[band])
-    _, _, data = band_run(env, "vco_step", (times, values), [band], [end - 5e-9], cap, 8,
+    _, _, data = band_run(env, "vco_step", (times, values), [band], [end - 5e-9], cap, None,
                           f"oscillator band {band}, vctrl steps of {STEP_SIZE * 1e3:.0f} mV")
     try:
         edges = loopfit.rising_edges(data[:, 0], data[:, 1], 0.5 * vdd)
@@ -836,9 +888,9 @@ def measure_settle(env, band):
         "viref iref 0 0",
         vco_instance(env, "vco", "vc", "band", "osc", "vlo_b", en="en"),
         *[f"rband{bit} band{bit} {'vdd' if (band >> bit) & 1 else '0'} 1k" for bit in range(4)],
-        *ring_loads(8),
+        *ring_loads(None),
         ".ic v(xvco.ring1)=0 v(xvco.ring2)={vdd} v(xvco.ring3)=0",
-        ".option method=trap klu bypass=0",
+        f".option method=trap klu bypass=0 {RING_OPTIONS}",
         ".save v(osc)",
         ".control",
         "set num_threads=1",
@@ -859,9 +911,9 @@ def measure_settle(env, band):
         ".end"]
     text = head(env, f"model bench: oscillator band {band} settling after en, {env['corner']}",
                 cells=True)
-    text += f".include {ROOT / 'circuits' / 'divider.spice'}\n"
+    text += ring_includes()
     # The deck took 1316 s of ngspice at tt here, and hosts differ several-fold.
-    output = run_ngspice(env, "vco_settle", text + "\n".join(lines) + "\n", timeout=13000)
+    output = run_ring_deck(env, "vco_settle", text + "\n".join(lines) + "\n", timeout=13000)
     cap = printed(output, ("settle_cap",), "vco_settle")["settle_cap"]
 
     try:

@@ -87,14 +87,16 @@ import math
 import os
 import pathlib
 import re
-import resource
 import subprocess
 import sys
+import threading
 import time
 
 import numpy as np
 
 ROOT = pathlib.Path(os.path.abspath(__file__)).parent.parent
+sys.path.insert(0, str(ROOT / "tools"))
+import spicewatch   # noqa: E402
 CELL_LIB = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 
 # ------------------------------------------------------------------------------
@@ -110,6 +112,11 @@ KICK_SPACING  = 3           # whole cycles between kick slots; with 2 a kick lat
 KICK_GUARD    = 1.0         # cycles after a kick left out of the fit
 FIT_LEAD      = 3           # cycles of edges before the first kick, no twin
 KICK_CHARGE   = 1e-15       # C
+# Shunts from every node to ground, tried in turn: the operating point of a
+# ring held by its .ic under the whole divider fell back on ngspice's
+# transient op at ff_n40C_1v89 and ran for over an hour (design failure 75)
+RING_AIDS     = ("rshunt=1e12", "rshunt=1e10")
+RING_OPTIONS  = RING_AIDS[0]
 KICK_WIDTH    = 0.01        # of a period, base of the triangle
 SETTLE_CYCLES = 4           # from the first edge to the first fitted edge
 BIAS_POINTS   = 64          # stage bias points over one cycle
@@ -321,31 +328,63 @@ FAILED = re.compile(r"(?im)^(error|.*simulation\(s\) aborted|.*timestep too smal
                     r"|.*singular matrix|.*could not find|.*no such vector)")
 
 
-def run_ngspice(folder, name, text, timeout=900):
-    """Run one deck in folder; returns the log and the CPU seconds."""
+class TransientOpError(NoiseError):
+    pass
+
+
+def run_ngspice(folder, name, text, timeout=900, refuse_transient_op=False):
+    """Run one deck in folder; returns the log and the CPU seconds. With
+    refuse_transient_op the run stops as soon as ngspice falls back on its
+    transient op (tools/spicewatch.py)."""
     deck = folder / f"{name}.sp"
     deck.write_text(text)
+    log_path = folder / f"{name}.log"
     env = dict(os.environ)
     if not env.get("SPICE_USERINIT_DIR"):
         (folder / ".spiceinit").write_text(SPICEINIT)
         env["SPICE_USERINIT_DIR"] = str(folder)
-    before = resource.getrusage(resource.RUSAGE_CHILDREN)
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, env=env,
-                              capture_output=True, text=True, timeout=timeout)
-    except FileNotFoundError as error:
-        raise NoiseError(f"ngspice not found: {error}") from error
-    except subprocess.TimeoutExpired as error:
-        raise NoiseError(f"{name}: ngspice ran over {timeout} s") from error
-    after = resource.getrusage(resource.RUSAGE_CHILDREN)
-    log = done.stdout + done.stderr
-    (folder / f"{name}.log").write_text(log)
+    with open(log_path, "w") as stream:
+        try:
+            process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, env=env,
+                                       stdout=stream, stderr=subprocess.STDOUT)
+        except FileNotFoundError as error:
+            raise NoiseError(f"ngspice not found: {error}") from error
+        expired = threading.Event()
+        timer = threading.Timer(timeout, lambda: (expired.set(), process.kill()))
+        timer.start()
+        watch = spicewatch.TransientOpWatch(log_path, process)
+        try:
+            if refuse_transient_op:
+                with watch:
+                    _, status, usage = os.wait4(process.pid, 0)
+            else:
+                _, status, usage = os.wait4(process.pid, 0)
+        finally:
+            timer.cancel()
+    returncode = os.waitstatus_to_exitcode(status)
+    if expired.is_set():
+        raise NoiseError(f"{name}: ngspice ran over {timeout} s")
+    if watch.refused.is_set():
+        raise TransientOpError(f"{name}: ngspice fell back on its transient op, see {log_path}")
+    log = log_path.read_text(errors="replace")
     failed = FAILED.search(log)
-    if done.returncode != 0 or failed:
-        reason = failed.group(0).strip() if failed else f"exit {done.returncode}"
-        raise NoiseError(f"{name}: ngspice failed ({reason}), see {folder / name}.log")
-    cpu = (after.ru_utime - before.ru_utime) + (after.ru_stime - before.ru_stime)
-    return log, cpu
+    if returncode != 0 or failed:
+        reason = failed.group(0).strip() if failed else f"exit {returncode}"
+        raise NoiseError(f"{name}: ngspice failed ({reason}), see {log_path}")
+    return log, usage.ru_utime + usage.ru_stime
+
+
+def run_ring(folder, name, text, timeout=900):
+    """A deck whose ring starts from its .ic, with each of RING_AIDS in turn
+    until its operating point holds without the transient op."""
+    reasons = []
+    for aid in RING_AIDS:
+        try:
+            return run_ngspice(folder, name, text.replace(RING_OPTIONS, aid), timeout,
+                               refuse_transient_op=True)
+        except TransientOpError as error:
+            reasons.append(f"{aid}: {error}")
+    raise NoiseError(f"{name}: no operating point: " + "; ".join(reasons))
 
 
 def read_table(path):
@@ -896,7 +935,7 @@ def prerun(env, band, vctrl, name):
     lines += oscillator_bench(env, band, f"pwl({' '.join(waves[0])})")
     lines += [f"iinject_{node} 0 {node} pwl({' '.join(wave)})"
               for node, wave in zip(BIAS_NODES, waves[1:])]
-    lines += [".option method=trap bypass=0",
+    lines += [f".option method=trap bypass=0 {RING_OPTIONS}",
               ".control",
               "set num_threads=1",
               f"tran {step / 4:.4e} {stop:.5e} 0 {step:.4e}",
@@ -905,7 +944,7 @@ def prerun(env, band, vctrl, name):
               ".endc", ".end"]
     folder = env["folder"] / name
     folder.mkdir(parents=True, exist_ok=True)
-    _, cpu = run_ngspice(folder, "prerun", "\n".join(lines) + "\n")
+    _, cpu = run_ring(folder, "prerun", "\n".join(lines) + "\n")
     names, data = read_table(folder / "prerun.txt")
     time_ = data[:, 0]
     rises = crossings(time_, column(names, data, "v(ring1)"), env["vdd"] / 2, "rise")
@@ -1016,7 +1055,7 @@ def kicked_run(env, band, vctrl, f0, first_edge, name, twin):
     nodes = list(RING_NODES) + (["twin_" + node for node in RING_NODES] if twin else [])
     lines = [f"kicked oscillator, band {band}"]
     lines += oscillator_bench(env, band, f"{vctrl:.5f}", twin=twin, kicks=wave)
-    lines += [".option method=trap bypass=0",
+    lines += [f".option method=trap bypass=0 {RING_OPTIONS}",
               ".control",
               "set num_threads=1",
               "set numdgt=12",
@@ -1026,7 +1065,7 @@ def kicked_run(env, band, vctrl, f0, first_edge, name, twin):
               ".endc", ".end"]
     folder = env["folder"] / name
     folder.mkdir(parents=True, exist_ok=True)
-    _, cpu = run_ngspice(folder, "kicked", "\n".join(lines) + "\n", timeout=1200)
+    _, cpu = run_ring(folder, "kicked", "\n".join(lines) + "\n", timeout=1200)
     names, data = read_table(folder / "kicked.txt")
     kicked = {node: column(names, data, f"v({node})") for node in RING_NODES}
     still = None

@@ -4,14 +4,17 @@
 # ------------------------------------------------------------------------------
 
 import os
+import pathlib
 import re
 import subprocess
 import sys
+from concurrent.futures import ThreadPoolExecutor
 
 import numpy as np
 
 ROOT = os.path.join(os.path.dirname(os.path.abspath(__file__)), "..")
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "tools"))
+import spicewatch  # noqa: E402
 import tuning  # noqa: E402
 
 BANDS = 16
@@ -27,9 +30,10 @@ CYCLES = 5
 SLOW = 0.65
 FAST = 1.4
 # A step of vctrl between the control levels slews the tuning amplifier; at tt
-# band 0 still moved 4 % within 3 ns of a 0.45 V step, so each window waits
-# this long for each volt of the step before it.
-SLEW_WAIT = 60e-9
+# band 0 still moved 4 % within 3 ns of a 0.45 V step, and band 8 settled to
+# 0.2 % about 11 ns after one, so each window waits this long for each volt of
+# the step before it.
+SLEW_WAIT = 40e-9
 GUESS_BANDS = (0, 15)
 GUESS_STOP = 40e-9
 GUESS_FROM = 15e-9
@@ -40,11 +44,28 @@ ENDS = (-40, 125)
 # divider word while it loads the ring, as the loop's integer part
 NINT = 8
 
+# the ring's divider load: the divider level's input stage, checked against the
+# whole divider in band LOAD_BAND at vdd/2
+LOAD_BAND = 8
+LOAD_FROM = 15e-9
+LOAD_STOP = 40e-9
+LOAD_LIMIT = 0.1            # %
+
+# decks that run side by side
+WORKERS = 4
+
+# Shunts from every node to ground, tried in turn: the operating point of a
+# ring held by its .ic under the whole divider fell back on ngspice's
+# transient op at ff_n40C_1v89 and ran on without end (design failure 75); a
+# run that falls back on it stops at once and takes the next
+RING_AIDS = ("rshunt=1e12", "rshunt=1e10")
+RING_OPTIONS = RING_AIDS[0]
+
 # fixed bias settling: en at EN_AT, band SETTLE_BAND, then a step to the next
 # slower band STEP_AFTER later; errors read at these times after en and after
 # the step
 EN_AT = 20e-9
-SETTLE_BAND = 8
+SETTLE_BAND = 14          # a slow band, so that the 5 us run has fewer edges
 STEP_AFTER = 5.0e-6
 AFTER_EN = (1.0e-6, 1.1e-6, 2.4e-6, 5.0e-6)
 AFTER_STEP = 80e-9
@@ -140,13 +161,14 @@ def sweeps_for(corner_temp):
 
 
 def fixture(header, netlist, cells, enable, band_sources=None):
-    """The ring with the bias block, the divider level and outbuf into the
-    clock-tree root, as the loop loads it."""
+    """The ring with the bias block, the divider level's input stage and
+    outbuf into the clock-tree root, as the loop loads it."""
     lines = [
         "* vco bench",
         f".include {header}",
         f".include {netlist}",
         f".include {os.path.join(ROOT, 'circuits', 'divider.spice')}",
+        f".include {os.path.join(ROOT, 'benches', 'divider_input.spice')}",
         f".include {cells}",
         "",
         "* supply, enable and band code",
@@ -157,9 +179,6 @@ def fixture(header, netlist, cells, enable, band_sources=None):
     for bit in range(4):
         source = band_sources[bit] if band_sources else "0"
         lines += [f"vband{bit}     b{bit}_src  0     {source}", f"rband{bit}     b{bit}_src  band{bit}  1k"]
-    lines += ["vhigh      high    0     {vdd}", "vlow       low     0     0"]
-    for bit in range(4, -1, -1):
-        lines.append(f"rp{bit}        p{bit}      {'high' if (NINT >> bit) & 1 else 'low'}  1k")
     lines += [
         "",
         "* control voltage through a resistor",
@@ -170,8 +189,7 @@ def fixture(header, netlist, cells, enable, band_sources=None):
         "xbias      en iref vlo vmid vhi vdd 0 bias",
         "viref      iref    0     0",
         "xvco       vctrl vlo band3 band2 band1 band0 en out vdd 0 vco",
-        "xdivider   out p4 p3 p2 p1 p0 div_out vdd 0 divider",
-        "cdiv       div_out 0     20f",
+        "xdivider   out vdd 0 divider_input",
         "xoutbuf    out clk_out vdd 0 outbuf",
         "xroot      clk_out 0 0 vdd vdd root sky130_fd_sc_hd__clkbuf_16",
         "croute     clk_out 0 150f",
@@ -202,7 +220,7 @@ def guess_deck(header, netlist, cells, folder, vdd, sweeps):
                   f"xl{band} go{band} 0 0 vdd vdd gl{band} sky130_fd_sc_hd__inv_4",
                   f"cl{band} go{band} 0 15f",
                   f".ic v(xg{band}.ring1)=0 v(xg{band}.ring2)={{vdd}} v(xg{band}.ring3)=0"]
-    lines += ["", ".option method=trap klu bypass=0", ".control", "set num_threads=1",
+    lines += ["", f".option method=trap klu bypass=0 {RING_OPTIONS}", ".control", "set num_threads=1",
               "set wr_singlescale", "set wr_vecnames=false"]
     for tag, temp, _ in sweeps:
         if temp is not None:
@@ -238,7 +256,7 @@ def deck(header, netlist, cells, folder, vdd, levels, sweeps, rates):
     lines = fixture(header, netlist, cells, "{vdd}") + [
         ".ic v(xvco.ring1)=0 v(xvco.ring2)={vdd} v(xvco.ring3)=0",
         "",
-        ".option method=trap klu bypass=0",
+        f".option method=trap klu bypass=0 {RING_OPTIONS}",
         ".control",
         "set num_threads=1",
         "set wr_singlescale",
@@ -265,6 +283,53 @@ def deck(header, netlist, cells, folder, vdd, levels, sweeps, rates):
     return "\n".join(lines) + "\n", plan
 
 
+def load_deck(header, netlist, cells, folder, vdd):
+    """Band LOAD_BAND at vdd/2 twice, one ring under the whole divider counting
+    NINT and one under its input stage, each with outbuf into the root."""
+    lines = [
+        "* vco bench: the divider's input stage against the whole divider",
+        f".include {header}",
+        f".include {netlist}",
+        f".include {os.path.join(ROOT, 'circuits', 'divider.spice')}",
+        f".include {os.path.join(ROOT, 'benches', 'divider_input.spice')}",
+        f".include {cells}",
+        "",
+        "vsupply    vdd     0     {vdd}",
+        "venable    en      0     {vdd}",
+        "vcontrol   vctrl   0     {vdd/2}",
+        "xbias      en iref vlo vmid vhi vdd 0 bias",
+        "viref      iref    0     0",
+    ]
+    lines += [f"vb{bit}  b{bit}  0  {vdd if (LOAD_BAND >> bit) & 1 else 0}" for bit in range(4)]
+    lines += [f"rp{bit}  p{bit}  {'vdd' if (NINT >> bit) & 1 else '0'}  1k" for bit in range(5)]
+    for ring, load in (("whole", "p4 p3 p2 p1 p0 div_out vdd 0 divider"),
+                       ("input", "vdd 0 divider_input")):
+        lines += [f"x{ring}     vctrl vlo b3 b2 b1 b0 en o{ring} vdd 0 vco",
+                  f"xd{ring}    o{ring} {load}",
+                  f"xb{ring}    o{ring} c{ring} vdd 0 outbuf",
+                  f"xr{ring}    c{ring} 0 0 vdd vdd r{ring} sky130_fd_sc_hd__clkbuf_16",
+                  f"cc{ring}    c{ring} 0 150f",
+                  f"cr{ring}    r{ring} 0 50f",
+                  f".ic v(x{ring}.ring1)=0 v(x{ring}.ring2)={{vdd}} v(x{ring}.ring3)=0"]
+    lines += ["cdiv  div_out 0 20f", "", f".option method=trap klu bypass=0 {RING_OPTIONS}", ".control",
+              "set num_threads=1", "set wr_singlescale", "set wr_vecnames=false",
+              f"tran 10p {LOAD_STOP:.4g} 0 10p",
+              f"wrdata {os.path.join(folder, 'load.txt')} v(cwhole) v(cinput)",
+              "quit", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def load_check(folder, header, netlist, cells, vdd):
+    """Frequencies under the whole divider and under its input stage."""
+    run_deck(folder, "vco_load", load_deck(header, netlist, cells, folder, vdd))
+    data = read_columns(os.path.join(folder, "load.txt"), 2)
+    try:
+        return [tuning.frequency(data[:, 0], data[:, column], vdd / 2, LOAD_FROM, LOAD_STOP)
+                for column in (1, 2)]
+    except tuning.MeasurementError as error:
+        raise RuntimeError(f"divider load check: {error}") from None
+
+
 SENSE = "@m.xvco.xfix_sense.msky130_fd_pr__nfet_01v8[id]"
 
 
@@ -281,7 +346,7 @@ def settle_deck(header, netlist, cells, folder, vdd, vmid):
     lines = fixture(header, netlist, cells,
                     f"pwl(0 0 {EN_AT:.4e} 0 {EN_AT + EDGE:.4e} {{vdd}})", sources) + [
         "",
-        ".option method=trap klu bypass=0",
+        f".option method=trap klu bypass=0 {RING_OPTIONS}",
         f".save {SENSE} v(out)",
         ".control",
         "set num_threads=1",
@@ -332,16 +397,43 @@ def pole_deck(header, netlist, cells, folder, vdd, levels):
 # Run and measure
 # ------------------------------------------------------------------------------
 
+CPU = {}
+
+
 def run_deck(folder, name, text):
+    """Run a deck with each of RING_AIDS in turn until one holds its operating
+    point without the transient op."""
+    reasons = []
+    for aid in RING_AIDS:
+        try:
+            return run_once(folder, name, text.replace(RING_OPTIONS, aid))
+        except TransientOpError as error:
+            reasons.append(f"{aid}: {error}")
+    raise RuntimeError(f"{name}: no operating point: " + "; ".join(reasons))
+
+
+class TransientOpError(RuntimeError):
+    pass
+
+
+def run_once(folder, name, text):
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as handle:
         handle.write(text)
-    result = subprocess.run(["ngspice", "-b", path], cwd=folder, capture_output=True, text=True)
-    log = result.stdout + result.stderr
-    with open(os.path.join(folder, f"{name}.log"), "w") as handle:
-        handle.write(log)
-    if result.returncode != 0:
-        raise RuntimeError(f"{name}: ngspice exited with {result.returncode}")
+    log_path = os.path.join(folder, f"{name}.log")
+    with open(log_path, "w") as handle:
+        process = subprocess.Popen(["ngspice", "-b", path], cwd=folder, stdout=handle,
+                                   stderr=subprocess.STDOUT)
+        with spicewatch.TransientOpWatch(pathlib.Path(log_path), process) as watch:
+            _, status, usage = os.wait4(process.pid, 0)
+    process.returncode = os.waitstatus_to_exitcode(status)
+    CPU[name] = usage.ru_utime + usage.ru_stime
+    with open(log_path) as handle:
+        log = handle.read()
+    if watch.refused.is_set():
+        raise TransientOpError(f"{name}: ngspice fell back on its transient op, see {log_path}")
+    if process.returncode != 0:
+        raise RuntimeError(f"{name}: ngspice exited with {process.returncode}")
     fatal = re.search(r"^.*(error|singular|timestep too small).*$", log, re.M | re.I)
     if fatal:
         raise RuntimeError(f"{name}: ngspice: " + fatal.group(0).strip())
@@ -420,13 +512,37 @@ def main():
     for tag, temp, _ in sweeps:
         print(f"# pre-run at {'the corner' if temp is None else f'{temp} C'}: band 0 "
               f"{rates[tag][0] / 1e6:.1f} MHz, band 15 {rates[tag][15] / 1e6:.1f} MHz at vdd/2")
-    text, plan = deck(header, netlist, cells, folder, vdd, levels, sweeps, rates)
+    plan = {}
     for tag, _, _ in sweeps:
         for band in range(BANDS):
             stale = os.path.join(folder, trace_name(tag, band))
             if os.path.exists(stale):
                 os.remove(stale)
-    run_deck(folder, "vco_bench", text)
+
+    # one deck a sweep, and the load check, the pole and the settling run
+    # beside them
+    def sweep_run(sweep):
+        text, found = deck(header, netlist, cells, folder, vdd, levels, [sweep], rates)
+        plan.update(found)
+        run_deck(folder, f"vco_bench{'_' + sweep[0] if sweep[0] else ''}", text)
+
+    low, mid, high = vdd / 4, vdd / 2, 3 * vdd / 4
+    with ThreadPoolExecutor(WORKERS) as pool:
+        settle_job = pool.submit(settling, folder, header, netlist, cells, vdd)
+        sweep_jobs = [pool.submit(sweep_run, sweep) for sweep in sweeps]
+        load_job = pool.submit(load_check, folder, header, netlist, cells, vdd)
+        pole_job = pool.submit(poles, folder, header, netlist, cells, vdd, [low, mid, high])
+    for job in sweep_jobs:
+        job.result()
+
+    # the divider's input stage against the whole divider
+    whole, stage = load_job.result()
+    change = 100 * (stage / whole - 1)
+    print(f"# band {LOAD_BAND} at vdd/2: {whole / 1e6:.2f} MHz under the whole divider, "
+          f"{stage / 1e6:.2f} MHz under its input stage ({change:+.3f} %)")
+    if abs(change) > LOAD_LIMIT:
+        raise RuntimeError(f"the divider's input stage moves the ring {change:+.3f} % from the whole "
+                           f"divider, more than {LOAD_LIMIT} %")
 
     # range and bands at the corner
     rows = measure(folder, plan, "", voltages, vdd)
@@ -448,7 +564,6 @@ def main():
         if temp != corner_temp:
             tuning.write_table(os.path.join(folder, f"tuning_{temp:+d}C.csv"), tables[temp])
     cold, hot = tables[ENDS[0]], tables[ENDS[1]]
-    low, mid, high = vdd / 4, vdd / 2, 3 * vdd / 4
 
     # drift and spans
     _, lowest, highest = tuning.drift_ratios(cold, hot, [low, mid, high])
@@ -471,19 +586,20 @@ def main():
     print(f"# retarget hold: least {where[0]:.2f} % from {where[1]} MHz times {where[3]}, band {where[2]}, "
           f"{where[4].replace('_', ' ')}")
     print(f"# hold window vdd/4 to 3 vdd/4 ({low:.3f} to {high:.3f} V), band chosen at vdd/2, targets "
-          f"400 to 800 MHz every 5 MHz, ring loaded by the divider level and outbuf into the clock-tree root")
+          f"400 to 800 MHz every 5 MHz, ring loaded by the divider level's input stage and outbuf into "
+          f"the clock-tree root")
     print(f"hold_pct = {figure:.2f}")
     print(f"hold_retarget_pct = {retarget:.2f}")
 
     # tuning pole at the bias taps
-    found = poles(folder, header, netlist, cells, vdd, [low, mid, high])
+    found = pole_job.result()
     for level, per_node in zip(("vdd/4", "vdd/2", "3 vdd/4"), found):
         print(f"# tuning pole at {level}: " + ", ".join(
             f"{node} {pole / 1e6:.1f} MHz" for node, pole in zip(TUNING_NODES, per_node)))
     print(f"pole_mhz = {min(min(per_node) for per_node in found) / 1e6:.1f}")
 
     # fixed bias settling
-    after_en, after_step, finals = settling(folder, header, netlist, cells, vdd)
+    after_en, after_step, finals = settle_job.result()
     print(f"# fixed current {finals['before'] * 1e6:.3f} uA at band {SETTLE_BAND}, "
           f"{finals['after'] * 1e6:.3f} uA at band {SETTLE_BAND + 1} (operating point)")
     for at, error in zip(AFTER_EN, after_en):
@@ -492,6 +608,8 @@ def main():
           f"{after_step:.4f} %")
     print(f"settle_en_pct = {after_en[0]:.4f}")
     print(f"settle_step_pct = {after_step:.4f}")
+    print("# ngspice cpu s: " + ", ".join(f"{name} {seconds:.0f}" for name, seconds in CPU.items())
+          + f"; all {sum(CPU.values()):.0f}")
 
 
 if __name__ == "__main__":

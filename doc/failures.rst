@@ -1127,3 +1127,47 @@ waits 60 ns for each volt of the step before it, on top of one and a half
 periods. The same run read band 0 at vdd/2 at 993.4 MHz and band 15 at
 357.9 MHz at tt from the bench's pre-run, which now sizes the windows and the
 time step at each temperature; no whole run of the bench has ended since.
+
+75 Transient operating points that never ended
+==============================================
+
+The project's CI of 35ce507 did not finish within its 120 minutes. In the
+clean-clone check of a0ed3de here, the model bench's first oscillator run at
+ff_n40C_1v89 (bands 0 to 3 at vdd/2, the ring held by its ``.ic`` under the
+whole divider) failed gmin and source stepping, fell back on ngspice's
+transient operating point at 05:32 and had not left it at 06:45; the loop
+bench's loaded band pre-run at the same corner did the same. A short deck of
+that run's netlist showed the cause: a plain ``.op`` of it converges through
+the transient op in seconds, and with the divider's input stage alone in
+place of the whole divider gmin stepping converges, but with the ring's
+``.ic`` held and the whole divider the transient op runs on without end. With
+1 TΩ from every node to ground (``rshunt=1e12``, a time constant of about
+1 ms on a node's 1 fF) source stepping converges, and the ring then ran at
+the rate it ran under the input stage, within 0.01 %. The model bench's
+oscillator runs and the noise bench's ring runs now carry that shunt, and the
+loop bench's band pre-runs again start from an operating point with en high
+under it. The loop decks try the plain start, then 1 TΩ, then 10 GΩ (10 µs
+on 1 fF, 0.2 nA at vdd): at ff_n40C_1v89 the loop's pre-run fell back on the
+transient op with the first two and converged by gmin stepping with the
+third, its start holding the filter's preset of 0.669 V. Every such run
+now stops as soon as its log shows the transient op (``tools/spicewatch.py``),
+so that a start the bench could not use fails in seconds, not after the
+bench's time limit.
+
+76 Oscillator runs slowed by the whole divider
+==============================================
+
+With the rebuilt ring, one band of the vco bench took 43 CPU seconds at tt
+under the whole divider and 21 s under the divider level's input stage (its
+first two cells, the gates on clk and clk's wire), which moved the ring by
+under 0.01 % at each of the five control levels of band 8. The divider made
+the vco bench, the model bench's oscillator runs and the duty bench about
+twice as slow as their rings alone, and with three temperature sweeps and the
+5 µs settling run the vco bench would have taken about 50 CPU minutes at tt.
+These benches now load the ring with the input stage
+(``benches/divider_input.spice``); the model bench keeps the whole divider in
+the runs that time div_out, and the vco bench checks the input stage against
+the whole divider at band 8 and vdd/2 at every corner and fails above 0.1 %.
+Its decks run side by side, each window waits 40 ns a volt of control step
+(band 8 settled to 0.2 % within 11 ns of a 0.45 V step at tt), and at tt the
+whole bench took about 7 minutes wall.
