@@ -116,7 +116,11 @@ def deck(env, band, tune, name):
               f"croute  clk_out 0  {ROUTE:.4g}",
               "croot   root    0  50f",
               "",
-              ".option method=trap klu bypass=0",
+              # 1 Tohm from every node to ground: without it the operating
+              # point of samples 5 and 9 at ss_125C_1v71 put the tuning
+              # amplifier on its false point and the ring at 459 MHz where it
+              # runs at 829 (design failures 73 and 75)
+              ".option method=trap klu bypass=0 rshunt=1e12",
               ".save v(out) v(clk_out)",
               ".control",
               "set num_threads=1",

@@ -82,7 +82,7 @@ DELAY_LEVELS = tuple(index for index, modulus in enumerate(LEVEL_MODULI) if modu
 # level's floor: about 0.6 of VDD/2's at 0.40 V, 0.9 of the hint at VDD/2
 LEAN_EDGES   = 4
 LEAN_FLOOR   = {0: 0.5, 2: 0.85, 4: 1.0}
-LEVEL_MARGIN = 1.3                   # highest level over VDD/2, for the step cap
+LEVEL_MARGIN = 1.45                  # highest level over VDD/2, for the step cap; 1.31 at ff
 VCO_FMAX     = 1.6e9
 # Shunts from every node to ground, tried in turn: the operating point of the
 # ring held by its .ic under the whole divider fell back on ngspice's

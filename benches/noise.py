@@ -343,16 +343,19 @@ def run_ngspice(folder, name, text, timeout=900, refuse_transient_op=False):
     if not env.get("SPICE_USERINIT_DIR"):
         (folder / ".spiceinit").write_text(SPICEINIT)
         env["SPICE_USERINIT_DIR"] = str(folder)
-    with open(log_path, "w") as stream:
+    # stdout and stderr go to files of their own, since their buffers
+    # interleave mid-line in one file and break the printed values
+    err_path = folder / f"{name}.err"
+    with open(log_path, "w") as stream, open(err_path, "w") as errors:
         try:
             process = subprocess.Popen(["ngspice", "-b", deck.name], cwd=folder, env=env,
-                                       stdout=stream, stderr=subprocess.STDOUT)
+                                       stdout=stream, stderr=errors)
         except FileNotFoundError as error:
             raise NoiseError(f"ngspice not found: {error}") from error
         expired = threading.Event()
         timer = threading.Timer(timeout, lambda: (expired.set(), process.kill()))
         timer.start()
-        watch = spicewatch.TransientOpWatch(log_path, process)
+        watch = spicewatch.TransientOpWatch(err_path, process)
         try:
             if refuse_transient_op:
                 with watch:
@@ -361,12 +364,14 @@ def run_ngspice(folder, name, text, timeout=900, refuse_transient_op=False):
                 _, status, usage = os.wait4(process.pid, 0)
         finally:
             timer.cancel()
+    log = log_path.read_text(errors="replace") + err_path.read_text(errors="replace")
+    log_path.write_text(log)
+    err_path.unlink()
     returncode = os.waitstatus_to_exitcode(status)
     if expired.is_set():
         raise NoiseError(f"{name}: ngspice ran over {timeout} s")
     if watch.refused.is_set():
         raise TransientOpError(f"{name}: ngspice fell back on its transient op, see {log_path}")
-    log = log_path.read_text(errors="replace")
     failed = FAILED.search(log)
     if returncode != 0 or failed:
         reason = failed.group(0).strip() if failed else f"exit {returncode}"

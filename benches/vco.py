@@ -420,16 +420,20 @@ def run_once(folder, name, text):
     path = os.path.join(folder, f"{name}.sp")
     with open(path, "w") as handle:
         handle.write(text)
-    log_path = os.path.join(folder, f"{name}.log")
-    with open(log_path, "w") as handle:
+    # stdout and stderr go to files of their own, since their buffers
+    # interleave mid-line in one file and break the printed values
+    log_path = pathlib.Path(folder) / f"{name}.log"
+    err_path = pathlib.Path(folder) / f"{name}.err"
+    with open(log_path, "w") as handle, open(err_path, "w") as errors:
         process = subprocess.Popen(["ngspice", "-b", path], cwd=folder, stdout=handle,
-                                   stderr=subprocess.STDOUT)
-        with spicewatch.TransientOpWatch(pathlib.Path(log_path), process) as watch:
+                                   stderr=errors)
+        with spicewatch.TransientOpWatch(err_path, process) as watch:
             _, status, usage = os.wait4(process.pid, 0)
     process.returncode = os.waitstatus_to_exitcode(status)
     CPU[name] = usage.ru_utime + usage.ru_stime
-    with open(log_path) as handle:
-        log = handle.read()
+    log = log_path.read_text(errors="replace") + err_path.read_text(errors="replace")
+    log_path.write_text(log)
+    err_path.unlink()
     if watch.refused.is_set():
         raise TransientOpError(f"{name}: ngspice fell back on its transient op, see {log_path}")
     if process.returncode != 0:

@@ -231,10 +231,21 @@ def test_fall_delays_late_edge_is_not_taken_from_the_next_fall():
     time = np.arange(0, 400e-9, step)
     clock = ((time % period) < period / 2).astype(float)
     falls = np.arange(period / 2, time[-1], period)
-    # 1.7 ns after a fall is 0.3 ns before the next: too ambiguous to keep
-    rises = [falls[count] + 1.7e-9 for count in range(10, 180, 12)]
+    # 1.8 ns after a fall is 0.2 ns before the next: too ambiguous to keep
+    rises = [falls[count] + 1.8e-9 for count in range(10, 180, 12)]
     with pytest.raises(ValueError):
         loopfit.fall_delays(time, clock, square(time, rises, 10e-9), 0.5)
+
+
+def test_fall_delays_at_three_quarters_of_a_period_are_kept():
+    # the divider at ss_125C_1v71: 810 ps after a fall at a 1078 ps period
+    period, step = 1.078e-9, 2e-12
+    time = np.arange(0, 200e-9, step)
+    clock = ((time % period) < period / 2).astype(float)
+    falls = np.arange(period / 2, time[-1], period)
+    rises = [falls[count] + 0.81e-9 for count in range(10, 170, 18)]
+    output = square(time, rises, 8e-9)
+    assert loopfit.fall_delays(time, clock, output, 0.5) == pytest.approx(0.81e-9, abs=2 * step)
 
 
 def test_delays_by_modulus_fills_each_cell_count():

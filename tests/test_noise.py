@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import json
+import os
 import math
 import pathlib
 import re
@@ -667,3 +668,20 @@ def test_bad_results_fail(change, tmp_path):
 def test_garbled_result_fails():
     with pytest.raises(noise.NoiseError):
         noise.load(CASES / "noise_garbled.json")
+
+
+def test_printed_value_survives_messages_on_stderr(monkeypatch, tmp_path):
+    # ngspice writes its notes to stderr while a print is half written on
+    # stdout; one file for both split the value from its name
+    folder = tmp_path / "bin"
+    folder.mkdir()
+    script = folder / "ngspice"
+    script.write_text("#!/bin/sh\nprintf 'pump1_bias_rh0 = '\n"
+                      "printf 'Note: Starting dynamic gmin stepping\\n' >&2\n"
+                      "printf '%s\\n' '-9.58e-01,3.47e-01'\n")
+    script.chmod(0o755)
+    monkeypatch.setenv("PATH", f"{folder}:{os.environ['PATH']}")
+    monkeypatch.setenv("SPICE_USERINIT_DIR", str(tmp_path))
+    log, _ = noise.run_ngspice(tmp_path, "pump", "* pump\n")
+    assert noise.printed(log, "pump1_bias_rh0") == pytest.approx(complex(-0.958, 0.347))
+    assert "gmin" in (tmp_path / "pump.log").read_text()
