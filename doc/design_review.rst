@@ -288,10 +288,15 @@ unless the row says model.
      - Every bench that characterises the ring loads it with the divider level
        and outbuf with its clock-tree root.
      - The ``loop`` bench's band run (settled vctrl within 2.6 mV of its
-       preset at every corner) and the ``model`` bench. The ``vco`` bench now
-       loads the ring with the divider level counting 8 and outbuf into a
-       clkbuf_16 and 150 fF, as the loop does, in its tuning sweeps at the
-       corner and at both temperature ends.
+       preset at every corner) and the ``model`` bench. The ``vco``, ``duty``
+       and ``model`` benches and the loop's loaded band pre-run load the ring
+       with the divider level's input stage (its first two cells, the gates on
+       clk and clk's wire, ``benches/divider_input.spice``) and outbuf into a
+       clkbuf_16 and 150 fF; the model bench keeps the whole divider in the
+       runs that time div_out. The ``vco`` bench runs band 8 at VDD/2 under
+       the whole divider and under the input stage at every corner and fails
+       above 0.1 %: −0.006, +0.001 and −0.004 % at tt, ss and ff
+       (clean-clone check of 48fe392, design failure 76).
 
 4 Findings of the review of the corners, the model and the logic
 ================================================================
@@ -441,10 +446,10 @@ yet" stand in ``signoff/pending``.
      - Bands span about ±13 % and BAND's counts round down.
      - medium
      - Wider bands, counts rounded to nearest.
-     - Counts are rounded (RV-35). The rebuilt oscillator's bands span 44 to
-       60 % between VDD/4 and 3·VDD/4 at both temperature ends (draft runs
-       with an inv_4 load, outside CI); the ``vco`` bench prints the least span
-       at each end.
+     - Counts are rounded (RV-35). The ``vco`` bench prints the least span
+       between VDD/4 and 3·VDD/4 at each temperature end: 45.3 and 48.7 % at
+       tt, 45.3 and 44.6 % at ss, 48.4 and 56.0 % at ff (clean-clone check of
+       48fe392).
    * - RV-22
      - Lock could be declared with up to 1.6 % frequency error.
      - low
@@ -458,9 +463,10 @@ yet" stand in ``signoff/pending``.
        ×0.96 and ×1.04.
      - The ``vco`` bench prints ``vco.hold_pct`` and, beside it,
        ``vco.hold_retarget_pct`` for the targets ×0.96 and ×1.04, from tuning
-       sweeps at both temperature ends. The guard of 8 % is built (RV-35), and
-       the rebuilt oscillator's bands span 44 to 60 %; its drift reads about
-       1.03 at tt, 1.10 at ss and 0.92 to 0.95 at ff (``review_band_drift``).
+       sweeps at both temperature ends: 13.9 and 9.5 % at tt, 4.8 and 0.8 % at
+       ss, 11.8 and 8.1 % at ff (clean-clone check of 48fe392). The guard of
+       8 % is built (RV-35); the drift reads 0.995 to 1.047 at tt, 1.087 to
+       1.106 at ss and 0.862 to 0.962 at ff (``review_band_drift``).
    * - RV-24
      - The model's band table has no point at VDD/4 or 3·VDD/4.
      - high
@@ -474,8 +480,9 @@ yet" stand in ``signoff/pending``.
        and loop decks started from a pre-run.
      - A self-timed precharge and bypass (design failure 71). The ``vco``
        bench prints the error 1.0, 1.1, 2.4 and 5 µs after en and 80 ns after
-       a band step; draft transients read +0.04, +0.03 and +0.17 % at 1.0 µs
-       at tt, ss and ff (``review_vco_bias_settling``). The loop decks start
+       a band step: 0.183, 0.076 and 0.796 % at 1.0 µs and 0.105, 0.047 and
+       0.438 % after the step at tt, ss and ff (clean-clone check of 48fe392,
+       ``review_vco_bias_settling``). The loop decks start
        from the operating point with en high, where the filtered nodes hold
        their final values, and fail above 0.05 % drift of the fixed current
        over the compared cycles; 0.036 % at tt (``signoff sim``, outside CI).
@@ -486,8 +493,8 @@ yet" stand in ``signoff/pending``.
        60 MHz.
      - The model carries the pole that the ``model`` bench fits (RV-45), and
        the ``vco`` bench prints the pole of ntune and ptune from an ac sweep
-       at VDD/4, VDD/2 and 3·VDD/4; a draft of the tuning path read 69.5 MHz
-       at its lowest (ptune, VDD/4, ss). The standing current reads 12.4 to
+       at VDD/4, VDD/2 and 3·VDD/4: at least 121.6, 70.5 and 191.9 MHz at tt,
+       ss and ff (ptune at VDD/4, clean-clone check of 48fe392). The standing current reads 12.4 to
        18.5 % of full scale over the corners and crossings
        (``review_vco_standing_current``).
    * - RV-27

@@ -1171,3 +1171,31 @@ the whole divider at band 8 and vdd/2 at every corner and fails above 0.1 %.
 Its decks run side by side, each window waits 40 ns a volt of control step
 (band 8 settled to 0.2 % within 11 ns of a 0.45 V step at tt), and at tt the
 whole bench took about 7 minutes wall.
+
+77 The clean-clone check of 48fe392
+===================================
+
+The check of 48fe392 here (73.8 minutes wall, 451 CPU minutes, exit 2) ran
+every bench to its end, none in a transient op, but five faults of the
+benches stopped rows:
+
+* The noise bench's pump deck wrote its prints and ngspice's notes into one
+  log, and a note landed mid-line in ``pump1_bias_rh0 = …``, so the model
+  bench at tt stopped and the pump fault's row had no figure. The noise and
+  vco benches now keep stdout and stderr in files of their own and join them
+  after the run; a unit test plants a note mid-print.
+* The model bench's step cap for the two upper control levels assumed at most
+  1.3 times the VDD/2 frequency; at ff band 12 ran 1.31 times as fast at
+  vdd − 0.40 V. The margin is now 1.45.
+* The divider delay at ss for loop790's comparison was 810 ps at a 1078 ps
+  period, just past the three quarters of a period that the delay fit kept; it
+  now keeps delays up to 0.85 of a period.
+* Duty samples 5 and 9 at ss stopped after 9 and 8 cycles: the Newton step's
+  deck put the tuning amplifier on its false operating point (design failure
+  73) and the ring at 459 MHz, where with 1 TΩ from every node to ground it ran
+  at 829 MHz. The duty decks now carry that shunt.
+* The vco bench read every oscillator row met at every corner: range 250.4 to
+  1216.3, 188.6 to 928.9 and 332.3 to 1690.7 MHz, overlap 36.4, 34.3 and
+  40.7 %, hold 13.9, 4.8 and 11.8 % at tt, ss and ff, with the divider's input
+  stage within 0.01 % of the whole divider; its three corners took 1559, 1078
+  and 1815 CPU seconds of ngspice on the loaded host.

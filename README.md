@@ -53,27 +53,19 @@ design failures 69 to 73). Most of its current now comes from a fixed V/R
 bias, filtered at 23 kHz and brought to its final value after enable by a
 self-timed precharge and bypass, and a smaller tuning current from an
 amplifier that forces vctrl − vlo across a resistor of R2's type; vlo is a new
-port. Its bands span about 44 to 60 % between vdd/4 and 3·vdd/4 at both
-temperature ends (draft runs with an inv_4 load, outside CI). In the clean-clone
-check of a0ed3de the transistor loop at 415 MHz locked on it at tt and ss
-(settle 0.22 and 0.32 µs, fixed bias drift 0.037 and 0.018 % over the compared
-cycles against the 0.05 % the loop decks allow, model agreement 27.79 and
-24.72 %), and the divider bench counted every cycle at every corner. The
-model bench read the jitter estimate at 58.2 ps at tt and 62.9 ps at ss
-(85.6 and 83.1 ps on the first ring), no lock drop, 5.96 and 6.18 µs of
-retarget settling and a shortest half-period of 99.4 and 99.6 % in the
-retargets at tt and ss, and the power bench 3.19 mW in all at 800 MHz, of
-which 1.62 mW in the oscillator and its bias. That
-check had not ended when this was written: its vco benches, whose sweeps took
-about 70 minutes each on the loaded host, were stopped, and its loop at ff
-was still in an operating point that had failed gmin and source stepping in
-the loaded band pre-run. The vco bench now sizes its windows and steps from a
-short pre-run at each temperature and waits for the tuning amplifier after
-each control step (design failures 72 to 74), and the loop's band pre-runs
-raise en and start their first band slot 1.3 µs later; neither change has a
-whole run behind it yet. The
-table below still gives the first ring's figures from the check of 1ab48a3 for
-every oscillator and model row.
+port. In the clean-clone check of 48fe392 (section 4) the vco bench, with the
+ring loaded by the divider level's input stage and outbuf into the clock-tree
+root, read the hold of every target 13.9, 4.8 and 11.8 % at tt, ss and ff
+(temperature_hold met at every corner), bands spanning at least 45 % between
+vdd/4 and 3·vdd/4 at both temperature ends, f(125 °C)/f(−40 °C) from 0.995 to
+1.047 at tt, 1.087 to 1.106 at ss and 0.862 to 0.962 at ff (the 0.92 to 1.08
+aimed at is missed at ss and ff), and a tuning pole of at least 70.5 MHz. The
+transistor loop at 415 MHz locked at every corner (model agreement 27.80 and
+24.97 % at tt and ss), and the model bench read the jitter estimate at 62.8 ps
+at ss. That check ended with exit 2 on faults of the benches that c558491
+mends (design failure 77); its figures for the rows it did read are in the
+table below, and the rows it could not read keep the check of 1ab48a3's
+first-ring figures, marked so.
 
 The datasheet, `doc/datasheet.rst`, lists every row of the specification at
 every corner with its figure, limit, source and run, and the block powers,
@@ -87,10 +79,10 @@ measures on the same corner's netlists. The limits are the specification's.
 
 | Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Limit | Source and bench |
 |---|---|---|---|---|---|
-| Lowest output frequency (MHz) | 268.5 | 232.8 | 350.9 | ≤ 400 | schematic, `vco` |
-| Highest output frequency (MHz) | 956.9 | 860.2 | 1184.6 | ≥ 800 | schematic, `vco` |
-| Least overlap of adjacent bands (%) | 17.9 | 13.7 | 19.2 | ≥ 5 | schematic, `vco` |
-| Temperature hold (%) | −48.2 | −63.0 | −34.8 | ≥ 0 | schematic, `vco`, sweeps at −40 and 125 °C |
+| Lowest output frequency (MHz) | 250.4 | 188.6 | 332.3 | ≤ 400 | schematic, `vco` (48fe392) |
+| Highest output frequency (MHz) | 1216.3 | 928.9 | 1690.7 | ≥ 800 | schematic, `vco` (48fe392) |
+| Least overlap of adjacent bands (%) | 36.4 | 34.3 | 40.7 | ≥ 5 | schematic, `vco` (48fe392) |
+| Temperature hold (%) | 13.9 | 4.8 | 11.8 | ≥ 0 | schematic, `vco`, sweeps at −40 and 125 °C (48fe392) |
 | Miscounted divider cycles | 0 | 0 | 0 | 0 | schematic, `divider` |
 | div_out high time (%) | 50.8 to 54.7 | 50.8 to 55.3 | 50.9 to 55.1 | 40 to 60 | schematic, `divider` |
 | Detector and pump gain deviation after trim (%) |  | 28.6 |  | ≤ 15 | extracted, `pfdcp` |
@@ -101,9 +93,9 @@ measures on the same corner's netlists. The limits are the specification's.
 | Closed loop locked at 415 MHz, every block transistors | 1 | 1 | 1 | 1 | schematic, pfdcp extracted, `loop`, 100 cycles |
 | Closed loop locked at 790 MHz | 1 | 1 | 1 | 1 | schematic, pfdcp extracted, `loop790`, 100 cycles |
 | Settling on 8-cycle means, 415 / 790 MHz (µs) | 0.06 / 0.68 | 0.06 / 0.32 | 1.56 / 0.66 |  | schematic, pfdcp extracted, `loop`, `loop790` |
-| Model against transistors, phase step, 415 MHz (%) | 22.25 | 23.35 | 17.52 | ≤ 20 | `loop`, its transistor run and the model |
+| Model against transistors, phase step, 415 MHz (%) | 27.80 | 24.97 | not read | ≤ 20 | `loop`, its transistor run and the model (48fe392) |
 | Model against transistors, phase step, 790 MHz (%) | 16.29 | 11.80 | 15.18 | ≤ 20 | `loop790`, its transistor run and the model |
-| Integrated jitter, 10 kHz to 25 MHz, estimate (ps) | 85.6 | 83.1 | 94.0 | ≤ 45 | model, `model` |
+| Integrated jitter, 10 kHz to 25 MHz, estimate (ps) | 85.6, first ring | 62.8 | 94.0, first ring | ≤ 45 | model, `model` (ss: 48fe392) |
 | Cold-start lock, worst channel (µs) | 33.5 | 33.5 | 33.5 | ≤ 40 | model, `model` |
 | Retarget settling (µs) | 35.0 | 35.1 | 31.2 | ≤ 10 | model, `model` |
 | Lock drops in retargets | 6 | 14 | 4 | 0 | model, `model` |
@@ -114,7 +106,8 @@ measures on the same corner's netlists. The limits are the specification's.
 | Drawn pfdcp blind zone (ns) | 0.400 | 0.475 | 0.300 | ≤ 1 | extracted, `signoff/pfdcp.toml` |
 | Drawn pfdcp DRC errors, LVS, area | 0, match, 25,153 µm² |  |  | 0, match | `signoff/pfdcp.toml` |
 
-The figures come from one check of `.ci/run` on a clean clone of 1ab48a3,
+Rows marked 48fe392 come from the clean-clone check of that commit (section
+4); the other figures come from one check of `.ci/run` on a clean clone of 1ab48a3,
 with an empty HOME, outside the project's CI (run notes, section 4), except
 the 790 MHz loop at tt_27C_1v80 and ff_n40C_1v89, which are `make loop790`
 runs (`signoff sim`) at 6b008df, whose loop and model benches differ from
@@ -139,7 +132,7 @@ modulator's quantization and its folding come from the model's own
 time-domain run, and the device noise from the sources that
 `benches/noise.py` measures by impulse sensitivity and `.noise` at bias points
 (`doc/noise.rst`). The duty bench tunes the ring to 800 MHz through the filter
-with the ring loaded by the divider level and outbuf, and outbuf by a
+with the ring loaded by the divider level's input stage and outbuf, and outbuf by a
 clkbuf_16 and 150 fF. The power bench runs the closed transistor loop at
 N = 16 with each block on its own supply; the logic's 5.92 mW from the flow's
 routed design is listed apart in the datasheet.
@@ -209,6 +202,17 @@ whose CI table gave the tt loop deck 163 CPU s: the same deck of b5ba1c7 took
 86c0b9d with the machine otherwise nearly quiet. The same host's speed moves
 from one hour to the next: a duty deck that took 117.8 CPU s in the check of
 c8da363 took 39 s when rerun alone later. Every ngspice run is one thread.
+
+One check of `.ci/run` on a clean clone of 48fe392, with an empty HOME and
+CI=true and the machine otherwise quiet, took 73.8 minutes wall and 451.2
+CPU minutes and ended with exit 2: `signoff/pfdcp.toml` SIGNOFF PASS, and the
+other two configurations failed on the bench faults of design failure 77,
+which c558491 mends. Its ngspice CPU by bench: vco 1559, 1078 and 1815 s at
+tt, ss and ff; the loop decks 1312 s at ff; the model bench at ss 959 s of
+ngspice and 461 s of noise. The check of 35ce507 in the project's CI had not
+ended after its 120 minutes, because the model bench's first oscillator run
+at ff_n40C_1v89 sat in ngspice's transient op (design failure 75). A check of
+c558491 was started at 12:45 UTC; its result is not recorded here.
 
 One check of `.ci/run` on a clean clone of 1ab48a3, with an empty HOME and
 CI=true and the machine otherwise quiet, outside the project's CI, took 64.8
