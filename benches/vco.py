@@ -330,6 +330,18 @@ def load_check(folder, header, netlist, cells, vdd):
         raise RuntimeError(f"divider load check: {error}") from None
 
 
+def load_change(whole, stage, limit=LOAD_LIMIT):
+    """Change of the ring's rate from the whole divider to its input stage, in
+    %; more than limit either way fails."""
+    if not (whole > 0 and stage > 0):
+        raise RuntimeError(f"divider load check: rates {whole} and {stage} Hz are not rates")
+    change = 100 * (stage / whole - 1)
+    if abs(change) > limit:
+        raise RuntimeError(f"the divider's input stage moves the ring {change:+.3f} % from the whole "
+                           f"divider, more than {limit} %")
+    return change
+
+
 SENSE = "@m.xvco.xfix_sense.msky130_fd_pr__nfet_01v8[id]"
 
 
@@ -541,12 +553,8 @@ def main():
 
     # the divider's input stage against the whole divider
     whole, stage = load_job.result()
-    change = 100 * (stage / whole - 1)
     print(f"# band {LOAD_BAND} at vdd/2: {whole / 1e6:.2f} MHz under the whole divider, "
-          f"{stage / 1e6:.2f} MHz under its input stage ({change:+.3f} %)")
-    if abs(change) > LOAD_LIMIT:
-        raise RuntimeError(f"the divider's input stage moves the ring {change:+.3f} % from the whole "
-                           f"divider, more than {LOAD_LIMIT} %")
+          f"{stage / 1e6:.2f} MHz under its input stage ({load_change(whole, stage):+.3f} %)")
 
     # range and bands at the corner
     rows = measure(folder, plan, "", voltages, vdd)

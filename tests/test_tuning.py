@@ -417,3 +417,17 @@ def test_vco_bench_band_rate_interpolates_geometrically():
     assert vco.band_rate(rates, 5) == pytest.approx(1000e6 / (1000 / 350) ** (5 / 15))
     with pytest.raises(RuntimeError):
         vco.band_rate({0: 1000e6, 15: 0.0}, 3)
+
+
+def test_vco_bench_divider_load_check():
+    sys.path.insert(0, os.path.join(HERE, "..", "benches"))
+    import vco  # noqa: E402
+    # tt, 48fe392: 575.32 MHz under the whole divider, 575.29 under its input stage
+    assert vco.load_change(575.32e6, 575.29e6) == pytest.approx(-0.00521, abs=1e-4)
+    assert vco.load_change(575.29e6, 575.32e6) == pytest.approx(+0.00521, abs=1e-4)
+    with pytest.raises(RuntimeError):
+        vco.load_change(575.0e6, 576.0e6)          # +0.17 %
+    with pytest.raises(RuntimeError):
+        vco.load_change(576.0e6, 575.0e6)          # -0.17 %
+    with pytest.raises(RuntimeError):
+        vco.load_change(0.0, 575.0e6)
