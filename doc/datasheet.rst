@@ -300,9 +300,11 @@ layout-plot``, and each title names the run it comes from.
    * - Plot
      - Contents
    * - ``plots/tuning.png``
-     - Tuning curves of every band at each corner, ``vco`` bench, schematic
+     - Tuning curves of every band at each corner's process and supply, at
+       −40 and 125 °C, ``vco`` bench, schematic (clean-clone check of 48fe392)
    * - ``plots/lock_transient.png``
      - Lock of the transistor loop from a 4 ns start error, ``loop`` bench
+       (clean-clone check of 48fe392)
    * - ``plots/phase_noise.png``
      - Output phase noise by source at tt_27C_1v80, model estimate
    * - ``plots/spur.png``
