@@ -212,7 +212,13 @@ tt, ss and ff; the loop decks 1312 s at ff; the model bench at ss 959 s of
 ngspice and 461 s of noise. The check of 35ce507 in the project's CI had not
 ended after its 120 minutes, because the model bench's first oscillator run
 at ff_n40C_1v89 sat in ngspice's transient op (design failure 75). A check of
-c558491 was started at 12:45 UTC; its result is not recorded here.
+c558491 was started at 12:45 UTC; its result is not recorded here. The tt
+loop deck of the rebuilt oscillator takes about 1250 CPU s here (1245 s in the
+check of a0ed3de), against 722 s for the first ring's deck: scaled by the
+first ring's quiet deck, CI's budget is 90 minutes wall and 406 CPU minutes
+here, and the check of 48fe392 is inside the wall budget and 11 % over the
+CPU budget, before its model bench at tt and the pump fault's rerun of it ran
+whole (``review_ci_cpu_time``).
 
 One check of `.ci/run` on a clean clone of 1ab48a3, with an empty HOME and
 CI=true and the machine otherwise quiet, outside the project's CI, took 64.8
