@@ -70,18 +70,20 @@ VCO_SETTLE   = 3e-9
 START_SETTLE = 8e-9                  # more for a run's first slot, after en
 BAND_GROUPS  = tuple(tuple(range(first, first + 4)) for first in (0, 4, 8, 12))
 # dividers as load: the delay levels run the whole divider at 6, 12 and 18,
-# one delay per cell count; the other levels, which give no delay, run under
-# the divider's input stage. The first-cut ring moved about 0.5 % with the
-# modulus (band 8 at 3 VDD/4 at ff: 739.4 MHz at 8, 736.0 at 18); the rebuilt
-# ring moves under 0.01 % between the whole divider and its input stage (vco
-# bench, band 8 at tt).
-LEVEL_MODULI = (6, None, 12, None, 18)
+# one delay per cell count, at the three lowest levels, where the divider's
+# delay stays under three quarters of a ring period (at ss the delay is 810 ps
+# and the ring's period 1078 ps at vdd - 0.40 V in loop790's band, design
+# failure 77); the upper levels, which give no delay, run under the divider's
+# input stage. The first-cut ring moved about 0.5 % with the modulus (band 8
+# at 3 VDD/4 at ff: 739.4 MHz at 8, 736.0 at 18); the rebuilt ring moves under
+# 0.01 % between the whole divider and its input stage (vco bench).
+LEVEL_MODULI = (6, 12, 18, None, None)
 DELAY_LEVELS = tuple(index for index, modulus in enumerate(LEVEL_MODULI) if modulus)
 # a run with its band held measures one band, so its delay levels run long
 # enough for LEAN_EDGES div_out periods at the band's frequency times the
 # level's floor: about 0.6 of VDD/2's at 0.40 V, 0.9 of the hint at VDD/2
 LEAN_EDGES   = 4
-LEAN_FLOOR   = {0: 0.5, 2: 0.85, 4: 1.0}
+LEAN_FLOOR   = {0: 0.5, 1: 0.5, 2: 0.85}
 LEVEL_MARGIN = 1.45                  # highest level over VDD/2, for the step cap; 1.31 at ff
 VCO_FMAX     = 1.6e9
 # Shunts from every node to ground, tried in turn: the operating point of the

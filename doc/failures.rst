@@ -1188,8 +1188,13 @@ benches stopped rows:
   1.3 times the VDD/2 frequency; at ff band 12 ran 1.31 times as fast at
   vdd − 0.40 V. The margin is now 1.45.
 * The divider delay at ss for loop790's comparison was 810 ps at a 1078 ps
-  period, just past the three quarters of a period that the delay fit kept; it
-  now keeps delays up to 0.85 of a period.
+  period at vdd − 0.40 V, just past the three quarters of a period within
+  which the delay fit takes a div_out edge as started by the last clk fall.
+  c558491 widened that to 0.85 of a period, which let an edge 0.15 period
+  before the next fall count as unambiguous; that was reverted, and the
+  model bench now times the divider at the three lowest control levels,
+  where the ring is slower (1307 ps at vdd/2 in the same band), and runs the
+  two upper levels under the divider's input stage.
 * Duty samples 5 and 9 at ss stopped after 9 and 8 cycles: the Newton step's
   deck put the tuning amplifier on its false operating point (design failure
   73) and the ring at 459 MHz, where with 1 TΩ from every node to ground it ran

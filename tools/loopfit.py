@@ -314,16 +314,11 @@ def tuning_lag(edges, steps, settle, end):
     return np.array(taus), np.array([rate for rate, _ in lines]), residual
 
 
-FALL_GUARD = 0.85
-
-
 def fall_delay_list(time, clock, output, threshold):
     """Delay from the last clk fall to each div_out rise.
 
-    Only rises within 0.85 of a clk period of their last fall are kept:
-    beyond that the fall that started the edge could be an earlier one. At
-    ss_125C_1v71 the divider's delay reaches 0.75 of the ring's period at the
-    top of the window (810 ps at 927 MHz, loop790's block runs).
+    Only rises within three quarters of a clk period of their last fall are
+    kept: beyond that the fall that started the edge could be an earlier one.
     """
     falls = falling_edges(time, clock, threshold)
     rises = rising_edges(time, output, threshold)
@@ -334,7 +329,7 @@ def fall_delay_list(time, clock, output, threshold):
             continue
         period = falls[index + 1] - falls[index]
         delay = rise - falls[index]
-        if delay < FALL_GUARD * period:
+        if delay < 0.75 * period:
             kept.append(float(delay))
     return kept
 

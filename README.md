@@ -213,10 +213,10 @@ ngspice and 461 s of noise. The check of 35ce507 in the project's CI had not
 ended after its 120 minutes, because the model bench's first oscillator run
 at ff_n40C_1v89 sat in ngspice's transient op (design failure 75). A check of
 c558491 was started at 12:45 UTC; 58 minutes in, it had read temperature_hold
-13.90, 4.80 and 11.79 % at tt, ss and ff, 30 duty samples with no failed run,
-and the loop locked at every corner (model agreement 27.80, 24.98 and
-28.88 %), and its model benches were still running; its verdict is not
-recorded here. The tt
+13.90, 4.80 and 11.79 % at tt, ss and ff (schematic, `vco`), 30 duty samples
+with no failed run, and the transistor loop locked at every corner, the
+`loop` bench's model agreement reading 27.80, 24.98 and 28.88 %, while its
+model benches were still running. The tt
 loop deck of the rebuilt oscillator takes about 1250 CPU s here (1245 s in the
 check of a0ed3de), against 722 s for the first ring's deck: scaled by the
 first ring's quiet deck, CI's budget is 90 minutes wall and 406 CPU minutes
