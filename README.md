@@ -53,19 +53,17 @@ design failures 69 to 73). Most of its current now comes from a fixed V/R
 bias, filtered at 23 kHz and brought to its final value after enable by a
 self-timed precharge and bypass, and a smaller tuning current from an
 amplifier that forces vctrl − vlo across a resistor of R2's type; vlo is a new
-port. In the clean-clone check of 48fe392 (section 4) the vco bench, with the
+port. In the clean-clone check of c558491 (section 4) the vco bench, with the
 ring loaded by the divider level's input stage and outbuf into the clock-tree
 root, read the hold of every target 13.9, 4.8 and 11.8 % at tt, ss and ff
-(temperature_hold met at every corner), bands spanning at least 45 % between
-vdd/4 and 3·vdd/4 at both temperature ends, f(125 °C)/f(−40 °C) from 0.995 to
-1.047 at tt, 1.087 to 1.106 at ss and 0.862 to 0.962 at ff (the 0.92 to 1.08
-aimed at is missed at ss and ff), and a tuning pole of at least 70.5 MHz. The
-transistor loop at 415 MHz locked at every corner (model agreement 27.80 and
-24.97 % at tt and ss), and the model bench read the jitter estimate at 62.8 ps
-at ss. That check ended with exit 2 on faults of the benches that c558491
-mends (design failure 77); its figures for the rows it did read are in the
-table below, and the rows it could not read keep the check of 1ab48a3's
-first-ring figures, marked so.
+(temperature_hold met at every corner), bands spanning at least 44.6 %
+between vdd/4 and 3·vdd/4 at both temperature ends, f(125 °C)/f(−40 °C) from
+0.995 to 1.047 at tt, 1.087 to 1.106 at ss and 0.862 to 0.962 at ff (the 0.92
+to 1.08 aimed at is missed at ss and ff), and a tuning pole of at least
+70.5 MHz (schematic). The transistor loop locked at every corner, and the
+model bench met every dvfs row at every corner; the jitter estimate (58.1 to
+62.8 ps) and the model's agreement with the transistor loop (24.98 to
+28.88 %) are still missed and stand in `signoff/pending`.
 
 The datasheet, `doc/datasheet.rst`, lists every row of the specification at
 every corner with its figure, limit, source and run, and the block powers,
@@ -79,49 +77,41 @@ measures on the same corner's netlists. The limits are the specification's.
 
 | Figure | tt_27C_1v80 | ss_125C_1v71 | ff_n40C_1v89 | Limit | Source and bench |
 |---|---|---|---|---|---|
-| Lowest output frequency (MHz) | 250.4 | 188.6 | 332.3 | ≤ 400 | schematic, `vco` (48fe392) |
-| Highest output frequency (MHz) | 1216.3 | 928.9 | 1690.7 | ≥ 800 | schematic, `vco` (48fe392) |
-| Least overlap of adjacent bands (%) | 36.4 | 34.3 | 40.7 | ≥ 5 | schematic, `vco` (48fe392) |
-| Temperature hold (%) | 13.9 | 4.8 | 11.8 | ≥ 0 | schematic, `vco`, sweeps at −40 and 125 °C (48fe392) |
+| Lowest output frequency (MHz) | 250.4 | 188.6 | 332.3 | ≤ 400 | schematic, `vco` |
+| Highest output frequency (MHz) | 1216.3 | 928.9 | 1690.7 | ≥ 800 | schematic, `vco` |
+| Least overlap of adjacent bands (%) | 36.4 | 34.3 | 40.7 | ≥ 5 | schematic, `vco` |
+| Temperature hold (%) | 13.9 | 4.8 | 11.8 | ≥ 0 | schematic, `vco`, sweeps at −40 and 125 °C |
 | Miscounted divider cycles | 0 | 0 | 0 | 0 | schematic, `divider` |
-| div_out high time (%) | 50.8 to 54.7 | 50.8 to 55.3 | 50.9 to 55.1 | 40 to 60 | schematic, `divider` |
+| div_out high time (%) | 51.1 to 56.4 | 50.9 to 56.1 | 51.3 to 79.9 | 40 to 60, planned | schematic, `divider`, at 1.2 times the corner's top rate |
 | Detector and pump gain deviation after trim (%) |  | 28.6 |  | ≤ 15 | extracted, `pfdcp` |
 | Blind zone (ns) |  | 0.475 |  | ≤ 1 | extracted, `pfdcp` |
-| Static phase error after trim, 30 seeds (ps) | 139 to 279 on 29 seeds; seed 11 ends TRIM at code 0 (323) |  |  | ≤ 60 | extracted, `pfdcp` |
-| clk_out duty cycle at 800 MHz, 30 seeds (%) |  | 48.9 to 52.6 |  | 46 to 54 | schematic, `duty` |
-| Analog supply power at 800 MHz (mW) | 2.38 |  |  | ≤ 20 | schematic, pfdcp extracted, `power` |
+| Static phase error after trim, 30 seeds (ps) | 138.7 to 323.4; seed 11 ends TRIM at code 0 (323) |  |  | ≤ 60 | extracted, `pfdcp` |
+| clk_out duty cycle at 800 MHz, 30 seeds (%) |  | 47.6 to 52.5 |  | 46 to 54 | schematic, `duty` |
+| Analog supply power at 800 MHz (mW) | 3.19 |  |  | ≤ 20 | schematic, pfdcp extracted, `power` |
 | Closed loop locked at 415 MHz, every block transistors | 1 | 1 | 1 | 1 | schematic, pfdcp extracted, `loop`, 100 cycles |
-| Closed loop locked at 790 MHz | 1 | 1 | 1 | 1 | schematic, pfdcp extracted, `loop790`, 100 cycles |
-| Settling on 8-cycle means, 415 / 790 MHz (µs) | 0.06 / 0.68 | 0.06 / 0.32 | 1.56 / 0.66 |  | schematic, pfdcp extracted, `loop`, `loop790` |
-| Model against transistors, phase step, 415 MHz (%) | 27.80 | 24.97 | not read | ≤ 20 | `loop`, its transistor run and the model (48fe392) |
-| Model against transistors, phase step, 790 MHz (%) | 16.29 | 11.80 | 15.18 | ≤ 20 | `loop790`, its transistor run and the model |
-| Integrated jitter, 10 kHz to 25 MHz, estimate (ps) | 85.6, first ring | 62.8 | 94.0, first ring | ≤ 45 | model, `model` (ss: 48fe392) |
-| Cold-start lock, worst channel (µs) | 33.5 | 33.5 | 33.5 | ≤ 40 | model, `model` |
-| Retarget settling (µs) | 35.0 | 35.1 | 31.2 | ≤ 10 | model, `model` |
-| Lock drops in retargets | 6 | 14 | 4 | 0 | model, `model` |
-| Shortest half-period in retargets (%) | 87.0 | 80.5 | 72.4 | ≥ 90 | model, `model` |
-| Worst fractional spur (dBc) | −45.2 | −44.6 | −41.1 | ≤ −35, stretch | model, `model` |
+| Closed loop locked at 790 MHz |  | 1 |  | 1 | schematic, pfdcp extracted, `loop790`, 100 cycles |
+| Settling on 8-cycle means, 415 / 790 MHz (µs) | 0.22 / | 0.32 / 0.50 | none / |  | schematic, pfdcp extracted, `loop`, `loop790`; at ff the 8-cycle means never stayed within 0.5 ns while the 32-cycle windows did |
+| Model against transistors, phase step, 415 MHz (%) | 27.80 | 24.98 | 28.88 | ≤ 20 | `loop`, its transistor run and the model |
+| Model against transistors, phase step, 790 MHz (%) |  | 10.82 |  | ≤ 20 | `loop790`, its transistor run and the model |
+| Integrated jitter, 10 kHz to 25 MHz, estimate (ps) | 58.1 | 62.8 | 58.9 | ≤ 45 | model, `model` |
+| Cold-start lock, worst channel (µs) | 33.5 | 33.5 | 34.2 | ≤ 40 | model, `model` |
+| Retarget settling (µs) | 5.96 | 6.18 | 5.30 | ≤ 10 | model, `model` |
+| Lock drops in retargets | 0 | 0 | 0 | 0 | model, `model` |
+| Shortest half-period in retargets (%) | 99.4 | 99.6 | 99.1 | ≥ 90 | model, `model` |
+| Worst fractional spur (dBc) | −41.2 | −40.3 | −41.3 | ≤ −35, stretch | model, `model` |
 | Logic cases, failed cases; unknown outputs after reset | 18, 0; 0 |  |  | ≥ 6, 0; 0 | Verilated RTL and model, Icarus, `logic` |
 | Logic routing violations; setup and hold slack (ns) | 0; +0.441, +0.146 |  |  | 0; ≥ 0, ≥ 0 | routed logic, slow and fast libraries, `flow` |
 | Drawn pfdcp blind zone (ns) | 0.400 | 0.475 | 0.300 | ≤ 1 | extracted, `signoff/pfdcp.toml` |
 | Drawn pfdcp DRC errors, LVS, area | 0, match, 25,153 µm² |  |  | 0, match | `signoff/pfdcp.toml` |
 
-Rows marked 48fe392 come from the clean-clone check of that commit (section
-4); the other figures come from one check of `.ci/run` on a clean clone of 1ab48a3,
-with an empty HOME, outside the project's CI (run notes, section 4), except
-the 790 MHz loop at tt_27C_1v80 and ff_n40C_1v89, which are `make loop790`
-runs (`signoff sim`) at 6b008df, whose loop and model benches differ from
-1ab48a3's only in writing `bypass=0`, which is ngspice's default (RV-18).
-The check of c8da363 before it gave the same figures in the datasheet's table
-of rows but for the gain deviation (28.58 % there, 28.61 % here, KLU against
-the default solver, design failure 68). CI prints every row of this revision.
-On its schematic the drawn block reads a gain deviation of 9.5 % and a static
-error of 48.8 ps at ss_125C_1v71 (one nominal `signoff sim
---schematic` run on the circuit of cdc60bc, with the earlier trim order of
-bits 3 and 2 at cal high, before the TRIM change of design failure 43 and the
-driver change of design failure 44); its extraction loses both rows (design
-failures 43 to 45). The first-cut detector that the loop ran before read
-50.6 % and 790 to 888 ps (CI run on 40dc835).
+Every figure in the table comes from one check of `.ci/run` on a clean clone
+of c558491, with an empty HOME, outside the project's CI (section 4). CI runs the
+790 MHz loop at ss_125C_1v71 only. CI prints every row of this revision. On
+its schematic the drawn block reads a gain deviation of 9.5 % and a static
+error of 48.8 ps at ss_125C_1v71 (one nominal `signoff sim --schematic` run
+on the circuit of cdc60bc, before the TRIM change of design failure 43 and
+the driver change of design failure 44); its extraction loses both rows
+(design failures 43 to 45).
 
 The loop bench starts each ratio 4 ns out of phase with the filter preset near
 lock, and the modulator acts throughout. It prints the error of the first 16
@@ -203,26 +193,29 @@ whose CI table gave the tt loop deck 163 CPU s: the same deck of b5ba1c7 took
 from one hour to the next: a duty deck that took 117.8 CPU s in the check of
 c8da363 took 39 s when rerun alone later. Every ngspice run is one thread.
 
-One check of `.ci/run` on a clean clone of 48fe392, with an empty HOME and
-CI=true and the machine otherwise quiet, took 73.8 minutes wall and 451.2
-CPU minutes and ended with exit 2: `signoff/pfdcp.toml` SIGNOFF PASS, and the
-other two configurations failed on the bench faults of design failure 77,
-which c558491 mends. Its ngspice CPU by bench: vco 1559, 1078 and 1815 s at
-tt, ss and ff; the loop decks 1312 s at ff; the model bench at ss 959 s of
-ngspice and 461 s of noise. The check of 35ce507 in the project's CI had not
-ended after its 120 minutes, because the model bench's first oscillator run
-at ff_n40C_1v89 sat in ngspice's transient op (design failure 75). A check of
-c558491 was started at 12:45 UTC; 58 minutes in, it had read temperature_hold
-13.90, 4.80 and 11.79 % at tt, ss and ff (schematic, `vco`), 30 duty samples
-with no failed run, and the transistor loop locked at every corner, the
-`loop` bench's model agreement reading 27.80, 24.98 and 28.88 %, while its
-model benches were still running. The tt
-loop deck of the rebuilt oscillator takes about 1250 CPU s here (1245 s in the
-check of a0ed3de), against 722 s for the first ring's deck: scaled by the
-first ring's quiet deck, CI's budget is 90 minutes wall and 406 CPU minutes
-here, and the check of 48fe392 is inside the wall budget and 11 % over the
-CPU budget, before its model bench at tt and the pump fault's rerun of it ran
-whole (``review_ci_cpu_time``).
+One check of `.ci/run` on a clean clone of c558491, with an empty HOME and
+CI=true and the machine otherwise quiet, outside the project's CI, took 80.9
+minutes wall and 494.7 CPU minutes and ended with exit 0:
+`signoff/valley_tick.toml` SIGNOFF OPEN (every failing row on the pending
+list, 3 of 3 faults caught in 420 s), `signoff/loop790.toml` SIGNOFF PASS and
+`signoff/pfdcp.toml` SIGNOFF PASS. Its ngspice CPU: the loop decks 960, 913
+and 1490 s at tt, ss and ff; the vco bench 1753, 1204 and 1995 s; the model
+bench 1692, 1044 and 1182 s of ngspice at tt, ss and ff, with 676, 444 and
+467 s of the noise bench inside it. The tt loop deck took 862 CPU s in the
+check of 1ab48a3 on the first ring and 960 s here: scaled by that run's deck,
+as the notes below scale theirs, CI's budget is 120 minutes wall and 540 CPU
+minutes here, and the check is inside both; scaled by the first ring's quiet
+deck of 722 s it is 90 minutes wall and 406 CPU minutes, and the check is
+inside the wall part and 22 % over the CPU part (``review_ci_cpu_time``).
+
+The check of 48fe392 before it (73.8 minutes wall, 451.2 CPU minutes, exit 2)
+ended on the bench faults of design failure 77, which c558491 mends. The
+check of 35ce507 in the project's CI had not ended after its 120 minutes,
+because the model bench's first oscillator run at ff_n40C_1v89 sat in
+ngspice's transient op (design failure 75). The commits after c558491 change
+the model bench's divider-timing levels (design failure 77) and the docs; a
+check of the last of them was started after this was written, and its result
+is not recorded here.
 
 One check of `.ci/run` on a clean clone of 1ab48a3, with an empty HOME and
 CI=true and the machine otherwise quiet, outside the project's CI, took 64.8
