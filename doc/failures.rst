@@ -1169,8 +1169,10 @@ These benches now load the ring with the input stage
 the runs that time div_out, and the vco bench checks the input stage against
 the whole divider at band 8 and vdd/2 at every corner and fails above 0.1 %.
 Its decks run side by side, each window waits 40 ns a volt of control step
-(band 8 settled to 0.2 % within 11 ns of a 0.45 V step at tt), and at tt the
-whole bench took about 7 minutes wall.
+(in a copy of the bench's band 8 deck at tt, outside CI, band 8 settled to
+0.2 % within 11 ns of a 0.45 V step). In the
+clean-clone check of c558491 the bench took 1753, 1204 and 1995 CPU seconds
+of ngspice at tt, ss and ff.
 
 77 The clean-clone check of 48fe392
 ===================================
