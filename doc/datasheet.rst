@@ -206,7 +206,7 @@ The supply power of each analog block at the typical corner, with the loop
 locked at N = 16 and clk_out at 800.17 MHz, is given in the table below. It
 comes from the ``power`` bench (schematic, pfdcp extracted), which runs the
 closed transistor loop with each block on its own supply and averages 20
-reference cycles, in the clean-clone check of c558491 (the check of a0ed3de
+reference cycles, in the clean-clone check of e272a3b (the check of a0ed3de
 read the same figures). The clock-tree root that
 outbuf drives (a clkbuf_16 and 150 fF) is not part of the IP and is listed
 apart.
@@ -301,10 +301,10 @@ layout-plot``, and each title names the run it comes from.
      - Contents
    * - ``plots/tuning.png``
      - Tuning curves of every band at each corner's process and supply, at
-       −40 and 125 °C, ``vco`` bench, schematic (clean-clone check of c558491)
+       −40 and 125 °C, ``vco`` bench, schematic (clean-clone check of e272a3b)
    * - ``plots/lock_transient.png``
      - Lock of the transistor loop from a 4 ns start error, ``loop`` bench
-       (clean-clone check of c558491)
+       (clean-clone check of e272a3b)
    * - ``plots/phase_noise.png``
      - Output phase noise by source at tt_27C_1v80, model estimate
    * - ``plots/spur.png``

@@ -53,7 +53,7 @@ design failures 69 to 73). Most of its current now comes from a fixed V/R
 bias, filtered at 23 kHz and brought to its final value after enable by a
 self-timed precharge and bypass, and a smaller tuning current from an
 amplifier that forces vctrl − vlo across a resistor of R2's type; vlo is a new
-port. In the clean-clone check of c558491 (section 4) the vco bench, with the
+port. In the clean-clone check of e272a3b (section 4) the vco bench, with the
 ring loaded by the divider level's input stage and outbuf into the clock-tree
 root, read the hold of every target 13.9, 4.8 and 11.8 % at tt, ss and ff
 (temperature_hold met at every corner), bands spanning at least 44.6 %
@@ -62,8 +62,8 @@ between vdd/4 and 3·vdd/4 at both temperature ends, f(125 °C)/f(−40 °C) fro
 to 1.08 aimed at is missed at ss and ff), and a tuning pole of at least
 70.5 MHz (schematic). The transistor loop locked at every corner, and the
 model bench met every dvfs row at every corner; the jitter estimate (58.1 to
-62.8 ps) and the model's agreement with the transistor loop (24.98 to
-28.88 %) are still missed and stand in `signoff/pending`.
+62.8 ps) and the model's agreement with the transistor loop at 415 MHz (25.95
+to 28.09 %) are still missed and stand in `signoff/pending`.
 
 The datasheet, `doc/datasheet.rst`, lists every row of the specification at
 every corner with its figure, limit, source and run, and the block powers,
@@ -91,9 +91,9 @@ measures on the same corner's netlists. The limits are the specification's.
 | Closed loop locked at 415 MHz, every block transistors | 1 | 1 | 1 | 1 | schematic, pfdcp extracted, `loop`, 100 cycles |
 | Closed loop locked at 790 MHz |  | 1 |  | 1 | schematic, pfdcp extracted, `loop790`, 100 cycles |
 | Settling on 8-cycle means, 415 / 790 MHz (µs) | 0.22 / | 0.32 / 0.50 | none / |  | schematic, pfdcp extracted, `loop`, `loop790`; at ff the 8-cycle means never stayed within 0.5 ns while the 32-cycle windows did |
-| Model against transistors, phase step, 415 MHz (%) | 27.80 | 24.98 | 28.88 | ≤ 20 | `loop`, its transistor run and the model |
-| Model against transistors, phase step, 790 MHz (%) |  | 10.82 |  | ≤ 20 | `loop790`, its transistor run and the model |
-| Integrated jitter, 10 kHz to 25 MHz, estimate (ps) | 58.1 | 62.8 | 58.9 | ≤ 45 | model, `model` |
+| Model against transistors, phase step, 415 MHz (%) | 28.09 | 25.95 | 28.07 | ≤ 20 | `loop`, its transistor run and the model |
+| Model against transistors, phase step, 790 MHz (%) |  | 14.13 |  | ≤ 20 | `loop790`, its transistor run and the model |
+| Integrated jitter, 10 kHz to 25 MHz, estimate (ps) | 58.1 | 62.8 | 59.0 | ≤ 45 | model, `model` |
 | Cold-start lock, worst channel (µs) | 33.5 | 33.5 | 34.2 | ≤ 40 | model, `model` |
 | Retarget settling (µs) | 5.96 | 6.18 | 5.30 | ≤ 10 | model, `model` |
 | Lock drops in retargets | 0 | 0 | 0 | 0 | model, `model` |
@@ -105,7 +105,7 @@ measures on the same corner's netlists. The limits are the specification's.
 | Drawn pfdcp DRC errors, LVS, area | 0, match, 25,153 µm² |  |  | 0, match | `signoff/pfdcp.toml` |
 
 Every figure in the table comes from one check of `.ci/run` on a clean clone
-of c558491, with an empty HOME, outside the project's CI (section 4). CI runs the
+of e272a3b, with an empty HOME, outside the project's CI (section 4). CI runs the
 790 MHz loop at ss_125C_1v71 only. CI prints every row of this revision. On
 its schematic the drawn block reads a gain deviation of 9.5 % and a static
 error of 48.8 ps at ss_125C_1v71 (one nominal `signoff sim --schematic` run
@@ -193,29 +193,31 @@ whose CI table gave the tt loop deck 163 CPU s: the same deck of b5ba1c7 took
 from one hour to the next: a duty deck that took 117.8 CPU s in the check of
 c8da363 took 39 s when rerun alone later. Every ngspice run is one thread.
 
-One check of `.ci/run` on a clean clone of c558491, with an empty HOME and
-CI=true and the machine otherwise quiet, outside the project's CI, took 80.9
-minutes wall and 494.7 CPU minutes and ended with exit 0:
+One check of `.ci/run` on a clean clone of e272a3b, with an empty HOME and
+CI=true and the machine otherwise quiet, outside the project's CI, took 78.0
+minutes wall and 452.3 CPU minutes and ended with exit 0:
 `signoff/valley_tick.toml` SIGNOFF OPEN (every failing row on the pending
-list, 3 of 3 faults caught in 420 s), `signoff/loop790.toml` SIGNOFF PASS and
-`signoff/pfdcp.toml` SIGNOFF PASS. Its ngspice CPU: the loop decks 960, 913
-and 1490 s at tt, ss and ff; the vco bench 1753, 1204 and 1995 s; the model
-bench 1692, 1044 and 1182 s of ngspice at tt, ss and ff, with 676, 444 and
-467 s of the noise bench inside it. The tt loop deck took 862 CPU s in the
-check of 1ab48a3 on the first ring and 960 s here: scaled by that run's deck,
-as the notes below scale theirs, CI's budget is 120 minutes wall and 540 CPU
-minutes here, and the check is inside both; scaled by the first ring's quiet
-deck of 722 s it is 90 minutes wall and 406 CPU minutes, and the check is
-inside the wall part and 22 % over the CPU part (``review_ci_cpu_time``).
+list, 3 of 3 faults caught in 503 s), `signoff/loop790.toml` SIGNOFF PASS and
+`signoff/pfdcp.toml` SIGNOFF PASS. Its ngspice CPU: the loop decks 801, 740
+and 1299 s at tt, ss and ff; the vco bench 1762 s at ff and 994 s at ss; the
+model bench 1199, 1061 and 1724 s of ngspice at tt, ss and ff, with 526, 468
+and 779 s of the noise bench inside it. The tt loop deck took 862 CPU s in
+the check of 1ab48a3 on the first ring and 801 s here: scaled by that run's
+deck, as the notes below scale theirs, CI's budget is 100 minutes wall and
+450 CPU minutes here, and the check is inside the wall part and 0.5 % over
+the CPU part; scaled by the first ring's quiet deck of 722 s it is 90 minutes wall
+and 406 CPU minutes, and the check is inside the wall part and 11 % over the
+CPU part (``review_ci_cpu_time``). The commits after e272a3b change the docs,
+the plots and the pending list's reasons only.
 
-The check of 48fe392 before it (73.8 minutes wall, 451.2 CPU minutes, exit 2)
-ended on the bench faults of design failure 77, which c558491 mends. The
-check of 35ce507 in the project's CI had not ended after its 120 minutes,
-because the model bench's first oscillator run at ff_n40C_1v89 sat in
-ngspice's transient op (design failure 75). The commits after c558491 change
-the model bench's divider-timing levels (design failure 77) and the docs; a
-check of the last of them was started after this was written, and its result
-is not recorded here.
+The check of c558491 before it (80.9 minutes wall, 494.7 CPU minutes, exit 0)
+read the same rows but the loop's model agreement (27.80, 24.98 and 28.88 %
+at 415 MHz, 10.82 % at 790 MHz), whose divider delays then came from the two
+upper control levels. The check of 48fe392 (73.8 minutes wall, 451.2 CPU
+minutes, exit 2) ended on the bench faults of design failure 77. The check of
+35ce507 in the project's CI had not ended after its 120 minutes, because the
+model bench's first oscillator run at ff_n40C_1v89 sat in ngspice's transient
+op (design failure 75).
 
 One check of `.ci/run` on a clean clone of 1ab48a3, with an empty HOME and
 CI=true and the machine otherwise quiet, outside the project's CI, took 64.8
