@@ -7,7 +7,7 @@ CONFIG  := signoff/valley_tick.toml
 CORNER  ?= tt_27C_1v80
 TOOLS   := ngspice iverilog vvp verilator yosys openroad magic netgen klayout signoff
 
-.PHONY: setup tools loop vco divider divider-loop-clocks pfdcp noise test unit signoff sequence plots datasheet clean model model-check params gds layout-plot
+.PHONY: setup tools loop vco divider divider-loop-clocks pfdcp early noise test unit signoff sequence plots datasheet clean model model-check params gds layout-plot
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -37,7 +37,7 @@ loop: setup gds
 loop790: setup gds
 	signoff sim signoff/loop790.toml loop790 --corner $(CORNER)
 
-vco divider pfdcp: setup gds
+vco divider pfdcp early: setup gds
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # ------------------------------------------------------------------------------

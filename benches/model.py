@@ -22,6 +22,7 @@ sys.path.insert(0, str(ROOT / "tools"))
 sys.path.insert(0, str(ROOT / "benches"))
 
 import loopfit       # noqa: E402
+import pfdcp_early   # noqa: E402
 import spicewatch    # noqa: E402
 import qphi          # noqa: E402
 
@@ -553,6 +554,23 @@ def measure_pump(env):
     return pump, curves
 
 
+def measure_arbiter(env):
+    """Signed leads at the pins from which early turns over, driven as in the loop."""
+    try:
+        result, comments = pfdcp_early.run(
+            env["header"], env["netlist"], env["dir"], env["vdd"],
+            runner=lambda name, text: run_ngspice(env, name, text, timeout=3000))
+    except pfdcp_early.ArbiterError as error:
+        raise BenchError(f"early flag: {error}") from error
+    leads = {}
+    for side in ("ref", "fb"):
+        figure, _, _ = result[side]
+        if figure is None:
+            raise BenchError(f"early flag: no {side} lead up to {max(pfdcp_early.LEADS)} ps turned it over")
+        leads[side] = figure
+    return leads, comments
+
+
 def held_charge(pump, phase):
     """The model's charge of one cycle at icp ICP_NOMINAL, trim TRIM_MID, vmid."""
     up = pump["i_up"][ICP_NOMINAL] * pump["trim_ratio"][TRIM_MID]
@@ -940,20 +958,29 @@ def measure_settle(env, band):
 # Parameters
 # ------------------------------------------------------------------------------
 
-def measure(env, only=None, f_hint=None, lag_at=None):
+def measure(env, only=None, f_hint=None, lag_at=None, arbiter=True):
     """Block parameters of the corner; with only, the oscillator's band only
     (for a run whose band is held, f_hint its frequency near VDD/2), its
     value repeated for every band, and lag_at the band nearest F_LOOP and its
-    frequency near VDD/2, where the tuning lag is measured."""
+    frequency near VDD/2, where the tuning lag is measured. Without arbiter
+    the early flag is not measured and is taken as ideal, for runs that hold
+    their codes and run no TRIM."""
     if only is not None and lag_at is None:
         raise BenchError("a run of one band needs the band of the tuning lag")
     bias = measure_bias(env)
     lpf = measure_lpf(env, bias)
-    # the pump decks run one at a time beside the oscillator runs
+    # the pump and arbiter decks run one at a time beside the oscillator runs
     with ThreadPoolExecutor(1) as side:
         pump_job = side.submit(measure_pump, env)
+        arbiter_job = side.submit(measure_arbiter, env) if arbiter else None
         vco, divider, lag, settle = measure_vco(env, WORKERS - 1, only, f_hint, lag_at)
     pump, curves = pump_job.result()
+    if arbiter_job:
+        leads, trials = arbiter_job.result()
+    else:
+        leads = {"ref": 0.0, "fb": 0.0}
+        trials = ["not measured in this run, which holds its codes and runs no TRIM; taken as ideal"]
+    pump["early_lead_ref"], pump["early_lead_fb"] = leads["ref"], leads["fb"]
     check = loaded_check(pump)
     params = {
         "corner": env["corner"], "vdd": env["vdd"], "temp": env["temp"],
@@ -963,7 +990,8 @@ def measure(env, only=None, f_hint=None, lag_at=None):
         "vco": vco,
         "pump": {key: pump[key] for key in ("i_up", "i_dn", "trim_ratio", "v_points",
                                             "up_scale", "dn_scale", "both_on", "both_on_cal",
-                                            "fixed_charge", "fixed_charge_cal")},
+                                            "fixed_charge", "fixed_charge_cal", "early_lead_ref",
+                                            "early_lead_fb")},
         "divider": divider,
     }
     notes = []
@@ -974,7 +1002,7 @@ def measure(env, only=None, f_hint=None, lag_at=None):
         notes.append("bias has no vlo or vhi port; the preset levels vlo and vhi are vmid")
         params["filter"]["vlo"] = params["filter"]["vhi"] = bias["vmid"]
     info = {"bias": bias, "lpf": lpf, "pump": pump, "curves": curves, "check": check, "lag": lag,
-            "settle": settle}
+            "settle": settle, "arbiter": trials}
     return params, notes, info
 
 
@@ -1270,6 +1298,10 @@ def main():
           + f", both-on {pump['both_on'] * 1e12:.0f} ps, with cal {pump['both_on_cal'] * 1e9:.2f} ns")
     print(f"# fixed charge at zero phase: {pump['fixed_charge'] * 1e15:.3f} fC, "
           f"with cal {pump['fixed_charge_cal'] * 1e15:.3f} fC")
+    print(f"# early turns high from a ref lead of {pump['early_lead_ref'] * 1e12:.1f} ps and low from an fb "
+          f"lead of {pump['early_lead_fb'] * 1e12:.1f} ps at the pins, negative where the other input leads")
+    for line in info["arbiter"]:
+        print(f"# early flag: {line}")
     print("# trim ratio 0/8/15: " + " ".join(f"{pump['trim_ratio'][code]:.3f}" for code in (0, 8, 15)))
     for line in describe(params, info):
         print(f"# {line}")

@@ -48,14 +48,15 @@ def measure_blocks(run_dir, band, f_hint, lag_at):
     The run holds its band, so the oscillator is measured in that band alone;
     f_hint is that band's frequency near VDD/2 from the loop's pre-run, and
     lag_at the band nearest 415 MHz and its frequency there, where the model
-    bench measures the tuning lag. The loop bench starts this beside its
-    transistor deck.
+    bench measures the tuning lag. The comparison holds its codes and runs no
+    TRIM, so the early flag is not measured. The loop bench starts this beside
+    its transistor deck.
     """
     folder = pathlib.Path(run_dir) / "model"
     env = model.environment()
     env["dir"] = folder
     folder.mkdir(parents=True, exist_ok=True)
-    params, notes, info = model.measure(env, only=band, f_hint=f_hint, lag_at=lag_at)
+    params, notes, info = model.measure(env, only=band, f_hint=f_hint, lag_at=lag_at, arbiter=False)
     params_path = folder / "params.json"
     model.write_params(params_path, params, env["corner"], notes)
     model.build_model()

@@ -16,6 +16,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, os.path.join(ROOT, "tools"))
 sys.path.insert(0, os.path.join(ROOT, "benches"))
 
+import pfdcp_early                                # noqa: E402
 import qphi                                       # noqa: E402
 from pfdcp_qphi import EDGE, code_sources, pwl    # noqa: E402
 
@@ -441,6 +442,34 @@ def print_blind(session, vdd, code, gain):
     print(f"blind_zone_ns = {high / NS:.3f}")
 
 
+def print_early(paths, vdd):
+    before = resource.getrusage(resource.RUSAGE_CHILDREN)
+    try:
+        result, comments = pfdcp_early.run(paths["SIGNOFF_HEADER"], paths["SIGNOFF_NETLIST"],
+                                           paths["SIGNOFF_DIR"], vdd)
+    except pfdcp_early.ArbiterError as error:
+        fail(f"early flag: {error}")
+    for line in comments:
+        print(f"# early flag: {line}")
+    missing = []
+    for side in ("ref", "fb"):
+        figure, wrong, smallest = result[side]
+        if wrong:
+            print(f"# {side} leads that left early unturned (ps, negative where the other input led): "
+                  + ", ".join(f"{lead / PS:.0f}" for lead in wrong))
+        if figure is None:
+            missing.append(side)
+            continue
+        if smallest:
+            print(f"# every {side} lead turned early over, down to the smallest tried")
+        print(f"lead_{side}_ps = {figure / PS:.1f}")
+    after = resource.getrusage(resource.RUSAGE_CHILDREN)
+    used = after.ru_utime + after.ru_stime - before.ru_utime - before.ru_stime
+    print(f"# early flag: ngspice CPU time {used:.1f} s")
+    if missing:
+        fail(f"early flag: no {' or '.join(missing)} lead up to {max(pfdcp_early.LEADS)} ps turned it over")
+
+
 def main():
     # the transistor loop decks are the longest runs of a sign-off run, and
     # this bench's runs yield to them
@@ -448,6 +477,8 @@ def main():
     parser = argparse.ArgumentParser(description="Detector and pump sign-off figures after trim.")
     parser.add_argument("--blind", action="store_true",
                         help="only the blind zone, at the trim code that reset leaves (8)")
+    parser.add_argument("--early", action="store_true",
+                        help="only the leads at the pins that turn the early flag over")
     parser.add_argument("--max-step", type=float, metavar="PS",
                         help="cap on every transient's maximum step, for convergence checks outside CI")
     args = parser.parse_args()
@@ -455,6 +486,11 @@ def main():
     corner = os.environ.get("SIGNOFF_CORNER", "unnamed")
     seed = os.environ.get("SIGNOFF_SEED", "").strip()
 
+    if args.early:
+        print(f"# pfdcp {corner}: early flag only (--early), ref through refbuf, fb from the divider's "
+              f"output stage")
+        print_early(paths, vdd)
+        return
     if args.blind:
         kind = "blind"
         print(f"# pfdcp {corner}: blind zone only (--blind), trim 8 as after reset; "

@@ -56,17 +56,10 @@ XMCfn  rst   rstb    vss   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=1    nf=1 
 * ------------------------------------------------------------------------------
 * Result inverters
 * ------------------------------------------------------------------------------
-XIx1p  x1b   x1      vdd   vdd  sky130_fd_pr__pfet_01v8     w=8     l=0.15 nf=4  ad=1.16   as=1.74   pd=9.16   ps=13.74 $ wide, so x1b reaches its rail inside the closing pulse and stays sharp under its 30 fF wire
+XIx1p  x1b   x1      vdd   vdd  sky130_fd_pr__pfet_01v8     w=8     l=0.15 nf=4  ad=1.16   as=1.74   pd=9.16   ps=13.74 $ wide, so x1b reaches its rail inside the closing pulse and stays sharp under about 40 fF of wire
 XIx1n  x1b   x1      vss   vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15 nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16
 XIx2p  x2b   x2      vdd   vdd  sky130_fd_pr__pfet_01v8     w=8     l=0.15 nf=4  ad=1.16   as=1.74   pd=9.16   ps=13.74
 XIx2n  x2b   x2      vss   vss  sky130_fd_pr__nfet_01v8     w=4     l=0.15 nf=2  ad=0.58   as=1.16   pd=4.58   ps=9.16
-
-* The arbiter has inverters of its own, so that its load, which changes with
-* the decision, stays off x1b and x2b, which time the end of UP and DN.
-XIa1p  x1e   x1      vdd   vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58  $ minimum, drives the arbiter only
-XIa1n  x1e   x1      vss   vss  sky130_fd_pr__nfet_01v8     w=0.5   l=0.15 nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58
-XIa2p  x2e   x2      vdd   vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XIa2n  x2e   x2      vss   vss  sky130_fd_pr__nfet_01v8     w=0.5   l=0.15 nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58
 
 * ------------------------------------------------------------------------------
 * Falling-edge delay, sets the both-on time
@@ -123,25 +116,47 @@ XIdbn  dn_b  d1      vss   vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1 
 * ------------------------------------------------------------------------------
 * Arbiter flag early
 * ------------------------------------------------------------------------------
-* A mutual-exclusion pair on x1e and x2e decides which result was set first,
-* and an SR latch keeps that decision until the next comparison.
-XMXa1  o1    x1e     vdd   vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58  $ minimum, off the timing path
-XMXa2  o1    o2      vdd   vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMXa3  o1    x1e     mx1   vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMXa4  mx1   o2      vss   vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMXb1  o2    x2e     vdd   vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMXb2  o2    o1      vdd   vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMXb3  o2    x2e     mx2   vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
-XMXb4  mx2   o1      vss   vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+* The arbiter compares x1b and x2b, which start UP and DN, so TRIM balances
+* the pump's own pulses. Each request rises with its result and falls about
+* half a ns after the reset has cleared it, so the pair below has the whole
+* reset and that hold to decide in. The request cells load x1b and x2b alike
+* whatever the decision.
+XRa1n  rd1   x1b     vss   vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58  $ request up at once
+XRa1p  rd1   x1b     vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=1    nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42  $ long L, holds the request after the reset
+XRb1n  req1  rd1     vss   vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XRb1p  req1  rd1     vdd   vdd  sky130_fd_pr__pfet_01v8     w=4     l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58  $ drives the pair and a set stack
+XRa2n  rd2   x2b     vss   vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58  $ mirror of the ref side
+XRa2p  rd2   x2b     vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=1    nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XRb2n  req2  rd2     vss   vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XRb2p  req2  rd2     vdd   vdd  sky130_fd_pr__pfet_01v8     w=4     l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58
 
-XMLa1  q     o1      vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42  $ minimum, static latch
-XMLa2  q     qb      vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMLa3  q     o1      ml1   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMLa4  ml1   qb      vss   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMLb1  qb    o2      vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMLb2  qb    q       vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMLb3  qb    o2      ml2   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
-XMLb4  ml2   q       vss   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+* A mutual-exclusion pair decides which request came first, and a filter
+* passes a grant only once the pair has resolved. A grant sets the flag latch
+* only while the other request is still up, so the loser's grant, which
+* follows when the winner's request falls, cannot undo the decision.
+XMXa1  o1    req1    vdd   vdd  sky130_fd_pr__pfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58  $ wide against its wires, so unequal wires bias the decision little
+XMXa2  o1    o2      vdd   vdd  sky130_fd_pr__pfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMXa3  o1    req1    mx1   vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMXa4  mx1   o2      vss   vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMXb1  o2    req2    vdd   vdd  sky130_fd_pr__pfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMXb2  o2    o1      vdd   vdd  sky130_fd_pr__pfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMXb3  o2    req2    mx2   vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XMXb4  mx2   o1      vss   vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+
+XMGa1  g1    o1      o2    vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58  $ off while o1 and o2 sit together
+XMGa2  g1    o1      vss   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMGb1  g2    o2      o1    vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMGb2  g2    o2      vss   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+
+XMSa1  qb    g1      ms1   vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58  $ ref first, while fb's request is up
+XMSa2  ms1   req2    vss   vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+XMSb1  q     g2      ms2   vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58  $ fb first, while ref's request is up
+XMSb2  ms2   req1    vss   vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
+
+XMLp1  q     qb      vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42  $ latch, weak against a set stack
+XMLn1  q     qb      vss   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMLp2  qb    q       vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMLn2  qb    q       vss   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 
 XIerp  early qb      vdd   vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58  $ drives the synchroniser input
 XIern  early qb      vss   vss  sky130_fd_pr__nfet_01v8     w=0.5   l=0.15 nf=1  ad=0.145  as=0.145  pd=1.58   ps=1.58

@@ -717,3 +717,9 @@ The runs of this revision found the cases below. Each stands in
      - medium
      - Not built yet.
      - The ``logic`` bench's case ``slip_without_relock``.
+   * - TR-4
+     - The arbiter latch kept its last decision up to 299 ps of ref and
+       500 ps of fb lead, so TRIM ended at code 0 or 15.
+     - high
+     - Requests from x1b and x2b held past the reset (design failure 78).
+     - ``early_ref_lead``, ``early_fb_lead``, ``cold_start``

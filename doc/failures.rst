@@ -1206,3 +1206,58 @@ benches stopped rows:
   40.7 %, hold 13.9, 4.8 and 11.8 % at tt, ss and ff, with the divider's input
   stage within 0.01 % of the whole divider; its three corners took 1559, 1078
   and 1815 CPU seconds of ngspice on the loaded host.
+
+78 The arbiter flag kept its last decision on the drawn detector
+================================================================
+
+On the extracted block, early did not follow the order of the edges: over a
+band of leads it kept whatever it had decided last. The ``early`` bench
+(``benches/pfdcp.py --early``, section 2.4 of the loop model's document) drives ref
+through ``refbuf`` and fb from a copy of the divider's output stage, presets
+the flag with the other input 1 ns ahead and reads it 1 ns before the next
+reference edge. On the first cut at tt it read ref leads up to 299 ps and fb
+leads up to 500 ps as the stale decision. The mutual-exclusion pair held o1
+low only from the leading side's x1e edge until the reset, about 380 ps, and
+the set-reset latch behind it, of 0.42 µm devices on about 15 fF of wire a
+node, did not flip within that pulse. TRIM runs in lock, where a code moves
+the phase by about 9 ps, so every bit read the same stale flag. With a hold of
+336 ps for ref and 540 ps for fb, every one of the model bench's nine cold
+starts at tt ended TRIM at code 0 or 15 and stopped in FAILED, on the typical
+parameters of b5ba1c7; with symmetric holds of 100 ps all nine locked in
+33.52 µs, with 150 ps none did (model runs outside CI). No bench had timed
+early, since the ``pfdcp`` bench's trim search decides on the sign of the
+zero-charge phase.
+
+Three arbiters were tried, each drawn and extracted at tt:
+
+1. The pair on x1e and x2e, with a filter that passes a grant only once the
+   pair has resolved, and a latch set by a grant only while the other request
+   is up. The flag never turned to fb first: in a cycle where fb led, x1e,
+   behind its 1 µm inverter and 20 fF of wire, rose to 1.1 V for about 100 ps.
+2. The pair on ref and fb at the pins, through inverters of refbuf's
+   threshold. No lead was kept stale, but the flag turned only from an fb
+   lead between 50 and 100 ps. fb from the divider's output stage rises in
+   190 ps (20 to 80 %) and ref in 73 ps, and each input inverter's delay
+   follows its edge, so the fb path was 47 ps slower. TRIM would also have
+   balanced the pump against an edge skew that the pump does not see.
+3. Requests from x1b and x2b, which start UP and DN, each held up about half a
+   ns after the reset by a long-channel pull-up, into the pair, filter and
+   gated latch of the first attempt. With 1 µm devices the flag turned from an
+   fb lead between 50 and 70 ps, 12 ps of it from the pair's unequal wires;
+   with the requests and the pair at 2 µm it turned between 35 and 50 ps of fb
+   lead at tt, between 50 and 70 ps at ss and between 20 and 35 ps at ff, and
+   kept no lead stale beyond one step of the trial grid (``signoff sim`` of the
+   ``early`` bench on this drawn block, outside CI).
+
+The third is drawn. The offset that remains is the detector's own front end:
+with fb 60 ps ahead at the pins, x2 fell 39 ps and x2b 27 ps ahead of their
+ref-side twins, because fb's slow edge and x2's longer wires delay the fb side,
+and UP and DN start with the same skew. TRIM therefore balances the pump's own
+pulses. The model takes the two signed leads from the same trials, and with
+the drawn arbiter's leads at tt (−35 and 50 ps) on the same parameters all
+nine cold starts locked in 33.52 µs at trim 7. The rows ``early_ref_lead``
+and ``early_fb_lead`` hold each lead within ±100 ps at every corner. The
+arbiter's inverters on x1 and x2 are gone, so x1 and x2 lost 1.0 and 1.7 fF
+of wire, x1b and x2b gained 4.5 and 6.2 fF, and the blind zone read 0.400,
+0.475 and 0.300 ns at tt, ss and ff as before (``signoff run
+signoff/pfdcp.toml`` on this drawn block, outside CI).

@@ -49,14 +49,17 @@ The block models and the runs that measure them are listed in the table below.
    * - pfdcp
      - Three-state detector: an edge opens its output, the second output
        starts the reset, both drop after the both-on time. An edge that
-       arrives while both are on is lost. ``early`` records which input came
-       first. UP and DN currents by ``icp`` code, UP scaled by the trim ratio,
-       both scaled by the cpout compliance. The both-on time and the fixed
-       charge follow ``cal`` at the second edge
+       arrives while both are on is lost. ``early`` turns high when ref led
+       by at least the measured ref lead, low when fb led by at least the
+       measured fb lead, and keeps its last value between them. UP and DN
+       currents by ``icp`` code, UP scaled by the trim ratio, both scaled by
+       the cpout compliance. The both-on time and the fixed charge follow
+       ``cal`` at the second edge
      - Charge per cycle at five phase errors for icp codes 0, 1, 2, 4 and 7
        (other codes by superposition of the bits), trim codes 0, 8 and 15
        (codes between interpolated), cal high at trims 4 and 12, and cpout at
-       the window ends; iref from a ``bias`` instance each
+       the window ends; iref from a ``bias`` instance each. The leads that
+       turn ``early`` over, from the trials of section 2.4
    * - vco
      - Output frequency of every band on a monotone cubic through five control
        levels, with the band's local slope imposed at VDD/2; a first-order
@@ -242,6 +245,28 @@ draft of the oscillator, whose timer released the bypass before pfix had
 charged, read −28 % at 5 µs at tt (design failure 71); the precharge and the
 second timer mend that, and the band, slope and step runs now start the ring
 from its operating point with en high (design failure 72).
+
+2.4 Arbiter flag
+----------------
+
+The leads that turn ``early`` over are measured on the drawn detector as in
+the loop, by the trials of the ``early`` bench (``benches/pfdcp_early.py``).
+ref comes through ``refbuf`` from 50 Ω with 200 ps edges, fb from a copy of
+the divider's output stage into a ``clkbuf_2`` input and 20 fF, early loads an
+``inv_1`` and 5 fF, and cpout is held at VDD/2 with trim 8, icp 2 and cal low.
+Each trial presets the flag with the other input 1 ns ahead for two cycles,
+holds its lead for two cycles and reads early 1 ns before the next reference
+edge. The leads are set at the pins after a short run that times each input
+from its source to its pin, and are read back from the pins. They are signed,
+negative where the other input led, from −150 to +800 ps on each side.
+
+The figure of a side is the smallest lead from which every larger lead of
+that side turned the flag. They are written as ``pump.early_lead_ref`` and
+``pump.early_lead_fb``. A flag that keeps its last decision gives two figures
+whose sum is its width, and an offset gives figures of opposite sign. The
+loader refuses a file without them and figures whose sum is negative. The
+runs that compare the model with the transistor loop hold their codes and run
+no TRIM, so their block runs skip the trials and take the flag as ideal.
 
 3 Programming interface
 =======================

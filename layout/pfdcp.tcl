@@ -378,7 +378,6 @@ row {
     p  XMP1a   pa      rst     vdd     8     0.15
     p  XMP5    vdd     x1b     x1      0.42  0.5
     p  XIx1p   x1b     x1      vdd     8     0.15
-    p  XIa1p   vdd     x1      x1e     1     0.15
 
     p  XMC1    vdd     x1      rp1     6     0.15
     p  XMC2    rp1     x2      rst     6     0.15
@@ -393,7 +392,6 @@ row {
     n  XMC8    vss     x1      rn2     4     0.15
     n  XMC7    rn2     x2      rst     4     0.15
     n  XIx1n   vss     x1      x1b     4     0.15
-    n  XIa1n   x1e     x1      vss     0.5   0.15
 
     p  XMP3a   vdd     rst     pb      8     0.15
     p  XMP3    pb      fb      b       8     0.15
@@ -402,31 +400,43 @@ row {
     n  XMN10   vss     b       eb1     8     0.15
     n  XMN9    eb1     fb      x2      8     0.15
     n  XIx2n   vss     x2      x2b     4     0.15
-    n  XIa2n   x2e     x2      vss     0.5   0.15
     n  XDS2    vss     vss     vss     8     0.15
     p  XMP7    x2      x2b     vdd     0.42  0.5
     p  XIx2p   vdd     x2      x2b     8     0.15
-    p  XIa2p   x2e     x2      vdd     1     0.15
 
-    # arbiter and early flag
-    p  XMXa1   o1      x1e     vdd     1     0.15
-    p  XMXb1   vdd     x2e     o2      1     0.15
-    p  XMXb2   o2      o1      vdd     1     0.15
-    p  XMXa2   vdd     o2      o1      1     0.15
-    p  XMLa1   q       o1      vdd     0.42  0.15
-    p  XMLa2   vdd     qb      q       0.42  0.15
-    p  XMLb2   qb      q       vdd     0.42  0.15
-    p  XMLb1   vdd     o2      qb      0.42  0.15
+    # arbiter requests, then the arbiter and early flag, each mirrored about
+    # the middle
+    p  XRa1p   vdd     x1b     rd1     0.42  1
+    p  XRb1p   req1    rd1     vdd     4     0.15
+    p  XRb2p   vdd     rd2     req2    4     0.15
+    p  XRa2p   rd2     x2b     vdd     0.42  1
+    n  XRa1n   vss     x1b     rd1     2     0.15
+    n  XRb1n   req1    rd1     vss     2     0.15
+    n  XRb2n   vss     rd2     req2    2     0.15
+    n  XRa2n   rd2     x2b     vss     2     0.15
+    p  XMGa1   g1      o1      o2      1     0.15
+    p  XMXa1   o1      req1    vdd     2     0.15
+    p  XMXa2   vdd     o2      o1      2     0.15
+    p  XMXb2   o2      o1      vdd     2     0.15
+    p  XMXb1   vdd     req2    o2      2     0.15
+    p  XMGb1   o1      o2      g2      1     0.15
+    p  XMLp1   q       qb      vdd     0.42  0.15
+    p  XMLp2   vdd     q       qb      0.42  0.15
     p  XIerp   early   qb      vdd     1     0.15
     n  XIern   vss     qb      early   0.5   0.15
-    n  XMLb3   qb      o2      ml2     0.42  0.15
-    n  XMLb4   ml2     q       vss     0.42  0.15
-    n  XMLa4   vss     qb      ml1     0.42  0.15
-    n  XMLa3   ml1     o1      q       0.42  0.15
-    n  XMXa4   vss     o2      mx1     1     0.15
-    n  XMXa3   mx1     x1e     o1      1     0.15
-    n  XMXb3   o2      x2e     mx2     1     0.15
-    n  XMXb4   mx2     o1      vss     1     0.15
+    n  XMLn2   qb      q       vss     0.42  0.15
+    n  XMLn1   vss     qb      q       0.42  0.15
+    n  XMSb1   q       g2      ms2     1     0.15
+    n  XMSb2   ms2     req1    vss     1     0.15
+    n  XMSa2   vss     req2    ms1     1     0.15
+    n  XMSa1   ms1     g1      qb      1     0.15
+    tap n
+    n  XMGa2   g1      o1      vss     0.42  0.15
+    n  XMXa3   o1      req1    mx1     2     0.15
+    n  XMXa4   mx1     o2      vss     2     0.15
+    n  XMXb4   vss     o1      mx2     2     0.15
+    n  XMXb3   mx2     req2    o2      2     0.15
+    n  XMGb2   vss     o2      g2      0.42  0.15
 
     # UP sources beside their switches, interdigitated, with dummies
     p  XUM1    vdd     vdd     vdd     4     2
@@ -644,31 +654,31 @@ foreach w $wells {
 # which also time the end of UP and DN, fill those rows beside the loop. The
 # supplies follow, then the slower nets of the pump, its select and the trim.
 channel {
-    {x1      b}
+    {x1      b       rd1     o1}
     {upg     dng}
-    {a       dl1     dl2}
+    {a       rd2     o2      dl1     dl2}
     {u1      d1}
-    {rst     up      dn}
+    {rst     req1    up      dn}
     {x2      dz1     ds1     ds2     dz2}
-    -
-    {rstb    up_b    dn_b}
+    {req2}
+    {rstb    g1      up_b    dn_b}
     -
     {x1b}
     {wide vdd}
     {x2b}
     {wide vss}
-    {x1e}
+    {g2}
     -
-    {x2e}
-    {ref     fb      o1      su0     cal     sd3     ns1     icp1    spm     vbp     stn     son}
-    {o2      pump_en stp     fp1}
-    {q       pm      tp      tn}
-    {qb      gt3     ol}
-    {early   gt2     fp2}
+    {q}
+    {ref     fb      su0     cal     sd3     ns1     icp1    spm     vbp     stn     son}
+    {qb      pump_en stp     fp1}
+    {pm      tp      tn}
+    {gt3     ol}
+    {gt2     fp2}
     {gt1     bo}
     {su1     gt0}
     {gm3     icp0}
-    {gm2     icp2}
+    {early   gm2     icp2}
     {gm0     e3}
     {gm1     e2}
     {sm3     en_b}

@@ -150,6 +150,8 @@ Params load_params(const std::string& path) {
     params.pump.both_on_cal = pump.at("both_on_cal").as_number();
     params.pump.fixed_charge     = pump.at("fixed_charge").as_number();
     params.pump.fixed_charge_cal = pump.at("fixed_charge_cal").as_number();
+    params.pump.early_lead_ref   = pump.at("early_lead_ref").as_number();
+    params.pump.early_lead_fb    = pump.at("early_lead_fb").as_number();
 
     params.divider.delay = root.at("divider").at("delay").as_numbers();
 
@@ -185,6 +187,10 @@ void check_params(const Params& params) {
     positive(params.pump.both_on_cal, "pump.both_on_cal");
     finite(params.pump.fixed_charge, "pump.fixed_charge");
     finite(params.pump.fixed_charge_cal, "pump.fixed_charge_cal");
+    finite(params.pump.early_lead_ref, "pump.early_lead_ref");
+    finite(params.pump.early_lead_fb, "pump.early_lead_fb");
+    if (params.pump.early_lead_ref + params.pump.early_lead_fb < 0)
+        throw std::runtime_error("params: pump.early_lead_ref and pump.early_lead_fb overlap");
 
     all_positive(params.divider.delay, "divider.delay", 16);
 }

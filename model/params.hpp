@@ -34,6 +34,8 @@ struct PumpParams {
     double both_on_cal      = 0;               // s, cal high
     double fixed_charge     = 0;               // C at zero phase beyond mismatch, cal low
     double fixed_charge_cal = 0;               // C, cal high
+    double early_lead_ref   = 0;               // s, ref lead from which early turns high
+    double early_lead_fb    = 0;               // s, fb lead from which early turns low
 };
 
 struct DividerParams {

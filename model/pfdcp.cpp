@@ -12,8 +12,10 @@ void Pfdcp::ref_edge(double time, bool cal) {
     if (up_) return;
     up_ = true;
     if (dn_) {
-        early_ = false;
+        arbitrate(first_at_ - time);
         overlap(time, cal);
+    } else {
+        first_at_ = time;
     }
 }
 
@@ -22,9 +24,18 @@ void Pfdcp::fb_edge(double time, bool cal) {
     if (dn_) return;
     dn_ = true;
     if (up_) {
-        early_ = true;
+        arbitrate(time - first_at_);
         overlap(time, cal);
+    } else {
+        first_at_ = time;
     }
+}
+
+void Pfdcp::arbitrate(double ref_lead) {
+    if (ref_lead >= p_.early_lead_ref)
+        early_ = true;
+    else if (-ref_lead >= p_.early_lead_fb)
+        early_ = false;
 }
 
 // The fixed charge (injection, sharing, skew) is spread over the overlap, so

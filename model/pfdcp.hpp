@@ -31,12 +31,16 @@ public:
 private:
     // The overlap's length and fixed charge follow cal at the second edge
     void   overlap(double time, bool cal);
+    // early turns over only beyond the arbiter's measured leads, signed with
+    // ref ahead positive, and keeps its last decision between them
+    void   arbitrate(double ref_lead);
     double scale(const std::vector<double>& values, double cpout) const;
 
     PumpParams p_;
     bool   up_       = false;
     bool   dn_       = false;
     bool   early_    = false;
+    double first_at_ = 0;
     double reset_at_ = -1;
     double fixed_    = 0;
     int    missed_   = 0;

@@ -4,6 +4,7 @@
 #include <algorithm>
 #include <cmath>
 #include <cstdio>
+#include <cstring>
 #include <memory>
 #include <stdexcept>
 #include <string>
@@ -165,6 +166,70 @@ void crossing_tests() {
         divider.load(words[k]);
     }
     check(lengths[2] == 11 && lengths[3] == 12, "word of edge k sets cycle k+2", lengths[2], 11);
+}
+
+// ------------------------------------------------------------------------------
+// Arbiter flag against the measured turning leads
+// ------------------------------------------------------------------------------
+
+// early after one comparison with ref ahead of fb by ref_lead (negative: fb ahead)
+bool compare(vt::Pfdcp& pfd, double ref_lead) {
+    if (ref_lead >= 0) { pfd.ref_edge(0, false); pfd.fb_edge(ref_lead, false); }
+    else               { pfd.fb_edge(0, false);  pfd.ref_edge(-ref_lead, false); }
+    bool early = pfd.early();
+    pfd.reset();
+    return early;
+}
+
+std::string write_params(const vt::Params& p, const std::string& name, const std::string& drop = "");
+bool loads(const std::string& path, std::string* reason = nullptr);
+
+void arbiter_tests() {
+    // a flag that keeps its decision from 300 ps of fb lead to 500 ps of ref lead
+    vt::PumpParams sticky = nominal().pump;
+    sticky.early_lead_ref = 500e-12;
+    sticky.early_lead_fb  = 300e-12;
+    vt::Pfdcp pfd(sticky);
+    const struct { double lead; bool early; const char* what; } steps[] = {
+        {-1e-9,     false, "fb 1 ns ahead sets fb first"},
+        {400e-12,   false, "ref 400 ps ahead keeps fb first"},
+        {600e-12,   true,  "ref 600 ps ahead sets ref first"},
+        {-200e-12,  true,  "fb 200 ps ahead keeps ref first"},
+        {-400e-12,  false, "fb 400 ps ahead sets fb first"},
+        {499e-12,   false, "ref 499 ps ahead keeps fb first"},
+        {500e-12,   true,  "ref 500 ps ahead sets ref first"},
+    };
+    for (const auto& step : steps) {
+        bool early = compare(pfd, step.lead);
+        check(early == step.early, step.what, early, step.early);
+    }
+
+    // an offset: fb must lead by more than 40 ps, whatever came before
+    vt::PumpParams offset = nominal().pump;
+    offset.early_lead_ref = -40e-12;
+    offset.early_lead_fb  = 40e-12;
+    vt::Pfdcp shifted(offset);
+    for (double first : {-1e-9, 1e-9}) {
+        compare(shifted, first);
+        bool near = compare(shifted, -30e-12);
+        check(near, "offset: fb 30 ps ahead reads ref first", near, true);
+        compare(shifted, first);
+        bool far = compare(shifted, -50e-12);
+        check(!far, "offset: fb 50 ps ahead reads fb first", far, false);
+    }
+
+    // a file without the leads is refused
+    std::string reason;
+    check(!loads(write_params(nominal(), "no_early_lead", "early_lead_fb"), &reason),
+          "loader refuses a file without early_lead_fb", 0, 1);
+
+    // leads that overlap are refused
+    vt::Params bad = nominal();
+    bad.pump.early_lead_ref = -50e-12;
+    bad.pump.early_lead_fb  = 40e-12;
+    bool refused = false;
+    try { vt::check_params(bad); } catch (const std::runtime_error&) { refused = true; }
+    check(refused, "overlapping arbiter leads refused", refused, true);
 }
 
 // ------------------------------------------------------------------------------
@@ -408,7 +473,7 @@ std::string numbers(const std::vector<double>& values) {
 }
 
 // Parameter file of p, with one key of the vco section left out when asked
-std::string write_params(const vt::Params& p, const std::string& name, const std::string& drop = "") {
+std::string write_params(const vt::Params& p, const std::string& name, const std::string& drop) {
     std::string path = "build/model/test_" + name + ".json";
     std::string bands;
     for (size_t k = 0; k < p.vco.freq.size(); ++k) bands += (k ? ", " : "") + numbers(p.vco.freq[k]);
@@ -430,9 +495,14 @@ std::string write_params(const vt::Params& p, const std::string& name, const std
     std::string vco_text;
     for (const auto& [key, value] : vco)
         if (key != drop) vco_text += (vco_text.empty() ? "" : ", ") + ("\"" + key + "\": " + value);
-    char pump[256];
+    char pump[384];
     std::snprintf(pump, sizeof pump, "\"both_on\": %.17g, \"both_on_cal\": %.17g, \"fixed_charge\": 0, "
                   "\"fixed_charge_cal\": 0", p.pump.both_on, p.pump.both_on_cal);
+    for (const char* key : {"early_lead_ref", "early_lead_fb"}) {
+        if (drop == key) continue;
+        double value = std::string(key) == "early_lead_ref" ? p.pump.early_lead_ref : p.pump.early_lead_fb;
+        std::snprintf(pump + std::strlen(pump), sizeof pump - std::strlen(pump), ", \"%s\": %.17g", key, value);
+    }
     std::FILE* file = std::fopen(path.c_str(), "w");
     if (!file) throw std::runtime_error("cannot write " + path);
     std::fprintf(file, "{%s\"vco\": {%s},\n\"pump\": {\"i_up\": %s, \"i_dn\": %s, \"trim_ratio\": %s, "
@@ -445,7 +515,7 @@ std::string write_params(const vt::Params& p, const std::string& name, const std
     return path;
 }
 
-bool loads(const std::string& path, std::string* reason = nullptr) {
+bool loads(const std::string& path, std::string* reason) {
     try {
         vt::load_params(path);
     } catch (const std::exception& error) {
@@ -738,6 +808,7 @@ void settle_tests() {
 int main() {
     filter_tests();
     crossing_tests();
+    arbiter_tests();
     pump_tests();
     mash_tests();
     retarget_tests();

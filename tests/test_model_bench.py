@@ -103,13 +103,33 @@ def test_cold_start_locks_with_the_logic(binary):
     assert 5 < figures["lock_time_us"] < 100
 
 
-def test_model_rejects_parameters_without_fixed_charge(binary, tmp_path):
+@pytest.mark.parametrize("key", ["fixed_charge_cal", "early_lead_fb"])
+def test_model_rejects_parameters_without_a_pump_key(binary, tmp_path, key):
     broken = json.loads(NOMINAL.read_text())
-    del broken["pump"]["fixed_charge_cal"]
+    del broken["pump"][key]
     path = tmp_path / "missing.json"
     path.write_text(json.dumps(broken))
     with pytest.raises(model.BenchError):
         model.run_model("cold", path, {"nint": 8, "frac": 314573, "limit": 10e-6})
+
+
+def with_leads(tmp_path, ref, fb):
+    params = json.loads(NOMINAL.read_text())
+    params["pump"]["early_lead_ref"], params["pump"]["early_lead_fb"] = ref, fb
+    path = tmp_path / f"leads_{ref:g}_{fb:g}.json"
+    path.write_text(json.dumps(params))
+    return path
+
+
+def test_cold_start_fails_on_a_flag_that_keeps_its_decision(binary, tmp_path):
+    # the drawn arbiter's first cut kept its decision up to 336 ps of ref lead
+    # and 540 ps of fb lead at tt, and TRIM read the same flag for every bit
+    figures, _ = model.run_model("cold", with_leads(tmp_path, 336e-12, 540e-12),
+                                 {"nint": 8, "frac": 314573, "limit": 100e-6})
+    assert figures["locked"] == 0
+    figures, _ = model.run_model("cold", with_leads(tmp_path, 40e-12, 40e-12),
+                                 {"nint": 8, "frac": 314573, "limit": 100e-6})
+    assert figures["locked"] == 1
 
 
 def test_model_rejects_garbled_parameters(binary, tmp_path):

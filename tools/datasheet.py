@@ -21,6 +21,7 @@ SOURCES = {
     "duty":    "schematic",
     "power":   "schematic, pfdcp extracted",
     "pfdcp":   "extracted",
+    "early":   "extracted",
     "loop":    "schematic, pfdcp extracted",
     "loop790": "schematic, pfdcp extracted",
     "model":   "model",

@@ -146,7 +146,7 @@ another corner where a target runs at one.
 | Target | What it does |
 |---|---|
 | `make loop790` | The closed loop at N = 15 + 838861/2^20 (790 MHz) at one corner, with its model comparison; CI runs it at ss_125C_1v71 |
-| `make vco`, `make divider`, `make pfdcp` | One bench at one corner |
+| `make vco`, `make divider`, `make pfdcp`, `make early` | One bench at one corner; `early` times the detector's arbiter flag |
 | `make divider-loop-clocks` | The divider bench over moduli 5 to 20 at 400 and 800 MHz, the loop's own clocks, outside CI (`AT` passes signoff's `--at` settings, such as `AT="--at temp=125 --at vdd=1.71"`) |
 | `make gds` | Builds `build/gds/pfdcp.gds` from `layout/pfdcp.tcl` in Magic, in seconds |
 | `make layout-plot` | Redraws `doc/plots/pfdcp_layout.png` from that GDS |
@@ -177,7 +177,7 @@ The folders hold the following.
 | `circuits/standin/` | Behavioural stand-ins of the blocks for `benches/loop.py --standin`, not part of the IP and used by no sign-off run |
 | `rtl/` | SystemVerilog: the controller `vt_ctrl` and its parts, the MASH 1-1-1 modulator, and the co-simulation wrappers of the benches |
 | `model/` | C++17 event-driven loop model around the Verilated controller, its checks, the logic bench's cases, and the generated typical parameters |
-| `benches/` | Sign-off benches (`vco.py`, `divider.py`, `pfdcp.py`, `duty.py`, `power.py`, `loop.py`, `model.py`, `logic.py`, `flow.py`) and characterisation benches (`pfdcp_qphi.py`, `blocks.py`, `noise.py`) |
+| `benches/` | Sign-off benches (`vco.py`, `divider.py`, `pfdcp.py`, `duty.py`, `power.py`, `loop.py`, `model.py`, `logic.py`, `flow.py`), the early flag's trials (`pfdcp_early.py`, run by `pfdcp.py --early` and the model bench) and characterisation benches (`pfdcp_qphi.py`, `blocks.py`, `noise.py`) |
 | `tools/` | Measurements used by the benches, each with tests, and the generators of test inputs and plots |
 | `tests/` | Unit tests; `tests/cases/` holds the inputs they use and `tests/faults/` the planted faults |
 | `signoff/` | The sign-off configuration, the locked limits and the pending list |
