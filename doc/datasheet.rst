@@ -188,7 +188,11 @@ the project's list of open items (``signoff/pending``), which gives its
 reason and best figure, and which CI prints. The spur row is a stretch row,
 printed and gating nothing. The jitter row is an estimate from simulated
 sensitivities and device noise, since ngspice has no periodic noise analysis
-and its transient runs are noiseless.
+and its transient runs are noiseless. The blind-zone figure is the largest
+gap between a closing edge and the next opening edge that the detector missed
+with fb's period 1 % and 10 % longer and shorter than the reference's,
+searched by bisection from 2 ns. A slower approach of the edges can miss
+larger gaps, so the figure holds for those approaches only.
 
 .. include:: datasheet_rows.rst
 

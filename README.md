@@ -84,7 +84,7 @@ measures on the same corner's netlists. The limits are the specification's.
 | Miscounted divider cycles | 0 | 0 | 0 | 0 | schematic, `divider` |
 | div_out high time (%) | 51.1 to 56.4 | 50.9 to 56.1 | 51.3 to 79.9 | 40 to 60, planned | schematic, `divider`, at 1.2 times the corner's top rate |
 | Detector and pump gain deviation after trim (%) |  | 28.6 |  | ≤ 15 | extracted, `pfdcp` |
-| Blind zone (ns) |  | 0.475 |  | ≤ 1 | extracted, `pfdcp` |
+| Blind zone, largest missed gap at fb period offsets of ±1 % and ±10 % (ns) |  | 0.475 |  | ≤ 1 | extracted, `pfdcp`; a slower approach of the edges can miss larger gaps |
 | Static phase error after trim, 30 seeds (ps) | 138.7 to 323.4; seed 11 ends TRIM at code 0 (323) |  |  | ≤ 60 | extracted, `pfdcp` |
 | clk_out duty cycle at 800 MHz, 30 seeds (%) |  | 47.6 to 52.5 |  | 46 to 54 | schematic, `duty` |
 | Analog supply power at 800 MHz (mW) | 3.19 |  |  | ≤ 20 | schematic, pfdcp extracted, `power` |
@@ -101,7 +101,7 @@ measures on the same corner's netlists. The limits are the specification's.
 | Worst fractional spur (dBc) | −41.2 | −40.3 | −41.3 | ≤ −35, stretch | model, `model` |
 | Logic cases, failed cases; unknown outputs after reset | 18, 0; 0 |  |  | ≥ 6, 0; 0 | Verilated RTL and model, Icarus, `logic` |
 | Logic routing violations; setup and hold slack (ns) | 0; +0.441, +0.146 |  |  | 0; ≥ 0, ≥ 0 | routed logic, slow and fast libraries, `flow` |
-| Drawn pfdcp blind zone (ns) | 0.400 | 0.475 | 0.300 | ≤ 1 | extracted, `signoff/pfdcp.toml` |
+| Drawn pfdcp blind zone, largest missed gap at fb period offsets of ±1 % and ±10 % (ns) | 0.400 | 0.475 | 0.300 | ≤ 1 | extracted, `signoff/pfdcp.toml`; a slower approach of the edges can miss larger gaps |
 | Drawn pfdcp DRC errors, LVS, area | 0, match, 25,153 µm² |  |  | 0, match | `signoff/pfdcp.toml` |
 
 Every figure in the table comes from one check of `.ci/run` on a clean clone
