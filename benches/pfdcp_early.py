@@ -1,5 +1,5 @@
 # ------------------------------------------------------------------------------
-# pfdcp_early.py : early flag against the lead of each input
+# pfdcp_early.py : early flag against each input's lead
 # ------------------------------------------------------------------------------
 import os
 import pathlib
@@ -107,7 +107,7 @@ def deck(header, netlist, vdd, ref_rises, fb_rises, stop, data):
                          "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
     codes = [f"vtrim{bit} trim{bit} 0 {vdd if (TRIM >> bit) & 1 else 0:.4f}" for bit in range(4)]
     codes += [f"vicp{bit} icp{bit} 0 {vdd if (ICP >> bit) & 1 else 0:.4f}" for bit in range(3)]
-    return f"""arbiter: early flag against the lead of each input
+    return f"""arbiter: early flag against each input's lead
 .include {header}
 .include {netlist}
 .include {cells}

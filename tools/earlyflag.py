@@ -23,7 +23,7 @@ def schedule(leads, preset_lead, preset_cycles, trial_cycles):
     """Offsets (fb rise less ref rise) of every cycle, and the trials.
 
     Each trial holds the other input ahead by preset_lead for preset_cycles,
-    then its own input ahead by the lead for trial_cycles; a negative lead
+    then its own input ahead by each lead for trial_cycles; a negative lead
     puts the other input ahead. A first cycle with fb ahead settles the
     detector's state, and a last one closes the run, so every trial has a next
     reference edge. Each trial is (side, lead, first trial cycle, cycle after
