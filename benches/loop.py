@@ -43,8 +43,10 @@ REF_HOLD     = 80e-9                   # ref held low while the divider starts
 # ground (about 1 ms with a node's few fF), which gives the divider's floating
 # nodes a DC path (design failure 66), then 10 Gohm (10 us on 1 fF, 0.2 nA at
 # vdd), the first that converged for the rebuilt oscillator's loop at
-# ff_n40C_1v89 (design failure 75)
-OP_AIDS      = ("", "rshunt=1e12", "rshunt=1e10")
+# ff_n40C_1v89 (design failure 75), then the same with gmin at 1e-11 S, the
+# first that converged there with the drawn arbiter's flag latch (design
+# failure 78)
+OP_AIDS      = ("", "rshunt=1e12", "rshunt=1e10", "rshunt=1e10 gmin=1e-11")
 PROBE_TIME   = 1e-9                    # probe run that checks the start
 PRESET_HELD  = 1e-3                    # vctrl at the start within this of the preset
 # First band slot of the band pre-runs, after the tuning amplifier settles.

@@ -41,7 +41,7 @@ ICP           = 2
 # Trials
 # ------------------------------------------------------------------------------
 # signed, negative where the other input leads
-LEADS         = (-150, -100, -70, -50, -35, -20, -10, -5, -2, 2, 5, 10, 20, 50, 100, 200, 400, 800)
+LEADS         = (-150, -100, -70, -50, -35, -20, -10, -5, 5, 10, 20, 35, 50, 70, 100, 200, 800)
 PRESET_LEAD   = 1 * NS
 PRESET_CYCLES = 2
 TRIAL_CYCLES  = 2
@@ -232,15 +232,20 @@ def run(header, netlist, directory, vdd, runner=None, timeout=3000):
         raise ArbiterError(str(error)) from None
 
     # the pump's own balance under the same drive, from the last cycle of the
-    # ref trials within the both-on range
+    # ref trials within the both-on range; a pump far off balance has none
+    # there, which the comment says
     bounds = np.concatenate([ref_pins - PERIOD / 2, [ref_pins[-1] + PERIOD / 2]])
     try:
         charge = qphi.charge_between(time, current, bounds)
-        near = [(lead, charge[after - 1]) for (side, _, _, after), (_, lead, _, _) in zip(trials, rows)
-                if side == "ref" and abs(lead) <= BALANCE_SPAN]
-        balance = qphi.zero_crossing([lead for lead, _ in near], [value for _, value in near])
     except ValueError as error:
-        raise ArbiterError(f"pump balance: {error}") from None
-    comments.append(f"the pump's net charge is zero at a ref lead of {balance / PS:.1f} ps at the pins, "
-                    f"trim {TRIM}, cpout at vdd/2")
+        raise ArbiterError(f"pump charge: {error}") from None
+    near = [(lead, charge[after - 1]) for (side, _, _, after), (_, lead, _, _) in zip(trials, rows)
+            if side == "ref" and abs(lead) <= BALANCE_SPAN]
+    try:
+        balance = qphi.zero_crossing([lead for lead, _ in near], [value for _, value in near])
+        comments.append(f"the pump's net charge is zero at a ref lead of {balance / PS:.1f} ps at the "
+                        f"pins, trim {TRIM}, cpout at vdd/2")
+    except ValueError:
+        comments.append(f"the pump's net charge keeps one sign over ref leads within "
+                        f"{BALANCE_SPAN / PS:.0f} ps, trim {TRIM}, cpout at vdd/2")
     return result, comments
