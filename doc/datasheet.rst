@@ -105,7 +105,9 @@ below. The logic ports are listed in the controller's document
      - Bias and oscillator enable
    * - ``early``
      - out
-     - Arbiter flag of the detector, high when the reference edge came first
+     - Arbiter flag of the detector, high when UP started before DN in the
+       last comparison; the leads at the pins that turn it are given in the
+       controller's document (``doc/registers.rst``, section 6)
    * - ``vdd``, ``vss``
      - supply
      - 1.8 V ±5 % and ground
@@ -196,8 +198,11 @@ larger gaps, so the figure holds for those approaches only.
 
 .. include:: datasheet_rows.rst
 
-The project's CI, run on a clean clone of b5ba1c7 (this design), printed the
-same figure for every row.
+The figures come from one check of ``.ci/run`` on a clean clone of 1192a6e,
+outside the project's CI. The ``early`` rows hold the signed leads at the
+pins from which the detector's arbiter flag turns each way, with ref through
+``refbuf`` and fb from the divider's output stage; the controller's document
+(``doc/registers.rst``, section 6) describes the flag.
 
 The logic's timing rows are judged on the routed design at the slow and fast
 standard-cell libraries with a 5 % derate, once, and appear under the typical
@@ -210,8 +215,7 @@ The supply power of each analog block at the typical corner, with the loop
 locked at N = 16 and clk_out at 800.17 MHz, is given in the table below. It
 comes from the ``power`` bench (schematic, pfdcp extracted), which runs the
 closed transistor loop with each block on its own supply and averages 20
-reference cycles, in the clean-clone check of e272a3b (the check of a0ed3de
-read the same figures). The clock-tree root that
+reference cycles, in the clean-clone check of 1192a6e. The clock-tree root that
 outbuf drives (a clkbuf_16 and 150 fF) is not part of the IP and is listed
 apart.
 
@@ -226,7 +230,7 @@ apart.
      - 0.011
      - 0.2
    * - pfdcp, with its buffer
-     - 0.526
+     - 0.542
      - 0.5
    * - vco, with its bias
      - 1.616
@@ -241,7 +245,7 @@ apart.
      - 0.573
      - 0.5
    * - Analog total (``power.total_mw``)
-     - 3.193
+     - 3.209
      - 5.9
    * - Clock-tree root, apart
      - 0.240
@@ -250,7 +254,7 @@ apart.
 The logic's power comes from the stock flow's routed design (section 7) and is
 5.92 mW at the typical standard-cell library, with both clocks at 50 MHz as in
 lock and every data net toggling 0.1 times a cycle. The IP's total, analog and
-logic, is 8.3 mW against the specification's 20 mW.
+logic, is 9.1 mW against the specification's 20 mW.
 
 7 Logic implementation
 ======================
@@ -305,14 +309,16 @@ layout-plot``, and each title names the run it comes from.
      - Contents
    * - ``plots/tuning.png``
      - Tuning curves of every band at each corner's process and supply, at
-       −40 and 125 °C, ``vco`` bench, schematic (clean-clone check of e272a3b)
+       −40 and 125 °C, ``vco`` bench, schematic (clean-clone check of 1192a6e)
    * - ``plots/lock_transient.png``
      - Lock of the transistor loop from a 4 ns start error, ``loop`` bench
-       (clean-clone check of e272a3b)
+       (clean-clone check of 1192a6e)
    * - ``plots/phase_noise.png``
      - Output phase noise by source at tt_27C_1v80, model estimate
+       (clean-clone check of 1192a6e)
    * - ``plots/spur.png``
-     - Output spectrum of the worst fractional channel, model
+     - Output spectrum of the worst fractional channel, model (clean-clone
+       check of 1192a6e)
    * - ``plots/pfdcp_layout.png``
      - Layout of the detector and pump
 
@@ -331,3 +337,6 @@ drift over temperature is too large for a band chosen at one end to hold at
 the other. The jitter, retarget and agreement rows miss at the present oscillator, whose
 bias sets most of the jitter and whose bands are narrower than planned. The
 detector's gain flatness and static phase error miss on its extracted layout.
+The arbiter flag turns at an fb lead of 20 to 70 ps at the pins, the
+detector's own front-end skew, where a trim code moves the phase by about
+9 ps.

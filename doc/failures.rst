@@ -1212,21 +1212,21 @@ benches stopped rows:
 
 On the extracted block, early did not follow the order of the edges: over a
 band of leads it kept whatever it had decided last. The ``early`` bench
-(``benches/pfdcp.py --early``, section 2.4 of the loop model's document) drives ref
-through ``refbuf`` and fb from a copy of the divider's output stage, presets
-the flag with the other input 1 ns ahead and reads it 1 ns before the next
-reference edge. On the first cut at tt it read ref leads up to 299 ps and fb
-leads up to 500 ps as the stale decision. The mutual-exclusion pair held o1
-low only from the leading side's x1e edge until the reset, about 380 ps, and
-the set-reset latch behind it, of 0.42 µm devices on about 15 fF of wire a
-node, did not flip within that pulse. TRIM runs in lock, where a code moves
-the phase by about 9 ps, so every bit read the same stale flag. With a hold of
-336 ps for ref and 540 ps for fb, every one of the model bench's nine cold
-starts at tt ended TRIM at code 0 or 15 and stopped in FAILED, on the typical
-parameters of b5ba1c7; with symmetric holds of 100 ps all nine locked in
-33.52 µs, with 150 ps none did (model runs outside CI). No bench had timed
-early, since the ``pfdcp`` bench's trim search decides on the sign of the
-zero-charge phase.
+(``benches/pfdcp.py --early``, section 2.4 of the loop model's document)
+drives ref through ``refbuf`` and fb from a copy of the divider's output
+stage, presets the flag with the other input 1 ns ahead and reads it 1 ns
+before the next reference edge. On the first cut at tt it read ref leads up
+to 299 ps and fb leads up to 500 ps as the stale decision. The
+mutual-exclusion pair held o1 low only from the leading side's x1e edge until
+the reset, about 380 ps, and the set-reset latch behind it, of 0.42 µm devices
+on about 15 fF of wire a node, did not flip within that pulse. TRIM runs in
+lock, where a code moves the phase by about 9 ps, so every bit read the same
+stale flag. With a hold of 336 ps for ref and 540 ps for fb, every one of the
+model bench's nine cold starts at tt ended TRIM at code 0 or 15 and stopped in
+FAILED, on the typical parameters committed before this change; with
+symmetric holds of 100 ps all nine locked in 33.52 µs, with 150 ps none did
+(model runs outside CI). No bench had timed early, since the ``pfdcp``
+bench's trim search decides on the sign of the zero-charge phase.
 
 Three arbiters were tried, each drawn and extracted at tt:
 
@@ -1245,19 +1245,35 @@ Three arbiters were tried, each drawn and extracted at tt:
    gated latch of the first attempt. With 1 µm devices the flag turned from an
    fb lead between 50 and 70 ps, 12 ps of it from the pair's unequal wires;
    with the requests and the pair at 2 µm it turned between 35 and 50 ps of fb
-   lead at tt, between 50 and 70 ps at ss and between 20 and 35 ps at ff, and
-   kept no lead stale beyond one step of the trial grid (``signoff sim`` of the
-   ``early`` bench on this drawn block, outside CI).
+   lead at tt, and kept no lead stale beyond one step of the trial grid.
 
-The third is drawn. The offset that remains is the detector's own front end:
-with fb 60 ps ahead at the pins, x2 fell 39 ps and x2b 27 ps ahead of their
-ref-side twins, because fb's slow edge and x2's longer wires delay the fb side,
-and UP and DN start with the same skew. TRIM therefore balances the pump's own
-pulses. The model takes the two signed leads from the same trials, and with
-the drawn arbiter's leads at tt (−35 and 50 ps) on the same parameters all
-nine cold starts locked in 33.52 µs at trim 7. The rows ``early_ref_lead``
-and ``early_fb_lead`` hold each lead within ±100 ps at every corner. The
-arbiter's inverters on x1 and x2 are gone, so x1 and x2 lost 1.0 and 1.7 fF
-of wire, x1b and x2b gained 4.5 and 6.2 fF, and the blind zone read 0.400,
-0.475 and 0.300 ns at tt, ss and ff as before (``signoff run
-signoff/pfdcp.toml`` on this drawn block, outside CI).
+The third is drawn. In the clean-clone checks of c4d5122 and 1192a6e the flag turned
+between 35 and 50 ps of fb lead at tt, 50 and 70 ps at ss and 20 and 35 ps at
+ff. That offset is the detector's own front end: with fb 60 ps ahead at the
+pins, x2 fell 39 ps and x2b 27 ps ahead of their ref-side twins, because fb's
+slow edge and x2's longer wires delay the fb side, and UP and DN start with
+the same skew. The model takes the two signed leads from the same trials.
+The rows ``early_ref_lead`` and ``early_fb_lead`` hold each lead within
+±100 ps at every corner; the check of c4d5122 read an fb lead of 100.1 ps at
+ss, the grid point above 50 ps, so the grid gained 35 and 70 ps on both sides,
+and that of 1192a6e read 70.2 ps. Every cold start of the model locked, in
+33.52, 33.52 and 34.16 µs at tt, ss and ff (check of 1192a6e).
+
+The change moved other figures. The arbiter's inverters on x1 and x2 are gone,
+so x1 and x2 lost 1.0 and 1.7 fF of wire, and x1b and x2b gained 4.5 and
+6.2 fF with the request cells. The blind zone read 0.400, 0.475 and 0.300 ns
+at tt, ss and ff as before, but the gain deviation at ss rose from 28.6 to
+36.1 % and two of the 30 seeds at tt, not one, ended TRIM at code 0. The
+typical parameters were regenerated for the model's new keys, with the
+rebuilt ring's bands, and on them five TRIM cases of the ``logic`` bench end
+away from the zero-phase balance that they expect: three only with the
+drawn arbiter's offset, two with the flag ideal as well. They stand as listed
+misses, and the retarget case that the first ring's narrow bands failed now
+passes. In the check of c4d5122 the loop's pre-run at ff_n40C_1v89 fell back on
+ngspice's transient op with each of its three aids under signoff's ngspice
+settings; alone with the same settings the deck converged with 10 GΩ from
+every node and gmin at 1e-11 S, not with 1 GΩ or 100 MΩ, so the loop bench
+tries that as a fourth aid; with it the ff loop locked in the check of
+1192a6e. The pump-balance comment of the early trials
+stopped the model bench under the pump fault, whose charge keeps one sign
+near zero lead, and now says so instead.

@@ -97,8 +97,9 @@ detector adds q as a current of q/t over the overlap, so every cycle at zero
 phase carries the measured charge of its own cal state, and TRIM sees the
 balance of cal high in its first bit and that of lock in its last three.
 The fixed charge is taken at icp 2 and vmid and is held for every code and
-level. At tt_27C_1v80 the extracted detector gives 0.157 fC with cal low and
-6.104 fC with cal high (``make params``, the model bench's block runs).
+level. At tt_27C_1v80 the extracted detector gives 0.231 fC with cal low and
+6.096 fC with cal high (``make params`` at c4d5122, the model bench's block
+runs).
 
 2.1 Band table
 --------------
@@ -174,11 +175,11 @@ from 1 MHz to 100 GHz. The step also gives the band's slope over 30 mV, which
 the bench prints beside that of the slope run. The jitter estimate carries the
 same pole in the loop's transfer functions.
 
-The figures at tt_27C_1v80 from the ``make params`` run at c2d45f8 (schematic,
+The figures at tt_27C_1v80 from the ``make params`` run at c4d5122 (schematic,
 detector extracted) are given in the table below. The local slopes at VDD/2
-stand 1.19 to 1.24 times above the secant from VDD/4 to 3·VDD/4 of the same
-band. Without device bypass the bands at VDD/2 read 0.15 to 0.35 % slower
-than with it.
+stand 0.98 to 1.00 of the secant from VDD/4 to 3·VDD/4 of the same band. On
+the first ring, without device bypass the bands at VDD/2 read 0.15 to 0.35 %
+slower than with it (``make params`` at c2d45f8).
 
 .. list-table::
    :header-rows: 1
@@ -187,17 +188,17 @@ than with it.
    * - Figure
      - tt_27C_1v80
    * - Local slope at VDD/2, band 0 to band 15 (MHz/V)
-     - 300.6 to 128.0
-   * - Slope of band 11, slope run and step run (MHz/V)
-     - 162.4, 163.9
+     - 482.1 to 200.3
+   * - Slope of band 12, slope run and step run (MHz/V)
+     - 233.7, 238.1
    * - Tuning time constant, step up and down (ns)
-     - 1.62, 0.80
+     - 1.67, 0.80
    * - Tuning pole (MHz)
-     - 131.7
+     - 128.8
    * - Pump charge at −4 and +4 ns, model held and loaded (fC)
-     - −76.28 and −69.40, 74.76 and 68.44
+     - −76.10 and −69.49, 74.75 and 68.49
    * - Loaded over held, scales taken (UP, DN)
-     - 0.910 and 0.916; 0.915, 0.911
+     - 0.913 and 0.916; 0.916, 0.914
 
 2.3 Fixed-bias settling
 -----------------------

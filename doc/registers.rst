@@ -89,7 +89,8 @@ The ports of ``vt_ctrl`` are listed in the table below.
      - in
      - 1
      - async
-     - Arbiter flag of ``pfdcp``, high when the reference edge came first
+     - Arbiter flag of ``pfdcp``, high when UP started before DN in the last
+       comparison (section 6)
    * - ``en_o``
      - out
      - 1
@@ -371,6 +372,40 @@ After each trial code the loop rings with a period of about 40 to 60 reference
 cycles, and a decision taken within 32 cycles of the change can fall in the
 half of the ring where the sign of the phase is reversed, hence the settling
 time of each bit.
+
+The flag ``early`` comes from an arbiter in ``pfdcp`` that compares x1b and
+x2b, the nodes that start UP and DN, so TRIM balances the pump's own pulses.
+Each request is held about half a nanosecond past the reset, and the flag's
+latch is set only while both requests are up, so that the loser's grant at
+the end of a comparison cannot undo the decision. Driven as in the loop, with
+ref through ``refbuf`` and fb from the divider's output stage, the flag turns
+at the pins at the leads given in the table below (``early`` bench, extracted,
+clean-clone check of 1192a6e, signed with the other input ahead negative,
+each trial preset by the other input 1 ns ahead). The flag keeps no decision
+beyond one 15 to 20 ps step of the trials. Its turning point lies at an fb
+lead of 20 to 70 ps, because fb's slower edge and the fb side's longer wires
+delay x2b, and the pump's pulses start with the same skew.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Lead at the pins (ps)
+     - tt_27C_1v80
+     - ss_125C_1v71
+     - ff_n40C_1v89
+   * - Ref lead from which early turns high
+     - −35.2
+     - −50.1
+     - −20.1
+   * - Fb lead from which early turns low
+     - 50.2
+     - 70.2
+     - 35.3
+   * - Ref lead of zero pump charge, trim 8, cpout at vdd/2
+     - −24.6
+     - −35.0
+     - 21.8
 
 The search truncates, so it ends on the code just below balance. At cal low a
 code moves the lock point by about 8.75 ps, which bounds the static phase error

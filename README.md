@@ -48,6 +48,18 @@ netlist that signoff extracts from `build/gds/pfdcp.gds`. The controller goes
 through the kit's stock OpenROAD flow and meets timing at the slow and fast
 corners with no routing violation.
 
+The detector's arbiter flag `early`, on which TRIM decides every bit, compares
+x1b and x2b, the nodes that start UP and DN, through requests held about half
+a nanosecond past the reset and a latch that a grant sets only while both
+requests are up (design failure 78). The `early` bench (`benches/pfdcp.py
+--early`) drives ref through refbuf and fb from a copy of the divider's
+output stage and reads the signed lead at the pins from which the flag turns
+each way; the loop model takes the same two leads, and keeps its flag between
+them. In the clean-clone check of 1192a6e the flag turned between 35 and 50 ps
+of fb lead at tt, 50 and 70 ps at ss and 20 and 35 ps at ff (extracted), with
+no decision kept beyond one step of the trials, and every cold start of the
+model locked.
+
 The oscillator has been rebuilt for noise and temperature (`circuits/vco.spice`,
 design failures 69 to 73). Most of its current now comes from a fixed V/R
 bias, filtered at 23 kHz and brought to its final value after enable by a
@@ -61,9 +73,10 @@ between vdd/4 and 3·vdd/4 at both temperature ends, f(125 °C)/f(−40 °C) fro
 0.995 to 1.047 at tt, 1.087 to 1.106 at ss and 0.862 to 0.962 at ff (the 0.92
 to 1.08 aimed at is missed at ss and ff), and a tuning pole of at least
 70.5 MHz (schematic). The transistor loop locked at every corner, and the
-model bench met every dvfs row at every corner; the jitter estimate (58.1 to
-62.8 ps) and the model's agreement with the transistor loop at 415 MHz (25.95
-to 28.09 %) are still missed and stand in `signoff/pending`.
+model bench met every dvfs row at every corner. In the check of 1192a6e the
+jitter estimate (56.6 to 61.6 ps) and the model's agreement with the
+transistor loop at 415 MHz (25.90 to 28.01 %) are still missed and stand in
+`signoff/pending`.
 
 The datasheet, `doc/datasheet.rst`, lists every row of the specification at
 every corner with its figure, limit, source and run, and the block powers,
@@ -83,29 +96,31 @@ measures on the same corner's netlists. The limits are the specification's.
 | Temperature hold (%) | 13.9 | 4.8 | 11.8 | ≥ 0 | schematic, `vco`, sweeps at −40 and 125 °C |
 | Miscounted divider cycles | 0 | 0 | 0 | 0 | schematic, `divider` |
 | div_out high time (%) | 51.1 to 56.4 | 50.9 to 56.1 | 51.3 to 79.9 | 40 to 60, planned | schematic, `divider`, at 1.2 times the corner's top rate |
-| Detector and pump gain deviation after trim (%) |  | 28.6 |  | ≤ 15 | extracted, `pfdcp` |
+| Detector and pump gain deviation after trim (%) |  | 36.1 |  | ≤ 15 | extracted, `pfdcp` |
 | Blind zone, largest missed gap at fb period offsets of ±1 % and ±10 % (ns) |  | 0.475 |  | ≤ 1 | extracted, `pfdcp`; a slower approach of the edges can miss larger gaps |
-| Static phase error after trim, 30 seeds (ps) | 138.7 to 323.4; seed 11 ends TRIM at code 0 (323) |  |  | ≤ 60 | extracted, `pfdcp` |
+| Static phase error after trim, 30 seeds (ps) | 128.6 to 268.7; seeds 20 and 25 end TRIM at code 0 (269, 260) |  |  | ≤ 60 | extracted, `pfdcp` |
 | clk_out duty cycle at 800 MHz, 30 seeds (%) |  | 47.6 to 52.5 |  | 46 to 54 | schematic, `duty` |
-| Analog supply power at 800 MHz (mW) | 3.19 |  |  | ≤ 20 | schematic, pfdcp extracted, `power` |
+| Analog supply power at 800 MHz (mW) | 3.21 |  |  | ≤ 20 | schematic, pfdcp extracted, `power` |
 | Closed loop locked at 415 MHz, every block transistors | 1 | 1 | 1 | 1 | schematic, pfdcp extracted, `loop`, 100 cycles |
 | Closed loop locked at 790 MHz |  | 1 |  | 1 | schematic, pfdcp extracted, `loop790`, 100 cycles |
-| Settling on 8-cycle means, 415 / 790 MHz (µs) | 0.22 / | 0.32 / 0.50 | none / |  | schematic, pfdcp extracted, `loop`, `loop790`; at ff the 8-cycle means never stayed within 0.5 ns while the 32-cycle windows did |
-| Model against transistors, phase step, 415 MHz (%) | 28.09 | 25.95 | 28.07 | ≤ 20 | `loop`, its transistor run and the model |
-| Model against transistors, phase step, 790 MHz (%) |  | 14.13 |  | ≤ 20 | `loop790`, its transistor run and the model |
-| Integrated jitter, 10 kHz to 25 MHz, estimate (ps) | 58.1 | 62.8 | 59.0 | ≤ 45 | model, `model` |
+| Settling on 8-cycle means, 415 / 790 MHz (µs) | 0.22 / | 0.32 / 0.50 | 1.82 / |  | schematic, pfdcp extracted, `loop`, `loop790` |
+| Model against transistors, phase step, 415 MHz (%) | 28.01 | 25.90 | 27.76 | ≤ 20 | `loop`, its transistor run and the model |
+| Model against transistors, phase step, 790 MHz (%) |  | 14.12 |  | ≤ 20 | `loop790`, its transistor run and the model |
+| Integrated jitter, 10 kHz to 25 MHz, estimate (ps) | 56.6 | 61.6 | 59.1 | ≤ 45 | model, `model` |
 | Cold-start lock, worst channel (µs) | 33.5 | 33.5 | 34.2 | ≤ 40 | model, `model` |
-| Retarget settling (µs) | 5.96 | 6.18 | 5.30 | ≤ 10 | model, `model` |
+| Ref lead from which early turns high, signed (ps) | −35.2 | −50.1 | −20.1 | −100 to 100 | extracted, `early`, ref through refbuf and fb from the divider's output stage |
+| Fb lead from which early turns low, signed (ps) | 50.2 | 70.2 | 35.3 | −100 to 100 | extracted, `early` |
+| Retarget settling (µs) | 5.96 | 6.12 | 5.30 | ≤ 10 | model, `model` |
 | Lock drops in retargets | 0 | 0 | 0 | 0 | model, `model` |
-| Shortest half-period in retargets (%) | 99.4 | 99.6 | 99.1 | ≥ 90 | model, `model` |
-| Worst fractional spur (dBc) | −41.2 | −40.3 | −41.3 | ≤ −35, stretch | model, `model` |
-| Logic cases, failed cases; unknown outputs after reset | 18, 0; 0 |  |  | ≥ 6, 0; 0 | Verilated RTL and model, Icarus, `logic` |
+| Shortest half-period in retargets (%) | 99.5 | 99.6 | 99.1 | ≥ 90 | model, `model` |
+| Worst fractional spur (dBc) | −44.9 | −49.1 | −40.9 | ≤ −35, stretch | model, `model` |
+| Logic cases, failed cases; unknown outputs after reset | 18, 0 (5 listed misses); 0 |  |  | ≥ 6, 0; 0 | Verilated RTL and model, Icarus, `logic` |
 | Logic routing violations; setup and hold slack (ns) | 0; +0.441, +0.146 |  |  | 0; ≥ 0, ≥ 0 | routed logic, slow and fast libraries, `flow` |
 | Drawn pfdcp blind zone, largest missed gap at fb period offsets of ±1 % and ±10 % (ns) | 0.400 | 0.475 | 0.300 | ≤ 1 | extracted, `signoff/pfdcp.toml`; a slower approach of the edges can miss larger gaps |
-| Drawn pfdcp DRC errors, LVS, area | 0, match, 25,153 µm² |  |  | 0, match | `signoff/pfdcp.toml` |
+| Drawn pfdcp DRC errors, LVS, area | 0, match, 25,830 µm² |  |  | 0, match | `signoff/pfdcp.toml` |
 
 Every figure in the table comes from one check of `.ci/run` on a clean clone
-of e272a3b, with an empty HOME, outside the project's CI (section 4). CI runs the
+of 1192a6e, with an empty HOME, outside the project's CI (section 4). CI runs the
 790 MHz loop at ss_125C_1v71 only. CI prints every row of this revision. On
 its schematic the drawn block reads a gain deviation of 9.5 % and a static
 error of 48.8 ps at ss_125C_1v71 (one nominal `signoff sim --schematic` run
@@ -193,6 +208,27 @@ whose CI table gave the tt loop deck 163 CPU s: the same deck of b5ba1c7 took
 from one hour to the next: a duty deck that took 117.8 CPU s in the check of
 c8da363 took 39 s when rerun alone later. Every ngspice run is one thread.
 
+One check of `.ci/run` on a clean clone of 1192a6e, with an empty HOME and
+CI=true, outside the project's CI, took 92.2 minutes wall and 556.7 CPU
+minutes and ended with exit 0: `signoff/valley_tick.toml` SIGNOFF OPEN (every
+failing row on the pending list, 3 of 3 faults caught in 488 s),
+`signoff/loop790.toml` SIGNOFF PASS and `signoff/pfdcp.toml` SIGNOFF PASS. A
+`signoff sim` of the ff loop ran beside it for its first hour, so the host
+was busier than in the checks below. Its ngspice CPU: the loop decks 1026,
+944 and 1479 s at tt, ss and ff, the ff decks from the fourth operating-point
+aid; the `early` bench 378, 373 and 410 s (about 31 minutes wall each); the
+model bench 1390, 1257 and 1855 s, its early trials about 450 s of each.
+Scaled by its own tt deck, CI's budget is 128 minutes wall and 577 CPU
+minutes here, and the check is inside both; scaled by the first ring's quiet
+deck of 722 s it is 90 minutes wall and 406 CPU minutes, and the check is 2 %
+over the wall part and 37 % over the CPU part (``review_ci_cpu_time``). The
+check of c4d5122 before it (104 minutes wall, exit 2) failed on three things
+that 1192a6e mends (design failure 78): the ff loop's pre-run found no
+operating point, the early bench read an fb lead of 100.1 ps at ss, the grid
+point above the turning point, and the pump fault's model run stopped on the
+early trials' pump-balance comment. The commits after 1192a6e change the
+docs, the plots and the pending list's reasons only.
+
 One check of `.ci/run` on a clean clone of e272a3b, with an empty HOME and
 CI=true and the machine otherwise quiet, outside the project's CI, took 78.0
 minutes wall and 452.3 CPU minutes and ended with exit 0:
@@ -207,8 +243,7 @@ deck, as the notes below scale theirs, CI's budget is 100 minutes wall and
 450 CPU minutes here, and the check is inside the wall part and 0.5 % over
 the CPU part; scaled by the first ring's quiet deck of 722 s it is 90 minutes wall
 and 406 CPU minutes, and the check is inside the wall part and 11 % over the
-CPU part (``review_ci_cpu_time``). The commits after e272a3b change the docs,
-the plots and the pending list's reasons only.
+CPU part (``review_ci_cpu_time``).
 
 The check of c558491 before it (80.9 minutes wall, 494.7 CPU minutes, exit 0)
 read the same rows but the loop's model agreement (27.80, 24.98 and 28.88 %
@@ -318,9 +353,11 @@ Other points that a reader of the figures should know:
   case stands in `signoff/pending`.
 - The `logic` bench runs the Verilated controller around the loop model with
   the typical parameters of `model/params/tt_27C_1v80.json`, which `make params`
-  writes from the model bench's own block runs, now on the extracted
-  detector. The worst cold start locks 33.5 µs after the enable write at every
-  corner in the model (model bench at 6989423). TRIM takes 64 cycles a bit, because the loop rings for
+  writes from the model bench's own block runs (run at c4d5122, with the
+  rebuilt ring and the drawn arbiter's leads). Five of its TRIM cases stand as
+  listed misses (design failure 78). The worst cold start locks 33.5 to
+  34.2 µs after the enable write at the three corners in the model (check of
+  1192a6e). TRIM takes 64 cycles a bit, because the loop rings for
   40 to 60 cycles after each trial code (design failure 21), and decides bit 3
   with cal high and bits 2, 1 and 0 with cal low (design failure 43).
 - The faults `fault_divider_no_reset`, `fault_pump_up_mirror` and
