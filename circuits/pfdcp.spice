@@ -123,7 +123,7 @@ XIdbn  dn_b  d1      vss   vss  sky130_fd_pr__nfet_01v8     w=1     l=0.15 nf=1 
 * whatever the decision.
 XRa1n  rd1   x1b     vss   vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58  $ request up at once
 XRa1p  rd1   x1b     vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=1    nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42  $ long L, holds the request after the reset
-XRb1n  req1  rd1     vss   vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
+XRb1n  req1  rd1     vss   vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58  $ half the PMOS, so req1 falls as fast as it rises
 XRb1p  req1  rd1     vdd   vdd  sky130_fd_pr__pfet_01v8     w=4     l=0.15 nf=1  ad=1.16   as=1.16   pd=8.58   ps=8.58  $ drives the pair and a set stack
 XRa2n  rd2   x2b     vss   vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58  $ mirror of the ref side
 XRa2p  rd2   x2b     vdd   vdd  sky130_fd_pr__pfet_01v8     w=0.42  l=1    nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
@@ -144,7 +144,7 @@ XMXb3  o2    req2    mx2   vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15 nf=1 
 XMXb4  mx2   o1      vss   vss  sky130_fd_pr__nfet_01v8     w=2     l=0.15 nf=1  ad=0.58   as=0.58   pd=4.58   ps=4.58
 
 XMGa1  g1    o1      o2    vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58  $ off while o1 and o2 sit together
-XMGa2  g1    o1      vss   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
+XMGa2  g1    o1      vss   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42  $ minimum, only holds g1 low between grants
 XMGb1  g2    o2      o1    vdd  sky130_fd_pr__pfet_01v8     w=1     l=0.15 nf=1  ad=0.29   as=0.29   pd=2.58   ps=2.58
 XMGb2  g2    o2      vss   vss  sky130_fd_pr__nfet_01v8     w=0.42  l=0.15 nf=1  ad=0.1218 as=0.1218 pd=1.42   ps=1.42
 

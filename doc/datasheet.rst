@@ -337,6 +337,6 @@ drift over temperature is too large for a band chosen at one end to hold at
 the other. The jitter, retarget and agreement rows miss at the present oscillator, whose
 bias sets most of the jitter and whose bands are narrower than planned. The
 detector's gain flatness and static phase error miss on its extracted layout.
-The arbiter flag turns at an fb lead of 20 to 70 ps at the pins, the
-detector's own front-end skew, where a trim code moves the phase by about
+The arbiter flag turns at an fb lead of 20 to 70 ps at the pins (extracted,
+``early`` bench, check of 1192a6e), the detector's own front-end skew, where a trim code moves the phase by about
 9 ps.

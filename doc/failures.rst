@@ -1237,7 +1237,7 @@ Three arbiters were tried, each drawn and extracted at tt:
 2. The pair on ref and fb at the pins, through inverters of refbuf's
    threshold. No lead was kept stale, but the flag turned only from an fb
    lead between 50 and 100 ps. fb from the divider's output stage rises in
-   190 ps (20 to 80 %) and ref in 73 ps, and each input inverter's delay
+   190 ps (20 to 80 %) and ref in 73 ps (schematic, tt, outside CI), and each input inverter's delay
    follows its edge, so the fb path was 47 ps slower. TRIM would also have
    balanced the pump against an edge skew that the pump does not see.
 3. Requests from x1b and x2b, which start UP and DN, each held up about half a
